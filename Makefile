@@ -1,0 +1,35 @@
+CORNER ?= tt
+CONFIG := signoff/babrx.toml
+CXX ?= g++
+CXXFLAGS ?= -O2 -std=c++17 -Wall -Wextra
+BIN := build/bin
+
+MEAS_LIB := $(wildcard meas/src/*.cpp)
+MEAS_HDR := $(wildcard meas/include/babrx/*.hpp)
+MEAS_TESTS := $(wildcard meas/tests/*.cpp)
+
+.PHONY: lane blocks meas test clean
+
+lane: meas
+	signoff sim $(CONFIG) lane --corner $(CORNER)
+
+blocks: meas
+	for bench in channel slicer decision_loop clock_path front_end; do \
+		signoff sim $(CONFIG) $$bench --corner $(CORNER) || exit 1; \
+	done
+
+meas: $(BIN)/babrx-meas $(BIN)/meas-tests
+
+$(BIN)/babrx-meas: $(MEAS_LIB) $(MEAS_HDR) meas/tools/babrx_meas.cpp
+	@mkdir -p $(BIN)
+	$(CXX) $(CXXFLAGS) -Imeas/include -o $@ $(MEAS_LIB) meas/tools/babrx_meas.cpp
+
+$(BIN)/meas-tests: $(MEAS_LIB) $(MEAS_HDR) $(MEAS_TESTS)
+	@mkdir -p $(BIN)
+	$(CXX) $(CXXFLAGS) -Imeas/include -o $@ $(MEAS_LIB) $(MEAS_TESTS)
+
+test: meas
+	$(BIN)/meas-tests tests/cases/meas
+
+clean:
+	rm -rf build

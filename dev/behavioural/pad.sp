@@ -1,0 +1,3 @@
+.subckt pad pad vss
+Cpad pad vss 120f
+.ends
