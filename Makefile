@@ -7,6 +7,7 @@ BIN := build/bin
 MEAS_LIB := $(wildcard meas/src/*.cpp)
 MEAS_HDR := $(wildcard meas/include/babrx/*.hpp)
 MEAS_TESTS := $(wildcard meas/tests/*.cpp)
+MEAS_TEST_HDR := $(wildcard meas/tests/*.hpp)
 
 .PHONY: lane blocks meas test clean
 
@@ -24,7 +25,7 @@ $(BIN)/babrx-meas: $(MEAS_LIB) $(MEAS_HDR) meas/tools/babrx_meas.cpp
 	@mkdir -p $(BIN)
 	$(CXX) $(CXXFLAGS) -Imeas/include -o $@ $(MEAS_LIB) meas/tools/babrx_meas.cpp
 
-$(BIN)/meas-tests: $(MEAS_LIB) $(MEAS_HDR) $(MEAS_TESTS)
+$(BIN)/meas-tests: $(MEAS_LIB) $(MEAS_HDR) $(MEAS_TESTS) $(MEAS_TEST_HDR)
 	@mkdir -p $(BIN)
 	$(CXX) $(CXXFLAGS) -Imeas/include -o $@ $(MEAS_LIB) $(MEAS_TESTS)
 

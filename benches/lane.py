@@ -135,18 +135,22 @@ def run_spice(workdir, deck_name, text, marker):
         result = subprocess.run(["ngspice", "-b", deck.name], cwd=workdir, stdout=out,
                                 stderr=subprocess.STDOUT)
     content = log.read_text(errors="replace")
-    if result.returncode != 0 or marker not in content:
+    aborted = any(text in content for text in ("simulation(s) aborted", "Timestep too small",
+                                                "could not be simulated", "no such vector"))
+    if result.returncode != 0 or aborted or marker not in content:
         tail = "\n".join(content.splitlines()[-20:])
         fail(f"{deck_name} did not reach its end (exit {result.returncode}):\n{tail}")
     return content
 
 
-def read_table(path):
+def read_table(path, stop):
     lines = Path(path).read_text().split("\n")
     names = lines[0].split()
     rows = [[float(x) for x in line.split()] for line in lines[1:] if line.strip()]
     if not rows or any(len(r) != len(names) for r in rows):
         fail(f"{path} is empty or garbled")
+    if rows[-1][0] < stop * 0.999:
+        fail(f"{path} ends at {rows[-1][0]:.3e} s, before {stop:.3e} s")
     return {name: [r[i] for r in rows] for i, name in enumerate(names)}
 
 
@@ -177,7 +181,7 @@ def header(workdir):
     (workdir / ".spiceinit").write_text(
         "set num_threads=1\n"
         f"osdi {os.environ.get('PDK_ROOT', '/opt/pdk')}/asap7/models/osdi/bsimcmg.osdi\n")
-    return f".include {os.environ['SIGNOFF_HEADER']}\n"
+    return f".include {os.environ['SIGNOFF_HEADER']}\n.options klu rshunt=1e9\n"
 
 
 def bus(prefix, value, width):
@@ -202,23 +206,28 @@ def clock_path_instance(code, skew):
     nodes = ["ck_pad_p", "ck_pad_n"] + tie_clock(code, 7) + tie_clock(skew, 4)
     nodes += [f"lane_clk{i}" for i in range(16)] + [f"lane_clkb{i}" for i in range(16)]
     nodes += ["clk_word", "clk_core", "vdd_clk", "0"]
-    return "Xclock " + " ".join(nodes) + " clock_path"
+    # The receiver is AC coupled, so with no clock yet it would rest at mid supply and the
+    # operating point would fail; start it at a defined phase instead.
+    start = ".ic v(xclock.rx_clk)=0 v(xclock.rx_clkb)={vdd}"
+    return "Xclock " + " ".join(nodes) + " clock_path\n" + start
 
 
 def tie_clock(value, width):
     return ["vdd_clk" if value >> bit & 1 else "0" for bit in reversed(range(width))]
 
 
-def far_end(vdd):
+def far_end(vdd, data=True, clock=True):
     """Transmitter clock, victim and clock-pair traces, pads and terminations."""
     r = f"{SOURCE_OHM}"
-    return f"""
+    text = f"""
 * FAR-END CLOCK SOURCE
 Vtx_clk tx_clk_src 0 pulse(0 {vdd} {CLOCK_START - EDGE / 2} {EDGE} {EDGE} {UI - EDGE} {PERIOD})
 Vtx_clkb tx_clkb_src 0 pulse({vdd} 0 {CLOCK_START - EDGE / 2} {EDGE} {EDGE} {UI - EDGE} {PERIOD})
 Rtx_clk tx_clk_src tx_clk {r}
 Rtx_clkb tx_clkb_src tx_clkb {r}
-
+"""
+    if data:
+        text += f"""
 * FAR-END DATA TRANSMITTER
 Rd_even d_even_src d_even {r}
 Rd_odd d_odd_src d_odd {r}
@@ -235,7 +244,9 @@ Xtrace agg0_near tx_pad agg2_near agg0_far rx_pad agg2_far trace
 Ragg0_far agg0_far 0 50
 Ragg2_far agg2_far 0 50
 Xrx_pad rx_pad 0 pad
-
+"""
+    if clock:
+        text += f"""
 * FORWARDED CLOCK
 Xtx_ck_p tx_clk ck_tx_p vdd_txc 0 tx_driver
 Xtx_ck_n tx_clkb ck_tx_n vdd_txc 0 tx_driver
@@ -247,6 +258,7 @@ Rck_quiet_far ck_quiet_far 0 50
 Xck_pad_p ck_pad_p 0 pad
 Xck_pad_n ck_pad_n 0 pad
 """
+    return text
 
 
 def supplies(vdd):
@@ -270,12 +282,8 @@ def calibrate_clock(workdir, top, vdd, codes):
     for code in codes:
         deck = f"""lane clock calibration code {code}
 {top}
-{far_end(vdd)}
+{far_end(vdd, data=False)}
 {supplies(vdd)}
-Vd_even d_even_src 0 0
-Vd_odd d_odd_src 0 0
-Vagg0 agg0_src 0 0
-Vagg2 agg2_src 0 0
 {clock_path_instance(code, 8)}
 Xload0 lane_clk0 lane_clkb0 vdd_lane 0 lane_clock_load
 {replica_loads()}
@@ -290,7 +298,7 @@ echo clock_calibration_done
 .end
 """
         run_spice(workdir, f"clock_{code}.sp", deck, "clock_calibration_done")
-        table = read_table(workdir / f"clock_{code}.txt")
+        table = read_table(workdir / f"clock_{code}.txt", 1.6e-9)
         t = table["time"]
         source = [x for x in crossings(t, table["v(tx_clk_src)"], vdd / 2, True) if x > 0.9e-9]
         even = [x for x in crossings(t, table["v(lane_clk0)"], vdd / 2, False) if x > source[0]]
@@ -303,16 +311,16 @@ echo clock_calibration_done
 
 def calibrate_data(workdir, top, vdd):
     """Pulse at the slicer input for an isolated bit, and the FEXT of one aggressor edge."""
-    launch_cycle = 6
+    launch_cycle = 14
     pulse_launch = CLOCK_START + launch_cycle * PERIOD
-    even = [1 if k == launch_cycle else 0 for k in range(40)]
-    times = [CLOCK_START + k * PERIOD - UI / 2 for k in range(40)]
+    even = [1 if k == launch_cycle else 0 for k in range(60)]
+    times = [CLOCK_START + k * PERIOD - UI for k in range(60)]
     aggressor_edge = pulse_launch + 2.0e-9
     codes = {"eh": 64, "el": 64, "oh": 64, "ol": 64}
     trims = {"eh": 0, "el": 0, "oh": 0, "ol": 0}
     deck = f"""lane data calibration
 {top}
-{far_end(vdd)}
+{far_end(vdd, clock=False)}
 {supplies(vdd)}
 {pwl("Vd_even", "d_even_src", even, times, vdd)}
 Vd_odd d_odd_src 0 0
@@ -322,8 +330,6 @@ Vagg2 agg2_src 0 0
 Vphi_even lane_clk0 0 {vdd}
 Vphi_odd lane_clkb0 0 {vdd}
 Vword clk_word 0 0
-Vck_p ck_pad_p 0 0
-Vck_n ck_pad_n 0 0
 .tran 1p {aggressor_edge + 1.2e-9}
 .control
 run
@@ -335,7 +341,7 @@ echo data_calibration_done
 .end
 """
     run_spice(workdir, "data_cal.sp", deck, "data_calibration_done")
-    table = read_table(workdir / "data_cal.txt")
+    table = read_table(workdir / "data_cal.txt", aggressor_edge + 1.2e-9)
     t, v = table["time"], table["v(xlane.in)"]
     base = interpolate(t, v, pulse_launch - 0.1e-9)
     pulse = lambda x: interpolate(t, v, x) - base if x > pulse_launch - 0.2e-9 else 0.0
@@ -353,7 +359,7 @@ echo data_calibration_done
 
 def conditional_eyes(pulse, launch, delay, base):
     """Levels of a periodic PRBS7 at one sampling delay, split by the previous bit."""
-    cursors = {k: pulse(launch + delay - k * UI) for k in range(-2, 24)}
+    cursors = {k: pulse(launch + delay + k * UI) for k in range(-2, 24)}
     bits = prbs7(127)
     groups = {(b, p): [] for b in (0, 1) for p in (0, 1)}
     for n in range(127):
@@ -434,8 +440,8 @@ def main():
     bits = prbs7(serial_count)
     even, odd = bits[0::2], bits[1::2]
     cycles = len(even)
-    even_times = [CLOCK_START + k * PERIOD - UI / 2 for k in range(cycles)]
-    odd_times = [CLOCK_START + k * PERIOD + UI / 2 for k in range(cycles)]
+    even_times = [CLOCK_START + k * PERIOD - UI for k in range(cycles)]
+    odd_times = [CLOCK_START + k * PERIOD for k in range(cycles)]
     agg0 = prbs(9, (9, 5), serial_count + 8)
     agg2 = prbs(11, (11, 9), serial_count + 8)
     agg_times = [CLOCK_START + aggressor_phase + (n + 1) * UI for n in range(serial_count + 8)]
@@ -485,7 +491,6 @@ echo lane_done
     results.sort(key=lambda r: r[0])
     other_errors = results[1][0]
     _, first_half, figures = results[0]
-    figures = dict(re.findall(r"^(\w+)\s*=\s*(\S+)", check.stdout, re.M))
     energy = subprocess.run(
         [str(meas), "energy", str(workdir / "lane.txt"), "--from", f"{energy_from}",
          "--to", f"{energy_to}",

@@ -1,0 +1,132 @@
+Design review
+=============
+
+The plan was reviewed before design by reviewers who had no part in it and worked from the
+specification and the plan alone, by reading and calculation. A second review of the plan added
+cases R1 to R3. Each finding below has the failing case as it was shown, its severity, the fix that
+was taken (or the reason for none) and the testbench or run that covers it. Where the covering part
+is not built yet, the finding is held open in ``signoff/pending`` under the key named in the last
+column.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 26 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - DR1
+     - A DFE loop through decision flip-flops at ss takes about 72 ps (flip-flop 42 to 45 ps, select,
+       setup, skew) against a 62.5 ps UI.
+     - serious
+     - The decision is held in a latch that is transparent only in its own half's reset phase, so
+       the loop is select plus latch D to Q.
+     - Bench ``decision_loop`` prints ``capture_slack_ps`` and ``loop_slack_ps`` with real loads,
+       held by the rows ``decision_capture_slack`` and ``decision_loop_slack`` at ss_hot and ss_cold.
+       The lane at every corner (``babrx:spec:prbs_errors``).
+   * - DR2
+     - The slicer at 20 mV with full-scale trim on the weaker side takes about 66 ps at ss_cold,
+       longer than a 62.5 ps evaluation phase, so the SR latch keeps the old bit.
+     - serious
+     - Each lane buffer stretches the evaluation (low) phase of the sample clock to 75 ps or more.
+       The latency row is measured under those conditions.
+     - Bench ``slicer`` (row ``latch_delay`` at ss_hot and ss_cold). Bench ``clock_path`` prints
+       ``eval_phase_min_ps``, held by the row ``eval_phase`` at every corner.
+   * - DR3
+     - With a main cursor of 0.50 and h1 of 0.15 the DFE-on eye at 1e-15 is 4 to 45 mV against 40 mV.
+     - serious
+     - The channel bench runs first, and the eye budget is recomputed from its cursors before slicer
+       design. The trace's physics is fixed, so its loss is not shaped to suit the receiver.
+     - Bench ``channel`` prints the cursors and ``eye_dfe_on_estimate_mv``. The recomputed budget
+       (``doc/channel.md``) is short of the row at ss, mainly from crosstalk, so row ``eye_height``
+       stays open with the model (``babrx:spec:eye_height``), and passive RC peaking is the first
+       attempt.
+   * - DR4
+     - At checker lock every threshold sits at Vref, where the DFE-off eye can be closed, so the lane
+       times out. During a sweep the partner slicer at Vref adds errors.
+     - serious
+     - After offset calibration every threshold is preset to Vref plus or minus the expected h1, and
+       each slicer is swept while its partner holds its preset.
+     - Logic testbench case with PRBS31 at the worst aggressor phase, and model training at both ss
+       corners. Not built (``babrx:spec:logic_bench``, ``babrx:spec:training_time``).
+   * - DR5
+     - A 6-bit delay line spanning 62.5 ps at ff_cold steps 2.1 to 3.0 ps at ss.
+     - serious
+     - 7-bit code.
+     - Bench ``clock_path`` prints ``delay_range_ps`` and ``delay_step_max_ps``, held by the rows
+       ``delay_range`` at ff_cold and ``delay_step`` at ss_hot and ss_cold.
+   * - DR6
+     - If the lane beyond the trim range is one of the named seeds, rows 2 and 6 take its residual and
+       its untrained eye and fail.
+     - serious
+     - A separate model and logic run with a stated 90 mV extra offset on one slicer of lane 5. The
+       named seeds stay as drawn.
+     - Logic testbench case and model training run. Not built (``babrx:spec:logic_bench``).
+   * - DR7
+     - A 12 mV offset on the clock receiver's pair moves each crossing about 1.5 ps at tt and 3 ps of
+       duty error a sigma at ss, against a 2 ps budget.
+     - serious
+     - A skew code moves clkb against clk, set from the duty error at the corner and seed. The
+       receiver is AC coupled after its pair, which removes most of the offset's effect.
+     - Bench ``clock_path`` prints ``duty_error_ps`` without and with a 12 mV offset on the pair.
+       The lane with mismatch is not run yet (``babrx:lane_mismatch``).
+   * - DR8
+     - String DACs and full replica clock loads make the lane 2,000 to 2,600 devices, about
+       10 CPU minutes a corner.
+     - serious
+     - R-2R threshold DAC of about 30 devices, replica clock loads of equal gate area, aggressor phase
+       swept in the model only.
+     - The lane prints ``devices`` and ``cpu_seconds``, reported in the README.
+   * - DR9
+     - The model knows the delay per code but not the 55 to 125 ps of fixed insertion delay, so its
+       code lands anywhere within a UI on transistors.
+     - serious
+     - The lane script measures the absolute delays from the common sources to the slicers' clock pin
+       and input at the corner, and the code is chosen from absolute phase.
+     - The lane's calibration runs (``benches/lane.py``) at every corner. The model's use of them is
+       not built (``babrx:spec:model_agreement``).
+   * - DR10
+     - A range of plus or minus 160 mV about Vref needs a tap below ground.
+     - minor
+     - The DAC spans vss to 2 x Vref, with code 64 exactly Vref.
+     - Bench ``front_end`` prints the DAC span and code 64 error. The threshold rows through the
+       slicer are not built (``babrx:spec:threshold_range_high`` and the rows beside it).
+   * - DR11
+     - Charging the whole clock path to one lane gives about 1.0 pJ/bit, which fails row 5 under that
+       reading.
+     - minor
+     - Row 5 is the module's energy, 16 lanes and their shared clock path over 256 Gb/s. The one-lane
+       figure is reported beside it.
+     - The lane prints ``energy_pj_per_bit`` and ``energy_one_lane_pj_per_bit`` (row ``energy``).
+   * - DR12
+     - CI recounted at 31 to 35 minutes on 8 cores, over the 30-minute aim.
+     - minor
+     - Lean lane, aggressor sweep in the model only.
+     - CI time recorded in the README.
+   * - R1
+     - Calibration drives the slicers from the ladder's 2.4 kohm, so a 1 fC kickback jumps the input
+       net by 23 mV and 15 mV is left at the decision, stored as false offset.
+     - serious
+     - 2 pF on ``vref_mid`` inside the receiver input and a calibration switch of about 38 ohm, so
+       both modes present about the same impedance.
+     - Bench ``front_end`` prints ``cal_bump_mv`` and ``op_bump_mv`` (6.1 and 6.1 mV at tt). The
+       offset bench through this path is not built (``babrx:spec:offset_after_trim``).
+   * - R2
+     - No timing is defined between the demux's word outputs, the word clock and the routed logic, so
+       bits can be captured a word early at some corners.
+     - serious
+     - The capture edge is the rising edge of ``clk_word``. The demux changes its outputs in the half
+       period after the falling edge, whatever the word clock's phase.
+     - Bench ``decision_loop`` prints ``word_setup_ps`` and ``word_hold_ps``, held by the rows
+       ``word_setup`` and ``word_hold``. Their use as input delays of the flow is not built
+       (``babrx:spec:flow_setup_slack``).
+   * - R3
+     - Four R-2R DACs on one weak ladder move each other's thresholds (simulated 51 mV) and step
+       backwards within one DAC (-3.1 mV at code 112 to 113).
+     - serious
+     - The DAC's legs switch between the rails and a resistor to vss sets the 3/7 scale, so the
+       ladder carries no DAC current.
+     - Bench ``front_end`` prints ``dac_cross_shift_mv`` (0) and ``dac_step_min_mv`` (2.07 mV at
+       ss_hot), held by the rows ``dac_cross_shift`` and ``dac_monotonic``.

@@ -1,0 +1,157 @@
+#pragma once
+
+#include <cstddef>
+#include <optional>
+#include <string>
+#include <vector>
+
+#include "babrx/pulse.hpp"
+#include "babrx/waveform.hpp"
+#include "babrx/wrdata.hpp"
+
+namespace babrx {
+
+// BASELINE
+struct Baseline {
+    std::optional<double> level;
+    std::optional<double> time;  // the level is read from the column at this instant
+};
+
+double baseline_level(const std::vector<double>& time, const std::vector<double>& value,
+                      const Baseline& baseline);
+
+// BITS
+struct BitsSettings {
+    std::string clock;
+    double clock_threshold = 0.0;
+    Edge edge = Edge::rise;
+    double delay = 0.0;
+    std::vector<std::string> data;  // serial order within a word
+    double threshold = 0.0;
+    std::size_t skip_words = 0;
+    std::vector<int> pattern;
+    std::size_t min_bits = 127;
+};
+
+struct BitsResult {
+    std::size_t words = 0;
+    std::size_t bits = 0;
+    std::size_t errors = 0;
+    std::size_t offset = 0;
+    std::vector<int> received;
+};
+
+BitsResult check_bits(const Table& table, const BitsSettings& settings);
+
+// ENERGY
+struct Supply {
+    std::string name;
+    std::string voltage_column;  // empty when the voltage is fixed
+    double voltage = 0.0;
+    std::string current_column;
+};
+
+Supply parse_supply(const std::string& text);
+
+struct EnergySettings {
+    std::vector<Supply> supplies;
+    std::optional<double> from;
+    std::optional<double> to;
+    std::optional<double> bit_period;
+    std::optional<double> bit_count;
+};
+
+struct SupplyEnergy {
+    std::string name;
+    double energy = 0.0;  // J
+    double power = 0.0;   // W
+};
+
+struct EnergyResult {
+    double from = 0.0;
+    double to = 0.0;
+    std::optional<double> bits;
+    std::vector<SupplyEnergy> supplies;
+};
+
+EnergyResult supply_energy(const Table& table, const EnergySettings& settings);
+
+// CURSORS
+struct CursorSettings {
+    std::string column;
+    double ui = 0.0;
+    double launch = 0.0;
+    Baseline baseline;
+    int pre = 2;
+    int post = 8;
+};
+
+struct Cursors {
+    double peak_time = 0.0;
+    double h0 = 0.0;
+    std::vector<double> pre;   // hm1, hm2, ...
+    std::vector<double> post;  // h1, h2, ...
+};
+
+Cursors pulse_cursors(const Table& table, const CursorSettings& settings);
+
+// S21 PULSE
+Transfer transfer_from_table(const Table& table, const std::string& column,
+                             const std::string& reference, double scale);
+
+struct PulseComparison {
+    double error_pct = 0.0;
+    double h0_ifft = 0.0;
+    double h0_tran = 0.0;
+    double peak_time_ifft = 0.0;
+    double peak_time_tran = 0.0;
+};
+
+// The transient peak is searched from the launch on. The window runs from pre UI before to
+// post UI after it.
+PulseComparison compare_pulses(const Waveform& ifft, const std::vector<double>& time,
+                               const std::vector<double>& value, double baseline, double launch,
+                               double ui, double pre, double post);
+
+// WORST
+enum class WorstBy { magnitude, minimum, maximum };
+
+struct Named {
+    std::string name;
+    double value = 0.0;
+};
+
+Named parse_named(const std::string& text);
+
+// Ties go to the earlier entry.
+Named pick_worst(const std::vector<Named>& values, WorstBy by);
+
+// MARGIN
+struct MarginSettings {
+    std::string column;
+    std::string threshold_column;  // empty when the threshold is fixed
+    double threshold = 0.0;
+    std::string clock;
+    double clock_threshold = 0.0;
+    Edge edge = Edge::fall;
+    double aperture = 0.0;
+    std::size_t skip = 0;
+    std::vector<int> pattern;
+    std::size_t offset = 0;
+    std::size_t stride = 1;
+    bool align = false;
+    std::size_t min_samples = 1;
+};
+
+struct MarginResult {
+    double margin = 0.0;  // V
+    double time = 0.0;
+    std::size_t index = 0;
+    std::size_t samples = 0;
+    std::size_t errors = 0;
+    std::size_t offset = 0;
+};
+
+MarginResult sampling_margin(const Table& table, const MarginSettings& settings);
+
+}  // namespace babrx

@@ -1,0 +1,576 @@
+#include "babrx/cli.hpp"
+
+#include <cmath>
+#include <map>
+#include <optional>
+#include <utility>
+
+#include "babrx/error.hpp"
+#include "babrx/measure.hpp"
+#include "babrx/number.hpp"
+#include "babrx/pattern.hpp"
+
+namespace babrx {
+
+namespace {
+
+// HELP TEXT
+const char* const usage_text =
+    "usage: babrx-meas SUBCOMMAND [options] ...\n"
+    "       babrx-meas SUBCOMMAND --help\n"
+    "\n"
+    "Subcommands:\n"
+    "  cursors     cursors of a single-bit pulse response\n"
+    "  s21-pulse   pulse response from .ac data by IFFT, compared with a transient pulse\n"
+    "  bits        recover a lane's data at the word clock and count errors\n"
+    "  energy      energy and average power of supplies over a window\n"
+    "  worst       the worst of named values\n"
+    "  margin      least sampling margin of a slicer input against its threshold\n"
+    "\n"
+    "Inputs are ngspice wrdata files written with wr_singlescale and wr_vecnames set.\n"
+    "Figures are printed as 'name = number' lines in SI units unless the name ends\n"
+    "in a unit (_mv, _pj, _mw, _pct). Numbers on the command line may carry a SPICE\n"
+    "scale suffix (62.5p, 350m, 8g). Column names are matched without regard to case\n"
+    "and must be quoted in the shell when they hold parentheses.\n"
+    "Any failure prints a message on stderr, no figures, and exits with code 2.\n";
+
+const char* const cursors_help =
+    "usage: babrx-meas cursors FILE --column NAME --ui T --launch T\n"
+    "                          (--baseline V | --baseline-time T) [--pre N] [--post N]\n"
+    "\n"
+    "Takes the column as a single-bit pulse response. The main cursor is the largest\n"
+    "excursion from the baseline after the launch time, refined by a parabola through\n"
+    "the three samples around it. The other cursors are read at the peak time plus or\n"
+    "minus whole UIs by linear interpolation. The baseline is removed from every cursor.\n"
+    "\n"
+    "  --column NAME        pulse column of a transient file\n"
+    "  --ui T               unit interval in s\n"
+    "  --launch T           the peak is searched from this time on\n"
+    "  --baseline V         baseline level in V\n"
+    "  --baseline-time T    or read the baseline from the column at this time\n"
+    "  --pre N              precursors to print (default 2)\n"
+    "  --post N             postcursors to print (default 8)\n"
+    "\n"
+    "Prints peak_time, h0, hm1 .. hmN, h1 .. hN.\n"
+    "Example:\n"
+    "  babrx-meas cursors pulse.txt --column 'v(far1)' --ui 62.5p --launch 1n --baseline 0\n";
+
+const char* const s21_pulse_help =
+    "usage: babrx-meas s21-pulse ACFILE --column NAME --scale K --amplitude V --width T\n"
+    "                            --rise T [--reference NAME] [--launch T] [--fmax F]\n"
+    "                            [--step T] [--duration T] [--write FILE]\n"
+    "                            [--tran FILE --tran-column NAME\n"
+    "                             (--baseline V | --baseline-time T) [--ui T]\n"
+    "                             [--window-pre N] [--window-post N]]\n"
+    "\n"
+    "Builds the response of H(f) = K * column / reference to a trapezoidal pulse by\n"
+    "inverse FFT. The column (and the reference) must be complex vectors of an .ac run,\n"
+    "which ngspice writes as two adjacent columns of one name. H is the far-end voltage\n"
+    "over the source's open-circuit voltage, so S21 of a 50 ohm system needs K = 0.5\n"
+    "(Vfar/Vsrc = S21/2), and a ratio v(far)/v(src) needs K = 1. H is interpolated in\n"
+    "magnitude and unwrapped phase onto a uniform grid up to fmax and is zero above it.\n"
+    "A grid without a DC point takes the magnitude of its lowest frequency as the DC\n"
+    "value. A warning is printed when the phase moves more than a quarter turn between\n"
+    "two points, because the grid is then too coarse for the channel's delay.\n"
+    "\n"
+    "With --tran the two pulses are aligned by their peaks, and pulse_error_pct is the\n"
+    "largest absolute difference over the window, at the transient's own time points,\n"
+    "as a percentage of the transient's main cursor.\n"
+    "\n"
+    "  --column NAME        complex transfer column of the .ac file\n"
+    "  --reference NAME     complex column to divide by, e.g. the source voltage\n"
+    "  --scale K            factor applied to the column, required\n"
+    "  --amplitude V        pulse amplitude\n"
+    "  --width T            pulse width between the 50 % points (one UI)\n"
+    "  --rise T             0 to 100 % rise time, equal to the fall time\n"
+    "  --launch T           foot of the pulse's rising edge, also where the search for\n"
+    "                       the transient's peak starts (default 0)\n"
+    "  --fmax F             highest frequency used (default the last of the file)\n"
+    "  --step T             IFFT time step (default 0.25p)\n"
+    "  --duration T         IFFT record, rounded up to a power of two of steps (default 20n)\n"
+    "  --write FILE         write the IFFT pulse as a wrdata file (columns time, pulse)\n"
+    "  --tran FILE          transient file holding the simulated pulse\n"
+    "  --tran-column NAME   its pulse column\n"
+    "  --baseline V         baseline level of the transient pulse\n"
+    "  --baseline-time T    or read the baseline from the transient at this time\n"
+    "  --ui T               UI of the comparison window (default the width)\n"
+    "  --window-pre N       window start in UI before the peak (default 2)\n"
+    "  --window-post N      window end in UI after the peak (default 8)\n"
+    "\n"
+    "Prints h0_ifft and peak_time_ifft, and with --tran also h0_tran, peak_time_tran\n"
+    "and pulse_error_pct.\n"
+    "Example:\n"
+    "  babrx-meas s21-pulse ac.txt --column h --scale 1 --amplitude 0.3 --width 62.5p \\\n"
+    "      --rise 10p --launch 1n --tran tran.txt --tran-column 'v(far1)' --baseline 0\n";
+
+const char* const bits_help =
+    "usage: babrx-meas bits FILE --clock NAME --clock-threshold V --data NAME ...\n"
+    "                       --threshold V [--edge rise|fall] [--delay T]\n"
+    "                       [--skip-words N] [--pattern BITFILE] [--min-bits N]\n"
+    "\n"
+    "Samples every data column at each clock crossing (linearly interpolated) plus the\n"
+    "delay, and appends the bits in the order the --data options are given. The stream\n"
+    "is compared with every rotation of the sent pattern, and the errors of the best\n"
+    "rotation are printed however many there are. The sent pattern is PRBS7\n"
+    "(x^7 + x^6 + 1, a[n] = a[n-6] xor a[n-7], period 127, starting from seven ones)\n"
+    "unless a bit file is given. A bit file holds 0 and 1 characters, whitespace is\n"
+    "ignored, and it is taken as one period of a repeating pattern.\n"
+    "\n"
+    "  --clock NAME          word clock column (clk_word)\n"
+    "  --clock-threshold V   its threshold, normally vdd/2\n"
+    "  --edge rise|fall      capture edge (default rise)\n"
+    "  --delay T             sample this long after the crossing (default 0)\n"
+    "  --data NAME           data column, repeated in serial order within a word\n"
+    "  --threshold V         logic threshold of the data columns\n"
+    "  --skip-words N        leading words left out while the lane settles (default 0)\n"
+    "  --pattern BITFILE     sent bits instead of PRBS7\n"
+    "  --min-bits N          fewer recovered bits is a failure (default 127)\n"
+    "\n"
+    "Prints errors, bits (bits compared), offset (received bit i is compared with\n"
+    "pattern bit offset + i, modulo the period) and words.\n"
+    "Example:\n"
+    "  babrx-meas bits lane.txt --clock 'v(clk_word)' --clock-threshold 0.35 \\\n"
+    "      --data 'v(q0e)' --data 'v(q0o)' --data 'v(q1e)' --data 'v(q1o)' \\\n"
+    "      --data 'v(q2e)' --data 'v(q2o)' --data 'v(q3e)' --data 'v(q3o)' \\\n"
+    "      --threshold 0.35 --skip-words 4\n";
+
+const char* const energy_help =
+    "usage: babrx-meas energy FILE --supply NAME:VOLTAGE:CURRENT ... [--from T] [--to T]\n"
+    "                         [--bit-period T | --bit-count N]\n"
+    "\n"
+    "Integrates the power each supply delivers, -v*i, over the window by the trapezoid\n"
+    "rule. The current column is ngspice's i(vsource), which is positive flowing into\n"
+    "the source's + terminal. VOLTAGE is a column name or a fixed voltage.\n"
+    "\n"
+    "  --supply NAME:VOLTAGE:CURRENT   repeated for each supply, NAME in [A-Za-z0-9_]\n"
+    "  --from T, --to T                window (default the whole file)\n"
+    "  --bit-period T                  bits in the window are its length over T\n"
+    "  --bit-count N                   or a given number of bits\n"
+    "\n"
+    "Prints NAME_pj and NAME_mw for every supply and total_pj and total_mw, and with\n"
+    "a bit period or count also NAME_pj_per_bit and total_pj_per_bit.\n"
+    "Example:\n"
+    "  babrx-meas energy lane.txt --supply 'lane:v(vdd_lane):i(vlane)' \\\n"
+    "      --supply 'clk:0.7:i(vclk)' --from 20n --to 84n --bit-period 62.5p\n";
+
+const char* const worst_help =
+    "usage: babrx-meas worst --by abs|min|max [--label NAME] NAME=VALUE ...\n"
+    "\n"
+    "Picks the value of largest magnitude (abs), the smallest (min) or the largest\n"
+    "(max). A tie goes to the earlier value.\n"
+    "\n"
+    "  --by abs|min|max    rule\n"
+    "  --label NAME        name of the printed figure (default worst)\n"
+    "\n"
+    "Prints LABEL = value and LABEL_name = the name of the worst value. The second line\n"
+    "holds a name, not a number.\n"
+    "Example:\n"
+    "  babrx-meas worst --by abs --label offset_worst_mv eh=1.2 el=-2.5 oh=0.4 ol=2.1\n";
+
+const char* const margin_help =
+    "usage: babrx-meas margin FILE --column NAME --threshold NAME|V --clock NAME\n"
+    "                         --clock-threshold V [--edge rise|fall] [--aperture T]\n"
+    "                         [--skip N] [--pattern BITFILE] [--offset N] [--stride N]\n"
+    "                         [--align] [--min-samples N]\n"
+    "\n"
+    "Samples the slicer input and its threshold at each clock crossing plus the\n"
+    "aperture offset, and takes (v_in - threshold) * sign(bit) with bit 1 as +1 and\n"
+    "bit 0 as -1. Sample k (counted after the skipped ones) is checked against\n"
+    "pattern bit (offset + stride * k) modulo the period, so a half-rate slicer\n"
+    "uses --stride 2. The pattern is PRBS7 as in bits unless a bit file is given.\n"
+    "With --align the offset with the fewest wrong-side samples is used instead.\n"
+    "\n"
+    "  --column NAME          slicer input column\n"
+    "  --threshold NAME|V     threshold column or fixed level\n"
+    "  --clock NAME           sampling clock column\n"
+    "  --clock-threshold V    its threshold\n"
+    "  --edge rise|fall       sampling edge (default rise)\n"
+    "  --aperture T           offset added to each crossing (default 0)\n"
+    "  --skip N               leading instants left out (default 0)\n"
+    "  --pattern BITFILE      sent bits instead of PRBS7\n"
+    "  --offset N             pattern bit of the first instant (default 0)\n"
+    "  --stride N             pattern bits per instant (default 1)\n"
+    "  --align                search the offset\n"
+    "  --min-samples N        fewer instants is a failure (default 1)\n"
+    "\n"
+    "Prints margin_mv, margin_time, samples, errors (samples with a negative margin)\n"
+    "and offset.\n"
+    "Example:\n"
+    "  babrx-meas margin lane.txt --column 'v(in)' --threshold 'v(ref_eh)' \\\n"
+    "      --clock 'v(lane_clk0)' --clock-threshold 0.35 --edge fall --aperture 5p \\\n"
+    "      --skip 8 --stride 2 --align\n";
+
+// ARGUMENTS
+struct OptionSpec {
+    std::string name;
+    bool takes_value;
+    bool repeats;
+};
+
+class Arguments {
+public:
+    Arguments(const std::vector<std::string>& args, const std::vector<OptionSpec>& specs)
+    {
+        for (std::size_t i = 1; i < args.size(); ++i) {
+            const std::string& arg = args[i];
+            if (arg.size() < 3 || arg.compare(0, 2, "--") != 0) {
+                positional.push_back(arg);
+                continue;
+            }
+            std::string name = arg.substr(2);
+            std::optional<std::string> value;
+            const std::size_t equals = name.find('=');
+            if (equals != std::string::npos) {
+                value = name.substr(equals + 1);
+                name = name.substr(0, equals);
+            }
+            const OptionSpec* spec = nullptr;
+            for (const OptionSpec& candidate : specs)
+                if (candidate.name == name) spec = &candidate;
+            if (!spec) throw MeasError("unknown option --" + name);
+            if (spec->takes_value && !value) {
+                if (i + 1 >= args.size()) throw MeasError("--" + name + " needs a value");
+                value = args[++i];
+            }
+            if (!spec->takes_value && value) throw MeasError("--" + name + " takes no value");
+            if (!spec->repeats && options_.count(name))
+                throw MeasError("--" + name + " is given twice");
+            options_[name].push_back(value.value_or(""));
+        }
+    }
+
+    bool has(const std::string& name) const { return options_.count(name) != 0; }
+
+    std::vector<std::string> all(const std::string& name) const
+    {
+        const auto it = options_.find(name);
+        return it == options_.end() ? std::vector<std::string>{} : it->second;
+    }
+
+    std::string text(const std::string& name) const
+    {
+        if (!has(name)) throw MeasError("--" + name + " is required");
+        return options_.at(name).front();
+    }
+
+    std::string text_or(const std::string& name, const std::string& fallback) const
+    {
+        return has(name) ? options_.at(name).front() : fallback;
+    }
+
+    double number(const std::string& name) const { return parse_number(text(name), "--" + name); }
+
+    double number_or(const std::string& name, double fallback) const
+    {
+        return has(name) ? number(name) : fallback;
+    }
+
+    std::optional<double> maybe_number(const std::string& name) const
+    {
+        if (!has(name)) return std::nullopt;
+        return number(name);
+    }
+
+    std::size_t count_or(const std::string& name, std::size_t fallback) const
+    {
+        if (!has(name)) return fallback;
+        return static_cast<std::size_t>(parse_count(text(name), "--" + name));
+    }
+
+    std::string single_file() const
+    {
+        if (positional.size() != 1)
+            throw MeasError("exactly one input file is needed, " +
+                            std::to_string(positional.size()) + " given");
+        return positional.front();
+    }
+
+    std::vector<std::string> positional;
+
+private:
+    std::map<std::string, std::vector<std::string>> options_;
+};
+
+Edge parse_edge(const std::string& text)
+{
+    if (text == "rise") return Edge::rise;
+    if (text == "fall") return Edge::fall;
+    throw MeasError("--edge must be rise or fall, not '" + text + "'");
+}
+
+Baseline parse_baseline(const Arguments& arguments)
+{
+    Baseline baseline;
+    baseline.level = arguments.maybe_number("baseline");
+    baseline.time = arguments.maybe_number("baseline-time");
+    if (!baseline.level && !baseline.time) throw MeasError("--baseline or --baseline-time is required");
+    if (baseline.level && baseline.time) throw MeasError("give --baseline or --baseline-time, not both");
+    return baseline;
+}
+
+std::vector<int> sent_pattern(const Arguments& arguments)
+{
+    return arguments.has("pattern") ? read_bit_file(arguments.text("pattern")) : prbs7();
+}
+
+using Figures = std::vector<std::pair<std::string, std::string>>;
+
+void add(Figures& figures, const std::string& name, double value)
+{
+    figures.emplace_back(name, format_number(value));
+}
+
+void add_count(Figures& figures, const std::string& name, std::size_t value)
+{
+    figures.emplace_back(name, std::to_string(value));
+}
+
+// SUBCOMMANDS
+Figures run_cursors(const std::vector<std::string>& args, std::ostream&)
+{
+    const Arguments arguments(args, {{"column", true, false}, {"ui", true, false},
+                                     {"launch", true, false}, {"baseline", true, false},
+                                     {"baseline-time", true, false}, {"pre", true, false},
+                                     {"post", true, false}});
+    CursorSettings settings;
+    settings.column = arguments.text("column");
+    settings.ui = arguments.number("ui");
+    settings.launch = arguments.number("launch");
+    settings.baseline = parse_baseline(arguments);
+    settings.pre = static_cast<int>(arguments.count_or("pre", 2));
+    settings.post = static_cast<int>(arguments.count_or("post", 8));
+    const Table table = Table::read(arguments.single_file());
+
+    const Cursors cursors = pulse_cursors(table, settings);
+    Figures figures;
+    add(figures, "peak_time", cursors.peak_time);
+    add(figures, "h0", cursors.h0);
+    for (std::size_t k = 0; k < cursors.pre.size(); ++k)
+        add(figures, "hm" + std::to_string(k + 1), cursors.pre[k]);
+    for (std::size_t k = 0; k < cursors.post.size(); ++k)
+        add(figures, "h" + std::to_string(k + 1), cursors.post[k]);
+    return figures;
+}
+
+Figures run_s21_pulse(const std::vector<std::string>& args, std::ostream& err)
+{
+    const Arguments arguments(
+        args, {{"column", true, false},      {"reference", true, false},  {"scale", true, false},
+               {"amplitude", true, false},   {"width", true, false},      {"rise", true, false},
+               {"launch", true, false},      {"fmax", true, false},       {"step", true, false},
+               {"duration", true, false},    {"write", true, false},      {"tran", true, false},
+               {"tran-column", true, false}, {"baseline", true, false},   {"baseline-time", true, false},
+               {"ui", true, false},          {"window-pre", true, false}, {"window-post", true, false}});
+
+    Trapezoid pulse;
+    pulse.amplitude = arguments.number("amplitude");
+    pulse.width = arguments.number("width");
+    pulse.rise = arguments.number("rise");
+    pulse.start = arguments.number_or("launch", 0.0);
+    const double scale = arguments.number("scale");
+    const Table ac = Table::read(arguments.single_file());
+    const Transfer transfer =
+        transfer_from_table(ac, arguments.text("column"), arguments.text_or("reference", ""), scale);
+
+    IfftGrid grid;
+    grid.fmax = arguments.number_or("fmax", transfer.fmax());
+    grid.step = arguments.number_or("step", 0.25e-12);
+    grid.duration = arguments.number_or("duration", 20e-9);
+    const Waveform ifft = pulse_response(transfer, pulse, grid);
+
+    Figures figures;
+    if (arguments.has("tran")) {
+        const Table tran = Table::read(arguments.text("tran"));
+        tran.require_scale("time");
+        const std::vector<double>& value = tran.real(arguments.text("tran-column"));
+        const double baseline = baseline_level(tran.scale(), value, parse_baseline(arguments));
+        const PulseComparison comparison = compare_pulses(
+            ifft, tran.scale(), value, baseline, pulse.start, arguments.number_or("ui", pulse.width),
+            arguments.number_or("window-pre", 2.0), arguments.number_or("window-post", 8.0));
+        add(figures, "h0_ifft", comparison.h0_ifft);
+        add(figures, "peak_time_ifft", comparison.peak_time_ifft);
+        add(figures, "h0_tran", comparison.h0_tran);
+        add(figures, "peak_time_tran", comparison.peak_time_tran);
+        add(figures, "pulse_error_pct", comparison.error_pct);
+    } else {
+        for (const char* name : {"tran-column", "baseline", "baseline-time", "ui", "window-pre", "window-post"})
+            if (arguments.has(name)) throw MeasError(std::string("--") + name + " needs --tran");
+        const Peak peak = find_peak(ifft.time, ifft.value, 0.0, ifft.time.front(), ifft.time.back());
+        add(figures, "h0_ifft", peak.value);
+        add(figures, "peak_time_ifft", peak.time);
+    }
+
+    if (transfer.largest_phase_step() > 0.5 * M_PI)
+        err << "warning: the phase moves " << format_number(transfer.largest_phase_step())
+            << " rad between two points of " << ac.source() << ", refine the .ac grid\n";
+    if (arguments.has("write"))
+        write_wrdata(arguments.text("write"), {{"time", &ifft.time}, {"pulse", &ifft.value}});
+    return figures;
+}
+
+Figures run_bits(const std::vector<std::string>& args, std::ostream&)
+{
+    const Arguments arguments(args, {{"clock", true, false}, {"clock-threshold", true, false},
+                                     {"edge", true, false}, {"delay", true, false},
+                                     {"data", true, true}, {"threshold", true, false},
+                                     {"skip-words", true, false}, {"pattern", true, false},
+                                     {"min-bits", true, false}});
+    BitsSettings settings;
+    settings.clock = arguments.text("clock");
+    settings.clock_threshold = arguments.number("clock-threshold");
+    settings.edge = parse_edge(arguments.text_or("edge", "rise"));
+    settings.delay = arguments.number_or("delay", 0.0);
+    settings.data = arguments.all("data");
+    if (settings.data.empty()) throw MeasError("--data is required");
+    settings.threshold = arguments.number("threshold");
+    settings.skip_words = arguments.count_or("skip-words", 0);
+    settings.min_bits = arguments.count_or("min-bits", 127);
+    settings.pattern = sent_pattern(arguments);
+    const Table table = Table::read(arguments.single_file());
+
+    const BitsResult result = check_bits(table, settings);
+    Figures figures;
+    add_count(figures, "errors", result.errors);
+    add_count(figures, "bits", result.bits);
+    add_count(figures, "offset", result.offset);
+    add_count(figures, "words", result.words);
+    return figures;
+}
+
+Figures run_energy(const std::vector<std::string>& args, std::ostream&)
+{
+    const Arguments arguments(args, {{"supply", true, true}, {"from", true, false},
+                                     {"to", true, false}, {"bit-period", true, false},
+                                     {"bit-count", true, false}});
+    EnergySettings settings;
+    for (const std::string& text : arguments.all("supply")) settings.supplies.push_back(parse_supply(text));
+    if (settings.supplies.empty()) throw MeasError("--supply is required");
+    settings.from = arguments.maybe_number("from");
+    settings.to = arguments.maybe_number("to");
+    settings.bit_period = arguments.maybe_number("bit-period");
+    if (arguments.has("bit-count"))
+        settings.bit_count = static_cast<double>(arguments.count_or("bit-count", 0));
+    const Table table = Table::read(arguments.single_file());
+
+    const EnergyResult result = supply_energy(table, settings);
+    Figures figures;
+    double total = 0.0;
+    for (const SupplyEnergy& supply : result.supplies) {
+        add(figures, supply.name + "_pj", supply.energy * 1e12);
+        add(figures, supply.name + "_mw", supply.power * 1e3);
+        if (result.bits) add(figures, supply.name + "_pj_per_bit", supply.energy * 1e12 / *result.bits);
+        total += supply.energy;
+    }
+    add(figures, "total_pj", total * 1e12);
+    add(figures, "total_mw", total / (result.to - result.from) * 1e3);
+    if (result.bits) add(figures, "total_pj_per_bit", total * 1e12 / *result.bits);
+    return figures;
+}
+
+Figures run_worst(const std::vector<std::string>& args, std::ostream&)
+{
+    const Arguments arguments(args, {{"by", true, false}, {"label", true, false}});
+    const std::string by = arguments.text("by");
+    WorstBy rule;
+    if (by == "abs") rule = WorstBy::magnitude;
+    else if (by == "min") rule = WorstBy::minimum;
+    else if (by == "max") rule = WorstBy::maximum;
+    else throw MeasError("--by must be abs, min or max, not '" + by + "'");
+    const std::string label = arguments.text_or("label", "worst");
+
+    std::vector<Named> values;
+    for (const std::string& text : arguments.positional) values.push_back(parse_named(text));
+    const Named worst = pick_worst(values, rule);
+    Figures figures;
+    add(figures, label, worst.value);
+    figures.emplace_back(label + "_name", worst.name);
+    return figures;
+}
+
+Figures run_margin(const std::vector<std::string>& args, std::ostream&)
+{
+    const Arguments arguments(args, {{"column", true, false}, {"threshold", true, false},
+                                     {"clock", true, false}, {"clock-threshold", true, false},
+                                     {"edge", true, false}, {"aperture", true, false},
+                                     {"skip", true, false}, {"pattern", true, false},
+                                     {"offset", true, false}, {"stride", true, false},
+                                     {"align", false, false}, {"min-samples", true, false}});
+    MarginSettings settings;
+    settings.column = arguments.text("column");
+    const std::string threshold = arguments.text("threshold");
+    if (is_number(threshold)) settings.threshold = parse_number(threshold, "--threshold");
+    else settings.threshold_column = threshold;
+    settings.clock = arguments.text("clock");
+    settings.clock_threshold = arguments.number("clock-threshold");
+    settings.edge = parse_edge(arguments.text_or("edge", "rise"));
+    settings.aperture = arguments.number_or("aperture", 0.0);
+    settings.skip = arguments.count_or("skip", 0);
+    settings.pattern = sent_pattern(arguments);
+    settings.offset = arguments.count_or("offset", 0);
+    settings.stride = arguments.count_or("stride", 1);
+    settings.align = arguments.has("align");
+    if (settings.align && arguments.has("offset")) throw MeasError("give --offset or --align, not both");
+    settings.min_samples = arguments.count_or("min-samples", 1);
+    const Table table = Table::read(arguments.single_file());
+
+    const MarginResult result = sampling_margin(table, settings);
+    Figures figures;
+    add(figures, "margin_mv", result.margin * 1e3);
+    add(figures, "margin_time", result.time);
+    add_count(figures, "samples", result.samples);
+    add_count(figures, "errors", result.errors);
+    add_count(figures, "offset", result.offset);
+    return figures;
+}
+
+struct Subcommand {
+    const char* name;
+    const char* help;
+    Figures (*run)(const std::vector<std::string>&, std::ostream&);
+};
+
+const Subcommand subcommands[] = {
+    {"cursors", cursors_help, run_cursors},  {"s21-pulse", s21_pulse_help, run_s21_pulse},
+    {"bits", bits_help, run_bits},           {"energy", energy_help, run_energy},
+    {"worst", worst_help, run_worst},        {"margin", margin_help, run_margin},
+};
+
+}  // namespace
+
+int run_command(const std::vector<std::string>& args, std::ostream& out, std::ostream& err)
+{
+    if (args.empty() || args[0] == "--help" || args[0] == "-h" || args[0] == "help") {
+        if (args.empty()) {
+            err << usage_text;
+            return 2;
+        }
+        out << usage_text;
+        for (const Subcommand& subcommand : subcommands) out << "\n" << subcommand.help;
+        return 0;
+    }
+
+    for (const Subcommand& subcommand : subcommands) {
+        if (args[0] != subcommand.name) continue;
+        for (const std::string& arg : args)
+            if (arg == "--help" || arg == "-h") {
+                out << subcommand.help;
+                return 0;
+            }
+
+        // Figures are held back until the whole measurement has succeeded.
+        try {
+            const Figures figures = subcommand.run(args, err);
+            for (const auto& figure : figures) out << figure.first << " = " << figure.second << "\n";
+            out.flush();
+            return 0;
+        } catch (const std::exception& error) {
+            err << "babrx-meas " << subcommand.name << ": " << error.what() << "\n";
+            return 2;
+        }
+    }
+
+    err << "babrx-meas: unknown subcommand '" << args[0] << "'\n" << usage_text;
+    return 2;
+}
+
+}  // namespace babrx

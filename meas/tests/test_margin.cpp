@@ -1,0 +1,167 @@
+#include "babrx/measure.hpp"
+#include "babrx/pattern.hpp"
+#include "helpers.hpp"
+
+namespace {
+
+const double ui = 62.5e-12;
+const double first_boundary = 200e-12;
+const double low = 0.05;
+const double high = 0.25;
+const double weak_high = 0.19;
+const std::size_t offset = 17;
+const int bits = 200;
+
+struct Slicer {
+    std::vector<double> time;
+    std::vector<double> input;
+    std::vector<double> threshold;
+    std::vector<double> clock;
+    long weak = -1;
+};
+
+double linear(double t, double centre, double width, double from, double to)
+{
+    const double x = (t - centre) / width + 0.5;
+    if (x <= 0.0) return from;
+    if (x >= 1.0) return to;
+    return from + (to - from) * x;
+}
+
+// NRZ input with 40 ps edges at the bit boundaries, one even-numbered 1 after a 0 held weak, and a
+// half-rate clock that rises at the centre of every even bit and falls at every odd one
+Slicer make_slicer(double clock_shift)
+{
+    const std::vector<int> pattern = babrx::prbs7();
+    Slicer s;
+    auto bit = [&](long n) { return n < 0 ? 0 : pattern[(offset + n) % 127]; };
+    for (long n = 50; n < bits; n += 2)
+        if (bit(n) == 1 && bit(n - 1) == 0) {
+            s.weak = n;
+            break;
+        }
+    auto level = [&](long n) { return n == s.weak ? weak_high : (bit(n) ? high : low); };
+
+    for (double t = 0.0; t <= first_boundary + bits * ui; t += 1e-12) {
+        s.time.push_back(t);
+        const long n = static_cast<long>(std::floor((t - first_boundary) / ui + 0.5));
+        const double boundary = first_boundary + n * ui;
+        s.input.push_back(linear(t, boundary, 40e-12, level(n - 1), level(n)));
+        s.threshold.push_back(0.16);
+
+        const long k = static_cast<long>(std::floor((t - first_boundary + clock_shift) / ui));
+        const double edge = first_boundary + (k + 0.5) * ui - clock_shift;
+        if (k < 0) s.clock.push_back(0.0);
+        else if (k % 2 == 0) s.clock.push_back(linear(t, edge, 10e-12, 0.0, 0.7));
+        else s.clock.push_back(linear(t, edge, 10e-12, 0.7, 0.0));
+    }
+    return s;
+}
+
+babrx::Table slicer_table(const Slicer& s)
+{
+    return make_table({{"time", &s.time}, {"v(in)", &s.input}, {"v(ref)", &s.threshold}, {"v(phi)", &s.clock}});
+}
+
+babrx::MarginSettings even_settings()
+{
+    babrx::MarginSettings settings;
+    settings.column = "v(in)";
+    settings.threshold = 0.15;
+    settings.clock = "v(phi)";
+    settings.clock_threshold = 0.35;
+    settings.edge = babrx::Edge::rise;
+    settings.pattern = babrx::prbs7();
+    settings.offset = offset;
+    settings.stride = 2;
+    return settings;
+}
+
+}  // namespace
+
+TEST(margin_known_offset)
+{
+    const Slicer s = make_slicer(0.0);
+    EXPECT(s.weak > 0);
+    const babrx::MarginResult result = babrx::sampling_margin(slicer_table(s), even_settings());
+    EXPECT_NEAR(result.margin, weak_high - 0.15, 1e-6);
+    EXPECT_NEAR(result.time, first_boundary + (s.weak + 0.5) * ui, 0.5e-12);
+    EXPECT(result.errors == 0);
+    EXPECT(result.samples == bits / 2);
+}
+
+TEST(margin_threshold_column)
+{
+    const Slicer s = make_slicer(0.0);
+    babrx::MarginSettings settings = even_settings();
+    settings.threshold_column = "v(ref)";
+    EXPECT_NEAR(babrx::sampling_margin(slicer_table(s), settings).margin, weak_high - 0.16, 1e-6);
+}
+
+TEST(margin_align_finds_offset)
+{
+    const Slicer s = make_slicer(0.0);
+    babrx::MarginSettings settings = even_settings();
+    settings.offset = 0;
+    settings.align = true;
+    const babrx::MarginResult result = babrx::sampling_margin(slicer_table(s), settings);
+    EXPECT(result.offset == offset);
+    EXPECT_NEAR(result.margin, weak_high - 0.15, 1e-6);
+}
+
+TEST(margin_edge_and_bits_matter)
+{
+    const Slicer s = make_slicer(0.0);
+    const babrx::Table table = slicer_table(s);
+
+    babrx::MarginSettings odd = even_settings();
+    odd.edge = babrx::Edge::fall;
+    odd.offset = offset + 1;
+    const babrx::MarginResult odd_result = babrx::sampling_margin(table, odd);
+    EXPECT_NEAR(odd_result.margin, 0.1, 1e-6);
+    EXPECT(odd_result.errors == 0);
+
+    odd.offset = offset;
+    const babrx::MarginResult wrong = babrx::sampling_margin(table, odd);
+    EXPECT_NEAR(wrong.margin, -0.1, 1e-6);
+    EXPECT(wrong.errors > 10);
+}
+
+TEST(margin_aperture)
+{
+    const Slicer s = make_slicer(25e-12);
+    const babrx::Table table = slicer_table(s);
+    babrx::MarginSettings settings = even_settings();
+    settings.aperture = 25e-12;
+    EXPECT_NEAR(babrx::sampling_margin(table, settings).margin, weak_high - 0.15, 1e-6);
+
+    // 25 ps early the weak bit is only 26.25 ps into its 40 ps rise from a 0
+    settings.aperture = 0.0;
+    EXPECT_NEAR(babrx::sampling_margin(table, settings).margin,
+                low + (weak_high - low) * 26.25 / 40.0 - 0.15, 1e-5);
+}
+
+TEST(margin_command_line)
+{
+    const Slicer s = make_slicer(0.0);
+    const std::string path = check::scratch_file("slicer.txt");
+    babrx::write_wrdata(path, {{"time", &s.time}, {"v(in)", &s.input}, {"v(ref)", &s.threshold}, {"v(phi)", &s.clock}});
+    std::vector<std::string> args{"margin", path, "--column", "v(in)", "--threshold", "v(ref)",
+                                  "--clock", "v(phi)", "--clock-threshold", "0.35", "--stride", "2",
+                                  "--skip", "4", "--align"};
+    const Run result = run(args);
+    if (result.code != 0) check::fail(result.err, __FILE__, __LINE__);
+    EXPECT_NEAR(result.figure("margin_mv"), (weak_high - 0.16) * 1e3, 1e-3);
+    EXPECT(result.figure("samples") == bits / 2 - 4);
+    EXPECT(result.figure("offset") == (offset + 8) % 127);
+    EXPECT(result.figure("errors") == 0);
+
+    args.insert(args.end(), {"--min-samples", "97"});
+    EXPECT_FAILS_WITH(args, "fewer than the minimum of 97");
+    args.resize(args.size() - 2);
+    args.insert(args.end(), {"--offset", "3"});
+    EXPECT_FAILS_WITH(args, "not both");
+    args.resize(args.size() - 2);
+    args[5] = "v(vref)";
+    EXPECT_FAILS_WITH(args, "no column 'v(vref)'");
+}

@@ -7,3 +7,7 @@ Failures met while closing the lane testbench, in the order they were met.
 - Behavioural lane, tt: 36 errors at the demux with none at the slicer input. Which half holds the earlier bit of each pair within a word depends on the word clock's phase against the sample clocks. The script now checks both orders, reports the better one as the errors, and prints the other count beside it (errors_other_order), as the logic's word aligner will choose.
 - Behavioural lane, tt: 2 errors from unknown states in the stand-in slicer, whose outputs were gated by the same edge that updated its flip-flop. The stand-in now gates with a clock delayed by 3 ps. This concerned the stand-in only.
 - Behavioural clock path with transmission-line delays stalled ngspice (timestep too small). The stand-in delay line and pulse shaper now use XSPICE digital delays.
+- Lane with transistor transmitter, tt: the script read the chosen half order's figures from the last run of babrx-meas instead of the best one, so errors could be reported from the wrong order. It now keeps each run's figures with its count.
+- Lane with transistor transmitter, tt: the DFE thresholds came out equal (h1 of 0.1 mV) because the cursors of the conditional eyes were read at the sampling delay minus k UI, which are pre-cursors. They are now read at plus k UI.
+- Lane with transistor front end, tt: threshold codes 20 and 11, far below the data mid-level. The isolated calibration pulse was launched 0.85 ns into the run, while the transmitter's start-up transient was still decaying (17 mV falling to 8 mV), and the script read that tail as 24 negative post-cursors. The pulse is now launched after 14 clock periods.
+- Lane with transistor transmitter, tt: about 6 CPU minutes with only 56 transistors, 0.31 ps a time step. Half of each step's cost was the 1,430-element trace (two instances), and the rest the BSIM-CMG evaluations (about 37 us a device a step, measured on a 500-device inverter chain). KLU gave 20 % on the lane deck and was kept. The calibration decks now leave out the trace they do not use.

@@ -1,0 +1,34 @@
+# Clock path design notes
+
+Failures met while designing the clock receiver, delay line, spine and lane clock load, each with its cause and fix. Runs named "scratch" were hand-run decks outside the project.
+
+## Delay line
+
+- Scratch delay-line deck, tt: NMOS-only MOS caps moved the rising and falling edges differently (2.2 ps of duty shift for every 5 ps of delay), which over the full code range would have moved the duty by about 30 ps. Fix: every loaded node carries an NMOS and a PMOS cap of equal fins.
+- Scratch delay-line deck, tt, with a restoring inverter after every loaded node: all loaded nodes switched the same way for a given edge, so the stage asymmetry added up (clk high for 85 ps at code 0) and the clock died inside the line at code 63. Fix: loaded nodes come in pairs (one rising, one falling) with one restoring inverter after each pair.
+- Scratch delay-line deck, ss_hot, 2-fin drivers with 32 + 32 fins of rvt caps: even at code 0 the nodes needed 54 ps to swing and the clock was lost. An off MOS cap still shows about half of its on capacitance (0.72 fF against about 1.5 fF for 32 fins). Fix: slvt caps, which switch more capacitance for the same off load, 4-fin drivers and at most 24 fins a node.
+- Scratch delay-line deck, ss_hot, 3-fin drivers with 24 + 24 fins: the clock was lost at code 127 and code 63 to 64 stepped back by 1.7 ps. Fix: 4-fin drivers and the bits re-split so every pair carries 22 to 24 fins.
+- Scratch delay-line deck, ff_cold and ss_hot, binary weights: range 64.7 ps at ff_cold (3.5 % margin) and code 63 to 64 stepped back by 0.3 ps, because a bit on an early pair moves the delay less than the same fins on a late pair. Fix: bits 6, 5 and 4 carry 70, 34 and 17 units instead of 64, 32 and 16.
+- clock_path_codes.sp, tt, first version: code 63 to 64 stepped back by 15.6 ps. The 2-fin code inverters needed about 250 ps to move the channel charge of the NMOS caps, so the measured edge saw half-switched caps. Fix: code inverters sized with the caps they drive (24 fins for code6).
+- clock_path_codes.sp, ff_hot, 4 ps step limit: the run stopped on a too-small time step at a code_n node. Fix: 2 ps step limit in the deck.
+
+## Spine
+
+- Scratch spine deck, tt: true single-phase dividers left dynamic nodes floating at DC and the operating point failed. Fix: static transmission-gate flip-flops in a Johnson ring.
+- Scratch spine deck, tt and ss_hot, shaper at the root with a weak tree: the 30 ps high pulse was swallowed by the tree and the lane clocks did not toggle at ss_hot. Fix: a shorter stretch and a tree sized for 12 ps edges.
+- Scratch spine deck, ss_hot, NOR2 lane buffers: the series PMOS could not pull the lane clock above 0.5 V during the high phase. Fix: NAND2 and inverter, later moved to one shaper per phase at the root to save 128 devices.
+- Scratch spine deck, ff_cold and ss_hot, stretch from gate delays only: low phase 73 ps at ff_cold with a high phase of 35 ps at ss_hot, because the stretch grows 1.85 times from ff to ss. Fix: the stretch is a 3.5 kohm resistor into 16 + 16 fins of slvt caps, which grows 1.6 times, giving a low phase of 77 to 86 ps with ideal inputs.
+- clock_path_chain.sp, ss_hot, receiver with skewed second stage: both clocks came out of the delay line high for only 45 ps, the stretched copy of clkb fell before the next clk edge and the evaluation phase grew to 97 ps with a 28 ps high phase. Fix: symmetric receiver, with the operating point set by the testbench instead.
+
+## Receiver
+
+- clock_path_chain.sp, tt: with a weak cross-coupled latch on the receiver outputs the operating point sat at mid supply through the whole chain and failed. Fix: no latch.
+- Scratch receiver deck, ss_hot, DC-coupled design with two PMOS-input 5-transistor comparators: no output at 0.1 and 0.15 Vpp a leg, and the high time ran from 67 to 117 ps over the corners at 0.15 Vpp. Fix: back to the AC-coupled self-biased gain stages.
+- Scratch receiver deck, ss_cold, 10 kohm self-bias resistors: the lower gain lost the 0.1 Vpp input (high time 19 ps). Fix: 20 kohm with 10 fF coupling caps.
+- clock_path_chain.sp, tt: the receiver with offset shared the input source with the main receiver, so the line saw 25 ohm and clkb stuck at 0.7 V. Fix: its own source.
+
+## Testbench
+
+- clock_path_chain.sp, tt and ff_cold: the operating point failed with singular internal nodes of off MOS caps, whose drain node has no DC path. Fix: `.option rshunt=1e9` in every clock-path deck (0.7 nA a node).
+- clock_path_chain.sp, tt: with the symmetric receiver the operating point leaves the receiver outputs at mid supply and failed. Fix: `.ic` puts rx_clk at 0 and rx_clkb at vdd.
+- clock_path_chain.sp, ss_hot: the first odd lane phase after start is a period late, so counting edges from the start measured the wrong edge. Fix: the edge is followed from the input crossing after 370 ps through the delay line taps, each hop shorter than a period.

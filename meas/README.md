@@ -1,0 +1,71 @@
+# babrx-meas
+
+`babrx-meas` reads the waveforms that the testbenches write with ngspice and reduces them to the figures that signoff judges. The library under `meas/src` does the work, `meas/tools/babrx_meas.cpp` is the command, and `make meas` builds both into `build/bin`. It is plain C++17 with no libraries beyond the standard one.
+
+    babrx-meas SUBCOMMAND FILE [options]
+    babrx-meas SUBCOMMAND --help
+
+Every subcommand prints its figures as `name = number` lines on stdout, in SI units unless the name ends in a unit (`_mv`, `_pj`, `_mw`, `_pct`). Numbers on the command line may carry a SPICE scale suffix (`62.5p`, `350m`, `8g`). Column names are matched without regard to case and must be quoted in the shell, since they hold parentheses.
+
+## Input format
+
+The input is an ngspice `wrdata` file written with both options set:
+
+    set wr_singlescale
+    set wr_vecnames
+    wrdata lane.txt v(clk_word) v(q0e) i(vlane)
+
+The first line names the columns, and the first column is the scale (`time` or `frequency`). Each following line is one row of numbers separated by whitespace. In an .ac plot, ngspice 45 writes a complex vector as two adjacent columns under the same name (real, then imaginary) and a real vector such as `mag(v(out))` as one column. Commands that need a transfer function take the complex pair.
+
+The reader is strict. An empty file, a file without data rows, a first line of numbers, a repeated scale column, a missing column, a short or long row, a field that is not a number, a NaN or infinity, and a scale that goes backwards are all failures. A failure prints one message on stderr, prints no figure, and exits with code 2. Blank lines are skipped.
+
+## Subcommands
+
+| subcommand | measures | figures |
+|---|---|---|
+| `cursors` | single-bit pulse response of one column | `peak_time`, `h0`, `hm1`, `hm2`, `h1` .. `h8` |
+| `s21-pulse` | pulse response from .ac data by IFFT, against a transient pulse | `h0_ifft`, `peak_time_ifft`, `h0_tran`, `peak_time_tran`, `pulse_error_pct` |
+| `bits` | data recovered at the word clock, against PRBS7 or a bit file | `errors`, `bits`, `offset`, `words` |
+| `energy` | energy and average power of each supply over a window | `NAME_pj`, `NAME_mw`, `NAME_pj_per_bit`, `total_pj`, `total_mw`, `total_pj_per_bit` |
+| `worst` | worst of named values by magnitude, minimum or maximum | `worst`, `worst_name` |
+| `margin` | least sampling margin of a slicer input against its threshold | `margin_mv`, `margin_time`, `samples`, `errors`, `offset` |
+
+The counts of cursors are set by `--pre` and `--post`, and the `_pj_per_bit` figures appear only with `--bit-period` or `--bit-count`. Note that `worst_name` holds a name, not a number, and `--label` renames both lines.
+
+### Conventions
+
+- The main cursor is the largest excursion from the baseline after the launch time, refined by a parabola through three samples. Other cursors are read at whole UIs from it by linear interpolation, with the baseline removed.
+- `s21-pulse` uses H(f) = K x column / reference, where H is the far-end voltage over the source's open-circuit voltage. The scale K is always given. S21 of a 50 ohm system needs K = 0.5, and a ratio v(far)/v(src) needs K = 1. H is interpolated in magnitude and unwrapped phase, and a grid without a DC point takes the magnitude of its lowest frequency at DC. The trapezoid's width is measured between the 50 % points and its rise time from 0 to 100 %, as in an ngspice `pulse` source with `pw` = width - rise.
+- `pulse_error_pct` is the largest absolute difference between the two pulses, aligned by their peaks, over the window from `--window-pre` UI before to `--window-post` UI after the peak. It is taken at the transient's own time points and given as a percentage of the transient's main cursor.
+- PRBS7 is x^7 + x^6 + 1 with a[n] = a[n-6] xor a[n-7], period 127, starting from seven ones. This is the usual shift register with feedback from stages 6 and 7. Received bit i is compared with pattern bit (offset + i) modulo the period, and every rotation is tried. The error count of the best rotation is printed even when it is large.
+- A bit file holds `0` and `1` characters, and whitespace is ignored. It is taken as one period of a repeating pattern.
+- A supply delivers -v x i, because ngspice's i(vsource) is positive flowing into the source's + terminal.
+- In `margin`, bit 1 counts as +1 and bit 0 as -1. Sample k after the skipped ones is checked against pattern bit (offset + stride x k), so a half-rate slicer uses `--stride 2`.
+
+## Examples
+
+    babrx-meas cursors pulse.txt --column 'v(far1)' --ui 62.5p --launch 1n --baseline 0
+
+    babrx-meas s21-pulse ac.txt --column 'v(far1)' --reference 'v(near1)' --scale 1 \
+        --amplitude 0.3 --width 62.5p --rise 10p --launch 1n \
+        --tran tran.txt --tran-column 'v(far1)' --baseline 0 --write ifft.txt
+
+    babrx-meas bits lane.txt --clock 'v(clk_word)' --clock-threshold 0.35 \
+        --data 'v(q0e)' --data 'v(q0o)' --data 'v(q1e)' --data 'v(q1o)' \
+        --data 'v(q2e)' --data 'v(q2o)' --data 'v(q3e)' --data 'v(q3o)' \
+        --threshold 0.35 --skip-words 4
+
+    babrx-meas energy lane.txt --supply 'lane:v(vdd_lane):i(vlane)' \
+        --supply 'clk:0.7:i(vclk)' --from 20n --to 84n --bit-period 62.5p
+
+    babrx-meas worst --by abs --label offset_worst_mv eh=1.2 el=-2.5 oh=0.4 ol=2.1
+
+    babrx-meas margin lane.txt --column 'v(in)' --threshold 'v(ref_eh)' \
+        --clock 'v(lane_clk0)' --clock-threshold 0.35 --edge fall --aperture 5p \
+        --skip 8 --stride 2 --align
+
+The file written by `--write` is itself a wrdata file (columns `time` and `pulse`), so `cursors` can read it.
+
+## Tests
+
+`make test` runs `build/bin/meas-tests tests/cases/meas`. Each test prints one line, and the run ends with `N passed, N failed` and a non-zero exit when any failed. Every measurement is tested against a signal with a known answer, tight enough to catch a factor of 2, a swapped edge or a swapped sign. The RC case in `tests/cases/meas` was made by `rc_pulse.sp` there (tau = 20 ps) and is also checked against the closed-form pulse response. The garbled files there must each fail.
