@@ -90,15 +90,15 @@ lines += ["wrdata clocked.txt v(phi_even) v(phi_odd) v(clk_word) v(chosen_even) 
 open("clocked.sp", "w").write("\n".join(lines) + "\n")
 
 # SETUP ARRAY
-# One latch a lead time, so the setup search is one transient, not a loop of runs.
-leads = [x * 2.0 for x in range(-4, 9)]
+# One latch for each data arrival time, so the setup search is one transient, not a loop of runs.
+arrivals = [x * 2.0 for x in range(-4, 9)]
 close = 150.0
 extra = [f"Vclk clk_src 0 {pwl([(0, '{vdd}'), (100 - ramp / 2, '{vdd}'), (100 + ramp / 2, '0'), (close - ramp / 2, '0'), (close + ramp / 2, '{vdd}')])}"]
 probes = []
 for sense, (old, new) in (("rise", ("{vdd}", "0")), ("fall", ("0", "{vdd}"))):
-    for k, lead in enumerate(leads):
+    for k, arrival in enumerate(arrivals):
         tag = f"{sense}{k}"
-        edge = close - lead
+        edge = close - arrival
         extra += [
             f"Vd_{tag} d_src_{tag} 0 {pwl([(0, old), (edge - ramp / 2, old), (edge + ramp / 2, new)])}",
             f"Xd_{tag} d_src_{tag} d_{tag} vdd vss select_output",
@@ -110,8 +110,8 @@ for sense, (old, new) in (("rise", ("{vdd}", "0")), ("fall", ("0", "{vdd}"))):
             f"Cw_clk_{tag} clk_{tag} vss {{2f*cap_scale*wire_scale}}",
         ]
         probes += [f"v(d_{tag})", f"v(q_{tag})"]
-with open("leads.txt", "w") as f:
-    f.write(" ".join(str(x) for x in leads) + "\n")
+with open("arrivals.txt", "w") as f:
+    f.write(" ".join(str(x) for x in arrivals) + "\n")
 lines = deck("decision_loop_setup.sp", extra, 260.0)
 lines += ["wrdata setup.txt v(clk_rise0) " + " ".join(probes), 'echo "setup_end"', ".endc", ".end"]
 open("setup.sp", "w").write("\n".join(lines) + "\n")
@@ -185,13 +185,13 @@ figures = {}
 
 # LATCH SETUP
 time, columns = load("setup.txt", stops[1])
-leads_set = [float(x) for x in open("leads.txt").read().split()]
+arrivals_set = [float(x) for x in open("arrivals.txt").read().split()]
 close = [c for c in crossings(time, columns[0], mid) if c[1] < 0][0][0]
 setup = {}
 for s, sense in enumerate(("rise", "fall")):
     results = []
-    for k in range(len(leads_set)):
-        d, q = columns[1 + 2 * (s * len(leads_set) + k)], columns[2 + 2 * (s * len(leads_set) + k)]
+    for k in range(len(arrivals_set)):
+        d, q = columns[1 + 2 * (s * len(arrivals_set) + k)], columns[2 + 2 * (s * len(arrivals_set) + k)]
         edge = [e for e in crossings(time, d, mid) if e[0] > 50.0]
         if len(edge) != 1:
             sys.exit(f"decision_loop: setup copy {sense}{k} has no clean data edge")
@@ -199,12 +199,12 @@ for s, sense in enumerate(("rise", "fall")):
         results.append((close - edge[0][0], captured == (sense == "rise")))
     results.sort()
     if not results[-1][1]:
-        sys.exit(f"decision_loop: latch misses a {sense} edge even at the longest lead")
+        sys.exit(f"decision_loop: latch misses a {sense} edge even at the earliest arrival")
     passing = results[-1][0]
-    for lead, ok in reversed(results):
+    for arrival, ok in reversed(results):
         if not ok:
             break
-        passing = lead
+        passing = arrival
     setup[sense] = passing
 figures["latch_setup_ps"] = max(setup.values())
 

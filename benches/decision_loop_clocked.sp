@@ -19,7 +19,7 @@ Cw_phi_odd phi_odd vss {2f*cap_scale*wire_scale}
 Cw_clk_word clk_word vss {2f*cap_scale*wire_scale}
 
 * SLICER OUTPUTS
-* Each source sits behind 1 kohm, about the output resistance of a 2-fin slicer output inverter at ss.
+* The ramps behind 1 kohm stand for the slicer output stages.
 Rseh_p seh_p_src seh_p {1k*res_scale}
 Rseh_n seh_n_src seh_n {1k*res_scale}
 Rsel_p sel_p_src sel_p {1k*res_scale}

@@ -216,6 +216,30 @@ def tie_clock(value, width):
     return ["vdd_clk" if value >> bit & 1 else "0" for bit in reversed(range(width))]
 
 
+def data_path(suffix):
+    """Data transmitter, victim trace with its aggressors' ends, and the pads, for one copy."""
+    x = suffix
+    r = f"{SOURCE_OHM}"
+    return f"""
+* FAR-END DATA TRANSMITTER{x.upper()}
+Rd_even{x} d_even_src{x} d_even{x} {r}
+Rd_odd{x} d_odd_src{x} d_odd{x} {r}
+Xtx_mux{x} d_even{x} d_odd{x} tx_clk tx_clkb tx_out{x} vdd_txd 0 tx_mux
+Xtx_data{x} tx_out{x} tx_pad{x} vdd_txd 0 tx_driver
+Xtx_pad{x} tx_pad{x} 0 pad
+
+* AGGRESSORS{x.upper()}
+Ragg0{x} agg0_src{x} agg0_near{x} {r}
+Ragg2{x} agg2_src{x} agg2_near{x} {r}
+
+* DATA TRACE{x.upper()}
+Xtrace{x} agg0_near{x} tx_pad{x} agg2_near{x} agg0_far{x} rx_pad{x} agg2_far{x} trace
+Ragg0_far{x} agg0_far{x} 0 50
+Ragg2_far{x} agg2_far{x} 0 50
+Xrx_pad{x} rx_pad{x} 0 pad
+"""
+
+
 def far_end(vdd, data=True, clock=True):
     """Transmitter clock, victim and clock-pair traces, pads and terminations."""
     r = f"{SOURCE_OHM}"
@@ -227,24 +251,7 @@ Rtx_clk tx_clk_src tx_clk {r}
 Rtx_clkb tx_clkb_src tx_clkb {r}
 """
     if data:
-        text += f"""
-* FAR-END DATA TRANSMITTER
-Rd_even d_even_src d_even {r}
-Rd_odd d_odd_src d_odd {r}
-Xtx_mux d_even d_odd tx_clk tx_clkb tx_out vdd_txd 0 tx_mux
-Xtx_data tx_out tx_pad vdd_txd 0 tx_driver
-Xtx_pad tx_pad 0 pad
-
-* AGGRESSORS
-Ragg0 agg0_src agg0_near {r}
-Ragg2 agg2_src agg2_near {r}
-
-* DATA TRACE
-Xtrace agg0_near tx_pad agg2_near agg0_far rx_pad agg2_far trace
-Ragg0_far agg0_far 0 50
-Ragg2_far agg2_far 0 50
-Xrx_pad rx_pad 0 pad
-"""
+        text += data_path("")
     if clock:
         text += f"""
 * FORWARDED CLOCK
@@ -287,7 +294,7 @@ def calibrate_clock(workdir, top, vdd, codes):
 {clock_path_instance(code, 8)}
 Xload0 lane_clk0 lane_clkb0 vdd_lane 0 lane_clock_load
 {replica_loads()}
-.tran 1p 1.6n
+.tran 2p 1.8n
 .control
 run
 set wr_singlescale
@@ -298,14 +305,15 @@ echo clock_calibration_done
 .end
 """
         run_spice(workdir, f"clock_{code}.sp", deck, "clock_calibration_done")
-        table = read_table(workdir / f"clock_{code}.txt", 1.6e-9)
+        table = read_table(workdir / f"clock_{code}.txt", 1.8e-9)
         t = table["time"]
-        source = [x for x in crossings(t, table["v(tx_clk_src)"], vdd / 2, True) if x > 0.9e-9]
-        even = [x for x in crossings(t, table["v(lane_clk0)"], vdd / 2, False) if x > source[0]]
-        odd = [x for x in crossings(t, table["v(lane_clkb0)"], vdd / 2, False) if x > source[0]]
+        # Only the phase matters to the code choice, so take the settled last edges modulo the period.
+        source = crossings(t, table["v(tx_clk_src)"], vdd / 2, True)
+        even = [x for x in crossings(t, table["v(lane_clk0)"], vdd / 2, False) if x > 1.1e-9]
+        odd = [x for x in crossings(t, table["v(lane_clkb0)"], vdd / 2, False) if x > 1.1e-9]
         if not source or not even or not odd:
             fail(f"clock calibration at code {code} found no edges")
-        results[code] = ((even[0] - source[0]) % PERIOD, (odd[0] - source[0]) % PERIOD)
+        results[code] = ((even[-1] - source[0]) % PERIOD, (odd[-1] - source[0]) % PERIOD)
     return results
 
 
@@ -315,41 +323,51 @@ def calibrate_data(workdir, top, vdd):
     pulse_launch = CLOCK_START + launch_cycle * PERIOD
     even = [1 if k == launch_cycle else 0 for k in range(60)]
     times = [CLOCK_START + k * PERIOD - UI for k in range(60)]
-    aggressor_edge = pulse_launch + 2.0e-9
-    codes = {"eh": 64, "el": 64, "oh": 64, "ol": 64}
-    trims = {"eh": 0, "el": 0, "oh": 0, "ol": 0}
+    aggressor_edge = pulse_launch
+    stop = pulse_launch + 3.0e-9
+    copies = ""
+    for x in ("", "_quiet", "_aggressor"):
+        copies += data_path(x)
+        copies += f"Xinput{x} rx_pad{x} 0 vref_mid{x} in{x} vdd_lane 0 rx_input\n"
+        copies += f"Xladder{x} vdd_lane 0 vref_mid{x} vref_hi{x} vref_ladder\n"
+        for name in ("eh", "el", "oh", "ol"):
+            copies += (f"Xslicer_{name}{x} in{x} vref_mid{x} vdd_lane 0 0 0 0 0 0 "
+                       f"{name}_p{x} {name}_n{x} vdd_lane 0 slicer\n")
+        copies += f"Vd_odd{x} d_odd_src{x} 0 0\nVagg2{x} agg2_src{x} 0 0\n"
     deck = f"""lane data calibration
 {top}
-{far_end(vdd, clock=False)}
+{far_end(vdd, data=False, clock=False)}
 {supplies(vdd)}
+* The quiet copy starts up exactly as the driven one, so their difference holds no start-up tail.
+* The slicers load the input net in their reset phase, as they do between decisions.
+{copies}
 {pwl("Vd_even", "d_even_src", even, times, vdd)}
-Vd_odd d_odd_src 0 0
-Vagg0 agg0_src 0 pwl(0 0 {aggressor_edge - EDGE / 2} 0 {aggressor_edge + EDGE / 2} {vdd})
-Vagg2 agg2_src 0 0
-{lane_instance(codes, trims)}
-Vphi_even lane_clk0 0 {vdd}
-Vphi_odd lane_clkb0 0 {vdd}
-Vword clk_word 0 0
-.tran 1p {aggressor_edge + 1.2e-9}
+Vd_even_quiet d_even_src_quiet 0 0
+Vd_even_aggressor d_even_src_aggressor 0 0
+Vagg0 agg0_src 0 0
+Vagg0_quiet agg0_src_quiet 0 0
+Vagg0_aggressor agg0_src_aggressor 0 pwl(0 0 {aggressor_edge - EDGE / 2} 0 {aggressor_edge + EDGE / 2} {vdd})
+.tran 2p {stop}
 .control
 run
 set wr_singlescale
 set wr_vecnames
-wrdata data_cal.txt v(xlane.in) v(xlane.vref_mid) v(xlane.vref_hi)
+wrdata data_cal.txt v(in) v(in_quiet) v(in_aggressor) v(vref_mid) v(vref_hi)
 echo data_calibration_done
 .endc
 .end
 """
     run_spice(workdir, "data_cal.sp", deck, "data_calibration_done")
-    table = read_table(workdir / "data_cal.txt", aggressor_edge + 1.2e-9)
-    t, v = table["time"], table["v(xlane.in)"]
-    base = interpolate(t, v, pulse_launch - 0.1e-9)
-    pulse = lambda x: interpolate(t, v, x) - base if x > pulse_launch - 0.2e-9 else 0.0
-    fext_base = interpolate(t, v, aggressor_edge - 0.05e-9)
-    fext_window = [(x, y - fext_base) for x, y in zip(t, v) if aggressor_edge < x < aggressor_edge + 1.0e-9]
+    table = read_table(workdir / "data_cal.txt", stop)
+    t = table["time"]
+    v = [a - b for a, b in zip(table["v(in)"], table["v(in_quiet)"])]
+    base = table["v(in_quiet)"][-1]
+    pulse = lambda x: interpolate(t, v, x) if x > pulse_launch - 0.2e-9 else 0.0
+    fext = [a - b for a, b in zip(table["v(in_aggressor)"], table["v(in_quiet)"])]
+    fext_window = [(x, y) for x, y in zip(t, fext) if aggressor_edge < x < aggressor_edge + 1.0e-9]
     peak_time, peak = max(fext_window, key=lambda p: abs(p[1]))
-    vref_hi = interpolate(t, table["v(xlane.vref_hi)"], pulse_launch)
-    vref_mid = interpolate(t, table["v(xlane.vref_mid)"], pulse_launch)
+    vref_hi = interpolate(t, table["v(vref_hi)"], pulse_launch)
+    vref_mid = interpolate(t, table["v(vref_mid)"], pulse_launch)
     return {
         "pulse": pulse, "launch": pulse_launch, "base": base,
         "fext_delay": peak_time - aggressor_edge, "fext_peak": peak,
@@ -359,7 +377,7 @@ echo data_calibration_done
 
 def conditional_eyes(pulse, launch, delay, base):
     """Levels of a periodic PRBS7 at one sampling delay, split by the previous bit."""
-    cursors = {k: pulse(launch + delay + k * UI) for k in range(-2, 24)}
+    cursors = {k: pulse(launch + delay + k * UI) for k in range(-2, 36)}
     bits = prbs7(127)
     groups = {(b, p): [] for b in (0, 1) for p in (0, 1)}
     for n in range(127):
@@ -432,10 +450,11 @@ def main():
     aggressor_phase = (delay - cal["fext_delay"]) % UI
 
     # LANE RUN
-    settle_words = 4
-    compared_words = 17
-    tail = 2 * WORD
-    stop = CLOCK_START + (settle_words + compared_words) * WORD + tail
+    # The run starts from the supplies, so the clock path and the demux pipeline need about 2 ns
+    # before the first clean word at the slow corners.
+    compare_from = 2.0e-9
+    compared_words = 16
+    stop = compare_from + compared_words * WORD + 0.35e-9
     serial_count = int(stop / UI) + 4
     bits = prbs7(serial_count)
     even, odd = bits[0::2], bits[1::2]
@@ -445,9 +464,12 @@ def main():
     agg0 = prbs(9, (9, 5), serial_count + 8)
     agg2 = prbs(11, (11, 9), serial_count + 8)
     agg_times = [CLOCK_START + aggressor_phase + (n + 1) * UI for n in range(serial_count + 8)]
-    energy_from = CLOCK_START + settle_words * WORD
-    energy_to = energy_from + 16 * WORD
+    energy_from = compare_from
+    energy_to = energy_from + compared_words * WORD
 
+    references = ".ic " + " ".join(
+        [f"v(xlane.vref_mid)={cal['vref_mid']:.5f}", f"v(xlane.vref_hi)={cal['vref_hi']:.5f}"]
+        + [f"v(xlane.ref_{key})={cal['vref_hi'] * codes[key] / 128:.5f}" for key in codes])
     deck = f"""babrx lane at {os.environ.get('SIGNOFF_CORNER', 'tt')}
 {top}
 {far_end(vdd)}
@@ -459,7 +481,10 @@ def main():
 {lane_instance(codes, trims)}
 {clock_path_instance(delay_code, skew_code)}
 {replica_loads()}
-.tran 1p {stop}
+* The latches of the demux and the MOS caps of the clock path leave no operating point at some
+* corners, so the run starts from the supplies with the slow reference nets at their settled values.
+{references}
+.tran 2p {stop} uic
 .control
 run
 set wr_singlescale
@@ -472,6 +497,9 @@ echo lane_done
     run_spice(workdir, "lane.sp", deck, "lane_done")
 
     # BITS AND ENERGY
+    table = read_table(workdir / "lane.txt", stop)
+    settle_words = len([x for x in crossings(table["time"], table["v(clk_word)"], vdd / 2, True)
+                        if x < compare_from])
     # The half that samples first within a word depends on the word clock's phase, as it does for
     # the logic's aligner, so both orders are checked and the better one is reported with the other.
     results = []

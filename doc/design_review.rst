@@ -71,7 +71,7 @@ column.
      - A skew code moves clkb against clk, set from the duty error at the corner and seed. The
        receiver is AC coupled after its pair, which removes most of the offset's effect.
      - Bench ``clock_path`` prints ``duty_error_ps`` without and with a 12 mV offset on the pair.
-       The lane with mismatch is not run yet (``babrx:lane_mismatch``).
+       The lane with mismatch is not run yet (``lane_mismatch``).
    * - DR8
      - String DACs and full replica clock loads make the lane 2,000 to 2,600 devices, about
        10 CPU minutes a corner.

@@ -49,7 +49,14 @@ Capacitors on a side slow that side down, which moves the trip point toward the 
 | 1 | xa (in side) | down, about 2 mV a step | above ref |
 | 0 | xb (ref side) | up, about 2 mV a step | below ref |
 
-The step shrinks at high codes because the added capacitance lowers the sensitivity, and the MSB capacitor is raised to keep the code monotonic. The range also falls with the input common mode (the overdrive of the pair shrinks).
+The step shrinks at high codes because the added capacitance lowers the sensitivity, and the MSB capacitor is raised to keep the code monotonic. The range also falls as the input common mode rises, because the overdrive of the pair shrinks.
+
+A sweep of all 63 codes at ref 0.15 V (bench slicer with SLICER_TRIM_SWEEP=1, schematic) found the code monotonic at tt and ss_cold. The largest step is at the MSB carry (code 15 to 16), and the smallest near full scale.
+
+| Corner | Trip point at code -31 / 0 / +31 (mV) | Smallest step (mV) | Largest step (mV) |
+|---|---|---|---|
+| tt | +54.9 / -0.8 / -62.3 | 1.5 | 3.2 |
+| ss_cold | +50.8 / -0.4 / -56.9 | 0.7 | 3.7 |
 
 ## Results
 
@@ -69,7 +76,7 @@ Every figure comes from bench slicer (benches/slicer.sh), schematic, run with `s
 | kickback_in_fc, 50 ohm source (fC) | 0.35 | 0.29 | 0.30 | 0.44 | 0.45 |
 | kickback_ref_fc, 2.4 kohm source (fC) | 0.40 | 0.32 | 0.32 | 0.51 | 0.51 |
 
-Rows latch_delay (60 ps) and latch_delay_stretch (50 ps) hold at ss_hot and ss_cold. The worst case is always the rising q at ref 0.27 V, with the capacitors on the ref side. The search resolution is 0.47 mV for the code-0, hysteresis and LSB cases and 0.94 mV for full-scale codes.
+Rows latch_delay (60 ps) and latch_delay_stretch (50 ps) hold at ss_hot and ss_cold. The worst case is always the rising q at ref 0.27 V, with the capacitors on the ref side, and it ends at least 35 ps before the 75 ps low phase does. The decision is taken about 3 to 6 ps after the falling clk edge, over a window of 3 to 6 ps. The search resolution is 0.47 mV for the code-0, hysteresis and LSB cases and 0.94 mV for full-scale codes.
 
 ## How the bench measures
 
@@ -80,18 +87,18 @@ Rows latch_delay (60 ps) and latch_delay_stretch (50 ps) hold at ss_hot and ss_c
 - clk_to_q is measured from clk at vdd/2 to q at vdd/2, with the previous decision opposite and the input 20 mV beyond the trip point. For the worst case the full-scale code (31) puts the capacitors on the side that must win, and the trip point is the one that code gives, as in a slicer whose own offset the code cancels. This is checked at ref 0.03, 0.15 and 0.27 V and in both directions. clk_to_q_typ_ps uses code 0 at ref 0.15 V.
 - The bench fails if q has not moved before clk rises, if q does not hold its value 45 ps into the following reset, or if the low phase exceeds 75.5 ps.
 - Offsets are found by bisection of the input, counted by iterations (6 for codes 0 and 1, 7 for full scale). The hysteresis is the code-0 trip point after a low decision less the one after a high decision.
-- The aperture cases step the input by 80 mV across the trip point and bisect the step time. sampling_delay_ps is the middle of the two times, and aperture_ps is their distance.
+- The aperture cases step the input by 80 mV across the trip point and bisect the step time (6 iterations over 30 ps). The decision turns when three quarters, or one quarter, of the sampling weight lies after the step. sampling_delay_ps is the middle of the two step times after the clk edge, and aperture_ps is their distance.
 - Kickback is the charge from each input source, integrated over the low phase, with code 0 and in 20 mV above ref. It returns in the reset phase.
 - A run that stops on "timestep too small" is repeated once with Gear integration. A run that does not reach its end marker, or a missing measure, fails the bench.
-- The bench takes about 40 to 60 CPU seconds a corner.
+- The bench takes 50 to 70 CPU seconds a corner on a shared machine.
 
-Setting SLICER_TRIM_SWEEP=1 makes the bench search all 63 codes at ref 0.15 V, print each trip point and check that the code is monotonic. This takes about 6 CPU minutes and is not part of signoff.
+Setting SLICER_TRIM_SWEEP=1 makes the bench search all 63 codes at ref 0.15 V (9 iterations each), print each trip point and check that the code is monotonic. This takes 13 to 16 CPU minutes and is not part of signoff.
 
 ## Loads and counts
 
 | Item | Value |
 |---|---|
-| Gates on clk | 44 fins: 32 pmos_slvt (tail), 12 nmos_slvt (reset) |
+| Gates on clk | 44 fins, 32 pmos_slvt in the tail and 12 nmos_slvt in the reset devices |
 | clk pin capacitance, tt | 1.5 fF in reset, 2.4 fF in evaluation |
 | in and ref capacitance each, tt | 0.35 fF in reset, 1.05 fF after a decision |
 | slicer | 53 transistors, 10 trim capacitors, 24 wire loads |

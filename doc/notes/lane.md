@@ -11,3 +11,8 @@ Failures met while closing the lane testbench, in the order they were met.
 - Lane with transistor transmitter, tt: the DFE thresholds came out equal (h1 of 0.1 mV) because the cursors of the conditional eyes were read at the sampling delay minus k UI, which are pre-cursors. They are now read at plus k UI.
 - Lane with transistor front end, tt: threshold codes 20 and 11, far below the data mid-level. The isolated calibration pulse was launched 0.85 ns into the run, while the transmitter's start-up transient was still decaying (17 mV falling to 8 mV), and the script read that tail as 24 negative post-cursors. The pulse is now launched after 14 clock periods.
 - Lane with transistor transmitter, tt: about 6 CPU minutes with only 56 transistors, 0.31 ps a time step. Half of each step's cost was the 1,430-element trace (two instances), and the rest the BSIM-CMG evaluations (about 37 us a device a step, measured on a 500-device inverter chain). KLU gave 20 % on the lane deck and was kept. The calibration decks now leave out the trace they do not use.
+- Swap order: every cell a stand-in (0 errors), then trace and pad (0 errors), then tx_mux and tx_driver (0 errors), then rx_input, vref_ladder and threshold_dac (the threshold failure above, then 0 errors), then the nine remaining cells together: slicer, sr_latch, dfe_select, decision_latch, demux, clock_receiver, delay_line, clock_spine and lane_clock_load. The last step was one swap, not nine, because each of those cells had already passed its own block testbench with its real neighbours.
+- Whole transistor lane, tt: the operating point failed (nan on every node). The demux's stacked dynamic nodes and the clock path's MOS capacitors have no DC path while the clocks stand still, and the AC-coupled clock receiver rests at mid supply. A 1 Gohm shunt on every node (rshunt) and a defined start for the receiver's outputs fixed tt.
+- Whole transistor lane, ff_hot: the operating point still failed with the shunt, and stand-in swaps showed the demux to be the cause. Gmin, iteration limits and node sets on the latches did not help. The lane run now starts from the supplies (uic), with vref_mid, vref_hi and the four DAC outputs set to their settled values from the data run, because their time constants are 10 to 20 ns.
+- Whole transistor lane, ss_hot and ss_cold: the clock calibration found no sample-clock edge after the source edge it started from, because the insertion delay is over 400 ps at ss. Only the phase matters to the code choice, so the script now takes the last settled edges modulo the clock period.
+- Lane runs at tt took 879 CPU seconds with a 1 ps step limit. The step limit is now 2 ps (the delay line stops at 4 ps), which moved the clock calibration's phase by 0.4 ps and cut its time steps by 37 %. The calibration runs were also cut to the parts they measure.

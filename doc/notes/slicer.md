@@ -1,6 +1,6 @@
 # Slicer design notes
 
-Failures met while designing the slicer, the SR latch and their testbench, in the order they were met. Scratch runs used the decks that benches/slicer.sh writes, with a hand-made corner header.
+Failures met while designing the slicer, the SR latch and their testbench, in the order they were met. Early runs used scratch decks built like the offset and delay decks of benches/slicer.sh, with a hand-made corner header.
 
 - First trim (a bit switch and a sign switch in series from xa to a capacitor), offset search at tt: code 1 moved the trip point by 6.3 mV and code 2 by 7.6 mV, so the code was not monotonic. The on-state channel and junctions of a 1-fin switch on xa are worth about 4 mV by themselves. The capacitors now sit on xa and the switches on their bottom plates.
 - Coupling capacitors behind the same two-switch chain, offset search at tt: codes 1, 2 and 4 all gave 3.8 mV. The sign switch alone changed what the off chains coupled onto xa, so the offset followed the sign bit and not the code. Each side and bit now has a single switch driven from a decoded enable.
@@ -9,7 +9,7 @@ Failures met while designing the slicer, the SR latch and their testbench, in th
 - Offset search at ss_cold with a NOR latch: the code-0 offset was -10 mV. The NOR latch loaded outn with 6 fins and outp with 4. Both latch inputs now see the same gates.
 - slicer_delay.sp at ss_cold with the first sizing (8-fin input devices, 16-fin tail, lvt cross PMOS, 1:1 latch input inverters): clk_to_q_ps was 64 ps, at ref 0.27 V with the capacitors on outp's side. Integration took 29 ps and the latch 19 ps. The input devices went to 16 fins, the tail to 32 fins, the cross PMOS to slvt and the latch input inverters were skewed toward an early fall, which gave 38.6 ps.
 - Bench at ss_cold: phi's low phase at the pin measured 75.5 ps and failed its own check. The source low time went from 64 ps to 63.5 ps.
-- Bench at tt, ss_cold: 64 to 91 CPU seconds a corner. The searches now drop cases whose iterations are spent, search full-scale codes on one side of zero only, and run at a 2 ps step. It takes 40 to 60 s on a loaded machine.
+- Bench at tt, ss_cold: 64 to 91 CPU seconds a corner. The searches now drop cases whose iterations are spent, search full-scale codes on one side of zero only, and run at a 2 ps step. It now takes 50 to 70 CPU seconds a corner on a shared machine.
 - Bench at ss_hot: hysteresis of 1.9 mV between a previous high and a previous low decision. The 2-fin lvt output reset left outp or outn above ground at the next edge. The output reset devices are now slvt, which gave 0.5 mV or less.
 - slicer_delay.sp at tt: the hold check found no value of q after the measure named q_rise_003, because a measure result shadows the node voltage of the same name. The measure is now named decided_rise_003.
 - slicer_offset_0.sp at ff_cold: "timestep too small" at a latch node near a near-metastable decision, first with a 3 ps step and then once at 2 ps. Every deck now carries cshunt of 0.01 fF, and a stalled run is repeated once with Gear integration.
