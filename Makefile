@@ -29,8 +29,17 @@ $(BIN)/meas-tests: $(MEAS_LIB) $(MEAS_HDR) $(MEAS_TESTS) $(MEAS_TEST_HDR)
 	@mkdir -p $(BIN)
 	$(CXX) $(CXXFLAGS) -Imeas/include -o $@ $(MEAS_LIB) $(MEAS_TESTS)
 
-test: meas
-	$(BIN)/meas-tests tests/cases/meas
+# The RC waveforms of the tests are made here from their deck rather than committed.
+CASES := build/cases/meas
+
+$(CASES)/rc_tran.txt: tests/cases/meas/rc_pulse.sp $(wildcard tests/cases/meas/*.txt)
+	rm -rf $(CASES) && mkdir -p $(CASES)
+	cp tests/cases/meas/* $(CASES)/
+	cd $(CASES) && ngspice -b rc_pulse.sp > rc_pulse.log 2>&1
+	test -s $(CASES)/rc_ac.txt && test -s $(CASES)/rc_tran.txt
+
+test: meas $(CASES)/rc_tran.txt
+	$(BIN)/meas-tests $(CASES)
 
 clean:
 	rm -rf build

@@ -68,4 +68,4 @@ The file written by `--write` is itself a wrdata file (columns `time` and `pulse
 
 ## Tests
 
-`make test` runs `build/bin/meas-tests tests/cases/meas`. Each test prints one line, and the run ends with `N passed, N failed` and a non-zero exit when any failed. Every measurement is tested against a signal with a known answer, tight enough to catch a factor of 2, a swapped edge or a swapped sign. The RC case in `tests/cases/meas` was made by `rc_pulse.sp` there (tau = 20 ps) and is also checked against the closed-form pulse response. The garbled files there must each fail.
+`make test` copies `tests/cases/meas` to `build/cases/meas`, runs `rc_pulse.sp` there with ngspice to make `rc_ac.txt` and `rc_tran.txt`, and runs `build/bin/meas-tests build/cases/meas`. Each test prints one line, and the run ends with `N passed, N failed` and a non-zero exit when any failed. Every measurement is tested against a signal with a known answer, tight enough to catch a factor of 2, a swapped edge or a swapped sign. The RC case comes from `rc_pulse.sp` (tau = 20 ps) and is also checked against the closed-form pulse response. The garbled files there must each fail.
