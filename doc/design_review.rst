@@ -24,8 +24,8 @@ column.
      - The decision is held in a latch that is transparent only in its own half's reset phase, so
        the loop is select plus latch D to Q.
      - Bench ``decision_loop`` prints ``capture_slack_ps`` and ``loop_slack_ps`` with real loads,
-       held by the rows ``decision_capture_slack`` and ``decision_loop_slack`` at ss_hot and ss_cold.
-       The lane at every corner (``babrx:spec:prbs_errors``).
+       held by the rows ``decision_capture_slack`` and ``decision_loop_slack`` at every corner.
+       The lane at every corner (row ``prbs_errors``), without mismatch so far.
    * - DR2
      - The slicer at 20 mV with full-scale trim on the weaker side takes about 66 ps at ss_cold,
        longer than a 62.5 ps evaluation phase, so the SR latch keeps the old bit.
