@@ -29,9 +29,31 @@ Each leaf block is one hand-written subcircuit in `circuits/`, with the reason f
 
 ## Results
 
-Every figure below is from the schematic (no layout is drawn) and names the testbench and corner that made it. Runs were made with `signoff sim signoff/babrx.toml BENCH --corner CORNER` unless stated. No row of the model is met yet, because the model is not built.
+Every figure below is from the schematic (no layout is drawn), from one run of `.ci/run` (which runs `signoff run signoff/babrx.toml`) on a clean clone, made just before this table was written. Only documents changed after that run. Limits are the specification's, or for the project's own rows the plan's budgets.
 
-RESULTS_TABLE
+| Figure | Result | Limit | Testbench and corner |
+|---|---|---|---|
+| PRBS7 errors, transistor lane, both aggressors | 0 in 136 bits at tt, 0 in 128 to 136 bits at ss_hot, ss_cold, ff_hot and ff_cold | 0 in 127 or more | lane, every corner |
+| Codes trained by the logic on the model | no (`trained = 0`), codes from the lane's own calibration runs | yes | lane, open |
+| Energy, module accounting (16 lanes and the shared clock path) | 0.232 pJ/bit | 0.6 (stretch 0.45) | lane, tt |
+| Energy with the whole clock path charged to one lane | 0.795 pJ/bit | reported | lane, tt |
+| Transistors in the lane run, CPU time of the bench | 1,195 and 786 s (629 to 887 s at the other corners) | plan: about 1,000 and 360 s | lane, tt |
+| Trace loss at 8 GHz, pads excluded | 8.151 dB | 8.0 to 8.3 | channel, tt |
+| Far-end crosstalk at 8 GHz, each aggressor | -25.80 dB | -26.0 to -25.5 | channel, tt |
+| Main cursor and h1 over the DC level | 0.676 and 0.183 | main cursor about 0.58 or more (plan) | channel, tt |
+| Pulse against the FFT of S21 | 0.23 % of the main cursor | | channel, tt |
+| DFE-on eye at 1e-15, hand estimate from the cursors | 27.7 mV at tt, 18.1 mV at ss | 40 mV (row is the model's, open) | channel, tt and ss (doc/channel.md) |
+| Clock edge to SR latch output at 20 mV | 39.0 ps (38.0 ps at ss_hot) | 60 ps (stretch 50 ps) | slicer, ss_cold |
+| 1 UI loop slack, select and decision latch | 13.9 ps | 0 or more | decision_loop, ss_hot |
+| 2 UI capture slack | 34.4 ps | 0 or more | decision_loop, ss_hot |
+| Demux word outputs around the rising edge of clk_word | 56.2 ps before, 320.8 ps after | 0 or more | decision_loop, ss_hot and ff_cold |
+| Slicer evaluation phase, worst lane | 77.3 ps | 75 ps or more | clock_path, ff_hot |
+| Delay line range | 69.0 ps | 62.5 ps or more | clock_path, ff_cold |
+| Delay line step, largest at the measured carries | 1.58 ps | 2 ps or less | clock_path, ss_hot |
+| Threshold DAC step, other three DACs connected | 2.07 to 2.35 mV, no move from the other codes | monotonic, 1 mV cross move or less | front_end, ss_hot to ff_cold |
+| Input bump from 1 fC of kickback, calibration and operation | 6.13 and 6.10 mV | | front_end, tt |
+
+The lane runs without mismatch, so its zero errors say nothing yet about the named seeds. A run of 128 to 136 bits proves no low error rate, and ngspice's devices are silent in transient.
 
 ## Running
 
@@ -43,7 +65,7 @@ The tests of the measurement code:
 
     make test
 
-`make blocks CORNER=ss_hot` runs the block testbenches at one corner. `.ci/run` builds everything, runs `make test` and then `signoff run` on each configuration in `signoff/`.
+`make blocks CORNER=ss_hot` runs the block testbenches at one corner. The plots in `doc/plots` are made by `benches/plot_channel.py` and `benches/plot_lane_eye.py`, which need matplotlib and are not part of CI. `.ci/run` builds everything, runs `make test` and then `signoff run` on each configuration in `signoff/`.
 
 ## Sign-off
 
@@ -51,11 +73,13 @@ The project needs the `signoff` command, which is installed on the design machin
 
 ## Status
 
-The lane at tt is closed on transistors. The following are not built or not met yet, and each is in `signoff/pending`:
+The lane is closed on transistors at all five corners, without mismatch. The following are not built or not met yet, and each is in `signoff/pending`:
 
 - The logic, the C++ model and training. The lane therefore prints `trained = 0`, and its codes come from its own calibration runs at the corner (absolute delays from the sources to the slicers' clock pins and input, cursors of the pulse at the slicer input). Offset trims are at code 0.
 - The transistor lane runs without mismatch. The 12 mV sigma input-pair offsets from the named seeds are not applied yet.
-- The offset and threshold testbenches through the slicer, the lane at the slow and fast corners, and the four planted faults.
+- The offset and threshold testbenches through the slicer, `make model`, `make train`, `make wireload2x`, `make datasheet`, and the four planted faults.
 - The eye budget recomputed from the channel's cursors gives about 18 mV at ss against the 40 mV row (doc/channel.md), mainly from far-end crosstalk. Passive RC peaking ahead of the slicers is the first attempt planned.
 
-CI_TIME
+## CI time
+
+The whole of `.ci/run` took 1,013 s (about 17 minutes) on 8 cores in the run above, of which the spec check of `signoff run` took 926 s. The five lane runs dominate it, one a corner in parallel.

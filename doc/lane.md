@@ -20,14 +20,18 @@ The logic that will train the codes is not built, so the script sets them from t
 
 Both halves see the same thresholds. Trims are at code 0. Which half holds the earlier bit of each pair within a word depends on the word clock's phase, so both orders are compared and the better is reported, with the other count beside it (`errors_other_order`), as the logic's word aligner will choose.
 
+## Start-up
+
+The demux's dynamic nodes and the clock path's MOS capacitors leave no operating point at some corners, so the lane run starts from the supplies (uic). The slow reference nets (vref_mid, vref_hi and the four DAC outputs) start at their settled values from the data run, and the receiver's outputs at opposite rails. The comparison starts 2 ns into the run, once the clock path and the demux pipeline have settled at every corner.
+
 ## Figures
 
 | Figure | Meaning |
 |---|---|
-| errors, bits | bit errors and bits compared after 2 words of settling (at least 127) |
+| errors, bits | bit errors and bits compared in the 16 words after the first 2 ns (at least 127) |
 | aggressors | aggressors switching during the run |
 | trained | 1 when the codes come from training on the model; 0 now |
-| energy_pj_per_bit | the module's energy, (16 (P_txd + P_lane) + P_clk + P_txc) / (16 x 16 Gb/s), over 16 words |
+| energy_pj_per_bit | the module's energy, (16 (P_txd + P_lane) + P_clk + P_txc) / (16 x 16 Gb/s), over the same 16 words |
 | energy_one_lane_pj_per_bit | the same with the whole clock path and clock transmitter charged to one lane |
 | devices, cpu_seconds | transistors in the lane run (replica loads included) and the CPU time of all runs of the bench |
 | delay_code, threshold_code_* | codes used |

@@ -16,3 +16,5 @@ Failures met while closing the lane testbench, in the order they were met.
 - Whole transistor lane, ff_hot: the operating point still failed with the shunt, and stand-in swaps showed the demux to be the cause. Gmin, iteration limits and node sets on the latches did not help. The lane run now starts from the supplies (uic), with vref_mid, vref_hi and the four DAC outputs set to their settled values from the data run, because their time constants are 10 to 20 ns.
 - Whole transistor lane, ss_hot and ss_cold: the clock calibration found no sample-clock edge after the source edge it started from, because the insertion delay is over 400 ps at ss. Only the phase matters to the code choice, so the script now takes the last settled edges modulo the clock period.
 - Lane runs at tt took 879 CPU seconds with a 1 ps step limit. The step limit is now 2 ps (the delay line stops at 4 ps), which moved the clock calibration's phase by 0.4 ps and cut its time steps by 37 %. The calibration runs were also cut to the parts they measure.
+- Whole transistor lane at all five corners after the start from the supplies: 1 or 2 errors at each corner, all in the third word. The clock path starts about 0.6 ns into the run and the demux pipeline needs two more words. The comparison now starts 2 ns into the run, counted in word clock edges, and every corner gives 0 errors in 128 to 152 bits.
+- First CI run: the configuration named benches/lane.sh, which does not exist, so every lane row gave no value. The bench now runs benches/lane.py.
