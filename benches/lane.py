@@ -1,6 +1,4 @@
 #!/usr/bin/env python3
-"""Transistor lane testbench: PRBS7 through the trace with both aggressors, bits compared at the demux."""
-import math
 import os
 import re
 import resource
@@ -135,8 +133,8 @@ def run_spice(workdir, deck_name, text, marker):
         result = subprocess.run(["ngspice", "-b", deck.name], cwd=workdir, stdout=out,
                                 stderr=subprocess.STDOUT)
     content = log.read_text(errors="replace")
-    aborted = any(text in content for text in ("simulation(s) aborted", "Timestep too small",
-                                                "could not be simulated", "no such vector"))
+    aborted = any(phrase in content for phrase in ("simulation(s) aborted", "Timestep too small",
+                                                    "could not be simulated", "no such vector"))
     if result.returncode != 0 or aborted or marker not in content:
         tail = "\n".join(content.splitlines()[-20:])
         fail(f"{deck_name} did not reach its end (exit {result.returncode}):\n{tail}")
@@ -184,12 +182,8 @@ def header(workdir):
     return f".include {os.environ['SIGNOFF_HEADER']}\n.options klu rshunt=1e9\n"
 
 
-def bus(prefix, value, width):
-    return [f"{prefix}{value >> bit & 1}" for bit in reversed(range(width))]
-
-
-def tie(value, width):
-    return ["vdd_lane" if value >> bit & 1 else "0" for bit in reversed(range(width))]
+def tie(value, width, high="vdd_lane"):
+    return [high if value >> bit & 1 else "0" for bit in reversed(range(width))]
 
 
 def lane_instance(codes, trims, pad="rx_pad", phi=("lane_clk0", "lane_clkb0")):
@@ -203,17 +197,13 @@ def lane_instance(codes, trims, pad="rx_pad", phi=("lane_clk0", "lane_clkb0")):
 
 
 def clock_path_instance(code, skew):
-    nodes = ["ck_pad_p", "ck_pad_n"] + tie_clock(code, 7) + tie_clock(skew, 4)
+    nodes = ["ck_pad_p", "ck_pad_n"] + tie(code, 7, "vdd_clk") + tie(skew, 4, "vdd_clk")
     nodes += [f"lane_clk{i}" for i in range(16)] + [f"lane_clkb{i}" for i in range(16)]
     nodes += ["clk_word", "clk_core", "vdd_clk", "0"]
     # The receiver is AC coupled, so with no clock yet it would rest at mid supply and the
     # operating point would fail; start it at a defined phase instead.
     start = ".ic v(xclock.rx_clk)=0 v(xclock.rx_clkb)={vdd}"
     return "Xclock " + " ".join(nodes) + " clock_path\n" + start
-
-
-def tie_clock(value, width):
-    return ["vdd_clk" if value >> bit & 1 else "0" for bit in reversed(range(width))]
 
 
 def data_path(suffix):
