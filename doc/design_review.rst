@@ -121,7 +121,7 @@ column.
        period after the falling edge, whatever the word clock's phase.
      - Bench ``decision_loop`` prints ``word_setup_ps`` and ``word_hold_ps``, held by the rows
        ``word_setup`` and ``word_hold``. Their use as input delays of the flow is not built
-       (``babrx:spec:flow_setup_slack``).
+       (``word_timing_flow``).
    * - R3
      - Four R-2R DACs on one weak ladder move each other's thresholds (simulated 51 mV) and step
        backwards within one DAC (-3.1 mV at code 112 to 113).
