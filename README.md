@@ -37,7 +37,7 @@ Every figure below is from the schematic (no layout is drawn), from one run of `
 | Codes trained by the logic on the model | no (`trained = 0`), codes from the lane's own calibration runs | yes | lane, open |
 | Energy, module accounting (16 lanes and the shared clock path) | 0.232 pJ/bit | 0.6 (stretch 0.45) | lane, tt |
 | Energy with the whole clock path charged to one lane | 0.795 pJ/bit | reported | lane, tt |
-| Transistors in the lane run, CPU time of the bench | 1,195 and 795 s (641 to 911 s at the other corners) | plan: about 1,000 and 360 s | lane, tt |
+| Transistors in the lane run, CPU time of the bench | 1,195 and 776 s (648 to 909 s at the other corners) | plan: about 1,000 and 360 s | lane, tt |
 | Trace loss at 8 GHz, pads excluded | 8.151 dB | 8.0 to 8.3 | channel, tt |
 | Far-end crosstalk at 8 GHz, each aggressor | -25.80 dB | -26.0 to -25.5 | channel, tt |
 | Main cursor and h1 over the DC level | 0.676 and 0.183 | main cursor about 0.58 or more (plan) | channel, tt |
@@ -82,4 +82,4 @@ The lane is closed on transistors at all five corners, without mismatch. The fol
 
 ## CI time
 
-The whole of `.ci/run` took 1,041 s (about 17 minutes) on 8 cores in the run above, of which the spec check of `signoff run` took 958 s. The five lane runs dominate it, one a corner in parallel.
+The whole of `.ci/run` took 1,075 s (about 18 minutes) on 8 cores in the run above, of which the spec check of `signoff run` took 988 s. The five lane runs dominate it, one a corner in parallel.
