@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed before design by reviewers who had no part in it and worked from the
 specification and the plan alone, by reading and calculation. A second review of the plan added
-cases R1 to R3. Each finding below has the failing case as it was shown, its severity, the fix that
+cases R1 to R3. Once the lane was built, the changed eye method was reviewed again by rerunning the
+statistical estimate on the channel testbench's pulse files, which added DR13 to DR16. Each finding below has the failing case as it was shown, its severity, the fix that
 was taken (or the reason for none) and the testbench or run that covers it. Where the covering part
 is not built yet, the finding is held open in ``signoff/pending`` under the key named in the last
 column.
@@ -39,10 +40,11 @@ column.
      - serious
      - The channel bench runs first, and the eye budget is recomputed from its cursors before slicer
        design. The trace's physics is fixed, so its loss is not shaped to suit the receiver.
-     - Bench ``channel`` prints the cursors and ``eye_dfe_on_estimate_mv``. The recomputed budget
-       (``doc/channel.md``) is short of the row at ss, mainly from crosstalk, so row ``eye_height``
-       stays open with the model (``babrx:spec:eye_height``), and passive RC peaking is the first
-       attempt.
+     - Bench ``channel`` prints the cursors. Summed as peak distortion they close the eye to
+       18 mV at ss, mainly from crosstalk, so the eye is taken statistically by the model (bench
+       ``model``, row ``eye_height`` at ss_hot and ss_cold). Passive peaking above 4 GHz is no
+       remedy for this channel, because the crosstalk is flat above 4 GHz and peaking raises it
+       with the data. A low-frequency shelf is (DR15).
    * - DR4
      - At checker lock every threshold sits at Vref, where the DFE-off eye can be closed, so the lane
        times out. During a sweep the partner slicer at Vref adds errors.
@@ -130,3 +132,38 @@ column.
        ladder carries no DAC current.
      - Bench ``front_end`` prints ``dac_cross_shift_mv`` (0) and ``dac_step_min_mv`` (2.07 mV at
        ss_hot), held by the rows ``dac_cross_shift`` and ``dac_monotonic``.
+   * - DR13
+     - The aggressors are bench sources whose phase nothing ties to the victim. Taken as neighbour
+       lanes within 10 ps of the victim, the ss eye gained about 10 mV from that assumption (56
+       against 47 mV at their worst common phase).
+     - serious
+     - Row ``eye_height`` holds the worst lane with both aggressors at their worst common phase,
+       swept over one UI. The eye with the aggressors launched in step is printed beside it.
+     - Bench ``model`` prints ``eye_height_mv`` (row ``eye_height`` at ss_hot and ss_cold) and
+       ``eye_height_in_step_mv``.
+   * - DR14
+     - One delay code serves all 16 lanes, so a lane's own clock skew is also its sampling error. A
+       lane launched 10 ps late and sampled 13 ps early gives 39.8 mV at ss.
+     - serious
+     - The model reads each lane at its own sampling instant, with the spine skew measured at the
+       corner and one code pair for all lanes. The far end launches all lanes in step, and the
+       launch skew that the module tolerates is printed.
+     - Bench ``model`` prints the eye of each lane and ``launch_skew_tolerance_ps``.
+   * - DR15
+     - Passive shaping had been dropped because the crosstalk is flat, but the crosstalk pulse has
+       no net area. A low-frequency shelf (0.8 at DC, zero at 1 GHz) lifts the worst-phase ss eye
+       from 47 to 67 mV, and 65 to 69 mV with the zero moved 15 % either way. Peaking above 4 GHz
+       drops it to 23 mV.
+     - serious
+     - ``rx_shelf``, a passive shelf of kit-spread R and C between ``rx_input`` and the slicers,
+       returned to its own divider at the Vref ratio so that the reference nets carry no data
+       current and calibration sees no false offset.
+     - Bench ``front_end`` prints the shelf's DC gain, zero and gain at 8 GHz at every corner.
+       Bench ``model`` at ss_hot and ss_cold (R and C +15 %) and at the ff corners (-15 %). The
+       lane at every corner (row ``prbs_errors``).
+   * - DR16
+     - The eye scan had been listed as a remedy for the eye row, but the eye height does not depend
+       on where the thresholds sit. Re-centring the phase gains about 1 mV.
+     - minor
+     - Removed from the remedies. The eye scan still sets the delay and skew codes for margin.
+     - None needed.
