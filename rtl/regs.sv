@@ -1,0 +1,155 @@
+// Register block of the receive logic on clk_core.
+module regs (
+    input  logic              clk,
+    input  logic              rst_n,
+    input  logic [7:0]        address,
+    input  logic              write,
+    /* verilator lint_off UNUSEDSIGNAL */
+    input  logic [31:0]       write_data,   // no register uses bits 31:26
+    /* verilator lint_on UNUSEDSIGNAL */
+    output logic [31:0]       read_data,
+    // global settings
+    output logic              start,
+    output logic              prbs31,
+    output logic              continue_on_cal_fail,
+    output logic [15:0]       lane_enable,
+    output logic [6:0]        delay_code,
+    output logic [3:0]        skew_code,
+    output logic [5:0]        h1_code,
+    output logic [7:0]        settle_cycles,
+    output logic [7:0]        step_settle_cycles,
+    output logic [4:0]        vote_cycles,
+    output logic [7:0]        window_cycles,
+    output logic [9:0]        check_cycles,
+    output logic [4:0][7:0]   timeouts,
+    // lanes
+    output logic [15:0]       write_threshold,
+    output logic [15:0]       write_trim,
+    output logic [15:0]       clear_errors,
+    input  logic [15:0][3:0][6:0] threshold,
+    input  logic [15:0][3:0][5:0] trim,
+    input  logic [15:0][17:0] status,
+    input  logic [15:0][15:0] error_count,
+    input  logic [15:0]       done,
+    input  logic [15:0]       failed
+);
+    localparam logic [7:0] CONTROL        = 8'h00;
+    localparam logic [7:0] LANE_ENABLE    = 8'h01;
+    localparam logic [7:0] CLOCK_CODES    = 8'h02;
+    localparam logic [7:0] H1_PRESET      = 8'h03;
+    localparam logic [7:0] DAC_SETTLE     = 8'h04;
+    localparam logic [7:0] WINDOWS        = 8'h05;
+    localparam logic [7:0] TIMEOUT_CAL    = 8'h06;   // to TIMEOUT_CHECK at 8'h0a
+    localparam logic [7:0] LANE_SUMMARY   = 8'h0b;
+
+    localparam logic [1:0] LANE_THRESHOLD = 2'd0;
+    localparam logic [1:0] LANE_TRIM      = 2'd1;
+    localparam logic [1:0] LANE_STATUS    = 2'd2;
+    localparam logic [1:0] LANE_ERRORS    = 2'd3;
+
+    logic        lane_space;
+    logic [3:0]  lane;
+    logic [1:0]  lane_register;
+    logic [31:0] lane_data;
+    logic [3:0][6:0] lane_threshold;
+    logic [3:0][5:0] lane_trim;
+    logic [31:0] threshold_word;
+    logic [31:0] trim_word;
+
+    assign lane_space    = address[7:6] == 2'b10;
+    assign lane          = address[5:2];
+    assign lane_register = address[1:0];
+
+    // WRITES
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) begin
+            start                <= 1'b0;
+            prbs31               <= 1'b0;
+            continue_on_cal_fail <= 1'b0;
+            lane_enable          <= '1;
+            delay_code           <= 7'd64;
+            skew_code            <= 4'd8;
+            h1_code              <= 6'd9;
+            settle_cycles        <= 8'd23;
+            step_settle_cycles   <= 8'd8;
+            vote_cycles          <= 5'd16;
+            window_cycles        <= 8'd8;
+            check_cycles         <= 10'd128;
+            timeouts[0]          <= 8'd16;   // ticks of 128 ns
+            timeouts[1]          <= 8'd2;
+            timeouts[2]          <= 8'd8;
+            timeouts[3]          <= 8'd125;
+            timeouts[4]          <= 8'd8;
+        end else begin
+            start <= write && address == CONTROL && write_data[0];
+            if (write)
+                case (address)
+                    CONTROL: begin
+                        prbs31               <= write_data[1];
+                        continue_on_cal_fail <= write_data[2];
+                    end
+                    LANE_ENABLE: lane_enable <= write_data[15:0];
+                    CLOCK_CODES: begin
+                        delay_code <= write_data[6:0];
+                        skew_code  <= write_data[11:8];
+                    end
+                    H1_PRESET: h1_code <= write_data[5:0];
+                    DAC_SETTLE: begin
+                        settle_cycles      <= write_data[7:0];
+                        step_settle_cycles <= write_data[15:8];
+                    end
+                    WINDOWS: begin
+                        vote_cycles   <= write_data[4:0];
+                        window_cycles <= write_data[15:8];
+                        check_cycles  <= write_data[25:16];
+                    end
+                    default:
+                        for (int i = 0; i < 5; i++)
+                            if (address == TIMEOUT_CAL + 8'(i)) timeouts[i] <= write_data[7:0];
+                endcase
+        end
+
+    always_comb
+        for (int i = 0; i < 16; i++) begin
+            write_threshold[i] = write && lane_space && lane == 4'(i) && lane_register == LANE_THRESHOLD;
+            write_trim[i]      = write && lane_space && lane == 4'(i) && lane_register == LANE_TRIM;
+            clear_errors[i]    = write && lane_space && lane == 4'(i) && lane_register == LANE_ERRORS;
+        end
+
+    // READS
+    assign lane_threshold = threshold[lane];
+    assign lane_trim      = trim[lane];
+    assign threshold_word = {1'b0, lane_threshold[3], 1'b0, lane_threshold[2],
+                             1'b0, lane_threshold[1], 1'b0, lane_threshold[0]};
+    assign trim_word      = {2'b0, lane_trim[3], 2'b0, lane_trim[2], 2'b0, lane_trim[1], 2'b0, lane_trim[0]};
+
+    always_comb
+        case (lane_register)
+            LANE_THRESHOLD: lane_data = threshold_word;
+            LANE_TRIM:      lane_data = trim_word;
+            LANE_STATUS:    lane_data = {14'b0, status[lane]};
+            default:        lane_data = {16'b0, error_count[lane]};
+        endcase
+
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) begin
+            read_data <= '0;
+        end else if (lane_space) begin
+            read_data <= lane_data;
+        end else begin
+            case (address)
+                CONTROL:      read_data <= {29'b0, continue_on_cal_fail, prbs31, 1'b0};
+                LANE_ENABLE:  read_data <= {16'b0, lane_enable};
+                CLOCK_CODES:  read_data <= {20'b0, skew_code, 1'b0, delay_code};
+                H1_PRESET:    read_data <= {26'b0, h1_code};
+                DAC_SETTLE:   read_data <= {16'b0, step_settle_cycles, settle_cycles};
+                WINDOWS:      read_data <= {6'b0, check_cycles, window_cycles, 3'b0, vote_cycles};
+                LANE_SUMMARY: read_data <= {failed, done};
+                default: begin
+                    read_data <= '0;
+                    for (int i = 0; i < 5; i++)
+                        if (address == TIMEOUT_CAL + 8'(i)) read_data <= {24'b0, timeouts[i]};
+                end
+            endcase
+        end
+endmodule
