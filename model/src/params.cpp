@@ -1,0 +1,215 @@
+#include "babrx/model/params.hpp"
+
+#include <cerrno>
+#include <cmath>
+#include <cstdlib>
+#include <fstream>
+#include <map>
+#include <sstream>
+
+#include "babrx/model/error.hpp"
+
+namespace babrx::model {
+
+namespace {
+
+constexpr int any_count = -1;  // two or more samples
+
+struct Key {
+    const char* name;
+    int count;
+};
+
+const Key keys[] = {
+    {"corner", 1},          {"vdd_v", 1},           {"ui_ps", 1},
+    {"step_ps", 1},         {"base_mv", 1},         {"high_mv", 1},
+    {"pulse_start_ps", 1},  {"pulse_even_mv", any_count}, {"pulse_odd_mv", any_count},
+    {"fext_start_ps", 1},   {"fext0_mv", any_count}, {"fext2_mv", any_count},
+    {"vref_mid_mv", 1},     {"vref_hi_mv", 1},      {"cal_level_mv", 1},
+    {"dac_mv", threshold_codes}, {"dac_tau_ns", 1}, {"slicer_offset_mv", 1},
+    {"trim_lsb_mv", 1},     {"trim_up_mv", 1},      {"trim_down_mv", 1},
+    {"aperture_ps", 1},     {"clk_to_q_ps", 1},     {"clock_even_ps", delay_codes},
+    {"clock_odd_ps", delay_codes}, {"skew_ps", skew_codes}, {"lane_skew_ps", lanes},
+    {"duty_error_ps", 1},   {"duty_per_mv_ps", 1},
+};
+
+const Key* find_key(const std::string& name)
+{
+    for (const Key& key : keys)
+        if (name == key.name) return &key;
+    return nullptr;
+}
+
+std::string trim(const std::string& text)
+{
+    const auto first = text.find_first_not_of(" \t\r");
+    if (first == std::string::npos) return "";
+    const auto last = text.find_last_not_of(" \t\r");
+    return text.substr(first, last - first + 1);
+}
+
+struct Entry {
+    std::vector<std::string> words;
+    std::size_t line = 0;
+};
+
+class Reader {
+public:
+    Reader(std::map<std::string, Entry> entries, std::string source)
+        : entries_(std::move(entries)), source_(std::move(source))
+    {
+    }
+
+    const Entry& entry(const std::string& name) const { return entries_.at(name); }
+
+    std::vector<double> numbers(const std::string& name) const
+    {
+        const Entry& found = entry(name);
+        std::vector<double> values;
+        for (const std::string& word : found.words) {
+            char* end = nullptr;
+            errno = 0;
+            const double value = std::strtod(word.c_str(), &end);
+            if (end == word.c_str() || *end != '\0')
+                fail(found.line, name + ": '" + word + "' is not a number");
+            if (!std::isfinite(value) || errno == ERANGE)
+                fail(found.line, name + ": '" + word + "' is not finite");
+            values.push_back(value);
+        }
+        return values;
+    }
+
+    double number(const std::string& name) const { return numbers(name).front(); }
+
+    template <std::size_t N>
+    std::array<double, N> table(const std::string& name) const
+    {
+        const std::vector<double> values = numbers(name);
+        std::array<double, N> result{};
+        for (std::size_t i = 0; i < N; ++i) result[i] = values[i];
+        return result;
+    }
+
+    [[noreturn]] void fail(std::size_t line, const std::string& message) const
+    {
+        throw Error(source_ + ":" + std::to_string(line) + ": " + message);
+    }
+
+private:
+    std::map<std::string, Entry> entries_;
+    std::string source_;
+};
+
+}  // namespace
+
+Params read_params(const std::string& path)
+{
+    std::ifstream file(path);
+    if (!file) throw Error(path + ": cannot open");
+    return parse_params(file, path);
+}
+
+Params parse_params(std::istream& in, const std::string& source)
+{
+    // LINES
+    std::map<std::string, Entry> entries;
+    std::string line;
+    std::size_t number = 0;
+    while (std::getline(in, line)) {
+        ++number;
+        const std::string text = trim(line);
+        if (text.empty() || text[0] == '#') continue;
+        const auto equals = text.find('=');
+        if (equals == std::string::npos)
+            throw Error(source + ":" + std::to_string(number) + ": expected 'key = value'");
+        const std::string name = trim(text.substr(0, equals));
+        if (name.empty() || name.find_first_of(" \t") != std::string::npos)
+            throw Error(source + ":" + std::to_string(number) + ": '" + name + "' is not a key");
+        const Key* key = find_key(name);
+        if (!key) throw Error(source + ":" + std::to_string(number) + ": unknown key '" + name + "'");
+        if (entries.count(name))
+            throw Error(source + ":" + std::to_string(number) + ": key '" + name + "' repeats line " +
+                        std::to_string(entries[name].line));
+
+        Entry entry;
+        entry.line = number;
+        std::istringstream words(text.substr(equals + 1));
+        std::string word;
+        while (words >> word) entry.words.push_back(word);
+        const std::size_t count = entry.words.size();
+        if (key->count == any_count ? count < 2 : count != static_cast<std::size_t>(key->count))
+            throw Error(source + ":" + std::to_string(number) + ": key '" + name + "' has " +
+                        std::to_string(count) + " values, " +
+                        (key->count == any_count ? std::string("at least 2")
+                                                 : std::to_string(key->count)) +
+                        " expected");
+        entries[name] = entry;
+    }
+    for (const Key& key : keys)
+        if (!entries.count(key.name)) throw Error(source + ": missing key '" + key.name + "'");
+
+    // VALUES
+    const Reader reader(entries, source);
+    Params params;
+    params.source = source;
+    params.corner = reader.entry("corner").words.front();
+    params.vdd_v = reader.number("vdd_v");
+    params.ui_ps = reader.number("ui_ps");
+    params.step_ps = reader.number("step_ps");
+    params.base_mv = reader.number("base_mv");
+    params.high_mv = reader.number("high_mv");
+    params.pulse_start_ps = reader.number("pulse_start_ps");
+    params.pulse_even_mv = reader.numbers("pulse_even_mv");
+    params.pulse_odd_mv = reader.numbers("pulse_odd_mv");
+    params.fext_start_ps = reader.number("fext_start_ps");
+    params.fext0_mv = reader.numbers("fext0_mv");
+    params.fext2_mv = reader.numbers("fext2_mv");
+    params.vref_mid_mv = reader.number("vref_mid_mv");
+    params.vref_hi_mv = reader.number("vref_hi_mv");
+    params.cal_level_mv = reader.number("cal_level_mv");
+    params.dac_mv = reader.table<threshold_codes>("dac_mv");
+    params.dac_tau_ns = reader.number("dac_tau_ns");
+    params.slicer_offset_mv = reader.number("slicer_offset_mv");
+    params.trim_lsb_mv = reader.number("trim_lsb_mv");
+    params.trim_up_mv = reader.number("trim_up_mv");
+    params.trim_down_mv = reader.number("trim_down_mv");
+    params.aperture_ps = reader.number("aperture_ps");
+    params.clk_to_q_ps = reader.number("clk_to_q_ps");
+    params.clock_even_ps = reader.table<delay_codes>("clock_even_ps");
+    params.clock_odd_ps = reader.table<delay_codes>("clock_odd_ps");
+    params.skew_ps = reader.table<skew_codes>("skew_ps");
+    params.lane_skew_ps = reader.table<lanes>("lane_skew_ps");
+    params.duty_error_ps = reader.number("duty_error_ps");
+    params.duty_per_mv_ps = reader.number("duty_per_mv_ps");
+
+    // CONSISTENCY
+    auto check = [&](bool good, const std::string& name, const std::string& message) {
+        if (!good) reader.fail(reader.entry(name).line, name + " " + message);
+    };
+    check(std::fabs(params.ui_ps - 62.5) < 1e-9, "ui_ps", "must be 62.5");
+    check(params.step_ps > 0.0, "step_ps", "must be positive");
+    check(params.pulse_odd_mv.size() == params.pulse_even_mv.size(), "pulse_odd_mv",
+          "must have as many values as pulse_even_mv");
+    check(params.fext2_mv.size() == params.fext0_mv.size(), "fext2_mv",
+          "must have as many values as fext0_mv");
+    check(params.dac_tau_ns > 0.0, "dac_tau_ns", "must be positive");
+    check(params.trim_lsb_mv > 0.0, "trim_lsb_mv", "must be positive");
+    check(params.trim_up_mv >= params.trim_lsb_mv, "trim_up_mv", "must be at least trim_lsb_mv");
+    check(params.trim_down_mv >= params.trim_lsb_mv, "trim_down_mv", "must be at least trim_lsb_mv");
+    check(std::fabs(params.skew_ps[8]) < 1e-9, "skew_ps", "must be 0 at skew code 8");
+    check(std::fabs(params.lane_skew_ps[0]) < 1e-9, "lane_skew_ps", "must be 0 for lane 0");
+    return params;
+}
+
+double trim_shift_mv(const Params& params, int code)
+{
+    if (code < 0 || code > 63) throw Error("trim code " + std::to_string(code) + " is not 6 bits");
+    const int magnitude = code & 31;
+    if (magnitude == 0) return 0.0;
+    const bool down = (code & 32) != 0;
+    const double full = down ? params.trim_down_mv : params.trim_up_mv;
+    const double move = params.trim_lsb_mv + (full - params.trim_lsb_mv) * (magnitude - 1) / 30.0;
+    return down ? -move : move;
+}
+
+}  // namespace babrx::model
