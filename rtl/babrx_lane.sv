@@ -9,11 +9,13 @@ module babrx_lane (
     input  logic             tick,
     input  logic             prbs31,
     input  logic             continue_on_cal_fail,
-    input  logic [5:0]       h1_code,
+    input  logic [6:0]       preset_high,
+    input  logic [6:0]       preset_low,
     input  logic [7:0]       settle_cycles,
     input  logic [7:0]       step_settle_cycles,
     input  logic [4:0]       vote_cycles,
     input  logic [7:0]       window_cycles,
+    input  logic [1:0]       search_step,
     input  logic [9:0]       check_cycles,
     input  logic [4:0][7:0]  timeouts,
     // register writes
@@ -89,16 +91,12 @@ module babrx_lane (
     threshold_search threshold_search (
         .clk(clk_core), .rst_n, .enable(state == SEARCH), .start(search_start), .slicer,
         .preset(presets[slicer]), .odd_first, .received, .errors,
-        .settle_cycles, .step_settle_cycles, .window_cycles,
+        .settle_cycles, .step_settle_cycles, .window_cycles, .step(search_step),
         .busy(search_busy), .done(search_done), .code(search_code), .no_span(search_no_span)
     );
 
     // CODE REGISTERS
-    // h slicers sit h1 above Vref and l slicers h1 below.
-    assign presets[0] = 7'd64 + {1'b0, h1_code};
-    assign presets[1] = 7'd64 - {1'b0, h1_code};
-    assign presets[2] = 7'd64 + {1'b0, h1_code};
-    assign presets[3] = 7'd64 - {1'b0, h1_code};
+    assign presets = {preset_low, preset_high, preset_low, preset_high};
 
     always_ff @(posedge clk_core or negedge rst_n)
         if (!rst_n) begin

@@ -30,8 +30,9 @@ module babrx_logic (
 
     logic              start, prbs31, continue_on_cal_fail;
     logic [15:0]       lane_enable;
-    logic [5:0]        h1_code;
+    logic [6:0]        preset_high, preset_low;
     logic [7:0]        settle_cycles, step_settle_cycles, window_cycles;
+    logic [1:0]        search_step;
     logic [4:0]        vote_cycles;
     logic [9:0]        check_cycles;
     logic [4:0][7:0]   timeouts;
@@ -57,9 +58,10 @@ module babrx_logic (
         .clk(clk_core), .rst_n(core_rst_n),
         .address(reg_address), .write(reg_write), .write_data(reg_write_data),
         .read_data(reg_read_data),
-        .start, .prbs31, .continue_on_cal_fail, .lane_enable, .delay_code, .skew_code, .h1_code,
-        .settle_cycles, .step_settle_cycles, .vote_cycles, .window_cycles, .check_cycles, .timeouts,
-        .write_threshold, .write_trim, .clear_errors,
+        .start, .prbs31, .continue_on_cal_fail, .lane_enable, .delay_code, .skew_code,
+        .preset_high, .preset_low,
+        .settle_cycles, .step_settle_cycles, .vote_cycles, .window_cycles, .search_step, .check_cycles,
+        .timeouts, .write_threshold, .write_trim, .clear_errors,
         .threshold, .trim, .status, .error_count, .done(lane_done), .failed(lane_fail)
     );
 
@@ -67,9 +69,10 @@ module babrx_logic (
     for (genvar lane = 0; lane < 16; lane++) begin : lanes
         babrx_lane babrx_lane (
             .clk_word, .clk_core, .rst_n(core_rst_n), .data(data[lane]),
-            .start(start && lane_enable[lane]), .tick, .prbs31, .continue_on_cal_fail, .h1_code,
-            .settle_cycles, .step_settle_cycles, .vote_cycles, .window_cycles, .check_cycles,
-            .timeouts,
+            .start(start && lane_enable[lane]), .tick, .prbs31, .continue_on_cal_fail,
+            .preset_high, .preset_low,
+            .settle_cycles, .step_settle_cycles, .vote_cycles, .window_cycles, .search_step,
+            .check_cycles, .timeouts,
             .write_threshold(write_threshold[lane]), .write_trim(write_trim[lane]),
             .clear_errors(clear_errors[lane]), .write_data(reg_write_data),
             .cal(cal[lane]), .force_even(force_even[lane]), .value_even(value_even[lane]),

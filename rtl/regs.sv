@@ -5,7 +5,7 @@ module regs (
     input  logic [7:0]        address,
     input  logic              write,
     /* verilator lint_off UNUSEDSIGNAL */
-    input  logic [31:0]       write_data,   // no register uses bits 31:26
+    input  logic [31:0]       write_data,   // no register uses bits 31:30
     /* verilator lint_on UNUSEDSIGNAL */
     output logic [31:0]       read_data,
     // global settings
@@ -15,11 +15,13 @@ module regs (
     output logic [15:0]       lane_enable,
     output logic [6:0]        delay_code,
     output logic [3:0]        skew_code,
-    output logic [5:0]        h1_code,
+    output logic [6:0]        preset_high,
+    output logic [6:0]        preset_low,
     output logic [7:0]        settle_cycles,
     output logic [7:0]        step_settle_cycles,
     output logic [4:0]        vote_cycles,
     output logic [7:0]        window_cycles,
+    output logic [1:0]        search_step,
     output logic [9:0]        check_cycles,
     output logic [4:0][7:0]   timeouts,
     // lanes
@@ -36,7 +38,7 @@ module regs (
     localparam logic [7:0] CONTROL        = 8'h00;
     localparam logic [7:0] LANE_ENABLE    = 8'h01;
     localparam logic [7:0] CLOCK_CODES    = 8'h02;
-    localparam logic [7:0] H1_PRESET      = 8'h03;
+    localparam logic [7:0] PRESET         = 8'h03;
     localparam logic [7:0] DAC_SETTLE     = 8'h04;
     localparam logic [7:0] WINDOWS        = 8'h05;
     localparam logic [7:0] TIMEOUT_CAL    = 8'h06;   // to TIMEOUT_CHECK at 8'h0a
@@ -51,6 +53,10 @@ module regs (
     logic [3:0]  lane;
     logic [1:0]  lane_register;
     logic [31:0] lane_data;
+    logic [5:0]  h1_code;
+    logic [6:0]  centre_code;
+    logic [7:0]  sum_high;
+    logic [7:0]  difference_low;
     logic [3:0][6:0] lane_threshold;
     logic [3:0][5:0] lane_trim;
     logic [31:0] threshold_word;
@@ -59,6 +65,13 @@ module regs (
     assign lane_space    = address[7:6] == 2'b10;
     assign lane          = address[5:2];
     assign lane_register = address[1:0];
+
+    // PRESETS
+    // Thresholds start h1 above and below the data centre, clipped to the DAC range.
+    assign sum_high       = {1'b0, centre_code} + {2'b0, h1_code};
+    assign difference_low = {1'b0, centre_code} - {2'b0, h1_code};
+    assign preset_high    = sum_high[7] ? 7'd127 : sum_high[6:0];
+    assign preset_low     = difference_low[7] ? 7'd0 : difference_low[6:0];
 
     // WRITES
     always_ff @(posedge clk or negedge rst_n)
@@ -69,11 +82,13 @@ module regs (
             lane_enable          <= '1;
             delay_code           <= 7'd64;
             skew_code            <= 4'd8;
-            h1_code              <= 6'd9;
+            h1_code              <= 6'd7;
+            centre_code          <= 7'd64;
             settle_cycles        <= 8'd23;
-            step_settle_cycles   <= 8'd8;
+            step_settle_cycles   <= 8'd4;
             vote_cycles          <= 5'd16;
             window_cycles        <= 8'd8;
+            search_step          <= 2'd2;
             check_cycles         <= 10'd128;
             timeouts[0]          <= 8'd16;   // ticks of 128 ns
             timeouts[1]          <= 8'd2;
@@ -93,7 +108,10 @@ module regs (
                         delay_code <= write_data[6:0];
                         skew_code  <= write_data[11:8];
                     end
-                    H1_PRESET: h1_code <= write_data[5:0];
+                    PRESET: begin
+                        h1_code     <= write_data[5:0];
+                        centre_code <= write_data[14:8];
+                    end
                     DAC_SETTLE: begin
                         settle_cycles      <= write_data[7:0];
                         step_settle_cycles <= write_data[15:8];
@@ -102,6 +120,7 @@ module regs (
                         vote_cycles   <= write_data[4:0];
                         window_cycles <= write_data[15:8];
                         check_cycles  <= write_data[25:16];
+                        search_step   <= write_data[29:28];
                     end
                     default:
                         for (int i = 0; i < 5; i++)
@@ -141,9 +160,9 @@ module regs (
                 CONTROL:      read_data <= {29'b0, continue_on_cal_fail, prbs31, 1'b0};
                 LANE_ENABLE:  read_data <= {16'b0, lane_enable};
                 CLOCK_CODES:  read_data <= {20'b0, skew_code, 1'b0, delay_code};
-                H1_PRESET:    read_data <= {26'b0, h1_code};
+                PRESET:       read_data <= {17'b0, centre_code, 2'b0, h1_code};
                 DAC_SETTLE:   read_data <= {16'b0, step_settle_cycles, settle_cycles};
-                WINDOWS:      read_data <= {6'b0, check_cycles, window_cycles, 3'b0, vote_cycles};
+                WINDOWS:      read_data <= {2'b0, search_step, 2'b0, check_cycles, window_cycles, 3'b0, vote_cycles};
                 LANE_SUMMARY: read_data <= {failed, done};
                 default: begin
                     read_data <= '0;
