@@ -117,12 +117,17 @@ void Link::core_cycles(long count)
     }
 }
 
+void Link::set_reset(bool asserted)
+{
+    top_->rst_n = asserted ? 0 : 1;
+    top_->eval();
+}
+
 void Link::reset(long core_cycles_held)
 {
-    top_->rst_n = 0;
-    top_->eval();
+    set_reset(true);
     core_cycles(core_cycles_held);
-    top_->rst_n = 1;
+    set_reset(false);
     core_cycles(3);
 }
 

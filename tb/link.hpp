@@ -29,6 +29,7 @@ public:
     // Each call runs whole clk_core cycles, so the bus always sees the rising edge of clk_core.
     void core_cycles(long count);
     void reset(long core_cycles_held);
+    void set_reset(bool asserted);
     void write(std::uint8_t address, std::uint32_t value);
     std::uint32_t read(std::uint8_t address);
 
