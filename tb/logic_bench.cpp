@@ -317,9 +317,11 @@ void case_timeout(Bench& bench, const model::Params& params, TrainSetup setup, c
                     ", time-out flag " + std::to_string(r.status.timeout) + ", failed in " + state_name(r.status.fail_state));
     const bool in_window = entered >= 0.0 && failed_at >= 0.0 && spent >= ticks * tick_ns &&
                            spent <= (ticks + 1) * tick_ns + 2 * core_period_ns;
+    const std::string spent_text = entered < 0.0 ? std::string("never entered ") + state_name(c.state)
+                                   : failed_at < 0.0 ? std::string("never failed in ") + state_name(c.state)
+                                                     : format("%.1f", spent) + " ns in " + state_name(c.state);
     bench.check(name + ".time", in_window,
-                format("%.1f", spent) + " ns in " + state_name(c.state) + ", time-out " + std::to_string(ticks) +
-                    " ticks of " + format("%.0f", tick_ns) + " ns");
+                spent_text + ", time-out " + std::to_string(ticks) + " ticks of " + format("%.0f", tick_ns) + " ns");
     if (c.other_lane_done) {
         const int other = 1 - c.polled_lane;
         const LaneResult o = read_lane(*run.link, other);
