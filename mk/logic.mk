@@ -16,7 +16,7 @@ LOGIC_SKEW_CODE := 8
 LOGIC_DEFINES := -DBABRX_LOGIC_PARAMS='"$(LOGIC_PARAMS)"' -DBABRX_LOGIC_DELAY_CODE=$(LOGIC_DELAY_CODE) \
 	-DBABRX_LOGIC_SKEW_CODE=$(LOGIC_SKEW_CODE)
 
-.PHONY: logic train
+.PHONY: logic train logic-cells test-logic
 
 logic: $(BIN)/babrx-train $(BIN)/logic-bench
 
@@ -38,4 +38,25 @@ $(BIN)/logic-bench: tb/logic_bench.cpp $(LOGIC_COMMON) $(LOGIC_HDR) $(LOGIC_VLIB
 train: logic
 	$(BIN)/babrx-train $(LOGIC_PARAMS) --delay-code $(LOGIC_DELAY_CODE) --skew-code $(LOGIC_SKEW_CODE) --lanes 16
 
+test-logic: logic
+	bash tb/run_tests.sh $(LOGIC_PARAMS)
+
 ALL += logic
+TESTS += test-logic
+
+# CELL COUNT
+# A quick synthesis onto the kit's RVT cells at TT, for the size of the logic before the flow.
+LOGIC_LIB_DIR := $(FLOW_HOME)/platforms/asap7/lib/NLDM
+LOGIC_CELL_LIBS := $(foreach group,SIMPLE AO OA INVBUF,$(LOGIC_OBJ)/lib/$(group).lib)
+
+$(LOGIC_OBJ)/lib/%.lib:
+	@mkdir -p $(dir $@)
+	zcat $(LOGIC_LIB_DIR)/asap7sc7p5t_$*_RVT_TT_nldm_2*.lib.gz > $@
+
+logic-cells: $(LOGIC_RTL) $(LOGIC_CELL_LIBS)
+	yosys -q -l $(LOGIC_OBJ)/cells.log -p "read_slang $(LOGIC_RTL) --top babrx_logic; \
+		synth -top babrx_logic -flatten; \
+		dfflibmap -liberty $(LOGIC_LIB_DIR)/asap7sc7p5t_SEQ_RVT_TT_nldm_220123.lib; \
+		abc $(foreach lib,$(LOGIC_CELL_LIBS),-liberty $(lib)) -dont_use *x1p*_ASAP7* -dont_use *xp*_ASAP7*; \
+		opt_clean; tee -o $(LOGIC_OBJ)/cells.txt stat"
+	@awk '/ cells$$/ {print "cells = " $$1} /DFF/ {flops += $$1} END {print "flip_flops = " flops}' $(LOGIC_OBJ)/cells.txt

@@ -93,7 +93,7 @@ module regs (
             timeouts[0]          <= 8'd16;   // ticks of 128 ns
             timeouts[1]          <= 8'd2;
             timeouts[2]          <= 8'd8;
-            timeouts[3]          <= 8'd125;
+            timeouts[3]          <= 8'd112;
             timeouts[4]          <= 8'd8;
         end else begin
             start <= write && address == CONTROL && write_data[0];

@@ -31,7 +31,7 @@ constexpr int centre_tolerance_codes = 4;
 // Reset values of the registers that the cases change.
 constexpr std::uint32_t windows_reset = 16u | (8u << 8) | (128u << 16) | (2u << 28);
 constexpr std::uint32_t settle_reset = 23u | (4u << 8);
-constexpr std::uint32_t timeout_reset[5] = {16, 2, 8, 125, 8};
+constexpr std::uint32_t timeout_reset[5] = {16, 2, 8, 112, 8};
 
 // CHECKS
 class Bench {
@@ -289,6 +289,42 @@ void case_lane5(Bench& bench, const model::Params& params, TrainSetup setup)
     check_training(bench, "lane5_offset", run, result, others);
 }
 
+// With calibration allowed to go on, the threshold search takes up what the trim could not.
+void case_lane5_continue(Bench& bench, const model::Params& params, TrainSetup setup)
+{
+    constexpr int lane = 5;
+    setup.lanes = lane + 1;
+    setup.extra.push_back({lane, 0, 90.0});
+    Settings settings;
+    settings.continue_on_cal_fail = true;
+    Run run(params, setup, lane_setups(setup), settings);
+    const TrainResult result = train(*run.link, lane_mask(setup.lanes), limit_ns);
+    const LaneResult& r = result.lanes[lane];
+    bench.check("lane5_continue.done", r.done && r.status.cal_fail == 1u && r.trim[0] == 0x3f,
+                std::string("lane 5 state ") + state_name(r.status.state) + ", cal fail flags " +
+                    std::to_string(r.status.cal_fail) + ", eh trim code " + std::to_string(r.trim[0]));
+    const auto errors = prbs_errors(*run.link, lane_mask(setup.lanes), check_core_cycles);
+    bench.check("lane5_continue.prbs_errors", r.done && errors[lane] == 0,
+                std::to_string(errors[lane]) + " errors in " + std::to_string(check_core_cycles * 32) + " bits of lane 5");
+}
+
+// A lane with its input stuck at zero must fail in calibration and not lock on the zeros.
+void case_dead_lane(Bench& bench, const model::Params& params, TrainSetup setup)
+{
+    setup.lanes = 2;
+    auto lanes = lane_setups(setup);
+    lanes[1].reset();
+    Run run(params, setup, lanes, {});
+    const TrainResult result = train(*run.link, lane_mask(setup.lanes), limit_ns);
+    const LaneResult& dead = result.lanes[1];
+    bench.check("dead_lane.failed", dead.failed && dead.status.fail_state == calibrate && dead.status.cal_fail == 15u &&
+                                        !dead.status.locked,
+                std::string("lane 1 state ") + state_name(dead.status.state) + ", failed in " +
+                    state_name(dead.status.fail_state) + ", cal fail flags " + std::to_string(dead.status.cal_fail) +
+                    ", locked " + std::to_string(dead.status.locked));
+    bench.check("dead_lane.other_lane", result.lanes[0].done, std::string("lane 0 state ") + state_name(result.lanes[0].status.state));
+}
+
 struct TimeoutCase {
     const char* name;
     State state;
@@ -374,6 +410,8 @@ int run(int argc, char** argv)
     case_all_lanes(bench, params, setup);
     case_prbs31(bench, params, setup);
     case_lane5(bench, params, setup);
+    case_lane5_continue(bench, params, setup);
+    case_dead_lane(bench, params, setup);
 
     Settings long_settle;
     long_settle.dac_settle = 255u | (4u << 8);

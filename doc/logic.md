@@ -1,0 +1,187 @@
+# Receive logic
+
+The logic takes each lane's demux word of 8 bits at clk_word (2 GHz), widens it to 32 bits at clk_core (500 MHz) and trains the lane from it. Training runs two loops for every slicer: offset calibration on the trim, then a data-aided search of the threshold code. Each lane has its own sequencer, so a lane that fails never holds up the other 15. A register block on clk_core holds the settings, the codes, the status and the delay and skew codes of the clock path. All of it is synthesisable SystemVerilog under rtl/, one module a file.
+
+| Module | Function |
+|---|---|
+| babrx_logic | top: 16 lanes, the register block, the reset synchronizer and the time-out tick |
+| babrx_lane | one lane: gearbox, checker, sequencer, offset_cal, threshold_search and the code registers |
+| gearbox | 8 bits at clk_word to 32 bits at clk_core, with the order of the halves as an input |
+| prbs_gen | parallel PRBS7 (x^7 + x^6 + 1) or PRBS31 (x^31 + x^28 + 1), 32 bits a cycle |
+| prbs_check | self-seeding checker with lock flag, per-bit errors and a 16-bit saturating error counter |
+| offset_cal | successive approximation of one slicer's trim from majority votes |
+| threshold_search | error-free span of one slicer's threshold code, and its centre |
+| sequencer | the training states of a lane, with a time-out on each working state |
+| regs | the register block |
+
+## Clocks and reset
+
+clk_core is clk_word divided by 4 in the clock spine, and their rising edges coincide. The gearbox captures the demux word on the rising edge of clk_word, interleaves the halves and shifts the byte into a 32-bit history. clk_core samples that history, so each core word holds the four bytes completed by the previous clk_word edge. Bit 0 of a core word is the earliest bit.
+
+The demux word is {qe3..qe0, qo3..qo0}, and which half holds the earlier bit of each pair depends on the phase of clk_word. The gearbox therefore takes an odd_first input, which the sequencer sets while it aligns. Two paths cross between the clocks, and both are ordinary synchronous paths of one clk_word period (500 ps), because the edges coincide:
+
+- the history in the clk_word domain into the core word,
+- odd_first from the sequencer into the interleave of the gearbox.
+
+rst_n is asynchronous. It is asserted at once and released through two flip-flops on clk_core. The flip-flops of the gearbox data path carry no reset, because the data overwrites them within two clk_core cycles and no output depends on them before training starts.
+
+## Ports
+
+| Port | Direction | Width | Function |
+|---|---|---|---|
+| clk_word | in | 1 | 2 GHz word clock of the demux |
+| clk_core | in | 1 | 500 MHz, rising edges with clk_word |
+| rst_n | in | 1 | asynchronous reset, active low |
+| data | in | 16 x 8 | demux word of each lane, lane L in bits 8L+7 to 8L |
+| cal | out | 16 | calibration switch of each lane's rx_input |
+| force_even, value_even | out | 16 each | force the even select to one slicer (value 1 = eh) |
+| force_odd, value_odd | out | 16 each | the same for the odd half (value 1 = oh) |
+| threshold | out | 16 x 4 x 7 | threshold codes, slicers eh, el, oh, ol |
+| trim | out | 16 x 4 x 6 | trim codes, bit 5 = sign (1 moves the trip point down) |
+| delay_code | out | 7 | delay line code |
+| skew_code | out | 4 | delay line skew code |
+| lane_done, lane_fail | out | 16 each | training result of each lane |
+| reg_address | in | 8 | register address |
+| reg_write | in | 1 | write strobe, taken on the rising edge of clk_core |
+| reg_write_data | in | 32 | write data |
+| reg_read_data | out | 32 | registered read data of the address of the previous cycle |
+
+Every output is driven by a flip-flop with a reset, so none is unknown after reset.
+
+## Training
+
+A write of 1 to CONTROL.start trains every lane enabled in LANE_ENABLE. Each lane goes through the states below and ends in DONE or FAIL. A new start restarts a lane from any state and clears its flags.
+
+| State | Code | Action | Ends when | Time-out (reset value) |
+|---|---|---|---|---|
+| IDLE | 0 | waits for start | start | none |
+| CAL | 1 | cal on, all thresholds at 64, trims at 0, DAC settle wait, then offset_cal on eh, el, oh, ol in turn | the fourth slicer is done | 16 ticks (2.05 us) |
+| PRESET | 2 | cal off, thresholds to the presets, DAC settle wait | the wait ends | 2 ticks (256 ns) |
+| ALIGN | 3 | checker on, tries odd_first = 0 and 1 for 32 cycles each in turn | the checker locks | 8 ticks (1.02 us) |
+| SEARCH | 4 | threshold_search on eh, el, oh, ol in turn | the fourth slicer is done | 125 ticks (16.0 us) |
+| CHECK | 5 | DAC settle wait, then counts errors for check_cycles | the window ends | 8 ticks (1.02 us) |
+| DONE | 6 | the checker keeps counting errors | start | none |
+| FAIL | 7 | codes held, cal and force off | start | none |
+
+A tick is 64 clk_core cycles (128 ns). The timer of a state is loaded with its time-out on entry, so a state times out between N and N + 1 ticks after it was entered. Every DAC settle wait lasts settle_cycles plus 4 cycles for the data pipeline.
+
+### Offset calibration
+
+With cal on, the slicer input sits at the calibration level, and the threshold at code 64 is Vref. Both selects are forced to the slicer under calibration (h or l), so its half carries only its decisions. A vote adds the four decisions of that half in the first byte of each core word over vote_cycles cycles, after 4 cycles for the pipeline, and the majority is its result.
+
+The first vote, at trim 0, sets the sign. A majority of ones means the trip point lies below the input, so the trim must move it up (sign 0), and a majority of zeros gives sign 1. The magnitude is then found from bit 4 down to bit 0. A trial bit is kept while the vote still agrees with the first one, so the result is the largest magnitude that does not flip the decision. If all five bits are kept, full scale has not flipped the decision and the slicer's saturation flag is set.
+
+### Threshold presets
+
+After calibration every threshold is preset, because at code 64 the DFE-off eye can be closed and the checker must lock on the DFE-on eye. The h slicers start at centre_code + h1_code and the l slicers at centre_code - h1_code, clipped to the DAC range. Both values come from the PRESET register, which software loads with what the model expects at the corner. The harness takes h1 as half the cursor of the previous bit at the even sampling instant of lane 0, and the centre as the code nearest the middle of the settled data levels. The centre is needed because Vref need not sit at the middle of the data (on the synthetic parameter file it is 23 mV above).
+
+### Threshold search
+
+The search sweeps one slicer's code while its partner in the same half holds its preset or its trained code. It counts only the bits that this slicer decided, which are the bits of its half whose previous bit (the other half's decision) selected it. A bit that follows a wrong decision is left out, because the slicer then saw the levels of the other previous bit and the error belongs to the other slicer. A code is clean when none of these bits is in error over window_cycles core words (8 by default, 256 bits, so each 7-bit pattern of PRBS7 falls on both halves).
+
+The sweep starts at the preset and walks down in steps of search_step codes until a code is not clean, then jumps above the preset and walks up the same way. The last clean codes are the edges of the span, and the code is set to their mean, rounded down. With a step of 2 each edge is known within one code, and the sweep takes half the time. If the preset itself is not clean, the search scans up from code 0 to find the first span. A scan that finds no clean code sets the slicer's search fail flag, and the code returns to the preset.
+
+The first code of a slicer and the code after a jump wait settle_cycles, a step waits step_settle_cycles. A settling lag of the DAC moves both edges outward by the same amount, so it does not move the centre.
+
+### How a lane fails
+
+A lane ends in FAIL for any of these reasons, and its status register says which:
+
+- A working state times out. The time-out flag is set and fail_state names the state.
+- Calibration ends with at least one saturated slicer. Its bit in cal_fail is set and fail_state is CAL. With CONTROL.continue_on_cal_fail set, the lane goes on with its trims at full scale instead, and ends in DONE with the flag still set.
+- The search finds no clean code for a slicer. Its bit in search_fail is set and fail_state is SEARCH.
+- The check window sees an error. check_fail is set and fail_state is CHECK.
+
+A lane whose input is stuck at zero cannot lock, because the checker reseeds on an all-zero reference. It fails in CAL with every slicer saturated.
+
+## Registers
+
+The bus runs on clk_core. A write takes effect on the rising edge where reg_write is high. reg_read_data is registered from reg_address on every rising edge and reading has no side effect. Unused addresses read 0.
+
+| Address | Register | Bits | Field | Reset | Access |
+|---|---|---|---|---|---|
+| 0x00 | CONTROL | 0 | start, trains the enabled lanes | 0 | write 1, reads 0 |
+| | | 1 | prbs31, checker pattern (0 = PRBS7) | 0 | read/write |
+| | | 2 | continue_on_cal_fail | 0 | read/write |
+| 0x01 | LANE_ENABLE | 15:0 | lanes that start trains | 0xffff | read/write |
+| 0x02 | CLOCK_CODES | 6:0 | delay_code | 64 | read/write |
+| | | 11:8 | skew_code | 8 | read/write |
+| 0x03 | PRESET | 5:0 | h1_code | 7 | read/write |
+| | | 14:8 | centre_code | 64 | read/write |
+| 0x04 | DAC_SETTLE | 7:0 | settle_cycles, after a jump of a threshold code | 23 (46 ns) | read/write |
+| | | 15:8 | step_settle_cycles, after a search step | 4 | read/write |
+| 0x05 | WINDOWS | 4:0 | vote_cycles, at least 1 | 16 | read/write |
+| | | 15:8 | window_cycles of each search code, at least 1 | 8 | read/write |
+| | | 25:16 | check_cycles of the CHECK state | 128 | read/write |
+| | | 29:28 | search_step in codes, 0 counts as 1 | 2 | read/write |
+| 0x06 | TIMEOUT_CAL | 7:0 | ticks | 16 | read/write |
+| 0x07 | TIMEOUT_PRESET | 7:0 | ticks | 2 | read/write |
+| 0x08 | TIMEOUT_ALIGN | 7:0 | ticks | 8 | read/write |
+| 0x09 | TIMEOUT_SEARCH | 7:0 | ticks | 125 | read/write |
+| 0x0a | TIMEOUT_CHECK | 7:0 | ticks | 8 | read/write |
+| 0x0b | LANE_SUMMARY | 15:0 | lane_done | 0 | read |
+| | | 31:16 | lane_fail | 0 | read |
+| 0x80 + 4L | THRESHOLD | 6:0, 14:8, 22:16, 30:24 | codes of eh, el, oh, ol | 64 each | read/write |
+| 0x81 + 4L | TRIM | 5:0, 13:8, 21:16, 29:24 | codes of eh, el, oh, ol | 0 each | read/write |
+| 0x82 + 4L | STATUS | 2:0 | state | 0 | read |
+| | | 3 | checker locked | 0 | read |
+| | | 4 | odd_first found by ALIGN | 0 | read |
+| | | 7:5 | fail_state | 0 | read |
+| | | 11:8 | cal_fail, one bit a slicer (bit 8 = eh) | 0 | read |
+| | | 15:12 | search_fail, one bit a slicer | 0 | read |
+| | | 16 | time-out | 0 | read |
+| | | 17 | check_fail | 0 | read |
+| 0x83 + 4L | ERRORS | 15:0 | bit errors counted while locked, saturating | 0 | read, a write clears |
+
+A write to THRESHOLD or TRIM overrides the lane's codes at once. Training writes the same registers, so an override should be made while the lane is idle, done, failed or left out of LANE_ENABLE. A start ignores a lane that is not enabled, and its codes stay as written.
+
+## Training time
+
+Figures from `babrx-train tests/cases/model/synthetic.txt --delay-code 64 --skew-code 8 --lanes 16` (logic closed around the model, synthetic parameter file, not from a simulation of the circuits), lane 0:
+
+| Step | Link time |
+|---|---|
+| CAL, settle wait and four slicers of six votes | 1.08 us |
+| PRESET and ALIGN | 0.1 to 0.2 us |
+| SEARCH, four slicers | 4.5 us |
+| CHECK | 0.32 us |
+| Whole training, slowest of 16 lanes | 6.08 us |
+
+A vote costs 21 cycles (42 ns), and a search code 17 cycles (34 ns) after a step. The search dominates, and its time grows with the width of the error-free span, which is about 50 codes (117 mV) on the synthetic file. The specification's limit is 20 us. The slowest sequence that still ends in DONE is bounded by the sum of the five time-outs, 20.2 us.
+
+## Harness
+
+tb/ closes the Verilated babrx_logic around one LaneModel a lane. In every clk_word cycle each lane's model decides 8 bits under the lane's current control outputs, and the word is captured on the next rising edge of clk_word. clk_core rises with every fourth rising edge of clk_word. The same code builds two programs:
+
+- `babrx-train PARAMS --delay-code N --skew-code N [--extra-offset LANE:SLICER:MV] [--pattern prbs7|prbs31] [--aggressor-phase PS] [--trace FILE] [--lanes N] [--odd-first] [--seed N]` programs the registers, trains and prints training_time_us, each lane's flags and codes (threshold_code_L_S, trim_code_L_S signed, trim_bits_L_S), and the errors of a 256-cycle PRBS check of every done lane. The trace has one row for each change of a lane's codes, cal, done or fail, against link time in ns. It exits 1 if a lane is still training after 100 us of link time, and 2 on a bad argument or parameter file.
+- `logic-bench` is the self-checking testbench. It prints one line per check and `failures = N`.
+
+The parameter file and the codes of the testbench and of `make train` are set once, in mk/logic.mk.
+
+### Testbench cases
+
+| Case | Stimulus | Checks |
+|---|---|---|
+| all_lanes | 16 lanes, named mismatch seeds, PRBS7, odd lanes with the odd half first | every lane done without a flag, half order found, zero errors in 1024 core words a lane, residual offset within the largest trim step plus 1 mV, trained codes within 4 codes of the model's statistical eye centres, training within 20 us |
+| prbs31_worst_phase | PRBS31, aggressors at the worst common phase of lane 0 (DFE on) | every lane done without a flag, zero errors, training within 20 us |
+| lane5_offset | +90 mV on slicer eh of lane 5 | lane 5 fails in CAL with only eh flagged, eh trim at full scale down, within the CAL time-out; the other 15 lanes done with zero errors; training within 20 us |
+| timeout_cal, timeout_preset | settle_cycles 255 against a CAL time-out of 2 ticks, or a PRESET time-out of 1 tick | the lane fails by time-out in that state, after between N and N + 1 ticks |
+| timeout_align | one lane's model sends PRBS31 to a PRBS7 checker | that lane times out in ALIGN, the other lane is done |
+| timeout_search | window_cycles 255 against a SEARCH time-out of 8 ticks | time-out in SEARCH |
+| timeout_check | check_cycles 1023 against a CHECK time-out of 4 ticks | time-out in CHECK |
+| reset | rst_n asserted while the lanes search, then a new start | outputs at their reset values during reset, then every lane done without a flag and zero errors |
+
+The time-out cases stall a state through the stimulus (register settings or the data pattern), never through a switch in the RTL. The reset test (benches/reset.sh) runs in Icarus. It drives a fixed rotating data pattern and counts output bits that are X or Z during reset, 20 cycles after it and 400 cycles after a start.
+
+## Results
+
+| Figure | Result | Run |
+|---|---|---|
+| Testbench checks failed | 0 of 43 | `bash benches/logic.sh` |
+| Training time, all lanes | 6.15 us | logic-bench, all_lanes |
+| Training time, lane 5 with +90 mV | 6.15 us (lane 5 failed after 1.08 us) | logic-bench, lane5_offset |
+| Training time, PRBS31 at the worst phase (36.5 ps) | 5.74 us | logic-bench, prbs31_worst_phase |
+| Unknown output bits | 0 | `bash benches/reset.sh` |
+| CPU time of the testbench | 21 s | logic-bench |
+
+All figures are from the logic around the model on the synthetic parameter file (tests/cases/model/synthetic.txt, made by a script, not by a simulation). They will move when the model's parameter file from the circuits replaces it.
