@@ -27,11 +27,14 @@ $(LOGIC_VDIR)/Vbabrx_logic__ALL.a: $(LOGIC_RTL)
 
 $(LOGIC_VDIR)/libverilated.a: $(LOGIC_VDIR)/Vbabrx_logic__ALL.a
 
-$(BIN)/babrx-train: tb/babrx_train.cpp $(LOGIC_COMMON) $(LOGIC_HDR) $(LOGIC_VLIB) $(MODEL_LIB)
+# mk/model.mk is read after this file, so the model's archive is named in a second expansion.
+.SECONDEXPANSION:
+
+$(BIN)/babrx-train: tb/babrx_train.cpp $(LOGIC_COMMON) $(LOGIC_HDR) $(LOGIC_VLIB) $$(MODEL_LIB)
 	@mkdir -p $(BIN)
 	$(CXX) $(CXXFLAGS) $(LOGIC_INC) -o $@ tb/babrx_train.cpp $(LOGIC_COMMON) $(LOGIC_VLIB) $(MODEL_LIB) -pthread
 
-$(BIN)/logic-bench: tb/logic_bench.cpp $(LOGIC_COMMON) $(LOGIC_HDR) $(LOGIC_VLIB) $(MODEL_LIB) mk/logic.mk
+$(BIN)/logic-bench: tb/logic_bench.cpp $(LOGIC_COMMON) $(LOGIC_HDR) $(LOGIC_VLIB) $$(MODEL_LIB) mk/logic.mk
 	@mkdir -p $(BIN)
 	$(CXX) $(CXXFLAGS) $(LOGIC_INC) $(LOGIC_DEFINES) -o $@ tb/logic_bench.cpp $(LOGIC_COMMON) $(LOGIC_VLIB) $(MODEL_LIB) -pthread
 

@@ -34,14 +34,13 @@ public:
     std::uint32_t read(std::uint8_t address);
 
     double time_ns() const;
-    long words() const { return words_; }
     std::uint16_t done() const;
     std::uint16_t failed() const;
     model::LaneControl control(int lane) const;
     int delay_code() const;
     int skew_code() const;
 
-    // Replaces the model of one lane, as a change of stimulus during a run.
+    // A lane without a setup gets no model.
     void set_lane(int lane, const std::optional<model::LaneSetup>& setup);
 
     // Called after every clk_core cycle.

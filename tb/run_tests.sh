@@ -1,5 +1,4 @@
 #!/usr/bin/env bash
-# Unit tests of the logic in Icarus, then tests of the babrx-train and logic-bench command lines.
 set -uo pipefail
 cd "$(dirname "$0")/.."
 

@@ -79,7 +79,7 @@ std::uint16_t lane_mask(int lanes);
 
 extern const char* const slicer_names[4];
 
-// Writes one row for a lane whenever its state or codes change.
+// Writes one row for a lane whenever its codes, cal, done or fail change.
 class TraceWriter {
 public:
     explicit TraceWriter(std::ostream& out);

@@ -46,7 +46,7 @@ rst_n is asynchronous. It is asserted at once and released through two flip-flop
 | reg_write_data | in | 32 | write data |
 | reg_read_data | out | 32 | registered read data of the address of the previous cycle |
 
-Every output is driven by a flip-flop with a reset, so none is unknown after reset.
+Every output comes from flip-flops with a reset, so none is unknown after reset.
 
 ## Training
 
@@ -58,7 +58,7 @@ A write of 1 to CONTROL.start trains every lane enabled in LANE_ENABLE. Each lan
 | CAL | 1 | cal on, all thresholds at 64, trims at 0, DAC settle wait, then offset_cal on eh, el, oh, ol in turn | the fourth slicer is done | 16 ticks (2.05 us) |
 | PRESET | 2 | cal off, thresholds to the presets, DAC settle wait | the wait ends | 2 ticks (256 ns) |
 | ALIGN | 3 | checker on, tries odd_first = 0 and 1 for 32 cycles each in turn | the checker locks | 8 ticks (1.02 us) |
-| SEARCH | 4 | threshold_search on eh, el, oh, ol in turn | the fourth slicer is done | 125 ticks (16.0 us) |
+| SEARCH | 4 | threshold_search on eh, el, oh, ol in turn | the fourth slicer is done | 112 ticks (14.3 us) |
 | CHECK | 5 | DAC settle wait, then counts errors for check_cycles | the window ends | 8 ticks (1.02 us) |
 | DONE | 6 | the checker keeps counting errors | start | none |
 | FAIL | 7 | codes held, cal and force off | start | none |
@@ -67,7 +67,7 @@ A tick is 64 clk_core cycles (128 ns). The timer of a state is loaded with its t
 
 ### Offset calibration
 
-With cal on, the slicer input sits at the calibration level, and the threshold at code 64 is Vref. Both selects are forced to the slicer under calibration (h or l), so its half carries only its decisions. A vote adds the four decisions of that half in the first byte of each core word over vote_cycles cycles, after 4 cycles for the pipeline, and the majority is its result.
+With cal on, the slicer input sits at the calibration level, and the threshold at code 64 is Vref. Both selects are forced to the slicers of the kind under calibration (h or l), so the half of the calibrated slicer carries only its decisions. A vote adds the four decisions of that half in the first byte of each core word over vote_cycles cycles, after 4 cycles for the pipeline, and the majority is its result.
 
 The first vote, at trim 0, sets the sign. A majority of ones means the trip point lies below the input, so the trim must move it up (sign 0), and a majority of zeros gives sign 1. The magnitude is then found from bit 4 down to bit 0. A trial bit is kept while the vote still agrees with the first one, so the result is the largest magnitude that does not flip the decision. If all five bits are kept, full scale has not flipped the decision and the slicer's saturation flag is set.
 
@@ -81,7 +81,7 @@ The search sweeps one slicer's code while its partner in the same half holds its
 
 The sweep starts at the preset and walks down in steps of search_step codes until a code is not clean, then jumps above the preset and walks up the same way. The last clean codes are the edges of the span, and the code is set to their mean, rounded down. With a step of 2 each edge is known within one code, and the sweep takes half the time. If the preset itself is not clean, the search scans up from code 0 to find the first span. A scan that finds no clean code sets the slicer's search fail flag, and the code returns to the preset.
 
-The first code of a slicer and the code after a jump wait settle_cycles, a step waits step_settle_cycles. A settling lag of the DAC moves both edges outward by the same amount, so it does not move the centre.
+The first code of a slicer and the code after the jump wait settle_cycles, and a step waits step_settle_cycles, each with 4 more cycles for the pipeline. A settling lag of the DAC moves both edges outward by the same amount, so it does not move the centre.
 
 ### How a lane fails
 
@@ -93,6 +93,8 @@ A lane ends in FAIL for any of these reasons, and its status register says which
 - The check window sees an error. check_fail is set and fail_state is CHECK.
 
 A lane whose input is stuck at zero cannot lock, because the checker reseeds on an all-zero reference. It fails in CAL with every slicer saturated.
+
+Once locked, the checker's reference runs free. A word that slips after training (a lost or repeated word in the data path) therefore shows as a steady error count until the next start.
 
 ## Registers
 
@@ -117,7 +119,7 @@ The bus runs on clk_core. A write takes effect on the rising edge where reg_writ
 | 0x06 | TIMEOUT_CAL | 7:0 | ticks | 16 | read/write |
 | 0x07 | TIMEOUT_PRESET | 7:0 | ticks | 2 | read/write |
 | 0x08 | TIMEOUT_ALIGN | 7:0 | ticks | 8 | read/write |
-| 0x09 | TIMEOUT_SEARCH | 7:0 | ticks | 125 | read/write |
+| 0x09 | TIMEOUT_SEARCH | 7:0 | ticks | 112 | read/write |
 | 0x0a | TIMEOUT_CHECK | 7:0 | ticks | 8 | read/write |
 | 0x0b | LANE_SUMMARY | 15:0 | lane_done | 0 | read |
 | | | 31:16 | lane_fail | 0 | read |
@@ -139,15 +141,35 @@ A write to THRESHOLD or TRIM overrides the lane's codes at once. Training writes
 
 Figures from `babrx-train tests/cases/model/synthetic.txt --delay-code 64 --skew-code 8 --lanes 16` (logic closed around the model, synthetic parameter file, not from a simulation of the circuits), lane 0:
 
-| Step | Link time |
+| State | Link time |
 |---|---|
-| CAL, settle wait and four slicers of six votes | 1.08 us |
-| PRESET and ALIGN | 0.1 to 0.2 us |
-| SEARCH, four slicers | 4.5 us |
-| CHECK | 0.32 us |
-| Whole training, slowest of 16 lanes | 6.08 us |
+| CAL, settle wait and four slicers of six votes | 1.080 us |
+| PRESET | 0.056 us |
+| ALIGN, even half first | 0.012 us |
+| SEARCH, four slicers | 4.612 us |
+| CHECK | 0.314 us |
+| Whole training, slowest of 16 lanes | 6.078 us |
 
-A vote costs 21 cycles (42 ns), and a search code 17 cycles (34 ns) after a step. The search dominates, and its time grows with the width of the error-free span, which is about 50 codes (117 mV) on the synthetic file. The specification's limit is 20 us. The slowest sequence that still ends in DONE is bounded by the sum of the five time-outs, 20.2 us.
+A lane whose odd half comes first spends one more try of 32 cycles (64 ns) in ALIGN. A vote costs 21 cycles (42 ns), and a search code 17 cycles (34 ns) after a step. The search dominates, and its time grows with the width of the error-free span, which is about 50 codes (117 mV) on the synthetic file.
+
+Every working state ends within its time-out plus one tick, so with the reset values a lane is done or failed within 151 ticks (19.3 us) of the start, below the specification's 20 us, whatever the data.
+
+## Size
+
+A quick synthesis (`make logic-cells`, Yosys onto the kit's RVT cells at TT, no timing) gives these counts.
+
+| Part | Cells | Flip-flops |
+|---|---|---|
+| babrx_logic, 16 lanes | 32,811 | 4,788 |
+| babrx_lane, one lane | 1,997 | 289 |
+| of which prbs_check | 501 | 52 |
+| of which threshold_search | 493 | 40 |
+| of which sequencer | 359 | 43 |
+| of which offset_cal | 179 | 28 |
+| of which gearbox | 89 | 72 |
+| regs | 2,054 | 156 |
+
+The rest of a lane (about 380 cells) is its code registers with their write selects. The 72 gearbox flip-flops of a lane carry no reset, and 40 of them run at 2 GHz.
 
 ## Harness
 
@@ -164,12 +186,18 @@ The parameter file and the codes of the testbench and of `make train` are set on
 |---|---|---|
 | all_lanes | 16 lanes, named mismatch seeds, PRBS7, odd lanes with the odd half first | every lane done without a flag, half order found, zero errors in 1024 core words a lane, residual offset within the largest trim step plus 1 mV, trained codes within 4 codes of the model's statistical eye centres, training within 20 us |
 | prbs31_worst_phase | PRBS31, aggressors at the worst common phase of lane 0 (DFE on) | every lane done without a flag, zero errors, training within 20 us |
-| lane5_offset | +90 mV on slicer eh of lane 5 | lane 5 fails in CAL with only eh flagged, eh trim at full scale down, within the CAL time-out; the other 15 lanes done with zero errors; training within 20 us |
+| lane5_offset | +90 mV on slicer eh of lane 5 | lane 5 fails in CAL with only eh flagged and its trim at full scale down, within the CAL time-out. The other 15 lanes are done with zero errors, and training ends within 20 us |
+| lane5_continue | the same on lanes 0 to 5, with continue_on_cal_fail | lane 5 done with its cal flag set and zero errors |
+| dead_lane | lanes 0 and 1, lane 1 input at zero | lane 1 fails in CAL with all four cal flags and no lock, lane 0 done |
 | timeout_cal, timeout_preset | settle_cycles 255 against a CAL time-out of 2 ticks, or a PRESET time-out of 1 tick | the lane fails by time-out in that state, after between N and N + 1 ticks |
 | timeout_align | one lane's model sends PRBS31 to a PRBS7 checker | that lane times out in ALIGN, the other lane is done |
 | timeout_search | window_cycles 255 against a SEARCH time-out of 8 ticks | time-out in SEARCH |
 | timeout_check | check_cycles 1023 against a CHECK time-out of 4 ticks | time-out in CHECK |
 | reset | rst_n asserted while the lanes search, then a new start | outputs at their reset values during reset, then every lane done without a flag and zero errors |
+
+`make test-logic` (tb/run_tests.sh) adds known-answer tests of the modules in Icarus and tests of the two command lines. The checker must count exactly 3 errors for 3 flipped bits of PRBS7 and PRBS31, and it must not lock on random words, on zeros or on PRBS7 in PRBS31 mode. The gearbox must keep the serial order with either half first, and lose it with the wrong setting. Offset calibration must give known trims for offsets of either sign and flag saturation on either side. The search must find known centres from presets below, inside and above the span and flag an empty span. babrx-train must exit 2 on a missing or garbled parameter file or a bad option, and its training time must be the slower lane's in both orders.
+
+A planted fault, tests/faults/logic_cal_sign.patch, takes the trim sign from the first vote uninverted. It must make the testbench fail, and signoff checks that it does.
 
 The time-out cases stall a state through the stimulus (register settings or the data pattern), never through a switch in the RTL. The reset test (benches/reset.sh) runs in Icarus. It drives a fixed rotating data pattern and counts output bits that are X or Z during reset, 20 cycles after it and 400 cycles after a start.
 
@@ -177,11 +205,12 @@ The time-out cases stall a state through the stimulus (register settings or the 
 
 | Figure | Result | Run |
 |---|---|---|
-| Testbench checks failed | 0 of 43 | `bash benches/logic.sh` |
+| Testbench checks failed | 0 of 46 | `bash benches/logic.sh` |
 | Training time, all lanes | 6.15 us | logic-bench, all_lanes |
 | Training time, lane 5 with +90 mV | 6.15 us (lane 5 failed after 1.08 us) | logic-bench, lane5_offset |
 | Training time, PRBS31 at the worst phase (36.5 ps) | 5.74 us | logic-bench, prbs31_worst_phase |
 | Unknown output bits | 0 | `bash benches/reset.sh` |
-| CPU time of the testbench | 21 s | logic-bench |
+| CPU time of the testbench | 21.6 s | logic-bench |
+| Unit and command-line tests | 34 passed, 0 failed | `make test-logic` |
 
 All figures are from the logic around the model on the synthetic parameter file (tests/cases/model/synthetic.txt, made by a script, not by a simulation). They will move when the model's parameter file from the circuits replaces it.
