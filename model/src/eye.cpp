@@ -15,22 +15,26 @@ double gaussian_tail(double x) { return 0.5 * std::erfc(x / std::sqrt(2.0)); }
 
 long to_bins(double mv, double bin) { return std::lround(mv / bin); }
 
-// A bit that adds the shift with probability one half.
+// HALF-PROBABILITY BIT
 void add_bit(Distribution& d, long shift, std::vector<double>& scratch)
 {
     if (shift == 0) return;
     const std::size_t n = d.p.size();
     const std::size_t move = static_cast<std::size_t>(std::labs(shift));
-    scratch.assign(n + move, 0.0);
-    const std::size_t stay = shift > 0 ? 0 : move;
-    const std::size_t go = shift > 0 ? move : 0;
-    for (std::size_t i = 0; i < n; ++i) scratch[i + stay] = 0.5 * d.p[i];
-    for (std::size_t i = 0; i < n; ++i) scratch[i + go] += 0.5 * d.p[i];
+    scratch.resize(n + move);
+    const double* in = d.p.data();
+    double* out = scratch.data();
+    // out[i] = (in[i] + in[i - move]) / 2 with zeros outside the input, for either sign of shift.
+    const std::size_t overlap = n > move ? n - move : 0;
+    const std::size_t lead = std::min(move, n);
+    for (std::size_t i = 0; i < lead; ++i) out[i] = 0.5 * in[i];
+    for (std::size_t i = lead; i < move; ++i) out[i] = 0.0;
+    for (std::size_t i = 0; i < overlap; ++i) out[move + i] = 0.5 * (in[move + i] + in[i]);
+    for (std::size_t i = std::max(n, move); i < n + move; ++i) out[i] = 0.5 * in[i - move];
     if (shift < 0) d.origin += shift;
     d.p.swap(scratch);
 }
 
-// Adds weight x source moved by shift bins. An empty target takes the source's range.
 void accumulate(Distribution& target, const Distribution& source, long shift, double weight)
 {
     const long low = source.origin + shift;
@@ -65,11 +69,10 @@ StatisticalEye::StatisticalEye(const Params& params, const EyeSettings& settings
     if (!(settings_.noise_mv > 0.0)) throw Error("the eye needs input noise above 0");
     if (!(settings_.bin_mv > 0.0) || settings_.bin_mv > settings_.noise_mv)
         throw Error("the voltage grid must be finer than the noise");
-    if (!(settings_.ber > 1e-20 && settings_.ber < 0.5)) throw Error("error rate out of range");
+    if (!(settings_.ber > 1e-30 && settings_.ber < 0.5)) throw Error("error rate out of range");
     if (settings_.jitter_ps < 0.0) throw Error("negative jitter");
 
     // JITTER OFFSETS
-    // Each offset carries the Gaussian mass of its cell, and the outer two carry the whole tails.
     if (settings_.jitter_ps == 0.0) {
         nodes_.push_back({0.0, 1.0});
     } else {
@@ -80,11 +83,17 @@ StatisticalEye::StatisticalEye(const Params& params, const EyeSettings& settings
             const double lower = j == -reach ? 1.0 : gaussian_tail((j - 0.5) * step);
             nodes_.push_back({j * step * settings_.jitter_ps, lower - upper});
         }
+        // Lumping each cell at its centre widens the spread by step^2 / 12, so the offsets are pulled
+        // in until the variance is exactly the jitter's.
+        double variance = 0.0;
+        for (const Node& node : nodes_) variance += node.weight * node.offset_ps * node.offset_ps;
+        const double scale = settings_.jitter_ps / std::sqrt(variance);
+        for (Node& node : nodes_) node.offset_ps *= scale;
     }
 
     // NOISE TAIL TABLE
     const double sigma_bins = settings_.noise_mv / settings_.bin_mv;
-    noise_reach_ = static_cast<long>(std::ceil(10.0 * sigma_bins));
+    noise_reach_ = static_cast<long>(std::ceil(14.0 * sigma_bins));
     noise_tail_.resize(static_cast<std::size_t>(2 * noise_reach_ + 1));
     for (long j = -noise_reach_; j <= noise_reach_; ++j)
         noise_tail_[static_cast<std::size_t>(j + noise_reach_)] = gaussian_tail(j / sigma_bins);
@@ -136,67 +145,66 @@ StatisticalEye::Mixture StatisticalEye::mixture(const std::vector<VictimNode>& v
     return result;
 }
 
-double StatisticalEye::upper_tail(const Distribution& d, double x_bins) const
+// Upper tails sum from the top and lower tails from the bottom, so a tail of 1e-15 is not lost
+// against the bulk of the distribution.
+StatisticalEye::Tail::Tail(const Distribution& d, bool upper_side) : origin(d.origin), p(&d.p), upper(upper_side)
 {
-    auto at = [&](long x) {
-        double sum = 0.0;
-        for (std::size_t i = 0; i < d.p.size(); ++i) {
-            const long j = x - (d.origin + static_cast<long>(i));
-            if (j < -noise_reach_) sum += d.p[i];
-            else if (j <= noise_reach_) sum += d.p[i] * noise_tail_[static_cast<std::size_t>(j + noise_reach_)];
-        }
-        return sum;
-    };
-    const double floor = std::floor(x_bins);
-    return interpolate_log(at(static_cast<long>(floor)), at(static_cast<long>(floor) + 1), x_bins - floor);
+    beyond.assign(d.p.size() + 1, 0.0);
+    if (upper)
+        for (std::size_t i = d.p.size(); i-- > 0;) beyond[i] = beyond[i + 1] + d.p[i];
+    else
+        for (std::size_t i = 0; i < d.p.size(); ++i) beyond[i + 1] = beyond[i] + d.p[i];
 }
 
-double StatisticalEye::lower_tail(const Distribution& d, double x_bins) const
+double StatisticalEye::tail_at(const Tail& tail, long x) const
 {
-    auto at = [&](long x) {
-        double sum = 0.0;
-        for (std::size_t i = 0; i < d.p.size(); ++i) {
-            const long j = (d.origin + static_cast<long>(i)) - x;
-            if (j < -noise_reach_) sum += d.p[i];
-            else if (j <= noise_reach_) sum += d.p[i] * noise_tail_[static_cast<std::size_t>(j + noise_reach_)];
-        }
-        return sum;
-    };
-    const double floor = std::floor(x_bins);
-    return interpolate_log(at(static_cast<long>(floor)), at(static_cast<long>(floor) + 1), x_bins - floor);
+    const long n = static_cast<long>(tail.p->size());
+    const long reach = noise_reach_;
+    const long first = std::max(0L, x - reach - tail.origin);
+    const long last = std::min(n - 1, x + reach - tail.origin);
+    double sum = 0.0;
+    if (tail.upper) {
+        sum = tail.beyond[static_cast<std::size_t>(std::clamp(last + 1, 0L, n))];
+        for (long i = first; i <= last; ++i)
+            sum += (*tail.p)[i] * noise_tail_[static_cast<std::size_t>(x - tail.origin - i + reach)];
+    } else {
+        sum = tail.beyond[static_cast<std::size_t>(std::clamp(first, 0L, n))];
+        for (long i = first; i <= last; ++i)
+            sum += (*tail.p)[i] * noise_tail_[static_cast<std::size_t>(tail.origin + i - x + reach)];
+    }
+    return sum;
 }
 
-double StatisticalEye::upper_quantile(const Distribution& d) const
+double StatisticalEye::tail(const Distribution& d, bool upper, double x_bins) const
 {
+    const Tail cumulative(d, upper);
+    const double floor = std::floor(x_bins);
+    return interpolate_log(tail_at(cumulative, static_cast<long>(floor)),
+                           tail_at(cumulative, static_cast<long>(floor) + 1), x_bins - floor);
+}
+
+double StatisticalEye::quantile(const Distribution& d, bool upper) const
+{
+    const Tail cumulative(d, upper);
     const double target = settings_.ber;
     long low = d.origin - noise_reach_ - 1;
     long high = d.origin + static_cast<long>(d.p.size()) + noise_reach_;
+    double at_low = tail_at(cumulative, low);
+    double at_high = tail_at(cumulative, high);
     while (high - low > 1) {
         const long mid = low + (high - low) / 2;
-        if (upper_tail(d, static_cast<double>(mid)) >= target) low = mid;
-        else high = mid;
+        const double value = tail_at(cumulative, mid);
+        if ((value >= target) == upper) {
+            low = mid;
+            at_low = value;
+        } else {
+            high = mid;
+            at_high = value;
+        }
     }
-    const double a = upper_tail(d, static_cast<double>(low));
-    const double b = upper_tail(d, static_cast<double>(high));
-    const double f = a > 0.0 && b > 0.0 ? (std::log(a) - std::log(target)) / (std::log(a) - std::log(b))
-                                        : (a - target) / (a - b);
-    return static_cast<double>(low) + f;
-}
-
-double StatisticalEye::lower_quantile(const Distribution& d) const
-{
-    const double target = settings_.ber;
-    long low = d.origin - noise_reach_ - 1;
-    long high = d.origin + static_cast<long>(d.p.size()) + noise_reach_;
-    while (high - low > 1) {
-        const long mid = low + (high - low) / 2;
-        if (lower_tail(d, static_cast<double>(mid)) >= target) high = mid;
-        else low = mid;
-    }
-    const double a = lower_tail(d, static_cast<double>(low));
-    const double b = lower_tail(d, static_cast<double>(high));
-    const double f = a > 0.0 && b > 0.0 ? (std::log(target) - std::log(a)) / (std::log(b) - std::log(a))
-                                        : (target - a) / (b - a);
+    const double f = at_low > 0.0 && at_high > 0.0
+                         ? (std::log(target) - std::log(at_low)) / (std::log(at_high) - std::log(at_low))
+                         : (target - at_low) / (at_high - at_low);
     return static_cast<double>(low) + f;
 }
 
@@ -207,8 +215,8 @@ EyePoint StatisticalEye::contours(const Mixture& mixture, long bit) const
     EyePoint eye;
     eye.bit = bit;
     for (int p = 0; p < 2; ++p) {
-        eye.dfe[p].one_mv = base + bin * lower_quantile(mixture.by[1][p]);
-        eye.dfe[p].zero_mv = base + bin * upper_quantile(mixture.by[0][p]);
+        eye.dfe[p].one_mv = base + bin * quantile(mixture.by[1][p], false);
+        eye.dfe[p].zero_mv = base + bin * quantile(mixture.by[0][p], true);
     }
     std::array<Distribution, 2> either;
     for (int b = 0; b < 2; ++b) {
@@ -216,8 +224,8 @@ EyePoint StatisticalEye::contours(const Mixture& mixture, long bit) const
         accumulate(either[b], mixture.by[b][0], 0, 0.5);
         accumulate(either[b], mixture.by[b][1], 0, 0.5);
     }
-    eye.dfe_off.one_mv = base + bin * lower_quantile(either[1]);
-    eye.dfe_off.zero_mv = base + bin * upper_quantile(either[0]);
+    eye.dfe_off.one_mv = base + bin * quantile(either[1], false);
+    eye.dfe_off.zero_mv = base + bin * quantile(either[0], true);
     return eye;
 }
 
@@ -234,64 +242,69 @@ EyePoint StatisticalEye::at_bit(double t_ps, double phase_ps, long bit) const
 WorstPhase StatisticalEye::worst_phase(double t_ps, Objective objective, int coarse_points,
                                        double tolerance_ps) const
 {
+    return worst_phases(t_ps, {objective}, coarse_points, tolerance_ps).front();
+}
+
+std::vector<WorstPhase> StatisticalEye::worst_phases(double t_ps, const std::vector<Objective>& objectives,
+                                                     int coarse_points, double tolerance_ps) const
+{
     const long bit = response_.decided_bit(t_ps);
     const std::vector<VictimNode> victim = victim_part(t_ps, bit);
     const double ui = params_.ui_ps;
-
-    WorstPhase worst;
-    bool have = false;
-    auto value = [&](double phase) {
-        const EyePoint eye = contours(mixture(victim, t_ps, phase), bit);
-        const double height = objective == Objective::dfe_on ? eye.height() : eye.height_dfe_off();
-        if (!have || height < (objective == Objective::dfe_on ? worst.eye.height() : worst.eye.height_dfe_off())) {
-            worst.eye = eye;
-            worst.phase_ps = phase;
-            have = true;
-        }
-        return height;
+    auto height = [](const EyePoint& eye, Objective objective) {
+        return objective == Objective::dfe_on ? eye.height() : eye.height_dfe_off();
     };
+    auto evaluate = [&](double phase) { return contours(mixture(victim, t_ps, phase), bit); };
 
-    // COARSE GRID
+    std::vector<WorstPhase> worst(objectives.size());
     if (!settings_.aggressors) {
-        value(0.0);
+        const EyePoint eye = evaluate(0.0);
+        for (WorstPhase& entry : worst) entry = {eye, 0.0};
         return worst;
     }
+
+    // COARSE GRID
     const double spacing = ui / coarse_points;
-    double best_phase = 0.0;
-    double best = 0.0;
     for (int i = 0; i < coarse_points; ++i) {
         const double phase = i * spacing;
-        const double height = value(phase);
-        if (i == 0 || height < best) {
-            best = height;
-            best_phase = phase;
-        }
+        const EyePoint eye = evaluate(phase);
+        for (std::size_t k = 0; k < objectives.size(); ++k)
+            if (i == 0 || height(eye, objectives[k]) < height(worst[k].eye, objectives[k])) worst[k] = {eye, phase};
     }
 
     // GOLDEN SECTION
     const double ratio = 0.5 * (std::sqrt(5.0) - 1.0);
-    double a = best_phase - spacing;
-    double b = best_phase + spacing;
-    double c = b - ratio * (b - a);
-    double d = a + ratio * (b - a);
-    double fc = value(c);
-    double fd = value(d);
-    while (b - a > tolerance_ps) {
-        if (fc < fd) {
-            b = d;
-            d = c;
-            fd = fc;
-            c = b - ratio * (b - a);
-            fc = value(c);
-        } else {
-            a = c;
-            c = d;
-            fc = fd;
-            d = a + ratio * (b - a);
-            fd = value(d);
+    for (std::size_t k = 0; k < objectives.size(); ++k) {
+        WorstPhase& best = worst[k];
+        auto value = [&](double phase) {
+            const EyePoint eye = evaluate(phase);
+            const double h = height(eye, objectives[k]);
+            if (h < height(best.eye, objectives[k])) best = {eye, phase};
+            return h;
+        };
+        double a = best.phase_ps - spacing;
+        double b = best.phase_ps + spacing;
+        double c = b - ratio * (b - a);
+        double d = a + ratio * (b - a);
+        double fc = value(c);
+        double fd = value(d);
+        while (b - a > tolerance_ps) {
+            if (fc < fd) {
+                b = d;
+                d = c;
+                fd = fc;
+                c = b - ratio * (b - a);
+                fc = value(c);
+            } else {
+                a = c;
+                c = d;
+                fc = fd;
+                d = a + ratio * (b - a);
+                fd = value(d);
+            }
         }
+        best.phase_ps = std::fmod(std::fmod(best.phase_ps, ui) + ui, ui);
     }
-    worst.phase_ps = std::fmod(std::fmod(worst.phase_ps, ui) + ui, ui);
     return worst;
 }
 
@@ -302,7 +315,7 @@ double StatisticalEye::error_rate(double t_ps, double phase_ps, long bit,
     double rate = 0.0;
     for (int p = 0; p < 2; ++p) {
         const double x = (threshold_mv[p] - response_.base()) / settings_.bin_mv;
-        rate += 0.25 * (lower_tail(mix.by[1][p], x) + upper_tail(mix.by[0][p], x));
+        rate += 0.25 * (tail(mix.by[1][p], false, x) + tail(mix.by[0][p], true, x));
     }
     return rate;
 }

@@ -159,7 +159,7 @@ std::uint8_t LaneModel::word(const LaneControl& control)
         sent |= static_cast<unsigned>(victim_.at(bit)) << position;
     }
 
-    // Keep only the pattern history that the next word can still reach.
+    // DROP OLD HISTORY
     const double next = std::fmin(instants_.even_ps + static_cast<double>(next_k_[0]) * period,
                                   instants_.odd_ps + static_cast<double>(next_k_[1]) * period);
     victim_.forget_before(response_.victim_bits(next - lead_ps - setup_.launch_skew_ps).first);

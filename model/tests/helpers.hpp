@@ -144,3 +144,39 @@ inline std::string edited_synthetic(const std::string& key, const std::string& r
 }
 
 }  // namespace helpers
+
+namespace helpers {
+
+// Gaussian tail inverse by bisection, independent of the model's own tables.
+inline double q_inverse(double probability)
+{
+    double low = 0.0;
+    double high = 40.0;
+    for (int i = 0; i < 200; ++i) {
+        const double middle = 0.5 * (low + high);
+        if (0.5 * std::erfc(middle / std::sqrt(2.0)) > probability) low = middle;
+        else high = middle;
+    }
+    return 0.5 * (low + high);
+}
+
+// A main cursor only: 100 mV flat for +-flat ps around the peak, then straight down to 0 at the
+// given slope on each side, so no other bit reaches the sampling instant.
+inline babrx::model::Params trapezoid_params(double flat_ps, double rise_slope, double fall_slope)
+{
+    babrx::model::Params p = flat_params({{0, 100.0}});
+    auto shape = [&](double d) {
+        if (d < -flat_ps) return std::max(0.0, 100.0 - rise_slope * (-flat_ps - d));
+        if (d > flat_ps) return std::max(0.0, 100.0 - fall_slope * (d - flat_ps));
+        return 100.0;
+    };
+    for (std::size_t i = 0; i < p.pulse_even_mv.size(); ++i) {
+        const double t = p.pulse_start_ps + i * p.step_ps;
+        p.pulse_even_mv[i] = shape(t - peak_ps);
+        p.pulse_odd_mv[i] = shape(t - peak_ps - ui);
+    }
+    p.high_mv = 100.0;
+    return p;
+}
+
+}  // namespace helpers

@@ -48,17 +48,16 @@ public:
     const LaneResponse& response() const { return response_; }
     const EyeSettings& settings() const { return settings_; }
 
-    // Sample at absolute time t of the victim data, both aggressors at the given common phase.
     EyePoint at(double t_ps, double phase_ps) const;
     EyePoint at_bit(double t_ps, double phase_ps, long bit) const;
 
-    // The aggressor phase over one UI that gives the smallest eye at t. The coarse grid has this
-    // many points, and the search stops when the phase is known within the tolerance.
+    // Coarse grid over one UI, then golden section down to the tolerance.
     WorstPhase worst_phase(double t_ps, Objective objective, int coarse_points = 8,
-                           double tolerance_ps = 0.05) const;
+                           double tolerance_ps = 0.1) const;
+    std::vector<WorstPhase> worst_phases(double t_ps, const std::vector<Objective>& objectives,
+                                         int coarse_points = 8, double tolerance_ps = 0.1) const;
 
-    // Error probability with the previous-bit thresholds held, both bits and previous bits equally
-    // likely.
+    // Thresholds by previous bit.
     double error_rate(double t_ps, double phase_ps, long bit, const std::array<double, 2>& threshold_mv) const;
 
     struct Node {
@@ -86,10 +85,16 @@ private:
     Mixture mixture(const std::vector<VictimNode>& victim, double t_ps, double phase_ps) const;
     EyePoint contours(const Mixture& mixture, long bit) const;
 
-    double upper_tail(const Distribution& d, double x_bins) const;
-    double lower_tail(const Distribution& d, double x_bins) const;
-    double upper_quantile(const Distribution& d) const;
-    double lower_quantile(const Distribution& d) const;
+    struct Tail {
+        Tail(const Distribution& d, bool upper_side);
+        long origin;
+        const std::vector<double>* p;
+        bool upper;
+        std::vector<double> beyond;  // mass of the bins past each index, away from the eye
+    };
+    double tail_at(const Tail& tail, long x_bins) const;
+    double tail(const Distribution& d, bool upper, double x_bins) const;
+    double quantile(const Distribution& d, bool upper) const;
 
     Params params_;
     EyeSettings settings_;

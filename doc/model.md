@@ -1,0 +1,153 @@
+# Lane model
+
+The lane model predicts one lane of babrx from parameters that block simulations measure at a corner. It has two parts that share one description of the slicer input. The bit-by-bit lane produces the demux words that the logic sees, with noise, jitter, slicer offsets, trims and threshold codes, and the logic testbench closes its loops around it. The statistical eye gives the eye height of the 16 lanes at 1e-15 and picks the delay and skew codes. Both are plain C++17 under `model/`, and the command is `babrx-model`.
+
+Every time is in ps and every voltage in mV. Time 0 is the 50 % point of the far-end clock source's first rising edge, and the source of victim bit n changes at (n - 1) UI.
+
+## Slicer input
+
+Every victim bit and every aggressor bit adds its own response to the slicer input. A bit of 0 adds nothing, because the sources swing from 0 to vdd.
+
+    v(t) = base + sum over n of b(n) p(n, t - s) + sum over m of [a0(m) f0(t - phi - m UI) + a2(m) f2(t - phi - m UI)]
+
+    p(n, t) = pulse_even(t - n UI)          for even n
+    p(n, t) = pulse_odd(t - (n - 1) UI)     for odd n
+
+Here s is the lane's launch skew (its data arrives s later) and phi is the common phase of the two aggressors, whose bit m has its source edge at phi + m UI. The responses are linear between their samples and zero outside their records, so a tail that runs past the record is missing from both parts of the model. We print the all-ones level that the pulses add up to, less high_mv, as `pulse_sum_error_mv` to show it.
+
+## Sampling instants
+
+Lane L samples with its even slicers at
+
+    k PERIOD + clock_even_ps[delay] + lane_skew_ps[L] + aperture_ps
+
+and with its odd slicers at
+
+    k PERIOD + clock_odd_ps[delay] + skew_ps[skew] + lane_skew_ps[L] + aperture_ps + duty_per_mv_ps x clock_offset_mv
+
+where clock_offset_mv is the clock receiver's named seed. A sample decides the bit whose own pulse is largest at its instant, and the bit moves on by 2 with every period of its half. The two halves must decide bits of opposite parity, otherwise the unrolled DFE has no loop. The eye scan skips code pairs that break this and the eye refuses them. Note that with the delay line anywhere in its range the even slicers may take the bits that the transmitter muxes from its odd source. The model follows the samples, so the labels do not change its results.
+
+## Slicers, select and demux
+
+Slicer j (eh, el, oh, ol) decides 1 when
+
+    v - ref_j(t) > slicer_offset_mv + offset_j + trim(code_j)
+
+- offset_j is the named seed's offset of that input pair plus any stated extra offset.
+- trim(code) is 0 at magnitude 0, trim_lsb_mv at magnitude 1 and trim_up_mv (sign 0) or minus trim_down_mv (sign 1) at magnitude 31, linear between. A trim change acts at once.
+- ref_j is dac_mv of its code. After a code change it moves from its value at that moment toward the new code's value with the time constant dac_tau_ns. A code takes effect at the start of the word in which the logic sets it.
+- Each half's output is its h slicer's decision when the other half's last output was 1, and its l slicer's otherwise. A forced half takes the slicer named by its value.
+- With cal asserted the input is cal_level_mv plus noise, with no ISI and no crosstalk.
+- Each sampling instant gets Gaussian jitter of 0.6 ps rms and each input 2 mV rms of noise, shared by the two slicers of a half. Both come from SplitMix64 with Box-Muller, seeded from the lane setup, so a run repeats exactly on any platform.
+
+A word holds eight decisions in time order, the first from the even half, or from the odd half with odd_first set. data[7:4] is qe3 .. qe0 and data[3:0] is qo3 .. qo0, with q0 the earliest of its half. A word is 8 UI (0.5 ns) of link time.
+
+| Pattern | Polynomial | Start |
+|---|---|---|
+| victim PRBS7 | x^7 + x^6 + 1 | seven ones, then the recurrence (the sequence of babrx-meas) |
+| victim PRBS31 | x^31 + x^28 + 1 | 31 ones, then the recurrence |
+| aggressor 0, PRBS9 | x^9 + x^5 + 1 | the recurrence from a register of ones, as the lane testbench drives it |
+| aggressor 2, PRBS11 | x^11 + x^9 + 1 | the same |
+
+The bit-by-bit lane starts its patterns far enough ahead of time 0 that the first word already sees a full history of ISI and crosstalk.
+
+## Parameters
+
+The parameter file is plain text, one `key = value ...` line a parameter, with `#` comment lines. The reader refuses a missing, unknown or repeated key, a wrong count of values, a value that is not a finite number, a UI other than 62.5 ps, and skew_ps[8] or lane_skew_ps[0] other than 0. The command then exits with code 2 and one message.
+
+| Key | Meaning | Block simulation that gives it |
+|---|---|---|
+| corner, vdd_v | corner name and supply | the corner |
+| ui_ps, step_ps | UI and the sample step of every response | |
+| base_mv, high_mv | slicer input after long runs of zeros and of ones | data path: transmitter, trace, pads, rx_input and rx_shelf loaded by four slicers |
+| pulse_start_ps, pulse_even_mv, pulse_odd_mv | slicer input less base for even bit 0 alone and odd bit 1 alone | data path, against a quiet copy |
+| fext_start_ps, fext0_mv, fext2_mv | slicer input change for one aggressor bit, against its source edge | data path with one aggressor driven |
+| vref_mid_mv, vref_hi_mv | ladder outputs | vref_ladder |
+| cal_level_mv | slicer input with cal asserted | rx_input and rx_shelf in calibration |
+| dac_mv | settled output of every threshold code | threshold_dac on the ladder |
+| dac_tau_ns | settling time constant of a code change | threshold_dac step |
+| slicer_offset_mv | trip point less ref at trim 0, without mismatch | slicer |
+| trim_lsb_mv, trim_up_mv, trim_down_mv | trip point move at magnitude 1, and at 31 for each sign | slicer trim sweep |
+| aperture_ps, clk_to_q_ps | sampling instant after the falling clock edge, clock to SR latch output | slicer with sr_latch |
+| clock_even_ps, clock_odd_ps | falling edges of lane 0's sample clocks at its slicers, modulo the period, per delay code at skew code 8 | clock path: clock_receiver, delay_line, clock_spine with the lane loads |
+| skew_ps | move of the odd edge per skew code | clock path |
+| lane_skew_ps | each lane's even edge less lane 0's | clock_spine |
+| duty_error_ps, duty_per_mv_ps | duty error, and the odd edge's move per mV of clock-receiver offset | clock_receiver |
+
+## Statistical eye
+
+For one half at instant t the model works out the eye of the bit that the sample decides.
+
+- Every other victim bit except the previous one, and every bit of both aggressors, is an independent bit that is 0 or 1 with equal probability. Their sum is built as a distribution on a 0.05 mV grid, one bit at a time, each cursor rounded to the grid.
+- The main cursor and h1 are added as shifts, which gives four distributions, one for each value of the bit and of the previous bit.
+- The jitter is 33 time offsets from -8 to +8 sigma, sigma/2 apart. Each offset carries the Gaussian mass of its cell, and the outer two carry the tails. The offsets are then scaled so that their variance is exactly (0.6 ps)^2. At each offset all cursors are read again, and the four distributions are mixed with these weights.
+- The 2 mV rms noise is convolved in when the tails are summed, and is cut at 14 sigma.
+- For each previous bit, the lower contour of the ones and the upper contour of the zeros are the levels that they cross with probability 1e-15. The DFE-on eye height is the smaller of the two conditional openings, because each speculative slicer has its own threshold. For the DFE-off eye the previous bit is mixed in with equal weight and one threshold serves both.
+
+The eye height does not depend on where the thresholds sit, so slicer offsets do not enter it. They enter the threshold headroom instead, below.
+
+The figures are defined as follows.
+
+- **Eye height** (`eye_height_mv`) is the smallest DFE-on eye over the lanes and halves, each lane at its own sampling instant and each half with both aggressors at the common phase that minimises its eye. That phase is searched on 8 points over one UI, then by golden section to 0.1 ps. `worst_aggressor_phase_ps` is the phase of the worst lane and half, and `eye_height_lane_L_mv` the smaller half of lane L.
+- **Eye in step** (`eye_height_in_step_mv`) is the same with phi = 0, so the aggressors' edges coincide with the victim's.
+- **DFE-off eye** (`eye_height_dfe_off_mv`) is the smallest DFE-off eye, each half at its own worst phase.
+- **Launch skew tolerance** (`launch_skew_tolerance_ps`) is the largest S for which any one lane, launched anywhere from S early to S late with the codes held, leaves every lane at 40 mV or more (`--limit-mv`). A launch s late shifts that lane's data by s, which is the same as sampling it s early. It is 0 when the eye is below the limit without skew.
+- **Eye scan.** When no codes are given, the model tabulates the worst-phase DFE-on eye against the instant over one period, every 1 ps, on a coarser grid (0.1 mV, jitter offsets one sigma apart, 6 phase points). For every delay and skew code pair it reads the worst lane and half from the table, skips pairs whose halves decide bits of one parity, and keeps the pair with the largest worst eye. Ties keep the skew code nearest 8, then the lower delay code. Every printed figure is then computed at that pair with the full grid. The tolerance is found on the table at 0.25 ps and refined on the full eye to 0.02 ps.
+- **Threshold headroom** (`threshold_headroom_mv`) is the least distance, over all slicers, between the DAC output range and the reference that puts the slicer's trip point in the middle of its conditional eye, after the trim code that leaves the least offset. `trim_residual_mv` is the largest offset that trim leaves. A negative headroom means a slicer cannot be centred.
+
+`main_cursor_mv` and `h1_mv` are read at the worst lane's instant. `--contour FILE` writes the four 1e-15 contours of the worst lane and half over one UI either side of its instant, with the aggressors held at its worst phase. `--bathtub FILE` writes the error rate against sampling offset with the thresholds held at the middle of each conditional eye at the instant. Rates below 1e-40 are not resolved, because the noise is cut at 14 sigma, and are written as 1e-40. Both are wrdata-style tables whose first line names the columns.
+
+## Sampling margin of a transistor run
+
+`babrx-model lane` repeats a run of the transistor lane bit for bit: the same victim bits, aggressor patterns and phase, codes and lane, with no noise and no jitter. Victim bits outside the bit file and aggressor bits before m = 0 are 0. The lane testbench's list of PRBS7 bits starts two bits early in this numbering (its element i is bit i - 2), so it is passed with `--first-bit -2`.
+
+For each decision of a sent bit n (all but the first bit of the file) the margin is v(t) less the DAC output of the slicer that sent bit n - 1 selects, with the sign of the sent bit (+ for 1, - for 0). `margin_mv` is the least margin over the decisions inside `--from-ps` to `--to-ps`. It leaves out the slicer's offset and trim, because a waveform does not show them, so it can be compared with the same figure from the transistor waveform. `margin_with_offset_mv` takes them off as well, and `errors` counts decisions that the offsets turn wrong.
+
+## Commands
+
+| Command | Does |
+|---|---|
+| `babrx-model eye PARAMS [--lanes N] [--delay-code N --skew-code N] [--extra-offset LANE:SLICER:MV] [--no-mismatch] [--limit-mv MV] [--contour FILE] [--bathtub FILE]` | statistical eye and eye scan |
+| `babrx-model lane PARAMS --bits FILE [--first-bit N] [--lane L] --delay-code N --skew-code N --threshold-codes EH,EL,OH,OL [--trim-codes ...] (--aggressor-phase PS \| --no-aggressors) [--launch-skew PS] [--from-ps T] [--to-ps T]` | margin of a transistor run |
+| `babrx-model mismatch` | offsets of the named seeds, `offset_mv_LANE_SLICER` and `clock_offset_mv` |
+
+Figures are printed as `name = number`. Numbers on the command line carry no scale suffix. A failure prints one message on stderr, no figures, and exits with code 2.
+
+The named seeds are "babrx-lane-0" to "babrx-lane-15" and "babrx-clock". Each name's 64-bit FNV-1a hash seeds SplitMix64, whose outputs become uniform numbers in (0, 1) from their top 53 bits, and Box-Muller turns each pair into two Gaussian values (the cosine one first) of 12 mV sigma. A lane takes four values in the order eh, el, oh, ol, and the clock receiver one.
+
+## Library
+
+`make model-lib` builds `build/lib/libbabrx-model.a`, and mk/model.mk gives the flags (`MODEL_INC`, `MODEL_LIB`). The archive holds the babrx-meas pieces that the model uses, so a testbench links nothing else.
+
+| Call | Use |
+|---|---|
+| `read_params(path)` | the parameter file, throws `babrx::model::Error` |
+| `lane_offsets_mv(lane)`, `clock_offset_mv()` | named seeds |
+| `LaneModel(params, setup)`, `word(control)`, `time_ns()` | the bit-by-bit lane |
+| `LaneModel::sent_word()` | sent bits of the last word in the data order, for checks |
+| `StatisticalEye`, `ModuleModel` | the eye of one instant, and of 16 lanes with the scan |
+| `replay_lane(params, setup)` | the margin of a transistor run |
+
+## Results
+
+Until a testbench writes a parameter file at a corner, the only parameters are the synthetic ones in `tests/cases/model/synthetic.txt`, made by `make_synthetic.py` beside it. They are a clean pulse with stated cursors (main cursor 175 mV, h1 32 mV, tail from h2 to h24 of about 46 mV), a 14.5 mV crosstalk lobe with no net area for each aggressor, a linear DAC and a linear delay line. They come from no simulation, so these figures test the model and say nothing about the design.
+
+Run: `babrx-model eye tests/cases/model/synthetic.txt`, 16 lanes, codes from the scan. Model, synthetic parameters.
+
+| Figure | Value |
+|---|---|
+| eye_height_mv (DFE on, worst lane and phase) | 64.48 |
+| eye_height_in_step_mv | 85.88 |
+| eye_height_dfe_off_mv | 30.24 |
+| launch_skew_tolerance_ps | 8.78 |
+| worst lane and half | 0, odd |
+| worst_aggressor_phase_ps | 33.74 |
+| delay_code, skew_code | 60, 6 |
+| eye of the other lanes | 65.01 to 65.68 |
+| CPU time, one core | 5 to 7 s, 9 s with the contour and bathtub |
+
+In the bathtub of the same run the error rate stays below 1e-15 from 14.0 ps early to 17.5 ps late.
+
+## Tests
+
+`make test-model` builds `build/bin/model-tests` and runs it on `tests/cases/model` (50 tests, about 5 CPU seconds). The eye is checked against closed forms on flat-topped pulses with known cursors (heights and centres of the conditional eyes, a swapped cursor sign, h1 alone against no ISI, jitter on a known slope, the launch skew tolerance of a known edge) and on worst-of picks of lane, half and aggressor phase in both orders. The lane is checked for error-free decisions and PRBS7 order on the synthetic parameters, calibration votes against offset less trim, DAC settling, force and select. The parameter reader, the command line and the bit file must each fail on missing, garbled or out-of-range input. Every slip planted on a copy of the sources in the design notes was caught.
