@@ -12,7 +12,7 @@
 #include "babrx/model/error.hpp"
 #include "babrx/model/module.hpp"
 #include "babrx/model/params.hpp"
-#include "babrx/model/random.hpp"
+#include "babrx/model/mismatch.hpp"
 #include "babrx/model/replay.hpp"
 #include "babrx/pattern.hpp"
 #include "babrx/wrdata.hpp"

@@ -2,7 +2,7 @@
 #include <sstream>
 
 #include "babrx/model/cli.hpp"
-#include "babrx/model/random.hpp"
+#include "babrx/model/mismatch.hpp"
 #include "babrx/pattern.hpp"
 #include "babrx/wrdata.hpp"
 #include "check.hpp"

@@ -6,7 +6,7 @@
 
 #include "babrx/model/params.hpp"
 #include "babrx/model/pattern.hpp"
-#include "babrx/model/random.hpp"
+#include "babrx/model/mismatch.hpp"
 #include "babrx/model/response.hpp"
 
 namespace babrx::model {

@@ -1,6 +1,6 @@
 #include <cmath>
 
-#include "babrx/model/random.hpp"
+#include "babrx/model/mismatch.hpp"
 #include "check.hpp"
 
 using namespace babrx::model;

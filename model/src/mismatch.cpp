@@ -1,4 +1,4 @@
-#include "babrx/model/random.hpp"
+#include "babrx/model/mismatch.hpp"
 
 #include <cmath>
 
