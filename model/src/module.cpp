@@ -59,8 +59,8 @@ double ModuleModel::table_eye(double instant_ps)
 }
 
 // EYE SCAN
-// Skew codes are tried from the middle out and delay codes upward, and a later pair must be
-// strictly better, so ties keep the skew code nearest 8.
+// Delay codes are tried upward and skew codes from the middle out, and a later pair must be
+// strictly better, so ties keep the lower delay code and then the skew code nearest 8.
 CodePair ModuleModel::scan()
 {
     std::vector<int> skews{8};

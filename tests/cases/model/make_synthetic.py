@@ -76,7 +76,7 @@ def main():
     cursor_text = ", ".join(f"{k}: {v:g}" for k, v in sorted(CURSORS.items()) if k <= 8)
 
     lines = [
-        "# Synthetic model parameters for tests and for the logic harness until a bench writes the real",
+        "# Synthetic model parameters for tests and for the logic testbench until a testbench writes the real",
         "# file. Made by tests/cases/model/make_synthetic.py, not by any simulation.",
         f"# Victim cursors in mV by UI from the main cursor ({cursor_text}), then",
         "# 0.8 a UI down to h24, joined by a monotone cubic. Main cursor of even bit 0 at 300 ps.",

@@ -92,7 +92,7 @@ The figures are defined as follows.
 - **Eye in step** (`eye_height_in_step_mv`) is the same with phi = 0, so the aggressors' edges coincide with the victim's.
 - **DFE-off eye** (`eye_height_dfe_off_mv`) is the smallest DFE-off eye, each half at its own worst phase.
 - **Launch skew tolerance** (`launch_skew_tolerance_ps`) is the largest S for which any one lane, launched anywhere from S early to S late with the codes held, leaves every lane at 40 mV or more (`--limit-mv`). A launch s late shifts that lane's data by s, which is the same as sampling it s early. It is 0 when the eye is below the limit without skew.
-- **Eye scan.** When no codes are given, the model tabulates the worst-phase DFE-on eye against the instant over one period, every 1 ps, on a coarser grid (0.1 mV, jitter offsets one sigma apart, 6 phase points). For every delay and skew code pair it reads the worst lane and half from the table, skips pairs whose halves decide bits of one parity, and keeps the pair with the largest worst eye. Ties keep the skew code nearest 8, then the lower delay code. Every printed figure is then computed at that pair with the full grid. The tolerance is found on the table at 0.25 ps and refined on the full eye to 0.02 ps.
+- **Eye scan.** When no codes are given, the model tabulates the worst-phase DFE-on eye against the instant over one period, every 1 ps, on a coarser grid (0.1 mV, jitter offsets one sigma apart, 6 phase points). For every delay and skew code pair it reads the worst lane and half from the table, skips pairs whose halves decide bits of one parity, and keeps the pair with the largest worst eye. Ties keep the lower delay code, then the skew code nearest 8. Every printed figure is then computed at that pair with the full grid. The tolerance is found on the table at 0.25 ps and refined on the full eye to 0.02 ps.
 - **Threshold headroom** (`threshold_headroom_mv`) is the least distance, over all slicers, between the DAC output range and the reference that puts the slicer's trip point in the middle of its conditional eye, after the trim code that leaves the least offset. `trim_residual_mv` is the largest offset that trim leaves. A negative headroom means a slicer cannot be centred.
 
 `main_cursor_mv` and `h1_mv` are read at the worst lane's instant. `--contour FILE` writes the four 1e-15 contours of the worst lane and half over one UI either side of its instant, with the aggressors held at its worst phase. `--bathtub FILE` writes the error rate against sampling offset with the thresholds held at the middle of each conditional eye at the instant. Rates below 1e-40 are not resolved, because the noise is cut at 14 sigma, and are written as 1e-40. Both are wrdata-style tables whose first line names the columns.
