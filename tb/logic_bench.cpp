@@ -7,7 +7,7 @@
 
 #include "babrx/model/eye.hpp"
 #include "babrx/model/params.hpp"
-#include "babrx/model/random.hpp"
+#include "babrx/model/mismatch.hpp"
 #include "babrx/model/response.hpp"
 #include "link.hpp"
 #include "options.hpp"

@@ -3,7 +3,7 @@
 #include <cmath>
 #include <stdexcept>
 
-#include "babrx/model/random.hpp"
+#include "babrx/model/mismatch.hpp"
 #include "babrx/model/response.hpp"
 
 namespace babrx::logic {
