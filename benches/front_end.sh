@@ -6,20 +6,23 @@ bench_dir=$(cd "$(dirname "$0")" && pwd)
 pdk_root=${PDK_ROOT:-/opt/pdk}
 
 # DECKS AND FIGURES
-# --review adds the decks that model the plan's input and DACs. They take about three CPU
-# minutes, so signoff runs without them.
-decks="tx ref rx settle"
-if [[ ${1:-} == --review ]]; then
-  decks="$decks review_cal review_slicer review_dac"
-fi
+# --all adds the decks with real slicers and those that model the plan's input and DACs. They
+# take several CPU minutes, so signoff runs without them.
+decks="tx ref rx settle shelf"
+case ${1:-} in
+  "") ;;
+  --all) decks="$decks calibration kickback dac" ;;
+  *) echo "front_end: unknown option $1" >&2; exit 2 ;;
+esac
 declare -A figures=(
   [tx]="tx_ron_ohm tx_ron_high_ohm tx_ron_low_ohm tx_output_high_mv tx_mux_delay_ps tx_far_delay_ps tx_pattern_errors tx_energy_pj_per_bit"
-  [rx]="rx_switch_ron_ohm rx_switch_loss_db rx_pad_cap_ff op_bump_mv cal_switch_ron_ohm cal_isolation_db cal_bump_mv cal_tail_mv"
+  [rx]="rx_switch_ron_ohm rx_switch_loss_db rx_pad_cap_ff op_bump_mv op_tail_mv cal_switch_ron_ohm cal_isolation_db cal_bump_mv cal_tail_mv"
   [ref]="ladder_current_ua vref_mid_mv vref_hi_mv dac_current_ua dac_step_min_mv dac_step_max_mv dac_code64_error_mv dac_span_below_mv dac_span_above_mv dac_cross_shift_mv"
   [settle]="dac_settle_ns ref_bump_mv"
-  [review_cal]="plan_op_bump_mv plan_cal_bump_mv plan_cal_tail_mv"
-  [review_slicer]="slicer_op_shift_mv slicer_cal_shift_mv plan_slicer_op_shift_mv plan_slicer_cal_shift_mv"
-  [review_dac]="plan_ladder_current_ua plan_vref_hi_mv plan_vref_mid_mv plan_step_min_mv plan_step_max_mv plan_step_min_code plan_code64_error_mv plan_cross_shift_mv"
+  [shelf]="shelf_dc_gain shelf_zero_ghz shelf_pole_ghz shelf_gain_8g shelf_current_ua cal_level_error_mv"
+  [calibration]="plan_op_bump_mv plan_cal_bump_mv plan_cal_tail_mv"
+  [kickback]="slicer_op_shift_mv slicer_cal_shift_mv kick_decision_mv plan_slicer_op_shift_mv plan_slicer_cal_shift_mv"
+  [dac]="plan_ladder_current_ua plan_vref_hi_mv plan_vref_mid_mv plan_step_min_mv plan_step_max_mv plan_step_min_code plan_code64_error_mv plan_cross_shift_mv"
 )
 
 # WORK FOLDER

@@ -5,8 +5,9 @@
 + toh5 toh4 toh3 toh2 toh1 toh0 tol5 tol4 tol3 tol2 tol1 tol0
 + qe3 qe2 qe1 qe0 qo3 qo2 qo1 qo0 vdd vss
 
-* INPUT AND REFERENCES
-Xinput pad cal vref_mid in vdd vss rx_input
+* INPUT, SHELF AND REFERENCES
+Xinput pad cal vref_mid in_raw vdd vss rx_input
+Xshelf in_raw in vdd vss rx_shelf
 Xladder vdd vss vref_mid vref_hi vref_ladder
 Xdac_eh vref_hi ceh6 ceh5 ceh4 ceh3 ceh2 ceh1 ceh0 ref_eh vdd vss threshold_dac
 Xdac_el vref_hi cel6 cel5 cel4 cel3 cel2 cel1 cel0 ref_el vdd vss threshold_dac
@@ -32,6 +33,7 @@ Xlatch_o chosen_odd phi_odd decision_odd decision_odd_b vdd vss decision_latch
 Xdemux_o decision_odd phi_odd clk_word qo3 qo2 qo1 qo0 vdd vss demux
 
 * WIRE LOADS BETWEEN BLOCKS
+Cw_in_raw in_raw vss {0.15f*cap_scale*wire_scale}
 Cw_in in vss {0.15f*cap_scale*wire_scale}
 Cw_vref_mid vref_mid vss {0.15f*cap_scale*wire_scale}
 Cw_vref_hi vref_hi vss {0.15f*cap_scale*wire_scale}

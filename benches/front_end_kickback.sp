@@ -1,4 +1,4 @@
-front end, review case, kickback of four real slicers in operation and in calibration
+front end, kickback of four real slicers in operation and in calibration
 .include front_end_header.sp
 .include front_end_netlist.sp
 .include front_end_slicer.sp
@@ -36,6 +36,10 @@ Xphi_even cke_r phi_even vdd 0 bench_clock_driver
 Xphi_odd cko_r phi_odd vdd 0 bench_clock_driver
 Xplan_phi_even cke_r plan_phi_even vdd 0 bench_clock_driver
 Xplan_phi_odd cko_r plan_phi_odd vdd 0 bench_clock_driver
+Xlow_phi_even cke_r low_phi_even vdd 0 bench_clock_driver
+Xlow_phi_odd cko_r low_phi_odd vdd 0 bench_clock_driver
+Xhigh_phi_even cke_r high_phi_even vdd 0 bench_clock_driver
+Xhigh_phi_odd cko_r high_phi_odd vdd 0 bench_clock_driver
 vcal cal 0 0
 
 * LANE WITH THIS DESIGN
@@ -43,7 +47,10 @@ vline line 0 0.3
 Rline line pad {50*res_scale}
 Xpad pad 0 pad
 Xladder vdd 0 vref_mid vref_hi vref_ladder
-Xinput pad cal vref_mid in vdd 0 rx_input
+Xinput pad cal vref_mid in_raw vdd 0 rx_input
+Xshelf in_raw in vdd 0 rx_shelf
+Cw_in_raw in_raw 0 {0.15f*cap_scale*wire_scale}
+Cw_in in 0 {0.15f*cap_scale*wire_scale}
 Xdac_eh vref_hi vdd 0 0 0 0 0 0 ref_eh vdd 0 threshold_dac
 Xdac_el vref_hi vdd 0 0 0 0 0 0 ref_el vdd 0 threshold_dac
 Xdac_oh vref_hi vdd 0 0 0 0 0 0 ref_oh vdd 0 threshold_dac
@@ -52,6 +59,30 @@ Xs_eh in ref_eh phi_even 0 0 0 0 0 0 eh_p eh_n vdd 0 slicer
 Xs_el in ref_el phi_even 0 0 0 0 0 0 el_p el_n vdd 0 slicer
 Xs_oh in ref_oh phi_odd 0 0 0 0 0 0 oh_p oh_n vdd 0 slicer
 Xs_ol in ref_ol phi_odd 0 0 0 0 0 0 ol_p ol_n vdd 0 slicer
+
+* LANES THAT DECIDE ALL ONES AND ALL ZEROS
+* All four thresholds sit at code 20 in one copy and at code 108 in the other, so every slicer
+* decides the same way each cycle and the kickback on the shelf differs only by the decision.
+.subckt decision_lane line cal phi_even phi_odd c6 c5 c4 c3 c2 c1 c0 in vdd vss
+Rline line pad {50*res_scale}
+Xpad pad vss pad
+Xladder vdd vss vref_mid vref_hi vref_ladder
+Xinput pad cal vref_mid in_raw vdd vss rx_input
+Xshelf in_raw in vdd vss rx_shelf
+Cw_in_raw in_raw vss {0.15f*cap_scale*wire_scale}
+Cw_in in vss {0.15f*cap_scale*wire_scale}
+Xdac_eh vref_hi c6 c5 c4 c3 c2 c1 c0 ref_eh vdd vss threshold_dac
+Xdac_el vref_hi c6 c5 c4 c3 c2 c1 c0 ref_el vdd vss threshold_dac
+Xdac_oh vref_hi c6 c5 c4 c3 c2 c1 c0 ref_oh vdd vss threshold_dac
+Xdac_ol vref_hi c6 c5 c4 c3 c2 c1 c0 ref_ol vdd vss threshold_dac
+Xs_eh in ref_eh phi_even 0 0 0 0 0 0 eh_p eh_n vdd vss slicer
+Xs_el in ref_el phi_even 0 0 0 0 0 0 el_p el_n vdd vss slicer
+Xs_oh in ref_oh phi_odd 0 0 0 0 0 0 oh_p oh_n vdd vss slicer
+Xs_ol in ref_ol phi_odd 0 0 0 0 0 0 ol_p ol_n vdd vss slicer
+.ends
+vquiet quiet 0 0
+Xlow line quiet low_phi_even low_phi_odd 0 0 vdd 0 vdd 0 0 low_in vdd 0 decision_lane
+Xhigh line quiet high_phi_even high_phi_odd vdd vdd 0 vdd vdd 0 0 high_in vdd 0 decision_lane
 
 * LANE WITH THE PLAN INPUT AND LADDER
 vplan_line plan_line 0 0.3
@@ -73,17 +104,20 @@ Xplan_s_ol plan_in plan_ref_ol plan_phi_odd 0 0 0 0 0 0 pol_p pol_n vdd 0 slicer
 
 .control
 * The input-referred disturbance is the mean of in - ref over the first 15 ps of evaluation,
-* against its value 2 ps before the third falling edge of phi_even.
+* against its value 2 ps before the sixth falling edge of phi_even. By then the shelf, whose time
+* constant is about 180 ps, carries its steady kickback residue.
 let half = supply/2
 let before = 0
 let after = 0
 let shift = 0
 let plan_shift = 0
+let kick_decision_mv = 0
 
-tran 0.2p 420p
+tran 0.2p 800p
 let difference = v(in) - v(ref_eh)
 let plan_difference = v(plan_in) - v(plan_ref_eh)
-meas tran edge when v(phi_even)=$&half fall=3
+let decision_difference = v(high_in) - v(low_in)
+meas tran edge when v(phi_even)=$&half fall=6
 let before = edge - 2p
 let after = edge + 15p
 meas tran start find difference at=$&before
@@ -95,11 +129,17 @@ let plan_shift = 1000*(plan_mean - plan_start)
 echo "slicer_op_shift_mv = $&shift"
 echo "plan_slicer_op_shift_mv = $&plan_shift"
 
+* kickback residue on the slicer input at a sampling edge, all ones less all zeros
+meas tran decision_quiet find decision_difference at=90p
+meas tran decision_edge find decision_difference at=$&edge
+let kick_decision_mv = 1000*(decision_edge - decision_quiet)
+echo "kick_decision_mv = $&kick_decision_mv"
+
 alter vcal dc = $&supply
-tran 0.2p 420p
+tran 0.2p 800p
 let difference = v(in) - v(ref_eh)
 let plan_difference = v(plan_in) - v(plan_ref_eh)
-meas tran edge when v(phi_even)=$&half fall=3
+meas tran edge when v(phi_even)=$&half fall=6
 let before = edge - 2p
 let after = edge + 15p
 meas tran start find difference at=$&before
@@ -110,6 +150,6 @@ let shift = 1000*(mean - start)
 let plan_shift = 1000*(plan_mean - plan_start)
 echo "slicer_cal_shift_mv = $&shift"
 echo "plan_slicer_cal_shift_mv = $&plan_shift"
-echo front_end_review_slicer_complete
+echo front_end_kickback_complete
 .endc
 .end

@@ -1,4 +1,4 @@
-front end, review case, calibration path without local decoupling
+front end, calibration path of the plan without local decoupling
 .include front_end_header.sp
 .include front_end_netlist.sp
 
@@ -53,6 +53,6 @@ let plan_cal_bump_mv = 1000*(peak_cal - base_cal)
 let plan_cal_tail_mv = 1000*(tail_cal - base_cal)
 echo "plan_cal_bump_mv = $&plan_cal_bump_mv"
 echo "plan_cal_tail_mv = $&plan_cal_tail_mv"
-echo front_end_review_cal_complete
+echo front_end_calibration_complete
 .endc
 .end

@@ -1,4 +1,4 @@
-front end, review case, four R-2R DACs switching between vss and vref_hi on one ladder
+front end, four R-2R DACs of the plan switching between vss and vref_hi on one ladder
 .include front_end_header.sp
 .include front_end_netlist.sp
 
@@ -148,6 +148,6 @@ while code < 128
 end
 let plan_cross_shift_mv = 1000*(highest - lowest)
 echo "plan_cross_shift_mv = $&plan_cross_shift_mv"
-echo front_end_review_dac_complete
+echo front_end_dac_complete
 .endc
 .end
