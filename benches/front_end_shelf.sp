@@ -3,10 +3,11 @@ front end, shelf between the receiver input and the slicers
 .include front_end_netlist.sp
 .include front_end_slicer.sp
 
-* SUPPLIES AND REFERENCE
+* SUPPLIES AND REFERENCES
 vlane vdd 0 {vdd}
 vshelf vdd_shelf 0 {vdd}
 Xladder vdd 0 vref_mid vref_hi vref_ladder
+Xdac vref_hi vdd 0 0 0 0 0 0 ref64 vdd 0 threshold_dac
 vcal cal 0 0
 
 * LINE, INPUT AND SHELF
@@ -31,6 +32,7 @@ Xs_ol in 0 0 0 0 0 0 0 0 ol_p ol_n vdd 0 slicer
 .control
 let worst = 0
 let error = 0
+let level = 0
 let shelf_dc_gain = 0
 let pole_term = 0
 let zero_term = 0
@@ -54,20 +56,29 @@ ac lin 1 8e9 8e9
 let shelf_gain_8g = mag(v(in)/v(in_raw))
 echo "shelf_gain_8g = $&shelf_gain_8g"
 
-* static current and slicer level in calibration, with the line held low and high
+* Static current and slicer level in calibration. With the pad at vref_mid the open signal switch
+* has no voltage across it, so the level shows the shelf alone.
 alter vcal dc = $&supply
-foreach level 0 0.6
-  alter vline dc = $level
+let level = supply*6/7
+alter vline dc = $&level
+op
+let shelf_current_ua = -1e6*i(vshelf)
+let cal_level_error_mv = 1000*(v(in) - v(vref_mid))
+echo "shelf_current_ua = $&shelf_current_ua"
+echo "cal_level_error_mv = $&cal_level_error_mv"
+
+* The slicer level against the code-64 threshold, worst of the line held low and high. With the
+* line low the open signal switch leaks from vref_mid into the pad.
+foreach line_level 0 0.6
+  alter vline dc = $line_level
   op
-  let error = 1000*(v(in) - v(vref_mid))
+  let error = 1000*(v(in) - v(ref64))
   if abs(error) >= abs(worst)
     let worst = error
   end
-  let shelf_current_ua = -1e6*i(vshelf)
 end
-let cal_level_error_mv = worst
-echo "shelf_current_ua = $&shelf_current_ua"
-echo "cal_level_error_mv = $&cal_level_error_mv"
+let cal_code64_error_mv = worst
+echo "cal_code64_error_mv = $&cal_code64_error_mv"
 echo front_end_shelf_complete
 .endc
 .end
