@@ -1,12 +1,13 @@
 # Transmitter and receiver front end
 
-The front end holds the far-end data transmitter, which the lane testbench uses as its source, and the receiver parts of one lane up to the slicer gates: the input with its termination and calibration switch, the reference ladder and the four threshold DACs. All cells are schematic on ASAP7, built from the kit's FinFETs at L = 20 nm, resistors and capacitors.
+The front end holds the far-end data transmitter, which the lane testbench uses as its source, and the receiver parts of one lane up to the slicer gates: the input with its termination and calibration switch, the low-frequency shelf, the reference ladder and the four threshold DACs. All cells are schematic on ASAP7, built from the kit's FinFETs at L = 20 nm, resistors and capacitors.
 
 | cell | ports | function |
 |---|---|---|
 | tx_mux | d_even d_odd clk clkb out vdd vss | retimed 2:1 mux, out follows d_even while clk is high and d_odd while clkb is high, non-inverting |
 | tx_driver | in pad vdd vss | four-inverter chain, non-inverting, then 50 ohm x res_scale in series to pad |
 | rx_input | pad cal vref_mid in vdd vss | 50 ohm x res_scale from pad to vss, pad to in while cal = 0, vref_mid to in while cal = 1 |
+| rx_shelf | in out vdd vss | passive shelf, gain 0.75 at DC rising through a zero at 0.70 GHz to 0.96 at 8 GHz. out returns to 3/14 of vdd, so out equals in when in is at vref_mid |
 | vref_ladder | vdd vss vref_mid vref_hi | vref_hi = 3/7 of vdd, vref_mid = 3/14 of vdd, decoupled |
 | threshold_dac | vref_hi code6 code5 code4 code3 code2 code1 code0 ref vdd vss | ref = 3/7 x vdd x code / 128, so code 64 equals vref_mid, decoupled at the slicer gate. vref_hi is not used inside |
 
@@ -25,9 +26,56 @@ tx_driver is four inverters of slvt devices with a taper of 4.6. The stages have
 
 ## Receiver input
 
-The termination is a 50 ohm resistor from pad to vss. The signal switch is an nmos of 240 slvt fins with its gate at vdd. It is 23 ohm at tt with the input at Vref and 55 ohm at ss_hot at the top of the swing. Its RC with the slicer load costs 0.05 dB at 8 GHz at worst, so we kept it at this size rather than double it for 25 ohm at every point, which would add about 20 fF to the pad. The calibration switch is an nmos of 160 slvt fins from vref_mid, and an inverter inside the cell makes the gate of the signal switch from cal.
+The termination is a 50 ohm resistor from pad to vss. The signal switch is an nmos of 240 slvt fins with its gate at vdd. It is 23 ohm at tt with the input at Vref and 55 ohm at ss_hot at the top of the swing. Its RC with the shelf and slicers behind it costs 0.08 dB at 8 GHz at worst, so we kept it at this size rather than double it for 25 ohm at every point, which would add about 20 fF to the pad. The calibration switch is an nmos of 160 slvt fins from vref_mid, and an inverter inside the cell makes the gate of the signal switch from cal.
 
-vref_mid is decoupled with 2 pF in this cell, next to the calibration switch. With the switch sized to 38 ohm, a kickback on in sees about the same impedance in both modes (the signal switch plus the pad side in operation, the calibration switch plus the capacitor in calibration). The review case below shows why.
+vref_mid is decoupled with 2 pF in this cell, next to the calibration switch. With the switch sized to 38 ohm, the output of rx_input has about the same impedance in both modes (the signal switch plus the pad side in operation, the calibration switch plus the capacitor in calibration). In the lane this output (in_raw in rx_lane) feeds the shelf, and the slicers sit on the shelf's output. The comparison with the plan below shows why the two modes must match.
+
+## Shelf
+
+The channel's skin-effect tail carries most of the residual ISI, while the far-end crosstalk is flat above 4 GHz and its pulse has no net area. rx_shelf attenuates the low frequencies ahead of the slicers, so it cuts the tail and leaves the crosstalk almost as it is. It is a series resistor with a bypass capacitor, followed by a shunt to 3/14 of vdd, and it has no transistor. Peaking above 4 GHz would raise the crosstalk and is not used.
+
+| device | value | reason |
+|---|---|---|
+| Rseries | 3.15 kohm | with the 9.43 kohm shunt it sets the DC gain to 0.75, and with Cbypass the zero to 0.70 GHz |
+| Cbypass | 72 fF | 24 times the slicer gates and wire on out (about 3 fF), so the gain at 8 GHz is 0.96 |
+| Rup | 44 kohm, 11 units of 4 kohm | with Rdown, a shunt of 9.43 kohm to 3/14 of vdd |
+| Rdown | 12 kohm, 3 units of 4 kohm | the ladder's ratio of 3 to 14 |
+
+The shunt is split between vdd and vss in the ladder's ratio rather than returned to a divider of its own. Its Thevenin equivalent is 9.43 kohm to exactly 3/14 of vdd, and no node of the shelf is slow. A separate divider would need a decoupling capacitor to be stiff, and its tap would then move with the average of the data over tens of nanoseconds, which adds baseline wander and a start-up transient to every lane run. The split draws vdd / 56 kohm, which is the least static current for a DC-exact return of 9.43 kohm. A smaller current needs a larger shunt, hence a smaller Cbypass for the same zero, less gain at 8 GHz and a larger kickback bump.
+
+In calibration rx_input connects in_raw to vref_mid. At that level the shunt carries no current, so the slicer input equals vref_mid as a ratio of resistors at every corner and spread, and offset calibration sees no false offset from the shelf. In operation the shelf's data current returns to vdd and vss, so no reference net carries it. The shelf loads in_raw with 12.6 kohm at DC, which lowers the termination by 0.4 %, and with about 5.7 kohm at 8 GHz, mostly the slicer gates seen through Cbypass.
+
+The slicers' kickback now lands on the shelf's output. There it sees Cbypass into in_raw, which is held by a few tens of ohms in either mode, so the impedance is the same in calibration and in operation. The charge then drains through 2.36 kohm with a time constant of about 180 ps. A bump is therefore larger and lasts longer than it did at the bare input (16 mV and 9.6 mV 55 ps later for 1 fC at tt, against 6.1 and 0.3 mV). The part of the residue that depends on the decisions is 0.96 mV at tt and 0.66 mV at ss_hot (kick_decision_mv, all four slicers deciding ones against all deciding zeros). The model does not include it.
+
+### Sizing
+
+The sizes come from a statistical estimate of the DFE-on eye at 1e-15, made with a scratch script that is not part of the repository. It reads the victim and both crosstalk pulses of the channel bench at ss_hot (channel_pulse.txt, a one-UI pulse behind 10 ohm plus 50 ohm x res_scale), filters all three by the shelf's first-order transfer with 3 fF of load, and convolves the distributions of every residual cursor and crosstalk cursor with 2 mV rms noise and 0.6 ps rms RJ. h1 is removed by the DFE. The eye is read at the best sampling instant with both aggressors at their worst common phase. Without a shelf the script gives 46.8 mV, against 47 mV in the plan's estimate.
+
+| shelf | R and C nominal, mV | R and C +15 %, mV | R and C -15 %, mV |
+|---|---|---|---|
+| none | 46.8 | | |
+| gain 0.8 at DC, zero 1.0 GHz, 100 fF | 62.7 | 65.7 | 57.5 |
+| gain 0.75 at DC, zero 0.70 GHz, 72 fF (rx_shelf) | 67.1 | 65.8 | 64.4 |
+
+With the 3 fF load the plan's shelf gives less than the 67 mV of its ideal transfer, because the load lowers the gain above the pole to 0.97, so the shelf is only 0.82 deep. A sweep of the DC gain from 0.65 to 0.75 and of the zero from 0.7 to 1.0 GHz gave 60 to 69 mV, and the worst of the three spreads was highest at 0.75 and 0.70 GHz. For rx_shelf at nominal values the same script gives 112.5 mV without crosstalk and 80.5 mV with the aggressors in step with the victim. These are estimates for sizing. The model will give the row's figure.
+
+### Response
+
+Bench front_end, deck front_end_shelf.sp, on the schematic. The figures come from `signoff sim signoff/babrx.toml front_end --corner C`, one run a corner. The transfer is taken from in_raw to the slicer input with four slicers on it, two in reset and two evaluating. The zero and pole follow from one point at 1 GHz on a first-order shelf.
+
+| figure | tt | ss_hot | ss_cold | ff_hot | ff_cold |
+|---|---|---|---|---|---|
+| shelf_dc_gain, ratio | 0.7496 | 0.7496 | 0.7496 | 0.7496 | 0.7496 |
+| shelf_zero_ghz | 0.701 | 0.527 | 0.531 | 0.962 | 0.971 |
+| shelf_pole_ghz | 0.898 | 0.682 | 0.686 | 1.216 | 1.226 |
+| shelf_gain_8g, ratio | 0.958 | 0.968 | 0.968 | 0.943 | 0.942 |
+| shelf_current_ua, from vdd | 12.50 | 10.33 | 10.33 | 15.44 | 15.44 |
+| cal_level_error_mv, slicer input less vref_mid in calibration, pad at vref_mid | -0.0005 | -0.015 | -0.0001 | -0.017 | -0.0001 |
+| cal_code64_error_mv, slicer input less code 64 in calibration, worst of line low and high | -0.29 | -3.16 | 0.16 | -5.66 | 0.13 |
+
+The project row cal_level holds cal_level_error_mv within +-0.5 mV, a quarter of a trim step. cal_code64_error_mv is larger at the hot corners because of leakage in rx_input (see the integration notes), not because of the shelf.
+
+The lane was run once at tt with the shelf (`signoff sim signoff/babrx.toml lane --corner tt`, transistors). For that run the lane script's data run was changed to pass through the shelf as well, a local change that is not in the repository. It gave 0 errors in 136 bits, eye_estimate_mv = 156.4, main_cursor_mv = 163.4 and h1_mv = 22.5. The lane script's data run alone, run separately at tt without the shelf, gives 146.2, 174.6 and 32.6 mV.
 
 ## Reference ladder
 
@@ -41,7 +89,7 @@ Each DAC draws 3.4 to 5.2 uA from vdd at mid-scale. A DAC has 28 transistors, 15
 
 ## Results
 
-All figures are from bench front_end (benches/front_end.sh) on the schematic, one run for each corner.
+All figures are from bench front_end (benches/front_end.sh) on the schematic, with rx_shelf in place, from `signoff sim signoff/babrx.toml front_end --corner C`, one run for each corner. The shelf's own figures are in its section above.
 
 | figure | tt | ss_hot | ss_cold | ff_hot | ff_cold |
 |---|---|---|---|---|---|
@@ -51,13 +99,15 @@ All figures are from bench front_end (benches/front_end.sh) on the schematic, on
 | tx_far_delay_ps, clk to the end of a 50 ps line | 99.9 | 115.7 | 110.2 | 94.8 | 90.9 |
 | tx_pattern_errors, 16 bits | 0 | 0 | 0 | 0 | 0 |
 | tx_energy_pj_per_bit, mux and driver | 0.182 | 0.151 | 0.145 | 0.237 | 0.227 |
-| rx_switch_ron_ohm, worst over 0 to 0.32 V | 32.7 | 55.5 | 51.9 | 25.4 | 22.0 |
-| rx_switch_loss_db at 8 GHz | 0.039 | 0.051 | 0.043 | 0.043 | 0.037 |
-| rx_pad_cap_ff, added to the pad | 45.1 | 42.0 | 43.2 | 46.9 | 48.3 |
-| cal_switch_ron_ohm | 38.6 | 56.0 | 49.0 | 33.7 | 29.3 |
-| cal_isolation_db, pad to in at 8 GHz | 65.8 | 62.0 | 64.1 | 67.0 | 68.3 |
-| op_bump_mv, 1 fC on in | 6.10 | 7.42 | 6.81 | 5.81 | 5.41 |
-| cal_bump_mv, 1 fC on in | 6.13 | 8.01 | 7.15 | 5.65 | 5.02 |
+| rx_switch_ron_ohm, worst over 0 to 0.32 V | 32.6 | 55.1 | 51.4 | 25.3 | 22.0 |
+| rx_switch_loss_db at 8 GHz, shelf on in_raw | 0.059 | 0.076 | 0.064 | 0.062 | 0.054 |
+| rx_pad_cap_ff, added to the pad | 44.8 | 41.7 | 42.9 | 46.6 | 48.0 |
+| cal_switch_ron_ohm | 37.6 | 53.8 | 47.0 | 33.1 | 28.8 |
+| cal_isolation_db, pad to slicer input at 8 GHz | 66.3 | 62.4 | 64.5 | 67.6 | 68.9 |
+| op_bump_mv, 1 fC on the slicer input | 16.4 | 16.0 | 15.5 | 18.0 | 17.7 |
+| op_tail_mv, 55 ps later | 9.62 | 9.05 | 9.06 | 10.00 | 10.01 |
+| cal_bump_mv, 1 fC on the slicer input | 15.6 | 16.0 | 15.2 | 17.1 | 16.6 |
+| cal_tail_mv, 55 ps later | 9.89 | 9.30 | 9.31 | 10.31 | 10.32 |
 | ladder_current_ua | 33.3 | 27.5 | 27.5 | 41.2 | 41.2 |
 | vref_mid_mv | 150.0 | 142.5 | 142.5 | 157.5 | 157.5 |
 | vref_hi_mv | 300.0 | 285.0 | 285.0 | 315.0 | 315.0 |
@@ -69,32 +119,35 @@ All figures are from bench front_end (benches/front_end.sh) on the schematic, on
 | dac_settle_ns, full-scale step to 1/2 LSB | 23.9 | 31.6 | 31.5 | 17.3 | 17.3 |
 | ref_bump_mv, 0.5 fC on ref | 2.49 | 2.16 | 2.16 | 2.92 | 2.92 |
 
+The slicer input is the shelf's output, loaded by 4 fF for the slicer gates. The bumps and tails are equal in both modes within 7 %. cal_switch_ron_ohm takes off the part of the 20 uA test current that leaves through the shelf.
+
 The DAC steps are measured on DAC a with the other three DACs connected at code 64. The cross shift is the range of DAC a at code 127 while the other three count from 0 to 127 together. It is zero because the DACs share nothing but the supply, which is ideal in the bench.
 
-## Review cases
+## Comparison with the plan
 
-Both cases are run by `benches/front_end.sh --review` with SIGNOFF_DIR, SIGNOFF_HEADER and SIGNOFF_NETLIST set as signoff sets them. The plan's circuits are modelled inside the review decks, and the figures below come from runs at tt and ss_hot.
+Both cases are run by `benches/front_end.sh --all`, with SIGNOFF_DIR, SIGNOFF_HEADER and SIGNOFF_NETLIST set to a work folder and to the header and cells of a signoff run of bench front_end. The plan's circuits are modelled inside the decks front_end_calibration.sp, front_end_kickback.sp and front_end_dac.sp. The figures below come from one such run at tt and one at ss_hot, on the schematic.
 
 ### Kickback during offset calibration
 
 In the plan, calibration drove the slicer input from vref_mid through the ladder (about 2.4 kohm), while in operation the input sits about 25 ohm from the line. Kickback then moves the input far more during calibration, and the offset that calibration stores is partly false. We decoupled vref_mid at the switch and sized the calibration switch so that both paths look alike to a kickback.
 
-The first rows inject 1 fC into in over 10 ps (two slicers firing together). The last rows use four real slicers at code 64 (front_end_review_slicer.sp) and take the mean of in - ref over the first 15 ps of evaluation. The difference between calibration and operation approximates the false offset that calibration stores.
+The first rows inject 1 fC into the slicer input over 10 ps (two slicers firing together). The plan has no shelf, so its slicer input is the bare input net, while in this design it is the shelf's output. The last rows use four real slicers at code 64 (front_end_kickback.sp) and take the mean of in - ref over the first 15 ps of evaluation at the sixth falling edge of phi_even, once the shelf carries its steady residue. The difference between calibration and operation approximates the false offset that calibration stores.
 
 | figure, mV | plan, tt | this design, tt | plan, ss_hot | this design, ss_hot |
 |---|---|---|---|---|
-| bump of in, operation | 6.11 | 6.10 | 7.43 | 7.42 |
-| bump of in, calibration | 23.3 | 6.13 | 24.6 | 8.01 |
-| residue 55 ps later, calibration | 15.2 | 0.33 | 16.6 | 0.28 |
-| in - ref shift with real slicers, operation | 0.43 | 0.43 | 0.30 | 0.30 |
-| in - ref shift with real slicers, calibration | 8.24 | 0.11 | 5.75 | 0.10 |
-| difference, calibration less operation | 7.81 | -0.32 | 5.45 | -0.20 |
+| bump of the slicer input, operation | 6.11 | 16.4 | 7.43 | 16.0 |
+| bump of the slicer input, calibration | 23.3 | 15.6 | 24.6 | 16.0 |
+| residue 55 ps later, operation | | 9.62 | | 9.05 |
+| residue 55 ps later, calibration | 15.2 | 9.89 | 16.6 | 9.30 |
+| in - ref shift with real slicers, operation | 0.42 | 5.48 | 0.30 | 3.10 |
+| in - ref shift with real slicers, calibration | 8.73 | 5.19 | 6.10 | 2.96 |
+| difference, calibration less operation | 8.32 | -0.29 | 5.80 | -0.14 |
 
-The case is fixed. What remains is a tenth of a trim step (about 2 mV). The slicer deck takes slicer.sp from circuits/, so it runs only in review mode.
+The case is fixed. The shelf makes the kickback larger and slower, but equally so in both modes, so the shift with real slicers is a systematic offset of 3 to 5.5 mV that calibration trims, and what calibration stores falsely is under a sixth of a trim step. The systematic part takes 5.5 mV of the 62 mV trim range. The slicer deck takes slicer.sp from circuits/, so it runs only with --all, and it takes about 6.5 CPU minutes.
 
 ### Four DACs on one ladder
 
-In the plan each R-2R DAC switched its legs between vref_hi and vss. Its current from vref_hi then depends on its code, and with about 3.4 kohm behind vref_hi one DAC's code moves the others' thresholds. The review deck (front_end_review_dac.sp) keeps our resistors, switch sizes and 200 fF but switches the legs to vref_hi and runs them from the plan's 50 uA ladder.
+In the plan each R-2R DAC switched its legs between vref_hi and vss. Its current from vref_hi then depends on its code, and with about 3.4 kohm behind vref_hi one DAC's code moves the others' thresholds. The deck front_end_dac.sp keeps our resistors, switch sizes and 200 fF but switches the legs to vref_hi and runs them from the plan's 50 uA ladder.
 
 | figure | plan, tt | this design, tt | plan, ss_hot | this design, ss_hot |
 |---|---|---|---|---|
@@ -109,7 +162,9 @@ The shift scales with 1/R. The review's estimate of 7 mV corresponds to a unit R
 ## Integration notes
 
 - vref_hi is not connected inside threshold_dac. The ladder still provides it, and it can be probed, but no DAC loads it.
-- rx_input adds 42 to 48 fF at the pad (switches, slicer gates and wire), on top of the 120 fF of the pad cell.
+- rx_input adds 42 to 48 fF at the pad (switches, shelf, slicer gates and wire), on top of the 120 fF of the pad cell.
+- In rx_lane the output of rx_input is the net in_raw, and the slicers' net keeps the name in, so v(xlane.in) is the slicer input. A deck that builds the data path without rx_lane must place rx_shelf between rx_input and the slicers and probe the shelf's output.
 - vref_mid carries 3 pF (2 pF in rx_input, 1 pF in the ladder) and has a time constant of about 10 ns at power-up.
 - A transient with tx_driver beside a T line aborted at ff_cold with the trapezoidal integrator. Use method=gear.
-- The off signal switch isolates in from the line by 62 dB or more at 8 GHz, so data on the line during calibration moves in by less than 0.3 mV.
+- The off signal switch isolates the slicer input from the line by 62 dB or more at 8 GHz, so data on the line during calibration moves it by less than 0.3 mV.
+- With the line low during calibration, the off signal switch leaks up to 2.2 uA (ff_hot) from in_raw into the pad. This pulls vref_mid 7.7 mV low, and the slicer input ends 5.7 mV below the code-64 threshold (3.2 mV at ss_hot, 0.3 mV or less at the other corners). With the line high the leakage is negligible, so the far-end transmitter should be held high during calibration until rx_input is changed.

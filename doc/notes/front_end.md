@@ -8,3 +8,7 @@
 - **Code sweep by operating points too slow** (front_end_ref.sp, tt and ss_cold). One operating point per code took 92 s at tt, because after every `alter` the BSIM-CMG model diverges from the old solution and dynamic gmin stepping needs about 360 iterations. Source stepping alone (noopiter) cut this to 28 s, but at ss_cold it failed at some codes and fell back to a transient operating point, which ran for minutes. A DC sweep with B-source bit decoders also failed to converge at code changes. The deck now counts the codes with pulse trains in two transient runs, with Cref set to 1 aF so that each code settles in 250 ps. At reltol=1e-4 the levels were off by up to 25 uV, so the deck uses 1e-5. The bench now takes 32 to 43 CPU seconds a corner.
 - **Vectors lost between analyses** (front_end_ref.sp and front_end_rx.sp, tt). Figures made with `let` after one analysis were invisible after the next, and printing vectors from two plots prefixed their names. Loop state is now made before the first analysis, and every figure is written with echo.
 - **Calibration switch too weak** (front_end_rx.sp, tt). With 120 fins (51 ohm) the kickback bump in calibration was 7.9 mV against 6.2 mV in operation. At 160 fins (38 ohm) the two are 6.13 and 6.10 mV.
+- **Shelf of the plan flattened by the slicer load** (sizing estimate on the channel bench's ss_hot pulse, scratch script). With 3 fF of slicer gates and wire on its output, a shelf of 0.8 at DC with its zero at 1 GHz and 100 fF of bypass gave a worst-phase eye of 62.7 mV instead of 67 mV, and 57.5 mV with R and C at -15 %. The load lowers the gain above the pole to 0.97, so the shelf is only 0.82 deep against its own high-frequency gain. The shelf now has a DC gain of 0.75 and its zero at 0.70 GHz, which gives 64.4 to 67.1 mV over the spread.
+- **Switch resistance read through the shelf** (front_end_rx.sp, tt). With the shelf on in_raw, cal_switch_ron_ohm read 29.3 ohm instead of 38.6 ohm. The 3.5 kohm of the ladder behind vref_mid let the shelf's 12.6 kohm take 22 % of the test current. The deck now reads the shelf's share from its series resistor and takes it off the test current, which gives 37.6 ohm. The rest of the difference is bias, since vref_mid now rises by 55 mV under the test current instead of 70 mV.
+- **Figures lost between AC analyses** (front_end_shelf.sp, tt). shelf_zero_ghz printed empty, because shelf_dc_gain was made after the first AC analysis and is not seen from the second. It is now made before the first analysis, as in the other decks.
+- **Calibration level pulled down by switch leakage** (front_end_shelf.sp, ss_hot and ff_hot). With the line low during calibration, the open signal switch (240 slvt fins at Vgs = 0 with 0.15 V across) leaks about 2.2 uA from in_raw into the pad at ff_hot. The leakage pulls vref_mid 7.7 mV low through the ladder's 3.5 kohm, and the slicer input ends 5.7 mV below the code-64 threshold (3.2 mV at ss_hot, under 0.3 mV at the other corners). Without the shelf it would be the full 7.7 mV. The shelf itself returns exactly to 3/14 of vdd, so cal_level_error_mv is now read with the pad at vref_mid, and cal_code64_error_mv reports the leakage case. This is not fixed. The fix belongs to rx_input or to the calibration sequence, for example a signal switch of lvt devices, or the far-end transmitter held high during calibration. With the pad above in_raw the switch's source is on the in_raw side at Vgs = -0.15 V, and vref_mid moves by only 0.07 mV at ff_hot.
