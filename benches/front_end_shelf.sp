@@ -59,7 +59,7 @@ echo "shelf_gain_8g = $&shelf_gain_8g"
 * Static current and slicer level in calibration. With the pad at vref_mid the open signal switch
 * has no voltage across it, so the level shows the shelf alone.
 alter vcal dc = $&supply
-let level = supply*6/7
+let level = supply*3/7
 alter vline dc = $&level
 op
 let shelf_current_ua = -1e6*i(vshelf)

@@ -61,7 +61,7 @@ With the 3 fF load the plan's shelf gives less than the 67 mV of its ideal trans
 
 ### Response
 
-Bench front_end, deck front_end_shelf.sp, on the schematic. The figures come from `signoff sim signoff/babrx.toml front_end --corner C`, one run a corner. The transfer is taken from in_raw to the slicer input with four slicers on it, two in reset and two evaluating. The zero and pole follow from one point at 1 GHz on a first-order shelf.
+Bench front_end, deck front_end_shelf.sp, on the schematic. The figures come from `signoff sim signoff/babrx.toml front_end --corner C`, one run a corner. The transfer is taken from in_raw to the slicer input with four slicers on it, two in reset and two evaluating. The zero and pole follow from one point at 1 GHz on a first-order shelf. The deck's figures are checked against closed-form answers on ideal stand-ins by tests/front_end_shelf.py.
 
 | figure | tt | ss_hot | ss_cold | ff_hot | ff_cold |
 |---|---|---|---|---|---|
@@ -70,7 +70,7 @@ Bench front_end, deck front_end_shelf.sp, on the schematic. The figures come fro
 | shelf_pole_ghz | 0.898 | 0.682 | 0.686 | 1.216 | 1.226 |
 | shelf_gain_8g, ratio | 0.958 | 0.968 | 0.968 | 0.943 | 0.942 |
 | shelf_current_ua, from vdd | 12.50 | 10.33 | 10.33 | 15.44 | 15.44 |
-| cal_level_error_mv, slicer input less vref_mid in calibration, pad at vref_mid | -0.0005 | -0.015 | -0.0001 | -0.017 | -0.0001 |
+| cal_level_error_mv, slicer input less vref_mid in calibration, pad at vref_mid | -1.1e-6 | 7.4e-6 | 8.0e-6 | -1.5e-5 | -4.0e-6 |
 | cal_code64_error_mv, slicer input less code 64 in calibration, worst of line low and high | -0.29 | -3.16 | 0.16 | -5.66 | 0.13 |
 
 The project row cal_level holds cal_level_error_mv within +-0.5 mV, a quarter of a trim step. cal_code64_error_mv is larger at the hot corners because of leakage in rx_input (see the integration notes), not because of the shelf.
