@@ -113,8 +113,11 @@ column.
      - serious
      - 2 pF on ``vref_mid`` inside the receiver input and a calibration switch of about 38 ohm, so
        both modes present about the same impedance.
-     - Bench ``front_end`` prints ``cal_bump_mv`` and ``op_bump_mv`` (6.1 and 6.1 mV at tt). The
-       offset bench through this path is not built (``babrx:spec:offset_after_trim``).
+     - Bench ``front_end`` prints ``cal_bump_mv`` and ``op_bump_mv`` at the slicer input, behind
+       ``rx_shelf`` (15.6 and 16.4 mV for 1 fC at tt, equal within 1.4 mV at every corner). The
+       offset bench through this path is not built (``babrx:spec:offset_after_trim``). With the
+       line low, the open signal switch leaks enough to pull ``vref_mid`` down in calibration
+       (5.7 mV left at the slicer input at ff_hot), which is open (``cal_leakage``).
    * - R2
      - No timing is defined between the demux's word outputs, the word clock and the routed logic, so
        bits can be captured a word early at some corners.
