@@ -114,7 +114,7 @@ column.
      - 2 pF on ``vref_mid`` inside the receiver input and a calibration switch of about 38 ohm, so
        both modes present about the same impedance.
      - Bench ``front_end`` prints ``cal_bump_mv`` and ``op_bump_mv`` at the slicer input, behind
-       ``rx_shelf`` (15.6 and 16.4 mV for 1 fC at tt, equal within 1.4 mV at every corner). The
+       ``rx_shelf`` (15.6 and 16.4 mV for 1 fC at tt, within 1.1 mV of each other at every corner). The
        offset bench through this path is not built (``babrx:spec:offset_after_trim``). With the
        line low, the open signal switch leaks enough to pull ``vref_mid`` down in calibration
        (5.7 mV left at the slicer input at ff_hot), which is open (``cal_leakage``).
