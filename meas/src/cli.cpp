@@ -26,6 +26,10 @@ const char* const usage_text =
     "  energy      energy and average power of supplies over a window\n"
     "  worst       the worst of named values\n"
     "  margin      least sampling margin of a slicer input against its threshold\n"
+    "  edges       crossing times of a column, and their phase modulo a period\n"
+    "  resample    a column, less a reference, on a uniform time grid\n"
+    "  prbs        a PRBS bit file of a given order and length\n"
+    "  convolve    a transient waveform through an .ac transfer function\n"
     "\n"
     "Inputs are ngspice wrdata files written with wr_singlescale and wr_vecnames set.\n"
     "Figures are printed as 'name = number' lines in SI units unless the name ends\n"
@@ -168,7 +172,9 @@ const char* const worst_help =
     "  babrx-meas worst --by abs --label offset_worst_mv eh=1.2 el=-2.5 oh=0.4 ol=2.1\n";
 
 const char* const margin_help =
-    "usage: babrx-meas margin FILE --column NAME --threshold NAME|V --clock NAME\n"
+    "usage: babrx-meas margin FILE --column NAME\n"
+    "                         (--threshold NAME|V | --threshold-high NAME|V\n"
+    "                          --threshold-low NAME|V) --clock NAME\n"
     "                         --clock-threshold V [--edge rise|fall] [--aperture T]\n"
     "                         [--skip N] [--pattern BITFILE] [--offset N] [--stride N]\n"
     "                         [--align] [--min-samples N]\n"
@@ -179,9 +185,14 @@ const char* const margin_help =
     "pattern bit (offset + stride * k) modulo the period, so a half-rate slicer\n"
     "uses --stride 2. The pattern is PRBS7 as in bits unless a bit file is given.\n"
     "With --align the offset with the fewest wrong-side samples is used instead.\n"
+    "With a high and a low threshold, the one in use is picked by the sent bit\n"
+    "before the sampled one (pattern bit offset + stride * k - 1), high after a 1\n"
+    "and low after a 0, as a loop-unrolled DFE picks its slicer.\n"
     "\n"
     "  --column NAME          slicer input column\n"
     "  --threshold NAME|V     threshold column or fixed level\n"
+    "  --threshold-high NAME|V  threshold after a sent 1\n"
+    "  --threshold-low NAME|V   threshold after a sent 0\n"
     "  --clock NAME           sampling clock column\n"
     "  --clock-threshold V    its threshold\n"
     "  --edge rise|fall       sampling edge (default rise)\n"
@@ -199,6 +210,111 @@ const char* const margin_help =
     "  babrx-meas margin lane.txt --column 'v(in)' --threshold 'v(ref_eh)' \\\n"
     "      --clock 'v(lane_clk0)' --clock-threshold 0.35 --edge fall --aperture 5p \\\n"
     "      --skip 8 --stride 2 --align\n";
+
+const char* const edges_help =
+    "usage: babrx-meas edges FILE --column NAME --threshold V [--edge rise|fall]\n"
+    "                        [--window LABEL:FROM:TO ...] [--period T [--origin T]]\n"
+    "\n"
+    "Finds the crossings of the column through the threshold, linearly interpolated,\n"
+    "in each window [FROM, TO) or over the whole record. With a period, the phase of\n"
+    "each edge is (t - origin) modulo the period. The phases of a window are unwrapped\n"
+    "about its first edge and averaged, so a window may straddle the wrap.\n"
+    "A window without an edge, or one outside the data, is a failure.\n"
+    "\n"
+    "  --column NAME           column\n"
+    "  --threshold V           crossing level\n"
+    "  --edge rise|fall        direction (default rise)\n"
+    "  --window LABEL:FROM:TO  a window, repeated (default the whole record, label edges)\n"
+    "  --period T              period of the phase\n"
+    "  --origin T              time of phase zero (default 0)\n"
+    "\n"
+    "Prints LABEL_count, LABEL_first and LABEL_last for each window, and with a period\n"
+    "also LABEL_phase (in [0, period)) and LABEL_spread (largest less smallest phase).\n"
+    "Example:\n"
+    "  babrx-meas edges clock.txt --column 'v(lane_clk0)' --threshold 0.35 --edge fall \\\n"
+    "      --window code0:1.5n:1.9n --window code1:1.9n:2.3n --period 125p --origin 100p\n";
+
+const char* const resample_help =
+    "usage: babrx-meas resample FILE --column NAME [--reference NAME] --from T --to T\n"
+    "                           --step T [--difference T] [--scale K] [--label NAME]\n"
+    "                           [--write FILE]\n"
+    "\n"
+    "Samples column minus reference by linear interpolation at from + k * step, up to\n"
+    "and including to. With --difference D each value has the same quantity at D\n"
+    "earlier taken off, which turns a step response into the response to a pulse of\n"
+    "width D. Every value is then multiplied by the scale. Any instant outside the\n"
+    "data is a failure.\n"
+    "\n"
+    "  --column NAME       column\n"
+    "  --reference NAME    column subtracted at every instant\n"
+    "  --from T, --to T    first and last instant\n"
+    "  --step T            spacing\n"
+    "  --difference T      delay of the subtracted copy\n"
+    "  --scale K           factor, e.g. 1000 for mV (default 1)\n"
+    "  --label NAME        name of the printed values (default values)\n"
+    "  --write FILE        also write a wrdata file with columns time and LABEL\n"
+    "\n"
+    "Prints LABEL = v0 v1 ... on one line, which is the only line of the tool that holds\n"
+    "more than one number, and LABEL_count.\n"
+    "Example:\n"
+    "  babrx-meas resample pulses.txt --column 'v(xeven.in)' --reference 'v(xquiet.in)' \\\n"
+    "      --from 1.7n --to 6.7n --step 1.25p --scale 1000 --label pulse_even_mv\n";
+
+const char* const prbs_help =
+    "usage: babrx-meas prbs --order N --count N --write FILE\n"
+    "\n"
+    "Writes count bits of the PRBS of the given order to a bit file, 64 bits a line.\n"
+    "The polynomial is x^order + x^tap + 1 with a[n] = a[n-tap] xor a[n-order],\n"
+    "starting from order ones, for orders 7, 9, 11, 15, 23 and 31 with taps 6, 5, 9,\n"
+    "14, 18 and 28. Order 7 is the sequence that bits and margin compare with.\n"
+    "\n"
+    "  --order N     7, 9, 11, 15, 23 or 31\n"
+    "  --count N     bits to write, at least 1\n"
+    "  --write FILE  bit file\n"
+    "\n"
+    "Prints bits, ones and period.\n"
+    "Example:\n"
+    "  babrx-meas prbs --order 9 --count 400 --write aggressor0.bits\n";
+
+const char* const convolve_help =
+    "usage: babrx-meas convolve TRANFILE --column NAME [--reference NAME] --from T --to T\n"
+    "                           --ac ACFILE --ac-column NAME [--ac-reference NAME]\n"
+    "                           [--ac-scale K] [--fmax F] --out-from T --out-to T\n"
+    "                           --out-step T [--scale K] [--step T] [--duration T]\n"
+    "                           [--label NAME] [--write FILE]\n"
+    "\n"
+    "Takes column minus reference of the transient file between from and to, zero\n"
+    "outside, sampled at the IFFT step, and passes it through H(f) = K * ac-column /\n"
+    "ac-reference from the .ac file by FFT, product and inverse FFT. H is taken as in\n"
+    "s21-pulse (magnitude and unwrapped phase interpolated, zero above fmax, the lowest\n"
+    "frequency standing in for DC). The output keeps the time base of the input and is\n"
+    "sampled from out-from to out-to. The record must hold the input and the output\n"
+    "span, and the response must have died out before its end, which --duration sets.\n"
+    "\n"
+    "  --column NAME        input column of the transient file\n"
+    "  --reference NAME     column subtracted from it\n"
+    "  --from T, --to T     input window\n"
+    "  --ac FILE            .ac file of the transfer\n"
+    "  --ac-column NAME     its complex column\n"
+    "  --ac-reference NAME  complex column to divide by\n"
+    "  --ac-scale K         factor of H (default 1)\n"
+    "  --fmax F             highest frequency used (default the last of the file)\n"
+    "  --out-from T, --out-to T, --out-step T   output instants\n"
+    "  --scale K            factor of the output, e.g. 1000 for mV (default 1)\n"
+    "  --step T             IFFT step (default 0.25p)\n"
+    "  --duration T         IFFT record, rounded up to a power of two of steps (default 20n)\n"
+    "  --label NAME         name of the printed values (default values)\n"
+    "  --write FILE         also write a wrdata file with columns time and LABEL\n"
+    "\n"
+    "Prints LABEL = v0 v1 ... on one line, LABEL_count, and LABEL_input_end_pct, the\n"
+    "input's last sample in percent of its largest, which tells how much the window\n"
+    "cut off. A warning is printed when the phase of H moves more than a quarter turn\n"
+    "between two points.\n"
+    "Example:\n"
+    "  babrx-meas convolve tx.txt --column 'v(tx_pad_even)' --reference 'v(tx_pad_quiet)' \\\n"
+    "      --from 0.5n --to 2.5n --ac channel.txt --ac-column 'v(xfront.in)' \\\n"
+    "      --ac-reference 'v(tx_pad)' --out-from 0.5n --out-to 5.5n --out-step 1.25p \\\n"
+    "      --scale 1000 --label pulse_even_mv\n";
 
 // ARGUMENTS
 struct OptionSpec {
@@ -490,6 +606,7 @@ Figures run_worst(const std::vector<std::string>& args, std::ostream&)
 Figures run_margin(const std::vector<std::string>& args, std::ostream&)
 {
     const Arguments arguments(args, {{"column", true, false}, {"threshold", true, false},
+                                     {"threshold-high", true, false}, {"threshold-low", true, false},
                                      {"clock", true, false}, {"clock-threshold", true, false},
                                      {"edge", true, false}, {"aperture", true, false},
                                      {"skip", true, false}, {"pattern", true, false},
@@ -497,9 +614,15 @@ Figures run_margin(const std::vector<std::string>& args, std::ostream&)
                                      {"align", false, false}, {"min-samples", true, false}});
     MarginSettings settings;
     settings.column = arguments.text("column");
-    const std::string threshold = arguments.text("threshold");
-    if (is_number(threshold)) settings.threshold = parse_number(threshold, "--threshold");
-    else settings.threshold_column = threshold;
+    if (arguments.has("threshold-high") || arguments.has("threshold-low")) {
+        if (arguments.has("threshold")) throw MeasError("give --threshold or --threshold-high and --threshold-low, not both");
+        settings.threshold_high = parse_level(arguments.text("threshold-high"), "--threshold-high");
+        settings.threshold_low = parse_level(arguments.text("threshold-low"), "--threshold-low");
+    } else {
+        const Level threshold = parse_level(arguments.text("threshold"), "--threshold");
+        settings.threshold_column = threshold.column;
+        settings.threshold = threshold.value;
+    }
     settings.clock = arguments.text("clock");
     settings.clock_threshold = arguments.number("clock-threshold");
     settings.edge = parse_edge(arguments.text_or("edge", "rise"));
@@ -523,6 +646,152 @@ Figures run_margin(const std::vector<std::string>& args, std::ostream&)
     return figures;
 }
 
+EdgeWindow parse_window(const std::string& text)
+{
+    const std::size_t first = text.find(':');
+    const std::size_t second = first == std::string::npos ? first : text.find(':', first + 1);
+    if (first == 0 || second == std::string::npos || text.find(':', second + 1) != std::string::npos)
+        throw MeasError("--window '" + text + "' is not LABEL:FROM:TO");
+    EdgeWindow window;
+    window.label = text.substr(0, first);
+    window.from = parse_number(text.substr(first + 1, second - first - 1), "--window " + window.label);
+    window.to = parse_number(text.substr(second + 1), "--window " + window.label);
+    return window;
+}
+
+Figures run_edges(const std::vector<std::string>& args, std::ostream&)
+{
+    const Arguments arguments(args, {{"column", true, false}, {"threshold", true, false},
+                                     {"edge", true, false}, {"window", true, true},
+                                     {"period", true, false}, {"origin", true, false}});
+    EdgeSettings settings;
+    settings.column = arguments.text("column");
+    settings.threshold = arguments.number("threshold");
+    settings.edge = parse_edge(arguments.text_or("edge", "rise"));
+    for (const std::string& text : arguments.all("window")) {
+        settings.windows.push_back(parse_window(text));
+        for (std::size_t i = 0; i + 1 < settings.windows.size(); ++i)
+            if (settings.windows[i].label == settings.windows.back().label)
+                throw MeasError("window label " + settings.windows.back().label + " is given twice");
+    }
+    settings.period = arguments.maybe_number("period");
+    if (arguments.has("origin") && !settings.period) throw MeasError("--origin needs --period");
+    settings.origin = arguments.number_or("origin", 0.0);
+    const Table table = Table::read(arguments.single_file());
+
+    Figures figures;
+    for (const EdgeSummary& summary : edge_times(table, settings)) {
+        add_count(figures, summary.label + "_count", summary.count);
+        add(figures, summary.label + "_first", summary.first);
+        add(figures, summary.label + "_last", summary.last);
+        if (settings.period) {
+            add(figures, summary.label + "_phase", summary.phase);
+            add(figures, summary.label + "_spread", summary.spread);
+        }
+    }
+    return figures;
+}
+
+Figures run_resample(const std::vector<std::string>& args, std::ostream&)
+{
+    const Arguments arguments(args, {{"column", true, false}, {"reference", true, false},
+                                     {"from", true, false}, {"to", true, false},
+                                     {"step", true, false}, {"difference", true, false},
+                                     {"scale", true, false}, {"label", true, false},
+                                     {"write", true, false}});
+    ResampleSettings settings;
+    settings.column = arguments.text("column");
+    settings.reference = arguments.text_or("reference", "");
+    settings.from = arguments.number("from");
+    settings.to = arguments.number("to");
+    settings.step = arguments.number("step");
+    settings.difference = arguments.maybe_number("difference");
+    settings.scale = arguments.number_or("scale", 1.0);
+    const std::string label = arguments.text_or("label", "values");
+    const Table table = Table::read(arguments.single_file());
+
+    const Waveform result = resample(table, settings);
+    std::string line;
+    for (double value : result.value) {
+        if (!line.empty()) line += ' ';
+        line += format_number(value);
+    }
+    if (arguments.has("write"))
+        write_wrdata(arguments.text("write"), {{"time", &result.time}, {label, &result.value}});
+    Figures figures;
+    figures.emplace_back(label, line);
+    add_count(figures, label + "_count", result.value.size());
+    return figures;
+}
+
+Figures run_prbs(const std::vector<std::string>& args, std::ostream&)
+{
+    const Arguments arguments(args, {{"order", true, false}, {"count", true, false}, {"write", true, false}});
+    if (!arguments.positional.empty()) throw MeasError("prbs takes no input file");
+    const long order = parse_count(arguments.text("order"), "--order");
+    const std::size_t count = arguments.count_or("count", 0);
+    if (count == 0) throw MeasError("--count must be at least 1");
+    if (order > 31) throw MeasError("PRBS order " + std::to_string(order) + " is not one of 7, 9, 11, 15, 23, 31");
+    const std::vector<int> bits = prbs(static_cast<int>(order), count);
+    write_bit_file(arguments.text("write"), bits);
+
+    std::size_t ones = 0;
+    for (int bit : bits) ones += static_cast<std::size_t>(bit);
+    Figures figures;
+    add_count(figures, "bits", bits.size());
+    add_count(figures, "ones", ones);
+    add_count(figures, "period", prbs_period(static_cast<int>(order)));
+    return figures;
+}
+
+Figures run_convolve(const std::vector<std::string>& args, std::ostream& err)
+{
+    const Arguments arguments(
+        args, {{"column", true, false},   {"reference", true, false},    {"from", true, false},
+               {"to", true, false},       {"ac", true, false},           {"ac-column", true, false},
+               {"ac-reference", true, false}, {"ac-scale", true, false}, {"fmax", true, false},
+               {"out-from", true, false}, {"out-to", true, false},       {"out-step", true, false},
+               {"scale", true, false},    {"step", true, false},         {"duration", true, false},
+               {"label", true, false},    {"write", true, false}});
+    ConvolveSettings settings;
+    settings.input.column = arguments.text("column");
+    settings.input.reference = arguments.text_or("reference", "");
+    settings.input.from = arguments.number("from");
+    settings.input.to = arguments.number("to");
+    settings.input.step = arguments.number_or("step", 0.25e-12);
+    settings.ac_column = arguments.text("ac-column");
+    settings.ac_reference = arguments.text_or("ac-reference", "");
+    settings.ac_scale = arguments.number_or("ac-scale", 1.0);
+    settings.fmax = arguments.maybe_number("fmax");
+    settings.duration = arguments.number_or("duration", 20e-9);
+    settings.out_from = arguments.number("out-from");
+    settings.out_to = arguments.number("out-to");
+    settings.out_step = arguments.number("out-step");
+    settings.scale = arguments.number_or("scale", 1.0);
+    const std::string label = arguments.text_or("label", "values");
+    const Table tran = Table::read(arguments.single_file());
+    tran.require_scale("time");
+    const Table ac = Table::read(arguments.text("ac"));
+
+    const Convolved result = convolve(tran, ac, settings);
+    std::string line;
+    for (double value : result.output.value) {
+        if (!line.empty()) line += ' ';
+        line += format_number(value);
+    }
+    if (result.largest_phase_step > 0.5 * M_PI)
+        err << "warning: the phase moves " << format_number(result.largest_phase_step)
+            << " rad between two points of " << ac.source() << ", refine the .ac grid\n";
+    if (arguments.has("write"))
+        write_wrdata(arguments.text("write"), {{"time", &result.output.time}, {label, &result.output.value}});
+    Figures figures;
+    figures.emplace_back(label, line);
+    add_count(figures, label + "_count", result.output.value.size());
+    add(figures, label + "_input_end_pct",
+        result.input_peak > 0.0 ? 100.0 * std::fabs(result.input_end) / result.input_peak : 0.0);
+    return figures;
+}
+
 struct Subcommand {
     const char* name;
     const char* help;
@@ -533,6 +802,8 @@ const Subcommand subcommands[] = {
     {"cursors", cursors_help, run_cursors},  {"s21-pulse", s21_pulse_help, run_s21_pulse},
     {"bits", bits_help, run_bits},           {"energy", energy_help, run_energy},
     {"worst", worst_help, run_worst},        {"margin", margin_help, run_margin},
+    {"edges", edges_help, run_edges},        {"resample", resample_help, run_resample},
+    {"prbs", prbs_help, run_prbs},           {"convolve", convolve_help, run_convolve},
 };
 
 }  // namespace

@@ -1,18 +1,67 @@
 #include "babrx/error.hpp"
 #include "babrx/measure.hpp"
+#include "babrx/number.hpp"
 
 namespace babrx {
 
+Level parse_level(const std::string& text, const std::string& what)
+{
+    Level level;
+    if (is_number(text)) level.value = parse_number(text, what);
+    else level.column = text;
+    return level;
+}
+
 namespace {
 
-std::size_t count_errors(const std::vector<double>& difference, const std::vector<int>& pattern,
-                         std::size_t offset, std::size_t stride)
+struct Samples {
+    std::vector<double> time;
+    std::vector<double> input;
+    std::vector<double> threshold;  // single threshold, or the high one
+    std::vector<double> low;        // the low one, used when the previous bit is 0
+};
+
+class Sampler {
+public:
+    Sampler(const Table& table, const Level& level)
+        : time_(table.scale()), column_(level.column.empty() ? nullptr : &table.real(level.column)),
+          value_(level.value)
+    {
+    }
+
+    double at(double t) const { return column_ ? sample_at(time_, *column_, t) : value_; }
+
+private:
+    const std::vector<double>& time_;
+    const std::vector<double>* column_;
+    double value_;
+};
+
+int pattern_bit(const std::vector<int>& pattern, std::size_t offset, std::size_t stride, std::size_t k,
+                bool previous)
+{
+    const std::size_t period = pattern.size();
+    std::size_t index = (offset + stride * (k % period)) % period;
+    if (previous) index = (index + period - 1) % period;
+    return pattern[index];
+}
+
+double margin_of(const Samples& samples, const std::vector<int>& pattern, std::size_t offset,
+                 std::size_t stride, std::size_t k)
+{
+    const bool dfe = !samples.low.empty();
+    double threshold = samples.threshold[k];
+    if (dfe && pattern_bit(pattern, offset, stride, k, true) == 0) threshold = samples.low[k];
+    const double difference = samples.input[k] - threshold;
+    return pattern_bit(pattern, offset, stride, k, false) ? difference : -difference;
+}
+
+std::size_t count_errors(const Samples& samples, const std::vector<int>& pattern, std::size_t offset,
+                         std::size_t stride)
 {
     std::size_t errors = 0;
-    for (std::size_t k = 0; k < difference.size(); ++k) {
-        const int bit = pattern[(offset + stride * k) % pattern.size()];
-        if ((bit ? difference[k] : -difference[k]) < 0.0) ++errors;
-    }
+    for (std::size_t k = 0; k < samples.time.size(); ++k)
+        if (margin_of(samples, pattern, offset, stride, k) < 0.0) ++errors;
     return errors;
 }
 
@@ -23,39 +72,43 @@ MarginResult sampling_margin(const Table& table, const MarginSettings& settings)
     table.require_scale("time");
     if (settings.pattern.empty()) throw MeasError("no sent pattern");
     if (settings.stride == 0) throw MeasError("stride must be at least 1");
+    if (settings.threshold_high.has_value() != settings.threshold_low.has_value())
+        throw MeasError("the high and low thresholds go together");
+    const bool dfe = settings.threshold_high.has_value();
 
     const std::vector<double>& time = table.scale();
     const std::vector<double>& input = table.real(settings.column);
     const std::vector<double>& clock = table.real(settings.clock);
-    const std::vector<double>* threshold =
-        settings.threshold_column.empty() ? nullptr : &table.real(settings.threshold_column);
+    Level single{settings.threshold_column, settings.threshold};
+    const Sampler threshold(table, dfe ? *settings.threshold_high : single);
+    const Sampler low(table, dfe ? *settings.threshold_low : single);
 
     // SAMPLING INSTANTS
-    std::vector<double> instants;
-    std::vector<double> difference;
+    Samples samples;
     const std::vector<double> edges =
         crossings(time, clock, settings.clock_threshold, settings.edge);
     for (std::size_t e = settings.skip; e < edges.size(); ++e) {
         const double at = edges[e] + settings.aperture;
         if (at > time.back()) break;
         if (at < time.front()) continue;
-        const double level = threshold ? sample_at(time, *threshold, at) : settings.threshold;
-        instants.push_back(at);
-        difference.push_back(sample_at(time, input, at) - level);
+        samples.time.push_back(at);
+        samples.input.push_back(sample_at(time, input, at));
+        samples.threshold.push_back(threshold.at(at));
+        if (dfe) samples.low.push_back(low.at(at));
     }
-    if (instants.size() < settings.min_samples || instants.empty())
-        throw MeasError(table.source() + ": " + std::to_string(instants.size()) +
+    if (samples.time.size() < settings.min_samples || samples.time.empty())
+        throw MeasError(table.source() + ": " + std::to_string(samples.time.size()) +
                         " sampling instants, fewer than the minimum of " +
                         std::to_string(settings.min_samples));
 
     // ALIGN
     MarginResult result;
-    result.samples = instants.size();
+    result.samples = samples.time.size();
     result.offset = settings.offset % settings.pattern.size();
     if (settings.align) {
-        std::size_t fewest = instants.size() + 1;
+        std::size_t fewest = samples.time.size() + 1;
         for (std::size_t offset = 0; offset < settings.pattern.size(); ++offset) {
-            const std::size_t errors = count_errors(difference, settings.pattern, offset, settings.stride);
+            const std::size_t errors = count_errors(samples, settings.pattern, offset, settings.stride);
             if (errors < fewest) {
                 fewest = errors;
                 result.offset = offset;
@@ -64,13 +117,12 @@ MarginResult sampling_margin(const Table& table, const MarginSettings& settings)
     }
 
     // LEAST MARGIN
-    for (std::size_t k = 0; k < instants.size(); ++k) {
-        const int bit = settings.pattern[(result.offset + settings.stride * k) % settings.pattern.size()];
-        const double margin = bit ? difference[k] : -difference[k];
+    for (std::size_t k = 0; k < samples.time.size(); ++k) {
+        const double margin = margin_of(samples, settings.pattern, result.offset, settings.stride, k);
         if (margin < 0.0) ++result.errors;
         if (k == 0 || margin < result.margin) {
             result.margin = margin;
-            result.time = instants[k];
+            result.time = samples.time[k];
             result.index = k;
         }
     }

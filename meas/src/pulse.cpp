@@ -123,4 +123,49 @@ Waveform pulse_response(const Transfer& transfer, const Trapezoid& pulse, const 
     return response;
 }
 
+Waveform waveform_response(const Transfer& transfer, const Waveform& input, const IfftGrid& grid)
+{
+    if (!(grid.step > 0.0) || !(grid.duration > 0.0) || !(grid.fmax > 0.0))
+        throw MeasError("IFFT step, duration and fmax must be positive");
+    if (grid.fmax > transfer.fmax() * (1.0 + 1e-12))
+        throw MeasError("fmax " + format_number(grid.fmax) + " Hz is above the data (" +
+                        format_number(transfer.fmax()) + " Hz)");
+    if (grid.fmax > 0.5 / grid.step)
+        throw MeasError("step " + format_number(grid.step) + " s is too coarse for fmax " +
+                        format_number(grid.fmax) + " Hz");
+    if (input.value.empty()) throw MeasError("the input waveform has no samples");
+
+    std::size_t n = 2;
+    while (static_cast<double>(n) * grid.step < grid.duration) n <<= 1;
+    const std::size_t lead = n / 16;
+    if (input.value.size() + lead > n)
+        throw MeasError("the input is longer than the record (raise --duration)");
+    const double df = 1.0 / (static_cast<double>(n) * grid.step);
+    const double fmax = std::min(grid.fmax, transfer.fmax());
+
+    // SPECTRUM
+    std::vector<std::complex<double>> data(n);
+    for (std::size_t i = 0; i < input.value.size(); ++i) data[lead + i] = input.value[i];
+    fft(data, false);
+    for (std::size_t k = 0; k <= n / 2; ++k) {
+        const double f = static_cast<double>(k) * df;
+        data[k] = f > fmax ? 0.0 : data[k] * transfer.at(f);
+    }
+    data[n / 2] = data[n / 2].real();
+    data[0] = data[0].real();
+    for (std::size_t k = 1; k < n / 2; ++k) data[n - k] = std::conj(data[k]);
+
+    // INVERSE TRANSFORM
+    fft(data, true);
+    Waveform response;
+    response.time.resize(n);
+    response.value.resize(n);
+    const double start = input.time.front() - static_cast<double>(lead) * grid.step;
+    for (std::size_t i = 0; i < n; ++i) {
+        response.time[i] = start + static_cast<double>(i) * grid.step;
+        response.value[i] = data[i].real() / static_cast<double>(n);
+    }
+    return response;
+}
+
 }  // namespace babrx

@@ -165,3 +165,137 @@ TEST(margin_command_line)
     args[5] = "v(vref)";
     EXPECT_FAILS_WITH(args, "no column 'v(vref)'");
 }
+
+// DFE THRESHOLDS
+namespace {
+
+const double dfe_high = 0.17;
+const double dfe_low = 0.11;
+
+struct Levels {
+    std::vector<double> time;
+    std::vector<double> input;
+    std::vector<double> high;
+    std::vector<double> low;
+    std::vector<double> clock;
+};
+
+// Flat bits of 62.5 ps with 10 ps edges, sampled by a half-rate clock rising in the middle of
+// the even bits. A 1 after a 0 sits at 0.25 V unless listed in weak_levels.
+Levels make_levels(const std::vector<std::pair<long, double>>& weak_levels)
+{
+    const std::vector<int> pattern = babrx::prbs7();
+    auto bit = [&](long n) { return n < 0 ? 0 : pattern[(offset + n) % 127]; };
+    auto level = [&](long n) {
+        for (const auto& weak : weak_levels)
+            if (weak.first == n) return weak.second;
+        return bit(n) ? 0.25 : 0.05;
+    };
+    Levels s;
+    for (double t = 0.0; t <= first_boundary + bits * ui; t += 1e-12) {
+        s.time.push_back(t);
+        const long n = static_cast<long>(std::floor((t - first_boundary) / ui + 0.5));
+        s.input.push_back(linear(t, first_boundary + n * ui, 10e-12, level(n - 1), level(n)));
+        s.high.push_back(dfe_high);
+        s.low.push_back(dfe_low);
+        const long k = static_cast<long>(std::floor((t - first_boundary) / ui));
+        const double edge = first_boundary + (k + 0.5) * ui;
+        if (k < 0) s.clock.push_back(0.0);
+        else if (k % 2 == 0) s.clock.push_back(linear(t, edge, 10e-12, 0.0, 0.7));
+        else s.clock.push_back(linear(t, edge, 10e-12, 0.7, 0.0));
+    }
+    return s;
+}
+
+// even bits that are a 1 after a 0, and a 0 after a 0, from bit 40 on
+std::vector<long> even_bits(int value, int previous)
+{
+    const std::vector<int> pattern = babrx::prbs7();
+    std::vector<long> found;
+    for (long n = 40; n < bits; n += 2)
+        if (pattern[(offset + n) % 127] == value && pattern[(offset + n - 1) % 127] == previous) found.push_back(n);
+    return found;
+}
+
+babrx::MarginSettings dfe_settings(const std::string& high, const std::string& low)
+{
+    babrx::MarginSettings settings = even_settings();
+    settings.clock = "v(phi)";
+    settings.threshold_high = babrx::Level{high, 0.0};
+    settings.threshold_low = babrx::Level{low, 0.0};
+    return settings;
+}
+
+babrx::Table levels_table(const Levels& s)
+{
+    return make_table({{"time", &s.time}, {"v(in)", &s.input}, {"v(hi)", &s.high}, {"v(lo)", &s.low}, {"v(phi)", &s.clock}});
+}
+
+}  // namespace
+
+TEST(margin_dfe_picks_threshold_by_previous_bit)
+{
+    // a weak 1 after a 0 at 0.15 V clears the low threshold by 40 mV and fails the high one
+    const std::vector<long> rising = even_bits(1, 0);
+    EXPECT(rising.size() >= 2);
+    const Levels s = make_levels({{rising[0], 0.15}});
+    const babrx::Table table = levels_table(s);
+    const babrx::MarginResult result = babrx::sampling_margin(table, dfe_settings("v(hi)", "v(lo)"));
+    EXPECT_NEAR(result.margin, 0.15 - dfe_low, 1e-6);
+    EXPECT_NEAR(result.time, first_boundary + (rising[0] + 0.5) * ui, 0.5e-12);
+    EXPECT(result.errors == 0);
+
+    // swapped thresholds put the weak bit and every 0 after a 1 ... on the wrong side
+    const babrx::MarginResult swapped = babrx::sampling_margin(table, dfe_settings("v(lo)", "v(hi)"));
+    EXPECT_NEAR(swapped.margin, 0.15 - dfe_high, 1e-6);
+    EXPECT(swapped.errors == 1);
+
+    // a single threshold at the high level sees the same bit 20 mV on the wrong side
+    babrx::MarginSettings single = even_settings();
+    single.threshold_column = "v(hi)";
+    single.clock = "v(phi)";
+    EXPECT_NEAR(babrx::sampling_margin(table, single).margin, 0.15 - dfe_high, 1e-6);
+}
+
+TEST(margin_dfe_least_of_two_in_both_orders)
+{
+    const std::vector<long> rising = even_bits(1, 0);
+    const std::vector<long> low_after_low = even_bits(0, 0);
+    EXPECT(rising.size() >= 1 && low_after_low.size() >= 1);
+    // a 1 after a 0 at 0.16 V (50 mV) and a 0 after a 0 at 0.08 V (30 mV), then the other way
+    const Levels first = make_levels({{rising[0], 0.16}, {low_after_low[0], 0.08}});
+    const babrx::MarginResult a = babrx::sampling_margin(levels_table(first), dfe_settings("v(hi)", "v(lo)"));
+    EXPECT_NEAR(a.margin, dfe_low - 0.08, 1e-6);
+    EXPECT_NEAR(a.time, first_boundary + (low_after_low[0] + 0.5) * ui, 0.5e-12);
+
+    const Levels second = make_levels({{rising[0], 0.13}, {low_after_low[0], 0.06}});
+    const babrx::MarginResult b = babrx::sampling_margin(levels_table(second), dfe_settings("v(hi)", "v(lo)"));
+    EXPECT_NEAR(b.margin, 0.13 - dfe_low, 1e-6);
+    EXPECT_NEAR(b.time, first_boundary + (rising[0] + 0.5) * ui, 0.5e-12);
+}
+
+TEST(margin_dfe_command_line)
+{
+    const std::vector<long> rising = even_bits(1, 0);
+    const Levels s = make_levels({{rising[0], 0.15}});
+    const std::string path = check::scratch_file("dfe.txt");
+    babrx::write_wrdata(path, {{"time", &s.time}, {"v(in)", &s.input}, {"v(hi)", &s.high}, {"v(lo)", &s.low}, {"v(phi)", &s.clock}});
+    std::vector<std::string> args{"margin", path, "--column", "v(in)", "--threshold-high", "v(hi)",
+                                  "--threshold-low", "110m", "--clock", "v(phi)", "--clock-threshold", "0.35",
+                                  "--stride", "2", "--align"};
+    const Run result = run(args);
+    if (result.code != 0) check::fail(result.err, __FILE__, __LINE__);
+    EXPECT_NEAR(result.figure("margin_mv"), 40.0, 1e-3);
+    EXPECT(result.figure("offset") == offset);
+    EXPECT(result.figure("errors") == 0);
+
+    std::vector<std::string> both = args;
+    both.insert(both.end(), {"--threshold", "0.15"});
+    EXPECT_FAILS_WITH(both, "not both");
+    std::vector<std::string> lone = args;
+    lone.erase(lone.begin() + 6, lone.begin() + 8);
+    EXPECT_FAILS_WITH(lone, "--threshold-low is required");
+    std::vector<std::string> wrong = args;
+    wrong[5] = "v(high)";
+    EXPECT_FAILS_WITH(wrong, "no column 'v(high)'");
+}

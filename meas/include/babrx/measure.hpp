@@ -127,10 +127,19 @@ Named parse_named(const std::string& text);
 Named pick_worst(const std::vector<Named>& values, WorstBy by);
 
 // MARGIN
+struct Level {
+    std::string column;  // empty when the level is fixed
+    double value = 0.0;
+};
+
+Level parse_level(const std::string& text, const std::string& what);
+
 struct MarginSettings {
     std::string column;
     std::string threshold_column;  // empty when the threshold is fixed
     double threshold = 0.0;
+    std::optional<Level> threshold_high;  // with threshold_low, picked by the previous sent bit
+    std::optional<Level> threshold_low;
     std::string clock;
     double clock_threshold = 0.0;
     Edge edge = Edge::fall;
@@ -153,5 +162,70 @@ struct MarginResult {
 };
 
 MarginResult sampling_margin(const Table& table, const MarginSettings& settings);
+
+// EDGES
+struct EdgeWindow {
+    std::string label;
+    double from = 0.0;
+    double to = 0.0;
+};
+
+struct EdgeSettings {
+    std::string column;
+    double threshold = 0.0;
+    Edge edge = Edge::rise;
+    std::vector<EdgeWindow> windows;  // none: the whole record, labelled "edges"
+    std::optional<double> period;
+    double origin = 0.0;
+};
+
+struct EdgeSummary {
+    std::string label;
+    std::size_t count = 0;
+    double first = 0.0;
+    double last = 0.0;
+    double phase = 0.0;   // circular mean of (t - origin) modulo the period, in [0, period)
+    double spread = 0.0;  // largest less smallest phase, unwrapped about the first edge
+};
+
+std::vector<EdgeSummary> edge_times(const Table& table, const EdgeSettings& settings);
+
+// RESAMPLE
+struct ResampleSettings {
+    std::string column;
+    std::string reference;  // subtracted at every instant when given
+    double from = 0.0;
+    double to = 0.0;
+    double step = 0.0;
+    std::optional<double> difference;  // the same quantity this much earlier is subtracted
+    double scale = 1.0;
+};
+
+// Samples at from + k * step up to and including to, within a millionth of a step.
+Waveform resample(const Table& table, const ResampleSettings& settings);
+
+// CONVOLVE
+struct ConvolveSettings {
+    ResampleSettings input;     // column less reference between from and to, at the IFFT step
+    std::string ac_column;
+    std::string ac_reference;
+    double ac_scale = 1.0;
+    std::optional<double> fmax;
+    double duration = 20e-9;
+    double out_from = 0.0;
+    double out_to = 0.0;
+    double out_step = 0.0;
+    double scale = 1.0;
+};
+
+struct Convolved {
+    Waveform output;
+    double input_peak = 0.0;  // largest magnitude of the input
+    double input_end = 0.0;   // its last sample
+    double largest_phase_step = 0.0;
+};
+
+// The input, zero outside its window, through the transfer ac_scale x ac_column / ac_reference.
+Convolved convolve(const Table& tran, const Table& ac, const ConvolveSettings& settings);
 
 }  // namespace babrx

@@ -46,4 +46,8 @@ struct Waveform {
 // length before the pulse so that the band-limited pre-ringing is not wrapped to the end.
 Waveform pulse_response(const Transfer& transfer, const Trapezoid& pulse, const IfftGrid& grid);
 
+// Response to a waveform sampled at grid.step and zero outside its samples, on the same time base.
+// The record begins one sixteenth of its length before the first sample.
+Waveform waveform_response(const Transfer& transfer, const Waveform& input, const IfftGrid& grid);
+
 }  // namespace babrx

@@ -10,5 +10,6 @@ ac dec 40 10meg 400g
 wrdata rc_ac.txt v(out) v(in)
 tran 0.5p 560p 0 1p
 wrdata rc_tran.txt v(out)
+wrdata rc_source.txt v(out) v(in)
 .endc
 .end
