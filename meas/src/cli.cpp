@@ -176,8 +176,8 @@ const char* const margin_help =
     "                         (--threshold NAME|V | --threshold-high NAME|V\n"
     "                          --threshold-low NAME|V) --clock NAME\n"
     "                         --clock-threshold V [--edge rise|fall] [--aperture T]\n"
-    "                         [--skip N] [--pattern BITFILE] [--offset N] [--stride N]\n"
-    "                         [--align] [--min-samples N]\n"
+    "                         [--skip N] [--from T] [--to T] [--pattern BITFILE]\n"
+    "                         [--offset N] [--stride N] [--align] [--min-samples N]\n"
     "\n"
     "Samples the slicer input and its threshold at each clock crossing plus the\n"
     "aperture offset, and takes (v_in - threshold) * sign(bit) with bit 1 as +1 and\n"
@@ -198,6 +198,7 @@ const char* const margin_help =
     "  --edge rise|fall       sampling edge (default rise)\n"
     "  --aperture T           offset added to each crossing (default 0)\n"
     "  --skip N               leading instants left out (default 0)\n"
+    "  --from T, --to T       instants outside this span left out, after the skip\n"
     "  --pattern BITFILE      sent bits instead of PRBS7\n"
     "  --offset N             pattern bit of the first instant (default 0)\n"
     "  --stride N             pattern bits per instant (default 1)\n"
@@ -611,7 +612,8 @@ Figures run_margin(const std::vector<std::string>& args, std::ostream&)
                                      {"edge", true, false}, {"aperture", true, false},
                                      {"skip", true, false}, {"pattern", true, false},
                                      {"offset", true, false}, {"stride", true, false},
-                                     {"align", false, false}, {"min-samples", true, false}});
+                                     {"align", false, false}, {"min-samples", true, false},
+                                     {"from", true, false}, {"to", true, false}});
     MarginSettings settings;
     settings.column = arguments.text("column");
     if (arguments.has("threshold-high") || arguments.has("threshold-low")) {
@@ -628,6 +630,8 @@ Figures run_margin(const std::vector<std::string>& args, std::ostream&)
     settings.edge = parse_edge(arguments.text_or("edge", "rise"));
     settings.aperture = arguments.number_or("aperture", 0.0);
     settings.skip = arguments.count_or("skip", 0);
+    settings.from = arguments.maybe_number("from");
+    settings.to = arguments.maybe_number("to");
     settings.pattern = sent_pattern(arguments);
     settings.offset = arguments.count_or("offset", 0);
     settings.stride = arguments.count_or("stride", 1);

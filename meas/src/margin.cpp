@@ -89,8 +89,8 @@ MarginResult sampling_margin(const Table& table, const MarginSettings& settings)
         crossings(time, clock, settings.clock_threshold, settings.edge);
     for (std::size_t e = settings.skip; e < edges.size(); ++e) {
         const double at = edges[e] + settings.aperture;
-        if (at > time.back()) break;
-        if (at < time.front()) continue;
+        if (at > time.back() || (settings.to && at > *settings.to)) break;
+        if (at < time.front() || (settings.from && at < *settings.from)) continue;
         samples.time.push_back(at);
         samples.input.push_back(sample_at(time, input, at));
         samples.threshold.push_back(threshold.at(at));

@@ -299,3 +299,25 @@ TEST(margin_dfe_command_line)
     wrong[5] = "v(high)";
     EXPECT_FAILS_WITH(wrong, "no column 'v(high)'");
 }
+
+TEST(margin_time_span)
+{
+    // the weak bit inside the span sets the margin, and outside it leaves the next least
+    const std::vector<long> rising = even_bits(1, 0);
+    const Levels s = make_levels({{rising[0], 0.15}});
+    const babrx::Table table = levels_table(s);
+    babrx::MarginSettings settings = dfe_settings("v(hi)", "v(lo)");
+    settings.align = true;
+    const double weak = first_boundary + (rising[0] + 0.5) * ui;
+    settings.from = weak - 1e-12;
+    settings.to = weak + 20 * ui;
+    const babrx::MarginResult inside = babrx::sampling_margin(table, settings);
+    EXPECT_NEAR(inside.margin, 0.15 - dfe_low, 1e-6);
+    EXPECT(inside.samples == 11);
+    settings.from = weak + 1e-12;
+    const babrx::MarginResult after = babrx::sampling_margin(table, settings);
+    EXPECT(after.samples == 10);
+    EXPECT_NEAR(after.margin, dfe_low - 0.05, 1e-6);
+    settings.from = 5e-9;
+    EXPECT_THROWS(babrx::sampling_margin(table, settings));
+}

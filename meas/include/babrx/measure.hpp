@@ -145,6 +145,8 @@ struct MarginSettings {
     Edge edge = Edge::fall;
     double aperture = 0.0;
     std::size_t skip = 0;
+    std::optional<double> from;  // instants outside [from, to] are left out
+    std::optional<double> to;
     std::vector<int> pattern;
     std::size_t offset = 0;
     std::size_t stride = 1;

@@ -1,0 +1,1140 @@
+#!/usr/bin/env python3
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+UI = 62.5e-12
+PERIOD = 2 * UI
+EDGE = 15e-12
+SOURCE_OHM = 50.0
+CLOCK_START = 100e-12  # model time 0, the 50 % point of the far-end clock's first rising edge
+WORD = 8 * UI
+PARALLEL = 3
+SLICERS = ("eh", "el", "oh", "ol")
+
+# RESPONSES
+STEP = 1.25e-12
+PULSE_BIT = 8  # even pulse bit; the odd pulse is bit 9
+PULSE_START = -UI
+PULSE_SPAN = 6.0e-9
+TX_CLOCK_STOP = 12 * UI  # model time after which the transmitter deck holds its clock
+TX_SPAN = 1.5e-9  # transmitter pad record after the pulse bits
+FEXT_START = 0.0
+FEXT_SPAN = 2.0e-9
+AC_SWEEP = "dec 400 1meg 80g"  # fine enough below 50 MHz for the skin tail, and above for the phase
+
+# CLOCK CODES
+DELAY_CODES = (0, 1, 2, 4, 8, 16, 32, 64, 127)
+CHECK_CODE = 85
+SKEW_CODES = (0, 15)
+SKEW_DELAY_CODE = 64
+CODE_SLOT = 5 * PERIOD
+CODE_SETTLE = 0.44e-9  # code change to the first clean line output edge, ss included
+RECEIVER_OFFSET = 0.012
+
+BACK_END = ("sr_latch", "dfe_select", "decision_latch", "demux")
+IDEAL_ELEMENTS = re.compile(r"^\s*[bBaAeEgGfFhHsSwW]\S*\s")
+FIGURE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$", re.M)
+
+
+def fail(message):
+    print(f"link: {message}", file=sys.stderr)
+    sys.exit(1)
+
+
+def number(value, what):
+    try:
+        result = float(value)
+    except ValueError:
+        fail(f"{what}: '{value}' is not a number")
+    if result != result or result in (float("inf"), float("-inf")):
+        fail(f"{what}: '{value}' is not a finite number")
+    return result
+
+
+def figures(text, names, source):
+    """The named figures of a log, each exactly once and a finite number."""
+    found = {}
+    for name, value in FIGURE.findall(text):
+        found.setdefault(name, []).append(value)
+    result = {}
+    for name in names:
+        values = found.get(name, [])
+        if len(values) != 1:
+            fail(f"{source}: figure {name} found {len(values)} times")
+        result[name] = number(values[0], f"{source}: {name}")
+    return result
+
+
+def ps(seconds):
+    return f"{seconds * 1e12:.4f}p"
+
+
+# NETLIST
+def element_lines(text):
+    """Element lines with continuations joined and comments removed."""
+    lines = []
+    for raw in text.splitlines():
+        line = raw.split(";", 1)[0].rstrip()
+        if not line.strip() or line.lstrip().startswith("*"):
+            continue
+        if line.lstrip().startswith("+") and lines:
+            lines[-1] += " " + line.lstrip()[1:]
+        else:
+            lines.append(line.strip())
+    return lines
+
+
+def subckt_blocks(text):
+    blocks, current = {}, None
+    for line in element_lines(text):
+        words = line.split()
+        if words[0].lower() == ".subckt":
+            current = [line]
+            name = words[1]
+        elif current is not None:
+            current.append(line)
+            if words[0].lower() == ".ends":
+                blocks[name] = current
+                current = None
+    return blocks
+
+
+def instance_target(words):
+    return [w for w in words[1:] if "=" not in w][-1]
+
+
+def element_nodes(words):
+    kind = words[0][0].lower()
+    if kind == "x":
+        return [w for w in words[1:] if "=" not in w][:-1]
+    if kind == "n":
+        return words[1:5]
+    if kind in "rclvi":
+        return words[1:3]
+    return []
+
+
+def subckt_ports(block):
+    return [w for w in block[0].split()[2:] if "=" not in w]
+
+
+def device_total(blocks, name, cache):
+    if name not in cache:
+        count = 0
+        for line in blocks[name][1:-1]:
+            words = line.split()
+            if words[0][0].lower() == "n":
+                count += 1
+            elif words[0][0].lower() == "x":
+                count += device_total(blocks, instance_target(words), cache)
+        cache[name] = count
+    return cache[name]
+
+
+def deck_devices(blocks, deck_text):
+    cache, count = {}, 0
+    for line in element_lines(deck_text):
+        words = line.split()
+        if words[0][0].lower() == "n":
+            count += 1
+        elif words[0][0].lower() == "x" and instance_target(words) in blocks:
+            count += device_total(blocks, instance_target(words), cache)
+    return count
+
+
+def reduced_block(lane, name, dropped):
+    """rx_lane without the named cells, and without the wire loads that they leave hanging."""
+    kept = [line for line in lane[1:-1]
+            if not (line[0].lower() == "x" and instance_target(line.split()) in dropped)]
+    while True:
+        uses = {}
+        for line in kept:
+            for node in element_nodes(line.split()):
+                uses[node] = uses.get(node, 0) + 1
+        dangling = [line for line in kept if line[0].lower() in "rc"
+                    and any(uses[node] == 1 and node not in ("vss", "0") for node in element_nodes(line.split()))]
+        if not dangling:
+            break
+        kept = [line for line in kept if line not in dangling]
+    ports = [p for p in subckt_ports(lane) if p in uses]
+    return [f".subckt {name} " + " ".join(ports)] + kept + [f".ends {name}"]
+
+
+def build_netlist(workdir, root):
+    blocks = subckt_blocks(Path(os.environ["SIGNOFF_NETLIST"]).read_text())
+    for level in ("rx_lane", "clock_path"):
+        blocks.update(subckt_blocks((root / "circuits" / f"{level}.sp").read_text()))
+    for cell, block in blocks.items():
+        for line in block:
+            if IDEAL_ELEMENTS.match(line):
+                fail(f"behavioural or ideal element in {cell}: {line}")
+    # The pulse decks load the input with the four slicers held in reset, and the operating points,
+    # which see no current into the slicers' gates, leave out slicers and DACs as well.
+    blocks["rx_front"] = reduced_block(blocks["rx_lane"], "rx_front", BACK_END)
+    blocks["rx_input_dc"] = reduced_block(blocks["rx_lane"], "rx_input_dc", BACK_END + ("slicer", "threshold_dac"))
+    blocks["rx_references"] = reduced_block(blocks["rx_lane"], "rx_references", BACK_END + ("slicer",))
+    for name in ("rx_lane", "clock_path"):
+        for line in blocks[name]:
+            words = line.split()
+            if words[0][0].lower() == "x" and instance_target(words) not in blocks:
+                fail(f"cell {instance_target(words)} of {name} is missing from the netlist")
+    for cell in ("tx_mux", "tx_driver", "trace", "pad", "lane_clock_load"):
+        if cell not in blocks:
+            fail(f"cell {cell} is missing from the netlist")
+    path = workdir / "link_cells.sp"
+    path.write_text("\n\n".join("\n".join(block) for block in blocks.values()) + "\n")
+    return path, blocks
+
+
+def instance(name, blocks, cell, nodes):
+    ports = subckt_ports(blocks[cell])
+    missing = [p for p in ports if p not in nodes]
+    if missing:
+        fail(f"no node for port {', '.join(missing)} of {cell}")
+    return f"{name} " + " ".join(nodes[p] for p in ports) + f" {cell}"
+
+
+# DECK PARTS
+def header(workdir, title):
+    (workdir / ".spiceinit").write_text(
+        "set num_threads=1\nset ng_nomodcheck\n"
+        f"osdi {os.environ.get('PDK_ROOT', '/opt/pdk')}/asap7/models/osdi/bsimcmg.osdi\n")
+    return (f"{title}\n.include {os.environ['SIGNOFF_HEADER']}\n.include {workdir / 'link_cells.sp'}\n"
+            ".options klu rshunt=1e9 gminsteps=0\n")
+
+
+def code_nodes(prefix, value, width, high):
+    return {f"{prefix}{bit}": (high if value >> bit & 1 else "0") for bit in range(width)}
+
+
+def lane_nodes(codes, trims, pad, phi, cal="0", supply="vdd_lane"):
+    """Port map of rx_lane and the blocks made from it, codes and trims tied to the supply or ground."""
+    nodes = {"pad": pad, "cal": cal, "force_even": "0", "value_even": "0", "force_odd": "0",
+             "value_odd": "0", "phi_even": phi[0], "phi_odd": phi[1], "clk_word": "clk_word",
+             "vdd": supply, "vss": "0"}
+    for key in SLICERS:
+        nodes.update(code_nodes("c" + key, codes[key], 7, supply))
+        nodes.update(code_nodes("t" + key, trims[key], 6, supply))
+    nodes.update({f"q{half}{index}": f"q{half}{index}" for half in "eo" for index in range(4)})
+    return nodes
+
+
+def supplies():
+    return """
+* SUPPLIES
+Vtxd vdd_txd 0 {vdd}
+Vtxc vdd_txc 0 {vdd}
+Vlane vdd_lane 0 {vdd}
+Vclk vdd_clk 0 {vdd}
+"""
+
+
+def pwl(name, node, changes, high, start=0):
+    """Levels 0 and 1 that change at the given times, with 15 ps edges centred on them."""
+    points, level = [(0.0, start)], start
+    for when, new in changes:
+        if new != level:
+            points += [(when - EDGE / 2, level), (when + EDGE / 2, new)]
+            level = new
+    return f"{name} {node} 0 pwl(" + " ".join(f"{ps(t)} {high * v:.5g}" for t, v in points) + ")"
+
+
+def clock_source(suffix, vdd, stop=None):
+    """Far-end clock pair behind 50 ohm, free running or held after a stop time (model time)."""
+    r = SOURCE_OHM
+    if stop is None:
+        return (f"Vtx_clk{suffix} tx_clk_src{suffix} 0 pulse(0 {vdd} {ps(CLOCK_START - EDGE / 2)} "
+                f"{ps(EDGE)} {ps(EDGE)} {ps(UI - EDGE)} {ps(PERIOD)})\n"
+                f"Vtx_clkb{suffix} tx_clkb_src{suffix} 0 pulse({vdd} 0 {ps(CLOCK_START - EDGE / 2)} "
+                f"{ps(EDGE)} {ps(EDGE)} {ps(UI - EDGE)} {ps(PERIOD)})\n"
+                f"Rtx_clk{suffix} tx_clk_src{suffix} tx_clk{suffix} {r}\n"
+                f"Rtx_clkb{suffix} tx_clkb_src{suffix} tx_clkb{suffix} {r}\n")
+    # The pair starts at mid supply, where the mux's output follows its data, and settles to
+    # 0 and vdd one UI before the first rising edge.
+    edges = [(CLOCK_START + k * UI, 1 - k % 2) for k in range(-1, int(round(stop / UI)) + 1)]
+    return (pwl(f"Vtx_clk{suffix}", f"tx_clk_src{suffix}", edges, vdd, 0.5) + "\n"
+            + pwl(f"Vtx_clkb{suffix}", f"tx_clkb_src{suffix}", [(t, 1 - v) for t, v in edges], vdd, 0.5) + "\n"
+            f"Rtx_clk{suffix} tx_clk_src{suffix} tx_clk{suffix} {r}\n"
+            f"Rtx_clkb{suffix} tx_clkb_src{suffix} tx_clkb{suffix} {r}\n")
+
+
+def data_path(suffix):
+    """Data transmitter, the trace with its aggressors' ends, and the pads."""
+    x, r = suffix, SOURCE_OHM
+    return f"""
+* FAR-END DATA TRANSMITTER{x.upper()}
+Rd_even{x} d_even_src{x} d_even{x} {r}
+Rd_odd{x} d_odd_src{x} d_odd{x} {r}
+Xtx_mux{x} d_even{x} d_odd{x} tx_clk{x} tx_clkb{x} tx_out{x} vdd_txd 0 tx_mux
+Xtx_data{x} tx_out{x} tx_pad{x} vdd_txd 0 tx_driver
+Xtx_pad{x} tx_pad{x} 0 pad
+
+* AGGRESSORS{x.upper()}
+Ragg0{x} agg0_src{x} agg0_near{x} {r}
+Ragg2{x} agg2_src{x} agg2_near{x} {r}
+
+* DATA TRACE{x.upper()}
+Xtrace{x} agg0_near{x} tx_pad{x} agg2_near{x} agg0_far{x} rx_pad{x} agg2_far{x} trace
+Ragg0_far{x} agg0_far{x} 0 50
+Ragg2_far{x} agg2_far{x} 0 50
+Xrx_pad{x} rx_pad{x} 0 pad
+"""
+
+
+def clock_drivers(suffix, load_line):
+    """The forwarded clock's two drivers on a copy's far-end clock, so its edges see the lane's load."""
+    x = suffix
+    text = f"""Xtx_ck_p{x} tx_clk{x} ck_tx_p{x} vdd_txc 0 tx_driver
+Xtx_ck_n{x} tx_clkb{x} ck_tx_n{x} vdd_txc 0 tx_driver
+Xtx_ck_pad_p{x} ck_tx_p{x} 0 pad
+Xtx_ck_pad_n{x} ck_tx_n{x} 0 pad
+"""
+    if load_line:
+        text += f"Rck_line_p{x} ck_tx_p{x} 0 50\nRck_line_n{x} ck_tx_n{x} 0 50\n"
+    return text
+
+
+def forwarded_clock():
+    return """
+* FORWARDED CLOCK
+Xck_trace ck_tx_p ck_quiet_near ck_tx_n ck_pad_p ck_quiet_far ck_pad_n trace
+Rck_quiet_near ck_quiet_near 0 50
+Rck_quiet_far ck_quiet_far 0 50
+Xck_pad_p ck_pad_p 0 pad
+Xck_pad_n ck_pad_n 0 pad
+"""
+
+
+def clock_path_instance(code, skew):
+    high = "vdd_clk"
+    nodes = ["ck_pad_p", "ck_pad_n"]
+    nodes += [high if code >> bit & 1 else "0" for bit in reversed(range(7))]
+    nodes += [high if skew >> bit & 1 else "0" for bit in reversed(range(4))]
+    nodes += [f"lane_clk{i}" for i in range(16)] + [f"lane_clkb{i}" for i in range(16)]
+    nodes += ["clk_word", "clk_core", "vdd_clk", "0"]
+    # The receiver is AC coupled, so with no clock yet it would rest at mid supply and the
+    # operating point would fail. It starts at a defined phase instead.
+    start = ".ic v(xclock.rx_clk)=0 v(xclock.rx_clkb)={vdd}"
+    return "Xclock " + " ".join(nodes) + " clock_path\n" + start
+
+
+def replica_loads(first):
+    return "\n".join(f"Xload{i} lane_clk{i} lane_clkb{i} vdd_lane 0 lane_clock_load" for i in range(first, 16))
+
+
+def tied_codes():
+    return {key: 64 for key in SLICERS}, {key: 0 for key in SLICERS}
+
+
+# RUNS
+class Runner:
+    """ngspice decks and scripts, at most PARALLEL at once, with the CPU time of each part."""
+
+    def __init__(self, workdir):
+        self.workdir = workdir
+        self.cpu = {}
+
+    def deck(self, name, text, marker, part):
+        (self.workdir / f"{name}.sp").write_text(text)
+        return {"name": name, "argv": ["ngspice", "-b", f"{name}.sp"], "cwd": self.workdir,
+                "log": self.workdir / f"{name}.log", "marker": marker, "part": part, "env": None}
+
+    def script(self, name, argv, cwd, env, part):
+        return {"name": name, "argv": argv, "cwd": cwd, "log": self.workdir / f"{name}.log",
+                "marker": None, "part": part, "env": env}
+
+    def run(self, jobs):
+        pending, running = list(jobs), {}
+        while pending or running:
+            while pending and len(running) < PARALLEL:
+                job = pending.pop(0)
+                out = open(job["log"], "w")
+                process = subprocess.Popen(job["argv"], cwd=job["cwd"], stdout=out,
+                                           stderr=subprocess.STDOUT, env=job["env"])
+                running[process.pid] = (job, process, out)
+            pid, status, usage = os.wait4(-1, 0)
+            if pid not in running:
+                continue
+            job, process, out = running.pop(pid)
+            process.returncode = os.waitstatus_to_exitcode(status)
+            out.close()
+            self.cpu[job["part"]] = self.cpu.get(job["part"], 0.0) + usage.ru_utime + usage.ru_stime
+            self.check(job, process.returncode)
+        return {job["name"]: job["log"].read_text(errors="replace") for job in jobs}
+
+    def check(self, job, code):
+        content = job["log"].read_text(errors="replace")
+        aborted = any(phrase in content.lower() for phrase in (
+            "simulation(s) aborted", "timestep too small", "could not be simulated", "no such vector",
+            "error:"))
+        ended = job["marker"] is None or re.search(rf"^{job['marker']}\s*$", content, re.M)
+        if code != 0 or (job["marker"] is not None and aborted) or not ended:
+            tail = "\n".join(content.splitlines()[-20:])
+            fail(f"{job['name']} did not reach its end (exit {code}):\n{tail}")
+
+    def tool(self, argv, part):
+        argv = [str(a) for a in argv]
+        start = os.times()
+        result = subprocess.run(argv, capture_output=True, text=True)
+        end = os.times()
+        self.cpu[part] = self.cpu.get(part, 0.0) + (end.children_user - start.children_user
+                                                    + end.children_system - start.children_system)
+        if result.returncode != 0:
+            fail(f"{Path(argv[0]).name} {argv[1]} failed: {result.stderr.strip()}")
+        return result.stdout
+
+
+class Meas:
+    def __init__(self, runner, path):
+        self.runner = runner
+        self.path = str(path)
+
+    def __call__(self, part, *args):
+        return self.runner.tool([self.path, *[str(a) for a in args]], part)
+
+    def figures(self, part, names, *args):
+        return figures(self(part, *args), names, f"babrx-meas {args[0]}")
+
+    def vector(self, part, label, *args):
+        return vector_line(self(part, "resample", *args, "--label", label), label, "babrx-meas resample")
+
+
+def vector_line(text, label, source):
+    """The values of a LABEL = v0 v1 ... line, as many as LABEL_count says."""
+    count = figures(text, [f"{label}_count"], source)[f"{label}_count"]
+    line = re.search(rf"^{label} = (.*)$", text, re.M)
+    values = [number(v, label) for v in line.group(1).split()] if line else []
+    if len(values) != int(count) or not values:
+        fail(f"{source} gave {len(values)} values of {label}, not {int(count)}")
+    return values
+
+
+# DATA PATH
+def front_instance(blocks, name, pad, cal="0", cell="rx_front"):
+    codes, trims = tied_codes()
+    return instance(name, blocks, cell, lane_nodes(codes, trims, pad, ("vdd_lane", "vdd_lane"), cal))
+
+
+def held_clock(copy):
+    """The mux clock pair held at mid supply. With a clock at either rail the latch that the mux
+    passes is opaque and the operating point picks its state at random, while at mid supply both
+    latches follow their data, so equal data give a defined output."""
+    return f"Vtx_clk{copy} tx_clk{copy} 0 {{vdd/2}}\nVtx_clkb{copy} tx_clkb{copy} 0 {{vdd/2}}\n"
+
+
+def static_deck(top, blocks, vdd):
+    """Operating points: a long run of zeros, of ones, and calibration mode."""
+    text = top + supplies()
+    for copy, level, cal in (("_zeros", 0, "0"), ("_ones", 1, "0"), ("_cal", 0, "vdd_lane")):
+        text += data_path(copy) + held_clock(copy)
+        text += (f"Vd_even{copy} d_even_src{copy} 0 {vdd * level}\nVd_odd{copy} d_odd_src{copy} 0 {vdd * level}\n"
+                 f"Vagg0{copy} agg0_src{copy} 0 0\nVagg2{copy} agg2_src{copy} 0 0\n")
+        text += front_instance(blocks, f"Xfront{copy}", f"rx_pad{copy}", cal, "rx_input_dc") + "\n"
+    text += """
+.control
+op
+let base_mv = 1000*v(xfront_zeros.in)
+let high_mv = 1000*v(xfront_ones.in)
+let cal_level_mv = 1000*v(xfront_cal.in)
+let vref_mid_mv = 1000*v(xfront_zeros.vref_mid)
+let vref_hi_mv = 1000*v(xfront_zeros.vref_hi)
+let tx_zeros = v(tx_pad_zeros)/v(vdd_txd)
+let tx_ones = v(tx_pad_ones)/v(vdd_txd)
+echo "base_mv = $&base_mv"
+echo "high_mv = $&high_mv"
+echo "cal_level_mv = $&cal_level_mv"
+echo "vref_mid_mv = $&vref_mid_mv"
+echo "vref_hi_mv = $&vref_hi_mv"
+echo "tx_zeros = $&tx_zeros"
+echo "tx_ones = $&tx_ones"
+echo static_done
+.endc
+.end
+"""
+    return text
+
+
+def transmitter_deck(top, blocks, vdd):
+    """Output stage of the transmitter for an even and for an odd bit alone, against a quiet copy that
+    started up exactly as they did. The far end is the receiver input without the slicers, whose
+    gates barely change what the line reflects."""
+    text = top + supplies()
+    launch = CLOCK_START + PULSE_BIT * UI
+    stop = launch + TX_SPAN
+    for copy, bit in (("_quiet", None), ("_even", PULSE_BIT), ("_odd", PULSE_BIT + 1)):
+        text += clock_source(copy, vdd, TX_CLOCK_STOP) + clock_drivers(copy, True) + data_path(copy)
+        for half, parity in (("even", 0), ("odd", 1)):
+            if bit is not None and bit % 2 == parity:
+                # bit n's source changes at R_n = (n - 1) UI and holds for two UI
+                changes = [(CLOCK_START + (bit - 1) * UI, 1), (CLOCK_START + (bit + 1) * UI, 0)]
+                text += pwl(f"Vd_{half}{copy}", f"d_{half}_src{copy}", changes, vdd) + "\n"
+            else:
+                text += f"Vd_{half}{copy} d_{half}_src{copy} 0 0\n"
+        text += f"Vagg0{copy} agg0_src{copy} 0 0\nVagg2{copy} agg2_src{copy} 0 0\n"
+        text += front_instance(blocks, f"Xfront{copy}", f"rx_pad{copy}", cell="rx_input_dc") + "\n"
+    text += f"""
+.tran 0.5p {ps(stop)} 0 1p
+.control
+run
+set wr_singlescale
+set wr_vecnames
+wrdata transmitter.txt v(xtx_data_quiet.drive) v(xtx_data_even.drive) v(xtx_data_odd.drive)
+echo transmitter_done
+.endc
+.end
+"""
+    return text, launch, stop
+
+
+def channel_deck(top, blocks):
+    """Transfer from the transmitter's output stage and from each aggressor source to the slicer input,
+    with the transmitter holding a zero and the slicers held in reset."""
+    text = top + supplies() + data_path("") + held_clock("")
+    text += "Vd_even d_even_src 0 0\nVd_odd d_odd_src 0 0\n"
+    text += "Vagg0 agg0_src 0 dc 0 ac 0\nVagg2 agg2_src 0 dc 0 ac 0\n"
+    # A current into the drain node of the output stage leaves v(in) / v(drive) the transfer that
+    # its voltage sees. That node is used rather than the pad because the line's slow tail, which
+    # the transmitter deck cuts off, shows there through 8 ohm rather than 58.
+    text += "Iinject 0 xtx_data.drive dc 0 ac 1\n"
+    text += front_instance(blocks, "Xfront", "rx_pad") + "\n"
+    sweep = f"ac {AC_SWEEP}"
+    text += f"""
+.control
+set wr_singlescale
+set wr_vecnames
+{sweep}
+wrdata channel_victim.txt v(xfront.in) v(xtx_data.drive)
+alter @iinject[acmag] = 0
+alter @vagg0[acmag] = 1
+{sweep}
+wrdata channel_aggressor0.txt v(xfront.in) v(agg0_src)
+alter @vagg0[acmag] = 0
+alter @vagg2[acmag] = 1
+{sweep}
+wrdata channel_aggressor2.txt v(xfront.in) v(agg2_src)
+echo channel_done
+.endc
+.end
+"""
+    return text
+
+
+# THRESHOLD DAC
+def dac_deck(top, blocks, vdd):
+    """Ladder and DAC eh at every code, then a full-scale code step for the settling. The slicers'
+    reference gates, a fraction of a femtofarad beside the 200 fF decoupling, are left out."""
+    step_at, stop = 2e-9, 62e-9
+    codes, trims = tied_codes()
+    nodes = lane_nodes(codes, trims, "rx_pad", ("vdd_lane", "vdd_lane"))
+    text = top + supplies() + "Xrx_pad rx_pad 0 pad\n"
+    for bit in range(7):
+        nodes[f"ceh{bit}"] = f"code{bit}"
+        text += (f"Vcode{bit} code{bit} 0 dc 0 pwl(0 0 {ps(step_at - 10e-12)} 0 "
+                 f"{ps(step_at + 10e-12)} {vdd})\n")
+    text += instance("Xfront", blocks, "rx_references", nodes) + "\n"
+    text += ".control\n"
+    previous = 0
+    for code in range(128):
+        for bit in range(7):
+            if (code ^ previous) >> bit & 1 or code == 0:
+                text += f"alter vcode{bit} dc = {vdd if code >> bit & 1 else 0}\n"
+        previous = code
+        text += f"op\nlet level = 1000*v(xfront.ref_eh)\necho \"dac_{code} = $&level\"\n"
+    text += f"""tran 20p {ps(stop)} 0 200p
+meas tran before find v(xfront.ref_eh) at={ps(step_at - 0.1e-9)}
+meas tran after find v(xfront.ref_eh) at={ps(stop)}
+let one_tau = before + 0.6321206*(after - before)
+let two_tau = before + 0.8646647*(after - before)
+meas tran cross_one when v(xfront.ref_eh)=$&one_tau rise=1 from={ps(step_at)}
+meas tran cross_two when v(xfront.ref_eh)=$&two_tau rise=1 from={ps(step_at)}
+let dac_tau_ns = 1e9*(cross_one - {step_at})
+let dac_tau_two_ns = 0.5e9*(cross_two - {step_at})
+echo "dac_tau_ns = $&dac_tau_ns"
+echo "dac_tau_two_ns = $&dac_tau_two_ns"
+echo dac_done
+.endc
+.end
+"""
+    return text
+
+
+# CLOCK
+def clock_deck(top, vdd):
+    """Far-end clock to lane 0's slicer pins at delay code 0, skew code 8, and the 15 other lanes."""
+    stop = CLOCK_START + 14 * PERIOD
+    text = top + supplies() + clock_source("", vdd)
+    text += """
+* DATA MUX ON THE FAR-END CLOCK, AS IN THE LANE
+Vd_even d_even 0 0
+Vd_odd d_odd 0 0
+Xtx_mux d_even d_odd tx_clk tx_clkb tx_out vdd_txd 0 tx_mux
+Xtx_data tx_out tx_pad vdd_txd 0 tx_driver
+Xtx_pad tx_pad 0 pad
+Rtx_line tx_pad 0 50
+"""
+    text += "\n* FORWARDED CLOCK DRIVERS\n" + clock_drivers("", False) + forwarded_clock()
+    text += clock_path_instance(0, 8) + "\n" + replica_loads(0) + "\n"
+    text += receiver_pair(vdd)
+    columns = " ".join(f"v(lane_clk{i}) v(lane_clkb{i})" for i in range(16))
+    text += f"""
+.tran 1p {ps(stop)} 0 2p
+.control
+alter @n.xreceiver_up.npp[delvtrand]={RECEIVER_OFFSET}
+alter @n.xreceiver_down.npp[delvtrand]={-RECEIVER_OFFSET}
+run
+set wr_singlescale
+set wr_vecnames
+wrdata clock.txt {columns} v(up_clk) v(up_clkb) v(down_clk) v(down_clkb)
+echo clock_done
+.endc
+.end
+"""
+    return text, stop
+
+
+def receiver_pair(vdd):
+    """Two receivers with opposite input offsets, on the clock the trace leaves and loaded like the line."""
+    text = "\n* RECEIVERS WITH INPUT OFFSET\n"
+    text += ("* A sine of 0.12 V a leg about 0.3 V behind 50 ohm, the far-end clock after the trace. "
+             "It starts at its mean, which keeps the receivers' start-up short.\n")
+    for tag in ("up", "down"):
+        text += f"""Vsine_p_{tag} sine_p_{tag} 0 sin(0.3 0.12 8g)
+Vsine_n_{tag} sine_n_{tag} 0 sin(0.3 -0.12 8g)
+Rsine_p_{tag} sine_p_{tag} in_p_{tag} 50
+Rsine_n_{tag} sine_n_{tag} in_n_{tag} 50
+Xreceiver_{tag} in_p_{tag} in_n_{tag} {tag}_clk {tag}_clkb vdd_clk 0 clock_receiver
+Nload_{tag}_p load_{tag} {tag}_clk vdd_clk vdd_clk pmos_rvt l=20n nfin=2
+Nload_{tag}_n load_{tag} {tag}_clk 0 0 nmos_rvt l=20n nfin=2
+Nload_{tag}b_p load_{tag}b {tag}_clkb vdd_clk vdd_clk pmos_rvt l=20n nfin=2
+Nload_{tag}b_n load_{tag}b {tag}_clkb 0 0 nmos_rvt l=20n nfin=2
+"""
+    text += ".ic " + " ".join(f"v({t}_clk)=0 v({t}_clkb)={{vdd}}" for t in ("up", "down")) + "\n"
+    return text
+
+
+def code_slots():
+    slots = [(code, 8) for code in DELAY_CODES + (CHECK_CODE,)]
+    slots += [(SKEW_DELAY_CODE, skew) for skew in SKEW_CODES]
+    return slots
+
+
+def line_deck(top, vdd):
+    """Delay line alone behind a receiver, stepping through the code slots."""
+    slots = code_slots()
+    first = CLOCK_START + 6 * PERIOD + 40e-12
+    stop = first + len(slots) * CODE_SLOT + 20e-12
+    text = top + supplies()
+    text += """
+* RECEIVER
+Vsine_p sine_p 0 sin(0.3 0.12 8g)
+Vsine_n sine_n 0 sin(0.3 -0.12 8g)
+Rsine_p sine_p in_p 50
+Rsine_n sine_n in_n 50
+Xreceiver in_p in_n rx_clk rx_clkb vdd_clk 0 clock_receiver
+Cw_rx_clk rx_clk 0 {2f*cap_scale*wire_scale}
+Cw_rx_clkb rx_clkb 0 {2f*cap_scale*wire_scale}
+.ic v(rx_clk)=0 v(rx_clkb)={vdd}
+"""
+    text += "\n* CODE SLOTS\n"
+    for bit in range(7):
+        changes = [(first + k * CODE_SLOT, code >> bit & 1) for k, (code, _) in enumerate(slots)]
+        text += pwl(f"Vcode{bit}", f"code{bit}", changes, vdd, slots[0][0] >> bit & 1) + "\n"
+    for bit in range(4):
+        changes = [(first + k * CODE_SLOT, skew >> bit & 1) for k, (_, skew) in enumerate(slots)]
+        text += pwl(f"Vskew{bit}", f"skew{bit}", changes, vdd, slots[0][1] >> bit & 1) + "\n"
+    codes = " ".join(f"code{b}" for b in reversed(range(7)))
+    skews = " ".join(f"skew{b}" for b in reversed(range(4)))
+    text += f"""
+* DELAY LINE INTO THE SPINE'S INPUT GATES
+Xline rx_clk rx_clkb {codes} {skews} line_clk line_clkb vdd_clk 0 delay_line
+Cw_line_clk line_clk 0 {{2f*cap_scale*wire_scale}}
+Cw_line_clkb line_clkb 0 {{2f*cap_scale*wire_scale}}
+Nload_clk_p load_clk line_clk vdd_clk vdd_clk pmos_rvt l=20n nfin=9 nf=2
+Nload_clk_n load_clk line_clk 0 0 nmos_rvt l=20n nfin=9 nf=2
+Nload_clkb_p load_clkb line_clkb vdd_clk vdd_clk pmos_rvt l=20n nfin=9 nf=2
+Nload_clkb_n load_clkb line_clkb 0 0 nmos_rvt l=20n nfin=9 nf=2
+
+.tran 1p {ps(stop)} 0 2p
+.control
+run
+set wr_singlescale
+set wr_vecnames
+wrdata line.txt v(line_clk) v(line_clkb)
+echo line_done
+.endc
+.end
+"""
+    windows = [(f"slot{k}", first + k * CODE_SLOT + CODE_SETTLE, first + (k + 1) * CODE_SLOT)
+               for k in range(len(slots))]
+    return text, slots, windows
+
+
+def wrapped(value, low):
+    """value modulo PERIOD, into [low, low + PERIOD)"""
+    return (value - low) % PERIOD + low
+
+
+def clock_figures(meas, workdir, vdd, clock_stop, slots, windows):
+    settled = [("settled", clock_stop - 3 * PERIOD - 5e-12, clock_stop - 1e-12)]
+
+    def phase(column, edge="fall", path="clock.txt", spans=settled, origin=CLOCK_START):
+        args = ["edges", workdir / path, "--column", column, "--threshold", vdd / 2, "--edge", edge,
+                "--period", PERIOD, "--origin", origin]
+        for label, start, end in spans:
+            args += ["--window", f"{label}:{start}:{end}"]
+        names = [f"{label}_{kind}" for label, _, _ in spans for kind in ("phase", "spread")]
+        found = meas.figures("clock", names, *args)
+        spread = max(found[f"{label}_spread"] for label, _, _ in spans)
+        return [found[f"{label}_phase"] for label, _, _ in spans], spread
+
+    # ABSOLUTE PHASE AND LANES
+    even0, spread = phase("v(lane_clk0)")
+    odd0, spread_odd = phase("v(lane_clkb0)")
+    lanes = []
+    for lane in range(16):
+        value, lane_spread = phase(f"v(lane_clk{lane})")
+        lanes.append(wrapped(value[0] - even0[0], -PERIOD / 2))
+        spread = max(spread, lane_spread)
+    duty_error = wrapped(odd0[0] - even0[0] - UI, -PERIOD / 2)
+
+    # RECEIVER OFFSET
+    moves = {}
+    for tag in ("up", "down"):
+        clk, s1 = phase(f"v({tag}_clk)", "rise")
+        clkb, s2 = phase(f"v({tag}_clkb)", "rise")
+        moves[tag] = wrapped(clkb[0] - clk[0] - UI, -PERIOD / 2)
+        spread = max(spread, s1, s2)
+    duty_per_mv = (moves["up"] - moves["down"]) / (2 * RECEIVER_OFFSET * 1e3)
+
+    # LINE CODES
+    line_even, s1 = phase("v(line_clk)", "rise", "line.txt", windows, 0.0)
+    line_odd, s2 = phase("v(line_clkb)", "rise", "line.txt", windows, 0.0)
+    spread = max(spread, s1, s2)
+    moved = {slot: (wrapped(e - line_even[0], -20e-12), wrapped(o - line_odd[0], -20e-12))
+             for slot, e, o in zip(slots, line_even, line_odd)}
+
+    # SUPERPOSITION OF THE SINGLE BITS
+    def superposed(code, which):
+        return sum(moved[(1 << bit, 8)][which] for bit in range(7) if code >> bit & 1)
+
+    raw_error, check_error, tables = 0.0, 0.0, []
+    for which in (0, 1):
+        full = superposed(127, which)
+        scale = moved[(127, 8)][which] / full
+        raw_error = max(raw_error, abs(moved[(127, 8)][which] - full), key=abs)
+        check_error = max(check_error, moved[(CHECK_CODE, 8)][which] - scale * superposed(CHECK_CODE, which), key=abs)
+        start = (even0, odd0)[which][0]
+        tables.append([wrapped(start + scale * superposed(code, which), 0.0) for code in range(128)])
+
+    # SKEW, MEASURED AT THE ENDS AND INTERPOLATED
+    reference = moved[(SKEW_DELAY_CODE, 8)][1] - moved[(SKEW_DELAY_CODE, 8)][0]
+    ends = {skew: moved[(SKEW_DELAY_CODE, skew)][1] - moved[(SKEW_DELAY_CODE, skew)][0] - reference
+            for skew in SKEW_CODES}
+    skews = [ends[0] * (8 - s) / 8 if s <= 8 else ends[15] * (s - 8) / 7 for s in range(16)]
+
+    return {
+        "clock_even_ps": [t * 1e12 for t in tables[0]],
+        "clock_odd_ps": [t * 1e12 for t in tables[1]],
+        "skew_ps": [s * 1e12 for s in skews],
+        "lane_skew_ps": [s * 1e12 for s in lanes],
+        "duty_error_ps": duty_error * 1e12,
+        "duty_per_mv_ps": duty_per_mv * 1e12,
+    }, {
+        "clock_superposition_error_ps": check_error * 1e12,
+        "clock_superposition_error_127_ps": raw_error * 1e12,
+        "clock_window_spread_ps": spread * 1e12,
+    }
+
+
+# SLICER
+def slicer_job(runner, root):
+    folder = runner.workdir / "slicer"
+    folder.mkdir(exist_ok=True)
+    env = dict(os.environ, SIGNOFF_DIR=str(folder))
+    return runner.script("slicer", ["bash", str(root / "benches" / "slicer.sh")], root, env, "slicer")
+
+
+def slicer_figures(log):
+    found = figures(log, ["offset_code0_mv", "trim_step_mv", "trim_range_pos_015_mv", "trim_range_neg_015_mv",
+                          "sampling_delay_ps", "clk_to_q_typ_ps"], "slicer.sh")
+    # slicer.sh names a trim by its signed code, where a positive code sets the sign bit and
+    # moves the trip point down, and its sampling delay is the contract's aperture.
+    return {
+        "slicer_offset_mv": found["offset_code0_mv"],
+        "trim_lsb_mv": abs(found["trim_step_mv"]),
+        "trim_up_mv": found["trim_range_pos_015_mv"],
+        "trim_down_mv": found["trim_range_neg_015_mv"],
+        "aperture_ps": found["sampling_delay_ps"],
+        "clk_to_q_ps": found["clk_to_q_typ_ps"],
+    }
+
+
+# BLOCK SIMULATIONS
+def block_simulations(runner, meas, top, blocks, vdd, root):
+    workdir = runner.workdir
+    transmitter_text, launch, transmitter_stop = transmitter_deck(top, blocks, vdd)
+    clock_text, clock_stop = clock_deck(top, vdd)
+    line_text, slots, windows = line_deck(top, vdd)
+    logs = runner.run([
+        runner.deck("line", line_text, "line_done", "clock"),
+        runner.deck("clock", clock_text, "clock_done", "clock"),
+        slicer_job(runner, root),
+        runner.deck("transmitter", transmitter_text, "transmitter_done", "data"),
+        runner.deck("channel", channel_deck(top, blocks), "channel_done", "data"),
+        runner.deck("static", static_deck(top, blocks, vdd), "static_done", "data"),
+        runner.deck("dac", dac_deck(top, blocks, vdd), "dac_done", "dac"),
+    ])
+
+    # LEVELS
+    params, checks = {}, {}
+    levels = figures(logs["static"], ["base_mv", "high_mv", "cal_level_mv", "vref_mid_mv", "vref_hi_mv",
+                                      "tx_zeros", "tx_ones"], "static deck")
+    if levels["tx_zeros"] > 0.1 or levels["tx_ones"] < 0.4:
+        fail(f"static deck: transmitter pads at {levels['tx_zeros']:.3f} and {levels['tx_ones']:.3f} of vdd, "
+             "not low and high")
+    for key in ("base_mv", "high_mv", "vref_mid_mv", "vref_hi_mv", "cal_level_mv"):
+        params[key] = levels[key]
+
+    # PULSES
+    # The transmitter's pulse goes through the channel's transfer, which the .ac run gives without
+    # the dispersion that a transient of the line ladder adds at picosecond steps.
+    for name, column in (("pulse_even_mv", "v(xtx_data_even.drive)"), ("pulse_odd_mv", "v(xtx_data_odd.drive)")):
+        text = meas("data", "convolve", workdir / "transmitter.txt", "--column", column,
+                    "--reference", "v(xtx_data_quiet.drive)", "--from", launch - 2 * UI, "--to", transmitter_stop,
+                    "--ac", workdir / "channel_victim.txt", "--ac-column", "v(xfront.in)",
+                    "--ac-reference", "v(xtx_data.drive)", "--out-from", launch + PULSE_START,
+                    "--out-to", launch + PULSE_START + PULSE_SPAN, "--out-step", STEP, "--scale", 1000,
+                    "--duration", 4 * PULSE_SPAN, "--label", name)
+        params[name] = vector_line(text, name, "babrx-meas convolve")
+        checks[name.replace("_mv", "_window_end_pct")] = figures(
+            text, [f"{name}_input_end_pct"], "babrx-meas convolve")[f"{name}_input_end_pct"]
+
+    for name, source in (("fext0_mv", "v(agg0_src)"), ("fext2_mv", "v(agg2_src)")):
+        index = name[4]
+        pulse_file = workdir / f"fext{index}_pulse.txt"
+        meas("data", "s21-pulse", workdir / f"channel_aggressor{index}.txt", "--column", "v(xfront.in)",
+             "--reference", source, "--scale", 1, "--amplitude", vdd, "--width", UI, "--rise", EDGE,
+             "--launch", -EDGE / 2, "--duration", 4 * FEXT_SPAN, "--write", pulse_file)
+        params[name] = meas.vector("data", name, pulse_file, "--column", "pulse", "--from", FEXT_START,
+                                   "--to", FEXT_START + FEXT_SPAN, "--step", STEP, "--scale", 1000)
+
+    # DAC
+    dac = figures(logs["dac"], [f"dac_{code}" for code in range(128)] + ["dac_tau_ns", "dac_tau_two_ns"], "dac deck")
+    params["dac_mv"] = [dac[f"dac_{code}"] for code in range(128)]
+    params["dac_tau_ns"] = dac["dac_tau_ns"]
+    checks["dac_tau_two_ns"] = dac["dac_tau_two_ns"]
+
+    # SLICER AND CLOCK
+    params.update(slicer_figures(logs["slicer"]))
+    clock, clock_checks = clock_figures(meas, workdir, vdd, clock_stop, slots, windows)
+    params.update(clock)
+    checks.update(clock_checks)
+    checks.update(pulse_checks(params))
+    return params, checks
+
+
+def pulse_checks(params):
+    """The pulse samples at whole UIs from the main cursor add up to the step from base to high."""
+    stride = int(round(UI / STEP))
+    checks = {}
+    for name in ("pulse_even_mv", "pulse_odd_mv"):
+        pulse = params[name]
+        peak = max(range(len(pulse)), key=lambda k: pulse[k])
+        total = sum(pulse[peak % stride::stride])
+        checks[name.replace("_mv", "_sum_mv")] = total
+        checks[name.replace("_mv", "_main_mv")] = pulse[peak]
+    step = params["high_mv"] - params["base_mv"]
+    both = checks["pulse_even_sum_mv"] + checks["pulse_odd_sum_mv"]
+    checks["pulse_sum_error_pct"] = (both / 2 - step) / step * 100
+    return checks
+
+
+# PARAMETER FILE
+PARAM_KEYS = ("corner", "vdd_v", "ui_ps", "step_ps", "base_mv", "high_mv", "pulse_start_ps", "pulse_even_mv",
+              "pulse_odd_mv", "fext_start_ps", "fext0_mv", "fext2_mv", "vref_mid_mv", "vref_hi_mv",
+              "cal_level_mv", "dac_mv", "dac_tau_ns", "slicer_offset_mv", "trim_lsb_mv", "trim_up_mv",
+              "trim_down_mv", "aperture_ps", "clk_to_q_ps", "clock_even_ps", "clock_odd_ps", "skew_ps",
+              "lane_skew_ps", "duty_error_ps", "duty_per_mv_ps")
+
+
+def write_params(path, params, corner, vdd, command):
+    params = dict(params, corner=corner, vdd_v=vdd, ui_ps=UI * 1e12, step_ps=STEP * 1e12,
+                  pulse_start_ps=PULSE_START * 1e12, fext_start_ps=FEXT_START * 1e12)
+    lines = [f"# Written by benches/link.py ({command}) from block simulations at corner {corner}."]
+    for key in PARAM_KEYS:
+        value = params[key]
+        if isinstance(value, list):
+            text = " ".join(f"{v:.6g}" for v in value)
+        elif isinstance(value, str):
+            text = value
+        else:
+            text = f"{value:.6g}"
+        lines.append(f"{key} = {text}")
+    path.write_text("\n".join(lines) + "\n")
+
+
+# MODEL AND TRAINING
+EYE_FIGURES = ("eye_height_mv", "eye_height_in_step_mv", "eye_height_dfe_off_mv", "launch_skew_tolerance_ps",
+               "worst_lane", "worst_aggressor_phase_ps", "delay_code", "skew_code", "threshold_headroom_mv",
+               "trim_residual_mv", "pulse_sum_error_mv")
+
+
+def lane_codes(found, lane):
+    return ({key: int(found[f"threshold_code_{lane}_{key}"]) for key in SLICERS},
+            {key: int(found[f"trim_bits_{lane}_{key}"]) for key in SLICERS})
+
+
+def code_names(lane):
+    return [f"{kind}_{lane}_{key}" for kind in ("threshold_code", "trim_bits", "trim_code") for key in SLICERS]
+
+
+def model_and_training(runner, tools, params):
+    """Eye scan on 16 lanes, then training of all lanes and again with lane 5 beyond its trim range."""
+    eye = figures(runner.tool([tools["model"], "eye", params], "model"), EYE_FIGURES, "babrx-model eye")
+    codes = ["--delay-code", int(eye["delay_code"]), "--skew-code", int(eye["skew_code"]),
+             "--aggressor-phase", eye["worst_aggressor_phase_ps"]]
+    names = ["training_time_us", "lanes_done", "lanes_failed", "check_errors", "cal_fail_5"]
+    named = figures(runner.tool([tools["train"], params, *codes], "training"), names + code_names(0), "babrx-train")
+    beyond = figures(runner.tool([tools["train"], params, *codes, "--extra-offset", "5:eh:90"], "training"),
+                     names, "babrx-train")
+    return eye, named, beyond
+
+
+def lane_zero_training(runner, tools, params, eye):
+    """Lane 0 trained alone with its named offsets taken off, as the transistor lane carries none."""
+    delay, skew = int(eye["delay_code"]), int(eye["skew_code"])
+    worst = figures(runner.tool([tools["model"], "eye", params, "--lanes", 1, "--delay-code", delay,
+                                 "--skew-code", skew, "--no-mismatch"], "model"),
+                    ["worst_aggressor_phase_ps", "eye_height_mv"], "babrx-model eye")
+    seeds = figures(runner.tool([tools["model"], "mismatch"], "model"),
+                    [f"offset_mv_0_{key}" for key in SLICERS], "babrx-model mismatch")
+    cancel = []
+    for key in SLICERS:
+        cancel += ["--extra-offset", f"0:{key}:{-seeds[f'offset_mv_0_{key}']:.6f}"]
+    found = figures(runner.tool([tools["train"], params, "--delay-code", delay, "--skew-code", skew, "--lanes", 1,
+                                 "--aggressor-phase", worst["worst_aggressor_phase_ps"], *cancel], "training"),
+                    ["training_time_us", "lane_done_0", "lane_fail_0"] + code_names(0), "babrx-train")
+    return worst["worst_aggressor_phase_ps"] * 1e-12, found
+
+
+# TRANSISTOR LANE
+# The run starts from the supplies, so the clock path and the demux pipeline need about 2 ns
+# before the first clean word at the slow corners.
+COMPARE_FROM = 2.0e-9
+COMPARED_WORDS = 16
+
+
+def bit_file(meas, workdir, name, order, count, skip):
+    path = workdir / f"{name}.bits"
+    meas("lane", "prbs", "--order", order, "--count", count + skip, "--write", path)
+    bits = [int(c) for c in path.read_text() if c in "01"]
+    if len(bits) != count + skip:
+        fail(f"{path} holds {len(bits)} bits, not {count + skip}")
+    if skip:
+        path.write_text("".join(str(b) for b in bits[skip:]) + "\n")
+    return path, bits[skip:]
+
+
+def lane_deck(top, blocks, params, vdd, codes, trims, delay, skew, phase, victim, aggressors):
+    stop = COMPARE_FROM + COMPARED_WORDS * WORD + 0.35e-9
+    text = top + supplies() + clock_source("", vdd) + data_path("")
+    text += "\n* FORWARDED CLOCK DRIVERS\n" + clock_drivers("", False) + forwarded_clock()
+
+    # SOURCES
+    # Victim bit n changes at R_n = (n - 1) UI, even bits on the even source and odd bits on the
+    # odd one. Aggressor bit m has its source edge at the common phase plus m UI.
+    for half, parity in (("even", 0), ("odd", 1)):
+        changes = [(CLOCK_START + (n - 1) * UI, bit) for n, bit in enumerate(victim) if n % 2 == parity]
+        text += pwl(f"Vd_{half}", f"d_{half}_src", changes, vdd) + "\n"
+    for index, bits in zip((0, 2), aggressors):
+        changes = [(CLOCK_START + phase + m * UI, bit) for m, bit in enumerate(bits)]
+        text += pwl(f"Vagg{index}", f"agg{index}_src", changes, vdd) + "\n"
+
+    # LANE AND CLOCK PATH
+    text += instance("Xlane", blocks, "rx_lane", lane_nodes(codes, trims, "rx_pad", ("lane_clk0", "lane_clkb0"))) + "\n"
+    text += clock_path_instance(delay, skew) + "\n" + replica_loads(1) + "\n"
+    # The latches of the demux and the MOS caps of the clock path leave no operating point at some
+    # corners, so the run starts from the supplies with the slow nets at their settled values.
+    settled = [f"v(xlane.vref_mid)={params['vref_mid_mv'] / 1000:.5f}",
+               f"v(xlane.vref_hi)={params['vref_hi_mv'] / 1000:.5f}",
+               f"v(xlane.in)={params['base_mv'] / 1000:.5f}"]
+    settled += [f"v(xlane.ref_{key})={params['dac_mv'][codes[key]] / 1000:.5f}" for key in SLICERS]
+    text += ".ic " + " ".join(settled) + "\n"
+    columns = ["v(clk_word)"] + [f"v(q{h}{i})" for i in range(4) for h in "eo"]
+    columns += ["i(vtxd)", "i(vtxc)", "i(vlane)", "i(vclk)", "v(xlane.in)", "v(lane_clk0)", "v(lane_clkb0)"]
+    columns += [f"v(xlane.ref_{key})" for key in SLICERS]
+    text += f"""
+.tran 2p {ps(stop)} uic
+.control
+run
+set wr_singlescale
+set wr_vecnames
+wrdata lane.txt {' '.join(columns)}
+echo lane_done
+.endc
+.end
+"""
+    return text, stop
+
+
+def transistor_lane(runner, meas, tools, top, blocks, params, params_path, vdd, eye, phase, trained):
+    workdir = runner.workdir
+    delay, skew = int(eye["delay_code"]), int(eye["skew_code"])
+    codes, trims = lane_codes(trained, 0)
+    stop = COMPARE_FROM + COMPARED_WORDS * WORD + 0.35e-9
+    victim_path, victim = bit_file(meas, workdir, "victim", 7, int(stop / UI) + 4, 0)
+    aggressor_count = int((stop - CLOCK_START - phase) / UI) + 4
+    _, aggressor0 = bit_file(meas, workdir, "aggressor0", 9, aggressor_count, 9)
+    _, aggressor2 = bit_file(meas, workdir, "aggressor2", 11, aggressor_count, 11)
+    text, stop = lane_deck(top, blocks, params, vdd, codes, trims, delay, skew, phase, victim,
+                           (aggressor0, aggressor2))
+    runner.run([runner.deck("lane", text, "lane_done", "lane")])
+    return lane_figures(runner, meas, tools, params, params_path, vdd, delay, skew, phase, codes, trims,
+                        victim_path, deck_devices(blocks, text))
+
+
+def lane_figures(runner, meas, tools, params, params_path, vdd, delay, skew, phase, codes, trims, victim_path,
+                 devices):
+    lane_file = runner.workdir / "lane.txt"
+    compare_to = COMPARE_FROM + COMPARED_WORDS * WORD
+
+    # BITS
+    settle = meas.figures("lane", ["settle_count"], "edges", lane_file, "--column", "v(clk_word)",
+                          "--threshold", vdd / 2, "--window", f"settle:1e-12:{COMPARE_FROM}")
+    # The half that samples first within a word depends on the word clock's phase, as it does for
+    # the logic's aligner, so both orders are checked and the better one is reported with the other.
+    results = []
+    for first, second in (("e", "o"), ("o", "e")):
+        columns = []
+        for index in range(4):
+            columns += ["--data", f"v(q{first}{index})", "--data", f"v(q{second}{index})"]
+        found = meas.figures("lane", ["errors", "bits", "offset"], "bits", lane_file, "--clock", "v(clk_word)",
+                             "--clock-threshold", vdd / 2, "--threshold", vdd / 2, *columns,
+                             "--skip-words", int(settle["settle_count"]), "--min-bits", 127)
+        results.append((found["errors"], first, found))
+    results.sort(key=lambda r: r[0])
+
+    # ENERGY
+    power = meas.figures("lane", [f"{k}_pj" for k in ("txd", "txc", "lane", "clk")], "energy", lane_file,
+                         "--from", COMPARE_FROM, "--to", compare_to,
+                         *[a for k in ("txd", "txc", "lane", "clk") for a in ("--supply", f"{k}:{vdd}:i(v{k})")])
+    window_bits = (compare_to - COMPARE_FROM) / UI
+    per_bit = {k: power[f"{k}_pj"] / window_bits for k in ("txd", "txc", "lane", "clk")}
+
+    # SAMPLING MARGIN
+    # Each half is sampled at its clock's falling edge at the slicers plus the aperture, against
+    # the threshold that the sent bit before selects, as the model does.
+    margins = []
+    for clock, high, low in (("v(lane_clk0)", "eh", "el"), ("v(lane_clkb0)", "oh", "ol")):
+        margins.append(meas.figures(
+            "lane", ["margin_mv", "errors", "samples"], "margin", lane_file, "--column", "v(xlane.in)",
+            "--threshold-high", f"v(xlane.ref_{high})", "--threshold-low", f"v(xlane.ref_{low})",
+            "--clock", clock, "--clock-threshold", vdd / 2, "--edge", "fall",
+            "--aperture", params["aperture_ps"] * 1e-12, "--from", COMPARE_FROM, "--to", compare_to,
+            "--stride", 2, "--align", "--min-samples", 60))
+    model = figures(runner.tool([
+        tools["model"], "lane", params_path, "--bits", victim_path, "--delay-code", delay, "--skew-code", skew,
+        "--threshold-codes", ",".join(str(codes[k]) for k in SLICERS),
+        "--trim-codes", ",".join(str(trims[k]) for k in SLICERS), "--aggressor-phase", phase * 1e12,
+        "--from-ps", (COMPARE_FROM - CLOCK_START) * 1e12, "--to-ps", (compare_to - CLOCK_START) * 1e12,
+        "--no-mismatch"], "model"), ["margin_mv", "decisions", "errors"], "babrx-model lane")
+
+    transistor_margin = min(m["margin_mv"] for m in margins)
+    return {
+        "results": results, "per_bit": per_bit, "devices": devices,
+        "margin_mv": transistor_margin, "margin_model_mv": model["margin_mv"],
+        "margin_error_pct": abs(model["margin_mv"] - transistor_margin) / abs(transistor_margin) * 100,
+        "slicer_errors": sum(m["errors"] for m in margins), "samples": sum(m["samples"] for m in margins),
+        "model_decisions": model["decisions"], "model_errors": model["errors"],
+    }
+
+
+def tool_paths(root):
+    tools = {}
+    for key, name, target in (("meas", "babrx-meas", "meas"), ("model", "babrx-model", "model"),
+                              ("train", "babrx-train", "logic")):
+        tools[key] = root / "build" / "bin" / name
+        if not tools[key].exists():
+            fail(f"build/bin/{name} is missing, run make {target}")
+    return tools
+
+
+# MAIN
+def main():
+    if len(sys.argv) != 2 or sys.argv[1] not in ("model", "lane"):
+        fail("usage: link.py model|lane")
+    bench = sys.argv[1]
+    root = Path.cwd()
+    workdir = Path(os.environ["SIGNOFF_DIR"])
+    vdd = number(os.environ["SIGNOFF_VDD"], "SIGNOFF_VDD")
+    corner = os.environ.get("SIGNOFF_CORNER", "tt")
+    tools = tool_paths(root)
+
+    runner = Runner(workdir)
+    meas = Meas(runner, tools["meas"])
+    _, blocks = build_netlist(workdir, root)
+    top = header(workdir, f"babrx {bench} bench at {corner}")
+
+    # BLOCK SIMULATIONS, MODEL AND TRAINING
+    params, checks = block_simulations(runner, meas, top, blocks, vdd, root)
+    params_path = workdir / "params.txt"
+    write_params(params_path, params, corner, vdd, f"bench {bench}")
+    eye, named, beyond = model_and_training(runner, tools, params_path)
+
+    for key in ("base_mv", "high_mv", "cal_level_mv", "vref_mid_mv", "vref_hi_mv", "dac_tau_ns",
+                "slicer_offset_mv", "trim_lsb_mv", "aperture_ps", "clk_to_q_ps", "duty_error_ps", "duty_per_mv_ps"):
+        print(f"{key} = {params[key]:.4f}")
+    for key, value in checks.items():
+        print(f"{key} = {value:.4f}")
+    for key in EYE_FIGURES:
+        print(f"{key} = {eye[key]:.6g}")
+    print(f"training_time_us = {max(named['training_time_us'], beyond['training_time_us']):.4f}")
+    print(f"training_time_named_us = {named['training_time_us']:.4f}")
+    print(f"training_time_lane5_us = {beyond['training_time_us']:.4f}")
+    for key in ("lanes_done", "lanes_failed", "check_errors"):
+        print(f"training_{key} = {int(named[key])}")
+        print(f"training_lane5_{key} = {int(beyond[key])}")
+    print(f"lane5_cal_fail = {int(beyond['cal_fail_5'])}")
+    for name in code_names(0):
+        print(f"{name} = {int(named[name])}")
+
+    # TRANSISTOR LANE
+    if bench == "lane":
+        phase, trained_codes = lane_zero_training(runner, tools, params_path, eye)
+        trained = int(trained_codes["lane_done_0"] == 1 and trained_codes["lane_fail_0"] == 0)
+        lane = transistor_lane(runner, meas, tools, top, blocks, params, params_path, vdd, eye, phase, trained_codes)
+        errors, first_half, found = lane["results"][0]
+        per_bit = lane["per_bit"]
+        print(f"errors = {int(errors)}")
+        print(f"bits = {int(found['bits'])}")
+        print(f"bit_offset = {int(found['offset'])}")
+        print(f"odd_half_first = {1 if first_half == 'o' else 0}")
+        print(f"errors_other_order = {int(lane['results'][1][0])}")
+        print("aggressors = 2")
+        print(f"trained = {trained}")
+        print(f"aggressor_phase_ps = {phase * 1e12:.3f}")
+        for name in code_names(0):
+            print(f"lane0_{name} = {int(trained_codes[name])}")
+        print(f"energy_pj_per_bit = {per_bit['txd'] + per_bit['lane'] + (per_bit['clk'] + per_bit['txc']) / 16:.4f}")
+        print(f"energy_one_lane_pj_per_bit = {sum(per_bit.values()):.4f}")
+        for key, value in per_bit.items():
+            print(f"energy_{key}_pj_per_bit = {value:.4f}")
+        print(f"devices = {lane['devices']}")
+        print(f"margin_mv = {lane['margin_mv']:.3f}")
+        print(f"margin_model_mv = {lane['margin_model_mv']:.3f}")
+        print(f"margin_error_pct = {lane['margin_error_pct']:.2f}")
+        print(f"slicer_errors = {int(lane['slicer_errors'])}")
+        print(f"margin_samples = {int(lane['samples'])}")
+        print(f"model_decisions = {int(lane['model_decisions'])}")
+        print(f"model_errors = {int(lane['model_errors'])}")
+
+    for part, seconds in sorted(runner.cpu.items()):
+        print(f"cpu_{part}_s = {seconds:.1f}")
+    print(f"cpu_seconds = {sum(runner.cpu.values()):.1f}")
+
+
+if __name__ == "__main__":
+    main()

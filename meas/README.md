@@ -28,9 +28,13 @@ The reader is strict. An empty file, a file without data rows, a first line of n
 | `bits` | data recovered at the word clock, against PRBS7 or a bit file | `errors`, `bits`, `offset`, `words` |
 | `energy` | energy and average power of each supply over a window | `NAME_pj`, `NAME_mw`, `NAME_pj_per_bit`, `total_pj`, `total_mw`, `total_pj_per_bit` |
 | `worst` | worst of named values by magnitude, minimum or maximum | `worst`, `worst_name` |
-| `margin` | least sampling margin of a slicer input against its threshold | `margin_mv`, `margin_time`, `samples`, `errors`, `offset` |
+| `margin` | least sampling margin of a slicer input against its threshold, or against the DFE threshold that the previous bit picks | `margin_mv`, `margin_time`, `samples`, `errors`, `offset` |
+| `edges` | crossing times of a column in windows, and their phase modulo a period | `LABEL_count`, `LABEL_first`, `LABEL_last`, `LABEL_phase`, `LABEL_spread` |
+| `resample` | a column less a reference on a uniform grid, optionally less itself one delay earlier | `LABEL` (a list), `LABEL_count` |
+| `convolve` | a transient waveform through the transfer function of an .ac file | `LABEL` (a list), `LABEL_count`, `LABEL_input_end_pct` |
+| `prbs` | a bit file of a PRBS of order 7, 9, 11, 15, 23 or 31 | `bits`, `ones`, `period` |
 
-The counts of cursors are set by `--pre` and `--post`, and the `_pj_per_bit` figures appear only with `--bit-period` or `--bit-count`. Note that `worst_name` holds a name, not a number, and `--label` renames both lines.
+The counts of cursors are set by `--pre` and `--post`, and the `_pj_per_bit` figures appear only with `--bit-period` or `--bit-count`. Note that `worst_name` holds a name, not a number, and `--label` renames both lines. `resample` and `convolve` print their samples as one line, `LABEL = v0 v1 ...`, which is the only line of the tool with more than one number. Both can also write them as a wrdata file.
 
 ### Conventions
 
@@ -40,7 +44,11 @@ The counts of cursors are set by `--pre` and `--post`, and the `_pj_per_bit` fig
 - PRBS7 is x^7 + x^6 + 1 with a[n] = a[n-6] xor a[n-7], period 127, starting from seven ones. This is the usual shift register with feedback from stages 6 and 7. Received bit i is compared with pattern bit (offset + i) modulo the period, and every rotation is tried. The error count of the best rotation is printed even when it is large.
 - A bit file holds `0` and `1` characters, and whitespace is ignored. It is taken as one period of a repeating pattern.
 - A supply delivers -v x i, because ngspice's i(vsource) is positive flowing into the source's + terminal.
-- In `margin`, bit 1 counts as +1 and bit 0 as -1. Sample k after the skipped ones is checked against pattern bit (offset + stride x k), so a half-rate slicer uses `--stride 2`.
+- In `margin`, bit 1 counts as +1 and bit 0 as -1. Sample k after the skipped ones is checked against pattern bit (offset + stride x k), so a half-rate slicer uses `--stride 2`. With `--threshold-high` and `--threshold-low` the threshold of sample k is the high one when pattern bit (offset + stride x k - 1) is 1 and the low one otherwise, as the select of a loop-unrolled DFE picks its slicer.
+- `edges` unwraps the phases of a window about its first edge before it averages them, so a window whose edges straddle the wrap still gives one phase. The spread is the largest less the smallest unwrapped phase, which shows a window that holds edges of two settings.
+- `resample` with `--difference D` gives y(t) - y(t - D), the response to a pulse of width D made from a step response.
+- `convolve` samples the input at the IFFT step between its window's ends and takes it as zero outside, multiplies its spectrum by H(f) taken as in `s21-pulse`, and keeps the input's time base. The record starts one sixteenth of its length before the input. `LABEL_input_end_pct` is the input's last sample in percent of its largest, which shows how much the window cut off.
+- `prbs` uses a[n] = a[n-tap] xor a[n-order] with taps 6, 5, 9, 14, 18 and 28 for orders 7, 9, 11, 15, 23 and 31, starting from order ones. Order 7 gives the sequence that `bits` and `margin` compare with. A sequence that starts with the first bit computed from a register of ones is the same sequence with its first order bits left out.
 
 ## Examples
 
@@ -64,8 +72,24 @@ The counts of cursors are set by `--pre` and `--post`, and the `_pj_per_bit` fig
         --clock 'v(lane_clk0)' --clock-threshold 0.35 --edge fall --aperture 5p \
         --skip 8 --stride 2 --align
 
+    babrx-meas margin lane.txt --column 'v(xlane.in)' --threshold-high 'v(xlane.ref_eh)' \
+        --threshold-low 'v(xlane.ref_el)' --clock 'v(lane_clk0)' --clock-threshold 0.35 \
+        --edge fall --aperture 4p --from 2n --to 10n --stride 2 --align
+
+    babrx-meas edges clock.txt --column 'v(lane_clk0)' --threshold 0.35 --edge fall \
+        --window settled:1.6n:1.98n --period 125p --origin 100p
+
+    babrx-meas resample aggressor.txt --column 'v(in)' --from 0 --to 2n --step 1.25p \
+        --difference 62.5p --scale 1000 --label fext0_mv
+
+    babrx-meas convolve transmitter.txt --column 'v(drive_even)' --reference 'v(drive_quiet)' \
+        --from 0.475n --to 2.1n --ac channel.txt --ac-column 'v(in)' --ac-reference 'v(drive)' \
+        --out-from 0.538n --out-to 6.538n --out-step 1.25p --scale 1000 --label pulse_even_mv
+
+    babrx-meas prbs --order 9 --count 400 --write aggressor0.bits
+
 The file written by `--write` is itself a wrdata file (columns `time` and `pulse`), so `cursors` can read it.
 
 ## Tests
 
-`make test` copies `tests/cases/meas` to `build/cases/meas`, runs `rc_pulse.sp` there with ngspice to make `rc_ac.txt` and `rc_tran.txt`, and runs `build/bin/meas-tests build/cases/meas`. Each test prints one line, and the run ends with `N passed, N failed` and a non-zero exit when any failed. Every measurement is tested against a signal with a known answer, tight enough to catch a factor of 2, a swapped edge or a swapped sign. The RC case comes from `rc_pulse.sp` (tau = 20 ps) and is also checked against the closed-form pulse response. The garbled files there must each fail.
+`make test` copies `tests/cases/meas` to `build/cases/meas`, runs `rc_pulse.sp` there with ngspice to make `rc_ac.txt`, `rc_tran.txt` and `rc_source.txt`, and runs `build/bin/meas-tests build/cases/meas`. Each test prints one line, and the run ends with `N passed, N failed` and a non-zero exit when any failed. Every measurement is tested against a signal with a known answer, tight enough to catch a factor of 2, a swapped edge or a swapped sign. The RC case comes from `rc_pulse.sp` (tau = 20 ps) and is also checked against the closed-form pulse response, and `convolve` must turn its source waveform into its transient output through its .ac transfer. The garbled files there must each fail.

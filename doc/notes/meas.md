@@ -19,6 +19,12 @@ Each of these was applied to a scratch copy of `meas/src`, never to the project,
 - ties of the minimum given to the later value
 - margin sign reversed
 - baseline left in the post-cursors
+- reference added instead of subtracted in `resample`, and the delayed copy added or taken later
+- scale left out of `resample`
+- the next bit instead of the previous one picking the DFE threshold, and high and low swapped
+- the phase mean of `edges` doubled, its spread taken one-sided, its window end ignored, and its origin added
+- a PRBS tap one off, and PRBS9 on x^9 + x^4 + 1 (also a maximal sequence, so only the known first bits catch it)
+- the transfer conjugated in `convolve`, its output doubled, and its record start left at the first sample
 
 ## Failures met
 
@@ -26,6 +32,11 @@ Each of these was applied to a scratch copy of `meas/src`, never to the project,
 - `bits_no_match_still_reported` counted other than 320 bits because the first synthetic word clock, built from the phase within a word, was wrong near the word boundaries. The clock is now the upper envelope of one ramped pulse per word.
 - Every margin test failed at first because the synthetic half-rate clock toggled before the first bit, which added samples against bits that were never sent. The clock is now held low until the first bit.
 - `margin_aperture` expected the weak bit 35 ps into its 40 ps edge when the sampling point is 25 ps early. The right figure is 26.25 ps (the edge starts 20 ps before the boundary), and the test now uses it.
+
+- The first `edges` test clock was built with the minimum of its two ramps instead of the maximum, so it never rose again after a falling edge and every window found the wrong edges. The test clock now takes the larger of the falling and the rising ramp.
+- `prbs` on the PRBS9 polynomial x^9 + x^4 + 1 passed the period and balance tests, because that polynomial is primitive too. The test now checks the first 15 bits of PRBS9 and the first 21 of PRBS11, where the first one after the seed tells the taps apart.
+- `convolve` was first checked on `rc_tran.txt` with its source added as a column, which broke the existing test that this file holds no v(in). The RC deck now writes the source and the output to `rc_source.txt` as well.
+- `margin --from` with a fixed offset compared the first instant inside the span with the pattern bit of the first instant of the record. The offset counts from the first instant kept, as after `--skip`, so the test aligns instead.
 
 ## Open points
 
