@@ -30,8 +30,8 @@ DELAY_CODES = (0, 1, 2, 4, 8, 16, 32, 64, 127)
 CHECK_CODE = 85
 SKEW_CODES = (0, 15)
 SKEW_DELAY_CODE = 64
-CODE_SLOT = 5 * PERIOD
-CODE_SETTLE = 0.44e-9  # code change to the first clean line output edge, ss included
+CODE_SLOT = 6 * PERIOD
+CODE_SETTLE = 0.56e-9  # code change to the first clean line output edge, with 0.2 ns to spare at ss
 RECEIVER_OFFSET = 0.012
 
 BACK_END = ("sr_latch", "dfe_select", "decision_latch", "demux")
@@ -563,7 +563,8 @@ echo dac_done
 
 # CLOCK
 def clock_deck(top, vdd):
-    """Far-end clock to lane 0's slicer pins at delay code 0, skew code 8, and the 15 other lanes."""
+    """Far-end clock to lane 0's slicer pins at delay code 0, skew code 8, and the 15 other lanes, then
+    again with a threshold shift on the inp device of the clock receiver's pair."""
     stop = CLOCK_START + 14 * PERIOD
     text = top + supplies() + clock_source("", vdd)
     text += """
@@ -577,42 +578,22 @@ Rtx_line tx_pad 0 50
 """
     text += "\n* FORWARDED CLOCK DRIVERS\n" + clock_drivers("", False) + forwarded_clock()
     text += clock_path_instance(0, 8) + "\n" + replica_loads(0) + "\n"
-    text += receiver_pair(vdd)
     columns = " ".join(f"v(lane_clk{i}) v(lane_clkb{i})" for i in range(16))
     text += f"""
 .tran 1p {ps(stop)} 0 2p
 .control
-alter @n.xreceiver_up.npp[delvtrand]={RECEIVER_OFFSET}
-alter @n.xreceiver_down.npp[delvtrand]={-RECEIVER_OFFSET}
-run
 set wr_singlescale
 set wr_vecnames
-wrdata clock.txt {columns} v(up_clk) v(up_clkb) v(down_clk) v(down_clkb)
+run
+wrdata clock.txt {columns}
+alter @n.xclock.xreceiver.npp[delvtrand]={RECEIVER_OFFSET}
+run
+wrdata clock_offset.txt v(lane_clk0) v(lane_clkb0)
 echo clock_done
 .endc
 .end
 """
     return text, stop
-
-
-def receiver_pair(vdd):
-    """Two receivers with opposite input offsets, on the clock the trace leaves and loaded like the line."""
-    text = "\n* RECEIVERS WITH INPUT OFFSET\n"
-    text += ("* A sine of 0.12 V a leg about 0.3 V behind 50 ohm, the far-end clock after the trace. "
-             "It starts at its mean, which keeps the receivers' start-up short.\n")
-    for tag in ("up", "down"):
-        text += f"""Vsine_p_{tag} sine_p_{tag} 0 sin(0.3 0.12 8g)
-Vsine_n_{tag} sine_n_{tag} 0 sin(0.3 -0.12 8g)
-Rsine_p_{tag} sine_p_{tag} in_p_{tag} 50
-Rsine_n_{tag} sine_n_{tag} in_n_{tag} 50
-Xreceiver_{tag} in_p_{tag} in_n_{tag} {tag}_clk {tag}_clkb vdd_clk 0 clock_receiver
-Nload_{tag}_p load_{tag} {tag}_clk vdd_clk vdd_clk pmos_rvt l=20n nfin=2
-Nload_{tag}_n load_{tag} {tag}_clk 0 0 nmos_rvt l=20n nfin=2
-Nload_{tag}b_p load_{tag}b {tag}_clkb vdd_clk vdd_clk pmos_rvt l=20n nfin=2
-Nload_{tag}b_n load_{tag}b {tag}_clkb 0 0 nmos_rvt l=20n nfin=2
-"""
-    text += ".ic " + " ".join(f"v({t}_clk)=0 v({t}_clkb)={{vdd}}" for t in ("up", "down")) + "\n"
-    return text
 
 
 def code_slots():
@@ -701,13 +682,10 @@ def clock_figures(meas, workdir, vdd, clock_stop, slots, windows):
     duty_error = wrapped(odd0[0] - even0[0] - UI, -PERIOD / 2)
 
     # RECEIVER OFFSET
-    moves = {}
-    for tag in ("up", "down"):
-        clk, s1 = phase(f"v({tag}_clk)", "rise")
-        clkb, s2 = phase(f"v({tag}_clkb)", "rise")
-        moves[tag] = wrapped(clkb[0] - clk[0] - UI, -PERIOD / 2)
-        spread = max(spread, s1, s2)
-    duty_per_mv = (moves["up"] - moves["down"]) / (2 * RECEIVER_OFFSET * 1e3)
+    even_offset, s1 = phase("v(lane_clk0)", path="clock_offset.txt")
+    odd_offset, s2 = phase("v(lane_clkb0)", path="clock_offset.txt")
+    spread = max(spread, s1, s2)
+    duty_per_mv = (wrapped(odd_offset[0] - even_offset[0] - UI, -PERIOD / 2) - duty_error) / (RECEIVER_OFFSET * 1e3)
 
     # LINE CODES
     line_even, s1 = phase("v(line_clk)", "rise", "line.txt", windows, 0.0)

@@ -1,40 +1,102 @@
-# Lane testbench
+# Lane testbench and model parameters
 
-The lane testbench (`benches/lane.py`, bench `lane`) carries PRBS7 from the far-end transmitter through the coupled trace, with both aggressors switching, into one transistor lane and out of its two demuxes, and compares the recovered bits with those sent. Every block of the data and clock path is the transistor subcircuit of `circuits/`. The script refuses a cell that holds a behavioural or ideal element (B, A, E, G, F, H, S or W lines).
+One script, `benches/link.py`, serves two benches. Bench `model` simulates the blocks of the lane at its corner, writes the model's parameter file, and runs the model's eye scan and the training on it. Bench `lane` does the same and then carries PRBS7 through one transistor lane with the codes that the training found, and compares the lane with the model. No result passes between the two benches and nothing is cached, so every run of either bench starts from the netlist of its corner.
 
-## Sources and loads
+Both benches take every cell of the lane from signoff's netlist. The script refuses a cell, or one of the levels `rx_lane` and `clock_path`, that holds a behavioural or ideal element (a B, A, E, G, F, H, S or W line), and it fails when a cell that the levels call is missing. Blocks made from `rx_lane` for the block simulations keep the receiver as the lane has it, with `rx_shelf` between `rx_input` and the slicers.
 
-- The far-end clock is a 0 to VDD pulse source at 8 GHz with 15 ps edges behind 50 ohm. It clocks the transmitter's mux and feeds the two clock drivers of the forwarded clock.
-- PRBS7 (x^7 + x^6 + 1) is split into even and odd bits, each a PWL source with 15 ps edges behind 50 ohm into `tx_mux`. Even bits change at the falling edge of the far-end clock and odd bits at its rising edge, as the mux's retiming latches require.
-- The two aggressors are PRBS9 and PRBS11 at 16 Gb/s, 0 to VDD with 15 ps edges behind 50 ohm, terminated in 50 ohm at the far end. Their edges are placed so that the peak of their far-end crosstalk falls on the victim's sampling instants.
-- The forwarded clock runs on conductors 0 and 2 of a second trace instance, with conductor 1 terminated at both ends.
-- Lane 0's sample clocks drive the lane. Lane clocks 1 to 15 each drive a `lane_clock_load`, transistors whose gate area equals a lane's clocked gates (98 fins a phase).
-- Four supplies, all at VDD, separate the far-end data transmitter (`vdd_txd`), the far-end clock transmitter (`vdd_txc`), the lane (`vdd_lane`, which also feeds the replica loads) and the clock path (`vdd_clk`).
+## Block simulations
 
-## Codes
+Seven runs make the parameter file, at most three at once. Each ngspice run must print its end marker, no log may report an aborted analysis, and every figure that the script reads must appear exactly once as a finite number.
 
-The logic that will train the codes is not built, so the script sets them from two calibration runs at the same corner before the lane run.
+| Run | Circuit | Keys |
+|---|---|---|
+| static | three operating points of transmitter, trace, pads, `rx_input`, `rx_shelf` and ladder: a long run of zeros, of ones, and calibration mode | base_mv, high_mv, cal_level_mv, vref_mid_mv, vref_hi_mv |
+| transmitter | transmitter with its far-end clock and the forwarded clock's drivers as load, trace and receiver input, an even bit and an odd bit each against a quiet copy | pulse_even_mv, pulse_odd_mv (with channel) |
+| channel | .ac of one copy of the data path with the transmitter holding a zero and `rx_lane`'s input, references and four slicers held in reset: from the transmitter's output stage and from each aggressor source to the slicer input | pulse_even_mv, pulse_odd_mv, fext0_mv, fext2_mv |
+| dac | ladder and DAC eh at all 128 codes (operating points), then a code step from 0 to 127 | dac_mv, dac_tau_ns |
+| slicer | `benches/slicer.sh` in a folder of its own | slicer_offset_mv, trim_lsb_mv, trim_up_mv, trim_down_mv, aperture_ps, clk_to_q_ps |
+| clock | far-end clock source through its drivers, the clock trace pair and pads into `clock_path` at delay code 0 and skew code 8, with a replica load on every lane clock, run twice: as drawn, and with a 12 mV threshold shift on the clock receiver's inp device | clock_even_ps, clock_odd_ps (code 0), lane_skew_ps, duty_error_ps, duty_per_mv_ps |
+| line | receiver and delay line into the spine's input gates, stepping through twelve code slots | clock_even_ps, clock_odd_ps, skew_ps |
 
-- Data run: an isolated bit through the transmitter, the trace and the receiver input, loaded by four slicers in reset, against a quiet copy of the same path, so their difference holds no start-up tail. A third copy gives the crosstalk of one aggressor edge. From the pulse the script picks the sampling delay after the bit's launch that opens the DFE-on eye widest, and places each threshold at the centre of its conditional eye. The code is 64 plus the distance from `vref_mid` over one DAC step (vref_hi / 128).
-- Clock runs: the absolute delay from the far-end clock source to the falling edge of lane 0's sample clocks at delay codes 0, 64 and 127. The delay code whose interpolated phase is nearest to the sampling delay, modulo one UI, is used. The skew code stays at 8.
+The data path is split in two because a transient of the trace ladder at picosecond steps adds dispersion. At a 2 ps step limit the crosstalk pulse came out 2.5 % higher than at 1 ps. The .ac run gives the channel's transfer without it, and the transient is kept to the part that is not linear, the transmitter. Its output stage (the drain node inside `tx_driver`) is recorded for 1.5 ns after the pulse bits, against a quiet copy that started up exactly as the pulse copies did, and `babrx-meas convolve` passes that difference through the transfer from the same node to the slicer input. The line's slow tail shows at that node through the 8 ohm of the output stage only, and the part of it cut off at the end of the record is printed (pulse_even_window_end_pct). The far end of the transmitter run is the receiver input without the slicers, whose gates change what the line reflects by a fraction of a femtofarad on a 120 fF pad. The aggressor pulses are the transfer from each aggressor source times a 0 to VDD pulse of one UI with 15 ps edges, built by `babrx-meas s21-pulse`. The .ac grid runs from 1 MHz to 80 GHz at 400 points a decade, fine enough at the low end for the skin-effect tail and at the top for the line's phase.
 
-Both halves see the same thresholds. Trims are at code 0. Which half holds the earlier bit of each pair within a word depends on the word clock's phase, so both orders are compared and the better is reported, with the other count beside it (`errors_other_order`), as the logic's word aligner will choose.
+The transmitter's clock starts at mid supply and goes to its rails one UI before its first rising edge. At mid supply both latches of the mux follow their data, so the operating point has a defined output. With the clock at a rail the latch that the mux passes is opaque and the operating point picked its state at random, which left a quiet copy starting high with a tail of 30 mV at 0.5 ns. The static run holds its clock at mid supply for the same reason and checks that the pads sit at their rails.
 
-## Start-up
+Every operating point skips gmin stepping (`gminsteps=0`) and goes straight to source stepping. Gmin stepping failed on every deck with a slicer or a transmitter and cost 5 to 25 CPU seconds a deck before source stepping converged in under a second.
 
-The demux's dynamic nodes and the clock path's MOS capacitors leave no operating point at some corners, so the lane run starts from the supplies (uic). The slow reference nets (vref_mid, vref_hi and the four DAC outputs) start at their settled values from the data run, and the receiver's outputs at opposite rails. The comparison starts 2 ns into the run, once the clock path and the demux pipeline have settled at every corner.
+The delay line is measured in time slots of 6 clock periods, each with its own delay and skew code: codes 0, 1, 2, 4, 8, 16, 32, 64 and 127 at skew code 8, code 85 as a check, and skew codes 0 and 15 at delay code 64. The rising edges of the line outputs are taken in each slot from 0.56 ns after the code change, when the first edge that entered the line after the change has left it at the slow corners. The delay per code is the binary-weighted sum of the single-bit moves, scaled so that code 127 matches its measurement, and added to the phase that the clock run gives at code 0. The skew per code is measured at codes 0, 8 and 15 and interpolated linearly in between. Every phase is the falling edge of lane 0's phi_even and phi_odd at vdd/2, modulo 125 ps, against the 50 % point of the far-end clock source's first rising edge.
 
-## Figures
+The duty move per mV is the move of phi_odd's falling edge against phi_even's at the slicers between the two clock runs, over the 12 mV of delvtrand on the inp device of the receiver's pair (`Npp`). A positive value means that a positive threshold shift on that device delays phi_odd. The move at the slicers is 2.4 times the move at the receiver's outputs at tt, so it is taken at the slicers.
+
+The slicer keys come from the figures of `benches/slicer.sh`. Its offset at code 0 is slicer_offset_mv. Its trim step is trim_lsb_mv. Its full-scale trip-point moves at ref 0.15 V, where a negative code in that script is sign 0 and moves the trip point up, give trim_up_mv and trim_down_mv. Its sampling delay, the middle of the aperture after the falling edge at the clk pin, is aperture_ps, and its clock-to-q at trim 0 is clk_to_q_ps.
+
+## Self-checks
 
 | Figure | Meaning |
 |---|---|
-| errors, bits | bit errors and bits compared in the 16 words after the first 2 ns (at least 127) |
-| aggressors | aggressors switching during the run |
-| trained | 1 when the codes come from training on the model; 0 now |
-| energy_pj_per_bit | the module's energy, (16 (P_txd + P_lane) + P_clk + P_txc) / (16 x 16 Gb/s), over the same 16 words |
-| energy_one_lane_pj_per_bit | the same with the whole clock path and clock transmitter charged to one lane |
-| devices, cpu_seconds | transistors in the lane run (replica loads included) and the CPU time of all runs of the bench |
-| delay_code, threshold_code_* | codes used |
-| eye_estimate_mv, main_cursor_mv, h1_mv, fext_peak_mv | from the data run, without noise or crosstalk in the eye |
+| pulse_even_sum_mv, pulse_odd_sum_mv | sum of the pulse's samples at whole UIs from its main cursor |
+| pulse_sum_error_pct | their mean against high_mv - base_mv |
+| pulse_even_window_end_pct | the transmitter difference at the end of its record, in percent of its peak |
+| clock_superposition_error_ps | code 85 measured less the scaled sum of its bits, larger of the two phases |
+| clock_superposition_error_127_ps | code 127 measured less the plain sum of all bits |
+| clock_window_spread_ps | largest spread of the edges within one window of the clock and line runs |
+| dac_tau_two_ns | the settling time constant read at two time constants, against dac_tau_ns at one |
 
-The sampling margin for the model-agreement row is not printed yet, because the model is not built.
+The pulse sums fall short of the step because the transmitter makes an isolated bit narrower than a UI (57.8 ps at half height at tt, from its unequal rising and falling delays). A linear model of bit pulses therefore puts a long run of ones that much lower than the transistors do.
+
+## Model and training
+
+After the parameter file is written, bench `model` runs:
+
+- `babrx-model eye` on 16 lanes, whose eye scan sets the delay and skew codes for every lane,
+- `babrx-train` on all 16 lanes with the named mismatch seeds at those codes, with both aggressors at the worst common phase that the eye names,
+- `babrx-train` again with 90 mV of stated extra offset on slicer eh of lane 5, which must end with that lane's calibration fail flag.
+
+training_time_us is the slower of the two runs.
+
+Bench `lane` then trains lane 0 once more for the transistor lane. The transistor lane carries no mismatch yet, so this run takes lane 0's named offsets off with `--extra-offset` (the four values that `babrx-model mismatch` prints, negated) and trains lane 0 alone. The clock receiver's named offset still moves the model's odd sampling instant by duty_per_mv_ps times its value, a few hundredths of a ps. The 16-lane runs keep the named seeds. The aggressor phase of the transistor lane is the worst common phase that `babrx-model eye --lanes 1 --no-mismatch` names for lane 0 at the scanned codes, and that training run uses it too.
+
+## Transistor lane
+
+### Sources and loads
+
+- The far-end clock is a 0 to VDD pulse source at 8 GHz with 15 ps edges behind 50 ohm. It clocks the transmitter's mux and feeds the two drivers of the forwarded clock.
+- The victim is PRBS7 from `babrx-meas prbs --order 7`, split into even and odd bits. Bit n's source changes at (n - 1) UI after the clock's first rising edge and holds for two UI, each source behind 50 ohm with 15 ps edges, as the mux's retiming latches require.
+- The two aggressors are PRBS9 and PRBS11, 0 to VDD with 15 ps edges behind 50 ohm, terminated in 50 ohm at the far end. Their bit m changes at the common phase plus m UI. Both start with the first bit computed from a register of ones, as the model drives them.
+- The forwarded clock runs on conductors 0 and 2 of a second trace, with conductor 1 terminated at both ends.
+- Lane 0's sample clocks drive `rx_lane`. Lane clocks 1 to 15 each drive a `lane_clock_load`.
+- Four supplies, all at VDD, separate the far-end data transmitter, the far-end clock transmitter, the lane with the replica loads, and the clock path.
+
+### Start-up
+
+The demux's dynamic nodes and the clock path's MOS capacitors leave no operating point at some corners, so the run starts from the supplies (uic). vref_mid, vref_hi, the four DAC outputs and the slicer input (the shelf's output, about 0.7 ns to settle through 9.4 kohm) start at their settled values from the parameter file, and the clock receiver's outputs at opposite rails. The comparison starts 2 ns into the run, once the clock path and the demux pipeline have settled at every corner, and covers 16 words.
+
+### Figures of bench lane
+
+| Figure | Meaning |
+|---|---|
+| errors, bits | bit errors and bits compared in the 16 words after the first 2 ns |
+| errors_other_order, odd_half_first | the count with the halves taken the other way within a word, and which order is reported |
+| aggressors | aggressors switching during the run |
+| trained | 1 when lane 0's thresholds and trims come from the training on the model and the delay and skew codes from its eye scan |
+| aggressor_phase_ps | common phase of the aggressors |
+| lane0_threshold_code_*, lane0_trim_bits_* | the codes that the transistor lane uses |
+| energy_pj_per_bit | the module's energy, (16 (P_txd + P_lane) + P_clk + P_txc) / (16 x 16 Gb/s), over the compared words |
+| energy_one_lane_pj_per_bit | the same with the whole clock path and clock transmitter charged to one lane |
+| margin_mv | least sampling margin of the transistor lane: slicer input less the DAC output of the slicer that the previous sent bit selects, signed by the sent bit, at each falling edge of phi_even and phi_odd at the slicers plus aperture_ps, over the compared words |
+| margin_model_mv | the same from `babrx-model lane` on the same bits, codes, aggressor phase and span |
+| margin_error_pct | abs(margin_model_mv - margin_mv) / margin_mv x 100 |
+| slicer_errors | samples on the wrong side of the selected threshold in the transistor waveform |
+| devices | transistors in the lane run, replica loads included |
+
+Bench `model` prints the parameter keys above, the self-checks, the eye figures of the model (eye_height_mv, eye_height_in_step_mv, eye_height_dfe_off_mv, launch_skew_tolerance_ps, delay_code, skew_code, worst_aggressor_phase_ps), training_time_us and the run it came from, the lanes done and failed and the PRBS check errors of both training runs, lane5_cal_fail, and lane 0's codes. Both benches print their CPU time by part.
+
+The margin leaves out the slicer's own offset and trim, which the waveform does not show. The transistor lane runs without mismatch, so its zero errors say nothing yet about the named seeds. A run of 128 to 136 bits proves no low error rate, and ngspice's devices are silent in transient.
+
+## Running
+
+    make lane CORNER=tt
+    signoff sim signoff/babrx.toml model --corner ss_hot --out build/signoff-model
+    make params CORNER=tt
+
+`make params` runs bench `model` at the corner and keeps its parameter file as `build/params/CORNER.txt`. `tests/cases/model/params_tt.txt` was made this way.

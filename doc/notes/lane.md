@@ -1,6 +1,6 @@
 # Lane testbench notes
 
-Failures met while closing the lane testbench, in the order they were met.
+Failures met while closing the lane testbench and the block simulations of the model's parameters, in the order they were met.
 
 - Behavioural lane (dev/run_lane.sh with every cell a stand-in, tt): the PRBS7 generator shifted the wrong way and gave a sequence of the wrong period, so no rotation matched. The generator now shifts left with a[n] = a[n-6] xor a[n-7], the same recurrence as babrx-meas, and its period and balance were checked (64 ones in 127).
 - Behavioural lane, tt: the even source changed in the middle of the clock's low phase after its own high phase, so every even bit left one UI after its odd partner and the pairs arrived swapped (43 errors at the slicer input). Even data now changes in the low phase before the high phase that passes it.
@@ -17,4 +17,20 @@ Failures met while closing the lane testbench, in the order they were met.
 - Whole transistor lane, ss_hot and ss_cold: the clock calibration found no sample-clock edge after the source edge it started from, because the insertion delay is over 400 ps at ss. Only the phase matters to the code choice, so the script now takes the last settled edges modulo the clock period.
 - Lane runs at tt took 879 CPU seconds with a 1 ps step limit. The step limit is now 2 ps (the delay line stops at 4 ps), which moved the clock calibration's phase by 0.4 ps and cut its time steps by 37 %. The calibration runs were also cut to the parts they measure.
 - Whole transistor lane at all five corners after the start from the supplies: 1 or 2 errors at each corner, all in the third word. The clock path starts about 0.6 ns into the run and the demux pipeline needs two more words. The comparison now starts 2 ns into the run, counted in word clock edges, and every corner gives 0 errors in 128 to 152 bits.
-- First CI run: the configuration named benches/lane.sh, which does not exist, so every lane row gave no value. The bench now runs benches/lane.py.
+- First CI run: the configuration named benches/lane.sh, which does not exist, so every lane row gave no value. The bench ran benches/lane.py from then on, and benches/link.py since it replaced it.
+
+## Block simulations for the model
+
+- Operating points of transmitter, trace and receiver input, tt: the copy with a long run of zeros came out as high as the copy with ones (267.6 mV), and a `.nodeset` on the mux latches did not help. With the transmitter clock at a rail, the latch that the mux passes is opaque, and the operating point picks its state at random. The clock pair is now held at mid supply in every operating point, where both latches follow their data, and the script checks that the pads sit at their rails.
+- The same random state started the quiet copy of the first pulse deck high, so its slicer input fell from 267 mV through 37 mV at 0.5 ns to 2.4 mV at 5.4 ns. That tail was the start-up transient that the former script launched its pulse 14 periods late to avoid. The transmitter clock of the pulse copies now starts at mid supply too, and the tail is gone.
+- Operating points took 5 to 29 CPU seconds a deck: gmin stepping failed on every deck with a slicer or a transmitter before source stepping converged. With `gminsteps=0` the same points converge by source stepping in 0.5 to 0.9 s, to the same values.
+- First pulse deck, tt: three copies of transmitter, trace and full receiver front over 5.6 ns took 119 CPU seconds, and its crosstalk pulse depended on the step limit (peak 15.43 mV at 2 ps, 15.05 mV at 1 ps, 4 % apart in the worst sample). The trace ladder disperses at picosecond steps. The channel is now taken from an .ac run and only the transmitter is simulated in time (35 CPU seconds for all data runs, with the static run).
+- The transmitter difference, taken at the pad first, still held 0.09 % of its peak at the end of its 1.5 ns record, because the line's slow tail flows back through the driver's 58 ohm. Cut off there, it would have moved every later sample by about 0.2 mV. The record is now taken at the output stage's drain inside `tx_driver`, where that tail shows through 8 ohm, and ends at 0.005 %.
+- The first .ac grid (4,000 linear points from 20 MHz) gave |H| = 0.657 at its lowest point against 0.664 at DC, and the skin-effect tail of the pulse was 0.34 mV at 2 ns against 0.20 mV in the transient. The grid is now 400 points a decade from 1 MHz to 80 GHz.
+- The pulse sums stayed 4.7 % (tt) and 7.4 % (ss_hot) short of high_mv - base_mv on any record length, converging to 254 mV against 267.6 mV without the shelf. The transmitter's output for an isolated bit is 57.8 ps wide at half height at tt, not 62.5 ps, because its rising and falling delays differ. This is a property of the transmitter, not of the measurement, so it is printed (pulse_sum_error_pct) and not corrected. The linear pulse model puts long runs of ones that much low.
+- DAC deck, tt: 128 operating points of the whole receiver front took 60 CPU seconds (0.44 s a point). The slicers draw no DC current from the references and their reference gates are a fraction of a femtofarad beside the 200 fF decoupling (dac_tau_ns moved from 4.333 to 4.326 ns), so the DAC deck leaves them out and takes 19 s.
+- Delay-line deck, tt: the script read "singular matrix", which ngspice warns about while it iterates on the operating point of the MOS caps, as an aborted run. Only the end marker, the figures and the phrases of a failed analysis decide now.
+- Delay-line deck, tt: the last window ended a few femtoseconds past the data because of rounding. The run now goes 20 ps past it.
+- Model bench, ss_hot: the edges of one window of the delay-line run (phi_odd, code 64) spread by 0.59 ps, and the superposition error at code 85 was 0.36 ps. The first edge of that window had entered the line while the caps of the new code were still settling. Slots are now 6 periods long and are read from 0.56 ns after the code change instead of 5 periods and 0.44 ns.
+- Lane bench, tt: the count of word clock edges before the comparison failed, because with uic the first time point written is 20 fs and the window started at 0. It starts at 1 ps now.
+- Clock deck, tt: duty_per_mv_ps was first taken at two extra receivers on an ideal sine with 12 mV of opposite offset, as the clock_path testbench does (-0.0069 ps/mV). A run with the same shift on the receiver of the whole path gave -0.0161 ps/mV at the slicers, 2.4 times more, so the figure is not the receiver's alone. The clock deck now runs twice, the second time with the shift on the path's own receiver, and takes the move at the slicers.
