@@ -243,7 +243,7 @@ def pwl(name, node, changes, high, start=0):
 
 
 def clock_source(suffix, vdd, stop=None):
-    """Far-end clock pair behind 50 ohm, free running or held after a stop time (model time)."""
+    """Far-end clock pair behind 50 ohm, free running, or from mid supply and held after a stop time."""
     r = SOURCE_OHM
     if stop is None:
         return (f"Vtx_clk{suffix} tx_clk_src{suffix} 0 pulse(0 {vdd} {ps(CLOCK_START - EDGE / 2)} "
@@ -566,7 +566,9 @@ def clock_deck(top, vdd):
     """Far-end clock to lane 0's slicer pins at delay code 0, skew code 8, and the 15 other lanes, then
     again with a threshold shift on the inp device of the clock receiver's pair."""
     stop = CLOCK_START + 14 * PERIOD
-    text = top + supplies() + clock_source("", vdd)
+    # The far-end clock starts at mid supply, so the receiver's coupling caps start balanced. From the
+    # rails they still moved the edges by 0.2 ps a period at the end of the run at ss_hot.
+    text = top + supplies() + clock_source("", vdd, stop)
     text += """
 * DATA MUX ON THE FAR-END CLOCK, AS IN THE LANE
 Vd_even d_even 0 0
@@ -1095,7 +1097,7 @@ def main():
         print(f"trained = {trained}")
         print(f"aggressor_phase_ps = {phase * 1e12:.3f}")
         for name in code_names(0):
-            print(f"lane0_{name} = {int(trained_codes[name])}")
+            print(f"{name.replace('_0_', '_lane_')} = {int(trained_codes[name])}")
         print(f"energy_pj_per_bit = {per_bit['txd'] + per_bit['lane'] + (per_bit['clk'] + per_bit['txc']) / 16:.4f}")
         print(f"energy_one_lane_pj_per_bit = {sum(per_bit.values()):.4f}")
         for key, value in per_bit.items():
