@@ -15,7 +15,7 @@ Seven runs make the parameter file, at most three at once. Each ngspice run must
 | channel | .ac of one copy of the data path with the transmitter holding a zero and `rx_lane`'s input, references and four slicers held in reset: from the transmitter's output stage and from each aggressor source to the slicer input | pulse_even_mv, pulse_odd_mv, fext0_mv, fext2_mv |
 | dac | ladder and DAC eh at all 128 codes (operating points), then a code step from 0 to 127 | dac_mv, dac_tau_ns |
 | slicer | `benches/slicer.sh` in a folder of its own | slicer_offset_mv, trim_lsb_mv, trim_up_mv, trim_down_mv, aperture_ps, clk_to_q_ps |
-| clock | far-end clock source through its drivers, the clock trace pair and pads into `clock_path` at delay code 0 and skew code 8, with a replica load on every lane clock, run twice: as drawn, and with a 12 mV threshold shift on the clock receiver's inp device | clock_even_ps, clock_odd_ps (code 0), lane_skew_ps, duty_error_ps, duty_per_mv_ps |
+| clock | far-end clock source through its drivers, the clock trace pair and pads into `clock_path` at delay code 0 and skew code 8, with a replica load on every lane clock, run twice: as drawn, and with a 12 mV threshold shift on the clock receiver's inp device. The source starts at mid supply, so the receiver's coupling caps start balanced and settle within the 14 periods of the run | clock_even_ps, clock_odd_ps (code 0), lane_skew_ps, duty_error_ps, duty_per_mv_ps |
 | line | receiver and delay line into the spine's input gates, stepping through twelve code slots | clock_even_ps, clock_odd_ps, skew_ps |
 
 The data path is split in two because a transient of the trace ladder at picosecond steps adds dispersion. At a 2 ps step limit the crosstalk pulse came out 2.5 % higher than at 1 ps. The .ac run gives the channel's transfer without it, and the transient is kept to the part that is not linear, the transmitter. Its output stage (the drain node inside `tx_driver`) is recorded for 1.5 ns after the pulse bits, against a quiet copy that started up exactly as the pulse copies did, and `babrx-meas convolve` passes that difference through the transfer from the same node to the slicer input. The line's slow tail shows at that node through the 8 ohm of the output stage only, and the part of it cut off at the end of the record is printed (pulse_even_window_end_pct). The far end of the transmitter run is the receiver input without the slicers, whose gates change what the line reflects by a fraction of a femtofarad on a 120 fF pad. The aggressor pulses are the transfer from each aggressor source times a 0 to VDD pulse of one UI with 15 ps edges, built by `babrx-meas s21-pulse`. The .ac grid runs from 1 MHz to 80 GHz at 400 points a decade, fine enough at the low end for the skin-effect tail and at the top for the line's phase.
@@ -92,6 +92,66 @@ The demux's dynamic nodes and the clock path's MOS capacitors leave no operating
 Bench `model` prints the parameter keys above, the self-checks, the eye figures of the model (eye_height_mv, eye_height_in_step_mv, eye_height_dfe_off_mv, launch_skew_tolerance_ps, delay_code, skew_code, worst_aggressor_phase_ps), training_time_us and the run it came from, the lanes done and failed and the PRBS check errors of both training runs, lane5_cal_fail, and lane 0's codes. Both benches print their CPU time by part.
 
 The margin leaves out the slicer's own offset and trim, which the waveform does not show. The transistor lane runs without mismatch, so its zero errors say nothing yet about the named seeds. A run of 128 to 136 bits proves no low error rate, and ngspice's devices are silent in transient.
+
+## Results
+
+All figures are from the schematic, except the eye heights, the launch skew tolerance and the training time, which are the model's on the schematic's parameters. They come from three runs of the final script: `make params CORNER=tt` (bench model at tt), `signoff sim signoff/babrx.toml lane --corner tt` and `signoff sim signoff/babrx.toml model --corner ss_hot`. The lane ran at tt only.
+
+| Parameter | tt | ss_hot |
+|---|---|---|
+| base_mv, high_mv | 38.03, 237.71 | 36.25, 228.24 |
+| main cursor of pulse_even_mv | 164.28 | 150.41 |
+| vref_mid_mv, cal_level_mv | 149.52, 149.56 | 138.81, 139.16 |
+| dac_tau_ns | 4.33 | 5.72 |
+| slicer_offset_mv, trim_lsb_mv | -0.47, 2.11 | -0.23, 2.58 |
+| aperture_ps, clk_to_q_ps | 4.15, 21.64 | 4.54, 30.37 |
+| duty_error_ps, duty_per_mv_ps | -0.86, -0.0187 | -1.43, -0.0084 |
+
+| Self-check | tt | ss_hot |
+|---|---|---|
+| pulse_sum_error_pct | -4.73 | -7.37 |
+| pulse_even_window_end_pct | 0.0052 | 0.0052 |
+| clock_superposition_error_ps (code 85) | 0.12 | 0.27 |
+| clock_superposition_error_127_ps | 0.43 | 0.85 |
+| clock_window_spread_ps | 0.07 | 0.11 |
+| dac_tau_two_ns | 4.31 | 5.70 |
+
+| Model and training | tt | ss_hot | Row |
+|---|---|---|---|
+| eye_height_mv (16 lanes, DFE on, worst common aggressor phase) | 73.77 | 57.68 | at least 40 at ss (eye_height) |
+| eye_height_in_step_mv | 85.34 | 74.32 | |
+| eye_height_dfe_off_mv | 52.44 | 35.12 | reported |
+| launch_skew_tolerance_ps | 11.28 | 8.84 | |
+| delay_code, skew_code | 105, 9 | 96, 9 | |
+| training_time_us, slower run | 5.57 | 5.23 | at most 20 (training_time) |
+| lanes done, 16-lane run / with 90 mV on lane 5 | 16 / 15 | 16 / 15 | |
+| lane5_cal_fail | 1 | 1 | |
+
+| Transistor lane, tt | Value | Row |
+|---|---|---|
+| errors, bits | 0 in 136 | prbs_errors_tt, prbs_errors, prbs_bits |
+| trained | 1 | prbs_trained |
+| lane 0 threshold codes eh, el, oh, ol | 63, 52, 62, 51 | |
+| trims | 0 (sign bit set on eh) | |
+| aggressor_phase_ps | 20.61 | |
+| margin_mv, margin_model_mv | 52.18, 50.98 | |
+| margin_error_pct | 2.30 | model_agreement, at most 20 |
+| energy_pj_per_bit, one lane | 0.2334, 0.8018 | energy, at most 0.6 |
+| devices | 1,195 | |
+
+| CPU seconds | tt (lane run) | ss_hot (model run) |
+|---|---|---|
+| clock and delay-line runs | 144.8 | 101.9 |
+| slicer | 66.0 | 60.7 |
+| DAC | 33.3 | 31.5 |
+| data path, with the tools that reduce it | 32.8 | 31.3 |
+| block simulations together | 276.9 | 225.4 |
+| model | 4.4 | 3.6 |
+| training | 11.4 | 11.0 |
+| transistor lane and its measurements | 449.6 | |
+| whole bench | 742.2 | 240.0 |
+
+Three runs go at once, so the block simulations take about 100 s of wall time. Their CPU time moves by 10 to 20 % between runs of the same corner with what else the machine runs.
 
 ## Running
 
