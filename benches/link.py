@@ -675,7 +675,8 @@ def clock_figures(meas, workdir, vdd, clock_stop, slots, windows):
 
     # ABSOLUTE PHASE AND LANES
     even0, spread = phase("v(lane_clk0)")
-    odd0, spread_odd = phase("v(lane_clkb0)")
+    odd0, odd_spread = phase("v(lane_clkb0)")
+    spread = max(spread, odd_spread)
     lanes = []
     for lane in range(16):
         value, lane_spread = phase(f"v(lane_clk{lane})")
@@ -710,9 +711,7 @@ def clock_figures(meas, workdir, vdd, clock_stop, slots, windows):
         tables.append([wrapped(start + scale * superposed(code, which), 0.0) for code in range(128)])
 
     # SKEW, MEASURED AT THE ENDS AND INTERPOLATED
-    reference = moved[(SKEW_DELAY_CODE, 8)][1] - moved[(SKEW_DELAY_CODE, 8)][0]
-    ends = {skew: moved[(SKEW_DELAY_CODE, skew)][1] - moved[(SKEW_DELAY_CODE, skew)][0] - reference
-            for skew in SKEW_CODES}
+    ends = {skew: moved[(SKEW_DELAY_CODE, skew)][1] - moved[(SKEW_DELAY_CODE, 8)][1] for skew in SKEW_CODES}
     skews = [ends[0] * (8 - s) / 8 if s <= 8 else ends[15] * (s - 8) / 7 for s in range(16)]
 
     return {
