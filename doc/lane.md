@@ -95,7 +95,7 @@ The margin leaves out the slicer's own offset and trim, which the waveform does 
 
 ## Results
 
-All figures are from the schematic, except the eye heights, the launch skew tolerance and the training time, which are the model's on the schematic's parameters. They come from three runs of the final script: `make params CORNER=tt` (bench model at tt), `signoff sim signoff/babrx.toml lane --corner tt` and `signoff sim signoff/babrx.toml model --corner ss_hot`. The lane ran at tt only.
+All figures are from the schematic, except the eye heights, the launch skew tolerance and the training time, which are the model's on the schematic's parameters. They come from three runs: `make params CORNER=tt` (bench model at tt), `signoff sim signoff/babrx.toml lane --corner tt` and `signoff sim signoff/babrx.toml model --corner ss_hot`. The lane run was made just before the skew per code became phi_odd's move alone, which changed skew_ps by 0.0003 ps or less in the bench model run at tt and nothing else. The lane ran at tt only.
 
 | Parameter | tt | ss_hot |
 |---|---|---|
@@ -141,17 +141,17 @@ All figures are from the schematic, except the eye heights, the launch skew tole
 
 | CPU seconds | tt (lane run) | ss_hot (model run) |
 |---|---|---|
-| clock and delay-line runs | 144.8 | 101.9 |
-| slicer | 66.0 | 60.7 |
-| DAC | 33.3 | 31.5 |
-| data path, with the tools that reduce it | 32.8 | 31.3 |
-| block simulations together | 276.9 | 225.4 |
-| model | 4.4 | 3.6 |
-| training | 11.4 | 11.0 |
+| clock and delay-line runs | 144.8 | 123.1 |
+| slicer | 66.0 | 70.7 |
+| DAC | 33.3 | 34.8 |
+| data path, with the tools that reduce it | 32.8 | 33.4 |
+| block simulations together | 276.9 | 262.0 |
+| model | 4.4 | 3.1 |
+| training | 11.4 | 12.6 |
 | transistor lane and its measurements | 449.6 | |
-| whole bench | 742.2 | 240.0 |
+| whole bench | 742.2 | 277.8 |
 
-Three runs go at once, so the block simulations take about 100 s of wall time. Their CPU time moves by 10 to 20 % between runs of the same corner with what else the machine runs.
+Three runs go at once, so the block simulations take about 100 s of wall time. Their CPU time moved by up to 20 % between runs of the same corner, with what else the machine ran.
 
 ## Running
 
