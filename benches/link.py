@@ -883,18 +883,13 @@ def model_and_training(runner, tools, params):
 
 
 def lane_zero_training(runner, tools, params, eye):
-    """Lane 0 trained alone with its named offsets taken off, as the transistor lane carries none."""
+    """Lane 0 trained alone without the named seeds, as the transistor lane carries no mismatch yet."""
     delay, skew = int(eye["delay_code"]), int(eye["skew_code"])
     worst = figures(runner.tool([tools["model"], "eye", params, "--lanes", 1, "--delay-code", delay,
                                  "--skew-code", skew, "--no-mismatch"], "model"),
                     ["worst_aggressor_phase_ps", "eye_height_mv"], "babrx-model eye")
-    seeds = figures(runner.tool([tools["model"], "mismatch"], "model"),
-                    [f"offset_mv_0_{key}" for key in SLICERS], "babrx-model mismatch")
-    cancel = []
-    for key in SLICERS:
-        cancel += ["--extra-offset", f"0:{key}:{-seeds[f'offset_mv_0_{key}']:.6f}"]
     found = figures(runner.tool([tools["train"], params, "--delay-code", delay, "--skew-code", skew, "--lanes", 1,
-                                 "--aggressor-phase", worst["worst_aggressor_phase_ps"], *cancel], "training"),
+                                 "--aggressor-phase", worst["worst_aggressor_phase_ps"], "--no-mismatch"], "training"),
                     ["training_time_us", "lane_done_0", "lane_fail_0"] + code_names(0), "babrx-train")
     return worst["worst_aggressor_phase_ps"] * 1e-12, found
 

@@ -15,7 +15,7 @@ namespace {
 const char* const usage =
     "usage: babrx-train PARAMS --delay-code N --skew-code N [--extra-offset LANE:SLICER:MV]\n"
     "                   [--pattern prbs7|prbs31] [--aggressor-phase PS] [--trace FILE]\n"
-    "                   [--lanes N] [--odd-first] [--seed N]\n";
+    "                   [--lanes N] [--odd-first] [--seed N] [--no-mismatch]\n";
 
 // Training stops here whatever the time-outs, so a run that hangs still ends.
 constexpr double limit_ns = 100000.0;
@@ -29,7 +29,7 @@ void figure(const std::string& name, double value) { std::printf("%s = %.6g\n", 
 int run(int argc, char** argv)
 {
     const Options options(argc, argv, {"delay-code", "skew-code", "extra-offset", "pattern", "aggressor-phase", "trace", "lanes", "seed"},
-                          {"odd-first"}, {"extra-offset"});
+                          {"odd-first", "no-mismatch"}, {"extra-offset"});
     if (options.positional().size() != 1 || !options.has("delay-code") || !options.has("skew-code")) {
         std::fputs(usage, stderr);
         return 2;
@@ -44,9 +44,10 @@ int run(int argc, char** argv)
     if (options.has("aggressor-phase")) setup.aggressor_phase_ps = options.number("aggressor-phase");
     if (options.has("seed")) setup.seed = static_cast<std::uint64_t>(options.integer("seed", 1, 1000000));
     setup.odd_first.fill(options.has("odd-first"));
+    setup.mismatch = !options.has("no-mismatch");
     for (const std::string& text : options.all("extra-offset")) setup.extra.push_back(parse_extra_offset(text));
 
-    const Presets presets = expected_presets(params, setup.delay_code, setup.skew_code);
+    const Presets presets = expected_presets(params, setup.delay_code, setup.skew_code, setup.mismatch);
     Link link(params, lane_setups(setup));
     std::ofstream trace_file;
     std::unique_ptr<TraceWriter> trace;

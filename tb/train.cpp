@@ -20,11 +20,11 @@ std::uint16_t lane_mask(int lanes)
 // PRESETS
 // h1 is half the previous bit's cursor, because the conditional eyes sit that far either side of
 // the data centre. The centre code allows for the calibrated trip point, cal_level less Vref.
-Presets expected_presets(const model::Params& params, int delay_code, int skew_code)
+Presets expected_presets(const model::Params& params, int delay_code, int skew_code, bool mismatch)
 {
     const model::LaneResponse response(params);
-    const model::Instants instants =
-        model::sampling_instants(params, 0, delay_code, skew_code, model::clock_offset_mv());
+    const model::Instants instants = model::sampling_instants(params, 0, delay_code, skew_code,
+                                                              mismatch ? model::clock_offset_mv() : 0.0);
     const double t = instants.even_ps;
     const long bit = response.decided_bit(t);
     const double h1_mv = 0.5 * response.victim(bit - 1, t);
@@ -54,7 +54,8 @@ std::array<std::optional<model::LaneSetup>, lane_count> lane_setups(const TrainS
     for (int lane = 0; lane < setup.lanes && lane < lane_count; ++lane) {
         model::LaneSetup lane_setup;
         lane_setup.lane = lane;
-        lane_setup.offset_mv = model::lane_offsets_mv(lane);
+        if (setup.mismatch) lane_setup.offset_mv = model::lane_offsets_mv(lane);
+        lane_setup.clock_mismatch = setup.mismatch;
         lane_setup.delay_code = setup.delay_code;
         lane_setup.skew_code = setup.skew_code;
         lane_setup.aggressor_phase_ps = setup.aggressor_phase_ps;

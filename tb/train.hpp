@@ -29,6 +29,7 @@ struct TrainSetup {
     double aggressor_phase_ps = 0.0;
     std::array<bool, lane_count> odd_first{};
     std::uint64_t seed = 1;
+    bool mismatch = true;  // named seeds on the slicers and the clock receiver
 };
 
 // Threshold presets that the model expects at the lane's sampling instant.
@@ -37,7 +38,7 @@ struct Presets {
     int centre_code = 64;
 };
 
-Presets expected_presets(const model::Params& params, int delay_code, int skew_code);
+Presets expected_presets(const model::Params& params, int delay_code, int skew_code, bool mismatch = true);
 
 std::array<std::optional<model::LaneSetup>, lane_count> lane_setups(const TrainSetup& setup);
 

@@ -37,7 +37,7 @@ LaneModel::LaneModel(const Params& params, const LaneSetup& setup)
       setup_(setup),
       response_(params_),
       instants_(sampling_instants(params_, setup.lane, setup.delay_code, setup.skew_code,
-                                  clock_offset_mv())),
+                                  setup.clock_mismatch ? clock_offset_mv() : 0.0)),
       victim_(victim_pattern(setup.pattern), 0),
       aggressor0_(aggressor0_prbs9(), 0),
       aggressor2_(aggressor2_prbs11(), 0),

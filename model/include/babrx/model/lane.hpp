@@ -37,6 +37,7 @@ struct LaneSetup {
     bool odd_first = false;
     std::uint64_t seed = 1;  // noise and jitter
     bool noise = true;
+    bool clock_mismatch = true;  // the clock receiver carries its named seed
 };
 
 inline constexpr double input_noise_mv = 2.0;

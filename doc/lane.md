@@ -54,7 +54,7 @@ After the parameter file is written, bench `model` runs:
 
 training_time_us is the slower of the two runs.
 
-Bench `lane` then trains lane 0 once more for the transistor lane. The transistor lane carries no mismatch yet, so this run takes lane 0's named offsets off with `--extra-offset` (the four values that `babrx-model mismatch` prints, negated) and trains lane 0 alone. The clock receiver's named offset still moves the model's odd sampling instant by duty_per_mv_ps times its value, a few hundredths of a ps. The 16-lane runs keep the named seeds. The aggressor phase of the transistor lane is the worst common phase that `babrx-model eye --lanes 1 --no-mismatch` names for lane 0 at the scanned codes, and that training run uses it too.
+Bench `lane` then trains lane 0 once more for the transistor lane. The transistor lane carries no mismatch yet, so this run trains lane 0 alone with `--no-mismatch`, which leaves the named seeds off its slicers and off the clock receiver. The 16-lane runs keep the named seeds. The aggressor phase of the transistor lane is the worst common phase that `babrx-model eye --lanes 1 --no-mismatch` names for lane 0 at the scanned codes, and that training run uses it too.
 
 ## Transistor lane
 

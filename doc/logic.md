@@ -175,7 +175,7 @@ The rest of a lane (about 380 cells) is its code registers with their write sele
 
 tb/ closes the Verilated babrx_logic around one LaneModel a lane. In every clk_word cycle each lane's model decides 8 bits under the lane's current control outputs, and the word is captured on the next rising edge of clk_word. clk_core rises with every fourth rising edge of clk_word. The same code builds two programs:
 
-- `babrx-train PARAMS --delay-code N --skew-code N [--extra-offset LANE:SLICER:MV] [--pattern prbs7|prbs31] [--aggressor-phase PS] [--trace FILE] [--lanes N] [--odd-first] [--seed N]` programs the registers, trains and prints training_time_us, each lane's flags and codes (threshold_code_L_S, trim_code_L_S signed, trim_bits_L_S), and the errors of a 256-cycle PRBS check of every done lane. The trace has one row for each change of a lane's codes, cal, done or fail, against link time in ns. It exits 1 if a lane is still training after 100 us of link time, and 2 on a bad argument or parameter file.
+- `babrx-train PARAMS --delay-code N --skew-code N [--extra-offset LANE:SLICER:MV] [--pattern prbs7|prbs31] [--aggressor-phase PS] [--trace FILE] [--lanes N] [--odd-first] [--seed N] [--no-mismatch]` programs the registers, trains and prints training_time_us, each lane's flags and codes (threshold_code_L_S, trim_code_L_S signed, trim_bits_L_S), and the errors of a 256-cycle PRBS check of every done lane. The trace has one row for each change of a lane's codes, cal, done or fail, against link time in ns. With `--no-mismatch` the lanes carry no named seed on their slicers or clock receiver, as the transistor lane does for now. It exits 1 if a lane is still training after 100 us of link time, and 2 on a bad argument or parameter file.
 - `logic-bench` is the self-checking testbench. It prints one line per check and `failures = N`.
 
 The parameter file and the codes of the testbench and of `make train` are set once, in mk/logic.mk.

@@ -25,7 +25,7 @@ and with its odd slicers at
 
     k PERIOD + clock_odd_ps[delay] + skew_ps[skew] + lane_skew_ps[L] + aperture_ps + duty_per_mv_ps x clock_offset_mv
 
-where clock_offset_mv is the clock receiver's named seed. A sample decides the bit whose own pulse is largest at its instant, and the bit moves on by 2 with every period of its half. The two halves must decide bits of opposite parity, otherwise the unrolled DFE has no loop. The eye scan skips code pairs that break this and the eye refuses them. Note that with the delay line anywhere in its range the even slicers may take the bits that the transmitter muxes from its odd source. The model follows the samples, so the labels do not change its results.
+where clock_offset_mv is the clock receiver's named seed (0 for a lane set up with clock_mismatch off). A sample decides the bit whose own pulse is largest at its instant, and the bit moves on by 2 with every period of its half. The two halves must decide bits of opposite parity, otherwise the unrolled DFE has no loop. The eye scan skips code pairs that break this and the eye refuses them. Note that with the delay line anywhere in its range the even slicers may take the bits that the transmitter muxes from its odd source. The model follows the samples, so the labels do not change its results.
 
 ## Slicers, select and demux
 
