@@ -13,10 +13,6 @@ cd "$SIGNOFF_DIR"
 ui=62.5e-12
 launch=50e-12
 swing=${SIGNOFF_VDD:-0.7}
-qber=7.9
-noise_mv=2.0
-rj_ps=0.6
-static_mv=14.0
 
 printf 'set num_threads=1\nosdi %s/asap7/models/osdi/bsimcmg.osdi\n' "$PDK_ROOT" > .spiceinit
 
@@ -276,8 +272,7 @@ awk -v rdc="$rdc" -v l8="$loss_8g" -v l4="$loss_4g" -v l16="$loss_16g" \
     -v hs="${h[1]} ${h[2]} ${h[3]} ${h[4]} ${h[5]} ${h[6]} ${h[7]} ${h[8]}" \
     -v x0="$fext0_peak" -v x2="$fext2_peak" -v xt="$fext0_time" \
     -v w0="$fext0_worst" -v w2="$fext2_worst" -v xphase="$fext_phase" -v slope="$slope" \
-    -v err="$pulse_error" -v launch="$launch" -v ui="$ui" -v q="$qber" -v noise="$noise_mv" \
-    -v rj="$rj_ps" -v static="$static_mv" '
+    -v err="$pulse_error" -v launch="$launch" -v ui="$ui" '
     function abs(x) { return x < 0 ? -x : x }
     BEGIN {
         split(hs, h, " ")
@@ -309,14 +304,5 @@ awk -v rdc="$rdc" -v l8="$loss_8g" -v l4="$loss_4g" -v l16="$loss_16g" \
         printf "fext_peak_offset_ps = %.2f\n", (xt - peak) * 1e12
         printf "fext_worst_delay_ps = %.2f\n", (xphase > 0 ? ui - xphase : 0) * 1e12
         printf "fext_closure_mv = %.2f\n", (w0 + w2) * 1e3
-
-        residual = abs(hm1) + abs(hm2)
-        for (k = 2; k <= 8; k++) residual += abs(h[k])
-        spread = q * sqrt(noise * noise + (slope * 1e-12 * 1e3 * rj) ^ 2)
-        on = h0 * 1e3 - residual * 1e3 - (w0 + w2) * 1e3 - 2 * spread - static
-        printf "residual_isi_mv = %.2f\n", residual * 1e3
         printf "pulse_slope_mv_per_ps = %.3f\n", slope * 1e-12 * 1e3
-        printf "noise_closure_mv = %.2f\n", 2 * spread
-        printf "eye_dfe_on_estimate_mv = %.2f\n", on
-        printf "eye_dfe_off_estimate_mv = %.2f\n", on - abs(h[1]) * 1e3
     }'

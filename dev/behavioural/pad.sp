@@ -1,3 +1,0 @@
-.subckt pad pad vss
-Cpad pad vss 120f
-.ends
