@@ -242,16 +242,9 @@ def pwl(name, node, changes, high, start=0):
     return f"{name} {node} 0 pwl(" + " ".join(f"{ps(t)} {high * v:.5g}" for t, v in points) + ")"
 
 
-def clock_source(suffix, vdd, stop=None):
-    """Far-end clock pair behind 50 ohm, free running, or from mid supply and held after a stop time."""
+def clock_source(suffix, vdd, stop):
+    """Far-end clock pair behind 50 ohm, from mid supply, held after a stop time."""
     r = SOURCE_OHM
-    if stop is None:
-        return (f"Vtx_clk{suffix} tx_clk_src{suffix} 0 pulse(0 {vdd} {ps(CLOCK_START - EDGE / 2)} "
-                f"{ps(EDGE)} {ps(EDGE)} {ps(UI - EDGE)} {ps(PERIOD)})\n"
-                f"Vtx_clkb{suffix} tx_clkb_src{suffix} 0 pulse({vdd} 0 {ps(CLOCK_START - EDGE / 2)} "
-                f"{ps(EDGE)} {ps(EDGE)} {ps(UI - EDGE)} {ps(PERIOD)})\n"
-                f"Rtx_clk{suffix} tx_clk_src{suffix} tx_clk{suffix} {r}\n"
-                f"Rtx_clkb{suffix} tx_clkb_src{suffix} tx_clkb{suffix} {r}\n")
     # The pair starts at mid supply, where the mux's output follows its data, and settles to
     # 0 and vdd one UI before the first rising edge.
     edges = [(CLOCK_START + k * UI, 1 - k % 2) for k in range(-1, int(round(stop / UI)) + 1)]
@@ -567,7 +560,9 @@ def clock_deck(top, vdd):
     again with a threshold shift on the inp device of the clock receiver's pair."""
     stop = CLOCK_START + 14 * PERIOD
     # The far-end clock starts at mid supply, so the receiver's coupling caps start balanced. From the
-    # rails they still moved the edges by 0.2 ps a period at the end of the run at ss_hot.
+    # rails they still moved the edges by 0.2 ps a period at the end of the run at ss_hot. With the
+    # pair balanced the operating point fails at ff_hot, so the run starts from the supplies (uic)
+    # with the receiver's outputs at opposite rails, as the lane does.
     text = top + supplies() + clock_source("", vdd, stop)
     text += """
 * DATA MUX ON THE FAR-END CLOCK, AS IN THE LANE
@@ -582,7 +577,7 @@ Rtx_line tx_pad 0 50
     text += clock_path_instance(0, 8) + "\n" + replica_loads(0) + "\n"
     columns = " ".join(f"v(lane_clk{i}) v(lane_clkb{i})" for i in range(16))
     text += f"""
-.tran 1p {ps(stop)} 0 2p
+.tran 1p {ps(stop)} 0 2p uic
 .control
 set wr_singlescale
 set wr_vecnames
@@ -914,7 +909,9 @@ def bit_file(meas, workdir, name, order, count, skip):
 
 def lane_deck(top, blocks, params, vdd, codes, trims, delay, skew, phase, victim, aggressors):
     stop = COMPARE_FROM + COMPARED_WORDS * WORD + 0.35e-9
-    text = top + supplies() + clock_source("", vdd) + data_path("")
+    # The far-end clock starts at mid supply as in the clock run, so the sample clocks settle to the
+    # phases that the model was given.
+    text = top + supplies() + clock_source("", vdd, stop) + data_path("")
     text += "\n* FORWARDED CLOCK DRIVERS\n" + clock_drivers("", False) + forwarded_clock()
 
     # SOURCES

@@ -15,7 +15,7 @@ Seven runs make the parameter file, at most three at once. Each ngspice run must
 | channel | .ac of one copy of the data path with the transmitter holding a zero and `rx_lane`'s input, references and four slicers held in reset: from the transmitter's output stage and from each aggressor source to the slicer input | pulse_even_mv, pulse_odd_mv, fext0_mv, fext2_mv |
 | dac | ladder and DAC eh at all 128 codes (operating points), then a code step from 0 to 127 | dac_mv, dac_tau_ns |
 | slicer | `benches/slicer.sh` in a folder of its own | slicer_offset_mv, trim_lsb_mv, trim_up_mv, trim_down_mv, aperture_ps, clk_to_q_ps |
-| clock | far-end clock source through its drivers, the clock trace pair and pads into `clock_path` at delay code 0 and skew code 8, with a replica load on every lane clock, run twice: as drawn, and with a 12 mV threshold shift on the clock receiver's inp device. The source starts at mid supply, so the receiver's coupling caps start balanced and settle within the 14 periods of the run | clock_even_ps, clock_odd_ps (code 0), lane_skew_ps, duty_error_ps, duty_per_mv_ps |
+| clock | far-end clock source through its drivers, the clock trace pair and pads into `clock_path` at delay code 0 and skew code 8, with a replica load on every lane clock, run twice: as drawn, and with a 12 mV threshold shift on the clock receiver's inp device. The source starts at mid supply, so the receiver's coupling caps start balanced and settle within the 14 periods of the run. With the pair balanced the operating point failed at ff_hot, so the run starts from the supplies (uic) with the receiver's outputs at opposite rails, as the lane does | clock_even_ps, clock_odd_ps (code 0), lane_skew_ps, duty_error_ps, duty_per_mv_ps |
 | line | receiver and delay line into the spine's input gates, stepping through twelve code slots | clock_even_ps, clock_odd_ps, skew_ps |
 
 The data path is split in two because a transient of the trace ladder at picosecond steps adds dispersion. At a 2 ps step limit the crosstalk pulse came out 2.5 % higher than at 1 ps. The .ac run gives the channel's transfer without it, and the transient is kept to the part that is not linear, the transmitter. Its output stage (the drain node inside `tx_driver`) is recorded for 1.5 ns after the pulse bits, against a quiet copy that started up exactly as the pulse copies did, and `babrx-meas convolve` passes that difference through the transfer from the same node to the slicer input. The line's slow tail shows at that node through the 8 ohm of the output stage only, and the part of it cut off at the end of the record is printed (pulse_even_window_end_pct). The far end of the transmitter run is the receiver input without the slicers, whose gates change what the line reflects by a fraction of a femtofarad on a 120 fF pad. The aggressor pulses are the transfer from each aggressor source times a 0 to VDD pulse of one UI with 15 ps edges, built by `babrx-meas s21-pulse`. The .ac grid runs from 1 MHz to 80 GHz at 400 points a decade, fine enough at the low end for the skin-effect tail and at the top for the line's phase.
@@ -69,7 +69,7 @@ Bench `lane` then trains lane 0 once more for the transistor lane. The transisto
 
 ### Start-up
 
-The demux's dynamic nodes and the clock path's MOS capacitors leave no operating point at some corners, so the run starts from the supplies (uic). vref_mid, vref_hi, the four DAC outputs and the slicer input (the shelf's output, about 0.7 ns to settle through 9.4 kohm) start at their settled values from the parameter file, and the clock receiver's outputs at opposite rails. The comparison starts 2 ns into the run, once the clock path and the demux pipeline have settled at every corner, and covers 16 words.
+The demux's dynamic nodes and the clock path's MOS capacitors leave no operating point at some corners, so the run starts from the supplies (uic). vref_mid, vref_hi, the four DAC outputs and the slicer input (the shelf's output, about 0.7 ns to settle through 9.4 kohm) start at their settled values from the parameter file, and the clock receiver's outputs at opposite rails. The far-end clock starts at mid supply, as in the clock run, so the sample clocks settle to the phases that the model was given. The comparison starts 2 ns into the run, once the clock path and the demux pipeline have settled at every corner, and covers 16 words.
 
 ### Figures of bench lane
 
