@@ -51,8 +51,8 @@ column.
      - serious
      - After offset calibration every threshold is preset to Vref plus or minus the expected h1, and
        each slicer is swept while its partner holds its preset.
-     - Logic testbench case with PRBS31 at the worst aggressor phase, and model training at both ss
-       corners. Not built (``babrx:spec:logic_bench``, ``babrx:spec:training_time``).
+     - Logic testbench case ``prbs31_worst_phase`` (row ``logic_bench``), and the training of 16
+       lanes on the model at every corner in bench ``model`` (row ``training_time``).
    * - DR5
      - A 6-bit delay line spanning 62.5 ps at ff_cold steps 2.1 to 3.0 ps at ss.
      - serious
@@ -65,7 +65,9 @@ column.
      - serious
      - A separate model and logic run with a stated 90 mV extra offset on one slicer of lane 5. The
        named seeds stay as drawn.
-     - Logic testbench case and model training run. Not built (``babrx:spec:logic_bench``).
+     - Logic testbench case ``lane5_offset`` (row ``logic_bench``), and the second training run of
+       bench ``model`` at every corner, whose time row ``training_time`` holds when it is the
+       slower.
    * - DR7
      - A 12 mV offset on the clock receiver's pair moves each crossing about 1.5 ps at tt and 3 ps of
        duty error a sigma at ss, against a 2 ps budget.
@@ -73,7 +75,9 @@ column.
      - A skew code moves clkb against clk, set from the duty error at the corner and seed. The
        receiver is AC coupled after its pair, which removes most of the offset's effect.
      - Bench ``clock_path`` prints ``duty_error_ps`` without and with a 12 mV offset on the pair.
-       The lane with mismatch is not run yet (``lane_mismatch``).
+       Bench ``model`` measures the odd edge's move per mV of pair offset at the slicers and applies
+       the clock receiver's named seed before its eye scan sets the skew code. The lane with
+       mismatch is not run yet (``lane_mismatch``).
    * - DR8
      - String DACs and full replica clock loads make the lane 2,000 to 2,600 devices, about
        10 CPU minutes a corner.
@@ -87,8 +91,9 @@ column.
      - serious
      - The lane script measures the absolute delays from the common sources to the slicers' clock pin
        and input at the corner, and the code is chosen from absolute phase.
-     - The lane's calibration runs (``benches/lane.py``) at every corner. The model's use of them is
-       not built (``babrx:spec:model_agreement``).
+     - The clock run of ``benches/link.py`` at every corner gives the model the absolute phase of
+       lane 0's sample clocks per code, and the model's eye scan sets the codes. Rows
+       ``prbs_errors`` and ``model_agreement`` at every corner.
    * - DR10
      - A range of plus or minus 160 mV about Vref needs a tap below ground.
      - minor
