@@ -39,7 +39,9 @@ $(BIN)/logic-bench: tb/logic_bench.cpp $(LOGIC_COMMON) $(LOGIC_HDR) $(LOGIC_VLIB
 	$(CXX) $(CXXFLAGS) $(LOGIC_INC) $(LOGIC_DEFINES) -o $@ tb/logic_bench.cpp $(LOGIC_COMMON) $(LOGIC_VLIB) $(MODEL_LIB) -pthread
 
 train: logic
-	$(BIN)/babrx-train $(LOGIC_PARAMS) --delay-code $(LOGIC_DELAY_CODE) --skew-code $(LOGIC_SKEW_CODE) --lanes 16
+	@mkdir -p build/train
+	$(BIN)/babrx-train $(LOGIC_PARAMS) --delay-code $(LOGIC_DELAY_CODE) --skew-code $(LOGIC_SKEW_CODE) --lanes 16 \
+		--trace build/train/trace.txt
 
 test-logic: logic
 	bash tb/run_tests.sh $(LOGIC_PARAMS)

@@ -14,7 +14,7 @@ MODEL_OBJECTS := $(patsubst model/src/%.cpp,$(MODEL_OBJ)/%.o,$(MODEL_SRC)) \
 MODEL_TESTS := $(wildcard model/tests/*.cpp)
 MODEL_TEST_HDR := $(wildcard model/tests/*.hpp)
 
-.PHONY: model-lib model-build test-model
+.PHONY: model model-lib model-build test-model
 
 model-lib: $(MODEL_LIB)
 model-build: $(BIN)/babrx-model $(BIN)/model-tests
@@ -42,6 +42,15 @@ $(BIN)/model-tests: $(MODEL_TESTS) $(MODEL_TEST_HDR) $(MODEL_LIB)
 
 test-model: model-build
 	$(BIN)/model-tests tests/cases/model
+
+# Eye of the module on a parameter file, by default the one made at tt (make params CORNER=tt).
+MODEL_PARAMS ?= tests/cases/model/params_tt.txt
+LANES ?= 16
+
+model: model-build
+	@mkdir -p build/model
+	$(BIN)/babrx-model eye $(MODEL_PARAMS) --lanes $(LANES) \
+		--contour build/model/contour.txt --bathtub build/model/bathtub.txt
 
 ALL += model-build
 TESTS += test-model
