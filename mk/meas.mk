@@ -2,7 +2,7 @@
 MEAS_LIB := $(wildcard meas/src/*.cpp)
 MEAS_HDR := $(wildcard meas/include/babrx/*.hpp)
 MEAS_TESTS := $(wildcard meas/tests/*.cpp)
-MEAS_TEST_HDR := $(wildcard meas/tests/*.hpp)
+MEAS_TEST_HDR := $(wildcard meas/tests/*.hpp) tests/common/check_core.hpp
 
 .PHONY: meas test-meas
 
@@ -14,7 +14,7 @@ $(BIN)/babrx-meas: $(MEAS_LIB) $(MEAS_HDR) meas/tools/babrx_meas.cpp
 
 $(BIN)/meas-tests: $(MEAS_LIB) $(MEAS_HDR) $(MEAS_TESTS) $(MEAS_TEST_HDR)
 	@mkdir -p $(BIN)
-	$(CXX) $(CXXFLAGS) -Imeas/include -o $@ $(MEAS_LIB) $(MEAS_TESTS)
+	$(CXX) $(CXXFLAGS) -Imeas/include -Itests/common -o $@ $(MEAS_LIB) $(MEAS_TESTS)
 
 # The RC waveforms of the tests are made here from their deck rather than committed.
 MEAS_CASES := build/cases/meas

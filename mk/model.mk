@@ -12,7 +12,7 @@ MODEL_MEAS := pattern wrdata number
 MODEL_OBJECTS := $(patsubst model/src/%.cpp,$(MODEL_OBJ)/%.o,$(MODEL_SRC)) \
 	$(patsubst %,$(MODEL_OBJ)/meas_%.o,$(MODEL_MEAS))
 MODEL_TESTS := $(wildcard model/tests/*.cpp)
-MODEL_TEST_HDR := $(wildcard model/tests/*.hpp)
+MODEL_TEST_HDR := $(wildcard model/tests/*.hpp) tests/common/check_core.hpp
 
 .PHONY: model model-lib model-build test-model
 
@@ -38,7 +38,7 @@ $(BIN)/babrx-model: model/tools/babrx_model.cpp $(MODEL_LIB)
 
 $(BIN)/model-tests: $(MODEL_TESTS) $(MODEL_TEST_HDR) $(MODEL_LIB)
 	@mkdir -p $(BIN)
-	$(CXX) $(CXXFLAGS) $(MODEL_INC) -o $@ $(MODEL_TESTS) $(MODEL_LIB)
+	$(CXX) $(CXXFLAGS) $(MODEL_INC) -Itests/common -o $@ $(MODEL_TESTS) $(MODEL_LIB)
 
 test-model: model-build
 	$(BIN)/model-tests tests/cases/model

@@ -1,4 +1,3 @@
-#include <exception>
 #include <filesystem>
 #include <iostream>
 
@@ -14,12 +13,6 @@ std::string program;
 std::string scratch;
 
 }  // namespace
-
-std::vector<Case>& registry()
-{
-    static std::vector<Case> cases;
-    return cases;
-}
 
 const std::string& stack_file() { return stack; }
 const std::string& committed_netlist() { return netlist; }
@@ -43,21 +36,5 @@ int main(int argc, char** argv)
         return 2;
     }
 
-    int passed = 0;
-    int failed = 0;
-    for (const check::Case& test : check::registry()) {
-        try {
-            test.body();
-            std::cout << "pass " << test.name << "\n";
-            ++passed;
-        } catch (const check::Failure& failure) {
-            std::cout << "FAIL " << test.name << ": " << failure.message << "\n";
-            ++failed;
-        } catch (const std::exception& error) {
-            std::cout << "FAIL " << test.name << ": exception: " << error.what() << "\n";
-            ++failed;
-        }
-    }
-    std::cout << passed << " passed, " << failed << " failed\n";
-    return failed == 0 ? 0 : 1;
+    return check::run_all();
 }

@@ -1,5 +1,4 @@
 #include <cstdlib>
-#include <exception>
 #include <filesystem>
 #include <iostream>
 
@@ -13,12 +12,6 @@ std::string cases;
 std::string scratch;
 
 }  // namespace
-
-std::vector<Case>& registry()
-{
-    static std::vector<Case> cases_list;
-    return cases_list;
-}
 
 const std::string& cases_dir() { return cases; }
 
@@ -48,24 +41,9 @@ int main(int argc, char** argv)
     }
     check::scratch = pattern;
 
-    int passed = 0;
-    int failed = 0;
-    for (const check::Case& test : check::registry()) {
-        try {
-            test.body();
-            std::cout << "pass " << test.name << "\n";
-            ++passed;
-        } catch (const check::Failure& failure) {
-            std::cout << "FAIL " << test.name << ": " << failure.message << "\n";
-            ++failed;
-        } catch (const std::exception& error) {
-            std::cout << "FAIL " << test.name << ": exception: " << error.what() << "\n";
-            ++failed;
-        }
-    }
+    const int status = check::run_all();
 
     std::error_code ignored;
     std::filesystem::remove_all(check::scratch, ignored);
-    std::cout << passed << " passed, " << failed << " failed\n";
-    return failed == 0 ? 0 : 1;
+    return status;
 }
