@@ -8,7 +8,7 @@ MODEL_LIB := build/lib/libbabrx-model.a
 MODEL_OBJ := build/obj/model
 MODEL_SRC := $(wildcard model/src/*.cpp)
 MODEL_HDR := $(wildcard model/include/babrx/model/*.hpp) $(wildcard meas/include/babrx/*.hpp)
-MODEL_MEAS := pattern wrdata number
+MODEL_MEAS := pattern wrdata number command
 MODEL_OBJECTS := $(patsubst model/src/%.cpp,$(MODEL_OBJ)/%.o,$(MODEL_SRC)) \
 	$(patsubst %,$(MODEL_OBJ)/meas_%.o,$(MODEL_MEAS))
 MODEL_TESTS := $(wildcard model/tests/*.cpp)

@@ -1,10 +1,9 @@
 #include "babrx/cli.hpp"
 
 #include <cmath>
-#include <map>
 #include <optional>
-#include <utility>
 
+#include "babrx/command.hpp"
 #include "babrx/error.hpp"
 #include "babrx/measure.hpp"
 #include "babrx/number.hpp"
@@ -318,61 +317,11 @@ const char* const convolve_help =
     "      --scale 1000 --label pulse_even_mv\n";
 
 // ARGUMENTS
-struct OptionSpec {
-    std::string name;
-    bool takes_value;
-    bool repeats;
-};
-
-class Arguments {
+class Arguments : public CommandLine {
 public:
     Arguments(const std::vector<std::string>& args, const std::vector<OptionSpec>& specs)
+        : CommandLine(args, specs, make_error<MeasError>)
     {
-        for (std::size_t i = 1; i < args.size(); ++i) {
-            const std::string& arg = args[i];
-            if (arg.size() < 3 || arg.compare(0, 2, "--") != 0) {
-                positional.push_back(arg);
-                continue;
-            }
-            std::string name = arg.substr(2);
-            std::optional<std::string> value;
-            const std::size_t equals = name.find('=');
-            if (equals != std::string::npos) {
-                value = name.substr(equals + 1);
-                name = name.substr(0, equals);
-            }
-            const OptionSpec* spec = nullptr;
-            for (const OptionSpec& candidate : specs)
-                if (candidate.name == name) spec = &candidate;
-            if (!spec) throw MeasError("unknown option --" + name);
-            if (spec->takes_value && !value) {
-                if (i + 1 >= args.size()) throw MeasError("--" + name + " needs a value");
-                value = args[++i];
-            }
-            if (!spec->takes_value && value) throw MeasError("--" + name + " takes no value");
-            if (!spec->repeats && options_.count(name))
-                throw MeasError("--" + name + " is given twice");
-            options_[name].push_back(value.value_or(""));
-        }
-    }
-
-    bool has(const std::string& name) const { return options_.count(name) != 0; }
-
-    std::vector<std::string> all(const std::string& name) const
-    {
-        const auto it = options_.find(name);
-        return it == options_.end() ? std::vector<std::string>{} : it->second;
-    }
-
-    std::string text(const std::string& name) const
-    {
-        if (!has(name)) throw MeasError("--" + name + " is required");
-        return options_.at(name).front();
-    }
-
-    std::string text_or(const std::string& name, const std::string& fallback) const
-    {
-        return has(name) ? options_.at(name).front() : fallback;
     }
 
     double number(const std::string& name) const { return parse_number(text(name), "--" + name); }
@@ -401,11 +350,6 @@ public:
                             std::to_string(positional.size()) + " given");
         return positional.front();
     }
-
-    std::vector<std::string> positional;
-
-private:
-    std::map<std::string, std::vector<std::string>> options_;
 };
 
 Edge parse_edge(const std::string& text)
@@ -429,8 +373,6 @@ std::vector<int> sent_pattern(const Arguments& arguments)
 {
     return arguments.has("pattern") ? read_bit_file(arguments.text("pattern")) : prbs7();
 }
-
-using Figures = std::vector<std::pair<std::string, std::string>>;
 
 void add(Figures& figures, const std::string& name, double value)
 {
@@ -796,13 +738,7 @@ Figures run_convolve(const std::vector<std::string>& args, std::ostream& err)
     return figures;
 }
 
-struct Subcommand {
-    const char* name;
-    const char* help;
-    Figures (*run)(const std::vector<std::string>&, std::ostream&);
-};
-
-const Subcommand subcommands[] = {
+const std::vector<Subcommand> subcommands = {
     {"cursors", cursors_help, run_cursors},  {"s21-pulse", s21_pulse_help, run_s21_pulse},
     {"bits", bits_help, run_bits},           {"energy", energy_help, run_energy},
     {"worst", worst_help, run_worst},        {"margin", margin_help, run_margin},
@@ -814,38 +750,7 @@ const Subcommand subcommands[] = {
 
 int run_command(const std::vector<std::string>& args, std::ostream& out, std::ostream& err)
 {
-    if (args.empty() || args[0] == "--help" || args[0] == "-h" || args[0] == "help") {
-        if (args.empty()) {
-            err << usage_text;
-            return 2;
-        }
-        out << usage_text;
-        for (const Subcommand& subcommand : subcommands) out << "\n" << subcommand.help;
-        return 0;
-    }
-
-    for (const Subcommand& subcommand : subcommands) {
-        if (args[0] != subcommand.name) continue;
-        for (const std::string& arg : args)
-            if (arg == "--help" || arg == "-h") {
-                out << subcommand.help;
-                return 0;
-            }
-
-        // Figures are held back until the whole measurement has succeeded.
-        try {
-            const Figures figures = subcommand.run(args, err);
-            for (const auto& figure : figures) out << figure.first << " = " << figure.second << "\n";
-            out.flush();
-            return 0;
-        } catch (const std::exception& error) {
-            err << "babrx-meas " << subcommand.name << ": " << error.what() << "\n";
-            return 2;
-        }
-    }
-
-    err << "babrx-meas: unknown subcommand '" << args[0] << "'\n" << usage_text;
-    return 2;
+    return run_subcommand("babrx-meas", usage_text, subcommands, args, out, err);
 }
 
 }  // namespace babrx

@@ -1,14 +1,13 @@
 #include "babrx/model/cli.hpp"
 
-#include <cstdio>
-#include <map>
-#include <optional>
-#include <utility>
-
+#include <array>
 #include <cerrno>
 #include <cmath>
+#include <cstdio>
 #include <cstdlib>
+#include <optional>
 
+#include "babrx/command.hpp"
 #include "babrx/model/error.hpp"
 #include "babrx/model/module.hpp"
 #include "babrx/model/params.hpp"
@@ -104,55 +103,11 @@ long whole_number(const std::string& text, const std::string& what)
     return value;
 }
 
-struct OptionSpec {
-    std::string name;
-    bool takes_value;
-    bool repeats;
-};
-
-class Arguments {
+class Arguments : public CommandLine {
 public:
     Arguments(const std::vector<std::string>& args, const std::vector<OptionSpec>& specs)
+        : CommandLine(args, specs, make_error<Error>)
     {
-        for (std::size_t i = 1; i < args.size(); ++i) {
-            const std::string& arg = args[i];
-            if (arg.size() < 3 || arg.compare(0, 2, "--") != 0) {
-                positional.push_back(arg);
-                continue;
-            }
-            std::string name = arg.substr(2);
-            std::optional<std::string> value;
-            const std::size_t equals = name.find('=');
-            if (equals != std::string::npos) {
-                value = name.substr(equals + 1);
-                name = name.substr(0, equals);
-            }
-            const OptionSpec* spec = nullptr;
-            for (const OptionSpec& candidate : specs)
-                if (candidate.name == name) spec = &candidate;
-            if (!spec) throw Error("unknown option --" + name);
-            if (spec->takes_value && !value) {
-                if (i + 1 >= args.size()) throw Error("--" + name + " needs a value");
-                value = args[++i];
-            }
-            if (!spec->takes_value && value) throw Error("--" + name + " takes no value");
-            if (!spec->repeats && options_.count(name)) throw Error("--" + name + " is given twice");
-            options_[name].push_back(value.value_or(""));
-        }
-    }
-
-    bool has(const std::string& name) const { return options_.count(name) != 0; }
-
-    std::vector<std::string> all(const std::string& name) const
-    {
-        const auto it = options_.find(name);
-        return it == options_.end() ? std::vector<std::string>{} : it->second;
-    }
-
-    std::string text(const std::string& name) const
-    {
-        if (!has(name)) throw Error("--" + name + " is required");
-        return options_.at(name).front();
     }
 
     double number(const std::string& name) const { return plain_number(text(name), "--" + name); }
@@ -175,14 +130,7 @@ public:
             throw Error(std::string("expected ") + what + ", got " + std::to_string(positional.size()) +
                         " arguments");
     }
-
-    std::vector<std::string> positional;
-
-private:
-    std::map<std::string, std::vector<std::string>> options_;
 };
-
-using Figures = std::vector<std::pair<std::string, std::string>>;
 
 void add(Figures& figures, const std::string& name, double value, int decimals = 4)
 {
@@ -381,13 +329,7 @@ Figures run_mismatch(const std::vector<std::string>& args, std::ostream&)
     return figures;
 }
 
-struct Subcommand {
-    const char* name;
-    const char* help;
-    Figures (*run)(const std::vector<std::string>&, std::ostream&);
-};
-
-const Subcommand subcommands[] = {
+const std::vector<Subcommand> subcommands = {
     {"eye", eye_help, run_eye},
     {"lane", lane_help, run_lane},
     {"mismatch", mismatch_help, run_mismatch},
@@ -397,38 +339,7 @@ const Subcommand subcommands[] = {
 
 int run_command(const std::vector<std::string>& args, std::ostream& out, std::ostream& err)
 {
-    if (args.empty() || args[0] == "--help" || args[0] == "-h" || args[0] == "help") {
-        if (args.empty()) {
-            err << usage_text;
-            return 2;
-        }
-        out << usage_text;
-        for (const Subcommand& subcommand : subcommands) out << "\n" << subcommand.help;
-        return 0;
-    }
-
-    for (const Subcommand& subcommand : subcommands) {
-        if (args[0] != subcommand.name) continue;
-        for (const std::string& arg : args)
-            if (arg == "--help" || arg == "-h") {
-                out << subcommand.help;
-                return 0;
-            }
-
-        // Figures are held back until the whole run has succeeded.
-        try {
-            const Figures figures = subcommand.run(args, err);
-            for (const auto& figure : figures) out << figure.first << " = " << figure.second << "\n";
-            out.flush();
-            return 0;
-        } catch (const std::exception& error) {
-            err << "babrx-model " << subcommand.name << ": " << error.what() << "\n";
-            return 2;
-        }
-    }
-
-    err << "babrx-model: unknown subcommand '" << args[0] << "'\n" << usage_text;
-    return 2;
+    return run_subcommand("babrx-model", usage_text, subcommands, args, out, err);
 }
 
 }  // namespace babrx::model
