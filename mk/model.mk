@@ -2,7 +2,7 @@
 # A tool that drives the lane model links the library and the objects it needs with
 #   $(CXX) $(CXXFLAGS) $(MODEL_INC) -o TOOL SOURCES $(MODEL_LIB)
 # after `make model-lib`. The archive also holds the babrx-meas pieces the model uses
-# (wrdata tables, bit files, numbers), so nothing else is linked.
+# (wrdata tables, bit files, numbers, the command line), so nothing else is linked.
 MODEL_INC := -Imodel/include -Imeas/include
 MODEL_LIB := build/lib/libbabrx-model.a
 MODEL_OBJ := build/obj/model
