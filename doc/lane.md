@@ -95,63 +95,47 @@ The margin leaves out the slicer's own offset and trim, which the waveform does 
 
 ## Results
 
-All figures are from the schematic, except the eye heights, the launch skew tolerance and the training time, which are the model's on the schematic's parameters. They come from three runs: `make params CORNER=tt` (bench model at tt), `signoff sim signoff/babrx.toml lane --corner tt` and `signoff sim signoff/babrx.toml model --corner ss_hot`. The lane run was made just before the skew per code became phi_odd's move alone, which changed skew_ps by 0.0003 ps or less in the bench model run at tt and nothing else. The lane ran at tt only.
+Bench `lane` of the CI run that the README's results come from, one run a corner. Every figure is from the schematic, except the training, whose codes are found by the logic on the model, and margin_model_mv, which is the model's.
 
-| Parameter | tt | ss_hot |
-|---|---|---|
-| base_mv, high_mv | 38.03, 237.71 | 36.25, 228.24 |
-| main cursor of pulse_even_mv | 164.28 | 150.41 |
-| vref_mid_mv, cal_level_mv | 149.52, 149.56 | 138.81, 139.16 |
-| dac_tau_ns | 4.33 | 5.72 |
-| slicer_offset_mv, trim_lsb_mv | -0.47, 2.11 | -0.23, 2.58 |
-| aperture_ps, clk_to_q_ps | 4.15, 21.64 | 4.54, 30.37 |
-| duty_error_ps, duty_per_mv_ps | -0.86, -0.0187 | -1.43, -0.0084 |
+| Parameter | tt | ss_hot | ss_cold | ff_hot | ff_cold |
+|---|---|---|---|---|---|
+| base_mv, high_mv | 38.0, 237.7 | 36.2, 228.2 | 36.1, 230.2 | 40.1, 242.3 | 39.9, 243.5 |
+| main cursor of pulse_even_mv | 164.3 | 150.4 | 154.4 | 169.0 | 170.9 |
+| vref_mid_mv, cal_level_mv | 149.52, 149.56 | 138.81, 139.16 | 142.38, 142.39 | 151.13, 151.71 | 157.26, 157.28 |
+| dac_tau_ns | 4.33 | 5.72 | 5.72 | 3.13 | 3.13 |
+| slicer_offset_mv, trim_lsb_mv | -0.47, 2.11 | -0.23, 2.58 | -0.23, 2.34 | -0.94, 2.11 | -1.17, 2.11 |
+| aperture_ps, clk_to_q_ps | 4.15, 21.6 | 4.54, 30.4 | 5.78, 28.2 | 2.50, 17.8 | 2.86, 16.1 |
+| duty_error_ps, duty_per_mv_ps | -0.84, -0.020 | -1.41, -0.008 | -0.98, 0.034 | -0.81, -0.021 | -0.77, -0.025 |
 
-| Self-check | tt | ss_hot |
-|---|---|---|
-| pulse_sum_error_pct | -4.73 | -7.37 |
-| pulse_even_window_end_pct | 0.0052 | 0.0052 |
-| clock_superposition_error_ps (code 85) | 0.12 | 0.27 |
-| clock_superposition_error_127_ps | 0.43 | 0.85 |
-| clock_window_spread_ps | 0.07 | 0.11 |
-| dac_tau_two_ns | 4.31 | 5.70 |
+The clock receiver's offset moves the duty cycle by 0.4 ps or less for 12 mV at every corner, because the receiver is AC coupled after its pair. The sign of that small move differs at ss_cold, where it is within twice the spread of the edges in one window.
 
-| Model and training | tt | ss_hot | Row |
-|---|---|---|---|
-| eye_height_mv (16 lanes, DFE on, worst common aggressor phase) | 73.77 | 57.68 | at least 40 at ss (eye_height) |
-| eye_height_in_step_mv | 85.34 | 74.32 | |
-| eye_height_dfe_off_mv | 52.44 | 35.12 | reported |
-| launch_skew_tolerance_ps | 11.28 | 8.84 | |
-| delay_code, skew_code | 105, 9 | 96, 9 | |
-| training_time_us, slower run | 5.57 | 5.23 | at most 20 (training_time) |
-| lanes done, 16-lane run / with 90 mV on lane 5 | 16 / 15 | 16 / 15 | |
-| lane5_cal_fail | 1 | 1 | |
+| Self-check | tt | ss_hot | ss_cold | ff_hot | ff_cold |
+|---|---|---|---|---|---|
+| pulse_sum_error_pct | -4.73 | -7.37 | -6.32 | -3.76 | -3.61 |
+| pulse_even_window_end_pct | 0.0052 | 0.0052 | 0.0046 | 0.0065 | 0.0057 |
+| clock_superposition_error_ps (code 85) | 0.12 | 0.27 | 0.10 | 0.08 | 0.06 |
+| clock_superposition_error_127_ps | 0.43 | 0.85 | 0.33 | 0.35 | 0.08 |
+| clock_window_spread_ps | 0.07 | 0.12 | 0.16 | 0.09 | 0.12 |
 
-| Transistor lane, tt | Value | Row |
-|---|---|---|
-| errors, bits | 0 in 136 | prbs_errors_tt, prbs_errors, prbs_bits |
-| trained | 1 | prbs_trained |
-| lane 0 threshold codes eh, el, oh, ol | 63, 52, 62, 51 | |
-| trims | 0 (sign bit set on eh) | |
-| aggressor_phase_ps | 20.61 | |
-| margin_mv, margin_model_mv | 52.18, 50.98 | |
-| margin_error_pct | 2.30 | model_agreement, at most 20 |
-| energy_pj_per_bit, one lane | 0.2334, 0.8018 | energy, at most 0.6 |
-| devices | 1,195 | |
+| Transistor lane | tt | ss_hot | ss_cold | ff_hot | ff_cold | Row |
+|---|---|---|---|---|---|---|
+| errors, bits | 0 in 136 | 0 in 136 | 0 in 136 | 0 in 136 | 0 in 136 | prbs_errors, prbs_bits |
+| trained | 1 | 1 | 1 | 1 | 1 | prbs_trained |
+| delay_code, skew_code | 105, 9 | 96, 9 | 30, 8 | 105, 10 | 30, 10 | |
+| lane 0 threshold codes eh, el, oh, ol | 63, 52, 62, 51 | 63, 51, 63, 53 | 63, 50, 63, 52 | 63, 54, 62, 54 | 61, 53, 61, 54 | |
+| lane 0 trims eh, el, oh, ol | 0, 0, 0, 0 | -1, -1, 0, -1 | 0, 0, 0, 0 | -2, -2, -2, -2 | 0, 0, 0, 0 | |
+| aggressor_phase_ps | 20.3 | 32.1 | 26.8 | 15.8 | 13.3 | |
+| margin_mv, margin_model_mv | 52.2, 50.9 | 47.1, 42.7 | 46.5, 47.2 | 58.4, 53.4 | 55.8, 57.6 | |
+| margin_error_pct | 2.44 | 9.36 | 1.48 | 8.61 | 3.29 | model_agreement, at most 20 |
+| energy_pj_per_bit, one lane | 0.233, 0.802 | 0.195, 0.667 | 0.187, 0.637 | 0.303, 1.049 | 0.288, 0.989 | energy (tt), at most 0.6 |
+| devices | 1,195 | 1,195 | 1,195 | 1,195 | 1,195 | |
+| CPU time of the bench (s) | 824 | 682 | 740 | 878 | 907 | |
 
-| CPU seconds | tt (lane run) | ss_hot (model run) |
-|---|---|---|
-| clock and delay-line runs | 144.8 | 123.1 |
-| slicer | 66.0 | 70.7 |
-| DAC | 33.3 | 34.8 |
-| data path, with the tools that reduce it | 32.8 | 33.4 |
-| block simulations together | 276.9 | 262.0 |
-| model | 4.4 | 3.1 |
-| training | 11.4 | 12.6 |
-| transistor lane and its measurements | 449.6 | |
-| whole bench | 742.2 | 277.8 |
+The CPU time of the block simulations is 250 to 290 s a corner (clock and delay line 110 to 150 s, slicer 57 to 66 s, DAC 34 to 37 s, data path 37 to 40 s), the model 4 s and the training 12 to 16 s. The transistor lane takes the rest.
 
-Three runs go at once, so the block simulations take about 100 s of wall time. Their CPU time moved by up to 20 % between runs of the same corner, with what else the machine ran.
+![Slicer input of the transistor lane at tt](plots/lane_eye_tt.png)
+
+The eye above is the slicer input of the tt run, cut at each falling edge of phi_even. The plot is made by `benches/plot_lane_eye.py` from the run's lane.txt.
 
 ## Running
 

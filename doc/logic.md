@@ -139,18 +139,16 @@ A write to THRESHOLD or TRIM overrides the lane's codes at once. Training writes
 
 ## Training time
 
-Figures from `babrx-train tests/cases/model/synthetic.txt --delay-code 64 --skew-code 8 --lanes 16` (logic closed around the model, synthetic parameter file, not from a simulation of the circuits), lane 0:
+Figures from `make train` (babrx-train on tests/cases/model/params_tt.txt, the model's parameters from the block simulations at tt, delay code 105 and skew code 9 from the eye scan, 16 lanes with the named seeds). They come from the logic closed around the model, not from a simulation of the circuits. Lane 0:
 
-| State | Link time |
+| Part | Link time |
 |---|---|
-| CAL, settle wait and four slicers of six votes | 1.080 us |
-| PRESET | 0.056 us |
-| ALIGN, even half first | 0.012 us |
-| SEARCH, four slicers | 4.612 us |
-| CHECK | 0.314 us |
-| Whole training, slowest of 16 lanes | 6.078 us |
+| CAL, settle wait and four slicers of six votes | 1.08 us |
+| PRESET, ALIGN, SEARCH of four slicers and CHECK | 4.79 us |
+| Whole training of lane 0 | 5.87 us |
+| Whole training, slowest of 16 lanes | 5.91 us |
 
-A lane whose odd half comes first spends one more try of 32 cycles (64 ns) in ALIGN. A vote costs 21 cycles (42 ns), and a search code 17 cycles (34 ns) after a step. The search dominates, and its time grows with the width of the error-free span, which is about 50 codes (117 mV) on the synthetic file.
+A lane whose odd half comes first spends one more try of 32 cycles (64 ns) in ALIGN. A vote costs 21 cycles (42 ns), and a search code 17 cycles (34 ns) after a step. The search dominates, and its time grows with the width of the error-free span of each slicer.
 
 Every working state ends within its time-out plus one tick, so with the reset values a lane is done or failed within 151 ticks (19.3 us) of the start, below the specification's 20 us, whatever the data.
 
@@ -203,14 +201,16 @@ The time-out cases stall a state through the stimulus (register settings or the 
 
 ## Results
 
+Benches `logic` and `reset` of the CI run that the README's results come from. The testbench runs the logic around the model on tests/cases/model/params_tt.txt (the parameters from the block simulations at tt), so these are model figures, not simulations of the circuits.
+
 | Figure | Result | Run |
 |---|---|---|
-| Testbench checks failed | 0 of 46 | `bash benches/logic.sh` |
-| Training time, all lanes | 6.15 us | logic-bench, all_lanes |
-| Training time, lane 5 with +90 mV | 6.15 us (lane 5 failed after 1.08 us) | logic-bench, lane5_offset |
-| Training time, PRBS31 at the worst phase (36.5 ps) | 5.74 us | logic-bench, prbs31_worst_phase |
-| Unknown output bits | 0 | `bash benches/reset.sh` |
-| CPU time of the testbench | 21.6 s | logic-bench |
+| Testbench checks failed | 0 of 46 | bench logic |
+| Training time, all lanes | 5.91 us | logic-bench, all_lanes |
+| Training time, lane 5 with +90 mV on eh | 5.91 us (lane 5 failed in calibration after 1.08 us, time-out 2.05 us) | logic-bench, lane5_offset |
+| Training time, PRBS31 at the worst phase (20.6 ps) | 5.67 us | logic-bench, prbs31_worst_phase |
+| Worst residual offset after trim, 16 lanes | 2.29 mV (lane 3 el) | logic-bench, all_lanes |
+| Unknown output bits after reset | 0 | bench reset |
+| CPU time of the testbench | 45 s | logic-bench, outside CI |
 | Unit and command-line tests | 34 passed, 0 failed | `make test-logic` |
 
-All figures are from the logic around the model on the synthetic parameter file (tests/cases/model/synthetic.txt, made by a script, not by a simulation). They will move when the model's parameter file from the circuits replaces it.

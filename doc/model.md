@@ -130,23 +130,26 @@ The named seeds are "babrx-lane-0" to "babrx-lane-15" and "babrx-clock". Each na
 
 ## Results
 
-Until a testbench writes a parameter file at a corner, the only parameters are the synthetic ones in `tests/cases/model/synthetic.txt`, made by `make_synthetic.py` beside it. They are a clean pulse with stated cursors (main cursor 175 mV, h1 32 mV, tail from h2 to h24 of about 46 mV), a 14.5 mV crosstalk lobe with no net area for each aggressor, a linear DAC and a linear delay line. They come from no simulation, so these figures test the model and say nothing about the design.
+Bench `model` of the CI run that the README's results come from, one run a corner: block simulations of the schematic at the corner, then the model. The eye figures are model estimates with 0.6 ps rms RJ and 2 mV rms noise, for 16 lanes with the named seeds.
 
-Run: `babrx-model eye tests/cases/model/synthetic.txt`, 16 lanes, codes from the scan. Model, synthetic parameters.
+| Figure | tt | ss_hot | ss_cold | ff_hot | ff_cold |
+|---|---|---|---|---|---|
+| eye_height_mv (row 40 at ss_hot and ss_cold) | 73.8 | 57.7 | 61.7 | 80.6 | 82.6 |
+| eye_height_in_step_mv | 85.4 | 74.4 | 76.9 | 89.5 | 89.0 |
+| eye_height_dfe_off_mv | 52.5 | 35.1 | 38.8 | 61.2 | 63.7 |
+| launch_skew_tolerance_ps | 11.2 | 8.9 | 9.2 | 11.9 | 11.7 |
+| delay_code, skew_code from the scan | 105, 9 | 96, 9 | 30, 8 | 105, 10 | 30, 10 |
+| training_time_us, slower of the two runs (row 20) | 5.57 | 5.23 | 5.26 | 5.57 | 5.57 |
+| pulse_sum_error_pct | -4.7 | -7.4 | -6.3 | -3.8 | -3.6 |
+| CPU time of the bench (s) | 283 | 262 | 275 | 272 | 261 |
 
-| Figure | Value |
-|---|---|
-| eye_height_mv (DFE on, worst lane and phase) | 64.48 |
-| eye_height_in_step_mv | 85.88 |
-| eye_height_dfe_off_mv | 30.24 |
-| launch_skew_tolerance_ps | 8.78 |
-| worst lane and half | 0, odd |
-| worst_aggressor_phase_ps | 33.74 |
-| delay_code, skew_code | 60, 6 |
-| eye of the other lanes | 65.01 to 65.68 |
-| CPU time, one core | 5 to 7 s, 9 s with the contour and bathtub |
+Every lane has the same eye at a corner, because the clock run loads every lane clock with an identical replica and gives the same spine skew for all 16. The plot below is the worst lane and half at ss_hot, from that run's parameter file with `--contour` and `--bathtub`.
 
-In the bathtub of the same run the error rate stays below 1e-15 from 14.0 ps early to 17.5 ps late.
+![Eye contours and bathtub at ss_hot](plots/model_eye_ss_hot.png)
+
+The pulse sums fall short of high_mv - base_mv by 4 to 7 %. The transistor transmitter makes an isolated bit narrower than a UI (57.8 ps at tt), so the sum of isolated pulses sets a long run of ones low. This is a limit of the linear pulse model. Its effect on the sampling margin is held by row model_agreement, which compares the model with the transistor lane at every corner (README).
+
+The synthetic parameters in `tests/cases/model/synthetic.txt`, made by `make_synthetic.py` beside it, serve the tests. They are a clean pulse with stated cursors (main cursor 175 mV, h1 32 mV, tail from h2 to h24 of about 46 mV), a 14.5 mV crosstalk lobe with no net area for each aggressor, a linear DAC and a linear delay line, and they come from no simulation. On them `babrx-model eye` gives 64.5 mV in 5 to 7 CPU seconds for 16 lanes.
 
 ## Tests
 
