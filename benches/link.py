@@ -735,7 +735,8 @@ def slicer_figures(log):
     found = figures(log, ["offset_code0_mv", "trim_step_mv", "trim_range_pos_015_mv", "trim_range_neg_015_mv",
                           "sampling_delay_ps", "clk_to_q_typ_ps"], "slicer.sh")
     # slicer.sh names a trim by its signed code, where a positive code sets the sign bit and
-    # moves the trip point down, and its sampling delay is the contract's aperture.
+    # moves the trip point down. Its range figures are the trip point's moves up (pos) and down
+    # (neg), and its sampling delay is the model's aperture_ps.
     return {
         "slicer_offset_mv": found["offset_code0_mv"],
         "trim_lsb_mv": abs(found["trim_step_mv"]),
