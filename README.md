@@ -33,7 +33,7 @@ Each leaf block is one hand-written subcircuit in `circuits/`, with the reason f
 
 ## Results
 
-Every figure below is from one run of `.ci/run` on a clean clone of the committed tree (which runs `signoff run signoff/babrx.toml`), made just before this table was written. Only documents changed after that run. Figures marked schematic come from ngspice on the schematic (no layout is drawn), and those marked model come from the C++ model on parameters that the same run's block simulations measured at that corner. Limits are the specification's, or for the project's own rows the plan's budgets.
+Every figure below is from one run of `.ci/run` on a clean clone of the committed tree (which runs `signoff run signoff/babrx.toml`), made just before this table was written. Only documents and one comment in benches/link.py changed after that run. Figures marked schematic come from ngspice on the schematic (no layout is drawn), and those marked model come from the C++ model on parameters that the same run's block simulations measured at that corner. Limits are the specification's, or for the project's own rows the plan's budgets.
 
 | Figure | Result | Limit | Source, testbench and corner |
 |---|---|---|---|
