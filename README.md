@@ -27,6 +27,7 @@ Each leaf block is one hand-written subcircuit in `circuits/`, with the reason f
 | doc/clock.md | clock receiver, delay line, spine and dividers |
 | doc/lane.md | link bench: block simulations for the model, training, the transistor lane and energy |
 | doc/model.md | lane model, statistical eye, eye scan and the parameter file |
+| doc/wireload.md | every testbench with the wire loads doubled, and how each margin moves |
 | doc/logic.md | receive logic, its registers, training states and testbench |
 | doc/design_review.rst | findings of the design review and what covers each |
 | doc/notes/ | design failures met, each with its cause and fix |
@@ -91,7 +92,7 @@ The tests of the measurement code, the trace generator, the model, the shelf dec
 
     make test
 
-`make blocks CORNER=ss_hot` runs the block testbenches at one corner, and `signoff sim signoff/babrx.toml model --corner ss_hot` the model bench alone. `make trace-netlist` regenerates `circuits/trace.sp` from `channel/stack.txt`. The plots in `doc/plots` are made by the `benches/plot_*.py` scripts, which need matplotlib and are not part of CI. `.ci/run` builds everything, runs `make test` and then `signoff run` on each configuration in `signoff/`.
+`make blocks CORNER=ss_hot` runs the block testbenches at one corner, and `signoff sim signoff/babrx.toml model --corner ss_hot` the model bench alone. `make wireload2x` reruns every testbench at every corner with the wire loads at 1x and 2x and writes the table in `doc/wireload.md` (WIRELOAD_BENCHES and WIRELOAD_CORNERS narrow it). `make trace-netlist` regenerates `circuits/trace.sp` from `channel/stack.txt`. The plots in `doc/plots` are made by the `benches/plot_*.py` scripts, which need matplotlib and are not part of CI. `.ci/run` builds everything, runs `make test` and then `signoff run` on each configuration in `signoff/`.
 
 The project uses ngspice 45, Verilator, Icarus Verilog, g++ and Python 3 from the machine, and `.ci/run` fails when one is missing.
 
@@ -104,7 +105,8 @@ The project needs the `signoff` command, which is installed on the design machin
 The lane is closed on transistors at all five corners with codes that the logic found on the model, and the model's eye, the training time and the model's agreement with the transistor lane meet their rows. The verdict is SIGNOFF OPEN. The following are not built or not met yet, and each is in `signoff/pending`:
 
 - The transistor lane runs without mismatch, and its training run on the model leaves the named seeds off. The 12 mV sigma input-pair offsets of the named seeds are applied in the model's 16 lanes only.
-- The offset and threshold testbenches through the slicer, `make wireload2x`, `make datasheet`, the OpenROAD flow of the logic with the word timing, and the planted circuit fault for a specification row and the layout fault.
+- The offset and threshold testbenches through the slicer, the full run of `make wireload2x`, `make datasheet`, the OpenROAD flow of the logic with the word timing, and the planted circuit fault for a specification row and the layout fault.
+- The reduced run of `make wireload2x` (slicer and clock_path at tt and ss_hot) finds that at ss_hot with the wire loads doubled the reset phase and the delay line's largest step miss their rows, and the slicer testbench stops on its own clock check (doc/notes/wireload.md).
 - In calibration with the line low, the open signal switch of `rx_input` leaks into vref_mid and leaves the slicer input up to 5.7 mV below the code-64 threshold (ff_hot). Offset calibration trims that in as a false offset, which the threshold search takes up in the lane, but it must be mended before the offset row is judged.
 
 The model sums isolated-bit pulses, which sets long runs of ones 4 to 7 % low against the transistor transmitter (doc/model.md). A quick synthesis of the logic gives about 33,000 cells for 16 lanes (doc/logic.md), which the flow must take.
