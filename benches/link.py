@@ -879,15 +879,53 @@ def model_and_training(runner, tools, params):
 
 
 def lane_zero_training(runner, tools, params, eye):
-    """Lane 0 trained alone without the named seeds, as the transistor lane carries no mismatch yet."""
+    """Lane 0 trained alone with its named seeds, at the worst aggressor phase of lane 0."""
     delay, skew = int(eye["delay_code"]), int(eye["skew_code"])
     worst = figures(runner.tool([tools["model"], "eye", params, "--lanes", 1, "--delay-code", delay,
-                                 "--skew-code", skew, "--no-mismatch"], "model"),
+                                 "--skew-code", skew], "model"),
                     ["worst_aggressor_phase_ps", "eye_height_mv"], "babrx-model eye")
     found = figures(runner.tool([tools["train"], params, "--delay-code", delay, "--skew-code", skew, "--lanes", 1,
-                                 "--aggressor-phase", worst["worst_aggressor_phase_ps"], "--no-mismatch"], "training"),
+                                 "--aggressor-phase", worst["worst_aggressor_phase_ps"]], "training"),
                     ["training_time_us", "lane_done_0", "lane_fail_0"] + code_names(0), "babrx-train")
     return worst["worst_aggressor_phase_ps"] * 1e-12, found
+
+
+# MISMATCH
+def named_offsets(runner, tools):
+    """Lane 0's slicer offsets and the clock receiver's offset, in mV, as the model draws them."""
+    names = [f"offset_mv_0_{key}" for key in SLICERS] + ["clock_offset_mv"]
+    found = figures(runner.tool([tools["model"], "mismatch"], "model"), names, "babrx-model mismatch")
+    offsets = {key: found[f"offset_mv_0_{key}"] for key in SLICERS}
+    offsets["clock"] = found["clock_offset_mv"]
+    return offsets
+
+
+def mismatch_shifts(offsets):
+    """delvtrand in V for each input device. A slicer's offset is split evenly between its pair, since
+    a shift of x on Nin moves the trip point up by x and one on Nref moves it down by x. The clock
+    receiver takes its whole offset on Npp, as the clock run that measures duty_per_mv_ps does."""
+    shifts = {}
+    for key in SLICERS:
+        shifts[f"@n.xlane.xslicer_{key}.nin[delvtrand]"] = offsets[key] / 2000
+        shifts[f"@n.xlane.xslicer_{key}.nref[delvtrand]"] = -offsets[key] / 2000
+    shifts["@n.xclock.xreceiver.npp[delvtrand]"] = offsets["clock"] / 1000
+    return shifts
+
+
+def shift_lines(shifts):
+    """alter lines, and a read-back of every device, so the log shows what each one took."""
+    lines = [f"alter {device}={value:.9g}" for device, value in shifts.items()]
+    for index, device in enumerate(shifts):
+        lines += [f"let shift{index} = {device}", f'echo "shift_{index} = $&shift{index}"']
+    return "\n".join(lines)
+
+
+def check_shifts(log, shifts):
+    found = figures(log, [f"shift_{index}" for index in range(len(shifts))], "lane deck")
+    for index, (device, value) in enumerate(shifts.items()):
+        # ngspice echoes six significant digits
+        if abs(found[f"shift_{index}"] - value) > 1e-5 * abs(value) + 1e-12:
+            fail(f"lane deck: {device} reads back {found[f'shift_{index}']}, not {value:.9g}")
 
 
 # TRANSISTOR LANE
@@ -908,7 +946,7 @@ def bit_file(meas, workdir, name, order, count, skip):
     return path, bits[skip:]
 
 
-def lane_deck(top, blocks, params, vdd, codes, trims, delay, skew, phase, victim, aggressors):
+def lane_deck(top, blocks, params, vdd, codes, trims, delay, skew, phase, victim, aggressors, shifts):
     stop = COMPARE_FROM + COMPARED_WORDS * WORD + 0.35e-9
     # The far-end clock starts at mid supply as in the clock run, so the sample clocks settle to the
     # phases that the model was given.
@@ -941,6 +979,7 @@ def lane_deck(top, blocks, params, vdd, codes, trims, delay, skew, phase, victim
     text += f"""
 .tran 2p {ps(stop)} uic
 .control
+{shift_lines(shifts)}
 run
 set wr_singlescale
 set wr_vecnames
@@ -952,18 +991,20 @@ echo lane_done
     return text, stop
 
 
-def transistor_lane(runner, meas, tools, top, blocks, params, params_path, vdd, eye, phase, trained):
+def transistor_lane(runner, meas, tools, top, blocks, params, params_path, vdd, eye, phase, trained, offsets):
     workdir = runner.workdir
     delay, skew = int(eye["delay_code"]), int(eye["skew_code"])
     codes, trims = lane_codes(trained, 0)
+    shifts = mismatch_shifts(offsets)
     stop = COMPARE_FROM + COMPARED_WORDS * WORD + 0.35e-9
     victim_path, victim = bit_file(meas, workdir, "victim", 7, int(stop / UI) + 4, 0)
     aggressor_count = int((stop - CLOCK_START - phase) / UI) + 4
     _, aggressor0 = bit_file(meas, workdir, "aggressor0", 9, aggressor_count, 9)
     _, aggressor2 = bit_file(meas, workdir, "aggressor2", 11, aggressor_count, 11)
     text, stop = lane_deck(top, blocks, params, vdd, codes, trims, delay, skew, phase, victim,
-                           (aggressor0, aggressor2))
-    runner.run([runner.deck("lane", text, "lane_done", "lane")])
+                           (aggressor0, aggressor2), shifts)
+    logs = runner.run([runner.deck("lane", text, "lane_done", "lane")])
+    check_shifts(logs["lane"], shifts)
     return lane_figures(runner, meas, tools, params, params_path, vdd, delay, skew, phase, codes, trims,
                         victim_path, deck_devices(blocks, text))
 
@@ -1011,13 +1052,14 @@ def lane_figures(runner, meas, tools, params, params_path, vdd, delay, skew, pha
         tools["model"], "lane", params_path, "--bits", victim_path, "--delay-code", delay, "--skew-code", skew,
         "--threshold-codes", ",".join(str(codes[k]) for k in SLICERS),
         "--trim-codes", ",".join(str(trims[k]) for k in SLICERS), "--aggressor-phase", phase * 1e12,
-        "--from-ps", (COMPARE_FROM - CLOCK_START) * 1e12, "--to-ps", (compare_to - CLOCK_START) * 1e12,
-        "--no-mismatch"], "model"), ["margin_mv", "decisions", "errors"], "babrx-model lane")
+        "--from-ps", (COMPARE_FROM - CLOCK_START) * 1e12, "--to-ps", (compare_to - CLOCK_START) * 1e12],
+        "model"), ["margin_mv", "margin_with_offset_mv", "decisions", "errors"], "babrx-model lane")
 
     transistor_margin = min(m["margin_mv"] for m in margins)
     return {
         "results": results, "per_bit": per_bit, "devices": devices,
         "margin_mv": transistor_margin, "margin_model_mv": model["margin_mv"],
+        "margin_model_with_offset_mv": model["margin_with_offset_mv"],
         "margin_error_pct": abs(model["margin_mv"] - transistor_margin) / abs(transistor_margin) * 100,
         "slicer_errors": sum(m["errors"] for m in margins), "samples": sum(m["samples"] for m in margins),
         "model_decisions": model["decisions"], "model_errors": model["errors"],
@@ -1075,9 +1117,11 @@ def main():
 
     # TRANSISTOR LANE
     if bench == "lane":
+        offsets = named_offsets(runner, tools)
         phase, trained_codes = lane_zero_training(runner, tools, params_path, eye)
         trained = int(trained_codes["lane_done_0"] == 1 and trained_codes["lane_fail_0"] == 0)
-        lane = transistor_lane(runner, meas, tools, top, blocks, params, params_path, vdd, eye, phase, trained_codes)
+        lane = transistor_lane(runner, meas, tools, top, blocks, params, params_path, vdd, eye, phase, trained_codes,
+                               offsets)
         errors, first_half, found = lane["results"][0]
         per_bit = lane["per_bit"]
         print(f"errors = {int(errors)}")
@@ -1090,6 +1134,13 @@ def main():
         print(f"aggressor_phase_ps = {phase * 1e12:.3f}")
         for name in code_names(0):
             print(f"{name.replace('_0_', '_lane_')} = {int(trained_codes[name])}")
+        # Lane 0 trained alone carries the same seeds and noise as in the 16-lane run, so its trims
+        # must come out the same.
+        same = all(trained_codes[f"trim_bits_0_{key}"] == named[f"trim_bits_0_{key}"] for key in SLICERS)
+        print(f"lane_trims_as_named = {int(same)}")
+        for key in SLICERS:
+            print(f"lane_offset_{key}_mv = {offsets[key]:.4f}")
+        print(f"lane_clock_offset_mv = {offsets['clock']:.4f}")
         print(f"energy_pj_per_bit = {per_bit['txd'] + per_bit['lane'] + (per_bit['clk'] + per_bit['txc']) / 16:.4f}")
         print(f"energy_one_lane_pj_per_bit = {sum(per_bit.values()):.4f}")
         for key, value in per_bit.items():
@@ -1098,6 +1149,7 @@ def main():
         print(f"margin_mv = {lane['margin_mv']:.3f}")
         print(f"margin_model_mv = {lane['margin_model_mv']:.3f}")
         print(f"margin_error_pct = {lane['margin_error_pct']:.2f}")
+        print(f"margin_model_with_offset_mv = {lane['margin_model_with_offset_mv']:.3f}")
         print(f"slicer_errors = {int(lane['slicer_errors'])}")
         print(f"margin_samples = {int(lane['samples'])}")
         print(f"model_decisions = {int(lane['model_decisions'])}")

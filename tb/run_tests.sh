@@ -71,6 +71,25 @@ header=$(head -n 1 "$work/trace.txt" 2> /dev/null)
 rows=$(awk 'NR > 1 && NF == 13' "$work/trace.txt" 2> /dev/null | wc -l)
 report train.trace "$([ "$header" = "time_ns lane cal done fail threshold_eh threshold_el threshold_oh threshold_ol trim_eh trim_el trim_oh trim_ol" ] && [ "$rows" -gt 10 ] && echo 1)" "$rows rows under the header"
 
+# LANE 0 ALONE
+# The transistor lane takes the codes of lane 0 trained alone, which must be those that lane 0 gets
+# beside other lanes, because its named seeds and noise do not depend on the lane count.
+status=$(run_train lane_zero "$params" --delay-code 64 --skew-code 8 --lanes 1)
+differ=0
+for kind in threshold_code trim_bits; do
+    for slicer in eh el oh ol; do
+        [ "$(figure "${kind}_0_$slicer" "$work/lane_zero.out")" = "$(figure "${kind}_0_$slicer" "$work/two_lanes.out")" ] || differ=$((differ + 1))
+    done
+done
+report train.lane_zero_alone "$([ "$status" = 0 ] && [ "$differ" = 0 ] && echo 1)" "exit $status, $differ of 8 codes differ from lane 0 of two lanes"
+
+status=$(run_train lane_zero_plain "$params" --delay-code 64 --skew-code 8 --lanes 1 --no-mismatch)
+moved=0
+for slicer in eh el oh ol; do
+    [ "$(figure "trim_bits_0_$slicer" "$work/lane_zero_plain.out")" = "$(figure "trim_bits_0_$slicer" "$work/lane_zero.out")" ] || moved=$((moved + 1))
+done
+report train.no_mismatch "$([ "$status" = 0 ] && [ "$moved" -gt 0 ] && echo 1)" "exit $status, $moved of 4 trims differ without the named seeds"
+
 # SLOWEST LANE IN BOTH ORDERS
 # A lane beyond the trim range fails early, so the training time must be the other lane's.
 for slow in 0 1; do

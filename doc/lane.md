@@ -54,7 +54,7 @@ After the parameter file is written, bench `model` runs:
 
 training_time_us is the slower of the two runs.
 
-Bench `lane` then trains lane 0 once more for the transistor lane. The transistor lane carries no mismatch yet, so this run trains lane 0 alone with `--no-mismatch`, which leaves the named seeds off its slicers and off the clock receiver. The 16-lane runs keep the named seeds. The aggressor phase of the transistor lane is the worst common phase that `babrx-model eye --lanes 1 --no-mismatch` names for lane 0 at the scanned codes, and that training run uses it too.
+Bench `lane` then trains lane 0 alone once more for the transistor lane, with the named seeds on its slicers and on the clock receiver as in the 16-lane run. The aggressor phase of the transistor lane is the worst common phase that `babrx-model eye --lanes 1` names for lane 0 at the scanned codes, and that training run uses it too. Lane 0 draws the same offsets and the same noise whatever the number of lanes, so its trims must equal those of lane 0 in the 16-lane run, and the bench prints whether they do (lane_trims_as_named). The threshold codes may differ where the two aggressor phases differ.
 
 ## Transistor lane
 
@@ -71,6 +71,20 @@ Bench `lane` then trains lane 0 once more for the transistor lane. The transisto
 
 The demux's dynamic nodes and the clock path's MOS capacitors leave no operating point at some corners, so the run starts from the supplies (uic). vref_mid, vref_hi, the four DAC outputs and the slicer input (the shelf's output, about 0.7 ns to settle through 9.4 kohm) start at their settled values from the parameter file, and the clock receiver's outputs at opposite rails. The far-end clock starts at mid supply, as in the clock run, so the sample clocks settle to the phases that the model was given. The comparison starts 2 ns into the run, once the clock path and the demux pipeline have settled at every corner, and covers 16 words.
 
+### Mismatch
+
+The transistor lane carries lane 0's named seeds. The bench reads them at run time from `babrx-model mismatch` (offset_mv_0_eh to offset_mv_0_ol and clock_offset_mv) and sets them with `alter` on the devices' delvtrand before the transient.
+
+| Device | delvtrand | Effect |
+|---|---|---|
+| Nin of slicer j (`xlane.xslicer_j.nin`) | +offset_j / 2 | trip point up by offset_j / 2 |
+| Nref of slicer j (`xlane.xslicer_j.nref`) | -offset_j / 2 | trip point up by offset_j / 2 |
+| Npp of the clock receiver (`xclock.xreceiver.npp`) | +clock_offset_mv | the shift of the clock run that gives duty_per_mv_ps |
+
+A slicer with offset o thus trips o higher, as the model's slicer with offset_j = o does, and the clock receiver moves phi_odd by duty_per_mv_ps x clock_offset_mv, as the model's odd sampling instant does. Every value is read back from the device after the `alter` and must match, so a path that ngspice does not resolve fails the run. The offset testbench must split a slicer's offset between its pair the same way.
+
+The lane's trims and threshold codes are those that the logic found on the model with the same offsets, so the transistor lane checks the trims of the model's calibration on the transistor slicers.
+
 ### Figures of bench lane
 
 | Figure | Meaning |
@@ -80,18 +94,23 @@ The demux's dynamic nodes and the clock path's MOS capacitors leave no operating
 | aggressors | aggressors switching during the run |
 | trained | 1 when lane 0's thresholds and trims come from the training on the model and the delay and skew codes from its eye scan |
 | aggressor_phase_ps | common phase of the aggressors |
-| lane0_threshold_code_*, lane0_trim_bits_* | the codes that the transistor lane uses |
+| threshold_code_lane_*, trim_bits_lane_*, trim_code_lane_* | the codes that the transistor lane uses |
+| lane_offset_eh_mv to lane_offset_ol_mv, lane_clock_offset_mv | the named offsets that the transistor lane carries |
+| lane_trims_as_named | 1 when lane 0 trained alone got the trims of lane 0 in the 16-lane run |
 | energy_pj_per_bit | the module's energy, (16 (P_txd + P_lane) + P_clk + P_txc) / (16 x 16 Gb/s), over the compared words |
 | energy_one_lane_pj_per_bit | the same with the whole clock path and clock transmitter charged to one lane |
 | margin_mv | least sampling margin of the transistor lane: slicer input less the DAC output of the slicer that the previous sent bit selects, signed by the sent bit, at each falling edge of phi_even and phi_odd at the slicers plus aperture_ps, over the compared words |
-| margin_model_mv | the same from `babrx-model lane` on the same bits, codes, aggressor phase and span |
+| margin_model_mv | the same from `babrx-model lane` on the same bits, codes, aggressor phase and span, with lane 0's named seeds |
+| margin_model_with_offset_mv | the model's margin with each slicer's trip point (slicer_offset_mv, its named offset and its trim) taken off as well |
 | margin_error_pct | abs(margin_model_mv - margin_mv) / margin_mv x 100 |
 | slicer_errors | samples on the wrong side of the selected threshold in the transistor waveform |
 | devices | transistors in the lane run, replica loads included |
 
 Bench `model` prints the parameter keys above, the self-checks, the eye figures of the model (eye_height_mv, eye_height_in_step_mv, eye_height_dfe_off_mv, launch_skew_tolerance_ps, delay_code, skew_code, worst_aggressor_phase_ps), training_time_us and the run it came from, the lanes done and failed and the PRBS check errors of both training runs, lane5_cal_fail, and lane 0's codes. Both benches print their CPU time by part.
 
-The margin leaves out the slicer's own offset and trim, which the waveform does not show. The transistor lane runs without mismatch, so its zero errors say nothing yet about the named seeds. A run of 128 to 136 bits proves no low error rate, and ngspice's devices are silent in transient.
+Both margins of model_agreement are the slicer input less the selected DAC output, and neither includes the trip point of the slicer (its own offset, its named offset and its trim), which the transistor waveform does not show. The named seeds enter both sides in the same two ways. The threshold codes, which the training chose to centre each offset slicer, are the same on both sides, and the clock receiver's offset moves the odd sampling instant, through the transistor clock path on one side and through duty_per_mv_ps on the other. The trip points themselves are checked by the bit errors of the transistor lane, and on the model by margin_model_with_offset_mv and model_errors.
+
+A run of 128 to 136 bits proves no low error rate, and ngspice's devices are silent in transient.
 
 ## Results
 

@@ -173,7 +173,7 @@ The rest of a lane (about 380 cells) is its code registers with their write sele
 
 tb/ closes the Verilated babrx_logic around one LaneModel a lane. In every clk_word cycle each lane's model decides 8 bits under the lane's current control outputs, and the word is captured on the next rising edge of clk_word. clk_core rises with every fourth rising edge of clk_word. The same code builds two programs:
 
-- `babrx-train PARAMS --delay-code N --skew-code N [--extra-offset LANE:SLICER:MV] [--pattern prbs7|prbs31] [--aggressor-phase PS] [--trace FILE] [--lanes N] [--odd-first] [--seed N] [--no-mismatch]` programs the registers, trains and prints training_time_us, each lane's flags and codes (threshold_code_L_S, trim_code_L_S signed, trim_bits_L_S), and the errors of a 256-cycle PRBS check of every done lane. The trace has one row for each change of a lane's codes, cal, done or fail, against link time in ns. With `--no-mismatch` the lanes carry no named seed on their slicers or clock receiver, as the transistor lane does for now. It exits 1 if a lane is still training after 100 us of link time, and 2 on a bad argument or parameter file.
+- `babrx-train PARAMS --delay-code N --skew-code N [--extra-offset LANE:SLICER:MV] [--pattern prbs7|prbs31] [--aggressor-phase PS] [--trace FILE] [--lanes N] [--odd-first] [--seed N] [--no-mismatch]` programs the registers, trains and prints training_time_us, each lane's flags and codes (threshold_code_L_S, trim_code_L_S signed, trim_bits_L_S), and the errors of a 256-cycle PRBS check of every done lane. The trace has one row for each change of a lane's codes, cal, done or fail, against link time in ns. With `--no-mismatch` the lanes carry no named seed on their slicers or clock receiver, which the tests use. It exits 1 if a lane is still training after 100 us of link time, and 2 on a bad argument or parameter file.
 - `logic-bench` is the self-checking testbench. It prints one line per check and `failures = N`.
 
 The parameter file and the codes of the testbench and of `make train` are set once, in mk/logic.mk.
@@ -193,7 +193,7 @@ The parameter file and the codes of the testbench and of `make train` are set on
 | timeout_check | check_cycles 1023 against a CHECK time-out of 4 ticks | time-out in CHECK |
 | reset | rst_n asserted while the lanes search, then a new start | outputs at their reset values during reset, then every lane done without a flag and zero errors |
 
-`make test-logic` (tb/run_tests.sh) adds known-answer tests of the modules in Icarus and tests of the two command lines. The checker must count exactly 3 errors for 3 flipped bits of PRBS7 and PRBS31, and it must not lock on random words, on zeros or on PRBS7 in PRBS31 mode. The gearbox must keep the serial order with either half first, and lose it with the wrong setting. Offset calibration must give known trims for offsets of either sign and flag saturation on either side. The search must find known centres from presets below, inside and above the span and flag an empty span. babrx-train must exit 2 on a missing or garbled parameter file or a bad option, and its training time must be the slower lane's in both orders.
+`make test-logic` (tb/run_tests.sh) adds known-answer tests of the modules in Icarus and tests of the two command lines. The checker must count exactly 3 errors for 3 flipped bits of PRBS7 and PRBS31, and it must not lock on random words, on zeros or on PRBS7 in PRBS31 mode. The gearbox must keep the serial order with either half first, and lose it with the wrong setting. Offset calibration must give known trims for offsets of either sign and flag saturation on either side. The search must find known centres from presets below, inside and above the span and flag an empty span. babrx-train must exit 2 on a missing or garbled parameter file or a bad option, and its training time must be the slower lane's in both orders. Lane 0 trained alone must get the same threshold and trim codes as lane 0 of a two-lane run, because bench lane gives the transistor lane the codes of lane 0 trained alone, and its trims must change with `--no-mismatch`.
 
 A planted fault, tests/faults/logic_cal_sign.patch, takes the trim sign from the first vote uninverted. It must make the testbench fail, and signoff checks that it does.
 
@@ -212,5 +212,5 @@ Benches `logic` and `reset` of the CI run that the README's results come from. T
 | Worst residual offset after trim, 16 lanes | 2.29 mV (lane 3 el) | logic-bench, all_lanes |
 | Unknown output bits after reset | 0 | bench reset |
 | CPU time of the testbench | 45 s | logic-bench, outside CI |
-| Unit and command-line tests | 34 passed, 0 failed | `make test-logic` |
+| Unit and command-line tests | 36 passed, 0 failed | `make test-logic`, run after the CI run with the two lane-0 tests added |
 

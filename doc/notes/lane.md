@@ -17,6 +17,7 @@ Failures met while closing the lane testbench and the block simulations of the m
 - Whole transistor lane, ss_hot and ss_cold: the clock calibration found no sample-clock edge after the source edge it started from, because the insertion delay is over 400 ps at ss. Only the phase matters to the code choice, so the script now takes the last settled edges modulo the clock period.
 - Lane runs at tt took 879 CPU seconds with a 1 ps step limit. The step limit is now 2 ps (the delay line stops at 4 ps), which moved the clock calibration's phase by 0.4 ps and cut its time steps by 37 %. The calibration runs were also cut to the parts they measure.
 - Whole transistor lane at all five corners after the start from the supplies: 1 or 2 errors at each corner, all in the third word. The clock path starts about 0.6 ns into the run and the demux pipeline needs two more words. The comparison now starts 2 ns into the run, counted in word clock edges, and every corner gives 0 errors in 128 to 152 bits.
+- Lane with the named seeds, tt and ss_hot: both runs failed after the transient, because the script compared the delvtrand that each device reads back with the value it set to 1e-9 V, while ngspice echoes six significant digits (0.00768493 against 0.007684928). The read-back is now held to 1e-5 of the value.
 - First CI run: the configuration named benches/lane.sh, which does not exist, so every lane row gave no value. The bench ran benches/lane.py from then on, and benches/link.py since it replaced it.
 
 ## Block simulations for the model
