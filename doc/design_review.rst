@@ -26,7 +26,7 @@ column.
        the loop is select plus latch D to Q.
      - Bench ``decision_loop`` prints ``capture_slack_ps`` and ``loop_slack_ps`` with real loads,
        held by the rows ``decision_capture_slack`` and ``decision_loop_slack`` at every corner.
-       The lane at every corner (row ``prbs_errors``), without mismatch so far.
+       The lane at every corner with lane 0's named seeds (row ``prbs_errors``).
    * - DR2
      - The slicer at 20 mV with full-scale trim on the weaker side takes about 66 ps at ss_cold,
        longer than a 62.5 ps evaluation phase, so the SR latch keeps the old bit.
@@ -76,8 +76,8 @@ column.
        receiver is AC coupled after its pair, which removes most of the offset's effect.
      - Bench ``clock_path`` prints ``duty_error_ps`` without and with a 12 mV offset on the pair.
        Bench ``model`` measures the odd edge's move per mV of pair offset at the slicers and applies
-       the clock receiver's named seed before its eye scan sets the skew code. The lane with
-       mismatch is not run yet (``lane_mismatch``).
+       the clock receiver's named seed before its eye scan sets the skew code. The transistor lane
+       carries that seed on the receiver's pair, held by ``prbs_errors`` and ``model_agreement``.
    * - DR8
      - String DACs and full replica clock loads make the lane 2,000 to 2,600 devices, about
        10 CPU minutes a corner.

@@ -33,14 +33,14 @@ Each leaf block is one hand-written subcircuit in `circuits/`, with the reason f
 
 ## Results
 
-Every figure below is from one run of `.ci/run` on a clean clone of the committed tree (which runs `signoff run signoff/babrx.toml`), made just before this table was written. Only documents and one comment in benches/link.py changed after that run. Figures marked schematic come from ngspice on the schematic (no layout is drawn), and those marked model come from the C++ model on parameters that the same run's block simulations measured at that corner. Limits are the specification's, or for the project's own rows the plan's budgets.
+Every figure below is from one run of `.ci/run` on a clean clone of the committed tree (which runs `signoff run signoff/babrx.toml`), made just before this table was written. Only documents and one comment in benches/link.py changed after that run, except that the transistor lane then took lane 0's named seeds. The lane rows marked "named seeds" come from `signoff sim signoff/babrx.toml lane --corner C` at each corner after that change, whose block simulations gave the same parameters as the CI run. Figures marked schematic come from ngspice on the schematic (no layout is drawn), and those marked model come from the C++ model on parameters that the same run's block simulations measured at that corner. Limits are the specification's, or for the project's own rows the plan's budgets.
 
 | Figure | Result | Limit | Source, testbench and corner |
 |---|---|---|---|
-| PRBS7 errors, transistor lane, both aggressors, trained codes | 0 in 136 bits at every corner | 0 in 127 or more | schematic, lane, every corner |
-| Codes trained by the logic on the model | yes (`trained = 1`) at every corner | yes | RTL on the model, lane, every corner |
-| Sampling margin, transistor lane and model | 52.2 and 50.9 mV at tt, 47.1 and 42.7 mV at ss_hot | | schematic and model, lane |
-| Model against transistor lane on sampling margin | 9.36 % at ss_hot, 1.48 to 8.61 % elsewhere | 20 % | model and schematic, lane, every corner |
+| PRBS7 errors, transistor lane with lane 0's named seeds, both aggressors, trained codes | 0 in 136 bits at every corner | 0 in 127 or more | schematic, lane, every corner, named seeds |
+| Codes trained by the logic on the model with the same seeds | yes (`trained = 1`) at every corner | yes | RTL on the model, lane, every corner, named seeds |
+| Sampling margin, transistor lane and model | 52.1 and 51.0 mV at tt, 43.0 and 40.0 mV at ss_hot | | schematic and model, lane, named seeds |
+| Model against transistor lane on sampling margin | 6.91 % at ss_hot, 0.88 to 5.44 % elsewhere | 20 % | model and schematic, lane, every corner, named seeds |
 | Eye height, DFE on, 1e-15, worst of 16 lanes, aggressors at their worst common phase | 57.7 mV at ss_hot, 61.7 mV at ss_cold (73.8 at tt) | 40 mV | model, bench model, ss_hot and ss_cold |
 | Eye height with the aggressors in step with the victim | 74.4 mV at ss_hot | reported | model, bench model |
 | Eye height with the DFE off | 35.1 mV at ss_hot | reported | model, bench model |
@@ -49,9 +49,9 @@ Every figure below is from one run of `.ci/run` on a clean clone of the committe
 | Lane 5 with 90 mV of extra offset on eh | fails in calibration after 1.08 us with its flag set, the other 15 lanes finish | fail flag within the 2.05 us time-out | RTL on the model, logic testbench |
 | Logic testbench checks failed | 0 of 46 | 0 | RTL on the model, logic, tt parameters |
 | Logic outputs unknown after reset | 0 | 0 | RTL in Icarus, reset |
-| Energy, module accounting (16 lanes and the shared clock path) | 0.233 pJ/bit | 0.6 (stretch 0.45) | schematic, lane, tt |
-| Energy with the whole clock path charged to one lane | 0.802 pJ/bit | reported | schematic, lane, tt |
-| Transistors in the lane run, CPU time of the bench | 1,195 and 824 s (682 to 907 s at the other corners) | plan: about 1,000 and 360 s | schematic, lane, tt |
+| Energy, module accounting (16 lanes and the shared clock path) | 0.234 pJ/bit | 0.6 (stretch 0.45) | schematic, lane, tt, named seeds |
+| Energy with the whole clock path charged to one lane | 0.802 pJ/bit | reported | schematic, lane, tt, named seeds |
+| Transistors in the lane run, CPU time of the bench | 1,195 and 870 s (722 to 862 s at the other corners) | plan: about 1,000 and 360 s | schematic, lane, tt, named seeds |
 | Trace loss at 8 GHz, pads excluded | 8.184 dB | 8.0 to 8.3 | schematic, channel, tt |
 | Far-end crosstalk at 8 GHz, each aggressor | -25.81 dB | -26.0 to -25.5 | schematic, channel, tt |
 | Shelf DC gain, zero and gain at 8 GHz | 0.750, 0.70 GHz and 0.958 at tt (zero 0.53 to 0.97 GHz over the corners) | | schematic, front_end, every corner |
@@ -68,7 +68,7 @@ Every figure below is from one run of `.ci/run` on a clean clone of the committe
 | Threshold DAC step, other three DACs connected | 2.07 to 2.35 mV, no move from the other codes | monotonic, 1 mV cross move or less | schematic, front_end, ss_hot to ff_cold |
 | Planted faults | both caught: the shelf's bypass capacitor a decade low takes the eye to 28.4 mV at ss_hot and 29.9 mV at ss_cold, and a trim sign slip in offset_cal fails 33 checks of the logic testbench | caught | model and RTL, signoff faults |
 
-The transistor lane runs without mismatch, so its zero errors say nothing yet about the named seeds, and its training run leaves them off. The model's 16 lanes carry them. A run of 136 bits proves no low error rate, and ngspice's devices are silent in transient. The eye heights are estimates that assume 0.6 ps rms RJ and 2 mV rms noise.
+The transistor lane carries lane 0's named seeds on its slicers and clock receiver, with the trims and thresholds that the logic found on the model with the same seeds. Its offsets are less than half its least margin, so its zero errors do not show that the trims null the offsets on the transistor slicers. A run of 136 bits proves no low error rate, and ngspice's devices are silent in transient. The eye heights are estimates that assume 0.6 ps rms RJ and 2 mV rms noise.
 
 ![Model eye at ss_hot](doc/plots/model_eye_ss_hot.png)
 
@@ -101,9 +101,8 @@ The project needs the `signoff` command, which is installed on the design machin
 
 ## Status
 
-The lane is closed on transistors at all five corners with codes that the logic found on the model, and the model's eye, the training time and the model's agreement with the transistor lane meet their rows. The verdict is SIGNOFF OPEN. The following are not built or not met yet, and each is in `signoff/pending`:
+The lane is closed on transistors at all five corners, with lane 0's named seeds and the codes that the logic found on the model with them, and the model's eye, the training time and the model's agreement with the transistor lane meet their rows. The verdict is SIGNOFF OPEN. The following are not built or not met yet, and each is in `signoff/pending`:
 
-- The transistor lane runs without mismatch, and its training run on the model leaves the named seeds off. The 12 mV sigma input-pair offsets of the named seeds are applied in the model's 16 lanes only.
 - The offset and threshold testbenches through the slicer, `make wireload2x`, `make datasheet`, the OpenROAD flow of the logic with the word timing, and the planted circuit fault for a specification row and the layout fault.
 - In calibration with the line low, the open signal switch of `rx_input` leaks into vref_mid and leaves the slicer input up to 5.7 mV below the code-64 threshold (ff_hot). Offset calibration trims that in as a false offset, which the threshold search takes up in the lane, but it must be mended before the offset row is judged.
 

@@ -73,17 +73,15 @@ The demux's dynamic nodes and the clock path's MOS capacitors leave no operating
 
 ### Mismatch
 
-The transistor lane carries lane 0's named seeds. The bench reads them at run time from `babrx-model mismatch` (offset_mv_0_eh to offset_mv_0_ol and clock_offset_mv) and sets them with `alter` on the devices' delvtrand before the transient.
+The transistor lane carries lane 0's named seeds. The bench reads them at run time from `babrx-model mismatch` (offset_mv_0_eh to offset_mv_0_ol and clock_offset_mv) and sets them with `alter` on the devices' delvtrand before the transient. Its trims and threshold codes are those that the logic found on the model with the same offsets.
 
-| Device | delvtrand | Effect |
+| Device | delvtrand (mV) | Effect |
 |---|---|---|
 | Nin of slicer j (`xlane.xslicer_j.nin`) | +offset_j / 2 | trip point up by offset_j / 2 |
 | Nref of slicer j (`xlane.xslicer_j.nref`) | -offset_j / 2 | trip point up by offset_j / 2 |
 | Npp of the clock receiver (`xclock.xreceiver.npp`) | +clock_offset_mv | the shift of the clock run that gives duty_per_mv_ps |
 
 A slicer with offset o thus trips o higher, as the model's slicer with offset_j = o does, and the clock receiver moves phi_odd by duty_per_mv_ps x clock_offset_mv, as the model's odd sampling instant does. Every value is read back from the device after the `alter` and must match, so a path that ngspice does not resolve fails the run. The offset testbench must split a slicer's offset between its pair the same way.
-
-The lane's trims and threshold codes are those that the logic found on the model with the same offsets, so the transistor lane checks the trims of the model's calibration on the transistor slicers.
 
 ### Figures of bench lane
 
@@ -114,7 +112,7 @@ A run of 128 to 136 bits proves no low error rate, and ngspice's devices are sil
 
 ## Results
 
-Bench `lane` of the CI run that the README's results come from, one run a corner. Every figure is from the schematic, except the training, whose codes are found by the logic on the model, and margin_model_mv, which is the model's.
+The parameter and self-check tables are from bench `lane` of the CI run that the README's results come from, one run a corner. The transistor lane table is from later runs with lane 0's named seeds, `signoff sim signoff/babrx.toml lane --corner C` at each of the five corners, one run a corner. Their block simulations gave the same parameters and self-checks as the CI run to the digits shown. Every figure is from the schematic, except the training, whose codes are found by the logic on the model, and margin_model_mv and margin_model_with_offset_mv, which are the model's.
 
 | Parameter | tt | ss_hot | ss_cold | ff_hot | ff_cold |
 |---|---|---|---|---|---|
@@ -136,19 +134,26 @@ The clock receiver's offset moves the duty cycle by 0.4 ps or less for 12 mV at 
 | clock_superposition_error_127_ps | 0.43 | 0.85 | 0.33 | 0.35 | 0.08 |
 | clock_window_spread_ps | 0.07 | 0.12 | 0.16 | 0.09 | 0.12 |
 
-| Transistor lane | tt | ss_hot | ss_cold | ff_hot | ff_cold | Row |
+| Transistor lane, named seeds | tt | ss_hot | ss_cold | ff_hot | ff_cold | Row |
 |---|---|---|---|---|---|---|
 | errors, bits | 0 in 136 | 0 in 136 | 0 in 136 | 0 in 136 | 0 in 136 | prbs_errors, prbs_bits |
 | trained | 1 | 1 | 1 | 1 | 1 | prbs_trained |
+| lane_trims_as_named | 1 | 1 | 1 | 1 | 1 | |
 | delay_code, skew_code | 105, 9 | 96, 9 | 30, 8 | 105, 10 | 30, 10 | |
-| lane 0 threshold codes eh, el, oh, ol | 63, 52, 62, 51 | 63, 51, 63, 53 | 63, 50, 63, 52 | 63, 54, 62, 54 | 61, 53, 61, 54 | |
-| lane 0 trims eh, el, oh, ol | 0, 0, 0, 0 | -1, -1, 0, -1 | 0, 0, 0, 0 | -2, -2, -2, -2 | 0, 0, 0, 0 | |
-| aggressor_phase_ps | 20.3 | 32.1 | 26.8 | 15.8 | 13.3 | |
-| margin_mv, margin_model_mv | 52.2, 50.9 | 47.1, 42.7 | 46.5, 47.2 | 58.4, 53.4 | 55.8, 57.6 | |
-| margin_error_pct | 2.44 | 9.36 | 1.48 | 8.61 | 3.29 | model_agreement, at most 20 |
-| energy_pj_per_bit, one lane | 0.233, 0.802 | 0.195, 0.667 | 0.187, 0.637 | 0.303, 1.049 | 0.288, 0.989 | energy (tt), at most 0.6 |
+| lane 0 threshold codes eh, el, oh, ol | 63, 52, 61, 52 | 63, 51, 63, 55 | 63, 50, 63, 53 | 63, 54, 60, 55 | 61, 53, 60, 53 | |
+| lane 0 trims eh, el, oh, ol | -7, -3, -4, 9 | -10, -6, -6, 8 | -8, -3, -4, 10 | -10, -6, -6, 6 | -7, -3, -4, 10 | |
+| aggressor_phase_ps | 20.7 | 31.9 | 27.7 | 15.8 | 13.4 | |
+| margin_mv, margin_model_mv | 52.1, 51.0 | 43.0, 40.0 | 46.7, 47.1 | 54.0, 56.3 | 54.7, 57.6 | |
+| margin_error_pct | 2.19 | 6.91 | 0.88 | 4.31 | 5.44 | model_agreement, at most 20 |
+| margin_model_with_offset_mv | 49.9 | 44.3 | 45.4 | 59.6 | 56.2 | |
+| model_errors, slicer_errors | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | |
+| energy_pj_per_bit, one lane | 0.234, 0.802 | 0.195, 0.667 | 0.188, 0.637 | 0.303, 1.050 | 0.288, 0.990 | energy (tt), at most 0.6 |
 | devices | 1,195 | 1,195 | 1,195 | 1,195 | 1,195 | |
-| CPU time of the bench (s) | 824 | 682 | 740 | 878 | 907 | |
+| CPU time of the bench (s) | 870 | 722 | 763 | 862 | 817 | |
+
+Lane 0's named offsets are 15.37 mV (eh), 7.36 mV (el), 9.61 mV (oh) and -17.92 mV (ol), and the clock receiver's is 6.28 mV. The trims take each offset out together with slicer_offset_mv and the calibration level's distance from the code-64 threshold, so a positive offset gets a negative trim. The CI run without the named seeds gave margins of 52.2, 47.1, 46.5, 58.4 and 55.8 mV on transistors and 2.44 to 9.36 % of disagreement. With the seeds the threshold codes move by up to 2 codes, which moves the transistor margin by up to 4.4 mV (ff_hot) and the model's by up to 2.9 mV, and the disagreement stays within 6.91 %.
+
+Each offset is less than half the least margin, so the bit errors of this run cannot tell a good trim from a missing one. The lane shows that the trained codes work on transistors with the seeds, not that the trims null the offsets on the transistor slicers, which is left to the offset testbench.
 
 The CPU time of the block simulations is 250 to 290 s a corner (clock and delay line 110 to 150 s, slicer 57 to 66 s, DAC 34 to 37 s, data path 37 to 40 s), the model 4 s and the training 12 to 16 s. The transistor lane takes the rest.
 
