@@ -54,7 +54,7 @@ After the parameter file is written, bench `model` runs:
 
 training_time_us is the slower of the two runs.
 
-Bench `lane` then trains lane 0 once more for the transistor lane. The transistor lane carries no mismatch yet, so this run trains lane 0 alone with `--no-mismatch`, which leaves the named seeds off its slicers and off the clock receiver. The 16-lane runs keep the named seeds. The aggressor phase of the transistor lane is the worst common phase that `babrx-model eye --lanes 1 --no-mismatch` names for lane 0 at the scanned codes, and that training run uses it too.
+Bench `lane` then trains lane 0 alone once more for the transistor lane, with the named seeds on its slicers and on the clock receiver as in the 16-lane run. The aggressor phase of the transistor lane is the worst common phase that `babrx-model eye --lanes 1` names for lane 0 at the scanned codes, and that training run uses it too. Lane 0 draws the same offsets and the same noise whatever the number of lanes, so its trims must equal those of lane 0 in the 16-lane run, and the bench prints whether they do (lane_trims_as_named). The threshold codes may differ where the two aggressor phases differ.
 
 ## Transistor lane
 
@@ -71,6 +71,18 @@ Bench `lane` then trains lane 0 once more for the transistor lane. The transisto
 
 The demux's dynamic nodes and the clock path's MOS capacitors leave no operating point at some corners, so the run starts from the supplies (uic). vref_mid, vref_hi, the four DAC outputs and the slicer input (the shelf's output, about 0.7 ns to settle through 9.4 kohm) start at their settled values from the parameter file, and the clock receiver's outputs at opposite rails. The far-end clock starts at mid supply, as in the clock run, so the sample clocks settle to the phases that the model was given. The comparison starts 2 ns into the run, once the clock path and the demux pipeline have settled at every corner, and covers 16 words.
 
+### Mismatch
+
+The transistor lane carries lane 0's named seeds. The bench reads them at run time from `babrx-model mismatch` (offset_mv_0_eh to offset_mv_0_ol and clock_offset_mv) and sets them with `alter` on the devices' delvtrand before the transient. Its trims and threshold codes are those that the logic found on the model with the same offsets.
+
+| Device | delvtrand (mV) | Effect |
+|---|---|---|
+| Nin of slicer j (`xlane.xslicer_j.nin`) | +offset_j / 2 | trip point up by offset_j / 2 |
+| Nref of slicer j (`xlane.xslicer_j.nref`) | -offset_j / 2 | trip point up by offset_j / 2 |
+| Npp of the clock receiver (`xclock.xreceiver.npp`) | +clock_offset_mv | the shift of the clock run that gives duty_per_mv_ps |
+
+A slicer with offset o thus trips o higher, as the model's slicer with offset_j = o does, and the clock receiver moves phi_odd by duty_per_mv_ps x clock_offset_mv, as the model's odd sampling instant does. Every value is read back from the device after the `alter` and must match, so a path that ngspice does not resolve fails the run. The offset testbench must split a slicer's offset between its pair the same way.
+
 ### Figures of bench lane
 
 | Figure | Meaning |
@@ -80,22 +92,27 @@ The demux's dynamic nodes and the clock path's MOS capacitors leave no operating
 | aggressors | aggressors switching during the run |
 | trained | 1 when lane 0's thresholds and trims come from the training on the model and the delay and skew codes from its eye scan |
 | aggressor_phase_ps | common phase of the aggressors |
-| lane0_threshold_code_*, lane0_trim_bits_* | the codes that the transistor lane uses |
+| threshold_code_lane_*, trim_bits_lane_*, trim_code_lane_* | the codes that the transistor lane uses |
+| lane_offset_eh_mv to lane_offset_ol_mv, lane_clock_offset_mv | the named offsets that the transistor lane carries |
+| lane_trims_as_named | 1 when lane 0 trained alone got the trims of lane 0 in the 16-lane run |
 | energy_pj_per_bit | the module's energy, (16 (P_txd + P_lane) + P_clk + P_txc) / (16 x 16 Gb/s), over the compared words |
 | energy_one_lane_pj_per_bit | the same with the whole clock path and clock transmitter charged to one lane |
 | margin_mv | least sampling margin of the transistor lane: slicer input less the DAC output of the slicer that the previous sent bit selects, signed by the sent bit, at each falling edge of phi_even and phi_odd at the slicers plus aperture_ps, over the compared words |
-| margin_model_mv | the same from `babrx-model lane` on the same bits, codes, aggressor phase and span |
+| margin_model_mv | the same from `babrx-model lane` on the same bits, codes, aggressor phase and span, with lane 0's named seeds |
+| margin_model_with_offset_mv | the model's margin with each slicer's trip point (slicer_offset_mv, its named offset and its trim) taken off as well |
 | margin_error_pct | abs(margin_model_mv - margin_mv) / margin_mv x 100 |
 | slicer_errors | samples on the wrong side of the selected threshold in the transistor waveform |
 | devices | transistors in the lane run, replica loads included |
 
 Bench `model` prints the parameter keys above, the self-checks, the eye figures of the model (eye_height_mv, eye_height_in_step_mv, eye_height_dfe_off_mv, launch_skew_tolerance_ps, delay_code, skew_code, worst_aggressor_phase_ps), training_time_us and the run it came from, the lanes done and failed and the PRBS check errors of both training runs, lane5_cal_fail, and lane 0's codes. Both benches print their CPU time by part.
 
-The margin leaves out the slicer's own offset and trim, which the waveform does not show. The transistor lane runs without mismatch, so its zero errors say nothing yet about the named seeds. A run of 128 to 136 bits proves no low error rate, and ngspice's devices are silent in transient.
+Both margins of model_agreement are the slicer input less the selected DAC output, and neither includes the trip point of the slicer (its own offset, its named offset and its trim), which the transistor waveform does not show. The named seeds enter both sides in the same two ways. The threshold codes, which the training chose to centre each offset slicer, are the same on both sides, and the clock receiver's offset moves the odd sampling instant, through the transistor clock path on one side and through duty_per_mv_ps on the other. The trip points themselves are checked by the bit errors of the transistor lane, and on the model by margin_model_with_offset_mv and model_errors.
+
+A run of 128 to 136 bits proves no low error rate, and ngspice's devices are silent in transient.
 
 ## Results
 
-Bench `lane` of the CI run that the README's results come from, one run a corner. Every figure is from the schematic, except the training, whose codes are found by the logic on the model, and margin_model_mv, which is the model's.
+The parameter and self-check tables are from bench `lane` of the CI run that the README's results come from, one run a corner. The transistor lane table is from later runs with lane 0's named seeds, `signoff sim signoff/babrx.toml lane --corner C` at each of the five corners, one run a corner. Their block simulations gave the same parameters and self-checks as the CI run to the digits shown. Every figure is from the schematic, except the training, whose codes are found by the logic on the model, and margin_model_mv and margin_model_with_offset_mv, which are the model's.
 
 | Parameter | tt | ss_hot | ss_cold | ff_hot | ff_cold |
 |---|---|---|---|---|---|
@@ -117,19 +134,26 @@ The clock receiver's offset moves the duty cycle by 0.4 ps or less for 12 mV at 
 | clock_superposition_error_127_ps | 0.43 | 0.85 | 0.33 | 0.35 | 0.08 |
 | clock_window_spread_ps | 0.07 | 0.12 | 0.16 | 0.09 | 0.12 |
 
-| Transistor lane | tt | ss_hot | ss_cold | ff_hot | ff_cold | Row |
+| Transistor lane, named seeds | tt | ss_hot | ss_cold | ff_hot | ff_cold | Row |
 |---|---|---|---|---|---|---|
 | errors, bits | 0 in 136 | 0 in 136 | 0 in 136 | 0 in 136 | 0 in 136 | prbs_errors, prbs_bits |
 | trained | 1 | 1 | 1 | 1 | 1 | prbs_trained |
+| lane_trims_as_named | 1 | 1 | 1 | 1 | 1 | |
 | delay_code, skew_code | 105, 9 | 96, 9 | 30, 8 | 105, 10 | 30, 10 | |
-| lane 0 threshold codes eh, el, oh, ol | 63, 52, 62, 51 | 63, 51, 63, 53 | 63, 50, 63, 52 | 63, 54, 62, 54 | 61, 53, 61, 54 | |
-| lane 0 trims eh, el, oh, ol | 0, 0, 0, 0 | -1, -1, 0, -1 | 0, 0, 0, 0 | -2, -2, -2, -2 | 0, 0, 0, 0 | |
-| aggressor_phase_ps | 20.3 | 32.1 | 26.8 | 15.8 | 13.3 | |
-| margin_mv, margin_model_mv | 52.2, 50.9 | 47.1, 42.7 | 46.5, 47.2 | 58.4, 53.4 | 55.8, 57.6 | |
-| margin_error_pct | 2.44 | 9.36 | 1.48 | 8.61 | 3.29 | model_agreement, at most 20 |
-| energy_pj_per_bit, one lane | 0.233, 0.802 | 0.195, 0.667 | 0.187, 0.637 | 0.303, 1.049 | 0.288, 0.989 | energy (tt), at most 0.6 |
+| lane 0 threshold codes eh, el, oh, ol | 63, 52, 61, 52 | 63, 51, 63, 55 | 63, 50, 63, 53 | 63, 54, 60, 55 | 61, 53, 60, 53 | |
+| lane 0 trims eh, el, oh, ol | -7, -3, -4, 9 | -10, -6, -6, 8 | -8, -3, -4, 10 | -10, -6, -6, 6 | -7, -3, -4, 10 | |
+| aggressor_phase_ps | 20.7 | 31.9 | 27.7 | 15.8 | 13.4 | |
+| margin_mv, margin_model_mv | 52.1, 51.0 | 43.0, 40.0 | 46.7, 47.1 | 54.0, 56.3 | 54.7, 57.6 | |
+| margin_error_pct | 2.19 | 6.91 | 0.88 | 4.31 | 5.44 | model_agreement, at most 20 |
+| margin_model_with_offset_mv | 49.9 | 44.3 | 45.4 | 59.6 | 56.2 | |
+| model_errors, slicer_errors | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | |
+| energy_pj_per_bit, one lane | 0.234, 0.802 | 0.195, 0.667 | 0.188, 0.637 | 0.303, 1.050 | 0.288, 0.990 | energy (tt), at most 0.6 |
 | devices | 1,195 | 1,195 | 1,195 | 1,195 | 1,195 | |
-| CPU time of the bench (s) | 824 | 682 | 740 | 878 | 907 | |
+| CPU time of the bench (s) | 870 | 722 | 763 | 862 | 817 | |
+
+Lane 0's named offsets are 15.37 mV (eh), 7.36 mV (el), 9.61 mV (oh) and -17.92 mV (ol), and the clock receiver's is 6.28 mV. The trims take each offset out together with slicer_offset_mv and the calibration level's distance from the code-64 threshold, so a positive offset gets a negative trim. The CI run without the named seeds gave margins of 52.2, 47.1, 46.5, 58.4 and 55.8 mV on transistors and 2.44 to 9.36 % of disagreement. With the seeds the threshold codes move by up to 2 codes, which moves the transistor margin by up to 4.4 mV (ff_hot) and the model's by up to 2.9 mV, and the disagreement stays within 6.91 %.
+
+Each offset is less than half the least margin, so the bit errors of this run cannot tell a good trim from a missing one. The lane shows that the trained codes work on transistors with the seeds, not that the trims null the offsets on the transistor slicers, which is left to the offset testbench.
 
 The CPU time of the block simulations is 250 to 290 s a corner (clock and delay line 110 to 150 s, slicer 57 to 66 s, DAC 34 to 37 s, data path 37 to 40 s), the model 4 s and the training 12 to 16 s. The transistor lane takes the rest.
 
