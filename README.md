@@ -29,6 +29,7 @@ Each leaf block is one hand-written subcircuit in `circuits/`, with the reason f
 | doc/model.md | lane model, statistical eye, eye scan and the parameter file |
 | doc/logic.md | receive logic, its registers, training states and testbench |
 | doc/design_review.rst | findings of the design review and what covers each |
+| doc/corners.md | block testbenches at crossings of supply, temperature and R and C beyond the locked corners, run outside CI |
 | doc/notes/ | design failures met, each with its cause and fix |
 
 ## Results

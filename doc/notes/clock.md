@@ -32,3 +32,8 @@ Failures met while designing the clock receiver, delay line, spine and lane cloc
 - clock_path_chain.sp, tt and ff_cold: the operating point failed with singular internal nodes of off MOS caps, whose drain node has no DC path. Fix: `.option rshunt=1e9` in every clock-path deck (0.7 nA a node).
 - clock_path_chain.sp, tt: with the symmetric receiver the operating point leaves the receiver outputs at mid supply and failed. Fix: `.ic` puts rx_clk at 0 and rx_clkb at vdd.
 - clock_path_chain.sp, ss_hot: the first odd lane phase after start is a period late, so counting edges from the start measured the wrong edge. Fix: the edge is followed from the input crossing after 370 ps through the delay line taps, each hop shorter than a period.
+
+## Crossed corners
+
+- clock_path and model, ss_hot and ss_cold with R at -15 % (C at -15 % or +15 %): the receiver's termination, pair loads and self-bias resistors all shrink with res_scale, so the pair's output is about two thirds of that at the locked ss corners. At ss_cold the self-biased stages stop slicing and the outputs never reach the rails, and at ss_hot each output is high for 71 ps of 125. The delay line then swallows the clock, at every code at ss_cold and from code 64 at ss_hot. Bench clock_path drives its code sweep from 50 % inverters and misses the ss_hot case. Not fixed.
+- clock_path_chain.sp, ss_hot with R and C at -15 %: eval_phase_min_ps read 73.72 ps on the fourth cycle after start, while the spacing of the delay line's rising edges was still settling. The following cycles move towards about 79 ps. Not fixed.

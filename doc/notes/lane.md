@@ -36,3 +36,4 @@ Failures met while closing the lane testbench and the block simulations of the m
 - Clock deck, tt: duty_per_mv_ps was first taken at two extra receivers on an ideal sine with 12 mV of opposite offset, as the clock_path testbench does (-0.0069 ps/mV). A run with the same shift on the receiver of the whole path gave -0.0161 ps/mV at the slicers, 2.4 times more, so the figure is not the receiver's alone. The clock deck now runs twice, the second time with the shift on the path's own receiver, and takes the move at the slicers.
 - Model bench, ss_hot: clock_window_spread_ps stayed at 0.5 ps after the longer code slots, and duty_per_mv_ps came out as -0.21 ps/mV. The clock run still drifted by 0.2 ps a period at its end, because its far-end clock started from the rails and the receiver's coupling caps had to swing from a full differential input. The clock run now starts its source at mid supply, the drift at the end is 0.02 to 0.08 ps a period, and duty_per_mv_ps is -0.0084 ps/mV. The transistor lane still starts its clock from the rails, so at the slow corners its own phases may still be moving in the compared window.
 - Clock run at ff_hot, first runs at every corner: the operating point failed at the first time point (timestep too small at the receiver's output), because the far-end pair starts balanced at mid supply and the receiver's chain has no defined state. A nodeset in place of the initial condition passed at ff_hot and failed at tt, and an unbalanced start failed in the transmitter's mux. The clock run now starts from the supplies (uic) like the lane run. At tt its settled phases moved by 0.06 ps against the run from the operating point. The lane run's far-end clock also starts at mid supply now, so both runs start alike.
+- Model bench, ss_cold at 0.735 V: the transmitter deck's operating point did not converge (singular matrix at an internal node of the 1-fin keeper Npe5 in tx_mux, with the clock at mid supply), with or without gmin stepping, so the bench gave no figure. It converges at every locked corner and at the other crossings. Not fixed.
