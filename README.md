@@ -30,6 +30,7 @@ Each leaf block is one hand-written subcircuit in `circuits/`, with the reason f
 | doc/wireload.md | every testbench with the wire loads doubled, and how each margin moves |
 | doc/logic.md | receive logic, its registers, training states and testbench |
 | doc/design_review.rst | findings of the design review and what covers each |
+| doc/corners.md | block testbenches at crossings of supply, temperature and R and C beyond the locked corners, run outside CI |
 | doc/notes/ | design failures met, each with its cause and fix |
 
 ## Results
