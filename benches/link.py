@@ -873,7 +873,10 @@ def model_and_training(runner, tools, params):
              "--aggressor-phase", eye["worst_aggressor_phase_ps"]]
     names = ["training_time_us", "lanes_done", "lanes_failed", "check_errors", "cal_fail_5"]
     named = figures(runner.tool([tools["train"], params, *codes], "training"), names + code_names(0), "babrx-train")
-    beyond = figures(runner.tool([tools["train"], params, *codes, "--extra-offset", "5:eh:90"], "training"),
+    # The stated 90 mV adds to lane 5's own eh seed (-24 mV), so the lane lies beyond the trim range at
+    # every corner. Set against the seed, it came within 3 mV of the range's end with R and C at +15 %
+    # on fast devices, and inside the range at ff_cold so crossed.
+    beyond = figures(runner.tool([tools["train"], params, *codes, "--extra-offset", "5:eh:-90"], "training"),
                      names, "babrx-train")
     return eye, named, beyond
 
