@@ -67,7 +67,10 @@ column.
        named seeds stay as drawn.
      - Logic testbench case ``lane5_offset`` (row ``logic_bench``), and the second training run of
        bench ``model`` at every corner, whose time row ``training_time`` holds when it is the
-       slower.
+       slower. In that run the 90 mV adds to lane 5's own eh seed (-24 mV), because set against it
+       the lane came within 3 mV of the trim range's end with R and C at +15 % on fast devices, and
+       inside it at ff_cold so crossed (Crossed corners). Project row ``lane5_beyond_trim`` holds
+       the lane's calibration fail flag at every corner.
    * - DR7
      - A 12 mV offset on the clock receiver's pair moves each crossing about 1.5 ps at tt and 3 ps of
        duty error a sigma at ss, against a 2 ps budget.
