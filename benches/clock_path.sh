@@ -41,15 +41,27 @@ done
 # FIGURES
 awk '
 function num(x) { return x ~ /^-?[0-9.]+([eE][-+]?[0-9]+)?$/ }
+function abs(x) { return x < 0 ? -x : x }
 function bad(what) { print "clock_path: missing or bad " what > "/dev/stderr"; failed = 1 }
 
 FILENAME ~ /chain/ && $1 == "FIGURE" {
     if (!num($3)) bad($2); else figure[$2] = $3
 }
 FILENAME ~ /chain/ && $1 == "LANE" {
-    if (!num($4) || !num($5) || !num($6) || !num($7)) { bad("lane " $2 " " $3); next }
+    if (!num($4) || !num($5) || !num($6) || !num($7) || !num($8) || !num($9)) { bad("lane " $2 " " $3); next }
     phase = $2; lane = $3
-    fall = $5 * 1e12; eval_phase = ($6 - $5) * 1e12; reset_phase = ($7 - $6) * 1e12
+    fall = $5 * 1e12
+    eval_phase = ($6 - $5) * 1e12; reset_phase = ($7 - $6) * 1e12
+    eval_next = ($8 - $7) * 1e12; reset_next = ($9 - $8) * 1e12
+
+    # two cycles in a row must agree, or the lane clock has not settled
+    if (abs(eval_next - eval_phase) > 0.5 || abs(reset_next - reset_phase) > 0.5 || abs(eval_phase + reset_phase - 125) > 0.5) {
+        printf "clock_path: lane %s %s not settled: evaluation %.2f then %.2f ps, reset %.2f then %.2f ps\n", phase, lane, eval_phase, eval_next, reset_phase, reset_next > "/dev/stderr"
+        failed = 1
+    }
+    if (eval_next < eval_phase) eval_phase = eval_next
+    if (reset_next < reset_phase) reset_phase = reset_next
+
     if (lane == 0) insertion[phase] = fall - $4 * 1e12
     if (!(phase in first_fall) || fall < first_fall[phase]) first_fall[phase] = fall
     if (!(phase in last_fall) || fall > last_fall[phase]) last_fall[phase] = fall

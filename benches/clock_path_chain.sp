@@ -50,7 +50,7 @@ Nload_offset_clkb_n load_offset_clkb offset_clkb 0 0 nmos_rvt l=20n nfin=2
 .option rshunt=1e9
 * The receiver is AC coupled and self-biased, so with no clock its outputs sit at mid supply. The operating point starts them at opposite rails instead.
 .ic v(rx_clk)=0 v(rx_clkb)={vdd} v(offset_clk)=0 v(offset_clkb)={vdd}
-.tran 1p 1050p 0 2p
+.tran 1p 2000p 0 2p
 
 .control
 alter @n.xreceiver_offset.npp[delvtrand]=0.012
@@ -58,8 +58,9 @@ run
 let half = v(vdd_clk)[0] / 2
 
 * edges
+* The receiver's coupling caps need up to 1.1 ns to settle at ss_cold with doubled wire load, so the measured edge enters after 1120 ps.
 * The insertion delay is longer than a period, so the edge is followed tap by tap, each hop shorter than a period.
-meas tran in_even when v(inp)=v(inn) rise=1 td=370p
+meas tran in_even when v(inp)=v(inn) rise=1 td=1120p
 meas tran in_odd when v(inn)=v(inp) rise=1 td=$&in_even
 meas tran even_rx when v(rx_clk)=$&half rise=1 td=$&in_even
 meas tran even_tap2 when v(xline.a2r)=$&half rise=1 td=$&even_rx
@@ -73,10 +74,10 @@ meas tran odd_tap6 when v(xline.b6r)=$&half rise=1 td=$&odd_tap4
 meas tran odd_dl when v(dl_clkb)=$&half rise=1 td=$&odd_tap6
 
 * receiver duty, late in the run once the coupling caps have settled
-meas tran rx_rise when v(rx_clk)=$&half rise=1 td=780p
+meas tran rx_rise when v(rx_clk)=$&half rise=1 td=1400p
 meas tran rx_rise_b when v(rx_clkb)=$&half rise=1 td=$&rx_rise
 meas tran rx_rise_next when v(rx_clk)=$&half rise=1 td=$&rx_rise_b
-meas tran offset_rise when v(offset_clk)=$&half rise=1 td=780p
+meas tran offset_rise when v(offset_clk)=$&half rise=1 td=1400p
 meas tran offset_rise_b when v(offset_clkb)=$&half rise=1 td=$&offset_rise
 meas tran offset_rise_next when v(offset_clk)=$&half rise=1 td=$&offset_rise_b
 let duty_error = (rx_rise_b - rx_rise - (rx_rise_next - rx_rise) / 2) * 1e12
@@ -86,138 +87,202 @@ let duty_error_per_mv = (duty_error_offset - duty_error) / 12
 echo "FIGURE duty_error_12mv_ps $&duty_error_offset"
 echo "FIGURE duty_error_per_mv_ps $&duty_error_per_mv"
 
-* lane phases
+* lane phases, two cycles a lane
 meas tran fall_even0 when v(lane_clk0)=$&half fall=1 td=$&even_dl
 meas tran rise_even0 when v(lane_clk0)=$&half rise=1 td=$&fall_even0
 meas tran next_even0 when v(lane_clk0)=$&half fall=1 td=$&rise_even0
-echo "LANE even 0 $&in_even $&fall_even0 $&rise_even0 $&next_even0"
+meas tran rise2_even0 when v(lane_clk0)=$&half rise=1 td=$&next_even0
+meas tran next2_even0 when v(lane_clk0)=$&half fall=1 td=$&rise2_even0
+echo "LANE even 0 $&in_even $&fall_even0 $&rise_even0 $&next_even0 $&rise2_even0 $&next2_even0"
 meas tran fall_even1 when v(lane_clk1)=$&half fall=1 td=$&even_dl
 meas tran rise_even1 when v(lane_clk1)=$&half rise=1 td=$&fall_even1
 meas tran next_even1 when v(lane_clk1)=$&half fall=1 td=$&rise_even1
-echo "LANE even 1 $&in_even $&fall_even1 $&rise_even1 $&next_even1"
+meas tran rise2_even1 when v(lane_clk1)=$&half rise=1 td=$&next_even1
+meas tran next2_even1 when v(lane_clk1)=$&half fall=1 td=$&rise2_even1
+echo "LANE even 1 $&in_even $&fall_even1 $&rise_even1 $&next_even1 $&rise2_even1 $&next2_even1"
 meas tran fall_even2 when v(lane_clk2)=$&half fall=1 td=$&even_dl
 meas tran rise_even2 when v(lane_clk2)=$&half rise=1 td=$&fall_even2
 meas tran next_even2 when v(lane_clk2)=$&half fall=1 td=$&rise_even2
-echo "LANE even 2 $&in_even $&fall_even2 $&rise_even2 $&next_even2"
+meas tran rise2_even2 when v(lane_clk2)=$&half rise=1 td=$&next_even2
+meas tran next2_even2 when v(lane_clk2)=$&half fall=1 td=$&rise2_even2
+echo "LANE even 2 $&in_even $&fall_even2 $&rise_even2 $&next_even2 $&rise2_even2 $&next2_even2"
 meas tran fall_even3 when v(lane_clk3)=$&half fall=1 td=$&even_dl
 meas tran rise_even3 when v(lane_clk3)=$&half rise=1 td=$&fall_even3
 meas tran next_even3 when v(lane_clk3)=$&half fall=1 td=$&rise_even3
-echo "LANE even 3 $&in_even $&fall_even3 $&rise_even3 $&next_even3"
+meas tran rise2_even3 when v(lane_clk3)=$&half rise=1 td=$&next_even3
+meas tran next2_even3 when v(lane_clk3)=$&half fall=1 td=$&rise2_even3
+echo "LANE even 3 $&in_even $&fall_even3 $&rise_even3 $&next_even3 $&rise2_even3 $&next2_even3"
 meas tran fall_even4 when v(lane_clk4)=$&half fall=1 td=$&even_dl
 meas tran rise_even4 when v(lane_clk4)=$&half rise=1 td=$&fall_even4
 meas tran next_even4 when v(lane_clk4)=$&half fall=1 td=$&rise_even4
-echo "LANE even 4 $&in_even $&fall_even4 $&rise_even4 $&next_even4"
+meas tran rise2_even4 when v(lane_clk4)=$&half rise=1 td=$&next_even4
+meas tran next2_even4 when v(lane_clk4)=$&half fall=1 td=$&rise2_even4
+echo "LANE even 4 $&in_even $&fall_even4 $&rise_even4 $&next_even4 $&rise2_even4 $&next2_even4"
 meas tran fall_even5 when v(lane_clk5)=$&half fall=1 td=$&even_dl
 meas tran rise_even5 when v(lane_clk5)=$&half rise=1 td=$&fall_even5
 meas tran next_even5 when v(lane_clk5)=$&half fall=1 td=$&rise_even5
-echo "LANE even 5 $&in_even $&fall_even5 $&rise_even5 $&next_even5"
+meas tran rise2_even5 when v(lane_clk5)=$&half rise=1 td=$&next_even5
+meas tran next2_even5 when v(lane_clk5)=$&half fall=1 td=$&rise2_even5
+echo "LANE even 5 $&in_even $&fall_even5 $&rise_even5 $&next_even5 $&rise2_even5 $&next2_even5"
 meas tran fall_even6 when v(lane_clk6)=$&half fall=1 td=$&even_dl
 meas tran rise_even6 when v(lane_clk6)=$&half rise=1 td=$&fall_even6
 meas tran next_even6 when v(lane_clk6)=$&half fall=1 td=$&rise_even6
-echo "LANE even 6 $&in_even $&fall_even6 $&rise_even6 $&next_even6"
+meas tran rise2_even6 when v(lane_clk6)=$&half rise=1 td=$&next_even6
+meas tran next2_even6 when v(lane_clk6)=$&half fall=1 td=$&rise2_even6
+echo "LANE even 6 $&in_even $&fall_even6 $&rise_even6 $&next_even6 $&rise2_even6 $&next2_even6"
 meas tran fall_even7 when v(lane_clk7)=$&half fall=1 td=$&even_dl
 meas tran rise_even7 when v(lane_clk7)=$&half rise=1 td=$&fall_even7
 meas tran next_even7 when v(lane_clk7)=$&half fall=1 td=$&rise_even7
-echo "LANE even 7 $&in_even $&fall_even7 $&rise_even7 $&next_even7"
+meas tran rise2_even7 when v(lane_clk7)=$&half rise=1 td=$&next_even7
+meas tran next2_even7 when v(lane_clk7)=$&half fall=1 td=$&rise2_even7
+echo "LANE even 7 $&in_even $&fall_even7 $&rise_even7 $&next_even7 $&rise2_even7 $&next2_even7"
 meas tran fall_even8 when v(lane_clk8)=$&half fall=1 td=$&even_dl
 meas tran rise_even8 when v(lane_clk8)=$&half rise=1 td=$&fall_even8
 meas tran next_even8 when v(lane_clk8)=$&half fall=1 td=$&rise_even8
-echo "LANE even 8 $&in_even $&fall_even8 $&rise_even8 $&next_even8"
+meas tran rise2_even8 when v(lane_clk8)=$&half rise=1 td=$&next_even8
+meas tran next2_even8 when v(lane_clk8)=$&half fall=1 td=$&rise2_even8
+echo "LANE even 8 $&in_even $&fall_even8 $&rise_even8 $&next_even8 $&rise2_even8 $&next2_even8"
 meas tran fall_even9 when v(lane_clk9)=$&half fall=1 td=$&even_dl
 meas tran rise_even9 when v(lane_clk9)=$&half rise=1 td=$&fall_even9
 meas tran next_even9 when v(lane_clk9)=$&half fall=1 td=$&rise_even9
-echo "LANE even 9 $&in_even $&fall_even9 $&rise_even9 $&next_even9"
+meas tran rise2_even9 when v(lane_clk9)=$&half rise=1 td=$&next_even9
+meas tran next2_even9 when v(lane_clk9)=$&half fall=1 td=$&rise2_even9
+echo "LANE even 9 $&in_even $&fall_even9 $&rise_even9 $&next_even9 $&rise2_even9 $&next2_even9"
 meas tran fall_even10 when v(lane_clk10)=$&half fall=1 td=$&even_dl
 meas tran rise_even10 when v(lane_clk10)=$&half rise=1 td=$&fall_even10
 meas tran next_even10 when v(lane_clk10)=$&half fall=1 td=$&rise_even10
-echo "LANE even 10 $&in_even $&fall_even10 $&rise_even10 $&next_even10"
+meas tran rise2_even10 when v(lane_clk10)=$&half rise=1 td=$&next_even10
+meas tran next2_even10 when v(lane_clk10)=$&half fall=1 td=$&rise2_even10
+echo "LANE even 10 $&in_even $&fall_even10 $&rise_even10 $&next_even10 $&rise2_even10 $&next2_even10"
 meas tran fall_even11 when v(lane_clk11)=$&half fall=1 td=$&even_dl
 meas tran rise_even11 when v(lane_clk11)=$&half rise=1 td=$&fall_even11
 meas tran next_even11 when v(lane_clk11)=$&half fall=1 td=$&rise_even11
-echo "LANE even 11 $&in_even $&fall_even11 $&rise_even11 $&next_even11"
+meas tran rise2_even11 when v(lane_clk11)=$&half rise=1 td=$&next_even11
+meas tran next2_even11 when v(lane_clk11)=$&half fall=1 td=$&rise2_even11
+echo "LANE even 11 $&in_even $&fall_even11 $&rise_even11 $&next_even11 $&rise2_even11 $&next2_even11"
 meas tran fall_even12 when v(lane_clk12)=$&half fall=1 td=$&even_dl
 meas tran rise_even12 when v(lane_clk12)=$&half rise=1 td=$&fall_even12
 meas tran next_even12 when v(lane_clk12)=$&half fall=1 td=$&rise_even12
-echo "LANE even 12 $&in_even $&fall_even12 $&rise_even12 $&next_even12"
+meas tran rise2_even12 when v(lane_clk12)=$&half rise=1 td=$&next_even12
+meas tran next2_even12 when v(lane_clk12)=$&half fall=1 td=$&rise2_even12
+echo "LANE even 12 $&in_even $&fall_even12 $&rise_even12 $&next_even12 $&rise2_even12 $&next2_even12"
 meas tran fall_even13 when v(lane_clk13)=$&half fall=1 td=$&even_dl
 meas tran rise_even13 when v(lane_clk13)=$&half rise=1 td=$&fall_even13
 meas tran next_even13 when v(lane_clk13)=$&half fall=1 td=$&rise_even13
-echo "LANE even 13 $&in_even $&fall_even13 $&rise_even13 $&next_even13"
+meas tran rise2_even13 when v(lane_clk13)=$&half rise=1 td=$&next_even13
+meas tran next2_even13 when v(lane_clk13)=$&half fall=1 td=$&rise2_even13
+echo "LANE even 13 $&in_even $&fall_even13 $&rise_even13 $&next_even13 $&rise2_even13 $&next2_even13"
 meas tran fall_even14 when v(lane_clk14)=$&half fall=1 td=$&even_dl
 meas tran rise_even14 when v(lane_clk14)=$&half rise=1 td=$&fall_even14
 meas tran next_even14 when v(lane_clk14)=$&half fall=1 td=$&rise_even14
-echo "LANE even 14 $&in_even $&fall_even14 $&rise_even14 $&next_even14"
+meas tran rise2_even14 when v(lane_clk14)=$&half rise=1 td=$&next_even14
+meas tran next2_even14 when v(lane_clk14)=$&half fall=1 td=$&rise2_even14
+echo "LANE even 14 $&in_even $&fall_even14 $&rise_even14 $&next_even14 $&rise2_even14 $&next2_even14"
 meas tran fall_even15 when v(lane_clk15)=$&half fall=1 td=$&even_dl
 meas tran rise_even15 when v(lane_clk15)=$&half rise=1 td=$&fall_even15
 meas tran next_even15 when v(lane_clk15)=$&half fall=1 td=$&rise_even15
-echo "LANE even 15 $&in_even $&fall_even15 $&rise_even15 $&next_even15"
+meas tran rise2_even15 when v(lane_clk15)=$&half rise=1 td=$&next_even15
+meas tran next2_even15 when v(lane_clk15)=$&half fall=1 td=$&rise2_even15
+echo "LANE even 15 $&in_even $&fall_even15 $&rise_even15 $&next_even15 $&rise2_even15 $&next2_even15"
 meas tran fall_odd0 when v(lane_clkb0)=$&half fall=1 td=$&odd_dl
 meas tran rise_odd0 when v(lane_clkb0)=$&half rise=1 td=$&fall_odd0
 meas tran next_odd0 when v(lane_clkb0)=$&half fall=1 td=$&rise_odd0
-echo "LANE odd 0 $&in_odd $&fall_odd0 $&rise_odd0 $&next_odd0"
+meas tran rise2_odd0 when v(lane_clkb0)=$&half rise=1 td=$&next_odd0
+meas tran next2_odd0 when v(lane_clkb0)=$&half fall=1 td=$&rise2_odd0
+echo "LANE odd 0 $&in_odd $&fall_odd0 $&rise_odd0 $&next_odd0 $&rise2_odd0 $&next2_odd0"
 meas tran fall_odd1 when v(lane_clkb1)=$&half fall=1 td=$&odd_dl
 meas tran rise_odd1 when v(lane_clkb1)=$&half rise=1 td=$&fall_odd1
 meas tran next_odd1 when v(lane_clkb1)=$&half fall=1 td=$&rise_odd1
-echo "LANE odd 1 $&in_odd $&fall_odd1 $&rise_odd1 $&next_odd1"
+meas tran rise2_odd1 when v(lane_clkb1)=$&half rise=1 td=$&next_odd1
+meas tran next2_odd1 when v(lane_clkb1)=$&half fall=1 td=$&rise2_odd1
+echo "LANE odd 1 $&in_odd $&fall_odd1 $&rise_odd1 $&next_odd1 $&rise2_odd1 $&next2_odd1"
 meas tran fall_odd2 when v(lane_clkb2)=$&half fall=1 td=$&odd_dl
 meas tran rise_odd2 when v(lane_clkb2)=$&half rise=1 td=$&fall_odd2
 meas tran next_odd2 when v(lane_clkb2)=$&half fall=1 td=$&rise_odd2
-echo "LANE odd 2 $&in_odd $&fall_odd2 $&rise_odd2 $&next_odd2"
+meas tran rise2_odd2 when v(lane_clkb2)=$&half rise=1 td=$&next_odd2
+meas tran next2_odd2 when v(lane_clkb2)=$&half fall=1 td=$&rise2_odd2
+echo "LANE odd 2 $&in_odd $&fall_odd2 $&rise_odd2 $&next_odd2 $&rise2_odd2 $&next2_odd2"
 meas tran fall_odd3 when v(lane_clkb3)=$&half fall=1 td=$&odd_dl
 meas tran rise_odd3 when v(lane_clkb3)=$&half rise=1 td=$&fall_odd3
 meas tran next_odd3 when v(lane_clkb3)=$&half fall=1 td=$&rise_odd3
-echo "LANE odd 3 $&in_odd $&fall_odd3 $&rise_odd3 $&next_odd3"
+meas tran rise2_odd3 when v(lane_clkb3)=$&half rise=1 td=$&next_odd3
+meas tran next2_odd3 when v(lane_clkb3)=$&half fall=1 td=$&rise2_odd3
+echo "LANE odd 3 $&in_odd $&fall_odd3 $&rise_odd3 $&next_odd3 $&rise2_odd3 $&next2_odd3"
 meas tran fall_odd4 when v(lane_clkb4)=$&half fall=1 td=$&odd_dl
 meas tran rise_odd4 when v(lane_clkb4)=$&half rise=1 td=$&fall_odd4
 meas tran next_odd4 when v(lane_clkb4)=$&half fall=1 td=$&rise_odd4
-echo "LANE odd 4 $&in_odd $&fall_odd4 $&rise_odd4 $&next_odd4"
+meas tran rise2_odd4 when v(lane_clkb4)=$&half rise=1 td=$&next_odd4
+meas tran next2_odd4 when v(lane_clkb4)=$&half fall=1 td=$&rise2_odd4
+echo "LANE odd 4 $&in_odd $&fall_odd4 $&rise_odd4 $&next_odd4 $&rise2_odd4 $&next2_odd4"
 meas tran fall_odd5 when v(lane_clkb5)=$&half fall=1 td=$&odd_dl
 meas tran rise_odd5 when v(lane_clkb5)=$&half rise=1 td=$&fall_odd5
 meas tran next_odd5 when v(lane_clkb5)=$&half fall=1 td=$&rise_odd5
-echo "LANE odd 5 $&in_odd $&fall_odd5 $&rise_odd5 $&next_odd5"
+meas tran rise2_odd5 when v(lane_clkb5)=$&half rise=1 td=$&next_odd5
+meas tran next2_odd5 when v(lane_clkb5)=$&half fall=1 td=$&rise2_odd5
+echo "LANE odd 5 $&in_odd $&fall_odd5 $&rise_odd5 $&next_odd5 $&rise2_odd5 $&next2_odd5"
 meas tran fall_odd6 when v(lane_clkb6)=$&half fall=1 td=$&odd_dl
 meas tran rise_odd6 when v(lane_clkb6)=$&half rise=1 td=$&fall_odd6
 meas tran next_odd6 when v(lane_clkb6)=$&half fall=1 td=$&rise_odd6
-echo "LANE odd 6 $&in_odd $&fall_odd6 $&rise_odd6 $&next_odd6"
+meas tran rise2_odd6 when v(lane_clkb6)=$&half rise=1 td=$&next_odd6
+meas tran next2_odd6 when v(lane_clkb6)=$&half fall=1 td=$&rise2_odd6
+echo "LANE odd 6 $&in_odd $&fall_odd6 $&rise_odd6 $&next_odd6 $&rise2_odd6 $&next2_odd6"
 meas tran fall_odd7 when v(lane_clkb7)=$&half fall=1 td=$&odd_dl
 meas tran rise_odd7 when v(lane_clkb7)=$&half rise=1 td=$&fall_odd7
 meas tran next_odd7 when v(lane_clkb7)=$&half fall=1 td=$&rise_odd7
-echo "LANE odd 7 $&in_odd $&fall_odd7 $&rise_odd7 $&next_odd7"
+meas tran rise2_odd7 when v(lane_clkb7)=$&half rise=1 td=$&next_odd7
+meas tran next2_odd7 when v(lane_clkb7)=$&half fall=1 td=$&rise2_odd7
+echo "LANE odd 7 $&in_odd $&fall_odd7 $&rise_odd7 $&next_odd7 $&rise2_odd7 $&next2_odd7"
 meas tran fall_odd8 when v(lane_clkb8)=$&half fall=1 td=$&odd_dl
 meas tran rise_odd8 when v(lane_clkb8)=$&half rise=1 td=$&fall_odd8
 meas tran next_odd8 when v(lane_clkb8)=$&half fall=1 td=$&rise_odd8
-echo "LANE odd 8 $&in_odd $&fall_odd8 $&rise_odd8 $&next_odd8"
+meas tran rise2_odd8 when v(lane_clkb8)=$&half rise=1 td=$&next_odd8
+meas tran next2_odd8 when v(lane_clkb8)=$&half fall=1 td=$&rise2_odd8
+echo "LANE odd 8 $&in_odd $&fall_odd8 $&rise_odd8 $&next_odd8 $&rise2_odd8 $&next2_odd8"
 meas tran fall_odd9 when v(lane_clkb9)=$&half fall=1 td=$&odd_dl
 meas tran rise_odd9 when v(lane_clkb9)=$&half rise=1 td=$&fall_odd9
 meas tran next_odd9 when v(lane_clkb9)=$&half fall=1 td=$&rise_odd9
-echo "LANE odd 9 $&in_odd $&fall_odd9 $&rise_odd9 $&next_odd9"
+meas tran rise2_odd9 when v(lane_clkb9)=$&half rise=1 td=$&next_odd9
+meas tran next2_odd9 when v(lane_clkb9)=$&half fall=1 td=$&rise2_odd9
+echo "LANE odd 9 $&in_odd $&fall_odd9 $&rise_odd9 $&next_odd9 $&rise2_odd9 $&next2_odd9"
 meas tran fall_odd10 when v(lane_clkb10)=$&half fall=1 td=$&odd_dl
 meas tran rise_odd10 when v(lane_clkb10)=$&half rise=1 td=$&fall_odd10
 meas tran next_odd10 when v(lane_clkb10)=$&half fall=1 td=$&rise_odd10
-echo "LANE odd 10 $&in_odd $&fall_odd10 $&rise_odd10 $&next_odd10"
+meas tran rise2_odd10 when v(lane_clkb10)=$&half rise=1 td=$&next_odd10
+meas tran next2_odd10 when v(lane_clkb10)=$&half fall=1 td=$&rise2_odd10
+echo "LANE odd 10 $&in_odd $&fall_odd10 $&rise_odd10 $&next_odd10 $&rise2_odd10 $&next2_odd10"
 meas tran fall_odd11 when v(lane_clkb11)=$&half fall=1 td=$&odd_dl
 meas tran rise_odd11 when v(lane_clkb11)=$&half rise=1 td=$&fall_odd11
 meas tran next_odd11 when v(lane_clkb11)=$&half fall=1 td=$&rise_odd11
-echo "LANE odd 11 $&in_odd $&fall_odd11 $&rise_odd11 $&next_odd11"
+meas tran rise2_odd11 when v(lane_clkb11)=$&half rise=1 td=$&next_odd11
+meas tran next2_odd11 when v(lane_clkb11)=$&half fall=1 td=$&rise2_odd11
+echo "LANE odd 11 $&in_odd $&fall_odd11 $&rise_odd11 $&next_odd11 $&rise2_odd11 $&next2_odd11"
 meas tran fall_odd12 when v(lane_clkb12)=$&half fall=1 td=$&odd_dl
 meas tran rise_odd12 when v(lane_clkb12)=$&half rise=1 td=$&fall_odd12
 meas tran next_odd12 when v(lane_clkb12)=$&half fall=1 td=$&rise_odd12
-echo "LANE odd 12 $&in_odd $&fall_odd12 $&rise_odd12 $&next_odd12"
+meas tran rise2_odd12 when v(lane_clkb12)=$&half rise=1 td=$&next_odd12
+meas tran next2_odd12 when v(lane_clkb12)=$&half fall=1 td=$&rise2_odd12
+echo "LANE odd 12 $&in_odd $&fall_odd12 $&rise_odd12 $&next_odd12 $&rise2_odd12 $&next2_odd12"
 meas tran fall_odd13 when v(lane_clkb13)=$&half fall=1 td=$&odd_dl
 meas tran rise_odd13 when v(lane_clkb13)=$&half rise=1 td=$&fall_odd13
 meas tran next_odd13 when v(lane_clkb13)=$&half fall=1 td=$&rise_odd13
-echo "LANE odd 13 $&in_odd $&fall_odd13 $&rise_odd13 $&next_odd13"
+meas tran rise2_odd13 when v(lane_clkb13)=$&half rise=1 td=$&next_odd13
+meas tran next2_odd13 when v(lane_clkb13)=$&half fall=1 td=$&rise2_odd13
+echo "LANE odd 13 $&in_odd $&fall_odd13 $&rise_odd13 $&next_odd13 $&rise2_odd13 $&next2_odd13"
 meas tran fall_odd14 when v(lane_clkb14)=$&half fall=1 td=$&odd_dl
 meas tran rise_odd14 when v(lane_clkb14)=$&half rise=1 td=$&fall_odd14
 meas tran next_odd14 when v(lane_clkb14)=$&half fall=1 td=$&rise_odd14
-echo "LANE odd 14 $&in_odd $&fall_odd14 $&rise_odd14 $&next_odd14"
+meas tran rise2_odd14 when v(lane_clkb14)=$&half rise=1 td=$&next_odd14
+meas tran next2_odd14 when v(lane_clkb14)=$&half fall=1 td=$&rise2_odd14
+echo "LANE odd 14 $&in_odd $&fall_odd14 $&rise_odd14 $&next_odd14 $&rise2_odd14 $&next2_odd14"
 meas tran fall_odd15 when v(lane_clkb15)=$&half fall=1 td=$&odd_dl
 meas tran rise_odd15 when v(lane_clkb15)=$&half rise=1 td=$&fall_odd15
 meas tran next_odd15 when v(lane_clkb15)=$&half fall=1 td=$&rise_odd15
-echo "LANE odd 15 $&in_odd $&fall_odd15 $&rise_odd15 $&next_odd15"
+meas tran rise2_odd15 when v(lane_clkb15)=$&half rise=1 td=$&next_odd15
+meas tran next2_odd15 when v(lane_clkb15)=$&half fall=1 td=$&rise2_odd15
+echo "LANE odd 15 $&in_odd $&fall_odd15 $&rise_odd15 $&next_odd15 $&rise2_odd15 $&next2_odd15"
 
-* supply power over four periods
-meas tran supply_current avg i(Vclk) from=550p to=1050p
+* supply power over the last four periods
+meas tran supply_current avg i(Vclk) from=1500p to=2000p
 let clock_power = -supply_current * v(vdd_clk)[0] * 1e3
 echo "FIGURE clock_power_mw $&clock_power"
 echo "CLOCK_PATH_CHAIN_DONE"

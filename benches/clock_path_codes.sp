@@ -17,18 +17,20 @@ Ndrv4_n clkb clkb_pre 0 0 nmos_rvt l=20n nfin=4 nf=2
 
 * CODE SEQUENCE
 * Output edges are counted from the start, which holds because every input edge comes out of the line.
-* One code and skew pair every 500 ps. Each change lands 40 ps before a rising edge of clk and the slot outlasts the longest insertion, so every measured edge sees one code along the whole line.
-Vcode6 code6 0 pwl(0 0 3210p 0 3230p {vdd})
-Vcode5 code5 0 pwl(0 0 2210p 0 2230p {vdd} 3210p {vdd} 3230p 0 3710p 0 3730p {vdd})
-Vcode4 code4 0 pwl(0 0 1210p 0 1230p {vdd} 2210p {vdd} 2230p 0 2710p 0 2730p {vdd} 3210p {vdd} 3230p 0 3710p 0 3730p {vdd})
-Vcode3 code3 0 pwl(0 0 710p 0 730p {vdd} 1210p {vdd} 1230p 0 1710p 0 1730p {vdd} 2210p {vdd} 2230p 0 2710p 0 2730p {vdd} 3210p {vdd} 3230p 0 3710p 0 3730p {vdd})
-Vcode2 code2 0 pwl(0 0 710p 0 730p {vdd} 1210p {vdd} 1230p 0 1710p 0 1730p {vdd} 2210p {vdd} 2230p 0 2710p 0 2730p {vdd} 3210p {vdd} 3230p 0 3710p 0 3730p {vdd})
-Vcode1 code1 0 pwl(0 0 710p 0 730p {vdd} 1210p {vdd} 1230p 0 1710p 0 1730p {vdd} 2210p {vdd} 2230p 0 2710p 0 2730p {vdd} 3210p {vdd} 3230p 0 3710p 0 3730p {vdd})
-Vcode0 code0 0 pwl(0 0 710p 0 730p {vdd} 1210p {vdd} 1230p 0 1710p 0 1730p {vdd} 2210p {vdd} 2230p 0 2710p 0 2730p {vdd} 3210p {vdd} 3230p 0 3710p 0 3730p {vdd})
-Vskew3 skew3 0 pwl(0 {vdd} 710p {vdd} 730p 0 1210p 0 1230p {vdd} 1710p {vdd} 1730p 0 2210p 0 2230p {vdd})
-Vskew2 skew2 0 pwl(0 0 1210p 0 1230p {vdd} 2210p {vdd} 2230p 0)
-Vskew1 skew1 0 pwl(0 0 1210p 0 1230p {vdd} 2210p {vdd} 2230p 0)
-Vskew0 skew0 0 pwl(0 0 1210p 0 1230p {vdd} 2710p {vdd} 2730p 0)
+* One code and skew pair every 750 ps. Each change lands 40 ps before a rising edge of clk, and the measured edges are the next rising edges of clk and clkb, a period later.
+* The first edge after a change trails an edge that crossed the line while its caps switched. At ss_hot with doubled wire load it came out 2.6 ps late.
+* The slot outlasts the longest insertion, so every measured edge sees one code along the whole line.
+Vcode6 code6 0 pwl(0 0 4460p 0 4480p {vdd})
+Vcode5 code5 0 pwl(0 0 2960p 0 2980p {vdd} 4460p {vdd} 4480p 0 5210p 0 5230p {vdd})
+Vcode4 code4 0 pwl(0 0 1460p 0 1480p {vdd} 2960p {vdd} 2980p 0 3710p 0 3730p {vdd} 4460p {vdd} 4480p 0 5210p 0 5230p {vdd})
+Vcode3 code3 0 pwl(0 0 710p 0 730p {vdd} 1460p {vdd} 1480p 0 2210p 0 2230p {vdd} 2960p {vdd} 2980p 0 3710p 0 3730p {vdd} 4460p {vdd} 4480p 0 5210p 0 5230p {vdd})
+Vcode2 code2 0 pwl(0 0 710p 0 730p {vdd} 1460p {vdd} 1480p 0 2210p 0 2230p {vdd} 2960p {vdd} 2980p 0 3710p 0 3730p {vdd} 4460p {vdd} 4480p 0 5210p 0 5230p {vdd})
+Vcode1 code1 0 pwl(0 0 710p 0 730p {vdd} 1460p {vdd} 1480p 0 2210p 0 2230p {vdd} 2960p {vdd} 2980p 0 3710p 0 3730p {vdd} 4460p {vdd} 4480p 0 5210p 0 5230p {vdd})
+Vcode0 code0 0 pwl(0 0 710p 0 730p {vdd} 1460p {vdd} 1480p 0 2210p 0 2230p {vdd} 2960p {vdd} 2980p 0 3710p 0 3730p {vdd} 4460p {vdd} 4480p 0 5210p 0 5230p {vdd})
+Vskew3 skew3 0 pwl(0 {vdd} 710p {vdd} 730p 0 1460p 0 1480p {vdd} 2210p {vdd} 2230p 0 2960p 0 2980p {vdd})
+Vskew2 skew2 0 pwl(0 0 1460p 0 1480p {vdd} 2960p {vdd} 2980p 0)
+Vskew1 skew1 0 pwl(0 0 1460p 0 1480p {vdd} 2960p {vdd} 2980p 0)
+Vskew0 skew0 0 pwl(0 0 1460p 0 1480p {vdd} 3710p {vdd} 3730p 0)
 
 * DELAY LINE
 Xline clk clkb code6 code5 code4 code3 code2 code1 code0 skew3 skew2 skew1 skew0 clk_out clkb_out vdd 0 delay_line
@@ -42,8 +44,8 @@ Nload_clkb_out_n load_clkb_out clkb_out 0 0 nmos_rvt l=20n nfin=9 nf=2
 
 * Off MOS capacitors leave internal device nodes without a DC path, so every node gets 1 G to ground for the operating point.
 .option rshunt=1e9
-* A 2 ps step limit keeps the deck near 20 CPU seconds. Against a 1 ps limit it moves each delay by about 0.5 ps and each step by 0.05 ps or less. At 4 ps the run stops on a too-small time step at ff_hot.
-.tran 1p 4250p 0 2p
+* A 2 ps step limit keeps the deck near 30 CPU seconds. Against a 1 ps limit it moves each delay by about 0.5 ps and each step by 0.05 ps or less. At 4 ps the run stops on a too-small time step at ff_hot.
+.tran 1p 6000p 0 2p
 
 .control
 run
@@ -55,52 +57,52 @@ meas tran out_clkb0 when v(clkb_out)=$&half rise=3
 let delay_clk0 = (out_clk0 - in_clk0) * 1e12
 let delay_clkb0 = (out_clkb0 - in_clkb0) * 1e12
 echo "POINT 0 8 $&delay_clk0 $&delay_clkb0"
-meas tran in_clk1 when v(clk)=$&half rise=7
-meas tran out_clk1 when v(clk_out)=$&half rise=7
-meas tran in_clkb1 when v(clkb)=$&half rise=7
-meas tran out_clkb1 when v(clkb_out)=$&half rise=7
+meas tran in_clk1 when v(clk)=$&half rise=8
+meas tran out_clk1 when v(clk_out)=$&half rise=8
+meas tran in_clkb1 when v(clkb)=$&half rise=8
+meas tran out_clkb1 when v(clkb_out)=$&half rise=8
 let delay_clk1 = (out_clk1 - in_clk1) * 1e12
 let delay_clkb1 = (out_clkb1 - in_clkb1) * 1e12
 echo "POINT 15 0 $&delay_clk1 $&delay_clkb1"
-meas tran in_clk2 when v(clk)=$&half rise=11
-meas tran out_clk2 when v(clk_out)=$&half rise=11
-meas tran in_clkb2 when v(clkb)=$&half rise=11
-meas tran out_clkb2 when v(clkb_out)=$&half rise=11
+meas tran in_clk2 when v(clk)=$&half rise=14
+meas tran out_clk2 when v(clk_out)=$&half rise=14
+meas tran in_clkb2 when v(clkb)=$&half rise=14
+meas tran out_clkb2 when v(clkb_out)=$&half rise=14
 let delay_clk2 = (out_clk2 - in_clk2) * 1e12
 let delay_clkb2 = (out_clkb2 - in_clkb2) * 1e12
 echo "POINT 16 15 $&delay_clk2 $&delay_clkb2"
-meas tran in_clk3 when v(clk)=$&half rise=15
-meas tran out_clk3 when v(clk_out)=$&half rise=15
-meas tran in_clkb3 when v(clkb)=$&half rise=15
-meas tran out_clkb3 when v(clkb_out)=$&half rise=15
+meas tran in_clk3 when v(clk)=$&half rise=20
+meas tran out_clk3 when v(clk_out)=$&half rise=20
+meas tran in_clkb3 when v(clkb)=$&half rise=20
+meas tran out_clkb3 when v(clkb_out)=$&half rise=20
 let delay_clk3 = (out_clk3 - in_clk3) * 1e12
 let delay_clkb3 = (out_clkb3 - in_clkb3) * 1e12
 echo "POINT 31 7 $&delay_clk3 $&delay_clkb3"
-meas tran in_clk4 when v(clk)=$&half rise=19
-meas tran out_clk4 when v(clk_out)=$&half rise=19
-meas tran in_clkb4 when v(clkb)=$&half rise=19
-meas tran out_clkb4 when v(clkb_out)=$&half rise=19
+meas tran in_clk4 when v(clk)=$&half rise=26
+meas tran out_clk4 when v(clk_out)=$&half rise=26
+meas tran in_clkb4 when v(clkb)=$&half rise=26
+meas tran out_clkb4 when v(clkb_out)=$&half rise=26
 let delay_clk4 = (out_clk4 - in_clk4) * 1e12
 let delay_clkb4 = (out_clkb4 - in_clkb4) * 1e12
 echo "POINT 32 9 $&delay_clk4 $&delay_clkb4"
-meas tran in_clk5 when v(clk)=$&half rise=23
-meas tran out_clk5 when v(clk_out)=$&half rise=23
-meas tran in_clkb5 when v(clkb)=$&half rise=23
-meas tran out_clkb5 when v(clkb_out)=$&half rise=23
+meas tran in_clk5 when v(clk)=$&half rise=32
+meas tran out_clk5 when v(clk_out)=$&half rise=32
+meas tran in_clkb5 when v(clkb)=$&half rise=32
+meas tran out_clkb5 when v(clkb_out)=$&half rise=32
 let delay_clk5 = (out_clk5 - in_clk5) * 1e12
 let delay_clkb5 = (out_clkb5 - in_clkb5) * 1e12
 echo "POINT 63 8 $&delay_clk5 $&delay_clkb5"
-meas tran in_clk6 when v(clk)=$&half rise=27
-meas tran out_clk6 when v(clk_out)=$&half rise=27
-meas tran in_clkb6 when v(clkb)=$&half rise=27
-meas tran out_clkb6 when v(clkb_out)=$&half rise=27
+meas tran in_clk6 when v(clk)=$&half rise=38
+meas tran out_clk6 when v(clk_out)=$&half rise=38
+meas tran in_clkb6 when v(clkb)=$&half rise=38
+meas tran out_clkb6 when v(clkb_out)=$&half rise=38
 let delay_clk6 = (out_clk6 - in_clk6) * 1e12
 let delay_clkb6 = (out_clkb6 - in_clkb6) * 1e12
 echo "POINT 64 8 $&delay_clk6 $&delay_clkb6"
-meas tran in_clk7 when v(clk)=$&half rise=31
-meas tran out_clk7 when v(clk_out)=$&half rise=31
-meas tran in_clkb7 when v(clkb)=$&half rise=31
-meas tran out_clkb7 when v(clkb_out)=$&half rise=31
+meas tran in_clk7 when v(clk)=$&half rise=44
+meas tran out_clk7 when v(clk_out)=$&half rise=44
+meas tran in_clkb7 when v(clkb)=$&half rise=44
+meas tran out_clkb7 when v(clkb_out)=$&half rise=44
 let delay_clk7 = (out_clk7 - in_clk7) * 1e12
 let delay_clkb7 = (out_clkb7 - in_clkb7) * 1e12
 echo "POINT 127 8 $&delay_clk7 $&delay_clkb7"

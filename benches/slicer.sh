@@ -14,6 +14,7 @@ wide_iterations=7
 narrow_span=0.015
 narrow_iterations=6
 source_edge=133e-12  # second falling edge of the clock source, at its 50 % point
+source_low=63.5e-12  # low time of the clock source, corrected below
 
 fail() {
     echo "slicer: $*" >&2
@@ -67,7 +68,7 @@ read_figure() {
 clock_driver() {
     local tag=$1
     cat <<EOF
-Vck_$tag cks_$tag 0 pulse({vdd} 0 2p 12p 12p 63.5p ${period}p)
+Vck_$tag cks_$tag 0 pulse({vdd} 0 2p 12p 12p $source_low ${period}p)
 Rck_$tag cks_$tag ck1_$tag {100*res_scale}
 Nck1p_$tag ck2_$tag ck1_$tag vdd vdd pmos_lvt l=20n nfin=3 nf=1
 Nck1n_$tag ck2_$tag ck1_$tag vss vss nmos_lvt l=20n nfin=2 nf=1
@@ -118,6 +119,47 @@ Vhalf half 0 {vdd/2}
 .options cshunt=1e-17
 EOF
 }
+
+# CLOCK CALIBRATION
+# The driver's duty moves with the load on phi (1.7 ps at ss_hot with doubled wire load), so the
+# source's low time is set, by secant steps on a short deck, to give the typical rising case
+# exactly the 75 ps low phase at the clk pin that the clock path must at least give.
+calibration_deck() {
+    deck_head "* slicer clock low phase at the clk pin"
+    clock_driver cal
+    reference cal 0.15
+    echo "Vin_cal ins_cal 0 pwl(0 $(calc "0.15 - $overdrive") 100p $(calc "0.15 - $overdrive") 115p $(calc "0.15 + $overdrive"))"
+    echo "Rin_cal ins_cal in_cal {50*res_scale}"
+    echo "Xslicer_cal in_cal ref_cal phi_cal $(trim_nets 0) outp_cal outn_cal vdd vss slicer"
+    latch_load cal
+    previous cal low
+    echo ".tran 2p 275p"
+    echo ".control"
+    echo "run"
+    echo "meas tran fall_cal when v(phi_cal)=v(half) fall=2"
+    echo "meas tran rise_cal when v(phi_cal)=v(half) rise=2"
+    echo "let phase_cal = (rise_cal - fall_cal) * 1e12"
+    echo "echo phase_cal = \$&phase_cal"
+    echo "echo end_of_run"
+    echo ".endc"
+    echo ".end"
+}
+
+slope=1
+for ((step = 0; step < 4; step++)); do
+    calibration_deck > "slicer_clock_$step.sp"
+    run_deck "slicer_clock_$step.sp"
+    phase=$(read_figure "slicer_clock_$step.log" phase_cal)
+    awk "BEGIN { d = $phase - $low; exit !(d <= 0.05 && d >= -0.05) }" && break
+    if ((step > 0)); then
+        slope=$(calc "($phase - $last_phase) / (($source_low - $last_low) * 1e12)")
+        awk "BEGIN { exit !($slope > 0.5 && $slope < 2) }" || fail "low phase at the clk pin moves $slope ps a ps of source low time"
+    fi
+    last_phase=$phase
+    last_low=$source_low
+    source_low=$(calc "$source_low + ($low - $phase) / $slope * 1e-12")
+done
+awk "BEGIN { d = $phase - $low; exit !(d <= 0.05 && d >= -0.05) }" || fail "low phase at the clk pin is $phase ps after the calibration, not $low ps"
 
 # OFFSET AND APERTURE SEARCH
 # All cases are bisected together, each on its own slicer, and a case leaves the deck when
@@ -329,7 +371,7 @@ deck=slicer_delay.sp
     latch_load kick
     previous kick low
 
-    echo ".tran 2p 275p"
+    echo ".tran 2p 300p"
     echo ".control"
     echo "run"
     for tag in "${delay_tags[@]}"; do

@@ -18,14 +18,14 @@ Ncode_n1_p code_n1 code1 vdd vdd pmos_rvt l=20n nfin=1 adej={1*aj} asej={1*aj} p
 Ncode_n1_n code_n1 code1 vss vss nmos_rvt l=20n nfin=1 adej={1*aj} asej={1*aj} pdej={1*pj} psej={1*pj} ; settles the caps within a clock period of a code change
 Ncode_n0_p code_n0 code0 vdd vdd pmos_rvt l=20n nfin=1 adej={1*aj} asej={1*aj} pdej={1*pj} psej={1*pj} ; settles the caps within a clock period of a code change
 Ncode_n0_n code_n0 code0 vss vss nmos_rvt l=20n nfin=1 adej={1*aj} asej={1*aj} pdej={1*pj} psej={1*pj} ; settles the caps within a clock period of a code change
-Nskew_n3_p skew_n3 skew3 vdd vdd pmos_rvt l=20n nfin=3 adej={3*aj} asej={3*aj} pdej={3*pj} psej={3*pj} ; settles the caps within a clock period of a code change
-Nskew_n3_n skew_n3 skew3 vss vss nmos_rvt l=20n nfin=3 adej={3*aj} asej={3*aj} pdej={3*pj} psej={3*pj} ; settles the caps within a clock period of a code change
-Nskew_n2_p skew_n2 skew2 vdd vdd pmos_rvt l=20n nfin=2 adej={2*aj} asej={2*aj} pdej={2*pj} psej={2*pj} ; settles the caps within a clock period of a code change
-Nskew_n2_n skew_n2 skew2 vss vss nmos_rvt l=20n nfin=2 adej={2*aj} asej={2*aj} pdej={2*pj} psej={2*pj} ; settles the caps within a clock period of a code change
-Nskew_n1_p skew_n1 skew1 vdd vdd pmos_rvt l=20n nfin=1 adej={1*aj} asej={1*aj} pdej={1*pj} psej={1*pj} ; settles the caps within a clock period of a code change
-Nskew_n1_n skew_n1 skew1 vss vss nmos_rvt l=20n nfin=1 adej={1*aj} asej={1*aj} pdej={1*pj} psej={1*pj} ; settles the caps within a clock period of a code change
-Nskew_n0_p skew_n0 skew0 vdd vdd pmos_rvt l=20n nfin=1 adej={1*aj} asej={1*aj} pdej={1*pj} psej={1*pj} ; settles the caps within a clock period of a code change
-Nskew_n0_n skew_n0 skew0 vss vss nmos_rvt l=20n nfin=1 adej={1*aj} asej={1*aj} pdej={1*pj} psej={1*pj} ; settles the caps within a clock period of a code change
+Nskew_n3_p skew_n3 skew3 vdd vdd pmos_rvt l=20n nfin=12 adej={12*aj} asej={12*aj} pdej={12*pj} psej={12*pj} ; the skew3 caps draw their channel charge through it on every edge, and 3 fins left the clkb path 0.34 ps fast at skew code 8
+Nskew_n3_n skew_n3 skew3 vss vss nmos_rvt l=20n nfin=12 adej={12*aj} asej={12*aj} pdej={12*pj} psej={12*pj} ; the skew3 caps draw their channel charge through it on every edge, and 3 fins left the clkb path 0.34 ps fast at skew code 8
+Nskew_n2_p skew_n2 skew2 vdd vdd pmos_rvt l=20n nfin=6 adej={6*aj} asej={6*aj} pdej={6*pj} psej={6*pj} ; stiff for the same reason as Nskew_n3_p
+Nskew_n2_n skew_n2 skew2 vss vss nmos_rvt l=20n nfin=6 adej={6*aj} asej={6*aj} pdej={6*pj} psej={6*pj} ; stiff for the same reason as Nskew_n3_n
+Nskew_n1_p skew_n1 skew1 vdd vdd pmos_rvt l=20n nfin=3 adej={3*aj} asej={3*aj} pdej={3*pj} psej={3*pj} ; stiff for the same reason as Nskew_n3_p
+Nskew_n1_n skew_n1 skew1 vss vss nmos_rvt l=20n nfin=3 adej={3*aj} asej={3*aj} pdej={3*pj} psej={3*pj} ; stiff for the same reason as Nskew_n3_n
+Nskew_n0_p skew_n0 skew0 vdd vdd pmos_rvt l=20n nfin=2 adej={2*aj} asej={2*aj} pdej={2*pj} psej={2*pj} ; stiff for the same reason as Nskew_n3_p
+Nskew_n0_n skew_n0 skew0 vss vss nmos_rvt l=20n nfin=2 adej={2*aj} asej={2*aj} pdej={2*pj} psej={2*pj} ; stiff for the same reason as Nskew_n3_n
 
 * LOADED PAIRS
 * Every bit sits on both nodes of a pair, one rising and one falling, and each cap is an NMOS and a PMOS, so the clock duty stays put as the code moves.

@@ -9,7 +9,7 @@ The forwarded 8 GHz clock is terminated and squared by clock_receiver, delayed b
 | clock_receiver | inp inn clk clkb vdd vss | 50 ohm x res_scale from each leg to vss. clk is high while inp is above inn, clkb is its complement |
 | delay_line | clk clkb code6 .. code0 skew3 .. skew0 clk_out clkb_out vdd vss | both phases delayed by the code, delay rises with code. Skew code 8 leaves the phases equal, a higher code delays clkb_out |
 | clock_spine | clk clkb lane_clk0 .. lane_clk15 lane_clkb0 .. lane_clkb15 clk_word clk_core vdd vss | lane_clkN (phi_even) falls after the rising edge of clk and stays low for the evaluation phase, lane_clkbN (phi_odd) the same after clkb. clk_word is clk / 4, clk_core is clk / 16 |
-| lane_clock_load | clk clkb vdd vss | gate area of one lane's clocked devices on each phase (30 NMOS and 30 PMOS fins) |
+| lane_clock_load | clk clkb vdd vss | gate area of one lane's clocked devices on each phase (29 NMOS and 69 PMOS fins) |
 
 Code pins are logic levels. The delay line's PMOS caps sit on the code pins themselves, so the pins must be driven by logic, and a code change needs one clock period to settle.
 
@@ -33,7 +33,7 @@ Each phase runs through 7 pairs of loaded nodes with a restoring inverter after 
 | code3, code2, code1, code0 | 8, 4, 2, 1 | 5, 6, 5, 6 |
 | skew3 .. skew0 | 12, 6, 3, 1.5 | 7 |
 
-One unit is about 0.55 ps at tt. Bits 6, 5 and 4 carry more than their binary weight because a bit on an early pair moves the delay less than the same fins on a late pair. The clk path carries the skew caps fixed at code 8.
+One unit is about 0.55 ps at tt. Bits 6, 5 and 4 carry more than their binary weight because a bit on an early pair moves the delay less than the same fins on a late pair. The clk path carries the skew caps fixed at code 8, tied straight to the rails. On the clkb path the channel charge of the skew caps flows through the skew inverters on every edge, so these are sized well above what a static code needs (12, 6, 3 and 2 fins). With 3-fin inverters the clkb path was 0.34 ps faster than the clk path at skew code 8, and it is now within 0.13 ps at every corner.
 
 MOS caps were chosen over resistor-switched capacitors because their delay grows only 1.25 times from ff_cold to ss_hot, against about 2.6 times for a capacitor x cap_scale behind a switch. The line therefore needs no more than 86 ps at ss to reach 62.5 ps at ff_cold, and the step stays well under 2 ps.
 
@@ -42,42 +42,61 @@ MOS caps were chosen over resistor-switched capacitors because their delay grows
 Each phase is shaped once at the root and then buffered to the lanes, so every lane sees the same waveform.
 
 - phi_even is low from the rising edge of clk to the rising edge of clkb plus a stretch, which gives half a period plus the stretch. phi_odd is the same with the phases swapped.
-- The stretch is a 3.5 kohm resistor into 16 + 16 fins of slvt caps behind an 8-fin inverter, about 20 ps at ff and 29 ps at ss. Most of the stretch comes from the resistor and caps because that delay moves less over the corners than a gate delay.
-- A NAND2 (8-fin PMOS, 16-fin NMOS) forms each root, then a 24-fin trunk, four 24-fin branches and sixteen 16-fin lane inverters, with 2 fF on every clock net.
-- The dividers are two Johnson rings of static transmission-gate flip-flops, clocked from the spine's clk. All four states of a 2-bit Johnson ring lie on its cycle, so each divides correctly from any start. clk_word clocks the second ring.
+- The stretch is a 3.8 kohm resistor into 16 + 16 fins of slvt caps behind an 8-fin inverter. From clk to its stretched copy it is about 22 ps at ff_hot and 32 ps at ss_hot. Most of the stretch comes from the resistor and caps because that delay moves less over the corners than a gate delay.
+- A NAND2 (10-fin PMOS, 20-fin NMOS) forms each root, then a 40-fin trunk, four 28-fin branches and sixteen 18-fin lane inverters, with 2 fF on every clock net.
+- The reset phase is the short pulse of the lane clock, and each stage of the tree narrows it by the difference of its rise and fall delays. The tree is sized so that this loss stays small when the wire loads double. The stretch is set so that the evaluation phase keeps about 2 ps over 75 ps at ff_hot, where it is shortest.
+- The dividers are two Johnson rings of static transmission-gate flip-flops. The first ring is clocked from the spine's clk through a 4-fin inverter (div_clk), and an equal inverter hangs on clkb_n so that both phases see the same load. The second ring is clocked from the first ring's buffered output (core_ck, in step with clk_word), which keeps its clock gates off the first ring's state node. All four states of a 2-bit Johnson ring lie on its cycle, so each divides correctly from any start.
 
 The evaluation phase depends on the spacing of the rising edges of clk and clkb, so a skew code that corrects the receiver's duty error also evens out the two halves' evaluation phases.
 
 ## Results
 
-All figures are from the clock_path testbench (schematic), at code 0 and skew code 8 unless stated. The input is a sine of 0.12 Vpp a leg around 0.15 V behind 50 ohm, each lane clock drives a lane_clock_load, and delays run from the input crossing to the 50 % point.
+All figures are from the clock_path testbench (schematic), at code 0 and skew code 8 unless stated, with `signoff sim signoff/babrx.toml clock_path --corner CORNER -j 1` at each of the five corners (wire_scale 1). The input is a sine of 0.12 Vpp a leg around 0.15 V behind 50 ohm, each lane clock drives a lane_clock_load, and delays run from the input crossing to the 50 % point.
 
 | Figure | tt | ss_hot | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|---|
 | Delay range, code 0 to 127 (ps) | 74.8 | 85.9 | 80.9 | 69.0 | 74.4 |
 | Mean step (ps) | 0.59 | 0.68 | 0.64 | 0.54 | 0.59 |
-| Largest step at a carry (ps) | 1.44 | 1.58 | 1.50 | 1.39 | 1.48 |
-| Smallest step at a carry (ps) | 0.64 | 0.86 | 0.52 | 0.88 | 0.75 |
-| clk against clkb path at the same code (ps) | 0.47 | 0.61 | 0.68 | 0.40 | 0.35 |
-| Skew range, code 0 to 15 (ps) | 12.1 | 14.0 | 13.2 | 11.0 | 11.9 |
-| Largest skew step next to code 8 (ps) | 0.94 | 1.03 | 1.11 | 0.87 | 0.88 |
-| Receiver duty error (ps) | 0.00 | 0.00 | -0.01 | -0.01 | 0.00 |
-| Receiver duty error with 12 mV on one input device (ps) | -0.09 | 0.08 | 0.43 | -0.33 | -0.25 |
-| Evaluation phase, least of 32 lane clocks (ps) | 78.7 | 81.9 | 78.0 | 76.9 | 76.5 |
-| Reset phase, least of 32 lane clocks (ps) | 45.1 | 40.5 | 39.9 | 47.0 | 47.2 |
+| Largest step at a carry (ps) | 1.44 | 1.58 | 1.52 | 1.39 | 1.48 |
+| Smallest step at a carry (ps) | 1.09 | 0.96 | 1.25 | 0.88 | 1.03 |
+| clk against clkb path at the same code (ps) | 0.09 | 0.11 | 0.10 | 0.13 | 0.11 |
+| Skew range, code 0 to 15 (ps) | 12.3 | 14.2 | 13.4 | 11.3 | 12.2 |
+| Largest skew step next to code 8 (ps) | 0.80 | 0.97 | 0.93 | 0.87 | 0.85 |
+| Receiver duty error (ps) | -0.01 | 0.00 | 0.00 | 0.00 | 0.01 |
+| Receiver duty error with 12 mV on one input device (ps) | -0.11 | 0.08 | 0.43 | -0.30 | -0.27 |
+| Evaluation phase, least of 32 lane clocks (ps) | 79.1 | 81.8 | 81.9 | 77.7 | 77.1 |
+| Reset phase, least of 32 lane clocks (ps) | 45.8 | 43.1 | 43.0 | 47.1 | 47.8 |
 | Lane-to-lane skew (ps) | 0 | 0 | 0 | 0 | 0 |
-| Insertion delay to lane_clk0, code 0 (ps) | 292 | 412 | 398 | 214 | 232 |
-| Insertion delay to lane_clk0, code 64 (ps) | 329 | 456 | 438 | 249 | 270 |
+| Insertion delay to lane_clk0, code 0 (ps) | 293 | 413 | 395 | 215 | 233 |
+| Insertion delay to lane_clk0, code 64 (ps) | 331 | 456 | 437 | 251 | 271 |
 | clk_word period (ps) | 500 | 500 | 500 | 500 | 500 |
 | clk_core period (ps) | 2000 | 2000 | 2000 | 2000 | 2000 |
-| Clock path supply power, 16 loads (mW) | 2.04 | 1.71 | 1.63 | 2.47 | 2.50 |
+| Clock path supply power, 16 loads (mW) | 2.48 | 2.08 | 2.05 | 3.05 | 3.09 |
 
-Steps are measured at the carries of codes 15, 31 and 63 on both phases (clkb only where its skew code is unchanged) and the range at codes 0 and 127. The codes deck uses a 2 ps step limit, which moves a step by 0.05 ps or less against 1 ps. The insertion delay at code 64 adds the delay line's own code 64 against code 0 difference to the measured code 0 figure. The lane clocks are identical by construction, so the lane-to-lane skew is zero until the lanes load them differently.
+Steps are measured at the carries of codes 15, 31 and 63 on both phases (clkb only where its skew code is unchanged) and the range at codes 0 and 127. The codes deck uses a 2 ps step limit, which moves a step by 0.05 ps or less against 1 ps. The insertion delay at code 64 adds the delay line's own code 64 against code 0 difference to the measured code 0 figure. The lane clocks are identical by construction, so the lane-to-lane skew is zero until the lanes load them differently. The power is the average over the last four periods of the run, after every node has settled.
 
-The testbench takes about one CPU minute a corner.
+### Doubled wire load
+
+The same runs with `--at wire_scale=2` meet every row of the testbench at every corner (schematic).
+
+| Figure | tt | ss_hot | ss_cold | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| Evaluation phase, least of 32 lane clocks (ps) | 80.6 | 86.6 | 83.2 | 78.4 | 77.9 |
+| Reset phase, least of 32 lane clocks (ps) | 44.2 | 38.3 | 41.2 | 46.5 | 47.0 |
+| Delay range, code 0 to 127 (ps) | 75.2 | 82.9 | 80.5 | 69.3 | 74.8 |
+| Largest step at a carry (ps) | 1.49 | 1.52 | 1.52 | 1.32 | 1.42 |
+| Smallest step at a carry (ps) | 1.18 | 0.58 | 1.22 | 0.93 | 1.00 |
+| clk_word period (ps) | 500 | 500 | 500 | 500 | 500 |
+| Clock path supply power, 16 loads (mW) | 2.88 | 2.39 | 2.42 | 3.42 | 3.47 |
+
+The testbench takes about 1.5 CPU minutes a corner.
 
 ## Testbench
 
-benches/clock_path.sh runs three decks in the signoff folder and prints the figures above. clock_path_chain.sp runs the whole path at code 0 and a second receiver with 12 mV on one input device. clock_path_codes.sp steps the delay line through eight code and skew pairs, one every 500 ps, longer than the longest insertion delay. clock_path_dividers.sp runs the spine alone for 4.4 ns.
+benches/clock_path.sh runs three decks in the signoff folder and prints the figures above.
+
+- clock_path_chain.sp runs the whole path at code 0 for 2 ns, with a second receiver that carries 12 mV on one input device. The receiver's coupling caps need up to 1.1 ns to settle (ss_cold with doubled wire load), so the lane clocks are measured on the edge that enters after 1120 ps. Each lane clock is measured over two cycles, and the testbench fails if the two differ by more than 0.5 ps or a cycle is not 125 ps within 0.5 ps.
+- clock_path_codes.sp steps the delay line through eight code and skew pairs, one every 750 ps. Each pair is measured on the second rising edge after the change, because the first one trails an edge that crossed the line while its caps switched.
+- clock_path_dividers.sp runs the spine alone for 4.4 ns.
 
 Every deck sets `.option rshunt=1e9`. Off MOS caps leave internal device nodes with no DC path, and without the shunt the operating point fails at some corners.

@@ -76,11 +76,11 @@ Every figure comes from bench slicer (benches/slicer.sh), schematic, run with `s
 | kickback_in_fc, 50 ohm source (fC) | 0.35 | 0.29 | 0.30 | 0.44 | 0.45 |
 | kickback_ref_fc, 2.4 kohm source (fC) | 0.40 | 0.32 | 0.32 | 0.51 | 0.51 |
 
-Rows latch_delay (60 ps) and latch_delay_stretch (50 ps) hold at ss_hot and ss_cold. The worst case is always the rising q at ref 0.27 V, with the capacitors on the ref side, and it ends at least 35 ps before the 75 ps low phase does. The decision is taken about 3 to 6 ps after the falling clk edge, over a window of 3 to 6 ps. The search resolution is 0.47 mV for the code-0, hysteresis and LSB cases and 0.94 mV for full-scale codes.
+The table predates the calibration of phi's low phase. At ss_hot it was rerun with the calibration (`signoff sim signoff/babrx.toml slicer --corner ss_hot -j 1`), and no figure moved in its last shown digit. The other corners were not rerun. Rows latch_delay (60 ps) and latch_delay_stretch (50 ps) hold at ss_hot and ss_cold. The worst case is always the rising q at ref 0.27 V, with the capacitors on the ref side, and it ends at least 35 ps before the 75 ps low phase does. The decision is taken about 3 to 6 ps after the falling clk edge, over a window of 3 to 6 ps. The search resolution is 0.47 mV for the code-0, hysteresis and LSB cases and 0.94 mV for full-scale codes.
 
 ## How the bench measures
 
-- Phi is driven from a pulse source through 100 ohm and two lvt inverters (3/2 and 6/4 fins) with 2 fF of wire, and is 75 ps low and 50 ps high at the clk pin, within 0.5 ps.
+- Phi is driven from a pulse source through 100 ohm and two lvt inverters (3/2 and 6/4 fins) with 2 fF of wire. The driver's duty moves with the load on phi (1.7 ps at ss_hot with the wire loads doubled), so each run first sets the source's low time by secant steps on a short deck, at most four runs of it, until the typical rising case is 75 ps low at the clk pin within 0.05 ps. The other cases are then 75 ps low within 0.5 ps, and 50 ps high.
 - in is driven through 50 ohm. ref is driven through 2.4 kohm with 200 fF at the gate, as the threshold DAC presents it.
 - q is loaded by a 2-fin lvt inverter (the data input of dfe_select) and 0.15 fF. outp and outn carry 0.15 fF each.
 - Every run makes one decision and then the measured one, because the first decision after the DC state misses the charge that each reset leaves on xa, xb and the trim capacitors. The input moves between 100 and 115 ps, in the high phase before the measured edge.
