@@ -63,7 +63,7 @@ Every figure below is from one run of `.ci/run` on a clean clone of the committe
 | 1 UI loop slack, select and decision latch | 13.9 ps | 0 or more | schematic, decision_loop, ss_hot |
 | 2 UI capture slack | 34.4 ps | 0 or more | schematic, decision_loop, ss_hot |
 | Demux word outputs around the rising edge of clk_word | 56.2 ps before, 320.8 ps after | 0 or more | schematic, decision_loop, ss_hot and ff_cold |
-| Slicer evaluation phase, worst lane | 77.3 ps | 75 ps or more | schematic, clock_path, ff_hot |
+| Slicer evaluation phase, worst lane | 77.05 ps | 75 ps or more | schematic, clock_path, ff_hot |
 | Delay line range | 69.0 ps | 62.5 ps or more | schematic, clock_path, ff_cold |
 | Delay line step, largest at the measured carries | 1.58 ps | 2 ps or less | schematic, clock_path, ss_hot |
 | Threshold DAC step, other three DACs connected | 2.07 to 2.35 mV, no move from the other codes | monotonic, 1 mV cross move or less | schematic, front_end, ss_hot to ff_cold |
@@ -106,7 +106,7 @@ The lane is closed on transistors at all five corners with codes that the logic 
 
 - The transistor lane runs without mismatch, and its training run on the model leaves the named seeds off. The 12 mV sigma input-pair offsets of the named seeds are applied in the model's 16 lanes only.
 - The offset and threshold testbenches through the slicer, the full run of `make wireload2x`, `make datasheet`, the OpenROAD flow of the logic with the word timing, and the planted circuit fault for a specification row and the layout fault.
-- The reduced run of `make wireload2x` (slicer and clock_path at tt and ss_hot) finds that at ss_hot with the wire loads doubled the reset phase and the delay line's largest step miss their rows, and the slicer testbench stops on its own clock check (doc/notes/wireload.md).
+- The reduced run of `make wireload2x` (slicer and clock_path at tt and ss_hot) meets every row at both wire loads, after the mends to the clock spine, the delay line's skew inverters and the clock_path and slicer testbenches (doc/notes/wireload.md). The lane and model benches have not been rerun since, so their figures above predate the mended clock path.
 - In calibration with the line low, the open signal switch of `rx_input` leaks into vref_mid and leaves the slicer input up to 5.7 mV below the code-64 threshold (ff_hot). Offset calibration trims that in as a false offset, which the threshold search takes up in the lane, but it must be mended before the offset row is judged.
 
 The model sums isolated-bit pulses, which sets long runs of ones 4 to 7 % low against the transistor transmitter (doc/model.md). A quick synthesis of the logic gives about 33,000 cells for 16 lanes (doc/logic.md), which the flow must take.

@@ -37,7 +37,7 @@ Failures met while designing the clock receiver, delay line, spine and lane cloc
 
 `make -j1 wireload2x WIRELOAD_BENCHES="slicer clock_path" WIRELOAD_CORNERS="tt ss_hot"` found clock_path failing at ss_hot with wire_scale 2 (schematic). Reruns were `signoff sim signoff/babrx.toml clock_path --corner C --at wire_scale=2 -j 1`, with scratch decks built from the run's header and cells for the waveforms.
 
-- clk_word came out at 634.6 ps and clk_core at 2507 ps at ss_hot, 2x. The first ring's output word_a also clocked the second ring (16 fins of clock gates and an inverter) and fed clk_word's buffer, 24 fins on a 2-fin inverter. word_a moved 63 ps after the rising edge of div_clk, and the second flop's master, open while div_clk was low, had not settled when it closed, so its keeper pulled it back and the ring lost a clock. Fix: the second ring is clocked from word_an through its own inverter (core_ck), the buffer after word_a has 4 fins, and div_clk and word_ckn have 4 fins. The second flop's master now settles 23 ps before it closes at ss_hot, 2x.
+- clk_word came out at 634.6 ps and clk_core at 2507 ps at ss_hot, 2x. The first ring's output word_a also clocked the second ring (16 fins of clock gates and an inverter) and fed clk_word's buffer, 24 fins on a 2-fin inverter. word_a moved 63 ps after the rising edge of div_clk, and the second flop's master, open while div_clk was low, had not settled when it closed, so its keeper pulled it back and the ring lost a clock. Fix: the second ring is clocked from word_an through its own inverter (core_ck), the buffer after word_a has 4 fins, and div_clk and word_ckn have 4 fins. The second flop's master now settles 23 ps before it closes at ss_hot, 2x. Because the second ring now takes its clock two inverters after word_a, clk_core rises 54 ps after clk_word at ss_hot and 28 ps after at ff_cold (1x, scratch copy of clock_path_dividers.sp), against 33 and 17 ps before.
 - Evaluation and reset phase of the measured cycle added up to 120.6 ps on the even lanes and 130.9 ps on the odd ones. The testbench measured the edge that entered at 375 ps, while the receiver's coupling caps were still settling. At ss_cold with 2x the receiver needs 1.1 ns, and the old deck could not find the odd lane edges before its end. Fix: the chain deck runs for 2 ns, measures the edge that enters after 1120 ps over two cycles, and fails when the two differ by more than 0.5 ps.
 - Measured on a settled cycle, the old spine still missed reset_phase at ss_hot, 2x, with 28.6 ps (row 35 ps). The root gave a 41.5 ps reset pulse, and the trunk, branch and lane inverters, with 19 to 23 ps edges at 2x, narrowed it by 13 ps. The trunk peaked at 0.59 V and the odd lane clock at 0.51 V. Fix: trunk 24 to 40 fins, branches 24 to 28, lane inverters 16 to 18 and the root NAND 8/16 to 10/20 fins. The tree then narrowed the pulse less at ff as well, so the stretch resistor went from 3.5 to 3.8 kohm to hold the ff_hot evaluation phase at 77 ps. The reset phase at ss_hot, 2x is now 38.3 ps, and in the scratch deck the lane clock peaks at 0.63 V.
 - The odd lanes evaluated up to 3.7 ps longer than the even ones (ss_hot, 2x). The div_clk inverter loaded clk_n and nothing loaded clkb_n, and the clkb path of the delay line was 0.34 ps fast at skew code 8, because the channel charge of its skew caps flowed through 3-fin skew inverters on every edge. Fix: an equal inverter (div_match) on clkb_n and skew inverters of 12, 6, 3 and 2 fins. The phases now differ by 0.2 ps.
