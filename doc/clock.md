@@ -33,7 +33,7 @@ Each phase runs through 7 pairs of loaded nodes with a restoring inverter after 
 | code3, code2, code1, code0 | 8, 4, 2, 1 | 5, 6, 5, 6 |
 | skew3 .. skew0 | 12, 6, 3, 1.5 | 7 |
 
-One unit is about 0.55 ps at tt. Bits 6, 5 and 4 carry more than their binary weight because a bit on an early pair moves the delay less than the same fins on a late pair. The clk path carries the skew caps fixed at code 8, tied straight to the rails. On the clkb path the channel charge of the skew caps flows through the skew inverters on every edge, so these are sized well above what a static code needs (12, 6, 3 and 2 fins). With 3-fin inverters the clkb path was 0.34 ps faster than the clk path at skew code 8, and it is now within 0.13 ps at every corner.
+One unit is about 0.55 ps at tt. Bits 6, 5 and 4 carry more than their binary weight because a bit on an early pair moves the delay less than the same fins on a late pair. The clk path carries the skew caps fixed at code 8, tied straight to the rails. On the clkb path the channel charge of the skew caps flows through the skew inverters on every edge, so these are sized well above what a static code needs (12, 6, 3 and 2 fins). With 3-fin inverters the clkb path was 0.31 to 0.36 ps faster than the clk path at skew code 8 (clock_path at tt, ss_hot and ff_hot), and it is now within 0.13 ps at every corner.
 
 MOS caps were chosen over resistor-switched capacitors because their delay grows only 1.25 times from ff_cold to ss_hot, against about 2.6 times for a capacitor x cap_scale behind a switch. The line therefore needs no more than 86 ps at ss to reach 62.5 ps at ff_cold, and the step stays well under 2 ps.
 
@@ -42,7 +42,7 @@ MOS caps were chosen over resistor-switched capacitors because their delay grows
 Each phase is shaped once at the root and then buffered to the lanes, so every lane sees the same waveform.
 
 - phi_even is low from the rising edge of clk to the rising edge of clkb plus a stretch, which gives half a period plus the stretch. phi_odd is the same with the phases swapped.
-- The stretch is a 3.8 kohm resistor into 16 + 16 fins of slvt caps behind an 8-fin inverter. From clk to its stretched copy it is about 22 ps at ff_hot and 32 ps at ss_hot. Most of the stretch comes from the resistor and caps because that delay moves less over the corners than a gate delay.
+- The stretch is a 3.8 kohm resistor into 16 + 16 fins of slvt caps behind an 8-fin inverter. From clk to its stretched copy it is about 22 ps at ff_hot and 32 ps at ss_hot (a scratch copy of clock_path_chain.sp, wire_scale 1). Most of the stretch comes from the resistor and caps because that delay moves less over the corners than a gate delay.
 - A NAND2 (10-fin PMOS, 20-fin NMOS) forms each root, then a 40-fin trunk, four 28-fin branches and sixteen 18-fin lane inverters, with 2 fF on every clock net.
 - The reset phase is the short pulse of the lane clock, and each stage of the tree narrows it by the difference of its rise and fall delays. The tree is sized so that this loss stays small when the wire loads double. The stretch is set so that the evaluation phase keeps about 2 ps over 75 ps at ff_hot, where it is shortest.
 - The dividers are two Johnson rings of static transmission-gate flip-flops. The first ring is clocked from the spine's clk through a 4-fin inverter (div_clk), and an equal inverter hangs on clkb_n so that both phases see the same load. The second ring is clocked from the first ring's buffered output (core_ck, in step with clk_word), which keeps its clock gates off the first ring's state node. All four states of a 2-bit Johnson ring lie on its cycle, so each divides correctly from any start.
@@ -95,7 +95,7 @@ The testbench takes about 1.5 CPU minutes a corner.
 
 benches/clock_path.sh runs three decks in the signoff folder and prints the figures above.
 
-- clock_path_chain.sp runs the whole path at code 0 for 2 ns, with a second receiver that carries 12 mV on one input device. The receiver's coupling caps need up to 1.1 ns to settle (ss_cold with doubled wire load), so the lane clocks are measured on the edge that enters after 1120 ps. Each lane clock is measured over two cycles, and the testbench fails if the two differ by more than 0.5 ps or a cycle is not 125 ps within 0.5 ps.
+- clock_path_chain.sp runs the whole path at code 0 for 2 ns, with a second receiver that carries 12 mV on one input device. The receiver's coupling caps need up to 1.1 ns to settle (ss_cold with doubled wire load, in a scratch copy of the deck), so the lane clocks are measured on the edge that enters after 1120 ps. Each lane clock is measured over two cycles, and the testbench fails if the two differ by more than 0.5 ps or a cycle is not 125 ps within 0.5 ps.
 - clock_path_codes.sp steps the delay line through eight code and skew pairs, one every 750 ps. Each pair is measured on the second rising edge after the change, because the first one trails an edge that crossed the line while its caps switched.
 - clock_path_dividers.sp runs the spine alone for 4.4 ns.
 
