@@ -1,0 +1,514 @@
+#!/usr/bin/env python3
+import os
+import re
+import resource
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+SLICERS = ("eh", "el", "oh", "ol")
+HALF_OF = {"eh": "even", "el": "even", "oh": "odd", "ol": "odd"}
+CODES = 128
+WORKERS = 2
+
+# DAC SWEEP
+# The DAC under test is eh. The other three take the complement of its code in one sweep, and
+# their ends (0 at even codes, 127 at odd ones) in the other, so they change at every step.
+SETTINGS = ("complement", "ends")
+CODE_HOLD = 200e-12
+CODE_EDGE = 10e-12
+SWEEP_STEP = 20e-12
+SWEEP_RELTOL = 1e-5  # 1e-4 leaves the levels up to 25 uV off, about 1 % of a step
+SWEEP_CAPACITORS = ["c.xladder.chi", "c.xladder.cmid", "c.xinput.cmid"] + [f"c.xdac_{key}.cref" for key in SLICERS]
+
+# TRIP SEARCH
+# Each cluster puts four adjacent codes on the four slicers: the lowest and the third on the even
+# half, the second and the highest on the odd half.
+CLUSTERS = (0, 30, 62, 94, 124)
+PLACES = {"el": 0, "ol": 1, "eh": 2, "oh": 3}
+PERIOD = 125e-12
+SOURCE_START = 20e-12  # first falling edge of the even clock source
+PAD_CHANGE = 45e-12  # pad moves this long after each clock source edge, once the sample is taken
+PAD_EDGE = 15e-12
+MIN_ITERATIONS = 3
+MAX_ITERATIONS = 6
+SPAN = 0.001  # a search ends once every trip point lies between decisions this close
+DISORDER = 0.0003  # the input read at a sample scatters by about a tenth of this
+CONDITION = 0.012  # conditioning levels lie this far outside the cluster's refs
+EARLY_READ = 25e-12  # output difference read this long after the sample, before it saturates
+READ_AFTER = 70e-12  # decision read from the SR latch this long after the sample
+NOMINAL_SLOPE = 30.0  # early output difference per volt of input, for the first step only
+MAX_MOVE = 0.006
+MIN_MOVE = 0.0003
+MAX_STEP = 2e-12
+
+FIGURE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$", re.M)
+
+
+class BenchError(Exception):
+    pass
+
+
+def number(value, what):
+    try:
+        result = float(value)
+    except ValueError:
+        raise BenchError(f"{what}: '{value}' is not a number") from None
+    if result != result or result in (float("inf"), float("-inf")):
+        raise BenchError(f"{what}: '{value}' is not a finite number")
+    return result
+
+
+def figures(text, names, source):
+    """The named figures of a log, each exactly once and a finite number."""
+    found = {}
+    for name, value in FIGURE.findall(text):
+        found.setdefault(name, []).append(value)
+    result = {}
+    for name in names:
+        values = found.get(name, [])
+        if len(values) != 1:
+            raise BenchError(f"{source}: figure {name} found {len(values)} times")
+        result[name] = number(values[0], f"{source}: {name}")
+    return result
+
+
+def ps(seconds):
+    return f"{seconds * 1e12:.4f}p"
+
+
+def bits(code):
+    return [code >> bit & 1 for bit in reversed(range(7))]
+
+
+def other_code(setting, code):
+    return {"complement": CODES - 1 - code, "ends": (CODES - 1) * (code % 2)}[setting]
+
+
+def pad_source(vdd, level):
+    """Source level behind 50 ohm that puts the slicer input near level, through the 50 ohm
+    termination and the shelf's DC gain of 0.75 about 3/14 of vdd."""
+    centre = vdd * 3 / 14
+    return 2 * (centre + (level - centre) / 0.75)
+
+
+def nominal_ref(vdd, code):
+    return vdd * 3 / 7 * code / CODES
+
+
+# DECK PARTS
+def front_end(code_nodes):
+    """Pad, input, shelf, ladder and the four DACs wired as in rx_lane, with its wire loads."""
+    text = """
+* INPUT, SHELF AND REFERENCES
+Rpad pad_source pad {50*res_scale}
+Xpad pad 0 pad
+Vcal cal 0 0
+Xinput pad cal vref_mid in_raw vdd 0 rx_input
+Xshelf in_raw in vdd 0 rx_shelf
+Xladder vdd 0 vref_mid vref_hi vref_ladder
+"""
+    for key in SLICERS:
+        text += f"Xdac_{key} vref_hi {' '.join(code_nodes[key])} ref_{key} vdd 0 threshold_dac\n"
+    text += "\n* WIRE LOADS\n"
+    for node in ("in_raw", "in", "vref_mid", "vref_hi") + tuple(f"ref_{key}" for key in SLICERS):
+        text += f"Cw_{node} {node} 0 {{0.15f*cap_scale*wire_scale}}\n"
+    return text
+
+
+def level_source(name, node, levels):
+    """A source that holds each slot's level for CODE_HOLD, with CODE_EDGE between slots."""
+    points = [(0.0, levels[0])]
+    for slot in range(1, len(levels)):
+        if levels[slot] != levels[slot - 1]:
+            when = slot * CODE_HOLD
+            points += [(when - CODE_EDGE / 2, levels[slot - 1]), (when + CODE_EDGE / 2, levels[slot])]
+    return f"{name} {node} 0 pwl(" + " ".join(f"{ps(t)} {v:.6g}" for t, v in points) + ")\n"
+
+
+def dac_sweep_deck(prelude, vdd):
+    """DAC eh at every code, with the other three DACs at each setting in turn and the pad where
+    the slicer input meets that code's nominal level. The codes are counted in one transient, a
+    slot each, and every slot prints ref_eh and vref_mid in mV at its end as sweep_ref_SETTING_CODE
+    and sweep_mid_SETTING_CODE."""
+    slots = [(setting, code) for setting in SETTINGS for code in range(CODES)]
+    nodes = {key: [f"{key}{bit}" for bit in reversed(range(7))] for key in SLICERS}
+    text = prelude + f"\n.options klu reltol={SWEEP_RELTOL}\n\n* SUPPLY\nVdd vdd 0 {{vdd}}\n"
+    text += front_end(nodes)
+    text += "\n* PAD AND CODE SOURCES\n"
+    text += level_source("Vpad", "pad_source", [pad_source(vdd, nominal_ref(vdd, code)) for _, code in slots])
+    for bit in range(7):
+        text += level_source(f"Veh{bit}", f"eh{bit}", [vdd * (code >> bit & 1) for _, code in slots])
+        levels = [vdd * (other_code(setting, code) >> bit & 1) for setting, code in slots]
+        for key in SLICERS[1:]:
+            text += level_source(f"V{key}{bit}", f"{key}{bit}", levels)
+    # The decoupling capacitors on ref and vref_mid are made negligible so that every slot settles
+    # within a few ps. The levels are DC values, and the capacitors are in place in the trip decks.
+    text += "\n.control\n"
+    for capacitor in SWEEP_CAPACITORS:
+        text += f"alter {capacitor} capacitance=1e-18\n"
+    text += f"tran {ps(SWEEP_STEP)} {ps(len(slots) * CODE_HOLD)}\n"
+    for slot, (setting, code) in enumerate(slots):
+        when = ps((slot + 1) * CODE_HOLD - SWEEP_STEP)
+        text += (f"meas tran ref find v(ref_eh) at={when}\nmeas tran mid find v(vref_mid) at={when}\n"
+                 f"let level = 1000*ref\necho \"sweep_ref_{setting}_{code} = $&level\"\n"
+                 f"let level = 1000*mid\necho \"sweep_mid_{setting}_{code} = $&level\"\n")
+    text += "echo sweep_done\n.endc\n.end\n"
+    return text
+
+
+def sweep_levels(log):
+    """ref_eh and vref_mid in mV, per setting and code, from the log of dac_sweep_deck."""
+    if not re.search(r"^sweep_done\s*$", log, re.M):
+        raise BenchError("DAC sweep did not reach its end")
+    names = [f"sweep_{kind}_{setting}_{code}" for kind in ("ref", "mid") for setting in SETTINGS
+             for code in range(CODES)]
+    found = figures(log, names, "DAC sweep")
+    return {setting: {"ref": [found[f"sweep_ref_{setting}_{code}"] for code in range(CODES)],
+                      "mid": [found[f"sweep_mid_{setting}_{code}"] for code in range(CODES)]}
+            for setting in SETTINGS}
+
+
+def clock_driver(half, delay):
+    """A clock source behind 100 ohm and two inverters, so phi has real edges and drives both slicers."""
+    return f"""Vck_{half} ck_{half}_source 0 pulse({{vdd}} 0 {ps(delay)} 12p 12p 63.5p {ps(PERIOD)})
+Rck_{half} ck_{half}_source ck_{half} {{100*res_scale}}
+Nck1p_{half} ck2_{half} ck_{half} vdd vdd pmos_lvt l=20n nfin=3 nf=1
+Nck1n_{half} ck2_{half} ck_{half} 0 0 nmos_lvt l=20n nfin=2 nf=1
+Nck2p_{half} phi_{half} ck2_{half} vdd vdd pmos_lvt l=20n nfin=3 nf=2
+Nck2n_{half} phi_{half} ck2_{half} 0 0 nmos_lvt l=20n nfin=2 nf=2
+Cw_phi_{half} phi_{half} 0 {{2f*cap_scale*wire_scale}}
+"""
+
+
+def slicer_stage(key):
+    """Slicer at trim 0 into its SR latch, whose q drives an input of dfe_select's size."""
+    half = HALF_OF[key]
+    return f"""Xslicer_{key} in ref_{key} phi_{half} 0 0 0 0 0 0 s{key}_p s{key}_n vdd 0 slicer
+Xsr_{key} s{key}_p s{key}_n d{key} d{key}_b vdd 0 sr_latch
+Nloadp_{key} load_{key} d{key} vdd vdd pmos_slvt l=20n nfin=3
+Nloadn_{key} load_{key} d{key} 0 0 nmos_slvt l=20n nfin=3
+Cw_s{key}_p s{key}_p 0 {{0.15f*cap_scale*wire_scale}}
+Cw_s{key}_n s{key}_n 0 {{0.15f*cap_scale*wire_scale}}
+Cw_d{key} d{key} 0 {{0.15f*cap_scale*wire_scale}}
+"""
+
+
+# SAMPLE SEQUENCE
+# A slot is one sample of each half: the even sample, then the odd one 62.5 ps later. The
+# conditioning slots leave every slicer's previous decision low or high before its test, and a
+# test of the lower code of a half leaves the higher one low (and the reverse), because the two
+# codes of a half lie 2 LSB apart.
+SEQUENCE = (
+    ("low", "low"),
+    (("el", "up"), ("ol", "up")),
+    (("eh", "up"), ("oh", "up")),
+    ("high", "high"),
+    (("eh", "down"), ("oh", "down")),
+    (("el", "down"), ("ol", "down")),
+)
+
+
+def cluster_codes(first):
+    return {key: first + place for key, place in PLACES.items()}
+
+
+def trip_deck(prelude, vdd, codes, commands, low, high, options=""):
+    """Four slicers at their codes, one sample of each half per slot. commands holds the slicer
+    input level that the pad is set for at each test (slicer, direction)."""
+    code_nodes = {key: ["vdd" if bit else "0" for bit in bits(codes[key])] for key in SLICERS}
+    levels = []
+    for slot in SEQUENCE:
+        for entry in slot:
+            levels.append({"low": low, "high": high}.get(entry) if entry in ("low", "high") else commands[entry])
+    # Sample n (even at n = 2k, odd at n = 2k + 1) is taken about 20 ps after its clock source
+    # edge, and the pad moves on PAD_CHANGE after that edge.
+    points = [(0.0, pad_source(vdd, levels[0]))]
+    for n in range(1, len(levels)):
+        when = SOURCE_START + (n - 1) * PERIOD / 2 + PAD_CHANGE
+        points += [(when - PAD_EDGE / 2, pad_source(vdd, levels[n - 1])),
+                   (when + PAD_EDGE / 2, pad_source(vdd, levels[n]))]
+    stop = SOURCE_START + (len(levels) - 1) * PERIOD / 2 + READ_AFTER + 30e-12
+    text = prelude + f"\n.options klu rshunt=1e9 {options}\n"
+    text += "\n* SUPPLIES AND PAD SOURCE\nVdd vdd 0 {vdd}\nVhalf half 0 {vdd/2}\nVearly early 0 {0.8*vdd}\n"
+    text += "Vpad pad_source 0 pwl(" + " ".join(f"{ps(t)} {v:.6f}" for t, v in points) + ")\n"
+    text += front_end(code_nodes)
+    text += "\n* SAMPLE CLOCKS\n" + clock_driver("even", SOURCE_START) + clock_driver("odd", SOURCE_START + PERIOD / 2)
+    text += "\n* SLICERS AND LATCHES\n" + "".join(slicer_stage(key) for key in SLICERS)
+    # The latches start in a defined state, because with both inputs low the operating point
+    # otherwise settles them at mid supply after a long search.
+    text += ".ic " + " ".join(f"v(d{key})=0 v(d{key}_b)={{vdd}}" for key in SLICERS) + "\n"
+    text += f"\n.tran {ps(MAX_STEP)} {ps(stop)}\n.control\nrun\n"
+    for key in SLICERS:
+        text += f"meas tran ref_{key} find v(ref_{key}) at=1p\necho \"ref_level_{key} = $&ref_{key}\"\n"
+    for index, slot in enumerate(SEQUENCE):
+        for half, entry in zip(("even", "odd"), slot):
+            if entry in ("low", "high"):
+                continue
+            key, direction = entry
+            tag = f"{key}_{direction}"
+            text += (f"meas tran start_{tag} when v(phi_{half})=v(early) fall={index + 1}\n"
+                     f"meas tran at_{tag} when v(phi_{half})=v(half) fall={index + 1}\n"
+                     f"meas tran in_{tag} find v(in) at=$&start_{tag}\n"
+                     f"let early_{tag} = at_{tag} + {EARLY_READ:.4g}\n"
+                     f"meas tran p_{tag} find v(s{key}_p) at=$&early_{tag}\n"
+                     f"meas tran n_{tag} find v(s{key}_n) at=$&early_{tag}\n"
+                     f"let read_{tag} = at_{tag} + {READ_AFTER:.4g}\n"
+                     f"meas tran q_{tag} find v(d{key}) at=$&read_{tag}\n"
+                     f"let diff_{tag} = p_{tag} - n_{tag}\n"
+                     f"echo \"input_{tag} = $&in_{tag}\"\necho \"early_{tag} = $&diff_{tag}\"\n"
+                     f"echo \"latch_{tag} = $&q_{tag}\"\n")
+    text += "echo end_of_run\n.endc\n.end\n"
+    return text
+
+
+TESTS = [(key, direction) for key in SLICERS for direction in ("up", "down")]
+
+
+def trip_names():
+    return [f"ref_level_{key}" for key in SLICERS] + [f"{kind}_{key}_{direction}" for key, direction in TESTS
+                                                      for kind in ("input", "early", "latch")]
+
+
+# RUNS
+# A deck that stalls with "timestep too small" is repeated once with Gear integration. With steps
+# of up to 5 ps the trapezoidal rule stalled in about a third of the decks (trouble reported at the
+# pad), so the step is held at 2 ps, where none stalled.
+ATTEMPTS = ("", "method=gear")
+
+
+class Runner:
+    def __init__(self, workdir):
+        self.workdir = workdir
+
+    def run(self, name, build, marker):
+        """Runs the deck that build(options) returns, and gives its log."""
+        deck = self.workdir / f"{name}.sp"
+        log = self.workdir / f"{name}.log"
+        for options in ATTEMPTS:
+            deck.write_text(build(options))
+            with open(log, "w") as out:
+                code = subprocess.run(["ngspice", "-b", deck.name], cwd=self.workdir, stdout=out,
+                                      stderr=subprocess.STDOUT).returncode
+            content = log.read_text(errors="replace")
+            if "timestep too small" not in content.lower():
+                break
+        trouble = [phrase for phrase in ("timestep too small", "simulation(s) aborted", "error:",
+                                         "no such vector", "could not be simulated") if phrase in content.lower()]
+        if code != 0 or trouble or not re.search(rf"^{marker}\s*$", content, re.M):
+            tail = "\n".join(content.splitlines()[-15:])
+            raise BenchError(f"{name} did not reach its end (exit {code}, {', '.join(trouble) or 'no marker'}):\n{tail}")
+        return content
+
+
+def bracket(samples):
+    """The highest input that decided low and the lowest that decided high, or None for a side
+    with no sample. Each is an (input level, early output difference, decided high) sample."""
+    lows = [s for s in samples if not s[2]]
+    highs = [s for s in samples if s[2]]
+    return (max(lows, key=lambda s: s[0]) if lows else None,
+            min(highs, key=lambda s: s[0]) if highs else None)
+
+
+def crossing(low, high):
+    """Where the early output difference crosses zero on the line through two samples, kept
+    inside the middle four fifths of the span between them."""
+    span = high[0] - low[0]
+    weight = 0.5 if high[1] == low[1] else -low[1] / (high[1] - low[1])
+    return low[0] + span * max(0.1, min(0.9, weight))
+
+
+def next_target(samples, centre):
+    """The input level to test next: regula falsi inside the span that the decisions bracket, or
+    a step from one side toward the zero of the early output difference."""
+    if not samples:
+        return centre
+    low, high = bracket(samples)
+    if low and high:
+        return crossing(low, high)
+    last = samples[-1]
+    slope = NOMINAL_SLOPE
+    if len(samples) > 1 and samples[-2][0] != last[0]:
+        measured = (last[1] - samples[-2][1]) / (last[0] - samples[-2][0])
+        if measured > 0:
+            slope = measured
+    step = max(-MAX_MOVE, min(MAX_MOVE, -last[1] / slope))
+    if abs(step) < MIN_MOVE or (step > 0) == last[2]:
+        step = -MIN_MOVE if last[2] else MIN_MOVE
+    return last[0] + step
+
+
+def settled(samples):
+    low, high = bracket(samples)
+    return low is not None and high is not None and abs(high[0] - low[0]) <= SPAN
+
+
+def search_cluster(runner, prelude, vdd, first, offset, lift):
+    """Trip points of the four slicers in both directions. The input level is what the slicer
+    input shows just before its clock falls. Kickback lifts that level above what the pad alone
+    sets, by an amount that depends on the decisions before it, so each test's pad command is
+    corrected by the lift that its previous run showed. The first run of a cluster aims at the
+    trip point less ref (offset) and uses the lift that the cluster before left."""
+    codes = cluster_codes(first)
+    centres = {(key, direction): nominal_ref(vdd, codes[key]) + offset[(key, direction)] for key, direction in TESTS}
+    lift = dict(lift)
+    low = min(nominal_ref(vdd, code) for code in codes.values()) - CONDITION
+    high = max(nominal_ref(vdd, code) for code in codes.values()) + CONDITION
+    samples = {test: [] for test in TESTS}
+    refs = None
+    for iteration in range(MAX_ITERATIONS):
+        if iteration >= MIN_ITERATIONS and all(settled(samples[test]) for test in TESTS):
+            break
+        commands = {test: next_target(samples[test], centres[test]) - lift[test] for test in TESTS}
+        name = f"trip_{first}_{iteration}"
+        log = runner.run(name, lambda options: trip_deck(prelude, vdd, codes, commands, low, high, options),
+                         "end_of_run")
+        found = figures(log, trip_names(), name)
+        refs = {key: found[f"ref_level_{key}"] for key in SLICERS}
+        for test in TESTS:
+            tag = "_".join(test)
+            level = found[f"input_{tag}"]
+            samples[test].append((level, found[f"early_{tag}"], found[f"latch_{tag}"] > vdd / 2))
+            lift[test] = level - commands[test]
+    return codes, refs, samples, lift
+
+
+def search_chain(runner, prelude, vdd, firsts):
+    """Clusters one after another, each starting where the one before ended."""
+    offset = {test: 0.0 for test in TESTS}
+    lift = {test: 0.0 for test in TESTS}
+    results = []
+    for first in firsts:
+        codes, refs, samples, lift = search_cluster(runner, prelude, vdd, first, offset, lift)
+        for test in TESTS:
+            point, _ = trip_point(samples[test], f"code {codes[test[0]]} {test[1]}")
+            offset[test] = point - nominal_ref(vdd, codes[test[0]])
+        results.append((codes, refs, samples))
+    return results
+
+
+# FIGURES
+def trip_point(samples, what):
+    """Trip point from (input level, early output difference, decided high) samples: between the
+    highest input that decided low and the lowest that decided high, where the early difference
+    crosses zero on the line through them. Returns the point and the span between the two, which
+    is negative where the input read at the samples puts them in the wrong order."""
+    low, high = bracket(samples)
+    if not low or not high:
+        raise BenchError(f"{what}: every decision was {'high' if high else 'low'}, trip point not bracketed")
+    if low[0] - high[0] > DISORDER:
+        raise BenchError(f"{what}: a decision high at {1000 * high[0]:.3f} mV lies below one low at "
+                         f"{1000 * low[0]:.3f} mV")
+    return crossing(low, high), high[0] - low[0]
+
+
+def interpolate(points, code):
+    """Linear in code between the measured codes, held flat beyond the ends."""
+    ordered = sorted(points.items())
+    if code <= ordered[0][0]:
+        return ordered[0][1]
+    for (c0, v0), (c1, v1) in zip(ordered, ordered[1:]):
+        if code <= c1:
+            return v0 + (v1 - v0) * (code - c0) / (c1 - c0)
+    return ordered[-1][1]
+
+
+def threshold_figures(levels, trip_minus_ref):
+    """Thresholds per code about vref_mid for every setting of the other DACs, and the worst
+    figures over those settings. levels in mV from sweep_levels, trip_minus_ref in mV by code."""
+    if set(levels) != set(SETTINGS):
+        raise BenchError("DAC sweep lacks a setting of the other DACs")
+    if len(trip_minus_ref) < 2:
+        raise BenchError("trip points at fewer than two codes")
+    thresholds = {}
+    for setting, table in levels.items():
+        if len(table["ref"]) != CODES or len(table["mid"]) != CODES:
+            raise BenchError(f"DAC sweep {setting}: not {CODES} codes")
+        thresholds[setting] = [table["ref"][c] - table["mid"][c] + interpolate(trip_minus_ref, c)
+                               for c in range(CODES)]
+    steps = [(values[c + 1] - values[c], c + 1, setting) for setting, values in thresholds.items()
+             for c in range(CODES - 1)]
+    largest = max(steps, key=lambda s: s[0])
+    smallest = min(steps, key=lambda s: s[0])
+    cross = max(max(levels[s]["ref"][c] for s in SETTINGS) - min(levels[s]["ref"][c] for s in SETTINGS)
+                for c in range(CODES))
+    dac_steps = [levels[s]["ref"][c + 1] - levels[s]["ref"][c] for s in SETTINGS for c in range(CODES - 1)]
+    spread = list(trip_minus_ref.values())
+    return {
+        "range_high_mv": min(max(values) for values in thresholds.values()),
+        "range_low_mv": min(-min(values) for values in thresholds.values()),
+        "step_max_mv": largest[0],
+        "step_max_code": largest[1],
+        "step_min_mv": smallest[0],
+        "step_min_code": smallest[1],
+        "cross_shift_mv": cross,
+        "dac_step_min_mv": min(dac_steps),
+        "dac_step_max_mv": max(dac_steps),
+        "trip_ref_min_mv": min(spread),
+        "trip_ref_max_mv": max(spread),
+        "trip_ref_spread_mv": max(spread) - min(spread),
+        "code64_mv": min(values[64] for values in thresholds.values()),
+    }, thresholds
+
+
+def model_levels(levels):
+    """DAC output per code in mV for the model, the mean over the settings of the other DACs."""
+    return [sum(levels[s]["ref"][c] for s in SETTINGS) / len(SETTINGS) for c in range(CODES)]
+
+
+# MAIN
+def prelude(workdir, title):
+    (workdir / ".spiceinit").write_text(
+        "set num_threads=1\nset ng_nomodcheck\n"
+        f"osdi {os.environ.get('PDK_ROOT', '/opt/pdk')}/asap7/models/osdi/bsimcmg.osdi\n")
+    return f"{title}\n.include {os.environ['SIGNOFF_HEADER']}\n.include {os.environ['SIGNOFF_NETLIST']}\n"
+
+
+def main():
+    workdir = Path(os.environ["SIGNOFF_DIR"])
+    vdd = number(os.environ["SIGNOFF_VDD"], "SIGNOFF_VDD")
+    corner = os.environ.get("SIGNOFF_CORNER", "tt")
+    workdir.mkdir(parents=True, exist_ok=True)
+    top = prelude(workdir, f"babrx threshold bench at {corner}")
+    runner = Runner(workdir)
+
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        sweep = pool.submit(runner.run, "dac_sweep", lambda options: dac_sweep_deck(top, vdd), "sweep_done")
+        search = pool.submit(search_chain, runner, top, vdd, CLUSTERS)
+        try:
+            levels = sweep_levels(sweep.result())
+            results = search.result()
+        except BenchError as error:
+            print(f"threshold: {error}", file=sys.stderr)
+            sys.exit(1)
+
+    try:
+        trip_minus_ref, gaps, hysteresis = {}, [], []
+        for codes, refs, tests in results:
+            for key in SLICERS:
+                up, up_gap = trip_point(tests[(key, "up")], f"code {codes[key]} rising")
+                down, down_gap = trip_point(tests[(key, "down")], f"code {codes[key]} falling")
+                trip_minus_ref[codes[key]] = 1000 * ((up + down) / 2 - refs[key])
+                gaps += [up_gap, down_gap]
+                hysteresis.append(1000 * (down - up))
+        found, _ = threshold_figures(levels, trip_minus_ref)
+    except BenchError as error:
+        print(f"threshold: {error}", file=sys.stderr)
+        sys.exit(1)
+
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    for name, value in found.items():
+        print(f"{name} = {value:.4f}" if name.endswith("_mv") else f"{name} = {int(value)}")
+    print(f"search_span_max_mv = {1000 * max(gaps):.4f}")
+    print(f"search_span_min_mv = {1000 * min(gaps):.4f}")
+    print(f"hysteresis_max_mv = {max(hysteresis, key=abs):.4f}")
+    print(f"vref_mid_code64_mv = {levels['complement']['mid'][64]:.4f}")
+    for code, value in sorted(trip_minus_ref.items()):
+        print(f"trip_ref_code{code}_mv = {value:.4f}")
+    print(f"trip_codes = {len(trip_minus_ref)}")
+    print(f"cpu_seconds = {usage.ru_utime + usage.ru_stime:.1f}")
+
+
+if __name__ == "__main__":
+    main()
