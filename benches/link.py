@@ -5,6 +5,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+import threshold
+
 UI = 62.5e-12
 PERIOD = 2 * UI
 EDGE = 15e-12
@@ -516,27 +518,23 @@ echo channel_done
 
 
 # THRESHOLD DAC
+# The output of every code comes from the threshold testbench's own DAC sweep, run here on this
+# bench's cells. This deck gives the settling of a full-scale code step.
 def dac_deck(top, blocks, vdd):
-    """Ladder and DAC eh at every code, then a full-scale code step for the settling. The slicers'
-    reference gates, a fraction of a femtofarad beside the 200 fF decoupling, are left out."""
+    """Ladder and DAC eh, stepped from code 0 to 127. The slicers' reference gates, a fraction of a
+    femtofarad beside the 200 fF decoupling, are left out."""
     step_at, stop = 2e-9, 62e-9
     codes, trims = tied_codes()
     nodes = lane_nodes(codes, trims, "rx_pad", ("vdd_lane", "vdd_lane"))
     text = top + supplies() + "Xrx_pad rx_pad 0 pad\n"
     for bit in range(7):
-        nodes[f"ceh{bit}"] = f"code{bit}"
-        text += (f"Vcode{bit} code{bit} 0 dc 0 pwl(0 0 {ps(step_at - 10e-12)} 0 "
-                 f"{ps(step_at + 10e-12)} {vdd})\n")
+        nodes[f"ceh{bit}"] = "code_step"
+    text += f"Vcode code_step 0 pwl(0 0 {ps(step_at - 10e-12)} 0 {ps(step_at + 10e-12)} {vdd})\n"
     text += instance("Xfront", blocks, "rx_references", nodes) + "\n"
-    text += ".control\n"
-    previous = 0
-    for code in range(128):
-        for bit in range(7):
-            if (code ^ previous) >> bit & 1 or code == 0:
-                text += f"alter vcode{bit} dc = {vdd if code >> bit & 1 else 0}\n"
-        previous = code
-        text += f"op\nlet level = 1000*v(xfront.ref_eh)\necho \"dac_{code} = $&level\"\n"
-    text += f"""tran 20p {ps(stop)} 0 200p
+    text += f"""
+.tran 20p {ps(stop)} 0 200p
+.control
+run
 meas tran before find v(xfront.ref_eh) at={ps(step_at - 0.1e-9)}
 meas tran after find v(xfront.ref_eh) at={ps(stop)}
 let one_tau = before + 0.6321206*(after - before)
@@ -761,6 +759,7 @@ def block_simulations(runner, meas, top, blocks, vdd, root):
         runner.deck("channel", channel_deck(top, blocks), "channel_done", "data"),
         runner.deck("static", static_deck(top, blocks, vdd), "static_done", "data"),
         runner.deck("dac", dac_deck(top, blocks, vdd), "dac_done", "dac"),
+        runner.deck("dac_sweep", threshold.dac_sweep_deck(top, vdd), "sweep_done", "dac"),
     ])
 
     # LEVELS
@@ -797,8 +796,11 @@ def block_simulations(runner, meas, top, blocks, vdd, root):
                                    "--to", FEXT_START + FEXT_SPAN, "--step", STEP, "--scale", 1000)
 
     # DAC
-    dac = figures(logs["dac"], [f"dac_{code}" for code in range(128)] + ["dac_tau_ns", "dac_tau_two_ns"], "dac deck")
-    params["dac_mv"] = [dac[f"dac_{code}"] for code in range(128)]
+    dac = figures(logs["dac"], ["dac_tau_ns", "dac_tau_two_ns"], "dac deck")
+    try:
+        params["dac_mv"] = threshold.model_levels(threshold.sweep_levels(logs["dac_sweep"]))
+    except threshold.BenchError as error:
+        fail(f"dac_sweep: {error}")
     params["dac_tau_ns"] = dac["dac_tau_ns"]
     checks["dac_tau_two_ns"] = dac["dac_tau_two_ns"]
 

@@ -38,7 +38,7 @@ DISORDER = 0.0003  # the input read at a sample scatters by about a tenth of thi
 CONDITION = 0.012  # conditioning levels lie this far outside the cluster's refs
 EARLY_READ = 25e-12  # output difference read this long after the sample, before it saturates
 READ_AFTER = 70e-12  # decision read from the SR latch this long after the sample
-NOMINAL_SLOPE = 30.0  # early output difference per volt of input, for the first step only
+NOMINAL_SLOPE = 30.0  # early output difference per volt of input, until two samples give a slope
 MAX_MOVE = 0.006
 MIN_MOVE = 0.0003
 MAX_STEP = 2e-12
@@ -134,7 +134,7 @@ def dac_sweep_deck(prelude, vdd):
     and sweep_mid_SETTING_CODE."""
     slots = [(setting, code) for setting in SETTINGS for code in range(CODES)]
     nodes = {key: [f"{key}{bit}" for bit in reversed(range(7))] for key in SLICERS}
-    text = prelude + f"\n.options klu reltol={SWEEP_RELTOL}\n\n* SUPPLY\nVdd vdd 0 {{vdd}}\n"
+    text = prelude + f"\n.options klu rshunt=1e9 reltol={SWEEP_RELTOL}\n\n* SUPPLY\nVdd vdd 0 {{vdd}}\n"
     text += front_end(nodes)
     text += "\n* PAD AND CODE SOURCES\n"
     text += level_source("Vpad", "pad_source", [pad_source(vdd, nominal_ref(vdd, code)) for _, code in slots])
@@ -222,7 +222,7 @@ def trip_deck(prelude, vdd, codes, commands, low, high, options=""):
     for slot in SEQUENCE:
         for entry in slot:
             levels.append({"low": low, "high": high}.get(entry) if entry in ("low", "high") else commands[entry])
-    # Sample n (even at n = 2k, odd at n = 2k + 1) is taken about 20 ps after its clock source
+    # Sample n (even at n = 2k, odd at n = 2k + 1) is taken about 25 ps after its clock source
     # edge, and the pad moves on PAD_CHANGE after that edge.
     points = [(0.0, pad_source(vdd, levels[0]))]
     for n in range(1, len(levels)):
@@ -311,12 +311,12 @@ def bracket(samples):
             min(highs, key=lambda s: s[0]) if highs else None)
 
 
-def crossing(low, high):
+def crossing(low, high, margin=0.0):
     """Where the early output difference crosses zero on the line through two samples, kept
-    inside the middle four fifths of the span between them."""
+    inside the span between them, less margin of it at either end."""
     span = high[0] - low[0]
     weight = 0.5 if high[1] == low[1] else -low[1] / (high[1] - low[1])
-    return low[0] + span * max(0.1, min(0.9, weight))
+    return low[0] + span * max(margin, min(1 - margin, weight))
 
 
 def next_target(samples, centre):
@@ -326,7 +326,7 @@ def next_target(samples, centre):
         return centre
     low, high = bracket(samples)
     if low and high:
-        return crossing(low, high)
+        return crossing(low, high, 0.1)
     last = samples[-1]
     slope = NOMINAL_SLOPE
     if len(samples) > 1 and samples[-2][0] != last[0]:
@@ -403,6 +403,20 @@ def trip_point(samples, what):
     return crossing(low, high), high[0] - low[0]
 
 
+def trip_table(results):
+    """trip - ref in mV by code, the mean of the rising and falling trip points, with the search
+    span of every trip point and the hysteresis (falling less rising) of every code, in mV."""
+    trip_minus_ref, spans, hysteresis = {}, [], []
+    for codes, refs, samples in results:
+        for key in SLICERS:
+            up, up_span = trip_point(samples[(key, "up")], f"code {codes[key]} rising")
+            down, down_span = trip_point(samples[(key, "down")], f"code {codes[key]} falling")
+            trip_minus_ref[codes[key]] = 1000 * ((up + down) / 2 - refs[key])
+            spans += [1000 * up_span, 1000 * down_span]
+            hysteresis.append(1000 * (down - up))
+    return trip_minus_ref, spans, hysteresis
+
+
 def interpolate(points, code):
     """Linear in code between the measured codes, held flat beyond the ends."""
     ordered = sorted(points.items())
@@ -448,7 +462,7 @@ def threshold_figures(levels, trip_minus_ref):
         "trip_ref_min_mv": min(spread),
         "trip_ref_max_mv": max(spread),
         "trip_ref_spread_mv": max(spread) - min(spread),
-        "code64_mv": min(values[64] for values in thresholds.values()),
+        "threshold_code64_mv": min(values[64] for values in thresholds.values()),
     }, thresholds
 
 
@@ -484,24 +498,22 @@ def main():
             sys.exit(1)
 
     try:
-        trip_minus_ref, gaps, hysteresis = {}, [], []
-        for codes, refs, tests in results:
-            for key in SLICERS:
-                up, up_gap = trip_point(tests[(key, "up")], f"code {codes[key]} rising")
-                down, down_gap = trip_point(tests[(key, "down")], f"code {codes[key]} falling")
-                trip_minus_ref[codes[key]] = 1000 * ((up + down) / 2 - refs[key])
-                gaps += [up_gap, down_gap]
-                hysteresis.append(1000 * (down - up))
-        found, _ = threshold_figures(levels, trip_minus_ref)
+        trip_minus_ref, spans, hysteresis = trip_table(results)
+        found, thresholds = threshold_figures(levels, trip_minus_ref)
     except BenchError as error:
         print(f"threshold: {error}", file=sys.stderr)
         sys.exit(1)
 
+    with open(workdir / "thresholds.txt", "w") as table:
+        table.write("code " + " ".join(f"threshold_{setting}_mv" for setting in SETTINGS) + "\n")
+        for code in range(CODES):
+            table.write(f"{code} " + " ".join(f"{thresholds[s][code]:.4f}" for s in SETTINGS) + "\n")
+
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     for name, value in found.items():
         print(f"{name} = {value:.4f}" if name.endswith("_mv") else f"{name} = {int(value)}")
-    print(f"search_span_max_mv = {1000 * max(gaps):.4f}")
-    print(f"search_span_min_mv = {1000 * min(gaps):.4f}")
+    print(f"search_span_max_mv = {max(spans):.4f}")
+    print(f"search_span_min_mv = {min(spans):.4f}")
     print(f"hysteresis_max_mv = {max(hysteresis, key=abs):.4f}")
     print(f"vref_mid_code64_mv = {levels['complement']['mid'][64]:.4f}")
     for code, value in sorted(trip_minus_ref.items()):
