@@ -22,7 +22,7 @@ lane: all
 	signoff sim $(CONFIG) lane --corner $(CORNER)
 
 blocks: all
-	for bench in channel slicer decision_loop clock_path front_end; do \
+	for bench in channel slicer decision_loop clock_path front_end threshold; do \
 		signoff sim $(CONFIG) $$bench --corner $(CORNER) || exit 1; \
 	done
 

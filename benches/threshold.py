@@ -31,7 +31,7 @@ PERIOD = 125e-12
 SOURCE_START = 20e-12  # first falling edge of the even clock source
 PAD_CHANGE = 45e-12  # pad moves this long after each clock source edge, once the sample is taken
 PAD_EDGE = 15e-12
-MIN_ITERATIONS = 3
+MIN_ITERATIONS = 2
 MAX_ITERATIONS = 6
 SPAN = 0.001  # a search ends once every trip point lies between decisions this close
 DISORDER = 0.0003  # the input read at a sample scatters by about a tenth of this
@@ -39,6 +39,7 @@ CONDITION = 0.012  # conditioning levels lie this far outside the cluster's refs
 EARLY_READ = 25e-12  # output difference read this long after the sample, before it saturates
 READ_AFTER = 70e-12  # decision read from the SR latch this long after the sample
 NOMINAL_SLOPE = 30.0  # early output difference per volt of input, until two samples give a slope
+OVERSHOOT = 1.5  # a step from one side aims past the zero, so that the next run brackets it
 MAX_MOVE = 0.006
 MIN_MOVE = 0.0003
 MAX_STEP = 2e-12
@@ -333,7 +334,7 @@ def next_target(samples, centre):
         measured = (last[1] - samples[-2][1]) / (last[0] - samples[-2][0])
         if measured > 0:
             slope = measured
-    step = max(-MAX_MOVE, min(MAX_MOVE, -last[1] / slope))
+    step = max(-MAX_MOVE, min(MAX_MOVE, -OVERSHOOT * last[1] / slope))
     if abs(step) < MIN_MOVE or (step > 0) == last[2]:
         step = -MIN_MOVE if last[2] else MIN_MOVE
     return last[0] + step

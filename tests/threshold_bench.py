@@ -103,8 +103,8 @@ check("a slight disorder is kept between the two", 0.1 <= point <= 0.10005 and s
 step_up = threshold.next_target([(0.100, -0.06, False)], 0.0)
 step_down = threshold.next_target([(0.100, 0.06, True)], 0.0)
 check("a low decision steps the input up, a high one down", step_up > 0.100 > step_down, f"{step_up} {step_down}")
-check("a step from one side is the early difference over the slope",
-      abs(step_up - (0.100 + 0.06 / threshold.NOMINAL_SLOPE)) < 1e-12, f"{step_up}")
+check("a step from one side aims past the zero of the early difference",
+      abs(step_up - (0.100 + threshold.OVERSHOOT * 0.06 / threshold.NOMINAL_SLOPE)) < 1e-12, f"{step_up}")
 inside = threshold.next_target(linear_samples(0.2003, [0.2, 0.201]), 0.0)
 check("a bracketed target is the crossing", abs(inside - 0.2003) < 1e-9, f"{inside}")
 

@@ -22,6 +22,7 @@ Each leaf block is one hand-written subcircuit in `circuits/`, with the reason f
 |---|---|
 | doc/channel.md | trace cross-section, field solution, RLGC fit and its generator, cursors |
 | doc/front_end.md | transmitter, receiver input, shelf, Vref ladder, threshold DAC |
+| doc/threshold.md | threshold testbench: DAC sweep and slicer trip points, threshold per code |
 | doc/slicer.md | StrongARM slicer, offset trim, SR latch |
 | doc/backend.md | DFE select, decision latch, demux, loop timing |
 | doc/clock.md | clock receiver, delay line, spine and dividers |
@@ -33,7 +34,7 @@ Each leaf block is one hand-written subcircuit in `circuits/`, with the reason f
 
 ## Results
 
-Every figure below is from one run of `.ci/run` on a clean clone of the committed tree (which runs `signoff run signoff/babrx.toml`), made just before this table was written. Only documents and one comment in benches/link.py changed after that run. Figures marked schematic come from ngspice on the schematic (no layout is drawn), and those marked model come from the C++ model on parameters that the same run's block simulations measured at that corner. Limits are the specification's, or for the project's own rows the plan's budgets.
+Every figure below is from one run of `.ci/run` on a clean clone of the committed tree (which runs `signoff run signoff/babrx.toml`), made just before this table was written. Only documents and one comment in benches/link.py changed after that run, apart from the threshold testbench and the model's DAC levels described under Status. Figures marked schematic come from ngspice on the schematic (no layout is drawn), and those marked model come from the C++ model on parameters that the same run's block simulations measured at that corner. Limits are the specification's, or for the project's own rows the plan's budgets.
 
 | Figure | Result | Limit | Source, testbench and corner |
 |---|---|---|---|
@@ -104,8 +105,10 @@ The project needs the `signoff` command, which is installed on the design machin
 The lane is closed on transistors at all five corners with codes that the logic found on the model, and the model's eye, the training time and the model's agreement with the transistor lane meet their rows. The verdict is SIGNOFF OPEN. The following are not built or not met yet, and each is in `signoff/pending`:
 
 - The transistor lane runs without mismatch, and its training run on the model leaves the named seeds off. The 12 mV sigma input-pair offsets of the named seeds are applied in the model's 16 lanes only.
-- The offset and threshold testbenches through the slicer, `make wireload2x`, `make datasheet`, the OpenROAD flow of the logic with the word timing, and the planted circuit fault for a specification row and the layout fault.
+- The offset testbench through the slicer, `make wireload2x`, `make datasheet`, the OpenROAD flow of the logic with the word timing, and the layout fault.
 - In calibration with the line low, the open signal switch of `rx_input` leaks into vref_mid and leaves the slicer input up to 5.7 mV below the code-64 threshold (ff_hot). Offset calibration trims that in as a false offset, which the threshold search takes up in the lane, but it must be mended before the offset row is judged.
+
+The threshold testbench (doc/threshold.md) and the planted fault `fault_circuit_row` on its step row were added after the CI run above, and their figures come from single runs of `signoff sim`, not from CI. The threshold rows are met at ss_hot and ss_cold there, and bench model now takes the DAC's output per code from that testbench's sweep.
 
 The model sums isolated-bit pulses, which sets long runs of ones 4 to 7 % low against the transistor transmitter (doc/model.md). A quick synthesis of the logic gives about 33,000 cells for 16 lanes (doc/logic.md), which the flow must take.
 

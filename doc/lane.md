@@ -6,14 +6,15 @@ Both benches take every cell of the lane from signoff's netlist. The script refu
 
 ## Block simulations
 
-Seven runs make the parameter file, at most three at once. Each ngspice run must print its end marker, no log may report an aborted analysis, and every figure that the script reads must appear exactly once as a finite number.
+Eight runs make the parameter file, at most three at once. Each ngspice run must print its end marker, no log may report an aborted analysis, and every figure that the script reads must appear exactly once as a finite number.
 
 | Run | Circuit | Keys |
 |---|---|---|
 | static | three operating points of transmitter, trace, pads, `rx_input`, `rx_shelf` and ladder: a long run of zeros, of ones, and calibration mode | base_mv, high_mv, cal_level_mv, vref_mid_mv, vref_hi_mv |
 | transmitter | transmitter with its far-end clock and the forwarded clock's drivers as load, trace and receiver input, an even bit and an odd bit each against a quiet copy | pulse_even_mv, pulse_odd_mv (with channel) |
 | channel | .ac of one copy of the data path with the transmitter holding a zero and `rx_lane`'s input, references and four slicers held in reset: from the transmitter's output stage and from each aggressor source to the slicer input | pulse_even_mv, pulse_odd_mv, fext0_mv, fext2_mv |
-| dac | ladder and DAC eh at all 128 codes (operating points), then a code step from 0 to 127 | dac_mv, dac_tau_ns |
+| dac | ladder and DAC eh, a code step from 0 to 127 | dac_tau_ns |
+| dac_sweep | the threshold testbench's DAC sweep (benches/threshold.py) on this bench's cells: DAC eh at all 128 codes with the other three at the complement and at their ends | dac_mv |
 | slicer | `benches/slicer.sh` in a folder of its own | slicer_offset_mv, trim_lsb_mv, trim_up_mv, trim_down_mv, aperture_ps, clk_to_q_ps |
 | clock | far-end clock source through its drivers, the clock trace pair and pads into `clock_path` at delay code 0 and skew code 8, with a replica load on every lane clock, run twice: as drawn, and with a 12 mV threshold shift on the clock receiver's inp device. The source starts at mid supply, so the receiver's coupling caps start balanced and settle within the 14 periods of the run. With the pair balanced the operating point failed at ff_hot, so the run starts from the supplies (uic) with the receiver's outputs at opposite rails, as the lane does | clock_even_ps, clock_odd_ps (code 0), lane_skew_ps, duty_error_ps, duty_per_mv_ps |
 | line | receiver and delay line into the spine's input gates, stepping through twelve code slots | clock_even_ps, clock_odd_ps, skew_ps |

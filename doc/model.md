@@ -35,7 +35,7 @@ Slicer j (eh, el, oh, ol) decides 1 when
 
 - offset_j is the named seed's offset of that input pair plus any stated extra offset.
 - trim(code) is 0 at magnitude 0, trim_lsb_mv at magnitude 1 and trim_up_mv (sign 0) or minus trim_down_mv (sign 1) at magnitude 31, linear between. A trim change acts at once.
-- ref_j is dac_mv of its code. After a code change it moves from its value at that moment toward the new code's value with the time constant dac_tau_ns. A code takes effect at the start of the word in which the logic sets it.
+- ref_j is dac_mv of its code. After a code change it moves from its value at that moment toward the new code's value with the time constant dac_tau_ns. A code takes effect at the start of the word in which the logic sets it. dac_mv is the DAC output that the threshold testbench sweeps (doc/threshold.md), so the slicer's own trip point less ref enters the model once, as slicer_offset_mv.
 - Each half's output is its h slicer's decision when the other half's last output was 1, and its l slicer's otherwise. A forced half takes the slicer named by its value.
 - With cal asserted the input is cal_level_mv plus noise, with no ISI and no crosstalk.
 - Each sampling instant gets Gaussian jitter of 0.6 ps rms and each input 2 mV rms of noise, shared by the two slicers of a half. Both come from SplitMix64 with Box-Muller, seeded from the lane setup, so a run repeats exactly on any platform.
@@ -64,7 +64,7 @@ The parameter file is plain text, one `key = value ...` line a parameter, with `
 | fext_start_ps, fext0_mv, fext2_mv | slicer input change for one aggressor bit, against its source edge | data path with one aggressor driven |
 | vref_mid_mv, vref_hi_mv | ladder outputs | vref_ladder |
 | cal_level_mv | slicer input with cal asserted | rx_input and rx_shelf in calibration |
-| dac_mv | settled output of every threshold code | threshold_dac on the ladder |
+| dac_mv | settled output of every threshold code | the threshold testbench's DAC sweep (`dac_sweep_deck` in benches/threshold.py), run by bench model on its own cells: DAC eh on the ladder with the other three DACs connected, mean of its two settings of the other codes |
 | dac_tau_ns | settling time constant of a code change | threshold_dac step |
 | slicer_offset_mv | trip point less ref at trim 0, without mismatch | slicer |
 | trim_lsb_mv, trim_up_mv, trim_down_mv | trip point move at magnitude 1, and at 31 for each sign | slicer trim sweep |
