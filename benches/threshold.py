@@ -33,13 +33,13 @@ PAD_CHANGE = 45e-12  # pad moves this long after each clock source edge, once th
 PAD_EDGE = 15e-12
 MIN_ITERATIONS = 2
 MAX_ITERATIONS = 6
-SPAN = 0.001  # a search ends once every trip point lies between decisions this close
+SPAN = 0.002  # a search ends once every trip point lies between decisions this close
 DISORDER = 0.0003  # the input read at a sample scatters by about a tenth of this
 CONDITION = 0.012  # conditioning levels lie this far outside the cluster's refs
 EARLY_READ = 25e-12  # output difference read this long after the sample, before it saturates
 READ_AFTER = 70e-12  # decision read from the SR latch this long after the sample
-NOMINAL_SLOPE = 30.0  # early output difference per volt of input, until two samples give a slope
-OVERSHOOT = 1.5  # a step from one side aims past the zero, so that the next run brackets it
+NOMINAL_SLOPE = 30.0  # early output difference per volt of input, until samples give a slope
+OVERSHOOT = 1.3  # a step from one side aims past the zero, so that the next run brackets it
 MAX_MOVE = 0.006
 MIN_MOVE = 0.0003
 MAX_STEP = 2e-12
@@ -320,7 +320,7 @@ def crossing(low, high, margin=0.0):
     return low[0] + span * max(margin, min(1 - margin, weight))
 
 
-def next_target(samples, centre):
+def next_target(samples, centre, slope=NOMINAL_SLOPE):
     """The input level to test next: regula falsi inside the span that the decisions bracket, or
     a step from one side toward the zero of the early output difference."""
     if not samples:
@@ -329,7 +329,6 @@ def next_target(samples, centre):
     if low and high:
         return crossing(low, high, 0.1)
     last = samples[-1]
-    slope = NOMINAL_SLOPE
     if len(samples) > 1 and samples[-2][0] != last[0]:
         measured = (last[1] - samples[-2][1]) / (last[0] - samples[-2][0])
         if measured > 0:
@@ -345,12 +344,13 @@ def settled(samples):
     return low is not None and high is not None and abs(high[0] - low[0]) <= SPAN
 
 
-def search_cluster(runner, prelude, vdd, first, offset, lift):
+def search_cluster(runner, prelude, vdd, first, offset, lift, slope):
     """Trip points of the four slicers in both directions. The input level is what the slicer
     input shows just before its clock falls. Kickback lifts that level above what the pad alone
     sets, by an amount that depends on the decisions before it, so each test's pad command is
     corrected by the lift that its previous run showed. The first run of a cluster aims at the
-    trip point less ref (offset) and uses the lift that the cluster before left."""
+    trip point less ref (offset), and uses the lift and the slope of the early difference that
+    the cluster before left."""
     codes = cluster_codes(first)
     centres = {(key, direction): nominal_ref(vdd, codes[key]) + offset[(key, direction)] for key, direction in TESTS}
     lift = dict(lift)
@@ -361,7 +361,7 @@ def search_cluster(runner, prelude, vdd, first, offset, lift):
     for iteration in range(MAX_ITERATIONS):
         if iteration >= MIN_ITERATIONS and all(settled(samples[test]) for test in TESTS):
             break
-        commands = {test: next_target(samples[test], centres[test]) - lift[test] for test in TESTS}
+        commands = {test: next_target(samples[test], centres[test], slope[test]) - lift[test] for test in TESTS}
         name = f"trip_{first}_{iteration}"
         log = runner.run(name, lambda options: trip_deck(prelude, vdd, codes, commands, low, high, options),
                          "end_of_run")
@@ -379,12 +379,16 @@ def search_chain(runner, prelude, vdd, firsts):
     """Clusters one after another, each starting where the one before ended."""
     offset = {test: 0.0 for test in TESTS}
     lift = {test: 0.0 for test in TESTS}
+    slope = {test: NOMINAL_SLOPE for test in TESTS}
     results = []
     for first in firsts:
-        codes, refs, samples, lift = search_cluster(runner, prelude, vdd, first, offset, lift)
+        codes, refs, samples, lift = search_cluster(runner, prelude, vdd, first, offset, lift, slope)
         for test in TESTS:
             point, _ = trip_point(samples[test], f"code {codes[test[0]]} {test[1]}")
             offset[test] = point - nominal_ref(vdd, codes[test[0]])
+            low, high = bracket(samples[test])
+            if high[0] > low[0] and high[1] > low[1]:
+                slope[test] = (high[1] - low[1]) / (high[0] - low[0])
         results.append((codes, refs, samples))
     return results
 
