@@ -422,6 +422,24 @@ def trip_table(results):
     return trip_minus_ref, spans, hysteresis
 
 
+def reference_curve(trip_minus_ref):
+    """trip - ref against code as the mean of each run of adjacent measured codes, placed at their
+    mean code. The four slicers of a cluster differ by where their tests sit in the sample
+    sequence (which neighbour decided what before), not by their code, so that difference is
+    kept out of the steps and printed as the context spread instead."""
+    groups, current = [], []
+    for code in sorted(trip_minus_ref):
+        if current and code != current[-1] + 1:
+            groups.append(current)
+            current = []
+        current.append(code)
+    if current:
+        groups.append(current)
+    curve = {sum(group) / len(group): sum(trip_minus_ref[c] for c in group) / len(group) for group in groups}
+    context = max(max(trip_minus_ref[c] for c in group) - min(trip_minus_ref[c] for c in group) for group in groups)
+    return curve, context
+
+
 def interpolate(points, code):
     """Linear in code between the measured codes, held flat beyond the ends."""
     ordered = sorted(points.items())
@@ -438,13 +456,14 @@ def threshold_figures(levels, trip_minus_ref):
     figures over those settings. levels in mV from sweep_levels, trip_minus_ref in mV by code."""
     if set(levels) != set(SETTINGS):
         raise BenchError("DAC sweep lacks a setting of the other DACs")
-    if len(trip_minus_ref) < 2:
-        raise BenchError("trip points at fewer than two codes")
+    curve, context = reference_curve(trip_minus_ref)
+    if len(curve) < 2:
+        raise BenchError("trip points at fewer than two references")
     thresholds = {}
     for setting, table in levels.items():
         if len(table["ref"]) != CODES or len(table["mid"]) != CODES:
             raise BenchError(f"DAC sweep {setting}: not {CODES} codes")
-        thresholds[setting] = [table["ref"][c] - table["mid"][c] + interpolate(trip_minus_ref, c)
+        thresholds[setting] = [table["ref"][c] - table["mid"][c] + interpolate(curve, c)
                                for c in range(CODES)]
     steps = [(values[c + 1] - values[c], c + 1, setting) for setting, values in thresholds.items()
              for c in range(CODES - 1)]
@@ -467,6 +486,7 @@ def threshold_figures(levels, trip_minus_ref):
         "trip_ref_min_mv": min(spread),
         "trip_ref_max_mv": max(spread),
         "trip_ref_spread_mv": max(spread) - min(spread),
+        "trip_ref_context_mv": context,
         "threshold_code64_mv": min(values[64] for values in thresholds.values()),
     }, thresholds
 

@@ -188,6 +188,17 @@ check("a doubled LSB doubles the step", abs(double["step_max_mv"] - 4.0) < 1e-9,
 
 tilted = threshold.threshold_figures(ideal, {0: 0.0, 127: 12.7})[0]
 check("trip - ref is interpolated by code", abs(tilted["step_max_mv"] - 2.1) < 1e-9, f"{tilted['step_max_mv']}")
+zigzag = {code: float(code % 2) for code in (0, 1, 2, 3, 124, 125, 126, 127)}
+result = threshold.threshold_figures(ideal, zigzag)[0]
+check("a spread within a cluster stays out of the steps",
+      abs(result["step_max_mv"] - 2.0) < 1e-9 and abs(result["step_min_mv"] - 2.0) < 1e-9,
+      f"{result['step_min_mv']} {result['step_max_mv']}")
+check("the spread within a cluster is printed as context", abs(result["trip_ref_context_mv"] - 1.0) < 1e-9,
+      f"{result['trip_ref_context_mv']}")
+sloped = {code: (0.0 if code < 64 else 12.4) for code in (0, 1, 2, 3, 124, 125, 126, 127)}
+result = threshold.threshold_figures(ideal, sloped)[0]
+check("a move of trip - ref between clusters enters the steps", abs(result["step_max_mv"] - 2.1) < 1e-9
+      and result["trip_ref_context_mv"] == 0.0, f"{result['step_max_mv']}")
 
 for order in (("complement", "ends"), ("ends", "complement")):
     mixed = {"complement": table(2.0, swap=40), "ends": table(2.0)}

@@ -8,6 +8,6 @@ Failures met while building the threshold testbench (benches/threshold.py), in t
 - Bisection on the latch decision alone needed 8 runs a cluster for 0.2 to 0.4 mV, about 90 s a cluster. The output difference of the slicer 25 ps after the sample is close to linear in the input within a few mV of the trip point, so the search now steps on its zero (regula falsi within the span that the decisions bracket). Three to five runs reach a span of 1 mV or less.
 - Trip decks at a 5 ps step: "timestep too small" with trouble reported at the pad, in 6 of 20 decks at ss_hot. A repeat with Gear integration failed too in one case, and a 3 ps step in one of six. At 2 ps none of about 80 decks stalled, and a 2 ps run costs about what a 5 ps run with its repeats cost, so the step is held at 2 ps. A stalled deck is still repeated once with Gear integration.
 - A scratch run of six decks looked clean, because the loop sent ngspice's stderr to /dev/null and the abort message with it, while the deck still printed its end marker. The bench's runner keeps stderr in the log and looks for the abort there.
-- DAC sweep by operating points with `noopiter srcsteps=1`, ss_cold: "timestep too small" in the transient operating point at some codes, after minutes of source stepping. Without noopiter every operating point converges but takes 0.2 to 0.28 s, 80 to 105 s for 384 points. The sweep now counts the codes in one transient with the decoupling capacitors on ref and vref_mid altered to 1 aF, a slot of 200 ps a code at reltol 1e-5, which agrees with the operating points within 1 uV on ref_eh at ss_hot and takes about 30 s for 256 codes.
+- DAC sweep by operating points with `noopiter srcsteps=1`, ss_cold: "timestep too small" in the transient operating point at some codes, after minutes of source stepping. Without noopiter every operating point converges but takes 0.2 to 0.28 s, 80 to 105 s for 384 points. The sweep now counts the codes in one transient with the decoupling capacitors on ref and vref_mid altered to 1 aF, a slot of 200 ps a code at reltol 1e-5, which agrees with the operating points within 1 uV on ref_eh at ss_hot and takes 23 CPU seconds for 256 codes there.
 - A sweep with the pad at 0 V gave code 64 3.5 mV above vref_mid at ss_hot. The open calibration switch of rx_input leaks from vref_mid into in_raw when the pad sits below vref_mid, so vref_mid follows the pad level. The sweep now sets the pad for each code so that the slicer input meets the code's nominal level, as it does at the trip point. With the pad at -51 mV for code 0 vref_mid is 15.6 mV low at ss_hot, which takes range_low from 142.5 mV to 130 mV. This is the same leakage that the open item cal_leakage records for calibration.
-- The first full runs took 300 to 330 CPU seconds at ss_hot. Three settings of the other DACs became two, and the five clusters run as one chain, each cluster starting from the trip points and lifts that the cluster before left. That needs three runs for every cluster but the first, and the bench takes 150 to 200 CPU seconds at the slow corners.
+- The bench took 300 to 330 CPU seconds at ss_hot with three settings of the other DACs and 20 to 27 trip decks, and 289 s for 20 decks at ss_cold. It now sweeps two settings, and the five clusters run as one chain in which each cluster starts from the trip points, lifts and early-difference slopes that the one before left. A step from one side aims 30 % past the zero, and a search ends once every trip point lies between decisions 2 mV apart or closer. The early difference is linear enough over that span to place the zero within about 0.05 mV (cluster 62 at ss_cold gave -2.48 mV from a 2.5 mV span and -2.49 mV from a 0.5 mV span). The ss_cold run then took 14 trip decks.
