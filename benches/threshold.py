@@ -36,7 +36,9 @@ MAX_ITERATIONS = 6
 SPAN = 0.002  # a search ends once every trip point lies between decisions this close
 DISORDER = 0.0003  # the input read at a sample scatters by about a tenth of this
 CONDITION = 0.012  # conditioning levels lie this far outside the cluster's refs
-EARLY_READ = 25e-12  # output difference read this long after the sample, before it saturates
+EARLY_READS = (10e-12, 15e-12, 20e-12, 25e-12)  # output difference read these long after the sample
+SATURATION = 0.2  # an early difference beyond this has left its linear range
+SATURATED_STEP = 0.001  # first step from a saturated sample
 READ_AFTER = 70e-12  # decision read from the SR latch this long after the sample
 NOMINAL_SLOPE = 30.0  # early output difference per volt of input, until samples give a slope
 OVERSHOOT = 1.3  # a step from one side aims past the zero, so that the next run brackets it
@@ -215,7 +217,7 @@ def cluster_codes(first):
     return {key: first + place for key, place in PLACES.items()}
 
 
-def trip_deck(prelude, vdd, codes, commands, low, high, options=""):
+def trip_deck(prelude, vdd, codes, commands, low, high, options="", step=MAX_STEP):
     """Four slicers at their codes, one sample of each half per slot. commands holds the slicer
     input level that the pad is set for at each test (slicer, direction)."""
     code_nodes = {key: ["vdd" if bit else "0" for bit in bits(codes[key])] for key in SLICERS}
@@ -240,7 +242,7 @@ def trip_deck(prelude, vdd, codes, commands, low, high, options=""):
     # The latches start in a defined state, because with both inputs low the operating point
     # otherwise settles them at mid supply after a long search.
     text += ".ic " + " ".join(f"v(d{key})=0 v(d{key}_b)={{vdd}}" for key in SLICERS) + "\n"
-    text += f"\n.tran {ps(MAX_STEP)} {ps(stop)}\n.control\nrun\n"
+    text += f"\n.tran {ps(step)} {ps(stop)}\n.control\nrun\n"
     for key in SLICERS:
         text += f"meas tran ref_{key} find v(ref_{key}) at=1p\necho \"ref_level_{key} = $&ref_{key}\"\n"
     for index, slot in enumerate(SEQUENCE):
@@ -252,14 +254,15 @@ def trip_deck(prelude, vdd, codes, commands, low, high, options=""):
             text += (f"meas tran start_{tag} when v(phi_{half})=v(early) fall={index + 1}\n"
                      f"meas tran at_{tag} when v(phi_{half})=v(half) fall={index + 1}\n"
                      f"meas tran in_{tag} find v(in) at=$&start_{tag}\n"
-                     f"let early_{tag} = at_{tag} + {EARLY_READ:.4g}\n"
-                     f"meas tran p_{tag} find v(s{key}_p) at=$&early_{tag}\n"
-                     f"meas tran n_{tag} find v(s{key}_n) at=$&early_{tag}\n"
                      f"let read_{tag} = at_{tag} + {READ_AFTER:.4g}\n"
                      f"meas tran q_{tag} find v(d{key}) at=$&read_{tag}\n"
-                     f"let diff_{tag} = p_{tag} - n_{tag}\n"
-                     f"echo \"input_{tag} = $&in_{tag}\"\necho \"early_{tag} = $&diff_{tag}\"\n"
-                     f"echo \"latch_{tag} = $&q_{tag}\"\n")
+                     f"echo \"input_{tag} = $&in_{tag}\"\necho \"latch_{tag} = $&q_{tag}\"\n")
+            for index_read, delay in enumerate(EARLY_READS):
+                text += (f"let early_{tag} = at_{tag} + {delay:.4g}\n"
+                         f"meas tran p_{tag}_{index_read} find v(s{key}_p) at=$&early_{tag}\n"
+                         f"meas tran n_{tag}_{index_read} find v(s{key}_n) at=$&early_{tag}\n"
+                         f"let diff = p_{tag}_{index_read} - n_{tag}_{index_read}\n"
+                         f"echo \"early{index_read}_{tag} = $&diff\"\n")
     text += "echo end_of_run\n.endc\n.end\n"
     return text
 
@@ -268,15 +271,16 @@ TESTS = [(key, direction) for key in SLICERS for direction in ("up", "down")]
 
 
 def trip_names():
+    kinds = ["input", "latch"] + [f"early{index}" for index in range(len(EARLY_READS))]
     return [f"ref_level_{key}" for key in SLICERS] + [f"{kind}_{key}_{direction}" for key, direction in TESTS
-                                                      for kind in ("input", "early", "latch")]
+                                                      for kind in kinds]
 
 
 # RUNS
-# A deck that stalls with "timestep too small" is repeated once with Gear integration. With steps
-# of up to 5 ps the trapezoidal rule stalled in about a third of the decks (trouble reported at the
-# pad), so the step is held at 2 ps, where none stalled.
-ATTEMPTS = ("", "method=gear")
+# A deck that stalls with "timestep too small" is repeated with Gear integration, then at a 1 ps
+# step. With steps of up to 5 ps the trapezoidal rule stalled in about a third of the decks
+# (trouble reported at the pad), and at 2 ps in a few decks at ff_cold.
+ATTEMPTS = (("", 2e-12), ("method=gear", 2e-12), ("", 1e-12), ("method=gear", 1e-12))
 
 
 class Runner:
@@ -284,11 +288,11 @@ class Runner:
         self.workdir = workdir
 
     def run(self, name, build, marker):
-        """Runs the deck that build(options) returns, and gives its log."""
+        """Runs the deck that build(options, step) returns, and gives its log."""
         deck = self.workdir / f"{name}.sp"
         log = self.workdir / f"{name}.log"
-        for options in ATTEMPTS:
-            deck.write_text(build(options))
+        for options, step in ATTEMPTS:
+            deck.write_text(build(options, step))
             with open(log, "w") as out:
                 code = subprocess.run(["ngspice", "-b", deck.name], cwd=self.workdir, stdout=out,
                                       stderr=subprocess.STDOUT).returncode
@@ -305,7 +309,8 @@ class Runner:
 
 def bracket(samples):
     """The highest input that decided low and the lowest that decided high, or None for a side
-    with no sample. Each is an (input level, early output difference, decided high) sample."""
+    with no sample. Each sample is (input level, early output differences, decided high), with the
+    differences in the order of EARLY_READS."""
     lows = [s for s in samples if not s[2]]
     highs = [s for s in samples if s[2]]
     return (max(lows, key=lambda s: s[0]) if lows else None,
@@ -313,27 +318,40 @@ def bracket(samples):
 
 
 def crossing(low, high, margin=0.0):
-    """Where the early output difference crosses zero on the line through two samples, kept
-    inside the span between them, less margin of it at either end."""
-    span = high[0] - low[0]
-    weight = 0.5 if high[1] == low[1] else -low[1] / (high[1] - low[1])
-    return low[0] + span * max(margin, min(1 - margin, weight))
+    """Where the early output difference crosses zero on the line through two samples, read at the
+    latest time at which neither has saturated, or halfway with both saturated. It is kept inside
+    the span between them, less margin of it at either end."""
+    weight = 0.5
+    for early_low, early_high in reversed(list(zip(low[1], high[1]))):
+        if max(abs(early_low), abs(early_high)) < SATURATION and early_high != early_low:
+            weight = -early_low / (early_high - early_low)
+            break
+    return low[0] + (high[0] - low[0]) * max(margin, min(1 - margin, weight))
 
 
 def next_target(samples, centre, slope=NOMINAL_SLOPE):
     """The input level to test next: regula falsi inside the span that the decisions bracket, or
-    a step from one side toward the zero of the early output difference."""
+    a step from one side toward the zero of the last early output difference."""
     if not samples:
         return centre
     low, high = bracket(samples)
     if low and high:
         return crossing(low, high, 0.1)
     last = samples[-1]
-    if len(samples) > 1 and samples[-2][0] != last[0]:
-        measured = (last[1] - samples[-2][1]) / (last[0] - samples[-2][0])
-        if measured > 0:
-            slope = measured
-    step = max(-MAX_MOVE, min(MAX_MOVE, -OVERSHOOT * last[1] / slope))
+    if abs(last[1][-1]) < SATURATION:
+        if len(samples) > 1 and samples[-2][0] != last[0] and abs(samples[-2][1][-1]) < SATURATION:
+            measured = (last[1][-1] - samples[-2][1][-1]) / (last[0] - samples[-2][0])
+            if measured > 0:
+                slope = measured
+        step = max(-MAX_MOVE, min(MAX_MOVE, -OVERSHOOT * last[1][-1] / slope))
+    else:
+        # Saturated samples on one side double the step each run.
+        same = 0
+        for sample in reversed(samples):
+            if sample[2] != last[2] or abs(sample[1][-1]) < SATURATION:
+                break
+            same += 1
+        step = min(MAX_MOVE, SATURATED_STEP * 2 ** (same - 1)) * (-1 if last[2] else 1)
     if abs(step) < MIN_MOVE or (step > 0) == last[2]:
         step = -MIN_MOVE if last[2] else MIN_MOVE
     return last[0] + step
@@ -363,14 +381,15 @@ def search_cluster(runner, prelude, vdd, first, offset, lift, slope):
             break
         commands = {test: next_target(samples[test], centres[test], slope[test]) - lift[test] for test in TESTS}
         name = f"trip_{first}_{iteration}"
-        log = runner.run(name, lambda options: trip_deck(prelude, vdd, codes, commands, low, high, options),
+        log = runner.run(name, lambda options, step: trip_deck(prelude, vdd, codes, commands, low, high, options, step),
                          "end_of_run")
         found = figures(log, trip_names(), name)
         refs = {key: found[f"ref_level_{key}"] for key in SLICERS}
         for test in TESTS:
             tag = "_".join(test)
             level = found[f"input_{tag}"]
-            samples[test].append((level, found[f"early_{tag}"], found[f"latch_{tag}"] > vdd / 2))
+            early = tuple(found[f"early{index}_{tag}"] for index in range(len(EARLY_READS)))
+            samples[test].append((level, early, found[f"latch_{tag}"] > vdd / 2))
             lift[test] = level - commands[test]
     return codes, refs, samples, lift
 
@@ -387,8 +406,8 @@ def search_chain(runner, prelude, vdd, firsts):
             point, _ = trip_point(samples[test], f"code {codes[test[0]]} {test[1]}")
             offset[test] = point - nominal_ref(vdd, codes[test[0]])
             low, high = bracket(samples[test])
-            if high[0] > low[0] and high[1] > low[1]:
-                slope[test] = (high[1] - low[1]) / (high[0] - low[0])
+            if high[0] > low[0] and high[1][-1] > low[1][-1] and max(abs(low[1][-1]), abs(high[1][-1])) < SATURATION:
+                slope[test] = (high[1][-1] - low[1][-1]) / (high[0] - low[0])
         results.append((codes, refs, samples))
     return results
 
@@ -513,7 +532,7 @@ def main():
     runner = Runner(workdir)
 
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        sweep = pool.submit(runner.run, "dac_sweep", lambda options: dac_sweep_deck(top, vdd), "sweep_done")
+        sweep = pool.submit(runner.run, "dac_sweep", lambda options, step: dac_sweep_deck(top, vdd), "sweep_done")
         search = pool.submit(search_chain, runner, top, vdd, CLUSTERS)
         try:
             levels = sweep_levels(sweep.result())

@@ -84,7 +84,7 @@ check("pad source puts the shelf output at the level",
 
 # TRIP POINT
 def linear_samples(trip, levels, slope=30.0):
-    return [(x, slope * (x - trip), x > trip) for x in levels]
+    return [(x, tuple(slope * (x - trip) * k for k in (0.25, 0.5, 0.75, 1.0)), x > trip) for x in levels]
 
 
 samples = linear_samples(0.1234, [0.1200, 0.1231, 0.1238, 0.1300])
@@ -96,15 +96,24 @@ check("trip point does not depend on the order of samples", point_reversed == po
 raises("all decisions high fails", lambda: threshold.trip_point(linear_samples(0.0, [0.1, 0.2]), "case"))
 raises("all decisions low fails", lambda: threshold.trip_point(linear_samples(1.0, [0.1, 0.2]), "case"))
 raises("a high decision far below a low one fails",
-       lambda: threshold.trip_point([(0.1010, 0.01, False), (0.1000, -0.01, True)], "case"))
-point, span = threshold.trip_point([(0.10005, 0.001, False), (0.1000, 0.003, True)], "case")
+       lambda: threshold.trip_point([(0.1010, (0.01,) * 4, False), (0.1000, (-0.01,) * 4, True)], "case"))
+point, span = threshold.trip_point([(0.10005, (0.001,) * 4, False), (0.1000, (0.003,) * 4, True)], "case")
 check("a slight disorder is kept between the two", 0.1 <= point <= 0.10005 and span < 0, f"{point} {span}")
+late = [(0.1000, (-0.01, -0.02, -0.04, -0.3), False), (0.1010, (0.01, 0.02, 0.06, 0.4), True)]
+point, _ = threshold.trip_point(late, "case")
+check("a saturated late difference gives way to an earlier one", abs(point - 0.1004) < 1e-9, f"{point}")
+saturated = [(0.1000, (-0.3,) * 4, False), (0.1010, (0.4,) * 4, True)]
+point, _ = threshold.trip_point(saturated, "case")
+check("with every difference saturated the trip point is halfway", abs(point - 0.1005) < 1e-9, f"{point}")
 
-step_up = threshold.next_target([(0.100, -0.06, False)], 0.0)
-step_down = threshold.next_target([(0.100, 0.06, True)], 0.0)
+step_up = threshold.next_target([(0.100, (-0.06,) * 4, False)], 0.0)
+step_down = threshold.next_target([(0.100, (0.06,) * 4, True)], 0.0)
 check("a low decision steps the input up, a high one down", step_up > 0.100 > step_down, f"{step_up} {step_down}")
 check("a step from one side aims past the zero of the early difference",
       abs(step_up - (0.100 + threshold.OVERSHOOT * 0.06 / threshold.NOMINAL_SLOPE)) < 1e-12, f"{step_up}")
+step_saturated = threshold.next_target([(0.100, (0.5,) * 4, True)], 0.0)
+check("a saturated difference steps by a fixed amount", abs(step_saturated - (0.100 - threshold.SATURATED_STEP)) < 1e-12,
+      f"{step_saturated}")
 inside = threshold.next_target(linear_samples(0.2003, [0.2, 0.201]), 0.0)
 check("a bracketed target is the crossing", abs(inside - 0.2003) < 1e-9, f"{inside}")
 
@@ -118,7 +127,7 @@ class StandIn:
 
     def run(self, name, build, marker):
         self.runs += 1
-        text = build("")
+        text = build("", threshold.MAX_STEP)
         line = re.search(r"^Vpad pad_source 0 pwl\((.*)\)$", text, re.M).group(1).split()
         values = [float(v) for v in line[1::2]]
         sources = [values[0]] + values[2::2]
@@ -135,8 +144,10 @@ class StandIn:
             key, direction = entry
             level = centre + 0.75 * (source / 2 - centre) + self.lifts[direction]
             trip = threshold.nominal_ref(self.vdd, codes[key]) + self.trips[(key, direction)]
-            log += (f"input_{key}_{direction} = {level:.9f}\nearly_{key}_{direction} = {25.0 * (level - trip):.9f}\n"
-                    f"latch_{key}_{direction} = {self.vdd if level > trip else 0.0}\n")
+            log += f"input_{key}_{direction} = {level:.9f}\nlatch_{key}_{direction} = {self.vdd if level > trip else 0.0}\n"
+            for index in range(len(threshold.EARLY_READS)):
+                early = max(-0.6, min(0.6, 10.0 * (index + 1) * (level - trip)))
+                log += f"early{index}_{key}_{direction} = {early:.9f}\n"
         return log + f"{marker}\n"
 
 
@@ -160,7 +171,7 @@ except threshold.BenchError as error:
 
 class Garbled(StandIn):
     def run(self, name, build, marker):
-        return re.sub(r"^early_oh_down = .*$", "early_oh_down = -", super().run(name, build, marker), flags=re.M)
+        return re.sub(r"^early2_oh_down = .*$", "early2_oh_down = -", super().run(name, build, marker), flags=re.M)
 
 
 raises("a garbled trip log fails", lambda: threshold.search_chain(Garbled(VDD, trips, {"up": 0, "down": 0}), "",
