@@ -338,12 +338,18 @@ def next_target(samples, centre, slope=NOMINAL_SLOPE):
     if low and high:
         return crossing(low, high, 0.1)
     last = samples[-1]
-    if abs(last[1][-1]) < SATURATION:
-        if len(samples) > 1 and samples[-2][0] != last[0] and abs(samples[-2][1][-1]) < SATURATION:
-            measured = (last[1][-1] - samples[-2][1][-1]) / (last[0] - samples[-2][0])
-            if measured > 0:
-                slope = measured
-        step = max(-MAX_MOVE, min(MAX_MOVE, -OVERSHOOT * last[1][-1] / slope))
+    step = None
+    if len(samples) > 1 and samples[-2][0] != last[0]:
+        # the latest read at which the last two samples give a slope
+        for early_last, early_before in reversed(list(zip(last[1], samples[-2][1]))):
+            measured = (early_last - early_before) / (last[0] - samples[-2][0])
+            if max(abs(early_last), abs(early_before)) < SATURATION and measured > 0:
+                step = -OVERSHOOT * early_last / measured
+                break
+    if step is None and abs(last[1][-1]) < SATURATION:
+        step = -OVERSHOOT * last[1][-1] / slope
+    if step is not None:
+        step = max(-MAX_MOVE, min(MAX_MOVE, step))
     else:
         # Saturated samples on one side double the step each run.
         same = 0
