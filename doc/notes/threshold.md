@@ -6,8 +6,12 @@ Failures met while building the threshold testbench (benches/threshold.py), in t
 - The first search read the slicer input at the 50 % point of phi's falling edge and bisected on the pad level. Every test that followed a low conditioning decision read 5 to 12 mV above the level that the pad sets, so a span of 6 mV about ref held no trip point and every decision came out high. Kickback lifts the slicer input through the shelf, by an amount that depends on the decisions before the sample. The search now keeps its span in terms of the input read at the sample and corrects each test's pad level by the lift that its previous run showed.
 - The input read at the 50 % point of phi already held part of the half's own kickback, which moved the trip points by about 2.5 mV from one run to the next with the neighbour's decision. The input is now read where phi falls through 80 % of vdd, before the tail turns on.
 - Bisection on the latch decision alone needed 8 runs a cluster for 0.2 to 0.4 mV, about 90 s a cluster. The output difference of the slicer 25 ps after the sample is close to linear in the input within a few mV of the trip point, so the search now steps on its zero (regula falsi within the span that the decisions bracket). Three to five runs reach a span of 1 mV or less.
-- Trip decks at a 5 ps step: "timestep too small" with trouble reported at the pad, in 6 of 20 decks at ss_hot. A repeat with Gear integration failed too in one case, and a 3 ps step in one of six. At 2 ps none of about 80 decks stalled, and a 2 ps run costs about what a 5 ps run with its repeats cost, so the step is held at 2 ps. A stalled deck is still repeated once with Gear integration.
+- Trip decks at a 5 ps step: "timestep too small" with trouble reported at the pad, in 6 of 20 decks at ss_hot. A repeat with Gear integration failed too in one case, and a 3 ps step in one of six. At 2 ps none of about 80 decks at the slow corners stalled, and a 2 ps run costs about what a 5 ps run with its repeats cost, so the step is held at 2 ps.
 - A scratch run of six decks looked clean, because the loop sent ngspice's stderr to /dev/null and the abort message with it, while the deck still printed its end marker. The bench's runner keeps stderr in the log and looks for the abort there.
 - DAC sweep by operating points with `noopiter srcsteps=1`, ss_cold: "timestep too small" in the transient operating point at some codes, after minutes of source stepping. Without noopiter every operating point converges but takes 0.2 to 0.28 s, 80 to 105 s for 384 points. The sweep now counts the codes in one transient with the decoupling capacitors on ref and vref_mid altered to 1 aF, a slot of 200 ps a code at reltol 1e-5, which agrees with the operating points within 1 uV on ref_eh at ss_hot and takes 23 CPU seconds for 256 codes there.
 - A sweep with the pad at 0 V gave code 64 3.5 mV above vref_mid at ss_hot. The open calibration switch of rx_input leaks from vref_mid into in_raw when the pad sits below vref_mid, so vref_mid follows the pad level. The sweep now sets the pad for each code so that the slicer input meets the code's nominal level, as it does at the trip point. With the pad at -51 mV for code 0 vref_mid is 15.6 mV low at ss_hot, which takes range_low from 142.5 mV to 130 mV. This is the same leakage that the open item cal_leakage records for calibration.
 - The bench took 300 to 330 CPU seconds at ss_hot with three settings of the other DACs and 20 to 27 trip decks, and 289 s for 20 decks at ss_cold. It now sweeps two settings, and the five clusters run as one chain in which each cluster starts from the trip points, lifts and early-difference slopes that the one before left. A step from one side aims 30 % past the zero, and a search ends once every trip point lies between decisions 2 mV apart or closer. The early difference is linear enough over that span to place the zero within about 0.05 mV (cluster 62 at ss_cold gave -2.48 mV from a 2.5 mV span and -2.49 mV from a 0.5 mV span). The ss_cold run then took 14 trip decks.
+- Threshold per code at ff_hot with trip - ref interpolated code by code: step_min_mv came out at -0.74 mV (code 1 to 2). The four codes of a cluster differ by up to 0.7 mV in trip - ref at ff_hot, and the rising test on ol read about 1 mV above the other rising tests in every cluster. The slicers are identical and carry no mismatch, so the difference comes from where each test sits in the sample sequence, that is which neighbour decided what just before, and not from the code. The threshold now takes trip - ref as the mean of each cluster, interpolated between the clusters, and prints the spread within a cluster as trip_ref_context_mv.
+- With that, ff_hot still gives a step of -0.3 mV from code 0 to 1. vref_mid is 30.7 mV low at code 0 there (pad at -55 mV) and rises by 2.8 mV a code over the lowest codes, more than the DAC's 2.49 mV step. It is the leakage of the open calibration switch again, at a pad level that the line never reaches. The threshold rows hold at the slow corners only, where the smallest step is 0.9 mV (ss_hot, code 1), so the circuit was not changed for it.
+- Bench at ff_cold: failed with "timestep too small" at the pad in trip_94_3, at 2 ps with the trapezoidal rule and again with Gear integration. The same deck ran at a 1 ps step with either method. A stalled deck is now repeated with Gear integration and then at 1 ps.
+- Bench at ff_cold and ff_hot: 17 to 23 trip decks and up to 340 CPU seconds. The slicer regenerates so fast there that the output difference 25 ps after the sample is at 0.4 to 0.6 V for an input 0.5 mV from the trip point, so its zero and slope misled the search. The difference is now read at 10, 15, 20 and 25 ps, and the search uses the latest read at which the samples it compares stay below 0.2 V. From saturated samples it steps by 1 mV, doubling each run. ff_cold then took 18 decks.

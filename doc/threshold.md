@@ -1,0 +1,106 @@
+# Speculative threshold
+
+Each of the four slicers of a lane compares the shelf output `in` with its own reference `ref`, which a 7-bit R-2R `threshold_dac` makes from vdd (doc/front_end.md, Threshold DAC). Code 64 falls on vref_mid, and one code is 3/7 of vdd over 128, which is 2.23 mV at the slow corners. The threshold that the data sees is the DAC's output plus the slicer's own trip point less ref. The latter is set by the kickback of the four slicers through the shelf and by the slicer's previous decision. The specification holds the threshold from 0 to at least +-120 mV about Vref, in monotonic steps of at most 4 mV, on transistors at the slow corner. Its rows are threshold_range_high, threshold_range_low, threshold_step_max and threshold_step_min, held at ss_hot and ss_cold.
+
+## Testbench
+
+Bench `threshold` (benches/threshold.py) builds its decks from the corner's cells `pad`, `rx_input`, `rx_shelf`, `vref_ladder`, `threshold_dac`, `slicer` and `sr_latch`, wired and loaded as `rx_lane` has them:
+
+- A bench source drives the pad through 50 ohm x res_scale. `rx_input` (cal low) and `rx_shelf` lead to the slicers' shared input.
+- The real `vref_ladder` feeds the four DACs, whose outputs are the slicers' references.
+- Each slicer (trim 0, no mismatch) drives its SR latch, and each q drives an inverter of the size of a `dfe_select` input (3 slvt fins a side) and a wire load.
+- Two clock sources with 12 ps edges drive phi_even and phi_odd through 100 ohm and two inverters, at 8 GHz and half a period apart, as in the slicer bench.
+
+The threshold of a code is found in two parts: the DAC's output at every code, and the slicer's trip point less ref at 20 codes.
+
+### DAC sweep
+
+DAC eh is counted through all 128 codes twice, with the other three DACs at the complement of its code and then at their ends (0 at even codes, 127 at odd ones), so that the others change at every step. The pad is set at each code so that the slicer input sits at the code's nominal level, because vref_mid follows the pad through the open calibration switch of `rx_input` when the pad is below vref_mid. The sweep is one transient with a 200 ps slot a code, in which the decoupling capacitors on ref and vref_mid are altered to 1 aF so that each slot settles. Its levels agree with operating points within 1 uV, and it takes about half the time of 256 operating points (doc/notes/threshold.md). It gives ref_eh less vref_mid at every code.
+
+### Trip search
+
+The slicers are searched in five clusters of four adjacent codes: 0 to 3, 30 to 33, 62 to 65, 94 to 97 and 124 to 127. They cover both ends, Vref (code 64) and both sides of the carries into bits 5 and 6. el and eh take the lowest and third code of a cluster, and ol and oh the second and highest. In each run the pad walks through six slots, each of one even and one odd sample:
+
+| slot | even sample | odd sample |
+|---|---|---|
+| 1 | every slicer decides low | every slicer decides low |
+| 2 | el, rising | ol, rising |
+| 3 | eh, rising | oh, rising |
+| 4 | every slicer decides high | every slicer decides high |
+| 5 | eh, falling | oh, falling |
+| 6 | el, falling | ol, falling |
+
+A rising test follows a low decision of the same slicer and a falling test a high one. The two codes of a half lie 2 LSB apart, so a test of the lower code leaves the higher slicer low and the reverse. The conditioning slots lie 12 mV beyond the cluster's references.
+
+For each test the bench reads the slicer input where phi falls through 80 % of vdd, before the tail turns on, the output difference outp - outn 10, 15, 20 and 25 ps after phi's 50 % point, and q 70 ps after it. The trip point lies between the highest input that decided low and the lowest that decided high, where the early output difference crosses zero on the line through the two. It is read at the latest of the four times at which neither difference exceeds 0.2 V, because the slicer regenerates fast enough at the fast corners to saturate the later ones, and halfway between the two where all four are saturated. The next run aims at that crossing, or from one side 30 % past the zero that the early difference's slope gives (a step of 1 mV, doubling each run, from saturated samples). Kickback lifts the input that the slicer sees by up to about 11 mV above what the pad alone sets (ss_hot), depending on the decisions before it, so each test's pad level is corrected by the lift that its previous run read. A cluster ends after at least two runs, once every trip point lies between decisions 2 mV apart or closer, and starts from the trip points, lifts and slopes of the cluster before. A trip point that no pair of decisions brackets fails the bench.
+
+trip - ref of a code is the mean of its rising and falling trip points less ref at the deck's operating point. The falling trip point less the rising one is the hysteresis.
+
+### Threshold per code
+
+The threshold of a code is ref_eh less vref_mid from the sweep, plus trip - ref at that reference, interpolated. The four codes of a cluster differ in trip - ref by where their tests sit in the sample sequence rather than by their code, so trip - ref enters as the mean of each cluster, placed at its mean code and interpolated linearly in code between the clusters (flat beyond the outer two). The spread within a cluster is printed as trip_ref_context_mv, and every code's own value as trip_ref_codeN_mv. The thresholds are worked out for both settings of the other DACs, each figure is the worse of the two, and the run folder keeps them in thresholds.txt.
+
+Every ngspice run must print its end marker, with no aborted analysis or error in its log (stderr included), and every figure read must appear exactly once as a finite number. The trip decks run at a 2 ps step. A deck that stalls with "timestep too small" is repeated with Gear integration and then at a 1 ps step. Any failure exits non-zero. The bench runs two ngspice processes at a time.
+
+| Figure | Meaning |
+|---|---|
+| range_high_mv | highest threshold above vref_mid (row threshold_range_high) |
+| range_low_mv | lowest threshold below vref_mid, as a magnitude (row threshold_range_low) |
+| step_max_mv, step_max_code | largest step between adjacent codes, and the upper code of the pair (row threshold_step_max) |
+| step_min_mv, step_min_code | smallest step, negative for a non-monotonic code (row threshold_step_min) |
+| dac_step_min_mv, dac_step_max_mv | steps of ref_eh alone |
+| cross_shift_mv | largest move of ref_eh at one code between the two settings of the other DACs |
+| threshold_code64_mv | threshold of code 64 about vref_mid |
+| trip_ref_min_mv, trip_ref_max_mv, trip_ref_spread_mv | trip - ref over the 20 codes searched, and its spread |
+| trip_ref_context_mv | largest spread of trip - ref within a cluster |
+| trip_ref_codeN_mv | trip - ref at code N |
+| hysteresis_max_mv | falling less rising trip point, largest in magnitude |
+| search_span_max_mv, search_span_min_mv | widest and narrowest pair of decisions around a trip point, negative where the inputs read put the pair out of order |
+| vref_mid_code64_mv | vref_mid at code 64 |
+| trip_codes | codes searched |
+| cpu_seconds | CPU time of all ngspice runs of the bench |
+
+## Results
+
+Every figure below is from bench threshold on the schematic, one run a corner with `signoff sim signoff/babrx.toml threshold --corner C --out /tmp/threshold/C`. The rows are judged at ss_hot and ss_cold, and the other corners are shown for the record.
+
+| Figure | tt | ss_hot | ss_cold | ff_hot | ff_cold |
+|---|---|---|---|---|---|
+| range_high_mv (row, 120 or more) | 144.1 | 137.3 | 137.6 | 149.7 | 150.1 |
+| range_low_mv (row, 120 or more) | 151.0 | 129.9 | 144.8 | 133.5 | 161.1 |
+| step_max_mv (row, 4 or less), at code | 2.39, 64 | 2.28, 64 | 2.28, 64 | 2.51, 64 | 2.51, 64 |
+| step_min_mv (row, 0 or more), at code | 1.99, 1 | 0.94, 1 | 2.06, 8 | -0.30, 1 | 2.20, 1 |
+| dac_step_min_mv, dac_step_max_mv | 2.22, 2.38 | 2.08, 2.28 | 2.10, 2.27 | 2.32, 2.50 | 2.34, 2.50 |
+| cross_shift_mv | 0.001 | 0.016 | 0.007 | 0.001 | 0.001 |
+| threshold_code64_mv | -4.17 | -3.03 | -3.00 | -5.87 | -5.59 |
+| trip_ref_min_mv, trip_ref_max_mv | -4.41, -3.22 | -3.10, -2.39 | -3.18, -2.17 | -6.58, -4.87 | -6.09, -4.62 |
+| trip_ref_spread_mv | 1.20 | 0.70 | 1.01 | 1.71 | 1.46 |
+| trip_ref_context_mv | 0.33 | 0.30 | 0.38 | 0.72 | 0.58 |
+| hysteresis_max_mv | -0.77 | -6.18 | -1.12 | -1.07 | -1.09 |
+| search_span_max_mv | 1.41 | 1.96 | 1.95 | 2.05 | 1.86 |
+| trip decks | 15 | 14 | 15 | 18 | 18 |
+| cpu_seconds | 208 | 186 | 178 | 265 | 269 |
+
+All four rows are met at both slow corners. The CPU times were taken on a shared machine, and each run took 144 to 221 s of wall time on two cores.
+
+- The largest step is the major carry at code 64 at every corner, and it is the DAC's own step. trip - ref moves by 0.7 to 1.7 mV over the whole code range, so it adds less than 0.02 mV to any step.
+- trip - ref is about -3 mV at the slow corners, -4 mV at tt and -5 to -6.5 mV at the fast corners, where the kickback is larger. The slicer bench, with a 50 ohm source and no shelf, finds -0.2 to -1.2 mV at trim 0. Offset calibration trims a constant offset in the lane, which moves every threshold by the same amount. Trimmed to 0 at code 64, range_low at ss_hot would be about 127 mV.
+- range_low at ss_hot and ff_hot is set by vref_mid. To put the slicer input at the lowest codes the pad goes to -51 mV (ss) and -55 mV (ff), and the open calibration switch of `rx_input` then leaks out of vref_mid. At code 0 vref_mid is 15.6 mV low at ss_hot and 30.7 mV low at ff_hot. The line never goes below ground in operation.
+- The same leakage gives the only non-monotonic step, -0.3 mV from code 0 to 1 at ff_hot, where vref_mid rises by 2.8 mV a code against the DAC's 2.49 mV. The row is not held at ff_hot, and at ss_hot the smallest step, at the same place, is 0.94 mV.
+- The hysteresis reaches 6.2 mV at the lowest codes at ss_hot and is about 1 mV elsewhere. The threshold is the mean of the rising and falling trip points, which is what data with a random previous bit sees.
+- The other three DACs move ref_eh by 0.016 mV at most.
+
+The planted fault `fault_circuit_row` (tests/faults/circuit_dac_leg_short.patch) enters the 2R leg of bit 2 as R. Applied to a copy of the project, the same command at ss_hot gave step_max_mv 8.18 (code 116) and step_min_mv -2.44 (code 8), so both step rows fail, while both range rows still pass. At ss_cold it gave 8.22 mV and -1.77 mV.
+
+## Not covered
+
+- Mismatch and trims other than 0. The offset testbench covers the slicer offsets with the named seeds.
+- Doubled wire loads (`--at wire_scale=2`) were not run.
+- Only DAC eh is swept. The four DACs are one cell, and the other three are in place at the codes above.
+- trip - ref is measured at 20 codes and interpolated in between. The DAC's output is measured at every code.
+
+## Model
+
+Bench model takes the model's dac_mv from this bench's DAC sweep. `benches/link.py` runs `dac_sweep_deck` from benches/threshold.py on its own cells and takes the mean of the two settings for each code, so both benches run the same sweep. Its settling run stays in link.py. The model's threshold is dac_mv plus slicer_offset_mv, which the slicer bench measures on a 50 ohm source without the shelf (-0.2 to -1.2 mV). Through the shelf, with four slicers kicking the input, this bench finds trip - ref of about -3 mV at the slow corners. Offset calibration trims a constant part of it in the lane.
+
+With dac_mv from this sweep, bench model at tt gives the same figures, to the digits printed, as with its former sweep of operating points: eye_height_mv 73.779, eye_height_in_step_mv 85.403, eye_height_dfe_off_mv 52.497, launch_skew_tolerance_ps 11.22, threshold_headroom_mv 121.76 and training_time_us 5.568 (model figures, `signoff sim signoff/babrx.toml model --corner tt`). dac_mv differs by 0.001 mV at most, and the model bench's DAC part takes 34 CPU seconds against 30.
