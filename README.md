@@ -22,6 +22,7 @@ Each leaf block is one hand-written subcircuit in `circuits/`, with the reason f
 |---|---|
 | doc/channel.md | trace cross-section, field solution, RLGC fit and its generator, cursors |
 | doc/front_end.md | transmitter, receiver input, shelf, Vref ladder, threshold DAC |
+| doc/threshold.md | threshold testbench: DAC sweep and slicer trip points, threshold per code |
 | doc/slicer.md | StrongARM slicer, offset trim, SR latch |
 | doc/backend.md | DFE select, decision latch, demux, loop timing |
 | doc/clock.md | clock receiver, delay line, spine and dividers |
@@ -108,6 +109,8 @@ The lane is closed on transistors at all five corners, with lane 0's named seeds
 - The offset and threshold testbenches through the slicer, `make wireload2x`, `make datasheet`, the OpenROAD flow of the logic with the word timing, and the planted circuit fault for a specification row and the layout fault.
 - The reduced run of `make wireload2x` (slicer and clock_path at tt and ss_hot) meets every row at both wire loads, after the mends to the clock spine, the delay line's skew inverters and the clock_path and slicer testbenches (doc/notes/wireload.md). The lane and model benches have not been rerun since, so their figures above predate the mended clock path.
 - In calibration with the line low, the open signal switch of `rx_input` leaks into vref_mid and leaves the slicer input up to 5.7 mV below the code-64 threshold (ff_hot). Offset calibration trims that in as a false offset, which the threshold search takes up in the lane, but it must be mended before the offset row is judged.
+
+The threshold testbench (doc/threshold.md) and the planted fault `fault_circuit_row` on its step row were added after the CI run above, and their figures come from single runs of `signoff sim`, not from CI. The threshold rows are met at ss_hot and ss_cold there, and bench model now takes the DAC's output per code from that testbench's sweep.
 
 The model sums isolated-bit pulses, which sets long runs of ones 4 to 7 % low against the transistor transmitter (doc/model.md). A quick synthesis of the logic gives about 33,000 cells for 16 lanes (doc/logic.md), which the flow must take.
 
