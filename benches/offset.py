@@ -1,0 +1,665 @@
+#!/usr/bin/env python3
+import math
+import os
+import re
+import resource
+import subprocess
+import sys
+import threading
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+MODEL = ROOT / "build" / "bin" / "babrx-model"
+REPLAY = ROOT / "build" / "bin" / "babrx-offset-trim"
+LANE_DECK = ROOT / "benches" / "offset_lane.sp"
+
+SLICERS = ("eh", "el", "oh", "ol")
+HALF = {"eh": "even", "el": "even", "oh": "odd", "ol": "odd"}
+SEARCH_STEPS = 6              # sign vote and five magnitude bits, as offset_cal
+PERIOD = 125e-12
+SOURCE_DELAY = 100e-12        # first falling edge of the even clock source
+SOURCE_LOW = 62e-12           # source low time between its 12 ps edges, about 76 ps of phi low
+READ_BEFORE = 2e-12           # slicer input read this long before the falling phi edge
+DECIDED_AFTER = 110e-12       # SR latch output read this long after it, before the next decision
+CAL_WARM_PERIODS = 6          # kickback residue on the shelf output settles before a vote
+TRIP_WARM_PERIODS = 3         # first decisions after the operating point, reads not used
+RESOLUTION_MV = 0.25          # bracket of a trip point at the slicer input
+RANGE_RESOLUTION_MV = 1.0
+SEARCH_ROUNDS = 5
+TRIP_MARGIN_MV = 0.3          # a bracket is searched again this much wider on each side
+RESIDUE_SPAN_MV = 1.5         # reads this near a trip point give its kickback residue
+STATIC_LEVELS = (0.2, 0.4)    # line source levels (V) of the operating points at rest
+APPROACH_STEP_MV = 1.2        # largest rising step at the slicer between spans
+
+
+class BenchError(Exception):
+    pass
+
+
+# NAMED MISMATCH
+def parse_mismatch(text):
+    """Offsets of the named seeds from babrx-model mismatch, {(lane, slicer): mV}, all 64 required."""
+    offsets = {}
+    for line in text.splitlines():
+        match = re.fullmatch(r"offset_mv_(\d+)_(eh|el|oh|ol) = (\S+)", line.strip())
+        if match:
+            value = float(match.group(3))
+            if not math.isfinite(value):
+                raise BenchError(f"offset of lane {match.group(1)} {match.group(2)} is not a number")
+            offsets[(int(match.group(1)), match.group(2))] = value
+    missing = [(lane, s) for lane in range(16) for s in SLICERS if (lane, s) not in offsets]
+    if missing:
+        raise BenchError(f"{len(missing)} named offsets missing, first lane {missing[0][0]} {missing[0][1]}")
+    return offsets
+
+
+def worst_by_size(values):
+    """The value of largest magnitude, sign kept."""
+    values = list(values)
+    if not values:
+        raise BenchError("no values to pick the worst of")
+    worst = values[0]
+    for value in values[1:]:
+        if abs(value) > abs(worst):
+            worst = value
+    return worst
+
+
+def headroom(up_mv, down_mv, draws, systematic_mv):
+    """Least trim range left over once each draw plus the systematic offset is trimmed out.
+
+    A trip point above the input needs the trim to move it down, one below needs it moved up.
+    """
+    up_need = max(max(-(draw + systematic_mv) for draw in draws), 0.0)
+    down_need = max(max(draw + systematic_mv for draw in draws), 0.0)
+    return min(up_mv - up_need, down_mv - down_need), up_mv - up_need, down_mv - down_need
+
+
+# TRIM CODES
+def trim_nets(code):
+    """Signed trim code as the six trim nets, sign first. A positive code moves the trip point down."""
+    if not -31 <= code <= 31:
+        raise BenchError(f"trim code {code} outside -31 to 31")
+    nets = ["vdd" if code > 0 else "vss"]
+    nets += ["vdd" if (abs(code) >> bit) & 1 else "vss" for bit in (4, 3, 2, 1, 0)]
+    return nets
+
+
+def parse_figures(text, names):
+    figures = {}
+    for line in text.splitlines():
+        match = re.fullmatch(r"(\w+) = (\S+)", line.strip())
+        if match and match.group(1) in names:
+            if match.group(1) in figures:
+                raise BenchError(f"{match.group(1)} printed twice")
+            figures[match.group(1)] = match.group(2)
+    missing = [name for name in names if name not in figures]
+    if missing:
+        raise BenchError(f"{', '.join(missing)} missing")
+    return figures
+
+
+def replay_trim(half, votes):
+    """Next trim code of offset_cal after the votes so far, from the Verilated RTL."""
+    result = subprocess.run([str(REPLAY), half] + votes, capture_output=True, text=True)
+    if result.returncode != 0:
+        raise BenchError(f"offset_cal replay failed: {result.stderr.strip()}")
+    figures = parse_figures(result.stdout, ["vote_decisions", "votes", "trim_code", "done", "saturated"])
+    if int(figures["votes"]) != len(votes):
+        raise BenchError("offset_cal replay took a different number of votes")
+    return int(figures["trim_code"]), figures["done"] == "1", figures["saturated"] == "1", \
+        int(figures["vote_decisions"])
+
+
+# WAVEFORMS
+def read_table(path, names):
+    """wrdata table with one time and one value column for each name."""
+    try:
+        lines = Path(path).read_text().split("\n")
+    except OSError as error:
+        raise BenchError(f"no waveform table {path}: {error}")
+    times = []
+    columns = {name: [] for name in names}
+    for number, line in enumerate(lines, 1):
+        if not line.strip():
+            continue
+        fields = line.split()
+        if len(fields) != 2 * len(names):
+            raise BenchError(f"{path} line {number} has {len(fields)} fields, not {2 * len(names)}")
+        try:
+            values = [float(field) for field in fields]
+        except ValueError:
+            raise BenchError(f"{path} line {number} holds a field that is not a number")
+        if not all(math.isfinite(value) for value in values):
+            raise BenchError(f"{path} line {number} holds a value that is not finite")
+        if any(values[2 * k] != values[0] for k in range(len(names))):
+            raise BenchError(f"{path} line {number} has unequal time columns")
+        if times and values[0] <= times[-1]:
+            raise BenchError(f"{path} line {number} does not move forward in time")
+        times.append(values[0])
+        for k, name in enumerate(names):
+            columns[name].append(values[2 * k + 1])
+    if len(times) < 2:
+        raise BenchError(f"{path} holds no waveform")
+    return times, columns
+
+
+def value_at(times, values, at):
+    if not times[0] <= at <= times[-1]:
+        raise BenchError(f"no waveform at {at * 1e12:.1f} ps")
+    low, high = 0, len(times) - 1
+    while high - low > 1:
+        middle = (low + high) // 2
+        if times[middle] <= at:
+            low = middle
+        else:
+            high = middle
+    span = times[high] - times[low]
+    return values[low] + (values[high] - values[low]) * (at - times[low]) / span
+
+
+def crossings(times, values, level, falling):
+    found = []
+    for i in range(1, len(times)):
+        before, after = values[i - 1], values[i]
+        if (falling and before > level >= after) or (not falling and before < level <= after):
+            found.append(times[i - 1] + (level - before) * (times[i] - times[i - 1]) / (after - before))
+    return found
+
+
+def slicer_reads(times, columns, vdd, slicers=SLICERS):
+    """For each slicer and each falling edge of its phi: in - ref just before it (mV) and the
+    SR latch's decision after it. Edges whose decision falls beyond the run are left out."""
+    half_level = vdd / 2
+    reads = {}
+    for slicer in slicers:
+        phi = columns[f"phi_{HALF[slicer]}"]
+        rows = []
+        for edge in crossings(times, phi, half_level, falling=True):
+            if edge - READ_BEFORE < times[0] or edge + DECIDED_AFTER > times[-1]:
+                continue
+            at = edge - READ_BEFORE
+            difference = value_at(times, columns["in"], at) - value_at(times, columns[f"ref_{slicer}"], at)
+            q = value_at(times, columns[f"q_{slicer}"], edge + DECIDED_AFTER)
+            rows.append((edge, 1000 * difference, 1 if q > half_level else 0))
+        reads[slicer] = rows
+    return reads
+
+
+def low_phase(times, columns, vdd):
+    """Shortest low phase of either phi, between a falling and the next rising edge at vdd/2."""
+    shortest = None
+    for half in ("even", "odd"):
+        phi = columns[f"phi_{half}"]
+        rises = crossings(times, phi, vdd / 2, falling=False)
+        for fall in crossings(times, phi, vdd / 2, falling=True):
+            later = [rise for rise in rises if rise > fall]
+            if later:
+                width = later[0] - fall
+                shortest = width if shortest is None else min(shortest, width)
+    if shortest is None:
+        raise BenchError("no full low phase of phi")
+    return shortest
+
+
+# TRIP POINT BRACKETS
+class Bracket:
+    """Greatest input that decided low and least input that decided high, in mV at the slicer,
+    each with the source level of its read."""
+
+    def __init__(self, low, high):
+        self.low = low
+        self.high = high
+        self.span = high - low
+        self.low_source = self.high_source = None
+        self.seen_low = False
+        self.seen_high = False
+
+    def add(self, difference_mv, decision, source=None):
+        if decision:
+            if not self.seen_high or difference_mv < self.high:
+                self.high = difference_mv
+                self.high_source = source
+            self.seen_high = True
+        else:
+            if not self.seen_low or difference_mv > self.low:
+                self.low = difference_mv
+                self.low_source = source
+            self.seen_low = True
+
+    def width(self):
+        return self.high - self.low
+
+    def resolved(self, resolution):
+        return self.seen_low and self.seen_high and self.width() <= resolution
+
+    def trip(self):
+        if not (self.seen_low and self.seen_high):
+            raise BenchError("trip point not bracketed")
+        if self.low > self.high + RESOLUTION_MV:
+            raise BenchError(f"decisions not monotonic: low at {self.low:.2f} mV, high at {self.high:.2f} mV")
+        return (self.low + self.high) / 2
+
+    def next_span(self, margin):
+        """Span of the next round: the bracket widened by the margin, or the next span beyond
+        the last one when every decision went the same way."""
+        if not self.seen_high:
+            return self.low, self.low + self.span
+        if not self.seen_low:
+            return self.high - self.span, self.high
+        return self.low - margin, self.high + margin
+
+
+def settle_periods(jump_mv):
+    """Periods held after a jump at the slicer input, so that the shelf's slow part moves the
+    input by under 0.02 mV between the read and the sampling instant."""
+    size = abs(jump_mv)
+    if size < 2:
+        return 0
+    if size < 10:
+        return 2
+    if size < 40:
+        return 4
+    return 6
+
+
+def plan_levels(spans, fits):
+    """Source levels of one round, one a period, rising over the union of the spans. Returns
+    (level, counted) pairs.
+
+    spans maps a slicer to (low, high, spacing) of the differences (mV) to cover, fits a slicer
+    to (gain, offset) of its difference against the source level (mV per V, mV). Overlapping
+    spans share the finer grid. The shelf overshoots a rising step by about a quarter of it
+    before it settles, so a gap between spans is crossed by landing 30 % short, holding while
+    the overshoot decays, and climbing the rest in small steps. Every counted decision then
+    follows a lower decision of its own slicer or a settled level, and no trip point is crossed
+    from above."""
+    gain = sum(fit[0] for fit in fits.values()) / len(fits)
+    pieces = []
+    for slicer, (low, high, spacing) in spans.items():
+        slicer_gain, offset = fits[slicer]
+        pieces.append([(low - offset) / slicer_gain, (high - offset) / slicer_gain, spacing / gain])
+    pieces.sort()
+    merged = []
+    for low, high, step in pieces:
+        if merged and low <= merged[-1][1] + min(step, merged[-1][2]):
+            merged[-1][1] = max(merged[-1][1], high)
+            merged[-1][2] = min(merged[-1][2], step)
+        else:
+            merged.append([low, high, step])
+
+    entries = []
+    previous = None
+    for low, high, step in merged:
+        count = max(1, math.ceil((high - low) / step - 1e-9))
+        grid = [low + (high - low) * k / count for k in range(count + 1)]
+        if previous is not None:
+            jump = (grid[0] - previous) * gain
+            if jump > APPROACH_STEP_MV:
+                landing = grid[0] - 0.3 * (grid[0] - previous)
+                entries += [(landing, False)] * (1 + settle_periods(0.7 * jump))
+                climb = math.ceil(0.3 * jump / APPROACH_STEP_MV)
+                entries += [(landing + (grid[0] - landing) * k / climb, True) for k in range(1, climb)]
+        entries += [(level, True) for level in grid]
+        previous = grid[-1]
+    return entries
+
+
+def fit_line(points):
+    """Least-squares gain and offset of difference (mV) against source level (V)."""
+    if len(points) < 2:
+        raise BenchError("too few reads to fit the source level")
+    count = len(points)
+    mean_x = sum(x for x, _ in points) / count
+    mean_y = sum(y for _, y in points) / count
+    spread = sum((x - mean_x) ** 2 for x, _ in points)
+    if spread <= 0:
+        raise BenchError("reads at one source level only")
+    gain = sum((x - mean_x) * (y - mean_y) for x, y in points) / spread
+    if gain <= 0:
+        raise BenchError("slicer input does not follow the source level")
+    return gain, mean_y - gain * mean_x
+
+
+# DECKS
+class Bench:
+    def __init__(self, work, header, netlist, vdd, offsets):
+        self.work = Path(work)
+        self.header = header
+        self.netlist = netlist
+        self.vdd = vdd
+        self.offsets = offsets
+        self.runs = 0
+        self.retries = 0
+        self.lock = threading.Lock()
+        self.shortest_low = None
+        self.static = {}
+        self.cal_static = {}
+        self.cal_reads = {slicer: [] for slicer in SLICERS}
+
+    def circuit(self, name, cal, trims, line):
+        lines = [f"* offset bench {name}",
+                 f".include {self.header}",
+                 f".include {self.netlist}",
+                 f".include {LANE_DECK}",
+                 "Vdd vdd 0 {vdd}",
+                 "Vss vss 0 0",
+                 f"Vcal cal 0 {'{vdd}' if cal else 0}",
+                 ".options cshunt=1e-17"]
+
+        # CLOCK SOURCES
+        for half, delay in (("even", SOURCE_DELAY), ("odd", SOURCE_DELAY + PERIOD / 2)):
+            lines += [f"Vck_{half} ck_{half} 0 pulse({{vdd}} 0 {delay * 1e12:.2f}p 12p 12p "
+                      f"{SOURCE_LOW * 1e12:.1f}p {PERIOD * 1e12:.1f}p)",
+                      f"Rck_{half} ck_{half} ckr_{half} {{100*res_scale}}",
+                      f"Xck_{half} ckr_{half} phi_{half} vdd vss offset_clock_driver"]
+
+        # LINE AND LANE
+        nets = []
+        for slicer in SLICERS:
+            nets += trim_nets(trims[slicer])
+        lines += [f"Vline line 0 {line}",
+                  "Rline line pad {50*res_scale}",
+                  "Xpad pad vss pad",
+                  f"Xlane pad cal phi_even phi_odd {' '.join(nets)} vdd vss offset_lane",
+                  ".control"]
+
+        # Each offset is split between the two input devices, so that a positive offset moves
+        # the trip point up as in the model.
+        for slicer in SLICERS:
+            shift = self.offsets[slicer] / 2000
+            lines.append(f"alter @n.xlane.xslicer_{slicer}.nin[delvtrand]={shift:.7f}")
+            lines.append(f"alter @n.xlane.xslicer_{slicer}.nref[delvtrand]={-shift:.7f}")
+        return lines
+
+    def transient(self, name, cal, trims, line_levels, periods, step):
+        """Deck with the line as a staircase of source levels, one a period, changed 31 ps
+        before each even sampling edge."""
+        points = [f"0 {line_levels[0]:.6f}"]
+        for k in range(1, len(line_levels)):
+            change = SOURCE_DELAY + k * PERIOD - PERIOD / 4
+            points.append(f"{(change - 5e-12) * 1e12:.2f}p {line_levels[k - 1]:.6f}")
+            points.append(f"{(change + 5e-12) * 1e12:.2f}p {line_levels[k]:.6f}")
+        lines = self.circuit(name, cal, trims, f"pwl({' '.join(points)})")
+        vectors = ["phi_even", "phi_odd", "xlane.in"] + [f"xlane.ref_{s}" for s in SLICERS] + \
+            [f"xlane.d{s}" for s in SLICERS]
+        stop = SOURCE_DELAY + periods * PERIOD + 100e-12
+        lines.insert(lines.index(".control") + 1, "save " + " ".join(f"v({vector})" for vector in vectors))
+        lines += [f"tran 2p {stop * 1e12:.1f}p 0 {step * 1e12:.0f}p",
+                  f"wrdata {name}.txt " + " ".join(f"v({vector})" for vector in vectors),
+                  "echo offset_run_complete", ".endc", ".end"]
+        return "\n".join(lines) + "\n"
+
+    def run(self, name, text_for_step):
+        deck = self.work / f"{name}.sp"
+        log = self.work / f"{name}.log"
+        # A run that stalls on "timestep too small" is repeated once with a 2 ps step limit. The
+        # kit's models stall the trapezoidal rule at the clock driver now and then with longer steps.
+        for step in (4e-12, 2e-12):
+            deck.write_text(text_for_step(step))
+            with open(log, "w") as output:
+                status = subprocess.run(["ngspice", "-b", deck.name], cwd=self.work, stdout=output,
+                                        stderr=subprocess.STDOUT).returncode
+            text = log.read_text(errors="replace")
+            if not re.search(r"timestep too small", text, re.I):
+                break
+            with self.lock:
+                self.retries += 1
+        if status != 0:
+            raise BenchError(f"ngspice failed on {deck.name} (exit {status})")
+        if re.search(r"timestep too small|^error|aborted", text, re.I | re.M):
+            raise BenchError(f"{deck.name} stopped early, see {log.name}")
+        if "offset_run_complete" not in text:
+            raise BenchError(f"{deck.name} did not reach its end")
+        with self.lock:
+            self.runs += 1
+        return text
+
+    def simulate(self, name, cal, trims, line_levels, periods):
+        self.run(name, lambda step: self.transient(name, cal, trims, line_levels, periods, step))
+        names = ["phi_even", "phi_odd", "in"] + [f"ref_{s}" for s in SLICERS] + [f"q_{s}" for s in SLICERS]
+        times, columns = read_table(self.work / f"{name}.txt", names)
+        width = low_phase(times, columns, self.vdd)
+        with self.lock:
+            self.shortest_low = width if self.shortest_low is None else min(self.shortest_low, width)
+        return slicer_reads(times, columns, self.vdd)
+
+    # UNDISTURBED INPUT
+    def static_levels(self):
+        """in - ref at each slicer from operating points with the clocks at rest, so with no
+        kickback on in or ref: two line levels in operation, and the line low in calibration."""
+        zero = {slicer: 0 for slicer in SLICERS}
+
+        def text(step):
+            lines = self.circuit("static", False, zero, "0")
+            for k, level in enumerate(STATIC_LEVELS):
+                lines += [f"alter vline dc = {level}", "op"]
+                for slicer in SLICERS:
+                    lines += [f"let difference = 1000 * (v(xlane.in) - v(xlane.ref_{slicer}))",
+                              f"echo static_{k}_{slicer} = $&difference"]
+            lines += ["alter vline dc = 0", f"alter vcal dc = {self.vdd}", "op"]
+            for slicer in SLICERS:
+                lines += [f"let difference = 1000 * (v(xlane.in) - v(xlane.ref_{slicer}))",
+                          f"echo static_cal_{slicer} = $&difference"]
+            lines += ["echo offset_run_complete", ".endc", ".end"]
+            return "\n".join(lines) + "\n"
+
+        names = [f"static_{k}_{s}" for k in range(len(STATIC_LEVELS)) for s in SLICERS] + \
+            [f"static_cal_{s}" for s in SLICERS]
+        figures = parse_figures(self.run("static", text), names)
+        for slicer in SLICERS:
+            points = [(level, float(figures[f"static_{k}_{slicer}"])) for k, level in enumerate(STATIC_LEVELS)]
+            self.static[slicer] = fit_line(points)
+            self.cal_static[slicer] = float(figures[f"static_cal_{slicer}"])
+
+    def undisturbed(self, slicer, source, difference_mv):
+        """Kickback residue of a read: in - ref just before the edge less its level at rest."""
+        gain, offset = self.static[slicer]
+        return difference_mv - (offset + gain * source)
+
+    # CALIBRATION
+    def calibrate(self):
+        """offset_cal's search on all four slicers at once, line low, one run a vote."""
+        trims = {slicer: 0 for slicer in SLICERS}
+        votes = {slicer: [] for slicer in SLICERS}
+        length = replay_trim("even", [])[3]
+        finished = {}
+        for step in range(SEARCH_STEPS):
+            reads = self.simulate(f"cal_{step}", True, trims, [0.0], CAL_WARM_PERIODS + length)
+            for slicer in SLICERS:
+                votes_read = reads[slicer][CAL_WARM_PERIODS:CAL_WARM_PERIODS + length]
+                decisions = [decision for _, _, decision in votes_read]
+                if len(decisions) != length:
+                    raise BenchError(f"vote {step} of {slicer} has {len(decisions)} decisions, not {length}")
+                self.cal_reads[slicer] += [difference for _, difference, _ in votes_read]
+                votes[slicer].append("".join(str(decision) for decision in decisions))
+                code, done, saturated, _ = replay_trim(HALF[slicer], votes[slicer])
+                trims[slicer] = code
+                if done:
+                    finished[slicer] = saturated
+        if set(finished) != set(SLICERS):
+            raise BenchError("offset_cal did not finish within six votes")
+        return trims, finished, length
+
+    # TRIP SEARCH
+    def trip_points(self, name, trims, windows, resolution, coarse):
+        """Trip point of each slicer through the pad in operation.
+
+        The line steps through source levels, and each decision is paired with in - ref just
+        before its edge. The bracket leaves out a low decision that follows a high one, which
+        the slicer's hysteresis can give just above the trip point, so every trip point is the
+        one that a rising input meets after a low decision. The trip point is then taken back
+        to the input at rest by the kickback residue of the reads near it. windows maps a
+        slicer to the span (mV) searched first, on a grid of coarse mV. Returns the trip point at
+        rest and the residue for each slicer."""
+        brackets = {slicer: Bracket(*windows[slicer]) for slicer in SLICERS}
+        fits = dict(self.static)
+        last_reads = {}
+        for round_number in range(SEARCH_ROUNDS):
+            # A span beyond the last, for a slicer whose decisions all went one way, is searched
+            # on the coarse grid again.
+            spans = {}
+            for slicer, bracket in brackets.items():
+                if bracket.resolved(resolution):
+                    continue
+                if round_number == 0:
+                    spans[slicer] = (*windows[slicer], coarse)
+                elif bracket.seen_low and bracket.seen_high:
+                    spans[slicer] = (*bracket.next_span(TRIP_MARGIN_MV), 0.8 * resolution)
+                else:
+                    spans[slicer] = (*bracket.next_span(TRIP_MARGIN_MV), coarse)
+            if not spans:
+                break
+            entries = plan_levels(spans, fits)
+            levels = [entries[0][0]] * TRIP_WARM_PERIODS
+            counted = []
+            for level, counts in entries:
+                if counts:
+                    counted.append(len(levels))
+                levels.append(level)
+            reads = self.simulate(f"{name}_{round_number}", False, trims, levels, len(levels))
+            for slicer in SLICERS:
+                rows = reads[slicer]
+                if len(rows) != len(levels):
+                    raise BenchError(f"{name}: {len(rows)} decisions of {slicer} for {len(levels)} levels")
+                points = []
+                for period in counted:
+                    _, difference, decision = rows[period]
+                    if decision or rows[period - 1][2] == 0:
+                        brackets[slicer].add(difference, decision, levels[period])
+                    points.append((levels[period], difference))
+                if slicer in spans:
+                    last_reads[slicer] = points
+                if len({level for level, _ in points}) > 1:
+                    fits[slicer] = fit_line(points)
+        unresolved = [slicer for slicer, bracket in brackets.items() if not bracket.resolved(resolution)]
+        if unresolved:
+            raise BenchError(f"{name}: no trip point within {resolution} mV after {SEARCH_ROUNDS} rounds "
+                             f"for {', '.join(unresolved)}")
+
+        trips = {}
+        residues = {}
+        for slicer, bracket in brackets.items():
+            trip = bracket.trip()
+            near = [self.undisturbed(slicer, source, difference) for source, difference in last_reads[slicer]
+                    if abs(difference - trip) <= RESIDUE_SPAN_MV]
+            if not near:
+                raise BenchError(f"{name}: no read of {slicer} near its trip point")
+            residues[slicer] = sum(near) / len(near)
+            trips[slicer] = trip - residues[slicer]
+        return trips, residues
+
+
+def main():
+    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD"):
+        if not os.environ.get(name):
+            raise BenchError(f"{name} is not set")
+    for tool in (MODEL, REPLAY):
+        if not tool.exists():
+            raise BenchError(f"{tool} is missing, run make all first")
+
+    # The lane of the named seeds comes from OFFSET_LANE, lane 0 unless set. OFFSET_RANGE=0
+    # leaves out the trim range, and OFFSET_JOBS sets the simulations run at once (2).
+    lane = int(os.environ.get("OFFSET_LANE", "0"))
+    if not 0 <= lane < 16:
+        raise BenchError(f"OFFSET_LANE {lane} is not 0 to 15")
+    with_range = os.environ.get("OFFSET_RANGE", "1") != "0"
+    jobs = int(os.environ.get("OFFSET_JOBS", "2"))
+    if jobs < 1:
+        raise BenchError("OFFSET_JOBS must be 1 or more")
+
+    work = Path(os.environ["SIGNOFF_DIR"])
+    work.mkdir(parents=True, exist_ok=True)
+    pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
+    (work / ".spiceinit").write_text(f"set num_threads=1\nosdi {pdk}/asap7/models/osdi/bsimcmg.osdi\n")
+    vdd = float(os.environ["SIGNOFF_VDD"])
+
+    result = subprocess.run([str(MODEL), "mismatch"], capture_output=True, text=True)
+    if result.returncode != 0:
+        raise BenchError(f"babrx-model mismatch failed: {result.stderr.strip()}")
+    named = parse_mismatch(result.stdout)
+    offsets = {slicer: named[(lane, slicer)] for slicer in SLICERS}
+    bench = Bench(work, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], vdd, offsets)
+    bench.static_levels()
+
+    # The windows are on in - ref just before the edge, where the kickback residue adds to the
+    # input at rest.
+    zero = {slicer: 0 for slicer in SLICERS}
+    before_windows = {slicer: (offsets[slicer] - 9, offsets[slicer] + 7) for slicer in SLICERS}
+
+    def untrimmed():
+        before, residues = bench.trip_points("before", zero, before_windows, RESOLUTION_MV, 2.0)
+        spans = {}
+        if with_range:
+            for code in (31, -31):
+                edge = {slicer: before[slicer] + residues[slicer] for slicer in SLICERS}
+                if code > 0:
+                    windows = {slicer: (edge[slicer] - 68, edge[slicer] - 36) for slicer in SLICERS}
+                else:
+                    windows = {slicer: (edge[slicer] + 36, edge[slicer] + 68) for slicer in SLICERS}
+                tag = "trim_plus31" if code > 0 else "trim_minus31"
+                spans[code] = bench.trip_points(tag, {slicer: code for slicer in SLICERS}, windows,
+                                                RANGE_RESOLUTION_MV, 4.0)[0]
+        return before, spans
+
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        calibration = pool.submit(bench.calibrate)
+        untrimmed_job = pool.submit(untrimmed)
+        trims, saturated, vote_decisions = calibration.result()
+        after_windows = {slicer: (-6.0, 4.0) for slicer in SLICERS}
+        after, after_residues = pool.submit(bench.trip_points, "after", trims, after_windows,
+                                            RESOLUTION_MV, 1.0).result()
+        before, spans = untrimmed_job.result()
+
+    # RESULTS
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    cpu = usage.ru_utime + usage.ru_stime + own.ru_utime + own.ru_stime
+    cal_residue = sum(sum(bench.cal_reads[slicer]) / len(bench.cal_reads[slicer]) - bench.cal_static[slicer]
+                      for slicer in SLICERS) / len(SLICERS)
+    op_residue = sum(after_residues.values()) / len(SLICERS)
+    systematic = sum(before[slicer] - offsets[slicer] for slicer in SLICERS) / len(SLICERS)
+
+    print(f"lane = {lane}")
+    print(f"vote_decisions = {vote_decisions}")
+    for slicer in SLICERS:
+        print(f"named_{slicer}_mv = {offsets[slicer]:.3f}")
+    for slicer in SLICERS:
+        print(f"before_{slicer}_mv = {before[slicer]:.3f}")
+    for slicer in SLICERS:
+        print(f"trim_{slicer} = {trims[slicer]}")
+    for slicer in SLICERS:
+        print(f"saturated_{slicer} = {1 if saturated[slicer] else 0}")
+    for slicer in SLICERS:
+        print(f"after_{slicer}_mv = {after[slicer]:.3f}")
+    print(f"systematic_mv = {systematic:.3f}")
+    print(f"cal_level_mv = {worst_by_size(bench.cal_static.values()):.3f}")
+    print(f"residue_cal_mv = {cal_residue:.3f}")
+    print(f"residue_op_mv = {op_residue:.3f}")
+    print(f"source_gain = {sum(fit[0] for fit in bench.static.values()) / len(SLICERS) / 1000:.4f}")
+    if with_range:
+        up = min(spans[-31][slicer] - before[slicer] for slicer in SLICERS)
+        down = min(before[slicer] - spans[31][slicer] for slicer in SLICERS)
+        draws = list(named.values())
+        least, up_left, down_left = headroom(up, down, draws, systematic)
+        print(f"trim_range_up_mv = {up:.2f}")
+        print(f"trim_range_down_mv = {down:.2f}")
+        print(f"named_worst_mv = {abs(worst_by_size(draws)):.3f}")
+        print(f"headroom_up_mv = {up_left:.2f}")
+        print(f"headroom_down_mv = {down_left:.2f}")
+        print(f"headroom_mv = {least:.2f}")
+    print(f"phi_low_ps = {bench.shortest_low * 1e12:.2f}")
+    print(f"simulations = {bench.runs}")
+    print(f"step_retries = {bench.retries}")
+    print(f"cpu_seconds = {cpu:.0f}")
+    print(f"before_trim_mv = {abs(worst_by_size(before.values())):.3f}")
+    print(f"after_trim_mv = {abs(worst_by_size(after.values())):.3f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, ValueError) as error:
+        print(f"offset: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,33 @@
+# OFFSET TRIM REPLAY
+# offset_cal and the register block, Verilated on their own, replay the trim search for bench offset.
+OFFSET_VDIR := build/obj/offset_trim
+OFFSET_RTL := rtl/offset_cal.sv rtl/regs.sv tb/offset_trim_top.sv
+OFFSET_VLIB := $(OFFSET_VDIR)/Voffset_trim_top__ALL.a $(OFFSET_VDIR)/libverilated.a
+OFFSET_VROOT = $(shell $(VERILATOR) --getenv VERILATOR_ROOT)
+
+.PHONY: offset-trim test-offset offset-seeds
+
+offset-trim: $(BIN)/babrx-offset-trim
+
+$(OFFSET_VDIR)/Voffset_trim_top__ALL.a: $(OFFSET_RTL)
+	@mkdir -p $(OFFSET_VDIR)
+	$(VERILATOR) --cc --build -j 2 -Wall --top-module offset_trim_top -Mdir $(OFFSET_VDIR) \
+		-MAKEFLAGS "OPT_FAST=-O2 OPT_SLOW=-O1" $(OFFSET_RTL) > $(OFFSET_VDIR)/build.log
+
+$(OFFSET_VDIR)/libverilated.a: $(OFFSET_VDIR)/Voffset_trim_top__ALL.a
+
+$(BIN)/babrx-offset-trim: tb/offset_trim.cpp $(OFFSET_VLIB)
+	@mkdir -p $(BIN)
+	$(CXX) $(CXXFLAGS) -isystem $(OFFSET_VDIR) -isystem $(OFFSET_VROOT)/include -isystem $(OFFSET_VROOT)/include/vltstd \
+		-o $@ tb/offset_trim.cpp $(OFFSET_VLIB) -pthread
+
+test-offset: offset-trim model-build
+	python3 tests/offset_bench.py
+
+# ALL NAMED LANES
+# Every named lane through bench offset at one corner, two lanes at a time, each on one core.
+offset-seeds: offset-trim model-build
+	python3 benches/offset_seeds.py $(CORNER)
+
+ALL += offset-trim
+TESTS += test-offset

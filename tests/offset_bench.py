@@ -1,0 +1,220 @@
+#!/usr/bin/env python3
+import importlib.util
+import math
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+WORK = ROOT / "build" / "test-offset"
+REPLAY = ROOT / "build" / "bin" / "babrx-offset-trim"
+
+spec = importlib.util.spec_from_file_location("offset_bench", ROOT / "benches" / "offset.py")
+bench = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(bench)
+
+passed = failed = 0
+
+
+def check(label, condition, detail=""):
+    global passed, failed
+    if condition:
+        passed += 1
+        print(f"pass {label}")
+    else:
+        failed += 1
+        print(f"FAIL {label}: {detail}")
+
+
+def raises(call):
+    try:
+        call()
+    except bench.BenchError:
+        return True
+    return False
+
+
+# NAMED MISMATCH
+lines = [f"offset_mv_{lane}_{slicer} = {lane + 0.25 * k}" for lane in range(16)
+         for k, slicer in enumerate(bench.SLICERS)]
+named = bench.parse_mismatch("\n".join(lines + ["clock_offset_mv = 6.3"]))
+check("mismatch.values", named[(7, "oh")] == 7.5 and named[(0, "eh")] == 0.0 and len(named) == 64,
+      str(named.get((7, "oh"))))
+check("mismatch.missing", raises(lambda: bench.parse_mismatch("\n".join(lines[:-1]))))
+check("mismatch.garbled", raises(lambda: bench.parse_mismatch("\n".join(lines[:-1] + ["offset_mv_15_ol = nan"]))))
+
+# WORST OF FOUR, BOTH ORDERS
+check("worst.negative_last", bench.worst_by_size([3.0, 4.5, -5.0]) == -5.0)
+check("worst.negative_first", bench.worst_by_size([-5.0, 4.5, 3.0]) == -5.0)
+check("worst.positive_last", bench.worst_by_size([-2.0, 1.0, 2.5]) == 2.5)
+check("worst.positive_first", bench.worst_by_size([2.5, 1.0, -2.0]) == 2.5)
+check("worst.empty", raises(lambda: bench.worst_by_size([])))
+
+# HEADROOM
+# Draws of -30 and +29 mV with +2 mV systematic need 28 mV up and 31 mV down.
+least, up, down = bench.headroom(50.0, 55.0, [-30.0, 29.0, 3.0], 2.0)
+check("headroom.up", abs(up - 22.0) < 1e-9, f"{up}")
+check("headroom.down", abs(down - 24.0) < 1e-9, f"{down}")
+check("headroom.least", abs(least - 22.0) < 1e-9, f"{least}")
+least, up, down = bench.headroom(55.0, 50.0, [-30.0, 29.0, 3.0], -2.0)
+check("headroom.swapped", abs(up - 23.0) < 1e-9 and abs(down - 23.0) < 1e-9, f"{up} {down}")
+
+# TRIM NETS
+check("trim.positive", bench.trim_nets(5) == ["vdd", "vss", "vss", "vdd", "vss", "vdd"], str(bench.trim_nets(5)))
+check("trim.negative", bench.trim_nets(-18) == ["vss", "vdd", "vss", "vss", "vdd", "vss"], str(bench.trim_nets(-18)))
+check("trim.zero", bench.trim_nets(0) == ["vss"] * 6)
+check("trim.range", raises(lambda: bench.trim_nets(32)))
+
+# WAVEFORM TABLE AND SLICER READS
+# phi falls through vdd/2 at 100 ps and 225 ps, in ramps 1 mV/ps from 0 V at 0, ref is 0.15 V,
+# and q of eh is high only after the second edge. Read 2 ps before each edge, in - ref is
+# -52 mV and +73 mV.
+WORK.mkdir(parents=True, exist_ok=True)
+vdd = 0.7
+names = ["phi_even", "phi_odd", "in"] + [f"ref_{s}" for s in bench.SLICERS] + [f"q_{s}" for s in bench.SLICERS]
+
+
+def phi_even(t):
+    level = vdd
+    for edge in (100e-12, 225e-12):
+        if edge - 5e-12 <= t:
+            level = max(0.0, vdd / 2 - (t - edge) * vdd / 10e-12) if t < edge + 5e-12 else 0.0
+        if edge + 70e-12 <= t:
+            level = vdd
+    return level
+
+
+def row(t):
+    values = {"phi_even": phi_even(t), "phi_odd": vdd, "in": t * 1e9}
+    for s in bench.SLICERS:
+        values[f"ref_{s}"] = 0.15
+        values[f"q_{s}"] = vdd if (s == "eh" and t > 260e-12) else 0.0
+    return " ".join(f"{t:.6e} {values[name]:.9f}" for name in names)
+
+
+times = [k * 0.5e-12 for k in range(801)]
+table = WORK / "reads.txt"
+table.write_text("\n".join(row(t) for t in times) + "\n")
+t, columns = bench.read_table(table, names)
+reads = bench.slicer_reads(t, columns, vdd, slicers=("eh", "el"))
+edges = [edge for edge, _, _ in reads["eh"]]
+check("reads.edges", len(edges) == 2 and abs(edges[0] - 100e-12) < 1e-14 and abs(edges[1] - 225e-12) < 1e-14,
+      str(edges))
+differences = [difference for _, difference, _ in reads["eh"]]
+check("reads.differences", len(differences) == 2 and abs(differences[0] + 52.0) < 1e-3
+      and abs(differences[1] - 73.0) < 1e-3, str(differences))
+check("reads.decisions", [d for _, _, d in reads["eh"]] == [0, 1] and [d for _, _, d in reads["el"]] == [0, 0],
+      str(reads))
+check("reads.low_phase", abs(bench.low_phase(t, columns, vdd) - 70e-12) < 0.5e-12,
+      str(bench.low_phase(t, columns, vdd)))
+
+
+def garbled(name, text):
+    path = WORK / f"{name}.txt"
+    path.write_text(text)
+    check(f"table.{name}", raises(lambda: bench.read_table(path, names)))
+
+
+good = table.read_text().split("\n")
+garbled("empty", "")
+garbled("short_line", "\n".join(good[:10] + [" ".join(good[10].split()[:-1])] + good[11:]))
+garbled("not_number", "\n".join(good[:10] + [good[10].replace("e-", "x-", 1)] + good[11:]))
+garbled("not_finite", "\n".join(good[:10] + [" ".join(good[10].split()[:-1] + ["nan"])] + good[11:]))
+garbled("backward", "\n".join([good[1], good[0]] + good[2:]))
+check("table.missing", raises(lambda: bench.read_table(WORK / "none.txt", names)))
+
+# BRACKETS
+bracket = bench.Bracket(-4.0, 4.0)
+for difference, decision in ((-2.0, 0), (3.0, 1), (0.9, 0), (1.1, 1), (1.4, 1), (-1.0, 0)):
+    bracket.add(difference, decision)
+check("bracket.trip", abs(bracket.trip() - 1.0) < 1e-9 and bracket.resolved(0.25), f"{bracket.low} {bracket.high}")
+bracket = bench.Bracket(-4.0, 4.0)
+bracket.add(-1.0, 0)
+check("bracket.open", raises(bracket.trip) and not bracket.resolved(0.25))
+check("bracket.extends_up", bracket.next_span(0.6) == (-1.0, 7.0), str(bracket.next_span(0.6)))
+bracket = bench.Bracket(-4.0, 4.0)
+bracket.add(2.0, 0)
+bracket.add(1.0, 1)
+check("bracket.not_monotonic", raises(bracket.trip))
+bracket = bench.Bracket(-4.0, 4.0)
+bracket.add(0.0, 0, 0.16)
+bracket.add(1.0, 1, 0.17)
+check("bracket.refine", bracket.next_span(0.6) == (-0.6, 1.6) and bracket.low_source == 0.16
+      and bracket.high_source == 0.17, f"{bracket.next_span(0.6)}")
+bracket = bench.Bracket(-4.0, 4.0)
+bracket.add(-3.0, 1)
+check("bracket.extends_down", bracket.next_span(0.6) == (-11.0, -3.0), str(bracket.next_span(0.6)))
+
+# SOURCE FIT AND LEVEL PLAN
+gain, offset = bench.fit_line([(0.2, 75.0 - 60.0), (0.4, 150.0 - 60.0), (0.6, 225.0 - 60.0)])
+check("fit.known", abs(gain - 375.0) < 1e-9 and abs(offset + 60.0) < 1e-9, f"{gain} {offset}")
+check("fit.one_point", raises(lambda: bench.fit_line([(0.2, 15.0)])))
+check("fit.inverted", raises(lambda: bench.fit_line([(0.2, 15.0), (0.4, 5.0)])))
+# Spans of 0 to 2 mV and 1 to 3 mV share the finer grid. A span 30 mV higher is reached by landing
+# 9 mV short, holding while the shelf settles, and climbing in steps of at most 1.2 mV.
+fits = {"eh": (375.0, -60.0), "el": (375.0, -60.0), "oh": (375.0, -60.0)}
+entries = bench.plan_levels({"eh": (0.0, 2.0, 0.5), "el": (1.0, 3.0, 2.0), "oh": (33.0, 34.0, 0.5)}, fits)
+levels = [1000 * level for level, _ in entries]
+counted = [counts for _, counts in entries]
+expected_first = [160.0 + 4 * k / 3 for k in range(7)]
+check("plan.shared_grid", all(abs(a - b) < 1e-6 for a, b in zip(levels[:7], expected_first)) and all(counted[:7]),
+      str(levels[:7]))
+landing = 248.0 - 0.3 * (248.0 - 168.0)
+holds = [level for level, counts in zip(levels, counted) if not counts]
+check("plan.landing", len(holds) == 5 and all(abs(level - landing) < 1e-6 for level in holds), str(holds))
+climb = levels[7 + len(holds):]
+steps = [375.0 * (b - a) / 1000 for a, b in zip([landing] + climb, climb)]
+check("plan.climb", abs(climb[-1] - 250.6667) < 1e-3 and max(steps) <= 1.2 + 1e-9 and min(steps) > 0
+      and all(counted[7 + len(holds):]), str(steps))
+check("plan.rising", all(b >= a for a, b in zip(levels, levels[1:])), str(levels))
+check("settle.sizes", [bench.settle_periods(x) for x in (1.0, -5.0, 20.0, 100.0)] == [0, 2, 4, 6])
+
+# FIGURES
+check("figures.found", bench.parse_figures("a = 1\nb = 2\n", ["a", "b"]) == {"a": "1", "b": "2"})
+check("figures.missing", raises(lambda: bench.parse_figures("a = 1\n", ["a", "b"])))
+check("figures.twice", raises(lambda: bench.parse_figures("a = 1\na = 2\nb = 2\n", ["a", "b"])))
+
+# OFFSET_CAL REPLAY
+# A slicer whose trip point sits offset_mv above the input, 2 mV a trim step, decides the same
+# way on every decision of a vote. The search ends on the largest magnitude that keeps the
+# first decision.
+if not REPLAY.exists():
+    check("replay.built", False, f"{REPLAY} is missing")
+else:
+    def closed_loop(offset_mv, half):
+        votes = []
+        code = done = saturated = length = None
+        code, done, saturated, length = bench.replay_trim(half, votes)
+        while not done:
+            trip = offset_mv - 2.0 * code
+            votes.append(("1" if trip < 0 else "0") * length)
+            code, done, saturated, _ = bench.replay_trim(half, votes)
+            if len(votes) > 6:
+                break
+        return code, saturated, len(votes), length
+
+    for offset_mv, half, expect_code, expect_saturated in ((13.0, "even", 6, False), (-13.0, "odd", -6, False),
+                                                           (-0.5, "even", 0, False), (70.0, "odd", 31, True),
+                                                           (-70.0, "even", -31, True)):
+        code, saturated, count, length = closed_loop(offset_mv, half)
+        check(f"replay.{offset_mv:+.1f}_mv_{half}", code == expect_code and saturated == expect_saturated
+              and count == 6 and length == 64, f"code {code} saturated {saturated} after {count} votes of {length}")
+
+    # a tied vote is not a majority of ones, so the trip point is taken as above the input
+    tie = "01" * 32
+    check("replay.tie", bench.replay_trim("even", [tie])[0] == 16, str(bench.replay_trim("even", [tie])))
+    check("replay.one_over", bench.replay_trim("even", ["1" + tie[1:].replace("0", "1", 1)])[0] == -16)
+
+    def rejected(label, arguments):
+        result = subprocess.run([str(REPLAY)] + arguments, capture_output=True, text=True)
+        check(f"replay.rejects_{label}", result.returncode == 2 and result.stdout == "",
+              f"exit {result.returncode}, stdout {result.stdout!r}")
+
+    rejected("short_vote", ["even", "0" * 63])
+    rejected("bad_character", ["even", "0" * 63 + "2"])
+    rejected("seven_votes", ["odd"] + ["1" * 64] * 7)
+    rejected("no_half", [])
+    rejected("bad_half", ["both", "0" * 64])
+
+print(f"{passed} passed, {failed} failed")
+sys.exit(1 if failed else 0)

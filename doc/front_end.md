@@ -26,7 +26,21 @@ tx_driver is four inverters of slvt devices with a taper of 4.6. The stages have
 
 ## Receiver input
 
-The termination is a 50 ohm resistor from pad to vss. The signal switch is an nmos of 240 slvt fins with its gate at vdd. It is 23 ohm at tt with the input at Vref and 55 ohm at ss_hot at the top of the swing. Its RC with the shelf and slicers behind it costs 0.08 dB at 8 GHz at worst, so we kept it at this size rather than double it for 25 ohm at every point, which would add about 20 fF to the pad. The calibration switch is an nmos of 160 slvt fins from vref_mid, and an inverter inside the cell makes the gate of the signal switch from cal.
+The termination is a 50 ohm resistor from pad to vss. The signal switch is an nmos of 264 lvt fins with its gate at vdd. Over the signal swing it is at worst 40 ohm at tt and 82 ohm at ss_cold, at the top of the swing. Its RC with the shelf and slicers behind it costs 0.085 dB at 8 GHz at worst. The calibration switch is an nmos of 160 slvt fins from vref_mid, and an inverter inside the cell makes the gate of the signal switch from cal.
+
+The signal switch is lvt because of its leakage in calibration. With the line held low, the open switch has its gate and source at 0 V and vref_mid on its drain, and the current it draws pulls vref_mid down through the ladder. The first switch had 240 slvt fins (55 ohm at worst), and it left the slicer input 5.7 mV below the code-64 threshold at ff_hot, which calibration would trim in as a false offset. An lvt fin leaks about a sixth as much. Each row below is one pair of runs, `signoff sim signoff/babrx.toml front_end --corner ff_hot` and `--corner ss_hot`, with Nsig changed in rx_input (schematic).
+
+| signal switch | cal_code64_error_mv, ff_hot | rx_switch_ron_ohm, ss_hot | rx_pad_cap_ff, ss_hot | rx_switch_loss_db, ss_hot |
+|---|---|---|---|---|
+| 240 slvt fins (first design) | -5.66 | 55.1 | 41.7 | 0.076 |
+| 240 lvt fins | -0.76 | 84.1 | 41.5 | 0.088 |
+| 264 lvt fins (this design) | -0.85 | 76.6 | 43.9 | 0.085 |
+| 288 lvt fins | -0.94 | 70.2 | 46.1 | 0.083 |
+| 336 lvt fins | -1.12 | 60.2 | 50.5 | 0.078 |
+| 480 rvt fins | 0.16 | 94.5 | 62.8 | 0.086 |
+| 600 rvt fins | 0.16 | 75.9 | 73.0 | 0.075 |
+
+The error falls about 3.8 uV for every lvt fin taken off, so a switch with the old 55 ohm at worst (about 390 lvt fins) would leave about 1.3 mV. rvt does not leak, but it needs 20 to 30 fF more at the pad for the same resistance. We took 264 lvt fins, which keeps the calibration level within 0.85 mV of code 64 at every corner, against a trim step of about 2 mV. The cost is 2 fF more at the pad and 0.01 dB more loss at 8 GHz.
 
 vref_mid is decoupled with 2 pF in this cell, next to the calibration switch. With the switch sized to 38 ohm, the output of rx_input has about the same impedance in both modes (the signal switch plus the pad side in operation, the calibration switch plus the capacitor in calibration). In the lane this output (in_raw in rx_lane) feeds the shelf, and the slicers sit on the shelf's output. The comparison with the plan below shows why the two modes must match.
 
@@ -70,10 +84,10 @@ Bench front_end, deck front_end_shelf.sp, on the schematic. The figures come fro
 | shelf_pole_ghz | 0.898 | 0.682 | 0.686 | 1.216 | 1.226 |
 | shelf_gain_8g, ratio | 0.958 | 0.968 | 0.968 | 0.943 | 0.942 |
 | shelf_current_ua, from vdd | 12.50 | 10.33 | 10.33 | 15.44 | 15.44 |
-| cal_level_error_mv, slicer input less vref_mid in calibration, pad at vref_mid | -1.1e-6 | 7.4e-6 | 8.0e-6 | -1.5e-5 | -4.0e-6 |
-| cal_code64_error_mv, slicer input less code 64 in calibration, worst of line low and high | -0.29 | -3.16 | 0.16 | -5.66 | 0.13 |
+| cal_level_error_mv, slicer input less vref_mid in calibration, pad at vref_mid | 3.9e-7 | 9.0e-6 | 1.0e-5 | -1.2e-5 | -1.9e-6 |
+| cal_code64_error_mv, slicer input less code 64 in calibration, worst of line low and high | 0.15 | -0.38 | 0.16 | -0.85 | 0.13 |
 
-The project row cal_level holds cal_level_error_mv within +-0.5 mV, a quarter of a trim step. cal_code64_error_mv is larger at the hot corners because of leakage in rx_input (see the integration notes), not because of the shelf.
+The project row cal_level holds cal_level_error_mv within +-0.5 mV, a quarter of a trim step. cal_code64_error_mv is largest at ff_hot because of the leakage of the open signal switch (see Receiver input), not because of the shelf.
 
 The lane was run once at tt with the shelf (`signoff sim signoff/babrx.toml lane --corner tt`, transistors). For that run the lane script's data run was changed to pass through the shelf as well, a local change that is not in the repository. It gave 0 errors in 136 bits, eye_estimate_mv = 156.4, main_cursor_mv = 163.4 and h1_mv = 22.5. The lane script's data run alone, run separately at tt without the shelf, gives 146.2, 174.6 and 32.6 mV.
 
@@ -99,15 +113,15 @@ All figures are from bench front_end (benches/front_end.sh) on the schematic, wi
 | tx_far_delay_ps, clk to the end of a 50 ps line | 99.9 | 115.7 | 110.2 | 94.8 | 90.9 |
 | tx_pattern_errors, 16 bits | 0 | 0 | 0 | 0 | 0 |
 | tx_energy_pj_per_bit, mux and driver | 0.182 | 0.151 | 0.145 | 0.237 | 0.227 |
-| rx_switch_ron_ohm, worst over 0 to 0.32 V | 32.6 | 55.1 | 51.4 | 25.3 | 22.0 |
-| rx_switch_loss_db at 8 GHz, shelf on in_raw | 0.059 | 0.076 | 0.064 | 0.062 | 0.054 |
-| rx_pad_cap_ff, added to the pad | 44.8 | 41.7 | 42.9 | 46.6 | 48.0 |
-| cal_switch_ron_ohm | 37.6 | 53.8 | 47.0 | 33.1 | 28.8 |
-| cal_isolation_db, pad to slicer input at 8 GHz | 66.3 | 62.4 | 64.5 | 67.6 | 68.9 |
-| op_bump_mv, 1 fC on the slicer input | 16.4 | 16.0 | 15.5 | 18.0 | 17.7 |
-| op_tail_mv, 55 ps later | 9.62 | 9.05 | 9.06 | 10.00 | 10.01 |
-| cal_bump_mv, 1 fC on the slicer input | 15.6 | 16.0 | 15.2 | 17.1 | 16.6 |
-| cal_tail_mv, 55 ps later | 9.89 | 9.30 | 9.31 | 10.31 | 10.32 |
+| rx_switch_ron_ohm, worst over 0 to 0.32 V | 39.7 | 76.6 | 81.6 | 27.3 | 23.9 |
+| rx_switch_loss_db at 8 GHz, shelf on in_raw | 0.064 | 0.085 | 0.073 | 0.066 | 0.057 |
+| rx_pad_cap_ff, added to the pad | 47.2 | 43.9 | 45.2 | 49.0 | 50.6 |
+| cal_switch_ron_ohm | 37.6 | 53.9 | 47.0 | 33.2 | 28.8 |
+| cal_isolation_db, pad to slicer input at 8 GHz | 64.7 | 60.7 | 62.9 | 65.2 | 67.3 |
+| op_bump_mv, 1 fC on the slicer input | 16.4 | 16.2 | 15.7 | 17.9 | 17.7 |
+| op_tail_mv, 55 ps later | 9.62 | 9.05 | 9.05 | 10.00 | 10.01 |
+| cal_bump_mv, 1 fC on the slicer input | 15.6 | 16.0 | 15.2 | 17.1 | 16.7 |
+| cal_tail_mv, 55 ps later | 9.89 | 9.30 | 9.30 | 10.31 | 10.32 |
 | ladder_current_ua | 33.3 | 27.5 | 27.5 | 41.2 | 41.2 |
 | vref_mid_mv | 150.0 | 142.5 | 142.5 | 157.5 | 157.5 |
 | vref_hi_mv | 300.0 | 285.0 | 285.0 | 315.0 | 315.0 |
@@ -162,9 +176,9 @@ The shift scales with 1/R. The review's estimate of 7 mV corresponds to a unit R
 ## Integration notes
 
 - vref_hi is not connected inside threshold_dac. The ladder still provides it, and it can be probed, but no DAC loads it.
-- rx_input adds 42 to 48 fF at the pad (switches, shelf, slicer gates and wire), on top of the 120 fF of the pad cell.
+- rx_input adds 44 to 51 fF at the pad (switches, shelf, slicer gates and wire), on top of the 120 fF of the pad cell.
 - In rx_lane the output of rx_input is the net in_raw, and the slicers' net keeps the name in, so v(xlane.in) is the slicer input. A deck that builds the data path without rx_lane must place rx_shelf between rx_input and the slicers and probe the shelf's output.
 - vref_mid carries 3 pF (2 pF in rx_input, 1 pF in the ladder) and has a time constant of about 10 ns at power-up.
 - A transient with tx_driver beside a T line aborted at ff_cold with the trapezoidal integrator. Use method=gear.
 - The off signal switch isolates the slicer input from the line by 62 dB or more at 8 GHz, so data on the line during calibration moves it by less than 0.3 mV.
-- With the line low during calibration, the off signal switch leaks up to 2.2 uA (ff_hot) from in_raw into the pad. This pulls vref_mid 7.7 mV low, and the slicer input ends 5.7 mV below the code-64 threshold (3.2 mV at ss_hot, 0.3 mV or less at the other corners). With the line high the leakage is negligible, so the far-end transmitter should be held high during calibration until rx_input is changed.
+- With the line low during calibration, the open signal switch still leaks from in_raw into the pad. It leaves the slicer input 0.85 mV below the code-64 threshold at ff_hot and 0.38 mV at ss_hot, and less at the other corners. With the line high the leakage is negligible.
