@@ -23,7 +23,8 @@ SOURCE_LOW = 62e-12           # source low time between its 12 ps edges, about 7
 READ_BEFORE = 2e-12           # slicer input read this long before the falling phi edge
 DECIDED_AFTER = 110e-12       # SR latch output read this long after it, before the next decision
 CAL_WARM_PERIODS = 6          # kickback residue on the shelf output settles before a vote
-TRIP_WARM_PERIODS = 3         # first decisions after the operating point, reads not used
+TRIP_WARM_PERIODS = 5         # kickback residue settles below the first level, reads not used
+WARM_DROP_MV = 4.0            # warm-up level below the first level, at the slicer
 RESOLUTION_MV = 0.25          # bracket of a trip point at the slicer input
 RANGE_RESOLUTION_MV = 1.0
 SEARCH_ROUNDS = 5
@@ -215,8 +216,15 @@ class Bracket:
         self.low_source = self.high_source = None
         self.seen_low = False
         self.seen_high = False
+        self.ceiling = None
 
-    def add(self, difference_mv, decision, source=None):
+    def add(self, difference_mv, decision, source=None, after_high=False):
+        """A read that follows a high decision only tells that the trip point lies below it,
+        since the slicer's hysteresis moves the trip point after a high decision."""
+        if after_high:
+            if decision and (self.ceiling is None or difference_mv < self.ceiling):
+                self.ceiling = difference_mv
+            return
         if decision:
             if not self.seen_high or difference_mv < self.high:
                 self.high = difference_mv
@@ -244,11 +252,15 @@ class Bracket:
     def next_span(self, margin):
         """Span of the next round: the bracket widened by the margin, or the next span beyond
         the last one when every decision went the same way."""
-        if not self.seen_high:
+        if self.seen_low and self.seen_high:
+            return self.low - margin, self.high + margin
+        if self.seen_low:
             return self.low, self.low + self.span
-        if not self.seen_low:
+        if self.seen_high:
             return self.high - self.span, self.high
-        return self.low - margin, self.high + margin
+        if self.ceiling is not None:
+            return self.ceiling - self.span, self.ceiling
+        raise BenchError("no decision to go on from")
 
 
 def settle_periods(jump_mv):
@@ -487,9 +499,8 @@ class Bench:
         """Trip point of each slicer through the pad in operation.
 
         The line steps through source levels, and each decision is paired with in - ref just
-        before its edge. The bracket leaves out a low decision that follows a high one, which
-        the slicer's hysteresis can give just above the trip point, so every trip point is the
-        one that a rising input meets after a low decision. The trip point is then taken back
+        before its edge. The bracket takes only decisions that follow a low decision of the same
+        slicer, so every trip point is the one that a rising input meets after a low decision. The trip point is then taken back
         to the input at rest by the kickback residue of the reads near it. windows maps a
         slicer to the span (mV) searched first, on a grid of coarse mV. Returns the trip point at
         rest and the residue for each slicer."""
@@ -511,8 +522,16 @@ class Bench:
                     spans[slicer] = (*bracket.next_span(TRIP_MARGIN_MV), coarse)
             if not spans:
                 break
+            # The kickback residue builds up over the first periods after the operating point and
+            # pulls the input down, so the warm-up sits below the first level and the first
+            # counted decisions climb from it.
             entries = plan_levels(spans, fits)
-            levels = [entries[0][0]] * TRIP_WARM_PERIODS
+            gain = sum(fit[0] for fit in fits.values()) / len(fits)
+            first = entries[0][0]
+            warm = first - WARM_DROP_MV / gain
+            levels = [warm] * TRIP_WARM_PERIODS
+            climb = math.ceil(WARM_DROP_MV / APPROACH_STEP_MV)
+            entries = [(warm + (first - warm) * k / climb, True) for k in range(1, climb)] + entries
             counted = []
             for level, counts in entries:
                 if counts:
@@ -526,8 +545,7 @@ class Bench:
                 points = []
                 for period in counted:
                     _, difference, decision = rows[period]
-                    if decision or rows[period - 1][2] == 0:
-                        brackets[slicer].add(difference, decision, levels[period])
+                    brackets[slicer].add(difference, decision, levels[period], rows[period - 1][2] == 1)
                     points.append((levels[period], difference))
                 if slicer in spans:
                     last_reads[slicer] = points

@@ -67,7 +67,8 @@ column.
        named seeds stay as drawn.
      - Logic testbench case ``lane5_offset`` (row ``logic_bench``), and the second training run of
        bench ``model`` at every corner, whose time row ``training_time`` holds when it is the
-       slower.
+       slower. Bench ``offset`` prints the trim range left after the worst named draw
+       (``headroom_mv``, 19.9 mV at ff_cold, the least).
    * - DR7
      - A 12 mV offset on the clock receiver's pair moves each crossing about 1.5 ps at tt and 3 ps of
        duty error a sigma at ss, against a 2 ps budget.
@@ -119,10 +120,12 @@ column.
      - 2 pF on ``vref_mid`` inside the receiver input and a calibration switch of about 38 ohm, so
        both modes present about the same impedance.
      - Bench ``front_end`` prints ``cal_bump_mv`` and ``op_bump_mv`` at the slicer input, behind
-       ``rx_shelf`` (15.6 and 16.4 mV for 1 fC at tt, within 1.1 mV of each other at every corner). The
-       offset bench through this path is not built (``babrx:spec:offset_after_trim``). With the
-       line low, the open signal switch leaks enough to pull ``vref_mid`` down in calibration
-       (5.7 mV left at the slicer input at ff_hot), which is open (``cal_leakage``).
+       ``rx_shelf`` (15.6 and 16.4 mV for 1 fC at tt, within 1.1 mV of each other at every corner).
+       Bench ``offset`` calibrates four real slicers through this path and prints the kickback
+       residue of both modes (``residue_cal_mv`` and ``residue_op_mv``, 0.06 to 0.40 mV apart) and
+       ``after_trim_mv`` (row ``offset_after_trim``). With the line low, the open signal switch
+       leaked enough to pull ``vref_mid`` down in calibration (5.7 mV at the slicer input at
+       ff_hot). The switch is now lvt, and ``cal_code64_error_mv`` is 0.85 mV at ff_hot.
    * - R2
      - No timing is defined between the demux's word outputs, the word clock and the routed logic, so
        bits can be captured a word early at some corners.

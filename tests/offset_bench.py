@@ -145,6 +145,21 @@ bracket = bench.Bracket(-4.0, 4.0)
 bracket.add(-3.0, 1)
 check("bracket.extends_down", bracket.next_span(0.6) == (-11.0, -3.0), str(bracket.next_span(0.6)))
 
+# Reads after a high decision stay out of the bracket. With hysteresis they can be high below
+# the trip point of a rising input, or low above it.
+bracket = bench.Bracket(-4.0, 4.0)
+for difference, decision, after_high in ((-1.0, 0, False), (0.2, 1, False), (0.4, 0, True), (-0.5, 1, True),
+                                         (0.6, 1, False)):
+    bracket.add(difference, decision, None, after_high)
+check("bracket.after_high", abs(bracket.trip() - (-0.4)) < 1e-9 and bracket.ceiling == -0.5,
+      f"{bracket.low} {bracket.high} {bracket.ceiling}")
+bracket = bench.Bracket(-4.0, 4.0)
+bracket.add(-2.0, 1, None, True)
+bracket.add(-1.0, 1, None, True)
+check("bracket.ceiling_only", bracket.next_span(0.6) == (-10.0, -2.0) and raises(bracket.trip),
+      str(bracket.next_span(0.6)))
+check("bracket.nothing", raises(lambda: bench.Bracket(-4.0, 4.0).next_span(0.6)))
+
 # SOURCE FIT AND LEVEL PLAN
 gain, offset = bench.fit_line([(0.2, 75.0 - 60.0), (0.4, 150.0 - 60.0), (0.6, 225.0 - 60.0)])
 check("fit.known", abs(gain - 375.0) < 1e-9 and abs(offset + 60.0) < 1e-9, f"{gain} {offset}")

@@ -11,5 +11,5 @@
 - **Shelf of the plan flattened by the slicer load** (sizing estimate on the channel bench's ss_hot pulse, scratch script). With 3 fF of slicer gates and wire on its output, a shelf of 0.8 at DC with its zero at 1 GHz and 100 fF of bypass gave a worst-phase eye of 62.7 mV instead of 67 mV, and 57.5 mV with R and C at -15 %. The load lowers the gain above the pole to 0.97, so the shelf is only 0.82 deep against its own high-frequency gain. The shelf now has a DC gain of 0.75 and its zero at 0.70 GHz, which gives 64.4 to 67.1 mV over the spread.
 - **Switch resistance read through the shelf** (front_end_rx.sp, tt). With the shelf on in_raw, cal_switch_ron_ohm read 29.3 ohm instead of 38.6 ohm. The 3.5 kohm of the ladder behind vref_mid let the shelf's 12.6 kohm take 22 % of the test current. The deck now reads the shelf's share from its series resistor and takes it off the test current, which gives 37.6 ohm. The rest of the difference is bias, since vref_mid now rises by 55 mV under the test current instead of 70 mV.
 - **Figures lost between AC analyses** (front_end_shelf.sp, tt). shelf_zero_ghz printed empty, because shelf_dc_gain was made after the first AC analysis and is not seen from the second. It is now made before the first analysis, as in the other decks.
-- **Calibration level pulled down by switch leakage** (front_end_shelf.sp, ss_hot and ff_hot). With the line low during calibration, the open signal switch (240 slvt fins at Vgs = 0 with 0.15 V across) leaks about 2.2 uA from in_raw into the pad at ff_hot. The leakage pulls vref_mid 7.7 mV low through the ladder's 3.5 kohm, and the slicer input ends 5.7 mV below the code-64 threshold (3.2 mV at ss_hot, under 0.3 mV at the other corners). Without the shelf it would be the full 7.7 mV. The shelf itself returns exactly to 3/14 of vdd, so cal_level_error_mv is now read with the pad at vref_mid, and cal_code64_error_mv reports the leakage case. This is not fixed. The fix belongs to rx_input or to the calibration sequence, for example a signal switch of lvt devices, or the far-end transmitter held high during calibration. With the pad above in_raw the switch's source is on the in_raw side at Vgs = -0.15 V, and vref_mid moves by only 0.07 mV at ff_hot.
+- **Calibration level pulled down by switch leakage** (front_end_shelf.sp, ss_hot and ff_hot). With the line low during calibration, the open signal switch (240 slvt fins at Vgs = 0 with 0.15 V across) leaks about 2.2 uA from in_raw into the pad at ff_hot. The leakage pulls vref_mid 7.7 mV low through the ladder's 3.5 kohm, and the slicer input ends 5.7 mV below the code-64 threshold (3.2 mV at ss_hot, under 0.3 mV at the other corners). Without the shelf it would be the full 7.7 mV. The shelf itself returns exactly to 3/14 of vdd, so cal_level_error_mv is now read with the pad at vref_mid, and cal_code64_error_mv reports the leakage case. The signal switch is now 264 lvt fins, which leaves 0.85 mV at ff_hot and 0.38 mV at ss_hot, for 2 fF more at the pad and 82 ohm instead of 55 ohm at worst (Transmitter and receiver front end, Receiver input). With the pad above in_raw the switch's source is on the in_raw side at Vgs = -0.15 V, and vref_mid moves by only 0.07 mV at ff_hot.
 - **Calibration level read with the pad at twice vref_mid** (front_end_shelf.sp, found by tests/front_end_shelf.py on ideal stand-ins). The line was set to 6/7 of vdd, so the pad sat at 0.3 V instead of vref_mid, and the stand-in case read 12.4 mV against 0. On the real cells the figure still came out under 0.02 mV, because the open switch barely leaks with its pad side high, so only the test showed it. The line is now set to 3/7 of vdd, and the figure is under 2e-5 mV at every corner.

@@ -1,0 +1,11 @@
+# Offset testbench design notes
+
+Failures met while building bench offset (benches/offset.py), in the order they were met. The runs are `signoff sim signoff/babrx.toml offset --corner C` unless a scratch deck is named.
+
+- **Run stalled with a 10 ps step limit** (cal_0.sp, tt). The first calibration deck stopped at 5.7 ns with "timestep too small" on vdd, and scratch copies stopped on the input node of the clock driver (ckr_even) at 0.26 to 1.0 ns with 10 ps, with Gear integration and with cshunt of 0.1 fF. With a 2 ps limit it ran through. The decks now run with a 4 ps limit, which is 25 % faster, and a stalled run is repeated once at 2 ps. No run has needed the repeat so far.
+- **Slow block simulation** (scratch deck of the front end with four slicers, tt). 2.1 ns took 48 CPU s at a 1 ps step, and with the 4 ps limit a vote of 70 periods takes 70 to 100 CPU s. The DACs and the trim decoders are static, but every BSIM-CMG device is evaluated at every iteration. Calibration alone needs six votes of 64 decisions, so the bench takes about 14 CPU minutes a corner against the 3 minutes that were aimed at (Offset testbench, Run time).
+- **Decisions not monotonic after a jump** (before_1.sp, tt, "low at 2.25 mV, high at 1.97 mV"). The trip search held each new span's first level for a few periods so that the shelf could settle. A rising step overshoots at the slicer input by about a quarter of the step (0.96 at high frequency against 0.75 at DC), so during the hold the input fell through the trip point from above. A span is now reached by landing 30 % short, holding, and climbing the rest in steps of at most 1.2 mV, so the input never comes down onto a trip point.
+- **Decisions alternating at the trip point** (before_1.sp and trim_plus31_1.sp, tt). Within about 0.4 mV of the trip point a rising input gave 1, 0, 1. After a high decision the slicer needs a higher input for the next one (hysteresis of -0.5 mV at tt in bench slicer), so the low decision after a high one sat above the first high decision. The bracket now takes only decisions that follow a low decision of the same slicer, so each trip point is the one that a rising input meets after a low decision.
+- **Extension searched on the fine grid** (trim_plus31_1.sp, tt). Slicer ol decided high on every level of the first window at code +31, and the next round searched the 32 mV below it at 0.4 mV, which took 91 periods. A span beyond the last one is now searched on the coarse grid again.
+- **Kickback residue taken for offset** (tt). In both modes the kickback leaves in about 1.7 to 1.9 mV below ref just before each edge, because the average kickback current flows through the shelf's 2.4 kohm and the DAC's 21 kohm. Read just before the edge, every trip point after trim sat near -2 mV, although the data carries the same residue as the calibration level. The trip point is now taken back to the input at rest, from operating points with the clocks stopped, and the residue of both modes is printed (residue_cal_mv, residue_op_mv).
+- **Falling warm-up read as a bound** (after_1.sp, ss_hot, "low at -1.67 mV, high at -2.14 mV"). A run starts from an operating point with no residue, and over the first four periods the residue pulls the slicer input down by about 2 mV. Slicer ol decided high at the start, and kept deciding high on the falling input past its trip point, which gave a false upper bound. The warm-up now sits 4 mV below the first level for five periods and climbs to it in 1 mV steps, and a high decision after a high one only tells the direction of the next span.

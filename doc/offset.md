@@ -1,0 +1,97 @@
+# Offset testbench
+
+Bench offset (benches/offset.py) measures the slicer offset of one lane before and after offset calibration, through the front end that the lane has. The four slicers of the lane carry their named mismatch, calibration runs the search of offset_cal on all four at once, and each slicer's trip point is then found through the pad in operation. Every figure comes from the schematic.
+
+The bench holds the specification's row for slicer offset after trim (offset_after_trim, at most 10 mV, worst of the four slicers, every corner) and reports the offset before trim (offset_before_trim). It runs lane 0 unless OFFSET_LANE names another of the 16 named lanes.
+
+## Circuit
+
+The deck text is in benches/offset_lane.sp, and the script adds the sources and the mismatch.
+
+| Part | What the deck holds |
+|---|---|
+| Line | bench source through 50 ohm x res_scale into the pad cell (120 fF) |
+| Front end | rx_input, rx_shelf, vref_ladder and four threshold_dac at code 64, wired and loaded as in rx_lane |
+| Slicers | four slicers (eh, el on phi_even, oh, ol on phi_odd), each with its own trim code |
+| Loads | each slicer drives its sr_latch, and each latch pair drives its half's dfe_select, forced while cal is high |
+| Clocks | per half, a pulse source through 100 ohm x res_scale, one lvt inverter and a 16-fin rvt inverter (the lane buffer of clock_spine), with 2 fF of clock wire |
+| Mismatch | for slicer offset o (mV) from `babrx-model mismatch`, delvtrand = +o/2000 V on Nin and -o/2000 V on Nref |
+
+A positive named offset moves the trip point up, as in the model. The wire loads between blocks are those of rx_lane, and every resistor and capacitor carries res_scale, cap_scale and wire_scale. phi is low for about 76 ps (phi_low_ps), and the decision latches and demux that follow the selects in the lane are left out.
+
+## Calibration
+
+With cal high the pad is held at 0 V through the 50 ohm line, so the slicers see vref_mid through rx_input and the shelf against their code-64 thresholds. The open signal switch leaks from vref_mid into the low line, which is the worst case for the calibration level (front_end's cal_code64_error_mv).
+
+The search is offset_cal's own. The RTL of offset_cal and the register block is Verilated into build/bin/babrx-offset-trim (`make offset-trim`), which takes the votes so far and prints the trim of the next vote. A vote is as long as the register block sets after reset, 16 cycles of four decisions, so 64 decisions. Each of the six votes (the sign at trim 0, then the five magnitude bits from the MSB) is one transient run of all four slicers at their current trims. The run starts from an operating point, lets the kickback residue settle for 6 periods, and then takes 64 decisions per slicer. Each decision is the SR latch output q at vdd/2, read 110 ps after the falling edge of the slicer's phi, and the replay counts the majority as offset_cal does (a tie is a low vote).
+
+## Trip points
+
+A trip point is the slicer input at which a rising input first makes the slicer decide high after a low decision. It is found in operation (cal low) through the pad:
+
+- The line source steps through levels, one per clock period, with 10 ps edges 31 ps before each even sampling edge. Both halves read each level.
+- For every decision the script reads v(in) - v(ref) of that slicer 2 ps before the falling edge of its phi, and q 110 ps after it.
+- A round is one run over a rising staircase on the union of the spans of all slicers still open. The first round covers a window on a coarse grid, and later rounds cover each bracket widened by 0.3 mV on a grid of 0.8 times the resolution. A slicer whose decisions all went one way is searched again on the coarse grid in the next span beyond.
+- A bracket is the greatest read that decided low and the least read that decided high, among decisions that follow a low decision of the same slicer. Within about 0.5 mV of the trip point the slicer's hysteresis makes a rising input alternate, and the rule keeps the trip point of a rising input.
+- Each run warms up 4 mV below its first level for 5 periods, while the kickback residue builds up, and climbs to the first level in 1 mV steps. A gap between spans is crossed by landing 30 % short, holding while the shelf settles, and climbing in steps of at most 1.2 mV, so the input never falls onto a trip point.
+- The search ends when every bracket is 0.25 mV or narrower (1 mV for the trim range), and fails after five rounds.
+
+The kickback of the four slicers leaves in and ref with a standing residue in both modes (about -1.3 to -1.9 mV in - ref just before an edge). The data that the slicer sees in operation carries the same residue, so it is no offset. Every trip point is therefore taken back to the input at rest: operating points with the clocks stopped give v(in) - v(ref) of each slicer against the source level, and each trip point is corrected by the mean residue of the reads within 1.5 mV of it. The residues are printed for both modes.
+
+The offset before trim is the trip point at trim 0, and the offset after trim is the trip point at the codes that calibration found. The trim range is the move of each slicer's trip point from trim 0 to code -31 (up) and +31 (down), and the least of the four is printed for each direction. The headroom is what is left of that range in the direction each of the 64 named draws needs, after the draw plus the systematic offset at trim 0 (the mean of before less named over the four slicers).
+
+## Figures
+
+| Figure | Meaning |
+|---|---|
+| after_trim_mv | largest magnitude of the four trip points after trim (row offset_after_trim) |
+| before_trim_mv | largest magnitude of the four trip points at trim 0 (row offset_before_trim) |
+| before_S_mv, after_S_mv | trip point of slicer S (eh, el, oh, ol) at trim 0 and after trim |
+| trim_S, saturated_S | trim code that calibration found (positive moves the trip point down) and offset_cal's saturation flag |
+| named_S_mv | the named offset of slicer S |
+| systematic_mv | mean of before less named over the four slicers |
+| cal_level_mv | in - ref at rest in calibration, worst of the four |
+| residue_cal_mv, residue_op_mv | mean kickback residue of in - ref in calibration and after trim in operation |
+| trim_range_up_mv, trim_range_down_mv | least trip-point move of the four from trim 0 to code -31 and +31 |
+| named_worst_mv | largest magnitude of the 64 named offsets |
+| headroom_up_mv, headroom_down_mv, headroom_mv | trim range left in each direction, and the least of the two |
+| source_gain | slicer input at rest per volt of line source |
+| phi_low_ps | shortest low phase of phi at the slicers |
+| vote_decisions, simulations, step_retries, cpu_seconds | decisions per vote, ngspice runs, runs repeated at a 2 ps step, CPU seconds of the bench |
+
+OFFSET_RANGE=0 leaves out the trim range and headroom, and OFFSET_JOBS sets how many ngspice runs go at once (2 by default).
+
+## Results
+
+Lane 0, schematic, one run a corner: `signoff sim signoff/babrx.toml offset --corner C`.
+
+| Figure | tt | ss_hot | ss_cold | ff_hot | ff_cold |
+|---|---|---|---|---|---|
+| after_trim_mv (row, at most 10) | 1.51 | 0.89 | 2.04 | 1.60 | 0.93 |
+| before_trim_mv (reported) | 21.34 | 19.56 | 20.15 | 23.02 | 22.35 |
+| before eh / el / oh / ol (mV) | 11.38 / 3.58 / 5.82 / -21.34 | 13.24 / 5.51 / 7.70 / -19.56 | 12.84 / 4.85 / 7.29 / -20.15 | 9.50 / 1.83 / 3.99 / -23.02 | 10.03 / 2.27 / 4.56 / -22.35 |
+| trim eh / el / oh / ol | 5 / 1 / 2 / -9 | 6 / 2 / 3 / -8 | 6 / 2 / 3 / -8 | 4 / 1 / 2 / -9 | 5 / 1 / 2 / -11 |
+| after eh / el / oh / ol (mV) | 0.53 / 1.51 / 1.51 / -0.47 | 0.27 / 0.89 / 0.51 / -0.09 | 0.12 / 0.51 / 0.51 / -2.04 | 0.56 / -0.25 / -0.26 / -1.60 | 0.36 / 0.76 / 0.93 / -0.47 |
+| systematic_mv | -3.74 | -1.89 | -2.40 | -5.53 | -4.98 |
+| cal_level_mv | 0.10 | -0.38 | 0.15 | -0.85 | 0.11 |
+| residue_cal_mv / residue_op_mv | -1.67 / -1.87 | -1.28 / -1.44 | -1.27 / -1.33 | -2.34 / -2.73 | -2.10 / -2.50 |
+| trim_range_up_mv / trim_range_down_mv | 59.6 / 67.3 | 54.1 / 59.7 | 54.5 / 62.2 | 62.6 / 71.5 | 55.1 / 62.3 |
+| headroom_up_mv / headroom_down_mv | 25.6 / 41.1 | 21.9 / 31.6 | 21.8 / 34.6 | 26.8 / 47.0 | 19.9 / 37.3 |
+| phi_low_ps | 75.8 | 76.2 | 76.1 | 75.4 | 75.4 |
+| cpu_seconds | 855 | 887 | 922 | 1073 | 1066 |
+
+The named offsets of lane 0 are 15.37, 7.36, 9.61 and -17.92 mV (eh, el, oh, ol), and the largest of the 64 named draws is 30.26 mV (lane 6, ol, negative). No slicer saturated, and no run needed the 2 ps repeat.
+
+- The row holds at every corner with at least 8 mV to spare. The residuals are what the search leaves: offset_cal keeps the last magnitude bit that leaves the first vote's decision unchanged, so the residual has the sign of the offset before trim and is under one trim step (2.1 to 2.6 mV at ref 0.15 V in bench slicer).
+- At trim 0 the trip points sit 1.9 to 5.5 mV below their named offsets on average (systematic_mv), and the four slicers differ from that mean by under 0.5 mV. This systematic part is the slicer's own (-0.2 to -1.2 mV in bench slicer) plus the kickback of the four slicers onto the shelf's output during evaluation, which front_end's kickback deck puts at 3 to 5.5 mV. Calibration trims it out together with the named offset.
+- The calibration level is the leakage case of rx_input with the line low. It goes straight into the residual, and at ff_hot it is -0.85 mV, which is why ol there ends at -1.60 mV.
+- The kickback residue differs by 0.06 to 0.40 mV between calibration and operation. That difference is a false offset that calibration stores, and it is part of every figure after trim.
+- The trim range through the front end is wider than bench slicer's 48 to 61 mV at ref 0.15 V, because the slicer input here is the shelf's output and the reference is the DAC's, not two bench sources. The worst named draw (-30.26 mV) plus the systematic part needs the range up, and 19.9 mV of it is left at ff_cold, the least of the five corners. The plan's figure was 62 mV against about 35 mV.
+
+## All named lanes
+
+SEEDS
+
+## Run time
+
+RUNTIME
