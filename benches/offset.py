@@ -206,19 +206,17 @@ def low_phase(times, columns, vdd):
 
 # TRIP POINT BRACKETS
 class Bracket:
-    """Greatest input that decided low and least input that decided high, in mV at the slicer,
-    each with the source level of its read."""
+    """Greatest input that decided low and least input that decided high, in mV at the slicer."""
 
     def __init__(self, low, high):
         self.low = low
         self.high = high
         self.span = high - low
-        self.low_source = self.high_source = None
         self.seen_low = False
         self.seen_high = False
         self.ceiling = None
 
-    def add(self, difference_mv, decision, source=None, after_high=False):
+    def add(self, difference_mv, decision, after_high=False):
         """A read that follows a high decision only tells that the trip point lies below it,
         since the slicer's hysteresis moves the trip point after a high decision."""
         if after_high:
@@ -228,12 +226,10 @@ class Bracket:
         if decision:
             if not self.seen_high or difference_mv < self.high:
                 self.high = difference_mv
-                self.high_source = source
             self.seen_high = True
         else:
             if not self.seen_low or difference_mv > self.low:
                 self.low = difference_mv
-                self.low_source = source
             self.seen_low = True
 
     def width(self):
@@ -460,10 +456,13 @@ class Bench:
         names = [f"static_{k}_{s}" for k in range(len(STATIC_LEVELS)) for s in SLICERS] + \
             [f"static_cal_{s}" for s in SLICERS]
         figures = parse_figures(self.run("static", text), names)
+        values = {name: float(text) for name, text in figures.items()}
+        if not all(math.isfinite(value) for value in values.values()):
+            raise BenchError("an operating point at rest gave a value that is not finite")
         for slicer in SLICERS:
-            points = [(level, float(figures[f"static_{k}_{slicer}"])) for k, level in enumerate(STATIC_LEVELS)]
+            points = [(level, values[f"static_{k}_{slicer}"]) for k, level in enumerate(STATIC_LEVELS)]
             self.static[slicer] = fit_line(points)
-            self.cal_static[slicer] = float(figures[f"static_cal_{slicer}"])
+            self.cal_static[slicer] = values[f"static_cal_{slicer}"]
 
     def undisturbed(self, slicer, source, difference_mv):
         """Kickback residue of a read: in - ref just before the edge less its level at rest."""
@@ -500,10 +499,10 @@ class Bench:
 
         The line steps through source levels, and each decision is paired with in - ref just
         before its edge. The bracket takes only decisions that follow a low decision of the same
-        slicer, so every trip point is the one that a rising input meets after a low decision. The trip point is then taken back
-        to the input at rest by the kickback residue of the reads near it. windows maps a
-        slicer to the span (mV) searched first, on a grid of coarse mV. Returns the trip point at
-        rest and the residue for each slicer."""
+        slicer, so every trip point is the one that a rising input meets after a low decision.
+        The trip point is then taken back to the input at rest by the kickback residue of the
+        reads near it. windows maps a slicer to the span (mV) searched first, on a grid of
+        coarse mV. Returns the trip point at rest and the residue for each slicer."""
         brackets = {slicer: Bracket(*windows[slicer]) for slicer in SLICERS}
         fits = dict(self.static)
         last_reads = {}
@@ -545,7 +544,7 @@ class Bench:
                 points = []
                 for period in counted:
                     _, difference, decision = rows[period]
-                    brackets[slicer].add(difference, decision, levels[period], rows[period - 1][2] == 1)
+                    brackets[slicer].add(difference, decision, rows[period - 1][2] == 1)
                     points.append((levels[period], difference))
                 if slicer in spans:
                     last_reads[slicer] = points

@@ -137,10 +137,9 @@ bracket.add(2.0, 0)
 bracket.add(1.0, 1)
 check("bracket.not_monotonic", raises(bracket.trip))
 bracket = bench.Bracket(-4.0, 4.0)
-bracket.add(0.0, 0, 0.16)
-bracket.add(1.0, 1, 0.17)
-check("bracket.refine", bracket.next_span(0.6) == (-0.6, 1.6) and bracket.low_source == 0.16
-      and bracket.high_source == 0.17, f"{bracket.next_span(0.6)}")
+bracket.add(0.0, 0)
+bracket.add(1.0, 1)
+check("bracket.refine", bracket.next_span(0.6) == (-0.6, 1.6), f"{bracket.next_span(0.6)}")
 bracket = bench.Bracket(-4.0, 4.0)
 bracket.add(-3.0, 1)
 check("bracket.extends_down", bracket.next_span(0.6) == (-11.0, -3.0), str(bracket.next_span(0.6)))
@@ -150,12 +149,12 @@ check("bracket.extends_down", bracket.next_span(0.6) == (-11.0, -3.0), str(brack
 bracket = bench.Bracket(-4.0, 4.0)
 for difference, decision, after_high in ((-1.0, 0, False), (0.2, 1, False), (0.4, 0, True), (-0.5, 1, True),
                                          (0.6, 1, False)):
-    bracket.add(difference, decision, None, after_high)
+    bracket.add(difference, decision, after_high)
 check("bracket.after_high", abs(bracket.trip() - (-0.4)) < 1e-9 and bracket.ceiling == -0.5,
       f"{bracket.low} {bracket.high} {bracket.ceiling}")
 bracket = bench.Bracket(-4.0, 4.0)
-bracket.add(-2.0, 1, None, True)
-bracket.add(-1.0, 1, None, True)
+bracket.add(-2.0, 1, True)
+bracket.add(-1.0, 1, True)
 check("bracket.ceiling_only", bracket.next_span(0.6) == (-10.0, -2.0) and raises(bracket.trip),
       str(bracket.next_span(0.6)))
 check("bracket.nothing", raises(lambda: bench.Bracket(-4.0, 4.0).next_span(0.6)))

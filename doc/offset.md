@@ -94,4 +94,6 @@ SEEDS
 
 ## Run time
 
-RUNTIME
+A corner takes 855 to 1,073 CPU seconds (cpu_seconds) with two ngspice runs at once, and 9 to 12 minutes of wall time, on a machine shared with other work. The deck holds 440 BSIM-CMG devices and runs at a 4 ps step limit, and one clock period costs about 1.2 CPU seconds. Of the 695 periods simulated at tt, the six votes take 420 (6 periods of warm-up and 64 decisions each), the trip points before trim 110, after trim 47 and the trim range 118.
+
+The bench was aimed at 3 CPU minutes a corner and takes five times that. The votes alone, at the vote length that the logic uses, come to about 9 CPU minutes, so the aim cannot be met without a shorter vote than the logic's. With OFFSET_RANGE=0 a lane takes about 800 CPU seconds at tt.
