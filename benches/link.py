@@ -470,8 +470,14 @@ def transmitter_deck(top, blocks, vdd):
                 text += f"Vd_{half}{copy} d_{half}_src{copy} 0 0\n"
         text += f"Vagg0{copy} agg0_src{copy} 0 0\nVagg2{copy} agg2_src{copy} 0 0\n"
         text += front_instance(blocks, f"Xfront{copy}", f"rx_pad{copy}", cell="rx_input_dc") + "\n"
+        # The run starts from the supplies with the mux latches holding the zero that every copy
+        # starts from. With the operating point, source stepping met a singular matrix in the even
+        # latch's keeper at ss_cold with 0.735 V.
+        mux = f"xtx_mux{copy}"
+        text += (f".ic v({mux}.even_b)={{vdd}} v({mux}.even_q)=0 "
+                 f"v({mux}.odd_b)={{vdd}} v({mux}.odd_q)=0\n")
     text += f"""
-.tran 0.5p {ps(stop)} 0 1p
+.tran 0.5p {ps(stop)} 0 1p uic
 .control
 run
 set wr_singlescale
