@@ -102,8 +102,12 @@ column.
      - A range of plus or minus 160 mV about Vref needs a tap below ground.
      - minor
      - The DAC spans vss to 2 x Vref, with code 64 exactly Vref.
-     - Bench ``front_end`` prints the DAC span and code 64 error. The threshold rows through the
-       slicer are not built (``babrx:spec:threshold_range_high`` and the rows beside it).
+     - Bench ``front_end`` prints the DAC span and code 64 error. Bench ``threshold`` gives the
+       threshold per code through the transistor slicer behind ``rx_input`` and ``rx_shelf``, with
+       the other three DACs varied, held by the rows ``threshold_range_high``,
+       ``threshold_range_low``, ``threshold_step_max`` and ``threshold_step_min`` at ss_hot and
+       ss_cold. Planted fault ``fault_circuit_row`` (a 2R leg of the DAC entered as R) fails
+       ``threshold_step_max``.
    * - DR11
      - Charging the whole clock path to one lane gives about 1.0 pJ/bit, which fails row 5 under that
        reading.
