@@ -230,7 +230,9 @@ Clock path on the final tree (schematic, `signoff sim signoff/babrx.toml clock_p
 | ss_hot_r_low | 80.46 | 44.40 | 1.583 | 500 |
 | ss_cold_r_low | 79.97 | 44.94 | 1.515 | 500 |
 
-Every row of bench clock_path is met in these runs, and both failures above are mended for the clock path. The model bench was not rerun at the slow crossings on the final tree, so the eye row still has no figure there from this tree. The model bench at ss_cold_hv was not rerun either.
+Every row of bench clock_path is met in these runs, and both failures above are mended for the clock path.
+
+The model bench was run with the mended receiver and transmitter deck at the five locked corners and the ten crossings, on the tree before the clock spine's mend for doubled wire loads (`signoff sim signoff/babrx.toml model --corner FROM --at ...`). Every row was met, and lane5_cal_fail was 1 in every run. The eye was 63.77 mV at ss_hot_rc_low, 67.31 mV at ss_cold_rc_low and 71.98 mV at ss_cold_hv (model), with training at most 5.57 us. The lane bench on that tree gave 0 errors in 136 bits at ss_hot and ss_cold (schematic). These runs were not repeated on the final tree, whose locked corners are in the CI run.
 
 ## Offset and threshold testbenches
 
