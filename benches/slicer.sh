@@ -37,14 +37,21 @@ trim_nets() {
     echo "$nets"
 }
 
-# A run that stops on "timestep too small" is repeated once with Gear integration, because a
-# decision held near metastability by the search can stall the trapezoidal rule.
+# A run that stops on "timestep too small" is repeated with Gear integration, because a decision
+# held near metastability by the search can stall the trapezoidal rule. One at ff_cold stalled
+# with Gear too and ran at a 1 ps step limit, so that is the last try.
 run_deck() {
     local deck=$1 log=${1%.sp}.log status=0
     ngspice -b "$deck" > "$log" 2>&1 || status=$?
     if grep -q 'Timestep too small' "$log"; then
         echo "slicer: $deck stalled, repeated with Gear integration" >&2
         sed -i 's/^\.options cshunt=1e-17$/.options cshunt=1e-17 method=gear/' "$deck"
+        status=0
+        ngspice -b "$deck" > "$log" 2>&1 || status=$?
+    fi
+    if grep -q 'Timestep too small' "$log"; then
+        echo "slicer: $deck stalled with Gear, repeated at a 1 ps step" >&2
+        sed -i 's/^\.tran 2p \([0-9]*p\)$/.tran 1p \1 0 1p/' "$deck"
         status=0
         ngspice -b "$deck" > "$log" 2>&1 || status=$?
     fi

@@ -36,42 +36,37 @@ Each leaf block is one hand-written subcircuit in `circuits/`, with the reason f
 
 ## Results
 
-Every figure below is from one run of `.ci/run` on a clean clone of the committed tree (which runs `signoff run signoff/babrx.toml`), made just before this table was written. Only documents and one comment in benches/link.py changed after that run, except that the transistor lane then took lane 0's named seeds. The lane rows marked "named seeds" come from `signoff sim signoff/babrx.toml lane --corner C` at each corner after that change, whose block simulations gave the same parameters as the CI run. Figures marked schematic come from ngspice on the schematic (no layout is drawn), and those marked model come from the C++ model on parameters that the same run's block simulations measured at that corner. Limits are the specification's, or for the project's own rows the plan's budgets.
+The figures below are from the last run of `.ci/run` on a clean clone of the committed tree (empty HOME, `CI=true`, the specification's folder beside it), unless the last column names another run. That run ended in an error at ff_cold: the lane and model benches lost their slicer block simulation to a stalled ngspice run (doc/notes/slicer.md). The stall is mended, and at ff_cold the figures come from single `signoff sim` runs made after the mend, as marked. Figures marked schematic come from ngspice on the schematic (no layout is drawn), and those marked model come from the C++ model on parameters that the same run's block simulations measured at that corner. Limits are the specification's, or for the project's own rows the plan's budgets.
 
 | Figure | Result | Limit | Source, testbench and corner |
 |---|---|---|---|
-| PRBS7 errors, transistor lane with lane 0's named seeds, both aggressors, trained codes | 0 in 136 bits at every corner | 0 in 127 or more | schematic, lane, every corner, named seeds |
-| Codes trained by the logic on the model with the same seeds | yes (`trained = 1`) at every corner | yes | RTL on the model, lane, every corner, named seeds |
-| Sampling margin, transistor lane and model | 52.1 and 51.0 mV at tt, 43.0 and 40.0 mV at ss_hot | | schematic and model, lane, named seeds |
-| Model against transistor lane on sampling margin | 6.91 % at ss_hot, 0.88 to 5.44 % elsewhere | 20 % | model and schematic, lane, every corner, named seeds |
-| Eye height, DFE on, 1e-15, worst of 16 lanes, aggressors at their worst common phase | 57.7 mV at ss_hot, 61.7 mV at ss_cold (73.8 at tt) | 40 mV | model, bench model, ss_hot and ss_cold |
-| Eye height with the aggressors in step with the victim | 74.4 mV at ss_hot | reported | model, bench model |
-| Eye height with the DFE off | 35.1 mV at ss_hot | reported | model, bench model |
-| Launch skew that the module tolerates at 40 mV | 8.9 ps at ss_hot | reported | model, bench model |
-| Training time, slower of 16 lanes with the named seeds and lane 5 with 90 mV on one slicer | 5.57 us at tt, 5.23 to 5.57 us elsewhere | 20 us | RTL on the model, bench model, every corner |
-| Lane 5 with 90 mV of extra offset on eh | fails in calibration after 1.08 us with its flag set, the other 15 lanes finish | fail flag within the 2.05 us time-out | RTL on the model, logic testbench |
-| Logic testbench checks failed | 0 of 46 | 0 | RTL on the model, logic, tt parameters |
-| Logic outputs unknown after reset | 0 | 0 | RTL in Icarus, reset |
-| Energy, module accounting (16 lanes and the shared clock path) | 0.234 pJ/bit | 0.6 (stretch 0.45) | schematic, lane, tt, named seeds |
-| Energy with the whole clock path charged to one lane | 0.802 pJ/bit | reported | schematic, lane, tt, named seeds |
-| Transistors in the lane run, CPU time of the bench | 1,195 and 870 s (722 to 862 s at the other corners) | plan: about 1,000 and 360 s | schematic, lane, tt, named seeds |
-| Trace loss at 8 GHz, pads excluded | 8.184 dB | 8.0 to 8.3 | schematic, channel, tt |
-| Far-end crosstalk at 8 GHz, each aggressor | -25.81 dB | -26.0 to -25.5 | schematic, channel, tt |
-| Shelf DC gain, zero and gain at 8 GHz | 0.750, 0.70 GHz and 0.958 at tt (zero 0.53 to 0.97 GHz over the corners) | | schematic, front_end, every corner |
-| Slicer input less vref_mid in calibration, through the shelf | 0.00002 mV or less | 0.5 mV | schematic, front_end, every corner |
-| Slicer input less the code-64 threshold in calibration, line low | -5.66 mV at ff_hot, -3.16 mV at ss_hot | open (`cal_leakage`) | schematic, front_end |
-| Input bump at the slicer from 1 fC of kickback, calibration and operation | 15.6 and 16.4 mV at tt, within 1.1 mV of each other at every corner | | schematic, front_end |
-| Clock edge to SR latch output at 20 mV | 39.0 ps (38.0 ps at ss_hot) | 60 ps (stretch 50 ps) | schematic, slicer, ss_cold |
-| 1 UI loop slack, select and decision latch | 13.9 ps | 0 or more | schematic, decision_loop, ss_hot |
-| 2 UI capture slack | 34.4 ps | 0 or more | schematic, decision_loop, ss_hot |
-| Demux word outputs around the rising edge of clk_word | 56.2 ps before, 320.8 ps after | 0 or more | schematic, decision_loop, ss_hot and ff_cold |
-| Slicer evaluation phase, worst lane | 77.05 ps | 75 ps or more | schematic, clock_path, ff_hot |
-| Delay line range | 69.0 ps | 62.5 ps or more | schematic, clock_path, ff_cold |
-| Delay line step, largest at the measured carries | 1.58 ps | 2 ps or less | schematic, clock_path, ss_hot |
-| Threshold DAC step, other three DACs connected | 2.07 to 2.35 mV, no move from the other codes | monotonic, 1 mV cross move or less | schematic, front_end, ss_hot to ff_cold |
-| Planted faults | both caught: the shelf's bypass capacitor a decade low takes the eye to 28.4 mV at ss_hot and 29.9 mV at ss_cold, and a trim sign slip in offset_cal fails 33 checks of the logic testbench | caught | model and RTL, signoff faults |
+| PRBS7 errors, transistor lane with lane 0's named seeds, both aggressors, trained codes | 0 in 136 bits at tt, ss_hot, ss_cold and ff_hot | 0 in 127 or more | schematic, lane, CI |
+| Codes trained by the logic on the model with the same seeds | yes (`trained = 1`) at the same four corners | yes | RTL on the model, lane, CI |
+| Sampling margin, transistor lane and model | 49.3 and 55.1 mV at tt, 44.7 and 44.9 mV at ss_hot | | schematic and model, lane, CI |
+| Model against transistor lane on sampling margin | 11.66 % at tt, 0.37 to 7.98 % at the other three | 20 % | model and schematic, lane, CI |
+| Slicer offset after trim, worst of lane 0's four slicers | 2.04 mV at ss_cold, 0.89 to 1.60 mV elsewhere | 10 mV | schematic, offset, every corner, CI |
+| Slicer offset before trim, same slicers | 19.6 to 23.0 mV | reported | schematic, offset, every corner, CI |
+| Slicer offset after trim, all 16 named lanes (64 slicers) | 2.30 mV worst, every lane met | 10 mV | schematic, `make offset-seeds CORNER=tt` |
+| Trim range left after the worst named draw | 19.9 mV at ff_cold, the least | reported | schematic, offset, single runs (doc/offset.md) |
+| Threshold range above and below Vref | 137.0 and 129.8 mV at ss_hot, 137.4 and 144.7 mV at ss_cold | 120 mV each | schematic, threshold, CI |
+| Threshold step, largest and smallest | 2.28 and 0.94 mV at ss_hot, 2.28 and 2.06 mV at ss_cold | at most 4, at least 0 | schematic, threshold, CI |
+| Slicer input less the code-64 threshold in calibration, line low | -0.85 mV at ff_hot, within 0.38 mV elsewhere | | schematic, front_end, CI |
+| Eye height, DFE on, 1e-15, worst of 16 lanes, aggressors at their worst common phase | 57.6 mV at ss_hot, 61.7 mV at ss_cold (73.7 at tt) | 40 mV | model, bench model, CI |
+| Eye height with the DFE off | 35.6 mV at ss_hot | reported | model, bench model, CI |
+| Training time, slower of 16 lanes with the named seeds and lane 5 beyond its trim range | 5.64 us at tt, 5.19 to 5.57 us at ss_hot, ss_cold and ff_hot | 20 us | RTL on the model, bench model, CI |
+| Lane 5 beyond its trim range ends with its calibration fail flag | yes at tt, ss_hot, ss_cold and ff_hot | yes | RTL on the model, bench model, CI |
+| Logic testbench checks failed | 0 | 0 | RTL on the model, logic, CI |
+| Logic outputs unknown after reset | 0 | 0 | RTL in Icarus, reset, CI |
+| Energy, module accounting (16 lanes and the shared clock path) | 0.234 pJ/bit | 0.6 (stretch 0.45) | schematic, lane, tt, CI |
+| Transistors in the lane run, CPU time of the bench | 921 s at tt (775 to 1,007 s elsewhere) | plan: about 360 s | schematic, lane, CI |
+| Trace loss and far-end crosstalk at 8 GHz | 8.184 dB and -25.81 dB | 8.0 to 8.3, -26.0 to -25.5 | schematic, channel, tt, CI |
+| Clock edge to SR latch output at 20 mV | 39.0 ps at ss_cold (38.0 ps at ss_hot) | 60 ps (stretch 50 ps) | schematic, slicer, CI |
+| 1 UI loop slack and 2 UI capture slack | 13.9 and 34.4 ps | 0 or more | schematic, decision_loop, ss_hot, CI |
+| Slicer evaluation and reset phase, worst lane | 77.13 ps (ff_hot) and 42.01 ps (ss_hot) | 75 and 35 ps or more | schematic, clock_path, CI |
+| Delay line range and largest step | 68.97 ps (ff_cold) and 1.58 ps (ss_hot) | 62.5 or more, 2 or less | schematic, clock_path, CI |
+| Lane and model benches at ff_cold, after the stall's mend | see Status | as above | schematic and model, single `signoff sim` runs |
 
-The transistor lane carries lane 0's named seeds on its slicers and clock receiver, with the trims and thresholds that the logic found on the model with the same seeds. Its offsets are less than half its least margin, so its zero errors do not show that the trims null the offsets on the transistor slicers. A run of 136 bits proves no low error rate, and ngspice's devices are silent in transient. The eye heights are estimates that assume 0.6 ps rms RJ and 2 mV rms noise.
+The transistor lane carries lane 0's named seeds on its slicers and clock receiver, with the trims and thresholds that the logic found on the model with the same seeds. The offset testbench shows that those trims null the seeds' offsets on the transistor slicers to within 2.3 mV. A run of 136 bits proves no low error rate, and ngspice's devices are silent in transient. The eye heights are estimates that assume 0.6 ps rms RJ and 2 mV rms noise.
 
 ![Model eye at ss_hot](doc/plots/model_eye_ss_hot.png)
 
@@ -104,16 +99,16 @@ The project needs the `signoff` command, which is installed on the design machin
 
 ## Status
 
-The lane is closed on transistors at all five corners, with lane 0's named seeds and the codes that the logic found on the model with them, and the model's eye, the training time and the model's agreement with the transistor lane meet their rows. The verdict is SIGNOFF OPEN. The following are not built or not met yet, and each is in `signoff/pending`:
+The verdict is SIGNOFF OPEN at best, and the last CI run ended SIGNOFF ERROR at ff_cold (see Results). Every row of the specification that is built is met at every corner where it ran. The lane carries lane 0's named seeds and the trims that the logic found on the model, the offset and threshold testbenches meet their rows on transistors, and the planted circuit fault for a specification row is in place. The following are open, and each is in `signoff/pending`:
 
-- The offset and threshold testbenches through the slicer, `make wireload2x`, `make datasheet`, the OpenROAD flow of the logic with the word timing, and the planted circuit fault for a specification row and the layout fault.
-- The reduced run of `make wireload2x` (slicer and clock_path at tt and ss_hot) meets every row at both wire loads, after the mends to the clock spine, the delay line's skew inverters and the clock_path and slicer testbenches (doc/notes/wireload.md). The lane and model benches have not been rerun since, so their figures above predate the mended clock path.
-- In calibration with the line low, the open signal switch of `rx_input` leaks into vref_mid and leaves the slicer input up to 5.7 mV below the code-64 threshold (ff_hot). Offset calibration trims that in as a false offset, which the threshold search takes up in the lane, but it must be mended before the offset row is judged.
+- `make wireload2x` was run only in part. The reduced run of slicer and clock_path at tt and ss_hot meets every row at both wire loads after the mends to the clock spine, the delay line's skew inverters and the two testbenches (doc/wireload.md). The full run of every bench at every corner was not made.
+- `make datasheet`, the OpenROAD flow of the logic with the word timing, and the layout fault.
 
-The threshold testbench (doc/threshold.md) and the planted fault `fault_circuit_row` on its step row were added after the CI run above, and their figures come from single runs of `signoff sim`, not from CI. The threshold rows are met at ss_hot and ss_cold there, and bench model now takes the DAC's output per code from that testbench's sweep.
+The clock receiver was mended for slow devices with the resistors at -15 %, a crossing beyond the locked corners (doc/corners.md). After that change the lane ran at ss_hot and ss_cold only outside CI, and in CI at tt, ss_hot, ss_cold and ff_hot.
 
 The model sums isolated-bit pulses, which sets long runs of ones 4 to 7 % low against the transistor transmitter (doc/model.md). A quick synthesis of the logic gives about 33,000 cells for 16 lanes (doc/logic.md), which the flow must take.
 
 ## CI time
 
-The whole of `.ci/run` took 1,323 s (about 22 minutes) on 8 cores in the run above. The spec check of `signoff run` took 979 s and the two fault runs 108 s. The five lane runs dominate it, one a corner in parallel, and each repeats the block simulations of bench model (250 to 290 CPU s) before its transistor run.
+In the last run the spec check of `signoff run` took 3,029 s on 8 cores, against 979 s before the offset and threshold testbenches were added. That run shared the machine with other simulations for most of its length, so its wall time overstates CI. The offset testbench takes 1,046 to 1,192 CPU s a corner, the largest addition, and the threshold testbench about 210 CPU s at each ss corner. The five lane runs (775 to 1,007 CPU s each) still set the critical path.
+

@@ -90,7 +90,26 @@ The named offsets of lane 0 are 15.37, 7.36, 9.61 and -17.92 mV (eh, el, oh, ol)
 
 ## All named lanes
 
-SEEDS
+`make offset-seeds CORNER=tt` runs the bench for each of the 16 named lanes at tt, two lanes at a time, and writes the table below (schematic). Every lane meets the row, and the worst residual of the 64 slicers is 2.30 mV (lane 8, eh). The same target at ss_hot was started and stopped after its first two lanes, and ff_hot was not run, so the other corners have lane 0 only (Results above).
+
+| lane | before eh (mV) | before el (mV) | before oh (mV) | before ol (mV) | trim eh | trim el | trim oh | trim ol | after eh (mV) | after el (mV) | after oh (mV) | after ol (mV) | worst after (mV) | result |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| 0 | 11.38 | 3.58 | 5.82 | -21.34 | 5 | 1 | 2 | -9 | 0.53 | 1.51 | 1.51 | -0.47 | 1.51 | pass |
+| 1 | 9.49 | -1.04 | -28.29 | -11.91 | 4 | 0 | -12 | -5 | 0.88 | -0.47 | -1.27 | -0.09 | 1.27 | pass |
+| 2 | 11.47 | 6.32 | 16.46 | 3.51 | 5 | 2 | 7 | 1 | 0.51 | 1.90 | 0.93 | 1.12 | 1.90 | pass |
+| 3 | -15.62 | -5.89 | 7.17 | 13.48 | -6 | -2 | 3 | 6 | -2.14 | -0.97 | 0.54 | 0.17 | 2.14 | pass |
+| 4 | -5.87 | 1.92 | 9.89 | 1.72 | -2 | 0 | 4 | 0 | -1.38 | 2.05 | 0.93 | 1.71 | 2.05 | pass |
+| 5 | -27.76 | -4.76 | -22.98 | -17.89 | -12 | -1 | -10 | -7 | -1.10 | -1.51 | 0.06 | -1.28 | 1.51 | pass |
+| 6 | 1.79 | -23.78 | -4.82 | -33.69 | 1 | -10 | -1 | -15 | -0.09 | -0.90 | -1.70 | -0.47 | 1.70 | pass |
+| 7 | -5.55 | -0.82 | 25.99 | 8.75 | -2 | 0 | 11 | 4 | -0.91 | -0.67 | 1.35 | 0.02 | 1.35 | pass |
+| 8 | -11.40 | -3.40 | -7.17 | -13.36 | -4 | -1 | -2 | -5 | -2.30 | -0.51 | -2.07 | -1.81 | 2.30 | pass |
+| 9 | 4.47 | -3.24 | -12.44 | 2.31 | 2 | -1 | -5 | 1 | 0.37 | -0.49 | -0.68 | 0.34 | 0.68 | pass |
+| 10 | -3.53 | -28.81 | -13.56 | -5.23 | -1 | -12 | -5 | -1 | -0.72 | -2.08 | -1.67 | -2.07 | 2.08 | pass |
+| 11 | 4.16 | -7.90 | -9.86 | 1.71 | 1 | -3 | -4 | 0 | 1.91 | -0.53 | -0.70 | 2.06 | 2.06 | pass |
+| 12 | 7.45 | -8.13 | -7.72 | 1.13 | 3 | -3 | -3 | 0 | 0.87 | -1.09 | -0.47 | 1.47 | 1.47 | pass |
+| 13 | 4.51 | 1.09 | 16.56 | 15.03 | 2 | 0 | 7 | 6 | 0.11 | 0.91 | 0.91 | 1.86 | 1.86 | pass |
+| 14 | 7.24 | 0.01 | 4.92 | -7.02 | 3 | 0 | 2 | -2 | 0.53 | 0.16 | 0.54 | -2.12 | 2.12 | pass |
+| 15 | -10.68 | -3.35 | 18.39 | -11.65 | -4 | -1 | 8 | -5 | -1.51 | -0.49 | 0.29 | 0.04 | 1.51 | pass |
 
 ## Run time
 

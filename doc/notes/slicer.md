@@ -14,3 +14,4 @@ Failures met while designing the slicer, the SR latch and their testbench, in th
 - slicer_delay.sp at tt: the hold check found no value of q after the measure named q_rise_003, because a measure result shadows the node voltage of the same name. The measure is now named decided_rise_003.
 - slicer_offset_0.sp at ff_cold: "timestep too small" at a latch node near a near-metastable decision, first with a 3 ps step and then once at 2 ps. Every deck now carries cshunt of 0.01 fF, and a stalled run is repeated once with Gear integration.
 - Bench at ss_hot with wire_scale 2: the bench stopped on its own check, "rise_003: low phase of 76.7202 ps is longer than 75 ps". The check is right, since the slicer must not be timed with more evaluation time than the clock path guarantees. The fault was the driver, whose duty moves with the doubled 2 fF on phi, and which at 2x also answers a 1.5 ps shorter source low time with a 2 ps shorter low phase at the pin. Fix: each run sets the source's low time by secant steps on a one-slicer deck until the typical case is 75 ps low within 0.05 ps (three runs at ss_hot, 2x). The hold check, 45 ps into the reset after a 24 ps driver delay, then fell past the end of the 275 ps run, so the delay deck now runs to 300 ps. latch_delay at ss_hot is 38.0 ps at 1x and 42.0 ps at 2x.
+- slicer_offset_5.sp inside benches lane and model, ff_cold: a search decision near metastability stalled the run with "timestep too small" at node set_b of the SR latch, with the trapezoidal rule and again with Gear, so the CI run lost both benches at that corner. The same deck runs to its end at a 1 ps step limit with either method. Fix: a run that stalls with Gear is repeated once more at a 1 ps step limit.
