@@ -64,6 +64,7 @@ The figures below are from the last run of `.ci/run` on a clean clone of the com
 | 1 UI loop slack and 2 UI capture slack | 13.9 and 34.4 ps | 0 or more | schematic, decision_loop, ss_hot, CI |
 | Slicer evaluation and reset phase, worst lane | 77.13 ps (ff_hot) and 42.01 ps (ss_hot) | 75 and 35 ps or more | schematic, clock_path, CI |
 | Delay line range and largest step | 68.97 ps (ff_cold) and 1.58 ps (ss_hot) | 62.5 or more, 2 or less | schematic, clock_path, CI |
+| Lane at ff_cold, after the stall's mend | 0 errors in 136 bits, trained codes, margin_error_pct 5.56 % | as above | schematic and model, `signoff sim signoff/babrx.toml lane --corner ff_cold` |
 | Model bench at ff_cold, after the stall's mend (the slicer deck stalled again and ran at the 1 ps step) | eye 82.5 mV, training 5.64 us, lane 5 fail flag set, every row met | as above | model, `signoff sim signoff/babrx.toml model --corner ff_cold` |
 
 The transistor lane carries lane 0's named seeds on its slicers and clock receiver, with the trims and thresholds that the logic found on the model with the same seeds. The offset testbench shows that those trims null the seeds' offsets on the transistor slicers to within 2.3 mV. A run of 136 bits proves no low error rate, and ngspice's devices are silent in transient. The eye heights are estimates that assume 0.6 ps rms RJ and 2 mV rms noise.
@@ -104,7 +105,7 @@ The verdict is SIGNOFF OPEN at best, and the last CI run ended SIGNOFF ERROR at 
 - `make wireload2x` was run only in part. The reduced run of slicer and clock_path at tt and ss_hot meets every row at both wire loads after the mends to the clock spine, the delay line's skew inverters and the two testbenches (doc/wireload.md). The full run of every bench at every corner was not made.
 - `make datasheet`, the OpenROAD flow of the logic with the word timing, and the layout fault.
 
-The clock receiver was mended for slow devices with the resistors at -15 %, a crossing beyond the locked corners (doc/corners.md). After that change the lane ran at ss_hot and ss_cold only outside CI, and in CI at tt, ss_hot, ss_cold and ff_hot.
+The clock receiver was mended for slow devices with the resistors at -15 %, a crossing beyond the locked corners (doc/corners.md). After that change the lane ran in CI at tt, ss_hot, ss_cold and ff_hot, and at ff_cold in a single run after the slicer testbench's stall mend, with 0 errors at every corner.
 
 The model sums isolated-bit pulses, which sets long runs of ones 4 to 7 % low against the transistor transmitter (doc/model.md). A quick synthesis of the logic gives about 33,000 cells for 16 lanes (doc/logic.md), which the flow must take.
 
