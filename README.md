@@ -64,7 +64,7 @@ The figures below are from the last run of `.ci/run` on a clean clone of the com
 | 1 UI loop slack and 2 UI capture slack | 13.9 and 34.4 ps | 0 or more | schematic, decision_loop, ss_hot, CI |
 | Slicer evaluation and reset phase, worst lane | 77.13 ps (ff_hot) and 42.01 ps (ss_hot) | 75 and 35 ps or more | schematic, clock_path, CI |
 | Delay line range and largest step | 68.97 ps (ff_cold) and 1.58 ps (ss_hot) | 62.5 or more, 2 or less | schematic, clock_path, CI |
-| Lane at ff_cold, after the stall's mend | 0 errors in 136 bits, trained codes, margin_error_pct 5.56 % | as above | schematic and model, `signoff sim signoff/babrx.toml lane --corner ff_cold` |
+| Lane at ff_cold, after the stall's mend | 0 errors in 128 bits, trained codes, margin_error_pct 5.56 % | as above | schematic and model, `signoff sim signoff/babrx.toml lane --corner ff_cold` |
 | Model bench at ff_cold, after the stall's mend (the slicer deck stalled again and ran at the 1 ps step) | eye 82.5 mV, training 5.64 us, lane 5 fail flag set, every row met | as above | model, `signoff sim signoff/babrx.toml model --corner ff_cold` |
 
 The transistor lane carries lane 0's named seeds on its slicers and clock receiver, with the trims and thresholds that the logic found on the model with the same seeds. The offset testbench shows that those trims null the seeds' offsets on the transistor slicers to within 2.3 mV. A run of 136 bits proves no low error rate, and ngspice's devices are silent in transient. The eye heights are estimates that assume 0.6 ps rms RJ and 2 mV rms noise.
