@@ -1,11 +1,11 @@
 * PHASE CLOCK DRIVER
-* A lane buffer of clock_spine (16 rvt fins) behind one lvt inverter, so phi has the edges that
+* A lane buffer of clock_spine (24 rvt fins) behind one lvt inverter, so phi has the edges that
 * the slicers see in the lane.
 .subckt offset_clock_driver a y vdd vss
 Np1 m a vdd vdd pmos_lvt l=20n nfin=4 nf=2
 Nn1 m a vss vss nmos_lvt l=20n nfin=3 nf=2
-Np2 y m vdd vdd pmos_rvt l=20n nfin=4 nf=4
-Nn2 y m vss vss nmos_rvt l=20n nfin=4 nf=4
+Np2 y m vdd vdd pmos_rvt l=20n nfin=4 nf=6
+Nn2 y m vss vss nmos_rvt l=20n nfin=4 nf=6
 Cw_a a vss {0.15f*cap_scale*wire_scale}
 Cw_m m vss {0.15f*cap_scale*wire_scale}
 .ends offset_clock_driver

@@ -42,8 +42,8 @@ MOS caps were chosen over resistor-switched capacitors because their delay grows
 Each phase is shaped once at the root and then buffered to the lanes, so every lane sees the same waveform.
 
 - phi_even is low from the rising edge of clk to the rising edge of clkb plus a stretch, which gives half a period plus the stretch. phi_odd is the same with the phases swapped.
-- The stretch is a 3.8 kohm resistor into 16 + 16 fins of slvt caps behind an 8-fin inverter. From clk to its stretched copy it is about 22 ps at ff_hot and 32 ps at ss_hot (a scratch copy of clock_path_chain.sp, wire_scale 1). Most of the stretch comes from the resistor and caps because that delay moves less over the corners than a gate delay.
-- A NAND2 (10-fin PMOS, 20-fin NMOS) forms each root, then a 40-fin trunk, four 28-fin branches and sixteen 18-fin lane inverters, with 2 fF on every clock net.
+- The stretch is a 3.7 kohm resistor into 16 + 16 fins of slvt caps behind an 8-fin inverter. With 3.8 kohm, from clk to its stretched copy it was about 22 ps at ff_hot and 32 ps at ss_hot (a scratch copy of clock_path_chain.sp, wire_scale 1). The resistor and caps were chosen because that delay moves less over the corners than a gate delay, but scratch runs show gate delays still make up a good part of the stretch: lowering the resistor by 0.2 kohm moves the ff_hot evaluation phase by -0.5 ps and the ss_hot reset phase at doubled wire by +0.8 ps.
+- A NAND2 (14-fin PMOS, 28-fin NMOS) forms each root, then a 56-fin trunk, four 40-fin branches and sixteen 24-fin lane inverters, with 2 fF on every clock net.
 - The reset phase is the short pulse of the lane clock, and each stage of the tree narrows it by the difference of its rise and fall delays. The tree is sized so that this loss stays small when the wire loads double. The stretch is set so that the evaluation phase keeps about 2 ps over 75 ps at ff_hot, where it is shortest.
 - The dividers are two Johnson rings of static transmission-gate flip-flops. The first ring is clocked from the spine's clk through a 4-fin inverter (div_clk), and an equal inverter hangs on clkb_n so that both phases see the same load. The second ring is clocked from the first ring's buffered output (core_ck, in step with clk_word), which keeps its clock gates off the first ring's state node. All four states of a 2-bit Johnson ring lie on its cycle, so each divides correctly from any start.
 

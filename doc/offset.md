@@ -14,7 +14,7 @@ The deck text is in benches/offset_lane.sp, and the script adds the sources and 
 | Front end | rx_input, rx_shelf, vref_ladder and four threshold_dac at code 64, wired and loaded as in rx_lane |
 | Slicers | four slicers (eh, el on phi_even, oh, ol on phi_odd), each with its own trim code |
 | Loads | each slicer drives its sr_latch, and each latch pair drives its half's dfe_select, forced while cal is high |
-| Clocks | per half, a pulse source through 100 ohm x res_scale, one lvt inverter and a 16-fin rvt inverter (the lane buffer of clock_spine), with 2 fF of clock wire |
+| Clocks | per half, a pulse source through 100 ohm x res_scale, one lvt inverter and a 24-fin rvt inverter (the lane buffer of clock_spine), with 2 fF of clock wire |
 | Mismatch | for slicer offset o (mV) from `babrx-model mismatch`, delvtrand = +o/2000 V on Nin and -o/2000 V on Nref |
 
 A positive named offset moves the trip point up, as in the model. The wire loads between blocks are those of rx_lane, and every resistor and capacitor carries res_scale, cap_scale and wire_scale. phi is low for about 76 ps (phi_low_ps), and the decision latches and demux that follow the selects in the lane are left out.

@@ -5,3 +5,24 @@ Failures met by `make -j1 wireload2x WIRELOAD_BENCHES="slicer clock_path" WIRELO
 - Bench slicer at ss_hot: the bench stopped on its own check with "rise_003: low phase of 76.7202 ps is longer than 75 ps", so latch_delay has no value at 2x. The bench's clock driver loads phi with 2 fF of clock wire, which doubles, and the slower edges stretch phi's low phase beyond the 75 ps that the clock path guarantees. The check keeps the slicer from being timed with more evaluation time than the lane gives it, so it must stay. Fix: each run sets the source's low time so that phi is 75 ps low at the clk pin, and the delay deck runs to 300 ps so that the hold check stays inside the run (doc/notes/slicer.md). latch_delay at 2x is 42.0 ps.
 - Bench clock_path at ss_hot: reset_phase is 27.15 ps against its 35 ps limit (38.82 ps at 1x). The odd lane clocks are low for 103.8 ps and the even ones for 86.2 ps, where 1x gives 86.5 and 83.4 ps. Evaluation and reset phase of the measured cycle add up to 130.9 ps on the odd lanes and 120.6 ps on the even ones, not the 125 ps period, so the measured cycle is not a steady one. Cause: the testbench measured a start-up cycle, and on a settled cycle the spine's tree still narrowed the reset pulse by 13 ps at 2x (28.6 ps). Fix: a settled two-cycle measurement in the testbench, a faster tree and a longer stretch (doc/notes/clock.md). reset_phase at 2x is 38.3 ps.
 - Bench clock_path at ss_hot: delay_step is 3.067 ps against its 2 ps limit (1.583 ps at 1x), and delay_monotonic falls from 0.863 to 0.133 ps. Cause: the codes deck measured the first edge after each code change, which trailed an edge that crossed the line while its caps switched. Fix: the deck measures the next edge (doc/notes/clock.md). delay_step at 2x is 1.52 ps.
+
+## Reset phase after the clock receiver's change
+
+After the clock receiver's gain stages became lvt (doc/corners.md), the reduced run `make -j4 wireload2x WIRELOAD_BENCHES="slicer clock_path" WIRELOAD_CORNERS="tt ss_hot"` missed reset_phase at ss_hot with doubled wire: 34.67 ps against 35 ps (42.01 ps at 1x). Cause: a scratch copy of clock_path_chain.sp that measures the pulse at each node of the spine shows the root's reset pulse at 41.0 ps (44.3 ps at 1x), the longer stretch, and the trunk, branch and lane inverters narrowing it by 1.7, 1.5 and 3.0 ps, 6.1 ps in all (2.1 ps at 1x). Each stage drives about five times its own input plus 2 fF of clock wire, and at ss_hot with the wire doubled its edges are slow against a 40 ps pulse.
+
+The two bounds pull against each other: the evaluation phase is shortest at ff_hot (77.13 ps, 2.13 ps over its 75 ps limit at 1x), and the reset phase is shortest at ss_hot with the wire doubled. Attempts, each a scratch run of lane 0's clocks at ff_hot (1x) and ss_hot (2x), evaluation phase then reset phase:
+
+| Change | ff_hot evaluation | ss_hot 2x reset |
+|---|---|---|
+| none | 77.13 | 34.67 |
+| tree 24, 40, 56 fins (lane, branch, trunk), root 14/28 | 77.13 | 35.93 |
+| as above, root 20/40 | 77.52 | 34.44 |
+| as above, root 10/20 | 76.71 | 35.47 |
+| tree 24, 40, 56, root 14/28, stretch 3.6 kohm | 76.65 | 36.71 |
+| tree 28, 48, 64, root 10/20 | 76.71 | 34.66 |
+| skewed tree (lane P32/N24, branch P40/N52, trunk P72/N56), root 14/28 | 71.38 | 46.81 |
+| skewed tree, stretch 5.8 kohm | 76.03 | 37.14 |
+| skewed tree, stretch 6.2 kohm | 76.94 | 34.04 |
+| tree 24, 40, 56, root 14/28, stretch 3.7 kohm (kept) | 76.89 | 36.32 |
+
+A larger root loads the stretch path and lengthens the stretch, so it costs reset phase. The skewed tree widens the reset pulse about twice as much at ss_hot as at ff_hot, but the longer stretch that restores the evaluation phase takes nearly all of it back, because a larger resistor moves the ss_hot reset phase more than the ff_hot evaluation phase. Fix: the larger tree with the root at 14/28 fins, which gains 1.3 ps at ss_hot with the wire doubled and leaves ff_hot unchanged, and the stretch resistor at 3.7 kohm, which splits the rest between the two bounds. The clock_path bench (`signoff sim signoff/babrx.toml clock_path --corner CORNER -j 1`) then gives eval_phase_min_ps 76.85 ps at ff_hot, reset_phase_min_ps 36.32 ps at ss_hot with `--at wire_scale=2`, and at tt 78.81 and 46.02 ps. clock_power_mw at tt rose from 2.473 to 2.79 mW.
