@@ -616,8 +616,6 @@ Vsine_n sine_n 0 sin(0.3 -0.12 8g)
 Rsine_p sine_p in_p 50
 Rsine_n sine_n in_n 50
 Xreceiver in_p in_n rx_clk rx_clkb vdd_clk 0 clock_receiver
-Cw_rx_clk rx_clk 0 {2f*cap_scale*wire_scale}
-Cw_rx_clkb rx_clkb 0 {2f*cap_scale*wire_scale}
 .ic v(rx_clk)=0 v(rx_clkb)={vdd}
 """
     text += "\n* CODE SLOTS\n"
@@ -632,8 +630,6 @@ Cw_rx_clkb rx_clkb 0 {2f*cap_scale*wire_scale}
     text += f"""
 * DELAY LINE INTO THE SPINE'S INPUT GATES
 Xline rx_clk rx_clkb {codes} {skews} line_clk line_clkb vdd_clk 0 delay_line
-Cw_line_clk line_clk 0 {{2f*cap_scale*wire_scale}}
-Cw_line_clkb line_clkb 0 {{2f*cap_scale*wire_scale}}
 Nload_clk_p load_clk line_clk vdd_clk vdd_clk pmos_rvt l=20n nfin=9 nf=2
 Nload_clk_n load_clk line_clk 0 0 nmos_rvt l=20n nfin=9 nf=2
 Nload_clkb_p load_clkb line_clkb vdd_clk vdd_clk pmos_rvt l=20n nfin=9 nf=2

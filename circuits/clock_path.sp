@@ -13,8 +13,6 @@ Xspine line_clk line_clkb
 + lane_clkb0 lane_clkb1 lane_clkb2 lane_clkb3 lane_clkb4 lane_clkb5 lane_clkb6 lane_clkb7
 + lane_clkb8 lane_clkb9 lane_clkb10 lane_clkb11 lane_clkb12 lane_clkb13 lane_clkb14 lane_clkb15
 + clk_word clk_core vdd vss clock_spine
-Cw_rx_clk rx_clk vss {2f*cap_scale*wire_scale}
-Cw_rx_clkb rx_clkb vss {2f*cap_scale*wire_scale}
-Cw_line_clk line_clk vss {2f*cap_scale*wire_scale}
-Cw_line_clkb line_clkb vss {2f*cap_scale*wire_scale}
+* rx_clk, rx_clkb, line_clk and line_clkb carry no wire here: clock_receiver and delay_line each
+* hold their output's 2 fF of clock wire, as in the clock_path testbench.
 .ends clock_path

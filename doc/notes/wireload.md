@@ -26,3 +26,11 @@ The two bounds pull against each other: the evaluation phase is shortest at ff_h
 | tree 24, 40, 56, root 14/28, stretch 3.7 kohm (kept) | 76.89 | 36.32 |
 
 A larger root loads the stretch path and lengthens the stretch, so it costs reset phase. The skewed tree widens the reset pulse about twice as much at ss_hot as at ff_hot, but the longer stretch that restores the evaluation phase takes nearly all of it back, because a larger resistor moves the ss_hot reset phase more than the ff_hot evaluation phase. Fix: the larger tree with the root at 14/28 fins, which gains 1.3 ps at ss_hot with the wire doubled and leaves ff_hot unchanged, and the stretch resistor at 3.7 kohm, which splits the rest between the two bounds. The clock_path bench (`signoff sim signoff/babrx.toml clock_path --corner CORNER -j 1`) then gives eval_phase_min_ps 76.85 ps at ff_hot, reset_phase_min_ps 36.32 ps at ss_hot with `--at wire_scale=2`, and at tt 78.81 and 46.02 ps. clock_power_mw at tt rose from 2.473 to 2.79 mW.
+
+## Clock wire counted twice between the clock blocks
+
+The first full run (`make -j6 wireload2x` on a clean clone, stopped once this was found) failed bench model at ss_hot with the wire loads doubled: "babrx-meas edges: ... clock.txt: no falling edge of v(lane_clk0) in window settled". A scratch copy of the bench's clock deck with the inner nodes written out showed every lane clock stuck low after 1.2 ns. rx_clk swung only from 0.01 to 0.62 V, and line_clk, the delay line's output, peaked at 0.51 V, high for 43 ps of the 125 ps period. clk_n in the spine then stopped switching.
+
+Cause: clock_receiver and delay_line each hold 2 fF of clock wire on their outputs, and the lane level clock_path.sp and the link bench's delay-line deck added another 2 fF on the same four nets (rx_clk, rx_clkb, line_clk, line_clkb). Those nets carried 4 fF in the lane and in bench model, and 8 fF with the wire loads doubled, against the 2 fF that every other clock net carries and that the clock_path testbench, which holds the clock rows, gives them. The clock_path testbench therefore did not test the loads of the lane, and the lane clock's duty at ss_hot with wire_scale 1 was 66.1/58.9 ps at line_clk, where the clock_path testbench had 63.0/62.0 ps.
+
+Fix: the duplicate capacitors are gone from clock_path.sp and from the delay-line deck in benches/link.py, so each of those nets carries the 2 fF of its driving cell, as in the clock_path testbench. The same scratch deck at ss_hot with the wire loads doubled then gives rx_clk a full swing, line_clk high for 60.5 ps and low for 64.7 ps, and lane_clk0 a reset phase of about 35.6 ps (the deck writes at 2 ps steps; the clock_path testbench gives 36.32 ps for the worst lane).
