@@ -10,7 +10,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 SLICERS = ("eh", "el", "oh", "ol")
 LANES = range(16)
-AT_ONCE = 2
+AT_ONCE = 2                    # lanes at once, each on one core; OFFSET_SEEDS_JOBS overrides
 
 
 def after_limit():
@@ -39,11 +39,14 @@ def run_lane(corner, out, lane):
 
 def main():
     corner = sys.argv[1] if len(sys.argv) > 1 else "tt"
+    at_once = int(os.environ.get("OFFSET_SEEDS_JOBS") or AT_ONCE)
+    if at_once < 1:
+        raise SystemExit("offset_seeds: OFFSET_SEEDS_JOBS must be at least 1")
     out = ROOT / "build" / "offset-seeds" / corner
     out.mkdir(parents=True, exist_ok=True)
     limit = after_limit()
 
-    with ThreadPoolExecutor(max_workers=AT_ONCE) as pool:
+    with ThreadPoolExecutor(max_workers=at_once) as pool:
         results = list(pool.map(lambda lane: run_lane(corner, out, lane), LANES))
 
     header = ["lane"] + [f"before {s} (mV)" for s in SLICERS] + [f"trim {s}" for s in SLICERS] + \

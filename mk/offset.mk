@@ -25,9 +25,11 @@ test-offset: offset-trim model-build
 	python3 tests/offset_bench.py
 
 # ALL NAMED LANES
-# Every named lane through bench offset at one corner, two lanes at a time, each on one core.
+# Every named lane through bench offset at one corner, OFFSET_SEEDS_JOBS lanes at a time (2 unless
+# set), each on one core.
+OFFSET_SEEDS_JOBS ?= 2
 offset-seeds: offset-trim model-build
-	python3 benches/offset_seeds.py $(CORNER)
+	OFFSET_SEEDS_JOBS=$(OFFSET_SEEDS_JOBS) python3 benches/offset_seeds.py $(CORNER)
 
 ALL += offset-trim
 TESTS += test-offset
