@@ -48,12 +48,6 @@ Npshift4d shift4 shift4_y vdd vdd pmos_lvt l=20n nfin=1 adej={1*aj} asej={1*aj} 
 Nnshift4d shift4 late_b shift4_low vss nmos_lvt l=20n nfin=1 adej={1*aj} asej={1*aj} pdej={1*pj} psej={1*pj} ; 1 fin drives one flip-flop input
 Nnshift4e shift4_low shift4_y vss vss nmos_lvt l=20n nfin=1 adej={1*aj} asej={1*aj} pdej={1*pj} psej={1*pj} ; 1 fin drives one flip-flop input
 
-* POLARITY FIX
-Nptap3 tap3 shift1_b vdd vdd pmos_rvt l=20n nfin=1 adej={1*aj} asej={1*aj} pdej={1*pj} psej={1*pj} ; 1 fin, 125 ps to settle
-Nntap3 tap3 shift1_b vss vss nmos_rvt l=20n nfin=1 adej={1*aj} asej={1*aj} pdej={1*pj} psej={1*pj} ; 1 fin, 125 ps to settle
-Nptap1 tap1 shift3_b vdd vdd pmos_rvt l=20n nfin=1 adej={1*aj} asej={1*aj} pdej={1*pj} psej={1*pj} ; 1 fin, 125 ps to settle
-Nntap1 tap1 shift3_b vss vss nmos_rvt l=20n nfin=1 adej={1*aj} asej={1*aj} pdej={1*pj} psej={1*pj} ; 1 fin, 125 ps to settle
-
 * WORD CLOCK SAMPLER
 * The sampler runs on the delayed clock, which cancels its own setup, so clk_word is sampled within 3 ps
 * of phi's rising edge at every corner, away from the shift edge. load rises when the sampled clk_word falls.
@@ -69,9 +63,9 @@ Npload load slave vdd vdd pmos_lvt l=20n nfin=2 adej={2*aj} asej={2*aj} pdej={2*
 Nnload load slave vss vss nmos_lvt l=20n nfin=2 adej={2*aj} asej={2*aj} pdej={2*pj} psej={2*pj} ; drives 12 fins of output register clock
 
 * OUTPUT REGISTER
-Npword3a word3_up tap3 vdd vdd pmos_lvt l=20n nfin=1 adej={1*aj} asej={1*aj} pdej={1*pj} psej={1*pj} ; 1 fin keeps the load on the data net small
+Npword3a word3_up shift1_b vdd vdd pmos_lvt l=20n nfin=1 adej={1*aj} asej={1*aj} pdej={1*pj} psej={1*pj} ; 1 fin keeps the load on the data net small
 Npword3b word3_x load word3_up vdd pmos_lvt l=20n nfin=1 adej={1*aj} asej={1*aj} pdej={1*pj} psej={1*pj} ; 1 fin, a word lasts 500 ps
-Nnword3a word3_x tap3 vss vss nmos_lvt l=20n nfin=1 adej={1*aj} asej={1*aj} pdej={1*pj} psej={1*pj} ; 1 fin, a word lasts 500 ps
+Nnword3a word3_x shift1_b vss vss nmos_lvt l=20n nfin=1 adej={1*aj} asej={1*aj} pdej={1*pj} psej={1*pj} ; 1 fin, a word lasts 500 ps
 Npword3c word3_y load vdd vdd pmos_lvt l=20n nfin=1 adej={1*aj} asej={1*aj} pdej={1*pj} psej={1*pj} ; 1 fin precharges within the 50 ps low phase
 Nnword3b word3_y word3_x word3_mid vss nmos_lvt l=20n nfin=1 adej={1*aj} asej={1*aj} pdej={1*pj} psej={1*pj} ; 1 fin, a word lasts 500 ps
 Nnword3c word3_mid load vss vss nmos_lvt l=20n nfin=1 adej={1*aj} asej={1*aj} pdej={1*pj} psej={1*pj} ; 1 fin, a word lasts 500 ps
@@ -87,9 +81,9 @@ Nnword2c word2_mid load vss vss nmos_lvt l=20n nfin=1 adej={1*aj} asej={1*aj} pd
 Npword2d word2_b word2_y vdd vdd pmos_lvt l=20n nfin=1 adej={1*aj} asej={1*aj} pdej={1*pj} psej={1*pj} ; 1 fin drives one flip-flop input
 Nnword2d word2_b load word2_low vss nmos_lvt l=20n nfin=1 adej={1*aj} asej={1*aj} pdej={1*pj} psej={1*pj} ; 1 fin drives one flip-flop input
 Nnword2e word2_low word2_y vss vss nmos_lvt l=20n nfin=1 adej={1*aj} asej={1*aj} pdej={1*pj} psej={1*pj} ; 1 fin drives one flip-flop input
-Npword1a word1_up tap1 vdd vdd pmos_lvt l=20n nfin=1 adej={1*aj} asej={1*aj} pdej={1*pj} psej={1*pj} ; 1 fin keeps the load on the data net small
+Npword1a word1_up shift3_b vdd vdd pmos_lvt l=20n nfin=1 adej={1*aj} asej={1*aj} pdej={1*pj} psej={1*pj} ; 1 fin keeps the load on the data net small
 Npword1b word1_x load word1_up vdd pmos_lvt l=20n nfin=1 adej={1*aj} asej={1*aj} pdej={1*pj} psej={1*pj} ; 1 fin, a word lasts 500 ps
-Nnword1a word1_x tap1 vss vss nmos_lvt l=20n nfin=1 adej={1*aj} asej={1*aj} pdej={1*pj} psej={1*pj} ; 1 fin, a word lasts 500 ps
+Nnword1a word1_x shift3_b vss vss nmos_lvt l=20n nfin=1 adej={1*aj} asej={1*aj} pdej={1*pj} psej={1*pj} ; 1 fin, a word lasts 500 ps
 Npword1c word1_y load vdd vdd pmos_lvt l=20n nfin=1 adej={1*aj} asej={1*aj} pdej={1*pj} psej={1*pj} ; 1 fin precharges within the 50 ps low phase
 Nnword1b word1_y word1_x word1_mid vss nmos_lvt l=20n nfin=1 adej={1*aj} asej={1*aj} pdej={1*pj} psej={1*pj} ; 1 fin, a word lasts 500 ps
 Nnword1c word1_mid load vss vss nmos_lvt l=20n nfin=1 adej={1*aj} asej={1*aj} pdej={1*pj} psej={1*pj} ; 1 fin, a word lasts 500 ps
@@ -107,12 +101,18 @@ Nnword0d word0_b load word0_low vss nmos_lvt l=20n nfin=1 adej={1*aj} asej={1*aj
 Nnword0e word0_low word0_y vss vss nmos_lvt l=20n nfin=1 adej={1*aj} asej={1*aj} pdej={1*pj} psej={1*pj} ; 1 fin drives one flip-flop input
 
 * OUTPUTS
-Npq3 q3 word3_b vdd vdd pmos_rvt l=20n nfin=2 adej={2*aj} asej={2*aj} pdej={2*pj} psej={2*pj} ; drives a logic flip-flop input and its route
-Nnq3 q3 word3_b vss vss nmos_rvt l=20n nfin=2 adej={2*aj} asej={2*aj} pdej={2*pj} psej={2*pj} ; drives a logic flip-flop input and its route
+* Bits 3 and 1 are stored inverted (shift1_b and shift3_b) and turned back here, after the load edge,
+* so that every bit reaches the output register from its shift stage with no gate between.
+Npq3_n q3_n word3_b vdd vdd pmos_lvt l=20n nfin=1 adej={1*aj} asej={1*aj} pdej={1*pj} psej={1*pj} ; polarity of bit 3, 1 fin into the output driver
+Nnq3_n q3_n word3_b vss vss nmos_lvt l=20n nfin=1 adej={1*aj} asej={1*aj} pdej={1*pj} psej={1*pj} ; polarity of bit 3, 1 fin into the output driver
+Npq1_n q1_n word1_b vdd vdd pmos_lvt l=20n nfin=1 adej={1*aj} asej={1*aj} pdej={1*pj} psej={1*pj} ; polarity of bit 1, as Npq3_n
+Nnq1_n q1_n word1_b vss vss nmos_lvt l=20n nfin=1 adej={1*aj} asej={1*aj} pdej={1*pj} psej={1*pj} ; polarity of bit 1, as Nnq3_n
+Npq3 q3 q3_n vdd vdd pmos_rvt l=20n nfin=2 adej={2*aj} asej={2*aj} pdej={2*pj} psej={2*pj} ; drives a logic flip-flop input and its route
+Nnq3 q3 q3_n vss vss nmos_rvt l=20n nfin=2 adej={2*aj} asej={2*aj} pdej={2*pj} psej={2*pj} ; drives a logic flip-flop input and its route
 Npq2 q2 word2_b vdd vdd pmos_rvt l=20n nfin=2 adej={2*aj} asej={2*aj} pdej={2*pj} psej={2*pj} ; drives a logic flip-flop input and its route
 Nnq2 q2 word2_b vss vss nmos_rvt l=20n nfin=2 adej={2*aj} asej={2*aj} pdej={2*pj} psej={2*pj} ; drives a logic flip-flop input and its route
-Npq1 q1 word1_b vdd vdd pmos_rvt l=20n nfin=2 adej={2*aj} asej={2*aj} pdej={2*pj} psej={2*pj} ; drives a logic flip-flop input and its route
-Nnq1 q1 word1_b vss vss nmos_rvt l=20n nfin=2 adej={2*aj} asej={2*aj} pdej={2*pj} psej={2*pj} ; drives a logic flip-flop input and its route
+Npq1 q1 q1_n vdd vdd pmos_rvt l=20n nfin=2 adej={2*aj} asej={2*aj} pdej={2*pj} psej={2*pj} ; drives a logic flip-flop input and its route
+Nnq1 q1 q1_n vss vss nmos_rvt l=20n nfin=2 adej={2*aj} asej={2*aj} pdej={2*pj} psej={2*pj} ; drives a logic flip-flop input and its route
 Npq0 q0 word0_b vdd vdd pmos_rvt l=20n nfin=2 adej={2*aj} asej={2*aj} pdej={2*pj} psej={2*pj} ; drives a logic flip-flop input and its route
 Nnq0 q0 word0_b vss vss nmos_rvt l=20n nfin=2 adej={2*aj} asej={2*aj} pdej={2*pj} psej={2*pj} ; drives a logic flip-flop input and its route
 
@@ -144,8 +144,8 @@ Cw_shift4_y shift4_y vss {0.15f*cap_scale*wire_scale}
 Cw_shift4_mid shift4_mid vss {0.15f*cap_scale*wire_scale}
 Cw_shift4_low shift4_low vss {0.15f*cap_scale*wire_scale}
 Cw_shift4 shift4 vss {0.15f*cap_scale*wire_scale}
-Cw_tap3 tap3 vss {0.15f*cap_scale*wire_scale}
-Cw_tap1 tap1 vss {0.15f*cap_scale*wire_scale}
+Cw_q3_n q3_n vss {0.15f*cap_scale*wire_scale}
+Cw_q1_n q1_n vss {0.15f*cap_scale*wire_scale}
 Cw_master_up master_up vss {0.15f*cap_scale*wire_scale}
 Cw_master master vss {0.15f*cap_scale*wire_scale}
 Cw_master_down master_down vss {0.15f*cap_scale*wire_scale}

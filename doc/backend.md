@@ -26,7 +26,7 @@ A 3-fin slvt pass gate writes the storage node, and two inverters (3 and 6 fins 
 
 ### demux
 
-All flip-flops are true single-phase (TSPC) with 1-fin lvt devices. A 4-bit shift register runs on a local clock that lags phi's falling edge by three gates (about 10 to 20 ps), so d may settle a little after the decision latch closes. A C2MOS sampler takes clk_word on the delayed rising edge of phi. Its load output rises when the sampled clk_word has fallen, and that edge loads the four shift-register bits into the output register. Static inverters drive q3..q0.
+All flip-flops are true single-phase (TSPC) with 1-fin lvt devices. A 4-bit shift register runs on a local clock that lags phi's falling edge by three gates (about 10 to 20 ps), so d may settle a little after the decision latch closes. A C2MOS sampler takes clk_word on the delayed rising edge of phi. Its load output rises when the sampled clk_word has fallen, and that edge loads the four shift-register bits into the output register. Bits 3 and 1 are held inverted in the shift register, and the output register takes them as they are, so every bit reaches it from its shift stage with no gate between; a 1-fin lvt inverter after the register turns those two back. Static inverters drive q3..q0.
 
 The delay chain cancels the sampler's own setup, so the sampling instant lies within 3 ps before phi's rising edge at every corner (characterization run of the demux alone at the five corners, clk_word swept in 2 ps steps, schematic).
 

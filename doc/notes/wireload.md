@@ -34,3 +34,19 @@ The first full run (`make -j6 wireload2x` on a clean clone, stopped once this wa
 Cause: clock_receiver and delay_line each hold 2 fF of clock wire on their outputs, and the lane level clock_path.sp and the link bench's delay-line deck added another 2 fF on the same four nets (rx_clk, rx_clkb, line_clk, line_clkb). Those nets carried 4 fF in the lane and in bench model, and 8 fF with the wire loads doubled, against the 2 fF that every other clock net carries and that the clock_path testbench, which holds the clock rows, gives them. The clock_path testbench therefore did not test the loads of the lane, and the lane clock's duty at ss_hot with wire_scale 1 was 66.1/58.9 ps at line_clk, where the clock_path testbench had 63.0/62.0 ps.
 
 Fix: the duplicate capacitors are gone from clock_path.sp and from the delay-line deck in benches/link.py, so each of those nets carries the 2 fF of its driving cell, as in the clock_path testbench. The same scratch deck at ss_hot with the wire loads doubled then gives rx_clk a full swing, line_clk high for 60.5 ps and low for 64.7 ps, and lane_clk0 a reset phase of about 35.6 ps (the deck writes at 2 ps steps; the clock_path testbench gives 36.32 ps for the worst lane).
+
+## Demux output register at the slow corners with doubled wire
+
+The full run `make -j6 wireload2x` on a clean clone of the tree before this fix (stopped before its offset, front_end and threshold runs) gave these failures with the wire loads doubled:
+
+- Bench decision_loop at ss_hot: word_errors 14 of 56 bits, and at ss_cold 7, with latch_errors 0, so the decision latches were right and the words were wrong. The rows of the bench are not printed when it counts errors.
+- Bench lane at ss_hot: errors 43 in 136 bits, with slicer_errors 0 and margin_error_pct 2.70 %.
+
+Cause: the wrong bits were always bits 1 and 3 of a word. Those two bits are stored inverted in the shift register (shift3_b and shift1_b) and passed through a 1-fin rvt inverter (tap1, tap3) before the output register, whose TSPC input stage must follow them before load rises. A scratch copy of the clocked deck with the demux's nodes written out shows at ss_hot tap1 settling 40 ps before load rises with wire_scale 1 and 28 ps with wire_scale 2. At 2x the output register's first node (word1_x, a stack of two 1-fin PMOS) no longer crossed mid-supply before load rose, so the register kept the old bit.
+
+Attempts:
+
+1. The two tap inverters made lvt: word_errors fell from 14 to 6 at ss_hot with the wire doubled (`signoff sim signoff/babrx.toml decision_loop --corner ss_hot --at wire_scale=2 -j 1`).
+2. The tap inverters removed: the output register takes shift1_b and shift3_b directly, so every bit reaches it from its shift stage with no gate between, and a 1-fin lvt inverter after the register turns bits 3 and 1 back before their output drivers. The device count stays at 100. The same command gives word_errors 0 and word_setup_ps 9.42 ps at ss_hot with the wire doubled, 0 errors at ss_cold with the wire doubled (word_setup_ps 21.51 ps), and at wire_scale 1 word_setup_ps 47.52 ps at ss_hot and 103.77 ps at ff_cold with 0 errors. This is the fix kept.
+
+The same run showed bench lane at ff_hot with the wire doubled missing model_agreement, 21.9 % against 20 %, with 0 errors: the model's margin was 59.6 mV against 48.9 mV on transistors. That row is recorded in the table of the full run and is not mended.
