@@ -57,6 +57,6 @@ Cw_chosen_even chosen_even vss {0.15f*cap_scale*wire_scale}
 Cw_chosen_odd chosen_odd vss {0.15f*cap_scale*wire_scale}
 Cw_decision_even decision_even vss {0.15f*cap_scale*wire_scale}
 Cw_decision_odd decision_odd vss {0.15f*cap_scale*wire_scale}
-Cw_phi_even phi_even vss {2f*cap_scale*wire_scale}
-Cw_phi_odd phi_odd vss {2f*cap_scale*wire_scale}
+* phi_even and phi_odd carry no wire here: each is a lane clock of clock_spine, which holds its 2 fF of
+* clock wire, as the lane_clock_load lanes and the clock_path testbench have it.
 .ends rx_lane

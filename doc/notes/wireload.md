@@ -50,3 +50,13 @@ Attempts:
 2. The tap inverters removed: the output register takes shift1_b and shift3_b directly, so every bit reaches it from its shift stage with no gate between, and a 1-fin lvt inverter after the register turns bits 3 and 1 back before their output drivers. The device count stays at 100. The same command gives word_errors 0 and word_setup_ps 9.42 ps at ss_hot with the wire doubled, 0 errors at ss_cold with the wire doubled (word_setup_ps 21.51 ps), and at wire_scale 1 word_setup_ps 47.52 ps at ss_hot and 103.77 ps at ff_cold with 0 errors. This is the fix kept.
 
 The same run showed bench lane at ff_hot with the wire doubled missing model_agreement, 21.9 % against 20 %, with 0 errors: the model's margin was 59.6 mV against 48.9 mV on transistors. That row is recorded in the table of the full run and is not mended.
+
+## Lane clock counted twice on lane 0
+
+With the demux mended, the full run still gave bench lane at ss_hot with the wire loads doubled 43 errors in 136 bits (the same count as before the demux fix), while bench decision_loop met every row there. A scratch copy of the lane deck, run to 4 ns with lane 0's back-end nodes written out, showed lane_clk0 high for 31 ps with a peak of 0.56 V, where bench clock_path gives 36.3 ps with every lane reaching the rail.
+
+Cause: clock_spine holds 2 fF of clock wire on every lane clock, and rx_lane added another 2 fF on phi_even and phi_odd. Lane 0 of the transistor lane therefore carried 4 fF on each phase (8 fF with the wire doubled), against 2 fF on the other fifteen lanes (lane_clock_load) and in bench clock_path, which holds the eval_phase and reset_phase rows. Its reset phase was shorter than the rows show, and with the wire doubled at ss_hot the pulse no longer reached the rail.
+
+Fix: the duplicate capacitors are gone from rx_lane.sp, so lane 0's phases carry the spine's 2 fF like every other lane. The blocks that the link bench cuts from rx_lane (rx_front and the rest) tie phi to the supply, so they do not change.
+
+Not covered: no testbench runs the slicer, the SR latch and the decision latch with the shortest reset phase that the reset_phase row allows (35 ps); bench slicer and bench decision_loop drive their clocks with a 50 ps high phase. The transistor lane runs with the spine's own clocks (42 to 48 ps at the locked corners).
