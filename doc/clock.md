@@ -51,43 +51,43 @@ The evaluation phase depends on the spacing of the rising edges of clk and clkb,
 
 ## Results
 
-All figures are from the clock_path testbench (schematic), at code 0 and skew code 8 unless stated, with `signoff sim signoff/babrx.toml clock_path --corner CORNER -j 1` at each of the five corners (wire_scale 1). The input is a sine of 0.12 Vpp a leg around 0.15 V behind 50 ohm, each lane clock drives a lane_clock_load, and delays run from the input crossing to the 50 % point.
+All figures are from the clock_path testbench (schematic), at code 0 and skew code 8 unless stated, from the runs `signoff sim signoff/babrx.toml clock_path --corner CORNER --at wire_scale=1 -j 1` that `make -j6 wireload2x` made on a clean clone of the tree with the final clock path (the larger spine tree, the 3.7 kohm stretch and one clock wire on each net between the blocks). The input is a sine of 0.12 Vpp a leg around 0.15 V behind 50 ohm, each lane clock drives a lane_clock_load, and delays run from the input crossing to the 50 % point.
 
 | Figure | tt | ss_hot | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|---|
 | Delay range, code 0 to 127 (ps) | 74.8 | 85.9 | 80.9 | 69.0 | 74.4 |
 | Mean step (ps) | 0.59 | 0.68 | 0.64 | 0.54 | 0.59 |
-| Largest step at a carry (ps) | 1.44 | 1.58 | 1.52 | 1.39 | 1.48 |
+| Largest step at a carry (ps) | 1.44 | 1.58 | 1.51 | 1.39 | 1.48 |
 | Smallest step at a carry (ps) | 1.09 | 0.96 | 1.25 | 0.88 | 1.03 |
 | clk against clkb path at the same code (ps) | 0.09 | 0.11 | 0.10 | 0.13 | 0.11 |
 | Skew range, code 0 to 15 (ps) | 12.3 | 14.2 | 13.4 | 11.3 | 12.2 |
 | Largest skew step next to code 8 (ps) | 0.80 | 0.97 | 0.93 | 0.87 | 0.85 |
-| Receiver duty error (ps) | -0.01 | 0.00 | 0.00 | 0.00 | 0.01 |
-| Receiver duty error with 12 mV on one input device (ps) | -0.11 | 0.08 | 0.43 | -0.30 | -0.27 |
-| Evaluation phase, least of 32 lane clocks (ps) | 79.1 | 81.8 | 81.9 | 77.7 | 77.1 |
-| Reset phase, least of 32 lane clocks (ps) | 45.8 | 43.1 | 43.0 | 47.1 | 47.8 |
+| Receiver duty error (ps) | -0.01 | 0.00 | 0.00 | 0.00 | 0.00 |
+| Receiver duty error with 12 mV on one input device (ps) | -0.15 | 0.00 | -0.03 | -0.21 | -0.18 |
+| Evaluation phase, least of 32 lane clocks (ps) | 78.8 | 82.5 | 82.3 | 77.4 | 76.8 |
+| Reset phase, least of 32 lane clocks (ps) | 46.0 | 42.3 | 42.5 | 47.4 | 48.0 |
 | Lane-to-lane skew (ps) | 0 | 0 | 0 | 0 | 0 |
-| Insertion delay to lane_clk0, code 0 (ps) | 293 | 413 | 395 | 215 | 233 |
-| Insertion delay to lane_clk0, code 64 (ps) | 331 | 456 | 437 | 251 | 271 |
+| Insertion delay to lane_clk0, code 0 (ps) | 278 | 393 | 367 | 206 | 226 |
+| Insertion delay to lane_clk0, code 64 (ps) | 316 | 437 | 408 | 241 | 264 |
 | clk_word period (ps) | 500 | 500 | 500 | 500 | 500 |
 | clk_core period (ps) | 2000 | 2000 | 2000 | 2000 | 2000 |
-| Clock path supply power, 16 loads (mW) | 2.48 | 2.08 | 2.05 | 3.05 | 3.09 |
+| Clock path supply power, 16 loads (mW) | 2.79 | 2.35 | 2.31 | 3.42 | 3.48 |
 
 Steps are measured at the carries of codes 15, 31 and 63 on both phases (clkb only where its skew code is unchanged) and the range at codes 0 and 127. The codes deck uses a 2 ps step limit, which moves a step by 0.05 ps or less against 1 ps. The insertion delay at code 64 adds the delay line's own code 64 against code 0 difference to the measured code 0 figure. The lane clocks are identical by construction, so the lane-to-lane skew is zero until the lanes load them differently. The power is the average over the last four periods of the run, after every node has settled.
 
 ### Doubled wire load
 
-The same runs with `--at wire_scale=2` meet every row of the testbench at every corner (schematic).
+The runs of the same `make -j6 wireload2x` with `--at wire_scale=2` meet every row of the testbench at every corner (schematic).
 
 | Figure | tt | ss_hot | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| Evaluation phase, least of 32 lane clocks (ps) | 80.6 | 86.6 | 83.2 | 78.4 | 77.9 |
-| Reset phase, least of 32 lane clocks (ps) | 44.2 | 38.3 | 41.2 | 46.5 | 47.0 |
-| Delay range, code 0 to 127 (ps) | 75.2 | 82.9 | 80.5 | 69.3 | 74.8 |
+| Evaluation phase, least of 32 lane clocks (ps) | 80.2 | 88.5 | 86.3 | 78.1 | 77.6 |
+| Reset phase, least of 32 lane clocks (ps) | 44.7 | 36.3 | 38.5 | 46.8 | 47.3 |
+| Delay range, code 0 to 127 (ps) | 75.2 | 82.9 | 80.5 | 69.2 | 74.8 |
 | Largest step at a carry (ps) | 1.49 | 1.52 | 1.52 | 1.32 | 1.42 |
 | Smallest step at a carry (ps) | 1.18 | 0.58 | 1.22 | 0.93 | 1.00 |
 | clk_word period (ps) | 500 | 500 | 500 | 500 | 500 |
-| Clock path supply power, 16 loads (mW) | 2.88 | 2.39 | 2.42 | 3.42 | 3.47 |
+| Clock path supply power, 16 loads (mW) | 3.19 | 2.69 | 2.70 | 3.79 | 3.85 |
 
 The testbench takes about 1.5 CPU minutes a corner.
 
