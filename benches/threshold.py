@@ -32,7 +32,7 @@ SOURCE_START = 20e-12  # first falling edge of the even clock source
 PAD_CHANGE = 45e-12  # pad moves this long after each clock source edge, once the sample is taken
 PAD_EDGE = 15e-12
 MIN_ITERATIONS = 2
-MAX_ITERATIONS = 6
+MAX_ITERATIONS = 10  # a trip point up to about 40 mV from where the search starts is bracketed
 SPAN = 0.002  # a search ends once every trip point lies between decisions this close
 DISORDER = 0.0003  # the input read at a sample scatters by up to about 0.1 mV
 CONDITION = 0.012  # conditioning levels lie this far outside the cluster's refs
@@ -232,7 +232,9 @@ def trip_deck(prelude, vdd, codes, commands, low, high, options="", step=MAX_STE
         when = SOURCE_START + (n - 1) * PERIOD / 2 + PAD_CHANGE
         points += [(when - PAD_EDGE / 2, pad_source(vdd, levels[n - 1])),
                    (when + PAD_EDGE / 2, pad_source(vdd, levels[n]))]
-    stop = SOURCE_START + (len(levels) - 1) * PERIOD / 2 + READ_AFTER + 30e-12
+    # The last decision is read READ_AFTER after its phi edge, which trails the source edge by 25 ps at
+    # tt and by more than 30 ps at ss_cold with the wire loads doubled, so the run ends half a period later.
+    stop = SOURCE_START + (len(levels) - 1) * PERIOD / 2 + READ_AFTER + PERIOD / 2
     text = prelude + f"\n.options klu rshunt=1e9 {options}\n"
     text += "\n* SUPPLIES AND PAD SOURCE\nVdd vdd 0 {vdd}\nVhalf half 0 {vdd/2}\nVearly early 0 {0.8*vdd}\n"
     text += "Vpad pad_source 0 pwl(" + " ".join(f"{ps(t)} {v:.6f}" for t, v in points) + ")\n"

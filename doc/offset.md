@@ -90,26 +90,26 @@ The named offsets of lane 0 are 15.37, 7.36, 9.61 and -17.92 mV (eh, el, oh, ol)
 
 ## All named lanes
 
-`make offset-seeds CORNER=tt` runs the bench for each of the 16 named lanes at tt, two lanes at a time, and writes the table below (schematic). Every lane meets the row, and the worst residual of the 64 slicers is 2.30 mV (lane 8, eh). The same target at ss_hot was started and stopped after its first two lanes, and ff_hot was not run, so the other corners have lane 0 only (Results above).
+`make offset-seeds CORNER=tt` runs the bench for each of the 16 named lanes at tt and writes the table below (schematic). It was run as `make offset-seeds CORNER=tt OFFSET_SEEDS_JOBS=4` on a clean clone of the tree whose bench clock driver has the 24-fin lane buffer of the final clock spine. Every lane meets the row, and the worst residual of the 64 slicers is 2.35 mV (lane 8, eh, and lane 14, ol). An earlier run with the 16-fin driver gave 2.30 mV at worst (lane 8, eh). The same target at ss_hot was started and stopped after its first two lanes, and ff_hot was not run, so the other corners have lane 0 only (Results above).
 
 | lane | before eh (mV) | before el (mV) | before oh (mV) | before ol (mV) | trim eh | trim el | trim oh | trim ol | after eh (mV) | after el (mV) | after oh (mV) | after ol (mV) | worst after (mV) | result |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| 0 | 11.38 | 3.58 | 5.82 | -21.34 | 5 | 1 | 2 | -9 | 0.53 | 1.51 | 1.51 | -0.47 | 1.51 | pass |
-| 1 | 9.49 | -1.04 | -28.29 | -11.91 | 4 | 0 | -12 | -5 | 0.88 | -0.47 | -1.27 | -0.09 | 1.27 | pass |
-| 2 | 11.47 | 6.32 | 16.46 | 3.51 | 5 | 2 | 7 | 1 | 0.51 | 1.90 | 0.93 | 1.12 | 1.90 | pass |
-| 3 | -15.62 | -5.89 | 7.17 | 13.48 | -6 | -2 | 3 | 6 | -2.14 | -0.97 | 0.54 | 0.17 | 2.14 | pass |
-| 4 | -5.87 | 1.92 | 9.89 | 1.72 | -2 | 0 | 4 | 0 | -1.38 | 2.05 | 0.93 | 1.71 | 2.05 | pass |
-| 5 | -27.76 | -4.76 | -22.98 | -17.89 | -12 | -1 | -10 | -7 | -1.10 | -1.51 | 0.06 | -1.28 | 1.51 | pass |
-| 6 | 1.79 | -23.78 | -4.82 | -33.69 | 1 | -10 | -1 | -15 | -0.09 | -0.90 | -1.70 | -0.47 | 1.70 | pass |
-| 7 | -5.55 | -0.82 | 25.99 | 8.75 | -2 | 0 | 11 | 4 | -0.91 | -0.67 | 1.35 | 0.02 | 1.35 | pass |
-| 8 | -11.40 | -3.40 | -7.17 | -13.36 | -4 | -1 | -2 | -5 | -2.30 | -0.51 | -2.07 | -1.81 | 2.30 | pass |
-| 9 | 4.47 | -3.24 | -12.44 | 2.31 | 2 | -1 | -5 | 1 | 0.37 | -0.49 | -0.68 | 0.34 | 0.68 | pass |
-| 10 | -3.53 | -28.81 | -13.56 | -5.23 | -1 | -12 | -5 | -1 | -0.72 | -2.08 | -1.67 | -2.07 | 2.08 | pass |
-| 11 | 4.16 | -7.90 | -9.86 | 1.71 | 1 | -3 | -4 | 0 | 1.91 | -0.53 | -0.70 | 2.06 | 2.06 | pass |
-| 12 | 7.45 | -8.13 | -7.72 | 1.13 | 3 | -3 | -3 | 0 | 0.87 | -1.09 | -0.47 | 1.47 | 1.47 | pass |
-| 13 | 4.51 | 1.09 | 16.56 | 15.03 | 2 | 0 | 7 | 6 | 0.11 | 0.91 | 0.91 | 1.86 | 1.86 | pass |
-| 14 | 7.24 | 0.01 | 4.92 | -7.02 | 3 | 0 | 2 | -2 | 0.53 | 0.16 | 0.54 | -2.12 | 2.12 | pass |
-| 15 | -10.68 | -3.35 | 18.39 | -11.65 | -4 | -1 | 8 | -5 | -1.51 | -0.49 | 0.29 | 0.04 | 1.51 | pass |
+| 0 | 11.19 | 3.37 | 5.68 | -21.54 | 5 | 1 | 2 | -9 | 0.36 | 1.33 | 1.32 | -0.47 | 1.33 | pass |
+| 1 | 9.30 | -1.24 | -28.49 | -12.11 | 4 | 0 | -12 | -5 | 0.69 | -0.66 | -1.27 | -0.28 | 1.27 | pass |
+| 2 | 11.27 | 6.07 | 16.27 | 3.36 | 5 | 2 | 7 | 1 | 0.24 | 1.50 | 0.54 | 0.92 | 1.50 | pass |
+| 3 | -15.83 | -6.09 | 6.99 | 13.29 | -6 | -2 | 3 | 6 | -2.09 | -1.09 | 0.28 | -0.12 | 2.09 | pass |
+| 4 | -6.07 | 1.72 | 9.70 | 1.52 | -2 | 0 | 4 | 0 | -1.37 | 1.90 | 0.74 | 1.52 | 1.90 | pass |
+| 5 | -27.97 | -4.95 | -23.17 | -18.08 | -12 | -1 | -10 | -7 | -0.96 | -1.70 | 0.17 | -1.52 | 1.70 | pass |
+| 6 | 1.64 | -23.92 | -5.02 | -33.89 | 0 | -10 | -1 | -15 | 1.89 | -0.93 | -1.93 | -0.52 | 1.93 | pass |
+| 7 | -5.74 | -1.02 | 25.80 | 8.56 | -2 | 0 | 11 | 4 | -1.10 | -0.89 | 1.02 | -0.11 | 1.10 | pass |
+| 8 | -11.61 | -3.58 | -7.36 | -13.56 | -4 | -1 | -2 | -5 | -2.35 | -0.65 | -2.14 | -1.96 | 2.35 | pass |
+| 9 | 4.28 | -3.43 | -12.44 | 2.11 | 2 | -1 | -5 | 1 | 0.12 | -0.66 | -0.91 | 0.07 | 0.91 | pass |
+| 10 | -3.72 | -29.02 | -13.75 | -5.43 | -1 | -12 | -5 | -2 | -0.81 | -2.10 | -1.82 | -0.11 | 2.10 | pass |
+| 11 | 3.95 | -7.90 | -10.06 | 1.53 | 1 | -3 | -4 | 0 | 1.72 | -0.66 | -0.91 | 1.73 | 1.73 | pass |
+| 12 | 7.45 | -8.26 | -7.85 | 1.13 | 3 | -3 | -3 | 0 | 0.68 | -1.30 | -0.67 | 1.27 | 1.30 | pass |
+| 13 | 4.31 | 0.88 | 16.37 | 15.04 | 1 | 0 | 7 | 6 | 2.10 | 0.91 | 0.72 | 1.72 | 2.10 | pass |
+| 14 | 7.05 | -0.19 | 4.93 | -7.02 | 3 | 0 | 2 | -2 | 0.17 | -0.06 | 0.34 | -2.35 | 2.35 | pass |
+| 15 | -10.86 | -3.52 | 18.19 | -11.64 | -4 | -1 | 8 | -5 | -1.70 | -0.66 | -0.09 | -0.09 | 1.70 | pass |
 
 ## Run time
 
