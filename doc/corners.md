@@ -54,6 +54,8 @@ At the added crossings, clock_path missed eval_phase at ss_hot_r_low (68.34 ps) 
 
 Every crossing with slow devices left bench model without figures, so row eye_height, which the specification holds at the slow corner, has no figure at any slow crossing.
 
+This table is the first pass, on the tree before the mends. On the final tree (After the mends) clock_path, model and decision_loop meet every row at all ten crossings.
+
 ## Slicer
 
 Rows latch_delay (at most 60 ps) and latch_delay_stretch (at most 50 ps) on clk_to_q_ps. The trim range is the least over ref 0.03 to 0.27 V, and the pair beside it is the range up and down at ref 0.15 V.
@@ -216,23 +218,43 @@ Three things were changed after these runs, and the clock path was run again on 
 - The model bench's transmitter deck starts from the supplies with the mux latches set, so it no longer needs an operating point at ss_cold_hv.
 - In the model bench's training run with a lane beyond the trim range, the stated 90 mV now adds to lane 5's own eh seed (-24 mV), so the lane lies beyond the range at every corner and crossing. Project row lane5_beyond_trim holds its fail flag.
 
-Clock path on the final tree (schematic, `signoff sim signoff/babrx.toml clock_path --corner FROM --at ... -j 1`, with the clock spine also mended for doubled wire loads):
+Later mends for doubled wire loads (doc/notes/wireload.md) changed the clock spine's tree and stretch, removed a second clock wire between the clock blocks and on the lane's phases, and changed how the demux feeds bits 3 and 1 to its output register. The crossings were run again on that tree (commit "rx_lane: drop the second clock wire on phi, which the spine's lane clock already holds") with benches clock_path, model and decision_loop, each with `signoff sim signoff/babrx.toml BENCH --corner FROM --at vdd=V --at temp=T --at res_scale=R --at cap_scale=C -j 1`. The locked corners on that tree are in the wire-load run (doc/wireload.md, wire_scale 1).
 
-| Run | eval_phase_min_ps | reset_phase_min_ps | delay_step_max_ps | clk_word_period_ps |
+Clock path (schematic):
+
+| Run | eval_phase_min_ps | reset_phase_min_ps | delay_step_max_ps |
+|---|---|---|---|
+| ss_cold_hv | 79.54 | 45.32 | 1.420 |
+| ff_hot_lv | 77.94 | 46.90 | 1.509 |
+| ss_hot_rc_low | 79.18 | 45.69 | 1.607 |
+| ss_cold_rc_low | 78.89 | 46.01 | 1.633 |
+| ff_hot_rc_high | 80.34 | 44.45 | 1.323 |
+| ff_cold_rc_high | 81.25 | 43.55 | 1.336 |
+| tt_r_high_c_low | 80.19 | 44.64 | 1.364 |
+| tt_r_low_c_high | 77.50 | 47.35 | 1.372 |
+| ss_hot_r_low | 80.10 | 44.77 | 1.583 |
+| ss_cold_r_low | 79.58 | 45.32 | 1.515 |
+
+Every row of bench clock_path is met at the ten crossings, and both failures above stay mended.
+
+Model (model figures on block simulations of the schematic): every row is met at the ten crossings, and lane5_cal_fail is 1 in every run. The eye is 62.89 mV at ss_hot_r_low, the least, and 76.48 mV at ff_cold_rc_high, the most. Training takes at most 5.70 us (ff_hot_rc_high and ff_cold_rc_high).
+
+Decision loop (schematic), rows decision_loop_slack, decision_capture_slack, word_setup and word_hold, all met with 0 bench errors:
+
+| Run | loop_slack_ps | capture_slack_ps | word_setup_ps | word_hold_ps |
 |---|---|---|---|---|
-| ss_hot | 82.83 | 42.01 | | |
-| ss_cold | 82.68 | 42.19 | | |
-| tt | 79.16 | 45.69 | | |
-| ff_hot | 77.13 | 47.69 | 1.478 | 500 |
-| ff_cold | 77.74 | 47.07 | | |
-| ss_hot_rc_low | 79.40 | 45.48 | 1.607 | 500 |
-| ss_cold_rc_low | 79.20 | 45.69 | 1.633 | 500 |
-| ss_hot_r_low | 80.46 | 44.40 | 1.583 | 500 |
-| ss_cold_r_low | 79.97 | 44.94 | 1.515 | 500 |
+| ss_cold_hv | 23.14 | 45.76 | 68.91 | 347.68 |
+| ff_hot_lv | 29.56 | 49.74 | 92.06 | 330.07 |
+| ss_hot_rc_low | 15.51 | 33.35 | 60.91 | 353.71 |
+| ss_cold_rc_low | 20.14 | 41.94 | 68.76 | 348.26 |
+| ff_hot_rc_high | 31.31 | 50.51 | 91.75 | 330.06 |
+| ff_cold_rc_high | 34.27 | 52.40 | 97.30 | 326.21 |
+| tt_r_high_c_low | 27.98 | 48.67 | 87.66 | 333.51 |
+| tt_r_low_c_high | 26.81 | 48.12 | 78.30 | 340.75 |
+| ss_hot_r_low | 13.87 | 34.55 | 47.36 | 364.13 |
+| ss_cold_r_low | 18.62 | 41.71 | 56.43 | 357.86 |
 
-Every row of bench clock_path is met in these runs, and both failures above are mended for the clock path.
-
-The model bench was run with the mended receiver and transmitter deck at the five locked corners and the ten crossings, on the tree before the clock spine's mend for doubled wire loads (`signoff sim signoff/babrx.toml model --corner FROM --at ...`). Every row was met, and lane5_cal_fail was 1 in every run. The eye was 63.77 mV at ss_hot_rc_low, 67.31 mV at ss_cold_rc_low and 71.98 mV at ss_cold_hv (model), with training at most 5.57 us. The lane bench on that tree gave 0 errors in 136 bits at ss_hot and ss_cold (schematic). These runs were not repeated on the final tree, whose locked corners are in the CI run.
+The lane bench was not run at the crossings, on this tree or before.
 
 ## Offset and threshold testbenches
 
