@@ -71,7 +71,9 @@ column.
        the lane came within 3 mV of the trim range's end with R and C at +15 % on fast devices, and
        inside it at ff_cold so crossed (Crossed corners). Project row ``lane5_beyond_trim`` holds
        the lane's calibration fail flag at every corner. Bench ``offset`` prints the trim range
-       left after the worst named draw (``headroom_mv``, 19.9 mV at ff_cold, the least).
+       left after the worst named draw (``headroom_mv``, 20.7 mV at ff_cold, the least, in the
+       wire-load run at 1x). With the wire loads doubled (``make wireload2x``, Doubled wire load)
+       it falls to 9.8 mV at ss_hot, the least, and lane 0's four slicers still meet offset_after_trim.
    * - DR7
      - A 12 mV offset on the clock receiver's pair moves each crossing about 1.5 ps at tt and 3 ps of
        duty error a sigma at ss, against a 2 ps budget.

@@ -63,30 +63,30 @@ OFFSET_RANGE=0 leaves out the trim range and headroom, and OFFSET_JOBS sets how 
 
 ## Results
 
-Lane 0, schematic, one run a corner: `signoff sim signoff/babrx.toml offset --corner C`.
+Lane 0, schematic, from the last run of `.ci/run` on a clean clone (commit "Wire-load study: full tables of every bench at 1x and 2x, crossings on the final tree; wireload2x leaves pending"), whose `signoff run` ran bench offset once at each corner.
 
 | Figure | tt | ss_hot | ss_cold | ff_hot | ff_cold |
 |---|---|---|---|---|---|
-| after_trim_mv (row, at most 10) | 1.51 | 0.89 | 2.04 | 1.60 | 0.93 |
-| before_trim_mv (reported) | 21.34 | 19.56 | 20.15 | 23.02 | 22.35 |
-| before eh / el / oh / ol (mV) | 11.38 / 3.58 / 5.82 / -21.34 | 13.24 / 5.51 / 7.70 / -19.56 | 12.84 / 4.85 / 7.29 / -20.15 | 9.50 / 1.83 / 3.99 / -23.02 | 10.03 / 2.27 / 4.56 / -22.35 |
-| trim eh / el / oh / ol | 5 / 1 / 2 / -9 | 6 / 2 / 3 / -8 | 6 / 2 / 3 / -8 | 4 / 1 / 2 / -9 | 5 / 1 / 2 / -11 |
-| after eh / el / oh / ol (mV) | 0.53 / 1.51 / 1.51 / -0.47 | 0.27 / 0.89 / 0.51 / -0.09 | 0.12 / 0.51 / 0.51 / -2.04 | 0.56 / -0.25 / -0.26 / -1.60 | 0.36 / 0.76 / 0.93 / -0.47 |
-| systematic_mv | -3.74 | -1.89 | -2.40 | -5.53 | -4.98 |
+| after_trim_mv (row, at most 10) | 1.33 | 3.63 | 2.50 | 1.65 | 0.73 |
+| before_trim_mv (reported) | 21.54 | 19.96 | 20.29 | 23.37 | 22.56 |
+| before eh / el / oh / ol (mV) | 11.19 / 3.37 / 5.68 / -21.54 | 12.85 / 4.86 / 7.30 / -19.96 | 12.63 / 4.65 / 7.09 / -20.29 | 9.17 / 1.18 / 3.48 / -23.37 | 9.84 / 2.00 / 4.16 / -22.56 |
+| trim eh / el / oh / ol | 5 / 1 / 2 / -9 | 5 / 2 / 2 / -7 | 5 / 2 / 2 / -8 | 4 / 1 / 2 / -9 | 5 / 1 / 2 / -11 |
+| after eh / el / oh / ol (mV) | 0.36 / 1.33 / 1.32 / -0.47 | 1.20 / 0.10 / 2.21 / -3.63 | 1.55 / 0.21 / 2.50 / -1.86 | -0.21 / -0.64 / -0.61 / -1.65 | 0.08 / 0.73 / 0.70 / -0.25 |
+| systematic_mv | -3.93 | -2.34 | -2.58 | -5.99 | -5.25 |
 | cal_level_mv | 0.10 | -0.38 | 0.15 | -0.85 | 0.11 |
-| residue_cal_mv / residue_op_mv | -1.67 / -1.87 | -1.28 / -1.44 | -1.27 / -1.33 | -2.34 / -2.73 | -2.10 / -2.50 |
-| trim_range_up_mv / trim_range_down_mv | 59.6 / 67.3 | 54.1 / 59.7 | 54.5 / 62.2 | 62.6 / 71.5 | 55.1 / 62.3 |
-| headroom_up_mv / headroom_down_mv | 25.6 / 41.1 | 21.9 / 31.6 | 21.8 / 34.6 | 26.8 / 47.0 | 19.9 / 37.3 |
-| phi_low_ps | 75.8 | 76.2 | 76.1 | 75.4 | 75.4 |
-| cpu_seconds | 855 | 887 | 922 | 1073 | 1066 |
+| residue_cal_mv / residue_op_mv | -1.69 / -1.88 | -1.23 / -1.25 | -1.16 / -1.17 | -2.18 / -2.63 | -2.10 / -2.55 |
+| trim_range_up_mv / trim_range_down_mv | 60.5 / 68.0 | 58.0 / 65.2 | 56.4 / 65.1 | 63.7 / 74.5 | 56.2 / 64.6 |
+| headroom_up_mv / headroom_down_mv | 26.3 / 42.0 | 25.4 / 37.5 | 23.6 / 37.7 | 27.5 / 50.5 | 20.7 / 39.9 |
+| phi_low_ps | 75.5 | 75.6 | 75.7 | 75.3 | 75.3 |
+| cpu_seconds | 768 | 761 | 817 | 837 | 822 |
 
 The named offsets of lane 0 are 15.37, 7.36, 9.61 and -17.92 mV (eh, el, oh, ol), and the largest of the 64 named draws is 30.26 mV (lane 6, ol, negative). No slicer saturated, and no run needed the 2 ps repeat.
 
-- The row holds at every corner with at least 8 mV to spare. The residuals are what the search leaves: offset_cal keeps the last magnitude bit that leaves the first vote's decision unchanged, so the residual has the sign of the offset before trim and is under one trim step (2.1 to 2.6 mV at ref 0.15 V in bench slicer).
-- At trim 0 the trip points sit 1.9 to 5.5 mV below their named offsets on average (systematic_mv), and the four slicers differ from that mean by under 0.5 mV. This systematic part is the slicer's own (-0.2 to -1.2 mV in bench slicer) plus the kickback of the four slicers onto the shelf's output during evaluation, which front_end's kickback deck puts at 3 to 5.5 mV. Calibration trims it out together with the named offset.
-- The calibration level is the leakage case of rx_input with the line low. It goes straight into the residual, and at ff_hot it is -0.85 mV, which is why ol there ends at -1.60 mV.
-- The kickback residue differs by 0.06 to 0.40 mV between calibration and operation. That difference is a false offset that calibration stores, and it is part of every figure after trim.
-- The trim range through the front end is wider than bench slicer's 48 to 61 mV at ref 0.15 V, because the slicer input here is the shelf's output and the reference is the DAC's, not two bench sources. The worst named draw (-30.26 mV) plus the systematic part needs the range up, and 19.9 mV of it is left at ff_cold, the least of the five corners. The plan's figure was 62 mV against about 35 mV.
+- The row holds at every corner with at least 6.3 mV to spare. The residuals are what the search leaves: offset_cal keeps the last magnitude bit that leaves the first vote's decision unchanged, so the residual has the sign of the offset before trim and is about one trim step or less (2.1 to 2.6 mV at ref 0.15 V in bench slicer). The largest, ol at ss_hot, ends at -3.63 mV, about 1.4 steps.
+- At trim 0 the trip points sit 2.3 to 6.0 mV below their named offsets on average (systematic_mv), and the four slicers differ from that mean by 0.61 mV or less. This systematic part is the slicer's own (-0.2 to -1.2 mV in bench slicer) plus the kickback of the four slicers onto the shelf's output during evaluation, which front_end's kickback deck puts at 3 to 5.5 mV. Calibration trims it out together with the named offset.
+- The calibration level is the leakage case of rx_input with the line low. It goes straight into the residual, and at ff_hot it is -0.85 mV, which is part of why ol there ends at -1.65 mV.
+- The kickback residue differs by 0.01 to 0.45 mV between calibration and operation. That difference is a false offset that calibration stores, and it is part of every figure after trim.
+- The trim range through the front end is wider than bench slicer's 48 to 61 mV at ref 0.15 V, because the slicer input here is the shelf's output and the reference is the DAC's, not two bench sources. The worst named draw (-30.26 mV) plus the systematic part needs the range up, and 20.7 mV of it is left at ff_cold, the least of the five corners. The plan's figure was 62 mV against about 35 mV.
 
 ## All named lanes
 

@@ -32,7 +32,7 @@ The slicers are searched in five clusters of four adjacent codes: 0 to 3, 30 to 
 
 A rising test follows a low decision of the same slicer and a falling test a high one. The two codes of a half lie 2 LSB apart, so a test of the lower code leaves the higher slicer low and the reverse. The conditioning slots lie 12 mV beyond the cluster's references.
 
-For each test the bench reads the slicer input where phi falls through 80 % of vdd, before the tail turns on, the output difference outp - outn 10, 15, 20 and 25 ps after phi's 50 % point, and q 70 ps after it. The trip point lies between the highest input that decided low and the lowest that decided high, where the early output difference crosses zero on the line through the two. It is read at the latest of the four times at which neither difference exceeds 0.2 V, because the slicer regenerates fast enough at the fast corners to saturate the later ones, and halfway between the two where all four are saturated. The next run aims at that crossing, or from one side 30 % past the zero that the early difference's slope gives (a step of 1 mV, doubling each run, from saturated samples). Kickback lifts the input that the slicer sees by up to about 11 mV above what the pad alone sets (ss_hot), depending on the decisions before it, so each test's pad level is corrected by the lift that its previous run read. A cluster ends after at least two runs, once every trip point lies between decisions 2 mV apart or closer, and starts from the trip points, lifts and slopes of the cluster before. A trip point that no pair of decisions brackets fails the bench.
+For each test the bench reads the slicer input where phi falls through 80 % of vdd, before the tail turns on, the output difference outp - outn 10, 15, 20 and 25 ps after phi's 50 % point, and q 70 ps after it. The trip point lies between the highest input that decided low and the lowest that decided high, where the early output difference crosses zero on the line through the two. It is read at the latest of the four times at which neither difference exceeds 0.2 V, because the slicer regenerates fast enough at the fast corners to saturate the later ones, and halfway between the two where all four are saturated. The next run aims at that crossing, or from one side 30 % past the zero that the early difference's slope gives (a step of 1 mV, doubling each run, from saturated samples). Kickback lifts the input that the slicer sees by up to about 11 mV above what the pad alone sets (ss_hot), depending on the decisions before it, so each test's pad level is corrected by the lift that its previous run read. A cluster ends after at least two runs, once every trip point lies between decisions 2 mV apart or closer, or after ten runs, and starts from the trip points, lifts and slopes of the cluster before. A trip point that no pair of decisions brackets fails the bench. The limit was six runs until the doubled-wire run at ss_hot, where three trip points near code 0 lay 20 to 32 mV from their references and six runs of at most 6 mV did not reach them (doc/notes/wireload.md). Each run ends half a period after the last decision is read, because at ss_cold with the wire loads doubled phi trails its source edge by more than the 30 ps that the run's end once allowed.
 
 trip - ref of a code is the mean of its rising and falling trip points less ref at the deck's operating point. The falling trip point less the rising one is the hysteresis.
 

@@ -60,3 +60,10 @@ Cause: clock_spine holds 2 fF of clock wire on every lane clock, and rx_lane add
 Fix: the duplicate capacitors are gone from rx_lane.sp, so lane 0's phases carry the spine's 2 fF like every other lane. The blocks that the link bench cuts from rx_lane (rx_front and the rest) tie phi to the supply, so they do not change.
 
 Not covered: no testbench runs the slicer, the SR latch and the decision latch with the shortest reset phase that the reset_phase row allows (35 ps); bench slicer and bench decision_loop drive their clocks with a 50 ps high phase. The transistor lane runs with the spine's own clocks (42 to 48 ps at the locked corners).
+
+## Threshold testbench at the slow corners with doubled wire
+
+The first full run's threshold runs failed with the wire loads doubled: at ss_cold with "trip_0_0 did not reach its end", because a measure read v(dol) at 807.5 ps in a run that ended at 807.5 ps, and at ss_hot with "code 1 up: every decision was high, trip point not bracketed". Both are testbench limits, not circuit failures.
+
+- End of run: the last decision is read 70 ps after its phi edge, and the run ended 30 ps after that read measured from the clock source's edge. At ss_cold with the wire doubled phi trails its source by more than 30 ps. Fix: the run ends half a period after the read. `signoff sim signoff/babrx.toml threshold --corner ss_cold --at wire_scale=2 -j 1` then meets all four rows (step_max 3.39 mV).
+- Search length: in the first cluster (codes 0 to 3) at ss_hot with the wire doubled, eh tripped 32 mV above its reference, el 20 mV above and ol more than 21 mV below, where at wire_scale 1 every trip lay within a few mV. A search moves at most 6 mV a run and stopped after six runs. Fix: up to ten runs. The same command at ss_hot then measures every row: threshold_step_min is -0.34 mV, a miss that is listed in doc/wireload.md and not mended, and threshold_range_low is 121.15 mV.
