@@ -36,38 +36,39 @@ Each leaf block is one hand-written subcircuit in `circuits/`, with the reason f
 
 ## Results
 
-The figures below are from the last run of `.ci/run` on a clean clone of the committed tree (empty HOME, `CI=true`, the specification's folder beside it), unless the last column names another run. That run ended in an error at ff_cold: the lane and model benches lost their slicer block simulation to a stalled ngspice run (doc/notes/slicer.md). The stall is mended, and at ff_cold the figures come from single `signoff sim` runs made after the mend, as marked. Figures marked schematic come from ngspice on the schematic (no layout is drawn), and those marked model come from the C++ model on parameters that the same run's block simulations measured at that corner. Limits are the specification's, or for the project's own rows the plan's budgets.
+The figures below are from the last run of `.ci/run` on a clean clone of the committed tree (empty HOME, `CI=true`, the specification's folder beside it), at the commit "Wire-load study: full tables of every bench at 1x and 2x, crossings on the final tree; wireload2x leaves pending", unless the last column names another run. Later commits change notes alone. Figures marked schematic come from ngspice on the schematic (no layout is drawn), and those marked model come from the C++ model on parameters that the same run's block simulations measured at that corner. Limits are the specification's, or for the project's own rows the plan's budgets.
 
 | Figure | Result | Limit | Source, testbench and corner |
 |---|---|---|---|
-| PRBS7 errors, transistor lane with lane 0's named seeds, both aggressors, trained codes | 0 in 136 bits at tt, ss_hot, ss_cold and ff_hot | 0 in 127 or more | schematic, lane, CI |
-| Codes trained by the logic on the model with the same seeds | yes (`trained = 1`) at the same four corners | yes | RTL on the model, lane, CI |
-| Sampling margin, transistor lane and model | 49.3 and 55.1 mV at tt, 44.7 and 44.9 mV at ss_hot | | schematic and model, lane, CI |
-| Model against transistor lane on sampling margin | 11.66 % at tt, 0.37 to 7.98 % at the other three | 20 % | model and schematic, lane, CI |
-| Slicer offset after trim, worst of lane 0's four slicers | 2.04 mV at ss_cold, 0.89 to 1.60 mV elsewhere | 10 mV | schematic, offset, every corner, CI |
-| Slicer offset before trim, same slicers | 19.6 to 23.0 mV | reported | schematic, offset, every corner, CI |
-| Slicer offset after trim, all 16 named lanes (64 slicers) | 2.30 mV worst, every lane met | 10 mV | schematic, `make offset-seeds CORNER=tt` |
-| Trim range left after the worst named draw | 19.9 mV at ff_cold, the least | reported | schematic, offset, single runs (doc/offset.md) |
+| PRBS7 errors, transistor lane with lane 0's named seeds, both aggressors, trained codes | 0 in 136 bits at tt, ss_hot, ss_cold and ff_hot, 0 in 128 at ff_cold | 0 in 127 or more | schematic, lane, CI |
+| Codes trained by the logic on the model with the same seeds | yes (`trained = 1`) at every corner | yes | RTL on the model, lane, CI |
+| Sampling margin, transistor lane and model | 47.97 and 55.05 mV at tt, 42.86 and 45.01 mV at ss_hot | | schematic and model, lane, CI |
+| Model against transistor lane on sampling margin | 14.76 % at tt, 3.16 to 7.35 % at the other four | 20 % | model and schematic, lane, CI |
+| Slicer offset after trim, worst of lane 0's four slicers | 3.63 mV at ss_hot, 0.73 to 2.50 mV elsewhere | 10 mV | schematic, offset, every corner, CI |
+| Slicer offset before trim, same slicers | 19.96 to 23.37 mV | reported | schematic, offset, every corner, CI |
+| Slicer offset after trim, all 16 named lanes (64 slicers) | 2.35 mV worst, every lane met | 10 mV | schematic, `make offset-seeds CORNER=tt OFFSET_SEEDS_JOBS=4` (doc/offset.md) |
+| Trim range left after the worst named draw | 20.7 mV at ff_cold, the least | reported | schematic, offset, CI |
 | Threshold range above and below Vref | 137.0 and 129.8 mV at ss_hot, 137.4 and 144.7 mV at ss_cold | 120 mV each | schematic, threshold, CI |
 | Threshold step, largest and smallest | 2.28 and 0.94 mV at ss_hot, 2.28 and 2.06 mV at ss_cold | at most 4, at least 0 | schematic, threshold, CI |
 | Slicer input less the code-64 threshold in calibration, line low | -0.85 mV at ff_hot, within 0.38 mV elsewhere | | schematic, front_end, CI |
 | Eye height, DFE on, 1e-15, worst of 16 lanes, aggressors at their worst common phase | 57.6 mV at ss_hot, 61.7 mV at ss_cold (73.7 at tt) | 40 mV | model, bench model, CI |
-| Eye height with the DFE off | 35.6 mV at ss_hot | reported | model, bench model, CI |
-| Training time, slower of 16 lanes with the named seeds and lane 5 beyond its trim range | 5.64 us at tt, 5.19 to 5.57 us at ss_hot, ss_cold and ff_hot | 20 us | RTL on the model, bench model, CI |
-| Lane 5 beyond its trim range ends with its calibration fail flag | yes at tt, ss_hot, ss_cold and ff_hot | yes | RTL on the model, bench model, CI |
+| Eye height with the DFE off | 35.3 mV at ss_hot | reported | model, bench model, CI |
+| Training time, slower of 16 lanes with the named seeds and lane 5 beyond its trim range | 5.64 us at tt and ff_cold, 5.19 to 5.57 us elsewhere | 20 us | RTL on the model, bench model, CI |
+| Lane 5 beyond its trim range ends with its calibration fail flag | yes at every corner | yes | RTL on the model, bench model, CI |
 | Logic testbench checks failed | 0 | 0 | RTL on the model, logic, CI |
 | Logic outputs unknown after reset | 0 | 0 | RTL in Icarus, reset, CI |
-| Energy, module accounting (16 lanes and the shared clock path) | 0.234 pJ/bit | 0.6 (stretch 0.45) | schematic, lane, tt, CI |
-| Transistors in the lane run, CPU time of the bench | 921 s at tt (775 to 1,007 s elsewhere) | plan: about 360 s | schematic, lane, CI |
+| Energy, module accounting (16 lanes and the shared clock path) | 0.235 pJ/bit | 0.6 (stretch 0.45) | schematic, lane, tt, CI |
+| Transistors in the lane run, CPU time of the bench | 688 s at tt (580 to 814 s elsewhere) | plan: about 360 s | schematic, lane, CI |
 | Trace loss and far-end crosstalk at 8 GHz | 8.184 dB and -25.81 dB | 8.0 to 8.3, -26.0 to -25.5 | schematic, channel, tt, CI |
 | Clock edge to SR latch output at 20 mV | 39.0 ps at ss_cold (38.0 ps at ss_hot) | 60 ps (stretch 50 ps) | schematic, slicer, CI |
-| 1 UI loop slack and 2 UI capture slack | 13.9 and 34.4 ps | 0 or more | schematic, decision_loop, ss_hot, CI |
-| Slicer evaluation and reset phase, worst lane | 77.13 ps (ff_hot) and 42.01 ps (ss_hot) | 75 and 35 ps or more | schematic, clock_path, CI |
+| 1 UI loop slack and 2 UI capture slack | 13.87 and 34.35 ps | 0 or more | schematic, decision_loop, ss_hot, CI |
+| Demux outputs stable before and after clk_word rises | 47.5 ps (ss_hot) and 321.3 ps (ff_cold) | 0 or more | schematic, decision_loop, CI |
+| Slicer evaluation and reset phase, worst lane | 76.85 ps (ff_hot) and 42.32 ps (ss_hot) | 75 and 35 ps or more | schematic, clock_path, CI |
 | Delay line range and largest step | 68.97 ps (ff_cold) and 1.58 ps (ss_hot) | 62.5 or more, 2 or less | schematic, clock_path, CI |
-| Lane at ff_cold, after the stall's mend | 0 errors in 128 bits, trained codes, margin_error_pct 5.56 % | as above | schematic and model, `signoff sim signoff/babrx.toml lane --corner ff_cold` |
-| Model bench at ff_cold, after the stall's mend (the slicer deck stalled again and ran at the 1 ps step) | eye 82.5 mV, training 5.64 us, lane 5 fail flag set, every row met | as above | model, `signoff sim signoff/babrx.toml model --corner ff_cold` |
+| Rows missed with the wire loads doubled (not a corner) | threshold_step_min -0.34 mV at ss_hot, model_agreement 24.6 % at ff_hot; every other row met where it is held | as above | schematic, `make wireload2x` in three parts (doc/wireload.md) |
+| Crossed corners beyond the locked ones, final tree | clock_path, model and decision_loop meet every row at all ten crossings | as above | schematic and model, single `signoff sim` runs (doc/corners.md) |
 
-The transistor lane carries lane 0's named seeds on its slicers and clock receiver, with the trims and thresholds that the logic found on the model with the same seeds. The offset testbench shows that those trims null the seeds' offsets on the transistor slicers to within 2.3 mV. A run of 136 bits proves no low error rate, and ngspice's devices are silent in transient. The eye heights are estimates that assume 0.6 ps rms RJ and 2 mV rms noise.
+The transistor lane carries lane 0's named seeds on its slicers and clock receiver, with the trims and thresholds that the logic found on the model with the same seeds. The offset testbench runs offset_cal's own search on the transistor slicers, and leaves at most 3.63 mV on lane 0's four slicers at any corner and 2.35 mV on any of the 64 named slicers at tt. A run of 136 bits proves no low error rate, and ngspice's devices are silent in transient. The eye heights are estimates that assume 0.6 ps rms RJ and 2 mV rms noise.
 
 ![Model eye at ss_hot](doc/plots/model_eye_ss_hot.png)
 
@@ -90,7 +91,7 @@ The tests of the measurement code, the trace generator, the model, the shelf dec
 
     make test
 
-`make blocks CORNER=ss_hot` runs the block testbenches at one corner, and `signoff sim signoff/babrx.toml model --corner ss_hot` the model bench alone. `make wireload2x` reruns every testbench at every corner with the wire loads at 1x and 2x and writes the table in `doc/wireload.md` (WIRELOAD_BENCHES and WIRELOAD_CORNERS narrow it). `make trace-netlist` regenerates `circuits/trace.sp` from `channel/stack.txt`. The plots in `doc/plots` are made by the `benches/plot_*.py` scripts, which need matplotlib and are not part of CI. `.ci/run` builds everything, runs `make test` and then `signoff run` on each configuration in `signoff/`.
+`make blocks CORNER=ss_hot` runs the block testbenches at one corner, and `signoff sim signoff/babrx.toml model --corner ss_hot` the model bench alone. `make wireload2x` reruns every testbench at every corner with the wire loads at 1x and 2x and writes the table in `doc/wireload.md` (WIRELOAD_BENCHES and WIRELOAD_CORNERS narrow it). `make offset-seeds CORNER=tt` runs bench offset for each of the 16 named lanes at one corner and writes its table (OFFSET_SEEDS_JOBS lanes at a time, 2 unless set). `make trace-netlist` regenerates `circuits/trace.sp` from `channel/stack.txt`. The plots in `doc/plots` are made by the `benches/plot_*.py` scripts, which need matplotlib and are not part of CI. `.ci/run` builds everything, runs `make test` and then `signoff run` on each configuration in `signoff/`.
 
 The project uses ngspice 45, Verilator, Icarus Verilog, g++ and Python 3 from the machine, and `.ci/run` fails when one is missing.
 
@@ -100,16 +101,16 @@ The project needs the `signoff` command, which is installed on the design machin
 
 ## Status
 
-The verdict is SIGNOFF OPEN at best, and the last CI run ended SIGNOFF ERROR at ff_cold (see Results). Every row of the specification that is built is met at every corner where it ran. The lane carries lane 0's named seeds and the trims that the logic found on the model, the offset and threshold testbenches meet their rows on transistors, and the planted circuit fault for a specification row is in place. The following are open, and each is in `signoff/pending`:
+The verdict of the last CI run is SIGNOFF OPEN: every row of the specification that is built is met at every corner where it is held, and only the four rows of the logic's OpenROAD flow fail, each listed in `signoff/pending`. The lane carries lane 0's named seeds and the trims that the logic found on the model, with 0 errors at all five corners. The offset and threshold testbenches meet their rows on transistors, and the planted circuit fault for a specification row is caught. The following are open, and each is in `signoff/pending`:
 
-- `make wireload2x` was run only in part. The reduced run of slicer and clock_path at tt and ss_hot meets every row at both wire loads after the mends to the clock spine, the delay line's skew inverters and the two testbenches (doc/wireload.md). The full run of every bench at every corner was not made.
 - `make datasheet`, the OpenROAD flow of the logic with the word timing, and the layout fault.
 
-The clock receiver was mended for slow devices with the resistors at -15 %, a crossing beyond the locked corners (doc/corners.md). After that change the lane ran in CI at tt, ss_hot, ss_cold and ff_hot, and at ff_cold in a single run after the slicer testbench's stall mend, with 0 errors at every corner.
+`make wireload2x` was run in full on clean clones (doc/wireload.md). With the wire loads doubled it misses threshold_step_min at ss_hot (-0.34 mV) and model_agreement at ff_hot (24.6 %), which are listed there and not mended. Wire load is not a corner, so these are findings, not rows of the specification's table. The study mended the clock spine's tree and stretch, the demux's output register path, and two places where a clock net carried its 2 fF of wire twice (doc/notes/wireload.md).
+
+The crossed corners were run on the final tree for clock_path, model and decision_loop, and every row is met at all ten crossings (doc/corners.md). The offset, threshold and lane testbenches were not run at the crossings.
 
 The model sums isolated-bit pulses, which sets long runs of ones 4 to 7 % low against the transistor transmitter (doc/model.md). A quick synthesis of the logic gives about 33,000 cells for 16 lanes (doc/logic.md), which the flow must take.
 
 ## CI time
 
-In the last run the spec check of `signoff run` took 3,029 s on 8 cores, against 979 s before the offset and threshold testbenches were added. That run shared the machine with other simulations for most of its length, so its wall time overstates CI. The offset testbench takes 1,046 to 1,192 CPU s a corner, the largest addition, and the threshold testbench about 210 CPU s at each ss corner. The five lane runs (775 to 1,007 CPU s each) still set the critical path.
-
+The last run of `.ci/run` took 1,720 s (28.7 minutes) on 8 cores with nothing else running: the build and `make test`, then `signoff run`, whose spec check took 1,353 s and whose faults check took 137 s. The five lane runs (580 to 814 CPU s each) and the five offset runs (761 to 837 CPU s each) are the longest benches, and the threshold testbench takes 170 to 181 CPU s at each ss corner.
