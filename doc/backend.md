@@ -44,14 +44,14 @@ The two latches are never transparent together. If a decision arrives while a la
 
 ### Word clock
 
-Each demux samples clk_word on its own phi's rising edge. The first rising edge of phi after clk_word falls loads the word, and q3..q0 change 40 to 97 ps after that edge (ff_cold to ss_hot). Whatever the phase, they change between about 40 and 225 ps after clk_word falls. That is at least 25 ps before the next rising edge of clk_word and at least 290 ps after the previous one.
+Each demux samples clk_word on its own phi's rising edge. The first rising edge of phi after clk_word falls loads the word, and q3..q0 change 40 to 97 ps after that edge (ff_cold to ss_hot). Whatever the phase, they change between about 40 and 225 ps after clk_word falls. That is at least 25 ps before the next rising edge of clk_word and at least 290 ps after the previous one. These three figures were measured before bits 3 and 1 gained their inverter after the output register, which delays those two outputs by one 1-fin gate, and were not measured again.
 
 Two rules apply to the phase of clk_word at the demux pins:
 
 - No clk_word edge may fall within about 5 ps of either half's sampling instant, to avoid a word boundary that moves between periods.
 - q0 of the even half is the earliest of the eight bits when clk_word falls between phi_odd's rising edge and phi_even's rising edge. Outside that window the odd half leads, and the logic would have to swap the halves.
 
-The logic and the lane testbench should read q3..q0 at the rising edge of clk_word. At the testbench phase the outputs are stable from at least 56 ps before that edge to at least 320 ps after it.
+The logic and the lane testbench should read q3..q0 at the rising edge of clk_word. At the testbench phase the outputs are stable from at least 47.5 ps before that edge (ss_hot) to at least 321 ps after it (ff_cold), rows word_setup and word_hold in the last CI run.
 
 ### Clock load
 
