@@ -3,7 +3,7 @@
 
 * STRETCHED COPIES
 * Each phase stays low until the other phase rises plus this stretch, so the low phase is half a period plus the stretch.
-* A resistor into MOS caps sets most of the stretch, because that delay moves less over the corners than a gate delay.
+* A resistor into MOS caps sets a large part of the stretch, because that delay moves less over the corners than a gate delay; the inverters around it set the rest.
 Nclk_in_p clk_n clk vdd vdd pmos_rvt l=20n nfin=8 adej={8*aj} asej={8*aj} pdej={8*pj} psej={8*pj} ; one fast gate from the input to the shaper keeps the sampling edge sharp
 Nclk_in_n clk_n clk vss vss nmos_rvt l=20n nfin=8 adej={8*aj} asej={8*aj} pdej={8*pj} psej={8*pj} ; one fast gate from the input to the shaper keeps the sampling edge sharp
 Cw_clk_n clk_n vss {0.15f*cap_scale*wire_scale} ; local wire
@@ -33,12 +33,12 @@ Cw_clkb_late clkb_late vss {0.15f*cap_scale*wire_scale} ; local wire
 
 * PHASE SHAPERS
 * root_even is high from the rising edge of clk to the stretched rising edge of clkb, and root_odd the same with the phases swapped.
-Nshape_even_pa root_even clk_n vdd vdd pmos_rvt l=20n nfin=14 adej={14*aj} asej={14*aj} pdej={14*pj} psej={14*pj} ; 14 fins for the 112-fin trunk input, because the root edge sets the slew of the whole tree; larger loads the stretch path and lengthens the stretch
-Nshape_even_pb root_even clkb_late vdd vdd pmos_rvt l=20n nfin=14 adej={14*aj} asej={14*aj} pdej={14*pj} psej={14*pj} ; 14 fins for the 112-fin trunk input, because the root edge sets the slew of the whole tree; larger loads the stretch path and lengthens the stretch
+Nshape_even_pa root_even clk_n vdd vdd pmos_rvt l=20n nfin=14 adej={14*aj} asej={14*aj} pdej={14*pj} psej={14*pj} ; 14 fins for the 112-fin trunk input, because the root edge sets the slew of the whole tree; a larger root loads the stretch path and lengthens the stretch
+Nshape_even_pb root_even clkb_late vdd vdd pmos_rvt l=20n nfin=14 adej={14*aj} asej={14*aj} pdej={14*pj} psej={14*pj} ; 14 fins for the 112-fin trunk input, because the root edge sets the slew of the whole tree; a larger root loads the stretch path and lengthens the stretch
 Nshape_even_na root_even clk_n shape_even_m vss nmos_rvt l=20n nfin=28 adej={28*aj} asej={28*aj} pdej={28*pj} psej={28*pj} ; doubled for the two-high stack
 Nshape_even_nb shape_even_m clkb_late vss vss nmos_rvt l=20n nfin=28 adej={28*aj} asej={28*aj} pdej={28*pj} psej={28*pj} ; doubled for the two-high stack
-Nshape_odd_pa root_odd clkb_n vdd vdd pmos_rvt l=20n nfin=14 adej={14*aj} asej={14*aj} pdej={14*pj} psej={14*pj} ; 14 fins for the 112-fin trunk input, because the root edge sets the slew of the whole tree; larger loads the stretch path and lengthens the stretch
-Nshape_odd_pb root_odd clk_late vdd vdd pmos_rvt l=20n nfin=14 adej={14*aj} asej={14*aj} pdej={14*pj} psej={14*pj} ; 14 fins for the 112-fin trunk input, because the root edge sets the slew of the whole tree; larger loads the stretch path and lengthens the stretch
+Nshape_odd_pa root_odd clkb_n vdd vdd pmos_rvt l=20n nfin=14 adej={14*aj} asej={14*aj} pdej={14*pj} psej={14*pj} ; 14 fins for the 112-fin trunk input, because the root edge sets the slew of the whole tree; a larger root loads the stretch path and lengthens the stretch
+Nshape_odd_pb root_odd clk_late vdd vdd pmos_rvt l=20n nfin=14 adej={14*aj} asej={14*aj} pdej={14*pj} psej={14*pj} ; 14 fins for the 112-fin trunk input, because the root edge sets the slew of the whole tree; a larger root loads the stretch path and lengthens the stretch
 Nshape_odd_na root_odd clkb_n shape_odd_m vss nmos_rvt l=20n nfin=28 adej={28*aj} asej={28*aj} pdej={28*pj} psej={28*pj} ; doubled for the two-high stack
 Nshape_odd_nb shape_odd_m clk_late vss vss nmos_rvt l=20n nfin=28 adej={28*aj} asej={28*aj} pdej={28*pj} psej={28*pj} ; doubled for the two-high stack
 Cw_root_even root_even vss {0.15f*cap_scale*wire_scale} ; local wire

@@ -25,9 +25,8 @@ test-offset: offset-trim model-build
 	python3 tests/offset_bench.py
 
 # ALL NAMED LANES
-# Every named lane through bench offset at one corner, OFFSET_SEEDS_JOBS lanes at a time (2 unless
-# set), each on one core.
-OFFSET_SEEDS_JOBS ?= 2
+# Every named lane through bench offset at one corner, each on one core. OFFSET_SEEDS_JOBS sets how
+# many run at once; benches/offset_seeds.py holds the default.
 offset-seeds: offset-trim model-build
 	OFFSET_SEEDS_JOBS=$(OFFSET_SEEDS_JOBS) python3 benches/offset_seeds.py $(CORNER)
 
