@@ -36,7 +36,7 @@ Each leaf block is one hand-written subcircuit in `circuits/`, with the reason f
 
 ## Results
 
-The figures below are from the last run of `.ci/run` on a clean clone of the committed tree (empty HOME, `CI=true`, the specification's folder beside it), at the commit "Wire-load study: full tables of every bench at 1x and 2x, crossings on the final tree; wireload2x leaves pending", unless the last column names another run. Later commits change notes alone. Figures marked schematic come from ngspice on the schematic (no layout is drawn), and those marked model come from the C++ model on parameters that the same run's block simulations measured at that corner. Limits are the specification's, or for the project's own rows the plan's budgets.
+The figures below are from the last run of `.ci/run` on a clean clone of the committed tree (empty HOME, `CI=true`, the specification's folder beside it), at the commit "offset-seeds keeps its default in one place; spine comments say what the stretch and root sizes do", unless the last column names another run. An earlier CI run on the tree before that commit, which changed only a make default and comments, gave the same figures. Figures marked schematic come from ngspice on the schematic (no layout is drawn), and those marked model come from the C++ model on parameters that the same run's block simulations measured at that corner. Limits are the specification's, or for the project's own rows the plan's budgets.
 
 | Figure | Result | Limit | Source, testbench and corner |
 |---|---|---|---|
@@ -58,14 +58,14 @@ The figures below are from the last run of `.ci/run` on a clean clone of the com
 | Logic testbench checks failed | 0 | 0 | RTL on the model, logic, CI |
 | Logic outputs unknown after reset | 0 | 0 | RTL in Icarus, reset, CI |
 | Energy, module accounting (16 lanes and the shared clock path) | 0.235 pJ/bit | 0.6 (stretch 0.45) | schematic, lane, tt, CI |
-| Transistors in the lane run, CPU time of the bench | 688 s at tt (580 to 814 s elsewhere) | plan: about 360 s | schematic, lane, CI |
+| Transistors in the lane run, CPU time of the bench | 455 to 648 s a corner | plan: about 360 s | schematic, lane, CI |
 | Trace loss and far-end crosstalk at 8 GHz | 8.184 dB and -25.81 dB | 8.0 to 8.3, -26.0 to -25.5 | schematic, channel, tt, CI |
 | Clock edge to SR latch output at 20 mV | 39.0 ps at ss_cold (38.0 ps at ss_hot) | 60 ps (stretch 50 ps) | schematic, slicer, CI |
 | 1 UI loop slack and 2 UI capture slack | 13.87 and 34.35 ps | 0 or more | schematic, decision_loop, ss_hot, CI |
 | Demux outputs stable before and after clk_word rises | 47.5 ps (ss_hot) and 321.3 ps (ff_cold) | 0 or more | schematic, decision_loop, CI |
 | Slicer evaluation and reset phase, worst lane | 76.85 ps (ff_hot) and 42.32 ps (ss_hot) | 75 and 35 ps or more | schematic, clock_path, CI |
 | Delay line range and largest step | 68.97 ps (ff_cold) and 1.58 ps (ss_hot) | 62.5 or more, 2 or less | schematic, clock_path, CI |
-| Rows missed with the wire loads doubled (not a corner) | threshold_step_min -0.34 mV at ss_hot, model_agreement 24.6 % at ff_hot; every other row met where it is held | as above | schematic, `make wireload2x` in three parts (doc/wireload.md) |
+| Rows missed with the wire loads doubled (not a corner) | threshold_step_min -0.34 mV at ss_hot, model_agreement 24.6 % at ff_hot; every other row met where it is held | as above | schematic (model_agreement: model against schematic), `make wireload2x` in three parts (doc/wireload.md) |
 | Crossed corners beyond the locked ones, final tree | clock_path, model and decision_loop meet every row at all ten crossings | as above | schematic and model, single `signoff sim` runs (doc/corners.md) |
 
 The transistor lane carries lane 0's named seeds on its slicers and clock receiver, with the trims and thresholds that the logic found on the model with the same seeds. The offset testbench runs offset_cal's own search on the transistor slicers, and leaves at most 3.63 mV on lane 0's four slicers at any corner and 2.35 mV on any of the 64 named slicers at tt. A run of 136 bits proves no low error rate, and ngspice's devices are silent in transient. The eye heights are estimates that assume 0.6 ps rms RJ and 2 mV rms noise.
@@ -113,4 +113,4 @@ The model sums isolated-bit pulses, which sets long runs of ones 4 to 7 % low ag
 
 ## CI time
 
-The last run of `.ci/run` took 1,720 s (28.7 minutes) on 8 cores with nothing else running: the build and `make test`, then `signoff run`, whose spec check took 1,353 s and whose faults check took 137 s. The five lane runs (580 to 814 CPU s each) and the five offset runs (761 to 837 CPU s each) are the longest benches, and the threshold testbench takes 170 to 181 CPU s at each ss corner.
+The last run of `.ci/run` took 1,378 s (23 minutes) on 8 cores with nothing else running: the build and `make test`, then `signoff run`, whose spec check took 1,048 s and whose faults check took 133 s. The run before it, on the tree before the last code commit, took 1,720 s with the same figures. The five lane runs (455 to 648 CPU s each) and the five offset runs (570 to 622 CPU s each) are the longest benches, and the threshold testbench takes 119 to 126 CPU s at each ss corner.
