@@ -38,6 +38,7 @@ module babrx_lane (
     output logic             failed
 );
     localparam logic [2:0] CAL    = 3'd1;
+    localparam logic [2:0] ALIGN  = 3'd3;
     localparam logic [2:0] SEARCH = 3'd4;
     localparam logic [2:0] DONE   = 3'd6;
     localparam logic [2:0] FAIL   = 3'd7;
@@ -53,6 +54,7 @@ module babrx_lane (
     logic        search_start, search_busy, search_done, search_no_span;
     logic [6:0]  search_code;
     logic        sequencer_clear;
+    logic        hold_checker;
     logic        load_cal_codes, load_presets;
     logic [2:0]  fail_state;
     logic [3:0]  cal_fail, search_fail;
@@ -63,7 +65,7 @@ module babrx_lane (
     // DATA PATH
     gearbox gearbox (.clk_word, .clk_core, .data, .odd_first, .word(received));
 
-    assign check_enable = state >= 3'd3 && state != FAIL;
+    assign check_enable = state >= ALIGN && state != FAIL && !hold_checker;
 
     prbs_check prbs_check (
         .clk(clk_core), .rst_n, .enable(check_enable), .prbs31, .received,
@@ -76,14 +78,15 @@ module babrx_lane (
         .settle_cycles, .check_cycles, .timeouts,
         .cal_start, .cal_done, .cal_saturated,
         .search_start, .search_done, .search_no_span,
-        .locked, .error_count, .clear_errors(sequencer_clear),
+        .locked, .error_count, .clear_errors(sequencer_clear), .hold_checker,
         .load_cal_codes, .load_presets,
         .state, .slicer, .odd_first, .fail_state,
         .cal_fail, .search_fail, .timeout_fail, .check_fail
     );
 
+    // A start disables offset_cal for a cycle, so that a start during CAL restarts it.
     offset_cal offset_cal (
-        .clk(clk_core), .rst_n, .enable(state == CAL), .start(cal_start), .half(slicer[1]), .odd_first,
+        .clk(clk_core), .rst_n, .enable(state == CAL && !start), .start(cal_start), .half(slicer[1]), .odd_first,
         .received, .vote_cycles,
         .busy(cal_busy), .done(cal_done), .trim(cal_trim), .saturated(cal_saturated)
     );

@@ -48,17 +48,12 @@ module offset_cal (
     assign decision = ones_next > {1'b0, vote_cycles, 1'b0};
     assign keep     = decision == first_decision;
 
+    // CONTROL
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
-            state          <= IDLE;
-            count          <= '0;
-            ones           <= '0;
-            sign           <= 1'b0;
-            magnitude      <= '0;
-            trial_bit      <= '0;
-            first_decision <= 1'b0;
-            done           <= 1'b0;
-            saturated      <= 1'b0;
+            state     <= IDLE;
+            done      <= 1'b0;
+            saturated <= 1'b0;
         end else begin
             done <= 1'b0;
             if (!enable) begin
@@ -66,48 +61,65 @@ module offset_cal (
             end else case (state)
                 IDLE:
                     if (start) begin
-                        sign      <= 1'b0;
-                        magnitude <= '0;
-                        trial_bit <= '0;
                         saturated <= 1'b0;
-                        count     <= 5'(PIPELINE_CYCLES);
                         state     <= FLUSH;
                     end
 
                 FLUSH:
-                    if (count == '0) begin
-                        ones  <= '0;
-                        count <= vote_cycles;
-                        state <= VOTE;
-                    end else begin
-                        count <= count - 5'd1;
-                    end
+                    if (count == '0) state <= VOTE;
 
-                VOTE: begin
-                    ones <= ones_next;
-                    if (count > 5'd1) begin
-                        count <= count - 5'd1;
-                    end else if (trial_bit == '0) begin
-                        first_decision <= decision;
-                        sign           <= !decision;
-                        trial_bit      <= 5'b10000;
-                        count          <= 5'(PIPELINE_CYCLES);
-                        state          <= FLUSH;
-                    end else begin
-                        if (keep) magnitude <= magnitude | trial_bit;
-                        trial_bit <= trial_bit >> 1;
+                // The last trial bit ends the search.
+                VOTE:
+                    if (count <= 5'd1) begin
                         if (trial_bit[0]) begin
                             saturated <= keep && (magnitude | trial_bit) == '1;
                             done      <= 1'b1;
                             state     <= IDLE;
                         end else begin
-                            count <= 5'(PIPELINE_CYCLES);
                             state <= FLUSH;
                         end
                     end
-                end
 
                 default: state <= IDLE;
             endcase
         end
+
+    // SEARCH
+    // Loaded by a start before they are used, so they have no reset.
+    always_ff @(posedge clk)
+        case (state)
+            IDLE:
+                if (start) begin
+                    sign      <= 1'b0;
+                    magnitude <= '0;
+                    trial_bit <= '0;
+                    count     <= 5'(PIPELINE_CYCLES);
+                end
+
+            FLUSH:
+                if (count == '0) begin
+                    ones  <= '0;
+                    count <= vote_cycles;
+                end else begin
+                    count <= count - 5'd1;
+                end
+
+            VOTE: begin
+                ones <= ones_next;
+                if (count > 5'd1) begin
+                    count <= count - 5'd1;
+                end else if (trial_bit == '0) begin
+                    first_decision <= decision;
+                    sign           <= !decision;
+                    trial_bit      <= 5'b10000;
+                    count          <= 5'(PIPELINE_CYCLES);
+                end else begin
+                    if (keep) magnitude <= magnitude | trial_bit;
+                    trial_bit <= trial_bit >> 1;
+                    count     <= 5'(PIPELINE_CYCLES);
+                end
+            end
+
+            default: ;
+        endcase
 endmodule

@@ -1,7 +1,6 @@
 // Parallel PRBS7 or PRBS31 source, 32 bits a cycle.
 module prbs_gen (
     input  logic        clk,
-    input  logic        rst_n,
     input  logic        prbs31,
     input  logic        load,
     input  logic [31:0] seed,   // the 32 bits that precede the next word
@@ -16,7 +15,6 @@ module prbs_gen (
             bits[n] = prbs31 ? bits[n-31] ^ bits[n-28] : bits[n-7] ^ bits[n-6];
     end
 
-    always_ff @(posedge clk or negedge rst_n)
-        if (!rst_n) word <= '1;
-        else        word <= bits[63:32];
+    // The checker seeds the word from the data before it compares against it, so it has no reset.
+    always_ff @(posedge clk) word <= bits[63:32];
 endmodule

@@ -20,6 +20,7 @@ module sequencer (
     input  logic             locked,
     input  logic [15:0]      error_count,
     output logic             clear_errors,
+    output logic             hold_checker,
     // code loads
     output logic             load_cal_codes,
     output logic             load_presets,
@@ -42,30 +43,181 @@ module sequencer (
     localparam logic [2:0] DONE   = 3'd6;
     localparam logic [2:0] FAIL   = 3'd7;
 
-    localparam logic [9:0] PIPELINE_CYCLES  = 10'd4;
-    localparam logic [9:0] ALIGN_TRY_CYCLES = 10'd32;
+    localparam logic [10:0] PIPELINE_CYCLES   = 11'd4;
+    localparam logic [10:0] ALIGN_TRY_CYCLES  = 11'd32;
+    localparam logic [10:0] ALIGN_HOLD_CYCLES = 11'd2;    // after the cycle of a toggle
+    localparam logic [10:0] COUNT_CYCLES      = 11'd2;    // clear and registered error count
 
-    logic [9:0]  count;
-    logic        settling;
-    logic [7:0]  timer;               // ticks left in this state
+    logic [10:0] count, count_next;
+    logic        settling, settling_next;
+    logic [7:0]  timer, timer_next;   // ticks left in this state
+    logic        check_window;
     logic        timed_out;
-    logic [3:0]  cal_fail_next;
+    logic [3:0]  cal_fail_result;     // cal_fail with the current slicer's result
+
+    logic [7:0]  cal_ticks, preset_ticks, align_ticks, search_ticks, check_ticks;
+    logic [2:0]  state_next;
+    logic [1:0]  slicer_next;
+    logic        odd_first_next;
+    logic [2:0]  fail_state_next;
+    logic [3:0]  cal_fail_next, search_fail_next;
+    logic        timeout_fail_next, check_fail_next;
+    logic        cal_start_next, search_start_next, clear_errors_next;
+    logic        load_cal_codes_next, load_presets_next;
 
     // TIME-OUT
-    assign timed_out = state >= CAL && state <= CHECK && tick && timer == '0;
+    // Named fields, because Icarus warns on a constant select of the packed array in always_comb.
+    assign {check_ticks, search_ticks, align_ticks, preset_ticks, cal_ticks} = timeouts;
+
+    // CHECK's timer stops while the window counts, so its time-out comes on top of check_cycles.
+    assign check_window = state == CHECK && !settling;
+    assign timed_out    = state >= CAL && state <= CHECK && !check_window && tick && timer == '0;
+
+    // ALIGN HOLD-OFF
+    // The core words of a toggle's cycle and the next are still in the old half order and the third
+    // is mixed, so the checker is held cleared for those three cycles. The same decode also holds it
+    // for the first two cycles of ALIGN, which is harmless.
+    assign hold_checker = state == ALIGN &&
+                          ((count == '0 && !locked) || count > ALIGN_TRY_CYCLES - ALIGN_HOLD_CYCLES);
 
     always_comb begin
-        cal_fail_next = cal_fail;
-        cal_fail_next[slicer] = cal_saturated;
+        cal_fail_result = cal_fail;
+        cal_fail_result[slicer] = cal_saturated;
     end
 
-    // STATES
+    // NEXT STATE
+    always_comb begin
+        state_next          = state;
+        count_next          = count;
+        settling_next       = settling;
+        timer_next          = timer;
+        slicer_next         = slicer;
+        odd_first_next      = odd_first;
+        fail_state_next     = fail_state;
+        cal_fail_next       = cal_fail;
+        search_fail_next    = search_fail;
+        timeout_fail_next   = timeout_fail;
+        check_fail_next     = check_fail;
+        cal_start_next      = 1'b0;
+        search_start_next   = 1'b0;
+        clear_errors_next   = 1'b0;
+        load_cal_codes_next = 1'b0;
+        load_presets_next   = 1'b0;
+        if (tick && timer != '0 && !check_window) timer_next = timer - 8'd1;
+
+        if (start) begin
+            state_next          = CAL;
+            timer_next          = cal_ticks;
+            slicer_next         = '0;
+            odd_first_next      = 1'b0;
+            fail_state_next     = IDLE;
+            cal_fail_next       = '0;
+            search_fail_next    = '0;
+            timeout_fail_next   = 1'b0;
+            check_fail_next     = 1'b0;
+            load_cal_codes_next = 1'b1;
+            settling_next       = 1'b1;
+            count_next          = {3'b0, settle_cycles} + PIPELINE_CYCLES;
+        end else if (timed_out) begin
+            fail_state_next   = state;
+            timeout_fail_next = 1'b1;
+            state_next        = FAIL;
+        end else case (state)
+            CAL:
+                if (settling) begin
+                    if (count == '0) begin
+                        settling_next  = 1'b0;
+                        cal_start_next = 1'b1;
+                    end else begin
+                        count_next = count - 11'd1;
+                    end
+                end else if (cal_done) begin
+                    cal_fail_next = cal_fail_result;
+                    if (slicer != 2'd3) begin
+                        slicer_next    = slicer + 2'd1;
+                        cal_start_next = 1'b1;
+                    end else if (cal_fail_result != '0 && !continue_on_cal_fail) begin
+                        fail_state_next = CAL;
+                        state_next      = FAIL;
+                    end else begin
+                        load_presets_next = 1'b1;
+                        count_next        = {3'b0, settle_cycles} + PIPELINE_CYCLES;
+                        timer_next        = preset_ticks;
+                        state_next        = PRESET;
+                    end
+                end
+
+            PRESET:
+                if (count != '0) begin
+                    count_next = count - 11'd1;
+                end else begin
+                    odd_first_next = 1'b0;
+                    count_next     = ALIGN_TRY_CYCLES;
+                    timer_next     = align_ticks;
+                    state_next     = ALIGN;
+                end
+
+            // Try each order of the halves in turn until the checker locks.
+            ALIGN:
+                if (locked) begin
+                    slicer_next       = '0;
+                    search_start_next = 1'b1;
+                    timer_next        = search_ticks;
+                    state_next        = SEARCH;
+                end else if (count == '0) begin
+                    odd_first_next = !odd_first;
+                    count_next     = ALIGN_TRY_CYCLES;
+                end else begin
+                    count_next = count - 11'd1;
+                end
+
+            SEARCH:
+                if (search_done) begin
+                    if (search_no_span) begin
+                        search_fail_next[slicer] = 1'b1;
+                        fail_state_next          = SEARCH;
+                        state_next               = FAIL;
+                    end else if (slicer != 2'd3) begin
+                        slicer_next       = slicer + 2'd1;
+                        search_start_next = 1'b1;
+                    end else begin
+                        settling_next = 1'b1;
+                        count_next    = {3'b0, settle_cycles} + PIPELINE_CYCLES;
+                        timer_next    = check_ticks;
+                        state_next    = CHECK;
+                    end
+                end
+
+            // The window runs COUNT_CYCLES longer than check_cycles, so that the decision sees the
+            // errors of exactly check_cycles words after the clear.
+            CHECK:
+                if (settling) begin
+                    if (count == '0) begin
+                        settling_next     = 1'b0;
+                        clear_errors_next = 1'b1;
+                        count_next        = {1'b0, check_cycles} + COUNT_CYCLES;
+                    end else begin
+                        count_next = count - 11'd1;
+                    end
+                end else if (count != '0) begin
+                    count_next = count - 11'd1;
+                end else if (error_count == '0) begin
+                    state_next = DONE;
+                end else begin
+                    check_fail_next = 1'b1;
+                    fail_state_next = CHECK;
+                    state_next      = FAIL;
+                end
+
+            default: ;
+        endcase
+    end
+
+    // REGISTERS
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
             state          <= IDLE;
-            count          <= '0;
             settling       <= 1'b0;
-            timer          <= '0;
             slicer         <= '0;
             odd_first      <= 1'b0;
             fail_state     <= IDLE;
@@ -79,116 +231,25 @@ module sequencer (
             load_cal_codes <= 1'b0;
             load_presets   <= 1'b0;
         end else begin
-            cal_start      <= 1'b0;
-            search_start   <= 1'b0;
-            clear_errors   <= 1'b0;
-            load_cal_codes <= 1'b0;
-            load_presets   <= 1'b0;
-            if (tick && timer != '0) timer <= timer - 8'd1;
-
-            if (start) begin
-                state          <= CAL;
-                timer          <= timeouts[0];
-                slicer         <= '0;
-                odd_first      <= 1'b0;
-                fail_state     <= IDLE;
-                cal_fail       <= '0;
-                search_fail    <= '0;
-                timeout_fail   <= 1'b0;
-                check_fail     <= 1'b0;
-                load_cal_codes <= 1'b1;
-                settling       <= 1'b1;
-                count          <= {2'b0, settle_cycles} + PIPELINE_CYCLES;
-            end else if (timed_out) begin
-                fail_state   <= state;
-                timeout_fail <= 1'b1;
-                state        <= FAIL;
-            end else case (state)
-                CAL:
-                    if (settling) begin
-                        if (count == '0) begin
-                            settling  <= 1'b0;
-                            cal_start <= 1'b1;
-                        end else begin
-                            count <= count - 10'd1;
-                        end
-                    end else if (cal_done) begin
-                        cal_fail <= cal_fail_next;
-                        if (slicer != 2'd3) begin
-                            slicer    <= slicer + 2'd1;
-                            cal_start <= 1'b1;
-                        end else if (cal_fail_next != '0 && !continue_on_cal_fail) begin
-                            fail_state <= CAL;
-                            state      <= FAIL;
-                        end else begin
-                            load_presets <= 1'b1;
-                            count        <= {2'b0, settle_cycles} + PIPELINE_CYCLES;
-                            timer        <= timeouts[1];
-                            state        <= PRESET;
-                        end
-                    end
-
-                PRESET:
-                    if (count != '0) begin
-                        count <= count - 10'd1;
-                    end else begin
-                        odd_first <= 1'b0;
-                        count     <= ALIGN_TRY_CYCLES;
-                        timer     <= timeouts[2];
-                        state     <= ALIGN;
-                    end
-
-                // Try each order of the halves in turn until the checker locks.
-                ALIGN:
-                    if (locked) begin
-                        slicer       <= '0;
-                        search_start <= 1'b1;
-                        timer        <= timeouts[3];
-                        state        <= SEARCH;
-                    end else if (count == '0) begin
-                        odd_first <= !odd_first;
-                        count     <= ALIGN_TRY_CYCLES;
-                    end else begin
-                        count <= count - 10'd1;
-                    end
-
-                SEARCH:
-                    if (search_done) begin
-                        if (search_no_span) begin
-                            search_fail[slicer] <= 1'b1;
-                            fail_state          <= SEARCH;
-                            state               <= FAIL;
-                        end else if (slicer != 2'd3) begin
-                            slicer       <= slicer + 2'd1;
-                            search_start <= 1'b1;
-                        end else begin
-                            settling <= 1'b1;
-                            count    <= {2'b0, settle_cycles} + PIPELINE_CYCLES;
-                            timer    <= timeouts[4];
-                            state    <= CHECK;
-                        end
-                    end
-
-                CHECK:
-                    if (settling) begin
-                        if (count == '0) begin
-                            settling     <= 1'b0;
-                            clear_errors <= 1'b1;
-                            count        <= check_cycles;
-                        end else begin
-                            count <= count - 10'd1;
-                        end
-                    end else if (count != '0) begin
-                        count <= count - 10'd1;
-                    end else if (error_count == '0) begin
-                        state <= DONE;
-                    end else begin
-                        check_fail <= 1'b1;
-                        fail_state <= CHECK;
-                        state      <= FAIL;
-                    end
-
-                default: ;
-            endcase
+            state          <= state_next;
+            settling       <= settling_next;
+            slicer         <= slicer_next;
+            odd_first      <= odd_first_next;
+            fail_state     <= fail_state_next;
+            cal_fail       <= cal_fail_next;
+            search_fail    <= search_fail_next;
+            timeout_fail   <= timeout_fail_next;
+            check_fail     <= check_fail_next;
+            cal_start      <= cal_start_next;
+            search_start   <= search_start_next;
+            clear_errors   <= clear_errors_next;
+            load_cal_codes <= load_cal_codes_next;
+            load_presets   <= load_presets_next;
         end
+
+    // Each state loads the count and the timer on entry, and IDLE uses neither, so they have no reset.
+    always_ff @(posedge clk) begin
+        count <= count_next;
+        timer <= timer_next;
+    end
 endmodule

@@ -31,13 +31,16 @@ module threshold_search (
     localparam logic [1:0] UP   = 2'd1;
     localparam logic [1:0] SCAN = 2'd2;
 
-    logic [1:0]  state;
-    logic [1:0]  direction;
-    logic [8:0]  count;
-    logic        dirty;
-    logic        found;
-    logic [6:0]  low;
-    logic [6:0]  high;
+    logic [1:0]  state, state_next;
+    logic [1:0]  direction, direction_next;
+    logic [8:0]  count, count_next;
+    logic        dirty, dirty_next;
+    logic        found, found_next;
+    logic [6:0]  low, low_next;
+    logic [6:0]  high, high_next;
+    logic [6:0]  code_next;
+    logic        done_next;
+    logic        no_span_next;
     logic        last_bit;
     logic        last_error;
     logic [31:0] previous;
@@ -45,7 +48,7 @@ module threshold_search (
     logic [31:0] selected;
     logic        first_parity;
     logic        previous_wanted;
-    logic        dirty_next;
+    logic        window_dirty;        // an error in the window so far, this word included
     logic [6:0]  centre;
     logic [6:0]  stride;
     logic        can_step_down;
@@ -69,7 +72,7 @@ module threshold_search (
         for (int k = 0; k < 32; k++)
             selected[k] = 1'(k) == first_parity && previous[k] == previous_wanted && !previous_error[k];
 
-    assign dirty_next = dirty || (errors & selected) != '0;
+    assign window_dirty = dirty || (errors & selected) != '0;
 
     always_ff @(posedge clk) begin
         last_bit   <= received[31];
@@ -86,103 +89,122 @@ module threshold_search (
     assign step_wait          = {1'b0, step_settle_cycles} + PIPELINE_CYCLES;
 
     // SWEEP
-    always_ff @(posedge clk or negedge rst_n)
-        if (!rst_n) begin
-            state     <= IDLE;
-            direction <= DOWN;
-            count     <= '0;
-            dirty     <= 1'b0;
-            found     <= 1'b0;
-            low       <= '0;
-            high      <= '0;
-            code      <= 7'd64;
-            done      <= 1'b0;
-            no_span   <= 1'b0;
-        end else begin
-            done <= 1'b0;
-            if (!enable) begin
-                state <= IDLE;
-            end else case (state)
-                IDLE:
-                    if (start) begin
-                        code      <= preset;
-                        low       <= preset;
-                        high      <= preset;
-                        found     <= 1'b0;
-                        no_span   <= 1'b0;
-                        direction <= DOWN;
-                        count     <= jump_wait;
-                        state     <= SETTLE;
-                    end
+    always_comb begin
+        state_next     = state;
+        direction_next = direction;
+        count_next     = count;
+        dirty_next     = dirty;
+        found_next     = found;
+        low_next       = low;
+        high_next      = high;
+        code_next      = code;
+        done_next      = 1'b0;
+        no_span_next   = no_span;
+        if (!enable) begin
+            state_next = IDLE;
+        end else case (state)
+            IDLE:
+                if (start) begin
+                    code_next      = preset;
+                    low_next       = preset;
+                    high_next      = preset;
+                    found_next     = 1'b0;
+                    no_span_next   = 1'b0;
+                    direction_next = DOWN;
+                    count_next     = jump_wait;
+                    state_next     = SETTLE;
+                end
 
-                SETTLE:
-                    if (count == '0) begin
-                        dirty <= 1'b0;
-                        count <= {1'b0, window_cycles};
-                        state <= MEASURE;
-                    end else begin
-                        count <= count - 9'd1;
-                    end
+            SETTLE:
+                if (count == '0) begin
+                    dirty_next = 1'b0;
+                    count_next = {1'b0, window_cycles};
+                    state_next = MEASURE;
+                end else begin
+                    count_next = count - 9'd1;
+                end
 
-                MEASURE: begin
-                    dirty <= dirty_next;
-                    if (count > 9'd1) begin
-                        count <= count - 9'd1;
-                    end else begin
-                        state <= SETTLE;
-                        count <= step_wait;
-                        case (direction)
-                            DOWN:
-                                if (!dirty_next && can_step_down) begin
-                                    low  <= code;
-                                    code <= code - stride;
-                                end else if (dirty_next && code == preset) begin
-                                    code      <= 7'd0;
-                                    direction <= SCAN;
-                                    count     <= jump_wait;
+            MEASURE: begin
+                dirty_next = window_dirty;
+                if (count > 9'd1) begin
+                    count_next = count - 9'd1;
+                end else begin
+                    state_next = SETTLE;
+                    count_next = step_wait;
+                    case (direction)
+                        DOWN:
+                            if (!window_dirty && can_step_down) begin
+                                low_next  = code;
+                                code_next = code - stride;
+                            end else if (window_dirty && code == preset) begin
+                                code_next      = 7'd0;
+                                direction_next = SCAN;
+                                count_next     = jump_wait;
+                            end else begin
+                                if (!window_dirty) low_next = code;
+                                if (preset_can_step_up) begin
+                                    code_next      = preset + stride;
+                                    direction_next = UP;
+                                    count_next     = jump_wait;
                                 end else begin
-                                    if (!dirty_next) low <= code;
-                                    if (preset_can_step_up) begin
-                                        code      <= preset + stride;
-                                        direction <= UP;
-                                        count     <= jump_wait;
-                                    end else begin
-                                        state <= CENTRE;
-                                    end
+                                    state_next = CENTRE;
                                 end
-
-                            UP: begin
-                                if (!dirty_next) high <= code;
-                                if (!dirty_next && can_step_up) code  <= code + stride;
-                                else                            state <= CENTRE;
                             end
 
-                            default:
-                                if (!dirty_next) begin
-                                    if (!found) low <= code;
-                                    found <= 1'b1;
-                                    high  <= code;
-                                    if (can_step_up) code  <= code + stride;
-                                    else             state <= CENTRE;
-                                end else if (found) begin
-                                    state <= CENTRE;
-                                end else if (can_step_up) begin
-                                    code <= code + stride;
-                                end else begin
-                                    code    <= preset;
-                                    no_span <= 1'b1;
-                                    done    <= 1'b1;
-                                    state   <= IDLE;
-                                end
-                        endcase
-                    end
-                end
+                        UP: begin
+                            if (!window_dirty) high_next = code;
+                            if (!window_dirty && can_step_up) code_next  = code + stride;
+                            else                            state_next = CENTRE;
+                        end
 
-                CENTRE: begin
-                    code  <= centre;
-                    done  <= 1'b1;
-                    state <= IDLE;
+                        default:
+                            if (!window_dirty) begin
+                                if (!found) low_next = code;
+                                found_next = 1'b1;
+                                high_next  = code;
+                                if (can_step_up) code_next  = code + stride;
+                                else             state_next = CENTRE;
+                            end else if (found) begin
+                                state_next = CENTRE;
+                            end else if (can_step_up) begin
+                                code_next = code + stride;
+                            end else begin
+                                code_next    = preset;
+                                no_span_next = 1'b1;
+                                done_next    = 1'b1;
+                                state_next   = IDLE;
+                            end
+                    endcase
                 end
-            endcase
+            end
+
+            CENTRE: begin
+                code_next  = centre;
+                done_next  = 1'b1;
+                state_next = IDLE;
+            end
+        endcase
+    end
+
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) begin
+            state   <= IDLE;
+            done    <= 1'b0;
+            no_span <= 1'b0;
+        end else begin
+            state   <= state_next;
+            done    <= done_next;
+            no_span <= no_span_next;
         end
+
+    // A start loads the sweep registers before they are used, so they have no reset.
+    always_ff @(posedge clk) begin
+        direction <= direction_next;
+        count     <= count_next;
+        dirty     <= dirty_next;
+        found     <= found_next;
+        low       <= low_next;
+        high      <= high_next;
+        code      <= code_next;
+    end
 endmodule

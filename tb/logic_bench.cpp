@@ -324,6 +324,105 @@ void case_dead_lane(Bench& bench, const model::Params& params, TrainSetup setup)
     bench.check("dead_lane.other_lane", result.lanes[0].done, std::string("lane 0 state ") + state_name(result.lanes[0].status.state));
 }
 
+std::string code_text(int code)
+{
+    char text[8];
+    std::snprintf(text, sizeof text, "0x%02x", code);
+    return text;
+}
+
+// Differences of one lane's codes and flags from another run's, trims and flags first.
+std::string lane_difference(const LaneResult& a, const LaneResult& b)
+{
+    std::string text;
+    const auto add = [&text](const std::string& item) { text += (text.empty() ? "" : ", ") + item; };
+    for (int slicer = 0; slicer < 4; ++slicer) {
+        const auto s = static_cast<std::size_t>(slicer);
+        if (a.trim[s] != b.trim[s])
+            add(std::string(slicer_names[slicer]) + " trim " + code_text(a.trim[s]) + " for " + code_text(b.trim[s]));
+    }
+    const LaneStatus& x = a.status;
+    const LaneStatus& y = b.status;
+    if (x.cal_fail != y.cal_fail) add("cal fail flags " + std::to_string(x.cal_fail) + " for " + std::to_string(y.cal_fail));
+    if (x.search_fail != y.search_fail)
+        add("search fail flags " + std::to_string(x.search_fail) + " for " + std::to_string(y.search_fail));
+    if (x.state != y.state || x.fail_state != y.fail_state || x.timeout != y.timeout || x.check_fail != y.check_fail ||
+        x.locked != y.locked || x.odd_first != y.odd_first)
+        add(std::string("state ") + state_name(x.state) + " for " + state_name(y.state));
+    for (int slicer = 0; slicer < 4; ++slicer) {
+        const auto s = static_cast<std::size_t>(slicer);
+        if (a.threshold[s] != b.threshold[s])
+            add(std::string(slicer_names[slicer]) + " threshold " + std::to_string(a.threshold[s]) + " for " +
+                std::to_string(b.threshold[s]));
+    }
+    return text;
+}
+
+// A start written again while lane 0 calibrates slicer oh must restart offset calibration. The clean
+// run writes its start at the same link time as the repeated one, so both lanes see the same noise
+// and pattern from then on and must end with the same codes and flags.
+void case_restart_in_cal(Bench& bench, const model::Params& params, TrainSetup setup)
+{
+    constexpr long poll_limit = 4000;
+    setup.lanes = 6;
+    setup.extra.push_back({5, model::eh, 90.0});
+    const std::uint16_t lanes = lane_mask(setup.lanes);
+
+    Run restarted(params, setup, lane_setups(setup), {});
+    Link& link = *restarted.link;
+    link.write(control, link.read(control) | control_start);
+    const double start_ns = link.time_ns();
+    long polled = 0;
+    while (!(link.control(0).cal && link.control(0).codes.trim[model::oh] != 0) && polled < poll_limit) {
+        link.core_cycles(1);
+        ++polled;
+    }
+    const LaneStatus status = LaneStatus::decode(link.read(lane_address(0, lane_status)));
+    bench.check("restart_in_cal.in_oh", polled < poll_limit && status.state == calibrate,
+                "lane 0 in " + std::string(state_name(status.state)) + " with oh's trim at " +
+                    code_text(link.control(0).codes.trim[model::oh]) + " after " + std::to_string(polled) +
+                    " clk_core cycles");
+    const double restart_ns = link.time_ns();
+    const TrainResult again = train(link, lanes, limit_ns);
+
+    Run clean(params, setup, lane_setups(setup), {});
+    while (clean.link->time_ns() < restart_ns) clean.link->core_cycles(1);
+    const TrainResult reference = train(*clean.link, lanes, limit_ns);
+    std::printf("restart_in_cal: start repeated %.0f ns after the first, training took %.3f us of link time\n",
+                restart_ns - start_ns, again.training_time_us);
+
+    int differ = 0;
+    std::string differences;
+    for (int lane = 0; lane < setup.lanes; ++lane) {
+        const std::string difference =
+            lane_difference(again.lanes[static_cast<std::size_t>(lane)], reference.lanes[static_cast<std::size_t>(lane)]);
+        if (difference.empty()) continue;
+        ++differ;
+        differences += "; lane " + std::to_string(lane) + ": " + difference;
+    }
+    bench.check("restart_in_cal.finished", again.finished && reference.finished,
+                std::string("every lane done or failed: ") + (again.finished ? "yes" : "no") + " after the repeated start, " +
+                    (reference.finished ? "yes" : "no") + " in the clean run");
+    bench.check("restart_in_cal.same_as_clean", differ == 0,
+                std::to_string(differ) + " of " + std::to_string(setup.lanes) + " lanes differ from the clean run" + differences);
+    const LaneResult& flagged = again.lanes[5];
+    bench.check("restart_in_cal.lane5_saturated", flagged.status.cal_fail == 1u && flagged.trim[model::eh] == 0x3f,
+                "lane 5 eh trim " + code_text(flagged.trim[model::eh]) + ", cal fail flags " +
+                    std::to_string(flagged.status.cal_fail) + ", expected 0x3f and 1");
+}
+
+// The longest check window that WINDOWS allows must pass on a clean eye.
+void case_check_1023(Bench& bench, const model::Params& params, TrainSetup setup)
+{
+    setup.lanes = 2;
+    Settings settings;
+    settings.windows = (windows_reset & ~(0x3ffu << 16)) | (1023u << 16);
+    Run run(params, setup, lane_setups(setup), settings);
+    const TrainResult result = train(*run.link, lane_mask(setup.lanes), limit_ns);
+    std::printf("check_1023: training took %.3f us of link time\n", result.training_time_us);
+    check_training(bench, "check_1023", run, result, lane_mask(setup.lanes));
+}
+
 struct TimeoutCase {
     const char* name;
     State state;
@@ -411,6 +510,8 @@ int run(int argc, char** argv)
     case_lane5(bench, params, setup);
     case_lane5_continue(bench, params, setup);
     case_dead_lane(bench, params, setup);
+    case_restart_in_cal(bench, params, setup);
+    case_check_1023(bench, params, setup);
 
     Settings long_settle;
     long_settle.dac_settle = 255u | (4u << 8);
@@ -422,9 +523,11 @@ int run(int argc, char** argv)
     Settings search_state;
     search_state.windows = (windows_reset & ~(0xffu << 8)) | (255u << 8);
     search_state.timeouts[3] = 8;
-    Settings check_state;
-    check_state.windows = (windows_reset & ~(0x3ffu << 16)) | (1023u << 16);
-    check_state.timeouts[4] = 4;
+    // CHECK's timer stops in the window, so its time-out is provoked in the settle wait before it.
+    Settings check_state = long_settle;
+    check_state.timeouts[0] = 32;
+    check_state.timeouts[1] = 8;
+    check_state.timeouts[4] = 2;
     const TimeoutCase timeouts[] = {
         {"cal", calibrate, 0, cal, false, false},
         {"preset", presetting, 0, preset_state, false, false},

@@ -137,7 +137,7 @@ std::array<long, lane_count> prbs_errors(Link& link, std::uint16_t lanes, long c
 {
     for (int lane = 0; lane < lane_count; ++lane)
         if ((lanes >> lane) & 1u) link.write(lane_address(lane, lane_errors), 0);
-    link.core_cycles(core_cycles);
+    link.core_cycles(core_cycles + 1);  // the count takes in a word one cycle late
     std::array<long, lane_count> errors{};
     errors.fill(-1);
     for (int lane = 0; lane < lane_count; ++lane)

@@ -1,4 +1,4 @@
-// Known-answer tests of the gearbox, the PRBS checker, offset calibration and the threshold search.
+// Known-answer tests of the gearbox, the PRBS checker, offset calibration, the threshold search and ALIGN.
 module unit_tb;
     logic clk = 1'b0;
     logic clk_word = 1'b0;
@@ -261,6 +261,76 @@ module unit_tb;
         search_enable = 1'b0;
     endtask
 
+    // LANE ALIGNMENT
+    // A lane whose data is random until PRBS7 with the even half first starts late in ALIGN's first
+    // try. At some start offsets the checker would take its lock from the last words of that order
+    // just after odd_first has toggled, and the lane would go on with the wrong order.
+    localparam int ALIGN_FIRST_OFFSET = 96;    // clk_word cycles after ALIGN is entered
+    localparam int ALIGN_LAST_OFFSET  = 120;
+
+    logic [7:0]  lane_data = '0;
+    logic        lane_start = 1'b0;
+    logic [17:0] lane_status;
+    bit          lane_prbs = 1'b0;
+    logic [30:0] lane_lfsr = '1;
+
+    babrx_lane babrx_lane (
+        .clk_word, .clk_core(clk), .rst_n, .data(lane_data), .start(lane_start), .tick(1'b0), .prbs31(1'b0),
+        .continue_on_cal_fail(1'b1), .preset_high(7'd71), .preset_low(7'd57), .settle_cycles(8'd0),
+        .step_settle_cycles(8'd0), .vote_cycles(5'd1), .window_cycles(8'd1), .search_step(2'd1),
+        .check_cycles(10'd1), .timeouts({5{8'd255}}), .write_threshold(1'b0), .write_trim(1'b0),
+        .clear_errors(1'b0), .write_data(32'h0), .cal(), .force_even(), .value_even(), .force_odd(),
+        .value_odd(), .threshold(), .trim(), .status(lane_status), .error_count(), .done(), .failed()
+    );
+
+    always @(posedge clk_word) begin
+        logic [7:0] bits;
+        if (lane_prbs) begin
+            for (int i = 0; i < 8; i++) begin
+                bits[i]   = lane_lfsr[6] ^ lane_lfsr[5];
+                lane_lfsr = {lane_lfsr[29:0], bits[i]};
+            end
+        end else begin
+            bits = 8'($urandom);
+        end
+        for (int i = 0; i < 4; i++) begin
+            lane_data[4+i] <= bits[2*i];
+            lane_data[i]   <= bits[2*i+1];
+        end
+    end
+
+    // Returns 1 if the lane left ALIGN with the even half first, 0 with the odd half first, and -1
+    // if it never left ALIGN.
+    task automatic align_case(input int offset, output int order_right);
+        @(negedge clk);
+        lane_prbs  = 1'b0;
+        lane_start = 1'b1;
+        @(negedge clk) lane_start = 1'b0;
+        do @(negedge clk_word); while (lane_status[2:0] != 3'd3);
+        repeat (offset) @(negedge clk_word);
+        lane_prbs = 1'b1;
+        for (int i = 0; i < 2000 && lane_status[2:0] == 3'd3; i++) @(negedge clk_word);
+        if (lane_status[2:0] != 3'd4) order_right = -1;
+        else                          order_right = lane_status[4] ? 0 : 1;
+    endtask
+
+    task automatic align_sweep();
+        int    wrong = 0;
+        int    stuck = 0;
+        string offsets = "";
+        for (int offset = ALIGN_FIRST_OFFSET; offset <= ALIGN_LAST_OFFSET; offset++) begin
+            int order_right;
+            align_case(offset, order_right);
+            if (order_right == 0) offsets = {offsets, $sformatf(" %0d", offset)};
+            wrong += order_right == 0;
+            stuck += order_right < 0;
+        end
+        if (wrong != 0) offsets = {" (at", offsets, ")"};
+        report("babrx_lane.align_after_toggle", wrong == 0 && stuck == 0,
+               $sformatf("%0d of %0d start offsets locked on the odd half first%s, %0d never left ALIGN", wrong,
+                         ALIGN_LAST_OFFSET - ALIGN_FIRST_OFFSET + 1, offsets, stuck));
+    endtask
+
     // TESTS
     initial begin
         logic [30:0] state;
@@ -298,6 +368,8 @@ module unit_tb;
         search_case("oh_preset_outside", 70, 91, 20, 1, 2'd2, 1'b0, 80, 1'b0);
         search_case("ol_no_span", 1, 0, 50, 2, 2'd3, 1'b1, 50, 1'b1);
         search_case("eh_whole_range", 0, 127, 64, 1, 2'd0, 1'b0, 63, 1'b0);
+
+        align_sweep();
 
         $display("%0d passed, %0d failed", passed, failed);
         $finish;

@@ -8,7 +8,7 @@ The logic takes each lane's demux word of 8 bits at clk_word (2 GHz), widens it 
 | babrx_lane | one lane: gearbox, checker, sequencer, offset_cal, threshold_search and the code registers |
 | gearbox | 8 bits at clk_word to 32 bits at clk_core, with the order of the halves as an input |
 | prbs_gen | parallel PRBS7 (x^7 + x^6 + 1) or PRBS31 (x^31 + x^28 + 1), 32 bits a cycle |
-| prbs_check | self-seeding checker with lock flag, per-bit errors and a 16-bit saturating error counter |
+| prbs_check | self-seeding checker with lock flag, per-bit errors and a 16-bit saturating error counter one cycle behind the word |
 | offset_cal | successive approximation of one slicer's trim from majority votes |
 | threshold_search | error-free span of one slicer's threshold code, and its centre |
 | sequencer | the training states of a lane, with a time-out on each working state |
@@ -16,21 +16,31 @@ The logic takes each lane's demux word of 8 bits at clk_word (2 GHz), widens it 
 
 ## Clocks and reset
 
-clk_core is clk_word divided by 4 in the clock spine, and their rising edges coincide. The gearbox captures the demux word on the rising edge of clk_word, interleaves the halves and shifts the byte into a 32-bit history. clk_core samples that history, so each core word holds the four bytes completed by the previous clk_word edge. Bit 0 of a core word is the earliest bit.
+clk_core is clk_word divided by 4 in the clock spine, so every rising edge of clk_core follows a rising edge of clk_word, late by the spine's divider delay. The constraints of the flow (flow/constraint.sdc) state this as it is: clk_core is a clock generated from clk_word, divided by 4, with the lag as its source latency. Its budget, with the window of the demux words, is kept once in flow/word_budget.tcl:
 
-The demux word is {qe3..qe0, qo3..qo0}, and which half holds the earlier bit of each pair depends on the phase of clk_word. The gearbox therefore takes an odd_first input, which the sequencer sets while it aligns. Two paths cross between the clocks, and both are ordinary synchronous paths of one clk_word period (500 ps), because the edges coincide:
+| Budget | Value | Held on the analog side by |
+|---|---|---|
+| demux word stable before a rising clk_word edge at the logic's pins | 5 ps | bench decision_loop, row word_setup |
+| demux word stable after that edge | 200 ps | bench decision_loop, row word_hold |
+| clk_core's rising edge after the clk_word edge that it divides | 5 to 80 ps | bench clock_path, rows word_lag_early and word_lag_late |
 
-- the history in the clk_word domain into the core word,
-- odd_first from the sequencer into the interleave of the gearbox.
+In the constraints the demux words are input delays about clk_word (495 ps late, 200 ps early), and the register bus and the lane controls are timed against clk_core with 400 ps at each port. rst_n is a false path, because it is asserted asynchronously and released through the synchronizer.
 
-rst_n is asynchronous. It is asserted at once and released through two flip-flops on clk_core. The flip-flops of the gearbox data path carry no reset, because the data overwrites them within two clk_core cycles and no output depends on them before training starts.
+The gearbox captures the demux word on the rising edge of clk_word, interleaves the halves and shifts the byte into a 32-bit history. clk_core samples that history on its next edge, so each core word holds the four bytes completed by the clk_word edge before it. Bit 0 of a core word is the earliest bit. Two paths cross between the clocks:
+
+- the history in the clk_word domain into the core word. Its hold check is against the same clk_word edge, so the lag must not let the byte of that edge into the core word. The flow repairs it with delay at the word flops' inputs, for the largest lag (about 380 hold buffers a lane). Its setup has a clk_word period less the lag.
+- odd_first from the sequencer into the interleave of the gearbox, a path of one clk_word period less the lag.
+
+The demux word is {qe3..qe0, qo3..qo0}, and which half holds the earlier bit of each pair depends on the phase of clk_word. The gearbox therefore takes the odd_first input, which the sequencer sets while it aligns.
+
+rst_n is asynchronous. It is asserted at once and released through two flip-flops on clk_core. Flip-flops that are always loaded before they are read carry no reset (section Flip-flops without reset).
 
 ## Ports
 
 | Port | Direction | Width | Function |
 |---|---|---|---|
 | clk_word | in | 1 | 2 GHz word clock of the demux |
-| clk_core | in | 1 | 500 MHz, rising edges with clk_word |
+| clk_core | in | 1 | 500 MHz, clk_word divided by 4, rising 5 to 80 ps after clk_word |
 | rst_n | in | 1 | asynchronous reset, active low |
 | data | in | 16 x 8 | demux word of each lane, lane L in bits 8L+7 to 8L |
 | cal | out | 16 | calibration switch of each lane's rx_input |
@@ -48,9 +58,24 @@ rst_n is asynchronous. It is asserted at once and released through two flip-flop
 
 Every output comes from flip-flops with a reset, so none is unknown after reset.
 
+## Flip-flops without reset
+
+A flip-flop carries the asynchronous reset only if its value can be used or seen before the logic loads it. States, flags, pulses, codes, the register block and every output keep the reset. The working registers below are loaded before their first use, so they have none.
+
+| Module | Flip-flops without reset | Loaded |
+|---|---|---|
+| gearbox | captured byte, history, core word (72) | by the data on every clock edge |
+| prbs_gen | reference word (32) | by a reseed, which the checker makes on every cycle until it is seeded |
+| prbs_check | clean-word count (2), popcount register (6) | the count while the checker is disabled, the popcount on every cycle (0 while unlocked) |
+| offset_cal | vote count, ones, sign, magnitude, trial bit, first decision (24) | by the start of each slicer |
+| threshold_search | direction, count, dirty flag, found flag, span edges, code (34), last bit and error of the previous word (2) | by the start of each slicer, the last two on every cycle |
+| sequencer | count (11), timer (8) | on entry to each state, and IDLE uses neither |
+
+offset_cal's trim and threshold_search's code reach the lane's code registers only while the engine is busy or signals done, and only a start makes it busy. The popcount register and the clean-word count are loaded while core reset is still held, because the synchronizer gives the logic two clk_core edges after rst_n is released. The counts are under Size.
+
 ## Training
 
-A write of 1 to CONTROL.start trains every lane enabled in LANE_ENABLE. Each lane goes through the states below and ends in DONE or FAIL. A new start restarts a lane from any state and clears its flags.
+A write of 1 to CONTROL.start trains every lane enabled in LANE_ENABLE. Each lane goes through the states below and ends in DONE or FAIL. A new start restarts a lane from any state and clears its flags. offset_cal is disabled in the cycle of a start, so a start during CAL restarts the calibration at eh instead of leaving the previous slicer's search running into it (DR23).
 
 | State | Code | Action | Ends when | Time-out (reset value) |
 |---|---|---|---|---|
@@ -59,11 +84,11 @@ A write of 1 to CONTROL.start trains every lane enabled in LANE_ENABLE. Each lan
 | PRESET | 2 | cal off, thresholds to the presets, DAC settle wait | the wait ends | 2 ticks (256 ns) |
 | ALIGN | 3 | checker on, tries odd_first = 0 and 1 for 32 cycles each in turn | the checker locks | 8 ticks (1.02 us) |
 | SEARCH | 4 | threshold_search on eh, el, oh, ol in turn | the fourth slicer is done | 112 ticks (14.3 us) |
-| CHECK | 5 | DAC settle wait, then counts errors for check_cycles | the window ends | 8 ticks (1.02 us) |
+| CHECK | 5 | DAC settle wait, then counts the errors of check_cycles words | the window ends | 8 ticks (1.02 us) on top of the window |
 | DONE | 6 | the checker keeps counting errors | start | none |
 | FAIL | 7 | codes held, cal and force off | start | none |
 
-A tick is 64 clk_core cycles (128 ns). The timer of a state is loaded with its time-out on entry, so a state times out between N and N + 1 ticks after it was entered. Every DAC settle wait lasts settle_cycles plus 4 cycles for the data pipeline.
+A tick is 64 clk_core cycles (128 ns). The timer of a state is loaded with its time-out on entry, so a state times out between N and N + 1 ticks after it was entered. CHECK's timer stops while the window counts, so its time-out is counted on top of the window and CHECK can only time out in its settle wait. Any window that WINDOWS allows (check_cycles up to 1023) therefore fits (DR26). Every DAC settle wait lasts settle_cycles plus 4 cycles for the data pipeline.
 
 ### Offset calibration
 
@@ -75,6 +100,12 @@ The first vote, at trim 0, sets the sign. A majority of ones means the trip poin
 
 After calibration every threshold is preset, because at code 64 the DFE-off eye can be closed and the checker must lock on the DFE-on eye. The h slicers start at centre_code + h1_code and the l slicers at centre_code - h1_code, clipped to the DAC range. Both values come from the PRESET register, which software loads with what the model expects at the corner. The harness takes h1 as half the cursor of the previous bit at the even sampling instant of lane 0, and the centre as the code nearest the middle of the settled data levels. The centre is needed because Vref need not sit at the middle of the data (on the synthetic parameter file it is 23 mV above).
 
+### Half order
+
+ALIGN runs the checker with odd_first at 0. If it has not locked after 32 cycles, odd_first toggles and the checker gets another 32 cycles, and so on until it locks or the state times out.
+
+After a toggle the pipeline still holds words of the old order. The core word in the cycle of the toggle and the one after it are wholly in the old order, and the next is mixed. A checker that was close to its lock on the old order could take it from these words, and the lane would go on with the order it had just left. The sequencer therefore holds the checker cleared in the cycle of each toggle and the two cycles after it, and the checker seeds on the first word of the new order (DR26). The same decode also holds it for the first two cycles of ALIGN, which delays the lock by 4 ns.
+
 ### Threshold search
 
 The search sweeps one slicer's code while its partner in the same half holds its preset or its trained code. It counts only the bits that this slicer decided, which are the bits of its half whose previous bit (the other half's decision) selected it. A bit that follows a wrong decision is left out, because the slicer then saw the levels of the other previous bit and the error belongs to the other slicer. A code is clean when none of these bits is in error over window_cycles core words (8 by default, 256 bits, so each 7-bit pattern of PRBS7 falls on both halves).
@@ -82,6 +113,10 @@ The search sweeps one slicer's code while its partner in the same half holds its
 The sweep starts at the preset and walks down in steps of search_step codes until a code is not clean, then jumps above the preset and walks up the same way. The last clean codes are the edges of the span, and the code is set to their mean, rounded down. With a step of 2 each edge is known within one code, and the sweep takes half the time. If the preset itself is not clean, the search scans up from code 0 to find the first span. A scan that finds no clean code sets the slicer's search fail flag, and the code returns to the preset.
 
 The first code of a slicer and the code after the jump wait settle_cycles, and a step waits step_settle_cycles, each with 4 more cycles for the pipeline. A settling lag of the DAC moves both edges outward by the same amount, so it does not move the centre.
+
+### Check
+
+CHECK waits settle_cycles plus 4 cycles after the last code change, clears the error counter and counts the errors of the next check_cycles words. The checker registers the popcount of each word and adds it to the counter a cycle later, because popcount, add and saturation in one cycle used about 95 % of the clk_core period at the slow corner before wires (DR26). The window is therefore 2 cycles longer than check_cycles, one for the clear and one for the registered popcount, so the decision sees the errors of exactly check_cycles words. A clear also empties the popcount register, and a read of ERRORS sees the errors up to two cycles before it.
 
 ### How a lane fails
 
@@ -120,7 +155,7 @@ The bus runs on clk_core. A write takes effect on the rising edge where reg_writ
 | 0x07 | TIMEOUT_PRESET | 7:0 | ticks | 2 | read/write |
 | 0x08 | TIMEOUT_ALIGN | 7:0 | ticks | 8 | read/write |
 | 0x09 | TIMEOUT_SEARCH | 7:0 | ticks | 112 | read/write |
-| 0x0a | TIMEOUT_CHECK | 7:0 | ticks | 8 | read/write |
+| 0x0a | TIMEOUT_CHECK | 7:0 | ticks, on top of the check window | 8 | read/write |
 | 0x0b | LANE_SUMMARY | 15:0 | lane_done | 0 | read |
 | | | 31:16 | lane_fail | 0 | read |
 | 0x80 + 4L | THRESHOLD | 6:0, 14:8, 22:16, 30:24 | codes of eh, el, oh, ol | 64 each | read/write |
@@ -133,7 +168,7 @@ The bus runs on clk_core. A write takes effect on the rising edge where reg_writ
 | | | 15:12 | search_fail, one bit a slicer | 0 | read |
 | | | 16 | time-out | 0 | read |
 | | | 17 | check_fail | 0 | read |
-| 0x83 + 4L | ERRORS | 15:0 | bit errors counted while locked, saturating | 0 | read, a write clears |
+| 0x83 + 4L | ERRORS | 15:0 | bit errors counted while locked, saturating, one cycle behind the word | 0 | read, a write clears |
 
 A write to THRESHOLD or TRIM overrides the lane's codes at once. Training writes the same registers, so an override should be made while the lane is idle, done, failed or left out of LANE_ENABLE. A start ignores a lane that is not enabled, and its codes stay as written.
 
@@ -144,30 +179,30 @@ Figures from `make train` (babrx-train on tests/cases/model/params_tt.txt, the m
 | Part | Link time |
 |---|---|
 | CAL, settle wait and four slicers of six votes | 1.08 us |
-| PRESET, ALIGN, SEARCH of four slicers and CHECK | 4.79 us |
-| Whole training of lane 0 | 5.87 us |
-| Whole training, slowest of 16 lanes | 5.91 us |
+| PRESET, ALIGN, SEARCH of four slicers and CHECK | 4.80 us |
+| Whole training of lane 0 | 5.88 us |
+| Whole training, slowest of 16 lanes | 5.92 us |
 
 A lane whose odd half comes first spends one more try of 32 cycles (64 ns) in ALIGN. A vote costs 21 cycles (42 ns), and a search code 17 cycles (34 ns) after a step. The search dominates, and its time grows with the width of the error-free span of each slicer.
 
-Every working state ends within its time-out plus one tick, so with the reset values a lane is done or failed within 151 ticks (19.3 us) of the start, below the specification's 20 us, whatever the data.
+Every working state ends within its time-out plus one tick, and CHECK also takes its window of check_cycles plus 2 cycles. With the reset values a lane is therefore done or failed within 151 ticks and 130 cycles (19.6 us) of the start, below the specification's 20 us, whatever the data. A longer check window adds its own length to that bound.
 
 ## Size
 
-A quick synthesis (`make logic-cells`, Yosys onto the kit's RVT cells at TT, no timing) gives these counts.
+A quick synthesis (`make logic-cells`, Yosys onto the kit's RVT cells at TT, no timing) gives the counts of the top, and the same synthesis with each module as its top gives the rest.
 
-| Part | Cells | Flip-flops |
-|---|---|---|
-| babrx_logic, 16 lanes | 32,811 | 4,788 |
-| babrx_lane, one lane | 1,997 | 289 |
-| of which prbs_check | 501 | 52 |
-| of which threshold_search | 493 | 40 |
-| of which sequencer | 359 | 43 |
-| of which offset_cal | 179 | 28 |
-| of which gearbox | 89 | 72 |
-| regs | 2,054 | 156 |
+| Part | Cells | Flip-flops | Of which with reset |
+|---|---|---|---|
+| babrx_logic, 16 lanes | 33,379 | 4,900 | 1,844 |
+| babrx_lane, one lane | 2,040 | 296 | 105 |
+| of which prbs_check | 524 | 58 | 18 |
+| of which threshold_search | 496 | 40 | 4 |
+| of which sequencer | 390 | 44 | 25 |
+| of which offset_cal | 176 | 28 | 4 |
+| of which gearbox | 89 | 72 | 0 |
+| regs | 2,054 | 156 | 156 |
 
-The rest of a lane (about 380 cells) is its code registers with their write selects. The 72 gearbox flip-flops of a lane carry no reset, and 40 of them run at 2 GHz.
+The rest of a lane (about 370 cells) is its code registers with their write selects. 40 of the gearbox flip-flops run at 2 GHz. The synchronized reset reaches 1,842 flip-flops, and the other two are the synchronizer's own.
 
 ## Harness
 
@@ -187,13 +222,15 @@ The parameter file and the codes of the testbench and of `make train` are set on
 | lane5_offset | +90 mV on slicer eh of lane 5 | lane 5 fails in CAL with only eh flagged and its trim at full scale down, within the CAL time-out. The other 15 lanes are done with zero errors, and training ends within 20 us |
 | lane5_continue | the same on lanes 0 to 5, with continue_on_cal_fail | lane 5 done with its cal flag set and zero errors |
 | dead_lane | lanes 0 and 1, lane 1 input at zero | lane 1 fails in CAL with all four cal flags and no lock, lane 0 done |
+| restart_in_cal | lanes 0 to 5, +90 mV on eh of lane 5, start written again once lane 0 is in CAL with oh's trim set (after oh's sign vote) | every code, flag and state of the six lanes equal those of a clean run whose start is written at the same link time, so that both see the same noise from then on. Lane 5 ends with eh at 0x3f and its cal flag. Before the DR23 fix all six lanes differed: lane 5's eh trim ended 0x00 for 0x3f, its saturation flag was lost and the lane was done instead of failed, and the eh trims of lanes 1, 3 and 4 ended 0x00, 0x20 and 0x20 for 0x26, 0x06 and 0x01 |
+| check_1023 | lanes 0 and 1, check_cycles 1023 | both lanes done without a flag, half order found, zero errors. Before the DR26 fix both lanes failed in CHECK by time-out |
 | timeout_cal, timeout_preset | settle_cycles 255 against a CAL time-out of 2 ticks, or a PRESET time-out of 1 tick | the lane fails by time-out in that state, after between N and N + 1 ticks |
 | timeout_align | one lane's model sends PRBS31 to a PRBS7 checker | that lane times out in ALIGN, the other lane is done |
 | timeout_search | window_cycles 255 against a SEARCH time-out of 8 ticks | time-out in SEARCH |
-| timeout_check | check_cycles 1023 against a CHECK time-out of 4 ticks | time-out in CHECK |
+| timeout_check | settle_cycles 255 against a CHECK time-out of 2 ticks, with time-outs of 32 ticks in CAL and 8 in PRESET | time-out in CHECK. Its timer stops in the window, so the time-out is provoked in the settle wait ahead of it |
 | reset | rst_n asserted while the lanes search, then a new start | outputs at their reset values during reset, then every lane done without a flag and zero errors |
 
-`make test-logic` (tb/run_tests.sh) adds known-answer tests of the modules in Icarus and tests of the two command lines. The checker must count exactly 3 errors for 3 flipped bits of PRBS7 and PRBS31, and it must not lock on random words, on zeros or on PRBS7 in PRBS31 mode. The gearbox must keep the serial order with either half first, and lose it with the wrong setting. Offset calibration must give known trims for offsets of either sign and flag saturation on either side. The search must find known centres from presets below, inside and above the span and flag an empty span. babrx-train must exit 2 on a missing or garbled parameter file or a bad option, and its training time must be the slower lane's in both orders. Lane 0 trained alone must get the same threshold and trim codes as lane 0 of a two-lane run, because bench lane gives the transistor lane the codes of lane 0 trained alone, and its trims must change with `--no-mismatch`.
+`make test-logic` (tb/run_tests.sh) adds known-answer tests of the modules in Icarus and tests of the two command lines. The checker must count exactly 3 errors for 3 flipped bits of PRBS7 and PRBS31, and it must not lock on random words, on zeros or on PRBS7 in PRBS31 mode. The gearbox must keep the serial order with either half first, and lose it with the wrong setting. Offset calibration must give known trims for offsets of either sign and flag saturation on either side. The search must find known centres from presets below, inside and above the span and flag an empty span. A whole lane (babrx_lane) gets random data that turns into PRBS7 with the even half first late in ALIGN's first try, at each of 25 offsets (96 to 120 clk_word cycles after ALIGN is entered), and must leave ALIGN with the even half first at every offset. Before the DR26 fix it locked on the odd half first at 8 offsets (105 to 112), where the lock came from old-order words just after the toggle. babrx-train must exit 2 on a missing or garbled parameter file or a bad option, and its training time must be the slower lane's in both orders. Lane 0 trained alone must get the same threshold and trim codes as lane 0 of a two-lane run, because bench lane gives the transistor lane the codes of lane 0 trained alone, and its trims must change with `--no-mismatch`.
 
 A planted fault, tests/faults/logic_cal_sign.patch, takes the trim sign from the first vote uninverted. It must make the testbench fail, and signoff checks that it does.
 
@@ -201,16 +238,16 @@ The time-out cases stall a state through the stimulus (register settings or the 
 
 ## Results
 
-Benches `logic` and `reset` of the CI run that the README's results come from. The testbench runs the logic around the model on tests/cases/model/params_tt.txt (the parameters from the block simulations at tt), so these are model figures, not simulations of the circuits.
+Benches `logic` and `reset`, run outside CI on the design as described here (`make logic`, `bash benches/logic.sh`, `bash benches/reset.sh`). The CI run that the README quotes predates the DR23 and DR26 changes. The testbench runs the logic around the model on tests/cases/model/params_tt.txt (the parameters from the block simulations at tt), so these are model figures, not simulations of the circuits.
 
 | Figure | Result | Run |
 |---|---|---|
-| Testbench checks failed | 0 of 46 | bench logic |
+| Testbench checks failed | 0 of 55 | bench logic |
 | Training time, all lanes | 5.91 us | logic-bench, all_lanes |
 | Training time, lane 5 with +90 mV on eh | 5.91 us (lane 5 failed in calibration after 1.08 us, time-out 2.05 us) | logic-bench, lane5_offset |
-| Training time, PRBS31 at the worst phase (20.6 ps) | 5.67 us | logic-bench, prbs31_worst_phase |
+| Training time, PRBS31 at the worst phase (20.6 ps) | 5.68 us | logic-bench, prbs31_worst_phase |
 | Worst residual offset after trim, 16 lanes | 2.29 mV (lane 3 el) | logic-bench, all_lanes |
 | Unknown output bits after reset | 0 | bench reset |
-| CPU time of the testbench | 45 s | logic-bench, outside CI |
-| Unit and command-line tests | 36 passed, 0 failed | `make test-logic`, run after the CI run with the two lane-0 tests added |
+| CPU time of the testbench | 43 to 50 s | logic-bench, two runs on a shared machine |
+| Unit and command-line tests | 37 passed, 0 failed | `make test-logic` |
 

@@ -7,3 +7,9 @@
 - Verilator lint of babrx_lane: an instance named checker is a syntax error, because checker is a SystemVerilog keyword. The same holds for a variable named matches in the unit testbench.
 - Icarus unit testbench: vvp crashed at time 0 with a queue passed as a task argument, and a function may not take an inout argument. The error injection now uses fixed cycles, and the reference pattern is made by a task.
 - Icarus unit testbench: after a pause of two cycles in the word stream the locked checker counted hundreds of errors. Its reference runs free once locked, so a slipped word stays an error until the next restart of the checker. The source now sends one word every cycle. The same holds on silicon: a word slip after training shows as a steady error count until a new start.
+- Logic testbench, start written again while lane 0 calibrated oh (DR23): offset_cal's enable was state == CAL, which a start does not change, so oh's search ran on into eh's turn. The cal_start for eh came while offset_cal was still busy and was lost, and oh's done ended eh's calibration. All six lanes of the case ended with other codes than a clean run, and lane 5's eh trim came out 0x00 instead of 0x3f with its saturation flag lost. offset_cal is now disabled in the cycle of a start.
+- Logic testbench with check_cycles 1023 (DR26): CHECK's time-out of 8 ticks ran out inside the window, so a check_cycles above about 480 failed every lane by time-out. CHECK's timer now stops while the window counts, so its time-out comes on top of the window. timeout_check now provokes its time-out in the settle wait, with settle_cycles 255 against 2 ticks.
+- Icarus lane test of ALIGN (DR26): the checker kept running across a toggle of odd_first, while the core words of the toggle's cycle and the next were still in the old order and the third was mixed. With PRBS7 starting late in the first try, the checker locked on old-order words just after the toggle at 8 of 25 start offsets, and the lane went on with the odd half first. The sequencer now holds the checker cleared in the toggle's cycle and the two cycles after it.
+- Static timing of the logic against the kit's slow Liberty (DR26): popcount of 32 error bits, 17-bit add and saturation in one clk_core cycle used about 95 % of the period before wires. The popcount is now registered and added a cycle later. The counter is then one cycle behind its word, so CHECK's window is two cycles longer than check_cycles and babrx-train and the testbench wait one more cycle before they read ERRORS. The window now counts exactly check_cycles words, where it counted one fewer before.
+- Yosys synthesis of babrx_logic: 3,604 of 4,788 flip-flops had an asynchronous reset, among them the checker's 32-bit reference, the working registers of offset_cal and threshold_search and the sequencer's count and timer, which are all loaded before use. These now have no reset, which leaves 1,844 of 4,900 with one. The 112 added flip-flops are the registered popcount and one more count bit in each lane.
+- Icarus 13: a constant select of a packed array in always_comb gives a "sorry" warning on every instance, so the sequencer unpacks the time-outs into named signals first.
