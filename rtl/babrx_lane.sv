@@ -23,6 +23,7 @@ module babrx_lane (
     input  logic             write_trim,
     input  logic             clear_errors,
     input  logic [31:0]      write_data,
+    input  logic [1:0]       read_register,   // threshold, trim, status, errors
     // lane controls
     output logic             cal,
     output logic             force_even,
@@ -32,8 +33,7 @@ module babrx_lane (
     output logic [3:0][6:0]  threshold,
     output logic [3:0][5:0]  trim,
     // status
-    output logic [17:0]      status,
-    output logic [15:0]      error_count,
+    output logic [31:0]      read_data,
     output logic             done,
     output logic             failed
 );
@@ -61,6 +61,8 @@ module babrx_lane (
     logic        timeout_fail, check_fail;
     logic [3:0][6:0] presets;
     logic        check_enable;
+    logic [17:0] status;
+    logic [15:0] error_count;
 
     // DATA PATH
     gearbox gearbox (.clk_word, .clk_core, .data, .odd_first, .word(received));
@@ -137,6 +139,15 @@ module babrx_lane (
 
     // STATUS
     assign status = {check_fail, timeout_fail, search_fail, cal_fail, fail_state, odd_first, locked, state};
+
+    // REGISTER READ
+    always_comb
+        case (read_register)
+            2'd0:    read_data = {1'b0, threshold[3], 1'b0, threshold[2], 1'b0, threshold[1], 1'b0, threshold[0]};
+            2'd1:    read_data = {2'b0, trim[3], 2'b0, trim[2], 2'b0, trim[1], 2'b0, trim[0]};
+            2'd2:    read_data = {14'b0, status};
+            default: read_data = {16'b0, error_count};
+        endcase
     assign done   = state == DONE;
     assign failed = state == FAIL;
 endmodule

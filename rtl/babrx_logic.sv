@@ -37,8 +37,8 @@ module babrx_logic (
     logic [9:0]        check_cycles;
     logic [4:0][7:0]   timeouts;
     logic [15:0]       write_threshold, write_trim, clear_errors;
-    logic [15:0][17:0] status;
-    logic [15:0][15:0] error_count;
+    logic [1:0]        lane_register;
+    logic [15:0][31:0] lane_read_data;
 
     // RESET
     // Asserted at once, released on clk_core.
@@ -62,7 +62,7 @@ module babrx_logic (
         .preset_high, .preset_low,
         .settle_cycles, .step_settle_cycles, .vote_cycles, .window_cycles, .search_step, .check_cycles,
         .timeouts, .write_threshold, .write_trim, .clear_errors,
-        .threshold, .trim, .status, .error_count, .done(lane_done), .failed(lane_fail)
+        .lane_register, .lane_read_data, .done(lane_done), .failed(lane_fail)
     );
 
     // LANES
@@ -74,11 +74,11 @@ module babrx_logic (
             .settle_cycles, .step_settle_cycles, .vote_cycles, .window_cycles, .search_step,
             .check_cycles, .timeouts,
             .write_threshold(write_threshold[lane]), .write_trim(write_trim[lane]),
-            .clear_errors(clear_errors[lane]), .write_data(reg_write_data),
+            .clear_errors(clear_errors[lane]), .write_data(reg_write_data), .read_register(lane_register),
             .cal(cal[lane]), .force_even(force_even[lane]), .value_even(value_even[lane]),
             .force_odd(force_odd[lane]), .value_odd(value_odd[lane]),
             .threshold(threshold[lane]), .trim(trim[lane]),
-            .status(status[lane]), .error_count(error_count[lane]),
+            .read_data(lane_read_data[lane]),
             .done(lane_done[lane]), .failed(lane_fail[lane])
         );
     end

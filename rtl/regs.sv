@@ -28,10 +28,8 @@ module regs (
     output logic [15:0]       write_threshold,
     output logic [15:0]       write_trim,
     output logic [15:0]       clear_errors,
-    input  logic [15:0][3:0][6:0] threshold,
-    input  logic [15:0][3:0][5:0] trim,
-    input  logic [15:0][17:0] status,
-    input  logic [15:0][15:0] error_count,
+    output logic [1:0]        lane_register,    // selects the word that each lane returns
+    input  logic [15:0][31:0] lane_read_data,
     input  logic [15:0]       done,
     input  logic [15:0]       failed
 );
@@ -46,21 +44,14 @@ module regs (
 
     localparam logic [1:0] LANE_THRESHOLD = 2'd0;
     localparam logic [1:0] LANE_TRIM      = 2'd1;
-    localparam logic [1:0] LANE_STATUS    = 2'd2;
     localparam logic [1:0] LANE_ERRORS    = 2'd3;
 
     logic        lane_space;
     logic [3:0]  lane;
-    logic [1:0]  lane_register;
-    logic [31:0] lane_data;
     logic [5:0]  h1_code;
     logic [6:0]  centre_code;
     logic [7:0]  sum_high;
     logic [7:0]  difference_low;
-    logic [3:0][6:0] lane_threshold;
-    logic [3:0][5:0] lane_trim;
-    logic [31:0] threshold_word;
-    logic [31:0] trim_word;
 
     assign lane_space    = address[7:6] == 2'b10;
     assign lane          = address[5:2];
@@ -136,25 +127,13 @@ module regs (
         end
 
     // READS
-    assign lane_threshold = threshold[lane];
-    assign lane_trim      = trim[lane];
-    assign threshold_word = {1'b0, lane_threshold[3], 1'b0, lane_threshold[2],
-                             1'b0, lane_threshold[1], 1'b0, lane_threshold[0]};
-    assign trim_word      = {2'b0, lane_trim[3], 2'b0, lane_trim[2], 2'b0, lane_trim[1], 2'b0, lane_trim[0]};
-
-    always_comb
-        case (lane_register)
-            LANE_THRESHOLD: lane_data = threshold_word;
-            LANE_TRIM:      lane_data = trim_word;
-            LANE_STATUS:    lane_data = {14'b0, status[lane]};
-            default:        lane_data = {16'b0, error_count[lane]};
-        endcase
-
+    // Each lane returns the word that lane_register selects, so only the lane's own word is
+    // chosen here.
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
             read_data <= '0;
         end else if (lane_space) begin
-            read_data <= lane_data;
+            read_data <= lane_read_data[lane];
         end else begin
             case (address)
                 CONTROL:      read_data <= {29'b0, continue_on_cal_fail, prbs31, 1'b0};

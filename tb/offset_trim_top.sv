@@ -19,7 +19,7 @@ module offset_trim_top (
         .preset_high(), .preset_low(), .settle_cycles(), .step_settle_cycles(), .vote_cycles,
         .window_cycles(), .search_step(), .check_cycles(), .timeouts(),
         .write_threshold(), .write_trim(), .clear_errors(),
-        .threshold('0), .trim('0), .status('0), .error_count('0), .done('0), .failed('0)
+        .lane_register(), .lane_read_data('0), .done('0), .failed('0)
     );
     /* verilator lint_on PINCONNECTEMPTY */
 

@@ -271,6 +271,7 @@ module unit_tb;
     logic [7:0]  lane_data = '0;
     logic        lane_start = 1'b0;
     logic [17:0] lane_status;
+    logic [31:0] lane_read;
     bit          lane_prbs = 1'b0;
     logic [30:0] lane_lfsr = '1;
 
@@ -279,9 +280,11 @@ module unit_tb;
         .continue_on_cal_fail(1'b1), .preset_high(7'd71), .preset_low(7'd57), .settle_cycles(8'd0),
         .step_settle_cycles(8'd0), .vote_cycles(5'd1), .window_cycles(8'd1), .search_step(2'd1),
         .check_cycles(10'd1), .timeouts({5{8'd255}}), .write_threshold(1'b0), .write_trim(1'b0),
-        .clear_errors(1'b0), .write_data(32'h0), .cal(), .force_even(), .value_even(), .force_odd(),
-        .value_odd(), .threshold(), .trim(), .status(lane_status), .error_count(), .done(), .failed()
+        .clear_errors(1'b0), .write_data(32'h0), .read_register(2'd2), .cal(), .force_even(), .value_even(),
+        .force_odd(), .value_odd(), .threshold(), .trim(), .read_data(lane_read), .done(), .failed()
     );
+
+    assign lane_status = lane_read[17:0];
 
     always @(posedge clk_word) begin
         logic [7:0] bits;

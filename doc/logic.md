@@ -133,7 +133,7 @@ Once locked, the checker's reference runs free. A word that slips after training
 
 ## Registers
 
-The bus runs on clk_core. A write takes effect on the rising edge where reg_write is high. reg_read_data is registered from reg_address on every rising edge and reading has no side effect. Unused addresses read 0.
+The bus runs on clk_core. A write takes effect on the rising edge where reg_write is high. reg_read_data is registered from reg_address on every rising edge and reading has no side effect. Unused addresses read 0. Each lane forms its own word of the four lane registers from the low two address bits, and regs only picks the lane's word, so that 32 wires a lane run to regs rather than every code and flag.
 
 | Address | Register | Bits | Field | Reset | Access |
 |---|---|---|---|---|---|
