@@ -17,6 +17,22 @@ fail() {
     exit 1
 }
 
+# WORD TIMING BUDGETS
+# Constraints shared with the flow of the logic, never results of another testbench.
+budget_file="$benches/../flow/word_budget.tcl"
+[ -f "$budget_file" ] || fail "no word timing budgets at $budget_file"
+budget() {
+    awk -v name="$1" '
+        $1 == "set" && $2 == name { found++; value = $3; fields = NF }
+        END {
+            if (found != 1 || fields != 3 || value !~ /^-?[0-9]+(\.[0-9]+)?$/) exit 1
+            print value
+        }
+    ' "$budget_file"
+}
+lag_min=$(budget word_lag_min) || fail "word_lag_min is missing, repeated or not a number in $budget_file"
+lag_max=$(budget word_lag_max) || fail "word_lag_max is missing, repeated or not a number in $budget_file"
+
 # RUN THE DECKS
 # Two at a time, each deck logs on its own.
 run_deck() {
@@ -77,11 +93,23 @@ FILENAME ~ /codes/ && $1 == "POINT" {
 FILENAME ~ /dividers/ && $1 == "FIGURE" {
     if (!num($3)) bad($2); else figure[$2] = $3
 }
+FILENAME ~ /dividers/ && $1 == "LAG" {
+    if (!num($3) || !num($4)) { bad("lag at clk_core edge " $2); next }
+    lag = ($4 - $3) * 1e12
+
+    # the clk_word edge is searched from half a word period before the clk_core edge
+    if (lag <= -250 || lag >= 250) { bad("lag at clk_core edge " $2 " (" lag " ps)"); next }
+    if (lags == 0 || lag < lag_least) lag_least = lag
+    if (lags == 0 || lag > lag_most) lag_most = lag
+    lag_sum += lag
+    lags++
+}
 
 END {
     if (lanes != 32) bad("lane phases (" lanes " of 32)")
     if (points != 8) bad("code points (" points " of 8)")
-    split("duty_error_ps duty_error_12mv_ps duty_error_per_mv_ps clock_power_mw clk_word_period_ps clk_word_high_ps clk_core_period_ps clk_core_high_ps", names, " ")
+    if (lags != 3) bad("clk_core edges for the lag (" lags " of 3)")
+    split("duty_error_ps duty_error_12mv_ps duty_error_per_mv_ps clock_power_mw clk_word_period_ps clk_word_high_ps clk_core_period_ps clk_core_high_ps word_phase_ps clk_word_fall_ps clk_word_rise_ps", names, " ")
     for (i in names) if (!(names[i] in figure)) bad(names[i])
     if (failed) exit 1
 
@@ -135,6 +163,14 @@ END {
     printf "clk_word_high_ps = %.2f\n", figure["clk_word_high_ps"]
     printf "clk_core_period_ps = %.2f\n", figure["clk_core_period_ps"]
     printf "clk_core_high_ps = %.2f\n", figure["clk_core_high_ps"]
+    printf "clk_word_rise_ps = %.2f\n", figure["clk_word_rise_ps"]
+    printf "clk_word_fall_ps = %.2f\n", figure["clk_word_fall_ps"]
+    printf "word_phase_ps = %.2f\n", figure["word_phase_ps"]
+    printf "word_lag_ps = %.2f\n", lag_sum / lags
+    printf "word_lag_min_ps = %.2f\n", lag_least
+    printf "word_lag_max_ps = %.2f\n", lag_most
+    printf "word_lag_early_margin_ps = %.2f\n", lag_least - lag_min
+    printf "word_lag_late_margin_ps = %.2f\n", lag_max - lag_most
     printf "clock_power_mw = %.3f\n", figure["clock_power_mw"]
 }
-' clock_path_chain.log clock_path_codes.log clock_path_dividers.log
+' lag_min="$lag_min" lag_max="$lag_max" clock_path_chain.log clock_path_codes.log clock_path_dividers.log

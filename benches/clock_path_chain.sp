@@ -37,6 +37,14 @@ Xload13 lane_clk13 lane_clkb13 vdd_clk 0 lane_clock_load
 Xload14 lane_clk14 lane_clkb14 vdd_clk 0 lane_clock_load
 Xload15 lane_clk15 lane_clkb15 vdd_clk 0 lane_clock_load
 
+* WORD AND CORE CLOCK LOADS
+* clk_word drives the word clock sampler of all 32 demuxes, 2 slvt fins of each type a demux, here as gates of equal area.
+* The logic's clock input on each net is one buffer input of about 1 fF. The spine holds the 2 fF of clock wire.
+Nword_gates_n 0 clk_word 0 0 nmos_slvt l=20n nfin=64
+Nword_gates_p vdd_clk clk_word vdd_clk vdd_clk pmos_slvt l=20n nfin=64
+Cword_logic clk_word 0 {1f*cap_scale}
+Ccore_logic clk_core 0 {1f*cap_scale}
+
 * RECEIVER WITH INPUT OFFSET
 * A second receiver on its own source and supply, loaded like the delay line input, carries a 12 mV threshold shift on one input device.
 Vrx_offset vdd_offset 0 {vdd}
@@ -280,6 +288,24 @@ meas tran next_odd15 when v(lane_clkb15)=$&half fall=1 td=$&rise_odd15
 meas tran rise2_odd15 when v(lane_clkb15)=$&half rise=1 td=$&next_odd15
 meas tran next2_odd15 when v(lane_clkb15)=$&half fall=1 td=$&rise2_odd15
 echo "LANE odd 15 $&in_odd $&fall_odd15 $&rise_odd15 $&next_odd15 $&rise2_odd15 $&next2_odd15"
+
+* word clock at the lanes
+* The falling edge of clk_word is placed against the last falling edge of lane_clk0 (phi_even) before it, as the demux sees them.
+let word_low = v(vdd_clk)[0] * 0.2
+let word_high = v(vdd_clk)[0] * 0.8
+meas tran word_fall_start when v(clk_word)=$&word_high fall=1 td=1120p
+meas tran word_fall_mid when v(clk_word)=$&half fall=1 td=$&word_fall_start
+meas tran word_fall_end when v(clk_word)=$&word_low fall=1 td=$&word_fall_mid
+meas tran word_rise_start when v(clk_word)=$&word_low rise=1 td=1120p
+meas tran word_rise_end when v(clk_word)=$&word_high rise=1 td=$&word_rise_start
+let phase_from = word_fall_mid - 125p
+meas tran word_phi_even when v(lane_clk0)=$&half fall=1 td=$&phase_from
+let word_phase = (word_fall_mid - word_phi_even) * 1e12
+let word_fall_time = (word_fall_end - word_fall_start) * 1e12
+let word_rise_time = (word_rise_end - word_rise_start) * 1e12
+echo "FIGURE word_phase_ps $&word_phase"
+echo "FIGURE clk_word_fall_ps $&word_fall_time"
+echo "FIGURE clk_word_rise_ps $&word_rise_time"
 
 * supply power over the last four periods
 meas tran supply_current avg i(Vclk) from=1500p to=2000p

@@ -137,8 +137,8 @@ for run in setup ring clocked; do
 done
 
 # FIGURES
-python3 - <<'PY'
-import os, sys
+python3 - "$bench_dir/../flow/word_budget.tcl" <<'PY'
+import os, re, sys
 
 stops = [float(line.split()[1]) for line in open("stops.txt")]
 
@@ -175,6 +175,26 @@ def last_before(events, t):
 def first_after(events, t):
     after = [e for e in events if e[0] > t]
     return after[0] if after else None
+
+# WORD TIMING BUDGETS
+# Constraints shared with the flow of the logic, never results of another testbench.
+budget_file = sys.argv[1]
+if not os.path.isfile(budget_file):
+    sys.exit(f"decision_loop: no word timing budgets at {budget_file}")
+budgets = {}
+for line in open(budget_file):
+    fields = line.split()
+    if len(fields) >= 2 and fields[0] == "set":
+        budgets.setdefault(fields[1], []).append(fields[2:])
+
+def budget(name):
+    found = budgets.get(name, [])
+    if len(found) != 1 or len(found[0]) != 1 or not re.fullmatch(r"-?[0-9]+(\.[0-9]+)?", found[0][0]):
+        sys.exit(f"decision_loop: {name} is missing, repeated or not a number in {budget_file}")
+    return float(found[0][0])
+
+setup_budget = budget("word_setup_budget")
+hold_budget = budget("word_hold_budget")
 
 vdd = float(os.environ.get("SIGNOFF_VDD", "0"))
 if vdd <= 0:
@@ -283,16 +303,20 @@ figures["word_phase_ps"] = min(phase)
 changes = sorted(e[0] for wave in outputs for e in crossings(time, wave, mid))
 end_of_data = first_bit + len(bits) * ui
 checked = [t for t in rises if first_bit + 700.0 < t < end_of_data + 700.0]
-word_setup, word_hold = [], []
+stable_before, stable_after = [], []
 for t in checked:
     before = [c for c in changes if c < t]
     after = [c for c in changes if c > t]
     if before:
-        word_setup.append(t - before[-1])
+        stable_before.append(t - before[-1])
     if after:
-        word_hold.append(after[0] - t)
-figures["word_setup_ps"] = min(word_setup)
-figures["word_hold_ps"] = min(word_hold)
+        stable_after.append(after[0] - t)
+if not stable_before or not stable_after:
+    sys.exit("decision_loop: no output changes around the compared clk_word edges")
+figures["word_stable_before_ps"] = min(stable_before)
+figures["word_stable_after_ps"] = min(stable_after)
+figures["word_setup_ps"] = min(stable_before) - setup_budget
+figures["word_hold_ps"] = min(stable_after) - hold_budget
 
 stream = {"even_first": [], "odd_first": []}
 for t in checked:

@@ -4,7 +4,11 @@ Design review
 The plan was reviewed before design by reviewers who had no part in it and worked from the
 specification and the plan alone, by reading and calculation. A second review of the plan added
 cases R1 to R3. Once the lane was built, the changed eye method was reviewed again by rerunning the
-statistical estimate on the channel testbench's pulse files, which added DR13 to DR16. Each finding below has the failing case as it was shown, its severity, the fix that
+statistical estimate on the channel testbench's pulse files, which added DR13 to DR16. A third
+review read the landed circuits, testbenches, logic and model against the specification and ran
+short checks on copies (the slicer at shorter reset phases, operating points of the front end, a
+synthesis and static timing of the logic, a restart in simulation and an independent statistical
+eye), which added DR17 to DR26. Each finding below has the failing case as it was shown, its severity, the fix that
 was taken (or the reason for none) and the testbench or run that covers it. Where the covering part
 is not built yet, the finding is held open in ``signoff/pending`` under the key named in the last
 column.
@@ -187,3 +191,89 @@ column.
      - minor
      - Removed from the remedies. The eye scan still sets the delay and skew codes for margin.
      - None needed.
+   * - DR17
+     - The slicer's reset devices were sized for a 50 ps reset phase, and the slicer, offset and
+       threshold testbenches clock it with about 50 ps, while the clock path gives 42.3 ps at ss_hot
+       and the row ``reset_phase`` allows 35 ps. At ss_hot the trim range falls from 48 to 27 mV at
+       42 ps, and at 35 ps the trim works backwards with 11 mV of hysteresis.
+     - serious
+     - Larger reset devices, and every testbench that holds a slicer row clocks it at the shortest
+       reset phase that ``reset_phase`` allows.
+     - Open. The testbenches still clock the slicer at about 50 ps of reset.
+   * - DR18
+     - The threshold rows are read against vref_mid in each code's own slot. For the lowest codes
+       the pad is driven below ground, the open calibration switch drains vref_mid by up to 29 mV,
+       and the smallest step (0.94 mV at ss_hot) is the reference moving, not the DAC.
+     - serious
+     - Thresholds referred to vref_mid at rest, and the switch's leak in operation shown harmless or
+       removed.
+     - Open. Bench ``threshold`` still reads each code against its own slot.
+   * - DR19
+     - The model's slicer offset, trim step and range come from the slicer testbench's 50 ohm setup,
+       not from the lane's front end, so at tt the model trains lane 0's trims to 7, 3, 4, 9 where
+       transistor calibration picks 5, 1, 2, 9.
+     - serious
+     - The model's slicer figures measured through rx_input, rx_shelf and the threshold DAC at code
+       64, clocked as in the lane.
+     - Open.
+   * - DR20
+     - The row ``prbs_aggressors`` reads a printed constant, so a flat aggressor would pass.
+     - serious
+     - The lane testbench counts the aggressors that toggle in the compared window from their
+       waveforms.
+     - Open. Bench ``lane`` still prints the count of aggressor sources.
+   * - DR21
+     - The model sums isolated-bit pulses, but the transmitter's edges differ, so a one inside a
+       run of ones sits about 5.5 mV low at tt and the trained thresholds move by about 2.4 mV.
+     - serious
+     - Double-edge response of the transmitter through the channel in the lane model, the replay and
+       the statistical eye.
+     - Open.
+   * - DR22
+     - ``model_agreement`` compares the least margins of the two sides, found independently, which
+       may be different decisions.
+     - serious
+     - Each side names the bit and slicer of its least margin, and the row takes the larger error of
+       the two cross readings.
+     - Open.
+   * - DR23
+     - A start during CAL does not restart offset_cal, because its enable stays high while the
+       sequencer re-enters CAL. With a start repeated during oh's calibration, eh's trim ends 0x20
+       in place of 0x1F and its saturation flag is lost.
+     - serious
+     - offset_cal is disabled in the cycle of a start.
+     - Logic testbench case ``restart_in_cal``: every code and flag of lanes 0 to 5 must equal a
+       clean run's. On the old logic all six lanes differed (doc/logic.md, Testbench cases).
+   * - DR24
+     - clk_core lags clk_word by the spine's divider delay, which no constraint stated. At ff, a lag
+       beyond about 35 ps at the word flops takes the current byte into the core word.
+     - serious
+     - clk_core is a generated clock of clk_word in the flow's constraints, with the lag budget
+       (5 to 80 ps) as its source latency, and the demux words are input delays within a window of
+       5 ps before to 200 ps after each clk_word edge. The lane is hardened with the lag widened to
+       0 to 100 ps, and the top checks that allowance at every lane's pins. Bench ``clock_path``
+       holds the spine's lag and bench ``decision_loop`` the demux window to the same budgets.
+     - Bench ``flow`` (rows ``flow_setup_slack``, ``flow_hold_slack`` and ``flow_lane_clocks`` at
+       the slow and fast corners). Bench ``clock_path`` (rows ``word_lag_early`` and
+       ``word_lag_late``) and bench ``decision_loop`` (rows ``word_setup`` and ``word_hold``) at
+       every corner. The planted fault ``fault_layout`` repairs the lane at the slow corner alone
+       and must fail ``flow_hold_slack``.
+   * - DR25
+     - The 16-lane logic is about 39,000 cells flat after synthesis at the slow corner, so the
+       stock flow would take 45 to 75 minutes on 8 cores, twice with the layout fault.
+     - serious
+     - babrx_lane is hardened once and placed 16 times beside the register block.
+     - Bench ``flow`` prints its wall time (``flow_minutes``), which the README records with the CI
+       run.
+   * - DR26
+     - CHECK's time-out of 8 ticks is shorter than the longest check window that the registers
+       allow, so any check_cycles over about 480 fails every lane. ALIGN can take a lock from words
+       of the old half order still in the pipeline. prbs_check's error count (popcount, add,
+       saturate) uses about 95 % of the clk_core period at ss before wires.
+     - minor
+     - CHECK's timer stops while the window counts, so its time-out comes on top of the window. The
+       checker is held cleared in the cycle of each toggle of the half order and the two cycles
+       after. The popcount is registered and added a cycle later.
+     - Logic testbench case ``check_1023`` (both lanes failed in CHECK by time-out on the old
+       logic). Unit test ``babrx_lane.align_after_toggle`` (8 of 25 start offsets locked on the
+       wrong half order on the old logic). Bench ``flow``, row ``flow_setup_slack``.

@@ -1,0 +1,119 @@
+#!/usr/bin/env bash
+set -uo pipefail
+root="$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)"
+work="${SIGNOFF_DIR:-$root/build/flow}"
+work="$(mkdir -p "$work" && cd "$work" && pwd)"
+
+fail() {
+    echo "flow: $*" >&2
+    exit 1
+}
+
+[ -n "${FLOW_HOME:-}" ] && [ -f "$FLOW_HOME/Makefile" ] || fail "the OpenROAD flow scripts are missing (FLOW_HOME)"
+for tool in openroad yosys klayout; do
+    command -v "$tool" >/dev/null || fail "$tool is not installed"
+done
+python="${PYTHON_EXE:-python3}"
+"$python" -c "import klayout.lay" 2>/dev/null || fail "$python has no klayout module"
+
+export BABRX_FLOW_DIR="$root/flow"
+export BABRX_RTL_DIR="$root/rtl"
+export WORK_HOME="$work/orfs"
+export BABRX_LANE_RESULTS="$WORK_HOME/results/asap7/babrx_lane/base"
+top_results="$WORK_HOME/results/asap7/babrx_logic/base"
+# Yosys's abc hangs with TERM unset or dumb, or with a long TMPDIR.
+export TERM=xterm TMPDIR=/tmp
+export NUM_CORES="${FLOW_CORES:-$(nproc)}"
+rm -rf "$WORK_HOME" "$work/figures.txt"
+start=$(date +%s)
+
+orfs() {
+    make -f "$FLOW_HOME/Makefile" "$@"
+}
+
+# The Liberty of each corner, as the flow's own lists give it.
+libraries() {
+    local config="$BABRX_FLOW_DIR/config.mk"
+    [ "$1" = lane ] && config="$BABRX_FLOW_DIR/babrx_lane/config.mk"
+    orfs -s DESIGN_CONFIG="$config" "print-$2" | sed -n "s/^$2: //p"
+}
+
+# Timing of one routed part at both corners, and its detailed-routing violations.
+judge() {
+    local part=$1 results=$2 reports=$3 corner libs log
+    for corner in slow fast; do
+        libs="$(libraries "$part" "$(echo "$corner" | tr a-z A-Z)_LIB_FILES")"
+        [ -n "$libs" ] || fail "no Liberty files for the $part at the $corner corner"
+        log="$work/timing_${part}_$corner.log"
+        BABRX_REPORT_LIBS="$libs" BABRX_REPORT_DB="$results/6_final.odb" BABRX_REPORT_SDC="$results/6_final.sdc" \
+            BABRX_REPORT_SPEF="$results/6_final.spef" BABRX_REPORT_PART="$part" BABRX_REPORT_CORNER="$corner" \
+            openroad -no_init -exit "$BABRX_FLOW_DIR/report.tcl" > "$log" 2>&1 ||
+            fail "timing of the $part at the $corner corner failed, see $log"
+        grep -qx "FLOW $part $corner done" "$log" || fail "timing of the $part at the $corner corner did not finish, see $log"
+        grep '^FLOW ' "$log" | grep -v ' done$' >> "$work/figures.txt"
+    done
+    # The detailed router writes every violation left after its last iteration to this report.
+    [ -f "$reports/5_route_drc.rpt" ] || fail "the detailed router's report of the $part is missing"
+    echo "FLOW $part route violations $(grep -c 'violation type' "$reports/5_route_drc.rpt")" >> "$work/figures.txt"
+}
+
+# LANE
+orfs DESIGN_CONFIG="$BABRX_FLOW_DIR/babrx_lane/config.mk" > "$work/lane.log" 2>&1 ||
+    fail "the lane's flow failed, see $work/lane.log"
+orfs DESIGN_CONFIG="$BABRX_FLOW_DIR/babrx_lane/config.mk" generate_abstract >> "$work/lane.log" 2>&1 ||
+    fail "the lane's abstract failed, see $work/lane.log"
+lane_minutes=$(awk -v start="$start" -v now="$(date +%s)" 'BEGIN { printf "%.1f", (now - start) / 60 }')
+judge lane "$BABRX_LANE_RESULTS" "$WORK_HOME/reports/asap7/babrx_lane/base"
+
+# TOP WITH 16 LANES
+# A lane that misses a row fails it for the top too, so the top is then not built and its own
+# figures are left out, which fails their rows.
+top_built=0
+if awk '$1 == "FLOW" && (($4 ~ /slack_ns$/ && $5 < 0) || ($3 == "route" && $5 > 0)) { missed = 1 } END { exit missed ? 0 : 1 }' "$work/figures.txt"; then
+    echo "flow: the lane misses a row, so the top is not built" >&2
+else
+    orfs DESIGN_CONFIG="$BABRX_FLOW_DIR/config.mk" > "$work/top.log" 2>&1 ||
+        fail "the top's flow failed, see $work/top.log"
+    judge top "$top_results" "$WORK_HOME/reports/asap7/babrx_logic/base"
+    "$python" "$BABRX_FLOW_DIR/image.py" "$top_results/6_final.gds" "$FLOW_HOME/platforms/asap7/KLayout/asap7.lyp" \
+        "$work/routed_top.png" || fail "the image of the routed top was not made"
+    top_built=1
+fi
+flow_minutes=$(awk -v start="$start" -v now="$(date +%s)" 'BEGIN { printf "%.1f", (now - start) / 60 }')
+
+# FIGURES
+# Each row takes the worse of the lane and the top at both corners.
+awk -v top_built="$top_built" -v lane_minutes="$lane_minutes" -v flow_minutes="$flow_minutes" '
+function low(name, value) { if (!(name in figure) || value < figure[name]) figure[name] = value }
+$1 == "FLOW" && $3 ~ /^(slow|fast)$/ {
+    printf "%s_%s_%s = %s\n", $2, $3, $4, $5
+    if ($4 ~ /^derate_/) low("derate_pct", $5)
+    else low($4, $5)
+    timed[$2]++
+}
+$1 == "FLOW" && $3 == "route" {
+    printf "%s_route_violations = %d\n", $2, $5
+    violations += $5
+    routed[$2]++
+}
+END {
+    if (timed["lane"] != 8 || routed["lane"] != 1 || (top_built && (timed["top"] != 9 || routed["top"] != 1))) {
+        print "flow: figures are missing from the timing or routing reports" > "/dev/stderr"
+        exit 1
+    }
+    printf "lane_flow_minutes = %s\n", lane_minutes
+    printf "flow_minutes = %s\n", flow_minutes
+    # Without the top, only the rows that the lane misses on its own are printed, each with the
+    # figure of the lane, which the top can only make worse.
+    if (!top_built) {
+        if (figure["setup_slack_ns"] < 0) printf "setup_slack_ns = %.4f\n", figure["setup_slack_ns"]
+        if (figure["hold_slack_ns"] < 0) printf "hold_slack_ns = %.4f\n", figure["hold_slack_ns"]
+        if (violations > 0) printf "route_violations = %d\n", violations
+        exit 0
+    }
+    printf "setup_slack_ns = %.4f\n", figure["setup_slack_ns"]
+    printf "hold_slack_ns = %.4f\n", figure["hold_slack_ns"]
+    printf "route_violations = %d\n", violations
+    printf "derate_pct = %.3f\n", figure["derate_pct"]
+    printf "lane_clock_margin_ns = %.4f\n", figure["lane_clock_margin_ns"]
+}' "$work/figures.txt" || fail "figures are missing"

@@ -1,0 +1,16 @@
+# WORD TIMING BUDGETS (ps)
+# The demux words must be stable from word_setup_budget before to word_hold_budget after each
+# rising edge of clk_word at the logic's pins, and clk_core rises word_lag_min to word_lag_max
+# after the clk_word edge that it divides. Bench decision_loop and bench clock_path hold the
+# analog side to these figures, and the constraints of the flow give them to the logic.
+set word_period 500
+set word_setup_budget 5
+set word_hold_budget 200
+set word_lag_min 5
+set word_lag_max 80
+
+# The lane is hardened on its own, so its constraints widen the lag by what the top's clock
+# trees may add between the two clocks at its pins. The top's timing report checks that
+# allowance at every lane.
+set lane_lag_min 0
+set lane_lag_max 100

@@ -46,12 +46,13 @@ Each phase is shaped once at the root and then buffered to the lanes, so every l
 - A NAND2 (14-fin PMOS, 28-fin NMOS) forms each root, then a 56-fin trunk, four 40-fin branches and sixteen 24-fin lane inverters, with 2 fF on every clock net.
 - The reset phase is the short pulse of the lane clock, and each stage of the tree narrows it by the difference of its rise and fall delays. The tree is sized so that this loss stays small when the wire loads double. The stretch is set so that the evaluation phase keeps about 2 ps over 75 ps at ff_hot, where it is shortest.
 - The dividers are two Johnson rings of static transmission-gate flip-flops. The first ring is clocked from the spine's clk through a 4-fin inverter (div_clk), and an equal inverter hangs on clkb_n so that both phases see the same load. The second ring is clocked from the first ring's buffered output (core_ck, in step with clk_word), which keeps its clock gates off the first ring's state node. All four states of a 2-bit Johnson ring lie on its cycle, so each divides correctly from any start.
+- clk_word's 4-fin buffer drives its 2 fF of wire, the word clock samplers of all 32 demuxes (2 slvt fins of each type a demux) and the logic's clock input. clk_core's 4-fin buffer drives its 2 fF and the logic's clock input. clk_word's buffer and the second ring's clock inverter (core_ck) both hang on word_an, so clk_core rises an inverter, a flip-flop and two more inverters after word_an, while clk_word rises one loaded inverter after it. The lag of clk_core is the difference, and it shrinks as clk_word's load grows.
 
 The evaluation phase depends on the spacing of the rising edges of clk and clkb, so a skew code that corrects the receiver's duty error also evens out the two halves' evaluation phases.
 
 ## Results
 
-All figures are from the clock_path testbench (schematic), at code 0 and skew code 8 unless stated, from the runs `signoff sim signoff/babrx.toml clock_path --corner CORNER --at wire_scale=1 -j 1` that `make -j6 wireload2x` made on a clean clone of the tree with the final clock path (the larger spine tree, the 3.7 kohm stretch and one clock wire on each net between the blocks). The input is a sine of 0.12 Vpp a leg around 0.15 V behind 50 ohm, each lane clock drives a lane_clock_load, and delays run from the input crossing to the 50 % point.
+All figures are from the clock_path testbench (schematic), at code 0 and skew code 8 unless stated, from the runs `signoff sim signoff/babrx.toml clock_path --corner CORNER` at each corner, with the final clock path (the larger spine tree, the 3.7 kohm stretch and one clock wire on each net between the blocks) and the word and core clocks loaded as in the lane. The input is a sine of 0.12 Vpp a leg around 0.15 V behind 50 ohm, each lane clock drives a lane_clock_load, and delays run from the input crossing to the 50 % point.
 
 | Figure | tt | ss_hot | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|---|
@@ -71,13 +72,13 @@ All figures are from the clock_path testbench (schematic), at code 0 and skew co
 | Insertion delay to lane_clk0, code 64 (ps) | 316 | 437 | 408 | 241 | 264 |
 | clk_word period (ps) | 500 | 500 | 500 | 500 | 500 |
 | clk_core period (ps) | 2000 | 2000 | 2000 | 2000 | 2000 |
-| Clock path supply power, 16 loads (mW) | 2.79 | 2.35 | 2.31 | 3.42 | 3.48 |
+| Clock path supply power, 16 loads (mW) | 2.80 | 2.36 | 2.32 | 3.42 | 3.49 |
 
-Steps are measured at the carries of codes 15, 31 and 63 on both phases (clkb only where its skew code is unchanged) and the range at codes 0 and 127. The codes deck uses a 2 ps step limit, which moves a step by 0.05 ps or less against 1 ps. The insertion delay at code 64 adds the delay line's own code 64 against code 0 difference to the measured code 0 figure. The lane clocks are identical by construction, so the lane-to-lane skew is zero until the lanes load them differently. The power is the average over the last four periods of the run, after every node has settled.
+Steps are measured at the carries of codes 15, 31 and 63 on both phases (clkb only where its skew code is unchanged) and the range at codes 0 and 127. The codes deck uses a 2 ps step limit, which moves a step by 0.05 ps or less against 1 ps. The insertion delay at code 64 adds the delay line's own code 64 against code 0 difference to the measured code 0 figure. The lane clocks are identical by construction, so the lane-to-lane skew is zero until the lanes load them differently. The power is the average over the last four periods of the run, after every node has settled, and includes the word and core clock loads.
 
 ### Doubled wire load
 
-The runs of the same `make -j6 wireload2x` with `--at wire_scale=2` meet every row of the testbench at every corner (schematic).
+The same runs with `--at wire_scale=2` meet every row of the testbench at every corner (schematic).
 
 | Figure | tt | ss_hot | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|---|
@@ -87,9 +88,40 @@ The runs of the same `make -j6 wireload2x` with `--at wire_scale=2` meet every r
 | Largest step at a carry (ps) | 1.49 | 1.52 | 1.52 | 1.32 | 1.42 |
 | Smallest step at a carry (ps) | 1.18 | 0.58 | 1.22 | 0.93 | 1.00 |
 | clk_word period (ps) | 500 | 500 | 500 | 500 | 500 |
-| Clock path supply power, 16 loads (mW) | 3.19 | 2.69 | 2.70 | 3.79 | 3.85 |
+| Clock path supply power, 16 loads (mW) | 3.20 | 2.70 | 2.71 | 3.80 | 3.86 |
 
 The testbench takes about 1.5 CPU minutes a corner.
+
+### Word and core clocks
+
+The logic captures the demux words on the rising edge of clk_word and runs on clk_core, which its constraints treat as a clock generated from clk_word with a lag of word_lag_min (5 ps) to word_lag_max (80 ps). The testbench holds the spine to the same budget, read from flow/word_budget.tcl at every run.
+
+The lag runs from a rising edge of clk_word to the rising edge of clk_core that coincides with it, both at half supply at the spine's output pins. It is measured at three successive rising edges of clk_core, two full periods. Each is paired with the first rising edge of clk_word after a point half a word period before it, so a negative lag would be printed as negative. Both nets are loaded as in the lane module:
+
+- clk_word: MOS gates of the same area as the word clock samplers of the 32 demuxes (64 slvt fins of each type), and 1 fF x cap_scale for the logic's clock input.
+- clk_core: 1 fF x cap_scale for the logic's clock input.
+- The spine holds the 2 fF of clock wire on each.
+
+word_lag_ps is the mean of the three edges, and word_lag_min_ps and word_lag_max_ps, which agree with it within 0.01 ps at every corner, are the extremes. The early margin is the least lag less word_lag_min, and the late margin is word_lag_max less the largest lag (rows word_lag_early and word_lag_late, each at least 0 ps). The same runs as above, at wire_scale 1 and 2 (schematic), give these figures.
+
+| Figure | tt | ss_hot | ss_cold | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| word_lag_ps | 18.43 | 28.13 | 27.50 | 11.60 | 12.36 |
+| word_lag_early_margin_ps (budget of 15 ps in these runs) | 3.42 | 13.13 | 12.50 | -3.40 | -2.64 |
+| word_lag_late_margin_ps | 61.57 | 51.87 | 52.50 | 68.40 | 67.64 |
+| word_lag_ps, doubled wire | 24.44 | 38.23 | 37.40 | 15.70 | 16.03 |
+| word_lag_early_margin_ps, doubled wire (budget of 15 ps) | 9.43 | 23.22 | 22.40 | 0.70 | 1.03 |
+| word_lag_late_margin_ps, doubled wire | 55.56 | 41.77 | 42.60 | 64.30 | 63.97 |
+| clk_word rise, 20 to 80 % (ps) | 46.7 | 68.2 | 58.5 | 36.0 | 41.2 |
+| clk_word fall, 80 to 20 % (ps) | 36.7 | 50.1 | 45.3 | 29.8 | 33.0 |
+| clk_word falling edge after phi_even's, lane 0 (ps) | 35.7 | 53.1 | 48.6 | 26.7 | 29.1 |
+| clk_word rise, doubled wire (ps) | 55.6 | 84.0 | 72.3 | 41.3 | 47.3 |
+| clk_word fall, doubled wire (ps) | 43.8 | 61.9 | 56.1 | 34.2 | 37.9 |
+| clk_word falling edge after phi_even's, doubled wire (ps) | 43.9 | 71.1 | 63.5 | 31.6 | 34.4 |
+
+These runs held the lag to a lower end of 15 ps, and row word_lag_early was missed at ff_cold and ff_hot with the wire load as drawn. The lower end is now 5 ps, which the same lags meet by 6.60 ps at ff_cold, because the logic's timing does not rest on it (Clock path design notes, section Word clock lag). With both outputs open the lag was 28 ps at ff_cold (scratch copy of clock_path_dividers.sp, schematic), so the demux gates and the logic's input delay clk_word by about 16 ps there, while clk_core carries only its wire and one input. Doubling the wire slows clk_core more than clk_word, because its load is mostly wire, so the row is met at 2x. The fixes tried are in Clock path design notes, section Word clock lag.
+
+The clk_word rows show the word clock as the demuxes see it. The edges take 30 to 84 ps, and the falling edge moves from 27 to 71 ps after phi_even's over the corners and wire loads.
 
 ## Testbench
 
@@ -97,6 +129,8 @@ benches/clock_path.sh runs three decks in the signoff folder and prints the figu
 
 - clock_path_chain.sp runs the whole path at code 0 for 2 ns, with a second receiver that carries 12 mV on one input device. The receiver's coupling caps need up to 1.1 ns to settle (ss_cold with doubled wire load, in a scratch copy of the deck), so the lane clocks are measured on the edge that enters after 1120 ps. Each lane clock is measured over two cycles, and the testbench fails if the two differ by more than 0.5 ps or a cycle is not 125 ps within 0.5 ps.
 - clock_path_codes.sp steps the delay line through eight code and skew pairs, one every 750 ps. Each pair is measured on the second rising edge after the change, because the first one trails an edge that crossed the line while its caps switched.
-- clock_path_dividers.sp runs the spine alone for 4.4 ns.
+- clock_path_dividers.sp runs the spine alone for 250 ps of start and three periods of clk_core (6.4 ns), with clk_word and clk_core loaded as in the lane, and measures the divided clocks and the lag. Its input comes from bench inverters, which does not move the lag, because the lag starts at word_an, after the input.
+
+The chain deck carries the same word and core clock loads and places clk_word's falling edge against lane_clk0. The testbench reads word_lag_min and word_lag_max from flow/word_budget.tcl, and fails when either is missing, given twice or not a number.
 
 Every deck sets `.option rshunt=1e9`. Off MOS caps leave internal device nodes with no DC path, and without the shunt the operating point fails at some corners.

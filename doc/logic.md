@@ -193,16 +193,34 @@ A quick synthesis (`make logic-cells`, Yosys onto the kit's RVT cells at TT, no 
 
 | Part | Cells | Flip-flops | Of which with reset |
 |---|---|---|---|
-| babrx_logic, 16 lanes | 33,379 | 4,900 | 1,844 |
-| babrx_lane, one lane | 2,040 | 296 | 105 |
+| babrx_logic, 16 lanes | 33,428 | 4,900 | 1,844 |
+| babrx_lane, one lane | 2,090 | 296 | 105 |
 | of which prbs_check | 524 | 58 | 18 |
 | of which threshold_search | 496 | 40 | 4 |
 | of which sequencer | 390 | 44 | 25 |
 | of which offset_cal | 176 | 28 | 4 |
 | of which gearbox | 89 | 72 | 0 |
-| regs | 2,054 | 156 | 156 |
+| regs | 1,263 | 156 | 156 |
 
-The rest of a lane (about 370 cells) is its code registers with their write selects. 40 of the gearbox flip-flops run at 2 GHz. The synchronized reset reaches 1,842 flip-flops, and the other two are the synchronizer's own.
+The rest of a lane (about 420 cells) is its code registers with their write selects and its register read word. 40 of the gearbox flip-flops run at 2 GHz. The synchronized reset reaches 1,842 flip-flops, and the other two are the synchronizer's own.
+
+## Physical design
+
+The logic goes through the kit's stock OpenROAD flow (platform asap7) by one script, flow/run.sh, which is bench flow in sign-off and `make flow` outside it. babrx_lane is hardened once from flow/babrx_lane/config.mk and placed 16 times in the top, babrx_logic, whose own cells are regs, the reset synchronizer, the tick counter and the port buffers.
+
+| Step | Lane | Top |
+|---|---|---|
+| Synthesis | slow corner, from the lane's RTL | slow corner, babrx_logic.sv and regs.sv, the lane from its Liberty abstract |
+| Floorplan | 30 % utilization, square, M2 to M5 | 330 x 140 um, two rows of eight lanes 14 um in from the long edges, regs between them |
+| Pins | demux word, clocks, reset and lane controls on the bottom edge, settings and the read word on the top edge | each lane's word and controls on the die edge beside it, everything else on the left edge |
+| Repair | slow and fast corners, hold margin 10 ps | the same |
+| Constraints | flow/babrx_lane/constraint.sdc, lag widened to 0 to 100 ps | flow/constraint.sdc, the budgets as stated above |
+
+The lane is timed on its own, so its constraints widen the lag from the budget's 5 to 80 ps to 0 to 100 ps. The top's trees then add their own difference between clk_word and clk_core at each lane's pins, and the timing of the top checks at both corners that the budget plus that difference stays inside the lane's window (figure lane_clock_margin_ns, row flow_lane_clocks).
+
+Each routed part is timed by flow/report.tcl at the slow and the fast corner, one corner a session, with the parasitics that the flow extracted and the same 5 % derate. The derate is read back from the timing itself: the worst register-to-register paths are timed again with the derate taken off, and the figure is what their delays gained or lost. Detailed-routing violations are counted from the router's own report of each part. A lane that misses a row is enough to fail it, so the top is then not built and the rows that the lane meets are left without a figure, which fails them too.
+
+A planted fault (tests/faults/layout_lane_slow_corner_only.patch) leaves the fast corner out of the lane's repair corners. The word flops' hold, which the lag sets, is then repaired at the slow corner alone, and row flow_hold_slack must fail at the fast corner.
 
 ## Harness
 

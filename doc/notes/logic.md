@@ -13,3 +13,8 @@
 - Static timing of the logic against the kit's slow Liberty (DR26): popcount of 32 error bits, 17-bit add and saturation in one clk_core cycle used about 95 % of the period before wires. The popcount is now registered and added a cycle later. The counter is then one cycle behind its word, so CHECK's window is two cycles longer than check_cycles and babrx-train and the testbench wait one more cycle before they read ERRORS. The window now counts exactly check_cycles words, where it counted one fewer before.
 - Yosys synthesis of babrx_logic: 3,604 of 4,788 flip-flops had an asynchronous reset, among them the checker's 32-bit reference, the working registers of offset_cal and threshold_search and the sequencer's count and timer, which are all loaded before use. These now have no reset, which leaves 1,844 of 4,900 with one. The 112 added flip-flops are the registered popcount and one more count bit in each lane.
 - Icarus 13: a constant select of a packed array in always_comb gives a "sorry" warning on every instance, so the sequencer unpacks the time-outs into named signals first.
+- OpenROAD flow, lane alone at 45 % utilization on 4 cores with its pins on every edge: 15 minutes, 8 of them in detailed routing. The lane now takes 30 % and keeps to M2 to M5, which leaves M6 and up to the top.
+- OpenROAD flow, top synthesis: read_slang took babrx_lane's local parameters as parameters of the blackbox from the lane's Liberty, and stopped ("does not have a parameter named FAIL"). The top now reads only babrx_logic.sv and regs.sv, and the lane's ports come from its Liberty abstract.
+- OpenROAD flow, top placement: with the lanes 4 um from the die edge and the flow's default macro halo of 10 um, the port buffers of the edges had no free rows within reach, and detailed placement failed on 104 of them. The lanes now sit 14 um in from the edge with a halo of 4 um.
+- OpenROAD flow, top with the lanes' pins on all four edges and regs reading every code and flag: global placement spent 9 minutes in routability passes and global routing found 331 mm of wire. The lanes now bring their settings and read word to the edge that faces regs and their controls to the edge that faces the die edge, each lane returns only the register word that the address selects, and the top's pins are placed by lane in the floorplan. That gave 185 mm.
+- OpenROAD flow, top pin script: the floorplan stage does not pass IO_PLACER_H and IO_PLACER_V, so the script names M4 and M5 itself.
