@@ -54,21 +54,6 @@ puts [format "FLOW %s %s hold_slack_ns %.4f" $part $corner [expr {$hold * 1e9}]]
 report_checks -path_delay max -format full_clock_expanded -fields {slew cap fanout} -digits 4
 report_checks -path_delay min -format full_clock_expanded -fields {slew cap fanout} -digits 4
 
-# DERATE
-# Register-to-register paths are timed again with the derate taken off, and the derate is what
-# their delays lost or gained. Paths from ports are left out, because an external delay carries
-# no derate.
-lassign [register_path max] late_from late_to late
-lassign [register_path min] early_from early_to early
-set_timing_derate -late 1.0
-set_timing_derate -early 1.0
-set late_plain [path_delay max $late_from $late_to]
-set early_plain [path_delay min $early_from $early_to]
-puts "derate paths: [get_full_name $late_from] to [get_full_name $late_to] (late), [get_full_name $early_from] to [get_full_name $early_to] (early)"
-set late_pct [expr {100.0 * ($late / $late_plain - 1.0)}]
-set early_pct [expr {100.0 * (1.0 - $early / $early_plain)}]
-puts [format "FLOW %s %s derate_late_pct %.3f" $part $corner $late_pct]
-puts [format "FLOW %s %s derate_early_pct %.3f" $part $corner $early_pct]
 # LANE CLOCKS
 # The lane was timed with the lag widened to lane_lag_min and lane_lag_max, which must cover the
 # budget plus what the top's trees add between clk_word and clk_core at each lane's pins.
@@ -102,4 +87,19 @@ if {$part eq "top"} {
     }
     puts [format "FLOW %s %s lane_clock_margin_ns %.4f" $part $corner [expr {$margin / 1000.0}]]
 }
+# DERATE
+# Register-to-register paths are timed again with the derate taken off, and the derate is what
+# their delays lost or gained. Paths from ports are left out, because an external delay carries
+# no derate.
+lassign [register_path max] late_from late_to late
+lassign [register_path min] early_from early_to early
+set_timing_derate -late 1.0
+set_timing_derate -early 1.0
+set late_plain [path_delay max $late_from $late_to]
+set early_plain [path_delay min $early_from $early_to]
+puts "derate paths: [get_full_name $late_from] to [get_full_name $late_to] (late), [get_full_name $early_from] to [get_full_name $early_to] (early)"
+set late_pct [expr {100.0 * ($late / $late_plain - 1.0)}]
+set early_pct [expr {100.0 * (1.0 - $early / $early_plain)}]
+puts [format "FLOW %s %s derate_late_pct %.3f" $part $corner $late_pct]
+puts [format "FLOW %s %s derate_early_pct %.3f" $part $corner $early_pct]
 puts "FLOW $part $corner done"

@@ -97,7 +97,7 @@ $1 == "FLOW" && $3 == "route" {
     routed[$2]++
 }
 END {
-    if (timed["lane"] != 8 || routed["lane"] != 1 || (top_built && (timed["top"] != 9 || routed["top"] != 1))) {
+    if (timed["lane"] != 8 || routed["lane"] != 1 || (top_built && (timed["top"] != 10 || routed["top"] != 1))) {
         print "flow: figures are missing from the timing or routing reports" > "/dev/stderr"
         exit 1
     }

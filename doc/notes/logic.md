@@ -18,3 +18,4 @@
 - OpenROAD flow, top placement: with the lanes 4 um from the die edge and the flow's default macro halo of 10 um, the port buffers of the edges had no free rows within reach, and detailed placement failed on 104 of them. The lanes now sit 14 um in from the edge with a halo of 4 um.
 - OpenROAD flow, top with the lanes' pins on all four edges and regs reading every code and flag: global placement spent 9 minutes in routability passes and global routing found 331 mm of wire. The lanes now bring their settings and read word to the edge that faces regs and their controls to the edge that faces the die edge, each lane returns only the register word that the address selects, and the top's pins are placed by lane in the floorplan. That gave 185 mm.
 - OpenROAD flow, top pin script: the floorplan stage does not pass IO_PLACER_H and IO_PLACER_V, so the script names M4 and M5 itself.
+- OpenROAD flow, first whole run (lane 30 %, top 330 x 140 um), rows flow_setup_slack and flow_lane_clocks missed, attempt 1 of each. The top's clk_word tree takes about 220 ps from the port to a lane's pin at the slow corner, and the lane's own tree adds to it, while the constraints promise the demux word only until 200 ps after the edge (word_hold_budget). The flow therefore repaired hold on the demux inputs with up to ten buffers of 28 ps, and those took the data past the 5 ps setup budget: -0.0607 ns at the slow corner. The demux holds its word 321 ps after the edge at the least (ff_cold), so a hold budget of about 280 ps can be promised. In the same run the top's clk_core tree, which also drives regs, reached a lane up to 96 ps later than its clk_word tree, so with the budget's 80 ps the lane saw a lag of up to 176 ps where it was hardened for 100 ps: -0.0755 ns, the current byte could enter the core word inside the lane at the fast corner. Not mended yet. A window wide enough for both trees costs the lane about 20 hold buffers a word bit, and the cleaner mend is a word register loaded in the clk_word domain one cycle after each clk_core edge, which clk_core then samples far from its changes.
