@@ -257,14 +257,18 @@ column.
        the slow and fast corners). Bench ``clock_path`` (rows ``word_lag_early`` and
        ``word_lag_late``) and bench ``decision_loop`` (rows ``word_setup`` and ``word_hold``) at
        every corner. The planted fault ``fault_layout`` repairs the lane at the slow corner alone
-       and must fail ``flow_hold_slack``.
+       and must fail ``flow_hold_slack``. The first whole run of the flow misses
+       ``flow_setup_slack`` and ``flow_lane_clocks``, because the top's clock trees outlast the hold
+       budget and widen the lag at the lanes' pins. Both stand in ``signoff/pending`` with their
+       figures (doc/notes/logic.md).
    * - DR25
      - The 16-lane logic is about 39,000 cells flat after synthesis at the slow corner, so the
        stock flow would take 45 to 75 minutes on 8 cores, twice with the layout fault.
      - serious
      - babrx_lane is hardened once and placed 16 times beside the register block.
      - Bench ``flow`` prints its wall time (``flow_minutes``), which the README records with the CI
-       run.
+       run. The whole flow takes far longer than 15 minutes, most of it in detailed routing of the
+       top (README, CI time).
    * - DR26
      - CHECK's time-out of 8 ticks is shorter than the longest check window that the registers
        allow, so any check_cycles over about 480 fails every lane. ALIGN can take a lock from words

@@ -23,7 +23,9 @@ export BABRX_LANE_RESULTS="$WORK_HOME/results/asap7/babrx_lane/base"
 top_results="$WORK_HOME/results/asap7/babrx_logic/base"
 # Yosys's abc hangs with TERM unset or dumb, or with a long TMPDIR.
 export TERM=xterm TMPDIR=/tmp
-export NUM_CORES="${FLOW_CORES:-$(nproc)}"
+# Sign-off gives each testbench one thread through OMP_NUM_THREADS, which nproc obeys. The flow
+# takes every core of the machine unless FLOW_CORES says otherwise.
+export NUM_CORES="${FLOW_CORES:-$(nproc --all)}"
 rm -rf "$WORK_HOME" "$work/figures.txt"
 start=$(date +%s)
 

@@ -30,7 +30,7 @@ Each leaf block is one hand-written subcircuit in `circuits/`, with the reason f
 | doc/lane.md | link bench: block simulations for the model, training, the transistor lane and energy |
 | doc/model.md | lane model, statistical eye, eye scan and the parameter file |
 | doc/wireload.md | every testbench with the wire loads doubled, and how each margin moves |
-| doc/logic.md | receive logic, its registers, training states and testbench |
+| doc/logic.md | receive logic, its registers, training states, testbench, clocks and the OpenROAD flow |
 | doc/design_review.rst | findings of the design review and what covers each |
 | doc/corners.md | block testbenches at crossings of supply, temperature and R and C beyond the locked corners, run outside CI |
 | doc/notes/ | design failures met, each with its cause and fix |
@@ -56,14 +56,18 @@ The figures below are from the last run of `.ci/run` on a clean clone of the com
 | Eye height with the DFE off | 35.3 mV at ss_hot | reported | model, bench model, CI |
 | Training time, slower of 16 lanes with the named seeds and lane 5 beyond its trim range | 5.64 us at tt and ff_cold, 5.19 to 5.57 us elsewhere | 20 us | RTL on the model, bench model, CI |
 | Lane 5 beyond its trim range ends with its calibration fail flag | yes at every corner | yes | RTL on the model, bench model, CI |
-| Logic testbench checks failed | 0 | 0 | RTL on the model, logic, CI |
+| Logic testbench checks failed | 0 (of 46 at that run, 55 since the DR23 and DR26 cases, 0 failed in `bash benches/logic.sh` on the committed logic) | 0 | RTL on the model, logic, CI and outside CI |
 | Logic outputs unknown after reset | 0 | 0 | RTL in Icarus, reset, CI |
 | Energy, module accounting (16 lanes and the shared clock path) | 0.235 pJ/bit | 0.6 (stretch 0.45) | schematic, lane, tt, CI |
 | Transistors in the lane run, CPU time of the bench | 455 to 648 s a corner | plan: about 360 s | schematic, lane, CI |
 | Trace loss and far-end crosstalk at 8 GHz | 8.184 dB and -25.81 dB | 8.0 to 8.3, -26.0 to -25.5 | schematic, channel, tt, CI |
 | Clock edge to SR latch output at 20 mV | 39.0 ps at ss_cold (38.0 ps at ss_hot) | 60 ps (stretch 50 ps) | schematic, slicer, CI |
 | 1 UI loop slack and 2 UI capture slack | 13.87 and 34.35 ps | 0 or more | schematic, decision_loop, ss_hot, CI |
-| Demux outputs stable before and after clk_word rises | 47.5 ps (ss_hot) and 321.3 ps (ff_cold) | 0 or more | schematic, decision_loop, CI |
+| Demux outputs stable before and after clk_word rises | 47.5 ps (ss_hot) and 321.3 ps (ff_cold), 42.5 and 121.3 ps over the word budgets of 5 and 200 ps | 0 or more over the budgets | schematic, decision_loop, CI (raw window) and `signoff sim` at every corner outside CI (margins, doc/backend.md) |
+| clk_core lag after clk_word at the logic's pins | 11.6 ps (ff_cold) to 28.1 ps (ss_hot), 38.2 ps at ss_hot with doubled wire | 5 to 80 ps (budget) | schematic, clock_path, `signoff sim` at every corner outside CI (doc/clock.md) |
+| Logic flow: setup and hold slack, worse of lane and top at the slow and fast corners, 5 % derate | -0.0607 ns (top, slow, demux input) and 0.0231 ns (top, fast) | 0 or more | OpenROAD, routed, bench flow's stages outside CI (doc/logic.md) |
+| Logic flow: detailed-routing violations and derate applied | 0 and 5.000 % | 0, 5 % or more | OpenROAD, routed, bench flow's stages outside CI |
+| Logic flow: lag window of the hardened lane less what the top gives at its pins | -0.0755 ns (slow), -0.0441 ns (fast) | 0 or more | OpenROAD, routed, bench flow's stages outside CI |
 | Slicer evaluation and reset phase, worst lane | 76.85 ps (ff_hot) and 42.32 ps (ss_hot) | 75 and 35 ps or more | schematic, clock_path, CI |
 | Delay line range and largest step | 68.97 ps (ff_cold) and 1.58 ps (ss_hot) | 62.5 or more, 2 or less | schematic, clock_path, CI |
 | Rows missed with the wire loads doubled (not a corner) | threshold_step_min -0.34 mV at ss_hot, model_agreement 24.6 % at ff_hot; every other row met where it is held | as above | schematic (model_agreement: model against schematic), `make wireload2x` in three parts (doc/wireload.md) |
@@ -102,16 +106,23 @@ The project needs the `signoff` command, which is installed on the design machin
 
 ## Status
 
-The verdict of the last CI run is SIGNOFF OPEN: every row of the specification that is built is met at every corner where it is held, and only the four rows of the logic's OpenROAD flow fail, each listed in `signoff/pending`. The lane carries lane 0's named seeds and the trims that the logic found on the model, with 0 errors at all five corners. The offset and threshold testbenches meet their rows on transistors, and the planted circuit fault for a specification row is caught. The following are open, and each is in `signoff/pending`:
+The verdict of the last complete CI run (above) was SIGNOFF OPEN. Since then the logic has been mended for DR23 and DR26, its flip-flops that are loaded before they are read have lost their reset, the word timing budgets are shared by the constraints and the clock_path and decision_loop testbenches, and the logic goes through the stock OpenROAD flow (flow/run.sh, bench flow): babrx_lane is hardened once and placed 16 times beside regs. The flow routes both parts with no violation, meets hold at both corners and applies its 5 % derate, and the planted layout fault (the lane repaired at the slow corner alone) fails flow_hold_slack with -0.047 ns at the fast corner, in runs outside CI. Two rows of the flow are missed after one attempt and stand in `signoff/pending` with their figures:
 
-- `make datasheet`, the OpenROAD flow of the logic with the word timing, and the layout fault.
+- flow_setup_slack, -0.0607 ns at the top's slow corner. The top's clk_word tree (about 220 ps) outlasts the 200 ps hold budget of the demux word, so the flow adds hold buffers on the demux inputs that take them past the 5 ps setup budget.
+- flow_lane_clocks, -0.0755 ns. The top's clk_core tree reaches a lane up to 96 ps after its clk_word tree, so the lane sees a lag of up to 176 ps where it was hardened for 100 ps.
+
+doc/notes/logic.md names the mends that remain (a larger hold budget, which the demux's 321 ps allows, and a core word register loaded in the clk_word domain). `make datasheet` is not built yet.
 
 `make wireload2x` was run in full on clean clones (doc/wireload.md). With the wire loads doubled it misses threshold_step_min at ss_hot (-0.34 mV) and model_agreement at ff_hot (24.6 %), which are listed there and not mended. Wire load is not a corner, so these are findings, not rows of the specification's table. The study mended the clock spine's tree and stretch, the demux's output register path, and two places where a clock net carried its 2 fF of wire twice (doc/notes/wireload.md).
 
 The crossed corners were run on the final tree for clock_path, model and decision_loop, and every row is met at all ten crossings (doc/corners.md). The offset, threshold and lane testbenches were not run at the crossings.
 
-The model sums isolated-bit pulses, which sets long runs of ones 4 to 7 % low against the transistor transmitter (doc/model.md). A quick synthesis of the logic gives about 33,000 cells for 16 lanes (doc/logic.md), which the flow must take.
+The model sums isolated-bit pulses, which sets long runs of ones 4 to 7 % low against the transistor transmitter (doc/model.md). The findings DR17 to DR22 of the third review are open (doc/design_review.rst).
 
 ## CI time
 
-The last run of `.ci/run` took 1,378 s (23 minutes) on 8 cores with nothing else running: the build and `make test`, then `signoff run`, whose spec check took 1,048 s and whose faults check took 133 s. The run before it, on the tree before the last code commit, took 1,720 s with the same figures. The five lane runs (455 to 648 CPU s each) and the five offset runs (570 to 622 CPU s each) are the longest benches, and the threshold testbench takes 119 to 126 CPU s at each ss corner.
+The last complete run of `.ci/run` took 1,378 s (23 minutes) on 8 cores with nothing else running, before the flow was added: the build and `make test`, then `signoff run`, whose spec check took 1,048 s and whose faults check took 133 s. The five lane runs (455 to 648 CPU s each) and the five offset runs (570 to 622 CPU s each) are the longest analog benches, and the threshold testbench takes 119 to 126 CPU s at each ss corner.
+
+A whole run with the flow was started on a clean clone with an empty HOME and stopped after 53 minutes, because sign-off gives each testbench one thread (OMP_NUM_THREADS), which `nproc` obeyed, and the flow was routing on one core. The build and `make test` (324 passed, 0 failed) and every bench but flow had finished, and sign-off had not yet printed its verdicts. The figures that those benches printed are each within its row: the lane made 0 errors in 136 bits at tt, ss_hot, ss_cold and ff_hot and in 128 at ff_cold with the trained codes, margin_error_pct was 0.04 to 5.02 %, the logic testbench had 0 failures and the reset test 0 unknown outputs, word_lag_early_margin_ps was 6.60 ps at the least (ff_cold), word_setup_ps 42.52 ps (ss_hot) and word_hold_ps 121.25 ps (ff_cold), and the other figures equal those of the table above. flow/run.sh now takes every core unless FLOW_CORES is set, and a short `signoff sim` of bench flow showed OpenROAD on 8 threads. No whole run has been made since, so this README records no CI time with the flow.
+
+The flow alone takes about 53 minutes on 8 cores with nothing else running, far beyond the 15 minutes planned: 12 minutes for the lane (4 of them in detailed routing) and 38 for the top, of which 27 are detailed routing of about 185 mm of wire, most of it the settings that regs sends to all 16 lanes. The layout fault reruns the lane alone, about 14 minutes on 4 cores. A whole CI run is expected near 95 minutes.

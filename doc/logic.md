@@ -220,7 +220,20 @@ The lane is timed on its own, so its constraints widen the lag from the budget's
 
 Each routed part is timed by flow/report.tcl at the slow and the fast corner, one corner a session, with the parasitics that the flow extracted and the same 5 % derate. The derate is read back from the timing itself: the worst register-to-register paths are timed again with the derate taken off, and the figure is what their delays gained or lost. Detailed-routing violations are counted from the router's own report of each part. A lane that misses a row is enough to fail it, so the top is then not built and the rows that the lane meets are left without a figure, which fails them too.
 
-A planted fault (tests/faults/layout_lane_slow_corner_only.patch) leaves the fast corner out of the lane's repair corners. The word flops' hold, which the lag sets, is then repaired at the slow corner alone, and row flow_hold_slack must fail at the fast corner.
+The figures below are from the stages of bench flow run outside CI on the committed design (8 cores, nothing else running, the lane by flow/run.sh and the top by the same make command after a mend of the top's pin script), with the timing read by the committed flow/report.tcl. They are OpenROAD figures on the routed layout with the flow's own extraction.
+
+| Figure | Lane, slow | Lane, fast | Top, slow | Top, fast |
+|---|---|---|---|---|
+| setup_slack_ns | 0.0263 | 0.0164 | -0.0607 | 0.0148 |
+| hold_slack_ns | 0.0603 | 0.0256 | 0.0564 | 0.0231 |
+| derate_late_pct, derate_early_pct | 5.000, 5.000 | 5.000, 5.000 | 5.000, 5.000 | 5.000, 5.000 |
+| lane_clock_margin_ns | | | -0.0755 | -0.0441 |
+| detailed-routing violations | 0 | | 0 | |
+| wall time | 12 minutes | | 38 minutes | |
+
+Rows flow_setup_slack and flow_lane_clocks are missed after this first attempt and stand in signoff/pending (causes in Logic design notes). The top's worst setup path is a demux input of lane 1, which carries ten hold buffers, and the lane clock margin is that of the latest clk_core against the earliest clk_word at a lane's pins. Rows flow_hold_slack, flow_violations and flow_derate are met.
+
+A planted fault (tests/faults/layout_lane_slow_corner_only.patch) leaves the fast corner out of the lane's repair corners. The word flops' hold, which the lag sets, is then repaired at the slow corner alone, and row flow_hold_slack must fail at the fast corner. A run of flow/run.sh on a patched copy gave -0.047 ns from gearbox.history[2] to gearbox.word[2] at the fast corner, and the top was not built.
 
 ## Harness
 
@@ -256,7 +269,7 @@ The time-out cases stall a state through the stimulus (register settings or the 
 
 ## Results
 
-Benches `logic` and `reset`, run outside CI on the design as described here (`make logic`, `bash benches/logic.sh`, `bash benches/reset.sh`). The CI run that the README quotes predates the DR23 and DR26 changes. The testbench runs the logic around the model on tests/cases/model/params_tt.txt (the parameters from the block simulations at tt), so these are model figures, not simulations of the circuits.
+Benches `logic` and `reset`, run outside CI on the design as described here (`make logic`, `bash benches/logic.sh`, `bash benches/reset.sh`), and again with 0 failures and 0 unknown outputs in the whole run that the README describes under CI time, which was stopped before sign-off printed its verdicts. The testbench runs the logic around the model on tests/cases/model/params_tt.txt (the parameters from the block simulations at tt), so these are model figures, not simulations of the circuits.
 
 | Figure | Result | Run |
 |---|---|---|
