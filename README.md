@@ -65,9 +65,9 @@ The figures below are from the last run of `.ci/run` on a clean clone of the com
 | 1 UI loop slack and 2 UI capture slack | 13.87 and 34.35 ps | 0 or more | schematic, decision_loop, ss_hot, CI |
 | Demux outputs stable before and after clk_word rises | 47.5 ps (ss_hot) and 321.3 ps (ff_cold), 42.5 and 121.3 ps over the word budgets of 5 and 200 ps | 0 or more over the budgets | schematic, decision_loop, CI (raw window) and `signoff sim` at every corner outside CI (margins, doc/backend.md) |
 | clk_core lag after clk_word at the logic's pins | 11.6 ps (ff_cold) to 28.1 ps (ss_hot), 38.2 ps at ss_hot with doubled wire | 5 to 80 ps (budget) | schematic, clock_path, `signoff sim` at every corner outside CI (doc/clock.md) |
-| Logic flow: setup and hold slack, worse of lane and top at the slow and fast corners, 5 % derate | -0.0607 ns (top, slow, demux input) and 0.0231 ns (top, fast) | 0 or more | OpenROAD, routed, bench flow's stages outside CI (doc/logic.md) |
-| Logic flow: detailed-routing violations and derate applied | 0 and 5.000 % | 0, 5 % or more | OpenROAD, routed, bench flow's stages outside CI |
-| Logic flow: lag window of the hardened lane less what the top gives at its pins | -0.0755 ns (slow), -0.0441 ns (fast) | 0 or more | OpenROAD, routed, bench flow's stages outside CI |
+| Logic flow: setup and hold slack, worse of lane and top at the slow and fast corners, 5 % derate | -0.0607 ns (top, slow, demux input) and 0.0231 ns (top, fast) | 0 or more | OpenROAD, routed, `signoff sim` of bench flow outside CI (doc/logic.md) |
+| Logic flow: detailed-routing violations and derate applied | 0 and 5.000 % | 0, 5 % or more | OpenROAD, routed, `signoff sim` of bench flow outside CI |
+| Logic flow: lag window of the hardened lane less what the top gives at its pins | -0.0755 ns (slow), -0.0441 ns (fast) | 0 or more | OpenROAD, routed, `signoff sim` of bench flow outside CI |
 | Slicer evaluation and reset phase, worst lane | 76.85 ps (ff_hot) and 42.32 ps (ss_hot) | 75 and 35 ps or more | schematic, clock_path, CI |
 | Delay line range and largest step | 68.97 ps (ff_cold) and 1.58 ps (ss_hot) | 62.5 or more, 2 or less | schematic, clock_path, CI |
 | Rows missed with the wire loads doubled (not a corner) | threshold_step_min -0.34 mV at ss_hot, model_agreement 24.6 % at ff_hot; every other row met where it is held | as above | schematic (model_agreement: model against schematic), `make wireload2x` in three parts (doc/wireload.md) |
@@ -123,6 +123,6 @@ The model sums isolated-bit pulses, which sets long runs of ones 4 to 7 % low ag
 
 The last complete run of `.ci/run` took 1,378 s (23 minutes) on 8 cores with nothing else running, before the flow was added: the build and `make test`, then `signoff run`, whose spec check took 1,048 s and whose faults check took 133 s. The five lane runs (455 to 648 CPU s each) and the five offset runs (570 to 622 CPU s each) are the longest analog benches, and the threshold testbench takes 119 to 126 CPU s at each ss corner.
 
-A whole run with the flow was started on a clean clone with an empty HOME and stopped after 53 minutes, because sign-off gives each testbench one thread (OMP_NUM_THREADS), which `nproc` obeyed, and the flow was routing on one core. The build and `make test` (324 passed, 0 failed) and every bench but flow had finished, and sign-off had not yet printed its verdicts. The figures that those benches printed are each within its row: the lane made 0 errors in 136 bits at tt, ss_hot, ss_cold and ff_hot and in 128 at ff_cold with the trained codes, margin_error_pct was 0.04 to 5.02 %, the logic testbench had 0 failures and the reset test 0 unknown outputs, word_lag_early_margin_ps was 6.60 ps at the least (ff_cold), word_setup_ps 42.52 ps (ss_hot) and word_hold_ps 121.25 ps (ff_cold), and the other figures equal those of the table above. flow/run.sh now takes every core unless FLOW_CORES is set, and a short `signoff sim` of bench flow showed OpenROAD on 8 threads. No whole run has been made since, so this README records no CI time with the flow.
+A whole run with the flow was started on a clean clone with an empty HOME and stopped after 53 minutes, because sign-off gives each testbench one thread (OMP_NUM_THREADS), which `nproc` obeyed, and the flow was routing on one core. The build and `make test` (324 passed, 0 failed) and every bench but flow had finished, and sign-off had not yet printed its verdicts. The figures that those benches printed are each within its row: the lane made 0 errors in 136 bits at tt, ss_hot, ss_cold and ff_hot and in 128 at ff_cold with the trained codes, margin_error_pct was 0.04 to 5.02 %, the logic testbench had 0 failures and the reset test 0 unknown outputs, word_lag_early_margin_ps was 6.60 ps at the least (ff_cold), word_setup_ps 42.52 ps (ss_hot) and word_hold_ps 121.25 ps (ff_cold), and the other figures equal those of the table above. flow/run.sh now takes every core unless FLOW_CORES is set, and a short `signoff sim` of bench flow showed OpenROAD on 8 threads. No whole run has been made since, so this README records no CI time with the flow. A run of bench flow alone after the fix (`signoff sim signoff/babrx.toml flow`, 8 cores, nothing else running) printed the same figures as the table above: flow_setup_slack and flow_lane_clocks missed, flow_hold_slack, flow_violations and flow_derate met, in 46.7 minutes (9.3 for the lane).
 
-The flow alone takes about 53 minutes on 8 cores with nothing else running, far beyond the 15 minutes planned: 12 minutes for the lane (4 of them in detailed routing) and 38 for the top, of which 27 are detailed routing of about 185 mm of wire, most of it the settings that regs sends to all 16 lanes. The layout fault reruns the lane alone, about 14 minutes on 4 cores. A whole CI run is expected near 95 minutes.
+The flow alone takes 47 to 53 minutes on 8 cores with nothing else running, far beyond the 15 minutes planned: 9 to 12 minutes for the lane (4 of them in detailed routing) and 38 for the top, of which 27 are detailed routing of about 185 mm of wire, most of it the settings that regs sends to all 16 lanes. The layout fault reruns the lane alone, about 14 minutes on 4 cores. A whole CI run is expected near 95 minutes.

@@ -220,7 +220,7 @@ The lane is timed on its own, so its constraints widen the lag from the budget's
 
 Each routed part is timed by flow/report.tcl at the slow and the fast corner, one corner a session, with the parasitics that the flow extracted and the same 5 % derate. The derate is read back from the timing itself: the worst register-to-register paths are timed again with the derate taken off, and the figure is what their delays gained or lost. Detailed-routing violations are counted from the router's own report of each part. A lane that misses a row is enough to fail it, so the top is then not built and the rows that the lane meets are left without a figure, which fails them too.
 
-The figures below are from the stages of bench flow run outside CI on the committed design (8 cores, nothing else running, the lane by flow/run.sh and the top by the same make command after a mend of the top's pin script), with the timing read by the committed flow/report.tcl. They are OpenROAD figures on the routed layout with the flow's own extraction.
+The figures below are from the stages of bench flow run outside CI on the committed design (8 cores, nothing else running, the lane by flow/run.sh and the top by the same make command after a mend of the top's pin script), with the timing read by the committed flow/report.tcl. A later `signoff sim signoff/babrx.toml flow` of the committed tree printed the same figures, in 46.7 minutes (9.3 for the lane). They are OpenROAD figures on the routed layout with the flow's own extraction.
 
 | Figure | Lane, slow | Lane, fast | Top, slow | Top, fast |
 |---|---|---|---|---|
