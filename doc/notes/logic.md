@@ -19,3 +19,6 @@
 - OpenROAD flow, top with the lanes' pins on all four edges and regs reading every code and flag: global placement spent 9 minutes in routability passes and global routing found 331 mm of wire. The lanes now bring their settings and read word to the edge that faces regs and their controls to the edge that faces the die edge, each lane returns only the register word that the address selects, and the top's pins are placed by lane in the floorplan. That gave 185 mm.
 - OpenROAD flow, top pin script: the floorplan stage does not pass IO_PLACER_H and IO_PLACER_V, so the script names M4 and M5 itself.
 - OpenROAD flow, first whole run (lane 30 %, top 330 x 140 um), rows flow_setup_slack and flow_lane_clocks missed, attempt 1 of each. The top's clk_word tree takes about 220 ps from the port to a lane's pin at the slow corner, and the lane's own tree adds to it, while the constraints promise the demux word only until 200 ps after the edge (word_hold_budget). The flow therefore repaired hold on the demux inputs with up to ten buffers of 28 ps, and those took the data past the 5 ps setup budget: -0.0607 ns at the slow corner. The demux holds its word 321 ps after the edge at the least (ff_cold), so a hold budget of about 280 ps can be promised. In the same run the top's clk_core tree, which also drives regs, reached a lane up to 96 ps later than its clk_word tree, so with the budget's 80 ps the lane saw a lag of up to 176 ps where it was hardened for 100 ps: -0.0755 ns, the current byte could enter the core word inside the lane at the fast corner. Not mended yet. A window wide enough for both trees costs the lane about 20 hold buffers a word bit, and the cleaner mend is a word register loaded in the clk_word domain one cycle after each clk_core edge, which clk_core then samples far from its changes.
+- OpenROAD timing script of the flow: openroad crashed (signal 11) when a path end from one find_timing_paths was read after the next search, because each search frees the paths of the one before. flow/report.tcl now reads every figure of a path right after its own search.
+- OpenROAD timing script, derate read back: on the worst hold path of the lane, a 0.05 ps wire from the launching register's output, the ratio gave 4.986 % for a 5 % derate, and from the path's clock latency it gave 4.805 %, because the source latency of clk_core carries no derate. The derate is now read on register-to-register paths of 20 ps or more from the register's output, which gives 5.000 % at both corners.
+- Whole CI run with the flow: sign-off gives each testbench OMP_NUM_THREADS=1, which nproc obeys, so the flow ran on one thread and detailed routing of the lane alone took over 5 minutes in its first iteration. The run was stopped. flow/run.sh now takes `nproc --all` unless FLOW_CORES is set, and bench flow alone then took 46.7 minutes on 8 threads.
