@@ -72,7 +72,7 @@ if {$part eq "top"} {
     set margin ""
     set lanes 0
     foreach inst [get_cells -hierarchical *] {
-        if {[get_property $inst ref_name] ne "babrx_lane"} continue
+        if {[get_property $inst ref_name] ne "lane_unit"} continue
         lassign [rise_arrivals [get_pins -of_objects $inst -filter "name == clk_word"] clk_word] word_early word_late
         lassign [rise_arrivals [get_pins -of_objects $inst -filter "name == clk_core"] clk_core] core_early core_late
         set early_margin [expr {$core_early - $word_late - $lane_lag_min}]

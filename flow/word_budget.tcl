@@ -10,7 +10,9 @@ set word_lag_min 5
 set word_lag_max 80
 
 # The lane is hardened on its own, so its constraints widen the lag by what the top's clock
-# trees may add between the two clocks at its pins. The top's timing report checks that
-# allowance at every lane.
-set lane_lag_min 0
-set lane_lag_max 100
+# trees may add between the two clocks at its pins. The gearbox takes clk_core's phase from a
+# toggle sampled on clk_word, which works for lags from about minus the toggle's delay to a
+# clk_word period less it; the lane's own clk_core tree, later than its clk_word tree, moves
+# that window later still. The top's timing report checks the window at every lane.
+set lane_lag_min -50
+set lane_lag_max 250

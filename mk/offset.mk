@@ -1,7 +1,7 @@
 # OFFSET TRIM REPLAY
-# offset_cal and the register block, Verilated on their own, replay the trim search for bench offset.
+# offset_cal and the settings block, Verilated on their own, replay the trim search for bench offset.
 OFFSET_VDIR := build/obj/offset_trim
-OFFSET_RTL := rtl/offset_cal.sv rtl/regs.sv tb/offset_trim_top.sv
+OFFSET_RTL := rtl/offset_cal.sv rtl/settings.sv tb/offset_trim_top.sv
 OFFSET_VLIB := $(OFFSET_VDIR)/Voffset_trim_top__ALL.a $(OFFSET_VDIR)/libverilated.a
 OFFSET_VROOT = $(shell $(VERILATOR) --getenv VERILATOR_ROOT)
 

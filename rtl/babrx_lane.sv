@@ -65,7 +65,7 @@ module babrx_lane (
     logic [15:0] error_count;
 
     // DATA PATH
-    gearbox gearbox (.clk_word, .clk_core, .data, .odd_first, .word(received));
+    gearbox gearbox (.clk_word, .clk_core, .rst_n, .data, .odd_first, .word(received));
 
     assign check_enable = state >= ALIGN && state != FAIL && !hold_checker;
 

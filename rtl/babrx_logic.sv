@@ -24,21 +24,8 @@ module babrx_logic (
     input  logic [31:0]           reg_write_data,
     output logic [31:0]           reg_read_data
 );
-    logic       core_reset_meta, core_rst_n;
-    logic [5:0] tick_count;
-    logic       tick;
-
-    logic              start, prbs31, continue_on_cal_fail;
-    logic [15:0]       lane_enable;
-    logic [6:0]        preset_high, preset_low;
-    logic [7:0]        settle_cycles, step_settle_cycles, window_cycles;
-    logic [1:0]        search_step;
-    logic [4:0]        vote_cycles;
-    logic [9:0]        check_cycles;
-    logic [4:0][7:0]   timeouts;
-    logic [15:0]       write_threshold, write_trim, clear_errors;
-    logic [1:0]        lane_register;
-    logic [15:0][31:0] lane_read_data;
+    logic             core_reset_meta, core_rst_n;
+    logic [15:0][31:0] read_chain;
 
     // RESET
     // Asserted at once, released on clk_core.
@@ -46,39 +33,35 @@ module babrx_logic (
         if (!rst_n) {core_rst_n, core_reset_meta} <= 2'b00;
         else        {core_rst_n, core_reset_meta} <= {core_reset_meta, 1'b1};
 
-    // TIME-OUT TICK
-    always_ff @(posedge clk_core or negedge core_rst_n)
-        if (!core_rst_n) tick_count <= '0;
-        else             tick_count <= tick_count + 6'd1;
-
-    assign tick = tick_count == '1;
-
     // REGISTERS
+    // The register bus reaches every lane, and each row of eight lanes returns its read word along
+    // a chain from lane to lane: lanes 0 to 7 and lanes 8 to 15.
     regs regs (
         .clk(clk_core), .rst_n(core_rst_n),
         .address(reg_address), .write(reg_write), .write_data(reg_write_data),
-        .read_data(reg_read_data),
-        .start, .prbs31, .continue_on_cal_fail, .lane_enable, .delay_code, .skew_code,
-        .preset_high, .preset_low,
-        .settle_cycles, .step_settle_cycles, .vote_cycles, .window_cycles, .search_step, .check_cycles,
-        .timeouts, .write_threshold, .write_trim, .clear_errors,
-        .lane_register, .lane_read_data, .done(lane_done), .failed(lane_fail)
+        .read_data(reg_read_data), .delay_code, .skew_code,
+        .chain({read_chain[15], read_chain[7]})
     );
 
     // LANES
     for (genvar lane = 0; lane < 16; lane++) begin : lanes
-        babrx_lane babrx_lane (
-            .clk_word, .clk_core, .rst_n(core_rst_n), .data(data[lane]),
-            .start(start && lane_enable[lane]), .tick, .prbs31, .continue_on_cal_fail,
-            .preset_high, .preset_low,
-            .settle_cycles, .step_settle_cycles, .vote_cycles, .window_cycles, .search_step,
-            .check_cycles, .timeouts,
-            .write_threshold(write_threshold[lane]), .write_trim(write_trim[lane]),
-            .clear_errors(clear_errors[lane]), .write_data(reg_write_data), .read_register(lane_register),
+        localparam logic [3:0] LANE_ID = lane;
+        logic [31:0] read_in;
+
+        // Lanes 0 and 8 head their rows' chains.
+        if (lane % 8 == 0) begin : head
+            assign read_in = '0;
+        end else begin : link
+            assign read_in = read_chain[lane - 1];
+        end
+
+        lane_unit lane_unit (
+            .clk_word, .clk_core, .rst_n(core_rst_n), .lane_id(LANE_ID), .data(data[lane]),
+            .address(reg_address), .write(reg_write), .write_data(reg_write_data),
+            .read_in, .read_out(read_chain[lane]),
             .cal(cal[lane]), .force_even(force_even[lane]), .value_even(value_even[lane]),
             .force_odd(force_odd[lane]), .value_odd(value_odd[lane]),
             .threshold(threshold[lane]), .trim(trim[lane]),
-            .read_data(lane_read_data[lane]),
             .done(lane_done[lane]), .failed(lane_fail[lane])
         );
     end

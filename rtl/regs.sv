@@ -1,153 +1,32 @@
-// Register block of the receive logic on clk_core.
+// Register block of the receive logic on clk_core: the clock path codes, and the read word that
+// the lanes' two read chains return. The lanes keep their own settings and registers.
 module regs (
     input  logic              clk,
     input  logic              rst_n,
     input  logic [7:0]        address,
     input  logic              write,
     /* verilator lint_off UNUSEDSIGNAL */
-    input  logic [31:0]       write_data,   // no register uses bits 31:30
+    input  logic [31:0]       write_data,   // the clock codes use bits 11:8 and 6:0
     /* verilator lint_on UNUSEDSIGNAL */
     output logic [31:0]       read_data,
-    // global settings
-    output logic              start,
-    output logic              prbs31,
-    output logic              continue_on_cal_fail,
-    output logic [15:0]       lane_enable,
     output logic [6:0]        delay_code,
     output logic [3:0]        skew_code,
-    output logic [6:0]        preset_high,
-    output logic [6:0]        preset_low,
-    output logic [7:0]        settle_cycles,
-    output logic [7:0]        step_settle_cycles,
-    output logic [4:0]        vote_cycles,
-    output logic [7:0]        window_cycles,
-    output logic [1:0]        search_step,
-    output logic [9:0]        check_cycles,
-    output logic [4:0][7:0]   timeouts,
-    // lanes
-    output logic [15:0]       write_threshold,
-    output logic [15:0]       write_trim,
-    output logic [15:0]       clear_errors,
-    output logic [1:0]        lane_register,    // selects the word that each lane returns
-    input  logic [15:0][31:0] lane_read_data,
-    input  logic [15:0]       done,
-    input  logic [15:0]       failed
+    input  logic [1:0][31:0]  chain         // the last word of each row of lanes
 );
-    localparam logic [7:0] CONTROL        = 8'h00;
-    localparam logic [7:0] LANE_ENABLE    = 8'h01;
-    localparam logic [7:0] CLOCK_CODES    = 8'h02;
-    localparam logic [7:0] PRESET         = 8'h03;
-    localparam logic [7:0] DAC_SETTLE     = 8'h04;
-    localparam logic [7:0] WINDOWS        = 8'h05;
-    localparam logic [7:0] TIMEOUT_CAL    = 8'h06;   // to TIMEOUT_CHECK at 8'h0a
-    localparam logic [7:0] LANE_SUMMARY   = 8'h0b;
+    localparam logic [7:0] CLOCK_CODES = 8'h02;
 
-    localparam logic [1:0] LANE_THRESHOLD = 2'd0;
-    localparam logic [1:0] LANE_TRIM      = 2'd1;
-    localparam logic [1:0] LANE_ERRORS    = 2'd3;
-
-    logic        lane_space;
-    logic [3:0]  lane;
-    logic [5:0]  h1_code;
-    logic [6:0]  centre_code;
-    logic [7:0]  sum_high;
-    logic [7:0]  difference_low;
-
-    assign lane_space    = address[7:6] == 2'b10;
-    assign lane          = address[5:2];
-    assign lane_register = address[1:0];
-
-    // PRESETS
-    // Thresholds start h1 above and below the data centre, clipped to the DAC range.
-    assign sum_high       = {1'b0, centre_code} + {2'b0, h1_code};
-    assign difference_low = {1'b0, centre_code} - {2'b0, h1_code};
-    assign preset_high    = sum_high[7] ? 7'd127 : sum_high[6:0];
-    assign preset_low     = difference_low[7] ? 7'd0 : difference_low[6:0];
-
-    // WRITES
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
-            start                <= 1'b0;
-            prbs31               <= 1'b0;
-            continue_on_cal_fail <= 1'b0;
-            lane_enable          <= '1;
-            delay_code           <= 7'd64;
-            skew_code            <= 4'd8;
-            h1_code              <= 6'd7;
-            centre_code          <= 7'd64;
-            settle_cycles        <= 8'd23;
-            step_settle_cycles   <= 8'd4;
-            vote_cycles          <= 5'd16;
-            window_cycles        <= 8'd8;
-            search_step          <= 2'd2;
-            check_cycles         <= 10'd128;
-            timeouts[0]          <= 8'd16;   // ticks of 128 ns
-            timeouts[1]          <= 8'd2;
-            timeouts[2]          <= 8'd8;
-            timeouts[3]          <= 8'd112;
-            timeouts[4]          <= 8'd8;
-        end else begin
-            start <= write && address == CONTROL && write_data[0];
-            if (write)
-                case (address)
-                    CONTROL: begin
-                        prbs31               <= write_data[1];
-                        continue_on_cal_fail <= write_data[2];
-                    end
-                    LANE_ENABLE: lane_enable <= write_data[15:0];
-                    CLOCK_CODES: begin
-                        delay_code <= write_data[6:0];
-                        skew_code  <= write_data[11:8];
-                    end
-                    PRESET: begin
-                        h1_code     <= write_data[5:0];
-                        centre_code <= write_data[14:8];
-                    end
-                    DAC_SETTLE: begin
-                        settle_cycles      <= write_data[7:0];
-                        step_settle_cycles <= write_data[15:8];
-                    end
-                    WINDOWS: begin
-                        vote_cycles   <= write_data[4:0];
-                        window_cycles <= write_data[15:8];
-                        check_cycles  <= write_data[25:16];
-                        search_step   <= write_data[29:28];
-                    end
-                    default:
-                        for (int i = 0; i < 5; i++)
-                            if (address == TIMEOUT_CAL + 8'(i)) timeouts[i] <= write_data[7:0];
-                endcase
+            delay_code <= 7'd64;
+            skew_code  <= 4'd8;
+        end else if (write && address == CLOCK_CODES) begin
+            delay_code <= write_data[6:0];
+            skew_code  <= write_data[11:8];
         end
 
-    always_comb
-        for (int i = 0; i < 16; i++) begin
-            write_threshold[i] = write && lane_space && lane == 4'(i) && lane_register == LANE_THRESHOLD;
-            write_trim[i]      = write && lane_space && lane == 4'(i) && lane_register == LANE_TRIM;
-            clear_errors[i]    = write && lane_space && lane == 4'(i) && lane_register == LANE_ERRORS;
-        end
-
-    // READS
-    // Each lane returns the word that lane_register selects, so only the lane's own word is
-    // chosen here.
+    // Read one cycle after the address, as the lanes answer within the cycle.
     always_ff @(posedge clk or negedge rst_n)
-        if (!rst_n) begin
-            read_data <= '0;
-        end else if (lane_space) begin
-            read_data <= lane_read_data[lane];
-        end else begin
-            case (address)
-                CONTROL:      read_data <= {29'b0, continue_on_cal_fail, prbs31, 1'b0};
-                LANE_ENABLE:  read_data <= {16'b0, lane_enable};
-                CLOCK_CODES:  read_data <= {20'b0, skew_code, 1'b0, delay_code};
-                PRESET:       read_data <= {17'b0, centre_code, 2'b0, h1_code};
-                DAC_SETTLE:   read_data <= {16'b0, step_settle_cycles, settle_cycles};
-                WINDOWS:      read_data <= {2'b0, search_step, 2'b0, check_cycles, window_cycles, 3'b0, vote_cycles};
-                LANE_SUMMARY: read_data <= {failed, done};
-                default: begin
-                    read_data <= '0;
-                    for (int i = 0; i < 5; i++)
-                        if (address == TIMEOUT_CAL + 8'(i)) read_data <= {24'b0, timeouts[i]};
-                end
-            endcase
-        end
+        if (!rst_n)                        read_data <= '0;
+        else if (address == CLOCK_CODES)   read_data <= {20'b0, skew_code, 1'b0, delay_code};
+        else                               read_data <= chain[0] | chain[1];
 endmodule

@@ -1,4 +1,4 @@
-// Offset calibration of one slicer, with the vote length that the register block holds after reset.
+// Offset calibration of one slicer, with the vote length that the settings hold after reset.
 module offset_trim_top (
     input  logic        clk,
     input  logic        rst_n,
@@ -13,13 +13,11 @@ module offset_trim_top (
     output logic        saturated
 );
     /* verilator lint_off PINCONNECTEMPTY */
-    regs regs (
+    settings settings (
         .clk, .rst_n, .address(8'h00), .write(1'b0), .write_data(32'h0), .read_data(),
-        .start(), .prbs31(), .continue_on_cal_fail(), .lane_enable(), .delay_code(), .skew_code(),
-        .preset_high(), .preset_low(), .settle_cycles(), .step_settle_cycles(), .vote_cycles,
-        .window_cycles(), .search_step(), .check_cycles(), .timeouts(),
-        .write_threshold(), .write_trim(), .clear_errors(),
-        .lane_register(), .lane_read_data('0), .done('0), .failed('0)
+        .start(), .prbs31(), .continue_on_cal_fail(), .preset_high(), .preset_low(),
+        .settle_cycles(), .step_settle_cycles(), .vote_cycles, .window_cycles(), .search_step(),
+        .check_cycles(), .timeouts()
     );
     /* verilator lint_on PINCONNECTEMPTY */
 

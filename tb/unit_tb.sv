@@ -1,3 +1,4 @@
+`timescale 1ns / 1ps
 // Known-answer tests of the gearbox, the PRBS checker, offset calibration, the threshold search and ALIGN.
 module unit_tb;
     logic clk = 1'b0;
@@ -19,8 +20,8 @@ module unit_tb;
             for (int phase = 0; phase < 8; phase++) begin
                 #1;
                 clk_word = !clk_word;
-                if (phase == 7) clk = 1'b1;
-                if (phase == 3) clk = 1'b0;
+                if (phase == 0) clk = 1'b1;
+                if (phase == 4) clk = 1'b0;
             end
         end
 
@@ -108,7 +109,7 @@ module unit_tb;
     int          serial_next = 0;
     bit          gear_odd_format = 1'b0;
 
-    gearbox gearbox (.clk_word, .clk_core(clk), .data(gear_data), .odd_first(gear_odd_first), .word(gear_word));
+    gearbox gearbox (.clk_word, .clk_core(clk), .rst_n, .data(gear_data), .odd_first(gear_odd_first), .word(gear_word));
 
     // Demux word of the next 8 serial bits, with the even or the odd half holding the earlier bit.
     always @(posedge clk_word) begin
@@ -139,6 +140,35 @@ module unit_tb;
         end
         report(name, expect_order ? ordered == 16 : ordered == 0,
                $sformatf("%0d of 16 core words in serial order", ordered));
+    endtask
+
+    // GEARBOX AT A CLOCK LAG
+    // A second gearbox takes the same demux words with its clk_core lagging clk by lag_ns, in
+    // clk_word periods of 2 ns here. Each of its core words must equal the first gearbox's, for
+    // any lag from zero to just under a clk_word period, the window of the toggle's sampling
+    // with ideal clocks.
+    real         lag_ns = 0.0;
+    logic        clk_lag = 1'b0;
+    logic [31:0] lag_word;
+
+    always @(clk) clk_lag <= #(lag_ns) clk;
+
+    gearbox gearbox_lag (.clk_word, .clk_core(clk_lag), .rst_n, .data(gear_data), .odd_first(gear_odd_first),
+                         .word(lag_word));
+
+    task automatic lag_case(input real lag);
+        int same;
+        lag_ns          = lag;
+        gear_odd_format = 1'b0;
+        gear_odd_first  = 1'b0;
+        repeat (4) @(posedge clk);
+        same = 0;
+        for (int i = 0; i < 16; i++) begin
+            @(negedge clk);
+            same += lag_word == gear_word;
+        end
+        report($sformatf("gearbox.lag_%0d_ps", $rtoi(lag * 250.0)), same == 16,
+               $sformatf("%0d of 16 core words equal at a clk_core lag of %.2f clk_word periods", same, lag / 2.0));
     endtask
 
     // OFFSET CALIBRATION
@@ -337,6 +367,7 @@ module unit_tb;
     // TESTS
     initial begin
         logic [30:0] state;
+        real lags [6] = '{0.0, 0.2, 0.5, 0.9, 1.4, 1.9};   // ns, a clk_word period is 2 ns
         state = '1;
         for (int i = 0; i < 4096; i++) begin
             logic [31:0] word;
@@ -358,6 +389,7 @@ module unit_tb;
         gearbox_case("gearbox.odd_first", 1'b1, 1'b1, 1'b1);
         gearbox_case("gearbox.odd_data_even_order", 1'b1, 1'b0, 1'b0);
         gearbox_case("gearbox.even_data_odd_order", 1'b0, 1'b1, 1'b0);
+        foreach (lags[i]) lag_case(lags[i]);
 
         cal_case(15.0, 1'b0, 1'b0, 6'h27, 1'b0);
         cal_case(-15.0, 1'b1, 1'b0, 6'h07, 1'b0);

@@ -1,4 +1,4 @@
-current_design babrx_lane
+current_design lane_unit
 source $::env(BABRX_FLOW_DIR)/word_budget.tcl
 
 # CLOCKS
@@ -12,8 +12,20 @@ set_clock_uncertainty 5 [all_clocks]
 set_input_delay -clock clk_word -max [expr {$word_period - $word_setup_budget}] [get_ports data*]
 set_input_delay -clock clk_word -min $word_hold_budget [get_ports data*]
 
-# REGISTER SIDE
-# The block's settings come from registers of regs on clk_core, and its results go back to them.
+# WORD TO clk_core
+# The gearbox loads word_hold only at the clk_word edge before each clk_core edge, so the next
+# word after the one that a clk_core edge takes comes three clk_word edges after that edge, not
+# at it. The setup check is the default one, from that last clk_word edge to the clk_core edge.
+set word_hold [get_cells -hierarchical *gearbox.word_hold*]
+set demux_words [get_cells -hierarchical *gearbox.demux_words*]
+if {[llength $word_hold] != 32 || [llength $demux_words] != 32} {
+    error "found [llength $word_hold] word_hold and [llength $demux_words] demux_words flip-flops, expected 32 each"
+}
+set_multicycle_path -hold -start 3 -from $word_hold -to $demux_words
+
+# REGISTER BUS, READ CHAIN AND LANE CONTROLS
+# The bus comes from the bus master on clk_core, the read chain from the lane before, and the
+# lane number from tie cells; the lane's controls and its chain word leave on clk_core.
 set core_inputs [list]
 foreach port [all_inputs] {
     if {[lsearch -exact {clk_word clk_core} [get_name $port]] < 0 && ![string match data* [get_name $port]]} {

@@ -1,9 +1,9 @@
 export PLATFORM = asap7
-export DESIGN_NAME = babrx_lane
+export DESIGN_NAME = lane_unit
 
 export VERILOG_FILES = $(filter-out %/babrx_logic.sv %/regs.sv,$(sort $(wildcard $(BABRX_RTL_DIR)/*.sv)))
 export SYNTH_HDL_FRONTEND = slang
-export SDC_FILE = $(BABRX_FLOW_DIR)/babrx_lane/constraint.sdc
+export SDC_FILE = $(BABRX_FLOW_DIR)/lane_unit/constraint.sdc
 
 # CORNERS
 export CORNER = WC
@@ -16,7 +16,7 @@ export CORE_UTILIZATION = 30
 export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN = 1
 export PLACE_DENSITY = 0.6
-export IO_CONSTRAINTS = $(BABRX_FLOW_DIR)/babrx_lane/pins.tcl
+export IO_CONSTRAINTS = $(BABRX_FLOW_DIR)/lane_unit/pins.tcl
 export PDN_TCL = $(PLATFORM_DIR)/openRoad/pdn/BLOCK_grid_strategy.tcl
 # M6 and above are left to the top, for its supply grid and for wires over the lanes.
 export MAX_ROUTING_LAYER = M5
@@ -26,6 +26,8 @@ export HOLD_SLACK_MARGIN = 10
 export SETUP_SLACK_MARGIN = 0
 
 # REPORTS
-# The static drop analysis of the final report is left out, because no row reads it.
+# No row reads the flow's own reports at each stage or its static drop analysis, so both are
+# left out; the timing of the routed lane is read by flow/report.tcl.
+export SKIP_REPORT_METRICS = 1
 export PWR_NETS_VOLTAGES =
 export GND_NETS_VOLTAGES =

@@ -1,10 +1,12 @@
 # Receive logic
 
-The logic takes each lane's demux word of 8 bits at clk_word (2 GHz), widens it to 32 bits at clk_core (500 MHz) and trains the lane from it. Training runs two loops for every slicer: offset calibration on the trim, then a data-aided search of the threshold code. Each lane has its own sequencer, so a lane that fails never holds up the other 15. A register block on clk_core holds the settings, the codes, the status and the delay and skew codes of the clock path. All of it is synthesisable SystemVerilog under rtl/, one module a file.
+The logic takes each lane's demux word of 8 bits at clk_word (2 GHz), widens it to 32 bits at clk_core (500 MHz) and trains the lane from it. Training runs two loops for every slicer: offset calibration on the trim, then a data-aided search of the threshold code. Each lane has its own sequencer, so a lane that fails never holds up the other 15. The registers on clk_core hold the settings, the codes, the status and the delay and skew codes of the clock path; each lane keeps its own copy of the settings and its own registers, and regs the clock codes (section Registers). All of it is synthesisable SystemVerilog under rtl/, one module a file.
 
 | Module | Function |
 |---|---|
-| babrx_logic | top: 16 lanes, the register block, the reset synchronizer and the time-out tick |
+| babrx_logic | top: 16 lane units, regs, the reset synchronizer and the two read chains |
+| lane_unit | one lane as the top places it: its copy of the settings, its time-out tick, babrx_lane and its place on the read chain |
+| settings | the settings that all lanes share, one copy in each lane |
 | babrx_lane | one lane: gearbox, checker, sequencer, offset_cal, threshold_search and the code registers |
 | gearbox | 8 bits at clk_word to 32 bits at clk_core, with the order of the halves as an input |
 | prbs_gen | parallel PRBS7 (x^7 + x^6 + 1) or PRBS31 (x^31 + x^28 + 1), 32 bits a cycle |
@@ -12,7 +14,7 @@ The logic takes each lane's demux word of 8 bits at clk_word (2 GHz), widens it 
 | offset_cal | successive approximation of one slicer's trim from majority votes |
 | threshold_search | error-free span of one slicer's threshold code, and its centre |
 | sequencer | the training states of a lane, with a time-out on each working state |
-| regs | the register block |
+| regs | the clock path codes and the read word |
 
 ## Clocks and reset
 
@@ -26,12 +28,12 @@ clk_core is clk_word divided by 4 in the clock spine, so every rising edge of cl
 
 In the constraints the demux words are input delays about clk_word (495 ps late, 200 ps early), and the register bus and the lane controls are timed against clk_core with 400 ps at each port. rst_n is a false path, because it is asserted asynchronously and released through the synchronizer.
 
-The gearbox captures the demux word on the rising edge of clk_word, interleaves the halves and shifts the byte into a 32-bit history. clk_core samples that history on its next edge, so each core word holds the four bytes completed by the clk_word edge before it. Bit 0 of a core word is the earliest bit. Two paths cross between the clocks:
+The gearbox captures the demux word on the rising edge of clk_word and shifts it into a history of the last four demux words. A toggle flip-flop on clk_core, sampled on clk_word, tells the clk_word domain where each clk_core edge falls, and the history is copied into a holding register (word_hold) at the one clk_word edge before each clk_core edge. clk_core takes that register into its core word, and the halves of each demux word are then interleaved on clk_core by odd_first, which the sequencer sets while it aligns. Each core word therefore holds the four demux words completed by the clk_word edge before its clk_core edge, with bit 0 the earliest bit, as a core word sampled straight from the history would. Two paths cross between the clocks:
 
-- the history in the clk_word domain into the core word. Its hold check is against the same clk_word edge, so the lag must not let the byte of that edge into the core word. The flow repairs it with delay at the word flops' inputs, for the largest lag (about 380 hold buffers a lane). Its setup has a clk_word period less the lag.
-- odd_first from the sequencer into the interleave of the gearbox, a path of one clk_word period less the lag.
+- the toggle from clk_core into clk_word. The clk_word edge that clk_core divides must take its old value and the next one its new value, so the lag at the lane's pins may run from about minus the toggle's clock-to-output delay to a clk_word period less it, less any difference of the lane's own trees.
+- the holding register into the core word. It changes 500 ps before a clk_core edge and 1,500 ps after it, so a lag anywhere in the window above leaves it stable. The constraints say so with a multicycle hold of three clk_word periods on that path; its setup is the default one, 500 ps plus the lag.
 
-The demux word is {qe3..qe0, qo3..qo0}, and which half holds the earlier bit of each pair depends on the phase of clk_word. The gearbox therefore takes the odd_first input, which the sequencer sets while it aligns.
+The demux word is {qe3..qe0, qo3..qo0}, and which half holds the earlier bit of each pair depends on the phase of clk_word, hence odd_first. Since the interleave comes after the core word register, odd_first stays on clk_core. An earlier gearbox sampled the history straight on clk_core, whose hold against the same clk_word edge allowed a lag of only about 35 ps at ff and needed hundreds of hold buffers a lane for the budget's 80 ps, and which took odd_first into the clk_word domain with one clk_word period less the lag.
 
 rst_n is asynchronous. It is asserted at once and released through two flip-flops on clk_core. Flip-flops that are always loaded before they are read carry no reset (section Flip-flops without reset).
 
@@ -133,7 +135,9 @@ Once locked, the checker's reference runs free. A word that slips after training
 
 ## Registers
 
-The bus runs on clk_core. A write takes effect on the rising edge where reg_write is high. reg_read_data is registered from reg_address on every rising edge and reading has no side effect. Unused addresses read 0. Each lane forms its own word of the four lane registers from the low two address bits, and regs only picks the lane's word, so that 32 wires a lane run to regs rather than every code and flag.
+The bus runs on clk_core. A write takes effect on the rising edge where reg_write is high. reg_read_data is registered from reg_address on every rising edge and reading has no side effect. Unused addresses read 0.
+
+The bus itself reaches every lane, and each lane (lane_unit) keeps its own copy of the shared settings (module settings), written by the same writes, and decodes its own lane registers against its lane number, which the top ties on its lane_id pins. Only the clock codes live in regs. Reads return along two chains, lanes 0 to 7 and lanes 8 to 15: each lane ORs its answer into the word from the lane before and passes it on, and regs registers the OR of the two chains' last words. The selected lane answers its own register, every lane puts its own bit into LANE_ENABLE and LANE_SUMMARY, and lane 0 answers the shared settings, whose copies are equal in every lane. So no setting, code or flag crosses the die: only the 42 wires of the bus and the chains' short hops from lane to lane do, which is what makes the hardened lane placeable 16 times with little wire between them (section Physical design). The register map and the cycle of every read and write are those of a single register block.
 
 | Address | Register | Bits | Field | Reset | Access |
 |---|---|---|---|---|---|
