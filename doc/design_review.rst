@@ -250,25 +250,30 @@ column.
      - serious
      - clk_core is a generated clock of clk_word in the flow's constraints, with the lag budget
        (5 to 80 ps) as its source latency, and the demux words are input delays within a window of
-       5 ps before to 200 ps after each clk_word edge. The lane is hardened with the lag widened to
-       0 to 100 ps, and the top checks that allowance at every lane's pins. Bench ``clock_path``
+       5 ps before to 260 ps after each clk_word edge. The gearbox hands its word to clk_core
+       through a register loaded on the clk_word edge before each clk_core edge, so the lane works
+       for lags of about minus a flip-flop's delay to most of a clk_word period; it is hardened for
+       -70 to 210 ps, and the top checks that window at every lane's pins. Bench ``clock_path``
        holds the spine's lag and bench ``decision_loop`` the demux window to the same budgets.
      - Bench ``flow`` (rows ``flow_setup_slack``, ``flow_hold_slack`` and ``flow_lane_clocks`` at
        the slow and fast corners). Bench ``clock_path`` (rows ``word_lag_early`` and
        ``word_lag_late``) and bench ``decision_loop`` (rows ``word_setup`` and ``word_hold``) at
-       every corner. The planted fault ``fault_layout`` repairs the lane at the slow corner alone
-       and must fail ``flow_hold_slack``. The first whole run of the flow misses
-       ``flow_setup_slack`` and ``flow_lane_clocks``, because the top's clock trees outlast the hold
-       budget and widen the lag at the lanes' pins. Both stand in ``signoff/pending`` with their
-       figures (doc/notes/logic.md).
+       every corner. Unit tests ``gearbox.lag_*``: a second gearbox whose clk_core lags by 0 to
+       0.95 clk_word periods must give the same words (the old gearbox gave 0 of 16 at every lag).
+       The planted fault ``fault_layout`` repairs the lane at the slow corner alone and must fail
+       ``flow_hold_slack``. The first whole run of the flow missed ``flow_setup_slack`` and
+       ``flow_lane_clocks``; the second attempt (doc/notes/logic.md) is the design described
+       here.
    * - DR25
      - The 16-lane logic is about 39,000 cells flat after synthesis at the slow corner, so the
        stock flow would take 45 to 75 minutes on 8 cores, twice with the layout fault.
      - serious
-     - babrx_lane is hardened once and placed 16 times beside the register block.
-     - Bench ``flow`` prints its wall time (``flow_minutes``), which the README records with the CI
-       run. The whole flow takes far longer than 15 minutes, most of it in detailed routing of the
-       top (README, CI time).
+     - The lane (lane_unit) is hardened once and placed 16 times. Each lane keeps its own copy of
+       the settings and its own registers and returns reads along a chain of four lanes, so only
+       the register bus, the clocks and the chains' short hops cross the top.
+     - Bench ``flow`` prints its wall time (``flow_minutes``, and ``lane_flow_minutes`` for the
+       lane), which the README records with the CI run. The flow still takes about twice the 15
+       minutes planned, most of it in detailed routing of the lane and the top (README, CI time).
    * - DR26
      - CHECK's time-out of 8 ticks is shorter than the longest check window that the registers
        allow, so any check_cycles over about 480 fails every lane. ALIGN can take a lock from words

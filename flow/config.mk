@@ -35,6 +35,11 @@ export GPL_ROUTABILITY_DRIVEN = 0
 # Each lane drives its own pins of the top and is driven by them, so the ports need no buffers.
 export DONT_BUFFER_PORTS = 1
 
+# CLOCK TREES
+# The trees run up to 170 um from the clock pins to the lanes' pins, so they are buffered at most
+# every 40 um; unbuffered, their wires alone took over 100 ps to the far lanes.
+export CTS_BUF_DISTANCE = 40
+
 # TIMING REPAIR
 export HOLD_SLACK_MARGIN = 10
 export SETUP_SLACK_MARGIN = 0

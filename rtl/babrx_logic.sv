@@ -34,13 +34,14 @@ module babrx_logic (
         else        {core_rst_n, core_reset_meta} <= {core_reset_meta, 1'b1};
 
     // REGISTERS
-    // The register bus reaches every lane, and each row of eight lanes returns its read word along
-    // a chain from lane to lane: lanes 0 to 7 and lanes 8 to 15.
+    // The register bus reaches every lane, and the lanes return their read words along four
+    // chains of four lanes each, from lanes 0, 4, 8 and 12, so that a read crosses no more than
+    // four lanes within its cycle.
     regs regs (
         .clk(clk_core), .rst_n(core_rst_n),
         .address(reg_address), .write(reg_write), .write_data(reg_write_data),
         .read_data(reg_read_data), .delay_code, .skew_code,
-        .chain({read_chain[15], read_chain[7]})
+        .chain({read_chain[15], read_chain[11], read_chain[7], read_chain[3]})
     );
 
     // LANES
@@ -48,8 +49,8 @@ module babrx_logic (
         localparam logic [3:0] LANE_ID = lane;
         logic [31:0] read_in;
 
-        // Lanes 0 and 8 head their rows' chains.
-        if (lane % 8 == 0) begin : head
+        // Lanes 0, 4, 8 and 12 head the chains.
+        if (lane % 4 == 0) begin : head
             assign read_in = '0;
         end else begin : link
             assign read_in = read_chain[lane - 1];

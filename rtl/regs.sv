@@ -1,5 +1,5 @@
 // Register block of the receive logic on clk_core: the clock path codes, and the read word that
-// the lanes' two read chains return. The lanes keep their own settings and registers.
+// the lanes' four read chains return. The lanes keep their own settings and registers.
 module regs (
     input  logic              clk,
     input  logic              rst_n,
@@ -11,7 +11,7 @@ module regs (
     output logic [31:0]       read_data,
     output logic [6:0]        delay_code,
     output logic [3:0]        skew_code,
-    input  logic [1:0][31:0]  chain         // the last word of each row of lanes
+    input  logic [3:0][31:0]  chain         // the last word of each chain of lanes
 );
     localparam logic [7:0] CLOCK_CODES = 8'h02;
 
@@ -28,5 +28,5 @@ module regs (
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n)                        read_data <= '0;
         else if (address == CLOCK_CODES)   read_data <= {20'b0, skew_code, 1'b0, delay_code};
-        else                               read_data <= chain[0] | chain[1];
+        else                               read_data <= chain[0] | chain[1] | chain[2] | chain[3];
 endmodule

@@ -15,7 +15,9 @@ export FAST_LIB_FILES = $(BC_NLDM_LIB_FILES)
 export CORE_UTILIZATION = 30
 export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN = 1
-export PLACE_DENSITY = 0.6
+# Cells spread over most of the core rather than packed, which leaves the detailed router less
+# to repair.
+export PLACE_DENSITY = 0.45
 export IO_CONSTRAINTS = $(BABRX_FLOW_DIR)/lane_unit/pins.tcl
 export PDN_TCL = $(PLATFORM_DIR)/openRoad/pdn/BLOCK_grid_strategy.tcl
 # M6 and above are left to the top, for its supply grid and for wires over the lanes.

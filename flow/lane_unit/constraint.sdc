@@ -9,8 +9,8 @@ set_clock_latency -source -max $lane_lag_max [get_clocks clk_core]
 set_clock_uncertainty 5 [all_clocks]
 
 # DEMUX WORD
-set_input_delay -clock clk_word -max [expr {$word_period - $word_setup_budget}] [get_ports data*]
-set_input_delay -clock clk_word -min $word_hold_budget [get_ports data*]
+set_input_delay -clock clk_word -max [expr {$word_period - $word_setup_budget - $lane_word_tree_min}] [get_ports data*]
+set_input_delay -clock clk_word -min [expr {$word_hold_budget - $lane_word_tree_max}] [get_ports data*]
 
 # WORD TO clk_core
 # The gearbox loads word_hold only at the clk_word edge before each clk_core edge, so the next
@@ -24,16 +24,32 @@ if {[llength $word_hold] != 32 || [llength $demux_words] != 32} {
 set_multicycle_path -hold -start 3 -from $word_hold -to $demux_words
 
 # REGISTER BUS, READ CHAIN AND LANE CONTROLS
-# The bus comes from the bus master on clk_core, the read chain from the lane before, and the
-# lane number from tie cells; the lane's controls and its chain word leave on clk_core.
-set core_inputs [list]
+# A read crosses up to four lanes within one clk_core cycle: the bus reaches the lanes from its
+# pins, the addressed lane answers, and each later lane of the chain passes the word on to regs.
+# The lane is therefore given read_answer_budget from the bus to its chain output and
+# read_hop_budget from its chain input to its chain output, and the top times the whole chain.
+# The lane number comes from tie cells, and the lane's controls leave on clk_core.
+# The bus, the chain and the controls are timed against lane_bus, a clock without pins that
+# stands for clk_core at the lane's own pins, the clock that the top's timing refers them to. The
+# lag's spread, which only sets clk_core against clk_word, then stays out of the paths from pin to
+# pin, and adds only to those that start or end at a register.
+set read_answer_budget 450
+set read_hop_budget 230
+set read_out_delay 500
+set core_period [expr {4 * $word_period}]
+create_clock -name lane_bus -period $core_period
+set_clock_uncertainty 5 [get_clocks lane_bus]
+set bus_inputs [list]
 foreach port [all_inputs] {
-    if {[lsearch -exact {clk_word clk_core} [get_name $port]] < 0 && ![string match data* [get_name $port]]} {
-        lappend core_inputs $port
+    set name [get_name $port]
+    if {[lsearch -exact {clk_word clk_core} $name] < 0 && ![string match data* $name] && ![string match read_in* $name]} {
+        lappend bus_inputs $port
     }
 }
-set_input_delay -clock clk_core 400 $core_inputs
-set_output_delay -clock clk_core 400 [all_outputs]
+set_input_delay -clock lane_bus [expr {$core_period - $read_out_delay - $read_answer_budget}] $bus_inputs
+set_input_delay -clock lane_bus [expr {$core_period - $read_out_delay - $read_hop_budget}] [get_ports read_in*]
+set_output_delay -clock lane_bus 400 [all_outputs]
+set_output_delay -clock lane_bus $read_out_delay [get_ports read_out*]
 set_driving_cell -lib_cell BUFx4_ASAP7_75t_R -pin Y [all_inputs]
 set_load 2 [all_outputs]
 

@@ -63,7 +63,7 @@ The figures below are from the last run of `.ci/run` on a clean clone of the com
 | Trace loss and far-end crosstalk at 8 GHz | 8.184 dB and -25.81 dB | 8.0 to 8.3, -26.0 to -25.5 | schematic, channel, tt, CI |
 | Clock edge to SR latch output at 20 mV | 39.0 ps at ss_cold (38.0 ps at ss_hot) | 60 ps (stretch 50 ps) | schematic, slicer, CI |
 | 1 UI loop slack and 2 UI capture slack | 13.87 and 34.35 ps | 0 or more | schematic, decision_loop, ss_hot, CI |
-| Demux outputs stable before and after clk_word rises | 47.5 ps (ss_hot) and 321.3 ps (ff_cold), 42.5 and 121.3 ps over the word budgets of 5 and 200 ps | 0 or more over the budgets | schematic, decision_loop, CI (raw window) and `signoff sim` at every corner outside CI (margins, doc/backend.md) |
+| Demux outputs stable before and after clk_word rises | 47.5 ps (ss_hot) and 321.3 ps (ff_cold), 42.5 and 61.3 ps over the word budgets of 5 and 260 ps | 0 or more over the budgets | schematic, decision_loop, CI (raw window) and `signoff sim` at every corner outside CI (margins, doc/backend.md) |
 | clk_core lag after clk_word at the logic's pins | 11.6 ps (ff_cold) to 28.1 ps (ss_hot), 38.2 ps at ss_hot with doubled wire | 5 to 80 ps (budget) | schematic, clock_path, `signoff sim` at every corner outside CI (doc/clock.md) |
 | Logic flow: setup and hold slack, worse of lane and top at the slow and fast corners, 5 % derate | -0.0607 ns (top, slow, demux input) and 0.0231 ns (top, fast) | 0 or more | OpenROAD, routed, `signoff sim` of bench flow outside CI (doc/logic.md) |
 | Logic flow: detailed-routing violations and derate applied | 0 and 5.000 % | 0, 5 % or more | OpenROAD, routed, `signoff sim` of bench flow outside CI |

@@ -51,14 +51,14 @@ Two rules apply to the phase of clk_word at the demux pins:
 - No clk_word edge may fall within about 5 ps of either half's sampling instant, to avoid a word boundary that moves between periods.
 - q0 of the even half is the earliest of the eight bits when clk_word falls between phi_odd's rising edge and phi_even's rising edge. Outside that window the odd half leads, and the logic would have to swap the halves.
 
-The logic and the lane testbench read q3..q0 at the rising edge of clk_word. The flow's constraints give the logic the word as stable from word_setup_budget (5 ps) before to word_hold_budget (200 ps) after each rising edge of clk_word at its pins. The testbench holds the demux to the same budgets, which it reads from flow/word_budget.tcl at every run. At the testbench phase the outputs are stable from at least 47.5 ps before that edge (ss_hot) to at least 321.3 ps after it (ff_cold), which leaves 42.5 ps over the setup budget and 121.3 ps over the hold budget (rows word_setup and word_hold, figures at every corner under Results). The runs with `--at wire_scale=2` (schematic) give these windows.
+The logic and the lane testbench read q3..q0 at the rising edge of clk_word. The flow's constraints give the logic the word as stable from word_setup_budget (5 ps) before to word_hold_budget (260 ps) after each rising edge of clk_word at its pins. The testbench holds the demux to the same budgets, which it reads from flow/word_budget.tcl at every run. At the testbench phase the outputs are stable from at least 47.5 ps before that edge (ss_hot) to at least 321.3 ps after it (ff_cold), which leaves 42.5 ps over the setup budget and 61.3 ps over the hold budget (rows word_setup and word_hold, figures at every corner under Results). The hold budget was 200 ps until the logic's flow showed that the logic's own clock tree takes more than that from its clk_word pin to its word flip-flops (doc/notes/logic.md); the demux's window left room to promise 260 ps. The runs with `--at wire_scale=2` (schematic) give these windows.
 
 | Figure, doubled wire | ss_hot | ff_cold |
 |---|---|---|
 | word_stable_before_ps | 9.42 | 89.58 |
 | word_stable_after_ps | 389.07 | 330.51 |
 | word_setup_ps | 4.42 | 84.58 |
-| word_hold_ps | 189.07 | 130.51 |
+| word_hold_ps | 129.07 | 70.51 |
 
 The demux's clk_word pin and the logic's clock input are one net, driven by clk_word's buffer in the spine, so the window at the demux pins is the window at the logic's pins, apart from the wire between them, which the spine holds as one lumped 2 fF. decision_loop_clocked.sp cannot give that net the spine's own edge, though. It drives clk_word from a 10 ps ramp behind 200 ohm with two demuxes on it, and its falling edge lies 42 to 45 ps after phi_even's (38 ps at ss_hot with doubled wire). The spine drives the samplers of all 32 demuxes and the logic's input from a 4-fin inverter. In the clock_path runs at the same corners (schematic, Clock path, section Word and core clocks), its clk_word falls 27 to 53 ps after phi_even at lane 0, with 20 to 80 % edges of 30 to 68 ps. With doubled wire at ss_hot it falls 71 ps after phi_even, with a 62 ps fall. The window above therefore holds for the deck's clk_word, not for the spine's. At ss_hot with doubled wire the spine's clk_word crosses half supply only 17 ps before the even half samples it (evaluation phase 88.5 ps), so the sampler meets an edge that has not finished, which the 5 ps rule above is meant to avoid. The lane testbench runs lane 0 on the spine's clk_word, but with only that lane's two demuxes on the net.
 
@@ -110,7 +110,7 @@ Every figure is from bench decision_loop (schematic) at the corner named, runs `
 | word_stable_before_ps | 83.0 | 47.5 | 56.6 | 99.0 | 103.8 |
 | word_stable_after_ps | 337.1 | 364.0 | 357.7 | 324.6 | 321.3 |
 | word_setup_ps | 78.0 | 42.5 | 51.6 | 94.0 | 98.8 |
-| word_hold_ps | 137.1 | 164.0 | 157.7 | 124.6 | 121.3 |
+| word_hold_ps | 77.1 | 104.0 | 97.7 | 64.6 | 61.3 |
 | bench_errors | 0 | 0 | 0 | 0 | 0 |
 
 The loop meets its slack at every corner but not the planned split of 12 ps select and 23 ps latch at the slow corners. The hop is 49 ps at ss_hot against 35 ps planned, and most of the excess is the select, whose output node carries the diffusion of all four drivers.

@@ -23,10 +23,10 @@ clk_core is clk_word divided by 4 in the clock spine, so every rising edge of cl
 | Budget | Value | Held on the analog side by |
 |---|---|---|
 | demux word stable before a rising clk_word edge at the logic's pins | 5 ps | bench decision_loop, row word_setup |
-| demux word stable after that edge | 200 ps | bench decision_loop, row word_hold |
+| demux word stable after that edge | 260 ps | bench decision_loop, row word_hold |
 | clk_core's rising edge after the clk_word edge that it divides | 5 to 80 ps | bench clock_path, rows word_lag_early and word_lag_late |
 
-In the constraints the demux words are input delays about clk_word (495 ps late, 200 ps early), and the register bus and the lane controls are timed against clk_core with 400 ps at each port. rst_n is a false path, because it is asserted asynchronously and released through the synchronizer.
+In the constraints the demux words are input delays about clk_word (495 ps late, 260 ps early), and the register bus and the lane controls are timed against clk_core with 400 ps at each port. rst_n is a false path, because it is asserted asynchronously and released through the synchronizer.
 
 The gearbox captures the demux word on the rising edge of clk_word and shifts it into a history of the last four demux words. A toggle flip-flop on clk_core, sampled on clk_word, tells the clk_word domain where each clk_core edge falls, and the history is copied into a holding register (word_hold) at the one clk_word edge before each clk_core edge. clk_core takes that register into its core word, and the halves of each demux word are then interleaved on clk_core by odd_first, which the sequencer sets while it aligns. Each core word therefore holds the four demux words completed by the clk_word edge before its clk_core edge, with bit 0 the earliest bit, as a core word sampled straight from the history would. Two paths cross between the clocks:
 
@@ -193,20 +193,22 @@ Every working state ends within its time-out plus one tick, and CHECK also takes
 
 ## Size
 
-A quick synthesis (`make logic-cells`, Yosys onto the kit's RVT cells at TT, no timing) gives the counts of the top, and the same synthesis with each module as its top gives the rest.
+A quick synthesis (`make logic-cells`, Yosys onto the kit's RVT cells at TT, no timing) gives the counts of the top, and the same synthesis with each module as its top gives the rest. Flat, the top merges the lanes' equal copies of the settings and of the tick counter into one, which the flow, placing a hardened lane 16 times, does not.
 
 | Part | Cells | Flip-flops | Of which with reset |
 |---|---|---|---|
-| babrx_logic, 16 lanes | 33,428 | 4,900 | 1,844 |
-| babrx_lane, one lane | 2,090 | 296 | 105 |
+| babrx_logic, 16 lanes, flat | 36,192 | 5,438 | 1,950 |
+| lane_unit, one lane as the flow hardens it | 2,881 | 428 | 210 |
+| of which settings | 540 | 97 | 97 |
+| of which babrx_lane | 2,299 | 324 | 106 |
 | of which prbs_check | 524 | 58 | 18 |
 | of which threshold_search | 496 | 40 | 4 |
 | of which sequencer | 390 | 44 | 25 |
 | of which offset_cal | 176 | 28 | 4 |
-| of which gearbox | 89 | 72 | 0 |
-| regs | 1,263 | 156 | 156 |
+| of which gearbox | 233 | 100 | 1 |
+| regs | 189 | 43 | 43 |
 
-The rest of a lane (about 420 cells) is its code registers with their write selects and its register read word. 40 of the gearbox flip-flops run at 2 GHz. The synchronized reset reaches 1,842 flip-flops, and the other two are the synchronizer's own.
+The rest of babrx_lane (about 480 cells) is its code registers with their write selects and its register read word, and the rest of lane_unit (about 40 cells) its lane enable, tick counter, register decode and the OR into the read chain. 67 of the gearbox flip-flops run at 2 GHz. The settings keep their reset values, so in the flow each of the 16 lanes carries 210 flip-flops with reset, 97 of them its settings.
 
 ## Physical design
 

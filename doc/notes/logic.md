@@ -22,3 +22,13 @@
 - OpenROAD timing script of the flow: openroad crashed (signal 11) when a path end from one find_timing_paths was read after the next search, because each search frees the paths of the one before. flow/report.tcl now reads every figure of a path right after its own search.
 - OpenROAD timing script, derate read back: on the worst hold path of the lane, a 0.05 ps wire from the launching register's output, the ratio gave 4.986 % for a 5 % derate, and from the path's clock latency it gave 4.805 %, because the source latency of clk_core carries no derate. The derate is now read on register-to-register paths of 20 ps or more from the register's output, which gives 5.000 % at both corners.
 - Whole CI run with the flow: sign-off gives each testbench OMP_NUM_THREADS=1, which nproc obeys, so the flow ran on one thread and detailed routing of the lane alone took over 5 minutes in its first iteration. The run was stopped. flow/run.sh now takes `nproc --all` unless FLOW_CORES is set, and bench flow alone then took 46.7 minutes on 8 threads.
+- OpenROAD flow, attempt 2 of flow_setup_slack and flow_lane_clocks, and the flow's time (DR25). The top's detailed routing had taken 27 of the flow's 47 minutes, most of it for the settings that regs sent to all 16 lanes and the 512 wires of the lanes' read words. Each lane (now lane_unit, the hardened block) keeps its own copy of the settings, written by the same bus writes, decodes its own registers against a lane number tied at the top, and passes the read word along a chain of lanes; regs keeps only the clock codes. The gearbox now copies its history into word_hold on the clk_word edge before each clk_core edge, found by a toggle from clk_core sampled on clk_word, and clk_core takes word_hold, which is stable from 500 ps before its edge to 1,500 ps after; the halves are interleaved after that register, on clk_core. The lane is hardened for a lag of -70 to 210 ps. The demux window's hold budget became 260 ps (decision_loop gives 61.3 ps over it at ff_cold), and the lane is hardened for the word's window moved 120 to 220 ps earlier, the span of the top's clk_word tree, so that it delays the word inside itself. The top is sized from the lane (two rows of eight lanes 2 um apart, 14 um between the rows), its clocks enter at the middle of the bottom edge, and its ports carry no buffers. The figures of this attempt are in doc/logic.md, section Physical design.
+- Unit testbench, gearbox at a clk_core lag: the testbench's clk rose with a falling edge of clk_word, half a clk_word period before the rising edge that its comment promised, so every case had run with clk_core leading clk_word by 250 ps. clk now rises with clk_word, and the other cases still pass. On the old gearbox, a second gearbox clocked through a delay of 0 to 0.95 clk_word periods gave 0 of 16 words equal to the first at every lag; the new one gives 16 of 16 at each.
+- Lane flow, first gearbox with the toggle sampled on the falling edge of clk_word: setup -105.7 ps from core_toggle to the sampling flip-flop at a lag of 150 ps, slow corner, because the lane's clk_core tree reaches its flip-flops about 100 ps after its clk_word tree. Sampled on the rising edge, the same difference moves the window later, and the path met at 250 ps. In the same run, odd_first from clk_core into the interleave before word_hold missed setup by 89 ps at that lag, so the interleave moved after the core word register.
+- Lane constraints: the multicycle hold from word_hold to the core word first matched word_hold itself as an end (64 flip-flops for 32), because the core word was called word. It is now demux_words, and the constraint fails unless it finds 32 of each.
+- Icarus 13: a genvar inside a conditional index of the read chain (lane == 0 ? 0 : lane - 1) is not a constant expression there. The chain's head is now a generate branch.
+- Top flow, PDN: the platform's grid for blocks puts rings of 1.66 um between core and die (PDN-0351 with 1 um). The core is now 2 um in from the die and the lanes 3 um.
+- Top flow with every lane on one row's chain of eight: setup -583 ps into regs' read word at the clock tree stage, because a read crossed eight lanes in one clk_core cycle. Four chains of four, and budgets for the lane's answer and its hop from chain input to output.
+- Lane flow, read chain: -372 ps from read_in to read_out, because the bus pins were timed against clk_core, whose source latency spans the lag window (-50 to 250 ps), so a path from pin to pin lost 300 ps to a spread that only sets clk_core against clk_word. -source_latency_included removed it in a timing of the routed lane, but the flow writes its SDC again after every stage without that option, and the next run missed by -338 ps. The bus pins are now timed against lane_bus, a clock without pins.
+- Top flow, clock trees: the clock tree synthesis put the 16 lanes of clk_word on two leaf nets of 107 um each, 8 lanes a net (its stop rule of 15 sinks), and no clustering option changed it (macro and sink clustering of 2, a cap derate of 0.15). The first timing after the tree saw 122 ps of wire to a lane's clock pin at the fast corner, and the hold repair on the demux inputs stopped with "Max buffer count reached" after 164 and 176 buffers, because the top has few instances. After global routing the tree gave 203 ps to a lane's pin at the slow corner, and with the lane's own 89 ps of hold the demux word missed hold by 34 ps at the slow corner under a budget of 260 ps. The lane is now hardened for the word's window moved earlier by the top's tree (word_budget.tcl, lane_word_tree_min and lane_word_tree_max), and the top's repair then found no violation at either stage.
+- Lane flow, ABC_AREA = 1 with 35 % utilization, a try to shorten the lane's detailed routing: synthesis gave 3,446 cells where the speed script gave 3,181, so the run was stopped and the setting left out.
