@@ -33,8 +33,8 @@ set_multicycle_path -hold -start 3 -from $word_hold -to $demux_words
 # stands for clk_core at the lane's own pins, the clock that the top's timing refers them to. The
 # lag's spread, which only sets clk_core against clk_word, then stays out of the paths from pin to
 # pin, and adds only to those that start or end at a register.
-set read_answer_budget 450
-set read_hop_budget 230
+set read_answer_budget 560
+set read_hop_budget 240
 set read_out_delay 500
 set core_period [expr {4 * $word_period}]
 create_clock -name lane_bus -period $core_period

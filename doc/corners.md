@@ -80,7 +80,7 @@ Both rows are met everywhere, and the latch delay is longest at the locked ss_co
 
 ## Decision loop
 
-Rows decision_capture_slack, decision_loop_slack, word_setup and word_hold, each at least 0 ps. These runs were made before word_setup_ps and word_hold_ps became margins over the word budgets, so the two columns hold the raw window (now word_stable_before_ps and word_stable_after_ps), from which the budgets of 5 and 200 ps come off.
+Rows decision_capture_slack, decision_loop_slack, word_setup and word_hold, each at least 0 ps. These runs were made before word_setup_ps and word_hold_ps became margins over the word budgets, so the two columns hold the raw window (now word_stable_before_ps and word_stable_after_ps), from which the budgets (5 and 200 ps then, 5 and 260 ps now) come off.
 
 | Run | capture_slack_ps | loop_slack_ps | word_setup_ps | word_hold_ps | bench_errors |
 |---|---|---|---|---|---|
@@ -239,7 +239,7 @@ Every row of bench clock_path is met at the ten crossings, and both failures abo
 
 Model (model figures on block simulations of the schematic): every row is met at the ten crossings, and lane5_cal_fail is 1 in every run. The eye is 62.89 mV at ss_hot_r_low, the least, and 76.48 mV at ff_cold_rc_high, the most. Training takes at most 5.70 us (ff_hot_rc_high and ff_cold_rc_high).
 
-Decision loop (schematic), rows decision_loop_slack, decision_capture_slack, word_setup and word_hold, all met with 0 bench errors. As above, the word columns hold the raw window of these runs, from which the budgets of 5 and 200 ps come off:
+Decision loop (schematic), rows decision_loop_slack, decision_capture_slack, word_setup and word_hold, all met with 0 bench errors. As above, the word columns hold the raw window of these runs, from which the budgets (5 and 200 ps then, 5 and 260 ps now) come off:
 
 | Run | loop_slack_ps | capture_slack_ps | word_setup_ps | word_hold_ps |
 |---|---|---|---|---|

@@ -66,7 +66,7 @@ A flip-flop carries the asynchronous reset only if its value can be used or seen
 
 | Module | Flip-flops without reset | Loaded |
 |---|---|---|
-| gearbox | captured byte, history, core word (72) | by the data on every clock edge |
+| gearbox | captured byte, history, word_hold, core word (96), the toggle's sampling flip-flops and load (3) | the data on every clk_word edge, word_hold and the core word once a clk_core cycle, the toggle's samplers on every clk_word edge; the core toggle keeps its reset |
 | prbs_gen | reference word (32) | by a reseed, which the checker makes on every cycle until it is seeded |
 | prbs_check | clean-word count (2), popcount register (6) | the count while the checker is disabled, the popcount on every cycle (0 while unlocked) |
 | offset_cal | vote count, ones, sign, magnitude, trial bit, first decision (24) | by the start of each slicer |
@@ -212,34 +212,34 @@ The rest of babrx_lane (about 480 cells) is its code registers with their write 
 
 ## Physical design
 
-The logic goes through the kit's stock OpenROAD flow (platform asap7) by one script, flow/run.sh, which is bench flow in sign-off and `make flow` outside it. babrx_lane is hardened once from flow/babrx_lane/config.mk and placed 16 times in the top, babrx_logic, whose own cells are regs, the reset synchronizer, the tick counter and the port buffers.
+The logic goes through the kit's stock OpenROAD flow (platform asap7) by one script, flow/run.sh, which is bench flow in sign-off and `make flow` outside it. lane_unit is hardened once from flow/lane_unit/config.mk and placed 16 times in the top, babrx_logic, whose own cells are regs, the reset synchronizer and the OR of the four read chains. The lanes keep their settings and registers (section Registers), so the top's wires are the register bus, the two clocks, the reset, the chains' hops between neighbouring lanes and each lane's pins to the die edge beside it.
 
 | Step | Lane | Top |
 |---|---|---|
 | Synthesis | slow corner, from the lane's RTL | slow corner, babrx_logic.sv and regs.sv, the lane from its Liberty abstract |
-| Floorplan | 30 % utilization, square, M2 to M5 | 330 x 140 um, two rows of eight lanes 14 um in from the long edges, regs between them |
-| Pins | demux word, clocks, reset and lane controls on the bottom edge, settings and the read word on the top edge | each lane's word and controls on the die edge beside it, everything else on the left edge |
+| Floorplan | 30 % utilization, square (39.2 um), placement density 0.45, M2 to M5 | sized from the lane: two rows of eight lanes 2 um apart and 3 um in from the die edge, 14 um between the rows for regs, the clock trees and the bus (335 x 99 um) |
+| Pins | demux word and lane controls on the bottom edge; clocks, reset, bus, lane number and state on the top edge; read chain in on the left and out on the right at the same heights | each lane's word, controls and state on the die edge beside it, the clocks at the middle of the bottom edge, everything else on the left edge; no port buffers |
+| Clock trees | the flow's | the flow's, buffered at most every 40 um |
 | Repair | slow and fast corners, hold margin 10 ps | the same |
-| Constraints | flow/babrx_lane/constraint.sdc, lag widened to 0 to 100 ps | flow/constraint.sdc, the budgets as stated above |
+| Constraints | flow/lane_unit/constraint.sdc: lag widened to -70 to 210 ps, the demux window moved earlier by the top's tree (120 to 220 ps), bus and chain against lane_bus, a clock without pins that stands for clk_core at the lane's pins, with 560 ps from the bus and 240 ps from the chain's input to its output | flow/constraint.sdc, the budgets as stated above |
 
-The lane is timed on its own, so its constraints widen the lag from the budget's 5 to 80 ps to 0 to 100 ps. The top's trees then add their own difference between clk_word and clk_core at each lane's pins, and the timing of the top checks at both corners that the budget plus that difference stays inside the lane's window (figure lane_clock_margin_ns, row flow_lane_clocks).
+The lane is timed on its own, so its constraints widen what the top may give it. The lag widens from the budget's 5 to 80 ps to -70 to 210 ps, and the top's timing checks at both corners that the budget plus the difference of the top's two trees at each lane's pins stays inside that window (figure lane_clock_margin_ns, row flow_lane_clocks). The demux word's window is moved earlier at the lane's pins by the span that the top's clk_word tree may take (lane_word_tree_min and lane_word_tree_max in flow/word_budget.tcl), so the lane delays the word inside itself past its own tree, and the top's timing checks the whole path from the logic's pins. A read crosses at most four lanes within its clk_core cycle, and each lane is given a share of the cycle for its answer and for its hop; the top times the whole chain.
 
 Each routed part is timed by flow/report.tcl at the slow and the fast corner, one corner a session, with the parasitics that the flow extracted and the same 5 % derate. The derate is read back from the timing itself: the worst register-to-register paths are timed again with the derate taken off, and the figure is what their delays gained or lost. Detailed-routing violations are counted from the router's own report of each part. A lane that misses a row is enough to fail it, so the top is then not built and the rows that the lane meets are left without a figure, which fails them too.
 
-The figures below are from the stages of bench flow run outside CI on the committed design (8 cores, nothing else running, the lane by flow/run.sh and the top by the same make command after a mend of the top's pin script), with the timing read by the committed flow/report.tcl. A later `signoff sim signoff/babrx.toml flow` of the committed tree printed the same figures, in 46.7 minutes (9.3 for the lane). They are OpenROAD figures on the routed layout with the flow's own extraction.
+The figures below are from `signoff sim signoff/babrx.toml flow` of the design as committed with these constraints (8 cores, nothing else running), which took 30.4 minutes, 12.5 of them for the lane. They are OpenROAD figures on the routed layout with the flow's own extraction.
 
 | Figure | Lane, slow | Lane, fast | Top, slow | Top, fast |
 |---|---|---|---|---|
-| setup_slack_ns | 0.0263 | 0.0164 | -0.0607 | 0.0148 |
-| hold_slack_ns | 0.0603 | 0.0256 | 0.0564 | 0.0231 |
+| setup_slack_ns | 0.0115 | 0.0942 | 0.0039 | 0.0399 |
+| hold_slack_ns | 0.0406 | 0.0018 | 0.0580 | 0.0239 |
 | derate_late_pct, derate_early_pct | 5.000, 5.000 | 5.000, 5.000 | 5.000, 5.000 | 5.000, 5.000 |
-| lane_clock_margin_ns | | | -0.0755 | -0.0441 |
+| lane_clock_margin_ns | | | 0.0536 | 0.0538 |
 | detailed-routing violations | 0 | | 0 | |
-| wall time | 12 minutes | | 38 minutes | |
 
-Rows flow_setup_slack and flow_lane_clocks are missed after this first attempt and stand in signoff/pending (causes in Logic design notes). The top's worst setup path is a demux input of lane 1, which carries ten hold buffers, and the lane clock margin is that of the latest clk_core against the earliest clk_word at a lane's pins. Rows flow_hold_slack, flow_violations and flow_derate are met.
+Every flow row is met. The top's worst setup path is a read, from reg_address through lane 0's answer and three hops of its chain into regs' read word, and its worst at the fast corner a demux input of lane 0. The lane's worst setup path is its toggle from clk_core into the clk_word domain at the lag's late end, and its worst hold path a lane control to its pin at the fast corner. Detailed routing takes most of the time: 6.6 minutes of the lane's 12.5 and 13.1 of the top's 17.3 (with its timing), in both cases most of it in the router's first two passes, which for the top run over the whole die although it holds only 2,326 nets. The 15 minutes planned are not reached.
 
-A planted fault (tests/faults/layout_lane_slow_corner_only.patch) leaves the fast corner out of the lane's repair corners. The word flops' hold, which the lag sets, is then repaired at the slow corner alone, and row flow_hold_slack must fail at the fast corner. A run of flow/run.sh on a patched copy gave -0.047 ns from gearbox.history[2] to gearbox.word[2] at the fast corner, and the top was not built.
+A planted fault (tests/faults/layout_lane_slow_corner_only.patch) leaves the fast corner out of the lane's repair corners. The toggle from clk_core into the clk_word domain, whose hold at the early end of the lag window needs repair at the fast corner only, is then left unrepaired, and row flow_hold_slack must fail. A run of the lane's flow on a patched copy (with the read budgets of 450 and 230 ps that came before the present ones) gave -0.0202 ns on that path at the fast corner; the top is not built then.
 
 ## Harness
 
@@ -267,7 +267,7 @@ The parameter file and the codes of the testbench and of `make train` are set on
 | timeout_check | settle_cycles 255 against a CHECK time-out of 2 ticks, with time-outs of 32 ticks in CAL and 8 in PRESET | time-out in CHECK. Its timer stops in the window, so the time-out is provoked in the settle wait ahead of it |
 | reset | rst_n asserted while the lanes search, then a new start | outputs at their reset values during reset, then every lane done without a flag and zero errors |
 
-`make test-logic` (tb/run_tests.sh) adds known-answer tests of the modules in Icarus and tests of the two command lines. The checker must count exactly 3 errors for 3 flipped bits of PRBS7 and PRBS31, and it must not lock on random words, on zeros or on PRBS7 in PRBS31 mode. The gearbox must keep the serial order with either half first, and lose it with the wrong setting. Offset calibration must give known trims for offsets of either sign and flag saturation on either side. The search must find known centres from presets below, inside and above the span and flag an empty span. A whole lane (babrx_lane) gets random data that turns into PRBS7 with the even half first late in ALIGN's first try, at each of 25 offsets (96 to 120 clk_word cycles after ALIGN is entered), and must leave ALIGN with the even half first at every offset. Before the DR26 fix it locked on the odd half first at 8 offsets (105 to 112), where the lock came from old-order words just after the toggle. babrx-train must exit 2 on a missing or garbled parameter file or a bad option, and its training time must be the slower lane's in both orders. Lane 0 trained alone must get the same threshold and trim codes as lane 0 of a two-lane run, because bench lane gives the transistor lane the codes of lane 0 trained alone, and its trims must change with `--no-mismatch`.
+`make test-logic` (tb/run_tests.sh) adds known-answer tests of the modules in Icarus and tests of the two command lines. The checker must count exactly 3 errors for 3 flipped bits of PRBS7 and PRBS31, and it must not lock on random words, on zeros or on PRBS7 in PRBS31 mode. The gearbox must keep the serial order with either half first, and lose it with the wrong setting. A second gearbox, whose clk_core lags the first one's by 0 to 0.95 clk_word periods, must give the same core words as the first at every lag (gearbox.lag_*); the gearbox before word_hold gave 0 of 16 equal words at every one of these lags. Offset calibration must give known trims for offsets of either sign and flag saturation on either side. The search must find known centres from presets below, inside and above the span and flag an empty span. A whole lane (babrx_lane) gets random data that turns into PRBS7 with the even half first late in ALIGN's first try, at each of 25 offsets (96 to 120 clk_word cycles after ALIGN is entered), and must leave ALIGN with the even half first at every offset. Before the DR26 fix it locked on the odd half first at 8 offsets (105 to 112), where the lock came from old-order words just after the toggle. babrx-train must exit 2 on a missing or garbled parameter file or a bad option, and its training time must be the slower lane's in both orders. Lane 0 trained alone must get the same threshold and trim codes as lane 0 of a two-lane run, because bench lane gives the transistor lane the codes of lane 0 trained alone, and its trims must change with `--no-mismatch`.
 
 A planted fault, tests/faults/logic_cal_sign.patch, takes the trim sign from the first vote uninverted. It must make the testbench fail, and signoff checks that it does.
 

@@ -247,7 +247,7 @@ The tables below were written on 2026-12-20 15:48 UTC by `make -j6 wireload2x, t
 
 ### Project rows
 
-The word_setup and word_hold rows below were run before word_setup_ps and word_hold_ps became margins over the word budgets (5 ps before and 200 ps after each clk_word edge), so they hold the raw window. Less the budgets, the doubled-wire figures are 4.42 ps at ss_hot, the least for word_setup, and 121.25 ps at ff_cold with the wire as drawn, the least for word_hold. The rows word_lag_early and word_lag_late did not exist at that run, and doc/clock.md gives the lag with doubled wire.
+The word_setup and word_hold rows below were run before word_setup_ps and word_hold_ps became margins over the word budgets (5 ps before and 200 ps after each clk_word edge then; the hold budget is now 260 ps), so they hold the raw window. Less the present budgets, the doubled-wire figures are 4.42 ps at ss_hot, the least for word_setup, and 61.25 ps at ff_cold with the wire as drawn, the least for word_hold. The rows word_lag_early and word_lag_late did not exist at that run, and doc/clock.md gives the lag with doubled wire.
 
 | Row | Figure | Corner | Held | 1x | 2x | Move | Unit | Limit | Margin 1x | Margin 2x | At 1x | At 2x |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|

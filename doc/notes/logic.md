@@ -32,3 +32,5 @@
 - Lane flow, read chain: -372 ps from read_in to read_out, because the bus pins were timed against clk_core, whose source latency spans the lag window (-50 to 250 ps), so a path from pin to pin lost 300 ps to a spread that only sets clk_core against clk_word. -source_latency_included removed it in a timing of the routed lane, but the flow writes its SDC again after every stage without that option, and the next run missed by -338 ps. The bus pins are now timed against lane_bus, a clock without pins.
 - Top flow, clock trees: the clock tree synthesis put the 16 lanes of clk_word on two leaf nets of 107 um each, 8 lanes a net (its stop rule of 15 sinks), and no clustering option changed it (macro and sink clustering of 2, a cap derate of 0.15). The first timing after the tree saw 122 ps of wire to a lane's clock pin at the fast corner, and the hold repair on the demux inputs stopped with "Max buffer count reached" after 164 and 176 buffers, because the top has few instances. After global routing the tree gave 203 ps to a lane's pin at the slow corner, and with the lane's own 89 ps of hold the demux word missed hold by 34 ps at the slow corner under a budget of 260 ps. The lane is now hardened for the word's window moved earlier by the top's tree (word_budget.tcl, lane_word_tree_min and lane_word_tree_max), and the top's repair then found no violation at either stage.
 - Lane flow, ABC_AREA = 1 with 35 % utilization, a try to shorten the lane's detailed routing: synthesis gave 3,446 cells where the speed script gave 3,181, so the run was stopped and the setting left out.
+- Lane flow, read chain budgets: with 180 ps from chain input to output the hop missed by 21.7 ps at the slow corner (input buffer, two AO221 and the output buffer, 210 ps routed). With 230 ps for the hop and 450 ps from the bus to the chain output, the answer missed by 65.6 ps (510 ps routed, address through the lane's decode and read mux). The budgets are now 560 and 240 ps; the top's timing of the whole chain had 138.5 ps of slack with the lane's arcs of the first of these runs.
+- Lane flow repaired at the slow corner alone (the planted layout fault) with the lag window of -50 to 250 ps: the fast corner's worst hold was -0.5 ps, from core_toggle to the toggle's sampling flip-flop, too close to zero for a fault that must fail. The window is now -70 to 210 ps, where that path needs its hold repaired at the fast corner and still meets setup at the slow one, and the patched lane gave -20.2 ps on the same path at the fast corner (run of the lane's flow on a patched copy, timed with flow/report.tcl).
