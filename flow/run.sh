@@ -20,6 +20,7 @@ export BABRX_FLOW_DIR="$root/flow"
 export BABRX_RTL_DIR="$root/rtl"
 export WORK_HOME="$work/orfs"
 export BABRX_LANE_RESULTS="$WORK_HOME/results/asap7/lane_unit/base"
+lane_config="$BABRX_FLOW_DIR/lane_unit/config.mk"
 top_results="$WORK_HOME/results/asap7/babrx_logic/base"
 # Yosys's abc hangs with TERM unset or dumb, or with a long TMPDIR.
 export TERM=xterm TMPDIR=/tmp
@@ -36,7 +37,7 @@ orfs() {
 # The Liberty of each corner, as the flow's own lists give it.
 libraries() {
     local config="$BABRX_FLOW_DIR/config.mk"
-    [ "$1" = lane ] && config="$BABRX_FLOW_DIR/lane_unit/config.mk"
+    [ "$1" = lane ] && config="$lane_config"
     orfs -s DESIGN_CONFIG="$config" "print-$2" | sed -n "s/^$2: //p"
 }
 
@@ -60,9 +61,9 @@ judge() {
 }
 
 # LANE
-orfs DESIGN_CONFIG="$BABRX_FLOW_DIR/lane_unit/config.mk" > "$work/lane.log" 2>&1 ||
+orfs DESIGN_CONFIG="$lane_config" > "$work/lane.log" 2>&1 ||
     fail "the lane's flow failed, see $work/lane.log"
-orfs DESIGN_CONFIG="$BABRX_FLOW_DIR/lane_unit/config.mk" generate_abstract >> "$work/lane.log" 2>&1 ||
+orfs DESIGN_CONFIG="$lane_config" generate_abstract >> "$work/lane.log" 2>&1 ||
     fail "the lane's abstract failed, see $work/lane.log"
 lane_minutes=$(awk -v start="$start" -v now="$(date +%s)" 'BEGIN { printf "%.1f", (now - start) / 60 }')
 judge lane "$BABRX_LANE_RESULTS" "$WORK_HOME/reports/asap7/lane_unit/base"
@@ -76,10 +77,14 @@ read -r lane_width lane_height < <(awk '$1 == "SIZE" && $3 == "BY" { print $2, $
 [ -n "${lane_height:-}" ] || fail "the lane's abstract gives no size"
 export BABRX_LANE_WIDTH="$lane_width" BABRX_LANE_EDGE=3 BABRX_LANE_GAP=2
 middle_um=14
-read -r die_width die_height < <(awk -v w="$lane_width" -v h="$lane_height" -v e="$BABRX_LANE_EDGE" \
-    -v g="$BABRX_LANE_GAP" -v m="$middle_um" 'BEGIN { printf "%.3f %.3f\n", 2 * e + 8 * w + 7 * g, 2 * e + 2 * h + m }')
+read -r die_width die_height core_width core_height < <(awk -v w="$lane_width" -v h="$lane_height" \
+    -v e="$BABRX_LANE_EDGE" -v g="$BABRX_LANE_GAP" -v m="$middle_um" 'BEGIN {
+        width = 2 * e + 8 * w + 7 * g
+        height = 2 * e + 2 * h + m
+        printf "%.3f %.3f %.3f %.3f\n", width, height, width - 2, height - 2
+    }')
 export BABRX_DIE_AREA="0 0 $die_width $die_height"
-export BABRX_CORE_AREA="2 2 $(awk -v w="$die_width" -v h="$die_height" 'BEGIN { printf "%.3f %.3f", w - 2, h - 2 }')"
+export BABRX_CORE_AREA="2 2 $core_width $core_height"
 echo "flow: top die $die_width x $die_height um for a lane of $lane_width x $lane_height um" >&2
 # A lane that misses a row fails it for the top too, so the top is then not built and its own
 # figures are left out, which fails their rows.

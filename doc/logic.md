@@ -217,7 +217,7 @@ The logic goes through the kit's stock OpenROAD flow (platform asap7) by one scr
 | Step | Lane | Top |
 |---|---|---|
 | Synthesis | slow corner, from the lane's RTL | slow corner, babrx_logic.sv and regs.sv, the lane from its Liberty abstract |
-| Floorplan | 30 % utilization, square (39.2 um), placement density 0.45, M2 to M5 | sized from the lane: two rows of eight lanes 2 um apart and 3 um in from the die edge, 14 um between the rows for regs, the clock trees and the bus (335 x 99 um) |
+| Floorplan | 30 % utilization, square (39.4 um), placement density 0.45, M2 to M5 | sized from the lane: two rows of eight lanes 2 um apart and 3 um in from the die edge, 14 um between the rows for regs, the clock trees and the bus (335 x 99 um) |
 | Pins | demux word and lane controls on the bottom edge; clocks, reset, bus, lane number and state on the top edge; read chain in on the left and out on the right at the same heights | each lane's word, controls and state on the die edge beside it, the clocks at the middle of the bottom edge, everything else on the left edge; no port buffers |
 | Clock trees | the flow's | the flow's, buffered at most every 40 um |
 | Repair | slow and fast corners, hold margin 10 ps | the same |
