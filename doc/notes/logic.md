@@ -34,3 +34,4 @@
 - Lane flow, ABC_AREA = 1 with 35 % utilization, a try to shorten the lane's detailed routing: synthesis gave 3,446 cells where the speed script gave 3,181, so the run was stopped and the setting left out.
 - Lane flow, read chain budgets: with 180 ps from chain input to output the hop missed by 21.7 ps at the slow corner (input buffer, two AO221 and the output buffer, 210 ps routed). With 230 ps for the hop and 450 ps from the bus to the chain output, the answer missed by 65.6 ps (510 ps routed, address through the lane's decode and read mux). The budgets are now 560 and 240 ps; the top's timing of the whole chain had 138.5 ps of slack with the lane's arcs of the first of these runs.
 - Lane flow repaired at the slow corner alone (the planted layout fault) with the lag window of -50 to 250 ps: the fast corner's worst hold was -0.5 ps, from core_toggle to the toggle's sampling flip-flop, too close to zero for a fault that must fail. The window is now -70 to 210 ps, where that path needs its hold repaired at the fast corner and still meets setup at the slow one, and the patched lane gave -20.2 ps on the same path at the fast corner (run of the lane's flow on a patched copy, timed with flow/report.tcl).
+- Lane flow with only the demux word's hold end moved earlier by the top's tree (minimum input delay 40 ps, maximum still 495 ps): the repair left hold at -78.7 ps on the captured flip-flops, because a window of 45 ps at the lane's pins left no delay that met both setup and hold. Both ends now move, the maximum by the tree's least span (120 ps) and the minimum by its largest (220 ps).
