@@ -19,7 +19,12 @@ HALF = {"eh": "even", "el": "even", "oh": "odd", "ol": "odd"}
 SEARCH_STEPS = 6              # sign vote and five magnitude bits, as offset_cal
 PERIOD = 125e-12
 SOURCE_DELAY = 100e-12        # first falling edge of the even clock source
-SOURCE_LOW = 62e-12           # source low time between its 12 ps edges, about 76 ps of phi low
+SOURCE_LOW = 76e-12           # first guess of the source low time, set by clock_calibration
+RESET_PHASE = 35e-12          # phi high, the shortest reset phase that reset_phase allows
+RESET_TOLERANCE = 0.05e-12    # of the calibration
+RESET_LIMIT = 35.5e-12        # longest phi high phase in any run
+CLOCK_STEPS = 4               # secant runs of the calibration
+CLOCK_PERIODS = 3
 READ_BEFORE = 2e-12           # slicer input read this long before the falling phi edge
 DECIDED_AFTER = 110e-12       # SR latch output read this long after it, before the next decision
 CAL_WARM_PERIODS = 6          # kickback residue on the shelf output settles before a vote
@@ -204,6 +209,22 @@ def low_phase(times, columns, vdd):
     return shortest
 
 
+def high_phase(times, columns, vdd):
+    """Longest high phase of either phi, between a rising and the next falling edge at vdd/2."""
+    longest = None
+    for half in ("even", "odd"):
+        phi = columns[f"phi_{half}"]
+        falls = crossings(times, phi, vdd / 2, falling=True)
+        for rise in crossings(times, phi, vdd / 2, falling=False):
+            later = [fall for fall in falls if fall > rise]
+            if later:
+                width = later[0] - rise
+                longest = width if longest is None else max(longest, width)
+    if longest is None:
+        raise BenchError("no full high phase of phi")
+    return longest
+
+
 # TRIP POINT BRACKETS
 class Bracket:
     """Greatest input that decided low and least input that decided high, in mV at the slicer."""
@@ -342,6 +363,8 @@ class Bench:
         self.retries = 0
         self.lock = threading.Lock()
         self.shortest_low = None
+        self.longest_high = None
+        self.source_low = SOURCE_LOW
         self.static = {}
         self.cal_static = {}
         self.cal_reads = {slicer: [] for slicer in SLICERS}
@@ -359,7 +382,7 @@ class Bench:
         # CLOCK SOURCES
         for half, delay in (("even", SOURCE_DELAY), ("odd", SOURCE_DELAY + PERIOD / 2)):
             lines += [f"Vck_{half} ck_{half} 0 pulse({{vdd}} 0 {delay * 1e12:.2f}p 12p 12p "
-                      f"{SOURCE_LOW * 1e12:.1f}p {PERIOD * 1e12:.1f}p)",
+                      f"{self.source_low * 1e12:.3f}p {PERIOD * 1e12:.1f}p)",
                       f"Rck_{half} ck_{half} ckr_{half} {{100*res_scale}}",
                       f"Xck_{half} ckr_{half} phi_{half} vdd vss offset_clock_driver"]
 
@@ -429,9 +452,37 @@ class Bench:
         names = ["phi_even", "phi_odd", "in"] + [f"ref_{s}" for s in SLICERS] + [f"q_{s}" for s in SLICERS]
         times, columns = read_table(self.work / f"{name}.txt", names)
         width = low_phase(times, columns, self.vdd)
+        reset = high_phase(times, columns, self.vdd)
         with self.lock:
             self.shortest_low = width if self.shortest_low is None else min(self.shortest_low, width)
+            self.longest_high = reset if self.longest_high is None else max(self.longest_high, reset)
         return slicer_reads(times, columns, self.vdd)
+
+    # CLOCK CALIBRATION
+    def clock_calibration(self):
+        """Source low time that leaves phi high for RESET_PHASE, by secant steps on short runs.
+
+        The driver's duty moves with the corner, so a fixed source low time would give a reset
+        phase a few ps off at some corners."""
+        zero = {slicer: 0 for slicer in SLICERS}
+        last = None
+        slope = -1.0
+        for step in range(CLOCK_STEPS):
+            name = f"clock_{step}"
+            self.run(name, lambda limit: self.transient(name, False, zero, [STATIC_LEVELS[0]], CLOCK_PERIODS, limit))
+            names = ["phi_even", "phi_odd", "in"] + [f"ref_{s}" for s in SLICERS] + [f"q_{s}" for s in SLICERS]
+            times, columns = read_table(self.work / f"{name}.txt", names)
+            reset = high_phase(times, columns, self.vdd)
+            if abs(reset - RESET_PHASE) <= RESET_TOLERANCE:
+                return reset
+            if last is not None:
+                slope = (reset - last[1]) / (self.source_low - last[0])
+                if not -2.0 < slope < -0.5:
+                    raise BenchError(f"phi high phase moves {slope:.2f} ps a ps of source low time")
+            last = (self.source_low, reset)
+            self.source_low += (RESET_PHASE - reset) / slope
+        raise BenchError(f"phi high phase is {reset * 1e12:.2f} ps after the calibration, not "
+                         f"{RESET_PHASE * 1e12:.0f} ps")
 
     # UNDISTURBED INPUT
     def static_levels(self):
@@ -599,6 +650,7 @@ def main():
     offsets = {slicer: named[(lane, slicer)] for slicer in SLICERS}
     bench = Bench(work, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], vdd, offsets)
     bench.static_levels()
+    bench.clock_calibration()
 
     # The windows are on in - ref just before the edge, where the kickback residue adds to the
     # input at rest.
@@ -630,6 +682,9 @@ def main():
         before, spans = untrimmed_job.result()
 
     # RESULTS
+    if bench.longest_high > RESET_LIMIT:
+        raise BenchError(f"phi high phase of {bench.longest_high * 1e12:.2f} ps is longer than "
+                         f"{RESET_PHASE * 1e12:.0f} ps")
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     own = resource.getrusage(resource.RUSAGE_SELF)
     cpu = usage.ru_utime + usage.ru_stime + own.ru_utime + own.ru_stime
@@ -667,6 +722,8 @@ def main():
         print(f"headroom_down_mv = {down_left:.2f}")
         print(f"headroom_mv = {least:.2f}")
     print(f"phi_low_ps = {bench.shortest_low * 1e12:.2f}")
+    print(f"phi_high_ps = {bench.longest_high * 1e12:.2f}")
+    print(f"source_low_ps = {bench.source_low * 1e12:.2f}")
     print(f"simulations = {bench.runs}")
     print(f"step_retries = {bench.retries}")
     print(f"cpu_seconds = {cpu:.0f}")

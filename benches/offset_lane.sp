@@ -2,10 +2,11 @@
 * A lane buffer of clock_spine (24 rvt fins) behind one lvt inverter, so phi has the edges that
 * the slicers see in the lane.
 .subckt offset_clock_driver a y vdd vss
+.param aj=1.24e-15 pj=92e-9
 Np1 m a vdd vdd pmos_lvt l=20n nfin=4 nf=2
 Nn1 m a vss vss nmos_lvt l=20n nfin=3 nf=2
-Np2 y m vdd vdd pmos_rvt l=20n nfin=4 nf=6
-Nn2 y m vss vss nmos_rvt l=20n nfin=4 nf=6
+Np2 y m vdd vdd pmos_rvt l=20n nfin=24 adej={24*aj} asej={24*aj} pdej={24*pj} psej={24*pj}
+Nn2 y m vss vss nmos_rvt l=20n nfin=24 adej={24*aj} asej={24*aj} pdej={24*pj} psej={24*pj} ; as Nlane_even0 of clock_spine
 Cw_a a vss {0.15f*cap_scale*wire_scale}
 Cw_m m vss {0.15f*cap_scale*wire_scale}
 .ends offset_clock_driver
@@ -39,6 +40,14 @@ Xslicer_ol in ref_ol phi_odd tol5 tol4 tol3 tol2 tol1 tol0 sol_p sol_n vdd vss s
 Xsr_oh soh_p soh_n doh doh_b vdd vss sr_latch
 Xsr_ol sol_p sol_n dol dol_b vdd vss sr_latch
 Xselect_o doh dol vss cal vss chosen_odd vdd vss dfe_select
+
+* CLOCK GATES OF THE DECISION LATCH AND DEMUX
+* Plain gate capacitance on each phase, as lane_clock_load carries them, because neither block
+* is in this deck.
+Nclock_even_n vss phi_even vss vss nmos_slvt l=20n nfin=5
+Nclock_even_p vdd phi_even vdd vdd pmos_slvt l=20n nfin=5
+Nclock_odd_n vss phi_odd vss vss nmos_slvt l=20n nfin=5
+Nclock_odd_p vdd phi_odd vdd vdd pmos_slvt l=20n nfin=5 ; lane_clock_load less the two slicers
 
 * WIRE LOADS BETWEEN BLOCKS
 Cw_in_raw in_raw vss {0.15f*cap_scale*wire_scale}

@@ -6,7 +6,8 @@ cd "$SIGNOFF_DIR"
 printf 'set num_threads=1\nosdi %s/asap7/models/osdi/bsimcmg.osdi\n' "$PDK_ROOT" > .spiceinit
 
 period=125
-low=75
+low=90               # low phase at the clk pin, so the reset phase is the 35 ps that reset_phase allows
+evaluation=75        # shortest evaluation phase that eval_phase allows
 overdrive=0.020
 refs=(0.03 0.15 0.27)
 wide_span=0.120
@@ -14,7 +15,7 @@ wide_iterations=7
 narrow_span=0.015
 narrow_iterations=6
 source_edge=133e-12  # second falling edge of the clock source, at its 50 % point
-source_low=63.5e-12  # low time of the clock source, corrected below
+source_low=76e-12    # low time of the clock source, corrected below
 
 fail() {
     echo "slicer: $*" >&2
@@ -71,16 +72,25 @@ read_figure() {
 # COMMON PARTS
 # Every deck makes one decision and then the measured one, because the first decision after
 # the DC state misses the residue that each reset leaves on xa and xb. The input moves from
-# 100 to 115 ps, in the high phase between the two.
+# 110 to 125 ps, in the high phase between the two.
+
+# Phi comes from a copy of the lane buffer of clock_spine (24 rvt fins) loaded as in the lane:
+# this slicer, the rest of lane_clock_load's gates on that phase and 2 fF of wire. Unlike the
+# lane, the buffer's input is a source behind one lvt inverter instead of the spine's branch,
+# and the other slicer, the decision latch and the demux are plain gate capacitance, without
+# the drain swings of a real slicer.
 clock_driver() {
     local tag=$1
     cat <<EOF
 Vck_$tag cks_$tag 0 pulse({vdd} 0 2p 12p 12p $source_low ${period}p)
 Rck_$tag cks_$tag ck1_$tag {100*res_scale}
-Nck1p_$tag ck2_$tag ck1_$tag vdd vdd pmos_lvt l=20n nfin=3 nf=1
-Nck1n_$tag ck2_$tag ck1_$tag vss vss nmos_lvt l=20n nfin=2 nf=1
-Nck2p_$tag phi_$tag ck2_$tag vdd vdd pmos_lvt l=20n nfin=3 nf=2
-Nck2n_$tag phi_$tag ck2_$tag vss vss nmos_lvt l=20n nfin=2 nf=2
+Nck1p_$tag ck2_$tag ck1_$tag vdd vdd pmos_lvt l=20n nfin=4 nf=2
+Nck1n_$tag ck2_$tag ck1_$tag vss vss nmos_lvt l=20n nfin=3 nf=2 ; edge into the lane buffer near the spine branch's
+Nlanep_$tag phi_$tag ck2_$tag vdd vdd pmos_rvt l=20n nfin=24 adej={24*aj} asej={24*aj} pdej={24*pj} psej={24*pj}
+Nlanen_$tag phi_$tag ck2_$tag vss vss nmos_rvt l=20n nfin=24 adej={24*aj} asej={24*aj} pdej={24*pj} psej={24*pj} ; as Nlane_even0 of clock_spine
+Nrestn_$tag vss phi_$tag vss vss nmos_slvt l=20n nfin=29 adej={29*aj} asej={29*aj} pdej={29*pj} psej={29*pj}
+Nrestp_$tag vdd phi_$tag vdd vdd pmos_slvt l=20n nfin=37 adej={37*aj} asej={37*aj} pdej={37*pj} psej={37*pj} ; lane_clock_load less this slicer's 24 and 32 fins
+Cw_ck2_$tag ck2_$tag vss {0.15f*cap_scale*wire_scale}
 Cw_phi_$tag phi_$tag vss {2f*cap_scale*wire_scale}
 EOF
 }
@@ -108,11 +118,14 @@ Nloadn_$tag load_$tag q_$tag vss vss nmos_lvt l=20n nfin=2 nf=1
 EOF
 }
 
-# latch state before the first decision, equal to that decision
+# Latch state before the first decision, equal to that decision. Every node of the SR latch and
+# both slicer outputs are held at their reset values through the operating point, because with
+# q and qb alone the search from zero failed at ss_cold (singular matrix, then gmin and source
+# stepping failed) once ten latches held their state together.
 previous() {
     local tag=$1 decision=$2 q=0 qb='{vdd}'
     if [ "$decision" = high ]; then q='{vdd}'; qb=0; fi
-    echo ".ic v(q_$tag)=$q v(qb_$tag)=$qb"
+    echo ".ic v(q_$tag)=$q v(qb_$tag)=$qb v(xsr_$tag.set_b)={vdd} v(xsr_$tag.reset_b)={vdd} v(outp_$tag)=0 v(outn_$tag)=0"
 }
 
 deck_head() {
@@ -123,19 +136,20 @@ $1
 Vdd vdd 0 {vdd}
 Vss vss 0 0
 Vhalf half 0 {vdd/2}
+.param aj=1.24e-15 pj=92e-9
 .options cshunt=1e-17
 EOF
 }
 
 # CLOCK CALIBRATION
-# The driver's duty moves with the load on phi (1.7 ps at ss_hot with doubled wire load), so the
-# source's low time is set, by secant steps on a short deck, to give the typical rising case
-# exactly the 75 ps low phase at the clk pin that the clock path must at least give.
+# The driver's duty moves with the corner and the load on phi, so the source's low time is set,
+# by secant steps on a short deck, to give the typical rising case exactly the 90 ps low phase
+# at the clk pin, which leaves the shortest reset phase that the clock path may give.
 calibration_deck() {
     deck_head "* slicer clock low phase at the clk pin"
     clock_driver cal
     reference cal 0.15
-    echo "Vin_cal ins_cal 0 pwl(0 $(calc "0.15 - $overdrive") 100p $(calc "0.15 - $overdrive") 115p $(calc "0.15 + $overdrive"))"
+    echo "Vin_cal ins_cal 0 pwl(0 $(calc "0.15 - $overdrive") 110p $(calc "0.15 - $overdrive") 125p $(calc "0.15 + $overdrive"))"
     echo "Rin_cal ins_cal in_cal {50*res_scale}"
     echo "Xslicer_cal in_cal ref_cal phi_cal $(trim_nets 0) outp_cal outn_cal vdd vss slicer"
     latch_load cal
@@ -244,12 +258,12 @@ for ((iteration = 0; iteration < narrow_iterations || iteration < wide_iteration
                     else
                         start=$(calc "$level + ${lows[i]} - 0.03")
                     fi
-                    input="0 $start 100p $start 115p $(calc "$level + $middle")"
+                    input="0 $start 110p $start 125p $(calc "$level + $middle")"
                     ;;
                 early | late)
                     if [ "${case_kinds[i]}" = early ]; then near=-0.06; far=0.02; else near=-0.02; far=0.06; fi
                     step=$(calc "$source_edge + $middle")
-                    input="0 $(calc "$level - 0.06") 100p $(calc "$level - 0.06") 115p $(calc "$level + $near")"
+                    input="0 $(calc "$level - 0.06") 110p $(calc "$level - 0.06") 125p $(calc "$level + $near")"
                     input="$input $(calc "$step - 1e-12") $(calc "$level + $near") $(calc "$step + 1e-12") $(calc "$level + $far")"
                     ;;
             esac
@@ -359,7 +373,7 @@ deck=slicer_delay.sp
             delay_tags+=("$tag")
             clock_driver "$tag"
             reference "$tag" "$ref_level"
-            echo "Vin_$tag ins_$tag 0 pwl(0 $start 100p $start 115p $end)"
+            echo "Vin_$tag ins_$tag 0 pwl(0 $start 110p $start 125p $end)"
             echo "Rin_$tag ins_$tag in_$tag {50*res_scale}"
             echo "Xslicer_$tag in_$tag ref_$tag phi_$tag $(trim_nets "$code") outp_$tag outn_$tag vdd vss slicer"
             latch_load "$tag"
@@ -378,7 +392,7 @@ deck=slicer_delay.sp
     latch_load kick
     previous kick low
 
-    echo ".tran 2p 300p"
+    echo ".tran 2p 320p"
     echo ".control"
     echo "run"
     for tag in "${delay_tags[@]}"; do
@@ -389,7 +403,10 @@ deck=slicer_delay.sp
         echo "meas tran low_$tag when v(phi_$tag)=v(half) rise=2"
         echo "let phase_$tag = (low_$tag - clock_$tag) * 1e12"
         echo "echo phase_$tag = \$&phase_$tag"
-        echo "meas tran held_$tag find v(q_$tag) at=\$&low_$tag+45e-12"
+        echo "meas tran next_$tag when v(phi_$tag)=v(half) fall=3"
+        echo "let reset_$tag = (next_$tag - low_$tag) * 1e12"
+        echo "echo reset_$tag = \$&reset_$tag"
+        echo "meas tran held_$tag find v(q_$tag) at=\$&next_$tag"
         echo "echo held_$tag = \$&held_$tag"
     done
     echo "meas tran half_level find v(half) at=1e-12"
@@ -414,11 +431,13 @@ half=$(read_figure "$log" half_level)
 worst=0
 typical=0
 shortest=$period
+longest_reset=0
 for tag in "${delay_tags[@]}"; do
     delay=$(read_figure "$log" "delay_$tag")
     phase=$(read_figure "$log" "phase_$tag")
-    awk "BEGIN { exit !($delay > 0 && $delay < $phase) }" || fail "$tag: q did not follow within the low phase"
-    awk "BEGIN { exit !($phase <= $low + 0.5) }" || fail "$tag: low phase of $phase ps is longer than $low ps"
+    reset=$(read_figure "$log" "reset_$tag")
+    awk "BEGIN { exit !($delay > 0 && $delay < $evaluation) }" || fail "$tag: q did not follow within $evaluation ps"
+    awk "BEGIN { exit !($reset <= $period - $low + 0.5) }" || fail "$tag: reset phase of $reset ps is longer than $((period - low)) ps"
     held=$(read_figure "$log" "held_$tag")
     if [[ $tag == rise_* ]]; then
         awk "BEGIN { exit !($held > 1.6 * $half) }" || fail "$tag: q lost its decision in the reset phase"
@@ -427,6 +446,7 @@ for tag in "${delay_tags[@]}"; do
     fi
     echo "clk_to_q_${tag}_ps = $delay"
     shortest=$(calc "$phase < $shortest ? $phase : $shortest")
+    longest_reset=$(calc "$reset > $longest_reset ? $reset : $longest_reset")
     if [[ $tag == *_typ ]]; then
         typical=$(calc "$delay > $typical ? $delay : $typical")
     else
@@ -434,6 +454,8 @@ for tag in "${delay_tags[@]}"; do
     fi
 done
 echo "phi_low_ps = $shortest"
+echo "phi_high_ps = $longest_reset"
+echo "source_low_ps = $(calc "$source_low * 1e12")"
 
 sampling=$(calc "((${offsets[4]} + ${offsets[5]}) / 2 - $pin_delay) * 1e12")
 aperture=$(calc "(${offsets[5]} - ${offsets[4]}) * 1e12")

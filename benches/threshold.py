@@ -173,14 +173,30 @@ def sweep_levels(log):
             for setting in SETTINGS}
 
 
+# The source low time is fixed, so the reset phase moves a little with the corner. 76.7 ps
+# leaves phi high for at most the 35 ps that reset_phase allows at every corner with the wire
+# loads at 1x (34 ps at ss_hot), from the calibrated low times of the slicer testbench's driver.
+SOURCE_LOW = 76.7e-12
+JUNCTION_AREA = 1.24e-15  # a fin's drain junction, as in clock_spine
+JUNCTION_PERIMETER = 92e-9
+
+
 def clock_driver(half, delay):
-    """A clock source behind 100 ohm and two inverters, so phi has real edges and drives both slicers."""
-    return f"""Vck_{half} ck_{half}_source 0 pulse({{vdd}} 0 {ps(delay)} 12p 12p 63.5p {ps(PERIOD)})
+    """A copy of the lane buffer of clock_spine (24 rvt fins) behind one lvt inverter, loaded as in
+    the lane: both slicers of the half, the clock gates of the decision latch and demux (5 fins each
+    side, as lane_clock_load) and 2 fF of wire. The buffer's input comes from a source rather than
+    the spine's branch."""
+    junction = (f"adej={24 * JUNCTION_AREA:.4g} asej={24 * JUNCTION_AREA:.4g} "
+                f"pdej={24 * JUNCTION_PERIMETER:.4g} psej={24 * JUNCTION_PERIMETER:.4g}")
+    return f"""Vck_{half} ck_{half}_source 0 pulse({{vdd}} 0 {ps(delay)} 12p 12p {ps(SOURCE_LOW)} {ps(PERIOD)})
 Rck_{half} ck_{half}_source ck_{half} {{100*res_scale}}
-Nck1p_{half} ck2_{half} ck_{half} vdd vdd pmos_lvt l=20n nfin=3 nf=1
-Nck1n_{half} ck2_{half} ck_{half} 0 0 nmos_lvt l=20n nfin=2 nf=1
-Nck2p_{half} phi_{half} ck2_{half} vdd vdd pmos_lvt l=20n nfin=3 nf=2
-Nck2n_{half} phi_{half} ck2_{half} 0 0 nmos_lvt l=20n nfin=2 nf=2
+Nck1p_{half} ck2_{half} ck_{half} vdd vdd pmos_lvt l=20n nfin=4 nf=2
+Nck1n_{half} ck2_{half} ck_{half} 0 0 nmos_lvt l=20n nfin=3 nf=2
+Nck2p_{half} phi_{half} ck2_{half} vdd vdd pmos_rvt l=20n nfin=24 {junction}
+Nck2n_{half} phi_{half} ck2_{half} 0 0 nmos_rvt l=20n nfin=24 {junction}
+Nclock_n_{half} 0 phi_{half} 0 0 nmos_slvt l=20n nfin=5
+Nclock_p_{half} vdd phi_{half} vdd vdd pmos_slvt l=20n nfin=5
+Cw_ck2_{half} ck2_{half} 0 {{0.15f*cap_scale*wire_scale}}
 Cw_phi_{half} phi_{half} 0 {{2f*cap_scale*wire_scale}}
 """
 

@@ -107,6 +107,10 @@ check("reads.decisions", [d for _, _, d in reads["eh"]] == [0, 1] and [d for _, 
       str(reads))
 check("reads.low_phase", abs(bench.low_phase(t, columns, vdd) - 70e-12) < 0.5e-12,
       str(bench.low_phase(t, columns, vdd)))
+check("reads.high_phase", abs(bench.high_phase(t, columns, vdd) - 55e-12) < 0.5e-12,
+      str(bench.high_phase(t, columns, vdd)))
+flat = {name: [vdd] * len(t) for name in names}
+check("reads.high_phase_missing", raises(lambda: bench.high_phase(t, flat, vdd)))
 
 
 def garbled(name, text):
