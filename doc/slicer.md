@@ -27,8 +27,8 @@ All devices have L = 20 nm.
 | Nin, Nref | pmos_slvt | 16 each | gm against the trim load on xa and xb, overdrive up to 0.30 V input |
 | Ncross_pa, Ncross_pb | pmos_slvt | 4 each | take over from xa and xb early |
 | Ncross_na, Ncross_nb | nmos_slvt | 2 each | pull the losing output down with little output load |
-| Nreset_xa, Nreset_xb | nmos_slvt | 4 each | empty xa, xb and the trim capacitors within the 50 ps high phase |
-| Nreset_outn, Nreset_outp | nmos_slvt | 2 each | clear the outputs fully, lvt left 1.9 mV of hysteresis at ss_hot |
+| Nreset_xa, Nreset_xb | nmos_slvt | 8 each (4 x 2) | empty xa, xb and the trim capacitors within a 35 ps high phase at ss |
+| Nreset_outn, Nreset_outp | nmos_slvt | 4 each (2 x 2) | clear the outputs and latch inputs within a 35 ps high phase, slvt so no residue carries a decision over |
 | Nswitch bits 4 .. 0 | nmos_slvt | 6, 3, 1, 1, 1 | about 2 ps with their capacitor at ss |
 | Ctrim bits 4 .. 0 | capacitor | 1.28, 0.68, 0.429, 0.236, 0.148 fF | binary weight after the bottom-plate parasitic, MSB raised for compression |
 | trim decode | rvt | 1 each | static |
@@ -51,7 +51,7 @@ Capacitors on a side slow that side down, which moves the trip point toward the 
 
 The step shrinks at high codes because the added capacitance lowers the sensitivity, and the MSB capacitor is raised to keep the code monotonic. The range also falls as the input common mode rises, because the overdrive of the pair shrinks.
 
-A sweep of all 63 codes at ref 0.15 V (bench slicer with SLICER_TRIM_SWEEP=1, schematic) found the code monotonic at tt and ss_cold. The largest step is at the MSB carry (code 15 to 16), and the smallest near full scale.
+A sweep of all 63 codes at ref 0.15 V (bench slicer with SLICER_TRIM_SWEEP=1, schematic, with the former 50 ps reset phase and half-size reset devices) found the code monotonic at tt and ss_cold. The largest step is at the MSB carry (code 15 to 16), and the smallest near full scale.
 
 | Corner | Trip point at code -31 / 0 / +31 (mV) | Smallest step (mV) | Largest step (mV) |
 |---|---|---|---|
@@ -60,37 +60,43 @@ A sweep of all 63 codes at ref 0.15 V (bench slicer with SLICER_TRIM_SWEEP=1, sc
 
 ## Results
 
-Every figure comes from bench slicer (benches/slicer.sh), schematic, run with `signoff sim signoff/babrx.toml slicer --corner X`.
+Every figure comes from bench slicer (benches/slicer.sh), schematic, run with `signoff sim signoff/babrx.toml slicer --corner X`, and for the last column with `--at wire_scale=2`. phi is 90 ps low and 35 ps high at the clk pin in every run.
 
-| Figure | tt | ss_hot | ss_cold | ff_hot | ff_cold |
-|---|---|---|---|---|---|
-| clk_to_q_ps, worst case (ps) | 27.4 | 38.0 | 39.0 | 20.5 | 19.5 |
-| clk_to_q_typ_ps (ps) | 21.6 | 30.4 | 28.2 | 17.8 | 16.1 |
-| trim_step_mv, one LSB at ref 0.15 V (mV) | 2.1 | 2.6 | 2.3 | 2.1 | 2.1 |
-| trim range at ref 0.15 V, up / down (mV) | 55 / 61 | 48 / 50 | 50 / 56 | 55 / 60 | 51 / 56 |
-| trim_range_mv, least over ref 0.03 to 0.27 V (mV) | 45 | 42 | 40 | 46 | 42 |
-| offset_code0_mv (mV) | -0.5 | -0.2 | -0.2 | -0.9 | -1.2 |
-| hysteresis_mv (mV) | -0.5 | 0.9 | 0.0 | -0.5 | -0.9 |
-| sampling_delay_ps, after the clk edge (ps) | 4.1 | 4.5 | 5.8 | 2.5 | 2.9 |
-| aperture_ps, middle half of the weight (ps) | 3.8 | 6.1 | 5.2 | 3.3 | 2.8 |
-| kickback_in_fc, 50 ohm source (fC) | 0.35 | 0.29 | 0.30 | 0.44 | 0.45 |
-| kickback_ref_fc, 2.4 kohm source (fC) | 0.40 | 0.32 | 0.32 | 0.51 | 0.51 |
+| Figure | tt | ss_hot | ss_cold | ff_hot | ff_cold | ss_hot, 2x wire |
+|---|---|---|---|---|---|---|
+| clk_to_q_ps, worst case (ps) | 28.3 | 40.5 | 40.3 | 21.4 | 19.9 | 45.4 |
+| clk_to_q_typ_ps (ps) | 22.1 | 31.5 | 28.7 | 18.4 | 16.4 | 37.0 |
+| trim_step_mv, one LSB at ref 0.15 V (mV) | 2.3 | 2.6 | 2.3 | 2.3 | 2.1 | 1.4 |
+| trim range at ref 0.15 V, up / down (mV) | 59 / 66 | 62 / 68 | 56 / 65 | 59 / 66 | 53 / 60 | 47 / 51 |
+| trim_range_mv, least over ref 0.03 to 0.27 V (mV) | 45.5 | 48.8 | 42.2 | 47.6 | 41.3 | 37.5 |
+| offset_code0_mv (mV) | -0.9 | -0.5 | -0.5 | -1.2 | -1.4 | -0.5 |
+| hysteresis_mv (mV) | -0.5 | 1.4 | 0.5 | -0.9 | -0.5 | 4.2 |
+| sampling_delay_ps, after the clk edge (ps) | 4.6 | 5.7 | 6.0 | 3.3 | 3.4 | 6.1 |
+| aperture_ps, middle half of the weight (ps) | 3.3 | 5.2 | 4.7 | 3.3 | 2.8 | 6.1 |
+| kickback_in_fc, 50 ohm source (fC) | 0.37 | 0.30 | 0.30 | 0.47 | 0.45 | 0.30 |
+| kickback_ref_fc, 2.4 kohm source (fC) | 0.41 | 0.34 | 0.33 | 0.54 | 0.52 | 0.33 |
+| source_low_ps, calibrated (ps) | 76.4 | 75.7 | 76.0 | 76.6 | 76.7 | 74.8 |
 
-The table predates the calibration of phi's low phase. At ss_hot it was rerun with the calibration (`signoff sim signoff/babrx.toml slicer --corner ss_hot -j 1`), and no figure moved in its last shown digit. The other corners were not rerun. Rows latch_delay (60 ps) and latch_delay_stretch (50 ps) hold at ss_hot and ss_cold. The worst case is always the rising q at ref 0.27 V, with the capacitors on the ref side, and it ends at least 35 ps before the 75 ps low phase does. The decision is taken about 3 to 6 ps after the falling clk edge, over a window of 3 to 6 ps. The search resolution is 0.47 mV for the code-0, hysteresis and LSB cases and 0.94 mV for full-scale codes.
+Rows latch_delay (60 ps) and latch_delay_stretch (50 ps) hold at every corner and at ss_hot with doubled wire. The worst case is always the rising q at ref 0.27 V, with the capacitors on the ref side, and it ends at least 29 ps before the 75 ps evaluation phase that eval_phase guarantees. The decision is taken about 3 to 6 ps after the falling clk edge, over a window of 3 to 6 ps. The search resolution is 0.47 mV for the code-0, hysteresis and LSB cases and 0.94 mV for full-scale codes, so the LSB and hysteresis rows carry one or two steps of that resolution.
+
+With doubled wire the reset phase is 35 ps at the pin, against the 36.2 ps that the clock path gives there. The hysteresis grows to 4.2 mV and the trim range falls to 37.5 mV there, which we take to be the residue left on the doubled caps of xa, xb, the trim bottom plates and the outputs (not checked node by node). The range still covers the 30.3 mV that the worst named draw needs at ss_hot.
+
+The bench takes 45 to 50 CPU seconds a corner on a shared machine (91 s at ff_cold while the offset bench shared the cores).
 
 ## How the bench measures
 
-- Phi is driven from a pulse source through 100 ohm and two lvt inverters (3/2 and 6/4 fins) with 2 fF of wire. The driver's duty moves with the load on phi (1.7 ps at ss_hot with the wire loads doubled), so each run first sets the source's low time by secant steps on a short deck, at most four runs of it, until the typical rising case is 75 ps low at the clk pin within 0.05 ps. The other cases are then 75 ps low within 0.5 ps, and 50 ps high.
+- phi comes from a copy of the lane buffer of clock_spine (24 rvt fins) behind a 100 ohm source and one lvt inverter. It is loaded as in the lane by the slicer under test, the rest of lane_clock_load on that phase as gate capacitance (29 NMOS and 37 PMOS slvt fins) and 2 fF of wire. Unlike the lane, the buffer's input comes from the bench inverter rather than the spine's branch, and the other slicer, the decision latch and the demux carry no drain swing.
+- The driver's duty moves with the corner and the load, so each run first sets the source's low time by secant steps on a short deck, at most four runs of it, until the typical rising case is 90 ps low at the clk pin within 0.05 ps. That leaves the 35 ps reset phase that reset_phase allows. The other cases are then within 0.5 ps of it.
 - in is driven through 50 ohm. ref is driven through 2.4 kohm with 200 fF at the gate, as the threshold DAC presents it.
 - q is loaded by a 2-fin lvt inverter (the data input of dfe_select) and 0.15 fF. outp and outn carry 0.15 fF each.
-- Every run makes one decision and then the measured one, because the first decision after the DC state misses the charge that each reset leaves on xa, xb and the trim capacitors. The input moves between 100 and 115 ps, in the high phase before the measured edge.
+- Every run makes one decision and then the measured one, because the first decision after the DC state misses the charge that each reset leaves on xa, xb and the trim capacitors. The input moves between 110 and 125 ps, in the reset phase before the measured edge.
+- The operating point starts from defined latch states: q, qb, both internal nodes of the SR latch and both slicer outputs are held at their reset values through it.
 - clk_to_q is measured from clk at vdd/2 to q at vdd/2, with the previous decision opposite and the input 20 mV beyond the trip point. For the worst case the full-scale code (31) puts the capacitors on the side that must win, and the trip point is the one that code gives, as in a slicer whose own offset the code cancels. This is checked at ref 0.03, 0.15 and 0.27 V and in both directions. clk_to_q_typ_ps uses code 0 at ref 0.15 V.
-- The bench fails if q has not moved before clk rises, if q does not hold its value 45 ps into the following reset, or if the low phase exceeds 75.5 ps.
+- The bench fails if q has not moved within 75 ps of the falling clk edge (the shortest evaluation phase that eval_phase allows), if q has lost its value at the end of the following reset, or if a reset phase exceeds 35.5 ps. It prints the shortest low phase (phi_low_ps), the longest high phase (phi_high_ps) and the calibrated source low time (source_low_ps).
 - Offsets are found by bisection of the input, counted by iterations (6 for codes 0 and 1, 7 for full scale). The hysteresis is the code-0 trip point after a low decision less the one after a high decision.
 - The aperture cases step the input by 80 mV across the trip point and bisect the step time (6 iterations over 30 ps). The decision turns when three quarters, or one quarter, of the sampling weight lies after the step. sampling_delay_ps is the middle of the two step times after the clk edge, and aperture_ps is their distance.
 - Kickback is the charge from each input source, integrated over the low phase, with code 0 and in 20 mV above ref. It returns in the reset phase.
-- A run that stops on "timestep too small" is repeated once with Gear integration. A run that does not reach its end marker, or a missing measure, fails the bench.
-- The bench takes 50 to 70 CPU seconds a corner on a shared machine.
+- A run that stops on "timestep too small" is repeated with Gear integration, and then at a 1 ps step limit. A run that does not reach its end marker, or a missing measure, fails the bench.
 
 Setting SLICER_TRIM_SWEEP=1 makes the bench search all 63 codes at ref 0.15 V (9 iterations each), print each trip point and check that the code is monotonic. This takes 13 to 16 CPU minutes and is not part of signoff.
 
@@ -98,10 +104,10 @@ Setting SLICER_TRIM_SWEEP=1 makes the bench search all 63 codes at ref 0.15 V (9
 
 | Item | Value |
 |---|---|
-| Gates on clk | 44 fins, 32 pmos_slvt in the tail and 12 nmos_slvt in the reset devices |
+| Gates on clk | 56 fins, 32 pmos_slvt in the tail and 24 nmos_slvt in the reset devices |
 | clk pin capacitance, tt | 1.5 fF in reset, 2.4 fF in evaluation |
 | in and ref capacitance each, tt | 0.35 fF in reset, 1.05 fF after a decision |
 | slicer | 53 transistors, 10 trim capacitors, 24 wire loads |
 | sr_latch | 12 transistors, 2 wire loads |
 
-The wire loads of the nets between blocks (in, ref, clk, outp, outn, q) belong to the level above, so the slicer has none on its ports. The pin capacitances come from an ac analysis of the slicer alone at 1 GHz, with the clock held high or low.
+The wire loads of the nets between blocks (in, ref, clk, outp, outn, q) belong to the level above, so the slicer has none on its ports. The pin capacitances come from an ac analysis of the slicer alone at 1 GHz, with the clock held high or low, made with the former 12 reset fins, so the clk pin is now larger.
