@@ -14,10 +14,12 @@ The deck text is in benches/offset_lane.sp, and the script adds the sources and 
 | Front end | rx_input, rx_shelf, vref_ladder and four threshold_dac at code 64, wired and loaded as in rx_lane |
 | Slicers | four slicers (eh, el on phi_even, oh, ol on phi_odd), each with its own trim code |
 | Loads | each slicer drives its sr_latch, and each latch pair drives its half's dfe_select, forced while cal is high |
-| Clocks | per half, a pulse source through 100 ohm x res_scale, one lvt inverter and a 24-fin rvt inverter (the lane buffer of clock_spine), with 2 fF of clock wire |
+| Clocks | per half, a pulse source through 100 ohm x res_scale, one lvt inverter and a 24-fin rvt inverter (the lane buffer of clock_spine), with the clock gates of the decision latch and demux (5 slvt fins of each type) and 2 fF of clock wire |
 | Mismatch | for slicer offset o (mV) from `babrx-model mismatch`, delvtrand = +o/2000 V on Nin and -o/2000 V on Nref |
 
-A positive named offset moves the trip point up, as in the model. The wire loads between blocks are those of rx_lane, and every resistor and capacitor carries res_scale, cap_scale and wire_scale. phi is low for about 76 ps (phi_low_ps), and the decision latches and demux that follow the selects in the lane are left out.
+A positive named offset moves the trip point up, as in the model. The wire loads between blocks are those of rx_lane, and every resistor and capacitor carries res_scale, cap_scale and wire_scale. The decision latches and demux that follow the selects in the lane are left out, and only their clock gates load phi.
+
+phi is high for 35 ps, the shortest reset phase that reset_phase allows. The driver's duty moves with the corner, so before the search the bench sets the source low time by secant steps on runs of three periods (at most four runs) until the longest high phase of either phi is 35 ps within 0.05 ps. A run whose phi is high for longer than 35.5 ps anywhere fails the bench.
 
 ## Calibration
 
@@ -56,12 +58,33 @@ The offset before trim is the trip point at trim 0, and the offset after trim is
 | named_worst_mv | largest magnitude of the 64 named offsets |
 | headroom_up_mv, headroom_down_mv, headroom_mv | trim range left in each direction, and the least of the two |
 | source_gain | slicer input at rest per volt of line source |
-| phi_low_ps | shortest low phase of phi at the slicers |
+| phi_low_ps, phi_high_ps | shortest low phase and longest high phase of phi at the slicers |
+| source_low_ps | calibrated low time of the clock sources |
 | vote_decisions, simulations, step_retries, cpu_seconds | decisions per vote, ngspice runs, runs repeated at a 2 ps step, CPU seconds of the bench |
 
 OFFSET_RANGE=0 leaves out the trim range and headroom, and OFFSET_JOBS sets how many ngspice runs go at once (2 by default).
 
 ## Results
+
+Lane 0, schematic, at the 35 ps reset phase with the slicer's doubled reset devices, from `signoff sim signoff/babrx.toml offset --corner C` at ss_hot and ss_cold. The other corners have not been run with them.
+
+| Figure | ss_hot | ss_cold |
+|---|---|---|
+| after_trim_mv (row, at most 10) | 1.93 | 1.92 |
+| before_trim_mv (reported) | 18.56 | 18.75 |
+| before eh / el / oh / ol (mV) | 14.49 / 6.74 / 8.96 / -18.56 | 13.91 / 6.37 / 8.39 / -18.75 |
+| trim eh / el / oh / ol | 6 / 2 / 3 / -7 | 6 / 2 / 4 / -8 |
+| after eh / el / oh / ol (mV) | 0.93 / 1.93 / 1.63 / -1.85 | 1.55 / 1.92 / 0.18 / -1.16 |
+| systematic_mv | -0.70 | -1.13 |
+| cal_level_mv | -0.38 | 0.15 |
+| residue_cal_mv / residue_op_mv | -2.30 / -2.46 | -2.25 / -2.38 |
+| trim_range_up_mv / trim_range_down_mv | 59.7 / 67.2 | 55.2 / 63.1 |
+| headroom_up_mv / headroom_down_mv | 28.8 / 37.9 | 23.8 / 34.2 |
+| phi_low_ps / phi_high_ps | 89.24 / 35.04 | 89.56 / 35.11 |
+| source_low_ps | 75.58 | 75.78 |
+| cpu_seconds (wall time) | 525 (364 s) | 727 (451 s) |
+
+The systematic offset is 1.5 to 1.6 mV smaller in magnitude than with the former 49 ps reset, and the least headroom is 3.4 mV larger at ss_hot and 0.2 mV larger at ss_cold. The table below holds the former clock (phi about 76 ps low and 49 ps high, half-size reset devices) at every corner.
 
 Lane 0, schematic, from the last run of `.ci/run` on a clean clone (commit "Wire-load study: full tables of every bench at 1x and 2x, crossings on the final tree; wireload2x leaves pending"), whose `signoff run` ran bench offset once at each corner.
 
@@ -86,7 +109,7 @@ The named offsets of lane 0 are 15.37, 7.36, 9.61 and -17.92 mV (eh, el, oh, ol)
 - At trim 0 the trip points sit 2.3 to 6.0 mV below their named offsets on average (systematic_mv), and the four slicers differ from that mean by 0.61 mV or less. This systematic part is the slicer's own (-0.2 to -1.2 mV in bench slicer) plus the kickback of the four slicers onto the shelf's output during evaluation, which front_end's kickback deck puts at 3 to 5.5 mV. Calibration trims it out together with the named offset.
 - The calibration level is the leakage case of rx_input with the line low. It goes straight into the residual, and at ff_hot it is -0.85 mV, which is part of why ol there ends at -1.65 mV.
 - The kickback residue differs by 0.01 to 0.45 mV between calibration and operation. That difference is a false offset that calibration stores, and it is part of every figure after trim.
-- The trim range through the front end is wider than bench slicer's 48 to 61 mV at ref 0.15 V, because the slicer input here is the shelf's output and the reference is the DAC's, not two bench sources. The worst named draw (-30.26 mV) plus the systematic part needs the range up, and 20.7 mV of it is left at ff_cold, the least of the five corners. The plan's figure was 62 mV against about 35 mV.
+- The trim range through the front end is wider than bench slicer's 53 to 68 mV at ref 0.15 V, because the slicer input here is the shelf's output and the reference is the DAC's, not two bench sources. The worst named draw (-30.26 mV) plus the systematic part needs the range up, and 20.7 mV of it is left at ff_cold, the least of the five corners. The plan's figure was 62 mV against about 35 mV.
 
 ## All named lanes
 

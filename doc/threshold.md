@@ -9,7 +9,7 @@ Bench `threshold` (benches/threshold.py) builds its decks from the corner's cell
 - A bench source drives the pad through 50 ohm x res_scale. `rx_input` (cal low) and `rx_shelf` lead to the slicers' shared input.
 - The real `vref_ladder` feeds the four DACs, whose outputs are the slicers' references.
 - Each slicer (trim 0, no mismatch) drives its SR latch, and each q drives an inverter of the size of a `dfe_select` input (3 slvt fins a side) and a wire load.
-- Two clock sources with 12 ps edges drive phi_even and phi_odd through 100 ohm and two inverters, at 8 GHz and half a period apart, as in the slicer bench.
+- Two clock sources with 12 ps edges drive phi_even and phi_odd at 8 GHz and half a period apart, each through 100 ohm, one lvt inverter and a copy of the 24-fin lane buffer of clock_spine. Each phi carries its two slicers, the clock gates of the decision latch and demux (5 slvt fins of each type, as lane_clock_load) and 2 fF of wire. The source low time is fixed at 76.7 ps, which leaves phi high for at most the 35 ps that reset_phase allows at every corner at 1x wire (about 34 ps at ss_hot, from the slicer bench's calibrated low times).
 
 The threshold of a code is found in two parts: the DAC's output at every code, and the slicer's trip point less ref at 20 codes.
 
@@ -62,7 +62,7 @@ Every ngspice run must print its end marker, with no aborted analysis or error i
 
 ## Results
 
-Every figure below is from bench threshold on the schematic, one run a corner with `signoff sim signoff/babrx.toml threshold --corner C --out /tmp/threshold/C`. The rows are judged at ss_hot and ss_cold, and the other corners are shown for the record.
+The table predates the lane-buffer clock and the 35 ps reset phase (about 50 ps before), and has not been rerun with them. Every figure below is from bench threshold on the schematic, one run a corner with `signoff sim signoff/babrx.toml threshold --corner C --out /tmp/threshold/C`. The rows are judged at ss_hot and ss_cold, and the other corners are shown for the record.
 
 | Figure | tt | ss_hot | ss_cold | ff_hot | ff_cold |
 |---|---|---|---|---|---|
