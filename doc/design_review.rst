@@ -199,7 +199,10 @@ column.
      - serious
      - Larger reset devices, and every testbench that holds a slicer row clocks it at the shortest
        reset phase that ``reset_phase`` allows.
-     - Open. The testbenches still clock the slicer at about 50 ps of reset.
+     - Reset devices doubled (4 x 2 fins on xa and xb, 2 x 2 on the outputs) and lane_clock_load
+       with them. Benches ``slicer``, ``offset`` and ``threshold`` clock the slicer 35 ps high from
+       a copy of the lane buffer. ``slicer`` at every corner and at ss_hot with doubled wire, and
+       ``offset`` at ss_hot and ss_cold, and ``threshold`` at ss_hot meet their rows.
    * - DR18
      - The threshold rows are read against vref_mid in each code's own slot. For the lowest codes
        the pad is driven below ground, the open calibration switch drains vref_mid by up to 29 mV,

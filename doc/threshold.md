@@ -62,7 +62,7 @@ Every ngspice run must print its end marker, with no aborted analysis or error i
 
 ## Results
 
-The table predates the lane-buffer clock and the 35 ps reset phase (about 50 ps before), and has not been rerun with them. Every figure below is from bench threshold on the schematic, one run a corner with `signoff sim signoff/babrx.toml threshold --corner C --out /tmp/threshold/C`. The rows are judged at ss_hot and ss_cold, and the other corners are shown for the record.
+With the lane-buffer clock and the slicer's doubled reset devices the bench was rerun at ss_hot only, and meets all four rows: range_high_mv 136.3, range_low_mv 131.6, step_max_mv 2.28 (code 64), step_min_mv 0.94 (code 1), threshold_code64_mv -4.05, trip_ref_spread_mv 2.50 and hysteresis_max_mv -3.42, in 137 CPU seconds. The table predates that clock (about 50 ps of reset) at every corner. Every figure below is from bench threshold on the schematic, one run a corner with `signoff sim signoff/babrx.toml threshold --corner C --out /tmp/threshold/C`. The rows are judged at ss_hot and ss_cold, and the other corners are shown for the record.
 
 | Figure | tt | ss_hot | ss_cold | ff_hot | ff_cold |
 |---|---|---|---|---|---|
