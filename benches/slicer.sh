@@ -72,7 +72,7 @@ read_figure() {
 # COMMON PARTS
 # Every deck makes one decision and then the measured one, because the first decision after
 # the DC state misses the residue that each reset leaves on xa and xb. The input moves from
-# 110 to 125 ps, in the high phase between the two.
+# 110 to 125 ps, once the first decision has settled and at least 15 ps before the measured edge.
 
 # Phi comes from a copy of the lane buffer of clock_spine (24 rvt fins) loaded as in the lane:
 # this slicer, the rest of lane_clock_load's gates on that phase and 2 fF of wire. Unlike the
@@ -88,8 +88,8 @@ Nck1p_$tag ck2_$tag ck1_$tag vdd vdd pmos_lvt l=20n nfin=4 nf=2
 Nck1n_$tag ck2_$tag ck1_$tag vss vss nmos_lvt l=20n nfin=3 nf=2 ; edge into the lane buffer near the spine branch's
 Nlanep_$tag phi_$tag ck2_$tag vdd vdd pmos_rvt l=20n nfin=24 adej={24*aj} asej={24*aj} pdej={24*pj} psej={24*pj}
 Nlanen_$tag phi_$tag ck2_$tag vss vss nmos_rvt l=20n nfin=24 adej={24*aj} asej={24*aj} pdej={24*pj} psej={24*pj} ; as Nlane_even0 of clock_spine
-Nrestn_$tag vss phi_$tag vss vss nmos_slvt l=20n nfin=29 adej={29*aj} asej={29*aj} pdej={29*pj} psej={29*pj}
-Nrestp_$tag vdd phi_$tag vdd vdd pmos_slvt l=20n nfin=37 adej={37*aj} asej={37*aj} pdej={37*pj} psej={37*pj} ; lane_clock_load less this slicer's 24 and 32 fins
+Nrestn_$tag vss phi_$tag vss vss nmos_slvt l=20n nfin=33 adej={33*aj} asej={33*aj} pdej={33*pj} psej={33*pj}
+Nrestp_$tag vdd phi_$tag vdd vdd pmos_slvt l=20n nfin=37 adej={37*aj} asej={37*aj} pdej={37*pj} psej={37*pj} ; lane_clock_load less this slicer's 28 and 32 fins
 Cw_ck2_$tag ck2_$tag vss {0.15f*cap_scale*wire_scale}
 Cw_phi_$tag phi_$tag vss {2f*cap_scale*wire_scale}
 EOF

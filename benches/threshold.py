@@ -173,10 +173,10 @@ def sweep_levels(log):
             for setting in SETTINGS}
 
 
-# The source low time is fixed, so the reset phase moves a little with the corner. 76.7 ps
+# The source low time is fixed, so the reset phase moves a little with the corner. 76.8 ps
 # leaves phi high for at most the 35 ps that reset_phase allows at every corner with the wire
-# loads at 1x (34 ps at ss_hot), from the calibrated low times of the slicer testbench's driver.
-SOURCE_LOW = 76.7e-12
+# loads at 1x (33.9 ps at ss_hot), from the calibrated low times of the slicer testbench's driver.
+SOURCE_LOW = 76.8e-12
 JUNCTION_AREA = 1.24e-15  # a fin's drain junction, as in clock_spine
 JUNCTION_PERIMETER = 92e-9
 

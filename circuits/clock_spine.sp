@@ -62,53 +62,53 @@ Cw_branch_even2 branch_even2 vss {2f*cap_scale*wire_scale} ; clock wire
 Nbranch_even3_p branch_even3 trunk_even vdd vdd pmos_rvt l=20n nfin=40 adej={40*aj} asej={40*aj} pdej={40*pj} psej={40*pj} ; four lane inverters (192 fins) and 2 fF
 Nbranch_even3_n branch_even3 trunk_even vss vss nmos_rvt l=20n nfin=40 adej={40*aj} asej={40*aj} pdej={40*pj} psej={40*pj} ; four lane inverters (192 fins) and 2 fF
 Cw_branch_even3 branch_even3 vss {2f*cap_scale*wire_scale} ; clock wire
-Nlane_even0_p lane_clk0 branch_even0 vdd vdd pmos_rvt l=20n nfin=24 adej={24*aj} asej={24*aj} pdej={24*pj} psej={24*pj} ; a lane's 122 clocked fins and 2 fF. At 18 fins the reset phase fell to 34.7 ps at ss_hot with doubled wire
-Nlane_even0_n lane_clk0 branch_even0 vss vss nmos_rvt l=20n nfin=24 adej={24*aj} asej={24*aj} pdej={24*pj} psej={24*pj} ; a lane's 122 clocked fins and 2 fF. At 18 fins the reset phase fell to 34.7 ps at ss_hot with doubled wire
+Nlane_even0_p lane_clk0 branch_even0 vdd vdd pmos_rvt l=20n nfin=24 adej={24*aj} asej={24*aj} pdej={24*pj} psej={24*pj} ; a lane's 130 clocked fins and 2 fF. At 18 fins the reset phase fell to 34.7 ps at ss_hot with doubled wire
+Nlane_even0_n lane_clk0 branch_even0 vss vss nmos_rvt l=20n nfin=24 adej={24*aj} asej={24*aj} pdej={24*pj} psej={24*pj} ; a lane's 130 clocked fins and 2 fF. At 18 fins the reset phase fell to 34.7 ps at ss_hot with doubled wire
 Cw_lane_clk0 lane_clk0 vss {2f*cap_scale*wire_scale} ; clock wire
-Nlane_even1_p lane_clk1 branch_even0 vdd vdd pmos_rvt l=20n nfin=24 adej={24*aj} asej={24*aj} pdej={24*pj} psej={24*pj} ; a lane's 122 clocked fins and 2 fF. At 18 fins the reset phase fell to 34.7 ps at ss_hot with doubled wire
-Nlane_even1_n lane_clk1 branch_even0 vss vss nmos_rvt l=20n nfin=24 adej={24*aj} asej={24*aj} pdej={24*pj} psej={24*pj} ; a lane's 122 clocked fins and 2 fF. At 18 fins the reset phase fell to 34.7 ps at ss_hot with doubled wire
+Nlane_even1_p lane_clk1 branch_even0 vdd vdd pmos_rvt l=20n nfin=24 adej={24*aj} asej={24*aj} pdej={24*pj} psej={24*pj} ; a lane's 130 clocked fins and 2 fF. At 18 fins the reset phase fell to 34.7 ps at ss_hot with doubled wire
+Nlane_even1_n lane_clk1 branch_even0 vss vss nmos_rvt l=20n nfin=24 adej={24*aj} asej={24*aj} pdej={24*pj} psej={24*pj} ; a lane's 130 clocked fins and 2 fF. At 18 fins the reset phase fell to 34.7 ps at ss_hot with doubled wire
 Cw_lane_clk1 lane_clk1 vss {2f*cap_scale*wire_scale} ; clock wire
-Nlane_even2_p lane_clk2 branch_even0 vdd vdd pmos_rvt l=20n nfin=24 adej={24*aj} asej={24*aj} pdej={24*pj} psej={24*pj} ; a lane's 122 clocked fins and 2 fF. At 18 fins the reset phase fell to 34.7 ps at ss_hot with doubled wire
-Nlane_even2_n lane_clk2 branch_even0 vss vss nmos_rvt l=20n nfin=24 adej={24*aj} asej={24*aj} pdej={24*pj} psej={24*pj} ; a lane's 122 clocked fins and 2 fF. At 18 fins the reset phase fell to 34.7 ps at ss_hot with doubled wire
+Nlane_even2_p lane_clk2 branch_even0 vdd vdd pmos_rvt l=20n nfin=24 adej={24*aj} asej={24*aj} pdej={24*pj} psej={24*pj} ; a lane's 130 clocked fins and 2 fF. At 18 fins the reset phase fell to 34.7 ps at ss_hot with doubled wire
+Nlane_even2_n lane_clk2 branch_even0 vss vss nmos_rvt l=20n nfin=24 adej={24*aj} asej={24*aj} pdej={24*pj} psej={24*pj} ; a lane's 130 clocked fins and 2 fF. At 18 fins the reset phase fell to 34.7 ps at ss_hot with doubled wire
 Cw_lane_clk2 lane_clk2 vss {2f*cap_scale*wire_scale} ; clock wire
-Nlane_even3_p lane_clk3 branch_even0 vdd vdd pmos_rvt l=20n nfin=24 adej={24*aj} asej={24*aj} pdej={24*pj} psej={24*pj} ; a lane's 122 clocked fins and 2 fF. At 18 fins the reset phase fell to 34.7 ps at ss_hot with doubled wire
-Nlane_even3_n lane_clk3 branch_even0 vss vss nmos_rvt l=20n nfin=24 adej={24*aj} asej={24*aj} pdej={24*pj} psej={24*pj} ; a lane's 122 clocked fins and 2 fF. At 18 fins the reset phase fell to 34.7 ps at ss_hot with doubled wire
+Nlane_even3_p lane_clk3 branch_even0 vdd vdd pmos_rvt l=20n nfin=24 adej={24*aj} asej={24*aj} pdej={24*pj} psej={24*pj} ; a lane's 130 clocked fins and 2 fF. At 18 fins the reset phase fell to 34.7 ps at ss_hot with doubled wire
+Nlane_even3_n lane_clk3 branch_even0 vss vss nmos_rvt l=20n nfin=24 adej={24*aj} asej={24*aj} pdej={24*pj} psej={24*pj} ; a lane's 130 clocked fins and 2 fF. At 18 fins the reset phase fell to 34.7 ps at ss_hot with doubled wire
 Cw_lane_clk3 lane_clk3 vss {2f*cap_scale*wire_scale} ; clock wire
-Nlane_even4_p lane_clk4 branch_even1 vdd vdd pmos_rvt l=20n nfin=24 adej={24*aj} asej={24*aj} pdej={24*pj} psej={24*pj} ; a lane's 122 clocked fins and 2 fF. At 18 fins the reset phase fell to 34.7 ps at ss_hot with doubled wire
-Nlane_even4_n lane_clk4 branch_even1 vss vss nmos_rvt l=20n nfin=24 adej={24*aj} asej={24*aj} pdej={24*pj} psej={24*pj} ; a lane's 122 clocked fins and 2 fF. At 18 fins the reset phase fell to 34.7 ps at ss_hot with doubled wire
+Nlane_even4_p lane_clk4 branch_even1 vdd vdd pmos_rvt l=20n nfin=24 adej={24*aj} asej={24*aj} pdej={24*pj} psej={24*pj} ; a lane's 130 clocked fins and 2 fF. At 18 fins the reset phase fell to 34.7 ps at ss_hot with doubled wire
+Nlane_even4_n lane_clk4 branch_even1 vss vss nmos_rvt l=20n nfin=24 adej={24*aj} asej={24*aj} pdej={24*pj} psej={24*pj} ; a lane's 130 clocked fins and 2 fF. At 18 fins the reset phase fell to 34.7 ps at ss_hot with doubled wire
 Cw_lane_clk4 lane_clk4 vss {2f*cap_scale*wire_scale} ; clock wire
-Nlane_even5_p lane_clk5 branch_even1 vdd vdd pmos_rvt l=20n nfin=24 adej={24*aj} asej={24*aj} pdej={24*pj} psej={24*pj} ; a lane's 122 clocked fins and 2 fF. At 18 fins the reset phase fell to 34.7 ps at ss_hot with doubled wire
-Nlane_even5_n lane_clk5 branch_even1 vss vss nmos_rvt l=20n nfin=24 adej={24*aj} asej={24*aj} pdej={24*pj} psej={24*pj} ; a lane's 122 clocked fins and 2 fF. At 18 fins the reset phase fell to 34.7 ps at ss_hot with doubled wire
+Nlane_even5_p lane_clk5 branch_even1 vdd vdd pmos_rvt l=20n nfin=24 adej={24*aj} asej={24*aj} pdej={24*pj} psej={24*pj} ; a lane's 130 clocked fins and 2 fF. At 18 fins the reset phase fell to 34.7 ps at ss_hot with doubled wire
+Nlane_even5_n lane_clk5 branch_even1 vss vss nmos_rvt l=20n nfin=24 adej={24*aj} asej={24*aj} pdej={24*pj} psej={24*pj} ; a lane's 130 clocked fins and 2 fF. At 18 fins the reset phase fell to 34.7 ps at ss_hot with doubled wire
 Cw_lane_clk5 lane_clk5 vss {2f*cap_scale*wire_scale} ; clock wire
-Nlane_even6_p lane_clk6 branch_even1 vdd vdd pmos_rvt l=20n nfin=24 adej={24*aj} asej={24*aj} pdej={24*pj} psej={24*pj} ; a lane's 122 clocked fins and 2 fF. At 18 fins the reset phase fell to 34.7 ps at ss_hot with doubled wire
-Nlane_even6_n lane_clk6 branch_even1 vss vss nmos_rvt l=20n nfin=24 adej={24*aj} asej={24*aj} pdej={24*pj} psej={24*pj} ; a lane's 122 clocked fins and 2 fF. At 18 fins the reset phase fell to 34.7 ps at ss_hot with doubled wire
+Nlane_even6_p lane_clk6 branch_even1 vdd vdd pmos_rvt l=20n nfin=24 adej={24*aj} asej={24*aj} pdej={24*pj} psej={24*pj} ; a lane's 130 clocked fins and 2 fF. At 18 fins the reset phase fell to 34.7 ps at ss_hot with doubled wire
+Nlane_even6_n lane_clk6 branch_even1 vss vss nmos_rvt l=20n nfin=24 adej={24*aj} asej={24*aj} pdej={24*pj} psej={24*pj} ; a lane's 130 clocked fins and 2 fF. At 18 fins the reset phase fell to 34.7 ps at ss_hot with doubled wire
 Cw_lane_clk6 lane_clk6 vss {2f*cap_scale*wire_scale} ; clock wire
-Nlane_even7_p lane_clk7 branch_even1 vdd vdd pmos_rvt l=20n nfin=24 adej={24*aj} asej={24*aj} pdej={24*pj} psej={24*pj} ; a lane's 122 clocked fins and 2 fF. At 18 fins the reset phase fell to 34.7 ps at ss_hot with doubled wire
-Nlane_even7_n lane_clk7 branch_even1 vss vss nmos_rvt l=20n nfin=24 adej={24*aj} asej={24*aj} pdej={24*pj} psej={24*pj} ; a lane's 122 clocked fins and 2 fF. At 18 fins the reset phase fell to 34.7 ps at ss_hot with doubled wire
+Nlane_even7_p lane_clk7 branch_even1 vdd vdd pmos_rvt l=20n nfin=24 adej={24*aj} asej={24*aj} pdej={24*pj} psej={24*pj} ; a lane's 130 clocked fins and 2 fF. At 18 fins the reset phase fell to 34.7 ps at ss_hot with doubled wire
+Nlane_even7_n lane_clk7 branch_even1 vss vss nmos_rvt l=20n nfin=24 adej={24*aj} asej={24*aj} pdej={24*pj} psej={24*pj} ; a lane's 130 clocked fins and 2 fF. At 18 fins the reset phase fell to 34.7 ps at ss_hot with doubled wire
 Cw_lane_clk7 lane_clk7 vss {2f*cap_scale*wire_scale} ; clock wire
-Nlane_even8_p lane_clk8 branch_even2 vdd vdd pmos_rvt l=20n nfin=24 adej={24*aj} asej={24*aj} pdej={24*pj} psej={24*pj} ; a lane's 122 clocked fins and 2 fF. At 18 fins the reset phase fell to 34.7 ps at ss_hot with doubled wire
-Nlane_even8_n lane_clk8 branch_even2 vss vss nmos_rvt l=20n nfin=24 adej={24*aj} asej={24*aj} pdej={24*pj} psej={24*pj} ; a lane's 122 clocked fins and 2 fF. At 18 fins the reset phase fell to 34.7 ps at ss_hot with doubled wire
+Nlane_even8_p lane_clk8 branch_even2 vdd vdd pmos_rvt l=20n nfin=24 adej={24*aj} asej={24*aj} pdej={24*pj} psej={24*pj} ; a lane's 130 clocked fins and 2 fF. At 18 fins the reset phase fell to 34.7 ps at ss_hot with doubled wire
+Nlane_even8_n lane_clk8 branch_even2 vss vss nmos_rvt l=20n nfin=24 adej={24*aj} asej={24*aj} pdej={24*pj} psej={24*pj} ; a lane's 130 clocked fins and 2 fF. At 18 fins the reset phase fell to 34.7 ps at ss_hot with doubled wire
 Cw_lane_clk8 lane_clk8 vss {2f*cap_scale*wire_scale} ; clock wire
-Nlane_even9_p lane_clk9 branch_even2 vdd vdd pmos_rvt l=20n nfin=24 adej={24*aj} asej={24*aj} pdej={24*pj} psej={24*pj} ; a lane's 122 clocked fins and 2 fF. At 18 fins the reset phase fell to 34.7 ps at ss_hot with doubled wire
-Nlane_even9_n lane_clk9 branch_even2 vss vss nmos_rvt l=20n nfin=24 adej={24*aj} asej={24*aj} pdej={24*pj} psej={24*pj} ; a lane's 122 clocked fins and 2 fF. At 18 fins the reset phase fell to 34.7 ps at ss_hot with doubled wire
+Nlane_even9_p lane_clk9 branch_even2 vdd vdd pmos_rvt l=20n nfin=24 adej={24*aj} asej={24*aj} pdej={24*pj} psej={24*pj} ; a lane's 130 clocked fins and 2 fF. At 18 fins the reset phase fell to 34.7 ps at ss_hot with doubled wire
+Nlane_even9_n lane_clk9 branch_even2 vss vss nmos_rvt l=20n nfin=24 adej={24*aj} asej={24*aj} pdej={24*pj} psej={24*pj} ; a lane's 130 clocked fins and 2 fF. At 18 fins the reset phase fell to 34.7 ps at ss_hot with doubled wire
 Cw_lane_clk9 lane_clk9 vss {2f*cap_scale*wire_scale} ; clock wire
-Nlane_even10_p lane_clk10 branch_even2 vdd vdd pmos_rvt l=20n nfin=24 adej={24*aj} asej={24*aj} pdej={24*pj} psej={24*pj} ; a lane's 122 clocked fins and 2 fF. At 18 fins the reset phase fell to 34.7 ps at ss_hot with doubled wire
-Nlane_even10_n lane_clk10 branch_even2 vss vss nmos_rvt l=20n nfin=24 adej={24*aj} asej={24*aj} pdej={24*pj} psej={24*pj} ; a lane's 122 clocked fins and 2 fF. At 18 fins the reset phase fell to 34.7 ps at ss_hot with doubled wire
+Nlane_even10_p lane_clk10 branch_even2 vdd vdd pmos_rvt l=20n nfin=24 adej={24*aj} asej={24*aj} pdej={24*pj} psej={24*pj} ; a lane's 130 clocked fins and 2 fF. At 18 fins the reset phase fell to 34.7 ps at ss_hot with doubled wire
+Nlane_even10_n lane_clk10 branch_even2 vss vss nmos_rvt l=20n nfin=24 adej={24*aj} asej={24*aj} pdej={24*pj} psej={24*pj} ; a lane's 130 clocked fins and 2 fF. At 18 fins the reset phase fell to 34.7 ps at ss_hot with doubled wire
 Cw_lane_clk10 lane_clk10 vss {2f*cap_scale*wire_scale} ; clock wire
-Nlane_even11_p lane_clk11 branch_even2 vdd vdd pmos_rvt l=20n nfin=24 adej={24*aj} asej={24*aj} pdej={24*pj} psej={24*pj} ; a lane's 122 clocked fins and 2 fF. At 18 fins the reset phase fell to 34.7 ps at ss_hot with doubled wire
-Nlane_even11_n lane_clk11 branch_even2 vss vss nmos_rvt l=20n nfin=24 adej={24*aj} asej={24*aj} pdej={24*pj} psej={24*pj} ; a lane's 122 clocked fins and 2 fF. At 18 fins the reset phase fell to 34.7 ps at ss_hot with doubled wire
+Nlane_even11_p lane_clk11 branch_even2 vdd vdd pmos_rvt l=20n nfin=24 adej={24*aj} asej={24*aj} pdej={24*pj} psej={24*pj} ; a lane's 130 clocked fins and 2 fF. At 18 fins the reset phase fell to 34.7 ps at ss_hot with doubled wire
+Nlane_even11_n lane_clk11 branch_even2 vss vss nmos_rvt l=20n nfin=24 adej={24*aj} asej={24*aj} pdej={24*pj} psej={24*pj} ; a lane's 130 clocked fins and 2 fF. At 18 fins the reset phase fell to 34.7 ps at ss_hot with doubled wire
 Cw_lane_clk11 lane_clk11 vss {2f*cap_scale*wire_scale} ; clock wire
-Nlane_even12_p lane_clk12 branch_even3 vdd vdd pmos_rvt l=20n nfin=24 adej={24*aj} asej={24*aj} pdej={24*pj} psej={24*pj} ; a lane's 122 clocked fins and 2 fF. At 18 fins the reset phase fell to 34.7 ps at ss_hot with doubled wire
-Nlane_even12_n lane_clk12 branch_even3 vss vss nmos_rvt l=20n nfin=24 adej={24*aj} asej={24*aj} pdej={24*pj} psej={24*pj} ; a lane's 122 clocked fins and 2 fF. At 18 fins the reset phase fell to 34.7 ps at ss_hot with doubled wire
+Nlane_even12_p lane_clk12 branch_even3 vdd vdd pmos_rvt l=20n nfin=24 adej={24*aj} asej={24*aj} pdej={24*pj} psej={24*pj} ; a lane's 130 clocked fins and 2 fF. At 18 fins the reset phase fell to 34.7 ps at ss_hot with doubled wire
+Nlane_even12_n lane_clk12 branch_even3 vss vss nmos_rvt l=20n nfin=24 adej={24*aj} asej={24*aj} pdej={24*pj} psej={24*pj} ; a lane's 130 clocked fins and 2 fF. At 18 fins the reset phase fell to 34.7 ps at ss_hot with doubled wire
 Cw_lane_clk12 lane_clk12 vss {2f*cap_scale*wire_scale} ; clock wire
-Nlane_even13_p lane_clk13 branch_even3 vdd vdd pmos_rvt l=20n nfin=24 adej={24*aj} asej={24*aj} pdej={24*pj} psej={24*pj} ; a lane's 122 clocked fins and 2 fF. At 18 fins the reset phase fell to 34.7 ps at ss_hot with doubled wire
-Nlane_even13_n lane_clk13 branch_even3 vss vss nmos_rvt l=20n nfin=24 adej={24*aj} asej={24*aj} pdej={24*pj} psej={24*pj} ; a lane's 122 clocked fins and 2 fF. At 18 fins the reset phase fell to 34.7 ps at ss_hot with doubled wire
+Nlane_even13_p lane_clk13 branch_even3 vdd vdd pmos_rvt l=20n nfin=24 adej={24*aj} asej={24*aj} pdej={24*pj} psej={24*pj} ; a lane's 130 clocked fins and 2 fF. At 18 fins the reset phase fell to 34.7 ps at ss_hot with doubled wire
+Nlane_even13_n lane_clk13 branch_even3 vss vss nmos_rvt l=20n nfin=24 adej={24*aj} asej={24*aj} pdej={24*pj} psej={24*pj} ; a lane's 130 clocked fins and 2 fF. At 18 fins the reset phase fell to 34.7 ps at ss_hot with doubled wire
 Cw_lane_clk13 lane_clk13 vss {2f*cap_scale*wire_scale} ; clock wire
-Nlane_even14_p lane_clk14 branch_even3 vdd vdd pmos_rvt l=20n nfin=24 adej={24*aj} asej={24*aj} pdej={24*pj} psej={24*pj} ; a lane's 122 clocked fins and 2 fF. At 18 fins the reset phase fell to 34.7 ps at ss_hot with doubled wire
-Nlane_even14_n lane_clk14 branch_even3 vss vss nmos_rvt l=20n nfin=24 adej={24*aj} asej={24*aj} pdej={24*pj} psej={24*pj} ; a lane's 122 clocked fins and 2 fF. At 18 fins the reset phase fell to 34.7 ps at ss_hot with doubled wire
+Nlane_even14_p lane_clk14 branch_even3 vdd vdd pmos_rvt l=20n nfin=24 adej={24*aj} asej={24*aj} pdej={24*pj} psej={24*pj} ; a lane's 130 clocked fins and 2 fF. At 18 fins the reset phase fell to 34.7 ps at ss_hot with doubled wire
+Nlane_even14_n lane_clk14 branch_even3 vss vss nmos_rvt l=20n nfin=24 adej={24*aj} asej={24*aj} pdej={24*pj} psej={24*pj} ; a lane's 130 clocked fins and 2 fF. At 18 fins the reset phase fell to 34.7 ps at ss_hot with doubled wire
 Cw_lane_clk14 lane_clk14 vss {2f*cap_scale*wire_scale} ; clock wire
-Nlane_even15_p lane_clk15 branch_even3 vdd vdd pmos_rvt l=20n nfin=24 adej={24*aj} asej={24*aj} pdej={24*pj} psej={24*pj} ; a lane's 122 clocked fins and 2 fF. At 18 fins the reset phase fell to 34.7 ps at ss_hot with doubled wire
-Nlane_even15_n lane_clk15 branch_even3 vss vss nmos_rvt l=20n nfin=24 adej={24*aj} asej={24*aj} pdej={24*pj} psej={24*pj} ; a lane's 122 clocked fins and 2 fF. At 18 fins the reset phase fell to 34.7 ps at ss_hot with doubled wire
+Nlane_even15_p lane_clk15 branch_even3 vdd vdd pmos_rvt l=20n nfin=24 adej={24*aj} asej={24*aj} pdej={24*pj} psej={24*pj} ; a lane's 130 clocked fins and 2 fF. At 18 fins the reset phase fell to 34.7 ps at ss_hot with doubled wire
+Nlane_even15_n lane_clk15 branch_even3 vss vss nmos_rvt l=20n nfin=24 adej={24*aj} asej={24*aj} pdej={24*pj} psej={24*pj} ; a lane's 130 clocked fins and 2 fF. At 18 fins the reset phase fell to 34.7 ps at ss_hot with doubled wire
 Cw_lane_clk15 lane_clk15 vss {2f*cap_scale*wire_scale} ; clock wire
 
 * ODD TREE
@@ -127,53 +127,53 @@ Cw_branch_odd2 branch_odd2 vss {2f*cap_scale*wire_scale} ; clock wire
 Nbranch_odd3_p branch_odd3 trunk_odd vdd vdd pmos_rvt l=20n nfin=40 adej={40*aj} asej={40*aj} pdej={40*pj} psej={40*pj} ; four lane inverters (192 fins) and 2 fF
 Nbranch_odd3_n branch_odd3 trunk_odd vss vss nmos_rvt l=20n nfin=40 adej={40*aj} asej={40*aj} pdej={40*pj} psej={40*pj} ; four lane inverters (192 fins) and 2 fF
 Cw_branch_odd3 branch_odd3 vss {2f*cap_scale*wire_scale} ; clock wire
-Nlane_odd0_p lane_clkb0 branch_odd0 vdd vdd pmos_rvt l=20n nfin=24 adej={24*aj} asej={24*aj} pdej={24*pj} psej={24*pj} ; a lane's 122 clocked fins and 2 fF. At 18 fins the reset phase fell to 34.7 ps at ss_hot with doubled wire
-Nlane_odd0_n lane_clkb0 branch_odd0 vss vss nmos_rvt l=20n nfin=24 adej={24*aj} asej={24*aj} pdej={24*pj} psej={24*pj} ; a lane's 122 clocked fins and 2 fF. At 18 fins the reset phase fell to 34.7 ps at ss_hot with doubled wire
+Nlane_odd0_p lane_clkb0 branch_odd0 vdd vdd pmos_rvt l=20n nfin=24 adej={24*aj} asej={24*aj} pdej={24*pj} psej={24*pj} ; a lane's 130 clocked fins and 2 fF. At 18 fins the reset phase fell to 34.7 ps at ss_hot with doubled wire
+Nlane_odd0_n lane_clkb0 branch_odd0 vss vss nmos_rvt l=20n nfin=24 adej={24*aj} asej={24*aj} pdej={24*pj} psej={24*pj} ; a lane's 130 clocked fins and 2 fF. At 18 fins the reset phase fell to 34.7 ps at ss_hot with doubled wire
 Cw_lane_clkb0 lane_clkb0 vss {2f*cap_scale*wire_scale} ; clock wire
-Nlane_odd1_p lane_clkb1 branch_odd0 vdd vdd pmos_rvt l=20n nfin=24 adej={24*aj} asej={24*aj} pdej={24*pj} psej={24*pj} ; a lane's 122 clocked fins and 2 fF. At 18 fins the reset phase fell to 34.7 ps at ss_hot with doubled wire
-Nlane_odd1_n lane_clkb1 branch_odd0 vss vss nmos_rvt l=20n nfin=24 adej={24*aj} asej={24*aj} pdej={24*pj} psej={24*pj} ; a lane's 122 clocked fins and 2 fF. At 18 fins the reset phase fell to 34.7 ps at ss_hot with doubled wire
+Nlane_odd1_p lane_clkb1 branch_odd0 vdd vdd pmos_rvt l=20n nfin=24 adej={24*aj} asej={24*aj} pdej={24*pj} psej={24*pj} ; a lane's 130 clocked fins and 2 fF. At 18 fins the reset phase fell to 34.7 ps at ss_hot with doubled wire
+Nlane_odd1_n lane_clkb1 branch_odd0 vss vss nmos_rvt l=20n nfin=24 adej={24*aj} asej={24*aj} pdej={24*pj} psej={24*pj} ; a lane's 130 clocked fins and 2 fF. At 18 fins the reset phase fell to 34.7 ps at ss_hot with doubled wire
 Cw_lane_clkb1 lane_clkb1 vss {2f*cap_scale*wire_scale} ; clock wire
-Nlane_odd2_p lane_clkb2 branch_odd0 vdd vdd pmos_rvt l=20n nfin=24 adej={24*aj} asej={24*aj} pdej={24*pj} psej={24*pj} ; a lane's 122 clocked fins and 2 fF. At 18 fins the reset phase fell to 34.7 ps at ss_hot with doubled wire
-Nlane_odd2_n lane_clkb2 branch_odd0 vss vss nmos_rvt l=20n nfin=24 adej={24*aj} asej={24*aj} pdej={24*pj} psej={24*pj} ; a lane's 122 clocked fins and 2 fF. At 18 fins the reset phase fell to 34.7 ps at ss_hot with doubled wire
+Nlane_odd2_p lane_clkb2 branch_odd0 vdd vdd pmos_rvt l=20n nfin=24 adej={24*aj} asej={24*aj} pdej={24*pj} psej={24*pj} ; a lane's 130 clocked fins and 2 fF. At 18 fins the reset phase fell to 34.7 ps at ss_hot with doubled wire
+Nlane_odd2_n lane_clkb2 branch_odd0 vss vss nmos_rvt l=20n nfin=24 adej={24*aj} asej={24*aj} pdej={24*pj} psej={24*pj} ; a lane's 130 clocked fins and 2 fF. At 18 fins the reset phase fell to 34.7 ps at ss_hot with doubled wire
 Cw_lane_clkb2 lane_clkb2 vss {2f*cap_scale*wire_scale} ; clock wire
-Nlane_odd3_p lane_clkb3 branch_odd0 vdd vdd pmos_rvt l=20n nfin=24 adej={24*aj} asej={24*aj} pdej={24*pj} psej={24*pj} ; a lane's 122 clocked fins and 2 fF. At 18 fins the reset phase fell to 34.7 ps at ss_hot with doubled wire
-Nlane_odd3_n lane_clkb3 branch_odd0 vss vss nmos_rvt l=20n nfin=24 adej={24*aj} asej={24*aj} pdej={24*pj} psej={24*pj} ; a lane's 122 clocked fins and 2 fF. At 18 fins the reset phase fell to 34.7 ps at ss_hot with doubled wire
+Nlane_odd3_p lane_clkb3 branch_odd0 vdd vdd pmos_rvt l=20n nfin=24 adej={24*aj} asej={24*aj} pdej={24*pj} psej={24*pj} ; a lane's 130 clocked fins and 2 fF. At 18 fins the reset phase fell to 34.7 ps at ss_hot with doubled wire
+Nlane_odd3_n lane_clkb3 branch_odd0 vss vss nmos_rvt l=20n nfin=24 adej={24*aj} asej={24*aj} pdej={24*pj} psej={24*pj} ; a lane's 130 clocked fins and 2 fF. At 18 fins the reset phase fell to 34.7 ps at ss_hot with doubled wire
 Cw_lane_clkb3 lane_clkb3 vss {2f*cap_scale*wire_scale} ; clock wire
-Nlane_odd4_p lane_clkb4 branch_odd1 vdd vdd pmos_rvt l=20n nfin=24 adej={24*aj} asej={24*aj} pdej={24*pj} psej={24*pj} ; a lane's 122 clocked fins and 2 fF. At 18 fins the reset phase fell to 34.7 ps at ss_hot with doubled wire
-Nlane_odd4_n lane_clkb4 branch_odd1 vss vss nmos_rvt l=20n nfin=24 adej={24*aj} asej={24*aj} pdej={24*pj} psej={24*pj} ; a lane's 122 clocked fins and 2 fF. At 18 fins the reset phase fell to 34.7 ps at ss_hot with doubled wire
+Nlane_odd4_p lane_clkb4 branch_odd1 vdd vdd pmos_rvt l=20n nfin=24 adej={24*aj} asej={24*aj} pdej={24*pj} psej={24*pj} ; a lane's 130 clocked fins and 2 fF. At 18 fins the reset phase fell to 34.7 ps at ss_hot with doubled wire
+Nlane_odd4_n lane_clkb4 branch_odd1 vss vss nmos_rvt l=20n nfin=24 adej={24*aj} asej={24*aj} pdej={24*pj} psej={24*pj} ; a lane's 130 clocked fins and 2 fF. At 18 fins the reset phase fell to 34.7 ps at ss_hot with doubled wire
 Cw_lane_clkb4 lane_clkb4 vss {2f*cap_scale*wire_scale} ; clock wire
-Nlane_odd5_p lane_clkb5 branch_odd1 vdd vdd pmos_rvt l=20n nfin=24 adej={24*aj} asej={24*aj} pdej={24*pj} psej={24*pj} ; a lane's 122 clocked fins and 2 fF. At 18 fins the reset phase fell to 34.7 ps at ss_hot with doubled wire
-Nlane_odd5_n lane_clkb5 branch_odd1 vss vss nmos_rvt l=20n nfin=24 adej={24*aj} asej={24*aj} pdej={24*pj} psej={24*pj} ; a lane's 122 clocked fins and 2 fF. At 18 fins the reset phase fell to 34.7 ps at ss_hot with doubled wire
+Nlane_odd5_p lane_clkb5 branch_odd1 vdd vdd pmos_rvt l=20n nfin=24 adej={24*aj} asej={24*aj} pdej={24*pj} psej={24*pj} ; a lane's 130 clocked fins and 2 fF. At 18 fins the reset phase fell to 34.7 ps at ss_hot with doubled wire
+Nlane_odd5_n lane_clkb5 branch_odd1 vss vss nmos_rvt l=20n nfin=24 adej={24*aj} asej={24*aj} pdej={24*pj} psej={24*pj} ; a lane's 130 clocked fins and 2 fF. At 18 fins the reset phase fell to 34.7 ps at ss_hot with doubled wire
 Cw_lane_clkb5 lane_clkb5 vss {2f*cap_scale*wire_scale} ; clock wire
-Nlane_odd6_p lane_clkb6 branch_odd1 vdd vdd pmos_rvt l=20n nfin=24 adej={24*aj} asej={24*aj} pdej={24*pj} psej={24*pj} ; a lane's 122 clocked fins and 2 fF. At 18 fins the reset phase fell to 34.7 ps at ss_hot with doubled wire
-Nlane_odd6_n lane_clkb6 branch_odd1 vss vss nmos_rvt l=20n nfin=24 adej={24*aj} asej={24*aj} pdej={24*pj} psej={24*pj} ; a lane's 122 clocked fins and 2 fF. At 18 fins the reset phase fell to 34.7 ps at ss_hot with doubled wire
+Nlane_odd6_p lane_clkb6 branch_odd1 vdd vdd pmos_rvt l=20n nfin=24 adej={24*aj} asej={24*aj} pdej={24*pj} psej={24*pj} ; a lane's 130 clocked fins and 2 fF. At 18 fins the reset phase fell to 34.7 ps at ss_hot with doubled wire
+Nlane_odd6_n lane_clkb6 branch_odd1 vss vss nmos_rvt l=20n nfin=24 adej={24*aj} asej={24*aj} pdej={24*pj} psej={24*pj} ; a lane's 130 clocked fins and 2 fF. At 18 fins the reset phase fell to 34.7 ps at ss_hot with doubled wire
 Cw_lane_clkb6 lane_clkb6 vss {2f*cap_scale*wire_scale} ; clock wire
-Nlane_odd7_p lane_clkb7 branch_odd1 vdd vdd pmos_rvt l=20n nfin=24 adej={24*aj} asej={24*aj} pdej={24*pj} psej={24*pj} ; a lane's 122 clocked fins and 2 fF. At 18 fins the reset phase fell to 34.7 ps at ss_hot with doubled wire
-Nlane_odd7_n lane_clkb7 branch_odd1 vss vss nmos_rvt l=20n nfin=24 adej={24*aj} asej={24*aj} pdej={24*pj} psej={24*pj} ; a lane's 122 clocked fins and 2 fF. At 18 fins the reset phase fell to 34.7 ps at ss_hot with doubled wire
+Nlane_odd7_p lane_clkb7 branch_odd1 vdd vdd pmos_rvt l=20n nfin=24 adej={24*aj} asej={24*aj} pdej={24*pj} psej={24*pj} ; a lane's 130 clocked fins and 2 fF. At 18 fins the reset phase fell to 34.7 ps at ss_hot with doubled wire
+Nlane_odd7_n lane_clkb7 branch_odd1 vss vss nmos_rvt l=20n nfin=24 adej={24*aj} asej={24*aj} pdej={24*pj} psej={24*pj} ; a lane's 130 clocked fins and 2 fF. At 18 fins the reset phase fell to 34.7 ps at ss_hot with doubled wire
 Cw_lane_clkb7 lane_clkb7 vss {2f*cap_scale*wire_scale} ; clock wire
-Nlane_odd8_p lane_clkb8 branch_odd2 vdd vdd pmos_rvt l=20n nfin=24 adej={24*aj} asej={24*aj} pdej={24*pj} psej={24*pj} ; a lane's 122 clocked fins and 2 fF. At 18 fins the reset phase fell to 34.7 ps at ss_hot with doubled wire
-Nlane_odd8_n lane_clkb8 branch_odd2 vss vss nmos_rvt l=20n nfin=24 adej={24*aj} asej={24*aj} pdej={24*pj} psej={24*pj} ; a lane's 122 clocked fins and 2 fF. At 18 fins the reset phase fell to 34.7 ps at ss_hot with doubled wire
+Nlane_odd8_p lane_clkb8 branch_odd2 vdd vdd pmos_rvt l=20n nfin=24 adej={24*aj} asej={24*aj} pdej={24*pj} psej={24*pj} ; a lane's 130 clocked fins and 2 fF. At 18 fins the reset phase fell to 34.7 ps at ss_hot with doubled wire
+Nlane_odd8_n lane_clkb8 branch_odd2 vss vss nmos_rvt l=20n nfin=24 adej={24*aj} asej={24*aj} pdej={24*pj} psej={24*pj} ; a lane's 130 clocked fins and 2 fF. At 18 fins the reset phase fell to 34.7 ps at ss_hot with doubled wire
 Cw_lane_clkb8 lane_clkb8 vss {2f*cap_scale*wire_scale} ; clock wire
-Nlane_odd9_p lane_clkb9 branch_odd2 vdd vdd pmos_rvt l=20n nfin=24 adej={24*aj} asej={24*aj} pdej={24*pj} psej={24*pj} ; a lane's 122 clocked fins and 2 fF. At 18 fins the reset phase fell to 34.7 ps at ss_hot with doubled wire
-Nlane_odd9_n lane_clkb9 branch_odd2 vss vss nmos_rvt l=20n nfin=24 adej={24*aj} asej={24*aj} pdej={24*pj} psej={24*pj} ; a lane's 122 clocked fins and 2 fF. At 18 fins the reset phase fell to 34.7 ps at ss_hot with doubled wire
+Nlane_odd9_p lane_clkb9 branch_odd2 vdd vdd pmos_rvt l=20n nfin=24 adej={24*aj} asej={24*aj} pdej={24*pj} psej={24*pj} ; a lane's 130 clocked fins and 2 fF. At 18 fins the reset phase fell to 34.7 ps at ss_hot with doubled wire
+Nlane_odd9_n lane_clkb9 branch_odd2 vss vss nmos_rvt l=20n nfin=24 adej={24*aj} asej={24*aj} pdej={24*pj} psej={24*pj} ; a lane's 130 clocked fins and 2 fF. At 18 fins the reset phase fell to 34.7 ps at ss_hot with doubled wire
 Cw_lane_clkb9 lane_clkb9 vss {2f*cap_scale*wire_scale} ; clock wire
-Nlane_odd10_p lane_clkb10 branch_odd2 vdd vdd pmos_rvt l=20n nfin=24 adej={24*aj} asej={24*aj} pdej={24*pj} psej={24*pj} ; a lane's 122 clocked fins and 2 fF. At 18 fins the reset phase fell to 34.7 ps at ss_hot with doubled wire
-Nlane_odd10_n lane_clkb10 branch_odd2 vss vss nmos_rvt l=20n nfin=24 adej={24*aj} asej={24*aj} pdej={24*pj} psej={24*pj} ; a lane's 122 clocked fins and 2 fF. At 18 fins the reset phase fell to 34.7 ps at ss_hot with doubled wire
+Nlane_odd10_p lane_clkb10 branch_odd2 vdd vdd pmos_rvt l=20n nfin=24 adej={24*aj} asej={24*aj} pdej={24*pj} psej={24*pj} ; a lane's 130 clocked fins and 2 fF. At 18 fins the reset phase fell to 34.7 ps at ss_hot with doubled wire
+Nlane_odd10_n lane_clkb10 branch_odd2 vss vss nmos_rvt l=20n nfin=24 adej={24*aj} asej={24*aj} pdej={24*pj} psej={24*pj} ; a lane's 130 clocked fins and 2 fF. At 18 fins the reset phase fell to 34.7 ps at ss_hot with doubled wire
 Cw_lane_clkb10 lane_clkb10 vss {2f*cap_scale*wire_scale} ; clock wire
-Nlane_odd11_p lane_clkb11 branch_odd2 vdd vdd pmos_rvt l=20n nfin=24 adej={24*aj} asej={24*aj} pdej={24*pj} psej={24*pj} ; a lane's 122 clocked fins and 2 fF. At 18 fins the reset phase fell to 34.7 ps at ss_hot with doubled wire
-Nlane_odd11_n lane_clkb11 branch_odd2 vss vss nmos_rvt l=20n nfin=24 adej={24*aj} asej={24*aj} pdej={24*pj} psej={24*pj} ; a lane's 122 clocked fins and 2 fF. At 18 fins the reset phase fell to 34.7 ps at ss_hot with doubled wire
+Nlane_odd11_p lane_clkb11 branch_odd2 vdd vdd pmos_rvt l=20n nfin=24 adej={24*aj} asej={24*aj} pdej={24*pj} psej={24*pj} ; a lane's 130 clocked fins and 2 fF. At 18 fins the reset phase fell to 34.7 ps at ss_hot with doubled wire
+Nlane_odd11_n lane_clkb11 branch_odd2 vss vss nmos_rvt l=20n nfin=24 adej={24*aj} asej={24*aj} pdej={24*pj} psej={24*pj} ; a lane's 130 clocked fins and 2 fF. At 18 fins the reset phase fell to 34.7 ps at ss_hot with doubled wire
 Cw_lane_clkb11 lane_clkb11 vss {2f*cap_scale*wire_scale} ; clock wire
-Nlane_odd12_p lane_clkb12 branch_odd3 vdd vdd pmos_rvt l=20n nfin=24 adej={24*aj} asej={24*aj} pdej={24*pj} psej={24*pj} ; a lane's 122 clocked fins and 2 fF. At 18 fins the reset phase fell to 34.7 ps at ss_hot with doubled wire
-Nlane_odd12_n lane_clkb12 branch_odd3 vss vss nmos_rvt l=20n nfin=24 adej={24*aj} asej={24*aj} pdej={24*pj} psej={24*pj} ; a lane's 122 clocked fins and 2 fF. At 18 fins the reset phase fell to 34.7 ps at ss_hot with doubled wire
+Nlane_odd12_p lane_clkb12 branch_odd3 vdd vdd pmos_rvt l=20n nfin=24 adej={24*aj} asej={24*aj} pdej={24*pj} psej={24*pj} ; a lane's 130 clocked fins and 2 fF. At 18 fins the reset phase fell to 34.7 ps at ss_hot with doubled wire
+Nlane_odd12_n lane_clkb12 branch_odd3 vss vss nmos_rvt l=20n nfin=24 adej={24*aj} asej={24*aj} pdej={24*pj} psej={24*pj} ; a lane's 130 clocked fins and 2 fF. At 18 fins the reset phase fell to 34.7 ps at ss_hot with doubled wire
 Cw_lane_clkb12 lane_clkb12 vss {2f*cap_scale*wire_scale} ; clock wire
-Nlane_odd13_p lane_clkb13 branch_odd3 vdd vdd pmos_rvt l=20n nfin=24 adej={24*aj} asej={24*aj} pdej={24*pj} psej={24*pj} ; a lane's 122 clocked fins and 2 fF. At 18 fins the reset phase fell to 34.7 ps at ss_hot with doubled wire
-Nlane_odd13_n lane_clkb13 branch_odd3 vss vss nmos_rvt l=20n nfin=24 adej={24*aj} asej={24*aj} pdej={24*pj} psej={24*pj} ; a lane's 122 clocked fins and 2 fF. At 18 fins the reset phase fell to 34.7 ps at ss_hot with doubled wire
+Nlane_odd13_p lane_clkb13 branch_odd3 vdd vdd pmos_rvt l=20n nfin=24 adej={24*aj} asej={24*aj} pdej={24*pj} psej={24*pj} ; a lane's 130 clocked fins and 2 fF. At 18 fins the reset phase fell to 34.7 ps at ss_hot with doubled wire
+Nlane_odd13_n lane_clkb13 branch_odd3 vss vss nmos_rvt l=20n nfin=24 adej={24*aj} asej={24*aj} pdej={24*pj} psej={24*pj} ; a lane's 130 clocked fins and 2 fF. At 18 fins the reset phase fell to 34.7 ps at ss_hot with doubled wire
 Cw_lane_clkb13 lane_clkb13 vss {2f*cap_scale*wire_scale} ; clock wire
-Nlane_odd14_p lane_clkb14 branch_odd3 vdd vdd pmos_rvt l=20n nfin=24 adej={24*aj} asej={24*aj} pdej={24*pj} psej={24*pj} ; a lane's 122 clocked fins and 2 fF. At 18 fins the reset phase fell to 34.7 ps at ss_hot with doubled wire
-Nlane_odd14_n lane_clkb14 branch_odd3 vss vss nmos_rvt l=20n nfin=24 adej={24*aj} asej={24*aj} pdej={24*pj} psej={24*pj} ; a lane's 122 clocked fins and 2 fF. At 18 fins the reset phase fell to 34.7 ps at ss_hot with doubled wire
+Nlane_odd14_p lane_clkb14 branch_odd3 vdd vdd pmos_rvt l=20n nfin=24 adej={24*aj} asej={24*aj} pdej={24*pj} psej={24*pj} ; a lane's 130 clocked fins and 2 fF. At 18 fins the reset phase fell to 34.7 ps at ss_hot with doubled wire
+Nlane_odd14_n lane_clkb14 branch_odd3 vss vss nmos_rvt l=20n nfin=24 adej={24*aj} asej={24*aj} pdej={24*pj} psej={24*pj} ; a lane's 130 clocked fins and 2 fF. At 18 fins the reset phase fell to 34.7 ps at ss_hot with doubled wire
 Cw_lane_clkb14 lane_clkb14 vss {2f*cap_scale*wire_scale} ; clock wire
-Nlane_odd15_p lane_clkb15 branch_odd3 vdd vdd pmos_rvt l=20n nfin=24 adej={24*aj} asej={24*aj} pdej={24*pj} psej={24*pj} ; a lane's 122 clocked fins and 2 fF. At 18 fins the reset phase fell to 34.7 ps at ss_hot with doubled wire
-Nlane_odd15_n lane_clkb15 branch_odd3 vss vss nmos_rvt l=20n nfin=24 adej={24*aj} asej={24*aj} pdej={24*pj} psej={24*pj} ; a lane's 122 clocked fins and 2 fF. At 18 fins the reset phase fell to 34.7 ps at ss_hot with doubled wire
+Nlane_odd15_p lane_clkb15 branch_odd3 vdd vdd pmos_rvt l=20n nfin=24 adej={24*aj} asej={24*aj} pdej={24*pj} psej={24*pj} ; a lane's 130 clocked fins and 2 fF. At 18 fins the reset phase fell to 34.7 ps at ss_hot with doubled wire
+Nlane_odd15_n lane_clkb15 branch_odd3 vss vss nmos_rvt l=20n nfin=24 adej={24*aj} asej={24*aj} pdej={24*pj} psej={24*pj} ; a lane's 130 clocked fins and 2 fF. At 18 fins the reset phase fell to 34.7 ps at ss_hot with doubled wire
 Cw_lane_clkb15 lane_clkb15 vss {2f*cap_scale*wire_scale} ; clock wire
 
 * DIVIDER CLOCK

@@ -15,8 +15,8 @@ Ncross_nb outp outn vss vss nmos_slvt l=20n nfin=2 nf=1 adej={2*aj} asej={2*aj} 
 * RESET WHILE CLK IS HIGH
 Nreset_xa xa clk vss vss nmos_slvt l=20n nfin=4 nf=2 adej={8*aj} asej={8*aj} pdej={8*pj} psej={8*pj} ; empties xa and the trim capacitors within a 35 ps high phase at ss, the shortest that reset_phase allows
 Nreset_xb xb clk vss vss nmos_slvt l=20n nfin=4 nf=2 adej={8*aj} asej={8*aj} pdej={8*pj} psej={8*pj} ; matches Nreset_xa
-Nreset_outn outn clk vss vss nmos_slvt l=20n nfin=2 nf=2 adej={4*aj} asej={4*aj} pdej={4*pj} psej={4*pj} ; clears outn and the latch input within a 35 ps high phase, slvt so no residue carries a decision into the next
-Nreset_outp outp clk vss vss nmos_slvt l=20n nfin=2 nf=2 adej={4*aj} asej={4*aj} pdej={4*pj} psej={4*pj} ; matches Nreset_outn
+Nreset_outn outn clk vss vss nmos_slvt l=20n nfin=2 nf=3 adej={6*aj} asej={6*aj} pdej={6*pj} psej={6*pj} ; clears outn and the latch input within a 35 ps high phase at ss with doubled wire, slvt so no residue carries a decision into the next; 2 x 2 fins left 4.2 mV of hysteresis there
+Nreset_outp outp clk vss vss nmos_slvt l=20n nfin=2 nf=3 adej={6*aj} asej={6*aj} pdej={6*pj} psej={6*pj} ; matches Nreset_outn
 
 * TRIM DECODE
 Nsign_p sign_b trim5 vdd vdd pmos_rvt l=20n nfin=1 nf=1 adej={1*aj} asej={1*aj} pdej={1*pj} psej={1*pj} ; static, minimum size

@@ -199,7 +199,7 @@ column.
      - serious
      - Larger reset devices, and every testbench that holds a slicer row clocks it at the shortest
        reset phase that ``reset_phase`` allows.
-     - Reset devices doubled (4 x 2 fins on xa and xb, 2 x 2 on the outputs) and lane_clock_load
+     - Larger reset devices (4 x 2 fins on xa and xb, 2 x 3 on the outputs) and lane_clock_load
        with them. Benches ``slicer``, ``offset`` and ``threshold`` clock the slicer 35 ps high from
        a copy of the lane buffer. ``slicer`` at every corner and at ss_hot with doubled wire, and
        ``offset`` at ss_hot and ss_cold, and ``threshold`` at ss_hot meet their rows.

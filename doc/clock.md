@@ -9,7 +9,7 @@ The forwarded 8 GHz clock is terminated and squared by clock_receiver, delayed b
 | clock_receiver | inp inn clk clkb vdd vss | 50 ohm x res_scale from each leg to vss. clk is high while inp is above inn, clkb is its complement |
 | delay_line | clk clkb code6 .. code0 skew3 .. skew0 clk_out clkb_out vdd vss | both phases delayed by the code, delay rises with code. Skew code 8 leaves the phases equal, a higher code delays clkb_out |
 | clock_spine | clk clkb lane_clk0 .. lane_clk15 lane_clkb0 .. lane_clkb15 clk_word clk_core vdd vss | lane_clkN (phi_even) falls after the rising edge of clk and stays low for the evaluation phase, lane_clkbN (phi_odd) the same after clkb. clk_word is clk / 4, clk_core is clk / 16 |
-| lane_clock_load | clk clkb vdd vss | gate area of one lane's clocked devices on each phase (53 NMOS and 69 PMOS fins) |
+| lane_clock_load | clk clkb vdd vss | gate area of one lane's clocked devices on each phase (61 NMOS and 69 PMOS fins) |
 
 Code pins are logic levels. The delay line's PMOS caps sit on the code pins themselves, so the pins must be driven by logic, and a code change needs one clock period to settle.
 
@@ -65,22 +65,22 @@ All figures are from the clock_path testbench (schematic), at code 0 and skew co
 | Largest skew step next to code 8 (ps) | 0.80 | 0.97 | 0.93 | 0.87 | 0.85 |
 | Receiver duty error (ps) | -0.01 | 0.00 | 0.00 | 0.00 | 0.00 |
 | Receiver duty error with 12 mV on one input device (ps) | -0.15 | 0.00 | -0.03 | -0.21 | -0.18 |
-| Evaluation phase, least of 32 lane clocks (ps) | 78.5 | 82.4 | 82.1 | 77.2 | 76.6 |
-| Reset phase, least of 32 lane clocks (ps) | 46.3 | 42.5 | 42.8 | 47.7 | 48.2 |
+| Evaluation phase, least of 32 lane clocks (ps) | 78.5 | 82.4 | 82.0 | 77.1 | 76.5 |
+| Reset phase, least of 32 lane clocks (ps) | 46.4 | 42.5 | 42.9 | 47.8 | 48.3 |
 | Lane-to-lane skew (ps) | 0 | 0 | 0 | 0 | 0 |
-| Insertion delay to lane_clk0, code 0 (ps) | 279 | 394 | 368 | 207 | 226 |
+| Insertion delay to lane_clk0, code 0 (ps) | 279 | 394 | 368 | 207 | 227 |
 | Insertion delay to lane_clk0, code 64 (ps) | 317 | 438 | 409 | 242 | 264 |
 | clk_word period (ps) | 500 | 500 | 500 | 500 | 500 |
 | clk_core period (ps) | 2000 | 2000 | 2000 | 2000 | 2000 |
-| Clock path supply power, 16 loads (mW) | 2.95 | 2.47 | 2.44 | 3.63 | 3.69 |
+| Clock path supply power, 16 loads (mW) | 3.00 | 2.50 | 2.48 | 3.70 | 3.76 |
 
-The phase, insertion delay and power rows come from reruns with the slicer's doubled reset devices in lane_clock_load (53 NMOS fins a phase, 29 before). The other rows moved by at most one in their last shown digit.
+The phase, insertion delay and power rows come from reruns with the slicer's larger reset devices in lane_clock_load (61 NMOS fins a phase, 29 before). The other rows moved by at most one in their last shown digit.
 
 Steps are measured at the carries of codes 15, 31 and 63 on both phases (clkb only where its skew code is unchanged) and the range at codes 0 and 127. The codes deck uses a 2 ps step limit, which moves a step by 0.05 ps or less against 1 ps. The insertion delay at code 64 adds the delay line's own code 64 against code 0 difference to the measured code 0 figure. The lane clocks are identical by construction, so the lane-to-lane skew is zero until the lanes load them differently. The power is the average over the last four periods of the run, after every node has settled, and includes the word and core clock loads.
 
 ### Doubled wire load
 
-The same runs with `--at wire_scale=2` meet every row of the testbench at every corner (schematic). With the heavier lane_clock_load, ss_hot and ff_hot were rerun. The reset phase is 36.2 ps at ss_hot and 47.5 ps at ff_hot, the evaluation phase 88.6 and 77.3 ps, and the power 2.78 and 4.07 mW. The table holds the earlier runs.
+The same runs with `--at wire_scale=2` meet every row of the testbench at every corner (schematic). With the heavier lane_clock_load, ss_hot and ff_hot were rerun. The reset phase is 36.1 ps at ss_hot and 47.6 ps at ff_hot, the evaluation phase 88.7 and 77.2 ps, and the power 2.81 and 4.13 mW. The table holds the earlier runs.
 
 | Figure | tt | ss_hot | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|---|

@@ -66,25 +66,25 @@ OFFSET_RANGE=0 leaves out the trim range and headroom, and OFFSET_JOBS sets how 
 
 ## Results
 
-Lane 0, schematic, at the 35 ps reset phase with the slicer's doubled reset devices, from `signoff sim signoff/babrx.toml offset --corner C` at ss_hot and ss_cold. The other corners have not been run with them.
+Lane 0, schematic, at the 35 ps reset phase with the slicer's larger reset devices, from `signoff sim signoff/babrx.toml offset --corner C` at ss_hot and ss_cold. The other corners have not been run with them.
 
 | Figure | ss_hot | ss_cold |
 |---|---|---|
-| after_trim_mv (row, at most 10) | 1.93 | 1.92 |
-| before_trim_mv (reported) | 18.56 | 18.75 |
-| before eh / el / oh / ol (mV) | 14.49 / 6.74 / 8.96 / -18.56 | 13.91 / 6.37 / 8.39 / -18.75 |
-| trim eh / el / oh / ol | 6 / 2 / 3 / -7 | 6 / 2 / 4 / -8 |
-| after eh / el / oh / ol (mV) | 0.93 / 1.93 / 1.63 / -1.85 | 1.55 / 1.92 / 0.18 / -1.16 |
-| systematic_mv | -0.70 | -1.13 |
+| after_trim_mv (row, at most 10) | 2.01 | 1.70 |
+| before_trim_mv (reported) | 18.55 | 18.95 |
+| before eh / el / oh / ol (mV) | 14.12 / 6.23 / 8.41 / -18.55 | 13.92 / 6.05 / 8.20 / -18.95 |
+| trim eh / el / oh / ol | 6 / 2 / 3 / -7 | 6 / 2 / 3 / -8 |
+| after eh / el / oh / ol (mV) | 0.31 / 1.53 / 1.00 / -2.01 | 1.38 / 1.66 / 1.70 / -1.21 |
+| systematic_mv | -1.05 | -1.30 |
 | cal_level_mv | -0.38 | 0.15 |
-| residue_cal_mv / residue_op_mv | -2.30 / -2.46 | -2.25 / -2.38 |
-| trim_range_up_mv / trim_range_down_mv | 59.7 / 67.2 | 55.2 / 63.1 |
-| headroom_up_mv / headroom_down_mv | 28.8 / 37.9 | 23.8 / 34.2 |
-| phi_low_ps / phi_high_ps | 89.24 / 35.04 | 89.56 / 35.11 |
-| source_low_ps | 75.58 | 75.78 |
-| cpu_seconds (wall time) | 525 (364 s) | 727 (451 s) |
+| residue_cal_mv / residue_op_mv | -2.27 / -2.43 | -2.22 / -2.35 |
+| trim_range_up_mv / trim_range_down_mv | 60.1 / 67.5 | 55.4 / 64.0 |
+| headroom_up_mv / headroom_down_mv | 28.8 / 38.6 | 23.8 / 35.3 |
+| phi_low_ps / phi_high_ps | 89.15 / 35.06 | 89.51 / 35.09 |
+| source_low_ps | 75.55 | 75.83 |
+| cpu_seconds (wall time) | 537 (342 s) | 616 (360 s) |
 
-The systematic offset is 1.5 to 1.6 mV smaller in magnitude than with the former 49 ps reset, and the least headroom is 3.4 mV larger at ss_hot and 0.2 mV larger at ss_cold. The table below holds the former clock (phi about 76 ps low and 49 ps high, half-size reset devices) at every corner.
+The systematic offset is 1.3 mV smaller in magnitude than with the former 49 ps reset, and the least headroom is 3.4 mV larger at ss_hot and 0.2 mV larger at ss_cold. The table below holds the former clock (phi about 76 ps low and 49 ps high, half-size reset devices) at every corner.
 
 Lane 0, schematic, from the last run of `.ci/run` on a clean clone (commit "Wire-load study: full tables of every bench at 1x and 2x, crossings on the final tree; wireload2x leaves pending"), whose `signoff run` ran bench offset once at each corner.
 

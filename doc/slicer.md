@@ -28,7 +28,7 @@ All devices have L = 20 nm.
 | Ncross_pa, Ncross_pb | pmos_slvt | 4 each | take over from xa and xb early |
 | Ncross_na, Ncross_nb | nmos_slvt | 2 each | pull the losing output down with little output load |
 | Nreset_xa, Nreset_xb | nmos_slvt | 8 each (4 x 2) | empty xa, xb and the trim capacitors within a 35 ps high phase at ss |
-| Nreset_outn, Nreset_outp | nmos_slvt | 4 each (2 x 2) | clear the outputs and latch inputs within a 35 ps high phase, slvt so no residue carries a decision over |
+| Nreset_outn, Nreset_outp | nmos_slvt | 6 each (2 x 3) | clear the outputs and latch inputs within a 35 ps high phase at ss with doubled wire, slvt so no residue carries a decision over |
 | Nswitch bits 4 .. 0 | nmos_slvt | 6, 3, 1, 1, 1 | about 2 ps with their capacitor at ss |
 | Ctrim bits 4 .. 0 | capacitor | 1.28, 0.68, 0.429, 0.236, 0.148 fF | binary weight after the bottom-plate parasitic, MSB raised for compression |
 | trim decode | rvt | 1 each | static |
@@ -64,32 +64,32 @@ Every figure comes from bench slicer (benches/slicer.sh), schematic, run with `s
 
 | Figure | tt | ss_hot | ss_cold | ff_hot | ff_cold | ss_hot, 2x wire |
 |---|---|---|---|---|---|---|
-| clk_to_q_ps, worst case (ps) | 28.3 | 40.5 | 40.3 | 21.4 | 19.9 | 45.4 |
-| clk_to_q_typ_ps (ps) | 22.1 | 31.5 | 28.7 | 18.4 | 16.4 | 37.0 |
-| trim_step_mv, one LSB at ref 0.15 V (mV) | 2.3 | 2.6 | 2.3 | 2.3 | 2.1 | 1.4 |
-| trim range at ref 0.15 V, up / down (mV) | 59 / 66 | 62 / 68 | 56 / 65 | 59 / 66 | 53 / 60 | 47 / 51 |
-| trim_range_mv, least over ref 0.03 to 0.27 V (mV) | 45.5 | 48.8 | 42.2 | 47.6 | 41.3 | 37.5 |
-| offset_code0_mv (mV) | -0.9 | -0.5 | -0.5 | -1.2 | -1.4 | -0.5 |
-| hysteresis_mv (mV) | -0.5 | 1.4 | 0.5 | -0.9 | -0.5 | 4.2 |
-| sampling_delay_ps, after the clk edge (ps) | 4.6 | 5.7 | 6.0 | 3.3 | 3.4 | 6.1 |
-| aperture_ps, middle half of the weight (ps) | 3.3 | 5.2 | 4.7 | 3.3 | 2.8 | 6.1 |
-| kickback_in_fc, 50 ohm source (fC) | 0.37 | 0.30 | 0.30 | 0.47 | 0.45 | 0.30 |
+| clk_to_q_ps, worst case (ps) | 28.8 | 41.3 | 41.1 | 21.9 | 20.5 | 46.3 |
+| clk_to_q_typ_ps (ps) | 22.7 | 32.4 | 29.4 | 19.0 | 17.0 | 37.8 |
+| trim_step_mv, one LSB at ref 0.15 V (mV) | 2.3 | 2.8 | 2.6 | 2.3 | 1.9 | 1.4 |
+| trim range at ref 0.15 V, up / down (mV) | 59 / 66 | 62 / 69 | 56 / 65 | 59 / 66 | 53 / 60 | 47 / 51 |
+| trim_range_mv, least over ref 0.03 to 0.27 V (mV) | 45.5 | 48.8 | 42.2 | 47.8 | 41.3 | 37.3 |
+| offset_code0_mv (mV) | -0.9 | -0.5 | -0.5 | -1.4 | -1.4 | -0.2 |
+| hysteresis_mv (mV) | -0.5 | 0.5 | 0.5 | -0.5 | -0.5 | 1.9 |
+| sampling_delay_ps, after the clk edge (ps) | 4.6 | 6.0 | 6.3 | 3.3 | 3.4 | 6.4 |
+| aperture_ps, middle half of the weight (ps) | 3.8 | 5.2 | 4.7 | 2.8 | 2.3 | 6.1 |
+| kickback_in_fc, 50 ohm source (fC) | 0.37 | 0.30 | 0.30 | 0.47 | 0.44 | 0.29 |
 | kickback_ref_fc, 2.4 kohm source (fC) | 0.41 | 0.34 | 0.33 | 0.54 | 0.52 | 0.33 |
-| source_low_ps, calibrated (ps) | 76.4 | 75.7 | 76.0 | 76.6 | 76.7 | 74.8 |
+| source_low_ps, calibrated (ps) | 76.5 | 75.7 | 76.0 | 76.7 | 76.8 | 74.7 |
 
-Rows latch_delay (60 ps) and latch_delay_stretch (50 ps) hold at every corner and at ss_hot with doubled wire. The worst case is always the rising q at ref 0.27 V, with the capacitors on the ref side, and it ends at least 29 ps before the 75 ps evaluation phase that eval_phase guarantees. The decision is taken about 3 to 6 ps after the falling clk edge, over a window of 3 to 6 ps. The search resolution is 0.47 mV for the code-0, hysteresis and LSB cases and 0.94 mV for full-scale codes, so the LSB and hysteresis rows carry one or two steps of that resolution.
+Rows latch_delay (60 ps) and latch_delay_stretch (50 ps) hold at every corner and at ss_hot with doubled wire. The worst case is always the rising q at ref 0.27 V, with the capacitors on the ref side, and it ends at least 28 ps before the 75 ps evaluation phase that eval_phase guarantees. The decision is taken about 3 to 6 ps after the falling clk edge, over a window of 3 to 6 ps. The search resolution is 0.47 mV for the code-0, hysteresis and LSB cases and 0.94 mV for full-scale codes, so the LSB and hysteresis rows carry one or two steps of that resolution.
 
-With doubled wire the reset phase is 35 ps at the pin, against the 36.2 ps that the clock path gives there. The hysteresis grows to 4.2 mV and the trim range falls to 37.5 mV there, which we take to be the residue left on the doubled caps of xa, xb, the trim bottom plates and the outputs (not checked node by node). The range still covers the 30.3 mV that the worst named draw needs at ss_hot.
+With doubled wire the reset phase is 35 ps at the pin, against the 36.1 ps that the clock path gives there. The trim range falls to 37.3 mV and the hysteresis rises to 1.9 mV. With 2 x 2 fins on the output reset devices the hysteresis there was 4.2 mV, and scratch runs of the bench at ss_hot with doubled wire showed where the residue sat: a third finger on the output reset devices brought it to 1.9 mV, and a third on the xa and xb reset devices only to 3.8 mV. The range still covers the 30.3 mV that the worst named draw needs at ss_hot.
 
-The bench takes 45 to 50 CPU seconds a corner on a shared machine (91 s at ff_cold while the offset bench shared the cores).
+The bench takes 40 to 66 CPU seconds a corner on a shared machine.
 
 ## How the bench measures
 
-- phi comes from a copy of the lane buffer of clock_spine (24 rvt fins) behind a 100 ohm source and one lvt inverter. It is loaded as in the lane by the slicer under test, the rest of lane_clock_load on that phase as gate capacitance (29 NMOS and 37 PMOS slvt fins) and 2 fF of wire. Unlike the lane, the buffer's input comes from the bench inverter rather than the spine's branch, and the other slicer, the decision latch and the demux carry no drain swing.
+- phi comes from a copy of the lane buffer of clock_spine (24 rvt fins) behind a 100 ohm source and one lvt inverter. It is loaded as in the lane by the slicer under test, the rest of lane_clock_load on that phase as gate capacitance (33 NMOS and 37 PMOS slvt fins) and 2 fF of wire. Unlike the lane, the buffer's input comes from the bench inverter rather than the spine's branch, and the other slicer, the decision latch and the demux carry no drain swing.
 - The driver's duty moves with the corner and the load, so each run first sets the source's low time by secant steps on a short deck, at most four runs of it, until the typical rising case is 90 ps low at the clk pin within 0.05 ps. That leaves the 35 ps reset phase that reset_phase allows. The other cases are then within 0.5 ps of it.
 - in is driven through 50 ohm. ref is driven through 2.4 kohm with 200 fF at the gate, as the threshold DAC presents it.
 - q is loaded by a 2-fin lvt inverter (the data input of dfe_select) and 0.15 fF. outp and outn carry 0.15 fF each.
-- Every run makes one decision and then the measured one, because the first decision after the DC state misses the charge that each reset leaves on xa, xb and the trim capacitors. The input moves between 110 and 125 ps, in the reset phase before the measured edge.
+- Every run makes one decision and then the measured one, because the first decision after the DC state misses the charge that each reset leaves on xa, xb and the trim capacitors. The input moves between 110 and 125 ps, once the first decision has settled and at least 15 ps before the measured edge.
 - The operating point starts from defined latch states: q, qb, both internal nodes of the SR latch and both slicer outputs are held at their reset values through it.
 - clk_to_q is measured from clk at vdd/2 to q at vdd/2, with the previous decision opposite and the input 20 mV beyond the trip point. For the worst case the full-scale code (31) puts the capacitors on the side that must win, and the trip point is the one that code gives, as in a slicer whose own offset the code cancels. This is checked at ref 0.03, 0.15 and 0.27 V and in both directions. clk_to_q_typ_ps uses code 0 at ref 0.15 V.
 - The bench fails if q has not moved within 75 ps of the falling clk edge (the shortest evaluation phase that eval_phase allows), if q has lost its value at the end of the following reset, or if a reset phase exceeds 35.5 ps. It prints the shortest low phase (phi_low_ps), the longest high phase (phi_high_ps) and the calibrated source low time (source_low_ps).
@@ -104,7 +104,7 @@ Setting SLICER_TRIM_SWEEP=1 makes the bench search all 63 codes at ref 0.15 V (9
 
 | Item | Value |
 |---|---|
-| Gates on clk | 56 fins, 32 pmos_slvt in the tail and 24 nmos_slvt in the reset devices |
+| Gates on clk | 60 fins, 32 pmos_slvt in the tail and 28 nmos_slvt in the reset devices |
 | clk pin capacitance, tt | 1.5 fF in reset, 2.4 fF in evaluation |
 | in and ref capacitance each, tt | 0.35 fF in reset, 1.05 fF after a decision |
 | slicer | 53 transistors, 10 trim capacitors, 24 wire loads |
