@@ -9,7 +9,7 @@ Bench `threshold` (benches/threshold.py) builds its decks from the corner's cell
 - A bench source drives the pad through 50 ohm x res_scale. `rx_input` (cal low) and `rx_shelf` lead to the slicers' shared input.
 - The real `vref_ladder` feeds the four DACs, whose outputs are the slicers' references.
 - Each slicer (trim 0, no mismatch) drives its SR latch, and each q drives an inverter of the size of a `dfe_select` input (3 slvt fins a side) and a wire load.
-- Two clock sources with 12 ps edges drive phi_even and phi_odd at 8 GHz and half a period apart, each through 100 ohm, one lvt inverter and a copy of the 24-fin lane buffer of clock_spine. Each phi carries its two slicers, the clock gates of the decision latch and demux (5 slvt fins of each type, as lane_clock_load) and 2 fF of wire. The source low time is fixed at 76.7 ps, which leaves phi high for at most the 35 ps that reset_phase allows at every corner at 1x wire (about 34 ps at ss_hot, from the slicer bench's calibrated low times).
+- Two clock sources with 12 ps edges drive phi_even and phi_odd at 8 GHz and half a period apart, each through 100 ohm, one lvt inverter and a copy of the 24-fin lane buffer of clock_spine. Each phi carries its two slicers, the clock gates of the decision latch and demux (5 slvt fins of each type, as lane_clock_load) and 2 fF of wire. The source low time is fixed at 76.8 ps, which leaves phi high for at most the 35 ps that reset_phase allows at every corner at 1x wire (about 33.9 ps at ss_hot, from the slicer bench's calibrated low times).
 
 The threshold of a code is found in two parts: the DAC's output at every code, and the slicer's trip point less ref at 20 codes.
 
@@ -62,7 +62,7 @@ Every ngspice run must print its end marker, with no aborted analysis or error i
 
 ## Results
 
-With the lane-buffer clock and the slicer's doubled reset devices the bench was rerun at ss_hot only, and meets all four rows: range_high_mv 136.3, range_low_mv 131.6, step_max_mv 2.28 (code 64), step_min_mv 0.94 (code 1), threshold_code64_mv -4.05, trip_ref_spread_mv 2.50 and hysteresis_max_mv -3.42, in 137 CPU seconds. The table predates that clock (about 50 ps of reset) at every corner. Every figure below is from bench threshold on the schematic, one run a corner with `signoff sim signoff/babrx.toml threshold --corner C --out /tmp/threshold/C`. The rows are judged at ss_hot and ss_cold, and the other corners are shown for the record.
+With the lane-buffer clock and the slicer's doubled reset devices the bench was rerun at ss_hot only, and meets all four rows: range_high_mv 136.4, range_low_mv 131.4, step_max_mv 2.28 (code 64), step_min_mv 0.94 (code 1), threshold_code64_mv -4.08, trip_ref_spread_mv 1.57 and hysteresis_max_mv -1.55, in 136 CPU seconds. The table predates that clock (about 50 ps of reset) at every corner. Every figure below is from bench threshold on the schematic, one run a corner with `signoff sim signoff/babrx.toml threshold --corner C --out /tmp/threshold/C`. The rows are judged at ss_hot and ss_cold, and the other corners are shown for the record.
 
 | Figure | tt | ss_hot | ss_cold | ff_hot | ff_cold |
 |---|---|---|---|---|---|
