@@ -119,15 +119,18 @@ EOF
 }
 
 # Latch state before the first decision, equal to that decision. Every node of the SR latch and
-# both slicer outputs are held at their reset values through the operating point, because with
-# q and qb alone the search from zero failed at ss_cold (singular matrix, then gmin and source
-# stepping failed) once ten latches held their state together.
+# both slicer outputs are held at their reset values through the operating point, so the search
+# starts from the state that the clock's reset phase gives.
 previous() {
     local tag=$1 decision=$2 q=0 qb='{vdd}'
     if [ "$decision" = high ]; then q='{vdd}'; qb=0; fi
     echo ".ic v(q_$tag)=$q v(qb_$tag)=$qb v(xsr_$tag.set_b)={vdd} v(xsr_$tag.reset_b)={vdd} v(outp_$tag)=0 v(outn_$tag)=0"
 }
 
+# rshunt puts 1 Gohm from every node to ground, 0.7 nA at most against the microamps that
+# switch here. Without it the operating point failed at ss_cold (singular matrix, then gmin and
+# source stepping failed, and the transient start too), because the models' internal nodes leave
+# the matrix singular at the first step.
 deck_head() {
     cat <<EOF
 $1
@@ -137,6 +140,7 @@ Vdd vdd 0 {vdd}
 Vss vss 0 0
 Vhalf half 0 {vdd/2}
 .param aj=1.24e-15 pj=92e-9
+.options rshunt=1e9
 .options cshunt=1e-17
 EOF
 }

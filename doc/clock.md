@@ -80,7 +80,7 @@ Steps are measured at the carries of codes 15, 31 and 63 on both phases (clkb on
 
 ### Doubled wire load
 
-The same runs with `--at wire_scale=2` meet every row of the testbench at every corner (schematic). With the heavier lane_clock_load, ss_hot and ff_hot were rerun. The reset phase is 36.1 ps at ss_hot and 47.6 ps at ff_hot, the evaluation phase 88.7 and 77.2 ps, and the power 2.81 and 4.13 mW. The table holds the earlier runs.
+The same runs with `--at wire_scale=2` meet every row of the testbench at every corner (schematic). With the heavier lane_clock_load, ss_hot, ss_cold and ff_hot were rerun. The reset phase is 36.1 ps at ss_hot, 38.6 ps at ss_cold and 47.6 ps at ff_hot, the evaluation phase 88.7, 86.2 and 77.2 ps, and the power 2.81 and 4.13 mW at ss_hot and ff_hot. The table holds the earlier runs.
 
 | Figure | tt | ss_hot | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|---|

@@ -60,28 +60,28 @@ A sweep of all 63 codes at ref 0.15 V (bench slicer with SLICER_TRIM_SWEEP=1, sc
 
 ## Results
 
-Every figure comes from bench slicer (benches/slicer.sh), schematic, run with `signoff sim signoff/babrx.toml slicer --corner X`, and for the last column with `--at wire_scale=2`. phi is 90 ps low and 35 ps high at the clk pin in every run.
+Every figure comes from bench slicer (benches/slicer.sh), schematic, run with `signoff sim signoff/babrx.toml slicer --corner X`, and for the last two columns with `--at wire_scale=2`. phi is 90 ps low and 35 ps high at the clk pin in every run.
 
-| Figure | tt | ss_hot | ss_cold | ff_hot | ff_cold | ss_hot, 2x wire |
-|---|---|---|---|---|---|---|
-| clk_to_q_ps, worst case (ps) | 28.8 | 41.3 | 41.1 | 21.9 | 20.5 | 46.3 |
-| clk_to_q_typ_ps (ps) | 22.7 | 32.4 | 29.4 | 19.0 | 17.0 | 37.8 |
-| trim_step_mv, one LSB at ref 0.15 V (mV) | 2.3 | 2.8 | 2.6 | 2.3 | 1.9 | 1.4 |
-| trim range at ref 0.15 V, up / down (mV) | 59 / 66 | 62 / 69 | 56 / 65 | 59 / 66 | 53 / 60 | 47 / 51 |
-| trim_range_mv, least over ref 0.03 to 0.27 V (mV) | 45.5 | 48.8 | 42.2 | 47.8 | 41.3 | 37.3 |
-| offset_code0_mv (mV) | -0.9 | -0.5 | -0.5 | -1.4 | -1.4 | -0.2 |
-| hysteresis_mv (mV) | -0.5 | 0.5 | 0.5 | -0.5 | -0.5 | 1.9 |
-| sampling_delay_ps, after the clk edge (ps) | 4.6 | 6.0 | 6.3 | 3.3 | 3.4 | 6.4 |
-| aperture_ps, middle half of the weight (ps) | 3.8 | 5.2 | 4.7 | 2.8 | 2.3 | 6.1 |
-| kickback_in_fc, 50 ohm source (fC) | 0.37 | 0.30 | 0.30 | 0.47 | 0.44 | 0.29 |
-| kickback_ref_fc, 2.4 kohm source (fC) | 0.41 | 0.34 | 0.33 | 0.54 | 0.52 | 0.33 |
-| source_low_ps, calibrated (ps) | 76.5 | 75.7 | 76.0 | 76.7 | 76.8 | 74.7 |
+| Figure | tt | ss_hot | ss_cold | ff_hot | ff_cold | ss_hot, 2x wire | ss_cold, 2x wire |
+|---|---|---|---|---|---|---|---|
+| clk_to_q_ps, worst case (ps) | 28.8 | 41.3 | 41.1 | 21.9 | 20.5 | 46.3 | 45.9 |
+| clk_to_q_typ_ps (ps) | 22.7 | 32.4 | 29.4 | 19.0 | 17.0 | 37.8 | 34.3 |
+| trim_step_mv, one LSB at ref 0.15 V (mV) | 2.3 | 2.8 | 2.6 | 2.3 | 1.9 | 1.4 | 1.4 |
+| trim range at ref 0.15 V, up / down (mV) | 59 / 66 | 62 / 69 | 56 / 65 | 59 / 66 | 53 / 60 | 47 / 51 | 44 / 48 |
+| trim_range_mv, least over ref 0.03 to 0.27 V (mV) | 45.5 | 48.8 | 42.2 | 47.8 | 41.3 | 37.3 | 32.6 |
+| offset_code0_mv (mV) | -0.9 | -0.5 | -0.5 | -1.4 | -1.4 | -0.2 | -0.2 |
+| hysteresis_mv (mV) | -0.5 | 0.5 | 0.5 | -0.5 | -0.5 | 1.9 | 0.9 |
+| sampling_delay_ps, after the clk edge (ps) | 4.6 | 6.0 | 6.3 | 3.3 | 3.4 | 6.4 | 6.8 |
+| aperture_ps, middle half of the weight (ps) | 3.8 | 5.2 | 4.7 | 2.8 | 2.3 | 6.1 | 5.2 |
+| kickback_in_fc, 50 ohm source (fC) | 0.37 | 0.30 | 0.30 | 0.47 | 0.44 | 0.29 | 0.30 |
+| kickback_ref_fc, 2.4 kohm source (fC) | 0.41 | 0.34 | 0.33 | 0.54 | 0.52 | 0.33 | 0.33 |
+| source_low_ps, calibrated (ps) | 76.5 | 75.7 | 76.0 | 76.7 | 76.8 | 74.7 | 75.3 |
 
-Rows latch_delay (60 ps) and latch_delay_stretch (50 ps) hold at every corner and at ss_hot with doubled wire. The worst case is always the rising q at ref 0.27 V, with the capacitors on the ref side, and it ends at least 28 ps before the 75 ps evaluation phase that eval_phase guarantees. The decision is taken about 3 to 6 ps after the falling clk edge, over a window of 3 to 6 ps. The search resolution is 0.47 mV for the code-0, hysteresis and LSB cases and 0.94 mV for full-scale codes, so the LSB and hysteresis rows carry one or two steps of that resolution.
+Rows latch_delay (60 ps) and latch_delay_stretch (50 ps) hold at every corner and at both ss corners with doubled wire. The worst case is always the rising q at ref 0.27 V, with the capacitors on the ref side, and it ends at least 28 ps before the 75 ps evaluation phase that eval_phase guarantees. The decision is taken about 3 to 7 ps after the falling clk edge, over a window of 2 to 6 ps. The search resolution is 0.47 mV for the code-0, hysteresis and LSB cases and 0.94 mV for full-scale codes, so the LSB and hysteresis rows carry one or two steps of that resolution.
 
-With doubled wire the reset phase is 35 ps at the pin, against the 36.1 ps that the clock path gives there. The trim range falls to 37.3 mV and the hysteresis rises to 1.9 mV. With 2 x 2 fins on the output reset devices the hysteresis there was 4.2 mV, and scratch runs of the bench at ss_hot with doubled wire showed where the residue sat: a third finger on the output reset devices brought it to 1.9 mV, and a third on the xa and xb reset devices only to 3.8 mV. The range still covers the 30.3 mV that the worst named draw needs at ss_hot.
+With doubled wire the reset phase is 35 ps at the pin, against the 36.1 ps that the clock path gives there. The trim range falls to 37.3 mV and the hysteresis rises to 1.9 mV. With 2 x 2 fins on the output reset devices the hysteresis there was 4.2 mV, and scratch runs of the bench at ss_hot with doubled wire showed where the residue sat: a third finger on the output reset devices brought it to 1.9 mV, and a third on the xa and xb reset devices only to 3.8 mV. At ss_cold with doubled wire the least range, at ref 0.27 V, is 32.6 mV. Both still cover the 30.3 mV that the worst named draw needs at ss_hot.
 
-The bench takes 40 to 66 CPU seconds a corner on a shared machine.
+The bench takes 52 to 58 CPU seconds a corner on a shared machine, and 110 at ff_cold.
 
 ## How the bench measures
 
@@ -90,7 +90,7 @@ The bench takes 40 to 66 CPU seconds a corner on a shared machine.
 - in is driven through 50 ohm. ref is driven through 2.4 kohm with 200 fF at the gate, as the threshold DAC presents it.
 - q is loaded by a 2-fin lvt inverter (the data input of dfe_select) and 0.15 fF. outp and outn carry 0.15 fF each.
 - Every run makes one decision and then the measured one, because the first decision after the DC state misses the charge that each reset leaves on xa, xb and the trim capacitors. The input moves between 110 and 125 ps, once the first decision has settled and at least 15 ps before the measured edge.
-- The operating point starts from defined latch states: q, qb, both internal nodes of the SR latch and both slicer outputs are held at their reset values through it.
+- The operating point starts from defined latch states: q, qb, both internal nodes of the SR latch and both slicer outputs are held at their reset values through it. Every deck carries rshunt of 1 Gohm, without which the operating point failed at ss_cold.
 - clk_to_q is measured from clk at vdd/2 to q at vdd/2, with the previous decision opposite and the input 20 mV beyond the trip point. For the worst case the full-scale code (31) puts the capacitors on the side that must win, and the trip point is the one that code gives, as in a slicer whose own offset the code cancels. This is checked at ref 0.03, 0.15 and 0.27 V and in both directions. clk_to_q_typ_ps uses code 0 at ref 0.15 V.
 - The bench fails if q has not moved within 75 ps of the falling clk edge (the shortest evaluation phase that eval_phase allows), if q has lost its value at the end of the following reset, or if a reset phase exceeds 35.5 ps. It prints the shortest low phase (phi_low_ps), the longest high phase (phi_high_ps) and the calibrated source low time (source_low_ps).
 - Offsets are found by bisection of the input, counted by iterations (6 for codes 0 and 1, 7 for full scale). The hysteresis is the code-0 trip point after a low decision less the one after a high decision.

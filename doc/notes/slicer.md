@@ -16,4 +16,4 @@ Failures met while designing the slicer, the SR latch and their testbench, in th
 - Bench at ss_hot with wire_scale 2: the bench stopped on its own check, "rise_003: low phase of 76.7202 ps is longer than 75 ps". The check is right, since the slicer must not be timed with more evaluation time than the clock path guarantees. The fault was the driver, whose duty moves with the doubled 2 fF on phi, and which at 2x also answers a 1.5 ps shorter source low time with a 2 ps shorter low phase at the pin. Fix: each run sets the source's low time by secant steps on a one-slicer deck until the typical case is 75 ps low within 0.05 ps (three runs at ss_hot, 2x). The hold check, 45 ps into the reset after a 24 ps driver delay, then fell past the end of the 275 ps run, so the delay deck now runs to 300 ps. latch_delay at ss_hot is 38.0 ps at 1x and 42.0 ps at 2x.
 - slicer_offset_5.sp inside benches lane and model, ff_cold: a search decision near metastability stalled the run with "timestep too small" at node set_b of the SR latch, with the trapezoidal rule and again with Gear, so the CI run lost both benches at that corner. The same deck runs to its end at a 1 ps step limit with either method. Fix: a run that stalls with Gear is repeated once more at a 1 ps step limit.
 - Slicer bench on copies, ss_hot, with phi 35 ps high at the clk pin (the least that reset_phase allows, against the 50 ps that the bench gave): the trim worked backwards at ref 0.15 V and the code-0 trip point moved by 11 mV with the previous decision. The reset devices were sized for 50 ps, so xa, xb, the trim capacitors and the outputs still held charge at the next falling edge. Fix: Nreset_xa and Nreset_xb went to 4 fins x 2 and Nreset_outn and Nreset_outp to 2 fins x 2, lane_clock_load took the added gate fins, and the slicer, offset and threshold benches now clock the slicers 35 ps high from a copy of the lane buffer loaded as in the lane. At ss_hot this gave 48.8 mV of trim range and 1.4 mV of hysteresis, but with doubled wire the hysteresis was 4.2 mV and lane 0's worst offset after trim 6.9 mV. A third finger on the output reset devices (2 fins x 3) brought the hysteresis to 0.5 mV at ss_hot and 1.9 mV with doubled wire, for 8 more gate fins a phase, and clock_path gives 42.5 ps of reset at ss_hot (36.1 ps with doubled wire).
-- Slicer bench at ss_cold with those reset devices: the transient's operating point failed in the SR latches (singular matrix, then gmin and source stepping failed), also with Gear and a 1 ps step. Only q and qb of the ten latches were held at their start values. With both latch inputs low in reset, set_b, reset_b and the slicer outputs were left to the search from zero, which did not converge with ten bistable latches in one deck. Fix: the bench holds q, qb, set_b, reset_b and both slicer outputs at their reset values through the operating point. The deck that failed then reaches its end with the same decisions as with a start guess on those nodes.
+- Slicer bench at ss_cold with those reset devices: the transient's operating point failed (singular matrix, then gmin and source stepping and the transient start failed), also with Gear and a 1 ps step. The first singular pivot is always at an internal node of a transistor model (the #t or #di nodes), and only q and qb of the ten SR latches were held at their start values, the rest of each latch being left to the search from zero. Holding set_b, reset_b and both slicer outputs at their reset values as well made that deck converge, but the same failure came back at ss_cold with doubled wire. Fix: every deck of the bench carries rshunt of 1 Gohm (0.7 nA at most per node) besides the held latch nodes. Both failing decks then reach their ends, and the decisions of the first moved in the fourth digit.
