@@ -201,7 +201,7 @@ column.
        reset phase that ``reset_phase`` allows.
      - Larger reset devices (4 x 2 fins on xa and xb, 2 x 3 on the outputs) and lane_clock_load
        with them. Benches ``slicer``, ``offset`` and ``threshold`` clock the slicer 35 ps high from
-       a copy of the lane buffer. ``slicer`` at every corner and at ss_hot with doubled wire, and
+       a copy of the lane buffer. ``slicer`` at every corner and at both ss corners with doubled wire,
        ``offset`` at ss_hot and ss_cold, and ``threshold`` at ss_hot meet their rows.
    * - DR18
      - The threshold rows are read against vref_mid in each code's own slot. For the lowest codes

@@ -79,7 +79,7 @@ Every figure comes from bench slicer (benches/slicer.sh), schematic, run with `s
 
 Rows latch_delay (60 ps) and latch_delay_stretch (50 ps) hold at every corner and at both ss corners with doubled wire. The worst case is always the rising q at ref 0.27 V, with the capacitors on the ref side, and it ends at least 28 ps before the 75 ps evaluation phase that eval_phase guarantees. The decision is taken about 3 to 7 ps after the falling clk edge, over a window of 2 to 6 ps. The search resolution is 0.47 mV for the code-0, hysteresis and LSB cases and 0.94 mV for full-scale codes, so the LSB and hysteresis rows carry one or two steps of that resolution.
 
-With doubled wire the reset phase is 35 ps at the pin, against the 36.1 ps that the clock path gives there. The trim range falls to 37.3 mV and the hysteresis rises to 1.9 mV. With 2 x 2 fins on the output reset devices the hysteresis there was 4.2 mV, and scratch runs of the bench at ss_hot with doubled wire showed where the residue sat: a third finger on the output reset devices brought it to 1.9 mV, and a third on the xa and xb reset devices only to 3.8 mV. At ss_cold with doubled wire the least range, at ref 0.27 V, is 32.6 mV. Both still cover the 30.3 mV that the worst named draw needs at ss_hot.
+With doubled wire the reset phase is 35 ps at the pin, against the 36.1 ps (ss_hot) and 38.6 ps (ss_cold) that the clock path gives there. At ss_hot the trim range falls to 37.3 mV and the hysteresis rises to 1.9 mV. With 2 x 2 fins on the output reset devices the hysteresis there was 4.2 mV, and scratch runs of the bench at ss_hot with doubled wire showed where the residue sat: a third finger on the output reset devices brought it to 1.9 mV, and a third on the xa and xb reset devices only to 3.8 mV. At ss_cold with doubled wire the least range, at ref 0.27 V, is 32.6 mV. Both still cover the 30.3 mV that the worst named draw needs at ss_hot.
 
 The bench takes 52 to 58 CPU seconds a corner on a shared machine, and 110 at ff_cold.
 
