@@ -16,10 +16,14 @@ WORKERS = 2
 # The DAC under test is eh. The other three take the complement of its code in one sweep, and
 # their ends (0 at even codes, 127 at odd ones) in the other, so they change at every step.
 SETTINGS = ("complement", "ends")
-CODE_HOLD = 200e-12
+# The DAC settles through its internal wire loads. With them doubled at ss_hot, code 64 still
+# read 1.1 mV high 180 ps into a 200 ps slot after the major carry's glitch, falling with a time
+# constant of about 30 ps, so a slot is held twice as long.
+CODE_HOLD = 400e-12
 CODE_EDGE = 10e-12
 SWEEP_STEP = 20e-12
 SWEEP_RELTOL = 1e-5  # 1e-4 leaves the levels up to 25 uV off, about 1 % of a step
+REST = "rest"  # slot with the line at 0 V, as in operation with the transmitter idle
 SWEEP_CAPACITORS = ["c.xladder.chi", "c.xladder.cmid", "c.xinput.cmid"] + [f"c.xdac_{key}.cref" for key in SLICERS]
 
 # TRIP SEARCH
@@ -134,16 +138,19 @@ def dac_sweep_deck(prelude, vdd):
     """DAC eh at every code, with the other three DACs at each setting in turn and the pad where
     the slicer input meets that code's nominal level. The codes are counted in one transient, a
     slot each, and every slot prints ref_eh and vref_mid in mV at its end as sweep_ref_SETTING_CODE
-    and sweep_mid_SETTING_CODE."""
-    slots = [(setting, code) for setting in SETTINGS for code in range(CODES)]
+    and sweep_mid_SETTING_CODE. Each setting starts with a rest slot at code 64 with the line at
+    0 V, whose vref_mid is printed as sweep_rest_SETTING."""
+    slots = [(setting, code) for setting in SETTINGS for code in (REST,) + tuple(range(CODES))]
     nodes = {key: [f"{key}{bit}" for bit in reversed(range(7))] for key in SLICERS}
     text = prelude + f"\n.options klu rshunt=1e9 reltol={SWEEP_RELTOL}\n\n* SUPPLY\nVdd vdd 0 {{vdd}}\n"
     text += front_end(nodes)
     text += "\n* PAD AND CODE SOURCES\n"
-    text += level_source("Vpad", "pad_source", [pad_source(vdd, nominal_ref(vdd, code)) for _, code in slots])
+    text += level_source("Vpad", "pad_source", [0.0 if code == REST else pad_source(vdd, nominal_ref(vdd, code))
+                                                for _, code in slots])
+    codes = [(setting, CODES // 2 if code == REST else code) for setting, code in slots]
     for bit in range(7):
-        text += level_source(f"Veh{bit}", f"eh{bit}", [vdd * (code >> bit & 1) for _, code in slots])
-        levels = [vdd * (other_code(setting, code) >> bit & 1) for setting, code in slots]
+        text += level_source(f"Veh{bit}", f"eh{bit}", [vdd * (code >> bit & 1) for _, code in codes])
+        levels = [vdd * (other_code(setting, code) >> bit & 1) for setting, code in codes]
         for key in SLICERS[1:]:
             text += level_source(f"V{key}{bit}", f"{key}{bit}", levels)
     # The decoupling capacitors on ref and vref_mid are made negligible so that every slot settles
@@ -154,6 +161,10 @@ def dac_sweep_deck(prelude, vdd):
     text += f"tran {ps(SWEEP_STEP)} {ps(len(slots) * CODE_HOLD)}\n"
     for slot, (setting, code) in enumerate(slots):
         when = ps((slot + 1) * CODE_HOLD - SWEEP_STEP)
+        if code == REST:
+            text += (f"meas tran mid find v(vref_mid) at={when}\n"
+                     f"let level = 1000*mid\necho \"sweep_rest_{setting} = $&level\"\n")
+            continue
         text += (f"meas tran ref find v(ref_eh) at={when}\nmeas tran mid find v(vref_mid) at={when}\n"
                  f"let level = 1000*ref\necho \"sweep_ref_{setting}_{code} = $&level\"\n"
                  f"let level = 1000*mid\necho \"sweep_mid_{setting}_{code} = $&level\"\n")
@@ -162,14 +173,16 @@ def dac_sweep_deck(prelude, vdd):
 
 
 def sweep_levels(log):
-    """ref_eh and vref_mid in mV, per setting and code, from the log of dac_sweep_deck."""
+    """ref_eh and vref_mid in mV, per setting and code, and vref_mid at rest per setting, from the
+    log of dac_sweep_deck."""
     if not re.search(r"^sweep_done\s*$", log, re.M):
         raise BenchError("DAC sweep did not reach its end")
     names = [f"sweep_{kind}_{setting}_{code}" for kind in ("ref", "mid") for setting in SETTINGS
              for code in range(CODES)]
-    found = figures(log, names, "DAC sweep")
+    found = figures(log, names + [f"sweep_rest_{setting}" for setting in SETTINGS], "DAC sweep")
     return {setting: {"ref": [found[f"sweep_ref_{setting}_{code}"] for code in range(CODES)],
-                      "mid": [found[f"sweep_mid_{setting}_{code}"] for code in range(CODES)]}
+                      "mid": [found[f"sweep_mid_{setting}_{code}"] for code in range(CODES)],
+                      "rest": found[f"sweep_rest_{setting}"]}
             for setting in SETTINGS}
 
 
@@ -479,8 +492,11 @@ def interpolate(points, code):
 
 
 def threshold_figures(levels, trip_minus_ref):
-    """Thresholds per code about vref_mid for every setting of the other DACs, and the worst
-    figures over those settings. levels in mV from sweep_levels, trip_minus_ref in mV by code."""
+    """Thresholds per code about vref_mid at rest for every setting of the other DACs, and the
+    worst figures over those settings. levels in mV from sweep_levels, trip_minus_ref in mV by code.
+    A slot holds the pad at a DC level down to 55 mV below ground, while in operation the line
+    dips below ground only within a bit, so vref_mid read in the slot is only printed, as its
+    largest move from rest."""
     if set(levels) != set(SETTINGS):
         raise BenchError("DAC sweep lacks a setting of the other DACs")
     curve, context = reference_curve(trip_minus_ref)
@@ -490,7 +506,9 @@ def threshold_figures(levels, trip_minus_ref):
     for setting, table in levels.items():
         if len(table["ref"]) != CODES or len(table["mid"]) != CODES:
             raise BenchError(f"DAC sweep {setting}: not {CODES} codes")
-        thresholds[setting] = [table["ref"][c] - table["mid"][c] + interpolate(curve, c)
+        if "rest" not in table:
+            raise BenchError(f"DAC sweep {setting}: no vref_mid at rest")
+        thresholds[setting] = [table["ref"][c] - table["rest"] + interpolate(curve, c)
                                for c in range(CODES)]
     steps = [(values[c + 1] - values[c], c + 1, setting) for setting, values in thresholds.items()
              for c in range(CODES - 1)]
@@ -500,6 +518,7 @@ def threshold_figures(levels, trip_minus_ref):
                 for c in range(CODES))
     dac_steps = [levels[s]["ref"][c + 1] - levels[s]["ref"][c] for s in SETTINGS for c in range(CODES - 1)]
     spread = list(trip_minus_ref.values())
+    moves = [levels[s]["mid"][c] - levels[s]["rest"] for s in SETTINGS for c in range(CODES)]
     return {
         "range_high_mv": min(max(values) for values in thresholds.values()),
         "range_low_mv": min(-min(values) for values in thresholds.values()),
@@ -515,6 +534,8 @@ def threshold_figures(levels, trip_minus_ref):
         "trip_ref_spread_mv": max(spread) - min(spread),
         "trip_ref_context_mv": context,
         "threshold_code64_mv": min(values[64] for values in thresholds.values()),
+        "vref_mid_rest_mv": min(levels[s]["rest"] for s in SETTINGS),
+        "vref_mid_move_mv": max(moves, key=abs),
     }, thresholds
 
 

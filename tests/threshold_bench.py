@@ -70,11 +70,17 @@ if levels:
     check("stand-in DAC reads code x LSB at every code and setting", worst < 0.01, f"worst {worst:.4f} mV")
     middle = max(abs(levels[s]["mid"][c] - 150.0) for s in threshold.SETTINGS for c in range(128))
     check("stand-in vref_mid reads 3/14 of vdd", middle < 0.005, f"worst {middle:.4f} mV")
+    rest = [levels[s]["rest"] for s in threshold.SETTINGS]
+    check("stand-in vref_mid at rest reads 3/14 of vdd", max(abs(r - 150.0) for r in rest) < 0.005, f"{rest}")
     model = threshold.model_levels(levels)
     check("model levels are the stand-in DAC's", abs(model[77] - 77 * LSB) < 0.005, f"{model[77]:.4f}")
 raises("a sweep without its end fails", lambda: threshold.sweep_levels(log.replace("sweep_done", "")))
 raises("a sweep with one code missing fails",
        lambda: threshold.sweep_levels(re.sub(r"^sweep_ref_ends_93 = .*$", "", log, flags=re.M)))
+raises("a sweep without vref_mid at rest fails",
+       lambda: threshold.sweep_levels(re.sub(r"^sweep_rest_complement = .*$", "", log, flags=re.M)))
+raises("a garbled vref_mid at rest fails",
+       lambda: threshold.sweep_levels(re.sub(r"^sweep_rest_ends = .*$", "sweep_rest_ends = 1.4.2", log, flags=re.M)))
 check("the other DACs take the complement", threshold.other_code("complement", 5) == 122)
 check("the other DACs take their ends", [threshold.other_code("ends", c) for c in (6, 7)] == [0, 127])
 source = threshold.pad_source(VDD, 0.1)
@@ -183,7 +189,7 @@ def table(lsb, middle=64, swap=None):
     refs = [lsb * c for c in range(128)]
     if swap:
         refs[swap], refs[swap + 1] = refs[swap + 1], refs[swap]
-    return {"ref": refs, "mid": [lsb * middle] * 128}
+    return {"ref": refs, "mid": [lsb * middle] * 128, "rest": lsb * middle}
 
 
 ideal = {"complement": table(2.0), "ends": table(2.0)}
@@ -222,6 +228,29 @@ for order in (("complement", "ends"), ("ends", "complement")):
           f"{result['step_min_mv']} at {result['step_min_code']}, {result['step_max_mv']} at {result['step_max_code']}")
     check(f"cross shift between settings, {order[0]} first", abs(result["cross_shift_mv"] - 3.0) < 1e-9,
           f"{result['cross_shift_mv']}")
+
+# vref_mid drained in the slots of the lowest codes, as a line held below ground does through a
+# leaking calibration switch: the thresholds follow the rest level, and the move is printed.
+sagging = {setting: table(2.0) for setting in ("complement", "ends")}
+sagging["ends"]["mid"][:4] = [128.0 - 20.0, 128.0 - 12.0, 128.0 - 6.0, 128.0 - 2.0]
+sagging["complement"]["mid"][0] = 128.0 + 5.0
+result = threshold.threshold_figures(sagging, {0: 0.0, 127: 0.0})[0]
+check("a sag of vref_mid in a slot stays out of the steps",
+      abs(result["step_min_mv"] - 2.0) < 1e-9 and abs(result["step_max_mv"] - 2.0) < 1e-9,
+      f"{result['step_min_mv']} {result['step_max_mv']}")
+check("range_low is read from vref_mid at rest", abs(result["range_low_mv"] - 128.0) < 1e-9, f"{result['range_low_mv']}")
+check("the largest move of vref_mid keeps its sign", result["vref_mid_move_mv"] == -20.0, f"{result['vref_mid_move_mv']}")
+check("vref_mid at rest is printed", result["vref_mid_rest_mv"] == 128.0, f"{result['vref_mid_rest_mv']}")
+rising = {setting: table(2.0) for setting in ("complement", "ends")}
+rising["complement"]["mid"][5] = 128.0 + 7.0
+rising["ends"]["mid"][9] = 128.0 - 3.0
+for order in (("complement", "ends"), ("ends", "complement")):
+    result = threshold.threshold_figures({s: rising[s] for s in order}, {0: 0.0, 127: 0.0})[0]
+    check(f"the largest move of vref_mid, {order[0]} first", result["vref_mid_move_mv"] == 7.0,
+          f"{result['vref_mid_move_mv']}")
+no_rest = {"complement": table(2.0), "ends": table(2.0)}
+del no_rest["ends"]["rest"]
+raises("a table without vref_mid at rest fails", lambda: threshold.threshold_figures(no_rest, {0: 0, 127: 0}))
 
 low_mid = {"complement": table(2.0), "ends": table(2.0, middle=60)}
 result = threshold.threshold_figures(low_mid, {0: 0.0, 127: 0.0})[0]
