@@ -130,15 +130,15 @@ column.
      - Calibration drives the slicers from the ladder's 2.4 kohm, so a 1 fC kickback jumps the input
        net by 23 mV and 15 mV is left at the decision, stored as false offset.
      - serious
-     - 2 pF on ``vref_mid`` inside the receiver input and a calibration switch of about 38 ohm, so
-       both modes present about the same impedance.
+     - 2 pF on ``vref_mid`` inside the receiver input and a calibration switch of about 38 ohm (a T
+       of 47 ohm at tt since DR18), so both modes present about the same impedance.
      - Bench ``front_end`` prints ``cal_bump_mv`` and ``op_bump_mv`` at the slicer input, behind
-       ``rx_shelf`` (15.6 and 16.4 mV for 1 fC at tt, within 1.1 mV of each other at every corner).
+       ``rx_shelf`` (16.6 and 16.4 mV for 1 fC at tt, within 1.1 mV of each other at every corner).
        Bench ``offset`` calibrates four real slicers through this path and prints the kickback
        residue of both modes (``residue_cal_mv`` and ``residue_op_mv``, 0.06 to 0.40 mV apart) and
        ``after_trim_mv`` (row ``offset_after_trim``). With the line low, the open signal switch
        leaked enough to pull ``vref_mid`` down in calibration (5.7 mV at the slicer input at
-       ff_hot). The switch is now lvt, and ``cal_code64_error_mv`` is 0.85 mV at ff_hot.
+       ff_hot). The switch is now lvt, and ``cal_code64_error_mv`` is 0.91 mV at ff_hot.
    * - R2
      - No timing is defined between the demux's word outputs, the word clock and the routed logic, so
        bits can be captured a word early at some corners.
@@ -205,9 +205,16 @@ column.
        the pad is driven below ground, the open calibration switch drains vref_mid by up to 29 mV,
        and the smallest step (0.94 mV at ss_hot) is the reference moving, not the DAC.
      - serious
-     - Thresholds referred to vref_mid at rest, and the switch's leak in operation shown harmless or
-       removed.
-     - Open. Bench ``threshold`` still reads each code against its own slot.
+     - The calibration switch of ``rx_input`` is a T whose middle node is grounded while cal is
+       low, with an rvt half toward vref_mid, and bench ``threshold`` refers every threshold to
+       vref_mid at rest (line at 0 V, cal low).
+     - Bench ``threshold`` prints ``vref_mid_move_mv``, vref_mid in the code slots less rest, with
+       the pad down to 55 mV below ground (-0.05 mV at ff_hot). step_min_mv lies within 0.023 mV
+       of the DAC's own smallest step at all five corners (2.085 against 2.076 mV at ss_hot, 2.346
+       against 2.323 mV at ff_hot), and at ss_hot with the wire doubled (2.086 mV) on a copy whose
+       bench clock driver has its output stage doubled, since on the tree that run stops at the
+       clock driver. Bench ``front_end`` meets ``cal_level``, ``dac_cross_shift`` and
+       ``dac_monotonic`` at all five corners.
    * - DR19
      - The model's slicer offset, trim step and range come from the slicer testbench's 50 ohm setup,
        not from the lane's front end, so at tt the model trains lane 0's trims to 7, 3, 4, 9 where

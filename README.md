@@ -49,9 +49,9 @@ The figures below are from the last run of `.ci/run` on a clean clone of the com
 | Slicer offset before trim, same slicers | 19.96 to 23.37 mV | reported | schematic, offset, every corner, CI |
 | Slicer offset after trim, all 16 named lanes (64 slicers) | 2.35 mV worst, every lane met | 10 mV | schematic, `make offset-seeds CORNER=tt OFFSET_SEEDS_JOBS=4` (doc/offset.md) |
 | Trim range left after the worst named draw | 20.7 mV at ff_cold, the least | reported | schematic, offset, CI |
-| Threshold range above and below Vref | 137.0 and 129.8 mV at ss_hot, 137.4 and 144.7 mV at ss_cold | 120 mV each | schematic, threshold, CI |
-| Threshold step, largest and smallest | 2.28 and 0.94 mV at ss_hot, 2.28 and 2.06 mV at ss_cold | at most 4, at least 0 | schematic, threshold, CI |
-| Slicer input less the code-64 threshold in calibration, line low | -0.85 mV at ff_hot, within 0.38 mV elsewhere | | schematic, front_end, CI |
+| Threshold range above and below Vref | 138.1 and 145.5 mV at ss_hot, 138.2 and 145.6 mV at ss_cold | 120 mV each | schematic, threshold, single `signoff sim` runs (doc/threshold.md) |
+| Threshold step, largest and smallest | 2.29 and 2.08 mV at ss_hot, 2.28 and 2.11 mV at ss_cold | at most 4, at least 0 | schematic, threshold, single `signoff sim` runs (doc/threshold.md) |
+| Slicer input less the code-64 threshold in calibration, line low | -0.91 mV at ff_hot, within 0.41 mV elsewhere | | schematic, front_end, single `signoff sim` runs (doc/front_end.md) |
 | Eye height, DFE on, 1e-15, worst of 16 lanes, aggressors at their worst common phase | 57.6 mV at ss_hot, 61.7 mV at ss_cold (73.7 at tt) | 40 mV | model, bench model, CI |
 | Eye height with the DFE off | 35.3 mV at ss_hot | reported | model, bench model, CI |
 | Training time, slower of 16 lanes with the named seeds and lane 5 beyond its trim range | 5.64 us at tt and ff_cold, 5.19 to 5.57 us elsewhere | 20 us | RTL on the model, bench model, CI |
@@ -108,11 +108,11 @@ The project needs the `signoff` command, which is installed on the design machin
 
 The last complete CI run (below) ended SIGNOFF PASS for signoff/babrx.toml: every row of the specification's table and every project row was met, and the four planted faults were caught. The datasheet, a part of the specification that is not a row of its table, is not built yet and stands in `signoff/pending`. Since the run before it, the logic has been mended for DR23 and DR26, its flip-flops that are loaded before they are read have lost their reset, the word timing budgets are shared by the constraints and the clock_path and decision_loop testbenches, and the logic goes through the stock OpenROAD flow (flow/run.sh, bench flow). For the flow each lane (lane_unit) keeps its own copy of the settings and answers reads along a chain of four lanes, so that the hardened lane is placed 16 times with little wire between, and the gearbox hands its word to clk_core through a register loaded on clk_word, so that a lane works for any clk_core lag from -70 to 210 ps. The demux word's hold budget is now 260 ps. In CI every flow row is met, and sign-off's faults check found the planted layout fault (the lane repaired at the slow corner alone) failing flow_hold_slack; a run on a patched copy outside CI, with the lane's read budgets just before the present ones, gave -0.0202 ns at the fast corner. The first attempt, which missed flow_setup_slack and flow_lane_clocks, and every failure of the second are in doc/notes/logic.md.
 
-`make wireload2x` was run in full on clean clones (doc/wireload.md). With the wire loads doubled it misses threshold_step_min at ss_hot (-0.34 mV) and model_agreement at ff_hot (24.6 %), which are listed there and not mended. Wire load is not a corner, so these are findings, not rows of the specification's table. The study mended the clock spine's tree and stretch, the demux's output register path, and two places where a clock net carried its 2 fF of wire twice (doc/notes/wireload.md).
+`make wireload2x` was run in full on clean clones (doc/wireload.md). With the wire loads doubled it misses threshold_step_min at ss_hot (-0.34 mV) and model_agreement at ff_hot (24.6 %), which are listed there. The threshold miss came from vref_mid moving with the pad (DR18). With that mended, the threshold run at ss_hot with the wire doubled meets all four rows on a copy whose bench clock driver has its output stage doubled, and on the tree as it stands it stops at that clock driver (doc/threshold.md). Wire load is not a corner, so these are findings, not rows of the specification's table. The study mended the clock spine's tree and stretch, the demux's output register path, and two places where a clock net carried its 2 fF of wire twice (doc/notes/wireload.md).
 
 The crossed corners were run on the final tree for clock_path, model and decision_loop, and every row is met at all ten crossings (doc/corners.md). The offset, threshold and lane testbenches were not run at the crossings.
 
-The model sums isolated-bit pulses, which sets long runs of ones 4 to 7 % low against the transistor transmitter (doc/model.md). Of the findings DR17 to DR22 of the third review, DR20 is mended: bench lane counts the switching aggressors from their own waveforms (2 at tt, with 65 and 57 crossings in the compared words, `signoff sim signoff/babrx.toml lane --corner tt`, schematic). The others are open (doc/design_review.rst).
+The model sums isolated-bit pulses, which sets long runs of ones 4 to 7 % low against the transistor transmitter (doc/model.md). Of the findings DR17 to DR22 of the third review, DR18 and DR20 are mended. The calibration switch of rx_input is a T grounded while cal is low, so a line below ground no longer drains vref_mid, and the threshold testbench refers every threshold to vref_mid at rest, which puts the smallest step within 0.023 mV of the DAC's own at every corner (doc/threshold.md). For DR20, bench lane counts the switching aggressors from their own waveforms (2 at tt, with 65 and 57 crossings in the compared words, `signoff sim signoff/babrx.toml lane --corner tt`, schematic). The others are open (doc/design_review.rst).
 
 ## CI time
 

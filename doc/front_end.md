@@ -26,7 +26,7 @@ tx_driver is four inverters of slvt devices with a taper of 4.6. The stages have
 
 ## Receiver input
 
-The termination is a 50 ohm resistor from pad to vss. The signal switch is an nmos of 264 lvt fins with its gate at vdd. Over the signal swing it is at worst 40 ohm at tt and 82 ohm at ss_cold, at the top of the swing. Its RC with the shelf and slicers behind it costs 0.085 dB at 8 GHz at worst. The calibration switch is an nmos of 160 slvt fins from vref_mid, and an inverter inside the cell makes the gate of the signal switch from cal.
+The termination is a 50 ohm resistor from pad to vss. The signal switch is an nmos of 264 lvt fins with its gate at vdd. Over the signal swing it is at worst 40 ohm at tt and 82 ohm at ss_cold, at the top of the swing. Its RC with the shelf and slicers behind it costs 0.085 dB at 8 GHz at worst. The calibration switch is a T of two nmos in series, 160 slvt fins on the in_raw side and 960 rvt fins on the vref_mid side, whose middle node a 16-fin lvt nmos grounds while cal is low. An inverter inside the cell makes cal_b for the signal switch and the ground of the T.
 
 The signal switch is lvt because of its leakage in calibration. With the line held low, the open switch has its gate and source at 0 V and vref_mid on its drain, and the current it draws pulls vref_mid down through the ladder. The first switch had 240 slvt fins (55 ohm at worst), and it left the slicer input 5.7 mV below the code-64 threshold at ff_hot, which calibration would trim in as a false offset. An lvt fin leaks about a sixth as much. Each row below is one pair of runs, `signoff sim signoff/babrx.toml front_end --corner ff_hot` and `--corner ss_hot`, with Nsig changed in rx_input (schematic).
 
@@ -40,9 +40,20 @@ The signal switch is lvt because of its leakage in calibration. With the line he
 | 480 rvt fins | 0.16 | 94.5 | 62.8 | 0.086 |
 | 600 rvt fins | 0.16 | 75.9 | 73.0 | 0.075 |
 
-The error falls about 3.8 uV for every lvt fin taken off, so a switch with the old 55 ohm at worst (about 390 lvt fins) would leave about 1.3 mV. rvt does not leak, but it needs 20 to 30 fF more at the pad for the same resistance. We took 264 lvt fins, which keeps the calibration level within 0.85 mV of code 64 at every corner, against a trim step of about 2 mV. The cost is 2 fF more at the pad and 0.01 dB more loss at 8 GHz.
+The error falls about 3.8 uV for every lvt fin taken off, so a switch with the old 55 ohm at worst (about 390 lvt fins) would leave about 1.3 mV. rvt does not leak, but it needs 20 to 30 fF more at the pad for the same resistance. We took 264 lvt fins, which keeps the calibration level within 0.91 mV of code 64 at every corner (0.85 mV before the T calibration switch), against a trim step of about 2 mV. The cost is 2 fF more at the pad and 0.01 dB more loss at 8 GHz.
 
-vref_mid is decoupled with 2 pF in this cell, next to the calibration switch. With the switch sized to 38 ohm, the output of rx_input has about the same impedance in both modes (the signal switch plus the pad side in operation, the calibration switch plus the capacitor in calibration). In the lane this output (in_raw in rx_lane) feeds the shelf, and the slicers sit on the shelf's output. The comparison with the plan below shows why the two modes must match.
+The calibration switch leaks in operation. The first design was a single nmos of 160 slvt fins between in_raw and vref_mid. With cal low its gate is at 0 V and its source is whichever side is lower, so while the line is low it drew from vref_mid through the ladder's 3.5 kohm, and more once the pad went below ground. By the model's cursors the pad dips about 30 mV below ground at the worst aggressor phase (Design review, DR18). vref_mid feeds nothing but the calibration switch, so the leak does not move a slicer's threshold in operation, but vref_mid no longer stood at the ladder's ratio and it followed the data. The T removes both. Its grounded middle node takes whatever the in_raw side leaks, and the rvt half that faces vref_mid leaks about a fortieth as much per fin as slvt with its gate and source at 0 V. Operating points of rx_input with the ladder and the shelf, cal low and the pad held at each level (scratch deck on the corners' cells):
+
+| calibration switch, corner | vref_mid sag, pad at 0 V | pad at -15 mV | pad at -30 mV | pad at -50 mV | leak from vref_mid, pad at -30 mV |
+|---|---|---|---|---|---|
+| 160 slvt fins, ff_hot | 6.48 mV | 10.24 mV | 16.09 mV | 29.09 mV | 5.35 uA |
+| 160 slvt fins, ss_hot | 3.74 mV | 5.92 mV | 9.34 mV | 17.04 mV | 2.30 uA |
+| T, 160 slvt and 960 rvt fins, ff_hot | 0.79 mV | 0.81 mV | 0.82 mV | 0.84 mV | 0.27 uA |
+| T, 160 slvt and 960 rvt fins, ss_hot | 0.44 mV | | 0.45 mV | | 0.11 uA |
+
+The sag is 3/14 of vdd less vref_mid. The T's remaining sag is the rvt half's own leakage into the grounded node, and it no longer depends on the line. A T of two slvt halves of 320 fins drained 4.2 uA at ff_hot, twice the single switch, and an lvt half of 480 fins 1.0 uA. The threshold testbench reads vref_mid with the pad held down to 55 mV below ground (vref_mid_move_mv, Speculative threshold). In_raw keeps the 160 slvt fins of the single switch, so the pad capacitance and the signal switch's loss move by less than 0.1 fF and 0.003 dB. The T has 47 ohm at tt against 38 ohm for the single switch, which brings the calibration bump closer to the operation bump (16.6 against 16.4 mV at tt, 15.6 before) and lowers cal_isolation_db by 1.7 dB.
+
+vref_mid is decoupled with 2 pF in this cell, next to the calibration switch. With the T at 47 ohm at tt, the output of rx_input has about the same impedance in both modes (the signal switch plus the pad side in operation, the calibration switch plus the capacitor in calibration). In the lane this output (in_raw in rx_lane) feeds the shelf, and the slicers sit on the shelf's output. The comparison with the plan below shows why the two modes must match.
 
 ## Shelf
 
@@ -84,10 +95,10 @@ Bench front_end, deck front_end_shelf.sp, on the schematic. The figures come fro
 | shelf_pole_ghz | 0.898 | 0.682 | 0.686 | 1.216 | 1.226 |
 | shelf_gain_8g, ratio | 0.958 | 0.968 | 0.968 | 0.943 | 0.942 |
 | shelf_current_ua, from vdd | 12.50 | 10.33 | 10.33 | 15.44 | 15.44 |
-| cal_level_error_mv, slicer input less vref_mid in calibration, pad at vref_mid | 3.9e-7 | 9.0e-6 | 1.0e-5 | -1.2e-5 | -1.9e-6 |
-| cal_code64_error_mv, slicer input less code 64 in calibration, worst of line low and high | 0.15 | -0.38 | 0.16 | -0.85 | 0.13 |
+| cal_level_error_mv, slicer input less vref_mid in calibration, pad at vref_mid | 7.9e-4 | 1.1e-2 | 1.0e-4 | 2.0e-2 | 2.6e-4 |
+| cal_code64_error_mv, slicer input less code 64 in calibration, worst of line low and high | 0.15 | -0.41 | 0.16 | -0.91 | 0.13 |
 
-The project row cal_level holds cal_level_error_mv within +-0.5 mV, a quarter of a trim step. cal_code64_error_mv is largest at ff_hot because of the leakage of the open signal switch (see Receiver input), not because of the shelf.
+The project row cal_level holds cal_level_error_mv within +-0.5 mV, a quarter of a trim step. The figure rose from about 1e-5 mV to 0.02 mV at ff_hot with the T calibration switch. Its ground device, open in calibration, draws a few tens of nA from vref_mid, and since the shelf returns to 3/14 of vdd and not to vref_mid, a quarter of vref_mid's drop appears at the slicer input. cal_code64_error_mv is largest at ff_hot because of the leakage of the open signal switch (see Receiver input), not because of the shelf.
 
 The lane was run once at tt with the shelf (`signoff sim signoff/babrx.toml lane --corner tt`, transistors). For that run the lane script's data run was changed to pass through the shelf as well, a local change that is not in the repository. It gave 0 errors in 136 bits, eye_estimate_mv = 156.4, main_cursor_mv = 163.4 and h1_mv = 22.5. The lane script's data run alone, run separately at tt without the shelf, gives 146.2, 174.6 and 32.6 mV.
 
@@ -114,14 +125,14 @@ All figures are from bench front_end (benches/front_end.sh) on the schematic, wi
 | tx_pattern_errors, 16 bits | 0 | 0 | 0 | 0 | 0 |
 | tx_energy_pj_per_bit, mux and driver | 0.182 | 0.151 | 0.145 | 0.237 | 0.227 |
 | rx_switch_ron_ohm, worst over 0 to 0.32 V | 39.7 | 76.6 | 81.6 | 27.3 | 23.9 |
-| rx_switch_loss_db at 8 GHz, shelf on in_raw | 0.064 | 0.085 | 0.073 | 0.066 | 0.057 |
-| rx_pad_cap_ff, added to the pad | 47.2 | 43.9 | 45.2 | 49.0 | 50.6 |
-| cal_switch_ron_ohm | 37.6 | 53.9 | 47.0 | 33.2 | 28.8 |
-| cal_isolation_db, pad to slicer input at 8 GHz | 64.7 | 60.7 | 62.9 | 65.2 | 67.3 |
+| rx_switch_loss_db at 8 GHz, shelf on in_raw | 0.062 | 0.083 | 0.072 | 0.064 | 0.055 |
+| rx_pad_cap_ff, added to the pad | 47.2 | 43.9 | 45.2 | 48.9 | 50.5 |
+| cal_switch_ron_ohm | 46.9 | 68.7 | 60.7 | 40.6 | 35.3 |
+| cal_isolation_db, pad to slicer input at 8 GHz | 63.0 | 58.9 | 61.1 | 63.7 | 65.8 |
 | op_bump_mv, 1 fC on the slicer input | 16.4 | 16.2 | 15.7 | 17.9 | 17.7 |
 | op_tail_mv, 55 ps later | 9.62 | 9.05 | 9.05 | 10.00 | 10.01 |
-| cal_bump_mv, 1 fC on the slicer input | 15.6 | 16.0 | 15.2 | 17.1 | 16.7 |
-| cal_tail_mv, 55 ps later | 9.89 | 9.30 | 9.30 | 10.31 | 10.32 |
+| cal_bump_mv, 1 fC on the slicer input | 16.6 | 17.3 | 16.4 | 17.8 | 17.3 |
+| cal_tail_mv, 55 ps later | 9.87 | 9.27 | 9.28 | 10.28 | 10.29 |
 | ladder_current_ua | 33.3 | 27.5 | 27.5 | 41.2 | 41.2 |
 | vref_mid_mv | 150.0 | 142.5 | 142.5 | 157.5 | 157.5 |
 | vref_hi_mv | 300.0 | 285.0 | 285.0 | 315.0 | 315.0 |

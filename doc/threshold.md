@@ -15,7 +15,7 @@ The threshold of a code is found in two parts: the DAC's output at every code, a
 
 ### DAC sweep
 
-DAC eh is counted through all 128 codes twice, with the other three DACs at the complement of its code and then at their ends (0 at even codes, 127 at odd ones), so that the others change at every step. The pad is set at each code so that the slicer input sits at the code's nominal level, because vref_mid follows the pad through the open calibration switch of `rx_input` when the pad is below vref_mid. The sweep is one transient with a 200 ps slot a code, in which the decoupling capacitors on ref and vref_mid are altered to 1 aF so that each slot settles. Its levels agree with operating points within 1 uV, and it takes about half the time of 256 operating points (doc/notes/threshold.md). It gives ref_eh less vref_mid at every code.
+DAC eh is counted through all 128 codes twice, with the other three DACs at the complement of its code and then at their ends (0 at even codes, 127 at odd ones), so that the others change at every step. The pad is set at each code so that the slicer input sits at the code's nominal level, as at the trip point. Each count starts with a rest slot, code 64 with the line at 0 V and cal low, which gives vref_mid at rest. The sweep is one transient with a 400 ps slot a code, in which the decoupling capacitors on ref and vref_mid are altered to 1 aF so that each slot settles. Its levels agree with operating points within 1 uV, and it takes 26 CPU seconds at ss_hot against 80 to 105 s for 256 operating points (Threshold testbench notes). The slot was 200 ps until the doubled-wire run at ss_hot, where the DAC's internal wire loads left code 64 1.1 mV high at the read, after the major carry's glitch. It gives ref_eh at every code, vref_mid at rest, and vref_mid in every code's slot.
 
 ### Trip search
 
@@ -38,64 +38,69 @@ trip - ref of a code is the mean of its rising and falling trip points less ref 
 
 ### Threshold per code
 
-The threshold of a code is ref_eh less vref_mid from the sweep, plus trip - ref at that reference, interpolated. The four codes of a cluster differ in trip - ref by where their tests sit in the sample sequence rather than by their code, so trip - ref enters as the mean of each cluster, placed at its mean code and interpolated linearly in code between the clusters (flat beyond the outer two). The spread within a cluster is printed as trip_ref_context_mv, and every code's own value as trip_ref_codeN_mv. The thresholds are worked out for both settings of the other DACs, each figure is the worse of the two, and the run folder keeps them in thresholds.txt.
+The threshold of a code is ref_eh less vref_mid at rest, plus trip - ref at that reference, interpolated. vref_mid feeds only the calibration switch, and in the lane it is held by the ladder and 3 pF, so it cannot follow a single bit. A code's slot instead holds the pad at a DC level that reaches 55 mV below ground for code 0, and vref_mid read there once moved with it through the leak of the open calibration switch (Threshold testbench notes). The slot's vref_mid is therefore printed only, as its largest move from rest. The four codes of a cluster differ in trip - ref by where their tests sit in the sample sequence rather than by their code, so trip - ref enters as the mean of each cluster, placed at its mean code and interpolated linearly in code between the clusters (flat beyond the outer two). The spread within a cluster is printed as trip_ref_context_mv, and every code's own value as trip_ref_codeN_mv. The thresholds are worked out for both settings of the other DACs, each figure is the worse of the two, and the run folder keeps them in thresholds.txt.
 
 Every ngspice run must print its end marker, with no aborted analysis or error in its log (stderr included), and every figure read must appear exactly once as a finite number. The trip decks run at a 2 ps step. A deck that stalls with "timestep too small" is repeated with Gear integration and then at a 1 ps step. Any failure exits non-zero. The bench runs two ngspice processes at a time.
 
 | Figure | Meaning |
 |---|---|
-| range_high_mv | highest threshold above vref_mid (row threshold_range_high) |
-| range_low_mv | lowest threshold below vref_mid, as a magnitude (row threshold_range_low) |
+| range_high_mv | highest threshold above vref_mid at rest (row threshold_range_high) |
+| range_low_mv | lowest threshold below vref_mid at rest, as a magnitude (row threshold_range_low) |
 | step_max_mv, step_max_code | largest step between adjacent codes, and the upper code of the pair (row threshold_step_max) |
 | step_min_mv, step_min_code | smallest step, negative for a non-monotonic code (row threshold_step_min) |
 | dac_step_min_mv, dac_step_max_mv | steps of ref_eh alone |
 | cross_shift_mv | largest move of ref_eh at one code between the two settings of the other DACs |
-| threshold_code64_mv | threshold of code 64 about vref_mid |
+| threshold_code64_mv | threshold of code 64 about vref_mid at rest |
 | trip_ref_min_mv, trip_ref_max_mv, trip_ref_spread_mv | trip - ref over the 20 codes searched, and its spread |
 | trip_ref_context_mv | largest spread of trip - ref within a cluster |
 | trip_ref_codeN_mv | trip - ref at code N |
 | hysteresis_max_mv | falling less rising trip point, largest in magnitude |
 | search_span_max_mv, search_span_min_mv | widest and narrowest pair of decisions around a trip point, negative where the inputs read put the pair out of order |
-| vref_mid_code64_mv | vref_mid at code 64 |
+| vref_mid_rest_mv | vref_mid at rest, the lower of the two counts |
+| vref_mid_move_mv | vref_mid in a code's slot less vref_mid at rest, largest in magnitude |
+| vref_mid_code64_mv | vref_mid in the slot of code 64 |
 | trip_codes | codes searched |
 | cpu_seconds | CPU time of all ngspice runs of the bench |
 
 ## Results
 
-Every figure below is from bench threshold on the schematic, one run a corner with `signoff sim signoff/babrx.toml threshold --corner C --out /tmp/threshold/C`. The rows are judged at ss_hot and ss_cold, and the other corners are shown for the record.
+Every figure below is from bench threshold on the schematic, one run a corner with `signoff sim signoff/babrx.toml threshold --corner C --out build/runs/NAME`, on the calibration switch as a T. The rows are judged at ss_hot and ss_cold, and the other corners are shown for the record. The last column is the same command at ss_hot with `--at wire_scale=2` on a copy of the tree whose bench clock driver has its output stage doubled (nf=4), which is not in the repository. On the tree as it stands that run stops in its first trip deck, because phi_even rises only to 0.50 V against the 0.53 V (80 % of vdd) at which the slicer input is read. The bench's clock driver was sized before the slicer's reset devices were doubled.
 
-| Figure | tt | ss_hot | ss_cold | ff_hot | ff_cold |
-|---|---|---|---|---|---|
-| range_high_mv (row, 120 or more) | 144.1 | 137.3 | 137.6 | 149.7 | 150.1 |
-| range_low_mv (row, 120 or more) | 151.0 | 129.9 | 144.8 | 133.5 | 161.1 |
-| step_max_mv (row, 4 or less), at code | 2.39, 64 | 2.28, 64 | 2.28, 64 | 2.51, 64 | 2.51, 64 |
-| step_min_mv (row, 0 or more), at code | 1.99, 1 | 0.94, 1 | 2.06, 8 | -0.30, 1 | 2.20, 1 |
-| dac_step_min_mv, dac_step_max_mv | 2.22, 2.38 | 2.08, 2.28 | 2.10, 2.27 | 2.32, 2.50 | 2.34, 2.50 |
-| cross_shift_mv | 0.001 | 0.016 | 0.007 | 0.001 | 0.001 |
-| threshold_code64_mv | -4.17 | -3.03 | -3.00 | -5.87 | -5.59 |
-| trip_ref_min_mv, trip_ref_max_mv | -4.41, -3.22 | -3.10, -2.39 | -3.18, -2.17 | -6.58, -4.87 | -6.09, -4.62 |
-| trip_ref_spread_mv | 1.20 | 0.70 | 1.01 | 1.71 | 1.46 |
-| trip_ref_context_mv | 0.33 | 0.30 | 0.38 | 0.72 | 0.58 |
-| hysteresis_max_mv | -0.77 | -6.18 | -1.12 | -1.07 | -1.09 |
-| search_span_max_mv | 1.41 | 1.96 | 1.95 | 2.05 | 1.86 |
-| trip decks | 15 | 14 | 15 | 18 | 18 |
-| cpu_seconds | 208 | 186 | 178 | 265 | 269 |
+| Figure | tt | ss_hot | ss_cold | ff_hot | ff_cold | ss_hot, wire x2 |
+|---|---|---|---|---|---|---|
+| range_high_mv (row, 120 or more) | 145.1 | 138.1 | 138.2 | 151.9 | 151.0 | 138.0 |
+| range_low_mv (row, 120 or more) | 154.3 | 145.5 | 145.6 | 163.6 | 163.7 | 145.9 |
+| step_max_mv (row, 4 or less), at code | 2.40, 64 | 2.29, 64 | 2.28, 64 | 2.52, 64 | 2.52, 97 | 2.29, 64 |
+| step_min_mv (row, 0 or more), at code | 2.229, 56 | 2.085, 40 | 2.107, 24 | 2.346, 56 | 2.356, 56 | 2.086, 8 |
+| dac_step_min_mv, dac_step_max_mv | 2.219, 2.38 | 2.076, 2.28 | 2.100, 2.27 | 2.323, 2.50 | 2.343, 2.50 | 2.076, 2.28 |
+| cross_shift_mv | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.001 |
+| threshold_code64_mv | -3.83 | -2.66 | -2.80 | -4.88 | -5.57 | -2.98 |
+| vref_mid_rest_mv | 149.98 | 142.05 | 142.50 | 156.70 | 157.49 | 142.05 |
+| vref_mid_move_mv | 0.000 | -0.016 | 0.000 | -0.052 | 0.000 | -0.017 |
+| trip_ref_min_mv, trip_ref_max_mv | -4.47, -2.19 | -3.58, -1.92 | -3.21, -1.48 | -7.13, -3.50 | -6.42, -3.72 | -4.00, -2.10 |
+| trip_ref_spread_mv | 2.28 | 1.66 | 1.73 | 3.63 | 2.70 | 1.90 |
+| trip_ref_context_mv | 0.34 | 0.75 | 0.73 | 0.63 | 0.44 | 0.78 |
+| hysteresis_max_mv | -0.91 | 2.51 | 3.33 | -1.29 | -1.15 | 3.78 |
+| search_span_max_mv | 1.84 | 1.84 | 1.98 | 1.91 | 1.81 | 1.96 |
+| trip decks | 18 | 17 | 18 | 20 | 19 | 18 |
+| cpu_seconds | 173 | 123 | 190 | 180 | 202 | 163 |
 
-All four rows are met at both slow corners. The CPU times were taken on a shared machine, and each run took 144 to 221 s of wall time on two cores.
+All four rows are met at both slow corners, and with the wire loads doubled at ss_hot. The smallest step lies within 0.023 mV of ref_eh's own smallest step at every corner (0.009 mV at ss_hot, 0.023 mV at ff_hot), and within 0.02 mV of dac_step_min_mv of bench front_end. Each run took 97 to 172 s of wall time on two cores of a shared machine.
 
-- The largest step is the major carry at code 64 at every corner, and it is the DAC's own step. trip - ref moves by 0.7 to 1.7 mV over the whole code range, so it adds less than 0.02 mV to any step.
-- trip - ref is about -3 mV at the slow corners, -4 mV at tt and -5 to -6.5 mV at the fast corners, where the kickback is larger. The slicer bench, with a 50 ohm source and no shelf, finds -0.2 to -1.2 mV at trim 0. Offset calibration trims a constant offset in the lane, which moves every threshold by the same amount. Trimmed to 0 at code 64, range_low at ss_hot would be about 127 mV.
-- range_low at ss_hot and ff_hot is set by vref_mid. To put the slicer input at the lowest codes the pad goes to -51 mV (ss) and -55 mV (ff), and the open calibration switch of `rx_input` then leaks out of vref_mid. At code 0 vref_mid is 15.6 mV low at ss_hot and 30.7 mV low at ff_hot. The line never goes below ground in operation.
-- The same leakage gives the only non-monotonic step, -0.3 mV from code 0 to 1 at ff_hot, where vref_mid rises by 2.8 mV a code against the DAC's 2.49 mV. The row is not held at ff_hot, and at ss_hot the smallest step, at the same place, is 0.94 mV.
-- The hysteresis reaches 6.2 mV at the lowest codes at ss_hot and is about 1 mV elsewhere. The threshold is the mean of the rising and falling trip points, which is what data with a random previous bit sees.
-- The other three DACs move ref_eh by 0.016 mV at most.
+- The thresholds are referred to vref_mid at rest. With the calibration switch as a T, vref_mid in the code slots stays within 0.052 mV of rest (ff_hot) although the pad goes down to 55 mV below ground. vref_mid at rest sits 0.45 mV below 3/14 of vdd at ss_hot and 0.80 mV at ff_hot, the leakage of the T's rvt half into its grounded node.
+- The largest step is the major carry at code 64 at every corner but ff_cold, where code 97 is 0.01 mV larger, and it is the DAC's own step. trip - ref moves by 1.7 to 3.6 mV over the whole code range, so it adds less than 0.03 mV to any step.
+- trip - ref is -1.5 to -3.6 mV at the slow corners, -2.2 to -4.5 mV at tt and -3.5 to -7.1 mV at the fast corners, where the kickback is larger. Offset calibration trims a constant offset in the lane, which moves every threshold by the same amount. Trimmed to 0 at code 64, range_low at ss_hot would be about 143 mV and range_high about 141 mV.
+- The hysteresis reaches 2.5 mV at ss_hot, 3.3 mV at ss_cold and 3.8 mV with the wire doubled, and about 1 mV at the other corners. The threshold is the mean of the rising and falling trip points, which is what data with a random previous bit sees.
+- The other three DACs move ref_eh by 0.001 mV at most.
 
-The planted fault `fault_circuit_row` (tests/faults/circuit_dac_leg_short.patch) enters the 2R leg of bit 2 as R. Applied to a copy of the project, the same command at ss_hot gave step_max_mv 8.18 (code 116) and step_min_mv -2.44 (code 8), so both step rows fail, while both range rows still pass. At ss_cold it gave 8.22 mV and -1.77 mV.
+Before the T and the rest reference (same bench reading vref_mid in each code's slot, single calibration switch), the smallest step was 0.94 mV at ss_hot, -0.30 mV at ff_hot and -0.34 mV at ss_hot with the wire doubled, all at code 1, and range_low was 129.9 mV at ss_hot. At the lowest codes the pad goes to -51 mV (ss) and -55 mV (ff), and the single switch drained vref_mid by 15.6 mV at ss_hot and 30.7 mV at ff_hot there, so those steps were vref_mid rising code by code. The line does go below ground in operation, by about 30 mV at the worst aggressor phase by the model's cursors (Design review, DR18), so the leak was removed in the circuit rather than only in the bench (Transmitter and receiver front end, Receiver input).
+
+The planted fault `fault_circuit_row` (tests/faults/circuit_dac_leg_short.patch) enters the 2R leg of bit 2 as R. Applied to a copy of the tree, the same command at ss_hot gave step_max_mv 8.19 (code 124) and step_min_mv -1.73 (code 56), so both step rows fail, while both range rows still pass (138.95 and 145.56 mV). The run took 123 s of wall time and 143 CPU seconds.
 
 ## Not covered
 
 - Mismatch and trims other than 0. The offset testbench covers the slicer offsets with the named seeds.
-- Doubled wire loads (`--at wire_scale=2`) were not run.
+- Doubled wire loads on the tree as it stands, whose run stops at the bench's clock driver (Results). The other corners were not run with the wire doubled.
 - Only DAC eh is swept. The four DACs are one cell, and the other three are in place at the codes above.
 - trip - ref is measured at 20 codes and interpolated in between. The DAC's output is measured at every code.
 
