@@ -14,12 +14,13 @@ Nnc cal_b cal vss vss nmos_slvt l=20n nfin=3 nf=2 adej={6*aj} asej={6*aj} pdej={
 * sixth as much per fin. At 264 fins it adds 2 fF at the pad, and its worst on-resistance over the
 * corners rises from 55 to 82 ohm at the top of the swing, which costs 0.01 dB at 8 GHz.
 Nsig in cal_b pad vss nmos_lvt l=20n nfin=4 nf=66 adej={264*aj} asej={264*aj} pdej={264*pj} psej={264*pj} ; 40 ohm at tt, worst over the swing
+
 * The calibration switch is a T. While cal is low its middle node is grounded, so a line driven
 * below ground draws from ground and not from vref_mid, and the rvt half that faces vref_mid leaks
 * about a fortieth as much per fin as slvt with its gate and source at 0 V. A single slvt switch
 * drained vref_mid by 6 mV with the line at 0 V and 16 mV at 30 mV below ground (ff_hot).
 Ncal_in in cal tee vss nmos_slvt l=20n nfin=4 nf=40 adej={160*aj} asej={160*aj} pdej={160*pj} psej={160*pj} ; same load on in as the single switch it replaces
-Ncal_ref tee cal vref_mid vss nmos_rvt l=20n nfin=4 nf=240 adej={960*aj} asej={960*aj} pdej={960*pj} psej={960*pj} ; brings the T to about the single switch's resistance
+Ncal_ref tee cal vref_mid vss nmos_rvt l=20n nfin=4 nf=240 adej={960*aj} asej={960*aj} pdej={960*pj} psej={960*pj} ; 47 ohm for the T at tt, so a kickback in calibration still sees about what it sees in operation
 Ntee tee cal_b vss vss nmos_lvt l=20n nfin=4 nf=4 adej={16*aj} asej={16*aj} pdej={16*pj} psej={16*pj} ; holds the middle within a few mV against Ncal_in's leakage, lvt so it draws little while cal is high
 
 * LOCAL REFERENCE DECOUPLING
