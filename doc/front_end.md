@@ -160,15 +160,15 @@ The first rows inject 1 fC into the slicer input over 10 ps (two slicers firing 
 
 | figure, mV | plan, tt | this design, tt | plan, ss_hot | this design, ss_hot |
 |---|---|---|---|---|
-| bump of the slicer input, operation | 6.11 | 16.4 | 7.43 | 16.0 |
-| bump of the slicer input, calibration | 23.3 | 15.6 | 24.6 | 16.0 |
+| bump of the slicer input, operation | 6.11 | 16.4 | 7.43 | 16.2 |
+| bump of the slicer input, calibration | 23.3 | 16.6 | 24.6 | 17.3 |
 | residue 55 ps later, operation | | 9.62 | | 9.05 |
-| residue 55 ps later, calibration | 15.2 | 9.89 | 16.6 | 9.30 |
-| in - ref shift with real slicers, operation | 0.42 | 5.48 | 0.30 | 3.10 |
-| in - ref shift with real slicers, calibration | 8.73 | 5.19 | 6.10 | 2.96 |
-| difference, calibration less operation | 8.32 | -0.29 | 5.80 | -0.14 |
+| residue 55 ps later, calibration | 15.2 | 9.87 | 16.6 | 9.27 |
+| in - ref shift with real slicers, operation | -0.24 | 3.54 | -0.26 | 1.79 |
+| in - ref shift with real slicers, calibration | 6.23 | 3.42 | 4.21 | 1.74 |
+| difference, calibration less operation | 6.47 | -0.13 | 4.47 | -0.05 |
 
-The case is fixed. The shelf makes the kickback larger and slower, but equally so in both modes, so the shift with real slicers is a systematic offset of 3 to 5.5 mV that calibration trims, and what calibration stores falsely is under a sixth of a trim step. The systematic part takes 5.5 mV of the 62 mV trim range. The slicer deck takes slicer.sp from circuits/, so it runs only with --all, and it takes about 6.5 CPU minutes.
+The case is fixed. The shelf makes the kickback larger and slower, but equally so in both modes, so the shift with real slicers is a systematic offset of 1.8 to 3.5 mV that calibration trims, and what calibration stores falsely is 0.13 mV at most, under a tenth of a trim step. The systematic part takes 3.5 mV of the 62 mV trim range. The figures are from runs with the T calibration switch and the slicer's doubled reset devices. Before both, the differences were -0.29 mV at tt and -0.14 mV at ss_hot. The slicer deck takes slicer.sp from circuits/, so it runs only with --all, and the whole of --all takes about 6 CPU minutes a corner.
 
 ### Four DACs on one ladder
 
