@@ -70,7 +70,7 @@ The shunt is split between vdd and vss in the ladder's ratio rather than returne
 
 In calibration rx_input connects in_raw to vref_mid. At that level the shunt carries no current, so the slicer input equals vref_mid as a ratio of resistors at every corner and spread, and offset calibration sees no false offset from the shelf. In operation the shelf's data current returns to vdd and vss, so no reference net carries it. The shelf loads in_raw with 12.6 kohm at DC, which lowers the termination by 0.4 %, and with about 5.7 kohm at 8 GHz, mostly the slicer gates seen through Cbypass.
 
-The slicers' kickback now lands on the shelf's output. There it sees Cbypass into in_raw, which is held by a few tens of ohms in either mode, so the impedance is the same in calibration and in operation. The charge then drains through 2.36 kohm with a time constant of about 180 ps. A bump is therefore larger and lasts longer than it did at the bare input (16 mV and 9.6 mV 55 ps later for 1 fC at tt, against 6.1 and 0.3 mV). The part of the residue that depends on the decisions is 0.96 mV at tt and 0.66 mV at ss_hot (kick_decision_mv, all four slicers deciding ones against all deciding zeros). The model does not include it.
+The slicers' kickback now lands on the shelf's output. There it sees Cbypass into in_raw, which is held by a few tens of ohms in either mode, so the impedance is the same in calibration and in operation. The charge then drains through 2.36 kohm with a time constant of about 180 ps. A bump is therefore larger and lasts longer than it did at the bare input (16 mV and 9.6 mV 55 ps later for 1 fC at tt, against 6.1 and 0.3 mV). The part of the residue that depends on the decisions is 0.94 mV at tt and 0.55 mV at ss_hot with the slicer's doubled reset devices, 0.96 and 0.66 mV before (kick_decision_mv, all four slicers deciding ones against all deciding zeros). The model does not include it.
 
 ### Sizing
 
