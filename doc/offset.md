@@ -80,6 +80,8 @@ Lane 0, schematic, from the last run of `.ci/run` on a clean clone (commit "Wire
 | phi_low_ps | 75.5 | 75.6 | 75.7 | 75.3 | 75.3 |
 | cpu_seconds | 768 | 761 | 817 | 837 | 822 |
 
+After the slicer's reset devices were doubled and the calibration switch of rx_input became a T (Transmitter and receiver front end, Receiver input), the bench was run at ss_hot and ff_hot with `signoff sim signoff/babrx.toml offset --corner C` (schematic). after_trim_mv is 3.23 mV at ss_hot and 1.38 mV at ff_hot, cal_level_mv -0.41 and -0.91 mV, residue_cal_mv / residue_op_mv -0.65 / -0.70 and -0.98 / -1.33 mV, and headroom_up_mv 33.4 and 23.9 mV. Each run took 395 to 409 s of wall time and about 620 CPU seconds. The other corners were not rerun.
+
 The named offsets of lane 0 are 15.37, 7.36, 9.61 and -17.92 mV (eh, el, oh, ol), and the largest of the 64 named draws is 30.26 mV (lane 6, ol, negative). No slicer saturated, and no run needed the 2 ps repeat.
 
 - The row holds at every corner with at least 6.3 mV to spare. The residuals are what the search leaves: offset_cal keeps the last magnitude bit that leaves the first vote's decision unchanged, so the residual has the sign of the offset before trim and is about one trim step or less (2.1 to 2.6 mV at ref 0.15 V in bench slicer). The largest, ol at ss_hot, ends at -3.63 mV, about 1.4 steps.
