@@ -724,27 +724,37 @@ def clock_figures(meas, workdir, vdd, clock_stop, slots, windows):
 
 
 # SLICER
-def slicer_job(runner, root):
-    folder = runner.workdir / "slicer"
-    folder.mkdir(exist_ok=True)
-    env = dict(os.environ, SIGNOFF_DIR=str(folder))
-    return runner.script("slicer", ["bash", str(root / "benches" / "slicer.sh")], root, env, "slicer")
+# The offset and the trim come from the lane's own front end, line low in calibration, through
+# offset.py's deck (its model mode). The aperture and clock to q come from bench slicer's deck,
+# because neither depends on what drives the slicer's inputs.
+def slicer_jobs(runner, root):
+    jobs = []
+    for name, argv in (("slicer_lane", [sys.executable, str(root / "benches" / "offset.py"), "model"]),
+                       ("slicer", ["bash", str(root / "benches" / "slicer.sh")])):
+        folder = runner.workdir / name
+        folder.mkdir(exist_ok=True)
+        env = dict(os.environ, SIGNOFF_DIR=str(folder))
+        jobs.append(runner.script(name, argv, root, env, "slicer"))
+    return jobs
 
 
-def slicer_figures(log):
-    found = figures(log, ["offset_code0_mv", "trim_step_mv", "trim_range_pos_015_mv", "trim_range_neg_015_mv",
-                          "sampling_delay_ps", "clk_to_q_typ_ps"], "slicer.sh")
-    # slicer.sh names a trim by its signed code, where a positive code sets the sign bit and
-    # moves the trip point down. Its range figures are the trip point's moves up (pos) and down
-    # (neg), and its sampling delay is the model's aperture_ps.
-    return {
-        "slicer_offset_mv": found["offset_code0_mv"],
-        "trim_lsb_mv": abs(found["trim_step_mv"]),
-        "trim_up_mv": found["trim_range_pos_015_mv"],
-        "trim_down_mv": found["trim_range_neg_015_mv"],
+def slicer_figures(lane_log, slicer_log):
+    """Model parameters, and the figures printed beside them."""
+    names = [f"slicer_offset_{key}_mv" for key in SLICERS] + [f"hysteresis_{key}_mv" for key in SLICERS]
+    names += ["trim_step_down_mv", "trim_step_up_mv", "trim_range_down_mv", "trim_range_up_mv"]
+    lane = figures(lane_log, names, "offset.py model")
+    found = figures(slicer_log, ["sampling_delay_ps", "clk_to_q_typ_ps"], "slicer.sh")
+    params = {
+        "slicer_offset_mv": sum(lane[f"slicer_offset_{key}_mv"] for key in SLICERS) / len(SLICERS),
+        "trim_lsb_mv": (lane["trim_step_down_mv"] + lane["trim_step_up_mv"]) / 2,
+        "trim_up_mv": lane["trim_range_up_mv"],
+        "trim_down_mv": lane["trim_range_down_mv"],
         "aperture_ps": found["sampling_delay_ps"],
         "clk_to_q_ps": found["clk_to_q_typ_ps"],
     }
+    checks = dict(lane)
+    checks["hysteresis_mv"] = max(lane[f"hysteresis_{key}_mv"] for key in SLICERS)
+    return params, checks
 
 
 # BLOCK SIMULATIONS
@@ -756,7 +766,7 @@ def block_simulations(runner, meas, top, blocks, vdd, root):
     logs = runner.run([
         runner.deck("line", line_text, "line_done", "clock"),
         runner.deck("clock", clock_text, "clock_done", "clock"),
-        slicer_job(runner, root),
+        *slicer_jobs(runner, root),
         runner.deck("transmitter", transmitter_text, "transmitter_done", "data"),
         runner.deck("channel", channel_deck(top, blocks), "channel_done", "data"),
         runner.deck("static", static_deck(top, blocks, vdd), "static_done", "data"),
@@ -807,7 +817,9 @@ def block_simulations(runner, meas, top, blocks, vdd, root):
     checks["dac_tau_two_ns"] = dac["dac_tau_two_ns"]
 
     # SLICER AND CLOCK
-    params.update(slicer_figures(logs["slicer"]))
+    slicer, slicer_checks = slicer_figures(logs["slicer_lane"], logs["slicer"])
+    params.update(slicer)
+    checks.update(slicer_checks)
     clock, clock_checks = clock_figures(meas, workdir, vdd, clock_stop, slots, windows)
     params.update(clock)
     checks.update(clock_checks)
@@ -1119,7 +1131,8 @@ def main():
     eye, named, beyond = model_and_training(runner, tools, params_path)
 
     for key in ("base_mv", "high_mv", "cal_level_mv", "vref_mid_mv", "vref_hi_mv", "dac_tau_ns",
-                "slicer_offset_mv", "trim_lsb_mv", "aperture_ps", "clk_to_q_ps", "duty_error_ps", "duty_per_mv_ps"):
+                "slicer_offset_mv", "trim_lsb_mv", "trim_up_mv", "trim_down_mv", "aperture_ps", "clk_to_q_ps",
+                "duty_error_ps", "duty_per_mv_ps"):
         print(f"{key} = {params[key]:.4f}")
     for key, value in checks.items():
         print(f"{key} = {value:.4f}")

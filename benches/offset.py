@@ -568,10 +568,113 @@ class Bench:
         return trips, residues
 
 
+# MODEL FIGURES
+# The lane model's slicer offset, trim step and trim range. Each is the named offset at which a
+# short vote at the calibration level turns from high to low, found by bisection on all four
+# slicers at once with the line low and cal high, so the figures are those that offset_cal meets.
+# A named offset moves the input pair's threshold and so acts exactly like an input step.
+MODEL_WARM_PERIODS = 6
+MODEL_DECISIONS = 8
+MODEL_CODES = {"eh": 1, "el": -1, "oh": 31, "ol": -31}   # first step down and up, full range down and up
+
+
+def majority(decisions):
+    """offset_cal's vote: high on more than half, a tie is low."""
+    return 2 * sum(decisions) > len(decisions)
+
+
+def any_high(decisions):
+    return any(decisions)
+
+
+def vote_turns(bench, name, trims, windows, resolution, vote):
+    """Named offset (mV) of each slicer at which its vote turns from high to low. A slicer whose
+    vote never turned lies at the edge of its window and fails."""
+    spans = {slicer: list(windows[slicer]) for slicer in SLICERS}
+    seen = {slicer: set() for slicer in SLICERS}
+    widest = max(high - low for low, high in windows.values())
+    for number in range(max(1, math.ceil(math.log2(widest / resolution)))):
+        middle = {slicer: sum(spans[slicer]) / 2 for slicer in SLICERS}
+        bench.offsets = middle
+        reads = bench.simulate(f"{name}_{number}", True, trims, [0.0], MODEL_WARM_PERIODS + MODEL_DECISIONS)
+        for slicer in SLICERS:
+            decisions = [decision for _, _, decision in reads[slicer][MODEL_WARM_PERIODS:]]
+            if len(decisions) != MODEL_DECISIONS:
+                raise BenchError(f"{name}: {len(decisions)} decisions of {slicer}, not {MODEL_DECISIONS}")
+            high = vote(decisions)
+            seen[slicer].add(high)
+            spans[slicer][0 if high else 1] = middle[slicer]
+    stuck = [slicer for slicer in SLICERS if len(seen[slicer]) < 2]
+    if stuck:
+        raise BenchError(f"{name}: the vote of {', '.join(stuck)} did not turn within its window")
+    return {slicer: sum(spans[slicer]) / 2 for slicer in SLICERS}
+
+
+def model_figures(bench):
+    """Offset at trim 0, trim moves and hysteresis of the four slicers, in mV of in - ref at rest.
+
+    The model decides high when in - ref exceeds its offset, so the offset is the calibration level
+    at rest less the named offset at which the vote turns. A trim code's move is the change of that
+    named offset, and the hysteresis is how far above it the first high decision goes too."""
+    bench.static_levels()
+    zero = {slicer: 0 for slicer in SLICERS}
+    turn = vote_turns(bench, "turn", zero, {slicer: (-4.0, 12.0) for slicer in SLICERS}, 0.25, majority)
+
+    windows = {}
+    for slicer, code in MODEL_CODES.items():
+        low, high = (-3.0, 9.0) if abs(code) == 1 else (35.0, 95.0)
+        windows[slicer] = (turn[slicer] + low, turn[slicer] + high) if code > 0 else \
+            (turn[slicer] - high, turn[slicer] - low)
+    moved = vote_turns(bench, "trim", dict(MODEL_CODES), windows, 0.3, majority)
+    last = vote_turns(bench, "any", zero, {slicer: (turn[slicer] - 0.25, turn[slicer] + 3.75) for slicer in SLICERS},
+                      0.125, any_high)
+
+    moves = {slicer: moved[slicer] - turn[slicer] for slicer in SLICERS}
+    return {
+        "offsets": {slicer: bench.cal_static[slicer] - turn[slicer] for slicer in SLICERS},
+        "step_down": moves["eh"], "step_up": -moves["el"],
+        "range_down": moves["oh"], "range_up": -moves["ol"],
+        "hysteresis": {slicer: last[slicer] - turn[slicer] for slicer in SLICERS},
+    }
+
+
+def model_main(work, header, netlist, vdd):
+    bench = Bench(work, header, netlist, vdd, {slicer: 0.0 for slicer in SLICERS})
+    found = model_figures(bench)
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    for slicer in SLICERS:
+        print(f"slicer_offset_{slicer}_mv = {found['offsets'][slicer]:.3f}")
+    for slicer in SLICERS:
+        print(f"cal_difference_{slicer}_mv = {bench.cal_static[slicer]:.3f}")
+    for slicer in SLICERS:
+        print(f"hysteresis_{slicer}_mv = {found['hysteresis'][slicer]:.3f}")
+    for key in ("step_down", "step_up", "range_down", "range_up"):
+        print(f"trim_{key}_mv = {found[key]:.3f}")
+    print(f"phi_low_ps = {bench.shortest_low * 1e12:.2f}")
+    print(f"simulations = {bench.runs}")
+    print(f"step_retries = {bench.retries}")
+    print(f"cpu_seconds = {usage.ru_utime + usage.ru_stime + own.ru_utime + own.ru_stime:.0f}")
+
+
+def work_folder():
+    work = Path(os.environ["SIGNOFF_DIR"])
+    work.mkdir(parents=True, exist_ok=True)
+    pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
+    (work / ".spiceinit").write_text(f"set num_threads=1\nosdi {pdk}/asap7/models/osdi/bsimcmg.osdi\n")
+    return work
+
+
 def main():
     for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD"):
         if not os.environ.get(name):
             raise BenchError(f"{name} is not set")
+    if sys.argv[1:] == ["model"]:
+        model_main(work_folder(), os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
+                   float(os.environ["SIGNOFF_VDD"]))
+        return
+    if sys.argv[1:]:
+        raise BenchError("usage: offset.py [model]")
     for tool in (MODEL, REPLAY):
         if not tool.exists():
             raise BenchError(f"{tool} is missing, run make all first")
@@ -586,10 +689,7 @@ def main():
     if jobs < 1:
         raise BenchError("OFFSET_JOBS must be 1 or more")
 
-    work = Path(os.environ["SIGNOFF_DIR"])
-    work.mkdir(parents=True, exist_ok=True)
-    pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
-    (work / ".spiceinit").write_text(f"set num_threads=1\nosdi {pdk}/asap7/models/osdi/bsimcmg.osdi\n")
+    work = work_folder()
     vdd = float(os.environ["SIGNOFF_VDD"])
 
     result = subprocess.run([str(MODEL), "mismatch"], capture_output=True, text=True)

@@ -188,6 +188,46 @@ check("figures.found", bench.parse_figures("a = 1\nb = 2\n", ["a", "b"]) == {"a"
 check("figures.missing", raises(lambda: bench.parse_figures("a = 1\n", ["a", "b"])))
 check("figures.twice", raises(lambda: bench.parse_figures("a = 1\na = 2\nb = 2\n", ["a", "b"])))
 
+# MODEL FIGURES
+# A slicer at the calibration level whose vote turns at a named offset of 3.5 mV at trim 0. The
+# trim moves the turn by +2.0 (code +1), -3.0 (-1), +60 (+31) and -55 mV (-31), and between the
+# turn and 0.4 mV above it the decisions alternate.
+class FakeBench:
+    TURNS = {0: 3.5, 1: 5.5, -1: 0.5, 31: 63.5, -31: -51.5}
+
+    def __init__(self, decisions=bench.MODEL_DECISIONS):
+        self.offsets = {}
+        self.cal_static = {}
+        self.decisions = decisions
+        self.runs = 0
+
+    def static_levels(self):
+        self.cal_static = {slicer: 0.1 * k for k, slicer in enumerate(bench.SLICERS)}
+
+    def simulate(self, name, cal, trims, levels, periods):
+        self.runs += 1
+        reads = {}
+        for slicer in bench.SLICERS:
+            turn = self.TURNS[trims[slicer]]
+            offset = self.offsets[slicer]
+            row = [1 if offset < turn else 0 if offset > turn + 0.4 else k % 2 for k in range(periods)]
+            reads[slicer] = [(0.0, 0.0, decision) for decision in row[:bench.MODEL_WARM_PERIODS + self.decisions]]
+        return reads
+
+
+found = bench.model_figures(FakeBench())
+check("model.offsets", all(abs(found["offsets"][s] - (0.1 * k - 3.5)) < 0.13 for k, s in enumerate(bench.SLICERS)),
+      str(found["offsets"]))
+check("model.steps", abs(found["step_down"] - 2.0) < 0.3 and abs(found["step_up"] - 3.0) < 0.3,
+      f"{found['step_down']} {found['step_up']}")
+check("model.ranges", abs(found["range_down"] - 60.0) < 0.6 and abs(found["range_up"] - 55.0) < 0.6,
+      f"{found['range_down']} {found['range_up']}")
+check("model.hysteresis", all(abs(h - 0.4) < 0.2 for h in found["hysteresis"].values()), str(found["hysteresis"]))
+check("model.majority", bench.majority([1, 1, 0]) and not bench.majority([1, 0, 1, 0]))
+check("model.short_vote", raises(lambda: bench.model_figures(FakeBench(decisions=bench.MODEL_DECISIONS - 1))))
+FakeBench.TURNS = {**FakeBench.TURNS, 0: 30.0}
+check("model.outside_window", raises(lambda: bench.model_figures(FakeBench())))
+
 # OFFSET_CAL REPLAY
 # A slicer whose trip point sits offset_mv above the input, 2 mV a trim step, decides the same
 # way on every decision of a vote. The search ends on the largest magnitude that keeps the

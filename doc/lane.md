@@ -6,7 +6,7 @@ Both benches take every cell of the lane from signoff's netlist. The script refu
 
 ## Block simulations
 
-Eight runs make the parameter file, at most three at once. Each ngspice run must print its end marker, no log may report an aborted analysis, and every figure that the script reads must appear exactly once as a finite number.
+Nine runs make the parameter file, at most three at once. Each ngspice run must print its end marker, no log may report an aborted analysis, and every figure that the script reads must appear exactly once as a finite number.
 
 | Run | Circuit | Keys |
 |---|---|---|
@@ -15,7 +15,8 @@ Eight runs make the parameter file, at most three at once. Each ngspice run must
 | channel | .ac of one copy of the data path with the transmitter holding a zero and `rx_lane`'s input, references and four slicers held in reset: from the transmitter's output stage and from each aggressor source to the slicer input | pulse_even_mv, pulse_odd_mv, fext0_mv, fext2_mv |
 | dac | ladder and DAC eh, a code step from 0 to 127 | dac_tau_ns |
 | dac_sweep | the threshold testbench's DAC sweep (benches/threshold.py) on this bench's cells: DAC eh at all 128 codes with the other three at the complement and at their ends | dac_mv |
-| slicer | `benches/slicer.sh` in a folder of its own | slicer_offset_mv, trim_lsb_mv, trim_up_mv, trim_down_mv, aperture_ps, clk_to_q_ps |
+| slicer_lane | `benches/offset.py model` in a folder of its own: lane 0's front end with four slicers at the calibration level | slicer_offset_mv, trim_lsb_mv, trim_up_mv, trim_down_mv |
+| slicer | `benches/slicer.sh` in a folder of its own | aperture_ps, clk_to_q_ps |
 | clock | far-end clock source through its drivers, the clock trace pair and pads into `clock_path` at delay code 0 and skew code 8, with a replica load on every lane clock, run twice: as drawn, and with a 12 mV threshold shift on the clock receiver's inp device. The source starts at mid supply, so the receiver's coupling caps start balanced and settle within the 14 periods of the run. With the pair balanced the operating point failed at ff_hot, so the run starts from the supplies (uic) with the receiver's outputs at opposite rails, as the lane does | clock_even_ps, clock_odd_ps (code 0), lane_skew_ps, duty_error_ps, duty_per_mv_ps |
 | line | receiver and delay line into the spine's input gates, stepping through twelve code slots | clock_even_ps, clock_odd_ps, skew_ps |
 
@@ -29,7 +30,7 @@ The delay line is measured in time slots of 6 clock periods, each with its own d
 
 The duty move per mV is the move of phi_odd's falling edge against phi_even's at the slicers between the two clock runs, over the 12 mV of delvtrand on the inp device of the receiver's pair (`Npp`). A positive value means that a positive threshold shift on that device delays phi_odd. The move at the slicers is 2.4 times the move at the receiver's outputs at tt, so it is taken at the slicers.
 
-The slicer keys come from the figures of `benches/slicer.sh`. Its offset at code 0 is slicer_offset_mv. Its trim step is trim_lsb_mv. Its full-scale trip-point moves at ref 0.15 V, where a negative code in that script is sign 0 and moves the trip point up, give trim_up_mv and trim_down_mv. Its sampling delay, the middle of the aperture after the falling edge at the clk pin, is aperture_ps, and its clock-to-q at trim 0 is clk_to_q_ps.
+The slicer's offset and trim keys are measured as offset_cal meets them in the lane, through `rx_input`, `rx_shelf`, the ladder and the four DACs at code 64, with the line low, cal high and the lane buffer's clock (doc/model.md, Slicer figures). The run uses the offset testbench's deck and functions, without the named seeds, and takes about 20 short transients one after another. The sampling delay of `benches/slicer.sh`, the middle of the aperture after the falling edge at the clk pin, is aperture_ps, and its clock-to-q at trim 0 is clk_to_q_ps. Neither depends on what drives the slicer's inputs, so both stay with that deck.
 
 ## Self-checks
 
