@@ -66,13 +66,66 @@ The parameter file is plain text, one `key = value ...` line a parameter, with `
 | cal_level_mv | slicer input with cal asserted | rx_input and rx_shelf in calibration |
 | dac_mv | settled output of every threshold code | the threshold testbench's DAC sweep (`dac_sweep_deck` in benches/threshold.py), run by bench model on its own cells: DAC eh on the ladder with the other three DACs connected, mean of its two settings of the other codes |
 | dac_tau_ns | settling time constant of a code change | threshold_dac step |
-| slicer_offset_mv | trip point less ref at trim 0, without mismatch | slicer |
-| trim_lsb_mv, trim_up_mv, trim_down_mv | trip point move at magnitude 1, and at 31 for each sign | slicer trim sweep |
-| aperture_ps, clk_to_q_ps | sampling instant after the falling clock edge, clock to SR latch output | slicer with sr_latch |
+| slicer_offset_mv | trip point less ref at trim 0, without mismatch, as offset_cal meets it, mean of the four slicers | lane 0's front end in calibration (Slicer figures, below) |
+| trim_lsb_mv, trim_up_mv, trim_down_mv | trip point move at magnitude 1 (mean of the two signs), and at 31 for each sign | lane 0's front end in calibration |
+| aperture_ps, clk_to_q_ps | sampling instant after the falling clock edge, clock to SR latch output | slicer with sr_latch (bench slicer's deck) |
 | clock_even_ps, clock_odd_ps | falling edges of lane 0's sample clocks at its slicers, modulo the period, per delay code at skew code 8 | clock path: clock_receiver, delay_line, clock_spine with the lane loads |
 | skew_ps | move of the odd edge per skew code | clock path |
 | lane_skew_ps | each lane's even edge less lane 0's | clock_spine |
 | duty_error_ps, duty_per_mv_ps | duty error, and the odd edge's move per mV of clock-receiver offset | clock_receiver |
+
+## Slicer figures
+
+The slicer's offset and trim are measured where the logic calibrates them. Bench model runs `benches/offset.py model`, which uses the offset testbench's deck of lane 0 (doc/offset.md): the pad on a 50 ohm line held low, `rx_input` with cal high, `rx_shelf`, the ladder, the four DACs at code 64 and the four slicers with their SR latches and selects, clocked through the lane buffer's stage as bench offset clocks them. No named seed is applied.
+
+Each figure is a turn of offset_cal's vote. A run starts from the operating point, lets the kickback residue settle for 6 periods and takes 8 decisions of every slicer. The vote is high on more than half of them, and a tie is low, as in offset_cal. The named offset of every slicer (its delvtrand split over the input pair, as the lane testbench sets it) is then moved by bisection until the vote turns. A threshold shift of the input pair acts like an input step, so the turn is read in mV at the slicer input. All four slicers are bisected in each run.
+
+| Run | Trims (eh, el, oh, ol) | Window of the named offset | Runs | Gives |
+|---|---|---|---|---|
+| turn | 0, 0, 0, 0 | -4 to 12 mV | 6 | turn at trim 0 (0.25 mV) |
+| trim | +1, -1, +31, -31 | 35 to 95 mV beyond the turn at 31, -3 to 9 mV beyond it at 1 | 8 | moves of the first step and the full range in each direction (0.05 and 0.23 mV) |
+| any | 0, 0, 0, 0 | turn - 0.25 to 3.75 mV | 5 | named offset above which no decision is high (0.125 mV) |
+
+- slicer_offset_mv is the calibration level at rest (in - ref of each slicer at the operating point with cal high) less the turn at trim 0, averaged over the four slicers. The model compares cal_level_mv less dac_mv[64] with it, so its calibration turns where the transistor slicer's does.
+- trim_lsb_mv is the mean of the moves at codes +1 and -1, and trim_down_mv and trim_up_mv are the moves at +31 and -31. A positive code in the bench moves the trip point down, which is sign 1 in the model.
+- The hysteresis is the width between the turn and the named offset above which no decision is high. Within it the decisions alternate, so offset_cal counts a tie and votes low. It is printed (hysteresis_S_mv and the largest, hysteresis_mv) and does not enter the model, because the turn already holds it and it is a third of a trim step or less.
+- One offset serves all four slicers. Without seeds the four turns came out within one bisection step (0.25 mV), because the slicers, their loads and their references are alike and only the clock half differs.
+
+The aperture and clock to q stay with bench slicer's deck (a 50 ohm source and a 2.4 kohm reference), because the clock edge and the SR latch's load set them, not the source that drives the slicer's inputs.
+
+The run takes 20 ngspice runs of 14 periods one after another, 251 to 294 CPU seconds at tt (two runs) and 191 at ss_hot. cpu_slicer_s, which adds bench slicer's deck, was 286 and 227 s, and the whole bench took 418 and 323 CPU seconds.
+
+| Figure | tt before | tt | ss_hot before | ss_hot |
+|---|---|---|---|---|
+| slicer_offset_mv | -0.47 | -3.40 | -0.23 | -2.75 |
+| trim_lsb_mv | 2.11 | 2.27 | 2.34 | 2.77 |
+| trim_up_mv | 52.50 | 61.60 | 58.83 | 72.85 |
+| trim_down_mv | 58.13 | 62.07 | 65.86 | 72.62 |
+| hysteresis_mv (printed) | | 0.69 | | 0.44 |
+
+The figures before are those that bench slicer's deck printed in the same runs (offset_code0_mv, trim_step_mv and the full-scale moves at ref 0.15 V), whose 50 ohm source and 2.4 kohm reference see less kickback than the shelf's output and the DAC's 21 kohm output, and which had no clock phase of the lane.
+
+### Trims against the transistor calibration
+
+Lane 0's trims from training on the model (bench model, trim_code_0_S, whose negative code moves the trip point down) against those that offset_cal finds on transistors (bench offset, trim_S, whose positive code moves it down), both written as steps down. Runs: `signoff sim signoff/babrx.toml model --corner C` and `signoff sim signoff/babrx.toml offset --corner C`, one run each on this tree.
+
+| Corner | Source | eh | el | oh | ol |
+|---|---|---|---|---|---|
+| tt | bench offset, transistors | 5 | 1 | 2 | -10 |
+| tt | model with bench slicer's figures | 7 | 3 | 4 | -10 |
+| tt | model with the lane's figures | 6 | 2 | 2 | -10 |
+| tt | difference, model less transistors | +1 | +1 | 0 | 0 |
+| ss_hot | bench offset, transistors | 4 | 1 | 2 | -7 |
+| ss_hot | model with bench slicer's figures | 7 | 3 | 4 | -8 |
+| ss_hot | model with the lane's figures | 5 | 2 | 2 | -8 |
+| ss_hot | difference, model less transistors | +1 | +1 | 0 | -1 |
+
+The rows with bench slicer's figures come from the same eye scan and training on the corner's parameter file with its four slicer keys set to bench slicer's figures. With them the model was two or three steps off in three of the four slicers.
+
+No slicer differs by more than one step with the lane's figures. Two causes remain:
+
+- The model adds 2 mV rms of input noise to every calibration decision, and the transistor deck has none. At tt the trims that the model's figures give without noise are 5, 1, 2 and -10, and the next step lies only 0.37, 0.41 and 0.15 mV past the offsets of eh, el and oh, so a vote of 64 noisy decisions can go either way. Training lane 0 alone with noise seeds 1 to 8 (`babrx-train PARAMS --lanes 1 --seed N` at the bench's codes) gave eh 5 or 6, el 1 or 2, oh 2 or 3 and ol -10, and 5, 1, 2, -10 was the most frequent, which is the transistor result.
+- The model's trim is linear from trim_lsb_mv at magnitude 1 to the full range at 31, 2.33 mV a code at ss_hot. The transistor trim moves about one first step a code over the low codes and is compressed toward 31. Bench offset's trip points before and after trim give 2.48 mV a code for eh (4 codes) and 2.56 for ol (7 codes) at ss_hot, so the model reaches eh's and ol's offsets about one code later. All eight noise seeds gave 5, 1 or 2, 2 and -8 there. At tt the two slopes agree (1.99 and 1.98 mV a code down and up in the model, 2.05 and 2.17 from bench offset), and ol matches.
 
 ## Statistical eye
 

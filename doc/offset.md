@@ -61,6 +61,10 @@ The offset before trim is the trip point at trim 0, and the offset after trim is
 
 OFFSET_RANGE=0 leaves out the trim range and headroom, and OFFSET_JOBS sets how many ngspice runs go at once (2 by default).
 
+## Model mode
+
+`benches/offset.py model` measures the lane model's slicer offset and trim on the same deck with no named seeds, and bench model runs it in its own folder. Each figure is the named offset at which a short vote at the calibration level turns, found by bisection on all four slicers at once, and the figures it prints are listed in the Lane model document (Slicer figures). It needs neither babrx-model nor the offset_cal replay, because a vote of 8 decisions is counted in the script with offset_cal's rule (a tie is low).
+
 ## Results
 
 Lane 0, schematic, from the last run of `.ci/run` on a clean clone (commit "Wire-load study: full tables of every bench at 1x and 2x, crossings on the final tree; wireload2x leaves pending"), whose `signoff run` ran bench offset once at each corner.

@@ -101,6 +101,6 @@ The planted fault `fault_circuit_row` (tests/faults/circuit_dac_leg_short.patch)
 
 ## Model
 
-Bench model takes the model's dac_mv from this bench's DAC sweep. `benches/link.py` runs `dac_sweep_deck` from benches/threshold.py on its own cells and takes the mean of the two settings for each code, so both benches run the same sweep. Its settling run stays in link.py. The model's threshold is dac_mv plus slicer_offset_mv, which the slicer bench measures on a 50 ohm source without the shelf (-0.2 to -1.2 mV). Through the shelf, with four slicers kicking the input, this bench finds trip - ref of about -3 mV at the slow corners. Offset calibration trims a constant part of it in the lane.
+Bench model takes the model's dac_mv from this bench's DAC sweep. `benches/link.py` runs `dac_sweep_deck` from benches/threshold.py on its own cells and takes the mean of the two settings for each code, so both benches run the same sweep. Its settling run stays in link.py. The model's threshold is dac_mv plus slicer_offset_mv, which bench model measures through the shelf and the DACs at code 64 with four slicers kicking the input, at the calibration level (-3.4 mV at tt). This bench finds trip - ref of about -3 mV at the slow corners. Offset calibration trims a constant part of it in the lane.
 
 With dac_mv from this sweep, bench model at tt gives the same figures, to the digits printed, as with its former sweep of operating points: eye_height_mv 73.779, eye_height_in_step_mv 85.403, eye_height_dfe_off_mv 52.497, launch_skew_tolerance_ps 11.22, threshold_headroom_mv 121.76 and training_time_us 5.568 (model figures, `signoff sim signoff/babrx.toml model --corner tt`). dac_mv differs by 0.001 mV at most, and the model bench's DAC part takes 34 CPU seconds against 30.
