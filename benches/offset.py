@@ -626,7 +626,7 @@ def model_figures(bench):
         windows[slicer] = (turn[slicer] + low, turn[slicer] + high) if code > 0 else \
             (turn[slicer] - high, turn[slicer] - low)
     moved = vote_turns(bench, "trim", dict(MODEL_CODES), windows, 0.3, majority)
-    last = vote_turns(bench, "any", zero, {slicer: (turn[slicer] - 0.25, turn[slicer] + 3.75) for slicer in SLICERS},
+    last = vote_turns(bench, "any", zero, {slicer: (turn[slicer] - 0.25, turn[slicer] + 7.75) for slicer in SLICERS},
                       0.125, any_high)
 
     moves = {slicer: moved[slicer] - turn[slicer] for slicer in SLICERS}

@@ -84,7 +84,7 @@ Each figure is a turn of offset_cal's vote. A run starts from the operating poin
 |---|---|---|---|---|
 | turn | 0, 0, 0, 0 | -4 to 12 mV | 6 | turn at trim 0 (0.25 mV) |
 | trim | +1, -1, +31, -31 | 35 to 95 mV beyond the turn at 31, -3 to 9 mV beyond it at 1 | 8 | moves of the first step and the full range in each direction (0.05 and 0.23 mV) |
-| any | 0, 0, 0, 0 | turn - 0.25 to 3.75 mV | 5 | named offset above which no decision is high (0.125 mV) |
+| any | 0, 0, 0, 0 | turn - 0.25 to 7.75 mV | 6 | named offset above which no decision is high (0.125 mV) |
 
 - slicer_offset_mv is the calibration level at rest (in - ref of each slicer at the operating point with cal high) less the turn at trim 0, averaged over the four slicers. The model compares cal_level_mv less dac_mv[64] with it, so its calibration turns where the transistor slicer's does.
 - trim_lsb_mv is the mean of the moves at codes +1 and -1, and trim_down_mv and trim_up_mv are the moves at +31 and -31. A positive code in the bench moves the trip point down, which is sign 1 in the model.
@@ -93,7 +93,7 @@ Each figure is a turn of offset_cal's vote. A run starts from the operating poin
 
 The aperture and clock to q stay with bench slicer's deck (a 50 ohm source and a 2.4 kohm reference), because the clock edge and the SR latch's load set them, not the source that drives the slicer's inputs.
 
-The run takes 20 ngspice runs of 14 periods one after another, 251 to 294 CPU seconds at tt (two runs) and 191 at ss_hot. cpu_slicer_s, which adds bench slicer's deck, was 286 and 227 s, and the whole bench took 418 and 323 CPU seconds.
+The run takes 21 ngspice runs of 14 periods one after another, 251 to 294 CPU seconds at tt (two runs) and 191 at ss_hot. cpu_slicer_s, which adds bench slicer's deck, was 286 and 227 s, and the whole bench took 418 and 323 CPU seconds.
 
 | Figure | tt before | tt | ss_hot before | ss_hot |
 |---|---|---|---|---|
