@@ -30,7 +30,7 @@ The delay line is measured in time slots of 6 clock periods, each with its own d
 
 The duty move per mV is the move of phi_odd's falling edge against phi_even's at the slicers between the two clock runs, over the 12 mV of delvtrand on the inp device of the receiver's pair (`Npp`). A positive value means that a positive threshold shift on that device delays phi_odd. The move at the slicers is 2.4 times the move at the receiver's outputs at tt, so it is taken at the slicers.
 
-The slicer's offset and trim keys are measured as offset_cal meets them in the lane, through `rx_input`, `rx_shelf`, the ladder and the four DACs at code 64, with the line low, cal high and the lane buffer's clock (doc/model.md, Slicer figures). The run uses the offset testbench's deck and functions, without the named seeds, and takes about 20 short transients one after another. The sampling delay of `benches/slicer.sh`, the middle of the aperture after the falling edge at the clk pin, is aperture_ps, and its clock-to-q at trim 0 is clk_to_q_ps. Neither depends on what drives the slicer's inputs, so both stay with that deck.
+The slicer's offset and trim keys are measured as offset_cal meets them in the lane, through `rx_input`, `rx_shelf`, the ladder and the four DACs at code 64, with the line low, cal high and the lane buffer's clock (Lane model, Slicer figures). The run uses the offset testbench's deck and functions, without the named seeds, and takes 21 short transients one after another. The sampling delay of `benches/slicer.sh`, the middle of the aperture after the falling edge at the clk pin, is aperture_ps, and its clock-to-q at trim 0 is clk_to_q_ps. Neither depends on what drives the slicer's inputs, so both stay with that deck.
 
 ## Self-checks
 

@@ -76,7 +76,7 @@ The parameter file is plain text, one `key = value ...` line a parameter, with `
 
 ## Slicer figures
 
-The slicer's offset and trim are measured where the logic calibrates them. Bench model runs `benches/offset.py model`, which uses the offset testbench's deck of lane 0 (doc/offset.md): the pad on a 50 ohm line held low, `rx_input` with cal high, `rx_shelf`, the ladder, the four DACs at code 64 and the four slicers with their SR latches and selects, clocked through the lane buffer's stage as bench offset clocks them. No named seed is applied.
+The slicer's offset and trim are measured where the logic calibrates them. Bench model runs `benches/offset.py model`, which uses the offset testbench's deck of lane 0 (Offset testbench, Circuit): the pad on a 50 ohm line held low, `rx_input` with cal high, `rx_shelf`, the ladder, the four DACs at code 64 and the four slicers with their SR latches and selects, clocked through the lane buffer's stage as bench offset clocks them. No named seed is applied.
 
 Each figure is a turn of offset_cal's vote. A run starts from the operating point, lets the kickback residue settle for 6 periods and takes 8 decisions of every slicer. The vote is high on more than half of them, and a tie is low, as in offset_cal. The named offset of every slicer (its delvtrand split over the input pair, as the lane testbench sets it) is then moved by bisection until the vote turns. A threshold shift of the input pair acts like an input step, so the turn is read in mV at the slicer input. All four slicers are bisected in each run.
 
@@ -126,6 +126,8 @@ No slicer differs by more than one step with the lane's figures. Two causes rema
 
 - The model adds 2 mV rms of input noise to every calibration decision, and the transistor deck has none. At tt the trims that the model's figures give without noise are 5, 1, 2 and -10, and the next step lies only 0.37, 0.41 and 0.15 mV past the offsets of eh, el and oh, so a vote of 64 noisy decisions can go either way. Training lane 0 alone with noise seeds 1 to 8 (`babrx-train PARAMS --lanes 1 --seed N` at the bench's codes) gave eh 5 or 6, el 1 or 2, oh 2 or 3 and ol -10, and 5, 1, 2, -10 was the most frequent, which is the transistor result.
 - The model's trim is linear from trim_lsb_mv at magnitude 1 to the full range at 31, 2.33 mV a code at ss_hot. The transistor trim moves about one first step a code over the low codes and is compressed toward 31. Bench offset's trip points before and after trim give 2.48 mV a code for eh (4 codes) and 2.56 for ol (7 codes) at ss_hot, so the model reaches eh's and ol's offsets about one code later. All eight noise seeds gave 5, 1 or 2, 2 and -8 there. At tt the two slopes agree (1.99 and 1.98 mV a code down and up in the model, 2.05 and 2.17 from bench offset), and ol matches.
+
+Bench lane at tt (`signoff sim signoff/babrx.toml lane --corner tt`) ran the transistor lane with the model's trims of lane 0 (6, 2, 2 and -10 steps down) and found no errors in 136 bits, a margin of 50.0 mV against the model's 50.6 mV (margin_error_pct 1.12 %), and lane_trims_as_named 1.
 
 ## Statistical eye
 

@@ -29,6 +29,8 @@ Each of these was applied to a scratch copy of `model/src`, never to the project
 
 ## Open points
 
+- The model's trim is linear between magnitudes 1 and 31, while the transistor trim moves about one first step a code over the low codes. At ss_hot this puts the model's trims of eh and ol one code away from offset_cal's on transistors. A trim table measured at more codes would close it, at about 100 CPU seconds a corner for each added set of four codes.
+- A standalone run of `benches/offset.py model` at ss_cold stopped when the operating point of its 16th run (the first of the hysteresis set) failed, with gmin and source stepping both failing. The slicer testbench's start-up fails the same way at ss_cold with the enlarged reset devices, and bench model was not run at ss_cold.
 - The synthetic pulse's all-ones level at the worst instant is 2.2 mV above high_mv, because its cursors are joined by a monotone cubic rather than coming from a real step response. A parameter file from a testbench should give a figure near 0, and a large one means the pulse record is too short.
 - With the named seeds, lane 5's eh slicer has -24.3 mV of mismatch, so a stated +90 mV there adds up to 66.7 mV with the systematic offset of the synthetic file, only a few mV beyond a 62 mV trim range. The slicer and sign of the stated offset decide whether that lane really exceeds the trim range.
 - The statistical eye was not compared with a long noisy run of the bit-by-bit lane, because 1e-15 is out of reach of a simulation. Both use the same slicer input, and the replay tests tie that input to closed forms.
