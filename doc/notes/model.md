@@ -6,7 +6,7 @@ Failures met while building the lane model and its statistical eye, in the order
 - **Bathtub floor** (babrx-model eye --bathtub on the synthetic parameters). The middle of the bathtub came out as exact zeros. The noise kernel was cut at 10 sigma, so a threshold more than 20 mV from every level had no tail at all. The kernel now reaches 14 sigma, and rates below 1e-40, which it cannot resolve, are written as 1e-40.
 - **CPU time of the eye** (babrx-model eye, 16 lanes, synthetic parameters). The first version took 11.2 CPU seconds. Adding a bit to a distribution zero-filled a scratch array and then added both halves, which took 81 % of the time. It now writes each output bin once, and the coarse aggressor-phase grid is shared by the DFE-on and DFE-off searches. The run takes 5 to 7 seconds with the same figures.
 - **Test slips, fixed in the tests.** The launch skew test first used 4 sigma z for the noise of both eye edges instead of 2 sigma z. The late-launch test first used a main cursor falling at 1 mV/ps, whose tail reached the next bit and made an h1 of 40 mV. The worst-half test first moved the odd edge twice instead of moving the even edge.
-- **Slicer figures from the wrong setup** (bench model and bench offset at tt). The model took its slicer offset, trim step and trim range from bench slicer, whose 50 ohm source and 2.4 kohm reference see little of the kickback that the shelf's output and a DAC's 21 kohm output take in the lane. Its offset was -0.47 mV where the slicer in the lane calibrates at -3.4 mV, so the model trained lane 0's trims to 7, 3, 4 and -10 steps down against 5, 1, 2 and -10 from offset_cal on transistors, and the transistor lane ran with three of its trims two steps (about 4.5 mV) from where offset_cal puts them. Bench model now measures the offset and the trim moves in lane 0's own front end at the calibration level, as the turn of offset_cal's vote (doc/model.md, Slicer figures). The trims then agree within one step at tt and ss_hot, and the remaining steps come from the model's input noise in the calibration votes.
+- **Slicer figures from the wrong setup** (bench model and bench offset at tt). The model took its slicer offset, trim step and trim range from bench slicer, whose 50 ohm source and 2.4 kohm reference see little of the kickback that the shelf's output and a DAC's 21 kohm output take in the lane. Its offset was -0.47 mV where the slicer in the lane calibrates at -3.4 mV, so the model trained lane 0's trims to 7, 3, 4 and -10 steps down against 5, 1, 2 and -10 from offset_cal on transistors, and the transistor lane ran with three of its trims two steps (about 4.5 mV) from where offset_cal puts them. Bench model now measures the offset and the trim moves in lane 0's own front end at the calibration level, as the turn of offset_cal's vote (Lane model, Slicer figures). The trims then agree within one step at tt and ss_hot. The steps left come from the model's input noise in the calibration votes at tt and from the shape of its trim at ss_hot (below).
 
 ## Faults planted on a copy
 
