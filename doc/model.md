@@ -88,20 +88,21 @@ Each figure is a turn of offset_cal's vote. A run starts from the operating poin
 
 - slicer_offset_mv is the calibration level at rest (in - ref of each slicer at the operating point with cal high) less the turn at trim 0, averaged over the four slicers. The model compares cal_level_mv less dac_mv[64] with it, so its calibration turns where the transistor slicer's does.
 - trim_lsb_mv is the mean of the moves at codes +1 and -1, and trim_down_mv and trim_up_mv are the moves at +31 and -31. A positive code in the bench moves the trip point down, which is sign 1 in the model.
-- The hysteresis is the width between the turn and the named offset above which no decision is high. Within it the decisions alternate, so offset_cal counts a tie and votes low. It is printed (hysteresis_S_mv and the largest, hysteresis_mv) and does not enter the model, because the turn already holds it and it is a third of a trim step or less.
+- The hysteresis is the width between the turn and the named offset above which no decision is high. Within it the decisions alternate, so offset_cal counts a tie and votes low. It is printed (hysteresis_S_mv and the largest, hysteresis_mv) and does not enter the model, because the turn already holds it and it is half a trim step or less (1.19 mV at ff_hot).
 - One offset serves all four slicers. Without seeds the four turns came out within one bisection step (0.25 mV), because the slicers, their loads and their references are alike and only the clock half differs.
 
 The aperture and clock to q stay with bench slicer's deck (a 50 ohm source and a 2.4 kohm reference), because the clock edge and the SR latch's load set them, not the source that drives the slicer's inputs.
 
-The run takes 21 ngspice runs of 14 periods one after another, 251 to 294 CPU seconds at tt (two runs) and 191 at ss_hot. cpu_slicer_s, which adds bench slicer's deck, was 286 and 227 s, and the whole bench took 418 and 323 CPU seconds.
+The run takes 21 ngspice runs of 14 periods one after another, 191 to 300 CPU seconds a corner on a shared machine (tt 251 and 294 in two runs, ss_hot 191, ff_hot 225, ff_cold 300, where tt and ss_hot ran 20, with the hysteresis window ending 3.75 mV above the turn). cpu_slicer_s, which adds bench slicer's deck, was 227 to 339 s, and the whole bench took 323 to 489 CPU seconds.
 
-| Figure | tt before | tt | ss_hot before | ss_hot |
-|---|---|---|---|---|
-| slicer_offset_mv | -0.47 | -3.40 | -0.23 | -2.75 |
-| trim_lsb_mv | 2.11 | 2.27 | 2.34 | 2.77 |
-| trim_up_mv | 52.50 | 61.60 | 58.83 | 72.85 |
-| trim_down_mv | 58.13 | 62.07 | 65.86 | 72.62 |
-| hysteresis_mv (printed) | | 0.69 | | 0.44 |
+| Figure | tt before | tt | ss_hot before | ss_hot | ff_hot | ff_cold |
+|---|---|---|---|---|---|---|
+| slicer_offset_mv | -0.47 | -3.40 | -0.23 | -2.75 | -5.22 | -5.01 |
+| trim_lsb_mv | 2.11 | 2.27 | 2.34 | 2.77 | 2.44 | 2.30 |
+| trim_up_mv | 52.50 | 61.60 | 58.83 | 72.85 | 65.12 | 61.13 |
+| trim_down_mv | 58.13 | 62.07 | 65.86 | 72.62 | 65.35 | 61.37 |
+| hysteresis_mv (printed) | | 0.69 | | 0.44 | 1.19 | 0.81 |
+| trims of lane 0 on the model, steps down | 7, 3, 4, -10 | 6, 2, 2, -10 | 7, 3, 4, -8 | 5, 2, 2, -8 | 4, 1, 2, -10 | 4, 1, 1, -11 |
 
 The figures before are those that bench slicer's deck printed in the same runs (offset_code0_mv, trim_step_mv and the full-scale moves at ref 0.15 V), whose 50 ohm source and 2.4 kohm reference see less kickback than the shelf's output and the DAC's 21 kohm output, and which had no clock phase of the lane.
 
