@@ -27,7 +27,7 @@ Presets expected_presets(const model::Params& params, int delay_code, int skew_c
                                                               mismatch ? model::clock_offset_mv() : 0.0);
     const double t = instants.even_ps;
     const long bit = response.decided_bit(t);
-    const double h1_mv = 0.5 * response.victim(bit - 1, t);
+    const double h1_mv = 0.5 * response.pulse(bit - 1, t);
     const double step_mv = (params.dac_mv[model::threshold_codes - 1] - params.dac_mv[0]) /
                            (model::threshold_codes - 1);
     if (!(step_mv > 0.0)) throw std::runtime_error("threshold DAC does not rise with its code");

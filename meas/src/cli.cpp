@@ -30,6 +30,8 @@ const char* const usage_text =
     "  resample    a column, less a reference, on a uniform time grid\n"
     "  prbs        a PRBS bit file of a given order and length\n"
     "  convolve    a transient waveform through an .ac transfer function\n"
+    "  steps       rising and falling step responses of both halves through an .ac transfer\n"
+    "  edge-sum    a bit pattern's waveform as the sum of its edges' step responses\n"
     "\n"
     "Inputs are ngspice wrdata files written with wr_singlescale and wr_vecnames set.\n"
     "Figures are printed as 'name = number' lines in SI units unless the name ends\n"
@@ -337,6 +339,50 @@ const char* const convolve_help =
     "      --from 0.5n --to 2.5n --ac channel.txt --ac-column 'v(xfront.in)' \\\n"
     "      --ac-reference 'v(tx_pad)' --out-from 0.5n --out-to 5.5n --out-step 1.25p \\\n"
     "      --scale 1000 --label pulse_even_mv\n";
+
+const char* const steps_help =
+    "usage: babrx-meas steps TRANFILE --even NAME --odd NAME --reference NAME\n"
+    "                        --from T --rise-at T --split T --fall-at T --to T\n"
+    "                        --ac ACFILE --ac-column NAME [--ac-reference NAME]\n"
+    "                        [--ac-scale K] [--fmax F] --out-from T --out-to T\n"
+    "                        --out-step T [--settle T] [--scale K] [--step T]\n"
+    "                        [--duration T] [--label NAME] [--write FILE]\n"
+    "\n"
+    "Each of the columns --even and --odd, less the reference, holds one rise at\n"
+    "--rise-at and one fall at --fall-at. The input from --from to --split is the rise,\n"
+    "held at its value at --split after it, and the input from --split to --to less\n"
+    "that value is the fall. Each is passed through H(f) = K * ac-column / ac-reference\n"
+    "as in convolve, held at its last value and taken back to zero by a delayed copy\n"
+    "of itself after the output span, so that the record sees a finite pulse. The\n"
+    "outputs are sampled from each edge time plus --out-from to plus --out-to.\n"
+    "\n"
+    "  --even NAME, --odd NAME   the copies whose edges fall on an even and an odd bit\n"
+    "  --rise-at T, --fall-at T  time origins of the rise and fall records\n"
+    "  --split T            end of the rise's input, before the fall starts\n"
+    "  --settle T           span before --split over which the rise's move is reported\n"
+    "                       (default 100p)\n"
+    "  --duration T         IFFT record, rounded up to a power of two of steps (default 40n)\n"
+    "  --write FILE         also write a wrdata file with columns time, rise_even,\n"
+    "                       rise_odd, fall_even and fall_odd, time from the edge\n"
+    "  other options as in convolve\n"
+    "\n"
+    "Prints LABEL_rise_even, LABEL_rise_odd, LABEL_fall_even and LABEL_fall_odd as\n"
+    "lines of values, LABEL_count, LABEL_settle_pct (the rise's largest move over the\n"
+    "settle span) and LABEL_end_pct (the largest input left at --to), both in percent\n"
+    "of the rise's level at --split.\n";
+
+const char* const edge_sum_help =
+    "usage: babrx-meas edge-sum STEPFILE --pattern FILE --ui T --base V --out-from T\n"
+    "                           --out-to T --out-step T [--scale K] [--label NAME]\n"
+    "\n"
+    "Sums the step responses of a steps --write file over the bits of a pattern file:\n"
+    "base plus, for every bit that differs from the one before, the rise (0 to 1) or\n"
+    "the fall (1 to 0) of its half, from bit n's edge at n UI (even n) or (n - 1) UI\n"
+    "(odd n, whose records are timed from the even bit before). Bits before the first\n"
+    "are 0, and each record holds its last value after its end. Output times are from\n"
+    "bit 0's edge.\n"
+    "\n"
+    "Prints LABEL = v0 v1 ... and LABEL_count.\n";
 
 // ARGUMENTS
 class Arguments : public CommandLine {
@@ -781,6 +827,110 @@ Figures run_convolve(const std::vector<std::string>& args, std::ostream& err)
     return figures;
 }
 
+Figures run_steps(const std::vector<std::string>& args, std::ostream& err)
+{
+    const Arguments arguments(
+        args, {{"even", true, false},     {"odd", true, false},         {"reference", true, false},
+               {"from", true, false},     {"rise-at", true, false},     {"split", true, false},
+               {"fall-at", true, false},  {"to", true, false},          {"settle", true, false},
+               {"ac", true, false},       {"ac-column", true, false},   {"ac-reference", true, false},
+               {"ac-scale", true, false}, {"fmax", true, false},        {"out-from", true, false},
+               {"out-to", true, false},   {"out-step", true, false},    {"scale", true, false},
+               {"step", true, false},     {"duration", true, false},    {"label", true, false},
+               {"write", true, false}});
+    StepSettings settings;
+    settings.column = {arguments.text("even"), arguments.text("odd")};
+    settings.reference = arguments.text("reference");
+    settings.from = arguments.number("from");
+    settings.rise_at = arguments.number("rise-at");
+    settings.split = arguments.number("split");
+    settings.fall_at = arguments.number("fall-at");
+    settings.to = arguments.number("to");
+    settings.settle = arguments.number_or("settle", 100e-12);
+    settings.step = arguments.number_or("step", 0.25e-12);
+    settings.ac_column = arguments.text("ac-column");
+    settings.ac_reference = arguments.text_or("ac-reference", "");
+    settings.ac_scale = arguments.number_or("ac-scale", 1.0);
+    settings.fmax = arguments.maybe_number("fmax");
+    settings.duration = arguments.number_or("duration", 40e-9);
+    settings.out_from = arguments.number("out-from");
+    settings.out_to = arguments.number("out-to");
+    settings.out_step = arguments.number("out-step");
+    settings.scale = arguments.number_or("scale", 1.0);
+    const std::string label = arguments.text_or("label", "steps");
+    const Table tran = Table::read(arguments.single_file());
+    tran.require_scale("time");
+    const Table ac = Table::read(arguments.text("ac"));
+
+    const Steps result = edge_steps(tran, ac, settings);
+    if (result.largest_phase_step > 0.5 * M_PI)
+        err << "warning: the phase moves " << format_number(result.largest_phase_step)
+            << " rad between two points of " << ac.source() << ", refine the .ac grid\n";
+    const EdgeRecords& records = result.records;
+    const std::vector<std::pair<std::string, const std::vector<double>*>> named = {
+        {"rise_even", &records.rise[0]}, {"rise_odd", &records.rise[1]},
+        {"fall_even", &records.fall[0]}, {"fall_odd", &records.fall[1]}};
+    if (arguments.has("write")) {
+        std::vector<double> time;
+        for (std::size_t k = 0; k < records.rise[0].size(); ++k)
+            time.push_back(records.start + static_cast<double>(k) * records.step);
+        std::vector<Column> columns{{"time", &time}};
+        for (const auto& [name, values] : named) columns.push_back({name, values});
+        write_wrdata(arguments.text("write"), columns);
+    }
+    Figures figures;
+    for (const auto& [name, values] : named) {
+        std::string line;
+        for (double value : *values) {
+            if (!line.empty()) line += ' ';
+            line += format_number(value);
+        }
+        figures.emplace_back(label + "_" + name, line);
+    }
+    add_count(figures, label + "_count", records.rise[0].size());
+    add(figures, label + "_settle_pct", result.settle_pct);
+    add(figures, label + "_end_pct", result.end_pct);
+    return figures;
+}
+
+Figures run_edge_sum(const std::vector<std::string>& args, std::ostream&)
+{
+    const Arguments arguments(args, {{"pattern", true, false}, {"ui", true, false},      {"base", true, false},
+                                     {"out-from", true, false}, {"out-to", true, false}, {"out-step", true, false},
+                                     {"scale", true, false},   {"label", true, false}});
+    const Table table = Table::read(arguments.single_file());
+    table.require_scale("time");
+    const std::vector<double>& time = table.scale();
+    EdgeRecords records;
+    records.start = time.front();
+    records.step = time.size() > 1 ? (time.back() - time.front()) / static_cast<double>(time.size() - 1) : 0.0;
+    for (std::size_t k = 1; k < time.size(); ++k)
+        if (std::fabs(time[k] - (records.start + static_cast<double>(k) * records.step)) > 1e-3 * records.step)
+            throw MeasError(table.source() + ": the step records are not on a uniform time grid");
+    records.rise = {table.real("rise_even"), table.real("rise_odd")};
+    records.fall = {table.real("fall_even"), table.real("fall_odd")};
+    const std::vector<int> bits = read_bit_file(arguments.text("pattern"));
+    const double ui = arguments.number("ui");
+    const double base = arguments.number("base");
+    const double from = arguments.number("out-from");
+    const double to = arguments.number("out-to");
+    const double step = arguments.number("out-step");
+    const double scale = arguments.number_or("scale", 1.0);
+    if (!(step > 0.0) || !(to > from)) throw MeasError("the output span must be positive with a positive step");
+    const std::string label = arguments.text_or("label", "level");
+
+    std::string line;
+    const std::size_t count = static_cast<std::size_t>(std::floor((to - from) / step + 1e-6)) + 1;
+    for (std::size_t k = 0; k < count; ++k) {
+        if (!line.empty()) line += ' ';
+        line += format_number(scale * edge_sum(records, bits, ui, base, from + static_cast<double>(k) * step));
+    }
+    Figures figures;
+    figures.emplace_back(label, line);
+    add_count(figures, label + "_count", count);
+    return figures;
+}
+
 const std::vector<Subcommand> subcommands = {
     {"cursors", cursors_help, run_cursors},  {"s21-pulse", s21_pulse_help, run_s21_pulse},
     {"bits", bits_help, run_bits},           {"energy", energy_help, run_energy},
@@ -788,6 +938,7 @@ const std::vector<Subcommand> subcommands = {
     {"edges", edges_help, run_edges},        {"toggles", toggles_help, run_toggles},
     {"resample", resample_help, run_resample},
     {"prbs", prbs_help, run_prbs},           {"convolve", convolve_help, run_convolve},
+    {"steps", steps_help, run_steps},        {"edge-sum", edge_sum_help, run_edge_sum},
 };
 
 }  // namespace

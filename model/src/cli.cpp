@@ -53,8 +53,9 @@ const char* const eye_help =
     "Prints eye_height_mv, eye_height_in_step_mv, eye_height_dfe_off_mv,\n"
     "launch_skew_tolerance_ps, worst_lane, worst_half, worst_aggressor_phase_ps,\n"
     "delay_code, skew_code, eye_height_lane_L_mv, threshold_headroom_mv,\n"
-    "trim_residual_mv, pulse_sum_error_mv, and main_cursor_mv and h1_mv at the worst\n"
-    "lane's instant.\n";
+    "trim_residual_mv, settled_ones_error_mv and settled_zeros_error_mv (the edge\n"
+    "records' settled ends against high_mv and base_mv), and main_cursor_mv and h1_mv\n"
+    "at the worst lane's instant.\n";
 
 const char* const lane_help =
     "usage: babrx-model lane PARAMS --bits FILE [--first-bit N] [--lane L]\n"
@@ -255,7 +256,8 @@ Figures run_eye(const std::vector<std::string>& args, std::ostream&)
         add(figures, "eye_height_lane_" + std::to_string(lane) + "_mv", module.lanes[lane].height(), 3);
     add(figures, "threshold_headroom_mv", module.threshold_headroom_mv, 2);
     add(figures, "trim_residual_mv", module.trim_residual_mv, 2);
-    add(figures, "pulse_sum_error_mv", module.pulse_sum_error_mv, 3);
+    add(figures, "settled_ones_error_mv", module.settled_ones_error_mv, 3);
+    add(figures, "settled_zeros_error_mv", module.settled_zeros_error_mv, 3);
     add(figures, "main_cursor_mv", module.main_cursor_mv, 3);
     add(figures, "h1_mv", module.h1_mv, 3);
     return figures;

@@ -99,18 +99,54 @@ StatisticalEye::StatisticalEye(const Params& params, const EyeSettings& settings
         noise_tail_[static_cast<std::size_t>(j + noise_reach_)] = gaussian_tail(j / sigma_bins);
 }
 
+// The victim's bits form a chain: the edge of bit n depends on bits n - 1 and n. The level is
+// carried as two distributions, joint with the value of the last bit taken in (each bit is 0 or 1
+// with probability 1/2), and the decided bit and the one before it are held at given values.
 std::vector<StatisticalEye::VictimNode> StatisticalEye::victim_part(double t_ps, long bit) const
 {
     const double bin = settings_.bin_mv;
-    std::vector<double> scratch;
+    using State = std::array<Distribution, 2>;  // [last bit]
+
+    auto step = [&](const State& state, long n, double t, int held) {
+        State next;
+        for (int b = 0; b < 2; ++b) {
+            next[b].p.clear();
+            if (held >= 0 && b != held) continue;
+            const double weight = held >= 0 ? 1.0 : 0.5;
+            for (int a = 0; a < 2; ++a)
+                if (!state[a].p.empty())
+                    accumulate(next[b], state[a], to_bins(response_.edge(n, a, b, t), bin), weight);
+        }
+        return next;
+    };
+
     std::vector<VictimNode> part;
     part.reserve(nodes_.size());
     for (const Node& node : nodes_) {
         const double t = t_ps + node.offset_ps;
-        VictimNode victim{{}, response_.victim(bit, t), response_.victim(bit - 1, t)};
         const BitRange range = response_.victim_bits(t);
-        for (long n = range.first; n <= range.last; ++n)
-            if (n != bit && n != bit - 1) add_bit(victim.residual, to_bins(response_.victim(n, t), bin), scratch);
+        if (bit - 1 < range.first || bit > range.last) throw Error("decided bit outside the response");
+
+        // EARLIER BITS
+        State earlier;
+        earlier[0].p = {0.5};
+        earlier[1].p = {0.5};
+        earlier[1].origin = to_bins(response_.settled(), bin);
+        for (long n = range.first; n < bit - 1; ++n) earlier = step(earlier, n, t, -1);
+
+        // HELD BITS AND LATER BITS
+        VictimNode victim;
+        for (int previous = 0; previous < 2; ++previous) {
+            const State before = step(earlier, bit - 1, t, previous);
+            for (int b = 0; b < 2; ++b) {
+                State state = step(before, bit, t, b);
+                for (long n = bit + 1; n <= range.last; ++n) state = step(state, n, t, -1);
+                Distribution& level = victim.by[b][previous];
+                level.p.clear();
+                for (const Distribution& d : state)
+                    if (!d.p.empty()) accumulate(level, d, 0, 1.0);
+            }
+        }
         part.push_back(std::move(victim));
     }
     return part;
@@ -125,22 +161,24 @@ StatisticalEye::Mixture StatisticalEye::mixture(const std::vector<VictimNode>& v
         for (Distribution& d : by_bit) d.p.clear();
 
     std::vector<double> scratch;
+    std::vector<long> shifts;
     Distribution level;
     for (std::size_t j = 0; j < nodes_.size(); ++j) {
         const double t = t_ps + nodes_[j].offset_ps;
-        level = victim[j].residual;
+        shifts.clear();
         if (settings_.aggressors) {
             const BitRange span = response_.aggressor_bits(t, phase_ps);
             for (long m = span.first; m <= span.last; ++m) {
-                add_bit(level, to_bins(response_.aggressor(0, m, t, phase_ps), bin), scratch);
-                add_bit(level, to_bins(response_.aggressor(2, m, t, phase_ps), bin), scratch);
+                shifts.push_back(to_bins(response_.aggressor(0, m, t, phase_ps), bin));
+                shifts.push_back(to_bins(response_.aggressor(2, m, t, phase_ps), bin));
             }
         }
         for (int b = 0; b < 2; ++b)
-            for (int p = 0; p < 2; ++p)
-                accumulate(result.by[b][p], level,
-                           to_bins(b * victim[j].main_mv + p * victim[j].previous_mv, bin),
-                           nodes_[j].weight);
+            for (int p = 0; p < 2; ++p) {
+                level = victim[j].by[b][p];
+                for (long shift : shifts) add_bit(level, shift, scratch);
+                accumulate(result.by[b][p], level, 0, nodes_[j].weight);
+            }
     }
     return result;
 }

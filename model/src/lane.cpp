@@ -55,7 +55,7 @@ LaneModel::LaneModel(const Params& params, const LaneSetup& setup)
     next_k_[1 - first] = static_cast<long>(std::floor((start - phase[1 - first]) / period)) + 1;
 
     // PATTERN HISTORY
-    const long victim_first = response_.victim_bits(start - lead_ps - setup_.launch_skew_ps).first;
+    const long victim_first = response_.victim_bits(start - lead_ps - setup_.launch_skew_ps).first - 1;
     const long aggressor_first =
         response_.aggressor_bits(start - lead_ps, setup_.aggressor_phase_ps).first;
     victim_ = BitStream(victim_pattern(setup_.pattern), victim_first);
@@ -92,10 +92,7 @@ void LaneModel::set_codes(const LaneCodes& codes, double now_ps)
 double LaneModel::slicer_input(double t_ps)
 {
     const double data_t = t_ps - setup_.launch_skew_ps;
-    double level = response_.base();
-    const BitRange bits = response_.victim_bits(data_t);
-    for (long n = bits.first; n <= bits.last; ++n)
-        if (victim_.at(n)) level += response_.victim(n, data_t);
+    double level = response_.level(data_t, [&](long n) { return victim_.at(n); });
 
     if (setup_.aggressors) {
         const double phase = setup_.aggressor_phase_ps;
@@ -162,7 +159,7 @@ std::uint8_t LaneModel::word(const LaneControl& control)
     // DROP OLD HISTORY
     const double next = std::fmin(instants_.even_ps + static_cast<double>(next_k_[0]) * period,
                                   instants_.odd_ps + static_cast<double>(next_k_[1]) * period);
-    victim_.forget_before(response_.victim_bits(next - lead_ps - setup_.launch_skew_ps).first);
+    victim_.forget_before(response_.victim_bits(next - lead_ps - setup_.launch_skew_ps).first - 1);
     const long aggressor_first = response_.aggressor_bits(next - lead_ps, setup_.aggressor_phase_ps).first;
     aggressor0_.forget_before(aggressor_first);
     aggressor2_.forget_before(aggressor_first);

@@ -227,9 +227,10 @@ ModuleEye ModuleModel::run()
     module.worst_phase_ps = limiting.worst.phase_ps;
     module.in_step_mv = in_step[worst_index(in_step)];
     module.dfe_off_mv = off[worst_index(off)];
-    module.pulse_sum_error_mv = eye_.response().all_ones(limiting.instant_ps) - params_.high_mv;
-    module.main_cursor_mv = eye_.response().victim(limiting.worst.eye.bit, limiting.instant_ps);
-    module.h1_mv = eye_.response().victim(limiting.worst.eye.bit - 1, limiting.instant_ps);
+    module.settled_ones_error_mv = eye_.response().ones_error();
+    module.settled_zeros_error_mv = eye_.response().zeros_error();
+    module.main_cursor_mv = eye_.response().pulse(limiting.worst.eye.bit, limiting.instant_ps);
+    module.h1_mv = eye_.response().pulse(limiting.worst.eye.bit - 1, limiting.instant_ps);
 
     // THRESHOLD REACH
     const double dac_low = *std::min_element(params_.dac_mv.begin(), params_.dac_mv.end());

@@ -23,7 +23,8 @@ struct Key {
 const Key keys[] = {
     {"corner", 1},          {"vdd_v", 1},           {"ui_ps", 1},
     {"step_ps", 1},         {"base_mv", 1},         {"high_mv", 1},
-    {"pulse_start_ps", 1},  {"pulse_even_mv", any_count}, {"pulse_odd_mv", any_count},
+    {"edge_start_ps", 1},   {"rise_even_mv", any_count}, {"rise_odd_mv", any_count},
+    {"fall_even_mv", any_count}, {"fall_odd_mv", any_count},
     {"fext_start_ps", 1},   {"fext0_mv", any_count}, {"fext2_mv", any_count},
     {"vref_mid_mv", 1},     {"vref_hi_mv", 1},      {"cal_level_mv", 1},
     {"dac_mv", threshold_codes}, {"dac_tau_ns", 1}, {"slicer_offset_mv", 1},
@@ -158,9 +159,11 @@ Params parse_params(std::istream& in, const std::string& source)
     params.step_ps = reader.number("step_ps");
     params.base_mv = reader.number("base_mv");
     params.high_mv = reader.number("high_mv");
-    params.pulse_start_ps = reader.number("pulse_start_ps");
-    params.pulse_even_mv = reader.numbers("pulse_even_mv");
-    params.pulse_odd_mv = reader.numbers("pulse_odd_mv");
+    params.edge_start_ps = reader.number("edge_start_ps");
+    params.rise_even_mv = reader.numbers("rise_even_mv");
+    params.rise_odd_mv = reader.numbers("rise_odd_mv");
+    params.fall_even_mv = reader.numbers("fall_even_mv");
+    params.fall_odd_mv = reader.numbers("fall_odd_mv");
     params.fext_start_ps = reader.number("fext_start_ps");
     params.fext0_mv = reader.numbers("fext0_mv");
     params.fext2_mv = reader.numbers("fext2_mv");
@@ -188,8 +191,13 @@ Params parse_params(std::istream& in, const std::string& source)
     };
     check(std::fabs(params.ui_ps - 62.5) < 1e-9, "ui_ps", "must be 62.5");
     check(params.step_ps > 0.0, "step_ps", "must be positive");
-    check(params.pulse_odd_mv.size() == params.pulse_even_mv.size(), "pulse_odd_mv",
-          "must have as many values as pulse_even_mv");
+    for (const char* name : {"rise_odd_mv", "fall_even_mv", "fall_odd_mv"})
+        check(reader.numbers(name).size() == params.rise_even_mv.size(), name,
+              "must have as many values as rise_even_mv");
+    check(params.rise_even_mv.back() > 0.0 && params.rise_odd_mv.back() > 0.0, "rise_even_mv",
+          "must settle above 0 on both halves");
+    check(params.fall_even_mv.back() < 0.0 && params.fall_odd_mv.back() < 0.0, "fall_even_mv",
+          "must settle below 0 on both halves");
     check(params.fext2_mv.size() == params.fext0_mv.size(), "fext2_mv",
           "must have as many values as fext0_mv");
     check(params.dac_tau_ns > 0.0, "dac_tau_ns", "must be positive");

@@ -63,10 +63,7 @@ ReplayResult replay_lane(const Params& params, const ReplaySetup& setup)
 
             // SLICER INPUT
             const double data_t = t - setup.launch_skew_ps;
-            double input = response.base();
-            const BitRange bits = response.victim_bits(data_t);
-            for (long j = bits.first; j <= bits.last; ++j)
-                if (victim_bit(j)) input += response.victim(j, data_t);
+            double input = response.level(data_t, victim_bit);
             if (setup.aggressors) {
                 const BitRange span = response.aggressor_bits(t, setup.aggressor_phase_ps);
                 for (long m = std::max(0L, span.first); m <= span.last; ++m) {

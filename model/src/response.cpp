@@ -7,8 +7,8 @@
 
 namespace babrx::model {
 
-Sampled::Sampled(double start_ps, double step_ps, std::vector<double> values)
-    : start_(start_ps), step_(step_ps), values_(std::move(values))
+Sampled::Sampled(double start_ps, double step_ps, std::vector<double> values, bool holds)
+    : start_(start_ps), step_(step_ps), values_(std::move(values)), holds_(holds)
 {
     if (values_.size() < 2 || !(step_ > 0.0)) throw Error("a response needs two samples and a step");
 }
@@ -17,32 +17,58 @@ double Sampled::at(double t_ps) const
 {
     const double x = (t_ps - start_) / step_;
     const double last = static_cast<double>(values_.size() - 1);
-    if (x < 0.0 || x > last) return 0.0;
+    if (x < 0.0) return 0.0;
+    if (x > last) return holds_ ? values_.back() : 0.0;
     const std::size_t i = std::min(static_cast<std::size_t>(x), values_.size() - 2);
     const double f = x - static_cast<double>(i);
     return values_[i] + f * (values_[i + 1] - values_[i]);
 }
 
+namespace {
+
+double largest_magnitude(std::initializer_list<double> values)
+{
+    double worst = 0.0;
+    for (double value : values)
+        if (std::fabs(value) > std::fabs(worst)) worst = value;
+    return worst;
+}
+
+}  // namespace
+
 LaneResponse::LaneResponse(const Params& params)
     : ui_(params.ui_ps),
       base_(params.base_mv),
-      even_(params.pulse_start_ps, params.step_ps, params.pulse_even_mv),
-      odd_(params.pulse_start_ps, params.step_ps, params.pulse_odd_mv),
+      settled_(params.high_mv - params.base_mv),
+      rise_{Sampled(params.edge_start_ps, params.step_ps, params.rise_even_mv, true),
+            Sampled(params.edge_start_ps, params.step_ps, params.rise_odd_mv, true)},
+      fall_{Sampled(params.edge_start_ps, params.step_ps, params.fall_even_mv, true),
+            Sampled(params.edge_start_ps, params.step_ps, params.fall_odd_mv, true)},
       fext0_(params.fext_start_ps, params.step_ps, params.fext0_mv),
       fext2_(params.fext_start_ps, params.step_ps, params.fext2_mv)
 {
 }
 
-double LaneResponse::victim(long n, double t_ps) const
+double LaneResponse::rise(long n, double t_ps) const
 {
-    if (n & 1) return odd_.at(t_ps - static_cast<double>(n - 1) * ui_);
-    return even_.at(t_ps - static_cast<double>(n) * ui_);
+    return rise_[n & 1].at(t_ps - static_cast<double>(n - (n & 1)) * ui_);
+}
+
+double LaneResponse::fall(long n, double t_ps) const
+{
+    return fall_[n & 1].at(t_ps - static_cast<double>(n - (n & 1)) * ui_);
+}
+
+double LaneResponse::edge(long n, int previous, int bit, double t_ps) const
+{
+    if (bit == previous) return 0.0;
+    return bit ? rise(n, t_ps) : fall(n, t_ps);
 }
 
 BitRange LaneResponse::victim_bits(double t_ps) const
 {
-    const double start = std::fmin(even_.start(), odd_.start());
-    const double end = std::fmax(even_.end(), odd_.end());
+    const double start = rise_[0].start();
+    const double end = rise_[0].end();
     return {static_cast<long>(std::floor((t_ps - end) / ui_)) - 1,
             static_cast<long>(std::ceil((t_ps - start) / ui_)) + 2};
 }
@@ -51,9 +77,9 @@ long LaneResponse::decided_bit(double t_ps) const
 {
     const BitRange range = victim_bits(t_ps);
     long best = range.first;
-    double largest = victim(best, t_ps);
+    double largest = pulse(best, t_ps);
     for (long n = range.first + 1; n <= range.last; ++n) {
-        const double value = victim(n, t_ps);
+        const double value = pulse(n, t_ps);
         if (value > largest) {
             largest = value;
             best = n;
@@ -76,12 +102,15 @@ BitRange LaneResponse::aggressor_bits(double t_ps, double phase_ps) const
             static_cast<long>(std::ceil((local - fext0_.start()) / ui_)) + 1};
 }
 
-double LaneResponse::all_ones(double t_ps) const
+double LaneResponse::ones_error() const
 {
-    const BitRange range = victim_bits(t_ps);
-    double level = base_;
-    for (long n = range.first; n <= range.last; ++n) level += victim(n, t_ps);
-    return level;
+    return largest_magnitude({rise_[0].last() - settled_, rise_[1].last() - settled_});
+}
+
+double LaneResponse::zeros_error() const
+{
+    return largest_magnitude({rise_[0].last() + fall_[0].last(), rise_[0].last() + fall_[1].last(),
+                              rise_[1].last() + fall_[0].last(), rise_[1].last() + fall_[1].last()});
 }
 
 Instants sampling_instants(const Params& params, int lane, int delay_code, int skew_code,

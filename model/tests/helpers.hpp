@@ -31,6 +31,32 @@ inline double flat_pulse(const std::map<int, double>& cursors, double flat_ps, d
     return cursor(k) + (cursor(k + 1) - cursor(k)) * (d - flat_ps) / (ui - 2 * flat_ps);
 }
 
+// Edges of a transmitter whose rising and falling edges are mirror images, so that a one is the
+// given pulse (a function of time from bit 0's peak) whatever its neighbours: each rise is the sum
+// of the pulses of a run of ones, each fall its negative. high_mv is the rise's settled end.
+template <class Pulse>
+void set_linear_edges(babrx::model::Params& p, std::size_t count, Pulse pulse)
+{
+    const long copies = static_cast<long>(count * p.step_ps / ui) + 8;
+    auto run = [&](double d) {
+        double sum = 0.0;
+        for (long k = 0; k <= copies; ++k) sum += pulse(d - k * ui);
+        return sum;
+    };
+    p.rise_even_mv.assign(count, 0.0);
+    p.rise_odd_mv.assign(count, 0.0);
+    for (std::size_t i = 0; i < count; ++i) {
+        const double t = p.edge_start_ps + i * p.step_ps;
+        p.rise_even_mv[i] = run(t - peak_ps);
+        p.rise_odd_mv[i] = run(t - peak_ps - ui);
+    }
+    p.fall_even_mv = p.rise_even_mv;
+    p.fall_odd_mv = p.rise_odd_mv;
+    for (double& value : p.fall_even_mv) value = -value;
+    for (double& value : p.fall_odd_mv) value = -value;
+    p.high_mv = p.base_mv + p.rise_even_mv.back();
+}
+
 // Even instant 300 ps (bit 0's main cursor) at delay code 64 and 0.5 ps a code, odd one UI later.
 inline babrx::model::Params flat_params(const std::map<int, double>& cursors, double flat_ps = 12.0)
 {
@@ -41,15 +67,10 @@ inline babrx::model::Params flat_params(const std::map<int, double>& cursors, do
     p.ui_ps = ui;
     p.step_ps = 0.5;
     p.base_mv = 0.0;
-    p.pulse_start_ps = peak_ps - 6 * ui;
+    p.edge_start_ps = peak_ps - 6 * ui;
     const int last = cursors.rbegin()->first;
     const std::size_t count = static_cast<std::size_t>((last + 12) * ui / p.step_ps);
-    for (std::size_t i = 0; i < count; ++i) {
-        const double t = p.pulse_start_ps + i * p.step_ps;
-        p.pulse_even_mv.push_back(flat_pulse(cursors, flat_ps, t));
-        p.pulse_odd_mv.push_back(flat_pulse(cursors, flat_ps, t - ui));
-    }
-    for (const auto& cursor : cursors) p.high_mv += cursor.second;
+    set_linear_edges(p, count, [&](double d) { return flat_pulse(cursors, flat_ps, peak_ps + d); });
     p.fext_start_ps = 0.0;
     p.fext0_mv.assign(16, 0.0);
     p.fext2_mv.assign(16, 0.0);
@@ -109,8 +130,9 @@ inline std::string params_text(const babrx::model::Params& p)
     std::string text = "# written by a test\ncorner = " + p.corner + "\n";
     text += row("vdd_v", {p.vdd_v}) + row("ui_ps", {p.ui_ps}) + row("step_ps", {p.step_ps});
     text += row("base_mv", {p.base_mv}) + row("high_mv", {p.high_mv});
-    text += row("pulse_start_ps", {p.pulse_start_ps}) + row("pulse_even_mv", p.pulse_even_mv);
-    text += row("pulse_odd_mv", p.pulse_odd_mv) + row("fext_start_ps", {p.fext_start_ps});
+    text += row("edge_start_ps", {p.edge_start_ps}) + row("rise_even_mv", p.rise_even_mv);
+    text += row("rise_odd_mv", p.rise_odd_mv) + row("fall_even_mv", p.fall_even_mv);
+    text += row("fall_odd_mv", p.fall_odd_mv) + row("fext_start_ps", {p.fext_start_ps});
     text += row("fext0_mv", p.fext0_mv) + row("fext2_mv", p.fext2_mv);
     text += row("vref_mid_mv", {p.vref_mid_mv}) + row("vref_hi_mv", {p.vref_hi_mv});
     text += row("cal_level_mv", {p.cal_level_mv}) + row("dac_mv", list(p.dac_mv));
@@ -160,22 +182,57 @@ inline double q_inverse(double probability)
     return 0.5 * (low + high);
 }
 
-// A main cursor only: 100 mV flat for +-flat ps around the peak, then straight down to 0 at the
-// given slope on each side, so no other bit reaches the sampling instant.
-inline babrx::model::Params trapezoid_params(double flat_ps, double rise_slope, double fall_slope)
+// An AC-coupled edge: the rise is the given shape (a function of time from bit 0's main cursor)
+// and dies out, the fall is its negative, and base_mv = high_mv = 100 mV. A one after a zero then
+// sits the shape above 100 mV and a zero after a one the shape below, and other bits reach the
+// instant only where the shape is wider than a UI.
+template <class Shape>
+babrx::model::Params ac_edge_params(Shape shape)
 {
     babrx::model::Params p = flat_params({{0, 100.0}});
-    auto shape = [&](double d) {
+    for (std::size_t i = 0; i < p.rise_even_mv.size(); ++i) {
+        const double t = p.edge_start_ps + i * p.step_ps;
+        p.rise_even_mv[i] = shape(t - peak_ps);
+        p.rise_odd_mv[i] = shape(t - peak_ps - ui);
+        p.fall_even_mv[i] = -p.rise_even_mv[i];
+        p.fall_odd_mv[i] = -p.rise_odd_mv[i];
+    }
+    p.base_mv = p.high_mv = 100.0;
+    return p;
+}
+
+// 100 mV flat for +-flat ps around the peak, then straight down to 0 at the given slope on each
+// side.
+inline babrx::model::Params trapezoid_params(double flat_ps, double rise_slope, double fall_slope)
+{
+    return ac_edge_params([=](double d) {
         if (d < -flat_ps) return std::max(0.0, 100.0 - rise_slope * (-flat_ps - d));
         if (d > flat_ps) return std::max(0.0, 100.0 - fall_slope * (d - flat_ps));
         return 100.0;
+    });
+}
+
+// Edges given by their levels at whole UIs after the edge (key 0 is the edge's own bit, -1 the
+// bit before it), flat for +-12 ps around each and straight between. The last level holds to the
+// end of the record, and high_mv is the rise's.
+inline babrx::model::Params edge_params(const std::map<int, double>& rise, const std::map<int, double>& fall)
+{
+    babrx::model::Params p = flat_params({{0, 100.0}});
+    auto held = [](std::map<int, double> levels) {
+        const double last = levels.rbegin()->second;
+        for (int k = levels.rbegin()->first + 1; k < 16; ++k) levels[k] = last;
+        return levels;
     };
-    for (std::size_t i = 0; i < p.pulse_even_mv.size(); ++i) {
-        const double t = p.pulse_start_ps + i * p.step_ps;
-        p.pulse_even_mv[i] = shape(t - peak_ps);
-        p.pulse_odd_mv[i] = shape(t - peak_ps - ui);
+    const std::map<int, double> rising = held(rise);
+    const std::map<int, double> falling = held(fall);
+    for (std::size_t i = 0; i < p.rise_even_mv.size(); ++i) {
+        const double t = p.edge_start_ps + i * p.step_ps;
+        p.rise_even_mv[i] = flat_pulse(rising, 12.0, t);
+        p.rise_odd_mv[i] = flat_pulse(rising, 12.0, t - ui);
+        p.fall_even_mv[i] = flat_pulse(falling, 12.0, t);
+        p.fall_odd_mv[i] = flat_pulse(falling, 12.0, t - ui);
     }
-    p.high_mv = 100.0;
+    p.high_mv = p.base_mv + rise.rbegin()->second;
     return p;
 }
 

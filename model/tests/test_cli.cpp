@@ -95,7 +95,7 @@ TEST(cli_eye_synthetic_figures)
     const double phase = result.figure("worst_aggressor_phase_ps");
     EXPECT(phase >= 0.0 && phase < 62.5);
     EXPECT(result.figure("delay_code") == 60 && result.figure("skew_code") == 6);
-    EXPECT(result.figures.count("threshold_headroom_mv") && result.figures.count("pulse_sum_error_mv"));
+    EXPECT(result.figures.count("threshold_headroom_mv") && result.figures.count("settled_ones_error_mv"));
     EXPECT(result.figures.count("worst_half") && result.figures.count("trim_residual_mv"));
     EXPECT(result.figure("main_cursor_mv") > 150.0 && result.figure("h1_mv") > 20.0);
 }

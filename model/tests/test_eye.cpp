@@ -62,20 +62,18 @@ TEST(eye_dfe_with_only_h1_equals_no_isi)
 
 TEST(eye_jitter_on_a_slope)
 {
-    // The main cursor rises 3 mV/ps through the instant, so the ones spread by 3 x 0.6 ps rms on top
-    // of the noise and the zeros by the noise alone.
-    Params params = helpers::flat_params({{0, 100.0}});
-    for (std::size_t i = 0; i < params.pulse_even_mv.size(); ++i) {
-        const double d = params.pulse_start_ps + i * params.step_ps - helpers::peak_ps;
-        params.pulse_even_mv[i] = std::fabs(d) < 10.0 ? 100.0 + 3.0 * d : 0.0;
-        params.pulse_odd_mv[i] = std::fabs(d - helpers::ui) < 10.0 ? 100.0 + 3.0 * (d - helpers::ui) : 0.0;
-    }
+    // The rise climbs 3 mV/ps through the instant, so a one after a zero and a zero after a one
+    // spread by 3 x 0.6 ps rms on top of the noise, and the other two by the noise alone.
+    const Params params =
+        helpers::ac_edge_params([](double d) { return std::fabs(d) < 10.0 ? 100.0 + 3.0 * d : 0.0; });
     const StatisticalEye eye(params);
     const double z = q_inverse(1e-15);
     const double spread = std::sqrt(sigma * sigma + 3.0 * 3.0 * 0.6 * 0.6);
     const EyePoint point = eye.at(instant, 0.0);
-    EXPECT_NEAR(point.dfe[0].one_mv, 100.0 - spread * z, 0.02);
-    EXPECT_NEAR(point.dfe[0].zero_mv, sigma * z, 0.02);
+    EXPECT_NEAR(point.dfe[0].one_mv, 200.0 - spread * z, 0.02);
+    EXPECT_NEAR(point.dfe[0].zero_mv, 100.0 + sigma * z, 0.02);
+    EXPECT_NEAR(point.dfe[1].one_mv, 100.0 - sigma * z, 0.02);
+    EXPECT_NEAR(point.dfe[1].zero_mv, spread * z, 0.02);
     EXPECT_NEAR(point.height(), 100.0 - (spread + sigma) * z, 0.03);
 }
 
@@ -118,4 +116,46 @@ TEST(eye_settings_out_of_range_fail)
     settings = EyeSettings{};
     settings.bin_mv = 5.0;
     EXPECT_THROWS_WITH(StatisticalEye(params, settings), "finer than the noise");
+}
+
+TEST(eye_unequal_edges_closed_form)
+{
+    // A rise reaches 80 mV at its own bit and 100 mV one UI on, a fall -60 and -100 mV, and the
+    // next bit's edge reaches back 5 mV (rise) or -3 mV (fall). By previous and own bit the levels
+    // are 0 or 5 (0, 0), 80 or 77 (0, 1), 40 or 45 (1, 0) and 100 or 97 (1, 1), each pair equally
+    // likely.
+    const StatisticalEye eye(helpers::edge_params({{-1, 5.0}, {0, 80.0}, {1, 100.0}},
+                                                  {{-1, -3.0}, {0, -60.0}, {1, -100.0}}));
+    const EyePoint point = eye.at(instant, 0.0);
+    EXPECT(point.bit == 0);
+    const double z2 = q_inverse(2e-15);
+    EXPECT_NEAR(point.dfe[0].zero_mv, 5.0 + sigma * z2, 0.02);
+    EXPECT_NEAR(point.dfe[0].one_mv, 77.0 - sigma * z2, 0.02);
+    EXPECT_NEAR(point.dfe[1].zero_mv, 45.0 + sigma * z2, 0.02);
+    EXPECT_NEAR(point.dfe[1].one_mv, 97.0 - sigma * z2, 0.02);
+    EXPECT_NEAR(point.height(), 52.0 - 2.0 * sigma * z2, 0.03);
+
+    const double z4 = q_inverse(4e-15);
+    EXPECT_NEAR(point.dfe_off.zero_mv, 45.0 + sigma * z4, 0.02);
+    EXPECT_NEAR(point.dfe_off.one_mv, 77.0 - sigma * z4, 0.02);
+
+    // With the two edge shapes swapped, both conditional eyes centre 12 mV lower.
+    const StatisticalEye swapped(helpers::edge_params({{-1, 3.0}, {0, 60.0}, {1, 100.0}},
+                                                      {{-1, -5.0}, {0, -80.0}, {1, -100.0}}));
+    const EyePoint other = swapped.at(instant, 0.0);
+    EXPECT_NEAR(other.dfe[0].centre(), 0.5 * (55.0 + 3.0), 0.02);
+    EXPECT_NEAR(other.dfe[1].centre(), 0.5 * (95.0 + 23.0), 0.02);
+    EXPECT_NEAR(point.dfe[0].centre(), 0.5 * (77.0 + 5.0), 0.02);
+    EXPECT_NEAR(point.dfe[1].centre(), 0.5 * (97.0 + 45.0), 0.02);
+}
+
+TEST(eye_settled_ends_against_the_levels)
+{
+    Params params = helpers::edge_params({{0, 80.0}, {1, 100.0}}, {{0, -60.0}, {1, -100.0}});
+    EXPECT_NEAR(LaneResponse(params).ones_error(), 0.0, 1e-12);
+    EXPECT_NEAR(LaneResponse(params).zeros_error(), 0.0, 1e-12);
+    params.high_mv = 98.0;
+    params.fall_odd_mv.back() = -103.0;
+    EXPECT_NEAR(LaneResponse(params).ones_error(), 2.0, 1e-12);
+    EXPECT_NEAR(LaneResponse(params).zeros_error(), -3.0, 1e-12);
 }

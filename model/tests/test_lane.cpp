@@ -40,10 +40,10 @@ LaneCodes centred_codes(const Params& params, const LaneSetup& setup)
         double residual = 0.0;
         const BitRange range = response.victim_bits(t);
         for (long n = range.first; n <= range.last; ++n)
-            if (n != bit && n != bit - 1) residual += response.victim(n, t);
+            if (n != bit && n != bit - 1) residual += response.pulse(n, t);
         for (int previous = 0; previous < 2; ++previous) {
-            const double centre = response.base() + 0.5 * (response.victim(bit, t) + residual) +
-                                  previous * response.victim(bit - 1, t) + params.slicer_offset_mv;
+            const double centre = response.base() + 0.5 * (response.pulse(bit, t) + residual) +
+                                  previous * response.pulse(bit - 1, t) + params.slicer_offset_mv;
             codes.threshold[2 * half + (previous ? 0 : 1)] =
                 static_cast<int>(std::lround((centre - params.dac_mv[0]) / step));
         }
@@ -200,4 +200,23 @@ TEST(lane_time_counts_words)
     LaneControl control;
     for (int w = 0; w < 4; ++w) lane.word(control);
     EXPECT_NEAR(lane.time_ns(), 2.0, 1e-12);
+}
+
+TEST(lane_unequal_edges)
+{
+    // eh at 70 mV and el at 64 mV sit inside the eyes of these edges (see replay_unequal_edges)
+    // and outside those of the swapped edges.
+    const Params params = helpers::edge_params({{-1, 5.0}, {0, 80.0}, {1, 100.0}},
+                                               {{-1, -3.0}, {0, -60.0}, {1, -100.0}});
+    const Params swapped = helpers::edge_params({{-1, 3.0}, {0, 60.0}, {1, 100.0}},
+                                                {{-1, -5.0}, {0, -80.0}, {1, -100.0}});
+    LaneControl control;
+    control.codes.threshold = {49, 46, 49, 46};
+    for (const Params* edges : {&params, &swapped}) {
+        LaneModel lane(*edges, quiet_setup());
+        int wrong = 0;
+        for (int w = 0; w < 200; ++w)
+            if (lane.word(control) != lane.sent_word()) ++wrong;
+        EXPECT(edges == &params ? wrong == 0 : wrong > 20);
+    }
 }

@@ -30,8 +30,8 @@ TEST(params_synthetic_reads)
     const Params p = read_params(check::case_file("synthetic.txt"));
     EXPECT(p.corner == "synthetic");
     EXPECT_NEAR(p.ui_ps, 62.5, 0.0);
-    EXPECT(p.pulse_even_mv.size() == 2100);
-    EXPECT(p.pulse_odd_mv.size() == 2100);
+    EXPECT(p.rise_even_mv.size() == 2100);
+    EXPECT(p.fall_odd_mv.size() == 2100);
     EXPECT(p.fext0_mv.size() == 1001);
     EXPECT_NEAR(p.dac_mv[64], 150.0, 1e-9);
     EXPECT_NEAR(p.dac_mv[127], 297.6562, 1e-9);
@@ -44,7 +44,8 @@ TEST(params_round_trip)
 {
     const Params flat = helpers::flat_params({{0, 100.0}, {1, 20.0}});
     const Params back = parse(helpers::params_text(flat));
-    EXPECT(back.pulse_even_mv == flat.pulse_even_mv);
+    EXPECT(back.rise_even_mv == flat.rise_even_mv);
+    EXPECT(back.fall_odd_mv == flat.fall_odd_mv);
     EXPECT(back.dac_mv == flat.dac_mv);
     EXPECT(back.clock_odd_ps == flat.clock_odd_ps);
 }

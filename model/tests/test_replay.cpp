@@ -87,7 +87,7 @@ TEST(replay_late_launch_is_early_sampling)
     // early does not, because the main cursor rises at 3 mV/ps and falls at 2 mV/ps.
     Params params = helpers::trapezoid_params(2.0, 3.0, 2.0);
     ReplaySetup setup;
-    setup.codes.threshold = {39, 39, 39, 39};
+    setup.codes.threshold = {39, 89, 39, 89};  // 50 and 150 mV, either side of the 100 mV base
     setup.bits = babrx::prbs7();
     setup.lane = 1;
     setup.aggressors = false;
@@ -101,4 +101,29 @@ TEST(replay_late_launch_is_early_sampling)
     EXPECT_NEAR(late, clock_early, 1e-9);
     EXPECT_NEAR(late, 50.0 - 3.0 * 2.0, 1e-9);
     EXPECT_NEAR(early, 50.0 - 2.0 * 2.0, 1e-9);
+}
+
+TEST(replay_unequal_edges)
+{
+    // Levels by previous and own bit as in the eye's closed form: 0 or 5 (0, 0), 80 or 77 (0, 1),
+    // 40 or 45 (1, 0), 100 or 97 (1, 1). eh at 70 mV and el at 64 mV leave 25 and 13 mV.
+    ReplaySetup setup;
+    setup.codes.threshold = {49, 46, 49, 46};
+    setup.bits = babrx::prbs7();
+    setup.aggressors = false;
+    const Params params = helpers::edge_params({{-1, 5.0}, {0, 80.0}, {1, 100.0}},
+                                               {{-1, -3.0}, {0, -60.0}, {1, -100.0}});
+    ReplayResult result = replay_lane(params, setup);
+    EXPECT(result.errors == 0);
+    EXPECT_NEAR(result.margin_mv, 13.0, 1e-9);
+    EXPECT(result.slicer == el || result.slicer == ol);
+    EXPECT_NEAR(*result.slicer_margin_mv[eh], 25.0, 1e-9);
+    EXPECT_NEAR(*result.slicer_margin_mv[oh], 25.0, 1e-9);
+
+    // Swapped edges put a one after a zero at 55 mV, below el.
+    const Params swapped = helpers::edge_params({{-1, 3.0}, {0, 60.0}, {1, 100.0}},
+                                                {{-1, -5.0}, {0, -80.0}, {1, -100.0}});
+    result = replay_lane(swapped, setup);
+    EXPECT(result.errors > 10);
+    EXPECT_NEAR(result.margin_mv, -9.0, 1e-9);
 }

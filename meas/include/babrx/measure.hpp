@@ -1,5 +1,6 @@
 #pragma once
 
+#include <array>
 #include <cstddef>
 #include <optional>
 #include <string>
@@ -245,5 +246,52 @@ struct Convolved {
 
 // The input, zero outside its window, through the transfer ac_scale x ac_column / ac_reference.
 Convolved convolve(const Table& tran, const Table& ac, const ConvolveSettings& settings);
+
+// EDGE RESPONSES
+// One transient holds, for each half, a copy that rises at rise_at and falls back at fall_at,
+// against a quiet reference. The input before split is the rise, held at its level after it, and
+// the rest is the fall. Each is passed through the transfer as a step.
+struct StepSettings {
+    std::array<std::string, 2> column;  // even, odd
+    std::string reference;
+    double from = 0.0;
+    double split = 0.0;
+    double to = 0.0;
+    double settle = 100e-12;  // the rise's move over this span before split is reported
+    double rise_at = 0.0;
+    double fall_at = 0.0;
+    double step = 0.25e-12;
+    std::string ac_column;
+    std::string ac_reference;
+    double ac_scale = 1.0;
+    std::optional<double> fmax;
+    double duration = 40e-9;
+    double out_from = 0.0;  // output instants from each edge time
+    double out_to = 0.0;
+    double out_step = 0.0;
+    double scale = 1.0;
+};
+
+struct EdgeRecords {
+    double start = 0.0;  // time of sample 0 from the edge
+    double step = 0.0;
+    std::array<std::vector<double>, 2> rise;  // even, odd
+    std::array<std::vector<double>, 2> fall;
+};
+
+struct Steps {
+    EdgeRecords records;
+    double settle_pct = 0.0;  // largest move of the rise over the settle span, percent of its level
+    double end_pct = 0.0;     // largest input left at --to, percent of the rise's level
+    double largest_phase_step = 0.0;
+};
+
+Steps edge_steps(const Table& tran, const Table& ac, const StepSettings& settings);
+
+// base + for every change of the bits, the rise (0 to 1) or the fall (1 to 0) of its half, at t
+// from bit 0's edge. Bit n's edge lies n UI later for even n and (n - 1) UI later for odd n,
+// because the odd records are timed from the even bit before them. The bits before bit 0 are 0,
+// and a record holds its last sample after its end.
+double edge_sum(const EdgeRecords& records, const std::vector<int>& bits, double ui, double base, double t);
 
 }  // namespace babrx

@@ -5,8 +5,8 @@ import sys
 UI = 62.5
 STEP = 1.0
 PEAK = 300.0
-PULSE_START = 50.0
-PULSE_SAMPLES = 2100
+EDGE_START = 50.0
+EDGE_SAMPLES = 2100
 FEXT_START = 150.0
 FEXT_SAMPLES = 1001
 FEXT_PEAK = 264.0
@@ -68,8 +68,13 @@ def row(key, values):
 
 def main():
     shape = pulse()
-    even = [shape(PULSE_START + i * STEP) for i in range(PULSE_SAMPLES)]
-    odd = [shape(PULSE_START + i * STEP - UI) for i in range(PULSE_SAMPLES)]
+
+    # Mirror-image edges: a rise is the sum of the pulses of a run of ones.
+    def rise(t):
+        return sum(shape(t - k * UI) for k in range(int(EDGE_SAMPLES * STEP / UI) + 2))
+
+    even = [rise(EDGE_START + i * STEP) for i in range(EDGE_SAMPLES)]
+    odd = [rise(EDGE_START + i * STEP - UI) for i in range(EDGE_SAMPLES)]
     crosstalk = [fext(FEXT_START + i * STEP) for i in range(FEXT_SAMPLES)]
     clock_even = [(9.8 + 0.55 * code) % (2 * UI) for code in range(128)]
     clock_odd = [(e + UI + 1.0) % (2 * UI) for e in clock_even]
@@ -80,6 +85,7 @@ def main():
         "# file. Made by tests/cases/model/make_synthetic.py, not by any simulation.",
         f"# Victim cursors in mV by UI from the main cursor ({cursor_text}), then",
         "# 0.8 a UI down to h24, joined by a monotone cubic. Main cursor of even bit 0 at 300 ps.",
+        "# Rising and falling edges are mirror images, and high_mv is where the rise settles.",
         f"# Crosstalk of each aggressor: {FEXT_HEIGHT} mV peak {FEXT_PEAK:g} ps after its edge, and a later",
         "# lobe of opposite sign with no net area. Linear threshold DAC, linear delay line.",
         "corner = synthetic",
@@ -87,10 +93,12 @@ def main():
         f"ui_ps = {UI}",
         f"step_ps = {STEP}",
         "base_mv = 0.0",
-        f"high_mv = {sum(CURSORS.values()):.4f}",
-        f"pulse_start_ps = {PULSE_START}",
-        row("pulse_even_mv", even),
-        row("pulse_odd_mv", odd),
+        f"high_mv = {even[-1]:.4f}",
+        f"edge_start_ps = {EDGE_START}",
+        row("rise_even_mv", even),
+        row("rise_odd_mv", odd),
+        row("fall_even_mv", [-v for v in even]),
+        row("fall_odd_mv", [-v for v in odd]),
         f"fext_start_ps = {FEXT_START}",
         row("fext0_mv", crosstalk),
         row("fext2_mv", crosstalk),

@@ -72,13 +72,12 @@ public:
     };
 
 private:
+    using ByBits = std::array<std::array<Distribution, 2>, 2>;  // [bit][previous bit]
     struct VictimNode {
-        Distribution residual;
-        double main_mv;
-        double previous_mv;
+        ByBits by;  // victim's own level less base, from every bit
     };
     struct Mixture {
-        std::array<std::array<Distribution, 2>, 2> by;  // [bit][previous bit]
+        ByBits by;
     };
 
     std::vector<VictimNode> victim_part(double t_ps, long bit) const;

@@ -54,7 +54,8 @@ struct ModuleEye {
     double launch_skew_tolerance_ps = 0.0;
     double threshold_headroom_mv = 0.0;  // least distance of a needed threshold from the DAC's ends
     double trim_residual_mv = 0.0;       // largest offset left after the best trim code
-    double pulse_sum_error_mv = 0.0;     // all-ones level from the pulses less high_mv
+    double settled_ones_error_mv = 0.0;   // long run of ones from the edges less high_mv
+    double settled_zeros_error_mv = 0.0;  // long run of zeros after ones less base_mv
     double main_cursor_mv = 0.0;         // at the worst lane's instant
     double h1_mv = 0.0;
 };

@@ -21,9 +21,11 @@ struct Params {
     double step_ps = 0.0;
     double base_mv = 0.0;
     double high_mv = 0.0;
-    double pulse_start_ps = 0.0;
-    std::vector<double> pulse_even_mv;
-    std::vector<double> pulse_odd_mv;
+    double edge_start_ps = 0.0;
+    std::vector<double> rise_even_mv;  // slicer input less base_mv for a 0 to 1 edge at bit 0 (even)
+    std::vector<double> rise_odd_mv;   // the same for an edge at bit 1 (odd), from bit 0's time
+    std::vector<double> fall_even_mv;  // 1 to 0 edges, change from a long run of ones
+    std::vector<double> fall_odd_mv;
     double fext_start_ps = 0.0;
     std::vector<double> fext0_mv;
     std::vector<double> fext2_mv;
