@@ -18,11 +18,12 @@ SLICERS = ("eh", "el", "oh", "ol")
 
 # RESPONSES
 STEP = 1.25e-12
-PULSE_BIT = 8  # even pulse bit; the odd pulse is bit 9
-PULSE_START = -UI
-PULSE_SPAN = 6.0e-9
-TX_CLOCK_STOP = 12 * UI  # model time after which the transmitter deck holds its clock
-TX_SPAN = 1.5e-9  # transmitter pad record after the pulse bits
+EDGE_BIT = 8  # first one of the even copy's run; the odd copy's run starts at bit 9
+RUN_BITS = 24  # ones in each run, long enough for the transmitter to settle before the fall
+EDGE_START = -UI
+EDGE_SPAN = 6.0e-9
+TX_CLOCK_STOP = (EDGE_BIT + RUN_BITS + 4) * UI  # model time after which the transmitter deck holds its clock
+TX_SPAN = 1.5e-9  # transmitter record after the falls
 FEXT_START = 0.0
 FEXT_SPAN = 2.0e-9
 AC_SWEEP = "dec 400 1meg 80g"  # fine enough below 50 MHz for the skin tail, and above for the phase
@@ -397,9 +398,10 @@ class Meas:
         return vector_line(self(part, "resample", *args, "--label", label), label, "babrx-meas resample")
 
 
-def vector_line(text, label, source):
-    """The values of a LABEL = v0 v1 ... line, as many as LABEL_count says."""
-    count = figures(text, [f"{label}_count"], source)[f"{label}_count"]
+def vector_line(text, label, source, count_label=None):
+    """The values of a LABEL = v0 v1 ... line, as many as LABEL_count (or count_label) says."""
+    count_label = count_label or f"{label}_count"
+    count = figures(text, [count_label], source)[count_label]
     line = re.search(rf"^{label} = (.*)$", text, re.M)
     values = [number(v, label) for v in line.group(1).split()] if line else []
     if len(values) != int(count) or not values:
@@ -453,18 +455,22 @@ echo static_done
 
 
 def transmitter_deck(top, blocks, vdd):
-    """Output stage of the transmitter for an even and for an odd bit alone, against a quiet copy that
-    started up exactly as they did. The far end is the receiver input without the slicers, whose
-    gates barely change what the line reflects."""
+    """Output stage of the transmitter for a run of ones that starts and ends on an even bit, and for
+    one that starts and ends on an odd bit, against a quiet copy that started up exactly as they did.
+    The far end is the receiver input without the slicers, whose gates barely change what the line
+    reflects."""
     text = top + supplies()
-    launch = CLOCK_START + PULSE_BIT * UI
-    stop = launch + TX_SPAN
-    for copy, bit in (("_quiet", None), ("_even", PULSE_BIT), ("_odd", PULSE_BIT + 1)):
+    rise_at = CLOCK_START + EDGE_BIT * UI
+    fall_at = rise_at + RUN_BITS * UI
+    stop = fall_at + TX_SPAN
+    for copy, first in (("_quiet", None), ("_even", EDGE_BIT), ("_odd", EDGE_BIT + 1)):
         text += clock_source(copy, vdd, TX_CLOCK_STOP) + clock_drivers(copy, True) + data_path(copy)
         for half, parity in (("even", 0), ("odd", 1)):
-            if bit is not None and bit % 2 == parity:
-                # bit n's source changes at R_n = (n - 1) UI and holds for two UI
-                changes = [(CLOCK_START + (bit - 1) * UI, 1), (CLOCK_START + (bit + 1) * UI, 0)]
+            if first is not None:
+                # bit n's source changes at (n - 1) UI and holds for two UI
+                start = first if first % 2 == parity else first + 1
+                end = first + RUN_BITS - 1 if (first + RUN_BITS - 1) % 2 == parity else first + RUN_BITS - 2
+                changes = [(CLOCK_START + (start - 1) * UI, 1), (CLOCK_START + (end + 1) * UI, 0)]
                 text += pwl(f"Vd_{half}{copy}", f"d_{half}_src{copy}", changes, vdd) + "\n"
             else:
                 text += f"Vd_{half}{copy} d_{half}_src{copy} 0 0\n"
@@ -487,7 +493,7 @@ echo transmitter_done
 .endc
 .end
 """
-    return text, launch, stop
+    return text, rise_at, fall_at, stop
 
 
 def channel_deck(top, blocks):
@@ -750,7 +756,7 @@ def slicer_figures(log):
 # BLOCK SIMULATIONS
 def block_simulations(runner, meas, top, blocks, vdd, root):
     workdir = runner.workdir
-    transmitter_text, launch, transmitter_stop = transmitter_deck(top, blocks, vdd)
+    transmitter_text, rise_at, fall_at, transmitter_stop = transmitter_deck(top, blocks, vdd)
     clock_text, clock_stop = clock_deck(top, vdd)
     line_text, slots, windows = line_deck(top, vdd)
     logs = runner.run([
@@ -774,19 +780,21 @@ def block_simulations(runner, meas, top, blocks, vdd, root):
     for key in ("base_mv", "high_mv", "vref_mid_mv", "vref_hi_mv", "cal_level_mv"):
         params[key] = levels[key]
 
-    # PULSES
-    # The transmitter's pulse goes through the channel's transfer, which the .ac run gives without
-    # the dispersion that a transient of the line ladder adds at picosecond steps.
-    for name, column in (("pulse_even_mv", "v(xtx_data_even.drive)"), ("pulse_odd_mv", "v(xtx_data_odd.drive)")):
-        text = meas("data", "convolve", workdir / "transmitter.txt", "--column", column,
-                    "--reference", "v(xtx_data_quiet.drive)", "--from", launch - 2 * UI, "--to", transmitter_stop,
-                    "--ac", workdir / "channel_victim.txt", "--ac-column", "v(xfront.in)",
-                    "--ac-reference", "v(xtx_data.drive)", "--out-from", launch + PULSE_START,
-                    "--out-to", launch + PULSE_START + PULSE_SPAN, "--out-step", STEP, "--scale", 1000,
-                    "--duration", 4 * PULSE_SPAN, "--label", name)
-        params[name] = vector_line(text, name, "babrx-meas convolve")
-        checks[name.replace("_mv", "_window_end_pct")] = figures(
-            text, [f"{name}_input_end_pct"], "babrx-meas convolve")[f"{name}_input_end_pct"]
+    # EDGES
+    # The transmitter's rises and falls go through the channel's transfer, which the .ac run gives
+    # without the dispersion that a transient of the line ladder adds at picosecond steps.
+    edge_file = workdir / "edges.txt"
+    text = meas("data", "steps", workdir / "transmitter.txt", "--even", "v(xtx_data_even.drive)",
+                "--odd", "v(xtx_data_odd.drive)", "--reference", "v(xtx_data_quiet.drive)",
+                "--from", rise_at - 2 * UI, "--rise-at", rise_at, "--split", fall_at - 2 * UI, "--fall-at", fall_at,
+                "--to", transmitter_stop, "--ac", workdir / "channel_victim.txt", "--ac-column", "v(xfront.in)",
+                "--ac-reference", "v(xtx_data.drive)", "--out-from", EDGE_START, "--out-to", EDGE_START + EDGE_SPAN,
+                "--out-step", STEP, "--scale", 1000, "--duration", 4 * EDGE_SPAN, "--label", "edge",
+                "--write", edge_file)
+    for name in ("rise_even", "rise_odd", "fall_even", "fall_odd"):
+        params[f"{name}_mv"] = vector_line(text, f"edge_{name}", "babrx-meas steps", "edge_count")
+    for name in ("edge_settle_pct", "edge_end_pct"):
+        checks[name] = figures(text, [name], "babrx-meas steps")[name]
 
     for name, source in (("fext0_mv", "v(agg0_src)"), ("fext2_mv", "v(agg2_src)")):
         index = name[4]
@@ -811,29 +819,37 @@ def block_simulations(runner, meas, top, blocks, vdd, root):
     clock, clock_checks = clock_figures(meas, workdir, vdd, clock_stop, slots, windows)
     params.update(clock)
     checks.update(clock_checks)
-    checks.update(pulse_checks(params))
+    checks.update(step_checks(meas, workdir, params, edge_file))
     return params, checks
 
 
-def pulse_checks(params):
-    """The pulse samples at whole UIs from the main cursor add up to the step from base to high."""
+def step_checks(meas, workdir, params, edge_file):
+    """The sum of the edges over runs of ones and zeros that start on either half, against the
+    static deck's levels, over the last two UI of each run."""
+    run = int(EDGE_SPAN / UI) + 4
+    lead = 16
+    bits = [0] * lead + [1] * run + [0] * (run + 1) + [1] * run + [0] * run
+    pattern = workdir / "settled_runs.txt"
+    pattern.write_text("".join(map(str, bits)) + "\n")
+    text = meas("data", "edge-sum", edge_file, "--pattern", pattern, "--ui", UI, "--base", params["base_mv"],
+                "--out-from", 0, "--out-to", len(bits) * UI, "--out-step", STEP, "--label", "level")
+    level = vector_line(text, "level", "babrx-meas edge-sum")
     stride = int(round(UI / STEP))
-    checks = {}
-    for name in ("pulse_even_mv", "pulse_odd_mv"):
-        pulse = params[name]
-        peak = max(range(len(pulse)), key=lambda k: pulse[k])
-        total = sum(pulse[peak % stride::stride])
-        checks[name.replace("_mv", "_sum_mv")] = total
-        checks[name.replace("_mv", "_main_mv")] = pulse[peak]
+    changes = [n for n in range(1, len(bits)) if bits[n] != bits[n - 1]] + [len(bits)]
+    errors = {1: [], 0: []}
+    for before, after in zip(changes, changes[1:]):
+        # the last two UI before the next edge's record starts, one UI ahead of its bit
+        end = (after - after % 2 - 1) * stride
+        target = params["high_mv"] if bits[before] else params["base_mv"]
+        errors[bits[before]] += [value - target for value in level[end - 2 * stride:end + 1]]
     step = params["high_mv"] - params["base_mv"]
-    both = checks["pulse_even_sum_mv"] + checks["pulse_odd_sum_mv"]
-    checks["pulse_sum_error_pct"] = (both / 2 - step) / step * 100
-    return checks
+    return {"step_sum_high_error_pct": max(errors[1], key=abs) / step * 100,
+            "step_sum_low_error_pct": max(errors[0], key=abs) / step * 100}
 
 
 # PARAMETER FILE
-PARAM_KEYS = ("corner", "vdd_v", "ui_ps", "step_ps", "base_mv", "high_mv", "pulse_start_ps", "pulse_even_mv",
-              "pulse_odd_mv", "fext_start_ps", "fext0_mv", "fext2_mv", "vref_mid_mv", "vref_hi_mv",
+PARAM_KEYS = ("corner", "vdd_v", "ui_ps", "step_ps", "base_mv", "high_mv", "edge_start_ps", "rise_even_mv",
+              "rise_odd_mv", "fall_even_mv", "fall_odd_mv", "fext_start_ps", "fext0_mv", "fext2_mv", "vref_mid_mv", "vref_hi_mv",
               "cal_level_mv", "dac_mv", "dac_tau_ns", "slicer_offset_mv", "trim_lsb_mv", "trim_up_mv",
               "trim_down_mv", "aperture_ps", "clk_to_q_ps", "clock_even_ps", "clock_odd_ps", "skew_ps",
               "lane_skew_ps", "duty_error_ps", "duty_per_mv_ps")
@@ -841,7 +857,7 @@ PARAM_KEYS = ("corner", "vdd_v", "ui_ps", "step_ps", "base_mv", "high_mv", "puls
 
 def write_params(path, params, corner, vdd, command):
     params = dict(params, corner=corner, vdd_v=vdd, ui_ps=UI * 1e12, step_ps=STEP * 1e12,
-                  pulse_start_ps=PULSE_START * 1e12, fext_start_ps=FEXT_START * 1e12)
+                  edge_start_ps=EDGE_START * 1e12, fext_start_ps=FEXT_START * 1e12)
     lines = [f"# Written by benches/link.py ({command}) from block simulations at corner {corner}."]
     for key in PARAM_KEYS:
         value = params[key]
@@ -858,7 +874,7 @@ def write_params(path, params, corner, vdd, command):
 # MODEL AND TRAINING
 EYE_FIGURES = ("eye_height_mv", "eye_height_in_step_mv", "eye_height_dfe_off_mv", "launch_skew_tolerance_ps",
                "worst_lane", "worst_aggressor_phase_ps", "delay_code", "skew_code", "threshold_headroom_mv",
-               "trim_residual_mv", "pulse_sum_error_mv")
+               "trim_residual_mv", "settled_ones_error_mv", "settled_zeros_error_mv")
 
 
 def lane_codes(found, lane):

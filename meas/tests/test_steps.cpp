@@ -87,6 +87,21 @@ std::string half_delay_file()
     return path;
 }
 
+// H = 1 / (1 + j 2 pi f tau) with tau = 100 ps, whose tail outlasts the lead of the record
+std::string low_pass_file()
+{
+    std::ostringstream text;
+    text << "frequency v(out) v(out) v(src) v(src)\n";
+    text.precision(12);
+    for (int k = 1; k <= 4000; ++k) {
+        const double x = 2.0 * M_PI * k * 25e6 * 100e-12;
+        text << k * 25e6 << " " << 1.0 / (1.0 + x * x) << " " << -x / (1.0 + x * x) << " 1 0\n";
+    }
+    const std::string path = check::scratch_file("low_pass.txt");
+    std::ofstream(path) << text.str();
+    return path;
+}
+
 std::vector<std::string> steps_args(const std::string& tran, const std::string& ac)
 {
     return {"steps", tran, "--even", "v(even)", "--odd", "v(odd)", "--reference", "v(quiet)",
@@ -191,6 +206,29 @@ TEST(steps_through_a_delay)
     EXPECT_NEAR(fall[180], -100.0 * (0.5 - 0.5 * std::cos(0.75 * M_PI) + 0.1), 0.5);
     EXPECT_NEAR(result.figure("s_settle_pct"), 0.0, 1e-6);
     EXPECT_NEAR(result.figure("s_end_pct"), 0.0, 1e-6);
+}
+
+TEST(steps_through_a_low_pass)
+{
+    // The even copy's rise, held, through a 100 ps low pass against the same filter run on the
+    // rise in time. A step left at its level to the end of the record wraps round and shows here.
+    const Run result = run(steps_args(copies_file(), low_pass_file()));
+    if (result.code != 0) check::fail(result.err, __FILE__, __LINE__);
+    const std::vector<double> rise = values(result, "s_rise_even");
+    const double dt = 0.01e-12;
+    const double decay = std::exp(-dt / 100e-12);
+    double filtered = 0.0;
+    double largest = 0.0;
+    std::size_t k = 0;
+    for (double t = 100e-12; k < rise.size(); t += dt) {
+        filtered = copy(0.2, t) + (filtered - copy(0.2, t)) * decay;
+        const double at = 150e-12 + k * 1e-12;
+        if (t + dt / 2 >= at) {
+            largest = std::max(largest, std::fabs(rise[k] - 1000.0 * filtered));
+            ++k;
+        }
+    }
+    EXPECT(largest < 0.3);
 }
 
 TEST(steps_garbled_input_fails)

@@ -11,15 +11,15 @@ Eight runs make the parameter file, at most three at once. Each ngspice run must
 | Run | Circuit | Keys |
 |---|---|---|
 | static | three operating points of transmitter, trace, pads, `rx_input`, `rx_shelf` and ladder: a long run of zeros, of ones, and calibration mode | base_mv, high_mv, cal_level_mv, vref_mid_mv, vref_hi_mv |
-| transmitter | transmitter with its far-end clock and the forwarded clock's drivers as load, trace and receiver input, an even bit and an odd bit each against a quiet copy | pulse_even_mv, pulse_odd_mv (with channel) |
-| channel | .ac of one copy of the data path with the transmitter holding a zero and `rx_lane`'s input, references and four slicers held in reset: from the transmitter's output stage and from each aggressor source to the slicer input | pulse_even_mv, pulse_odd_mv, fext0_mv, fext2_mv |
+| transmitter | transmitter with its far-end clock and the forwarded clock's drivers as load, trace and receiver input, a run of 24 ones from even bit 8 and one from odd bit 9, each against a quiet copy | rise_even_mv, rise_odd_mv, fall_even_mv, fall_odd_mv (with channel) |
+| channel | .ac of one copy of the data path with the transmitter holding a zero and `rx_lane`'s input, references and four slicers held in reset: from the transmitter's output stage and from each aggressor source to the slicer input | rise and fall keys, fext0_mv, fext2_mv |
 | dac | ladder and DAC eh, a code step from 0 to 127 | dac_tau_ns |
 | dac_sweep | the threshold testbench's DAC sweep (benches/threshold.py) on this bench's cells: DAC eh at all 128 codes with the other three at the complement and at their ends | dac_mv |
 | slicer | `benches/slicer.sh` in a folder of its own | slicer_offset_mv, trim_lsb_mv, trim_up_mv, trim_down_mv, aperture_ps, clk_to_q_ps |
 | clock | far-end clock source through its drivers, the clock trace pair and pads into `clock_path` at delay code 0 and skew code 8, with a replica load on every lane clock, run twice: as drawn, and with a 12 mV threshold shift on the clock receiver's inp device. The source starts at mid supply, so the receiver's coupling caps start balanced and settle within the 14 periods of the run. With the pair balanced the operating point failed at ff_hot, so the run starts from the supplies (uic) with the receiver's outputs at opposite rails, as the lane does | clock_even_ps, clock_odd_ps (code 0), lane_skew_ps, duty_error_ps, duty_per_mv_ps |
 | line | receiver and delay line into the spine's input gates, stepping through twelve code slots | clock_even_ps, clock_odd_ps, skew_ps |
 
-The data path is split in two because a transient of the trace ladder at picosecond steps adds dispersion. At a 2 ps step limit the crosstalk pulse came out 2.5 % higher than at 1 ps. The .ac run gives the channel's transfer without it, and the transient is kept to the part that is not linear, the transmitter. Its output stage (the drain node inside `tx_driver`) is recorded for 1.5 ns after the pulse bits, against a quiet copy that started up exactly as the pulse copies did, and `babrx-meas convolve` passes that difference through the transfer from the same node to the slicer input. The line's slow tail shows at that node through the 8 ohm of the output stage only, and the part of it cut off at the end of the record is printed (pulse_even_window_end_pct). The far end of the transmitter run is the receiver input without the slicers, whose gates change what the line reflects by a fraction of a femtofarad on a 120 fF pad. The aggressor pulses are the transfer from each aggressor source times a 0 to VDD pulse of one UI with 15 ps edges, built by `babrx-meas s21-pulse`. The .ac grid runs from 1 MHz to 80 GHz at 400 points a decade, fine enough at the low end for the skin-effect tail and at the top for the line's phase.
+The data path is split in two because a transient of the trace ladder at picosecond steps adds dispersion. At a 2 ps step limit the crosstalk pulse came out 2.5 % higher than at 1 ps. The .ac run gives the channel's transfer without it, and the transient is kept to the part that is not linear, the transmitter. Its output stage (the drain node inside `tx_driver`) is recorded until 1.5 ns after the falls, against a quiet copy that started up exactly as the run copies did. `babrx-meas steps` splits each copy's difference two UI before its fall. The part before is the rise, held at its level after the split, and the rest is the fall. It passes each as a step through the transfer from the same node to the slicer input, over 6 ns from one UI before the edge. The 24 ones (1.5 ns) let the transmitter settle before the fall. The rise's move over the last 100 ps before the split (edge_settle_pct) and the input left at the end of the record (edge_end_pct) are printed. The line's slow tail shows at that node through the 8 ohm of the output stage only. The far end of the transmitter run is the receiver input without the slicers, whose gates change what the line reflects by a fraction of a femtofarad on a 120 fF pad. The aggressor pulses are the transfer from each aggressor source times a 0 to VDD pulse of one UI with 15 ps edges, built by `babrx-meas s21-pulse`. The .ac grid runs from 1 MHz to 80 GHz at 400 points a decade, fine enough at the low end for the skin-effect tail and at the top for the line's phase.
 
 The transmitter's clock starts at mid supply and goes to its rails one UI before its first rising edge. At mid supply both latches of the mux follow their data, so the operating point has a defined output. With the clock at a rail the latch that the mux passes is opaque and the operating point picked its state at random, which left a quiet copy starting high with a tail of 30 mV at 0.5 ns. The static run holds its clock at mid supply for the same reason and checks that the pads sit at their rails.
 
@@ -35,15 +35,15 @@ The slicer keys come from the figures of `benches/slicer.sh`. Its offset at code
 
 | Figure | Meaning |
 |---|---|
-| pulse_even_sum_mv, pulse_odd_sum_mv | sum of the pulse's samples at whole UIs from its main cursor |
-| pulse_sum_error_pct | their mean against high_mv - base_mv |
-| pulse_even_window_end_pct | the transmitter difference at the end of its record, in percent of its peak |
+| edge_settle_pct | the rise's move at the transmitter over the 100 ps before the split, in percent of its level |
+| edge_end_pct | the transmitter difference left at the end of its record, in percent of the rise's level |
+| step_sum_high_error_pct, step_sum_low_error_pct | `babrx-meas edge-sum` of the four steps over runs of 100 ones and zeros that start on either half, less high_mv and base_mv over the last two UI of each run, the largest in percent of high_mv - base_mv |
 | clock_superposition_error_ps | code 85 measured less the scaled sum of its bits, larger of the two phases |
 | clock_superposition_error_127_ps | code 127 measured less the plain sum of all bits |
 | clock_window_spread_ps | largest spread of the edges within one window of the clock and line runs |
 | dac_tau_two_ns | the settling time constant read at two time constants, against dac_tau_ns at one |
 
-The pulse sums fall short of the step because the transmitter makes an isolated bit narrower than a UI (57.8 ps at half height at tt, from its unequal rising and falling delays). A linear model of bit pulses therefore puts a long run of ones that much lower than the transistors do.
+The transmitter makes an isolated bit narrower than a UI (57.8 ps at half height at tt, from its unequal rising and falling delays), so the model takes its edges rather than its bit pulses (doc/model.md). The step sums are -0.62 % and -0.15 % at tt and -0.60 % and -0.16 % at ss_hot, mostly the channel's tail past the 6 ns record. The results below that name pulses are from the CI run made before the edges.
 
 ## Model and training
 

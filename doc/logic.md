@@ -178,14 +178,14 @@ A write to THRESHOLD or TRIM overrides the lane's codes at once. Training writes
 
 ## Training time
 
-Figures from `make train` (babrx-train on tests/cases/model/params_tt.txt, the model's parameters from the block simulations at tt, delay code 105 and skew code 9 from the eye scan, 16 lanes with the named seeds). They come from the logic closed around the model, not from a simulation of the circuits. Lane 0:
+Figures from `make train` (babrx-train on tests/cases/model/params_tt.txt, the model's parameters from the block simulations at tt, delay code 41 and skew code 8 from the eye scan, 16 lanes with the named seeds). They come from the logic closed around the model, not from a simulation of the circuits. Lane 0:
 
 | Part | Link time |
 |---|---|
 | CAL, settle wait and four slicers of six votes | 1.08 us |
-| PRESET, ALIGN, SEARCH of four slicers and CHECK | 4.80 us |
-| Whole training of lane 0 | 5.88 us |
-| Whole training, slowest of 16 lanes | 5.92 us |
+| PRESET, ALIGN, SEARCH of four slicers and CHECK | 4.84 us |
+| Whole training of lane 0 | 5.92 us |
+| Whole training, slowest of 16 lanes | 6.02 us |
 
 A lane whose odd half comes first spends one more try of 32 cycles (64 ns) in ALIGN. A vote costs 21 cycles (42 ns), and a search code 17 cycles (34 ns) after a step. The search dominates, and its time grows with the width of the error-free span of each slicer.
 

@@ -6,14 +6,22 @@ Every time is in ps and every voltage in mV. Time 0 is the 50 % point of the far
 
 ## Slicer input
 
-Every victim bit and every aggressor bit adds its own response to the slicer input. A bit of 0 adds nothing, because the sources swing from 0 to vdd.
+The victim adds a step response for every change of its bits, and every aggressor bit adds its own response. The transistor transmitter's rising and falling edges differ, so a victim edge takes the rising step (0 to 1) or the falling step (1 to 0) of its half.
 
-    v(t) = base + sum over n of b(n) p(n, t - s) + sum over m of [a0(m) f0(t - phi - m UI) + a2(m) f2(t - phi - m UI)]
+    v(t) = base + settled b(first - 1) + sum over n >= first of e(n, t - s)
+               + sum over m of [a0(m) f0(t - phi - m UI) + a2(m) f2(t - phi - m UI)]
 
-    p(n, t) = pulse_even(t - n UI)          for even n
-    p(n, t) = pulse_odd(t - (n - 1) UI)     for odd n
+    e(n, t) = rise_h(t - t(n))    when b(n - 1) = 0 and b(n) = 1
+    e(n, t) = fall_h(t - t(n))    when b(n - 1) = 1 and b(n) = 0
+    e(n, t) = 0                   otherwise
 
-Here s is the lane's launch skew (its data arrives s later) and phi is the common phase of the two aggressors, whose bit m has its source edge at phi + m UI. The responses are linear between their samples and zero outside their records, so a tail that runs past the record is missing from both parts of the model. We print the all-ones level that the pulses add up to, less high_mv, as `pulse_sum_error_mv` to show it.
+    t(n) = n UI for even n, (n - 1) UI for odd n,   settled = high_mv - base_mv
+
+Here h is the half of bit n (rise_even and fall_even for even n), s is the lane's launch skew (its data arrives s later) and phi is the common phase of the two aggressors, whose bit m has its source edge at phi + m UI. A step holds its last sample after its record, and is zero before it. The edges of bits before `first` are more than a record old at t, so their sum is the settled level of bit first - 1. The aggressor responses are zero outside their records.
+
+This is exact only if each record ends on the static deck's levels, a rise at high_mv - base_mv and a rise followed by a fall at 0. `settled_ones_error_mv` and `settled_zeros_error_mv` give the largest miss over both halves and every pairing of halves, and bench `model` checks the same with `babrx-meas edge-sum` over runs of ones and zeros (doc/lane.md).
+
+An isolated one at bit n gives the pulse rise(n) + fall(n + 1). It names the bit that a sample decides and the figures `main_cursor_mv` and `h1_mv`, and it enters nothing else.
 
 ## Sampling instants
 
@@ -53,14 +61,15 @@ The bit-by-bit lane starts its patterns far enough ahead of time 0 that the firs
 
 ## Parameters
 
-The parameter file is plain text, one `key = value ...` line a parameter, with `#` comment lines. The reader refuses a missing, unknown or repeated key, a wrong count of values, a value that is not a finite number, a UI other than 62.5 ps, and skew_ps[8] or lane_skew_ps[0] other than 0. The command then exits with code 2 and one message.
+The parameter file is plain text, one `key = value ...` line a parameter, with `#` comment lines. The reader refuses a missing, unknown or repeated key, a wrong count of values, a value that is not a finite number, a UI other than 62.5 ps, edge records of unequal length, a rise that does not end above 0 or a fall that does not end below 0, and skew_ps[8] or lane_skew_ps[0] other than 0. The command then exits with code 2 and one message.
 
 | Key | Meaning | Block simulation that gives it |
 |---|---|---|
 | corner, vdd_v | corner name and supply | the corner |
 | ui_ps, step_ps | UI and the sample step of every response | |
 | base_mv, high_mv | slicer input after long runs of zeros and of ones | data path: transmitter, trace, pads, rx_input and rx_shelf loaded by four slicers |
-| pulse_start_ps, pulse_even_mv, pulse_odd_mv | slicer input less base for even bit 0 alone and odd bit 1 alone | data path, against a quiet copy |
+| edge_start_ps, rise_even_mv, rise_odd_mv | slicer input less base for a run of ones that starts at even bit 0 and at odd bit 1, both timed from bit 0 | data path, against a quiet copy |
+| fall_even_mv, fall_odd_mv | slicer input change where such a run ends on an even bit 0 and an odd bit 1, timed the same way | the same runs |
 | fext_start_ps, fext0_mv, fext2_mv | slicer input change for one aggressor bit, against its source edge | data path with one aggressor driven |
 | vref_mid_mv, vref_hi_mv | ladder outputs | vref_ladder |
 | cal_level_mv | slicer input with cal asserted | rx_input and rx_shelf in calibration |
@@ -78,9 +87,10 @@ The parameter file is plain text, one `key = value ...` line a parameter, with `
 
 For one half at instant t the model works out the eye of the bit that the sample decides.
 
-- Every other victim bit except the previous one, and every bit of both aggressors, is an independent bit that is 0 or 1 with equal probability. Their sum is built as a distribution on a 0.05 mV grid, one bit at a time, each cursor rounded to the grid.
-- The main cursor and h1 are added as shifts, which gives four distributions, one for each value of the bit and of the previous bit.
-- The jitter is 33 time offsets from -8 to +8 sigma, sigma/2 apart. Each offset carries the Gaussian mass of its cell, and the outer two carry the tails. The offsets are then scaled so that their variance is exactly (0.6 ps)^2. At each offset all cursors are read again, and the four distributions are mixed with these weights.
+- Every victim bit other than the decided one and the previous one, and every bit of both aggressors, is an independent bit that is 0 or 1 with equal probability. Sums are built as distributions on a 0.05 mV grid, one bit at a time, each edge or crosstalk response rounded to the grid.
+- A victim edge depends on its bit and the one before, so the victim's sum is carried as two distributions, joint with the value of the last bit taken in. Bit n moves the mass of state a into state b shifted by e(n) for that pair, with weight 1/2. The chain starts at bit first - 1 with the settled levels 0 and high_mv - base_mv, holds the previous bit and the decided bit at each of their values, and runs on through the later bits whose edges reach back to t. This gives four distributions, one for each value of the bit and of the previous bit.
+- Each aggressor bit is then added to all four.
+- The jitter is 33 time offsets from -8 to +8 sigma, sigma/2 apart. Each offset carries the Gaussian mass of its cell, and the outer two carry the tails. The offsets are then scaled so that their variance is exactly (0.6 ps)^2. At each offset all responses are read again, and the four distributions are mixed with these weights.
 - The 2 mV rms noise is convolved in when the tails are summed, and is cut at 14 sigma.
 - For each previous bit, the lower contour of the ones and the upper contour of the zeros are the levels that they cross with probability 1e-15. The DFE-on eye height is the smaller of the two conditional openings, because each speculative slicer has its own threshold. For the DFE-off eye the previous bit is mixed in with equal weight and one threshold serves both.
 
@@ -130,7 +140,7 @@ The named seeds are "babrx-lane-0" to "babrx-lane-15" and "babrx-clock". Each na
 
 ## Results
 
-Bench `model` of the CI run that the README's results come from, one run a corner: block simulations of the schematic at the corner, then the model. The eye figures are model estimates with 0.6 ps rms RJ and 2 mV rms noise, for 16 lanes with the named seeds.
+Bench `model` of the CI run that the README's results come from, one run a corner: block simulations of the schematic at the corner, then the model. The eye figures are model estimates with 0.6 ps rms RJ and 2 mV rms noise, for 16 lanes with the named seeds. That run still summed isolated-bit pulses, and its pulse_sum_error_pct row gives how far they fell short of the step. The runs with the edge responses follow below the plot.
 
 | Figure | tt | ss_hot | ss_cold | ff_hot | ff_cold |
 |---|---|---|---|---|---|
@@ -147,9 +157,24 @@ Every lane has the same eye at a corner, because the clock run loads every lane 
 
 ![Eye contours and bathtub at ss_hot](plots/model_eye_ss_hot.png)
 
-The pulse sums fall short of high_mv - base_mv by 4 to 7 %. The transistor transmitter makes an isolated bit narrower than a UI (57.8 ps at tt), so the sum of isolated pulses sets a long run of ones low. This is a limit of the linear pulse model. Its effect on the sampling margin is held by row model_agreement, which compares the model with the transistor lane at every corner (README).
+The pulse sums fell short of high_mv - base_mv by 4 to 7 %, because the transistor transmitter makes an isolated bit narrower than a UI (57.8 ps at tt). At tt a one inside a run of ones sat 5.5 mV low at the sampling instant. The edge responses replaced the pulses, with `signoff sim signoff/babrx.toml model --corner C` at tt and ss_hot:
 
-The synthetic parameters in `tests/cases/model/synthetic.txt`, made by `make_synthetic.py` beside it, serve the tests. They are a clean pulse with stated cursors (main cursor 175 mV, h1 32 mV, tail from h2 to h24 of about 46 mV), a 14.5 mV crosstalk lobe with no net area for each aggressor, a linear DAC and a linear delay line, and they come from no simulation. On them `babrx-model eye` gives 64.5 mV in 5 to 7 CPU seconds for 16 lanes.
+| Figure | tt | ss_hot |
+|---|---|---|
+| eye_height_mv (row 40 at ss_hot) | 75.1 | 60.6 |
+| eye_height_in_step_mv | 88.7 | 78.6 |
+| eye_height_dfe_off_mv | 51.6 | 35.1 |
+| launch_skew_tolerance_ps | 11.4 | 9.1 |
+| delay_code, skew_code from the scan | 41, 8 | 58, 8 |
+| training_time_us (row 20) | 5.78 | 5.64 |
+| step_sum_high_error_pct, step_sum_low_error_pct | -0.62, -0.15 | -0.60, -0.16 |
+| settled_ones_error_mv, settled_zeros_error_mv | -1.08, -0.17 | -1.00, -0.16 |
+| edge_settle_pct, edge_end_pct | 0.011, 0.079 | 0.012, 0.083 |
+| CPU time of the bench (s) | 197 | 222 |
+
+The eye at tt was 73.7 mV and at ss_hot 57.6 mV with the pulses on the same cells. The edges now end within 0.6 % of the static levels, and what is left is mostly the channel's slow tail past the 6 ns record.
+
+The synthetic parameters in `tests/cases/model/synthetic.txt`, made by `make_synthetic.py` beside it, serve the tests. They are a clean pulse with stated cursors (main cursor 175 mV, h1 32 mV, tail from h2 to h24 of about 46 mV), turned into mirror-image rising and falling edges by summing the pulses of a run of ones, a 14.5 mV crosstalk lobe with no net area for each aggressor, a linear DAC and a linear delay line, and they come from no simulation. On them `babrx-model eye` gives 64.5 mV in 5 to 7 CPU seconds for 16 lanes.
 
 ## Tests
 

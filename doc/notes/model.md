@@ -5,6 +5,8 @@ Failures met while building the lane model and its statistical eye, in the order
 - **Jitter offsets lumped at their cell centres** (test eye_jitter_on_a_slope, 0.5 sigma cells). The lower contour of the ones on a 3 mV/ps slope was 0.094 mV below the closed form, and 0.33 mV below with one-sigma cells. A cell lumped at its centre adds step^2/12 to the variance of the jitter, so the model saw more jitter than 0.6 ps rms. The offsets are now scaled until their variance is exactly the jitter's, and the error is 0.004 mV.
 - **Bathtub floor** (babrx-model eye --bathtub on the synthetic parameters). The middle of the bathtub came out as exact zeros. The noise kernel was cut at 10 sigma, so a threshold more than 20 mV from every level had no tail at all. The kernel now reaches 14 sigma, and rates below 1e-40, which it cannot resolve, are written as 1e-40.
 - **CPU time of the eye** (babrx-model eye, 16 lanes, synthetic parameters). The first version took 11.2 CPU seconds. Adding a bit to a distribution zero-filled a scratch array and then added both halves, which took 81 % of the time. It now writes each output bin once, and the coarse aggressor-phase grid is shared by the DFE-on and DFE-off searches. The run takes 5 to 7 seconds with the same figures.
+- **Isolated-bit pulses against unequal edges** (bench model, tt and ss_hot, third design review). The model summed the pulse of each one alone, but the transistor transmitter's rising and falling edges differ, so an isolated bit is narrower than a UI. Over a UI the all-ones sum ran 171.7 to 191.9 mV above base against a step of 199.7 mV (3.9 to 14 % low), a one inside a run of ones sat 5.5 mV low at the sampling instant, and the eh and oh eye centres, which set the trained thresholds, moved by about 2.4 mV. The model now takes a rising and a falling step of each half through the channel and adds one of them at every change of the bits, and the eye carries its victim sum over pairs of adjacent bits. The edges end within 0.6 % of the static levels at tt and ss_hot, and the eye went from 73.7 to 75.1 mV at tt and from 57.6 to 60.6 mV at ss_hot.
+- **Linear test edges that never settle** (model tests on the new edges, eye_jitter_on_a_slope and module_launch_skew_tolerance). A rise made as the sum of a run of narrow pulses is periodic and never settles, and the record's held end then disagreed with it by up to 25 mV for the oldest edges in the window. The eye on a 3 mV/ps slope came out 0.24 mV off and the launch skew tolerance 2.8 ps short. Those tests now use an AC-coupled edge whose rise dies out and whose fall is its negative, and the cursor tests keep rises built from pulses that end in a flat run.
 - **Test slips, fixed in the tests.** The launch skew test first used 4 sigma z for the noise of both eye edges instead of 2 sigma z. The late-launch test first used a main cursor falling at 1 mV/ps, whose tail reached the next bit and made an h1 of 40 mV. The worst-half test first moved the odd edge twice instead of moving the even edge.
 
 ## Faults planted on a copy
@@ -28,6 +30,6 @@ Each of these was applied to a scratch copy of `model/src`, never to the project
 
 ## Open points
 
-- The synthetic pulse's all-ones level at the worst instant is 2.2 mV above high_mv, because its cursors are joined by a monotone cubic rather than coming from a real step response. A parameter file from a testbench should give a figure near 0, and a large one means the pulse record is too short.
+- The synthetic rise settles 2.2 mV above the sum of its cursors, because they are joined by a monotone cubic. Its high_mv is where the rise settles, so the synthetic file's settled errors are 0. A parameter file from a testbench gives about -1 mV, mostly the channel's tail past the 6 ns record.
 - With the named seeds, lane 5's eh slicer has -24.3 mV of mismatch, so a stated +90 mV there adds up to 66.7 mV with the systematic offset of the synthetic file, only a few mV beyond a 62 mV trim range. The slicer and sign of the stated offset decide whether that lane really exceeds the trim range.
 - The statistical eye was not compared with a long noisy run of the bit-by-bit lane, because 1e-15 is out of reach of a simulation. Both use the same slicer input, and the replay tests tie that input to closed forms.
