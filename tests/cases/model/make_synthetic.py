@@ -47,9 +47,13 @@ def monotone_cubic(xs, ys):
     return value
 
 
-def pulse():
+def rise():
+    # The level of a run of ones at whole UIs from its first main cursor is the sum of the cursors
+    # so far, so an isolated one has exactly the stated cursors and the run settles at their sum.
     ks = list(range(-4, 27))
-    return monotone_cubic([PEAK + k * UI for k in ks], [CURSORS.get(k, 0.0) for k in ks])
+    levels = [sum(CURSORS.get(j, 0.0) for j in range(-4, k + 1)) for k in ks]
+    value = monotone_cubic([PEAK + k * UI for k in ks], levels)
+    return lambda t: levels[-1] if t >= PEAK + ks[-1] * UI else value(t)
 
 
 # CROSSTALK
@@ -67,14 +71,9 @@ def row(key, values):
 
 
 def main():
-    shape = pulse()
-
-    # Mirror-image edges: a rise is the sum of the pulses of a run of ones.
-    def rise(t):
-        return sum(shape(t - k * UI) for k in range(int(EDGE_SAMPLES * STEP / UI) + 2))
-
-    even = [rise(EDGE_START + i * STEP) for i in range(EDGE_SAMPLES)]
-    odd = [rise(EDGE_START + i * STEP - UI) for i in range(EDGE_SAMPLES)]
+    step = rise()
+    even = [step(EDGE_START + i * STEP) for i in range(EDGE_SAMPLES)]
+    odd = [step(EDGE_START + i * STEP - UI) for i in range(EDGE_SAMPLES)]
     crosstalk = [fext(FEXT_START + i * STEP) for i in range(FEXT_SAMPLES)]
     clock_even = [(9.8 + 0.55 * code) % (2 * UI) for code in range(128)]
     clock_odd = [(e + UI + 1.0) % (2 * UI) for e in clock_even]
@@ -84,8 +83,8 @@ def main():
         "# Synthetic model parameters for tests and for the logic testbench until a testbench writes the real",
         "# file. Made by tests/cases/model/make_synthetic.py, not by any simulation.",
         f"# Victim cursors in mV by UI from the main cursor ({cursor_text}), then",
-        "# 0.8 a UI down to h24, joined by a monotone cubic. Main cursor of even bit 0 at 300 ps.",
-        "# Rising and falling edges are mirror images, and high_mv is where the rise settles.",
+        "# 0.8 a UI down to h24. The rise is their running sum joined by a monotone cubic, the fall its",
+        "# negative, and the main cursor of even bit 0 is at 300 ps.",
         f"# Crosstalk of each aggressor: {FEXT_HEIGHT} mV peak {FEXT_PEAK:g} ps after its edge, and a later",
         "# lobe of opposite sign with no net area. Linear threshold DAC, linear delay line.",
         "corner = synthetic",
@@ -93,7 +92,7 @@ def main():
         f"ui_ps = {UI}",
         f"step_ps = {STEP}",
         "base_mv = 0.0",
-        f"high_mv = {even[-1]:.4f}",
+        f"high_mv = {sum(CURSORS.values()):.4f}",
         f"edge_start_ps = {EDGE_START}",
         row("rise_even_mv", even),
         row("rise_odd_mv", odd),

@@ -174,8 +174,8 @@ The pulse sums fell short of high_mv - base_mv by 4 to 7 %, because the transist
 
 The eye at tt was 73.7 mV and at ss_hot 57.6 mV with the pulses on the same cells. The edges now end within 0.6 % of the static levels, and what is left is mostly the channel's slow tail past the 6 ns record.
 
-The synthetic parameters in `tests/cases/model/synthetic.txt`, made by `make_synthetic.py` beside it, serve the tests. They are a clean pulse with stated cursors (main cursor 175 mV, h1 32 mV, tail from h2 to h24 of about 46 mV), turned into mirror-image rising and falling edges by summing the pulses of a run of ones, a 14.5 mV crosstalk lobe with no net area for each aggressor, a linear DAC and a linear delay line, and they come from no simulation. On them `babrx-model eye` gives 64.5 mV in 5 to 7 CPU seconds for 16 lanes.
+The synthetic parameters in `tests/cases/model/synthetic.txt`, made by `make_synthetic.py` beside it, serve the tests. They are mirror-image rising and falling edges whose isolated one has stated cursors (main cursor 175 mV, h1 32 mV, tail from h2 to h24 of about 46 mV), a 14.5 mV crosstalk lobe with no net area for each aggressor, a linear DAC and a linear delay line, and they come from no simulation. The rise is the running sum of the cursors joined by a monotone cubic, so it settles exactly at their sum, high_mv. On them `babrx-model eye` gives 66.8 mV in about 9 CPU seconds for 16 lanes. The isolated-bit pulses of these edges, given to the former pulse model, give 66.8 mV too, and slicer input levels within 0.01 mV.
 
 ## Tests
 
-`make test-model` builds `build/bin/model-tests` and runs it on `tests/cases/model` (50 tests, about 5 CPU seconds). The eye is checked against closed forms on flat-topped pulses with known cursors (heights and centres of the conditional eyes, a swapped cursor sign, h1 alone against no ISI, jitter on a known slope, the launch skew tolerance of a known edge) and on worst-of picks of lane, half and aggressor phase in both orders. The lane is checked for error-free decisions and PRBS7 order on the synthetic parameters, calibration votes against offset less trim, DAC settling, force and select. The parameter reader, the command line and the bit file must each fail on missing, garbled or out-of-range input. Every slip planted on a copy of the sources in the design notes was caught.
+`make test-model` builds `build/bin/model-tests` and runs it on `tests/cases/model` (54 tests, about 9 CPU seconds). The eye is checked against closed forms on flat-topped pulses with known cursors (heights and centres of the conditional eyes, a swapped cursor sign, h1 alone against no ISI, jitter on a known slope, the launch skew tolerance of a known edge), on unequal rising and falling edges whose next bit reaches back by a different amount after a zero and after a one (the four conditional levels, and the centres of the same edges swapped), and on worst-of picks of lane, half and aggressor phase in both orders. The replay and the lane are checked on the same unequal edges, where thresholds that the right edges clear give errors with the edges swapped. The lane is checked for error-free decisions and PRBS7 order on the synthetic parameters, calibration votes against offset less trim, DAC settling, force and select. The parameter reader, the command line and the bit file must each fail on missing, garbled or out-of-range input. Every slip planted on a copy of the sources in the design notes was caught.

@@ -32,9 +32,11 @@ The reader is strict. An empty file, a file without data rows, a first line of n
 | `edges` | crossing times of a column in windows, and their phase modulo a period | `LABEL_count`, `LABEL_first`, `LABEL_last`, `LABEL_phase`, `LABEL_spread` |
 | `resample` | a column less a reference on a uniform grid, optionally less itself one delay earlier | `LABEL` (a list), `LABEL_count` |
 | `convolve` | a transient waveform through the transfer function of an .ac file | `LABEL` (a list), `LABEL_count`, `LABEL_input_end_pct` |
+| `steps` | rising and falling step responses of an even and an odd copy through the transfer function of an .ac file | `LABEL_rise_even`, `LABEL_rise_odd`, `LABEL_fall_even`, `LABEL_fall_odd` (lists), `LABEL_count`, `LABEL_settle_pct`, `LABEL_end_pct` |
+| `edge-sum` | a bit pattern's waveform as the base plus the step response of every change of its bits | `LABEL` (a list), `LABEL_count` |
 | `prbs` | a bit file of a PRBS of order 7, 9, 11, 15, 23 or 31 | `bits`, `ones`, `period` |
 
-The counts of cursors are set by `--pre` and `--post`, and the `_pj_per_bit` figures appear only with `--bit-period` or `--bit-count`. Note that `worst_name` holds a name, not a number, and `--label` renames both lines. `resample` and `convolve` print their samples as one line, `LABEL = v0 v1 ...`, which is the only line of the tool with more than one number. Both can also write them as a wrdata file.
+The counts of cursors are set by `--pre` and `--post`, and the `_pj_per_bit` figures appear only with `--bit-period` or `--bit-count`. Note that `worst_name` holds a name, not a number, and `--label` renames both lines. `resample`, `convolve`, `steps` and `edge-sum` print their samples as one line a record, `LABEL = v0 v1 ...`, which are the only lines of the tool with more than one number. The first three can also write them as a wrdata file.
 
 ### Conventions
 
@@ -48,6 +50,8 @@ The counts of cursors are set by `--pre` and `--post`, and the `_pj_per_bit` fig
 - `edges` unwraps the phases of a window about its first edge before it averages them, so a window whose edges straddle the wrap still gives one phase. The spread is the largest less the smallest unwrapped phase, which shows a window that holds edges of two settings.
 - `resample` with `--difference D` gives y(t) - y(t - D), the response to a pulse of width D made from a step response.
 - `convolve` samples the input at the IFFT step between its window's ends and takes it as zero outside, multiplies its spectrum by H(f) taken as in `s21-pulse`, and keeps the input's time base. The record starts one sixteenth of its length before the input. `LABEL_input_end_pct` is the input's last sample in percent of its largest, which shows how much the window cut off.
+- `steps` takes each copy less the reference between `--from` and `--to`. The part before `--split` is the rise, held at its value at the split, and the rest less that value is the fall. Each is passed through H(f) as in `convolve` as a step: held at its last value and brought back to zero by a copy of itself delayed 1 ns beyond the last output instant, so the FFT sees a finite pulse. The outputs are read from each edge's time (`--rise-at`, `--fall-at`) plus `--out-from` to plus `--out-to`. `LABEL_settle_pct` is the rise's largest move over `--settle` before the split, and `LABEL_end_pct` the largest input left at `--to`, both in percent of the rise's level.
+- `edge-sum` reads the columns `rise_even`, `rise_odd`, `fall_even` and `fall_odd` of a `steps --write` file, on a uniform grid timed from the edge. Bit n of the pattern file changes at n UI for even n and at (n - 1) UI for odd n, whose records are timed from the even bit before. Bits before the pattern are 0, and a record holds its last value after its end.
 - `prbs` uses a[n] = a[n-tap] xor a[n-order] with taps 6, 5, 9, 14, 18 and 28 for orders 7, 9, 11, 15, 23 and 31, starting from order ones. Order 7 gives the sequence that `bits` and `margin` compare with. A sequence that starts with the first bit computed from a register of ones is the same sequence with its first order bits left out.
 
 ## Examples
@@ -86,10 +90,18 @@ The counts of cursors are set by `--pre` and `--post`, and the `_pj_per_bit` fig
         --from 0.475n --to 2.1n --ac channel.txt --ac-column 'v(in)' --ac-reference 'v(drive)' \
         --out-from 0.538n --out-to 6.538n --out-step 1.25p --scale 1000 --label pulse_even_mv
 
+    babrx-meas steps transmitter.txt --even 'v(drive_even)' --odd 'v(drive_odd)' \
+        --reference 'v(drive_quiet)' --from 0.475n --rise-at 0.6n --split 1.975n --fall-at 2.1n \
+        --to 3.6n --ac channel.txt --ac-column 'v(in)' --ac-reference 'v(drive)' --out-from -62.5p \
+        --out-to 5.9375n --out-step 1.25p --scale 1000 --duration 24n --label edge --write edges.txt
+
+    babrx-meas edge-sum edges.txt --pattern runs.txt --ui 62.5p --base 38.0 --out-from 0 \
+        --out-to 26n --out-step 1.25p --label level
+
     babrx-meas prbs --order 9 --count 400 --write aggressor0.bits
 
 The file written by `--write` is itself a wrdata file (columns `time` and `pulse`), so `cursors` can read it.
 
 ## Tests
 
-`make test` copies `tests/cases/meas` to `build/cases/meas`, runs `rc_pulse.sp` there with ngspice to make `rc_ac.txt`, `rc_tran.txt` and `rc_source.txt`, and runs `build/bin/meas-tests build/cases/meas`. Each test prints one line, and the run ends with `N passed, N failed` and a non-zero exit when any failed. Every measurement is tested against a signal with a known answer, tight enough to catch a factor of 2, a swapped edge or a swapped sign. The RC case comes from `rc_pulse.sp` (tau = 20 ps) and is also checked against the closed-form pulse response, and `convolve` must turn its source waveform into its transient output through its .ac transfer. The garbled files there must each fail.
+`make test` copies `tests/cases/meas` to `build/cases/meas`, runs `rc_pulse.sp` there with ngspice to make `rc_ac.txt`, `rc_tran.txt` and `rc_source.txt`, and runs `build/bin/meas-tests build/cases/meas`. Each test prints one line, and the run ends with `N passed, N failed` and a non-zero exit when any failed. Every measurement is tested against a signal with a known answer, tight enough to catch a factor of 2, a swapped edge or a swapped sign. The RC case comes from `rc_pulse.sp` (tau = 20 ps) and is also checked against the closed-form pulse response, and `convolve` must turn its source waveform into its transient output through its .ac transfer. `steps` must give each copy's rise and fall through a pure delay and gain, with a fall that overshoots, and the rise through a 100 ps low pass against the same filter run in time. `edge-sum` must give known levels for known unequal steps over a pattern with runs on both halves, which a swapped edge or half would miss. The garbled files there must each fail.

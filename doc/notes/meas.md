@@ -25,6 +25,9 @@ Each of these was applied to a scratch copy of `meas/src`, never to the project,
 - the phase mean of `edges` doubled, its spread taken one-sided, its window end ignored, and its origin added
 - a PRBS tap one off, and PRBS9 on x^9 + x^4 + 1 (also a maximal sequence, so only the known first bits catch it)
 - the transfer conjugated in `convolve`, its output doubled, and its record start left at the first sample
+- the odd edge of `edge-sum` timed from its own bit, and the fall of `steps` not taken from the rise's held level
+
+A step of `steps` left at its level to the end of its pulse, without the delayed copy that returns it to zero, was not caught. The zeros after the pulse in the FFT record return it to zero anyway, only abruptly, and the ringing of that return lies more than 1 ns past the output span.
 
 ## Failures met
 

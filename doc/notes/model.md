@@ -7,6 +7,7 @@ Failures met while building the lane model and its statistical eye, in the order
 - **CPU time of the eye** (babrx-model eye, 16 lanes, synthetic parameters). The first version took 11.2 CPU seconds. Adding a bit to a distribution zero-filled a scratch array and then added both halves, which took 81 % of the time. It now writes each output bin once, and the coarse aggressor-phase grid is shared by the DFE-on and DFE-off searches. The run takes 5 to 7 seconds with the same figures.
 - **Isolated-bit pulses against unequal edges** (bench model, tt and ss_hot, third design review). The model summed the pulse of each one alone, but the transistor transmitter's rising and falling edges differ, so an isolated bit is narrower than a UI. Over a UI the all-ones sum ran 171.7 to 191.9 mV above base against a step of 199.7 mV (3.9 to 14 % low), a one inside a run of ones sat 5.5 mV low at the sampling instant, and the eh and oh eye centres, which set the trained thresholds, moved by about 2.4 mV. The model now takes a rising and a falling step of each half through the channel and adds one of them at every change of the bits, and the eye carries its victim sum over pairs of adjacent bits. The edges end within 0.6 % of the static levels at tt and ss_hot, and the eye went from 73.7 to 75.1 mV at tt and from 57.6 to 60.6 mV at ss_hot.
 - **Linear test edges that never settle** (model tests on the new edges, eye_jitter_on_a_slope and module_launch_skew_tolerance). A rise made as the sum of a run of narrow pulses is periodic and never settles, and the record's held end then disagreed with it by up to 25 mV for the oldest edges in the window. The eye on a 3 mV/ps slope came out 0.24 mV off and the launch skew tolerance 2.8 ps short. Those tests now use an AC-coupled edge whose rise dies out and whose fall is its negative, and the cursor tests keep rises built from pulses that end in a flat run.
+- **Synthetic rise that never settled** (babrx-model eye on synthetic.txt, against the former pulse model on the same file). The first synthetic rise was the sum of the pulses of a run of ones, and the monotone cubic between cursors made that sum ripple by 12 mV over each UI, so the record's held end did not match the rise's level at the oldest edges. Lane 8's eye came out 2.8 mV below the pulse model's. The rise is now the running sum of the cursors joined by a monotone cubic, which settles exactly, and the two models agree to 0.03 mV of eye and 0.01 mV of level.
 - **Test slips, fixed in the tests.** The launch skew test first used 4 sigma z for the noise of both eye edges instead of 2 sigma z. The late-launch test first used a main cursor falling at 1 mV/ps, whose tail reached the next bit and made an h1 of 40 mV. The worst-half test first moved the odd edge twice instead of moving the even edge.
 
 ## Faults planted on a copy
@@ -20,6 +21,12 @@ Each of these was applied to a scratch copy of `model/src`, never to the project
 - select driven by its own half's last decision
 - launch skew applied as an early launch
 - odd pulse placed one UI late
+- rising and falling steps swapped
+- odd step timed from its own bit rather than the even bit before it
+- settled level of the oldest bits left out
+- held bits of the eye's chain weighted 1/2
+- bit and previous bit swapped in the eye's conditional distributions
+- later bits left out of the eye's chain
 - trim sign reversed
 - DAC time constant doubled
 - skew code applied with the wrong sign
@@ -30,6 +37,6 @@ Each of these was applied to a scratch copy of `model/src`, never to the project
 
 ## Open points
 
-- The synthetic rise settles 2.2 mV above the sum of its cursors, because they are joined by a monotone cubic. Its high_mv is where the rise settles, so the synthetic file's settled errors are 0. A parameter file from a testbench gives about -1 mV, mostly the channel's tail past the 6 ns record.
+- The synthetic rise settles at the sum of its cursors, so the synthetic file's settled errors are 0. A parameter file from a testbench gives about -1 mV, mostly the channel's tail past the 6 ns record.
 - With the named seeds, lane 5's eh slicer has -24.3 mV of mismatch, so a stated +90 mV there adds up to 66.7 mV with the systematic offset of the synthetic file, only a few mV beyond a 62 mV trim range. The slicer and sign of the stated offset decide whether that lane really exceeds the trim range.
 - The statistical eye was not compared with a long noisy run of the bit-by-bit lane, because 1e-15 is out of reach of a simulation. Both use the same slicer input, and the replay tests tie that input to closed forms.
