@@ -112,7 +112,7 @@ The last complete CI run (below) ended SIGNOFF PASS for signoff/babrx.toml: ever
 
 The crossed corners were run on the final tree for clock_path, model and decision_loop, and every row is met at all ten crossings (doc/corners.md). The offset, threshold and lane testbenches were not run at the crossings.
 
-The model adds a rising or falling step response of the transistor transmitter at every change of the bits, and its sum over long runs of ones and zeros lands within 0.62 % of the static deck's levels at tt and 0.60 % at ss_hot (step_sum_high_error_pct, `signoff sim signoff/babrx.toml model --corner tt` and `--corner ss_hot`, schematic, doc/model.md). Of the findings DR17 to DR22 of the third review, DR20 is mended: bench lane counts the switching aggressors from their own waveforms (2 at tt, with 65 and 57 crossings in the compared words, `signoff sim signoff/babrx.toml lane --corner tt`, schematic). DR21 is mended by the edge responses. The others are open (doc/design_review.rst).
+The model adds a rising or falling step response of the transistor transmitter at every change of the bits, and its sum over long runs of ones and zeros lands within 0.62 % of the static deck's levels at tt and 0.60 % at ss_hot (step_sum_high_error_pct, `signoff sim signoff/babrx.toml model --corner tt` and `--corner ss_hot`, schematic, doc/model.md). With it the eye is 75.1 mV at tt and 60.6 mV at ss_hot, and bench lane gives 53.58 mV of margin on transistors against 56.60 mV in the model at tt (5.64 %) and 43.84 against 49.07 mV at ss_hot (11.94 %), where the figures of the table above are from the CI run that still summed pulses (doc/lane.md). Of the findings DR17 to DR22 of the third review, DR20 is mended: bench lane counts the switching aggressors from their own waveforms (2 at tt, with 65 and 57 crossings in the compared words, `signoff sim signoff/babrx.toml lane --corner tt`, schematic). DR21 is mended by the edge responses. The others are open (doc/design_review.rst).
 
 ## CI time
 

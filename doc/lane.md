@@ -153,6 +153,19 @@ The clock receiver's offset moves the duty cycle by 0.4 ps or less for 12 mV at 
 | devices | 1,195 | 1,195 | 1,195 | 1,195 | 1,195 | |
 | CPU time of the bench (s) | 870 | 722 | 763 | 862 | 817 | |
 
+With the edge responses in the model, `signoff sim signoff/babrx.toml lane --corner tt` and `--corner ss_hot` gave the following, 0 errors in 136 bits and lane_trims_as_named 1 at both. The tt figures before were 47.97 and 55.05 mV, 14.76 %.
+
+| Transistor lane, edge responses | tt | ss_hot |
+|---|---|---|
+| delay_code, skew_code, aggressor_phase_ps | 41, 8, 21.96 | 58, 8, 36.01 |
+| margin_mv, margin_model_mv | 53.58, 56.60 | 43.84, 49.07 |
+| margin_error_pct (model_agreement, at most 20) | 5.64 | 11.94 |
+| margin_model_with_offset_mv | 55.17 | 48.52 |
+| model_errors, slicer_errors | 0, 0 | 0, 0 |
+| CPU time of the bench (s) | 596 | 492 |
+
+At ss_hot the transistor lane's least margin is on the odd half (44.1 mV against 51.7 mV on the even half), where the model gives 54.7 mV (oh) and 57.6 mV (ol). The model's least is 49.1 mV on el, bit 100. The two least margins are therefore different decisions.
+
 Lane 0's named offsets are 15.37 mV (eh), 7.36 mV (el), 9.61 mV (oh) and -17.92 mV (ol), and the clock receiver's is 6.28 mV. The trims take each offset out together with slicer_offset_mv and the calibration level's distance from the code-64 threshold, so a positive offset gets a negative trim. The CI run without the named seeds gave margins of 52.2, 47.1, 46.5, 58.4 and 55.8 mV on transistors and 2.44 to 9.36 % of disagreement. With the seeds the threshold codes move by up to 2 codes, which moves the transistor margin by up to 4.4 mV (ff_hot) and the model's by up to 2.9 mV, and the disagreement stays within 6.91 %.
 
 Each offset is less than half the least margin, so the bit errors of this run cannot tell a good trim from a missing one. The lane shows that the trained codes work on transistors with the seeds, not that the trims null the offsets on the transistor slicers, which is left to the offset testbench.
