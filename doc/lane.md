@@ -164,7 +164,7 @@ With the edge responses in the model, `signoff sim signoff/babrx.toml lane --cor
 | model_errors, slicer_errors | 0, 0 | 0, 0 |
 | CPU time of the bench (s) | 596 | 492 |
 
-At ss_hot the transistor lane's least margin is on the odd half (44.1 mV against 51.7 mV on the even half), where the model gives 54.7 mV (oh) and 57.6 mV (ol). The model's least is 49.1 mV on el, bit 100. The two least margins are therefore different decisions.
+At ss_hot the transistor lane's least margin is on the odd half (43.8 mV against 51.7 mV on the even half), where the model gives 54.7 mV (oh) and 57.6 mV (ol). The model's least is 49.1 mV on el, bit 100. The two least margins are therefore different decisions.
 
 Lane 0's named offsets are 15.37 mV (eh), 7.36 mV (el), 9.61 mV (oh) and -17.92 mV (ol), and the clock receiver's is 6.28 mV. The trims take each offset out together with slicer_offset_mv and the calibration level's distance from the code-64 threshold, so a positive offset gets a negative trim. The CI run without the named seeds gave margins of 52.2, 47.1, 46.5, 58.4 and 55.8 mV on transistors and 2.44 to 9.36 % of disagreement. With the seeds the threshold codes move by up to 2 codes, which moves the transistor margin by up to 4.4 mV (ff_hot) and the model's by up to 2.9 mV, and the disagreement stays within 6.91 %.
 
