@@ -90,6 +90,7 @@ For one half at instant t the model works out the eye of the bit that the sample
 - Every victim bit other than the decided one and the previous one, and every bit of both aggressors, is an independent bit that is 0 or 1 with equal probability. Sums are built as distributions on a 0.05 mV grid, one bit at a time, each edge or crosstalk response rounded to the grid.
 - A victim edge depends on its bit and the one before, so the victim's sum is carried as two distributions, joint with the value of the last bit taken in. Bit n moves the mass of state a into state b shifted by e(n) for that pair, with weight 1/2. The chain starts at bit first - 1 with the settled levels 0 and high_mv - base_mv, holds the previous bit and the decided bit at each of their values, and runs on through the later bits whose edges reach back to t. This gives four distributions, one for each value of the bit and of the previous bit.
 - Each aggressor bit is then added to all four.
+- An edge is rounded to the grid whole, where a pulse was a small cursor, so the grid was checked again. On the tt parameter file at lane 0's instants, a 0.01 mV grid moves the eye by 0.08 mV or less.
 - The jitter is 33 time offsets from -8 to +8 sigma, sigma/2 apart. Each offset carries the Gaussian mass of its cell, and the outer two carry the tails. The offsets are then scaled so that their variance is exactly (0.6 ps)^2. At each offset all responses are read again, and the four distributions are mixed with these weights.
 - The 2 mV rms noise is convolved in when the tails are summed, and is cut at 14 sigma.
 - For each previous bit, the lower contour of the ones and the upper contour of the zeros are the levels that they cross with probability 1e-15. The DFE-on eye height is the smaller of the two conditional openings, because each speculative slicer has its own threshold. For the DFE-off eye the previous bit is mixed in with equal weight and one threshold serves both.
