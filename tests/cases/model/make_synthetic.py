@@ -5,8 +5,8 @@ import sys
 UI = 62.5
 STEP = 1.0
 PEAK = 300.0
-PULSE_START = 50.0
-PULSE_SAMPLES = 2100
+EDGE_START = 50.0
+EDGE_SAMPLES = 2100
 FEXT_START = 150.0
 FEXT_SAMPLES = 1001
 FEXT_PEAK = 264.0
@@ -47,9 +47,13 @@ def monotone_cubic(xs, ys):
     return value
 
 
-def pulse():
+def rise():
+    # The level of a run of ones at whole UIs from its first main cursor is the sum of the cursors
+    # so far, so an isolated one has exactly the stated cursors and the run settles at their sum.
     ks = list(range(-4, 27))
-    return monotone_cubic([PEAK + k * UI for k in ks], [CURSORS.get(k, 0.0) for k in ks])
+    levels = [sum(CURSORS.get(j, 0.0) for j in range(-4, k + 1)) for k in ks]
+    value = monotone_cubic([PEAK + k * UI for k in ks], levels)
+    return lambda t: levels[-1] if t >= PEAK + ks[-1] * UI else value(t)
 
 
 # CROSSTALK
@@ -67,9 +71,9 @@ def row(key, values):
 
 
 def main():
-    shape = pulse()
-    even = [shape(PULSE_START + i * STEP) for i in range(PULSE_SAMPLES)]
-    odd = [shape(PULSE_START + i * STEP - UI) for i in range(PULSE_SAMPLES)]
+    step = rise()
+    even = [step(EDGE_START + i * STEP) for i in range(EDGE_SAMPLES)]
+    odd = [step(EDGE_START + i * STEP - UI) for i in range(EDGE_SAMPLES)]
     crosstalk = [fext(FEXT_START + i * STEP) for i in range(FEXT_SAMPLES)]
     clock_even = [(9.8 + 0.55 * code) % (2 * UI) for code in range(128)]
     clock_odd = [(e + UI + 1.0) % (2 * UI) for e in clock_even]
@@ -79,7 +83,8 @@ def main():
         "# Synthetic model parameters for tests and for the logic testbench until a testbench writes the real",
         "# file. Made by tests/cases/model/make_synthetic.py, not by any simulation.",
         f"# Victim cursors in mV by UI from the main cursor ({cursor_text}), then",
-        "# 0.8 a UI down to h24, joined by a monotone cubic. Main cursor of even bit 0 at 300 ps.",
+        "# 0.8 a UI down to h24. The rise is their running sum joined by a monotone cubic, the fall its",
+        "# negative, and the main cursor of even bit 0 is at 300 ps.",
         f"# Crosstalk of each aggressor: {FEXT_HEIGHT} mV peak {FEXT_PEAK:g} ps after its edge, and a later",
         "# lobe of opposite sign with no net area. Linear threshold DAC, linear delay line.",
         "corner = synthetic",
@@ -88,9 +93,11 @@ def main():
         f"step_ps = {STEP}",
         "base_mv = 0.0",
         f"high_mv = {sum(CURSORS.values()):.4f}",
-        f"pulse_start_ps = {PULSE_START}",
-        row("pulse_even_mv", even),
-        row("pulse_odd_mv", odd),
+        f"edge_start_ps = {EDGE_START}",
+        row("rise_even_mv", even),
+        row("rise_odd_mv", odd),
+        row("fall_even_mv", [-v for v in even]),
+        row("fall_odd_mv", [-v for v in odd]),
         f"fext_start_ps = {FEXT_START}",
         row("fext0_mv", crosstalk),
         row("fext2_mv", crosstalk),

@@ -11,8 +11,8 @@ Nine runs make the parameter file, at most three at once. Each ngspice run must 
 | Run | Circuit | Keys |
 |---|---|---|
 | static | three operating points of transmitter, trace, pads, `rx_input`, `rx_shelf` and ladder: a long run of zeros, of ones, and calibration mode | base_mv, high_mv, cal_level_mv, vref_mid_mv, vref_hi_mv |
-| transmitter | transmitter with its far-end clock and the forwarded clock's drivers as load, trace and receiver input, an even bit and an odd bit each against a quiet copy | pulse_even_mv, pulse_odd_mv (with channel) |
-| channel | .ac of one copy of the data path with the transmitter holding a zero and `rx_lane`'s input, references and four slicers held in reset: from the transmitter's output stage and from each aggressor source to the slicer input | pulse_even_mv, pulse_odd_mv, fext0_mv, fext2_mv |
+| transmitter | transmitter with its far-end clock and the forwarded clock's drivers as load, trace and receiver input, a run of 24 ones from even bit 8 and one from odd bit 9, each against a quiet copy | rise_even_mv, rise_odd_mv, fall_even_mv, fall_odd_mv (with channel) |
+| channel | .ac of one copy of the data path with the transmitter holding a zero and `rx_lane`'s input, references and four slicers held in reset: from the transmitter's output stage and from each aggressor source to the slicer input | rise and fall keys, fext0_mv, fext2_mv |
 | dac | ladder and DAC eh, a code step from 0 to 127 | dac_tau_ns |
 | dac_sweep | the threshold testbench's DAC sweep (benches/threshold.py) on this bench's cells: DAC eh at all 128 codes with the other three at the complement and at their ends | dac_mv |
 | slicer_lane | `benches/offset.py model` in a folder of its own: lane 0's front end with four slicers at the calibration level | slicer_offset_mv, trim_lsb_mv, trim_up_mv, trim_down_mv |
@@ -20,7 +20,7 @@ Nine runs make the parameter file, at most three at once. Each ngspice run must 
 | clock | far-end clock source through its drivers, the clock trace pair and pads into `clock_path` at delay code 0 and skew code 8, with a replica load on every lane clock, run twice: as drawn, and with a 12 mV threshold shift on the clock receiver's inp device. The source starts at mid supply, so the receiver's coupling caps start balanced and settle within the 14 periods of the run. With the pair balanced the operating point failed at ff_hot, so the run starts from the supplies (uic) with the receiver's outputs at opposite rails, as the lane does | clock_even_ps, clock_odd_ps (code 0), lane_skew_ps, duty_error_ps, duty_per_mv_ps |
 | line | receiver and delay line into the spine's input gates, stepping through twelve code slots | clock_even_ps, clock_odd_ps, skew_ps |
 
-The data path is split in two because a transient of the trace ladder at picosecond steps adds dispersion. At a 2 ps step limit the crosstalk pulse came out 2.5 % higher than at 1 ps. The .ac run gives the channel's transfer without it, and the transient is kept to the part that is not linear, the transmitter. Its output stage (the drain node inside `tx_driver`) is recorded for 1.5 ns after the pulse bits, against a quiet copy that started up exactly as the pulse copies did, and `babrx-meas convolve` passes that difference through the transfer from the same node to the slicer input. The line's slow tail shows at that node through the 8 ohm of the output stage only, and the part of it cut off at the end of the record is printed (pulse_even_window_end_pct). The far end of the transmitter run is the receiver input without the slicers, whose gates change what the line reflects by a fraction of a femtofarad on a 120 fF pad. The aggressor pulses are the transfer from each aggressor source times a 0 to VDD pulse of one UI with 15 ps edges, built by `babrx-meas s21-pulse`. The .ac grid runs from 1 MHz to 80 GHz at 400 points a decade, fine enough at the low end for the skin-effect tail and at the top for the line's phase.
+The data path is split in two because a transient of the trace ladder at picosecond steps adds dispersion. At a 2 ps step limit the crosstalk pulse came out 2.5 % higher than at 1 ps. The .ac run gives the channel's transfer without it, and the transient is kept to the part that is not linear, the transmitter. Its output stage (the drain node inside `tx_driver`) is recorded until 1.5 ns after the falls, against a quiet copy that started up exactly as the run copies did. `babrx-meas steps` splits each copy's difference two UI before its fall. The part before is the rise, held at its level after the split, and the rest is the fall. It passes each as a step through the transfer from the same node to the slicer input, over 6 ns from one UI before the edge. The 24 ones (1.5 ns) let the transmitter settle before the fall. The rise's move over the last 100 ps before the split (edge_settle_pct) and the input left at the end of the record (edge_end_pct) are printed. The line's slow tail shows at that node through the 8 ohm of the output stage only. The far end of the transmitter run is the receiver input without the slicers, whose gates change what the line reflects by a fraction of a femtofarad on a 120 fF pad. The aggressor pulses are the transfer from each aggressor source times a 0 to VDD pulse of one UI with 15 ps edges, built by `babrx-meas s21-pulse`. The .ac grid runs from 1 MHz to 80 GHz at 400 points a decade, fine enough at the low end for the skin-effect tail and at the top for the line's phase.
 
 The transmitter's clock starts at mid supply and goes to its rails one UI before its first rising edge. At mid supply both latches of the mux follow their data, so the operating point has a defined output. With the clock at a rail the latch that the mux passes is opaque and the operating point picked its state at random, which left a quiet copy starting high with a tail of 30 mV at 0.5 ns. The static run holds its clock at mid supply for the same reason and checks that the pads sit at their rails.
 
@@ -36,15 +36,15 @@ The slicer's offset and trim keys are measured as offset_cal meets them in the l
 
 | Figure | Meaning |
 |---|---|
-| pulse_even_sum_mv, pulse_odd_sum_mv | sum of the pulse's samples at whole UIs from its main cursor |
-| pulse_sum_error_pct | their mean against high_mv - base_mv |
-| pulse_even_window_end_pct | the transmitter difference at the end of its record, in percent of its peak |
+| edge_settle_pct | the rise's move at the transmitter over the 100 ps before the split, in percent of its level |
+| edge_end_pct | the transmitter difference left at the end of its record, in percent of the rise's level |
+| step_sum_high_error_pct, step_sum_low_error_pct | `babrx-meas edge-sum` of the four steps over runs of 100 ones and zeros that start on either half, less high_mv and base_mv over the last two UI of each run, the largest in percent of high_mv - base_mv |
 | clock_superposition_error_ps | code 85 measured less the scaled sum of its bits, larger of the two phases |
 | clock_superposition_error_127_ps | code 127 measured less the plain sum of all bits |
 | clock_window_spread_ps | largest spread of the edges within one window of the clock and line runs |
 | dac_tau_two_ns | the settling time constant read at two time constants, against dac_tau_ns at one |
 
-The pulse sums fall short of the step because the transmitter makes an isolated bit narrower than a UI (57.8 ps at half height at tt, from its unequal rising and falling delays). A linear model of bit pulses therefore puts a long run of ones that much lower than the transistors do.
+The transmitter makes an isolated bit narrower than a UI (57.8 ps at half height at tt, from its unequal rising and falling delays), so the model takes its edges rather than its bit pulses (doc/model.md). The step sums are -0.62 % and -0.15 % at tt and -0.60 % and -0.16 % at ss_hot, mostly the channel's tail past the 6 ns record. The results below that name pulses are from the CI run made before the edges.
 
 ## Model and training
 
@@ -153,6 +153,19 @@ The clock receiver's offset moves the duty cycle by 0.4 ps or less for 12 mV at 
 | energy_pj_per_bit, one lane | 0.234, 0.802 | 0.195, 0.667 | 0.188, 0.637 | 0.303, 1.050 | 0.288, 0.990 | energy (tt), at most 0.6 |
 | devices | 1,195 | 1,195 | 1,195 | 1,195 | 1,195 | |
 | CPU time of the bench (s) | 870 | 722 | 763 | 862 | 817 | |
+
+With the edge responses in the model, `signoff sim signoff/babrx.toml lane --corner tt` and `--corner ss_hot` gave the following, 0 errors in 136 bits and lane_trims_as_named 1 at both. The tt figures before were 47.97 and 55.05 mV, 14.76 %.
+
+| Transistor lane, edge responses | tt | ss_hot |
+|---|---|---|
+| delay_code, skew_code, aggressor_phase_ps | 41, 8, 21.96 | 58, 8, 36.01 |
+| margin_mv, margin_model_mv | 53.58, 56.60 | 43.84, 49.07 |
+| margin_error_pct (model_agreement, at most 20) | 5.64 | 11.94 |
+| margin_model_with_offset_mv | 55.17 | 48.52 |
+| model_errors, slicer_errors | 0, 0 | 0, 0 |
+| CPU time of the bench (s) | 596 | 492 |
+
+At ss_hot the transistor lane's least margin is on the odd half (43.8 mV against 51.7 mV on the even half), where the model gives 54.7 mV (oh) and 57.6 mV (ol). The model's least is 49.1 mV on el, bit 100. The two least margins are therefore different decisions.
 
 Lane 0's named offsets are 15.37 mV (eh), 7.36 mV (el), 9.61 mV (oh) and -17.92 mV (ol), and the clock receiver's is 6.28 mV. The trims take each offset out together with slicer_offset_mv and the calibration level's distance from the code-64 threshold, so a positive offset gets a negative trim. The CI run without the named seeds gave margins of 52.2, 47.1, 46.5, 58.4 and 55.8 mV on transistors and 2.44 to 9.36 % of disagreement. With the seeds the threshold codes move by up to 2 codes, which moves the transistor margin by up to 4.4 mV (ff_hot) and the model's by up to 2.9 mV, and the disagreement stays within 6.91 %.
 
