@@ -1059,7 +1059,9 @@ def lane_figures(runner, meas, tools, params, params_path, vdd, delay, skew, pha
 
     # SAMPLING MARGIN
     # Each half is sampled at its clock's falling edge at the slicers plus the aperture, against
-    # the threshold that the sent bit before selects, as the model does.
+    # the threshold that the sent bit before selects, as the model does. The victim file is the
+    # sent sequence itself, so both sides number a decision by its index there, as the model's
+    # bit n whose source changes at (n - 1) UI.
     margins = []
     for clock, high, low in (("v(lane_clk0)", "eh", "el"), ("v(lane_clkb0)", "oh", "ol")):
         margins.append(meas.figures(
@@ -1067,20 +1069,32 @@ def lane_figures(runner, meas, tools, params, params_path, vdd, delay, skew, pha
             "--threshold-high", f"v(xlane.ref_{high})", "--threshold-low", f"v(xlane.ref_{low})",
             "--clock", clock, "--clock-threshold", vdd / 2, "--edge", "fall",
             "--aperture", params["aperture_ps"] * 1e-12, "--from", COMPARE_FROM, "--to", compare_to,
-            "--stride", 2, "--align", "--min-samples", 60))
+            "--stride", 2, "--pattern", victim_path, "--no-wrap", "--align", "--min-samples", 60,
+            "--decisions", runner.workdir / f"margin_{high}.dec", "--slicer-names", f"{high},{low}"))
+    model_decisions = runner.workdir / "model.dec"
     model = figures(runner.tool([
         tools["model"], "lane", params_path, "--bits", victim_path, "--delay-code", delay, "--skew-code", skew,
         "--threshold-codes", ",".join(str(codes[k]) for k in SLICERS),
         "--trim-codes", ",".join(str(trims[k]) for k in SLICERS), "--aggressor-phase", phase * 1e12,
-        "--from-ps", (COMPARE_FROM - CLOCK_START) * 1e12, "--to-ps", (compare_to - CLOCK_START) * 1e12],
+        "--from-ps", (COMPARE_FROM - CLOCK_START) * 1e12, "--to-ps", (compare_to - CLOCK_START) * 1e12,
+        "--decisions", model_decisions],
         "model"), ["margin_mv", "margin_with_offset_mv", "decisions", "errors"], "babrx-model lane")
 
-    transistor_margin = min(m["margin_mv"] for m in margins)
+    # AGREEMENT
+    # Both sides are read at the same decisions: the model's margin at the transistor lane's least
+    # and the transistor margin at the model's least. Every decision in the window must pair.
+    agreement = meas.figures(
+        "lane", ["pairs", "reference_margin_mv", "reference_bit", "reference_slicer", "model_margin_mv",
+                 "model_bit", "model_slicer", "model_at_reference_mv", "reference_at_model_mv",
+                 "error_at_reference_pct", "error_at_model_pct", "error_pct", "difference_max_mv",
+                 "difference_max_bit", "difference_max_slicer"],
+        "agreement", "--reference", runner.workdir / "margin_eh.dec", "--reference", runner.workdir / "margin_oh.dec",
+        "--model", model_decisions, "--slicers", ",".join(SLICERS), "--pairs", round(window_bits))
+
     return {
         "results": results, "per_bit": per_bit, "devices": devices, "aggressors": aggressors,
-        "margin_mv": transistor_margin, "margin_model_mv": model["margin_mv"],
+        "margin_mv": min(m["margin_mv"] for m in margins), "agreement": agreement,
         "margin_model_with_offset_mv": model["margin_with_offset_mv"],
-        "margin_error_pct": abs(model["margin_mv"] - transistor_margin) / abs(transistor_margin) * 100,
         "slicer_errors": sum(m["errors"] for m in margins), "samples": sum(m["samples"] for m in margins),
         "model_decisions": model["decisions"], "model_errors": model["errors"],
     }
@@ -1168,9 +1182,22 @@ def main():
         for key, value in per_bit.items():
             print(f"energy_{key}_pj_per_bit = {value:.4f}")
         print(f"devices = {lane['devices']}")
+        agreement = lane["agreement"]
         print(f"margin_mv = {lane['margin_mv']:.3f}")
-        print(f"margin_model_mv = {lane['margin_model_mv']:.3f}")
-        print(f"margin_error_pct = {lane['margin_error_pct']:.2f}")
+        print(f"margin_bit = {int(agreement['reference_bit'])}")
+        print(f"margin_slicer = {int(agreement['reference_slicer'])}")
+        print(f"margin_model_mv = {agreement['model_margin_mv']:.3f}")
+        print(f"margin_model_bit = {int(agreement['model_bit'])}")
+        print(f"margin_model_slicer = {int(agreement['model_slicer'])}")
+        print(f"margin_model_at_bit_mv = {agreement['model_at_reference_mv']:.3f}")
+        print(f"margin_at_model_bit_mv = {agreement['reference_at_model_mv']:.3f}")
+        print(f"margin_error_at_bit_pct = {agreement['error_at_reference_pct']:.2f}")
+        print(f"margin_error_at_model_bit_pct = {agreement['error_at_model_pct']:.2f}")
+        print(f"margin_error_pct = {agreement['error_pct']:.2f}")
+        print(f"margin_difference_max_mv = {agreement['difference_max_mv']:.3f}")
+        print(f"margin_difference_max_bit = {int(agreement['difference_max_bit'])}")
+        print(f"margin_difference_max_slicer = {int(agreement['difference_max_slicer'])}")
+        print(f"margin_pairs = {int(agreement['pairs'])}")
         print(f"margin_model_with_offset_mv = {lane['margin_model_with_offset_mv']:.3f}")
         print(f"slicer_errors = {int(lane['slicer_errors'])}")
         print(f"margin_samples = {int(lane['samples'])}")

@@ -25,6 +25,7 @@ const char* const usage_text =
     "  energy      energy and average power of supplies over a window\n"
     "  worst       the worst of named values\n"
     "  margin      least sampling margin of a slicer input against its threshold\n"
+    "  agreement   a model's decision margins against measured ones, bit by bit\n"
     "  edges       crossing times of a column, and their phase modulo a period\n"
     "  toggles     how many of some columns cross a level often within a window\n"
     "  resample    a column, less a reference, on a uniform time grid\n"
@@ -177,7 +178,8 @@ const char* const margin_help =
     "                          --threshold-low NAME|V) --clock NAME\n"
     "                         --clock-threshold V [--edge rise|fall] [--aperture T]\n"
     "                         [--skip N] [--from T] [--to T] [--pattern BITFILE]\n"
-    "                         [--offset N] [--stride N] [--align] [--min-samples N]\n"
+    "                         [--offset N] [--stride N] [--align] [--no-wrap]\n"
+    "                         [--min-samples N] [--decisions FILE [--slicer-names H,L]]\n"
     "\n"
     "Samples the slicer input and its threshold at each clock crossing plus the\n"
     "aperture offset, and takes (v_in - threshold) * sign(bit) with bit 1 as +1 and\n"
@@ -188,6 +190,9 @@ const char* const margin_help =
     "With a high and a low threshold, the one in use is picked by the sent bit\n"
     "before the sampled one (pattern bit offset + stride * k - 1), high after a 1\n"
     "and low after a 0, as a loop-unrolled DFE picks its slicer.\n"
+    "With --no-wrap the bit file is the sent sequence itself rather than one period:\n"
+    "bit offset + stride * k must lie inside it, the bit before its first is 0, and\n"
+    "--align fails when two offsets give the fewest wrong-side samples.\n"
     "\n"
     "  --column NAME          slicer input column\n"
     "  --threshold NAME|V     threshold column or fixed level\n"
@@ -203,14 +208,46 @@ const char* const margin_help =
     "  --offset N             pattern bit of the first instant (default 0)\n"
     "  --stride N             pattern bits per instant (default 1)\n"
     "  --align                search the offset\n"
+    "  --no-wrap              the pattern does not repeat\n"
     "  --min-samples N        fewer instants is a failure (default 1)\n"
+    "  --decisions FILE       write each instant's bit, slicer and margin in mV\n"
+    "  --slicer-names H,L     slicer names in FILE, high then low (default high,low),\n"
+    "                         or one name with a single threshold (default slicer)\n"
     "\n"
-    "Prints margin_mv, margin_time, samples, errors (samples with a negative margin)\n"
-    "and offset.\n"
+    "Prints margin_mv, margin_time, margin_bit, samples, errors (samples with a\n"
+    "negative margin) and offset.\n"
     "Example:\n"
     "  babrx-meas margin lane.txt --column 'v(in)' --threshold 'v(ref_eh)' \\\n"
     "      --clock 'v(lane_clk0)' --clock-threshold 0.35 --edge fall --aperture 5p \\\n"
     "      --skip 8 --stride 2 --align\n";
+
+const char* const agreement_help =
+    "usage: babrx-meas agreement --reference FILE [--reference FILE ...] --model FILE\n"
+    "                            --slicers NAME,NAME,... [--pairs N]\n"
+    "\n"
+    "Reads decision files (one decision a line: BIT SLICER MARGIN_MV, # comments),\n"
+    "as margin --decisions writes them, and pairs each reference decision with the\n"
+    "model's decision of the same sent bit. It fails when a reference bit has no\n"
+    "model decision, when the two sides name different slicers for a bit, when the\n"
+    "model decides a bit between the reference's first and last that the reference\n"
+    "does not, when a bit is decided twice on one side, and when the pairs are not N.\n"
+    "Model decisions outside the reference's bits are left out.\n"
+    "\n"
+    "  --reference FILE     measured decisions, one file or one a half\n"
+    "  --model FILE         the model's decisions\n"
+    "  --slicers LIST       slicer names, the index of each printed as its number\n"
+    "  --pairs N            the number of decisions the window holds\n"
+    "\n"
+    "Prints pairs, reference_margin_mv, reference_bit, reference_slicer (least\n"
+    "reference margin), model_margin_mv, model_bit, model_slicer (least model margin),\n"
+    "model_at_reference_mv, reference_at_model_mv, error_at_reference_pct and\n"
+    "error_at_model_pct (|model - reference| / |reference| at each of the two least\n"
+    "decisions), error_pct (the larger), and difference_max_mv, difference_max_bit,\n"
+    "difference_max_slicer (largest |model - reference| over the pairs). Ties keep the\n"
+    "lower bit.\n"
+    "Example:\n"
+    "  babrx-meas agreement --reference even.dec --reference odd.dec --model model.dec \\\n"
+    "      --slicers eh,el,oh,ol --pairs 128\n";
 
 const char* const edges_help =
     "usage: babrx-meas edges FILE --column NAME --threshold V [--edge rise|fall]\n"
@@ -396,6 +433,23 @@ std::vector<int> sent_pattern(const Arguments& arguments)
     return arguments.has("pattern") ? read_bit_file(arguments.text("pattern")) : prbs7();
 }
 
+std::vector<std::string> split_names(const std::string& text, const std::string& what)
+{
+    std::vector<std::string> names;
+    std::size_t start = 0;
+    while (true) {
+        const std::size_t comma = text.find(',', start);
+        const std::string name = text.substr(start, comma == std::string::npos ? std::string::npos : comma - start);
+        if (name.empty()) throw MeasError(what + " '" + text + "' holds an empty name");
+        for (const std::string& earlier : names)
+            if (earlier == name) throw MeasError(what + " names " + name + " twice");
+        names.push_back(name);
+        if (comma == std::string::npos) break;
+        start = comma + 1;
+    }
+    return names;
+}
+
 void add(Figures& figures, const std::string& name, double value)
 {
     figures.emplace_back(name, format_number(value));
@@ -577,7 +631,9 @@ Figures run_margin(const std::vector<std::string>& args, std::ostream&)
                                      {"skip", true, false}, {"pattern", true, false},
                                      {"offset", true, false}, {"stride", true, false},
                                      {"align", false, false}, {"min-samples", true, false},
-                                     {"from", true, false}, {"to", true, false}});
+                                     {"from", true, false}, {"to", true, false},
+                                     {"no-wrap", false, false}, {"decisions", true, false},
+                                     {"slicer-names", true, false}});
     MarginSettings settings;
     settings.column = arguments.text("column");
     if (arguments.has("threshold-high") || arguments.has("threshold-low")) {
@@ -601,16 +657,67 @@ Figures run_margin(const std::vector<std::string>& args, std::ostream&)
     settings.stride = arguments.count_or("stride", 1);
     settings.align = arguments.has("align");
     if (settings.align && arguments.has("offset")) throw MeasError("give --offset or --align, not both");
+    settings.wrap = !arguments.has("no-wrap");
     settings.min_samples = arguments.count_or("min-samples", 1);
+    const bool dfe = settings.threshold_high.has_value();
+    const std::vector<std::string> names =
+        split_names(arguments.text_or("slicer-names", dfe ? "high,low" : "slicer"), "--slicer-names");
+    if (names.size() != (dfe ? 2u : 1u))
+        throw MeasError(std::string("--slicer-names needs ") + (dfe ? "two names, high then low" : "one name"));
+    if (arguments.has("slicer-names") && !arguments.has("decisions"))
+        throw MeasError("--slicer-names goes with --decisions");
     const Table table = Table::read(arguments.single_file());
 
     const MarginResult result = sampling_margin(table, settings);
+    if (arguments.has("decisions")) {
+        std::vector<DecisionMargin> decisions;
+        for (const SampledDecision& sampled : result.decisions)
+            decisions.push_back({static_cast<long>(sampled.bit), names[sampled.low ? 1 : 0], sampled.margin * 1e3});
+        write_decisions(arguments.text("decisions"), decisions);
+    }
     Figures figures;
     add(figures, "margin_mv", result.margin * 1e3);
     add(figures, "margin_time", result.time);
+    add_count(figures, "margin_bit", result.decisions[result.index].bit);
     add_count(figures, "samples", result.samples);
     add_count(figures, "errors", result.errors);
     add_count(figures, "offset", result.offset);
+    return figures;
+}
+
+Figures run_agreement(const std::vector<std::string>& args, std::ostream&)
+{
+    const Arguments arguments(args, {{"reference", true, true}, {"model", true, false},
+                                     {"slicers", true, false}, {"pairs", true, false}});
+    if (!arguments.positional.empty()) throw MeasError("files go with --reference and --model");
+    if (!arguments.has("reference")) throw MeasError("--reference is required");
+    std::vector<DecisionMargin> reference;
+    for (const std::string& path : arguments.all("reference")) {
+        const std::vector<DecisionMargin> read = read_decisions(path);
+        reference.insert(reference.end(), read.begin(), read.end());
+    }
+    const std::vector<DecisionMargin> model = read_decisions(arguments.text("model"));
+    const std::vector<std::string> slicers = split_names(arguments.text("slicers"), "--slicers");
+    std::optional<std::size_t> pairs;
+    if (arguments.has("pairs")) pairs = arguments.count_or("pairs", 0);
+
+    const Agreement agreement = compare_decisions(reference, model, slicers, pairs);
+    Figures figures;
+    add_count(figures, "pairs", agreement.pairs);
+    add(figures, "reference_margin_mv", agreement.reference_least.reference_mv);
+    add_count(figures, "reference_bit", agreement.reference_least.bit);
+    add_count(figures, "reference_slicer", agreement.reference_least.slicer);
+    add(figures, "model_margin_mv", agreement.model_least.model_mv);
+    add_count(figures, "model_bit", agreement.model_least.bit);
+    add_count(figures, "model_slicer", agreement.model_least.slicer);
+    add(figures, "model_at_reference_mv", agreement.reference_least.model_mv);
+    add(figures, "reference_at_model_mv", agreement.model_least.reference_mv);
+    add(figures, "error_at_reference_pct", agreement.error_at_reference_pct);
+    add(figures, "error_at_model_pct", agreement.error_at_model_pct);
+    add(figures, "error_pct", std::max(agreement.error_at_reference_pct, agreement.error_at_model_pct));
+    add(figures, "difference_max_mv", std::fabs(agreement.largest.difference_mv()));
+    add_count(figures, "difference_max_bit", agreement.largest.bit);
+    add_count(figures, "difference_max_slicer", agreement.largest.slicer);
     return figures;
 }
 
@@ -785,6 +892,7 @@ const std::vector<Subcommand> subcommands = {
     {"cursors", cursors_help, run_cursors},  {"s21-pulse", s21_pulse_help, run_s21_pulse},
     {"bits", bits_help, run_bits},           {"energy", energy_help, run_energy},
     {"worst", worst_help, run_worst},        {"margin", margin_help, run_margin},
+    {"agreement", agreement_help, run_agreement},
     {"edges", edges_help, run_edges},        {"toggles", toggles_help, run_toggles},
     {"resample", resample_help, run_resample},
     {"prbs", prbs_help, run_prbs},           {"convolve", convolve_help, run_convolve},

@@ -37,31 +37,46 @@ private:
     double value_;
 };
 
-int pattern_bit(const std::vector<int>& pattern, std::size_t offset, std::size_t stride, std::size_t k,
-                bool previous)
+struct Indexing {
+    std::size_t offset = 0;
+    std::size_t stride = 1;
+    bool wrap = true;
+
+    std::size_t bit(const std::vector<int>& pattern, std::size_t k) const
+    {
+        return wrap ? (offset + stride * (k % pattern.size())) % pattern.size() : offset + stride * k;
+    }
+};
+
+// A sent sequence that does not wrap has a 0 before its first bit, as the sources hold it low.
+int pattern_bit(const std::vector<int>& pattern, const Indexing& indexing, std::size_t k, bool previous)
 {
     const std::size_t period = pattern.size();
-    std::size_t index = (offset + stride * (k % period)) % period;
-    if (previous) index = (index + period - 1) % period;
+    std::size_t index = indexing.bit(pattern, k);
+    if (previous) {
+        if (!indexing.wrap && index == 0) return 0;
+        index = (index + period - 1) % period;
+    }
     return pattern[index];
 }
 
-double margin_of(const Samples& samples, const std::vector<int>& pattern, std::size_t offset,
-                 std::size_t stride, std::size_t k)
+bool low_threshold(const Samples& samples, const std::vector<int>& pattern, const Indexing& indexing, std::size_t k)
 {
-    const bool dfe = !samples.low.empty();
-    double threshold = samples.threshold[k];
-    if (dfe && pattern_bit(pattern, offset, stride, k, true) == 0) threshold = samples.low[k];
-    const double difference = samples.input[k] - threshold;
-    return pattern_bit(pattern, offset, stride, k, false) ? difference : -difference;
+    return !samples.low.empty() && pattern_bit(pattern, indexing, k, true) == 0;
 }
 
-std::size_t count_errors(const Samples& samples, const std::vector<int>& pattern, std::size_t offset,
-                         std::size_t stride)
+double margin_of(const Samples& samples, const std::vector<int>& pattern, const Indexing& indexing, std::size_t k)
+{
+    const double threshold = low_threshold(samples, pattern, indexing, k) ? samples.low[k] : samples.threshold[k];
+    const double difference = samples.input[k] - threshold;
+    return pattern_bit(pattern, indexing, k, false) ? difference : -difference;
+}
+
+std::size_t count_errors(const Samples& samples, const std::vector<int>& pattern, const Indexing& indexing)
 {
     std::size_t errors = 0;
     for (std::size_t k = 0; k < samples.time.size(); ++k)
-        if (margin_of(samples, pattern, offset, stride, k) < 0.0) ++errors;
+        if (margin_of(samples, pattern, indexing, k) < 0.0) ++errors;
     return errors;
 }
 
@@ -102,29 +117,49 @@ MarginResult sampling_margin(const Table& table, const MarginSettings& settings)
                         std::to_string(settings.min_samples));
 
     // ALIGN
+    // A sent sequence is searched over the offsets that keep every instant inside it, and two
+    // offsets with the fewest errors fail, because each would number the decisions differently.
     MarginResult result;
     result.samples = samples.time.size();
-    result.offset = settings.offset % settings.pattern.size();
+    const std::size_t size = settings.pattern.size();
+    const std::size_t span = settings.stride * (samples.time.size() - 1);
+    if (!settings.wrap && span >= size)
+        throw MeasError("the sent sequence of " + std::to_string(size) + " bits is shorter than the " +
+                        std::to_string(span + 1) + " bits that the instants span");
+    const std::size_t offsets = settings.wrap ? size : size - span;
+    Indexing indexing{settings.wrap ? settings.offset % size : settings.offset, settings.stride, settings.wrap};
+    if (!settings.wrap && !settings.align && indexing.offset >= offsets)
+        throw MeasError("offset " + std::to_string(indexing.offset) + " puts instants beyond the sent sequence");
     if (settings.align) {
         std::size_t fewest = samples.time.size() + 1;
-        for (std::size_t offset = 0; offset < settings.pattern.size(); ++offset) {
-            const std::size_t errors = count_errors(samples, settings.pattern, offset, settings.stride);
+        bool tied = false;
+        for (std::size_t offset = 0; offset < offsets; ++offset) {
+            const std::size_t errors = count_errors(samples, settings.pattern, {offset, settings.stride, settings.wrap});
             if (errors < fewest) {
                 fewest = errors;
-                result.offset = offset;
+                indexing.offset = offset;
+                tied = false;
+            } else if (errors == fewest) {
+                tied = true;
             }
         }
+        if (tied && !settings.wrap)
+            throw MeasError("two offsets into the sent sequence give the fewest errors, " +
+                            std::to_string(fewest) + ", so the bits cannot be numbered");
     }
+    result.offset = indexing.offset;
 
     // LEAST MARGIN
     for (std::size_t k = 0; k < samples.time.size(); ++k) {
-        const double margin = margin_of(samples, settings.pattern, result.offset, settings.stride, k);
+        const double margin = margin_of(samples, settings.pattern, indexing, k);
         if (margin < 0.0) ++result.errors;
         if (k == 0 || margin < result.margin) {
             result.margin = margin;
             result.time = samples.time[k];
             result.index = k;
         }
+        result.decisions.push_back({indexing.bit(settings.pattern, k),
+                                    low_threshold(samples, settings.pattern, indexing, k), margin, samples.time[k]});
     }
     return result;
 }

@@ -321,3 +321,99 @@ TEST(margin_time_span)
     settings.from = 5e-9;
     EXPECT_THROWS(babrx::sampling_margin(table, settings));
 }
+
+// SENT SEQUENCE
+namespace {
+
+// the sent bits of the synthetic waveforms, bit n being PRBS7 bit offset + n
+std::vector<int> sent_sequence(std::size_t count)
+{
+    const std::vector<int> pattern = babrx::prbs7();
+    std::vector<int> sent;
+    for (std::size_t n = 0; n < count; ++n) sent.push_back(pattern[(offset + n) % 127]);
+    return sent;
+}
+
+}  // namespace
+
+TEST(margin_sent_sequence_numbers_bits)
+{
+    const Slicer s = make_slicer(0.0);
+    babrx::MarginSettings settings = even_settings();
+    settings.pattern = sent_sequence(bits);
+    settings.offset = 0;
+    settings.skip = 4;
+    settings.align = true;
+    settings.wrap = false;
+    const babrx::MarginResult result = babrx::sampling_margin(slicer_table(s), settings);
+    EXPECT(result.offset == 8);
+    EXPECT(result.errors == 0);
+    EXPECT(result.decisions.size() == bits / 2 - 4);
+    for (std::size_t k = 0; k < result.decisions.size(); ++k) EXPECT(result.decisions[k].bit == 8 + 2 * k);
+    EXPECT(result.decisions[result.index].bit == static_cast<std::size_t>(s.weak));
+    EXPECT_NEAR(result.decisions[result.index].margin, weak_high - 0.15, 1e-6);
+    EXPECT(!result.decisions[result.index].low);
+}
+
+TEST(margin_sent_sequence_short_or_ambiguous_fails)
+{
+    const Slicer s = make_slicer(0.0);
+    const babrx::Table table = slicer_table(s);
+    babrx::MarginSettings settings = even_settings();
+    settings.offset = 0;
+    settings.wrap = false;
+    settings.align = true;
+    settings.pattern = sent_sequence(150);
+    EXPECT_THROWS_AS(babrx::sampling_margin(table, settings), babrx::MeasError, "shorter than the 199 bits");
+
+    // 15 instants in a sequence that repeats PRBS7 twice: offsets 0 and 127 fit equally
+    settings.pattern = sent_sequence(300);
+    settings.to = first_boundary + 30 * ui;
+    EXPECT_THROWS_AS(babrx::sampling_margin(table, settings), babrx::MeasError, "cannot be numbered");
+    settings.wrap = true;
+    EXPECT(babrx::sampling_margin(table, settings).offset == 0);
+
+    settings.wrap = false;
+    settings.align = false;
+    settings.offset = 290;
+    EXPECT_THROWS_AS(babrx::sampling_margin(table, settings), babrx::MeasError, "beyond the sent sequence");
+}
+
+TEST(margin_dfe_decision_file)
+{
+    const std::vector<long> rising = even_bits(1, 0);
+    const Levels s = make_levels({{rising[0], 0.15}});
+    const std::string path = check::scratch_file("dfe_sent.txt");
+    babrx::write_wrdata(path, {{"time", &s.time}, {"v(in)", &s.input}, {"v(hi)", &s.high}, {"v(lo)", &s.low}, {"v(phi)", &s.clock}});
+    const std::string sent = check::scratch_file("sent.bits");
+    babrx::write_bit_file(sent, sent_sequence(bits));
+    const std::string decisions = check::scratch_file("even.dec");
+    std::vector<std::string> args{"margin", path, "--column", "v(in)", "--threshold-high", "v(hi)",
+                                  "--threshold-low", "v(lo)", "--clock", "v(phi)", "--clock-threshold", "0.35",
+                                  "--stride", "2", "--align", "--pattern", sent, "--no-wrap",
+                                  "--decisions", decisions, "--slicer-names", "eh,el"};
+    const Run result = run(args);
+    if (result.code != 0) check::fail(result.err, __FILE__, __LINE__);
+    EXPECT_NEAR(result.figure("margin_mv"), 40.0, 1e-3);
+    EXPECT(result.figure("margin_bit") == rising[0]);
+    EXPECT(result.figure("offset") == 0);
+
+    // every instant is written, the weak 1 after a 0 against the low threshold, a 0 after a 1
+    // against the high one
+    const std::vector<babrx::DecisionMargin> written = babrx::read_decisions(decisions);
+    EXPECT(written.size() == bits / 2);
+    const std::vector<int> pattern = sent_sequence(bits);
+    for (std::size_t k = 0; k < written.size(); ++k) {
+        EXPECT(written[k].bit == static_cast<long>(2 * k));
+        const bool after_one = k > 0 && pattern[2 * k - 1] == 1;
+        EXPECT(written[k].slicer == (after_one ? "eh" : "el"));
+    }
+    EXPECT_NEAR(written[rising[0] / 2].margin_mv, 40.0, 1e-3);
+
+    std::vector<std::string> one = args;
+    one.back() = "eh";
+    EXPECT_FAILS_WITH(one, "two names, high then low");
+    std::vector<std::string> unwritten = args;
+    unwritten.erase(unwritten.begin() + 17, unwritten.begin() + 19);
+    EXPECT_FAILS_WITH(unwritten, "--slicer-names goes with --decisions");
+}

@@ -5,6 +5,7 @@
 #include <cmath>
 #include <cstdio>
 #include <cstdlib>
+#include <fstream>
 #include <optional>
 
 #include "babrx/command.hpp"
@@ -62,12 +63,15 @@ const char* const lane_help =
     "                         [--trim-codes EH,EL,OH,OL] (--aggressor-phase PS | --no-aggressors)\n"
     "                         [--launch-skew PS] [--from-ps T] [--to-ps T]\n"
     "                         [--extra-offset LANE:SLICER:MV ...] [--no-mismatch]\n"
+    "                         [--decisions FILE]\n"
     "\n"
     "Repeats a transistor lane run without noise or jitter. FILE holds the victim's\n"
     "serial bits as 0 and 1 characters, the first being bit --first-bit (default 0),\n"
     "whose source changes at (n - 1) UI. Bits outside the file are 0. The aggressors\n"
     "carry PRBS9 and PRBS11 from bit 0 at the given common phase. Trim codes are 6-bit\n"
-    "(default 0). Decisions sampled between --from-ps and --to-ps count.\n"
+    "(default 0). Decisions sampled between --from-ps and --to-ps count. --decisions\n"
+    "writes every decision of a sent bit, inside the window or not, a line each:\n"
+    "the bit, its slicer by name and its margin in mV (babrx-meas agreement reads it).\n"
     "\n"
     "Prints margin_mv (slicer input less the reference of the slicer that the previous\n"
     "sent bit selects, signed by the sent bit, least over the run), margin_time_ps,\n"
@@ -261,6 +265,19 @@ Figures run_eye(const std::vector<std::string>& args, std::ostream&)
     return figures;
 }
 
+void write_decisions(const std::string& path, const std::vector<ReplayDecision>& decisions)
+{
+    std::ofstream file(path);
+    if (!file) throw Error(path + ": cannot write");
+    file << "# bit slicer margin_mv\n";
+    char margin[32];
+    for (const ReplayDecision& decision : decisions) {
+        std::snprintf(margin, sizeof margin, "%.6g", decision.margin_mv);
+        file << decision.bit << ' ' << slicer_names[decision.slicer] << ' ' << margin << '\n';
+    }
+    if (!file) throw Error(path + ": cannot write");
+}
+
 Figures run_lane(const std::vector<std::string>& args, std::ostream&)
 {
     const Arguments arguments(args, {{"bits", true, false},
@@ -276,7 +293,8 @@ Figures run_lane(const std::vector<std::string>& args, std::ostream&)
                                      {"from-ps", true, false},
                                      {"to-ps", true, false},
                                      {"extra-offset", true, true},
-                                     {"no-mismatch", false, false}});
+                                     {"no-mismatch", false, false},
+                                     {"decisions", true, false}});
     arguments.expect_positional(1, "one parameter file");
     const Params params = read_params(arguments.positional[0]);
 
@@ -301,6 +319,7 @@ Figures run_lane(const std::vector<std::string>& args, std::ostream&)
     setup.bits = babrx::read_bit_file(arguments.text("bits"));
 
     const ReplayResult result = replay_lane(params, setup);
+    if (arguments.has("decisions")) write_decisions(arguments.text("decisions"), result.every_decision);
     Figures figures;
     add(figures, "margin_mv", result.margin_mv, 3);
     add(figures, "margin_time_ps", result.time_ps, 2);

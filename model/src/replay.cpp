@@ -58,7 +58,7 @@ ReplayResult replay_lane(const Params& params, const ReplaySetup& setup)
     for (int half = 0; half < 2; ++half) {
         for (long k = k_low[half]; k <= k_high[half]; ++k) {
             const double t = phase[half] + static_cast<double>(k) * period;
-            if ((setup.from_ps && t < *setup.from_ps) || (setup.to_ps && t > *setup.to_ps)) continue;
+            const bool inside = !(setup.from_ps && t < *setup.from_ps) && !(setup.to_ps && t > *setup.to_ps);
             const long n = first[half] + 2 * k;
 
             // SLICER INPUT
@@ -82,6 +82,8 @@ ReplayResult replay_lane(const Params& params, const ReplaySetup& setup)
             const double sign = sent ? 1.0 : -1.0;
             const double difference = input - params.dac_mv[setup.codes.threshold[slicer]];
             const double margin = sign * difference;
+            result.every_decision.push_back({n, slicer, t, margin});
+            if (!inside) continue;
             const int decision = difference > trip[slicer] ? 1 : 0;
             ++result.decisions;
             if (decision != sent) ++result.errors;

@@ -1,3 +1,4 @@
+#include <algorithm>
 #include <map>
 #include <sstream>
 
@@ -138,6 +139,16 @@ TEST(cli_lane_margin)
     EXPECT(result.figure("margin_slicer") == 0);
     EXPECT(result.figure("decisions") == 126 && result.figure("errors") == 0);
     EXPECT_NEAR(result.figure("margin_ol_mv"), 50.0, 1e-9);
+
+    const std::string decisions = check::scratch_file("model.dec");
+    const Run listed = run({"lane", flat_file(), "--bits", prbs7_file(), "--delay-code", "64", "--skew-code", "8",
+                            "--threshold-codes", "50,39,49,39", "--no-aggressors", "--no-mismatch",
+                            "--decisions", decisions});
+    EXPECT(listed.code == 0);
+    const std::string text = helpers::read_text(decisions);
+    EXPECT(text.rfind("# bit slicer margin_mv\n", 0) == 0);
+    EXPECT(std::count(text.begin(), text.end(), '\n') == 127);
+    EXPECT(text.find(" eh 48\n") != std::string::npos);
 }
 
 TEST(cli_lane_failures)

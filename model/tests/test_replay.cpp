@@ -62,6 +62,30 @@ TEST(replay_counts_errors_and_window)
     EXPECT_THROWS_WITH(replay_lane(params, setup), "no decision");
 }
 
+TEST(replay_lists_every_decision)
+{
+    const Params params = helpers::flat_params({{0, 100.0}, {1, 20.0}});
+    ReplaySetup setup = centred();
+    setup.codes.threshold[eh] = 50;
+    ReplayResult result = replay_lane(params, setup);
+    EXPECT(result.every_decision.size() == 126);
+    const ReplayDecision* least = &result.every_decision.front();
+    for (const ReplayDecision& decision : result.every_decision) {
+        const std::size_t n = static_cast<std::size_t>(decision.bit);
+        EXPECT(decision.slicer == 2 * static_cast<int>(n % 2) + (setup.bits[n - 1] ? 0 : 1));
+        if (decision.margin_mv < least->margin_mv) least = &decision;
+    }
+    EXPECT(least->bit == result.bit && least->slicer == result.slicer);
+    EXPECT_NEAR(least->margin_mv, 48.0, 1e-9);
+
+    // the window narrows the figures, not the list
+    setup.from_ps = 1000.0;
+    setup.to_ps = 2000.0;
+    result = replay_lane(params, setup);
+    EXPECT(result.decisions == 16);
+    EXPECT(result.every_decision.size() == 126);
+}
+
 TEST(replay_synthetic_lane_clean)
 {
     // Codes 64 and 50 sit near the middles of the synthetic lane's eyes after a one and a zero.

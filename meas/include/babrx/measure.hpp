@@ -151,7 +151,15 @@ struct MarginSettings {
     std::size_t offset = 0;
     std::size_t stride = 1;
     bool align = false;
+    bool wrap = true;  // false: the pattern is the sent sequence itself, numbered from its first bit
     std::size_t min_samples = 1;
+};
+
+struct SampledDecision {
+    std::size_t bit = 0;  // pattern bit, modulo the period when the pattern wraps
+    bool low = false;     // decided against the low threshold (a 0 sent before)
+    double margin = 0.0;  // V
+    double time = 0.0;
 };
 
 struct MarginResult {
@@ -161,9 +169,44 @@ struct MarginResult {
     std::size_t samples = 0;
     std::size_t errors = 0;
     std::size_t offset = 0;
+    std::vector<SampledDecision> decisions;
 };
 
 MarginResult sampling_margin(const Table& table, const MarginSettings& settings);
+
+// AGREEMENT
+// Decision files hold one decision a line, "BIT SLICER MARGIN_MV", with # comments.
+struct DecisionMargin {
+    long bit = 0;  // index into the sent sequence
+    std::string slicer;
+    double margin_mv = 0.0;
+};
+
+std::vector<DecisionMargin> read_decisions(const std::string& path);
+void write_decisions(const std::string& path, const std::vector<DecisionMargin>& decisions);
+
+struct PairedDecision {
+    long bit = 0;
+    int slicer = 0;  // index into the slicer names
+    double reference_mv = 0.0;
+    double model_mv = 0.0;
+
+    double difference_mv() const { return model_mv - reference_mv; }
+};
+
+struct Agreement {
+    std::size_t pairs = 0;
+    PairedDecision reference_least;  // least reference margin
+    PairedDecision model_least;      // least model margin
+    PairedDecision largest;          // largest |model - reference|
+    double error_at_reference_pct = 0.0;
+    double error_at_model_pct = 0.0;
+};
+
+// Pairs every reference decision with the model's of the same bit. The model may hold decisions
+// beyond the reference's first and last bits, never a gap inside them.
+Agreement compare_decisions(const std::vector<DecisionMargin>& reference, const std::vector<DecisionMargin>& model,
+                            const std::vector<std::string>& slicers, std::optional<std::size_t> pairs);
 
 // EDGES
 struct EdgeWindow {

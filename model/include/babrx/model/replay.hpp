@@ -26,6 +26,13 @@ struct ReplaySetup {
     std::optional<double> to_ps;
 };
 
+struct ReplayDecision {
+    long bit = 0;
+    int slicer = 0;
+    double time_ps = 0.0;
+    double margin_mv = 0.0;
+};
+
 // Margin is the slicer input less the reference of the slicer that the previous sent bit selects,
 // signed by the sent bit, as a waveform shows it. The margin with offset also takes off the
 // slicer's trip point offset and trim move.
@@ -38,6 +45,7 @@ struct ReplayResult {
     std::size_t decisions = 0;
     std::size_t errors = 0;
     std::array<std::optional<double>, 4> slicer_margin_mv{};
+    std::vector<ReplayDecision> every_decision;  // each sent bit's, inside the window or not
 };
 
 ReplayResult replay_lane(const Params& params, const ReplaySetup& setup);

@@ -100,13 +100,20 @@ A slicer with offset o thus trips o higher, as the model's slicer with offset_j 
 | energy_pj_per_bit | the module's energy, (16 (P_txd + P_lane) + P_clk + P_txc) / (16 x 16 Gb/s), over the compared words |
 | energy_one_lane_pj_per_bit | the same with the whole clock path and clock transmitter charged to one lane |
 | margin_mv | least sampling margin of the transistor lane: slicer input less the DAC output of the slicer that the previous sent bit selects, signed by the sent bit, at each falling edge of phi_even and phi_odd at the slicers plus aperture_ps, over the compared words |
-| margin_model_mv | the same from `babrx-model lane` on the same bits, codes, aggressor phase and span, with lane 0's named seeds |
+| margin_bit, margin_slicer | the sent bit and the slicer of that least margin, the bit as its index in the victim's bit file and the slicer as 0 to 3 for eh, el, oh, ol |
+| margin_model_mv, margin_model_bit, margin_model_slicer | the least margin from `babrx-model lane` on the same bits, codes, aggressor phase and span, with lane 0's named seeds, over the same decisions, and where it lies |
+| margin_model_at_bit_mv, margin_at_model_bit_mv | the model's margin at margin_bit, and the transistor margin at margin_model_bit |
+| margin_error_at_bit_pct, margin_error_at_model_bit_pct | abs(model - transistors) / transistors x 100 at each of those two decisions |
+| margin_error_pct | the larger of the two |
+| margin_difference_max_mv, margin_difference_max_bit, margin_difference_max_slicer | the largest abs(model - transistors) over every compared decision, and where it lies |
+| margin_pairs | decisions compared, which must be every bit of the compared words (128) |
 | margin_model_with_offset_mv | the model's margin with each slicer's trip point (slicer_offset_mv, its named offset and its trim) taken off as well |
-| margin_error_pct | abs(margin_model_mv - margin_mv) / margin_mv x 100 |
 | slicer_errors | samples on the wrong side of the selected threshold in the transistor waveform |
 | devices | transistors in the lane run, replica loads included |
 
 Bench `model` prints the parameter keys above, the self-checks, the eye figures of the model (eye_height_mv, eye_height_in_step_mv, eye_height_dfe_off_mv, launch_skew_tolerance_ps, delay_code, skew_code, worst_aggressor_phase_ps), training_time_us and the run it came from, the lanes done and failed and the PRBS check errors of both training runs, lane5_cal_fail, and lane 0's codes. Both benches print their CPU time by part.
+
+Row model_agreement compares the two sides at the same decisions. Each side writes its margin at every decision as the sent bit, the slicer and the margin (`babrx-meas margin --decisions` on each half of the transistor waveform, `babrx-model lane --decisions`), and `babrx-meas agreement` pairs them by the sent bit. Both sides number a decision by its bit's index in the victim's bit file, whose bit n changes at its source at (n - 1) UI after the clock's start. The transistor side finds that index by aligning each half against the bit file as a sequence that does not repeat, and the file is longer than one PRBS7 period, so only one offset fits. The model writes every decision of the file, and the pairing takes those of the transistor's compared words. A bit that one side decides and the other does not, a bit decided by different slicers on the two sides, or a count other than 128 fails the bench. The least margins of the two sides often lie at different decisions (at tt one lies in a run of ones and the other after an edge), so each is read on the other side as well, and the figure is the larger error of the two readings.
 
 Both margins of model_agreement are the slicer input less the selected DAC output, and neither includes the trip point of the slicer (its own offset, its named offset and its trim), which the transistor waveform does not show. The named seeds enter both sides in the same two ways. The threshold codes, which the training chose to centre each offset slicer, are the same on both sides, and the clock receiver's offset moves the odd sampling instant, through the transistor clock path on one side and through duty_per_mv_ps on the other. The trip points themselves are checked by the bit errors of the transistor lane, and on the model by margin_model_with_offset_mv and model_errors.
 
