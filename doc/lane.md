@@ -113,7 +113,7 @@ A slicer with offset o thus trips o higher, as the model's slicer with offset_j 
 
 Bench `model` prints the parameter keys above, the self-checks, the eye figures of the model (eye_height_mv, eye_height_in_step_mv, eye_height_dfe_off_mv, launch_skew_tolerance_ps, delay_code, skew_code, worst_aggressor_phase_ps), training_time_us and the run it came from, the lanes done and failed and the PRBS check errors of both training runs, lane5_cal_fail, and lane 0's codes. Both benches print their CPU time by part.
 
-Row model_agreement compares the two sides at the same decisions. Each side writes its margin at every decision as the sent bit, the slicer and the margin (`babrx-meas margin --decisions` on each half of the transistor waveform, `babrx-model lane --decisions`), and `babrx-meas agreement` pairs them by the sent bit. Both sides number a decision by its bit's index in the victim's bit file, whose bit n changes at its source at (n - 1) UI after the clock's start. The transistor side finds that index by aligning each half against the bit file as a sequence that does not repeat, and the file is longer than one PRBS7 period, so only one offset fits. The model writes every decision of the file, and the pairing takes those of the transistor's compared words. A bit that one side decides and the other does not, a bit decided by different slicers on the two sides, or a count other than 128 fails the bench. The least margins of the two sides often lie at different decisions (at tt one lies in a run of ones and the other after an edge), so each is read on the other side as well, and the figure is the larger error of the two readings.
+Row model_agreement compares the two sides at the same decisions. Each side writes its margin at every decision as the sent bit, the slicer and the margin (`babrx-meas margin --decisions` on each half of the transistor waveform, `babrx-model lane --decisions`), and `babrx-meas agreement` pairs them by the sent bit. Both sides number a decision by its bit's index in the victim's bit file, whose bit n changes at its source at (n - 1) UI after the clock's start. The transistor side finds that index by aligning each half against the bit file as a sequence that does not repeat, and the file is longer than one PRBS7 period, so only one offset fits. The model writes every decision of the file, and the pairing takes those of the transistor's compared words. A bit that one side decides and the other does not, a bit decided by different slicers on the two sides, or a count other than 128 fails the bench. The least margins of the two sides often lie at different decisions (at tt the transistor lane's least is a 0 after three ones and the model's the second 1 after four zeros), so each is read on the other side as well, and the figure is the larger error of the two readings.
 
 Both margins of model_agreement are the slicer input less the selected DAC output, and neither includes the trip point of the slicer (its own offset, its named offset and its trim), which the transistor waveform does not show. The named seeds enter both sides in the same two ways. The threshold codes, which the training chose to centre each offset slicer, are the same on both sides, and the clock receiver's offset moves the odd sampling instant, through the transistor clock path on one side and through duty_per_mv_ps on the other. The trip points themselves are checked by the bit errors of the transistor lane, and on the model by margin_model_with_offset_mv and model_errors.
 
@@ -153,12 +153,30 @@ The clock receiver's offset moves the duty cycle by 0.4 ps or less for 12 mV at 
 | lane 0 trims eh, el, oh, ol | -7, -3, -4, 9 | -10, -6, -6, 8 | -8, -3, -4, 10 | -10, -6, -6, 6 | -7, -3, -4, 10 | |
 | aggressor_phase_ps | 20.7 | 31.9 | 27.7 | 15.8 | 13.4 | |
 | margin_mv, margin_model_mv | 52.1, 51.0 | 43.0, 40.0 | 46.7, 47.1 | 54.0, 56.3 | 54.7, 57.6 | |
-| margin_error_pct | 2.19 | 6.91 | 0.88 | 4.31 | 5.44 | model_agreement, at most 20 |
+| least model margin against least transistor margin, % | 2.19 | 6.91 | 0.88 | 4.31 | 5.44 | former model_agreement |
 | margin_model_with_offset_mv | 49.9 | 44.3 | 45.4 | 59.6 | 56.2 | |
 | model_errors, slicer_errors | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | |
 | energy_pj_per_bit, one lane | 0.234, 0.802 | 0.195, 0.667 | 0.188, 0.637 | 0.303, 1.050 | 0.288, 0.990 | energy (tt), at most 0.6 |
 | devices | 1,195 | 1,195 | 1,195 | 1,195 | 1,195 | |
 | CPU time of the bench (s) | 870 | 722 | 763 | 862 | 817 | |
+
+Row model_agreement read at the same decisions was run on the present slicer (reset devices doubled) with lane 0's named seeds, `signoff sim signoff/babrx.toml lane --corner C`, one run a corner. Slicers are numbered 0 to 3 for eh, el, oh and ol, and bits are indices into the victim's bit file.
+
+| Agreement at the same decisions | tt | ss_hot | ff_hot | ff_cold | Row |
+|---|---|---|---|---|---|
+| errors, slicer_errors, model_errors | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | |
+| delay_code, skew_code | 36, 9 | 52, 8 | 20, 8 | 53, 8 | |
+| margin_mv, margin_bit, margin_slicer | 50.03, 115, 2 | 41.96, 115, 2 | 52.09, 102, 2 | 52.52, 102, 2 | |
+| margin_model_mv, margin_model_bit, margin_model_slicer | 52.72, 68, 0 | 44.95, 57, 2 | 53.28, 57, 0 | 54.86, 57, 0 | |
+| margin_model_at_bit_mv, margin_at_model_bit_mv | 62.61, 59.70 | 54.87, 56.68 | 67.01, 61.32 | 67.21, 62.29 | |
+| margin_error_at_bit_pct, margin_error_at_model_bit_pct | 25.13, 11.69 | 30.77, 20.69 | 28.65, 13.12 | 27.97, 11.93 | |
+| margin_error_pct | 25.13 | 30.77 | 28.65 | 27.97 | model_agreement, at most 20, missed |
+| margin_difference_max_mv, its bit and slicer | 14.26, 94, 0 | 15.15, 94, 0 | 16.59, 94, 2 | 16.38, 134, 2 | |
+| least against least, % | 5.37 | 7.13 | 2.29 | 4.45 | |
+| margin_pairs | 128 | 128 | 128 | 128 | |
+| CPU time of the bench (s) | 549 | 450 | 614 | 632 | |
+
+Every corner misses the row once both sides are read at the same decisions. The transistor lane's least is a 0 after two or three ones on the odd half's high slicer, where the model's margin is 13 to 15 mV larger, because the model builds each bit from one isolated pulse while the transistor transmitter's falling edge is slower than its rising one (doc/notes/lane.md). At ss_cold the bench gave no figure: the slicer's block simulation (slicer_offset_0.sp) stalled with singular-matrix warnings at the SR latches, also with Gear and a 1 ps step.
 
 Lane 0's named offsets are 15.37 mV (eh), 7.36 mV (el), 9.61 mV (oh) and -17.92 mV (ol), and the clock receiver's is 6.28 mV. The trims take each offset out together with slicer_offset_mv and the calibration level's distance from the code-64 threshold, so a positive offset gets a negative trim. The CI run without the named seeds gave margins of 52.2, 47.1, 46.5, 58.4 and 55.8 mV on transistors and 2.44 to 9.36 % of disagreement. With the seeds the threshold codes move by up to 2 codes, which moves the transistor margin by up to 4.4 mV (ff_hot) and the model's by up to 2.9 mV, and the disagreement stays within 6.91 %.
 
