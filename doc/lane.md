@@ -160,23 +160,23 @@ The clock receiver's offset moves the duty cycle by 0.4 ps or less for 12 mV at 
 | devices | 1,195 | 1,195 | 1,195 | 1,195 | 1,195 | |
 | CPU time of the bench (s) | 870 | 722 | 763 | 862 | 817 | |
 
-Row model_agreement read at the same decisions was run on the present slicer (reset devices doubled) with lane 0's named seeds, `signoff sim signoff/babrx.toml lane --corner C`, one run a corner. Slicers are numbered 0 to 3 for eh, el, oh and ol, and bits are indices into the victim's bit file.
+Row model_agreement read at the same decisions was run on the present slicer (reset devices doubled) with lane 0's named seeds, `signoff sim signoff/babrx.toml lane --corner C`, one run a corner, and with `--at wire_scale=2` for the wire x2 columns. Slicers are numbered 0 to 3 for eh, el, oh and ol, and bits are indices into the victim's bit file.
 
-| Agreement at the same decisions | tt | ss_hot | ff_hot | ff_cold | Row |
-|---|---|---|---|---|---|
-| errors, slicer_errors, model_errors | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | |
-| delay_code, skew_code | 36, 9 | 52, 8 | 20, 8 | 53, 8 | |
-| margin_mv, margin_bit, margin_slicer | 50.03, 115, 2 | 41.96, 115, 2 | 52.09, 102, 2 | 52.52, 102, 2 | |
-| margin_model_mv, margin_model_bit, margin_model_slicer | 52.72, 68, 0 | 44.95, 57, 2 | 53.28, 57, 0 | 54.86, 57, 0 | |
-| margin_model_at_bit_mv, margin_at_model_bit_mv | 62.61, 59.70 | 54.87, 56.68 | 67.01, 61.32 | 67.21, 62.29 | |
-| margin_error_at_bit_pct, margin_error_at_model_bit_pct | 25.13, 11.69 | 30.77, 20.69 | 28.65, 13.12 | 27.97, 11.93 | |
-| margin_error_pct | 25.13 | 30.77 | 28.65 | 27.97 | model_agreement, at most 20, missed |
-| margin_difference_max_mv, its bit and slicer | 14.26, 94, 0 | 15.15, 94, 0 | 16.59, 94, 2 | 16.38, 134, 2 | |
-| least against least, % | 5.37 | 7.13 | 2.29 | 4.45 | |
-| margin_pairs | 128 | 128 | 128 | 128 | |
-| CPU time of the bench (s) | 549 | 450 | 614 | 632 | |
+| Agreement at the same decisions | tt | ss_hot | ff_hot | ff_cold | tt, wire x2 | ff_hot, wire x2 | ff_cold, wire x2 | Row |
+|---|---|---|---|---|---|---|---|---|
+| errors, slicer_errors, model_errors | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | |
+| delay_code, skew_code | 36, 9 | 52, 8 | 20, 8 | 53, 8 | 89, 8 | 90, 9 | 16, 10 | |
+| margin_mv, margin_bit, margin_slicer | 50.03, 115, 2 | 41.96, 115, 2 | 52.09, 102, 2 | 52.52, 102, 2 | 46.28, 143, 1 | 51.32, 115, 2 | 52.47, 102, 2 | |
+| margin_model_mv, margin_model_bit, margin_model_slicer | 52.72, 68, 0 | 44.95, 57, 2 | 53.28, 57, 0 | 54.86, 57, 0 | 47.47, 100, 3 | 53.42, 100, 1 | 54.26, 57, 0 | |
+| margin_model_at_bit_mv, margin_at_model_bit_mv | 62.61, 59.70 | 54.87, 56.68 | 67.01, 61.32 | 67.21, 62.29 | 52.57, 51.84 | 66.13, 58.22 | 67.87, 61.87 | |
+| margin_error_at_bit_pct, margin_error_at_model_bit_pct | 25.13, 11.69 | 30.77, 20.69 | 28.65, 13.12 | 27.97, 11.93 | 13.59, 8.44 | 28.85, 8.25 | 29.36, 12.30 | |
+| margin_error_pct | 25.13 | 30.77 | 28.65 | 27.97 | 13.59 | 28.85 | 29.36 | model_agreement, at most 20 |
+| margin_difference_max_mv, its bit and slicer | 14.26, 94, 0 | 15.15, 94, 0 | 16.59, 94, 2 | 16.38, 134, 2 | 15.63, 94, 2 | 17.13, 94, 0 | 16.73, 94, 2 | |
+| least against least, % | 5.37 | 7.13 | 2.29 | 4.45 | 2.56 | 4.08 | 3.42 | |
+| margin_pairs | 128 | 128 | 128 | 128 | 128 | 128 | 128 | |
+| CPU time of the bench (s) | 549 | 450 | 614 | 632 | 516 | 581 | 675 | |
 
-Every corner misses the row once both sides are read at the same decisions. The transistor lane's least is a 0 after two or three ones on the odd half's high slicer, where the model's margin is 13 to 15 mV larger, because the model builds each bit from one isolated pulse while the transistor transmitter's falling edge is slower than its rising one (doc/notes/lane.md). At ss_cold the bench gave no figure: the slicer's block simulation (slicer_offset_0.sp) stalled with singular-matrix warnings at the SR latches, also with Gear and a 1 ps step.
+Every corner misses the row once both sides are read at the same decisions, and of the runs with doubled wire only tt meets it. Where it is missed, the transistor lane's least is a 0 after two or three ones on the odd half's high slicer, where the model's margin is 13 to 16 mV larger, because the model builds each bit from one isolated pulse while the transistor transmitter's falling edge is slower than its rising one (doc/notes/lane.md). At ss_cold the bench gave no figure: the slicer's block simulation (slicer_offset_0.sp) stalled with singular-matrix warnings at the SR latches, also with Gear and a 1 ps step. At ss_hot with doubled wire the slicer's block simulation stopped with an offset at the edge of its search span.
 
 Lane 0's named offsets are 15.37 mV (eh), 7.36 mV (el), 9.61 mV (oh) and -17.92 mV (ol), and the clock receiver's is 6.28 mV. The trims take each offset out together with slicer_offset_mv and the calibration level's distance from the code-64 threshold, so a positive offset gets a negative trim. The CI run without the named seeds gave margins of 52.2, 47.1, 46.5, 58.4 and 55.8 mV on transistors and 2.44 to 9.36 % of disagreement. With the seeds the threshold codes move by up to 2 codes, which moves the transistor margin by up to 4.4 mV (ff_hot) and the model's by up to 2.9 mV, and the disagreement stays within 6.91 %.
 

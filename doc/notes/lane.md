@@ -22,7 +22,8 @@ Failures met while closing the lane testbench and the block simulations of the m
 - Row model_agreement compared the least margin of the transistor lane with the least of the model, each found on its own side, and nothing checked that they were the same decision. At tt the two lay at different bits, so the figure measured two different decisions against each other. Both sides now write every decision's margin, `babrx-meas agreement` pairs them by the sent bit, and the figure is the larger error of the model's margin at the transistor's least and the transistor margin at the model's least.
 - To pair by bit, the transistor side first numbered its decisions modulo 127 (`margin --align` against PRBS7), while the model numbers them by the victim file, which is longer than one period. `margin` now aligns against the victim file as a sequence that does not repeat (`--no-wrap`) and fails on a tie between two offsets, and the pairing fails on a gap, a bit decided by different slicers on the two sides, or a count other than 128. In the first run every one of the 128 bits paired with the same slicer on both sides.
 - Lane bench, tt, first run read at the same decisions: margin_error_pct 25.13 %, above the 20 % of row model_agreement, while the least against the least gave 5.37 % (50.03 mV on transistors, 52.72 mV on the model). The model's margin at the transistor's least decision (bit 115, a 0 after three ones, slicer oh) is 62.61 mV against 50.03 mV. The differences follow the bits before: averaged over the 15 to 17 decisions of each three-bit group, the model reads a 0 after 1, 1 (110) 13.0 mV high and a 1 after 1, 1 (111) 9.0 mV low, and the largest difference is 14.26 mV (bit 94, a 0 after four ones). The model builds every bit from one isolated pulse, while the transmitter's rising and falling edges differ (an isolated bit is 57.8 ps wide), so a falling edge after a run of ones settles later on transistors than in the model. ss_hot, ff_hot and ff_cold gave 30.77, 28.65 and 27.97 %, each at a 0 after two or three ones on oh. The figure is left as measured, and the model's waveform needs a response that keeps the two edges apart.
-- Lane bench, ss_cold, on the slicer with doubled reset devices: no figure. The slicer's block simulation (slicer_offset_0.sp) stalled, again with Gear and at a 1 ps step, with singular-matrix warnings at the SR latches' nodes. This is the slicer's start-up at that corner and is not mended here.
+- Lane bench, ss_cold, on the slicer with doubled reset devices: no figure. The slicer's block simulation (slicer_offset_0.sp) stalled, again with Gear and at a 1 ps step, with singular-matrix warnings at the SR latches' nodes. This is the slicer's start-up at that corner and is not mended here. With doubled wire, ss_hot gave no figure either, because the slicer's block simulation stopped with an offset at the edge of its search span (case 5).
+- With doubled wire, tt met the row at 13.59 % (least at bit 143, el), while ff_hot and ff_cold missed it at 28.85 and 29.36 %, again at a 0 after two or three ones on oh.
 
 ## Block simulations for the model
 
