@@ -176,7 +176,7 @@ Row model_agreement read at the same decisions was run on the present slicer (re
 | margin_pairs | 128 | 128 | 128 | 128 | 128 | 128 | 128 | |
 | CPU time of the bench (s) | 549 | 450 | 614 | 632 | 516 | 581 | 675 | |
 
-Every corner misses the row once both sides are read at the same decisions, and of the runs with doubled wire only tt meets it. Where it is missed, the transistor lane's least is a 0 after two or three ones on the odd half's high slicer, where the model's margin is 13 to 16 mV larger, because the model builds each bit from one isolated pulse while the transistor transmitter's falling edge is slower than its rising one (doc/notes/lane.md). At ss_cold the bench gave no figure: the slicer's block simulation (slicer_offset_0.sp) stalled with singular-matrix warnings at the SR latches, also with Gear and a 1 ps step. At ss_hot with doubled wire the slicer's block simulation stopped with an offset at the edge of its search span.
+Every corner misses the row once both sides are read at the same decisions, and of the runs with doubled wire only tt meets it. Where it is missed, the transistor lane's least is a 0 after two or three ones on the odd half's high slicer, where the model's margin is 13 to 16 mV larger, because the model builds each bit from one isolated pulse while the transistor transmitter's falling edge is slower than its rising one (Lane testbench notes). At ss_cold the bench gave no figure: the slicer's block simulation (slicer_offset_0.sp) stalled with singular-matrix warnings at the SR latches, also with Gear and a 1 ps step. At ss_hot with doubled wire the slicer's block simulation stopped with an offset at the edge of its search span.
 
 Lane 0's named offsets are 15.37 mV (eh), 7.36 mV (el), 9.61 mV (oh) and -17.92 mV (ol), and the clock receiver's is 6.28 mV. The trims take each offset out together with slicer_offset_mv and the calibration level's distance from the code-64 threshold, so a positive offset gets a negative trim. The CI run without the named seeds gave margins of 52.2, 47.1, 46.5, 58.4 and 55.8 mV on transistors and 2.44 to 9.36 % of disagreement. With the seeds the threshold codes move by up to 2 codes, which moves the transistor margin by up to 4.4 mV (ff_hot) and the model's by up to 2.9 mV, and the disagreement stays within 6.91 %.
 
