@@ -101,13 +101,20 @@ A slicer with offset o thus trips o higher, as the model's slicer with offset_j 
 | energy_pj_per_bit | the module's energy, (16 (P_txd + P_lane) + P_clk + P_txc) / (16 x 16 Gb/s), over the compared words |
 | energy_one_lane_pj_per_bit | the same with the whole clock path and clock transmitter charged to one lane |
 | margin_mv | least sampling margin of the transistor lane: slicer input less the DAC output of the slicer that the previous sent bit selects, signed by the sent bit, at each falling edge of phi_even and phi_odd at the slicers plus aperture_ps, over the compared words |
-| margin_model_mv | the same from `babrx-model lane` on the same bits, codes, aggressor phase and span, with lane 0's named seeds |
+| margin_bit, margin_slicer | the sent bit and the slicer of that least margin, the bit as its index in the victim's bit file and the slicer as 0 to 3 for eh, el, oh, ol |
+| margin_model_mv, margin_model_bit, margin_model_slicer | the least margin from `babrx-model lane` on the same bits, codes, aggressor phase and span, with lane 0's named seeds, over the same decisions, and where it lies |
+| margin_model_at_bit_mv, margin_at_model_bit_mv | the model's margin at margin_bit, and the transistor margin at margin_model_bit |
+| margin_error_at_bit_pct, margin_error_at_model_bit_pct | abs(model - transistors) / transistors x 100 at each of those two decisions |
+| margin_error_pct | the larger of the two |
+| margin_difference_max_mv, margin_difference_max_bit, margin_difference_max_slicer | the largest abs(model - transistors) over every compared decision, and where it lies |
+| margin_pairs | decisions compared, which must be every bit of the compared words (128) |
 | margin_model_with_offset_mv | the model's margin with each slicer's trip point (slicer_offset_mv, its named offset and its trim) taken off as well |
-| margin_error_pct | abs(margin_model_mv - margin_mv) / margin_mv x 100 |
 | slicer_errors | samples on the wrong side of the selected threshold in the transistor waveform |
 | devices | transistors in the lane run, replica loads included |
 
 Bench `model` prints the parameter keys above, the self-checks, the eye figures of the model (eye_height_mv, eye_height_in_step_mv, eye_height_dfe_off_mv, launch_skew_tolerance_ps, delay_code, skew_code, worst_aggressor_phase_ps), training_time_us and the run it came from, the lanes done and failed and the PRBS check errors of both training runs, lane5_cal_fail, and lane 0's codes. Both benches print their CPU time by part.
+
+Row model_agreement compares the two sides at the same decisions. Each side writes its margin at every decision as the sent bit, the slicer and the margin (`babrx-meas margin --decisions` on each half of the transistor waveform, `babrx-model lane --decisions`), and `babrx-meas agreement` pairs them by the sent bit. Both sides number a decision by its bit's index in the victim's bit file, whose bit n changes at its source at (n - 1) UI after the clock's start. The transistor side finds that index by aligning each half against the bit file as a sequence that does not repeat, and the file is longer than one PRBS7 period, so only one offset fits. The model writes every decision of the file, and the pairing takes those of the transistor's compared words. A bit that one side decides and the other does not, a bit decided by different slicers on the two sides, or a count other than 128 fails the bench. The least margins of the two sides often lie at different decisions (at tt the transistor lane's least is a 0 after three ones and the model's the second 1 after four zeros), so each is read on the other side as well, and the figure is the larger error of the two readings.
 
 Both margins of model_agreement are the slicer input less the selected DAC output, and neither includes the trip point of the slicer (its own offset, its named offset and its trim), which the transistor waveform does not show. The named seeds enter both sides in the same two ways. The threshold codes, which the training chose to centre each offset slicer, are the same on both sides, and the clock receiver's offset moves the odd sampling instant, through the transistor clock path on one side and through duty_per_mv_ps on the other. The trip points themselves are checked by the bit errors of the transistor lane, and on the model by margin_model_with_offset_mv and model_errors.
 
@@ -147,7 +154,7 @@ The clock receiver's offset moves the duty cycle by 0.4 ps or less for 12 mV at 
 | lane 0 trims eh, el, oh, ol | -7, -3, -4, 9 | -10, -6, -6, 8 | -8, -3, -4, 10 | -10, -6, -6, 6 | -7, -3, -4, 10 | |
 | aggressor_phase_ps | 20.7 | 31.9 | 27.7 | 15.8 | 13.4 | |
 | margin_mv, margin_model_mv | 52.1, 51.0 | 43.0, 40.0 | 46.7, 47.1 | 54.0, 56.3 | 54.7, 57.6 | |
-| margin_error_pct | 2.19 | 6.91 | 0.88 | 4.31 | 5.44 | model_agreement, at most 20 |
+| least model margin against least transistor margin, % | 2.19 | 6.91 | 0.88 | 4.31 | 5.44 | former model_agreement |
 | margin_model_with_offset_mv | 49.9 | 44.3 | 45.4 | 59.6 | 56.2 | |
 | model_errors, slicer_errors | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | |
 | energy_pj_per_bit, one lane | 0.234, 0.802 | 0.195, 0.667 | 0.188, 0.637 | 0.303, 1.050 | 0.288, 0.990 | energy (tt), at most 0.6 |
@@ -166,6 +173,24 @@ With the edge responses in the model, `signoff sim signoff/babrx.toml lane --cor
 | CPU time of the bench (s) | 596 | 492 |
 
 At ss_hot the transistor lane's least margin is on the odd half (43.8 mV against 51.7 mV on the even half), where the model gives 54.7 mV (oh) and 57.6 mV (ol). The model's least is 49.1 mV on el, bit 100. The two least margins are therefore different decisions.
+
+Row model_agreement read at the same decisions was run on the present slicer (reset devices doubled) with lane 0's named seeds, `signoff sim signoff/babrx.toml lane --corner C`, one run a corner, and with `--at wire_scale=2` for the wire x2 columns. Slicers are numbered 0 to 3 for eh, el, oh and ol, and bits are indices into the victim's bit file.
+
+| Agreement at the same decisions | tt | ss_hot | ff_hot | ff_cold | tt, wire x2 | ff_hot, wire x2 | ff_cold, wire x2 | Row |
+|---|---|---|---|---|---|---|---|---|
+| errors, slicer_errors, model_errors | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | |
+| delay_code, skew_code | 36, 9 | 52, 8 | 20, 8 | 53, 8 | 89, 8 | 90, 9 | 16, 10 | |
+| margin_mv, margin_bit, margin_slicer | 50.03, 115, 2 | 41.96, 115, 2 | 52.09, 102, 2 | 52.52, 102, 2 | 46.28, 143, 1 | 51.32, 115, 2 | 52.47, 102, 2 | |
+| margin_model_mv, margin_model_bit, margin_model_slicer | 52.72, 68, 0 | 44.95, 57, 2 | 53.28, 57, 0 | 54.86, 57, 0 | 47.47, 100, 3 | 53.42, 100, 1 | 54.26, 57, 0 | |
+| margin_model_at_bit_mv, margin_at_model_bit_mv | 62.61, 59.70 | 54.87, 56.68 | 67.01, 61.32 | 67.21, 62.29 | 52.57, 51.84 | 66.13, 58.22 | 67.87, 61.87 | |
+| margin_error_at_bit_pct, margin_error_at_model_bit_pct | 25.13, 11.69 | 30.77, 20.69 | 28.65, 13.12 | 27.97, 11.93 | 13.59, 8.44 | 28.85, 8.25 | 29.36, 12.30 | |
+| margin_error_pct | 25.13 | 30.77 | 28.65 | 27.97 | 13.59 | 28.85 | 29.36 | model_agreement, at most 20 |
+| margin_difference_max_mv, its bit and slicer | 14.26, 94, 0 | 15.15, 94, 0 | 16.59, 94, 2 | 16.38, 134, 2 | 15.63, 94, 2 | 17.13, 94, 0 | 16.73, 94, 2 | |
+| least against least, % | 5.37 | 7.13 | 2.29 | 4.45 | 2.56 | 4.08 | 3.42 | |
+| margin_pairs | 128 | 128 | 128 | 128 | 128 | 128 | 128 | |
+| CPU time of the bench (s) | 549 | 450 | 614 | 632 | 516 | 581 | 675 | |
+
+Every corner misses the row once both sides are read at the same decisions, and of the runs with doubled wire only tt meets it. Where it is missed, the transistor lane's least is a 0 after two or three ones on the odd half's high slicer, where the model's margin is 13 to 16 mV larger, because the model builds each bit from one isolated pulse while the transistor transmitter's falling edge is slower than its rising one (Lane testbench notes). At ss_cold the bench gave no figure: the slicer's block simulation (slicer_offset_0.sp) stalled with singular-matrix warnings at the SR latches, also with Gear and a 1 ps step. At ss_hot with doubled wire the slicer's block simulation stopped with an offset at the edge of its search span.
 
 Lane 0's named offsets are 15.37 mV (eh), 7.36 mV (el), 9.61 mV (oh) and -17.92 mV (ol), and the clock receiver's is 6.28 mV. The trims take each offset out together with slicer_offset_mv and the calibration level's distance from the code-64 threshold, so a positive offset gets a negative trim. The CI run without the named seeds gave margins of 52.2, 47.1, 46.5, 58.4 and 55.8 mV on transistors and 2.44 to 9.36 % of disagreement. With the seeds the threshold codes move by up to 2 codes, which moves the transistor margin by up to 4.4 mV (ff_hot) and the model's by up to 2.9 mV, and the disagreement stays within 6.91 %.
 
