@@ -11,7 +11,7 @@ LOGIC_HDR := $(wildcard tb/*.hpp)
 LOGIC_COMMON := tb/link.cpp tb/train.cpp tb/options.cpp
 # Parameter file of the testbench and make train, with the codes that the model's eye scan gives on it.
 LOGIC_PARAMS := tests/cases/model/params_tt.txt
-LOGIC_DELAY_CODE := 41
+LOGIC_DELAY_CODE := 42
 LOGIC_SKEW_CODE := 8
 LOGIC_DEFINES := -DBABRX_LOGIC_PARAMS='"$(LOGIC_PARAMS)"' -DBABRX_LOGIC_DELAY_CODE=$(LOGIC_DELAY_CODE) \
 	-DBABRX_LOGIC_SKEW_CODE=$(LOGIC_SKEW_CODE)
