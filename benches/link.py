@@ -967,6 +967,9 @@ def check_shifts(log, shifts):
 # The run starts from the supplies, so the clock path and the demux pipeline need about 2 ns
 # before the first clean word at the slow corners.
 COMPARE_FROM = 2.0e-9
+# Before the clock's crossing, when the kick of the slicers of a half has not begun: at tt it starts
+# about 2 ps before the crossing and is complete 4 ps after it (doc/lane.md, Sampling margin).
+KICK_LEAD = 4e-12
 COMPARED_WORDS = 16
 
 
@@ -1090,10 +1093,16 @@ def lane_figures(runner, meas, tools, params, params_path, vdd, delay, skew, pha
     # the threshold that the sent bit before selects, as the model does. The victim file is the
     # sent sequence itself, so both sides number a decision by its index there, as the model's
     # bit n whose source changes at (n - 1) UI.
+    # The slicers of a half kick the shared input up by a few mV as their clock falls, and offset
+    # calibration sees the same kick on the same node and trims it with the offset. The model
+    # leaves the offset and trim out of its margins, so the mean kick of each half, read in this
+    # run's own waveform as the input at the instant less the input KICK_LEAD before the clock's
+    # crossing, is taken off the transistor input too (babrx-meas margin --kick-lead).
     margins = []
     for clock, high, low in (("v(lane_clk0)", "eh", "el"), ("v(lane_clkb0)", "oh", "ol")):
         margins.append(meas.figures(
-            "lane", ["margin_mv", "errors", "samples"], "margin", lane_file, "--column", "v(xlane.in)",
+            "lane", ["margin_mv", "errors", "samples", "kick_mv", "margin_read_mv"], "margin", lane_file,
+            "--column", "v(xlane.in)", "--kick-lead", KICK_LEAD,
             "--threshold-high", f"v(xlane.ref_{high})", "--threshold-low", f"v(xlane.ref_{low})",
             "--clock", clock, "--clock-threshold", vdd / 2, "--edge", "fall",
             "--aperture", params["aperture_ps"] * 1e-12, "--from", COMPARE_FROM, "--to", compare_to,
@@ -1122,6 +1131,8 @@ def lane_figures(runner, meas, tools, params, params_path, vdd, delay, skew, pha
     return {
         "results": results, "per_bit": per_bit, "devices": devices, "aggressors": aggressors,
         "margin_mv": min(m["margin_mv"] for m in margins), "agreement": agreement,
+        "margin_read_mv": min(m["margin_read_mv"] for m in margins),
+        "kick_even_mv": margins[0]["kick_mv"], "kick_odd_mv": margins[1]["kick_mv"],
         "margin_model_with_offset_mv": model["margin_with_offset_mv"],
         "slicer_errors": sum(m["errors"] for m in margins), "samples": sum(m["samples"] for m in margins),
         "model_decisions": model["decisions"], "model_errors": model["errors"],
@@ -1213,6 +1224,9 @@ def main():
         print(f"devices = {lane['devices']}")
         agreement = lane["agreement"]
         print(f"margin_mv = {lane['margin_mv']:.3f}")
+        print(f"margin_read_mv = {lane['margin_read_mv']:.3f}")
+        print(f"kick_even_mv = {lane['kick_even_mv']:.3f}")
+        print(f"kick_odd_mv = {lane['kick_odd_mv']:.3f}")
         print(f"margin_bit = {int(agreement['reference_bit'])}")
         print(f"margin_slicer = {int(agreement['reference_slicer'])}")
         print(f"margin_model_mv = {agreement['model_margin_mv']:.3f}")

@@ -182,6 +182,7 @@ const char* const margin_help =
     "                         [--skip N] [--from T] [--to T] [--pattern BITFILE]\n"
     "                         [--offset N] [--stride N] [--align] [--no-wrap]\n"
     "                         [--min-samples N] [--decisions FILE [--slicer-names H,L]]\n"
+    "                         [--kick-lead T]\n"
     "\n"
     "Samples the slicer input and its threshold at each clock crossing plus the\n"
     "aperture offset, and takes (v_in - threshold) * sign(bit) with bit 1 as +1 and\n"
@@ -215,9 +216,14 @@ const char* const margin_help =
     "  --decisions FILE       write each instant's bit, slicer and margin in mV\n"
     "  --slicer-names H,L     slicer names in FILE, high then low (default high,low),\n"
     "                         or one name with a single threshold (default slicer)\n"
+    "  --kick-lead T          read the slicers' own kickback at each instant as the\n"
+    "                         input there less the input T before the clock crossing,\n"
+    "                         and take its mean over the instants off the input, as\n"
+    "                         offset calibration takes it off the threshold\n"
     "\n"
     "Prints margin_mv, margin_time, margin_bit, samples, errors (samples with a\n"
-    "negative margin) and offset.\n"
+    "negative margin) and offset. With --kick-lead it also prints kick_mv, the mean\n"
+    "taken off, and margin_read_mv, the least margin of the input as read.\n"
     "Example:\n"
     "  babrx-meas margin lane.txt --column 'v(in)' --threshold 'v(ref_eh)' \\\n"
     "      --clock 'v(lane_clk0)' --clock-threshold 0.35 --edge fall --aperture 5p \\\n"
@@ -679,7 +685,7 @@ Figures run_margin(const std::vector<std::string>& args, std::ostream&)
                                      {"align", false, false}, {"min-samples", true, false},
                                      {"from", true, false}, {"to", true, false},
                                      {"no-wrap", false, false}, {"decisions", true, false},
-                                     {"slicer-names", true, false}});
+                                     {"slicer-names", true, false}, {"kick-lead", true, false}});
     MarginSettings settings;
     settings.column = arguments.text("column");
     if (arguments.has("threshold-high") || arguments.has("threshold-low")) {
@@ -705,6 +711,8 @@ Figures run_margin(const std::vector<std::string>& args, std::ostream&)
     if (settings.align && arguments.has("offset")) throw MeasError("give --offset or --align, not both");
     settings.wrap = !arguments.has("no-wrap");
     settings.min_samples = arguments.count_or("min-samples", 1);
+    settings.kick_lead = arguments.maybe_number("kick-lead");
+    if (settings.kick_lead && *settings.kick_lead <= 0.0) throw MeasError("--kick-lead must be positive");
     const bool dfe = settings.threshold_high.has_value();
     const std::vector<std::string> names =
         split_names(arguments.text_or("slicer-names", dfe ? "high,low" : "slicer"), "--slicer-names");
@@ -728,6 +736,10 @@ Figures run_margin(const std::vector<std::string>& args, std::ostream&)
     add_count(figures, "samples", result.samples);
     add_count(figures, "errors", result.errors);
     add_count(figures, "offset", result.offset);
+    if (settings.kick_lead) {
+        add(figures, "kick_mv", result.kick * 1e3);
+        add(figures, "margin_read_mv", result.margin_read * 1e3);
+    }
     return figures;
 }
 

@@ -100,6 +100,7 @@ MarginResult sampling_margin(const Table& table, const MarginSettings& settings)
 
     // SAMPLING INSTANTS
     Samples samples;
+    std::vector<double> before;  // input a lead before each crossing, for the kickback
     const std::vector<double> edges =
         crossings(time, clock, settings.clock_threshold, settings.edge);
     for (std::size_t e = settings.skip; e < edges.size(); ++e) {
@@ -108,6 +109,11 @@ MarginResult sampling_margin(const Table& table, const MarginSettings& settings)
         if (at < time.front() || (settings.from && at < *settings.from)) continue;
         samples.time.push_back(at);
         samples.input.push_back(sample_at(time, input, at));
+        if (settings.kick_lead) {
+            const double lead_at = edges[e] - *settings.kick_lead;
+            if (lead_at < time.front()) throw MeasError("the kickback lead reaches before the first time point");
+            before.push_back(sample_at(time, input, lead_at));
+        }
         samples.threshold.push_back(threshold.at(at));
         if (dfe) samples.low.push_back(low.at(at));
     }
@@ -116,10 +122,21 @@ MarginResult sampling_margin(const Table& table, const MarginSettings& settings)
                         " sampling instants, fewer than the minimum of " +
                         std::to_string(settings.min_samples));
 
+    // KICKBACK
+    // The slicers' own kickback raises the input at every instant by about the same amount, and
+    // calibration trims it with the offset, so its mean is taken off as the offset is.
+    MarginResult result;
+    std::vector<double> read = samples.input;
+    if (settings.kick_lead) {
+        double sum = 0.0;
+        for (std::size_t k = 0; k < samples.input.size(); ++k) sum += samples.input[k] - before[k];
+        result.kick = sum / static_cast<double>(samples.input.size());
+        for (double& value : samples.input) value -= result.kick;
+    }
+
     // ALIGN
     // A sent sequence is searched over the offsets that keep every instant inside it, and two
     // offsets with the fewest errors fail, because each would number the decisions differently.
-    MarginResult result;
     result.samples = samples.time.size();
     const std::size_t size = settings.pattern.size();
     const std::size_t span = settings.stride * (samples.time.size() - 1);
@@ -148,10 +165,14 @@ MarginResult sampling_margin(const Table& table, const MarginSettings& settings)
                             std::to_string(fewest) + ", so the bits cannot be numbered");
     }
     result.offset = indexing.offset;
+    Samples as_read = samples;
+    as_read.input = read;
 
     // LEAST MARGIN
     for (std::size_t k = 0; k < samples.time.size(); ++k) {
         const double margin = margin_of(samples, settings.pattern, indexing, k);
+        const double margin_read = margin_of(as_read, settings.pattern, indexing, k);
+        if (k == 0 || margin_read < result.margin_read) result.margin_read = margin_read;
         if (margin < 0.0) ++result.errors;
         if (k == 0 || margin < result.margin) {
             result.margin = margin;

@@ -156,6 +156,17 @@ TEST(margin_command_line)
     EXPECT(result.figure("offset") == (offset + 8) % 127);
     EXPECT(result.figure("errors") == 0);
 
+    EXPECT(result.figures.count("kick_mv") == 0);
+
+    args.insert(args.end(), {"--kick-lead", "4p"});
+    const Run kicked = run(args);
+    if (kicked.code != 0) check::fail(kicked.err, __FILE__, __LINE__);
+    EXPECT_NEAR(kicked.figure("kick_mv"), 0.0, 1e-9);
+    EXPECT_NEAR(kicked.figure("margin_read_mv"), (weak_high - 0.16) * 1e3, 1e-3);
+    args.back() = "0";
+    EXPECT_FAILS_WITH(args, "--kick-lead must be positive");
+    args.resize(args.size() - 2);
+
     args.insert(args.end(), {"--min-samples", "97"});
     EXPECT_FAILS_WITH(args, "fewer than the minimum of 97");
     args.resize(args.size() - 2);
@@ -416,4 +427,36 @@ TEST(margin_dfe_decision_file)
     std::vector<std::string> unwritten = args;
     unwritten.erase(unwritten.begin() + 17, unwritten.begin() + 19);
     EXPECT_FAILS_WITH(unwritten, "--slicer-names goes with --decisions");
+}
+
+// The slicers' own kickback, a 6 mV bump from 1 ps before each sampling crossing to 9 ps after
+// it, flat from 1 ps after, is read with a 4 ps lead and taken off before the margins.
+TEST(margin_kickback_taken_off)
+{
+    Slicer s = make_slicer(0.0);
+    const double kick = 0.006;
+    for (std::size_t i = 0; i < s.time.size(); ++i) {
+        const double t = s.time[i];
+        const long k = static_cast<long>(std::floor((t - first_boundary) / ui));
+        if (k < 0 || k % 2 != 0) continue;
+        const double edge = first_boundary + (k + 0.5) * ui;
+        s.input[i] += linear(t, edge, 2e-12, 0.0, kick) - linear(t, edge + 9e-12, 2e-12, 0.0, kick);
+    }
+    const babrx::Table table = slicer_table(s);
+    babrx::MarginSettings settings = even_settings();
+    settings.aperture = 5e-12;
+    const babrx::MarginResult plain = babrx::sampling_margin(table, settings);
+    EXPECT_NEAR(plain.margin, weak_high - 0.15 + kick, 1e-6);
+    EXPECT_NEAR(plain.kick, 0.0, 1e-12);
+
+    settings.kick_lead = 4e-12;
+    const babrx::MarginResult result = babrx::sampling_margin(table, settings);
+    EXPECT_NEAR(result.kick, kick, 1e-6);
+    EXPECT_NEAR(result.margin, weak_high - 0.15, 1e-6);
+    EXPECT_NEAR(result.margin_read, weak_high - 0.15 + kick, 1e-6);
+    EXPECT(result.errors == 0);
+
+    // a lead that falls inside the bump reads only part of it
+    settings.kick_lead = -0.5e-12;
+    EXPECT(babrx::sampling_margin(table, settings).kick < kick - 1e-3);
 }

@@ -154,6 +154,10 @@ struct MarginSettings {
     bool align = false;
     bool wrap = true;  // false: the pattern is the sent sequence itself, numbered from its first bit
     std::size_t min_samples = 1;
+    // With a lead, the slicer's own kickback is read at every instant as the input there less the
+    // input this long before the clock crossing, and its mean over the instants is taken off the
+    // input before the margins, as offset calibration takes it off the slicer's threshold.
+    std::optional<double> kick_lead;
 };
 
 struct SampledDecision {
@@ -171,6 +175,8 @@ struct MarginResult {
     std::size_t errors = 0;
     std::size_t offset = 0;
     std::vector<SampledDecision> decisions;
+    double kick = 0.0;         // V, mean kickback taken off the input (0 without a lead)
+    double margin_read = 0.0;  // V, least margin of the input as read, before the kickback is taken off
 };
 
 MarginResult sampling_margin(const Table& table, const MarginSettings& settings);
