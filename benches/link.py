@@ -968,7 +968,8 @@ def check_shifts(log, shifts):
 # before the first clean word at the slow corners.
 COMPARE_FROM = 2.0e-9
 # Before the clock's crossing, when the kick of the slicers of a half has not begun: at tt it starts
-# about 2 ps before the crossing and is complete 4 ps after it (doc/lane.md, Sampling margin).
+# about 2 ps before the crossing and is complete 4 ps after it (Lane testbench and model
+# parameters, Sampling margin and the slicers' kick).
 KICK_LEAD = 4e-12
 COMPARED_WORDS = 16
 

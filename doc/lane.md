@@ -100,7 +100,9 @@ A slicer with offset o thus trips o higher, as the model's slicer with offset_j 
 | lane_trims_as_named | 1 when lane 0 trained alone got the trims of lane 0 in the 16-lane run |
 | energy_pj_per_bit | the module's energy, (16 (P_txd + P_lane) + P_clk + P_txc) / (16 x 16 Gb/s), over the compared words |
 | energy_one_lane_pj_per_bit | the same with the whole clock path and clock transmitter charged to one lane |
-| margin_mv | least sampling margin of the transistor lane: slicer input less the DAC output of the slicer that the previous sent bit selects, signed by the sent bit, at each falling edge of phi_even and phi_odd at the slicers plus aperture_ps, over the compared words |
+| margin_mv | least sampling margin of the transistor lane: slicer input less its half's mean kick, less the DAC output of the slicer that the previous sent bit selects, signed by the sent bit, at each falling edge of phi_even and phi_odd at the slicers plus aperture_ps, over the compared words |
+| kick_even_mv, kick_odd_mv | the mean kick of each half's slicers on the input, read in the run's own waveform (Sampling margin and the slicers' kick, below) |
+| margin_read_mv | the least margin of the input as read, with the kick left in |
 | margin_bit, margin_slicer | the sent bit and the slicer of that least margin, the bit as its index in the victim's bit file and the slicer as 0 to 3 for eh, el, oh, ol |
 | margin_model_mv, margin_model_bit, margin_model_slicer | the least margin from `babrx-model lane` on the same bits, codes, aggressor phase and span, with lane 0's named seeds, over the same decisions, and where it lies |
 | margin_model_at_bit_mv, margin_at_model_bit_mv | the model's margin at margin_bit, and the transistor margin at margin_model_bit |
@@ -116,7 +118,11 @@ Bench `model` prints the parameter keys above, the self-checks, the eye figures 
 
 Row model_agreement compares the two sides at the same decisions. Each side writes its margin at every decision as the sent bit, the slicer and the margin (`babrx-meas margin --decisions` on each half of the transistor waveform, `babrx-model lane --decisions`), and `babrx-meas agreement` pairs them by the sent bit. Both sides number a decision by its bit's index in the victim's bit file, whose bit n changes at its source at (n - 1) UI after the clock's start. The transistor side finds that index by aligning each half against the bit file as a sequence that does not repeat, and the file is longer than one PRBS7 period, so only one offset fits. The model writes every decision of the file, and the pairing takes those of the transistor's compared words. A bit that one side decides and the other does not, a bit decided by different slicers on the two sides, or a count other than 128 fails the bench. The least margins of the two sides often lie at different decisions (at tt the transistor lane's least is a 0 after three ones and the model's the second 1 after four zeros), so each is read on the other side as well, and the figure is the larger error of the two readings.
 
-Both margins of model_agreement are the slicer input less the selected DAC output, and neither includes the trip point of the slicer (its own offset, its named offset and its trim), which the transistor waveform does not show. The named seeds enter both sides in the same two ways. The threshold codes, which the training chose to centre each offset slicer, are the same on both sides, and the clock receiver's offset moves the odd sampling instant, through the transistor clock path on one side and through duty_per_mv_ps on the other. The trip points themselves are checked by the bit errors of the transistor lane, and on the model by margin_model_with_offset_mv and model_errors.
+Both margins of model_agreement are the slicer input less the selected DAC output, and neither includes the trip point of the slicer (its own offset, its named offset and its trim), which the transistor waveform does not show, or the slicers' own kick, which it does show and which is taken off (above). The named seeds enter both sides in the same two ways. The threshold codes, which the training chose to centre each offset slicer, are the same on both sides, and the clock receiver's offset moves the odd sampling instant, through the transistor clock path on one side and through duty_per_mv_ps on the other. The trip points themselves are checked by the bit errors of the transistor lane, and on the model by margin_model_with_offset_mv and model_errors.
+
+### Sampling margin and the slicers' kick
+
+The two slicers of a half share the input node, the shelf's output, and as their clock falls they kick it up by a few mV, from about 2 ps before the clock's crossing (3 ps at ss_hot) to about 4 ps after it, so the input that the transistor waveform shows at the sampling instant carries that kick. Offset calibration sees the same kick, because the slicers calibrate on the same node with the line held at the calibration level, and trims it with the offset. The model's margins leave the offset and trim out, so bench lane takes the kick off the transistor input before its margins: `babrx-meas margin --kick-lead 4p` reads at every sampling instant of a half the input there less the input 4 ps before the clock's crossing, takes the mean over the compared instants (kick_even_mv, kick_odd_mv), and subtracts it from every sample. The line's own move over those 8 to 10 ps averages out over the PRBS to within about 0.5 mV at tt (Lane testbench notes). The margin as read, with the kick left in, is printed beside it (margin_read_mv). What the kick does to the decisions themselves is in the bit errors, which are counted on the demux outputs and need no margin.
 
 A run of 128 to 136 bits proves no low error rate, and ngspice's devices are silent in transient.
 

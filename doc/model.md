@@ -168,7 +168,7 @@ The figures are defined as follows.
 
 `babrx-model lane` repeats a run of the transistor lane bit for bit: the same victim bits, aggressor patterns and phase, codes and lane, with no noise and no jitter. Victim bits outside the bit file and aggressor bits before m = 0 are 0. The lane testbench's victim file starts at bit 0 in this numbering, whose source changes at -1 UI, so it is passed without `--first-bit`.
 
-For each decision of a sent bit n (all but the first bit of the file) the margin is v(t) less the DAC output of the slicer that sent bit n - 1 selects, with the sign of the sent bit (+ for 1, - for 0). `margin_mv` is the least margin over the decisions inside `--from-ps` to `--to-ps`. It leaves out the slicer's offset and trim, because a waveform does not show them, so it can be compared with the same figure from the transistor waveform. `margin_with_offset_mv` takes them off as well, and `errors` counts decisions that the offsets turn wrong. `margin_bit` and `margin_slicer` (0 to 3 for eh, el, oh, ol) say where the least lies.
+For each decision of a sent bit n (all but the first bit of the file) the margin is v(t) less the DAC output of the slicer that sent bit n - 1 selects, with the sign of the sent bit (+ for 1, - for 0). `margin_mv` is the least margin over the decisions inside `--from-ps` to `--to-ps`. It leaves out the slicer's offset and trim, because a waveform does not show them, so it can be compared with the same figure from the transistor waveform, from which bench lane takes the slicers' own kick on the input, which calibration trims with the offset (Lane testbench and model parameters, Sampling margin and the slicers' kick). `margin_with_offset_mv` takes them off as well, and `errors` counts decisions that the offsets turn wrong. `margin_bit` and `margin_slicer` (0 to 3 for eh, el, oh, ol) say where the least lies.
 
 `--decisions FILE` writes every decision of the file, inside the window or not, as a line of bit, slicer name and margin in mV. The lane testbench pairs these with the transistor waveform's decisions by bit (`babrx-meas agreement`), so that row model_agreement reads both sides at the same decisions: the model's margin where the transistor margin is least, and the transistor margin where the model's is least.
 

@@ -24,6 +24,8 @@ Failures met while closing the lane testbench and the block simulations of the m
 - Lane bench, tt, first run read at the same decisions: margin_error_pct 25.13 %, above the 20 % of row model_agreement, while the least against the least gave 5.37 % (50.03 mV on transistors, 52.72 mV on the model). The model's margin at the transistor's least decision (bit 115, a 0 after three ones, slicer oh) is 62.61 mV against 50.03 mV. The differences follow the bits before: averaged over the 15 to 17 decisions of each three-bit group, the model reads a 0 after 1, 1 (110) 13.0 mV high and a 1 after 1, 1 (111) 9.0 mV low, and the largest difference is 14.26 mV (bit 94, a 0 after four ones). The model builds every bit from one isolated pulse, while the transmitter's rising and falling edges differ (an isolated bit is 57.8 ps wide), so a falling edge after a run of ones settles later on transistors than in the model. ss_hot, ff_hot and ff_cold gave 30.77, 28.65 and 27.97 %, each at a 0 after two or three ones on oh. The figure is left as measured, and the model's waveform needs a response that keeps the two edges apart.
 - Lane bench, ss_cold, on the slicer with doubled reset devices: no figure. The slicer's block simulation (slicer_offset_0.sp) stalled, again with Gear and at a 1 ps step, with singular-matrix warnings at the SR latches' nodes. This is the slicer's start-up at that corner and is not mended here. With doubled wire, ss_hot gave no figure either, because the slicer's block simulation stopped with an offset at the edge of its search span (case 5).
 - With doubled wire, tt met the row at 13.59 % (least at bit 143, el), while ff_hot and ff_cold missed it at 28.85 and 29.36 %, again at a 0 after two or three ones on oh.
+- Row model_agreement, attempt 1: the model's edge responses (a rising and a falling step of each half in place of isolated pulses, Lane model notes). Bench lane on the tree with them, the T calibration switch and the slicer's final reset devices gave 23.26 % at tt, 24.56 % at ss_hot and 26.75 % at ff_hot, still missed, each at a 0 on oh (tt: bit 115, 50.00 mV on transistors against 61.63 mV in the model). Paired by bit, the model's slicer input was 6.1 mV below the transistor input on average at tt, 9.2 mV for zeros and 2.9 mV for ones, and the bits before hardly mattered (a 0 after 0, 0 read 9.2 mV low, after 1, 1 11.6 mV low). Reading the transistor input earlier than the sampling instant, 1 ps at a time on the same waveform, showed where it came from: up to about 2 ps before the clock's crossing the mean difference was within 0.5 mV, and over the next 6 ps the transistor input rose by 6.0 mV (even half) and 6.5 mV (odd half), nearly the same for zeros and ones. That is the kick of the half's own two slicers on the shared input as their clock falls. Offset calibration sees the same kick on the same node (Transmitter and receiver front end, Kickback during offset calibration) and trims it with the offset, which the model's margin leaves out by definition, so the transistor margin counted a trimmed part of the slicer's offset: a loss on every 0 and a gain on every 1.
+- Row model_agreement, attempt 2: the transistor margin takes the mean kick of each half off the input (`babrx-meas margin --kick-lead 4p`: the input at each instant less the input 4 ps before the clock's crossing, averaged over the compared instants, printed as kick_even_mv and kick_odd_mv). Read this way on the waveforms of attempt 1's runs, with that run's own decision files of the model, the figure was 3.31 % at tt (kick 6.02 and 6.77 mV), 1.69 % at ss_hot (4.19 and 5.25 mV) and 4.33 % at ff_hot (9.71 and 8.84 mV), and both least margins fell on the same decision at tt (bit 100, el) and at ss_hot. The largest difference over all decisions fell from 13.95 to 10.13 mV at tt. At ss_hot the kick starts about 3 ps before the crossing and at ff_hot about 2 ps, so the 4 ps lead stays ahead of it at both ends of the corners.
 
 ## Block simulations for the model
 
