@@ -201,8 +201,14 @@ column.
        reset phase that ``reset_phase`` allows.
      - Larger reset devices (4 x 2 fins on xa and xb, 2 x 3 on the outputs) and lane_clock_load
        with them. Benches ``slicer``, ``offset`` and ``threshold`` clock the slicer 35 ps high from
-       a copy of the lane buffer. ``slicer`` at every corner and at both ss corners with doubled wire,
-       ``offset`` at ss_hot and ss_cold, and ``threshold`` at ss_hot meet their rows.
+       a copy of the lane buffer, loaded as in the lane, and bench ``slicer`` prints the trim range
+       and hysteresis there (least trim range 48.8 mV at ss_hot and 42.2 mV at ss_cold, hysteresis
+       0.5 mV, ``signoff sim signoff/babrx.toml slicer --corner C``). ``slicer`` at every corner and
+       at both ss corners with doubled wire, ``offset`` at ss_hot and ss_cold, and ``threshold`` at
+       ss_hot meet their rows, and ``clock_path`` with the heavier lane_clock_load at every corner.
+       The same benches at ss_hot and ff_hot with the wire loads at 1x and 2x in ``make wireload2x``
+       (Doubled wire load), and every slicer row at every corner in the CI run that the README
+       records.
    * - DR18
      - The threshold rows are read against vref_mid in each code's own slot. For the lowest codes
        the pad is driven below ground, the open calibration switch drains vref_mid by up to 29 mV,
@@ -214,9 +220,9 @@ column.
      - Bench ``threshold`` prints ``vref_mid_move_mv``, vref_mid in the code slots less rest, with
        the pad down to 55 mV below ground (-0.05 mV at ff_hot). step_min_mv lies within 0.023 mV
        of the DAC's own smallest step at all five corners (2.085 against 2.076 mV at ss_hot, 2.346
-       against 2.323 mV at ff_hot), and at ss_hot with the wire doubled (2.086 mV) on a copy whose
-       bench clock driver has its output stage doubled, since on the tree that run stops at the
-       clock driver. Bench ``front_end`` meets ``cal_level``, ``dac_cross_shift`` and
+       against 2.323 mV at ff_hot), and at ss_hot with the wire doubled (2.080 mV, ``signoff sim
+       signoff/babrx.toml threshold --corner ss_hot --at wire_scale=2``, with the lane-buffer clock
+       of DR17). Bench ``front_end`` meets ``cal_level``, ``dac_cross_shift`` and
        ``dac_monotonic`` at all five corners.
    * - DR19
      - The model's slicer offset, trim step and range come from the slicer testbench's 50 ohm setup,
@@ -225,7 +231,14 @@ column.
      - serious
      - The model's slicer figures measured through rx_input, rx_shelf and the threshold DAC at code
        64, clocked as in the lane.
-     - Open.
+     - Bench ``model`` (and the block simulations of bench ``lane``) run ``benches/offset.py model``
+       on lane 0's front end in calibration, and take the aperture and clock to q alone from bench
+       ``slicer``. Lane 0's trims on the model against bench ``offset`` on transistors, on the
+       tree as it stands: 6, 3, 4, -9 against 6, 2, 3, -9 steps down at tt and 6, 3, 4, -8 against
+       6, 2, 3, -7 at ss_hot, none more than one step apart (Lane model, Trims against the
+       transistor calibration). Runs: ``make params CORNER=tt``, ``signoff sim signoff/babrx.toml
+       lane --corner ss_hot`` and ``signoff sim signoff/babrx.toml offset --corner C`` at tt and
+       ss_hot.
    * - DR20
      - The row ``prbs_aggressors`` reads a printed constant, so a flat aggressor would pass.
      - serious
@@ -253,8 +266,18 @@ column.
        may be different decisions.
      - serious
      - Each side names the bit and slicer of its least margin, and the row takes the larger error of
-       the two cross readings.
-     - Open.
+       the two cross readings. The transistor side takes the slicers' own kick on the input off
+       before its margins, because calibration trims it with the offset that both margins leave
+       out.
+     - Bench ``lane`` writes every decision's margin on both sides, ``babrx-meas agreement`` pairs
+       them by bit (128 pairs required) and prints both cross readings, the larger as
+       ``margin_error_pct``, and the largest difference over all decisions. Read so, the row was
+       missed with the pulse model (25.13 % at tt) and with the edge responses (23.26 % at tt,
+       24.56 % at ss_hot, 26.75 % at ff_hot); the transistor input carried a kick of 4 to 10 mV at
+       the sampling instant that the trim cancels. With the kick taken off (``babrx-meas margin
+       --kick-lead``, test ``margin_kickback_taken_off``), the same waveforms gave 3.31, 1.69 and
+       4.33 % (Lane testbench notes). Row ``model_agreement`` at every corner in the CI run that
+       the README records.
    * - DR23
      - A start during CAL does not restart offset_cal, because its enable stays high while the
        sequencer re-enters CAL. With a start repeated during oh's calibration, eh's trim ends 0x20

@@ -97,47 +97,45 @@ Each figure is a turn of offset_cal's vote. A run starts from the operating poin
 
 - slicer_offset_mv is the calibration level at rest (in - ref of each slicer at the operating point with cal high) less the turn at trim 0, averaged over the four slicers. The model compares cal_level_mv less dac_mv[64] with it, so its calibration turns where the transistor slicer's does.
 - trim_lsb_mv is the mean of the moves at codes +1 and -1, and trim_down_mv and trim_up_mv are the moves at +31 and -31. A positive code in the bench moves the trip point down, which is sign 1 in the model.
-- The hysteresis is the width between the turn and the named offset above which no decision is high. Within it the decisions alternate, so offset_cal counts a tie and votes low. It is printed (hysteresis_S_mv and the largest, hysteresis_mv) and does not enter the model, because the turn already holds it and it is half a trim step or less (1.19 mV at ff_hot).
+- The hysteresis is the width between the turn and the named offset above which no decision is high. Within it the decisions alternate, so offset_cal counts a tie and votes low. It is printed (hysteresis_S_mv and the largest, hysteresis_mv) and does not enter the model, because the turn already holds it and it is half a trim step or less (0.94 mV at ff_hot, the largest of the four corners run on this tree).
 - One offset serves all four slicers. Without seeds the four turns came out within one bisection step (0.25 mV), because the slicers, their loads and their references are alike and only the clock half differs.
 
 The aperture and clock to q stay with bench slicer's deck (a 50 ohm source and a 2.4 kohm reference), because the clock edge and the SR latch's load set them, not the source that drives the slicer's inputs.
 
-The run takes 21 ngspice runs of 14 periods one after another, 191 to 300 CPU seconds a corner on a shared machine (tt 251 and 294 in two runs, ss_hot 191, ff_hot 225, ff_cold 300, where tt and ss_hot ran 20, with the hysteresis window ending 3.75 mV above the turn). cpu_slicer_s, which adds bench slicer's deck, was 227 to 339 s, and the whole bench took 323 to 489 CPU seconds.
+The run takes 21 ngspice runs of 14 periods one after another. On the tree as it stands (the T calibration switch of rx_input, the slicer's reset devices at 4 x 2 and 2 x 3 fins, the lane-buffer clock), cpu_slicer_s, which adds bench slicer's deck, was 433 s at tt, and the whole bench 703 CPU seconds (`make params CORNER=tt`).
 
-| Figure | tt before | tt | ss_hot before | ss_hot | ff_hot | ff_cold |
-|---|---|---|---|---|---|---|
-| slicer_offset_mv | -0.47 | -3.40 | -0.23 | -2.75 | -5.22 | -5.01 |
-| trim_lsb_mv | 2.11 | 2.27 | 2.34 | 2.77 | 2.44 | 2.30 |
-| trim_up_mv | 52.50 | 61.60 | 58.83 | 72.85 | 65.12 | 61.13 |
-| trim_down_mv | 58.13 | 62.07 | 65.86 | 72.62 | 65.35 | 61.37 |
-| hysteresis_mv (printed) | | 0.69 | | 0.44 | 1.19 | 0.81 |
-| trims of lane 0 on the model, steps down | 7, 3, 4, -10 | 6, 2, 2, -10 | 7, 3, 4, -8 | 5, 2, 2, -8 | 4, 1, 2, -10 | 4, 1, 1, -11 |
+| Figure | tt | ss_hot | ss_cold | ff_hot |
+|---|---|---|---|---|
+| slicer_offset_mv | -1.28 | -1.04 | -0.98 | -1.79 |
+| trim_lsb_mv | 2.27 | 2.72 | 2.37 | 2.32 |
+| trim_up_mv | 60.90 | 64.65 | 60.20 | 62.07 |
+| trim_down_mv | 60.90 | 64.18 | 60.20 | 62.31 |
+| hysteresis_mv (printed) | 0.44 | 0.44 | 0.44 | 0.94 |
+| trims of lane 0 on the model, steps down | 6, 3, 4, -9 | 6, 3, 4, -8 | 7, 3, 4, -9 | 6, 3, 4, -8 |
 
-The figures before are those that bench slicer's deck printed in the same runs (offset_code0_mv, trim_step_mv and the full-scale moves at ref 0.15 V), whose 50 ohm source and 2.4 kohm reference see less kickback than the shelf's output and the DAC's 21 kohm output, and which had no clock phase of the lane.
+Runs, one a corner: tt from `make params CORNER=tt`, ss_cold from `signoff sim signoff/babrx.toml model --corner ss_cold`, and ss_hot and ff_hot from the block simulations of `signoff sim signoff/babrx.toml lane --corner C`, which are bench model's. ff_cold was not run outside CI on this tree. The slicer figures are the schematic's, the trims the logic's on the model.
+
+Before the T calibration switch and the slicer's final reset devices, the same measurement gave slicer_offset_mv -3.40 mV at tt and -2.75 mV at ss_hot, and before that bench slicer's deck (a 50 ohm source and a 2.4 kohm reference, which see less kickback than the shelf's output and the DAC's 21 kohm output, and no clock phase of the lane) gave -0.47 and -0.23 mV. Which of the two changes moved the offset by about 2 mV was not run apart.
 
 ### Trims against the transistor calibration
 
-Lane 0's trims from training on the model (bench model, trim_code_0_S, whose negative code moves the trip point down) against those that offset_cal finds on transistors (bench offset, trim_S, whose positive code moves it down), both written as steps down. Runs: `signoff sim signoff/babrx.toml model --corner C` and `signoff sim signoff/babrx.toml offset --corner C`, one run each on this tree.
+Lane 0's trims from training on the model (trim_code_0_S, whose negative code moves the trip point down) against those that offset_cal finds on transistors (bench offset, trim_S, whose positive code moves it down), both written as steps down. Runs on this tree: `signoff sim signoff/babrx.toml offset --corner C` for the transistors, and the model runs of the table above.
 
 | Corner | Source | eh | el | oh | ol |
 |---|---|---|---|---|---|
-| tt | bench offset, transistors | 5 | 1 | 2 | -10 |
-| tt | model with bench slicer's figures | 7 | 3 | 4 | -10 |
-| tt | model with the lane's figures | 6 | 2 | 2 | -10 |
-| tt | difference, model less transistors | +1 | +1 | 0 | 0 |
-| ss_hot | bench offset, transistors | 4 | 1 | 2 | -7 |
-| ss_hot | model with bench slicer's figures | 7 | 3 | 4 | -8 |
-| ss_hot | model with the lane's figures | 5 | 2 | 2 | -8 |
-| ss_hot | difference, model less transistors | +1 | +1 | 0 | -1 |
+| tt | bench offset, transistors | 6 | 2 | 3 | -9 |
+| tt | model with the lane's figures | 6 | 3 | 4 | -9 |
+| tt | difference, model less transistors | 0 | +1 | +1 | 0 |
+| ss_hot | bench offset, transistors | 6 | 2 | 3 | -7 |
+| ss_hot | model with the lane's figures | 6 | 3 | 4 | -8 |
+| ss_hot | difference, model less transistors | 0 | +1 | +1 | -1 |
 
-The rows with bench slicer's figures come from the same eye scan and training on the corner's parameter file with its four slicer keys set to bench slicer's figures. With them the model was two or three steps off in three of the four slicers.
+No slicer differs by more than one step. On the tree before the T calibration switch the same comparison gave +1, +1, 0, 0 at tt and +1, +1, 0, -1 at ss_hot, and with bench slicer's figures in the model two or three steps in three of the four slicers. Two causes of the single steps were found on that tree, and were not run again on this one:
 
-No slicer differs by more than one step with the lane's figures. Two causes remain:
+- The model adds 2 mV rms of input noise to every calibration decision, and the transistor deck has none. There the trims that the model's figures gave without noise were those of the transistors, and the next step lay only 0.15 to 0.41 mV past the offsets of eh, el and oh, so a vote of 64 noisy decisions can go either way. Training lane 0 alone with noise seeds 1 to 8 (`babrx-train PARAMS --lanes 1 --seed N` at the bench's codes) gave either neighbour, and the transistors' trims were the most frequent.
+- The model's trim is linear from trim_lsb_mv at magnitude 1 to the full range at 31. The transistor trim moves about one first step a code over the low codes and is compressed toward 31. At ss_hot, bench offset's trip points before and after trim gave 2.48 mV a code for eh (4 codes) and 2.56 for ol (7 codes) against the model's 2.33, so the model reached eh's and ol's offsets about one code later.
 
-- The model adds 2 mV rms of input noise to every calibration decision, and the transistor deck has none. At tt the trims that the model's figures give without noise are 5, 1, 2 and -10, and the next step lies only 0.37, 0.41 and 0.15 mV past the offsets of eh, el and oh, so a vote of 64 noisy decisions can go either way. Training lane 0 alone with noise seeds 1 to 8 (`babrx-train PARAMS --lanes 1 --seed N` at the bench's codes) gave eh 5 or 6, el 1 or 2, oh 2 or 3 and ol -10, and 5, 1, 2, -10 was the most frequent, which is the transistor result.
-- The model's trim is linear from trim_lsb_mv at magnitude 1 to the full range at 31, 2.33 mV a code at ss_hot. The transistor trim moves about one first step a code over the low codes and is compressed toward 31. Bench offset's trip points before and after trim give 2.48 mV a code for eh (4 codes) and 2.56 for ol (7 codes) at ss_hot, so the model reaches eh's and ol's offsets about one code later. All eight noise seeds gave 5, 1 or 2, 2 and -8 there. At tt the two slopes agree (1.99 and 1.98 mV a code down and up in the model, 2.05 and 2.17 from bench offset), and ol matches.
-
-Bench lane at tt (`signoff sim signoff/babrx.toml lane --corner tt`) ran the transistor lane with the model's trims of lane 0 (6, 2, 2 and -10 steps down) and found no errors in 136 bits, a margin of 50.0 mV against the model's 50.6 mV (margin_error_pct 1.12 %), and lane_trims_as_named 1.
+Bench offset on this tree left at most 1.52 mV after trim at tt and 2.01 mV at ss_hot (offset_after_trim). A step of the model's trim is 2.3 to 2.7 mV, so a trim one step off moves a slicer's trip point by that much in the model's training, which the transistor lane then runs with; bench lane found 0 errors with those trims at every corner run (Lane testbench and model parameters, Results).
 
 ## Statistical eye
 

@@ -64,7 +64,7 @@ Every ngspice run must print its end marker, with no aborted analysis or error i
 
 ## Results
 
-Every figure below is from bench threshold on the schematic, one run a corner with `signoff sim signoff/babrx.toml threshold --corner C --out build/runs/NAME`, on the calibration switch as a T. The rows are judged at ss_hot and ss_cold, and the other corners are shown for the record. The last column is the same command at ss_hot with `--at wire_scale=2` on a copy of the tree whose bench clock driver has its output stage doubled (nf=4), which is not in the repository. On the tree as it stands that run stops in its first trip deck, because phi_even rises only to 0.50 V against the 0.53 V (80 % of vdd) at which the slicer input is read. The bench's clock driver was sized before the slicer's reset devices were doubled.
+Every figure below is from bench threshold on the schematic, one run a corner with `signoff sim signoff/babrx.toml threshold --corner C --out build/runs/NAME`, on the calibration switch as a T. The rows are judged at ss_hot and ss_cold, and the other corners are shown for the record. The last column is the same command at ss_hot with `--at wire_scale=2` on a copy of the tree whose bench clock driver had its output stage doubled (nf=4), because the bench's former clock driver, sized before the slicer's reset devices were doubled, lifted phi_even only to 0.50 V against the 0.53 V (80 % of vdd) at which the slicer input is read. The bench now clocks the slicers from a copy of the lane buffer loaded as in the lane, and the runs below the table were made that way.
 
 | Figure | tt | ss_hot | ss_cold | ff_hot | ff_cold | ss_hot, wire x2 |
 |---|---|---|---|---|---|---|
@@ -84,6 +84,8 @@ Every figure below is from bench threshold on the schematic, one run a corner wi
 | search_span_max_mv | 1.84 | 1.84 | 1.98 | 1.91 | 1.81 | 1.96 |
 | trip decks | 18 | 17 | 18 | 20 | 19 | 18 |
 | cpu_seconds | 173 | 123 | 190 | 180 | 202 | 163 |
+
+On the tree as it stands (the lane-buffer clock at a 35 ps reset phase and the slicer's output reset devices at 2 x 3 fins), `signoff sim signoff/babrx.toml threshold --corner ss_hot` gave range_high_mv 136.83, range_low_mv 146.57, step_max_mv 2.284 (code 64), step_min_mv 2.082 (code 104) against the DAC's own 2.076, threshold_code64_mv -3.64, vref_mid_move_mv -0.016 and hysteresis_max_mv -1.55, in 248 CPU seconds. With `--at wire_scale=2` it gave 136.91, 147.02, 2.286 (code 64), 2.080 (code 120) against 2.077, -3.43, -0.017 and -6.75 mV, in 183 CPU seconds. The hysteresis figure at 2x is the largest over the codes, at the lowest codes; it is printed and holds no row. The other corners were not run outside CI on this tree.
 
 All four rows are met at both slow corners, and with the wire loads doubled at ss_hot. The smallest step lies within 0.023 mV of ref_eh's own smallest step at every corner (0.009 mV at ss_hot, 0.023 mV at ff_hot), and within 0.02 mV of dac_step_min_mv of bench front_end. Each run took 97 to 172 s of wall time on two cores of a shared machine.
 
