@@ -477,8 +477,12 @@ class Bench:
                 return reset
             if last is not None:
                 slope = (reset - last[1]) / (self.source_low - last[0])
-                if not -2.0 < slope < -0.5:
+                if not slope < 0.0:
                     raise BenchError(f"phi high phase moves {slope:.2f} ps a ps of source low time")
+                # A step far from the nominal -1 is taken at the nearer of -2 and -0.5 (at ff_hot
+                # with doubled wire the first step gave -2.07), and the phase is still held to
+                # RESET_TOLERANCE within CLOCK_STEPS runs below.
+                slope = min(max(slope, -2.0), -0.5)
             last = (self.source_low, reset)
             self.source_low += (RESET_PHASE - reset) / slope
         raise BenchError(f"phi high phase is {reset * 1e12:.2f} ps after the calibration, not "
