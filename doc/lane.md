@@ -128,81 +128,63 @@ A run of 128 to 136 bits proves no low error rate, and ngspice's devices are sil
 
 ## Results
 
-The parameter and self-check tables are from bench `lane` of the CI run that the README's results come from, one run a corner. The transistor lane table is from later runs with lane 0's named seeds, `signoff sim signoff/babrx.toml lane --corner C` at each of the five corners, one run a corner. Their block simulations gave the same parameters and self-checks as the CI run to the digits shown. Every figure is from the schematic, except the training, whose codes are found by the logic on the model, and margin_model_mv and margin_model_with_offset_mv, which are the model's.
+Every table below is from single runs of bench lane on the tree as it stands, with lane 0's named seeds, one run a corner and not from CI: `signoff sim signoff/babrx.toml lane --corner C` at tt, ss_cold and ff_cold, and the wire-load runs of `make wireload2x` (`--at wire_scale=1` and `2`, -j 1) at ss_hot and ff_hot. Bench lane makes its own block simulations, model, eye scan and training at the corner before the transistor lane. Every figure is from the schematic, except the training, whose codes are found by the logic on the model, and margin_model_mv, margin_model_at_bit_mv and margin_model_with_offset_mv, which are the model's. The CI run that the README records gives the same rows at the five corners.
 
 | Parameter | tt | ss_hot | ss_cold | ff_hot | ff_cold |
 |---|---|---|---|---|---|
-| base_mv, high_mv | 38.0, 237.7 | 36.2, 228.2 | 36.1, 230.2 | 40.1, 242.3 | 39.9, 243.5 |
-| main cursor of pulse_even_mv | 164.3 | 150.4 | 154.4 | 169.0 | 170.9 |
-| vref_mid_mv, cal_level_mv | 149.52, 149.56 | 138.81, 139.16 | 142.38, 142.39 | 151.13, 151.71 | 157.26, 157.28 |
+| base_mv, high_mv | 38.0, 237.7 | 36.2, 228.1 | 36.1, 230.2 | 40.0, 242.2 | 39.9, 243.5 |
+| vref_mid_mv, cal_level_mv | 149.98, 149.95 | 142.05, 141.89 | 142.50, 142.49 | 156.70, 156.44 | 157.49, 157.48 |
 | dac_tau_ns | 4.33 | 5.72 | 5.72 | 3.13 | 3.13 |
-| slicer_offset_mv, trim_lsb_mv | -0.47, 2.11 | -0.23, 2.58 | -0.23, 2.34 | -0.94, 2.11 | -1.17, 2.11 |
-| aperture_ps, clk_to_q_ps | 4.15, 21.6 | 4.54, 30.4 | 5.78, 28.2 | 2.50, 17.8 | 2.86, 16.1 |
-| duty_error_ps, duty_per_mv_ps | -0.84, -0.020 | -1.41, -0.008 | -0.98, 0.034 | -0.81, -0.021 | -0.77, -0.025 |
+| slicer_offset_mv, trim_lsb_mv | -1.28, 2.27 | -1.03, 2.72 | -0.98, 2.37 | -1.79, 2.32 | -1.76, 2.18 |
+| trim_up_mv, trim_down_mv | 60.9, 60.9 | 64.6, 64.2 | 60.2, 60.2 | 62.1, 62.3 | 59.0, 59.7 |
+| aperture_ps, clk_to_q_ps | 4.60, 22.7 | 5.95, 32.4 | 6.25, 29.4 | 3.28, 19.0 | 3.39, 17.0 |
+| duty_error_ps, duty_per_mv_ps | -0.02, -0.019 | -0.03, -0.014 | -0.01, -0.016 | -0.04, -0.019 | -0.04, -0.023 |
 
-The clock receiver's offset moves the duty cycle by 0.4 ps or less for 12 mV at every corner, because the receiver is AC coupled after its pair. The sign of that small move differs at ss_cold, where it is within twice the spread of the edges in one window.
+The clock receiver's offset moves the duty cycle by 0.3 ps or less for 12 mV at every corner, because the receiver is AC coupled after its pair.
 
 | Self-check | tt | ss_hot | ss_cold | ff_hot | ff_cold |
 |---|---|---|---|---|---|
-| pulse_sum_error_pct | -4.73 | -7.37 | -6.32 | -3.76 | -3.61 |
-| pulse_even_window_end_pct | 0.0052 | 0.0052 | 0.0046 | 0.0065 | 0.0057 |
-| clock_superposition_error_ps (code 85) | 0.12 | 0.27 | 0.10 | 0.08 | 0.06 |
-| clock_superposition_error_127_ps | 0.43 | 0.85 | 0.33 | 0.35 | 0.08 |
-| clock_window_spread_ps | 0.07 | 0.12 | 0.16 | 0.09 | 0.12 |
+| step_sum_high_error_pct | -0.61 | -0.58 | -0.48 | -0.93 | -0.74 |
+| step_sum_low_error_pct | -0.15 | -0.16 | -0.14 | -0.19 | -0.16 |
+| edge_end_pct | 0.0791 | 0.0834 | 0.0727 | 0.0957 | 0.0843 |
+| clock_superposition_error_ps | 0.14 | 0.24 | 0.12 | 0.07 | 0.11 |
+| clock_superposition_error_127_ps | 0.46 | 0.74 | 0.30 | 0.29 | 0.13 |
+| clock_window_spread_ps | 0.07 | 0.04 | 0.04 | 0.12 | 0.16 |
 
-| Transistor lane, named seeds | tt | ss_hot | ss_cold | ff_hot | ff_cold | Row |
-|---|---|---|---|---|---|---|
-| errors, bits | 0 in 136 | 0 in 136 | 0 in 136 | 0 in 136 | 0 in 136 | prbs_errors, prbs_bits |
-| trained | 1 | 1 | 1 | 1 | 1 | prbs_trained |
-| lane_trims_as_named | 1 | 1 | 1 | 1 | 1 | |
-| delay_code, skew_code | 105, 9 | 96, 9 | 30, 8 | 105, 10 | 30, 10 | |
-| lane 0 threshold codes eh, el, oh, ol | 63, 52, 61, 52 | 63, 51, 63, 55 | 63, 50, 63, 53 | 63, 54, 60, 55 | 61, 53, 60, 53 | |
-| lane 0 trims eh, el, oh, ol | -7, -3, -4, 9 | -10, -6, -6, 8 | -8, -3, -4, 10 | -10, -6, -6, 6 | -7, -3, -4, 10 | |
-| aggressor_phase_ps | 20.7 | 31.9 | 27.7 | 15.8 | 13.4 | |
-| margin_mv, margin_model_mv | 52.1, 51.0 | 43.0, 40.0 | 46.7, 47.1 | 54.0, 56.3 | 54.7, 57.6 | |
-| least model margin against least transistor margin, % | 2.19 | 6.91 | 0.88 | 4.31 | 5.44 | former model_agreement |
-| margin_model_with_offset_mv | 49.9 | 44.3 | 45.4 | 59.6 | 56.2 | |
-| model_errors, slicer_errors | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | |
-| energy_pj_per_bit, one lane | 0.234, 0.802 | 0.195, 0.667 | 0.188, 0.637 | 0.303, 1.050 | 0.288, 0.990 | energy (tt), at most 0.6 |
-| devices | 1,195 | 1,195 | 1,195 | 1,195 | 1,195 | |
-| CPU time of the bench (s) | 870 | 722 | 763 | 862 | 817 | |
+step_sum_high_error_pct and step_sum_low_error_pct are the sums of the model's edge responses over long runs of ones and zeros against the static deck's levels (Lane model).
 
-With the edge responses in the model, `signoff sim signoff/babrx.toml lane --corner tt` and `--corner ss_hot` gave the following, 0 errors in 136 bits and lane_trims_as_named 1 at both. The tt figures before were 47.97 and 55.05 mV, 14.76 %.
-
-| Transistor lane, edge responses | tt | ss_hot |
-|---|---|---|
-| delay_code, skew_code, aggressor_phase_ps | 41, 8, 21.96 | 58, 8, 36.01 |
-| margin_mv, margin_model_mv | 53.58, 56.60 | 43.84, 49.07 |
-| margin_error_pct (model_agreement, at most 20) | 5.64 | 11.94 |
-| margin_model_with_offset_mv | 55.17 | 48.52 |
-| model_errors, slicer_errors | 0, 0 | 0, 0 |
-| CPU time of the bench (s) | 596 | 492 |
-
-At ss_hot the transistor lane's least margin is on the odd half (43.8 mV against 51.7 mV on the even half), where the model gives 54.7 mV (oh) and 57.6 mV (ol). The model's least is 49.1 mV on el, bit 100. The two least margins are therefore different decisions.
-
-Row model_agreement read at the same decisions was run on the present slicer (reset devices doubled) with lane 0's named seeds, `signoff sim signoff/babrx.toml lane --corner C`, one run a corner, and with `--at wire_scale=2` for the wire x2 columns. Slicers are numbered 0 to 3 for eh, el, oh and ol, and bits are indices into the victim's bit file.
-
-| Agreement at the same decisions | tt | ss_hot | ff_hot | ff_cold | tt, wire x2 | ff_hot, wire x2 | ff_cold, wire x2 | Row |
+| Transistor lane, named seeds | tt | ss_hot | ss_cold | ff_hot | ff_cold | ss_hot, wire x2 | ff_hot, wire x2 | Row |
 |---|---|---|---|---|---|---|---|---|
-| errors, slicer_errors, model_errors | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | |
-| delay_code, skew_code | 36, 9 | 52, 8 | 20, 8 | 53, 8 | 89, 8 | 90, 9 | 16, 10 | |
-| margin_mv, margin_bit, margin_slicer | 50.03, 115, 2 | 41.96, 115, 2 | 52.09, 102, 2 | 52.52, 102, 2 | 46.28, 143, 1 | 51.32, 115, 2 | 52.47, 102, 2 | |
-| margin_model_mv, margin_model_bit, margin_model_slicer | 52.72, 68, 0 | 44.95, 57, 2 | 53.28, 57, 0 | 54.86, 57, 0 | 47.47, 100, 3 | 53.42, 100, 1 | 54.26, 57, 0 | |
-| margin_model_at_bit_mv, margin_at_model_bit_mv | 62.61, 59.70 | 54.87, 56.68 | 67.01, 61.32 | 67.21, 62.29 | 52.57, 51.84 | 66.13, 58.22 | 67.87, 61.87 | |
-| margin_error_at_bit_pct, margin_error_at_model_bit_pct | 25.13, 11.69 | 30.77, 20.69 | 28.65, 13.12 | 27.97, 11.93 | 13.59, 8.44 | 28.85, 8.25 | 29.36, 12.30 | |
-| margin_error_pct | 25.13 | 30.77 | 28.65 | 27.97 | 13.59 | 28.85 | 29.36 | model_agreement, at most 20 |
-| margin_difference_max_mv, its bit and slicer | 14.26, 94, 0 | 15.15, 94, 0 | 16.59, 94, 2 | 16.38, 134, 2 | 15.63, 94, 2 | 17.13, 94, 0 | 16.73, 94, 2 | |
-| least against least, % | 5.37 | 7.13 | 2.29 | 4.45 | 2.56 | 4.08 | 3.42 | |
-| margin_pairs | 128 | 128 | 128 | 128 | 128 | 128 | 128 | |
-| CPU time of the bench (s) | 549 | 450 | 614 | 632 | 516 | 581 | 675 | |
+| errors, bits | 0 in 136 | 0 in 136 | 0 in 136 | 0 in 136 | 0 in 136 | 0 in 136 | 0 in 136 | prbs_errors, prbs_bits |
+| aggressors switching | 2 | 2 | 2 | 2 | 2 | 2 | 2 | prbs_aggressors |
+| lane_trims_as_named | 1 | 1 | 1 | 1 | 1 | 1 | 1 |  |
+| delay_code, skew_code | 42, 8 | 58, 8 | 98, 8 | 21, 8 | 55, 9 | 80, 8 | 93, 9 |  |
+| lane 0 threshold codes eh, el, oh, ol | 63, 54, 61, 55 | 65, 54, 63, 54 | 65, 54, 63, 54 | 61, 51, 60, 54 | 59, 51, 60, 50 | 65, 54, 63, 54 | 61, 51, 60, 50 |  |
+| lane 0 trims eh, el, oh, ol | -6, -3, -4, 9 | -6, -3, -4, 8 | -7, -3, -4, 9 | -6, -3, -4, 8 | -6, -2, -3, 10 | -10, -4, -5, 12 | -9, -4, -5, 12 |  |
+| aggressor_phase_ps | 22.5 | 35.9 | 31.2 | 17.0 | 14.4 | 40.5 | 19.4 |  |
+| kick_even_mv, kick_odd_mv | 6.02, 6.77 | 4.35, 5.28 | 4.20, 5.30 | 9.43, 8.52 | 9.10, 8.07 | 4.62, 3.70 | 8.59, 9.04 |  |
+| margin_read_mv | 49.99 | 46.22 | 46.93 | 48.76 | 48.85 | 48.38 | 46.61 |  |
+| margin_mv, margin_bit, margin_slicer | 53.28, 100, 1 | 46.28, 100, 1 | 49.12, 100, 1 | 53.35, 100, 3 | 57.95, 143, 1 | 44.54, 57, 0 | 55.65, 143, 3 |  |
+| margin_model_mv, margin_model_bit, margin_model_slicer | 55.04, 100, 1 | 46.79, 100, 1 | 49.86, 100, 1 | 55.70, 100, 3 | 59.69, 66, 3 | 46.41, 100, 3 | 59.39, 143, 3 |  |
+| margin_model_at_bit_mv, margin_at_model_bit_mv | 55.04, 53.28 | 46.79, 46.28 | 49.86, 49.12 | 55.70, 53.35 | 61.23, 57.95 | 48.37, 45.36 | 59.39, 55.65 |  |
+| margin_error_pct | 3.31 | 1.09 | 1.51 | 4.41 | 5.66 | 8.61 | 6.72 | model_agreement, at most 20 |
+| margin_difference_max_mv, its bit and slicer | 10.13, 41, 3 | 11.15, 41, 3 | 10.42, 41, 3 | 10.38, 41, 1 | 10.91, 41, 1 | 14.86, 41, 1 | 11.30, 41, 3 |  |
+| margin_pairs | 128 | 128 | 128 | 128 | 128 | 128 | 128 |  |
+| margin_model_with_offset_mv | 55.14 | 47.27 | 49.70 | 57.64 | 59.23 | 48.40 | 58.36 |  |
+| model_errors, slicer_errors | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 |  |
+| energy_pj_per_bit, one lane | 0.237, 0.837 | 0.198, 0.701 | 0.191, 0.672 | 0.307, 1.091 | 0.292, 1.040 | 0.202, 0.723 | 0.312, 1.125 | energy (tt), at most 0.6 |
+| CPU time of the bench (s) | 1440 | 1216 | 1317 | 1469 | 1618 | 1188 | 1465 |  |
 
-Every corner misses the row once both sides are read at the same decisions, and of the runs with doubled wire only tt meets it. Where it is missed, the transistor lane's least is a 0 after two or three ones on the odd half's high slicer, where the model's margin is 13 to 16 mV larger, because the model builds each bit from one isolated pulse while the transistor transmitter's falling edge is slower than its rising one (Lane testbench notes). At ss_cold the bench gave no figure: the slicer's block simulation (slicer_offset_0.sp) stalled with singular-matrix warnings at the SR latches, also with Gear and a 1 ps step. At ss_hot with doubled wire the slicer's block simulation stopped with an offset at the edge of its search span.
 
-Lane 0's named offsets are 15.37 mV (eh), 7.36 mV (el), 9.61 mV (oh) and -17.92 mV (ol), and the clock receiver's is 6.28 mV. The trims take each offset out together with slicer_offset_mv and the calibration level's distance from the code-64 threshold, so a positive offset gets a negative trim. The CI run without the named seeds gave margins of 52.2, 47.1, 46.5, 58.4 and 55.8 mV on transistors and 2.44 to 9.36 % of disagreement. With the seeds the threshold codes move by up to 2 codes, which moves the transistor margin by up to 4.4 mV (ff_hot) and the model's by up to 2.9 mV, and the disagreement stays within 6.91 %.
+Slicers are numbered 0 to 3 for eh, el, oh and ol, and bits are indices into the victim's bit file. The row is met at every corner and with the wire doubled at ss_hot and ff_hot. At tt, ss_hot, ss_cold and ff_hot, and at ff_hot with the wire doubled, both least margins lie at the same decision. The largest difference over all decisions is 10.1 to 11.2 mV at 1x, at bit 41 everywhere, and 14.9 mV at ss_hot with the wire doubled. The kick is 4.2 to 5.3 mV at the slow corners, 6.0 to 6.8 mV at tt and 8.1 to 9.4 mV at the fast corners.
+
+How the row got here (Lane testbench notes): read at the same decisions with the model's isolated pulses it was missed at every corner (25.13 % at tt, 30.77 % at ss_hot, 28.65 % at ff_hot, 27.97 % at ff_cold, on the tree before the T calibration switch). With the edge responses (attempt 1) it was still missed, 23.26 % at tt, 24.56 % at ss_hot and 26.75 % at ff_hot, each at a 0 on oh. With the slicers' kick taken off the transistor input (attempt 2) it is met as above. Before the row read the same decisions, the least against the least gave 5.37 % at tt on the pulse model and 2.19 % in the CI run before that.
+
+Lane 0's named offsets are 15.37 mV (eh), 7.36 mV (el), 9.61 mV (oh) and -17.92 mV (ol), and the clock receiver's is 6.28 mV. The trims take each offset out together with slicer_offset_mv and the calibration level's distance from the code-64 threshold, so a positive offset gets a negative trim. An older CI run without the named seeds, on the pulse model and with the least margins compared as found, gave margins of 52.2, 47.1, 46.5, 58.4 and 55.8 mV on transistors; the seeds moved the threshold codes by up to 2 codes there. That comparison was not repeated on this tree.
 
 Each offset is less than half the least margin, so the bit errors of this run cannot tell a good trim from a missing one. The lane shows that the trained codes work on transistors with the seeds, not that the trims null the offsets on the transistor slicers, which is left to the offset testbench.
 
-The CPU time of the block simulations is 250 to 290 s a corner (clock and delay line 110 to 150 s, slicer 57 to 66 s, DAC 34 to 37 s, data path 37 to 40 s), the model 4 s and the training 12 to 16 s. The transistor lane takes the rest.
+The CPU time of the bench is 1,216 to 1,618 s a corner in these runs, made side by side with up to ten other runs on eight cores. Of it the slicer's block simulations take 483 to 631 s (bench slicer's deck and `benches/offset.py model`, 21 runs of lane 0's front end one after another), the clock and delay line 121 to 167 s, the data path and DAC 120 to 131 s, the model and training 35 to 44 s, and the transistor lane 449 to 657 s (cpu_S_s of each run). The CPU times of a loaded machine run high, so they compare only with each other.
 
 ![Slicer input of the transistor lane at tt](plots/lane_eye_tt.png)
 
