@@ -88,6 +88,8 @@ Lane 0, schematic, at the 35 ps reset phase with the slicer's larger reset devic
 | source_low_ps | 75.55 | 75.83 |
 | cpu_seconds (wall time) | 537 (342 s) | 616 (360 s) |
 
+On the tree with the T calibration switch as well, the same command at tt gave after_trim_mv 1.52 (after 0.55 / 1.20 / 1.52 / -0.27 mV, trims 6 / 2 / 3 / -9, before_trim_mv 19.32, systematic_mv -1.89, residue_cal_mv / residue_op_mv -3.24 / -3.28), and at ss_hot the figures of the table to the digits shown.
+
 The systematic offset is 1.3 mV smaller in magnitude than with the former 49 ps reset, and the least headroom is 3.4 mV larger at ss_hot and 0.2 mV larger at ss_cold. With `--at wire_scale=2` at ss_hot the row is met with 5.80 mV (eh, trims 7 / 4 / 5 / -11, after 5.80 / 1.99 / 2.60 / 0.75 mV), against 5.60 mV with the former clock. The trim range is 44.8 mV up and 49.2 mV down, and 14.6 mV of headroom is left (9.8 mV before), in 525 CPU seconds. Every slicer ends above its target there, so calibration and the trip search in operation disagree by a few mV at doubled wire, which we have not traced. The table below holds the former clock (phi about 76 ps low and 49 ps high, half-size reset devices) at every corner.
 
 Lane 0, schematic, from the last run of `.ci/run` on a clean clone (commit "Wire-load study: full tables of every bench at 1x and 2x, crossings on the final tree; wireload2x leaves pending"), whose `signoff run` ran bench offset once at each corner.
