@@ -80,7 +80,7 @@ Steps are measured at the carries of codes 15, 31 and 63 on both phases (clkb on
 
 ### Doubled wire load
 
-The same runs with `--at wire_scale=2` meet every row of the testbench at every corner (schematic). With the heavier lane_clock_load, ss_hot, ss_cold and ff_hot were rerun. The reset phase is 36.1 ps at ss_hot, 38.6 ps at ss_cold and 47.6 ps at ff_hot, the evaluation phase 88.7, 86.2 and 77.2 ps, and the power 2.81 and 4.13 mW at ss_hot and ff_hot. The table holds the earlier runs.
+The same runs with `--at wire_scale=2` meet every row of the testbench at every corner (schematic). With the heavier lane_clock_load, ss_hot, ss_cold and ff_hot were rerun. The reset phase is 36.1 ps at ss_hot, 38.6 ps at ss_cold and 47.6 ps at ff_hot, the evaluation phase 88.7, 86.2 and 77.2 ps, and the power 2.81 and 4.13 mW at ss_hot and ff_hot. tt and ff_cold were run the same way later (`signoff sim signoff/babrx.toml clock_path --corner C --at wire_scale=2 -j 1`, 82 and 99 CPU seconds): every row met, with a reset phase of 45.02 and 47.15 ps, an evaluation phase of 79.86 and 77.69 ps, and word-lag margins of 19.43 / 55.56 ps and 10.70 / 64.30 ps (early / late). The table holds the earlier runs.
 
 | Figure | tt | ss_hot | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|---|
