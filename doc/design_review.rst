@@ -258,8 +258,9 @@ column.
      - The model adds a rising or falling step of each half at every change of the bits, from a run
        of ones on each half through the channel (``babrx-meas steps``), and the eye carries the
        victim over pairs of adjacent bits. Bench ``model`` sums the steps over long runs
-       (``babrx-meas edge-sum``) against the static levels: within 0.62 % at tt and 0.60 % at
-       ss_hot (``step_sum_high_error_pct``). Tests ``eye_unequal_edges_closed_form``,
+       (``babrx-meas edge-sum``) against the static levels: within 0.61 % at tt, 0.58 % at ss_hot
+       and 0.93 % at ff_hot, the most (``step_sum_high_error_pct``, CI run that the README
+       records). Tests ``eye_unequal_edges_closed_form``,
        ``replay_unequal_edges``, ``lane_unequal_edges`` and ``edge_sum_pattern_with_runs``.
    * - DR22
      - ``model_agreement`` compares the least margins of the two sides, found independently, which

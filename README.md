@@ -37,43 +37,46 @@ Each leaf block is one hand-written subcircuit in `circuits/`, with the reason f
 
 ## Results
 
-The figures below are from the last run of `.ci/run` on a clean clone of the committed tree (empty HOME, `CI=true`, the specification's folder beside it), at the commit "offset-seeds keeps its default in one place; spine comments say what the stretch and root sizes do", unless the last column names another run. An earlier CI run on the tree before that commit, which changed only a make default and comments, gave the same figures. Figures marked schematic come from ngspice on the schematic (no layout is drawn), and those marked model come from the C++ model on parameters that the same run's block simulations measured at that corner. Limits are the specification's, or for the project's own rows the plan's budgets.
+The figures below are from the last run of `.ci/run` on a clean clone of the committed tree (empty HOME, `CI=true`, the specification's folder beside it), at the commit "Wire-load study of slicer, offset, threshold, clock_path and lane at ss_hot and ff_hot on the present tree: ...", unless the last column names another run. The commits after it changed documents only. Figures marked schematic come from ngspice on the schematic (no layout is drawn), and those marked model come from the C++ model on parameters that the same run's block simulations measured at that corner. Limits are the specification's, or for the project's own rows the plan's budgets.
 
 | Figure | Result | Limit | Source, testbench and corner |
 |---|---|---|---|
-| PRBS7 errors, transistor lane with lane 0's named seeds, both aggressors, trained codes | 0 in 136 bits at tt, ss_hot, ss_cold and ff_hot, 0 in 128 at ff_cold | 0 in 127 or more | schematic, lane, CI |
+| PRBS7 errors, transistor lane with lane 0's named seeds, both aggressors switching, trained codes | 0 in 136 bits at every corner | 0 in 127 or more | schematic, lane, CI |
 | Codes trained by the logic on the model with the same seeds | yes (`trained = 1`) at every corner | yes | RTL on the model, lane, CI |
-| Sampling margin, transistor lane and model | 47.97 and 55.05 mV at tt, 42.86 and 45.01 mV at ss_hot | | schematic and model, lane, CI |
-| Model against transistor lane on sampling margin | 14.76 % at tt, 3.16 to 7.35 % at the other four | 20 % | model and schematic, lane, CI |
-| Slicer offset after trim, worst of lane 0's four slicers | 3.63 mV at ss_hot, 0.73 to 2.50 mV elsewhere | 10 mV | schematic, offset, every corner, CI |
-| Slicer offset before trim, same slicers | 19.96 to 23.37 mV | reported | schematic, offset, every corner, CI |
-| Slicer offset after trim, all 16 named lanes (64 slicers) | 2.35 mV worst, every lane met | 10 mV | schematic, `make offset-seeds CORNER=tt OFFSET_SEEDS_JOBS=4` (doc/offset.md) |
-| Trim range left after the worst named draw | 20.7 mV at ff_cold, the least | reported | schematic, offset, CI |
-| Threshold range above and below Vref | 138.1 and 145.5 mV at ss_hot, 138.2 and 145.6 mV at ss_cold | 120 mV each | schematic, threshold, single `signoff sim` runs (doc/threshold.md) |
-| Threshold step, largest and smallest | 2.29 and 2.08 mV at ss_hot, 2.28 and 2.11 mV at ss_cold | at most 4, at least 0 | schematic, threshold, single `signoff sim` runs (doc/threshold.md) |
+| Sampling margin, transistor lane (slicers' own kick taken off) and model | 53.28 and 55.04 mV at tt, 46.28 and 46.79 mV at ss_hot | | schematic and model, lane, CI |
+| Slicers' own kick on the input at the sampling instant, taken off the transistor margin | 4.2 to 5.3 mV (ss), 6.0 and 6.8 mV (tt), 8.1 to 9.4 mV (ff) | reported | schematic, lane, CI |
+| Model against transistor lane on sampling margin, at the same decisions | 5.66 % at ff_cold, 1.09 to 4.41 % at the other four; largest difference over the 128 decisions 10.1 to 11.2 mV | 20 % | model and schematic, lane, CI |
+| Slicer offset after trim, worst of lane 0's four slicers | 2.47 mV at ff_hot, 1.52 to 2.17 mV elsewhere | 10 mV | schematic, offset, every corner, CI |
+| Slicer offset before trim, same slicers | 18.55 to 20.09 mV | reported | schematic, offset, every corner, CI |
+| Slicer offset after trim, all 16 named lanes (64 slicers) | 2.35 mV worst, every lane met | 10 mV | schematic, `make offset-seeds CORNER=tt OFFSET_SEEDS_JOBS=4` on the tree before the 35 ps reset phase and the T calibration switch, not run again (doc/offset.md) |
+| Trim range left after the worst named draw | 22.1 mV at ff_cold, the least | reported | schematic, offset, CI |
+| Threshold range above and below Vref at rest | 136.8 and 146.6 mV at ss_hot, 136.8 and 146.8 mV at ss_cold | 120 mV each | schematic, threshold, CI |
+| Threshold step, largest and smallest | 2.28 and 2.08 mV at ss_hot (the DAC's own smallest 2.07 mV), 2.28 and 2.11 mV at ss_cold | at most 4, at least 0 | schematic, threshold, CI |
 | Slicer input less the code-64 threshold in calibration, line low | -0.91 mV at ff_hot, within 0.41 mV elsewhere | | schematic, front_end, single `signoff sim` runs (doc/front_end.md) |
-| Eye height, DFE on, 1e-15, worst of 16 lanes, aggressors at their worst common phase | 57.6 mV at ss_hot, 61.7 mV at ss_cold (73.7 at tt) | 40 mV | model, bench model, CI |
-| Eye height with the DFE off | 35.3 mV at ss_hot | reported | model, bench model, CI |
-| Training time, slower of 16 lanes with the named seeds and lane 5 beyond its trim range | 5.64 us at tt and ff_cold, 5.19 to 5.57 us elsewhere | 20 us | RTL on the model, bench model, CI |
+| Eye height, DFE on, 1e-15, worst of 16 lanes, aggressors at their worst common phase, edge responses of the transmitter | 60.6 mV at ss_hot, 64.2 mV at ss_cold (75.1 at tt) | 40 mV | model, bench model, CI |
+| Eye height with the DFE off | 35.1 mV at ss_hot | reported | model, bench model, CI |
+| Sum of the model's edge responses over long runs of ones against the static level | -0.48 to -0.93 % | reported | model on schematic steps, bench model, CI |
+| Training time, slower of 16 lanes with the named seeds and lane 5 beyond its trim range | 5.78 us at tt, 5.54 to 5.71 us elsewhere | 20 us | RTL on the model, bench model, CI |
 | Lane 5 beyond its trim range ends with its calibration fail flag | yes at every corner | yes | RTL on the model, bench model, CI |
-| Logic testbench checks failed | 0 (of 46 at that run, 55 since the DR23 and DR26 cases, 0 failed in `bash benches/logic.sh` on the committed logic) | 0 | RTL on the model, logic, CI and outside CI |
+| Logic testbench checks failed | 0 of 55 | 0 | RTL on the model, logic, CI |
 | Logic outputs unknown after reset | 0 | 0 | RTL in Icarus, reset, CI |
-| Energy, module accounting (16 lanes and the shared clock path) | 0.235 pJ/bit | 0.6 (stretch 0.45) | schematic, lane, tt, CI |
-| Transistors in the lane run, CPU time of the bench | 455 to 648 s a corner | plan: about 360 s | schematic, lane, CI |
+| Energy, module accounting (16 lanes and the shared clock path) | 0.237 pJ/bit | 0.6 (stretch 0.45) | schematic, lane, tt, CI |
+| CPU time of bench lane, block simulations included | 1,163 to 1,551 s a corner | plan: about 360 s | schematic, lane, CI |
 | Trace loss and far-end crosstalk at 8 GHz | 8.184 dB and -25.81 dB | 8.0 to 8.3, -26.0 to -25.5 | schematic, channel, tt, CI |
-| Clock edge to SR latch output at 20 mV | 39.0 ps at ss_cold (38.0 ps at ss_hot) | 60 ps (stretch 50 ps) | schematic, slicer, CI |
+| Clock edge to SR latch output at 20 mV, 35 ps reset phase from a copy of the lane buffer | 41.3 ps at ss_hot (41.1 ps at ss_cold) | 60 ps (stretch 50 ps) | schematic, slicer, CI |
+| Slicer trim range (least over ref 0.03 to 0.27 V) and hysteresis at that reset phase | 48.7 and 0.47 mV at ss_hot, 42.2 and 0.47 mV at ss_cold | reported | schematic, slicer, CI |
 | 1 UI loop slack and 2 UI capture slack | 13.87 and 34.35 ps | 0 or more | schematic, decision_loop, ss_hot, CI |
 | Demux outputs stable before and after clk_word rises | 47.5 ps (ss_hot) and 321.3 ps (ff_cold), 42.5 and 61.3 ps over the word budgets of 5 and 260 ps | 0 or more over the budgets | schematic, decision_loop, CI (raw window) and `signoff sim` at every corner outside CI (margins, doc/backend.md) |
 | clk_core lag after clk_word at the logic's pins | 11.6 ps (ff_cold) to 28.1 ps (ss_hot), 38.2 ps at ss_hot with doubled wire | 5 to 80 ps (budget) | schematic, clock_path, `signoff sim` at every corner outside CI (doc/clock.md) |
 | Logic flow: setup and hold slack, worse of lane and top at the slow and fast corners, 5 % derate | 0.0039 ns (top, slow, a read along the chain) and 0.0018 ns (lane, fast) | 0 or more | OpenROAD, routed, bench flow in CI (doc/logic.md) |
 | Logic flow: detailed-routing violations and derate applied | 0 and 5.000 % | 0, 5 % or more | OpenROAD, routed, bench flow in CI |
 | Logic flow: lag window of the hardened lane less what the top gives at its pins | 0.0536 ns (slow), 0.0538 ns (fast) | 0 or more | OpenROAD, routed, bench flow in CI |
-| Slicer evaluation and reset phase, worst lane | 76.85 ps (ff_hot) and 42.32 ps (ss_hot) | 75 and 35 ps or more | schematic, clock_path, CI |
+| Slicer evaluation and reset phase, worst lane, clocked loads of the larger reset devices | 76.52 ps (ff_hot) and 42.49 ps (ss_hot); 36.09 ps at ss_hot with doubled wire | 75 and 35 ps or more | schematic, clock_path, CI (doubled wire: `make wireload2x`, doc/wireload.md) |
 | Delay line range and largest step | 68.97 ps (ff_cold) and 1.58 ps (ss_hot) | 62.5 or more, 2 or less | schematic, clock_path, CI |
-| Rows missed with the wire loads doubled (not a corner) | threshold_step_min -0.34 mV at ss_hot, model_agreement 24.6 % at ff_hot; every other row met where it is held | as above | schematic (model_agreement: model against schematic), `make wireload2x` in three parts (doc/wireload.md) |
+| Rows missed with the wire loads doubled (not a corner) | none of slicer, offset, threshold, clock_path and lane at ss_hot and ff_hot (threshold_step_min 2.080 mV, model_agreement 8.61 and 6.72 %); the other benches and corners last run before these changes, when threshold_step_min and model_agreement missed | as above | schematic (model_agreement: model against schematic), `make wireload2x` reduced to those benches and corners (doc/wireload.md) |
 | Crossed corners beyond the locked ones, final tree | clock_path, model and decision_loop meet every row at all ten crossings | as above | schematic and model, single `signoff sim` runs (doc/corners.md) |
 
-The transistor lane carries lane 0's named seeds on its slicers and clock receiver, with the trims and thresholds that the logic found on the model with the same seeds. The offset testbench runs offset_cal's own search on the transistor slicers, and leaves at most 3.63 mV on lane 0's four slicers at any corner and 2.35 mV on any of the 64 named slicers at tt. A run of 136 bits proves no low error rate, and ngspice's devices are silent in transient. The eye heights are estimates that assume 0.6 ps rms RJ and 2 mV rms noise.
+The transistor lane carries lane 0's named seeds on its slicers and clock receiver, with the trims and thresholds that the logic found on the model with the same seeds. The offset testbench runs offset_cal's own search on the transistor slicers, and leaves at most 2.47 mV on lane 0's four slicers at any corner, and 2.35 mV on any of the 64 named slicers at tt in the earlier run named above. A run of 136 bits proves no low error rate, and ngspice's devices are silent in transient. The eye heights are estimates that assume 0.6 ps rms RJ and 2 mV rms noise.
 
 ![Model eye at ss_hot](doc/plots/model_eye_ss_hot.png)
 
@@ -106,18 +109,25 @@ The project needs the `signoff` command, which is installed on the design machin
 
 ## Status
 
-The last complete CI run (below) ended SIGNOFF PASS for signoff/babrx.toml: every row of the specification's table and every project row was met, and the four planted faults were caught. The datasheet, a part of the specification that is not a row of its table, is not built yet and stands in `signoff/pending`. Since the run before it, the logic has been mended for DR23 and DR26, its flip-flops that are loaded before they are read have lost their reset, the word timing budgets are shared by the constraints and the clock_path and decision_loop testbenches, and the logic goes through the stock OpenROAD flow (flow/run.sh, bench flow). For the flow each lane (lane_unit) keeps its own copy of the settings and answers reads along a chain of four lanes, so that the hardened lane is placed 16 times with little wire between, and the gearbox hands its word to clk_core through a register loaded on clk_word, so that a lane works for any clk_core lag from -70 to 210 ps. The demux word's hold budget is now 260 ps. In CI every flow row is met, and sign-off's faults check found the planted layout fault (the lane repaired at the slow corner alone) failing flow_hold_slack; a run on a patched copy outside CI, with the lane's read budgets just before the present ones, gave -0.0202 ns at the fast corner. The first attempt, which missed flow_setup_slack and flow_lane_clocks, and every failure of the second are in doc/notes/logic.md.
+The last complete CI run (below) ended SIGNOFF PASS for signoff/babrx.toml: every row of the specification's table and every project row was met at every corner where it is held, and the four planted faults were caught. The datasheet, a part of the specification that is not a row of its table, is not built yet and stands in `signoff/pending`, with the project's rows flow_time and ci_time.
 
-`make wireload2x` was run in full on clean clones (doc/wireload.md). With the wire loads doubled it misses threshold_step_min at ss_hot (-0.34 mV) and model_agreement at ff_hot (24.6 %), which are listed there. The threshold miss came from vref_mid moving with the pad (DR18). With that mended, the threshold run at ss_hot with the wire doubled meets all four rows on a copy whose bench clock driver has its output stage doubled, and on the tree as it stands it stops at that clock driver (doc/threshold.md). Wire load is not a corner, so these are findings, not rows of the specification's table. The study mended the clock spine's tree and stretch, the demux's output register path, and two places where a clock net carried its 2 fF of wire twice (doc/notes/wireload.md).
+The findings DR17 to DR22 of the third design review are mended, and doc/design_review.rst names the run that covers each:
 
-The crossed corners were run on the final tree for clock_path, model and decision_loop, and every row is met at all ten crossings (doc/corners.md). The offset, threshold and lane testbenches were not run at the crossings.
+- DR17: the slicer's reset devices are sized for the 35 ps reset phase that row reset_phase allows (4 x 2 fins on xa and xb, 2 x 3 on the outputs), and benches slicer, offset and threshold clock the slicer at that phase from a copy of the lane buffer loaded as in the lane. lane_clock_load carries the added gate, and clock_path meets its rows at every corner with the wire at 1x and 2x. At ss_hot the trim range is 48.7 mV and the hysteresis 0.47 mV (schematic, bench slicer, CI).
+- DR18: the calibration switch of rx_input is a T grounded while cal is low, so a line below ground no longer drains vref_mid, and bench threshold refers every threshold to vref_mid at rest. The smallest step at ss_hot is 2.08 mV against the DAC's own 2.07 mV (schematic, bench threshold, CI).
+- DR19: the model takes the slicer's offset, trim step and trim range from lane 0's front end in calibration (`benches/offset.py model`). Lane 0's trims on the model are within one step of bench offset's on transistors at tt and ss_hot (doc/model.md).
+- DR20: bench lane counts the switching aggressors from their own waveforms (2 at every corner, schematic, CI).
+- DR21: the model adds a rising or falling step response of the transistor transmitter at every change of the bits; its sums over long runs land within 0.93 % of the static levels at every corner (model on schematic steps, bench model, CI).
+- DR22: row model_agreement compares the two sides at the same decisions and takes the larger of the two cross readings. Read so, it was missed with the pulse model and again with the edge responses (23.26 % at tt), because the transistor input carries the kick of each half's own slicers at the sampling instant, which calibration trims with the offset that both margins leave out. Bench lane now takes each half's mean kick, read in its own waveform, off the transistor input (`babrx-meas margin --kick-lead`), and the row is met at 1.09 to 5.66 % (doc/lane.md).
 
-The model adds a rising or falling step response of the transistor transmitter at every change of the bits, and its sum over long runs of ones and zeros lands within 0.62 % of the static deck's levels at tt and 0.60 % at ss_hot (step_sum_high_error_pct, `signoff sim signoff/babrx.toml model --corner tt` and `--corner ss_hot`, schematic, doc/model.md). The calibration switch of rx_input is a T grounded while cal is low, so a line below ground no longer drains vref_mid, and the threshold testbench refers every threshold to vref_mid at rest, which puts the smallest step within 0.023 mV of the DAC's own at every corner (doc/threshold.md). Bench lane counts the switching aggressors from their own waveforms (2 at tt, with 65 and 57 crossings in the compared words, `signoff sim signoff/babrx.toml lane --corner tt`, schematic). The state of each of DR17 to DR22 is in doc/design_review.rst.
+`make wireload2x` was run again for slicer, offset, threshold, clock_path and lane at ss_hot and ff_hot on this tree (doc/wireload.md): with the wire loads doubled every row of those benches is met at both corners, and the two misses of the earlier full study (threshold_step_min at ss_hot, model_agreement at ff_hot) are gone. The other benches and corners were not run with doubled wire on this tree. Wire load is not a corner, so these are findings, not rows of the specification's table.
+
+The crossed corners were run for clock_path, model and decision_loop before these changes, and every row was met at all ten crossings (doc/corners.md). They were not run again on this tree, and the offset, threshold and lane testbenches were never run at the crossings.
 
 ## CI time
 
-The last complete run of `.ci/run`, on a clean clone of this tree's code (commit cd9063e, before these notes) with an empty HOME and the shared folder beside it (8 cores, nothing else running), took 4,083 s (68 minutes) and ended SIGNOFF PASS for signoff/babrx.toml, with the lock check 2 of 2. The build and `make test` (334 passed, 0 failed) took 2 minutes, sign-off's spec check 3,263 s and its faults check 696 s. In that run the transistor lane made 0 errors at all five corners and counted 2 switching aggressors at each, with 65 and 57 crossings in the compared words (schematic, bench lane), margin_error_pct was 0.04 to 5.02 % (model against schematic, bench lane), word_setup_ps was 42.52 ps at the least (ss_hot) and word_hold_ps 61.25 ps at the least (ff_cold) (schematic, bench decision_loop), and bench flow printed the figures of the table above (OpenROAD, routed).
+The last complete run of `.ci/run`, on a clean clone of this tree's code (commit 451d2ea, "Wire-load study of slicer, offset, threshold, clock_path and lane at ss_hot and ff_hot ...") with an empty HOME and the shared folder beside it on 8 cores, took 3,461 s (58 minutes) of wall time and 23,523 CPU seconds (392 CPU minutes), and ended SIGNOFF PASS for signoff/babrx.toml, with the lock check 2 of 2, the spec check 39 of 39 in 2,847 s and the faults check 4 of 4 in 463 s. The build and `make test` (374 passed, 0 failed) took the other 2.5 minutes. For its first 3 minutes two clock_path runs of about 1.5 CPU minutes each shared the machine. Bench flow took 16.3 minutes of that run (7.3 for the lane), against 32.8 in the run before on a slower day.
 
-Bench flow took 32.8 minutes of that run (14.1 for the lane), against 30.4 minutes alone on the day before (`signoff sim signoff/babrx.toml flow`, 12.5 for the lane); the machine ran slower on the day of the run, where the same first pass of the top's detailed routing took 7 minutes 25 s alone against 5 minutes 47 s before. Sign-off started the flow about 22 minutes into the spec check, after most of the analog benches, so the flow sets the end of the spec check, and the layout fault reruns the lane's flow, most of the faults check. The build takes 2 minutes where it took 5, since CI builds on every core and runs the test targets side by side. The run of the tree before the aggressor count (commit 63f6843) took 4,287 s (71 minutes), and the one before the faster build (commit 5f60df4) 4,164 s (69 minutes), both SIGNOFF PASS with the same figures.
+The run before (commit cd9063e) took 4,083 s (68 minutes) on a slower day. Since then every run of bench lane and bench model takes the slicer's offset and trim from 21 runs of lane 0's front end (`benches/offset.py model`, 305 to 368 CPU seconds a corner in bench model), and bench lane takes 1,163 to 1,551 CPU seconds a corner against 455 to 648 before, so the spec check's CPU time rose while its wall time fell with the machine's speed.
 
-CI is therefore far over the 45 minutes allowed and the 30 planned, and row ci_time stays open in signoff/pending. The runs of the analog benches add up to about 200 minutes of one core and the flow's stages to about 146 CPU-minutes, so on 8 cores the spec check can't take less than about 44 minutes, whatever the order of the runs (doc/notes/logic.md). Detailed routing takes most of the flow (about 6 minutes of the lane's, 13 of the top's). For the top it does not follow the die's area: with a denser lane the die was a third smaller, and the top's first routing pass took an eighth less CPU time but left three times the violations (doc/logic.md, Physical design; doc/notes/logic.md). The run before the flow was added took 1,378 s (23 minutes).
+CI is therefore over the 45 minutes allowed and the 30 planned, and row ci_time stays open in signoff/pending. Benches lane, offset, model and threshold alone printed 14,921 CPU seconds (249 minutes of one core) in that run, and the flow's stages take about 146 CPU-minutes, so on 8 cores the spec check can't take less than about 49 minutes, whatever the order of the runs (doc/notes/logic.md). Detailed routing takes most of the flow. For the top it does not follow the die's area: with a denser lane the die was a third smaller, and the top's first routing pass took an eighth less CPU time but left three times the violations (doc/logic.md, Physical design; doc/notes/logic.md). The run before the flow was added took 1,378 s (23 minutes).

@@ -44,7 +44,7 @@ The slicer's offset and trim keys are measured as offset_cal meets them in the l
 | clock_window_spread_ps | largest spread of the edges within one window of the clock and line runs |
 | dac_tau_two_ns | the settling time constant read at two time constants, against dac_tau_ns at one |
 
-The transmitter makes an isolated bit narrower than a UI (57.8 ps at half height at tt, from its unequal rising and falling delays), so the model takes its edges rather than its bit pulses (doc/model.md). The step sums are -0.62 % and -0.15 % at tt and -0.60 % and -0.16 % at ss_hot, mostly the channel's tail past the 6 ns record. The results below that name pulses are from the CI run made before the edges.
+The transmitter makes an isolated bit narrower than a UI (57.8 ps at half height at tt, from its unequal rising and falling delays), so the model takes its edges rather than its bit pulses (doc/model.md). The step sums are -0.61 % and -0.15 % at tt and -0.58 % and -0.16 % at ss_hot (Results), mostly the channel's tail past the 6 ns record.
 
 ## Model and training
 
@@ -128,7 +128,7 @@ A run of 128 to 136 bits proves no low error rate, and ngspice's devices are sil
 
 ## Results
 
-Every table below is from single runs of bench lane on the tree as it stands, with lane 0's named seeds, one run a corner and not from CI: `signoff sim signoff/babrx.toml lane --corner C` at tt, ss_cold and ff_cold, and the wire-load runs of `make wireload2x` (`--at wire_scale=1` and `2`, -j 1) at ss_hot and ff_hot. Bench lane makes its own block simulations, model, eye scan and training at the corner before the transistor lane. Every figure is from the schematic, except the training, whose codes are found by the logic on the model, and margin_model_mv, margin_model_at_bit_mv and margin_model_with_offset_mv, which are the model's. The CI run that the README records gives the same rows at the five corners.
+Every table below is from single runs of bench lane on the tree as it stands, with lane 0's named seeds, one run a corner and not from CI: `signoff sim signoff/babrx.toml lane --corner C` at tt, ss_cold and ff_cold, and the wire-load runs of `make wireload2x` (`--at wire_scale=1` and `2`, -j 1) at ss_hot and ff_hot. Bench lane makes its own block simulations, model, eye scan and training at the corner before the transistor lane. Every figure is from the schematic, except the training, whose codes are found by the logic on the model, and margin_model_mv, margin_model_at_bit_mv and margin_model_with_offset_mv, which are the model's. The CI run that the README records gave the same figures at the five corners to the digits shown, except the CPU times (1,163 to 1,551 s there).
 
 | Parameter | tt | ss_hot | ss_cold | ff_hot | ff_cold |
 |---|---|---|---|---|---|
