@@ -37,7 +37,7 @@ Each leaf block is one hand-written subcircuit in `circuits/`, with the reason f
 
 ## Results
 
-The figures below are from the last run of `.ci/run` on a clean clone of the committed tree (empty HOME, `CI=true`, the specification's folder beside it), at the commit "Wire-load study of slicer, offset, threshold, clock_path and lane at ss_hot and ff_hot on the present tree: ...", unless the last column names another run. The commits after it changed documents only. Figures marked schematic come from ngspice on the schematic (no layout is drawn), and those marked model come from the C++ model on parameters that the same run's block simulations measured at that corner. Limits are the specification's, or for the project's own rows the plan's budgets.
+The figures below are from the last run of `.ci/run` on a clean clone of the committed tree (empty HOME, `CI=true`, the specification's folder beside it), at the commit "Wire-load study of slicer, offset, threshold, clock_path and lane at ss_hot and ff_hot on the present tree: ...", unless the last column names another run. The commits after it changed documents and the reasons of signoff/pending only. Figures marked schematic come from ngspice on the schematic (no layout is drawn), and those marked model come from the C++ model on parameters that the same run's block simulations measured at that corner. Limits are the specification's, or for the project's own rows the plan's budgets.
 
 | Figure | Result | Limit | Source, testbench and corner |
 |---|---|---|---|
