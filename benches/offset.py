@@ -193,36 +193,34 @@ def slicer_reads(times, columns, vdd, slicers=SLICERS):
     return reads
 
 
-def low_phase(times, columns, vdd):
-    """Shortest low phase of either phi, between a falling and the next rising edge at vdd/2."""
-    shortest = None
+def phase_widths(times, columns, vdd, falling):
+    """Widths of every full phase of either phi at vdd/2: low phases (from a falling edge to the
+    next rising one) when falling, high phases otherwise."""
+    widths = []
     for half in ("even", "odd"):
         phi = columns[f"phi_{half}"]
-        rises = crossings(times, phi, vdd / 2, falling=False)
-        for fall in crossings(times, phi, vdd / 2, falling=True):
-            later = [rise for rise in rises if rise > fall]
+        ends = crossings(times, phi, vdd / 2, falling=not falling)
+        for start in crossings(times, phi, vdd / 2, falling=falling):
+            later = [end for end in ends if end > start]
             if later:
-                width = later[0] - fall
-                shortest = width if shortest is None else min(shortest, width)
-    if shortest is None:
+                widths.append(later[0] - start)
+    return widths
+
+
+def low_phase(times, columns, vdd):
+    """Shortest low phase of either phi, between a falling and the next rising edge at vdd/2."""
+    widths = phase_widths(times, columns, vdd, falling=True)
+    if not widths:
         raise BenchError("no full low phase of phi")
-    return shortest
+    return min(widths)
 
 
 def high_phase(times, columns, vdd):
     """Longest high phase of either phi, between a rising and the next falling edge at vdd/2."""
-    longest = None
-    for half in ("even", "odd"):
-        phi = columns[f"phi_{half}"]
-        falls = crossings(times, phi, vdd / 2, falling=True)
-        for rise in crossings(times, phi, vdd / 2, falling=False):
-            later = [fall for fall in falls if fall > rise]
-            if later:
-                width = later[0] - rise
-                longest = width if longest is None else max(longest, width)
-    if longest is None:
+    widths = phase_widths(times, columns, vdd, falling=False)
+    if not widths:
         raise BenchError("no full high phase of phi")
-    return longest
+    return max(widths)
 
 
 # TRIP POINT BRACKETS

@@ -502,6 +502,47 @@ std::vector<std::string> split_names(const std::string& text, const std::string&
     return names;
 }
 
+// Values of one figure line, separated by spaces.
+std::string number_line(const std::vector<double>& values)
+{
+    std::string line;
+    for (double value : values) {
+        if (!line.empty()) line += ' ';
+        line += format_number(value);
+    }
+    return line;
+}
+
+// The options of the channel transfer and the output span, shared by convolve and steps.
+std::vector<OptionSpec> with_channel_options(std::vector<OptionSpec> specs)
+{
+    for (const char* name : {"ac", "ac-column", "ac-reference", "ac-scale", "fmax", "duration", "out-from", "out-to",
+                             "out-step", "scale", "step", "label", "write"})
+        specs.push_back({name, true, false});
+    return specs;
+}
+
+template <class Settings>
+void read_channel_options(const Arguments& arguments, Settings& settings, double duration)
+{
+    settings.ac_column = arguments.text("ac-column");
+    settings.ac_reference = arguments.text_or("ac-reference", "");
+    settings.ac_scale = arguments.number_or("ac-scale", 1.0);
+    settings.fmax = arguments.maybe_number("fmax");
+    settings.duration = arguments.number_or("duration", duration);
+    settings.out_from = arguments.number("out-from");
+    settings.out_to = arguments.number("out-to");
+    settings.out_step = arguments.number("out-step");
+    settings.scale = arguments.number_or("scale", 1.0);
+}
+
+void warn_phase(std::ostream& err, double largest_phase_step, const Table& ac)
+{
+    if (largest_phase_step > 0.5 * M_PI)
+        err << "warning: the phase moves " << format_number(largest_phase_step) << " rad between two points of "
+            << ac.source() << ", refine the .ac grid\n";
+}
+
 void add(Figures& figures, const std::string& name, double value)
 {
     figures.emplace_back(name, format_number(value));
@@ -865,15 +906,10 @@ Figures run_resample(const std::vector<std::string>& args, std::ostream&)
     const Table table = Table::read(arguments.single_file());
 
     const Waveform result = resample(table, settings);
-    std::string line;
-    for (double value : result.value) {
-        if (!line.empty()) line += ' ';
-        line += format_number(value);
-    }
     if (arguments.has("write"))
         write_wrdata(arguments.text("write"), {{"time", &result.time}, {label, &result.value}});
     Figures figures;
-    figures.emplace_back(label, line);
+    figures.emplace_back(label, number_line(result.value));
     add_count(figures, label + "_count", result.value.size());
     return figures;
 }
@@ -900,46 +936,26 @@ Figures run_prbs(const std::vector<std::string>& args, std::ostream&)
 
 Figures run_convolve(const std::vector<std::string>& args, std::ostream& err)
 {
-    const Arguments arguments(
-        args, {{"column", true, false},   {"reference", true, false},    {"from", true, false},
-               {"to", true, false},       {"ac", true, false},           {"ac-column", true, false},
-               {"ac-reference", true, false}, {"ac-scale", true, false}, {"fmax", true, false},
-               {"out-from", true, false}, {"out-to", true, false},       {"out-step", true, false},
-               {"scale", true, false},    {"step", true, false},         {"duration", true, false},
-               {"label", true, false},    {"write", true, false}});
+    const Arguments arguments(args, with_channel_options({{"column", true, false}, {"reference", true, false},
+                                                          {"from", true, false}, {"to", true, false}}));
     ConvolveSettings settings;
     settings.input.column = arguments.text("column");
     settings.input.reference = arguments.text_or("reference", "");
     settings.input.from = arguments.number("from");
     settings.input.to = arguments.number("to");
     settings.input.step = arguments.number_or("step", 0.25e-12);
-    settings.ac_column = arguments.text("ac-column");
-    settings.ac_reference = arguments.text_or("ac-reference", "");
-    settings.ac_scale = arguments.number_or("ac-scale", 1.0);
-    settings.fmax = arguments.maybe_number("fmax");
-    settings.duration = arguments.number_or("duration", 20e-9);
-    settings.out_from = arguments.number("out-from");
-    settings.out_to = arguments.number("out-to");
-    settings.out_step = arguments.number("out-step");
-    settings.scale = arguments.number_or("scale", 1.0);
+    read_channel_options(arguments, settings, 20e-9);
     const std::string label = arguments.text_or("label", "values");
     const Table tran = Table::read(arguments.single_file());
     tran.require_scale("time");
     const Table ac = Table::read(arguments.text("ac"));
 
     const Convolved result = convolve(tran, ac, settings);
-    std::string line;
-    for (double value : result.output.value) {
-        if (!line.empty()) line += ' ';
-        line += format_number(value);
-    }
-    if (result.largest_phase_step > 0.5 * M_PI)
-        err << "warning: the phase moves " << format_number(result.largest_phase_step)
-            << " rad between two points of " << ac.source() << ", refine the .ac grid\n";
+    warn_phase(err, result.largest_phase_step, ac);
     if (arguments.has("write"))
         write_wrdata(arguments.text("write"), {{"time", &result.output.time}, {label, &result.output.value}});
     Figures figures;
-    figures.emplace_back(label, line);
+    figures.emplace_back(label, number_line(result.output.value));
     add_count(figures, label + "_count", result.output.value.size());
     add(figures, label + "_input_end_pct",
         result.input_peak > 0.0 ? 100.0 * std::fabs(result.input_end) / result.input_peak : 0.0);
@@ -949,14 +965,9 @@ Figures run_convolve(const std::vector<std::string>& args, std::ostream& err)
 Figures run_steps(const std::vector<std::string>& args, std::ostream& err)
 {
     const Arguments arguments(
-        args, {{"even", true, false},     {"odd", true, false},         {"reference", true, false},
-               {"from", true, false},     {"rise-at", true, false},     {"split", true, false},
-               {"fall-at", true, false},  {"to", true, false},          {"settle", true, false},
-               {"ac", true, false},       {"ac-column", true, false},   {"ac-reference", true, false},
-               {"ac-scale", true, false}, {"fmax", true, false},        {"out-from", true, false},
-               {"out-to", true, false},   {"out-step", true, false},    {"scale", true, false},
-               {"step", true, false},     {"duration", true, false},    {"label", true, false},
-               {"write", true, false}});
+        args, with_channel_options({{"even", true, false}, {"odd", true, false}, {"reference", true, false},
+                                    {"from", true, false}, {"rise-at", true, false}, {"split", true, false},
+                                    {"fall-at", true, false}, {"to", true, false}, {"settle", true, false}}));
     StepSettings settings;
     settings.column = {arguments.text("even"), arguments.text("odd")};
     settings.reference = arguments.text("reference");
@@ -967,24 +978,14 @@ Figures run_steps(const std::vector<std::string>& args, std::ostream& err)
     settings.to = arguments.number("to");
     settings.settle = arguments.number_or("settle", 100e-12);
     settings.step = arguments.number_or("step", 0.25e-12);
-    settings.ac_column = arguments.text("ac-column");
-    settings.ac_reference = arguments.text_or("ac-reference", "");
-    settings.ac_scale = arguments.number_or("ac-scale", 1.0);
-    settings.fmax = arguments.maybe_number("fmax");
-    settings.duration = arguments.number_or("duration", 40e-9);
-    settings.out_from = arguments.number("out-from");
-    settings.out_to = arguments.number("out-to");
-    settings.out_step = arguments.number("out-step");
-    settings.scale = arguments.number_or("scale", 1.0);
+    read_channel_options(arguments, settings, 40e-9);
     const std::string label = arguments.text_or("label", "steps");
     const Table tran = Table::read(arguments.single_file());
     tran.require_scale("time");
     const Table ac = Table::read(arguments.text("ac"));
 
     const Steps result = edge_steps(tran, ac, settings);
-    if (result.largest_phase_step > 0.5 * M_PI)
-        err << "warning: the phase moves " << format_number(result.largest_phase_step)
-            << " rad between two points of " << ac.source() << ", refine the .ac grid\n";
+    warn_phase(err, result.largest_phase_step, ac);
     const EdgeRecords& records = result.records;
     const std::vector<std::pair<std::string, const std::vector<double>*>> named = {
         {"rise_even", &records.rise[0]}, {"rise_odd", &records.rise[1]},
@@ -998,14 +999,7 @@ Figures run_steps(const std::vector<std::string>& args, std::ostream& err)
         write_wrdata(arguments.text("write"), columns);
     }
     Figures figures;
-    for (const auto& [name, values] : named) {
-        std::string line;
-        for (double value : *values) {
-            if (!line.empty()) line += ' ';
-            line += format_number(value);
-        }
-        figures.emplace_back(label + "_" + name, line);
-    }
+    for (const auto& [name, values] : named) figures.emplace_back(label + "_" + name, number_line(*values));
     add_count(figures, label + "_count", records.rise[0].size());
     add(figures, label + "_settle_pct", result.settle_pct);
     add(figures, label + "_end_pct", result.end_pct);
@@ -1038,14 +1032,12 @@ Figures run_edge_sum(const std::vector<std::string>& args, std::ostream&)
     if (!(step > 0.0) || !(to > from)) throw MeasError("the output span must be positive with a positive step");
     const std::string label = arguments.text_or("label", "level");
 
-    std::string line;
+    std::vector<double> levels;
     const std::size_t count = static_cast<std::size_t>(std::floor((to - from) / step + 1e-6)) + 1;
-    for (std::size_t k = 0; k < count; ++k) {
-        if (!line.empty()) line += ' ';
-        line += format_number(scale * edge_sum(records, bits, ui, base, from + static_cast<double>(k) * step));
-    }
+    for (std::size_t k = 0; k < count; ++k)
+        levels.push_back(scale * edge_sum(records, bits, ui, base, from + static_cast<double>(k) * step));
     Figures figures;
-    figures.emplace_back(label, line);
+    figures.emplace_back(label, number_line(levels));
     add_count(figures, label + "_count", count);
     return figures;
 }

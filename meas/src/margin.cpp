@@ -126,7 +126,6 @@ MarginResult sampling_margin(const Table& table, const MarginSettings& settings)
     // The slicers' own kickback raises the input at every instant by about the same amount, and
     // calibration trims it with the offset, so its mean is taken off as the offset is.
     MarginResult result;
-    std::vector<double> read = samples.input;
     if (settings.kick_lead) {
         double sum = 0.0;
         for (std::size_t k = 0; k < samples.input.size(); ++k) sum += samples.input[k] - before[k];
@@ -165,13 +164,12 @@ MarginResult sampling_margin(const Table& table, const MarginSettings& settings)
                             std::to_string(fewest) + ", so the bits cannot be numbered");
     }
     result.offset = indexing.offset;
-    Samples as_read = samples;
-    as_read.input = read;
 
     // LEAST MARGIN
     for (std::size_t k = 0; k < samples.time.size(); ++k) {
         const double margin = margin_of(samples, settings.pattern, indexing, k);
-        const double margin_read = margin_of(as_read, settings.pattern, indexing, k);
+        // the kick raises the input as read, which adds to a 1's margin and takes from a 0's
+        const double margin_read = margin + (pattern_bit(settings.pattern, indexing, k, false) ? result.kick : -result.kick);
         if (k == 0 || margin_read < result.margin_read) result.margin_read = margin_read;
         if (margin < 0.0) ++result.errors;
         if (k == 0 || margin < result.margin) {

@@ -43,20 +43,9 @@ std::vector<double> step_output(const Transfer& transfer, const std::vector<doub
     grid.step = settings.step;
     grid.duration = settings.duration;
     grid.fmax = settings.fmax.value_or(transfer.fmax());
-    const Waveform response = waveform_response(transfer, pulse, grid);
-
-    const double first_out = edge + settings.out_from;
-    const double end = response.time.back() - (response.time.back() - response.time.front()) / 16.0;
-    if (first_out < response.time.front() || last_out > end)
-        throw MeasError("output span " + format_number(first_out) + " to " + format_number(last_out) +
-                        " s runs past the record, raise --duration");
-    const std::size_t count =
-        static_cast<std::size_t>(std::floor((settings.out_to - settings.out_from) / settings.out_step + 1e-6)) + 1;
-    std::vector<double> output;
-    for (std::size_t k = 0; k < count; ++k)
-        output.push_back(settings.scale *
-                         sample_at(response.time, response.value, first_out + static_cast<double>(k) * settings.out_step));
-    return output;
+    return sampled_response(transfer, pulse, grid, edge + settings.out_from, last_out, settings.out_step,
+                            settings.scale)
+        .value;
 }
 
 }  // namespace

@@ -25,6 +25,16 @@ struct Run {
     }
 };
 
+// The numbers of a figure that holds a line of values, such as a resampled or convolved waveform.
+inline std::vector<double> values(const Run& result, const std::string& label)
+{
+    std::istringstream line(result.figures.at(label));
+    std::vector<double> found;
+    double value = 0.0;
+    while (line >> value) found.push_back(value);
+    return found;
+}
+
 inline Run run(const std::vector<std::string>& args)
 {
     std::ostringstream out;

@@ -48,15 +48,6 @@ std::vector<std::string> convolve_args(const std::string& tran, const std::strin
             "--out-to", "1n", "--out-step", "1p", "--duration", "4n", "--label", "y"};
 }
 
-std::vector<double> values(const Run& result, const std::string& label)
-{
-    std::istringstream line(result.figures.at(label));
-    std::vector<double> found;
-    double value = 0.0;
-    while (line >> value) found.push_back(value);
-    return found;
-}
-
 }  // namespace
 
 TEST(convolve_delay_and_gain)

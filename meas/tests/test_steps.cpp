@@ -110,15 +110,6 @@ std::vector<std::string> steps_args(const std::string& tran, const std::string& 
             "--out-to", "600p", "--out-step", "1p", "--scale", "1000", "--duration", "8n", "--label", "s"};
 }
 
-std::vector<double> values(const Run& result, const std::string& label)
-{
-    std::istringstream line(result.figures.at(label));
-    std::vector<double> found;
-    double value = 0.0;
-    while (line >> value) found.push_back(value);
-    return found;
-}
-
 }  // namespace
 
 TEST(edge_sum_pattern_with_runs)

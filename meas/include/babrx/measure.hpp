@@ -296,6 +296,12 @@ struct Convolved {
 // The input, zero outside its window, through the transfer ac_scale x ac_column / ac_reference.
 Convolved convolve(const Table& tran, const Table& ac, const ConvolveSettings& settings);
 
+// The response of the transfer to input on the grid, sampled every out_step from out_from to
+// out_to and multiplied by scale. A span that runs into the record's last sixteenth, where the
+// wrapped pre-ringing lies, or before its start fails.
+Waveform sampled_response(const Transfer& transfer, const Waveform& input, const IfftGrid& grid, double out_from,
+                          double out_to, double out_step, double scale);
+
 // EDGE RESPONSES
 // One transient holds, for each half, a copy that rises at rise_at and falls back at fall_at,
 // against a quiet reference. The input before split is the rise, held at its level after it, and
