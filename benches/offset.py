@@ -691,9 +691,17 @@ def model_figures(bench):
     }
 
 
+def check_reset_phase(bench):
+    if bench.longest_high > RESET_LIMIT:
+        raise BenchError(f"phi high phase of {bench.longest_high * 1e12:.2f} ps is longer than "
+                         f"{RESET_PHASE * 1e12:.0f} ps")
+
+
 def model_main(work, header, netlist, vdd):
     bench = Bench(work, header, netlist, vdd, {slicer: 0.0 for slicer in SLICERS})
+    bench.clock_calibration()
     found = model_figures(bench)
+    check_reset_phase(bench)
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     own = resource.getrusage(resource.RUSAGE_SELF)
     for slicer in SLICERS:
@@ -705,6 +713,8 @@ def model_main(work, header, netlist, vdd):
     for key in ("step_down", "step_up", "range_down", "range_up"):
         print(f"trim_{key}_mv = {found[key]:.3f}")
     print(f"phi_low_ps = {bench.shortest_low * 1e12:.2f}")
+    print(f"phi_high_ps = {bench.longest_high * 1e12:.2f}")
+    print(f"source_low_ps = {bench.source_low * 1e12:.2f}")
     print(f"simulations = {bench.runs}")
     print(f"step_retries = {bench.retries}")
     print(f"cpu_seconds = {usage.ru_utime + usage.ru_stime + own.ru_utime + own.ru_stime:.0f}")
@@ -784,9 +794,7 @@ def main():
         before, spans = untrimmed_job.result()
 
     # RESULTS
-    if bench.longest_high > RESET_LIMIT:
-        raise BenchError(f"phi high phase of {bench.longest_high * 1e12:.2f} ps is longer than "
-                         f"{RESET_PHASE * 1e12:.0f} ps")
+    check_reset_phase(bench)
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     own = resource.getrusage(resource.RUSAGE_SELF)
     cpu = usage.ru_utime + usage.ru_stime + own.ru_utime + own.ru_stime

@@ -10,6 +10,7 @@ Failures met while building the lane model and its statistical eye, in the order
 - **Synthetic rise that never settled** (babrx-model eye on synthetic.txt, against the former pulse model on the same file). The first synthetic rise was the sum of the pulses of a run of ones, and the monotone cubic between cursors made that sum ripple by 12 mV over each UI, so the record's held end did not match the rise's level at the oldest edges. Lane 8's eye came out 2.8 mV below the pulse model's. The rise is now the running sum of the cursors joined by a monotone cubic, which settles exactly, and the two models agree to 0.03 mV of eye and 0.01 mV of level.
 - **Test slips, fixed in the tests.** The launch skew test first used 4 sigma z for the noise of both eye edges instead of 2 sigma z. The late-launch test first used a main cursor falling at 1 mV/ps, whose tail reached the next bit and made an h1 of 40 mV. The worst-half test first moved the odd edge twice instead of moving the even edge.
 - **Slicer figures from the wrong setup** (bench model and bench offset at tt). The model took its slicer offset, trim step and trim range from bench slicer, whose 50 ohm source and 2.4 kohm reference see little of the kickback that the shelf's output and a DAC's 21 kohm output take in the lane. Its offset was -0.47 mV where the slicer in the lane calibrates at -3.4 mV, so the model trained lane 0's trims to 7, 3, 4 and -10 steps down against 5, 1, 2 and -10 from offset_cal on transistors, and the transistor lane ran with three of its trims two steps (about 4.5 mV) from where offset_cal puts them. Bench model now measures the offset and the trim moves in lane 0's own front end at the calibration level, as the turn of offset_cal's vote (Lane model, Slicer figures). The trims then agree within one step at tt and ss_hot. The steps left come from the model's input noise in the calibration votes at tt and from the shape of its trim at ss_hot (below).
+- **Slicer figures clocked at the first guess** (`benches/offset.py model`, read again after the model's figures and the bench's 35 ps reset phase came together). The model mode built its deck with the bench's first guess of the clock source's low time and never ran the clock calibration that bench offset runs, nor its check of the longest reset phase, so the slicers were clocked at whatever reset phase that guess gave at the corner (within about 0.5 ps of 35 ps, by the calibrated source times of bench offset). It now calibrates the clock first, holds every run's reset phase to 35.5 ps, and prints phi_high_ps and source_low_ps.
 
 ## Faults planted on a copy
 
