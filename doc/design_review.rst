@@ -234,11 +234,10 @@ column.
      - Bench ``model`` (and the block simulations of bench ``lane``) run ``benches/offset.py model``
        on lane 0's front end in calibration, and take the aperture and clock to q alone from bench
        ``slicer``. Lane 0's trims on the model against bench ``offset`` on transistors, on the
-       tree as it stands: 6, 3, 4, -9 against 6, 2, 3, -9 steps down at tt and 6, 3, 4, -8 against
+       tree as it stands: 7, 3, 4, -9 against 6, 2, 3, -9 steps down at tt and 6, 3, 4, -8 against
        6, 2, 3, -7 at ss_hot, none more than one step apart (Lane model, Trims against the
-       transistor calibration). Runs: ``make params CORNER=tt``, ``signoff sim signoff/babrx.toml
-       lane --corner ss_hot`` and ``signoff sim signoff/babrx.toml offset --corner C`` at tt and
-       ss_hot.
+       transistor calibration). Runs: benches ``model`` and ``offset`` of the CI run that the README
+       records.
    * - DR20
      - The row ``prbs_aggressors`` reads a printed constant, so a flat aggressor would pass.
      - serious

@@ -37,13 +37,13 @@ Each leaf block is one hand-written subcircuit in `circuits/`, with the reason f
 
 ## Results
 
-The figures below are from the last run of `.ci/run` on a clean clone of the committed tree (empty HOME, `CI=true`, the specification's folder beside it), at the commit "Wire-load study of slicer, offset, threshold, clock_path and lane at ss_hot and ff_hot on the present tree: ...", unless the last column names another run. The commits after it changed documents and the reasons of signoff/pending only. Figures marked schematic come from ngspice on the schematic (no layout is drawn), and those marked model come from the C++ model on parameters that the same run's block simulations measured at that corner. Limits are the specification's, or for the project's own rows the plan's budgets.
+The figures below are from the last run of `.ci/run` on a clean clone of the committed tree (empty HOME, `CI=true`, the specification's folder beside it), at the commit "Bench offset model mode calibrates the clock to the 35 ps reset phase and holds every run to it, ...", unless the last column names another run. The commits after it changed documents and the reasons in signoff/pending only. Figures marked schematic come from ngspice on the schematic (no layout is drawn), and those marked model come from the C++ model on parameters that the same run's block simulations measured at that corner. Limits are the specification's, or for the project's own rows the plan's budgets.
 
 | Figure | Result | Limit | Source, testbench and corner |
 |---|---|---|---|
 | PRBS7 errors, transistor lane with lane 0's named seeds, both aggressors switching, trained codes | 0 in 136 bits at every corner | 0 in 127 or more | schematic, lane, CI |
 | Codes trained by the logic on the model with the same seeds | yes (`trained = 1`) at every corner | yes | RTL on the model, lane, CI |
-| Sampling margin, transistor lane (slicers' own kick taken off) and model | 53.28 and 55.04 mV at tt, 46.28 and 46.79 mV at ss_hot | | schematic and model, lane, CI |
+| Sampling margin, transistor lane (slicers' own kick taken off) and model | 53.28 and 55.04 mV at tt, 46.28 and 46.79 mV at ss_hot | reported | schematic and model, lane, CI |
 | Slicers' own kick on the input at the sampling instant, taken off the transistor margin | 4.2 to 5.3 mV (ss), 6.0 and 6.8 mV (tt), 8.1 to 9.4 mV (ff) | reported | schematic, lane, CI |
 | Model against transistor lane on sampling margin, at the same decisions | 5.66 % at ff_cold, 1.09 to 4.41 % at the other four; largest difference over the 128 decisions 10.1 to 11.2 mV | 20 % | model and schematic, lane, CI |
 | Slicer offset after trim, worst of lane 0's four slicers | 2.47 mV at ff_hot, 1.52 to 2.17 mV elsewhere | 10 mV | schematic, offset, every corner, CI |
@@ -56,12 +56,12 @@ The figures below are from the last run of `.ci/run` on a clean clone of the com
 | Eye height, DFE on, 1e-15, worst of 16 lanes, aggressors at their worst common phase, edge responses of the transmitter | 60.6 mV at ss_hot, 64.2 mV at ss_cold (75.1 at tt) | 40 mV | model, bench model, CI |
 | Eye height with the DFE off | 35.1 mV at ss_hot | reported | model, bench model, CI |
 | Sum of the model's edge responses over long runs of ones against the static level | -0.48 to -0.93 % | reported | model on schematic steps, bench model, CI |
-| Training time, slower of 16 lanes with the named seeds and lane 5 beyond its trim range | 5.78 us at tt, 5.54 to 5.71 us elsewhere | 20 us | RTL on the model, bench model, CI |
+| Training time, slower of 16 lanes with the named seeds and lane 5 beyond its trim range | 5.78 us at tt and ff_cold, 5.54 to 5.64 us elsewhere | 20 us | RTL on the model, bench model, CI |
 | Lane 5 beyond its trim range ends with its calibration fail flag | yes at every corner | yes | RTL on the model, bench model, CI |
 | Logic testbench checks failed | 0 of 55 | 0 | RTL on the model, logic, CI |
 | Logic outputs unknown after reset | 0 | 0 | RTL in Icarus, reset, CI |
 | Energy, module accounting (16 lanes and the shared clock path) | 0.237 pJ/bit | 0.6 (stretch 0.45) | schematic, lane, tt, CI |
-| CPU time of bench lane, block simulations included | 1,163 to 1,551 s a corner | plan: about 360 s | schematic, lane, CI |
+| CPU time of bench lane, block simulations included | 788 to 1,083 s a corner | plan: about 360 s | schematic, lane, CI |
 | Trace loss and far-end crosstalk at 8 GHz | 8.184 dB and -25.81 dB | 8.0 to 8.3, -26.0 to -25.5 | schematic, channel, tt, CI |
 | Clock edge to SR latch output at 20 mV, 35 ps reset phase from a copy of the lane buffer | 41.3 ps at ss_hot (41.1 ps at ss_cold) | 60 ps (stretch 50 ps) | schematic, slicer, CI |
 | Slicer trim range (least over ref 0.03 to 0.27 V) and hysteresis at that reset phase | 48.7 and 0.47 mV at ss_hot, 42.2 and 0.47 mV at ss_cold | reported | schematic, slicer, CI |
@@ -126,8 +126,8 @@ The crossed corners were run for clock_path, model and decision_loop before thes
 
 ## CI time
 
-The last complete run of `.ci/run`, on a clean clone of this tree's code (commit 451d2ea, "Wire-load study of slicer, offset, threshold, clock_path and lane at ss_hot and ff_hot ...") with an empty HOME and the shared folder beside it on 8 cores, took 3,461 s (58 minutes) of wall time and 23,523 CPU seconds (392 CPU minutes), and ended SIGNOFF PASS for signoff/babrx.toml, with the lock check 2 of 2, the spec check 39 of 39 in 2,847 s and the faults check 4 of 4 in 463 s. The build and `make test` (374 passed, 0 failed) took the other 2.5 minutes. For its first 3 minutes two clock_path runs of about 1.5 CPU minutes each shared the machine. Bench flow took 16.3 minutes of that run (7.3 for the lane), against 32.8 in the run before on a slower day.
+The last complete run of `.ci/run`, on a fresh clone of this tree's code (commit 9272833, "Bench offset model mode calibrates the clock ...") with an empty HOME and only the shared folder beside it, on 8 cores with nothing else running, took 2,919 s (49 minutes) of wall time and 19,757 CPU seconds (329 CPU minutes), and ended SIGNOFF PASS for signoff/babrx.toml, with the lock check 2 of 2, the spec check 39 of 39 in 2,364 s and the faults check 4 of 4 in 466 s. The build and `make test` (374 passed, 0 failed) took the other 1.5 minutes. Bench flow took 17.6 minutes of that run (8.0 for the lane).
 
-The run before (commit cd9063e) took 4,083 s (68 minutes) on a slower day. Since then every run of bench lane and bench model takes the slicer's offset and trim from 21 runs of lane 0's front end (`benches/offset.py model`, 305 to 368 CPU seconds a corner in bench model), and bench lane takes 1,163 to 1,551 CPU seconds a corner against 455 to 648 before, so the spec check's CPU time rose while its wall time fell with the machine's speed.
+The CI run before it, on commit 451d2ea (the same tree less the model mode's clock calibration and a rearrangement of the measurement tool's code), took 3,461 s (58 minutes) and 392 CPU minutes, with two short clock_path runs beside it for its first 3 minutes and bench flow at 16.3 minutes; the run on commit cd9063e took 4,083 s (68 minutes) on a slower day. Since cd9063e every run of bench lane and bench model takes the slicer's offset and trim from lane 0's front end (`benches/offset.py model`, 302 to 407 CPU seconds a corner in bench model of the last run), so bench lane takes 788 to 1,083 CPU seconds a corner against 455 to 648 before.
 
-CI is therefore over the 45 minutes allowed and the 30 planned, and row ci_time stays open in signoff/pending. Benches lane, offset, model and threshold alone printed 14,921 CPU seconds (249 minutes of one core) in that run, and the flow's stages take about 146 CPU-minutes, so on 8 cores the spec check can't take less than about 49 minutes, whatever the order of the runs (doc/notes/logic.md). Detailed routing takes most of the flow. For the top it does not follow the die's area: with a denser lane the die was a third smaller, and the top's first routing pass took an eighth less CPU time but left three times the violations (doc/logic.md, Physical design; doc/notes/logic.md). The run before the flow was added took 1,378 s (23 minutes).
+CI is therefore over the 45 minutes allowed and the 30 planned, and row ci_time stays open in signoff/pending. Benches lane, offset, model and threshold alone printed 11,135 CPU seconds (186 minutes of one core) in the last run, and the flow's stages take about 146 CPU-minutes, so on 8 cores the spec check can't take less than about 41 minutes, whatever the order of the runs (doc/notes/logic.md). Detailed routing takes most of the flow. For the top it does not follow the die's area: with a denser lane the die was a third smaller, and the top's first routing pass took an eighth less CPU time but left three times the violations (doc/logic.md, Physical design; doc/notes/logic.md). The run before the flow was added took 1,378 s (23 minutes).

@@ -128,15 +128,15 @@ A run of 128 to 136 bits proves no low error rate, and ngspice's devices are sil
 
 ## Results
 
-Every table below is from single runs of bench lane on the tree as it stands, with lane 0's named seeds, one run a corner and not from CI: `signoff sim signoff/babrx.toml lane --corner C` at tt, ss_cold and ff_cold, and the wire-load runs of `make wireload2x` (`--at wire_scale=1` and `2`, -j 1) at ss_hot and ff_hot. Bench lane makes its own block simulations, model, eye scan and training at the corner before the transistor lane. Every figure is from the schematic, except the training, whose codes are found by the logic on the model, and margin_model_mv, margin_model_at_bit_mv and margin_model_with_offset_mv, which are the model's. The CI run that the README records gave the same figures at the five corners to the digits shown, except the CPU times (1,163 to 1,551 s there).
+The five corner columns are from bench lane of the CI run that the README records (commit "Bench offset model mode calibrates the clock to the 35 ps reset phase ..."), with lane 0's named seeds, one run a corner. The two wire x2 columns are from `make wireload2x` (`--at wire_scale=2`, -j 1) on the tree before that commit, whose model mode clocked the slicers at the bench's first guess of the reset phase; they were not run again. Bench lane makes its own block simulations, model, eye scan and training at the corner before the transistor lane. Every figure is from the schematic, except the training, whose codes are found by the logic on the model, and margin_model_mv, margin_model_at_bit_mv and margin_model_with_offset_mv, which are the model's.
 
 | Parameter | tt | ss_hot | ss_cold | ff_hot | ff_cold |
 |---|---|---|---|---|---|
 | base_mv, high_mv | 38.0, 237.7 | 36.2, 228.1 | 36.1, 230.2 | 40.0, 242.2 | 39.9, 243.5 |
 | vref_mid_mv, cal_level_mv | 149.98, 149.95 | 142.05, 141.89 | 142.50, 142.49 | 156.70, 156.44 | 157.49, 157.48 |
 | dac_tau_ns | 4.33 | 5.72 | 5.72 | 3.13 | 3.13 |
-| slicer_offset_mv, trim_lsb_mv | -1.28, 2.27 | -1.03, 2.72 | -0.98, 2.37 | -1.79, 2.32 | -1.76, 2.18 |
-| trim_up_mv, trim_down_mv | 60.9, 60.9 | 64.6, 64.2 | 60.2, 60.2 | 62.1, 62.3 | 59.0, 59.7 |
+| slicer_offset_mv, trim_lsb_mv | -1.03, 2.27 | -1.03, 2.72 | -0.98, 2.37 | -1.60, 2.25 | -1.64, 2.18 |
+| trim_up_mv, trim_down_mv | 60.4, 60.7 | 65.1, 65.1 | 60.2, 60.2 | 62.5, 62.8 | 59.5, 60.2 |
 | aperture_ps, clk_to_q_ps | 4.60, 22.7 | 5.95, 32.4 | 6.25, 29.4 | 3.28, 19.0 | 3.39, 17.0 |
 | duty_error_ps, duty_per_mv_ps | -0.02, -0.019 | -0.03, -0.014 | -0.01, -0.016 | -0.04, -0.019 | -0.04, -0.023 |
 
@@ -160,20 +160,20 @@ step_sum_high_error_pct and step_sum_low_error_pct are the sums of the model's e
 | lane_trims_as_named | 1 | 1 | 1 | 1 | 1 | 1 | 1 |  |
 | delay_code, skew_code | 42, 8 | 58, 8 | 98, 8 | 21, 8 | 55, 9 | 80, 8 | 93, 9 |  |
 | lane 0 threshold codes eh, el, oh, ol | 63, 54, 61, 55 | 65, 54, 63, 54 | 65, 54, 63, 54 | 61, 51, 60, 54 | 59, 51, 60, 50 | 65, 54, 63, 54 | 61, 51, 60, 50 |  |
-| lane 0 trims eh, el, oh, ol | -6, -3, -4, 9 | -6, -3, -4, 8 | -7, -3, -4, 9 | -6, -3, -4, 8 | -6, -2, -3, 10 | -10, -4, -5, 12 | -9, -4, -5, 12 |  |
+| lane 0 trims eh, el, oh, ol | -7, -3, -4, 9 | -6, -3, -4, 8 | -7, -3, -4, 9 | -7, -3, -4, 8 | -6, -2, -3, 10 | -10, -4, -5, 12 | -9, -4, -5, 12 |  |
 | aggressor_phase_ps | 22.5 | 35.9 | 31.2 | 17.0 | 14.4 | 40.5 | 19.4 |  |
-| kick_even_mv, kick_odd_mv | 6.02, 6.77 | 4.35, 5.28 | 4.20, 5.30 | 9.43, 8.52 | 9.10, 8.07 | 4.62, 3.70 | 8.59, 9.04 |  |
-| margin_read_mv | 49.99 | 46.22 | 46.93 | 48.76 | 48.85 | 48.38 | 46.61 |  |
+| kick_even_mv, kick_odd_mv | 6.01, 6.77 | 4.35, 5.28 | 4.20, 5.30 | 9.42, 8.52 | 9.10, 8.07 | 4.62, 3.70 | 8.59, 9.04 |  |
+| margin_read_mv | 49.99 | 46.22 | 46.93 | 48.77 | 48.85 | 48.38 | 46.61 |  |
 | margin_mv, margin_bit, margin_slicer | 53.28, 100, 1 | 46.28, 100, 1 | 49.12, 100, 1 | 53.35, 100, 3 | 57.95, 143, 1 | 44.54, 57, 0 | 55.65, 143, 3 |  |
 | margin_model_mv, margin_model_bit, margin_model_slicer | 55.04, 100, 1 | 46.79, 100, 1 | 49.86, 100, 1 | 55.70, 100, 3 | 59.69, 66, 3 | 46.41, 100, 3 | 59.39, 143, 3 |  |
 | margin_model_at_bit_mv, margin_at_model_bit_mv | 55.04, 53.28 | 46.79, 46.28 | 49.86, 49.12 | 55.70, 53.35 | 61.23, 57.95 | 48.37, 45.36 | 59.39, 55.65 |  |
 | margin_error_pct | 3.31 | 1.09 | 1.51 | 4.41 | 5.66 | 8.61 | 6.72 | model_agreement, at most 20 |
 | margin_difference_max_mv, its bit and slicer | 10.13, 41, 3 | 11.15, 41, 3 | 10.42, 41, 3 | 10.38, 41, 1 | 10.91, 41, 1 | 14.86, 41, 1 | 11.30, 41, 3 |  |
 | margin_pairs | 128 | 128 | 128 | 128 | 128 | 128 | 128 |  |
-| margin_model_with_offset_mv | 55.14 | 47.27 | 49.70 | 57.64 | 59.23 | 48.40 | 58.36 |  |
+| margin_model_with_offset_mv | 54.87 | 47.34 | 49.70 | 58.91 | 59.50 | 48.40 | 58.36 |  |
 | model_errors, slicer_errors | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 |  |
 | energy_pj_per_bit, one lane | 0.237, 0.837 | 0.198, 0.701 | 0.191, 0.672 | 0.307, 1.091 | 0.292, 1.040 | 0.202, 0.723 | 0.312, 1.125 | energy (tt), at most 0.6 |
-| CPU time of the bench (s) | 1440 | 1216 | 1317 | 1469 | 1618 | 1188 | 1465 |  |
+| CPU time of the bench (s) | 978 | 788 | 866 | 971 | 1083 | 1188 | 1465 |  |
 
 
 Slicers are numbered 0 to 3 for eh, el, oh and ol, and bits are indices into the victim's bit file. The row is met at every corner and with the wire doubled at ss_hot and ff_hot. At tt, ss_hot, ss_cold and ff_hot, and at ff_hot with the wire doubled, both least margins lie at the same decision. The largest difference over all decisions is 10.1 to 11.2 mV at 1x, at bit 41 everywhere, and 14.9 mV at ss_hot with the wire doubled. The kick is 4.2 to 5.3 mV at the slow corners, 6.0 to 6.8 mV at tt and 8.1 to 9.4 mV at the fast corners.
@@ -184,7 +184,7 @@ Lane 0's named offsets are 15.37 mV (eh), 7.36 mV (el), 9.61 mV (oh) and -17.92 
 
 Each offset is less than half the least margin, so the bit errors of this run cannot tell a good trim from a missing one. The lane shows that the trained codes work on transistors with the seeds, not that the trims null the offsets on the transistor slicers, which is left to the offset testbench.
 
-The CPU time of the bench is 1,216 to 1,618 s a corner in these runs, made side by side with up to ten other runs on eight cores. Of it the slicer's block simulations take 483 to 631 s (bench slicer's deck and `benches/offset.py model`, 21 runs of lane 0's front end one after another), the clock and delay line 121 to 167 s, the data path and DAC 120 to 131 s, the model and training 35 to 44 s, and the transistor lane 449 to 657 s (cpu_S_s of each run). The CPU times of a loaded machine run high, so they compare only with each other.
+The CPU time of the bench is 788 to 1,083 s a corner in the CI run. Of it the slicer's block simulations (bench slicer's deck and `benches/offset.py model`, its clock calibration and 21 runs of lane 0's front end one after another) take 309 to 441 s, and the transistor lane 293 to 429 s (cpu_slicer_s and cpu_lane_s of each run).
 
 ![Slicer input of the transistor lane at tt](plots/lane_eye_tt.png)
 

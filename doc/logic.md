@@ -183,8 +183,8 @@ Figures from `make train` (babrx-train on tests/cases/model/params_tt.txt, the m
 | Part | Link time |
 |---|---|
 | CAL, settle wait and four slicers of six votes | 1.08 us |
-| PRESET, ALIGN, SEARCH of four slicers and CHECK | 4.87 us |
-| Whole training of lane 0 | 5.95 us |
+| PRESET, ALIGN, SEARCH of four slicers and CHECK | 4.84 us |
+| Whole training of lane 0 | 5.92 us |
 | Whole training, slowest of 16 lanes | 6.05 us |
 
 A lane whose odd half comes first spends one more try of 32 cycles (64 ns) in ALIGN. A vote costs 21 cycles (42 ns), and a search code 17 cycles (34 ns) after a step. The search dominates, and its time grows with the width of the error-free span of each slicer.
@@ -275,7 +275,7 @@ The time-out cases stall a state through the stimulus (register settings or the 
 
 ## Results
 
-Benches `logic` and `reset`, run outside CI on the design as described here (`make logic`, `bash benches/logic.sh`, `bash benches/reset.sh`), and again with 0 failures and 0 unknown outputs in the CI run that the README describes under CI time, where rows logic_bench and logic_reset were met. The testbench runs the logic around the model on tests/cases/model/params_tt.txt (the parameters from the block simulations at tt), so these are model figures, not simulations of the circuits. The training and residual rows are from `signoff sim signoff/babrx.toml logic` on the parameter file of the model with edge responses and the slicer figures from lane 0's front end (delay code 42 and skew code 8), which took 58 CPU seconds.
+Benches `logic` and `reset`, run outside CI on the design as described here (`make logic`, `bash benches/logic.sh`, `bash benches/reset.sh`), and again with 0 failures and 0 unknown outputs in the CI run that the README describes under CI time, where rows logic_bench and logic_reset were met. The testbench runs the logic around the model on tests/cases/model/params_tt.txt (the parameters from the block simulations at tt), so these are model figures, not simulations of the circuits. The training and residual rows are from `signoff sim signoff/babrx.toml logic` on the parameter file of the model with edge responses and the slicer figures from lane 0's front end (delay code 42 and skew code 8), on the parameter file made after bench offset's model mode calibrated its clock (an earlier run on the file before it took 58 CPU seconds).
 
 | Figure | Result | Run |
 |---|---|---|
@@ -283,7 +283,7 @@ Benches `logic` and `reset`, run outside CI on the design as described here (`ma
 | Training time, all lanes | 6.05 us | logic-bench, all_lanes |
 | Training time, lane 5 with +90 mV on eh | 6.05 us (lane 5 failed in calibration after 1.08 us, time-out 2.05 us) | logic-bench, lane5_offset |
 | Training time, PRBS31 at the worst phase (22.46 ps) | 5.68 us | logic-bench, prbs31_worst_phase |
-| Worst residual offset after trim, 16 lanes | 2.59 mV (lane 14 ol) | logic-bench, all_lanes |
+| Worst residual offset after trim, 16 lanes | 2.52 mV (lane 4 oh) | logic-bench, all_lanes |
 | Unknown output bits after reset | 0 | bench reset |
 | CPU time of the testbench | 43 to 50 s | logic-bench, two runs on a shared machine |
 | Unit and command-line tests | 37 passed, 0 failed | `make test-logic` |

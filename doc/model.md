@@ -102,35 +102,35 @@ Each figure is a turn of offset_cal's vote. A run starts from the operating poin
 
 The aperture and clock to q stay with bench slicer's deck (a 50 ohm source and a 2.4 kohm reference), because the clock edge and the SR latch's load set them, not the source that drives the slicer's inputs.
 
-The run takes 21 ngspice runs of 14 periods one after another. On the tree as it stands (the T calibration switch of rx_input, the slicer's reset devices at 4 x 2 and 2 x 3 fins, the lane-buffer clock), cpu_slicer_s, which adds bench slicer's deck, was 433 s at tt, and the whole bench 703 CPU seconds (`make params CORNER=tt`).
+The run first calibrates its clock source, as bench offset does, so that phi is high for the 35 ps that row reset_phase allows (phi_high_ps, source_low_ps), then takes 21 ngspice runs of 14 periods one after another. In the CI run that the README records, cpu_slicer_s, which adds bench slicer's deck, was 302 to 407 s a corner in bench model, and the whole bench 468 to 598 CPU seconds. The figures below are from bench model of that run (`signoff sim signoff/babrx.toml model --corner C` within `signoff run`), one run a corner: the slicer figures are the schematic's, the trims the logic's on the model.
 
-| Figure | tt | ss_hot | ss_cold | ff_hot |
-|---|---|---|---|---|
-| slicer_offset_mv | -1.28 | -1.04 | -0.98 | -1.79 |
-| trim_lsb_mv | 2.27 | 2.72 | 2.37 | 2.32 |
-| trim_up_mv | 60.90 | 64.65 | 60.20 | 62.07 |
-| trim_down_mv | 60.90 | 64.18 | 60.20 | 62.31 |
-| hysteresis_mv (printed) | 0.44 | 0.44 | 0.44 | 0.94 |
-| trims of lane 0 on the model, steps down | 6, 3, 4, -9 | 6, 3, 4, -8 | 7, 3, 4, -9 | 6, 3, 4, -8 |
+| Figure | tt | ss_hot | ss_cold | ff_hot | ff_cold |
+|---|---|---|---|---|---|
+| slicer_offset_mv | -1.03 | -1.04 | -0.98 | -1.60 | -1.64 |
+| trim_lsb_mv | 2.27 | 2.72 | 2.37 | 2.25 | 2.18 |
+| trim_up_mv | 60.43 | 65.12 | 60.20 | 62.54 | 59.49 |
+| trim_down_mv | 60.66 | 65.12 | 60.20 | 62.77 | 60.20 |
+| hysteresis_mv (printed) | 0.56 | 0.56 | 0.44 | 0.94 | 0.81 |
+| trims of lane 0 on the model, steps down | 7, 3, 4, -9 | 6, 3, 4, -8 | 7, 3, 4, -9 | 7, 3, 4, -8 | 6, 2, 3, -10 |
 
-Runs, one a corner: tt from `make params CORNER=tt`, ss_cold from `signoff sim signoff/babrx.toml model --corner ss_cold`, and ss_hot and ff_hot from the block simulations of `signoff sim signoff/babrx.toml lane --corner C`, which are bench model's. ff_cold was not run outside CI on this tree. The slicer figures are the schematic's, the trims the logic's on the model.
+Before the model mode calibrated its clock it ran at the bench's first guess of the source's low time, which gave a reset phase within about 0.5 ps of 35 ps (Lane model notes). Then slicer_offset_mv was -1.28, -1.04, -0.98 and -1.79 mV at tt, ss_hot, ss_cold and ff_hot, trim_lsb_mv 2.27, 2.72, 2.37 and 2.32 mV, and the trim ranges within 0.9 mV of those above (ss_hot, 64.65 and 64.18 mV). ff_cold was not run that way outside CI.
 
 Before the T calibration switch and the slicer's final reset devices, the same measurement gave slicer_offset_mv -3.40 mV at tt and -2.75 mV at ss_hot, and before that bench slicer's deck (a 50 ohm source and a 2.4 kohm reference, which see less kickback than the shelf's output and the DAC's 21 kohm output, and no clock phase of the lane) gave -0.47 and -0.23 mV. Which of the two changes moved the offset by about 2 mV was not run apart.
 
 ### Trims against the transistor calibration
 
-Lane 0's trims from training on the model (trim_code_0_S, whose negative code moves the trip point down) against those that offset_cal finds on transistors (bench offset, trim_S, whose positive code moves it down), both written as steps down. Runs on this tree: `signoff sim signoff/babrx.toml offset --corner C` for the transistors, and the model runs of the table above.
+Lane 0's trims from training on the model (trim_code_0_S, whose negative code moves the trip point down) against those that offset_cal finds on transistors (bench offset, trim_S, whose positive code moves it down), both written as steps down. Runs: bench offset and bench model of the CI run that the README records.
 
 | Corner | Source | eh | el | oh | ol |
 |---|---|---|---|---|---|
 | tt | bench offset, transistors | 6 | 2 | 3 | -9 |
-| tt | model with the lane's figures | 6 | 3 | 4 | -9 |
-| tt | difference, model less transistors | 0 | +1 | +1 | 0 |
+| tt | model with the lane's figures | 7 | 3 | 4 | -9 |
+| tt | difference, model less transistors | +1 | +1 | +1 | 0 |
 | ss_hot | bench offset, transistors | 6 | 2 | 3 | -7 |
 | ss_hot | model with the lane's figures | 6 | 3 | 4 | -8 |
 | ss_hot | difference, model less transistors | 0 | +1 | +1 | -1 |
 
-No slicer differs by more than one step. On the tree before the T calibration switch the same comparison gave +1, +1, 0, 0 at tt and +1, +1, 0, -1 at ss_hot, and with bench slicer's figures in the model two or three steps in three of the four slicers. Two causes of the single steps were found on that tree, and were not run again on this one:
+No slicer differs by more than one step. Before the model mode calibrated its clock, tt gave 6, 3, 4, -9 on the model (0, +1, +1, 0). On the tree before the T calibration switch the same comparison gave +1, +1, 0, 0 at tt and +1, +1, 0, -1 at ss_hot, and with bench slicer's figures in the model two or three steps in three of the four slicers. Two causes of the single steps were found on that tree, and were not run again on this one:
 
 - The model adds 2 mV rms of input noise to every calibration decision, and the transistor deck has none. There the trims that the model's figures gave without noise were those of the transistors, and the next step lay only 0.15 to 0.41 mV past the offsets of eh, el and oh, so a vote of 64 noisy decisions can go either way. Training lane 0 alone with noise seeds 1 to 8 (`babrx-train PARAMS --lanes 1 --seed N` at the bench's codes) gave either neighbour, and the transistors' trims were the most frequent.
 - The model's trim is linear from trim_lsb_mv at magnitude 1 to the full range at 31. The transistor trim moves about one first step a code over the low codes and is compressed toward 31. At ss_hot, bench offset's trip points before and after trim gave 2.48 mV a code for eh (4 codes) and 2.56 for ol (7 codes) against the model's 2.33, so the model reached eh's and ol's offsets about one code later.

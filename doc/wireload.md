@@ -39,6 +39,8 @@ Other figures lists bench figures that no row holds but that are needed to read 
 
 The tables below are from a reduced study of the benches that hold the slicer and its clock (slicer, offset, threshold, clock_path and lane) at ss_hot and ff_hot, 20 runs, made on the tree with the slicer's reset devices sized for the 35 ps reset phase, the benches clocking the slicer from a copy of the lane buffer, the T calibration switch of rx_input, the model's edge responses and the kick taken off the transistor margin. It ran as `make -j5 wireload2x WIRELOAD_BENCHES="lane offset threshold clock_path slicer" WIRELOAD_CORNERS="ss_hot ff_hot"` from the commit "Bench lane takes the slicers' own kickback off the transistor input before the margins ...", beside three other lane runs on 8 cores, and took 2,147 s of wall time and 10,391 CPU seconds for its 19 runs that finished. Its offset run at ff_hot with the wire doubled stopped in the bench's clock calibration ("phi high phase moves -2.07 ps a ps of source low time"). The calibration was mended during the study (Offset testbench design notes); the mend changes nothing while every secant step's slope lies within -2 to -0.5, and offset runs that started after it ran with it. That run alone was then made again with its `signoff sim` command into the same folder, where it met the row, and `benches/wireload.py table` wrote the tables from the 20 folders.
 
+After the study, bench offset's model mode, which the lane runs use for the model's slicer figures, gained the clock calibration that bench offset already had (Lane model notes). In the CI run on that tree the lane's figures at ss_hot and ff_hot at 1x stayed those of the study's 1x runs within 0.011 mV, and the wire x2 runs were not made again.
+
 Every run gave its figures, and with the wire loads doubled every row of these benches is met at both corners. The two misses of the full study below are gone: threshold_step_min at ss_hot is 2.080 mV with the wire doubled (2.082 mV at 1x), and model_agreement at ff_hot is 6.72 % (4.41 % at 1x). The reset phase at ss_hot falls to 36.09 ps with the wire doubled, 1.09 ps above the row's 35 ps, at which the slicer benches clock the slicer. With the wire doubled the slicer's trim range in bench slicer falls to 37.3 mV at ss_hot and its hysteresis rises to 1.9 mV, and offset_after_trim at ss_hot rises from 2.01 to 5.80 mV.
 
 The benches model, channel, decision_loop and front_end, and the corners tt, ss_cold and ff_cold, were not run again on this tree. Their last figures at 1x and 2x are those of the full study, whose tables stood in this note at the commit "Bench lane: aggressor comment wrapped". The full study was made on clean clones in three parts (`make -j6 wireload2x`, 90 runs, then the lane and the threshold benches again at every corner, 10 runs each). With the wire doubled it met every row where held except threshold_step_min at ss_hot (-0.34 mV), which came from vref_mid moving with the pad and is mended by the T calibration switch (DR18), and model_agreement at ff_hot (24.6 %, least against least), which is now read at the same decisions with the kick taken off.
