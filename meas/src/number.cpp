@@ -2,6 +2,7 @@
 
 #include <cctype>
 #include <cerrno>
+#include <cfloat>
 #include <cmath>
 #include <cstdio>
 #include <cstdlib>
@@ -38,9 +39,9 @@ bool try_parse(const std::string& text, double& value)
 
     const char* begin = text.c_str();
     char* end = nullptr;
-    errno = 0;
-    const double mantissa = std::strtod(begin, &end);
-    if (end == begin || errno == ERANGE) return false;
+    bool in_range = false;
+    const double mantissa = read_double(begin, &end, in_range);
+    if (end == begin || !in_range) return false;
 
     double factor = 1.0;
     if (!scale_suffix(std::string(end), factor)) return false;
@@ -49,6 +50,14 @@ bool try_parse(const std::string& text, double& value)
 }
 
 }  // namespace
+
+double read_double(const char* text, char** end, bool& in_range)
+{
+    errno = 0;
+    const double value = std::strtod(text, end);
+    in_range = std::isfinite(value) && !(errno == ERANGE && std::fabs(value) > DBL_MIN);
+    return value;
+}
 
 double parse_number(const std::string& text, const std::string& what)
 {

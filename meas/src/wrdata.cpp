@@ -1,14 +1,12 @@
 #include "babrx/wrdata.hpp"
 
 #include <cctype>
-#include <cerrno>
-#include <cmath>
 #include <cstdio>
-#include <cstdlib>
 #include <fstream>
 #include <sstream>
 
 #include "babrx/error.hpp"
+#include "babrx/number.hpp"
 
 namespace babrx {
 
@@ -103,12 +101,12 @@ Table Table::parse(std::istream& in, const std::string& source)
                 throw MeasError(where(source, line_number) + "more than " +
                                 std::to_string(width) + " fields");
             char* end = nullptr;
-            errno = 0;
-            const double value = std::strtod(token.c_str(), &end);
+            bool in_range = false;
+            const double value = read_double(token.c_str(), &end, in_range);
             if (end == token.c_str() || *end != '\0')
                 throw MeasError(where(source, line_number) + "field " + std::to_string(field + 1) +
                                 " ('" + token + "') is not a number");
-            if (!std::isfinite(value) || errno == ERANGE)
+            if (!in_range)
                 throw MeasError(where(source, line_number) + "field " + std::to_string(field + 1) +
                                 " ('" + token + "') is not finite");
             table.columns_[field].push_back(value);

@@ -40,6 +40,16 @@ TEST(number_suffixes)
     EXPECT(!babrx::is_number("v(out)"));
 }
 
+TEST(number_range)
+{
+    EXPECT(babrx::parse_number("6.40517517e-315", "x") == 6.40517517e-315);
+    EXPECT(babrx::parse_number("-6.4e-315", "x") == -6.4e-315);
+    EXPECT(babrx::parse_number("1e-400", "x") == 0.0);
+    EXPECT_THROWS(babrx::parse_number("1e400", "x"));
+    EXPECT_THROWS(babrx::parse_number("-1e400", "x"));
+    EXPECT_THROWS(babrx::parse_number("1e300t", "x"));
+}
+
 // NGSPICE FORMAT
 TEST(ac_complex_columns)
 {
@@ -66,6 +76,12 @@ TEST(tran_real_columns)
     EXPECT_THROWS(table.complex("v(out)"));
 }
 
+TEST(subnormal_sample)
+{
+    const Table table = Table::read(check::case_file("subnormal.txt"));
+    EXPECT(table.real("v(out)").front() == 6.40517517e-315);
+}
+
 TEST(blank_lines_ignored)
 {
     std::istringstream text(" time v(a)\n\n 0 1\n 1 2\n\n");
@@ -80,6 +96,7 @@ TEST(garbled_short_row) { expect_message("short_row.txt", "short row"); }
 TEST(garbled_long_row) { expect_message("long_row.txt", "more than 3 fields"); }
 TEST(garbled_non_numeric) { expect_message("non_numeric.txt", "not a number"); }
 TEST(garbled_nan) { expect_message("nan.txt", "not finite"); }
+TEST(garbled_overflow) { expect_message("overflow.txt", "not finite"); }
 TEST(garbled_backwards_scale) { expect_message("backwards.txt", "goes backwards"); }
 TEST(garbled_no_names) { expect_message("no_names.txt", "wr_vecnames"); }
 TEST(garbled_repeated_scale) { expect_message("repeated_scale.txt", "wr_singlescale"); }
