@@ -86,7 +86,9 @@ module babrx_lane (
         .cal_fail, .search_fail, .timeout_fail, .check_fail
     );
 
-    // A start disables offset_cal for a cycle, so that a start during CAL restarts it.
+    // A start disables offset_cal and threshold_search for a cycle. A start during CAL then restarts
+    // the calibration, and a search cut short is idle by the time load_cal_codes sets the thresholds
+    // to 64, so its last code cannot overwrite eh's.
     offset_cal offset_cal (
         .clk(clk_core), .rst_n, .enable(state == CAL && !start), .start(cal_start), .half(slicer[1]), .odd_first,
         .received, .vote_cycles,
@@ -94,7 +96,7 @@ module babrx_lane (
     );
 
     threshold_search threshold_search (
-        .clk(clk_core), .rst_n, .enable(state == SEARCH), .start(search_start), .slicer,
+        .clk(clk_core), .rst_n, .enable(state == SEARCH && !start), .start(search_start), .slicer,
         .preset(presets[slicer]), .odd_first, .received, .errors,
         .settle_cycles, .step_settle_cycles, .window_cycles, .step(search_step),
         .busy(search_busy), .done(search_done), .code(search_code), .no_span(search_no_span)

@@ -1,9 +1,13 @@
 #include <algorithm>
+#include <array>
 #include <cmath>
 #include <cstdio>
 #include <exception>
+#include <functional>
 #include <memory>
+#include <optional>
 #include <string>
+#include <vector>
 
 #include "babrx/model/eye.hpp"
 #include "babrx/model/params.hpp"
@@ -358,14 +362,27 @@ std::string lane_difference(const LaneResult& a, const LaneResult& b)
     return text;
 }
 
-// A start written again while lane 0 calibrates slicer oh must restart offset calibration. The clean
-// run writes its start at the same link time as the repeated one, so both lanes see the same noise
-// and pattern from then on and must end with the same codes and flags.
-void case_restart_in_cal(Bench& bench, const model::Params& params, TrainSetup setup)
+// RESTARTS
+// A start written again in any state must train the lanes as a start on lanes fresh from reset. The
+// clean run writes its start at the same link time as the repeated one, so both runs see the same
+// noise and pattern from then on and must end with the same codes, flags and states.
+struct RestartCase {
+    const char* name;
+    const char* point;  // name of the check that the restart came where it was meant to
+    State state;
+    int lane;           // the lane whose status is polled
+    int lanes;
+    std::vector<ExtraOffset> extra;
+    std::function<bool(const Run&, const LaneStatus&)> reached;
+    std::function<std::string(const Run&)> where;  // what the lane was doing, for the report
+};
+
+TrainResult case_restart(Bench& bench, const model::Params& params, TrainSetup setup, const RestartCase& c)
 {
-    constexpr long poll_limit = 4000;
-    setup.lanes = 6;
-    setup.extra.push_back({5, model::eh, 90.0});
+    const long poll_limit = static_cast<long>(training_limit_us * 1e3 / core_period_ns);
+    const std::string name = std::string("restart_in_") + c.name;
+    setup.lanes = c.lanes;
+    setup.extra = c.extra;
     const std::uint16_t lanes = lane_mask(setup.lanes);
 
     Run restarted(params, setup, lane_setups(setup), {});
@@ -373,23 +390,49 @@ void case_restart_in_cal(Bench& bench, const model::Params& params, TrainSetup s
     link.write(control, link.read(control) | control_start);
     const double start_ns = link.time_ns();
     long polled = 0;
-    while (!(link.control(0).cal && link.control(0).codes.trim[model::oh] != 0) && polled < poll_limit) {
-        link.core_cycles(1);
+    LaneStatus status;
+    do {
+        status = LaneStatus::decode(link.read(lane_address(c.lane, lane_status)));
         ++polled;
-    }
-    const LaneStatus status = LaneStatus::decode(link.read(lane_address(0, lane_status)));
-    bench.check("restart_in_cal.in_oh", polled < poll_limit && status.state == calibrate,
-                "lane 0 in " + std::string(state_name(status.state)) + " with oh's trim at " +
-                    code_text(link.control(0).codes.trim[model::oh]) + " after " + std::to_string(polled) +
+    } while (!c.reached(restarted, status) && polled < poll_limit);
+    status = LaneStatus::decode(link.read(lane_address(c.lane, lane_status)));
+    bench.check(name + "." + c.point, polled < poll_limit && status.state == c.state,
+                "lane " + std::to_string(c.lane) + " in " + state_name(status.state) +
+                    (c.where ? c.where(restarted) : std::string()) + " after " + std::to_string(polled) +
                     " clk_core cycles");
     const double restart_ns = link.time_ns();
+
+    // CAL must see every threshold at 64, whatever the lane was doing before the start.
+    std::array<std::optional<std::array<int, 4>>, lane_count> cal_thresholds{};
+    link.on_core_cycle([&cal_thresholds, lanes](const Link& observed) {
+        for (int lane = 0; lane < lane_count; ++lane) {
+            const model::LaneControl control = observed.control(lane);
+            const auto& codes = control.codes.threshold;
+            auto& seen = cal_thresholds[static_cast<std::size_t>(lane)];
+            if ((lanes >> lane) & 1u && control.cal && !seen &&
+                std::any_of(codes.begin(), codes.end(), [](int code) { return code != 64; }))
+                seen = std::array<int, 4>{codes[0], codes[1], codes[2], codes[3]};
+        }
+    });
     const TrainResult again = train(link, lanes, limit_ns);
+    link.on_core_cycle(nullptr);
 
     Run clean(params, setup, lane_setups(setup), {});
     while (clean.link->time_ns() < restart_ns) clean.link->core_cycles(1);
     const TrainResult reference = train(*clean.link, lanes, limit_ns);
-    std::printf("restart_in_cal: start repeated %.0f ns after the first, training took %.3f us of link time\n",
+    std::printf("%s: start repeated %.0f ns after the first, training took %.3f us of link time\n", name.c_str(),
                 restart_ns - start_ns, again.training_time_us);
+
+    std::string off_codes;
+    for (int lane = 0; lane < setup.lanes; ++lane) {
+        const auto& seen = cal_thresholds[static_cast<std::size_t>(lane)];
+        if (!seen) continue;
+        off_codes += std::string(off_codes.empty() ? "" : "; ") + "lane " + std::to_string(lane) + " at";
+        for (int code : *seen) off_codes += " " + std::to_string(code);
+    }
+    bench.check(name + ".cal_thresholds", off_codes.empty(),
+                "thresholds (eh el oh ol) away from 64 in CAL after the restart: " +
+                    (off_codes.empty() ? std::string("none") : off_codes));
 
     int differ = 0;
     std::string differences;
@@ -400,15 +443,66 @@ void case_restart_in_cal(Bench& bench, const model::Params& params, TrainSetup s
         ++differ;
         differences += "; lane " + std::to_string(lane) + ": " + difference;
     }
-    bench.check("restart_in_cal.finished", again.finished && reference.finished,
+    bench.check(name + ".finished", again.finished && reference.finished,
                 std::string("every lane done or failed: ") + (again.finished ? "yes" : "no") + " after the repeated start, " +
                     (reference.finished ? "yes" : "no") + " in the clean run");
-    bench.check("restart_in_cal.same_as_clean", differ == 0,
+    bench.check(name + ".same_as_clean", differ == 0,
                 std::to_string(differ) + " of " + std::to_string(setup.lanes) + " lanes differ from the clean run" + differences);
+    return again;
+}
+
+bool all_finished(const Run& run)
+{
+    const std::uint16_t lanes = lane_mask(run.setup.lanes);
+    return ((run.link->done() | run.link->failed()) & lanes) == lanes;
+}
+
+// Lane 0 is restarted while it calibrates slicer oh, once oh's sign vote has set its trim. Lane 5
+// saturates eh and must still fail in CAL after the restart.
+void case_restart_in_cal(Bench& bench, const model::Params& params, const TrainSetup& setup)
+{
+    const RestartCase c{
+        "cal", "in_oh", calibrate, 0, 6, {{5, model::eh, 90.0}},
+        [](const Run& run, const LaneStatus&) {
+            return run.link->control(0).cal && run.link->control(0).codes.trim[model::oh] != 0;
+        },
+        [](const Run& run) { return " with oh's trim at " + code_text(run.link->control(0).codes.trim[model::oh]); },
+    };
+    const TrainResult again = case_restart(bench, params, setup, c);
     const LaneResult& flagged = again.lanes[5];
     bench.check("restart_in_cal.lane5_saturated", flagged.status.cal_fail == 1u && flagged.trim[model::eh] == 0x3f,
                 "lane 5 eh trim " + code_text(flagged.trim[model::eh]) + ", cal fail flags " +
                     std::to_string(flagged.status.cal_fail) + ", expected 0x3f and 1");
+}
+
+// Lane 1 has its odd half first and runs one ALIGN try behind lane 0. The ALIGN case restarts it in
+// its second try, with odd_first set, and the CHECK case waits for it, so that both lanes are in
+// CHECK. ol is searched last, and its threshold leaves the preset only once its search has begun.
+// DONE and FAIL are the ordinary retry once every lane has finished, with lane 1 beyond its trim
+// range in the FAIL case.
+std::vector<RestartCase> restart_cases()
+{
+    return {
+        {"preset", "in_preset", presetting, 0, 2, {},
+         [](const Run&, const LaneStatus& status) { return status.state == presetting; }, nullptr},
+        {"align", "in_second_try", align, 1, 2, {},
+         [](const Run&, const LaneStatus& status) { return status.state == align && status.odd_first; },
+         [](const Run&) { return std::string(" with the odd half first"); }},
+        {"search", "in_ol", search, 0, 2, {},
+         [](const Run& run, const LaneStatus& status) {
+             const int ol_preset = std::clamp(run.presets.centre_code - run.presets.h1_code, 0, 127);
+             return status.state == search && run.link->control(0).codes.threshold[model::ol] != ol_preset;
+         },
+         [](const Run& run) {
+             return " with ol's threshold at " + std::to_string(run.link->control(0).codes.threshold[model::ol]);
+         }},
+        {"check", "in_check", check, 1, 2, {},
+         [](const Run&, const LaneStatus& status) { return status.state == check; }, nullptr},
+        {"done", "in_done", done, 0, 2, {},
+         [](const Run& run, const LaneStatus& status) { return status.state == done && all_finished(run); }, nullptr},
+        {"fail", "in_fail", fail, 1, 2, {{1, model::eh, 90.0}},
+         [](const Run& run, const LaneStatus& status) { return status.state == fail && all_finished(run); }, nullptr},
+    };
 }
 
 // The longest check window that WINDOWS allows must pass on a clean eye.
@@ -511,6 +605,7 @@ int run(int argc, char** argv)
     case_lane5_continue(bench, params, setup);
     case_dead_lane(bench, params, setup);
     case_restart_in_cal(bench, params, setup);
+    for (const RestartCase& c : restart_cases()) case_restart(bench, params, setup, c);
     case_check_1023(bench, params, setup);
 
     Settings long_settle;

@@ -113,6 +113,9 @@ TrainResult train(Link& link, std::uint16_t lanes, double limit_ns)
 
     link.write(control, link.read(control) | control_start);
     const double start_ns = link.time_ns() - core_period_ns;
+
+    // A lane leaves DONE or FAIL one cycle after the write, so a retry must not take the old result.
+    link.core_cycles(1);
     while (link.time_ns() - start_ns < limit_ns) {
         const std::uint16_t finished = static_cast<std::uint16_t>(link.done() | link.failed());
         for (int lane = 0; lane < lane_count; ++lane)
