@@ -19,14 +19,15 @@ module reset_tb;
     babrx_logic dut (.*);
 
     // CLOCKS
-    // One process drives both clocks, so their rising edges fall in the same time step.
+    // clk_core rises with every fourth rising edge of clk_word. One process drives both clocks, so
+    // those edges fall in the same time step.
     initial
         forever begin
             for (int phase = 0; phase < 8; phase++) begin
                 #1;
                 clk_word = !clk_word;
-                if (phase == 7) clk_core = 1'b1;
-                if (phase == 3) clk_core = 1'b0;
+                if (phase == 0) clk_core = 1'b1;
+                if (phase == 4) clk_core = 1'b0;
             end
         end
 
