@@ -8,7 +8,8 @@ statistical estimate on the channel testbench's pulse files, which added DR13 to
 review read the landed circuits, testbenches, logic and model against the specification and ran
 short checks on copies (the slicer at shorter reset phases, operating points of the front end, a
 synthesis and static timing of the logic, a restart in simulation and an independent statistical
-eye), which added DR17 to DR26. Each finding below has the failing case as it was shown, its severity, the fix that
+eye), which added DR17 to DR26. A fourth review read the logic, its testbenches and its
+documents and simulated a restart on a copy of the lane, which added DR27 to DR31. Each finding below has the failing case as it was shown, its severity, the fix that
 was taken (or the reason for none) and the testbench or run that covers it. Where the covering part
 is not built yet, the finding is held open in ``signoff/pending`` under the key named in the last
 column.
@@ -329,3 +330,41 @@ column.
      - Logic testbench case ``check_1023`` (both lanes failed in CHECK by time-out on the old
        logic). Unit test ``babrx_lane.align_after_toggle`` (8 of 25 start offsets locked on the
        wrong half order on the old logic). Bench ``flow``, row ``flow_setup_slack``.
+   * - DR27
+     - A start during SEARCH leaves threshold_search enabled in the cycle of the start, so in the
+       next cycle its last code overwrites the code 64 that load_cal_codes writes, at slicer 0, and
+       eh is calibrated against that code. On a copy of babrx_lane in Icarus with PRBS7, a start
+       repeated during eh's search began CAL with thresholds 71 64 64 64 and calibrated eh at 71,
+       and one during ol's search began with 56 64 64 64.
+     - serious
+     - threshold_search is disabled in the cycle of a start, as offset_cal is (DR23).
+     - Logic testbench cases ``restart_in_preset``, ``restart_in_align``, ``restart_in_search``,
+       ``restart_in_check``, ``restart_in_done`` and ``restart_in_fail`` (row ``logic_bench``):
+       every code, flag and state must equal a clean run's, and CAL must see every threshold at
+       64. On the old logic ``restart_in_search`` failed both, with CAL beginning at 52 64 64 64 on
+       lane 0 and 92 64 64 64 on lane 1, and lane 1 failing in CAL (Receive logic, Testbench
+       cases). The other five passed there.
+   * - DR29
+     - The description of ALIGN's hold-off follows the earlier gearbox, with words of the old
+       order and a mixed word after a toggle. With the halves interleaved after the core word
+       register, only the word of the toggle's own cycle is in the old order.
+     - minor
+     - The text now gives the present pipeline: the checker is held cleared for three cycles, of
+       which only the toggle's own is needed, and a hold of that cycle alone or none at all gave 0
+       and 4 wrong locks of 25 in the unit testbench on copies.
+     - Unit test ``babrx_lane.align_after_toggle``, the ALIGN case at 25 start offsets
+       (``make test-logic``): 0 of 25 locked on the wrong half order.
+   * - DR30
+     - The description of the registers has two read chains of eight lanes, while babrx_logic has
+       four chains of four.
+     - minor
+     - The text now gives four chains of four lanes, headed by lanes 0, 4, 8 and 12, whose last
+       words regs ORs.
+     - None needed, the text was mended.
+   * - DR31
+     - The reset test raises clk_core on a falling edge of clk_word, half a clk_word period behind
+       the clock spine.
+     - minor
+     - clk_core rises with every fourth rising edge of clk_word, as in the unit testbench.
+     - Bench ``reset`` (row ``logic_reset``): 0 unknown output bits during reset, after it and after
+       a start.

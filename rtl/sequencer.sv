@@ -74,9 +74,10 @@ module sequencer (
     assign timed_out    = state >= CAL && state <= CHECK && !check_window && tick && timer == '0;
 
     // ALIGN HOLD-OFF
-    // The core words of a toggle's cycle and the next are still in the old half order and the third
-    // is mixed, so the checker is held cleared for those three cycles. The same decode also holds it
-    // for the first two cycles of ALIGN, which is harmless.
+    // The core word of a toggle's cycle is still in the old half order, and a lock taken from it
+    // would be seen in the next cycle with the new order, so the checker is held cleared in that
+    // cycle. The hold also covers the two cycles after the toggle, which the gearbox no longer
+    // needs, and the same decode holds it for the first two cycles of ALIGN. Both are harmless.
     assign hold_checker = state == ALIGN &&
                           ((count == '0 && !locked) || count > ALIGN_TRY_CYCLES - ALIGN_HOLD_CYCLES);
 

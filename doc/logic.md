@@ -4,7 +4,7 @@ The logic takes each lane's demux word of 8 bits at clk_word (2 GHz), widens it 
 
 | Module | Function |
 |---|---|
-| babrx_logic | top: 16 lane units, regs, the reset synchronizer and the two read chains |
+| babrx_logic | top: 16 lane units, regs, the reset synchronizer and the four read chains |
 | lane_unit | one lane as the top places it: its copy of the settings, its time-out tick, babrx_lane and its place on the read chain |
 | settings | the settings that all lanes share, one copy in each lane |
 | babrx_lane | one lane: gearbox, checker, sequencer, offset_cal, threshold_search and the code registers |
@@ -77,7 +77,7 @@ offset_cal's trim and threshold_search's code reach the lane's code registers on
 
 ## Training
 
-A write of 1 to CONTROL.start trains every lane enabled in LANE_ENABLE. Each lane goes through the states below and ends in DONE or FAIL. A new start restarts a lane from any state and clears its flags. offset_cal is disabled in the cycle of a start, so a start during CAL restarts the calibration at eh instead of leaving the previous slicer's search running into it (DR23).
+A write of 1 to CONTROL.start trains every lane enabled in LANE_ENABLE. Each lane goes through the states below and ends in DONE or FAIL. A new start restarts a lane from any state and clears its flags. offset_cal and threshold_search are both disabled in the cycle of a start. A start during CAL therefore restarts the calibration at eh instead of leaving the previous slicer's calibration running into it (DR23). A start during SEARCH leaves the search idle by the time CAL sets every threshold to 64, so the code of the slicer being searched is not written onto eh's threshold in CAL's first cycle, where eh would be calibrated against it (DR27).
 
 | State | Code | Action | Ends when | Time-out (reset value) |
 |---|---|---|---|---|
@@ -106,7 +106,9 @@ After calibration every threshold is preset, because at code 64 the DFE-off eye 
 
 ALIGN runs the checker with odd_first at 0. If it has not locked after 32 cycles, odd_first toggles and the checker gets another 32 cycles, and so on until it locks or the state times out.
 
-After a toggle the pipeline still holds words of the old order. The core word in the cycle of the toggle and the one after it are wholly in the old order, and the next is mixed. A checker that was close to its lock on the old order could take it from these words, and the lane would go on with the order it had just left. The sequencer therefore holds the checker cleared in the cycle of each toggle and the two cycles after it, and the checker seeds on the first word of the new order (DR26). The same decode also holds it for the first two cycles of ALIGN, which delays the lock by 4 ns.
+odd_first is a register on clk_core and the halves are interleaved after the core word register, so only the core word of the toggle's own cycle is in the old order, and every word from the next cycle on is wholly in the new one. A lock taken from the toggle's word would reach the sequencer in the next cycle, when odd_first already has its new value, and the lane would go on with the order it had just left. The sequencer therefore holds the checker cleared in the cycle of each toggle (DR26).
+
+The hold lasts three cycles, the toggle's cycle and the two after it, because the earlier gearbox, which interleaved the halves ahead of the core word, still gave one more word in the old order and then a mixed one. The present gearbox needs only the first of them, and the other two delay the lock after a toggle by 4 ns. The same decode also holds the checker for the first two cycles of ALIGN, which delays the first lock by another 4 ns. In the unit testbench's ALIGN case at 25 start offsets (Icarus, on copies of the logic with the present gearbox), a hold of the toggle's cycle alone gave 0 wrong locks and no hold at all gave 4 (offsets 105 to 108), against 8 (105 to 112) without a hold on the earlier gearbox.
 
 ### Threshold search
 
@@ -137,7 +139,7 @@ Once locked, the checker's reference runs free. A word that slips after training
 
 The bus runs on clk_core. A write takes effect on the rising edge where reg_write is high. reg_read_data is registered from reg_address on every rising edge and reading has no side effect. Unused addresses read 0.
 
-The bus itself reaches every lane, and each lane (lane_unit) keeps its own copy of the shared settings (module settings), written by the same writes, and decodes its own lane registers against its lane number, which the top ties on its lane_id pins. Only the clock codes live in regs. Reads return along two chains, lanes 0 to 7 and lanes 8 to 15: each lane ORs its answer into the word from the lane before and passes it on, and regs registers the OR of the two chains' last words. The selected lane answers its own register, every lane puts its own bit into LANE_ENABLE and LANE_SUMMARY, and lane 0 answers the shared settings, whose copies are equal in every lane. So no setting, code or flag crosses the die: only the 42 wires of the bus and the chains' short hops from lane to lane do, which is what makes the hardened lane placeable 16 times with little wire between them (section Physical design). The register map and the cycle of every read and write are those of a single register block.
+The bus itself reaches every lane, and each lane (lane_unit) keeps its own copy of the shared settings (module settings), written by the same writes, and decodes its own lane registers against its lane number, which the top ties on its lane_id pins. Only the clock codes live in regs. Reads return along four chains of four lanes, headed by lanes 0, 4, 8 and 12. Each lane ORs its answer into the word from the lane before and passes it on, and regs registers the OR of the four chains' last words (lanes 3, 7, 11 and 15), so a read crosses at most four lanes within its clk_core cycle. The selected lane answers its own register, every lane puts its own bit into LANE_ENABLE and LANE_SUMMARY, and lane 0 answers the shared settings, whose copies are equal in every lane. So no setting, code or flag crosses the die: only the 42 wires of the bus and the chains' short hops from lane to lane do, which is what makes the hardened lane placeable 16 times with little wire between them (section Physical design). The register map and the cycle of every read and write are those of a single register block.
 
 | Address | Register | Bits | Field | Reset | Access |
 |---|---|---|---|---|---|
@@ -260,6 +262,12 @@ The parameter file and the codes of the testbench and of `make train` are set on
 | lane5_continue | the same on lanes 0 to 5, with continue_on_cal_fail | lane 5 done with its cal flag set and zero errors |
 | dead_lane | lanes 0 and 1, lane 1 input at zero | lane 1 fails in CAL with all four cal flags and no lock, lane 0 done |
 | restart_in_cal | lanes 0 to 5, +90 mV on eh of lane 5, start written again once lane 0 is in CAL with oh's trim set (after oh's sign vote) | every code, flag and state of the six lanes equal those of a clean run whose start is written at the same link time, so that both see the same noise from then on. Lane 5 ends with eh at 0x3f and its cal flag. Before the DR23 fix all six lanes differed: lane 5's eh trim ended 0x00 for 0x3f, its saturation flag was lost and the lane was done instead of failed, and the eh trims of lanes 1, 3 and 4 ended 0x00, 0x20 and 0x20 for 0x26, 0x06 and 0x01 |
+| restart_in_preset | lanes 0 and 1, start written again once lane 0 is in PRESET | every code, flag and state of both lanes equal those of a clean run whose start is written at the same link time, and no threshold of a lane is away from 64 while its cal is on after the restart (also checked in restart_in_cal) |
+| restart_in_align | lanes 0 and 1, start written again in lane 1's second ALIGN try (odd half first), while lane 0 searches eh | the same |
+| restart_in_search | lanes 0 and 1, start written again once lane 0 searches ol (its threshold off the preset), while lane 1 searches oh at code 92 | the same. Before the DR27 fix both lanes began CAL with the code of their search on eh (thresholds 52 64 64 64 on lane 0 and 92 64 64 64 on lane 1) and both differed from the clean run: lane 0's eh trim ended 0x06 for 0x27, and lane 1 saturated eh (0x3f for 0x26) and failed in CAL instead of being done |
+| restart_in_check | lanes 0 and 1, start written again once lane 1, the later lane, is in CHECK | the same |
+| restart_in_done | lanes 0 and 1, start written again once both are done (the ordinary retry) | the same |
+| restart_in_fail | lanes 0 and 1, +90 mV on eh of lane 1, start written again once lane 1 has failed in CAL and lane 0 is done | the same, so lane 1 fails in CAL again |
 | check_1023 | lanes 0 and 1, check_cycles 1023 | both lanes done without a flag, half order found, zero errors. Before the DR26 fix both lanes failed in CHECK by time-out |
 | timeout_cal, timeout_preset | settle_cycles 255 against a CAL time-out of 2 ticks, or a PRESET time-out of 1 tick | the lane fails by time-out in that state, after between N and N + 1 ticks |
 | timeout_align | one lane's model sends PRBS31 to a PRBS7 checker | that lane times out in ALIGN, the other lane is done |
@@ -267,24 +275,24 @@ The parameter file and the codes of the testbench and of `make train` are set on
 | timeout_check | settle_cycles 255 against a CHECK time-out of 2 ticks, with time-outs of 32 ticks in CAL and 8 in PRESET | time-out in CHECK. Its timer stops in the window, so the time-out is provoked in the settle wait ahead of it |
 | reset | rst_n asserted while the lanes search, then a new start | outputs at their reset values during reset, then every lane done without a flag and zero errors |
 
-`make test-logic` (tb/run_tests.sh) adds known-answer tests of the modules in Icarus and tests of the two command lines. The checker must count exactly 3 errors for 3 flipped bits of PRBS7 and PRBS31, and it must not lock on random words, on zeros or on PRBS7 in PRBS31 mode. The gearbox must keep the serial order with either half first, and lose it with the wrong setting. A second gearbox, whose clk_core lags the first one's by 0 to 0.95 clk_word periods, must give the same core words as the first at every lag (gearbox.lag_*); the gearbox before word_hold gave 0 of 16 equal words at every one of these lags. Offset calibration must give known trims for offsets of either sign and flag saturation on either side. The search must find known centres from presets below, inside and above the span and flag an empty span. A whole lane (babrx_lane) gets random data that turns into PRBS7 with the even half first late in ALIGN's first try, at each of 25 offsets (96 to 120 clk_word cycles after ALIGN is entered), and must leave ALIGN with the even half first at every offset. Before the DR26 fix it locked on the odd half first at 8 offsets (105 to 112), where the lock came from old-order words just after the toggle. babrx-train must exit 2 on a missing or garbled parameter file or a bad option, and its training time must be the slower lane's in both orders. Lane 0 trained alone must get the same threshold and trim codes as lane 0 of a two-lane run, because bench lane gives the transistor lane the codes of lane 0 trained alone, and its trims must change with `--no-mismatch`.
+`make test-logic` (tb/run_tests.sh) adds known-answer tests of the modules in Icarus and tests of the two command lines. The checker must count exactly 3 errors for 3 flipped bits of PRBS7 and PRBS31, and it must not lock on random words, on zeros or on PRBS7 in PRBS31 mode. The gearbox must keep the serial order with either half first, and lose it with the wrong setting. A second gearbox, whose clk_core lags the first one's by 0 to 0.95 clk_word periods, must give the same core words as the first at every lag (gearbox.lag_*); the gearbox before word_hold gave 0 of 16 equal words at every one of these lags. Offset calibration must give known trims for offsets of either sign and flag saturation on either side. The search must find known centres from presets below, inside and above the span and flag an empty span. A whole lane (babrx_lane) gets random data that turns into PRBS7 with the even half first late in ALIGN's first try, at each of 25 offsets (96 to 120 clk_word cycles after ALIGN is entered), and must leave ALIGN with the even half first at every offset. Before the DR26 fix, on the earlier gearbox, it locked on the odd half first at 8 offsets (105 to 112), where the lock came from old-order words just after the toggle. babrx-train must exit 2 on a missing or garbled parameter file or a bad option, and its training time must be the slower lane's in both orders. Lane 0 trained alone must get the same threshold and trim codes as lane 0 of a two-lane run, because bench lane gives the transistor lane the codes of lane 0 trained alone, and its trims must change with `--no-mismatch`.
 
 A planted fault, tests/faults/logic_cal_sign.patch, takes the trim sign from the first vote uninverted. It must make the testbench fail, and signoff checks that it does.
 
-The time-out cases stall a state through the stimulus (register settings or the data pattern), never through a switch in the RTL. The reset test (benches/reset.sh) runs in Icarus. It drives a fixed rotating data pattern and counts output bits that are X or Z during reset, 20 cycles after it and 400 cycles after a start.
+The time-out cases stall a state through the stimulus (register settings or the data pattern), never through a switch in the RTL. The reset test (benches/reset.sh) runs in Icarus. Its clk_core rises with every fourth rising edge of clk_word, as in the clock spine (DR31). It drives a fixed rotating data pattern and counts output bits that are X or Z during reset, 20 cycles after it and 400 cycles after a start.
 
 ## Results
 
-Benches `logic` and `reset`, run outside CI on the design as described here (`make logic`, `bash benches/logic.sh`, `bash benches/reset.sh`), and again with 0 failures and 0 unknown outputs in the CI run that the README describes under CI time, where rows logic_bench and logic_reset were met. The testbench runs the logic around the model on tests/cases/model/params_tt.txt (the parameters from the block simulations at tt), so these are model figures, not simulations of the circuits. The training and residual rows are from `signoff sim signoff/babrx.toml logic` on the parameter file of the model with edge responses and the slicer figures from lane 0's front end (delay code 42 and skew code 8), on the parameter file made after bench offset's model mode calibrated its clock (an earlier run on the file before it took 58 CPU seconds).
+Benches `logic` and `reset`, run outside CI on the design as described here (`make logic`, `bash benches/logic.sh`, `bash benches/reset.sh`), and again with 0 failures and 0 unknown outputs in the CI run that the README describes under CI time, where rows logic_bench and logic_reset were met. The restart cases and the DR27 fix came after that CI run, so the count of checks, the CPU time and the unit tests below are from runs outside CI (`make logic`, `bash benches/logic.sh`, `make test-logic`), where the training and residual figures came out the same. The testbench runs the logic around the model on tests/cases/model/params_tt.txt (the parameters from the block simulations at tt), so these are model figures, not simulations of the circuits. The training and residual rows are from `signoff sim signoff/babrx.toml logic` on the parameter file of the model with edge responses and the slicer figures from lane 0's front end (delay code 42 and skew code 8), on the parameter file made after bench offset's model mode calibrated its clock (an earlier run on the file before it took 58 CPU seconds).
 
 | Figure | Result | Run |
 |---|---|---|
-| Testbench checks failed | 0 of 55 | bench logic |
+| Testbench checks failed | 0 of 80 (0 of 55 before the restart cases, also in CI) | bench logic |
 | Training time, all lanes | 6.05 us | logic-bench, all_lanes |
 | Training time, lane 5 with +90 mV on eh | 6.05 us (lane 5 failed in calibration after 1.08 us, time-out 2.05 us) | logic-bench, lane5_offset |
 | Training time, PRBS31 at the worst phase (22.46 ps) | 5.68 us | logic-bench, prbs31_worst_phase |
 | Worst residual offset after trim, 16 lanes | 2.52 mV (lane 4 oh) | logic-bench, all_lanes |
 | Unknown output bits after reset | 0 | bench reset |
-| CPU time of the testbench | 43 to 50 s | logic-bench, two runs on a shared machine |
-| Unit and command-line tests | 37 passed, 0 failed | `make test-logic` |
+| CPU time of the testbench | 86 s (64 s before the restart cases, same machine) | logic-bench, one run each |
+| Unit and command-line tests | 43 passed, 0 failed | `make test-logic` |
 
