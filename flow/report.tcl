@@ -70,6 +70,7 @@ proc rise_arrivals {pin clock} {
 if {$part eq "top"} {
     source $::env(BABRX_FLOW_DIR)/word_budget.tcl
     set margin ""
+    set spreads [list]
     set lanes 0
     foreach inst [get_cells -hierarchical *] {
         if {[get_property $inst ref_name] ne "lane_unit"} continue
@@ -80,11 +81,15 @@ if {$part eq "top"} {
         foreach value [list $early_margin $late_margin] {
             if {$margin eq "" || $value < $margin} { set margin $value }
         }
+        lappend spreads [expr {$core_early - $word_late - $word_lag_min}] [expr {$core_late - $word_early - $word_lag_max}]
         incr lanes
     }
     if {$lanes != 16} {
         error "found $lanes lane macros, expected 16"
     }
+    set spreads [lsort -real $spreads]
+    puts [format "lane clocks: clk_core tree less clk_word tree at the lanes' pins from %.1f to %.1f ps" \
+        [lindex $spreads 0] [lindex $spreads end]]
     puts [format "FLOW %s %s lane_clock_margin_ns %.4f" $part $corner [expr {$margin / 1000.0}]]
 }
 # DERATE

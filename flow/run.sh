@@ -95,8 +95,8 @@ else
     orfs DESIGN_CONFIG="$BABRX_FLOW_DIR/config.mk" > "$work/top.log" 2>&1 ||
         fail "the top's flow failed, see $work/top.log"
     judge top "$top_results" "$WORK_HOME/reports/asap7/babrx_logic/base"
-    "$python" "$BABRX_FLOW_DIR/image.py" "$top_results/6_final.gds" "$FLOW_HOME/platforms/asap7/KLayout/asap7.lyp" \
-        "$work/routed_top.png" || fail "the image of the routed top was not made"
+    "$python" "$BABRX_FLOW_DIR/image.py" "$top_results/6_final.gds" "$work/routed_top.png" ||
+        fail "the images of the routed top were not made"
     top_built=1
 fi
 flow_minutes=$(awk -v start="$start" -v now="$(date +%s)" 'BEGIN { printf "%.1f", (now - start) / 60 }')

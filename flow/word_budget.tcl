@@ -9,13 +9,17 @@ set word_hold_budget 260
 set word_lag_min 5
 set word_lag_max 80
 
-# The lane is hardened on its own, so its constraints widen the lag by what the top's clock
-# trees may add between the two clocks at its pins. The gearbox takes clk_core's phase from a
-# toggle sampled on clk_word, which works for lags from about minus the toggle's delay to a
-# clk_word period less it; the lane's own clk_core tree, later than its clk_word tree, moves
-# that window later still. The top's timing report checks the window at every lane.
-set lane_lag_min -70
-set lane_lag_max 210
+# The lane is hardened on its own, so its lag window is the budget widened by what the top's
+# two clock trees add between clk_word and clk_core at its pins, with a margin for the next
+# placement of those trees. The spread is the least and largest of the clk_core tree less the
+# clk_word tree at the 16 lanes' pins, both corners, in the routed top of the flow run that
+# flow/report.tcl prints it from (doc/logic.md, Physical design). The gearbox itself works for
+# lags from about minus its toggle's delay to a clk_word period less it.
+set top_tree_spread_min -21
+set top_tree_spread_max 77
+set lane_lag_margin 30
+set lane_lag_min [expr {$word_lag_min + $top_tree_spread_min - $lane_lag_margin}]
+set lane_lag_max [expr {$word_lag_max + $top_tree_spread_max + $lane_lag_margin}]
 
 # The top's clk_word tree reaches a lane's pins from lane_word_tree_min (fast corner) to
 # lane_word_tree_max (slow corner) after the logic's pin, and the demux word moves with the
