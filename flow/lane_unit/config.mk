@@ -19,9 +19,6 @@ export CORE_MARGIN = 1
 # to repair.
 export PLACE_DENSITY = 0.45
 export IO_CONSTRAINTS = $(BABRX_FLOW_DIR)/lane_unit/pins.tcl
-# Pins four tracks apart rather than the placer's two, so that the top's wires to the 50 pins on
-# the lane's top edge each have room for their via down to M4 beside the next one.
-export PLACE_PINS_ARGS = -min_distance 4 -min_distance_in_tracks
 export PDN_TCL = $(PLATFORM_DIR)/openRoad/pdn/BLOCK_grid_strategy.tcl
 # M6 and above are left to the top, for its supply grid and for wires over the lanes.
 export MAX_ROUTING_LAYER = M5

@@ -45,6 +45,5 @@ if {[llength $edge_pins] != 65} {
 }
 set_io_pin_constraint -region bottom:* -pin_names $edge_pins
 set_io_pin_constraint -region top:* -pin_names $core_pins
-# The platform's pin layers, which the floorplan stage does not pass on. The placement stage
-# places the pins again with the spacing of PLACE_PINS_ARGS, which this stage may not see.
-place_pins -hor_layers M4 -ver_layers M5 {*}[expr {[info exists ::env(PLACE_PINS_ARGS)] ? $::env(PLACE_PINS_ARGS) : ""}]
+# The platform's pin layers, which the floorplan stage does not pass on
+place_pins -hor_layers M4 -ver_layers M5
