@@ -8,9 +8,9 @@ statistical estimate on the channel testbench's pulse files, which added DR13 to
 review read the landed circuits, testbenches, logic and model against the specification and ran
 short checks on copies (the slicer at shorter reset phases, operating points of the front end, a
 synthesis and static timing of the logic, a restart in simulation and an independent statistical
-eye), which added DR17 to DR26. A fourth review read the logic, its testbenches and its
-documents and simulated a restart on a copy of the lane, which added DR27 to DR31. Each finding below has the failing case as it was shown, its severity, the fix that
-was taken (or the reason for none) and the testbench or run that covers it. Where the covering part
+eye), which added DR17 to DR26. A fourth review read the restructured logic, the flow, their
+testbenches and documents and simulated a restart on a copy of the lane, which added DR27 to DR31.
+Each finding below has the failing case as it was shown, its severity, the fix that was taken (or the reason for none) and the testbench or run that covers it. Where the covering part
 is not built yet, the finding is held open in ``signoff/pending`` under the key named in the last
 column.
 
@@ -344,6 +344,21 @@ column.
        64. On the old logic ``restart_in_search`` failed both, with CAL beginning at 52 64 64 64 on
        lane 0 and 92 64 64 64 on lane 1, and lane 1 failing in CAL (Receive logic, Testbench
        cases). The other five passed there.
+   * - DR28
+     - The lane's clk_core lag window was moved from -50 to 250 ps to -70 to 210 ps so that the
+       planted layout fault (the fast corner left out of the lane's repair) would fail, a design
+       made weaker for a fault's sake. The late end, the side that the top's clk_core tree uses,
+       lost 40 ps, and the figure quoted for the fault came from read budgets no longer in use.
+     - serious
+     - The window is the budget's 5 to 80 ps widened by the top's measured tree spread at the
+       lanes' pins (-21 to 77 ps, CI run of commit 9272833) and 30 ps on each side, -46 to 187 ps,
+       with the reason in flow/word_budget.tcl. The top's timing prints the spread in every run.
+       The fault is now a slip that fails the present lane: the lane's timing repair skipped after
+       the clock tree and after global routing.
+     - Row ``flow_lane_clocks`` (bench ``flow``), and ``fault_layout`` in the faults check. The
+       patched lane, run on a copy, gave hold slack of -0.0593 ns (slow) and -0.0149 ns (fast) from
+       data[2] to gearbox.captured[2]; the old fault gave +0.0073 ns on the lane with the new
+       window and no longer fails it (doc/notes/logic.md).
    * - DR29
      - The description of ALIGN's hold-off follows the earlier gearbox, with words of the old
        order and a mixed word after a toggle. With the halves interleaved after the core word

@@ -223,9 +223,9 @@ The logic goes through the kit's stock OpenROAD flow (platform asap7) by one scr
 | Pins | demux word and lane controls on the bottom edge; clocks, reset, bus, lane number and state on the top edge; read chain in on the left and out on the right at the same heights | each lane's word, controls and state on the die edge beside it, the clocks at the middle of the bottom edge, everything else on the left edge; no port buffers |
 | Clock trees | the flow's | the flow's, buffered at most every 40 um |
 | Repair | slow and fast corners, hold margin 10 ps | the same |
-| Constraints | flow/lane_unit/constraint.sdc: lag widened to -70 to 210 ps, the demux window moved earlier by the top's tree (120 to 220 ps), bus and chain against lane_bus, a clock without pins that stands for clk_core at the lane's pins, with 560 ps from the bus and 240 ps from the chain's input to its output | flow/constraint.sdc, the budgets as stated above |
+| Constraints | flow/lane_unit/constraint.sdc: lag widened to -46 to 187 ps, the demux window moved earlier by the top's tree (120 to 220 ps), bus and chain against lane_bus, a clock without pins that stands for clk_core at the lane's pins, with 560 ps from the bus and 240 ps from the chain's input to its output | flow/constraint.sdc, the budgets as stated above |
 
-The lane is timed on its own, so its constraints widen what the top may give it. The lag widens from the budget's 5 to 80 ps to -70 to 210 ps, and the top's timing checks at both corners that the budget plus the difference of the top's two trees at each lane's pins stays inside that window (figure lane_clock_margin_ns, row flow_lane_clocks). The demux word's window is moved earlier at the lane's pins by the span that the top's clk_word tree may take (lane_word_tree_min and lane_word_tree_max in flow/word_budget.tcl), so the lane delays the word inside itself past its own tree, and the top's timing checks the whole path from the logic's pins. A read crosses at most four lanes within its clk_core cycle, and each lane is given a share of the cycle for its answer and for its hop; the top times the whole chain.
+The lane is timed on its own, so its constraints widen what the top may give it. The lag widens from the budget's 5 to 80 ps by what the top's two clock trees add between the clocks at the lanes' pins, -21 to 77 ps in the routed top of the CI run of commit 9272833 (the clk_core tree less the clk_word tree, both corners, all 16 lanes), and by a margin of 30 ps on each side for the next placement of those trees, to -46 to 187 ps (flow/word_budget.tcl). The top's timing prints that spread in every run and checks at both corners that the budget plus the spread at each lane's pins stays inside the window (figure lane_clock_margin_ns, row flow_lane_clocks), so a margin of 30 ps there means the trees came out as the window assumed. The demux word's window is moved earlier at the lane's pins by the span that the top's clk_word tree may take (lane_word_tree_min and lane_word_tree_max in flow/word_budget.tcl), so the lane delays the word inside itself past its own tree, and the top's timing checks the whole path from the logic's pins. A read crosses at most four lanes within its clk_core cycle, and each lane is given a share of the cycle for its answer and for its hop; the top times the whole chain.
 
 Each routed part is timed by flow/report.tcl at the slow and the fast corner, one corner a session, with the parasitics that the flow extracted and the same 5 % derate. The derate is read back from the timing itself: the worst register-to-register paths are timed again with the derate taken off, and the figure is what their delays gained or lost. Detailed-routing violations are counted from the router's own report of each part. A lane that misses a row is enough to fail it, so the top is then not built and the rows that the lane meets are left without a figure, which fails them too.
 
@@ -241,7 +241,7 @@ The figures below are from `signoff sim signoff/babrx.toml flow` of the design a
 
 Every flow row is met. The top's worst setup path is a read, from reg_address through lane 0's answer and three hops of its chain into regs' read word, and its worst at the fast corner a demux input of lane 0. The lane's worst setup path is its toggle from clk_core into the clk_word domain at the lag's late end, and its worst hold path a lane control to its pin at the fast corner. Detailed routing takes most of the time: 6.6 minutes of the lane's 12.5 and 13.1 of the top's 17.3 (with its timing), in both cases most of it in the router's first two passes, each of which routes every net again. For the top the time is spread over its supply grid, its bus and its pins rather than set by its area: a die a third smaller saved an eighth of the first pass and left three times the violations (doc/notes/logic.md, attempt 3). The 15 minutes planned are not reached, and row flow_time stays open in signoff/pending.
 
-A planted fault (tests/faults/layout_lane_slow_corner_only.patch) leaves the fast corner out of the lane's repair corners. The toggle from clk_core into the clk_word domain, whose hold at the early end of the lag window needs repair at the fast corner only, is then left unrepaired, and row flow_hold_slack must fail. A run of the lane's flow on a patched copy (with the read budgets of 450 and 230 ps that came before the present ones) gave -0.0202 ns on that path at the fast corner; the top is not built then.
+A planted fault (tests/faults/layout_lane_repair_skipped.patch) leaves the settings of a quick trial run in the lane's configuration, which skip the timing repair after the clock tree and after global routing. The demux word then reaches the gearbox's capture flip-flops before the hold of their clk_word edge, and row flow_hold_slack must fail. A run of the lane's flow on a patched copy of the committed lane (4 cores, 12.2 minutes, 25.0 CPU-minutes) gave -0.0593 ns at the slow corner and -0.0149 ns at the fast one, both from data[2] to gearbox.captured[2], and -0.0009 ns of setup at the slow corner on the read chain's hop from read_in[15] to read_out[15]. The top is not built then, so the fault costs the lane's flow alone. The earlier fault, the fast corner left out of the lane's repair corners, gave +0.0073 ns of hold at the fast corner on a lane with the present window and no longer fails it (doc/notes/logic.md).
 
 ## Harness
 

@@ -33,11 +33,13 @@
 - Top flow, clock trees: the clock tree synthesis put the 16 lanes of clk_word on two leaf nets of 107 um each, 8 lanes a net (its stop rule of 15 sinks), and no clustering option changed it (macro and sink clustering of 2, a cap derate of 0.15). The first timing after the tree saw 122 ps of wire to a lane's clock pin at the fast corner, and the hold repair on the demux inputs stopped with "Max buffer count reached" after 164 and 176 buffers, because the top has few instances. After global routing the tree gave 203 ps to a lane's pin at the slow corner, and with the lane's own 89 ps of hold the demux word missed hold by 34 ps at the slow corner under a budget of 260 ps. The lane is now hardened for the word's window moved earlier by the top's tree (word_budget.tcl, lane_word_tree_min and lane_word_tree_max), and the top's repair then found no violation at either stage.
 - Lane flow, ABC_AREA = 1 with 35 % utilization, a try to shorten the lane's detailed routing: synthesis gave 3,446 cells where the speed script gave 3,181, so the run was stopped and the setting left out.
 - Lane flow, read chain budgets: with 180 ps from chain input to output the hop missed by 21.7 ps at the slow corner (input buffer, two AO221 and the output buffer, 210 ps routed). With 230 ps for the hop and 450 ps from the bus to the chain output, the answer missed by 65.6 ps (510 ps routed, address through the lane's decode and read mux). The budgets are now 560 and 240 ps; the top's timing of the whole chain had 138.5 ps of slack with the lane's arcs of the first of these runs.
-- Lane flow repaired at the slow corner alone (the planted layout fault) with the lag window of -50 to 250 ps: the fast corner's worst hold was -0.5 ps, from core_toggle to the toggle's sampling flip-flop, too close to zero for a fault that must fail. The window is now -70 to 210 ps, where that path needs its hold repaired at the fast corner and still meets setup at the slow one, and the patched lane gave -20.2 ps on the same path at the fast corner (run of the lane's flow on a patched copy, timed with flow/report.tcl).
+- Lane flow repaired at the slow corner alone (the planted layout fault then) with the lag window of -50 to 250 ps: the fast corner's worst hold was -0.5 ps, from core_toggle to the toggle's sampling flip-flop, too close to zero for a fault that must fail. The window was then moved to -70 to 210 ps, where that path needed its hold repaired at the fast corner, and the patched lane gave -20.2 ps on it (run of the lane's flow on a patched copy, with the read budgets of 450 and 230 ps used then). This was a design failure (DR28): the window was set for the fault's sake, not the product's. The late end, which the top's clk_core tree uses, lost 40 ps, and the early end asked for hold buffers that only the fault needed. The fix takes the window from the product, the budget's 5 to 80 ps widened by the top's measured tree spread at the lanes' pins (-21 to 77 ps in the CI run of commit 9272833) and 30 ps on each side, so -46 to 187 ps (flow/word_budget.tcl), and replaces the fault with a slip that fails the lane as it is (next bullets).
+- Planted layout fault on the lane with the window of -46 to 187 ps, lane flow on patched copies side by side (2 cores each, the lane's pins four tracks apart as in the attempt below, logic before the DR27 fix): with the fast corner left out of the lane's repair corners the lane met every row (hold 7.3 ps at the fast corner), so that slip no longer fails the product and the top's flow then stopped for want of the lane's fast Liberty. With the timing repair skipped after the clock tree and after global routing, hold missed by 59.2 ps at the slow corner and 14.6 ps at the fast one, from data[6] to gearbox.captured[6], and setup by 4.8 ps at the slow corner on the read answer from address[4] to read_out[19]. The top was not built, and the patched lane took 17.8 minutes and 28 CPU-minutes on 2 cores. That slip is the planted fault now (tests/faults/layout_lane_repair_skipped.patch). On a patched copy of the committed lane (pins at the placer's spacing, the DR27 fix in, 4 cores) it gave hold slack of -59.3 ps (slow) and -14.9 ps (fast) from data[2] to gearbox.captured[2] and setup slack of -0.9 ps (slow) on the chain's hop from read_in[15] to read_out[15], in 12.2 minutes and 25.0 CPU-minutes.
 - Lane flow with only the demux word's hold end moved earlier by the top's tree (minimum input delay 40 ps, maximum still 495 ps): the repair left hold at -78.7 ps on the captured flip-flops, because a window of 45 ps at the lane's pins left no delay that met both setup and hold. Both ends now move, the maximum by the tree's least span (120 ps) and the minimum by its largest (220 ps).
 - OpenROAD flow, attempt 3 of the flow's time (DR25), lane at 50 % utilization with a placement density of 0.62 (`signoff sim signoff/babrx.toml flow` on a copy, nothing else running): the lane came to 31.0 um a side and the top's die to 267.9 x 82.0 um, from 335.4 x 98.9, but the lane's detailed routing took 7.1 minutes in five passes, against 6.6 in four at 30 %, and the top's first pass took 41.7 CPU-minutes (8 minutes 22 s) and left 972 violations. The first pass on the global route of the CI run that the README records, run alone on the same day, took 47.5 CPU-minutes (7 minutes 25 s) and left 329, as in that CI run (44.3 CPU-minutes, 5 minutes 47 s there; the machine ran slower on this day). A die a third smaller thus saved about an eighth of the first pass, was slower on the clock, and left three times the violations for the passes after it. The run was stopped there and the lane kept at 30 %. The top's detailed routing does not follow its area, as the README had said before.
 - Top flow with each pin of the die edge straight across the gap from its lane's M5 pin, and the lanes' corners on a 0.432 um grid so that the lanes' M5 tracks meet the top's (the top's flow alone, on the lane of that CI run): the first detailed-routing pass took 46.9 CPU-minutes and left 358 violations, against 47.5 and 329 on the same day as built, so the crossing wires at the die's edges are not what costs. The change was dropped.
 - Top detailed routing, first pass from the global route of that CI run, three runs side by side on 3 threads each: with the supply grid taken out it reached 30 % of its workers in 4 minutes 59 s, against 6 minutes 10 s as built, and with the 201 nets of the register bus and of the chains' ends taken out in 5 minutes 24 s. A perf profile of the whole put the time in the router's set-up of each worker's grid and in the spacing costs of fixed shapes, spread over the die. No single part of the top carries the cost, and the router's second pass rips up and routes everything again whenever the first leaves a violation, so the top's routing stays near 13 minutes on 8 cores.
+- OpenROAD flow, attempt 4 of the flow's time: the lane's pins four M5 tracks apart (`-min_distance 4 -min_distance_in_tracks`), so that the top's drops to the 50 pins on the lane's top edge have room, aiming at a first routing pass of the top with no violation (whole flow on a copy with the window of -46 to 187 ps, 4 cores, with two lane flows of the fault on the other four). The top's first pass left 592 violations against 329 in the CI run of commit 9272833, in 27.5 CPU-minutes against 20.6, and its detailed routing took four passes and 62.1 CPU-minutes. A rerun of the first two passes from that global route, with the router's report, put 375 of the 426 left after the second pass at the die's top and bottom edges (V4 cut spacing between the top's pins, still two tracks apart, and the wires that now jog to the lane's pins four tracks apart), and 47 in the strip, 16 to 24 um into a lane's column. The lane's own first pass left 740 against 826. Slack stayed positive: lane setup 7.9 ps (slow) and hold 18.4 ps (fast), top setup 54.3 and 40.3 ps and hold 58.2 and 24.0 ps, lane_clock_margin 32.0 and 31.2 ps, and the top's trees spread -19.8 to 75.0 ps. The whole flow took 95.8 CPU-minutes and 32.5 minutes on 4 cores. The lane's pins went back to the placer's spacing.
 - CI build: `make all` took 4 minutes 41 s one target at a time and 1 minute 45 s with `make -j8` (Verilator's own build on 4 jobs), and `make test` took 48 s target by target and 25 s with the targets side by side (clean clone, nothing else running). .ci/run now builds on every core, and tests/run.sh runs the test targets side by side.
 - CI time, what bounds it: in the CI run that the README records, the runs of the analog benches add up to about 200 minutes (lane and offset about 15 minutes a corner each, on one thread each), and the stages of bench flow used about 146 CPU-minutes (the top's detailed routing 105 of them, the lane's 26). On 8 cores that is at least 44 minutes of spec check with no core idle, before the build and the faults check, and the layout fault reruns the lane's flow (about 12 minutes). CI can't come under 45 minutes without less work in the transistor runs or in the flow; the next lever on the flow is to route the top while the lane is routed, from a lane abstract written after its placement. Rows ci_time and flow_time stay open in signoff/pending.
 - Logic testbench, start written again while lane 0 searched ol (DR27, case restart_in_search, `make logic` and `bash benches/logic.sh` on the logic before the fix): threshold_search's enable was state == SEARCH, which still holds in the cycle of the start, so the search was busy in CAL's first cycle. Its write of the code to the current slicer, which the start had set back to eh, came after load_cal_codes in the code registers and won. CAL began with thresholds 52 64 64 64 on lane 0 (ol's code) and 92 64 64 64 on lane 1 (oh's), and eh was calibrated against them. Lane 0's eh trim ended 0x06 for the clean run's 0x27, and lane 1 saturated eh (0x3f for 0x26) and failed in CAL. restart_in_align also restarted lane 0 in a search, of eh at its preset of 64, so the same fault left no trace there. The cases that restart in PRESET, ALIGN, CHECK, DONE and FAIL passed on that logic. threshold_search is now disabled in the cycle of a start, as offset_cal is, and all seven restart cases pass.
