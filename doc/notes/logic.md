@@ -40,6 +40,7 @@
 - Top flow with each pin of the die edge straight across the gap from its lane's M5 pin, and the lanes' corners on a 0.432 um grid so that the lanes' M5 tracks meet the top's (the top's flow alone, on the lane of that CI run): the first detailed-routing pass took 46.9 CPU-minutes and left 358 violations, against 47.5 and 329 on the same day as built, so the crossing wires at the die's edges are not what costs. The change was dropped.
 - Top detailed routing, first pass from the global route of that CI run, three runs side by side on 3 threads each: with the supply grid taken out it reached 30 % of its workers in 4 minutes 59 s, against 6 minutes 10 s as built, and with the 201 nets of the register bus and of the chains' ends taken out in 5 minutes 24 s. A perf profile of the whole put the time in the router's set-up of each worker's grid and in the spacing costs of fixed shapes, spread over the die. No single part of the top carries the cost, and the router's second pass rips up and routes everything again whenever the first leaves a violation, so the top's routing stays near 13 minutes on 8 cores.
 - OpenROAD flow, attempt 4 of the flow's time: the lane's pins four M5 tracks apart (`-min_distance 4 -min_distance_in_tracks`), so that the top's drops to the 50 pins on the lane's top edge have room, aiming at a first routing pass of the top with no violation (whole flow on a copy with the window of -46 to 187 ps, 4 cores, with two lane flows of the fault on the other four). The top's first pass left 592 violations against 329 in the CI run of commit 9272833, in 27.5 CPU-minutes against 20.6, and its detailed routing took four passes and 62.1 CPU-minutes. A rerun of the first two passes from that global route, with the router's report, put 375 of the 426 left after the second pass at the die's top and bottom edges (V4 cut spacing between the top's pins, still two tracks apart, and the wires that now jog to the lane's pins four tracks apart), and 47 in the strip, 16 to 24 um into a lane's column. The lane's own first pass left 740 against 826. Slack stayed positive: lane setup 7.9 ps (slow) and hold 18.4 ps (fast), top setup 54.3 and 40.3 ps and hold 58.2 and 24.0 ps, lane_clock_margin 32.0 and 31.2 ps, and the top's trees spread -19.8 to 75.0 ps. The whole flow took 95.8 CPU-minutes and 32.5 minutes on 4 cores. The lane's pins went back to the placer's spacing.
+- OpenROAD flow, attempt 5 of the flow's time: the top's pins four tracks apart as well as the lane's (PLACE_PINS_ARGS in both configurations), so that the wires from the die's edges run straight to the lanes' pins (whole flow on a copy, 4 cores, nothing else running). The top's first pass left 449 violations in 27.2 CPU-minutes, still more than the 329 with both at the placer's spacing, so the run was stopped in the second pass and the spacing left at the placer's. The lane met every row (setup 7.6 ps, hold 18.4 ps).
 - CI build: `make all` took 4 minutes 41 s one target at a time and 1 minute 45 s with `make -j8` (Verilator's own build on 4 jobs), and `make test` took 48 s target by target and 25 s with the targets side by side (clean clone, nothing else running). .ci/run now builds on every core, and tests/run.sh runs the test targets side by side.
 - CI time, what bounds it: in the CI run that the README records, the runs of the analog benches add up to about 200 minutes (lane and offset about 15 minutes a corner each, on one thread each), and the stages of bench flow used about 146 CPU-minutes (the top's detailed routing 105 of them, the lane's 26). On 8 cores that is at least 44 minutes of spec check with no core idle, before the build and the faults check, and the layout fault reruns the lane's flow (about 12 minutes). CI can't come under 45 minutes without less work in the transistor runs or in the flow; the next lever on the flow is to route the top while the lane is routed, from a lane abstract written after its placement. Rows ci_time and flow_time stay open in signoff/pending.
 - Logic testbench, start written again while lane 0 searched ol (DR27, case restart_in_search, `make logic` and `bash benches/logic.sh` on the logic before the fix): threshold_search's enable was state == SEARCH, which still holds in the cycle of the start, so the search was busy in CAL's first cycle. Its write of the code to the current slicer, which the start had set back to eh, came after load_cal_codes in the code registers and won. CAL began with thresholds 52 64 64 64 on lane 0 (ol's code) and 92 64 64 64 on lane 1 (oh's), and eh was calibrated against them. Lane 0's eh trim ended 0x06 for the clean run's 0x27, and lane 1 saturated eh (0x3f for 0x26) and failed in CAL. restart_in_align also restarted lane 0 in a search, of eh at its preset of 64, so the same fault left no trace there. The cases that restart in PRESET, ALIGN, CHECK, DONE and FAIL passed on that logic. threshold_search is now disabled in the cycle of a start, as offset_cal is, and all seven restart cases pass.
