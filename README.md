@@ -37,7 +37,7 @@ Each leaf block is one hand-written subcircuit in `circuits/`, with the reason f
 
 ## Results
 
-The figures below are from the last run of `.ci/run` on a clean clone of the committed tree (empty HOME, `CI=true`, the specification's folder beside it), at the commit "Bench offset model mode calibrates the clock to the 35 ps reset phase and holds every run to it, ...", unless the last column names another run. The commits after it changed documents and the reasons in signoff/pending only. Figures marked schematic come from ngspice on the schematic (no layout is drawn), and those marked model come from the C++ model on parameters that the same run's block simulations measured at that corner. Limits are the specification's, or for the project's own rows the plan's budgets.
+The figures below are from the last run of `.ci/run` on a clean clone of the committed tree (empty HOME, `CI=true`, the specification's folder beside it), at the commit "Notes: attempt 5 at the flow's time; pending's flow_time names the pins' attempts", unless the last column names another run. The commits after it changed documents, the pictures of the routed top copied from that run and the reasons in signoff/pending only. Figures marked schematic come from ngspice on the schematic (no layout is drawn), and those marked model come from the C++ model on parameters that the same run's block simulations measured at that corner. Limits are the specification's, or for the project's own rows the plan's budgets.
 
 | Figure | Result | Limit | Source, testbench and corner |
 |---|---|---|---|
@@ -58,7 +58,7 @@ The figures below are from the last run of `.ci/run` on a clean clone of the com
 | Sum of the model's edge responses over long runs of ones against the static level | -0.48 to -0.93 % | reported | model on schematic steps, bench model, CI |
 | Training time, slower of 16 lanes with the named seeds and lane 5 beyond its trim range | 5.78 us at tt and ff_cold, 5.54 to 5.64 us elsewhere | 20 us | RTL on the model, bench model, CI |
 | Lane 5 beyond its trim range ends with its calibration fail flag | yes at every corner | yes | RTL on the model, bench model, CI |
-| Logic testbench checks failed | 0 of 55 | 0 | RTL on the model, logic, CI |
+| Logic testbench checks failed, restarts in every training state included | 0 of 80 | 0 | RTL on the model, logic, CI |
 | Logic outputs unknown after reset | 0 | 0 | RTL in Icarus, reset, CI |
 | Energy, module accounting (16 lanes and the shared clock path) | 0.237 pJ/bit | 0.6 (stretch 0.45) | schematic, lane, tt, CI |
 | CPU time of bench lane, block simulations included | 788 to 1,083 s a corner | plan: about 360 s | schematic, lane, CI |
@@ -68,9 +68,9 @@ The figures below are from the last run of `.ci/run` on a clean clone of the com
 | 1 UI loop slack and 2 UI capture slack | 13.87 and 34.35 ps | 0 or more | schematic, decision_loop, ss_hot, CI |
 | Demux outputs stable before and after clk_word rises | 47.5 ps (ss_hot) and 321.3 ps (ff_cold), 42.5 and 61.3 ps over the word budgets of 5 and 260 ps | 0 or more over the budgets | schematic, decision_loop, CI (raw window) and `signoff sim` at every corner outside CI (margins, doc/backend.md) |
 | clk_core lag after clk_word at the logic's pins | 11.6 ps (ff_cold) to 28.1 ps (ss_hot), 38.2 ps at ss_hot with doubled wire | 5 to 80 ps (budget) | schematic, clock_path, `signoff sim` at every corner outside CI (doc/clock.md) |
-| Logic flow: setup and hold slack, worse of lane and top at the slow and fast corners, 5 % derate | 0.0039 ns (top, slow, a read along the chain) and 0.0018 ns (lane, fast) | 0 or more | OpenROAD, routed, bench flow in CI (doc/logic.md) |
+| Logic flow: setup and hold slack, worse of lane and top at the slow and fast corners, 5 % derate | 0.0117 ns (lane, slow, a read answer) and 0.0196 ns (lane, fast, the gearbox's toggle) | 0 or more | OpenROAD, routed, bench flow in CI (doc/logic.md) |
 | Logic flow: detailed-routing violations and derate applied | 0 and 5.000 % | 0, 5 % or more | OpenROAD, routed, bench flow in CI |
-| Logic flow: lag window of the hardened lane less what the top gives at its pins | 0.0536 ns (slow), 0.0538 ns (fast) | 0 or more | OpenROAD, routed, bench flow in CI |
+| Logic flow: lag window of the hardened lane (-46 to 187 ps) less what the top gives at its pins | 0.0236 ns (slow), 0.0321 ns (fast) | 0 or more | OpenROAD, routed, bench flow in CI |
 | Slicer evaluation and reset phase, worst lane, clocked loads of the larger reset devices | 76.52 ps (ff_hot) and 42.49 ps (ss_hot); 36.09 ps at ss_hot with doubled wire | 75 and 35 ps or more | schematic, clock_path, CI (doubled wire: `make wireload2x`, doc/wireload.md) |
 | Delay line range and largest step | 68.97 ps (ff_cold) and 1.58 ps (ss_hot) | 62.5 or more, 2 or less | schematic, clock_path, CI |
 | Rows missed with the wire loads doubled (not a corner) | none of slicer, offset, threshold, clock_path and lane at ss_hot and ff_hot (threshold_step_min 2.080 mV, model_agreement 8.61 and 6.72 %); the other benches and corners last run before these changes, when threshold_step_min and model_agreement missed | as above | schematic (model_agreement: model against schematic), `make wireload2x` reduced to those benches and corners (doc/wireload.md) |
@@ -111,7 +111,15 @@ The project needs the `signoff` command, which is installed on the design machin
 
 The last complete CI run (below) ended SIGNOFF PASS for signoff/babrx.toml: every row of the specification's table and every project row was met at every corner where it is held, and the four planted faults were caught. The datasheet, a part of the specification that is not a row of its table, is not built yet and stands in `signoff/pending`, with the project's rows flow_time and ci_time.
 
-The findings DR17 to DR22 of the third design review are mended, and doc/design_review.rst names the run that covers each:
+The findings DR27 to DR31 of the fourth design review are mended, and doc/design_review.rst names the run that covers each:
+
+- DR27: threshold_search is disabled in the cycle of a start, as offset_cal is, so a restart during a search no longer leaves that search's code on eh's threshold in CAL. The logic testbench restarts the lanes in every state of the sequencer (CAL, PRESET, ALIGN, SEARCH, CHECK, DONE and FAIL) and compares each with a clean run started at the same link time. On the logic before the fix, restart_in_search failed, with CAL beginning at thresholds 52 64 64 64 on lane 0 and 92 64 64 64 on lane 1 (doc/logic.md).
+- DR28: the lane's clk_core lag window is the budget's 5 to 80 ps widened by the spread of the top's two clock trees at the lanes' pins, measured in the routed top, and 30 ps on each side, so -46 to 187 ps (flow/word_budget.tcl). The planted layout fault is now a slip that fails the lane as it stands: its timing repair skipped after the clock tree and after global routing, which leaves hold at -59.3 ps on the demux word's capture (run of the lane's flow on a patched copy). The top is then not built, so the fault costs the lane's flow alone. The fault that it replaces, the fast corner left out of the lane's repair, no longer fails the lane with this window (doc/notes/logic.md).
+- DR29 to DR31: ALIGN's hold-off is described for the present gearbox, the read chains as four of four lanes, and the reset test raises clk_core with clk_word.
+
+The measurement tool now reads a subnormal sample, which ngspice writes for a long trace before the pulse arrives, as the number it is, and still fails on an overflow (tests number_range, subnormal_sample and garbled_overflow). The pictures of the routed top in doc/plots show the lanes' cells and the top's wires. Spreading the lanes' pins four tracks apart, to give the top's first routing pass room at the lanes' pins, left that pass more violations, not fewer, and was dropped (doc/notes/logic.md, attempts 4 and 5 of flow_time).
+
+The findings DR17 to DR22 of the third design review were mended before, and doc/design_review.rst names the run that covers each:
 
 - DR17: the slicer's reset devices are sized for the 35 ps reset phase that row reset_phase allows (4 x 2 fins on xa and xb, 2 x 3 on the outputs), and benches slicer, offset and threshold clock the slicer at that phase from a copy of the lane buffer loaded as in the lane. lane_clock_load carries the added gate, and clock_path meets its rows at every corner with the wire at 1x and 2x. At ss_hot the trim range is 48.7 mV and the hysteresis 0.47 mV (schematic, bench slicer, CI).
 - DR18: the calibration switch of rx_input is a T grounded while cal is low, so a line below ground no longer drains vref_mid, and bench threshold refers every threshold to vref_mid at rest. The smallest step at ss_hot is 2.08 mV against the DAC's own 2.07 mV (schematic, bench threshold, CI).
@@ -126,8 +134,8 @@ The crossed corners were run for clock_path, model and decision_loop before thes
 
 ## CI time
 
-The last complete run of `.ci/run`, on a fresh clone of this tree's code (commit 9272833, "Bench offset model mode calibrates the clock ...") with an empty HOME and only the shared folder beside it, on 8 cores with nothing else running, took 2,919 s (49 minutes) of wall time and 19,757 CPU seconds (329 CPU minutes), and ended SIGNOFF PASS for signoff/babrx.toml, with the lock check 2 of 2, the spec check 39 of 39 in 2,364 s and the faults check 4 of 4 in 466 s. The build and `make test` (374 passed, 0 failed) took the other 1.5 minutes. Bench flow took 17.6 minutes of that run (8.0 for the lane).
+The last complete run of `.ci/run`, on a fresh clone of this tree's code (commit "Notes: attempt 5 at the flow's time; ...") with an empty HOME and only the shared folder beside it, on 8 cores with nothing else running, took 3,750 s (62.5 minutes) of wall time and 25,364 CPU seconds (423 CPU minutes), and ended SIGNOFF PASS for signoff/babrx.toml, with the lock check 2 of 2, the spec check 39 of 39 in 3,007 s and the faults check 4 of 4 in 644 s. The build and `make test` (377 passed, 0 failed) took the other 1.6 minutes. Bench flow took 23.2 minutes of that run (10.8 for the lane), and the layout fault, which now stops after the lane, 641 s with flow_hold_slack at -0.0593 ns, as in the run of the patched copy.
 
-The CI run before it, on commit 451d2ea (the same tree less the model mode's clock calibration and a rearrangement of the measurement tool's code), took 3,461 s (58 minutes) and 392 CPU minutes, with two short clock_path runs beside it for its first 3 minutes and bench flow at 16.3 minutes; the run on commit cd9063e took 4,083 s (68 minutes) on a slower day. Since cd9063e every run of bench lane and bench model takes the slicer's offset and trim from lane 0's front end (`benches/offset.py model`, 302 to 407 CPU seconds a corner in bench model of the last run), so bench lane takes 788 to 1,083 CPU seconds a corner against 455 to 648 before.
+By bench, the CPU seconds that each printed in that run, a corner: lane 954 to 1,327, offset 810 to 940, model 559 to 747, threshold 203 (ss_hot and ss_cold). Their sum is 13,785 CPU seconds, against 11,135 in the run before on commit 9272833 (49 minutes, 329 CPU minutes), whose benches ran the same simulations and printed the same figures. The machine ran slower on this day, by about a quarter in the CPU time of the same work, and the logic testbench's seven restart cases add about 20 s.
 
-CI is therefore over the 45 minutes allowed and the 30 planned, and row ci_time stays open in signoff/pending. Benches lane, offset, model and threshold alone printed 11,135 CPU seconds (186 minutes of one core) in the last run, and the flow's stages take about 146 CPU-minutes, so on 8 cores the spec check can't take less than about 41 minutes, whatever the order of the runs (doc/notes/logic.md). Detailed routing takes most of the flow. For the top it does not follow the die's area: with a denser lane the die was a third smaller, and the top's first routing pass took an eighth less CPU time but left three times the violations (doc/logic.md, Physical design; doc/notes/logic.md). The run before the flow was added took 1,378 s (23 minutes).
+CI is therefore over the 45 minutes allowed and the 30 planned, and row ci_time stays open in signoff/pending. Benches lane, offset, model and threshold alone took 230 minutes of one core, and the flow's detailed routing 88.5 CPU-minutes (68.0 for the top, 20.5 for the lane), so on 8 cores the spec check can't take less than about 40 minutes, whatever the order of the runs (doc/notes/logic.md). Detailed routing takes most of the flow. For the top it does not follow the die's area: with a denser lane the die was a third smaller, and the top's first routing pass took an eighth less CPU time but left three times the violations (doc/logic.md, Physical design; doc/notes/logic.md). The run before the flow was added took 1,378 s (23 minutes).

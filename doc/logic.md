@@ -229,17 +229,23 @@ The lane is timed on its own, so its constraints widen what the top may give it.
 
 Each routed part is timed by flow/report.tcl at the slow and the fast corner, one corner a session, with the parasitics that the flow extracted and the same 5 % derate. The derate is read back from the timing itself: the worst register-to-register paths are timed again with the derate taken off, and the figure is what their delays gained or lost. Detailed-routing violations are counted from the router's own report of each part. A lane that misses a row is enough to fail it, so the top is then not built and the rows that the lane meets are left without a figure, which fails them too.
 
-The figures below are from `signoff sim signoff/babrx.toml flow` of the design as committed with these constraints (8 cores, nothing else running), which took 30.4 minutes, 12.5 of them for the lane; bench flow in the CI run that the README records printed the same figures in 32.8 minutes, on a day when the machine ran slower. They are OpenROAD figures on the routed layout with the flow's own extraction.
+The figures below are from bench flow in the CI run that the README records (commit "Notes: attempt 5 at the flow's time; ...", 8 cores shared with the other benches), which took 23.2 minutes, 10.8 of them for the lane. They are OpenROAD figures on the routed layout with the flow's own extraction.
 
 | Figure | Lane, slow | Lane, fast | Top, slow | Top, fast |
 |---|---|---|---|---|
-| setup_slack_ns | 0.0115 | 0.0942 | 0.0039 | 0.0399 |
-| hold_slack_ns | 0.0406 | 0.0018 | 0.0580 | 0.0239 |
+| setup_slack_ns | 0.0117 | 0.0941 | 0.0316 | 0.0407 |
+| hold_slack_ns | 0.0406 | 0.0196 | 0.0581 | 0.0239 |
 | derate_late_pct, derate_early_pct | 5.000, 5.000 | 5.000, 5.000 | 5.000, 5.000 | 5.000, 5.000 |
-| lane_clock_margin_ns | | | 0.0536 | 0.0538 |
+| lane_clock_margin_ns | | | 0.0236 | 0.0321 |
 | detailed-routing violations | 0 | | 0 | |
 
-Every flow row is met. The top's worst setup path is a read, from reg_address through lane 0's answer and three hops of its chain into regs' read word, and its worst at the fast corner a demux input of lane 0. The lane's worst setup path is its toggle from clk_core into the clk_word domain at the lag's late end, and its worst hold path a lane control to its pin at the fast corner. Detailed routing takes most of the time: 6.6 minutes of the lane's 12.5 and 13.1 of the top's 17.3 (with its timing), in both cases most of it in the router's first two passes, each of which routes every net again. For the top the time is spread over its supply grid, its bus and its pins rather than set by its area: a die a third smaller saved an eighth of the first pass and left three times the violations (doc/notes/logic.md, attempt 3). The 15 minutes planned are not reached, and row flow_time stays open in signoff/pending.
+Every flow row is met. The lane's worst setup path is a read answer, from address[5] through the lane's decode and read mux to read_out[21], and its worst hold path the toggle from core_toggle to its sampling flip-flop at the fast corner. The top's worst setup path is a read from reg_address[0] along a chain into regs' read word, and its worst hold path the reset synchronizer at the fast corner. In the same run the top's trees spread from -18.9 to 56.3 ps at the lanes' pins at the fast corner and from -10.0 to 83.4 ps at the slow one, so the late end came 6.4 ps past the spread that the window allows for and the margin of 30 ps was 23.6 ps there. Detailed routing takes most of the time: 20.5 CPU-minutes (4.1 minutes) of the lane's flow and 68.0 CPU-minutes (9.0 minutes) of the top's, the top's first pass leaving 391 violations for the passes after it. For the top the time is spread over its supply grid, its bus and its pins rather than set by its area: a die a third smaller saved an eighth of the first pass and left three times the violations, and pins four tracks apart on the lane, or on the lane and the top, left more violations, not fewer (doc/notes/logic.md, attempts 3 to 5). The 15 minutes planned are not reached, and row flow_time stays open in signoff/pending.
+
+![Routed top](plots/flow_routed_top.png)
+
+![Middle of the routed top](plots/flow_routed_top_middle.png)
+
+The pictures are the routed top of the same run, drawn by flow/image.py, which bench flow runs on the top's GDS: the whole die, and 80 x 56 um at its middle with the strip between the rows of lanes. The cells show by their M1 and M2 (grey), the wires by M3 (blue), M4 (green), M5 (orange), M6 (red) and M7 (violet); the wide M5 and M6 stripes are the supply grid.
 
 A planted fault (tests/faults/layout_lane_repair_skipped.patch) leaves the settings of a quick trial run in the lane's configuration, which skip the timing repair after the clock tree and after global routing. The demux word then reaches the gearbox's capture flip-flops before the hold of their clk_word edge, and row flow_hold_slack must fail. A run of the lane's flow on a patched copy of the committed lane (4 cores, 12.2 minutes, 25.0 CPU-minutes) gave -0.0593 ns at the slow corner and -0.0149 ns at the fast one, both from data[2] to gearbox.captured[2], and -0.0009 ns of setup at the slow corner on the read chain's hop from read_in[15] to read_out[15]. The top is not built then, so the fault costs the lane's flow alone. The earlier fault, the fast corner left out of the lane's repair corners, gave +0.0073 ns of hold at the fast corner on a lane with the present window and no longer fails it (doc/notes/logic.md).
 
