@@ -1,5 +1,6 @@
 #!/usr/bin/env bash
 set -u
+source "$(dirname "${BASH_SOURCE[0]}")/cpu.sh"
 
 : "${SIGNOFF_DIR:?}" "${SIGNOFF_HEADER:?}" "${SIGNOFF_NETLIST:?}"
 bench_dir=$(cd "$(dirname "$0")" && pwd)

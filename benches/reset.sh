@@ -1,5 +1,6 @@
 #!/usr/bin/env bash
 set -uo pipefail
+source "$(dirname "${BASH_SOURCE[0]}")/cpu.sh"
 cd "$(dirname "$0")/.."
 
 work=${SIGNOFF_DIR:-build/reset}
