@@ -1,6 +1,7 @@
 #!/usr/bin/env bash
 set -uo pipefail
 root="$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)"
+source "$root/benches/cpu.sh"
 work="${SIGNOFF_DIR:-$root/build/flow}"
 work="$(mkdir -p "$work" && cd "$work" && pwd)"
 
@@ -58,6 +59,27 @@ judge() {
     # The detailed router writes every violation left after its last iteration to this report.
     [ -f "$reports/5_route_drc.rpt" ] || fail "the detailed router's report of the $part is missing"
     echo "FLOW $part route violations $(grep -c 'violation type' "$reports/5_route_drc.rpt")" >> "$work/figures.txt"
+}
+
+# CPU seconds of each stage of one part, from the flow's log of each of its steps
+stage_cpu() {
+    local part=$1 design=$2 logs
+    logs=("$WORK_HOME/logs/asap7/$design/base/"*.log)
+    [ -f "${logs[0]}" ] || fail "the flow's logs of the $part are missing"
+    awk -v part="$part" '
+        FNR == 1 { step = FILENAME; sub(/.*\//, "", step) }
+        /^Elapsed time:/ && match($0, /user [0-9.]+ sys [0-9.]+/) {
+            split(substr($0, RSTART, RLENGTH), fields, " ")
+            stage = step ~ /^1_/ ? "synthesis" : step ~ /^2_/ ? "floorplan" : step ~ /^3_/ ? "placement" : \
+                step ~ /^4_/ ? "clock_trees" : step ~ /^5_1_/ ? "global_routing" : \
+                step ~ /^5_2_/ ? "detailed_routing" : "finishing"
+            total[stage] += fields[2] + fields[4]
+            found++
+        }
+        END {
+            if (!found) exit 1
+            for (stage in total) printf "%s_cpu_%s_s = %.1f\n", part, stage, total[stage]
+        }' "${logs[@]}" | sort || fail "the flow's logs of the $part give no CPU time"
 }
 
 # LANE
@@ -137,3 +159,8 @@ END {
     printf "derate_pct = %.3f\n", figure["derate_pct"]
     printf "lane_clock_margin_ns = %.4f\n", figure["lane_clock_margin_ns"]
 }' "$work/figures.txt" || fail "figures are missing"
+
+# CPU TIME BY STAGE
+stage_cpu lane lane_unit
+[ "$top_built" = 1 ] && stage_cpu top babrx_logic
+exit 0
