@@ -37,7 +37,7 @@ Each leaf block is one hand-written subcircuit in `circuits/`, with the reason f
 
 ## Results
 
-The figures below are from the last run of `.ci/run` on a clean clone of the committed tree (empty HOME, `CI=true`, the specification's folder beside it), at the commit "Notes: attempt 5 at the flow's time; pending's flow_time names the pins' attempts", unless the last column names another run. The commits after it changed documents, the pictures of the routed top copied from that run and the reasons in signoff/pending only. Figures marked schematic come from ngspice on the schematic (no layout is drawn), and those marked model come from the C++ model on parameters that the same run's block simulations measured at that corner. Limits are the specification's, or for the project's own rows the plan's budgets.
+The figures below are from the last run of `.ci/run` on a clean clone of the committed tree (empty HOME, `CI=true`, the specification's folder beside it), at commit 9620d61 ("Notes: offset note in the file's style"), unless the last column names another run. Every figure that sign-off judged was the same as in the run on commit 141d631 the day before, from which the pictures of the routed top were copied. The commits after 9620d61 changed documents and the reasons in signoff/pending only. Figures marked schematic come from ngspice on the schematic (no layout is drawn), and those marked model come from the C++ model on parameters that the same run's block simulations measured at that corner. Limits are the specification's, or for the project's own rows the plan's budgets.
 
 | Figure | Result | Limit | Source, testbench and corner |
 |---|---|---|---|
@@ -134,8 +134,31 @@ The crossed corners were run for clock_path, model and decision_loop before thes
 
 ## CI time
 
-The last complete run of `.ci/run`, on a fresh clone of this tree's code (commit "Notes: attempt 5 at the flow's time; ...") with an empty HOME and only the shared folder beside it, on 8 cores with nothing else running, took 3,750 s (62.5 minutes) of wall time and 25,364 CPU seconds (423 CPU minutes), and ended SIGNOFF PASS for signoff/babrx.toml, with the lock check 2 of 2, the spec check 39 of 39 in 3,007 s and the faults check 4 of 4 in 644 s. The build and `make test` (377 passed, 0 failed) took the other 1.6 minutes. Bench flow took 23.2 minutes of that run (10.8 for the lane), and the layout fault, which now stops after the lane, 641 s with flow_hold_slack at -0.0593 ns, as in the run of the patched copy.
+The last complete run of `.ci/run`, on a fresh clone of this tree's code (commit 9620d61, "Notes: offset note in the file's style") with an empty HOME and only the shared folder beside it, on 8 cores with nothing else running, took 3,416 s (56.9 minutes) of wall time and 22,684 CPU seconds (378 CPU minutes) by `/usr/bin/time`, and ended SIGNOFF PASS for signoff/babrx.toml, with the lock check 2 of 2, the spec check 39 of 39 in 2,739 s and the faults check 4 of 4 in 576 s. Bench flow took 22.3 minutes of it (9.8 for the lane).
 
-By bench, the CPU seconds that each printed in that run, a corner: lane 954 to 1,327, offset 810 to 940, model 559 to 747, threshold 203 (ss_hot and ss_cold). Their sum is 13,785 CPU seconds, against 11,135 in the run before on commit 9272833 (49 minutes, 329 CPU minutes), whose benches ran the same simulations and printed the same figures. The machine ran slower on this day, by about a quarter in the CPU time of the same work, and the logic testbench's seven restart cases add about 20 s.
+Every bench prints its CPU seconds (`cpu_seconds`), and bench flow also those of each stage of the lane and the top. In that run they were:
 
-CI is therefore over the 45 minutes allowed and the 30 planned, and row ci_time stays open in signoff/pending. Benches lane, offset, model and threshold alone took 230 minutes of one core, and the flow's detailed routing 88.5 CPU-minutes (68.0 for the top, 20.5 for the lane), so on 8 cores the spec check can't take less than about 40 minutes, whatever the order of the runs (doc/notes/logic.md). Detailed routing takes most of the flow. For the top it does not follow the die's area: with a denser lane the die was a third smaller, and the top's first routing pass took an eighth less CPU time but left three times the violations (doc/logic.md, Physical design; doc/notes/logic.md). The run before the flow was added took 1,378 s (23 minutes).
+| Bench or stage | Runs | CPU minutes |
+|---|---|---|
+| flow | 1 | 103.9 |
+| of which the lane's detailed routing, the top's | | 22.2, 67.9 |
+| of which the lane's placement and global routing | | 3.9, 2.7 |
+| of which the rest of both parts, timing and pictures | | 7.2 |
+| lane | 5 corners | 84.0 |
+| of which the transistor lane, the slicer's figures from lane 0's front end, the clock deck | | 32.4, 33.5, 8.3 |
+| offset | 5 corners | 63.1 |
+| model | 5 corners | 46.2 |
+| of which the slicer's figures from lane 0's front end | | 30.2 |
+| threshold | ss_hot, ss_cold | 5.8 |
+| clock_path | 5 corners | 5.2 |
+| decision_loop | 5 corners | 4.3 |
+| front_end | 5 corners | 2.7 |
+| slicer | ss_hot, ss_cold | 1.5 |
+| logic, channel, reset | 1 each | 2.2 |
+| faults check: layout (the lane's flow), circuit model (model at ss_hot and ss_cold), circuit row (threshold at the same two), logic | 6 runs | 28.2, 16.8, 6.4, 0.8 |
+| build, `make test` (377 passed, 0 failed) and sign-off's own work | | 7.1 |
+| all | | 378.1 |
+
+The offset testbench's method (offset_cal's votes and trip searches on the transistor front end) thus costs about 127 CPU-minutes of a run, a third of it: bench offset itself and the slicer's figures that benches lane and model each take from lane 0's front end. Detailed routing costs another 90. Those are where the 150 CPU-minutes of the budget must come from. The CI run on commit 141d631, the day before with the same simulations, took 62.5 minutes and 423 CPU minutes, and the one on 9272833 49 minutes and 329 CPU minutes; the same work printed up to a quarter more CPU time on the slower days. No run under `taskset -c 0,1` has been made on this tree.
+
+CI is over the 45 minutes allowed and the 30 planned, and over the 150 CPU minutes of the budget, so row ci_time stays open in signoff/pending. The transistor benches alone take about 215 minutes of one core, so on 8 cores the spec check can't take less than about 27 minutes, and with the flow's detailed routing of 90 CPU-minutes, most of it in the top after the lane, not less than about 40 (doc/notes/logic.md). For the top the routing time does not follow the die's area, and spreading the lanes' pins made its first pass worse (doc/logic.md, Physical design; doc/notes/logic.md). A longer ngspice step or another matrix solver does not shorten the offset testbench's runs within the bounds that a cut for time must keep (doc/notes/offset.md). The run before the flow was added took 1,378 s (23 minutes).

@@ -229,7 +229,7 @@ The lane is timed on its own, so its constraints widen what the top may give it.
 
 Each routed part is timed by flow/report.tcl at the slow and the fast corner, one corner a session, with the parasitics that the flow extracted and the same 5 % derate. The derate is read back from the timing itself: the worst register-to-register paths are timed again with the derate taken off, and the figure is what their delays gained or lost. Detailed-routing violations are counted from the router's own report of each part. A lane that misses a row is enough to fail it, so the top is then not built and the rows that the lane meets are left without a figure, which fails them too.
 
-The figures below are from bench flow in the CI run that the README records (commit "Notes: attempt 5 at the flow's time; ...", 8 cores shared with the other benches), which took 23.2 minutes, 10.8 of them for the lane. They are OpenROAD figures on the routed layout with the flow's own extraction.
+The figures below are from bench flow in the CI run on commit 141d631 (8 cores shared with the other benches), which took 23.2 minutes, 10.8 of them for the lane. The CI run on 9620d61, which the README records, gave the same figures in 22.3 minutes and 103.9 CPU-minutes (README, CI time). They are OpenROAD figures on the routed layout with the flow's own extraction.
 
 | Figure | Lane, slow | Lane, fast | Top, slow | Top, fast |
 |---|---|---|---|---|
