@@ -44,7 +44,7 @@
 - CI build: `make all` took 4 minutes 41 s one target at a time and 1 minute 45 s with `make -j8` (Verilator's own build on 4 jobs), and `make test` took 48 s target by target and 25 s with the targets side by side (clean clone, nothing else running). .ci/run now builds on every core, and tests/run.sh runs the test targets side by side.
 - CI time, what bounds it: in the CI run that the README records, the runs of the analog benches add up to about 200 minutes (lane and offset about 15 minutes a corner each, on one thread each), and the stages of bench flow used about 146 CPU-minutes (the top's detailed routing 105 of them, the lane's 26). On 8 cores that is at least 44 minutes of spec check with no core idle, before the build and the faults check, and the layout fault reruns the lane's flow (about 12 minutes). CI can't come under 45 minutes without less work in the transistor runs or in the flow; the next lever on the flow is to route the top while the lane is routed, from a lane abstract written after its placement. Rows ci_time and flow_time stay open in signoff/pending.
 - CI time by bench (CI run on commit 9620d61, 378 CPU-minutes, every bench printing its CPU seconds): the offset testbench's method costs 127 CPU-minutes, bench offset's 63.1 and the slicer's figures that benches lane and model each take from lane 0's front end 33.5 and 30.2, and detailed routing 90.1 (the top 67.9, the lane 22.2). The transistor lane itself takes 32.4 and the clock decks of lane and model 16.1. The layout fault, now stopped after the lane, took 28.2 CPU-minutes of the faults check's 52.2. The budget of 150 CPU-minutes therefore needs the offset method and the top's routing cut by well over half, and ci_time stays open in signoff/pending.
-- Top detailed routing, first pass from the global route of the CI run on commit 9620d61, rerun alone on copies with 2 and 4 threads: 391 violations each time, as in CI, in 29.0 and 26.9 CPU-minutes against 29.4 on 8 threads in CI. The router's CPU time hardly follows its thread count, so fewer flow cores would not bring CI's CPU minutes down.
+- Top detailed routing, first pass from the global route of the CI run on commit 9620d61, rerun on copies with 2 and 4 threads (side by side, then the 2-thread run alone): 391 violations each time, as in CI, in 29.0 and 26.9 CPU-minutes against 29.4 on 8 threads in CI. The router's CPU time hardly follows its thread count, so fewer flow cores would not bring CI's CPU minutes down.
 - Logic testbench, start written again while lane 0 searched ol (DR27, case restart_in_search, `make logic` and `bash benches/logic.sh` on the logic before the fix): threshold_search's enable was state == SEARCH, which still holds in the cycle of the start, so the search was busy in CAL's first cycle. Its write of the code to the current slicer, which the start had set back to eh, came after load_cal_codes in the code registers and won. CAL began with thresholds 52 64 64 64 on lane 0 (ol's code) and 92 64 64 64 on lane 1 (oh's), and eh was calibrated against them. Lane 0's eh trim ended 0x06 for the clean run's 0x27, and lane 1 saturated eh (0x3f for 0x26) and failed in CAL. restart_in_align also restarted lane 0 in a search, of eh at its preset of 64, so the same fault left no trace there. The cases that restart in PRESET, ALIGN, CHECK, DONE and FAIL passed on that logic. threshold_search is now disabled in the cycle of a start, as offset_cal is, and all seven restart cases pass.
 - Logic testbench, first version of restart_in_check, which waited for lane 0 alone: it restarted lane 1 while that lane was still searching ol, and on the logic before the DR27 fix lane 1's eh trim ended 0x37 for 0x26. The case now waits for lane 1, the later lane, so that both lanes are in CHECK.
 - Logic testbench, first runs of restart_in_done and restart_in_fail: train() looked for finished lanes right after the write of the start, when the lanes were still in DONE or FAIL, since they leave it a cycle later, so both cases took the old results after 0.002 us. train() now runs one more cycle before it looks. No lane can finish within a cycle of a start, so no other figure changed.
