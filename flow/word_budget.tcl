@@ -12,9 +12,9 @@ set word_lag_max 80
 # The lane is hardened on its own, so its lag window is the budget widened by what the top's
 # two clock trees add between clk_word and clk_core at its pins, with a margin for the next
 # placement of those trees. The spread is the least and largest of the clk_core tree less the
-# clk_word tree at the 16 lanes' pins, both corners, in the routed top of the flow run that
-# flow/report.tcl prints it from (doc/logic.md, Physical design). The gearbox itself works for
-# lags from about minus its toggle's delay to a clk_word period less it.
+# clk_word tree at the 16 lanes' pins, both corners, as flow/report.tcl printed it for the routed
+# top of the CI run that doc/logic.md names (Physical design). The gearbox itself works for lags
+# from about minus its toggle's delay to a clk_word period less it.
 set top_tree_spread_min -21
 set top_tree_spread_max 77
 set lane_lag_margin 30
