@@ -28,7 +28,7 @@ export TERM=xterm TMPDIR=/tmp
 # Sign-off gives each testbench one thread through OMP_NUM_THREADS, which nproc obeys. The flow
 # takes every core of the machine unless FLOW_CORES says otherwise.
 export NUM_CORES="${FLOW_CORES:-$(nproc --all)}"
-rm -rf "$WORK_HOME" "$work/figures.txt"
+rm -rf "$WORK_HOME" "$work/figures.txt" "$work/figures_grt.txt"
 start=$(date +%s)
 
 orfs() {
@@ -42,20 +42,35 @@ libraries() {
     orfs -s DESIGN_CONFIG="$config" "print-$2" | sed -n "s/^$2: //p"
 }
 
-# Timing of one routed part at both corners, and its detailed-routing violations.
-judge() {
-    local part=$1 results=$2 reports=$3 corner libs log
+# Timing of one part at both corners into the file $4: after detailed routing (stage final) on the
+# extracted parasitics, or after global routing (stage grt) on the router's estimate of each corner,
+# which the timing repair of that step used.
+timing() {
+    local part=$1 results=$2 stage=$3 figures=$4 corner libs log db sdc spef
     for corner in slow fast; do
         libs="$(libraries "$part" "$(echo "$corner" | tr a-z A-Z)_LIB_FILES")"
         [ -n "$libs" ] || fail "no Liberty files for the $part at the $corner corner"
-        log="$work/timing_${part}_$corner.log"
-        BABRX_REPORT_LIBS="$libs" BABRX_REPORT_DB="$results/6_final.odb" BABRX_REPORT_SDC="$results/6_final.sdc" \
-            BABRX_REPORT_SPEF="$results/6_final.spef" BABRX_REPORT_PART="$part" BABRX_REPORT_CORNER="$corner" \
+        if [ "$stage" = grt ]; then
+            db="$results/5_1_grt.odb" sdc="$results/5_1_grt.sdc" spef="$results/5_1_grt_$corner.spef"
+            log="$work/timing_${part}_grt_$corner.log"
+        else
+            db="$results/6_final.odb" sdc="$results/6_final.sdc" spef="$results/6_final.spef"
+            log="$work/timing_${part}_$corner.log"
+        fi
+        [ -f "$spef" ] || fail "the parasitics of the $part at stage $stage are missing ($spef)"
+        BABRX_REPORT_LIBS="$libs" BABRX_REPORT_DB="$db" BABRX_REPORT_SDC="$sdc" BABRX_REPORT_SPEF="$spef" \
+            BABRX_REPORT_PART="$part" BABRX_REPORT_CORNER="$corner" \
             openroad -no_init -exit "$BABRX_FLOW_DIR/report.tcl" > "$log" 2>&1 ||
             fail "timing of the $part at the $corner corner failed, see $log"
         grep -qx "FLOW $part $corner done" "$log" || fail "timing of the $part at the $corner corner did not finish, see $log"
-        grep '^FLOW ' "$log" | grep -v ' done$' >> "$work/figures.txt"
+        grep '^FLOW ' "$log" | grep -v ' done$' >> "$figures"
     done
+}
+
+# Timing of one routed part at both corners, and its detailed-routing violations.
+judge() {
+    local part=$1 results=$2 reports=$3
+    timing "$part" "$results" final "$work/figures.txt"
     # The detailed router writes every violation left after its last iteration to this report.
     [ -f "$reports/5_route_drc.rpt" ] || fail "the detailed router's report of the $part is missing"
     echo "FLOW $part route violations $(grep -c 'violation type' "$reports/5_route_drc.rpt")" >> "$work/figures.txt"
@@ -83,7 +98,25 @@ stage_cpu() {
 }
 
 # LANE
-orfs DESIGN_CONFIG="$lane_config" > "$work/lane.log" 2>&1 ||
+# The lane is timed after its global routing, whose timing repair is the flow's last: detailed
+# routing repairs only antennas. A lane that misses setup or hold there is not detail-routed, and
+# the flow stops with the slack that it missed, read at that stage.
+orfs DESIGN_CONFIG="$lane_config" grt > "$work/lane.log" 2>&1 ||
+    fail "the lane's flow up to global routing failed, see $work/lane.log"
+timing lane "$BABRX_LANE_RESULTS" grt "$work/figures_grt.txt"
+awk '$1 == "FLOW" && $4 ~ /slack_ns$/ { printf "lane_grt_%s_%s = %s\n", $3, $4, $5 }' "$work/figures_grt.txt"
+if awk '$1 == "FLOW" && $4 ~ /slack_ns$/ && $5 < 0 { missed = 1 } END { exit missed ? 0 : 1 }' "$work/figures_grt.txt"; then
+    echo "flow: the lane misses its timing after global routing, so it is not detail-routed and the top is not built" >&2
+    awk 'function low(name, value) { if (!(name in figure) || value < figure[name]) figure[name] = value }
+        $1 == "FLOW" && $4 ~ /slack_ns$/ { low($4, $5) }
+        END {
+            if (figure["setup_slack_ns"] < 0) printf "setup_slack_ns = %.4f\n", figure["setup_slack_ns"]
+            if (figure["hold_slack_ns"] < 0) printf "hold_slack_ns = %.4f\n", figure["hold_slack_ns"]
+        }' "$work/figures_grt.txt"
+    stage_cpu lane lane_unit
+    exit 0
+fi
+orfs DESIGN_CONFIG="$lane_config" >> "$work/lane.log" 2>&1 ||
     fail "the lane's flow failed, see $work/lane.log"
 orfs DESIGN_CONFIG="$lane_config" generate_abstract >> "$work/lane.log" 2>&1 ||
     fail "the lane's abstract failed, see $work/lane.log"

@@ -33,3 +33,8 @@ export SETUP_SLACK_MARGIN = 0
 export SKIP_REPORT_METRICS = 1
 export PWR_NETS_VOLTAGES =
 export GND_NETS_VOLTAGES =
+
+# TIMING BEFORE DETAILED ROUTING
+# The global route's parasitics are written out, so that flow/run.sh times the lane before it is
+# detail-routed.
+export POST_GLOBAL_ROUTE_TCL = $(BABRX_FLOW_DIR)/lane_unit/grt_parasitics.tcl

@@ -227,7 +227,7 @@ The logic goes through the kit's stock OpenROAD flow (platform asap7) by one scr
 
 The lane is timed on its own, so its constraints widen what the top may give it. The lag widens from the budget's 5 to 80 ps by what the top's two clock trees add between the clocks at the lanes' pins, -21 to 77 ps in the routed top of the CI run of commit 9272833 (the clk_core tree less the clk_word tree, both corners, all 16 lanes), and by a margin of 30 ps on each side for the next placement of those trees, to -46 to 187 ps (flow/word_budget.tcl). The top's timing prints that spread in every run and checks at both corners that the budget plus the spread at each lane's pins stays inside the window (figure lane_clock_margin_ns, row flow_lane_clocks), so a margin of 30 ps there means the trees came out as the window assumed. The demux word's window is moved earlier at the lane's pins by the span that the top's clk_word tree may take (lane_word_tree_min and lane_word_tree_max in flow/word_budget.tcl), so the lane delays the word inside itself past its own tree, and the top's timing checks the whole path from the logic's pins. A read crosses at most four lanes within its clk_core cycle, and each lane is given a share of the cycle for its answer and for its hop; the top times the whole chain.
 
-Each routed part is timed by flow/report.tcl at the slow and the fast corner, one corner a session, with the parasitics that the flow extracted and the same 5 % derate. The derate is read back from the timing itself: the worst register-to-register paths are timed again with the derate taken off, and the figure is what their delays gained or lost. Detailed-routing violations are counted from the router's own report of each part. A lane that misses a row is enough to fail it, so the top is then not built and the rows that the lane meets are left without a figure, which fails them too.
+Each routed part is timed by flow/report.tcl at the slow and the fast corner, one corner a session, with the parasitics that the flow extracted and the same 5 % derate. The derate is read back from the timing itself: the worst register-to-register paths are timed again with the derate taken off, and the figure is what their delays gained or lost. Detailed-routing violations are counted from the router's own report of each part. The lane is also timed after its global routing, in the same way but on the global router's estimate of the wires, one parasitics file a corner, which flow/lane_unit/grt_parasitics.tcl writes after that step and which the step's timing repair used. That repair is the flow's last, because detailed routing repairs only antennas, so a lane that misses setup or hold there is not detail-routed: the flow stops and prints the slack that missed, read at that stage, under the row's name. Bench flow prints the lane's slack after global routing in every run (lane_grt_slow_setup_slack_ns and so on). A lane that misses a row is enough to fail it, so the top is then not built and the rows that the lane meets are left without a figure, which fails them too.
 
 The figures below are from bench flow in the CI run on commit 141d631 (8 cores shared with the other benches), which took 23.2 minutes, 10.8 of them for the lane. The CI run on 9620d61, which the README records, gave the same figures in 22.3 minutes and 103.9 CPU-minutes (README, CI time). They are OpenROAD figures on the routed layout with the flow's own extraction.
 
@@ -247,7 +247,7 @@ Every flow row is met. The lane's worst setup path is a read answer, from addres
 
 The pictures are the routed top of the same run, drawn by flow/image.py, which bench flow runs on the top's GDS: the whole die, and 80 x 56 um at its middle with the strip between the rows of lanes. The cells show by their M1 and M2 (grey), the wires by M3 (blue), M4 (green), M5 (orange), M6 (red) and M7 (violet); the wide M5 and M6 stripes are the supply grid.
 
-A planted fault (tests/faults/layout_lane_repair_skipped.patch) leaves the settings of a quick trial run in the lane's configuration, which skip the timing repair after the clock tree and after global routing. The demux word then reaches the gearbox's capture flip-flops before the hold of their clk_word edge, and row flow_hold_slack must fail. A run of the lane's flow on a patched copy of the committed lane (4 cores, 12.2 minutes, 25.0 CPU-minutes) gave -0.0593 ns at the slow corner and -0.0149 ns at the fast one, both from data[2] to gearbox.captured[2], and -0.0009 ns of setup at the slow corner on the read chain's hop from read_in[15] to read_out[15]. The top is not built then, so the fault costs the lane's flow alone. The earlier fault, the fast corner left out of the lane's repair corners, gave +0.0073 ns of hold at the fast corner on a lane with the present window and no longer fails it (doc/notes/logic.md).
+A planted fault (tests/faults/layout_lane_repair_skipped.patch) leaves the settings of a quick trial run in the lane's configuration, which skip the timing repair after the clock tree and after global routing. The demux word then reaches the gearbox's capture flip-flops before the hold of their clk_word edge, and row flow_hold_slack must fail. Bench flow on a patched copy of the flow as it now stands (4 cores, nothing else on them) stopped after the lane's global routing with hold slack of -0.0750 ns at the slow corner and -0.0216 ns at the fast one, both from data[2] to gearbox.captured[2], and setup slack of -0.0086 ns at the slow corner on the read chain's hop from read_in[15] to read_out[15], in 5.2 minutes and 8.2 CPU-minutes. Before the lane was timed after global routing, the same slip ran the lane's flow to its end and was caught there, at -0.0593 and -0.0149 ns of hold on the same path, in 12.2 minutes and 25.0 CPU-minutes on 4 cores, and 28.2 CPU-minutes in the CI run on commit 9620d61. The earlier fault, the fast corner left out of the lane's repair corners, gave +0.0073 ns of hold at the fast corner on a lane with the present window and no longer fails it (doc/notes/logic.md).
 
 ## Harness
 

@@ -12,3 +12,4 @@ Failures met while building bench offset (benches/offset.py), in the order they 
 - **Clock calibration stopped on a steep step** (`make wireload2x`, ff_hot with the wire loads doubled, "phi high phase moves -2.07 ps a ps of source low time"). The secant calibration of the source's low time stopped when a step's slope fell outside -2 to -0.5, although only the final phase, held within 0.05 ps after at most four runs, decides whether the clock is right. A step outside that span is now taken at its nearer end, and a slope of zero or above still stops the bench.
 - **Simulation time of the deck** (cal_0.sp, tt, from the CI run of commit 141d631, run alone on copies four at a time, looked at for CI's time). As built (SPARSE 1.3, which this ngspice uses unless told, maximum step 4 ps) it took 58.2 CPU s for 8.95 ns and 4,559 time points. With `.options klu` it took 58.3 s, its reads within 0.0003 mV and no decision changed, so the device models' evaluation sets the time, not the matrix solver. A maximum step of 6 ps took 44.3 s and one of 8 ps 40.7 s, but the slicer reads moved by up to 0.66 and 0.72 mV and the reset phase by 0.17 and 0.22 ps, more than the 0.1 mV and 0.1 ps that a cut for time may move a figure, so neither was taken.
 - **Four slicers as one search** (model mode, CI run on commit 9620d61, looked at for CI's time). In model mode the four slicers carry no named offset and the same trim in the searches for the turn and for the first high decision, so those searches could share one bisection among them, testing a midpoint and both quarter points in one run. The four did not turn at the same offset everywhere, though: at ff_cold and ff_hot two slicers turned 0.25 mV (one step of the search) from the other two, and their hysteresis differed by a step at ff_cold, ff_hot, ss_cold and ss_hot. A shared search would move those figures by a step, more than a cut for time may, so the searches stay one for each slicer.
+- **Longer step in model mode** (offset.py model at tt and ss_hot, on the netlists and headers of the CI run on commit 885c4c0, one core each; clock calibration kept at 4 ps, the 20 votes at a 6 ps maximum step). Model mode gained nothing: 411 CPU s against 412 at tt and 343 against 310 at ss_hot in that CI run, because a vote of 14 periods is stepped by the clock's edges more than by the limit. The figures moved as well: trim_step_up_mv 2.180 against 2.086 and trim_range_down_mv 61.133 against 60.664 at tt, trim_step_down_mv 2.836 against 2.930 and both trim ranges 64.883 against 65.117 at ss_hot, and the longest reset phase 34.79 against 34.96 ps at tt. The step stays at 4 ps.
