@@ -114,7 +114,7 @@ The last complete CI run (below) ended SIGNOFF PASS for signoff/babrx.toml: ever
 The findings DR27 to DR31 of the fourth design review are mended, and doc/design_review.rst names the run that covers each:
 
 - DR27: threshold_search is disabled in the cycle of a start, as offset_cal is, so a restart during a search no longer leaves that search's code on eh's threshold in CAL. The logic testbench restarts the lanes in every state of the sequencer (CAL, PRESET, ALIGN, SEARCH, CHECK, DONE and FAIL) and compares each with a clean run started at the same link time. On the logic before the fix, restart_in_search failed, with CAL beginning at thresholds 52 64 64 64 on lane 0 and 92 64 64 64 on lane 1 (doc/logic.md).
-- DR28: the lane's clk_core lag window is the budget's 5 to 80 ps widened by the spread of the top's two clock trees at the lanes' pins, measured in the routed top, and 30 ps on each side, so -46 to 187 ps (flow/word_budget.tcl). The planted layout fault is now a slip that fails the lane as it stands: its timing repair skipped after the clock tree and after global routing, which leaves hold at -59.3 ps on the demux word's capture (run of the lane's flow on a patched copy). The top is then not built, so the fault costs the lane's flow alone. The fault that it replaces, the fast corner left out of the lane's repair, no longer fails the lane with this window (doc/notes/logic.md).
+- DR28: the lane's clk_core lag window is the budget's 5 to 80 ps widened by the spread of the top's two clock trees at the lanes' pins, measured in the routed top, and 30 ps on each side, so -46 to 187 ps (flow/word_budget.tcl). The planted layout fault is now a slip that fails the lane as it stands: its timing repair skipped after the clock tree and after global routing, which leaves hold at -75.0 ps on the demux word's capture after the lane's global routing (faults check of the CI run on 95a55be). The flow now times the lane after global routing and stops there when it misses, so the fault costs the lane's flow up to that step, 6.5 CPU minutes in that run. The fault that it replaces, the fast corner left out of the lane's repair, no longer fails the lane with this window (doc/notes/logic.md).
 - DR29 to DR31: ALIGN's hold-off is described for the present gearbox, the read chains as four of four lanes, and the reset test raises clk_core with clk_word.
 
 The measurement tool now reads a subnormal sample, which ngspice writes for a long trace before the pulse arrives, as the number it is, and still fails on an overflow (tests number_range, subnormal_sample and garbled_overflow). The pictures of the routed top in doc/plots show the lanes' cells and the top's wires. Spreading the lanes' pins four tracks apart, to give the top's first routing pass room at the lanes' pins, left that pass more violations, not fewer, and was dropped (doc/notes/logic.md, attempts 4 and 5 of flow_time).
@@ -134,31 +134,31 @@ The crossed corners were run for clock_path, model and decision_loop before thes
 
 ## CI time
 
-The last complete run of `.ci/run`, on a fresh clone of this tree's code (commit 9620d61, "Notes: offset note in the file's style") with an empty HOME and only the shared folder beside it, on 8 cores with nothing else running, took 3,416 s (56.9 minutes) of wall time and 22,684 CPU seconds (378 CPU minutes) by `/usr/bin/time`, and ended SIGNOFF PASS for signoff/babrx.toml, with the lock check 2 of 2, the spec check 39 of 39 in 2,739 s and the faults check 4 of 4 in 576 s. Bench flow took 22.3 minutes of it (9.8 for the lane).
+The last complete run of `.ci/run` was on a fresh clone of commit 95a55be ("Notes: where the top's first routing pass leaves its violations, attempt 6 of the flow's time, and the attempts at CI's CPU budget") with an empty HOME and only the shared folder beside it. It ran under `taskset -c 2-7`, on 6 cores, while a run of the commit before under `taskset -c 0,1` had the other two (below). It ended SIGNOFF PASS for signoff/babrx.toml, with the lock check 2 of 2, the spec check 39 of 39 in 5,037 s and the faults check 4 of 4 in 717 s, and took 5,942 s (99.0 minutes) of wall time and 29,728 CPU seconds (495.5 CPU minutes) by `/usr/bin/time`. Every figure that sign-off judged was the same as in the run on 885c4c0 the day before (spec/values.csv equal).
 
-Every bench prints its CPU seconds (`cpu_seconds`), and bench flow also those of each stage of the lane and the top. In that run they were:
+The run on commit 9620d61 was made on all 8 cores with nothing else running: 3,416 s (56.9 minutes) and 22,684 CPU seconds (378 CPU minutes), SIGNOFF PASS. Every bench prints its CPU seconds (`cpu_seconds`), and bench flow also those of each stage of the lane and the top. In the two runs they were, in CPU minutes:
 
-| Bench or stage | Runs | CPU minutes |
-|---|---|---|
-| flow | 1 | 103.9 |
-| of which the lane's detailed routing, the top's | | 22.2, 67.9 |
-| of which the lane's placement and global routing | | 3.9, 2.7 |
-| of which the rest of both parts, timing and pictures | | 7.2 |
-| lane | 5 corners | 84.0 |
-| of which the transistor lane, the slicer's figures from lane 0's front end, the clock deck | | 32.4, 33.5, 8.3 |
-| offset | 5 corners | 63.1 |
-| model | 5 corners | 46.2 |
-| of which the slicer's figures from lane 0's front end | | 30.2 |
-| threshold | ss_hot, ss_cold | 5.8 |
-| clock_path | 5 corners | 5.2 |
-| decision_loop | 5 corners | 4.3 |
-| front_end | 5 corners | 2.7 |
-| slicer | ss_hot, ss_cold | 1.5 |
-| logic, channel, reset | 1 each | 2.2 |
-| faults check: layout (the lane's flow), circuit model (model at ss_hot and ss_cold), circuit row (threshold at the same two), logic | 6 runs | 28.2, 16.8, 6.4, 0.8 |
-| build, `make test` (377 passed, 0 failed) and sign-off's own work | | 7.1 |
-| all | | 378.1 |
+| Bench or stage | Runs | 9620d61, 8 cores alone | 95a55be, 6 cores beside a 2-core run |
+|---|---|---|---|
+| flow | 1 | 103.9 | 112.3 |
+| of which the lane's detailed routing, the top's | | 22.2, 67.9 | 29.6, 67.8 |
+| of which the lane's placement and global routing | | 3.9, 2.7 | 1.7, 3.8 |
+| of which the rest of both parts, timing and pictures | | 7.2 | 9.4 |
+| lane | 5 corners | 84.0 | 131.2 |
+| of which the transistor lane, the slicer's figures from lane 0's front end, the clock deck | | 32.4, 33.5, 8.3 | 46.8, 54.4, 13.1 |
+| offset | 5 corners | 63.1 | 96.1 |
+| model | 5 corners | 46.2 | 76.5 |
+| of which the slicer's figures from lane 0's front end | | 30.2 | 49.4 |
+| threshold | ss_hot, ss_cold | 5.8 | 9.8 |
+| clock_path | 5 corners | 5.2 | 8.5 |
+| decision_loop | 5 corners | 4.3 | 7.4 |
+| front_end | 5 corners | 2.7 | 4.3 |
+| slicer | ss_hot, ss_cold | 1.5 | 2.2 |
+| logic, channel, reset | 1 each | 2.2 | 3.7 |
+| faults check: layout, circuit model (model at ss_hot and ss_cold), circuit row (threshold at the same two), logic | 6 runs | 28.2, 16.8, 6.4, 0.8 | 6.5, 19.0, 7.2, 1.2 |
+| build, `make test` and sign-off's own work | | 7.1 | 9.6 |
+| all | | 378.1 | 495.5 |
 
-The offset testbench's method (offset_cal's votes and trip searches on the transistor front end) thus costs about 127 CPU-minutes of a run, a third of it: bench offset itself and the slicer's figures that benches lane and model each take from lane 0's front end. Detailed routing costs another 90. Those are where the 150 CPU-minutes of the budget must come from. The CI run on commit 141d631, the day before with the same simulations, took 62.5 minutes and 423 CPU minutes, and the one on 9272833 49 minutes and 329 CPU minutes; the same work printed up to a quarter more CPU time on the slower days. No run under `taskset -c 0,1` has been made on this tree.
+The simulations printed 40 to 66 % more CPU time in the shared run than alone, and the flow 8 % more, so the two runs' totals do not compare. The one cut between them is the layout fault, which now stops after the lane's global routing, where the lane already misses hold: 6.5 CPU minutes against 28.2 (doc/logic.md, Physical design). The offset testbench's method (offset_cal's votes and trip searches on the transistor front end) costs about 127 CPU-minutes of a run alone, a third of it: bench offset itself and the slicer's figures that benches lane and model each take from lane 0's front end. Detailed routing costs another 90.
 
-CI is over the 45 minutes allowed and the 30 planned, and over the 150 CPU minutes of the budget, so row ci_time stays open in signoff/pending. The transistor benches alone take about 215 minutes of one core, so on 8 cores the spec check can't take less than about 27 minutes, and with the flow's detailed routing of 90 CPU-minutes, most of it in the top after the lane, not less than about 40 (doc/notes/logic.md). For the top the routing time does not follow the die's area, and spreading the lanes' pins made its first pass worse (doc/logic.md, Physical design; doc/notes/logic.md). A longer ngspice step or another matrix solver does not shorten the offset testbench's runs within the bounds that a cut for time must keep (doc/notes/offset.md). The run before the flow was added took 1,378 s (23 minutes).
+No run has met the budget of 150 CPU minutes, nor the 30 minutes aimed at and the 45 allowed on 8 cores. The least so far is 329 CPU minutes, in the run on 9272833 (49 minutes), and with the layout fault's 8.2 CPU minutes of its run alone (doc/logic.md) in place of its 28.2, the run of 9620d61 would have come to about 358, an estimate and not a run. The three recorded attempts at the budget are a second matrix solver and a longer step limit for the offset testbench's decks, neither of which saved time within the bounds that a cut for time must keep, and the layout fault's shorter flow, which was taken (doc/notes/logic.md, doc/notes/offset.md). The rest is the work itself: the votes of 64 decisions are offset_cal's own, the transistor lane carries the 127 bits of PRBS7, and the top's detailed routing takes as many CPU minutes on 2 threads as on 8, its first pass leaving violations however its strip, its edges or its pins were spaced (attempts 3 to 6 of the flow's time). Rows ci_time and flow_time stay open in signoff/pending with these figures. The run before the flow was added took 1,378 s (23 minutes).

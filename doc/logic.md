@@ -239,7 +239,7 @@ The figures below are from bench flow in the CI run on commit 141d631 (8 cores s
 | lane_clock_margin_ns | | | 0.0236 | 0.0321 |
 | detailed-routing violations | 0 | | 0 | |
 
-Every flow row is met. The lane's worst setup path is a read answer, from address[5] through the lane's decode and read mux to read_out[21], and its worst hold path the toggle from core_toggle to its sampling flip-flop at the fast corner. The top's worst setup path is a read from reg_address[0] along a chain into regs' read word, and its worst hold path the reset synchronizer at the fast corner. In the same run the top's trees spread from -18.9 to 56.3 ps at the lanes' pins at the fast corner and from -10.0 to 83.4 ps at the slow one, so the late end came 6.4 ps past the spread that the window allows for and the margin of 30 ps was 23.6 ps there. Detailed routing takes most of the time: 20.5 CPU-minutes (4.1 minutes) of the lane's flow and 68.0 CPU-minutes (9.0 minutes) of the top's, the top's first pass leaving 391 violations for the passes after it. For the top the time is spread over its supply grid, its bus and its pins rather than set by its area: a die a third smaller saved an eighth of the first pass and left three times the violations, and pins four tracks apart on the lane, or on the lane and the top, left more violations, not fewer (doc/notes/logic.md, attempts 3 to 5). The 15 minutes planned are not reached, and row flow_time stays open in signoff/pending.
+Every flow row is met. The lane's worst setup path is a read answer, from address[5] through the lane's decode and read mux to read_out[21], and its worst hold path the toggle from core_toggle to its sampling flip-flop at the fast corner. The top's worst setup path is a read from reg_address[0] along a chain into regs' read word, and its worst hold path the reset synchronizer at the fast corner. In the same run the top's trees spread from -18.9 to 56.3 ps at the lanes' pins at the fast corner and from -10.0 to 83.4 ps at the slow one, so the late end came 6.4 ps past the spread that the window allows for and the margin of 30 ps was 23.6 ps there. Detailed routing takes most of the time: 20.5 CPU-minutes (4.1 minutes) of the lane's flow and 68.0 CPU-minutes (9.0 minutes) of the top's, the top's first pass leaving 391 violations for the passes after it. For the top the time is spread over its supply grid, its bus and its pins rather than set by its area: a die a third smaller saved an eighth of the first pass and left three times the violations, pins four tracks apart on the lane, or on the lane and the top, left more violations, not fewer, and so did a strip 24 um tall or lanes 5 um from the die's edges (648 and 542 violations in the first pass, doc/notes/logic.md, attempts 3 to 6). Of the first pass's 391 violations, 253 lie in the strip and 111 at the die's bottom edge beside its pins. The 15 minutes planned are not reached, and row flow_time stays open in signoff/pending.
 
 ![Routed top](plots/flow_routed_top.png)
 
@@ -247,7 +247,7 @@ Every flow row is met. The lane's worst setup path is a read answer, from addres
 
 The pictures are the routed top of the same run, drawn by flow/image.py, which bench flow runs on the top's GDS: the whole die, and 80 x 56 um at its middle with the strip between the rows of lanes. The cells show by their M1 and M2 (grey), the wires by M3 (blue), M4 (green), M5 (orange), M6 (red) and M7 (violet); the wide M5 and M6 stripes are the supply grid.
 
-A planted fault (tests/faults/layout_lane_repair_skipped.patch) leaves the settings of a quick trial run in the lane's configuration, which skip the timing repair after the clock tree and after global routing. The demux word then reaches the gearbox's capture flip-flops before the hold of their clk_word edge, and row flow_hold_slack must fail. Bench flow on a patched copy of the flow as it now stands (4 cores, nothing else on them) stopped after the lane's global routing with hold slack of -0.0750 ns at the slow corner and -0.0216 ns at the fast one, both from data[2] to gearbox.captured[2], and setup slack of -0.0086 ns at the slow corner on the read chain's hop from read_in[15] to read_out[15], in 5.2 minutes and 8.2 CPU-minutes. Before the lane was timed after global routing, the same slip ran the lane's flow to its end and was caught there, at -0.0593 and -0.0149 ns of hold on the same path, in 12.2 minutes and 25.0 CPU-minutes on 4 cores, and 28.2 CPU-minutes in the CI run on commit 9620d61. The earlier fault, the fast corner left out of the lane's repair corners, gave +0.0073 ns of hold at the fast corner on a lane with the present window and no longer fails it (doc/notes/logic.md).
+A planted fault (tests/faults/layout_lane_repair_skipped.patch) leaves the settings of a quick trial run in the lane's configuration, which skip the timing repair after the clock tree and after global routing. The demux word then reaches the gearbox's capture flip-flops before the hold of their clk_word edge, and row flow_hold_slack must fail. Bench flow on a patched copy of the flow as it now stands (4 cores, nothing else on them) stopped after the lane's global routing with hold slack of -0.0750 ns at the slow corner and -0.0216 ns at the fast one, both from data[2] to gearbox.captured[2], and setup slack of -0.0086 ns at the slow corner on the read chain's hop from read_in[15] to read_out[15], in 5.2 minutes and 8.2 CPU-minutes. The faults check of the CI run on 95a55be gave the same slacks in 6.5 CPU-minutes. Before the lane was timed after global routing, the same slip ran the lane's flow to its end and was caught there, at -0.0593 and -0.0149 ns of hold on the same path, in 12.2 minutes and 25.0 CPU-minutes on 4 cores, and 28.2 CPU-minutes in the CI run on commit 9620d61. The earlier fault, the fast corner left out of the lane's repair corners, gave +0.0073 ns of hold at the fast corner on a lane with the present window and no longer fails it (doc/notes/logic.md).
 
 ## Harness
 
