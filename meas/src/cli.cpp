@@ -182,7 +182,7 @@ const char* const margin_help =
     "                         [--skip N] [--from T] [--to T] [--pattern BITFILE]\n"
     "                         [--offset N] [--stride N] [--align] [--no-wrap]\n"
     "                         [--min-samples N] [--decisions FILE [--slicer-names H,L]]\n"
-    "                         [--kick-lead T]\n"
+    "                         [--kick-lead T --kick LEVEL:KICK ...]\n"
     "\n"
     "Samples the slicer input and its threshold at each clock crossing plus the\n"
     "aperture offset, and takes (v_in - threshold) * sign(bit) with bit 1 as +1 and\n"
@@ -196,6 +196,11 @@ const char* const margin_help =
     "With --no-wrap the bit file is the sent sequence itself rather than one period:\n"
     "bit offset + stride * k must lie inside it, the bit before its first is 0, and\n"
     "--align fails when two offsets give the fewest wrong-side samples.\n"
+    "With --kick-lead and --kick, which go together, the input read T before each\n"
+    "clock crossing is the level at which the kick table is looked up, and the kick\n"
+    "found there is taken off that instant's input before the alignment, the errors\n"
+    "and the margins. The table is interpolated linearly and held at its end values\n"
+    "beyond its range.\n"
     "\n"
     "  --column NAME          slicer input column\n"
     "  --threshold NAME|V     threshold column or fixed level\n"
@@ -216,14 +221,16 @@ const char* const margin_help =
     "  --decisions FILE       write each instant's bit, slicer and margin in mV\n"
     "  --slicer-names H,L     slicer names in FILE, high then low (default high,low),\n"
     "                         or one name with a single threshold (default slicer)\n"
-    "  --kick-lead T          read the slicers' own kickback at each instant as the\n"
-    "                         input there less the input T before the clock crossing,\n"
-    "                         and take its mean over the instants off the input, as\n"
-    "                         offset calibration takes it off the threshold\n"
+    "  --kick-lead T          lead of the level read before each clock crossing\n"
+    "  --kick LEVEL:KICK      a point of the slicers' own kick (V) against the input\n"
+    "                         level (V), measured with the input held at DC, repeated\n"
+    "                         for at least two points in order of rising level\n"
     "\n"
     "Prints margin_mv, margin_time, margin_bit, samples, errors (samples with a\n"
-    "negative margin) and offset. With --kick-lead it also prints kick_mv, the mean\n"
-    "taken off, and margin_read_mv, the least margin of the input as read.\n"
+    "negative margin) and offset. With a kick table it also prints kick_mv, the mean\n"
+    "kick taken off, kick_read_mv, the mean of the input at the instant less the input\n"
+    "at the lead, for comparison, and margin_read_mv, the least margin of the input\n"
+    "as read.\n"
     "Example:\n"
     "  babrx-meas margin lane.txt --column 'v(in)' --threshold 'v(ref_eh)' \\\n"
     "      --clock 'v(lane_clk0)' --clock-threshold 0.35 --edge fall --aperture 5p \\\n"
@@ -726,7 +733,8 @@ Figures run_margin(const std::vector<std::string>& args, std::ostream&)
                                      {"align", false, false}, {"min-samples", true, false},
                                      {"from", true, false}, {"to", true, false},
                                      {"no-wrap", false, false}, {"decisions", true, false},
-                                     {"slicer-names", true, false}, {"kick-lead", true, false}});
+                                     {"slicer-names", true, false}, {"kick-lead", true, false},
+                                     {"kick", true, true}});
     MarginSettings settings;
     settings.column = arguments.text("column");
     if (arguments.has("threshold-high") || arguments.has("threshold-low")) {
@@ -754,6 +762,10 @@ Figures run_margin(const std::vector<std::string>& args, std::ostream&)
     settings.min_samples = arguments.count_or("min-samples", 1);
     settings.kick_lead = arguments.maybe_number("kick-lead");
     if (settings.kick_lead && *settings.kick_lead <= 0.0) throw MeasError("--kick-lead must be positive");
+    for (const std::string& text : arguments.all("kick")) settings.kick_table.push_back(parse_kick_point(text, "--kick"));
+    if (arguments.has("kick") && !settings.kick_lead) throw MeasError("--kick goes with --kick-lead");
+    if (settings.kick_lead && !arguments.has("kick")) throw MeasError("--kick-lead needs a kick table from --kick");
+    if (settings.kick_lead) check_kick_table(settings.kick_table, "--kick");
     const bool dfe = settings.threshold_high.has_value();
     const std::vector<std::string> names =
         split_names(arguments.text_or("slicer-names", dfe ? "high,low" : "slicer"), "--slicer-names");
@@ -779,6 +791,7 @@ Figures run_margin(const std::vector<std::string>& args, std::ostream&)
     add_count(figures, "offset", result.offset);
     if (settings.kick_lead) {
         add(figures, "kick_mv", result.kick * 1e3);
+        add(figures, "kick_read_mv", result.kick_read * 1e3);
         add(figures, "margin_read_mv", result.margin_read * 1e3);
     }
     return figures;

@@ -1,3 +1,5 @@
+#include <cmath>
+
 #include "babrx/error.hpp"
 #include "babrx/measure.hpp"
 #include "babrx/number.hpp"
@@ -10,6 +12,39 @@ Level parse_level(const std::string& text, const std::string& what)
     if (is_number(text)) level.value = parse_number(text, what);
     else level.column = text;
     return level;
+}
+
+KickPoint parse_kick_point(const std::string& text, const std::string& what)
+{
+    const std::size_t colon = text.find(':');
+    if (colon == std::string::npos) throw MeasError(what + " '" + text + "' is not LEVEL:KICK");
+    return KickPoint{parse_number(text.substr(0, colon), what + " level"),
+                     parse_number(text.substr(colon + 1), what + " kick")};
+}
+
+void check_kick_table(const std::vector<KickPoint>& table, const std::string& what)
+{
+    if (table.size() < 2)
+        throw MeasError(what + " needs at least two points, " + std::to_string(table.size()) + " given");
+    for (std::size_t i = 0; i < table.size(); ++i) {
+        if (!std::isfinite(table[i].level) || !std::isfinite(table[i].kick))
+            throw MeasError(what + " point " + std::to_string(i + 1) + " is not finite");
+        if (i > 0 && table[i].level <= table[i - 1].level)
+            throw MeasError(what + " levels must increase strictly in the order given, and " +
+                            format_number(table[i].level) + " follows " + format_number(table[i - 1].level));
+    }
+}
+
+double kick_at(const std::vector<KickPoint>& table, double level)
+{
+    if (table.empty()) throw MeasError("empty kick table");
+    if (level <= table.front().level) return table.front().kick;
+    if (level >= table.back().level) return table.back().kick;
+    std::size_t upper = 1;
+    while (table[upper].level < level) ++upper;
+    const KickPoint& below = table[upper - 1];
+    const KickPoint& above = table[upper];
+    return below.kick + (above.kick - below.kick) * (level - below.level) / (above.level - below.level);
 }
 
 namespace {
@@ -90,6 +125,9 @@ MarginResult sampling_margin(const Table& table, const MarginSettings& settings)
     if (settings.threshold_high.has_value() != settings.threshold_low.has_value())
         throw MeasError("the high and low thresholds go together");
     const bool dfe = settings.threshold_high.has_value();
+    if (settings.kick_lead.has_value() != !settings.kick_table.empty())
+        throw MeasError("the kick lead and the kick table go together");
+    if (settings.kick_lead) check_kick_table(settings.kick_table, "the kick table");
 
     const std::vector<double>& time = table.scale();
     const std::vector<double>& input = table.real(settings.column);
@@ -100,7 +138,7 @@ MarginResult sampling_margin(const Table& table, const MarginSettings& settings)
 
     // SAMPLING INSTANTS
     Samples samples;
-    std::vector<double> before;  // input a lead before each crossing, for the kickback
+    std::vector<double> before;  // input a lead before each crossing, the kick table's level
     const std::vector<double> edges =
         crossings(time, clock, settings.clock_threshold, settings.edge);
     for (std::size_t e = settings.skip; e < edges.size(); ++e) {
@@ -123,14 +161,22 @@ MarginResult sampling_margin(const Table& table, const MarginSettings& settings)
                         std::to_string(settings.min_samples));
 
     // KICKBACK
-    // The slicers' own kickback raises the input at every instant by about the same amount, and
-    // calibration trims it with the offset, so its mean is taken off as the offset is.
+    // The kick is looked up at the level before the crossing rather than read across the lead,
+    // because the reading also holds the line's own move over the lead and the aperture.
     MarginResult result;
+    std::vector<double> kicks(samples.input.size(), 0.0);
     if (settings.kick_lead) {
-        double sum = 0.0;
-        for (std::size_t k = 0; k < samples.input.size(); ++k) sum += samples.input[k] - before[k];
-        result.kick = sum / static_cast<double>(samples.input.size());
-        for (double& value : samples.input) value -= result.kick;
+        double taken = 0.0;
+        double read = 0.0;
+        for (std::size_t k = 0; k < samples.input.size(); ++k) {
+            kicks[k] = kick_at(settings.kick_table, before[k]);
+            taken += kicks[k];
+            read += samples.input[k] - before[k];
+            samples.input[k] -= kicks[k];
+        }
+        const double count = static_cast<double>(samples.input.size());
+        result.kick = taken / count;
+        result.kick_read = read / count;
     }
 
     // ALIGN
@@ -169,7 +215,7 @@ MarginResult sampling_margin(const Table& table, const MarginSettings& settings)
     for (std::size_t k = 0; k < samples.time.size(); ++k) {
         const double margin = margin_of(samples, settings.pattern, indexing, k);
         // the kick raises the input as read, which adds to a 1's margin and takes from a 0's
-        const double margin_read = margin + (pattern_bit(settings.pattern, indexing, k, false) ? result.kick : -result.kick);
+        const double margin_read = margin + (pattern_bit(settings.pattern, indexing, k, false) ? kicks[k] : -kicks[k]);
         if (k == 0 || margin_read < result.margin_read) result.margin_read = margin_read;
         if (margin < 0.0) ++result.errors;
         if (k == 0 || margin < result.margin) {

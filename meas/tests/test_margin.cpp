@@ -157,15 +157,8 @@ TEST(margin_command_line)
     EXPECT(result.figure("errors") == 0);
 
     EXPECT(result.figures.count("kick_mv") == 0);
-
-    args.insert(args.end(), {"--kick-lead", "4p"});
-    const Run kicked = run(args);
-    if (kicked.code != 0) check::fail(kicked.err, __FILE__, __LINE__);
-    EXPECT_NEAR(kicked.figure("kick_mv"), 0.0, 1e-9);
-    EXPECT_NEAR(kicked.figure("margin_read_mv"), (weak_high - 0.16) * 1e3, 1e-3);
-    args.back() = "0";
-    EXPECT_FAILS_WITH(args, "--kick-lead must be positive");
-    args.resize(args.size() - 2);
+    EXPECT(result.figures.count("kick_read_mv") == 0);
+    EXPECT(result.figures.count("margin_read_mv") == 0);
 
     args.insert(args.end(), {"--min-samples", "97"});
     EXPECT_FAILS_WITH(args, "fewer than the minimum of 97");
@@ -429,34 +422,206 @@ TEST(margin_dfe_decision_file)
     EXPECT_FAILS_WITH(unwritten, "--slicer-names goes with --decisions");
 }
 
-// The slicers' own kickback, a 6 mV bump from 1 ps before each sampling crossing to 9 ps after
-// it, flat from 1 ps after, is read with a 4 ps lead and taken off before the margins.
-TEST(margin_kickback_taken_off)
+// KICKBACK
+namespace {
+
+const double kick_low = 0.008;   // V, kick at the low level
+const double kick_high = 0.004;  // V, kick at the high level
+
+double bump_at(double level) { return kick_low + (kick_high - kick_low) * (level - low) / (high - low); }
+
+// The slicers' own kick, a bump from 1 ps before each rising crossing to 9 ps after it, flat from
+// 1 ps after, whose height falls linearly from 8 mV at the low level to 4 mV at the high one. The
+// input is flat over every bump, so the level is the input there before the bump is added.
+Slicer kicked_slicer()
 {
     Slicer s = make_slicer(0.0);
-    const double kick = 0.006;
     for (std::size_t i = 0; i < s.time.size(); ++i) {
         const double t = s.time[i];
         const long k = static_cast<long>(std::floor((t - first_boundary) / ui));
         if (k < 0 || k % 2 != 0) continue;
         const double edge = first_boundary + (k + 0.5) * ui;
-        s.input[i] += linear(t, edge, 2e-12, 0.0, kick) - linear(t, edge + 9e-12, 2e-12, 0.0, kick);
+        const double shape = linear(t, edge, 2e-12, 0.0, 1.0) - linear(t, edge + 9e-12, 2e-12, 0.0, 1.0);
+        s.input[i] += bump_at(s.input[i]) * shape;
     }
+    return s;
+}
+
+// levels of the even bits, which the rising clock samples
+std::vector<double> even_levels(const Slicer& s)
+{
+    const std::vector<int> pattern = babrx::prbs7();
+    std::vector<double> levels;
+    for (long n = 0; n < bits; n += 2)
+        levels.push_back(n == s.weak ? weak_high : (pattern[(offset + n) % 127] ? high : low));
+    return levels;
+}
+
+double mean(const std::vector<double>& values)
+{
+    double sum = 0.0;
+    for (double value : values) sum += value;
+    return sum / static_cast<double>(values.size());
+}
+
+babrx::MarginSettings kicked_settings(const std::vector<babrx::KickPoint>& table)
+{
+    babrx::MarginSettings settings = even_settings();
+    settings.aperture = 5e-12;
+    settings.kick_lead = 4e-12;
+    settings.kick_table = table;
+    return settings;
+}
+
+}  // namespace
+
+TEST(margin_kickback_taken_off)
+{
+    const Slicer s = kicked_slicer();
     const babrx::Table table = slicer_table(s);
+    const std::vector<double> levels = even_levels(s);
+    EXPECT(levels.size() == bits / 2);
+    std::vector<double> bumps;
+    for (double level : levels) bumps.push_back(bump_at(level));
+    const double weak_bump = bump_at(weak_high);
+    EXPECT_NEAR(weak_bump, 0.0052, 1e-12);
+
     babrx::MarginSettings settings = even_settings();
     settings.aperture = 5e-12;
     const babrx::MarginResult plain = babrx::sampling_margin(table, settings);
-    EXPECT_NEAR(plain.margin, weak_high - 0.15 + kick, 1e-6);
+    EXPECT_NEAR(plain.margin, weak_high - 0.15 + weak_bump, 1e-6);
     EXPECT_NEAR(plain.kick, 0.0, 1e-12);
 
-    settings.kick_lead = 4e-12;
-    const babrx::MarginResult result = babrx::sampling_margin(table, settings);
-    EXPECT_NEAR(result.kick, kick, 1e-6);
-    EXPECT_NEAR(result.margin, weak_high - 0.15, 1e-6);
-    EXPECT_NEAR(result.margin_read, weak_high - 0.15 + kick, 1e-6);
+    // the table that matches the bump gives the margins without it
+    const babrx::MarginResult result = babrx::sampling_margin(table, kicked_settings({{low, kick_low}, {high, kick_high}}));
+    EXPECT(result.samples == bits / 2);
     EXPECT(result.errors == 0);
+    EXPECT_NEAR(result.margin, weak_high - 0.15, 1e-6);
+    EXPECT_NEAR(result.time, first_boundary + (s.weak + 0.5) * ui + 5e-12, 0.5e-12);
+    EXPECT_NEAR(result.kick, mean(bumps), 1e-6);
+    EXPECT_NEAR(result.kick_read, mean(bumps), 1e-6);
+    EXPECT_NEAR(result.margin_read, weak_high - 0.15 + weak_bump, 1e-6);
+    for (std::size_t k = 0; k < levels.size(); ++k)
+        EXPECT_NEAR(result.decisions[k].margin, levels[k] == low ? 0.1 : levels[k] - 0.15, 1e-6);
+
+    // kicks given to the wrong levels take 4 mV too much off a 1 at the high level and 4 mV too
+    // little off a 0, and 1.6 mV too much off the weak 1, so every margin falls by that much
+    const babrx::MarginResult swapped = babrx::sampling_margin(table, kicked_settings({{low, kick_high}, {high, kick_low}}));
+    EXPECT(swapped.decisions.size() == levels.size());
+    for (std::size_t k = 0; k < levels.size(); ++k) {
+        const double fall = levels[k] == weak_high ? 0.0016 : 0.004;
+        EXPECT_NEAR(swapped.decisions[k].margin, result.decisions[k].margin - fall, 1e-6);
+    }
+    EXPECT_NEAR(swapped.margin, weak_high - 0.15 - 0.0016, 1e-6);
+    EXPECT_NEAR(swapped.kick_read, mean(bumps), 1e-6);
+    EXPECT_NEAR(swapped.kick, kick_low + kick_high - mean(bumps), 1e-6);
+    EXPECT_NEAR(swapped.margin_read, result.margin_read, 1e-6);
 
     // a lead that falls inside the bump reads only part of it
+    settings = kicked_settings({{low, kick_low}, {high, kick_high}});
     settings.kick_lead = -0.5e-12;
-    EXPECT(babrx::sampling_margin(table, settings).kick < kick - 1e-3);
+    EXPECT(babrx::sampling_margin(table, settings).kick_read < mean(bumps) - 1e-3);
+}
+
+TEST(margin_kick_table_interpolates)
+{
+    const std::vector<babrx::KickPoint> table{{0.0, 0.010}, {0.1, 0.004}, {0.3, 0.006}};
+    EXPECT_NEAR(babrx::kick_at(table, 0.05), 0.007, 1e-12);
+    EXPECT_NEAR(babrx::kick_at(table, 0.2), 0.005, 1e-12);
+    EXPECT_NEAR(babrx::kick_at(table, 0.25), 0.0055, 1e-12);
+    EXPECT_NEAR(babrx::kick_at(table, 0.1), 0.004, 1e-12);
+    EXPECT_NEAR(babrx::kick_at(table, 0.0), 0.010, 1e-12);
+    EXPECT_NEAR(babrx::kick_at(table, 0.3), 0.006, 1e-12);
+
+    // held at the end values beyond the table
+    EXPECT_NEAR(babrx::kick_at(table, -0.2), 0.010, 1e-12);
+    EXPECT_NEAR(babrx::kick_at(table, 0.7), 0.006, 1e-12);
+}
+
+TEST(margin_kick_table_held_beyond_ends)
+{
+    // a table from 0.1 V to 0.2 V holds 8 mV at the low level and 4 mV at the high one, which
+    // matches the bump there, and gives 4.4 mV at the weak 1, 0.8 mV short of its bump
+    const Slicer s = kicked_slicer();
+    const std::vector<double> levels = even_levels(s);
+    const babrx::MarginResult result =
+        babrx::sampling_margin(slicer_table(s), kicked_settings({{0.1, kick_low}, {0.2, kick_high}}));
+    std::vector<double> taken;
+    for (double level : levels) taken.push_back(level == weak_high ? 0.0044 : bump_at(level));
+    EXPECT_NEAR(result.kick, mean(taken), 1e-6);
+    EXPECT_NEAR(result.margin, weak_high - 0.15 + 0.0008, 1e-6);
+    for (std::size_t k = 0; k < levels.size(); ++k)
+        if (levels[k] != weak_high) EXPECT_NEAR(result.decisions[k].margin, 0.1, 1e-6);
+}
+
+TEST(margin_kick_table_needs_lead)
+{
+    const babrx::Table table = slicer_table(kicked_slicer());
+    babrx::MarginSettings settings = kicked_settings({{low, kick_low}, {high, kick_high}});
+    settings.kick_lead.reset();
+    EXPECT_THROWS_AS(babrx::sampling_margin(table, settings), babrx::MeasError, "go together");
+    settings = kicked_settings({});
+    EXPECT_THROWS_AS(babrx::sampling_margin(table, settings), babrx::MeasError, "go together");
+    settings = kicked_settings({{low, kick_low}});
+    EXPECT_THROWS_AS(babrx::sampling_margin(table, settings), babrx::MeasError, "at least two points");
+    settings = kicked_settings({{high, kick_high}, {low, kick_low}});
+    EXPECT_THROWS_AS(babrx::sampling_margin(table, settings), babrx::MeasError, "must increase strictly");
+}
+
+TEST(margin_kick_command_line)
+{
+    const Slicer s = kicked_slicer();
+    const std::string path = check::scratch_file("kicked.txt");
+    babrx::write_wrdata(path, {{"time", &s.time}, {"v(in)", &s.input}, {"v(ref)", &s.threshold}, {"v(phi)", &s.clock}});
+    const std::vector<std::string> base{"margin", path, "--column", "v(in)", "--threshold", "150m",
+                                        "--clock", "v(phi)", "--clock-threshold", "0.35", "--stride", "2",
+                                        "--align", "--aperture", "5p"};
+    std::vector<double> bumps;
+    for (double level : even_levels(s)) bumps.push_back(bump_at(level));
+
+    std::vector<std::string> args = base;
+    args.insert(args.end(), {"--kick-lead", "4p", "--kick", "50m:8m", "--kick", "0.25:0.004"});
+    const Run result = run(args);
+    if (result.code != 0) check::fail(result.err, __FILE__, __LINE__);
+    EXPECT_NEAR(result.figure("margin_mv"), (weak_high - 0.15) * 1e3, 1e-3);
+    EXPECT_NEAR(result.figure("kick_mv"), mean(bumps) * 1e3, 1e-3);
+    EXPECT_NEAR(result.figure("kick_read_mv"), mean(bumps) * 1e3, 1e-3);
+    EXPECT_NEAR(result.figure("margin_read_mv"), (weak_high - 0.15 + bump_at(weak_high)) * 1e3, 1e-3);
+    EXPECT(result.figure("errors") == 0);
+    EXPECT(result.figure("offset") == offset);
+
+    std::vector<std::string> swapped = base;
+    swapped.insert(swapped.end(), {"--kick-lead", "4p", "--kick", "50m:4m", "--kick", "0.25:0.008"});
+    const Run wrong = run(swapped);
+    if (wrong.code != 0) check::fail(wrong.err, __FILE__, __LINE__);
+    EXPECT_NEAR(wrong.figure("margin_mv"), (weak_high - 0.15 - 0.0016) * 1e3, 1e-3);
+    EXPECT_NEAR(wrong.figure("kick_read_mv"), mean(bumps) * 1e3, 1e-3);
+}
+
+TEST(margin_kick_garbled_fails)
+{
+    const Slicer s = kicked_slicer();
+    const std::string path = check::scratch_file("kicked.txt");
+    babrx::write_wrdata(path, {{"time", &s.time}, {"v(in)", &s.input}, {"v(ref)", &s.threshold}, {"v(phi)", &s.clock}});
+    const std::vector<std::string> base{"margin", path, "--column", "v(in)", "--threshold", "150m",
+                                        "--clock", "v(phi)", "--clock-threshold", "0.35", "--stride", "2",
+                                        "--align", "--aperture", "5p"};
+    auto with = [&](const std::vector<std::string>& extra) {
+        std::vector<std::string> args = base;
+        args.insert(args.end(), extra.begin(), extra.end());
+        return args;
+    };
+
+    EXPECT_FAILS_WITH(with({"--kick", "50m:8m", "--kick", "0.25:4m"}), "--kick goes with --kick-lead");
+    EXPECT_FAILS_WITH(with({"--kick-lead", "4p"}), "--kick-lead needs a kick table from --kick");
+    EXPECT_FAILS_WITH(with({"--kick-lead", "0", "--kick", "50m:8m", "--kick", "0.25:4m"}), "--kick-lead must be positive");
+    EXPECT_FAILS_WITH(with({"--kick-lead", "4p", "--kick", "50m:8m"}), "at least two points, 1 given");
+    EXPECT_FAILS_WITH(with({"--kick-lead", "4p", "--kick", "0.25:4m", "--kick", "50m:8m"}), "must increase strictly");
+    EXPECT_FAILS_WITH(with({"--kick-lead", "4p", "--kick", "50m:8m", "--kick", "50m:4m"}), "must increase strictly");
+    EXPECT_FAILS_WITH(with({"--kick-lead", "4p", "--kick", "50m:8m", "--kick", "0.25=4m"}), "is not LEVEL:KICK");
+    EXPECT_FAILS_WITH(with({"--kick-lead", "4p", "--kick", "50m:8m", "--kick", "0.25"}), "is not LEVEL:KICK");
+    EXPECT_FAILS_WITH(with({"--kick-lead", "4p", "--kick", "50m:8m", "--kick", "0.25:four"}), "'four' is not a finite number");
+    EXPECT_FAILS_WITH(with({"--kick-lead", "4p", "--kick", "low:8m", "--kick", "0.25:4m"}), "--kick level: 'low'");
+    EXPECT_FAILS_WITH(with({"--kick-lead", "4p", "--kick", "50m:8m", "--kick", "1e999:4m"}), "not a finite number");
+    EXPECT_FAILS_WITH(with({"--kick-lead", "4p", "--kick", "50m:8m", "--kick", "0.25:4m:1m"}), "not a finite number");
 }

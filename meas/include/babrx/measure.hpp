@@ -135,6 +135,21 @@ struct Level {
 
 Level parse_level(const std::string& text, const std::string& what);
 
+// KICKBACK TABLE
+struct KickPoint {
+    double level = 0.0;  // V, input before the clock crossing
+    double kick = 0.0;   // V, the slicers' own kick at that level
+};
+
+KickPoint parse_kick_point(const std::string& text, const std::string& what);
+
+// Fails on fewer than two points, a level that does not rise above the one before, or a value
+// that is not finite.
+void check_kick_table(const std::vector<KickPoint>& table, const std::string& what);
+
+// Linear between points, and the end value beyond either end.
+double kick_at(const std::vector<KickPoint>& table, double level);
+
 struct MarginSettings {
     std::string column;
     std::string threshold_column;  // empty when the threshold is fixed
@@ -154,10 +169,10 @@ struct MarginSettings {
     bool align = false;
     bool wrap = true;  // false: the pattern is the sent sequence itself, numbered from its first bit
     std::size_t min_samples = 1;
-    // With a lead, the slicer's own kickback is read at every instant as the input there less the
-    // input this long before the clock crossing, and its mean over the instants is taken off the
-    // input before the margins, as offset calibration takes it off the slicer's threshold.
+    // The input this long before each clock crossing is the level at which the kick table is
+    // read, and the kick found there is taken off that instant's input before the margins.
     std::optional<double> kick_lead;
+    std::vector<KickPoint> kick_table;  // measured with the input held at DC levels
 };
 
 struct SampledDecision {
@@ -175,8 +190,9 @@ struct MarginResult {
     std::size_t errors = 0;
     std::size_t offset = 0;
     std::vector<SampledDecision> decisions;
-    double kick = 0.0;         // V, mean kickback taken off the input (0 without a lead)
-    double margin_read = 0.0;  // V, least margin of the input as read, before the kickback is taken off
+    double kick = 0.0;         // V, mean kick taken off the input (0 without a lead)
+    double kick_read = 0.0;    // V, mean of the input less the input at the lead
+    double margin_read = 0.0;  // V, least margin of the input as read, before the kick is taken off
 };
 
 MarginResult sampling_margin(const Table& table, const MarginSettings& settings);

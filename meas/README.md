@@ -28,7 +28,7 @@ The reader is strict. An empty file, a file without data rows, a first line of n
 | `bits` | data recovered at the word clock, against PRBS7 or a bit file | `errors`, `bits`, `offset`, `words` |
 | `energy` | energy and average power of each supply over a window | `NAME_pj`, `NAME_mw`, `NAME_pj_per_bit`, `total_pj`, `total_mw`, `total_pj_per_bit` |
 | `worst` | worst of named values by magnitude, minimum or maximum | `worst`, `worst_name` |
-| `margin` | least sampling margin of a slicer input against its threshold, or against the DFE threshold that the previous bit picks | `margin_mv`, `margin_time`, `margin_bit`, `samples`, `errors`, `offset`, and with `--kick-lead` `kick_mv` and `margin_read_mv` |
+| `margin` | least sampling margin of a slicer input against its threshold, or against the DFE threshold that the previous bit picks | `margin_mv`, `margin_time`, `margin_bit`, `samples`, `errors`, `offset`, and with a kick table `kick_mv`, `kick_read_mv` and `margin_read_mv` |
 | `agreement` | a model's margins against measured ones at the same decisions, paired by sent bit | `pairs`, `reference_margin_mv`, `reference_bit`, `reference_slicer`, `model_margin_mv`, `model_bit`, `model_slicer`, `model_at_reference_mv`, `reference_at_model_mv`, `error_at_reference_pct`, `error_at_model_pct`, `error_pct`, `difference_max_mv`, `difference_max_bit`, `difference_max_slicer` |
 | `edges` | crossing times of a column in windows, and their phase modulo a period | `LABEL_count`, `LABEL_first`, `LABEL_last`, `LABEL_phase`, `LABEL_spread` |
 | `resample` | a column less a reference on a uniform grid, optionally less itself one delay earlier | `LABEL` (a list), `LABEL_count` |
@@ -49,7 +49,7 @@ The counts of cursors are set by `--pre` and `--post`, and the `_pj_per_bit` fig
 - A supply delivers -v x i, because ngspice's i(vsource) is positive flowing into the source's + terminal.
 - In `margin`, bit 1 counts as +1 and bit 0 as -1. Sample k after the skipped ones is checked against pattern bit (offset + stride x k), so a half-rate slicer uses `--stride 2`. With `--threshold-high` and `--threshold-low` the threshold of sample k is the high one when pattern bit (offset + stride x k - 1) is 1 and the low one otherwise, as the select of a loop-unrolled DFE picks its slicer.
 - `margin --no-wrap` takes the bit file as the sent sequence itself. Sample k decides bit offset + stride x k of the file, which must lie inside it, and the bit before the first is 0. `--align` then tries only the offsets that keep every sample inside the file, and fails when two of them share the fewest errors, because the bits could then be numbered two ways. A file longer than the compared bits plus one pattern period has such a tie.
-- `margin --kick-lead T` reads the slicers' own kick at each sample as the input there less the input T before the clock's crossing, and subtracts the mean over the samples (`kick_mv`) from every input sample before the margins, the alignment and the errors. `margin_read_mv` is the least margin without the subtraction. The line's own move over the lead and the aperture enters the mean too, and averages out only over data with as many rising as falling edges near the instants. Test `margin_kickback_taken_off` puts a 6 mV bump on every sampled edge of a known waveform and must get it back and the margins without it.
+- `margin --kick-lead T --kick LEVEL:KICK ...` takes the slicers' own kick off the input. The table comes from a separate run with the input held at DC levels and gives the kick against the input level, both in volts, in at least two points whose levels increase strictly in the order given. The input T before each clock crossing is that sample's level, and the kick that the table gives there is subtracted from the sample before the alignment, the errors and the margins. The table is interpolated linearly and held at its end values beyond its range. `kick_mv` is the mean subtracted and `margin_read_mv` the least margin without the subtraction. `kick_read_mv` is the mean of the input at the sample less the input at the lead, printed for comparison only, because it also holds the line's own move over the lead and the aperture. The two options go together. A single point, levels out of order, a point without a colon and a value that is not a finite number all fail. Test `margin_kickback_taken_off` puts a bump of 8 mV at the low level and 4 mV at the high level on every sampled edge of a known waveform. With the matching table it must give the margins without the bump, the mean bump as both `kick_mv` and `kick_read_mv`, and with the kicks swapped between the levels every margin lower by the known amount. `margin_kick_table_interpolates` and `margin_kick_table_held_beyond_ends` check levels between the points and beyond the ends.
 - `margin --decisions FILE` writes each sample as a line `BIT SLICER MARGIN_MV`, with the slicer named by `--slicer-names` (high then low), after a `#` comment line. `agreement` reads these files and the model's, which have the same form.
 - `agreement` pairs every reference decision with the model's of the same bit and fails on a bit missing from the model, on a model bit between the reference's first and last bits that the reference lacks, on a bit with two slicers or decided twice, on an unknown slicer name and on a pair count other than `--pairs`. Model decisions outside the reference's bits are left out. The two errors are abs(model - reference) / abs(reference) at the least reference margin and at the least model margin, `error_pct` is the larger, and a zero reference margin there fails. Slicers are printed as their index in `--slicers`. Ties keep the lower bit.
 - `edges` unwraps the phases of a window about its first edge before it averages them, so a window whose edges straddle the wrap still gives one phase. The spread is the largest less the smallest unwrapped phase, which shows a window that holds edges of two settings.
@@ -84,7 +84,8 @@ The counts of cursors are set by `--pre` and `--post`, and the `_pj_per_bit` fig
     babrx-meas margin lane.txt --column 'v(xlane.in)' --threshold-high 'v(xlane.ref_eh)' \
         --threshold-low 'v(xlane.ref_el)' --clock 'v(lane_clk0)' --clock-threshold 0.35 \
         --edge fall --aperture 4p --from 2n --to 10n --stride 2 --align \
-        --pattern victim.bits --no-wrap --decisions margin_eh.dec --slicer-names eh,el --kick-lead 4p
+        --pattern victim.bits --no-wrap --decisions margin_eh.dec --slicer-names eh,el \
+        --kick-lead 4p --kick 0.1:8m --kick 0.3:5m
 
     babrx-meas agreement --reference margin_eh.dec --reference margin_oh.dec \
         --model model.dec --slicers eh,el,oh,ol --pairs 128
