@@ -1,6 +1,7 @@
 #include "babrx/model/params.hpp"
 
 #include <cerrno>
+#include <climits>
 #include <cmath>
 #include <cstdlib>
 #include <fstream>
@@ -13,7 +14,7 @@ namespace babrx::model {
 
 namespace {
 
-constexpr int any_count = -1;  // two or more samples
+constexpr int any_count = -1;  // two or more values
 
 struct Key {
     const char* name;
@@ -28,7 +29,7 @@ const Key keys[] = {
     {"fext_start_ps", 1},   {"fext0_mv", any_count}, {"fext2_mv", any_count},
     {"vref_mid_mv", 1},     {"vref_hi_mv", 1},      {"cal_level_mv", 1},
     {"dac_mv", threshold_codes}, {"dac_tau_ns", 1}, {"slicer_offset_mv", 1},
-    {"trim_lsb_mv", 1},     {"trim_up_mv", 1},      {"trim_down_mv", 1},
+    {"trim_codes", any_count}, {"trim_up_mv", any_count}, {"trim_down_mv", any_count},
     {"aperture_ps", 1},     {"clk_to_q_ps", 1},     {"clock_even_ps", delay_codes},
     {"clock_odd_ps", delay_codes}, {"skew_ps", skew_codes}, {"lane_skew_ps", lanes},
     {"duty_error_ps", 1},   {"duty_per_mv_ps", 1},
@@ -81,6 +82,21 @@ public:
     }
 
     double number(const std::string& name) const { return numbers(name).front(); }
+
+    std::vector<int> integers(const std::string& name) const
+    {
+        const Entry& found = entry(name);
+        std::vector<int> values;
+        for (const std::string& word : found.words) {
+            char* end = nullptr;
+            errno = 0;
+            const long value = std::strtol(word.c_str(), &end, 10);
+            if (end == word.c_str() || *end != '\0' || errno == ERANGE || value < INT_MIN || value > INT_MAX)
+                fail(found.line, name + ": '" + word + "' is not an integer");
+            values.push_back(static_cast<int>(value));
+        }
+        return values;
+    }
 
     template <std::size_t N>
     std::array<double, N> table(const std::string& name) const
@@ -173,9 +189,9 @@ Params parse_params(std::istream& in, const std::string& source)
     params.dac_mv = reader.table<threshold_codes>("dac_mv");
     params.dac_tau_ns = reader.number("dac_tau_ns");
     params.slicer_offset_mv = reader.number("slicer_offset_mv");
-    params.trim_lsb_mv = reader.number("trim_lsb_mv");
-    params.trim_up_mv = reader.number("trim_up_mv");
-    params.trim_down_mv = reader.number("trim_down_mv");
+    params.trim_codes = reader.integers("trim_codes");
+    params.trim_up_mv = reader.numbers("trim_up_mv");
+    params.trim_down_mv = reader.numbers("trim_down_mv");
     params.aperture_ps = reader.number("aperture_ps");
     params.clk_to_q_ps = reader.number("clk_to_q_ps");
     params.clock_even_ps = reader.table<delay_codes>("clock_even_ps");
@@ -201,11 +217,24 @@ Params parse_params(std::istream& in, const std::string& source)
     check(params.fext2_mv.size() == params.fext0_mv.size(), "fext2_mv",
           "must have as many values as fext0_mv");
     check(params.dac_tau_ns > 0.0, "dac_tau_ns", "must be positive");
-    check(params.trim_lsb_mv > 0.0, "trim_lsb_mv", "must be positive");
-    check(params.trim_up_mv >= params.trim_lsb_mv, "trim_up_mv", "must be at least trim_lsb_mv");
-    check(params.trim_down_mv >= params.trim_lsb_mv, "trim_down_mv", "must be at least trim_lsb_mv");
     check(std::fabs(params.skew_ps[8]) < 1e-9, "skew_ps", "must be 0 at skew code 8");
     check(std::fabs(params.lane_skew_ps[0]) < 1e-9, "lane_skew_ps", "must be 0 for lane 0");
+
+    // TRIM TABLE
+    const std::vector<int>& codes = params.trim_codes;
+    for (int code : codes) check(code >= 1 && code <= 31, "trim_codes", "must lie between 1 and 31");
+    for (std::size_t i = 1; i < codes.size(); ++i)
+        check(codes[i] > codes[i - 1], "trim_codes", "must increase strictly");
+    check(codes.back() == 31, "trim_codes", "must end at 31");
+    auto check_moves = [&](const std::string& name, const std::vector<double>& moves) {
+        check(moves.size() == codes.size(), name, "must have as many values as trim_codes");
+        check(moves.front() > 0.0, name, "must be positive");
+        for (std::size_t i = 1; i < moves.size(); ++i)
+            check(moves[i] > moves[i - 1], name, "must increase strictly with the code");
+    };
+    check_moves("trim_up_mv", params.trim_up_mv);
+    check_moves("trim_down_mv", params.trim_down_mv);
+
     return params;
 }
 
@@ -215,9 +244,23 @@ double trim_shift_mv(const Params& params, int code)
     const int magnitude = code & 31;
     if (magnitude == 0) return 0.0;
     const bool down = (code & 32) != 0;
-    const double full = down ? params.trim_down_mv : params.trim_up_mv;
-    const double move = params.trim_lsb_mv + (full - params.trim_lsb_mv) * (magnitude - 1) / 30.0;
-    return down ? -move : move;
+    const std::vector<int>& codes = params.trim_codes;
+    const std::vector<double>& moves = down ? params.trim_down_mv : params.trim_up_mv;
+    if (moves.size() != codes.size()) throw Error("trim table has " + std::to_string(codes.size()) +
+                                                  " codes and " + std::to_string(moves.size()) + " moves");
+
+    int below_code = 0;
+    double below_move = 0.0;
+    for (std::size_t i = 0; i < codes.size(); ++i) {
+        if (magnitude <= codes[i]) {
+            const double move = below_move + (moves[i] - below_move) * (magnitude - below_code) /
+                                                  static_cast<double>(codes[i] - below_code);
+            return down ? -move : move;
+        }
+        below_code = codes[i];
+        below_move = moves[i];
+    }
+    throw Error("trim magnitude " + std::to_string(magnitude) + " is beyond the trim table");
 }
 
 }  // namespace babrx::model

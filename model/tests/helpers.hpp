@@ -80,9 +80,9 @@ inline babrx::model::Params flat_params(const std::map<int, double>& cursors, do
     for (int c = 0; c < 128; ++c) p.dac_mv[c] = 100.0 + 2.0 * (c - 64);
     p.dac_tau_ns = 8.0;
     p.slicer_offset_mv = 0.0;
-    p.trim_lsb_mv = 2.0;
-    p.trim_up_mv = 62.0;
-    p.trim_down_mv = 60.0;
+    p.trim_codes = {1, 2, 4, 8, 16, 31};
+    p.trim_up_mv = {2.0, 4.0, 8.0, 16.0, 32.0, 62.0};
+    p.trim_down_mv = {2.0, 4.0, 8.0, 16.0, 31.0, 60.0};
     p.aperture_ps = 0.0;
     p.clk_to_q_ps = 40.0;
     for (int c = 0; c < 128; ++c) {
@@ -125,6 +125,11 @@ std::vector<double> list(const std::array<double, N>& values)
     return std::vector<double>(values.begin(), values.end());
 }
 
+inline std::vector<double> list(const std::vector<int>& values)
+{
+    return std::vector<double>(values.begin(), values.end());
+}
+
 inline std::string params_text(const babrx::model::Params& p)
 {
     std::string text = "# written by a test\ncorner = " + p.corner + "\n";
@@ -137,8 +142,8 @@ inline std::string params_text(const babrx::model::Params& p)
     text += row("vref_mid_mv", {p.vref_mid_mv}) + row("vref_hi_mv", {p.vref_hi_mv});
     text += row("cal_level_mv", {p.cal_level_mv}) + row("dac_mv", list(p.dac_mv));
     text += row("dac_tau_ns", {p.dac_tau_ns}) + row("slicer_offset_mv", {p.slicer_offset_mv});
-    text += row("trim_lsb_mv", {p.trim_lsb_mv}) + row("trim_up_mv", {p.trim_up_mv});
-    text += row("trim_down_mv", {p.trim_down_mv}) + row("aperture_ps", {p.aperture_ps});
+    text += row("trim_codes", list(p.trim_codes)) + row("trim_up_mv", p.trim_up_mv);
+    text += row("trim_down_mv", p.trim_down_mv) + row("aperture_ps", {p.aperture_ps});
     text += row("clk_to_q_ps", {p.clk_to_q_ps}) + row("clock_even_ps", list(p.clock_even_ps));
     text += row("clock_odd_ps", list(p.clock_odd_ps)) + row("skew_ps", list(p.skew_ps));
     text += row("lane_skew_ps", list(p.lane_skew_ps)) + row("duty_error_ps", {p.duty_error_ps});

@@ -17,6 +17,7 @@ FEXT_TAIL = 80.0
 CURSORS = {-2: 1.0, -1: 5.0, 0: 175.0, 1: 32.0, 2: 12.7, 3: 7.2, 4: 4.7, 5: 3.3, 6: 2.5, 7: 2.0, 8: 1.6}
 for k in range(9, 25):
     CURSORS[k] = round(1.6 * 0.8 ** (k - 8), 4)
+TRIM_CODES = [1, 2, 4, 8, 16, 31]
 LANE_SKEW = [0.0, 0.8, 1.6, 2.3, 2.9, 3.4, 3.8, 4.1, 4.3, 4.1, 3.8, 3.4, 2.9, 2.3, 1.6, 0.8]
 
 
@@ -70,6 +71,13 @@ def row(key, values):
     return f"{key} = " + " ".join(f"{v:.4f}" for v in values)
 
 
+# TRIM
+def trim_moves(full):
+    # Linear from 2 mV at magnitude 1 to the full range at 31. Enough digits are written that the
+    # model's interpolation between the codes stays on that line.
+    return " ".join(f"{2.0 + (full - 2.0) * (code - 1) / 30:.12g}" for code in TRIM_CODES)
+
+
 def main():
     step = rise()
     even = [step(EDGE_START + i * STEP) for i in range(EDGE_SAMPLES)]
@@ -107,9 +115,9 @@ def main():
         row("dac_mv", [300.0 * code / 128 for code in range(128)]),
         "dac_tau_ns = 8.0",
         "slicer_offset_mv = 1.0",
-        "trim_lsb_mv = 2.0",
-        "trim_up_mv = 62.0",
-        "trim_down_mv = 60.0",
+        "trim_codes = " + " ".join(str(code) for code in TRIM_CODES),
+        "trim_up_mv = " + trim_moves(62.0),
+        "trim_down_mv = " + trim_moves(60.0),
         "aperture_ps = 5.0",
         "clk_to_q_ps = 40.0",
         row("clock_even_ps", clock_even),

@@ -35,9 +35,9 @@ struct Params {
     std::array<double, threshold_codes> dac_mv{};
     double dac_tau_ns = 0.0;
     double slicer_offset_mv = 0.0;
-    double trim_lsb_mv = 0.0;
-    double trim_up_mv = 0.0;
-    double trim_down_mv = 0.0;
+    std::vector<int> trim_codes;       // trim magnitudes where the moves were measured, last 31
+    std::vector<double> trim_up_mv;    // trip point move up at each of trim_codes, sign bit 0
+    std::vector<double> trim_down_mv;  // move down (positive) at each of trim_codes, sign bit 1
     double aperture_ps = 0.0;
     double clk_to_q_ps = 0.0;
     std::array<double, delay_codes> clock_even_ps{};
@@ -53,8 +53,9 @@ struct Params {
 Params read_params(const std::string& path);
 Params parse_params(std::istream& in, const std::string& source);
 
-// Trip point move of a 6-bit trim code (bit 5 = sign, bits 4..0 = magnitude). The move is exact at
-// magnitudes 0, 1 and 31, where it is measured, and linear between 1 and 31.
+// Trip point move of a 6-bit trim code (bit 5 = sign, bits 4..0 = magnitude). Sign 1 moves the
+// trip point down and gives a negative value. The move is linear in the magnitude between the
+// measured points of trim_codes, and from 0 at magnitude 0 up to the first of them.
 double trim_shift_mv(const Params& params, int code);
 
 }  // namespace babrx::model
