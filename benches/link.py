@@ -5,6 +5,7 @@ import subprocess
 import sys
 from pathlib import Path
 
+import offset as offset_bench
 import threshold
 
 UI = 62.5e-12
@@ -36,6 +37,7 @@ SKEW_DELAY_CODE = 64
 CODE_SLOT = 6 * PERIOD
 CODE_SETTLE = 0.56e-9  # code change to the first clean line output edge, with 0.2 ns to spare at ss
 RECEIVER_OFFSET = 0.012
+TRIM_CODES = offset_bench.TRIM_CODES
 
 BACK_END = ("sr_latch", "dfe_select", "decision_latch", "demux")
 IDEAL_ELEMENTS = re.compile(r"^\s*[bBaAeEgGfFhHsSwW]\S*\s")
@@ -343,10 +345,18 @@ class Runner:
                 "marker": None, "part": part, "env": env}
 
     def run(self, jobs):
-        pending, running = list(jobs), {}
+        """Runs the jobs in their order, at most PARALLEL at once. A job with needs starts once the
+        jobs that it names have ended, after its prepare call has read their logs."""
+        pending, running, ended = list(jobs), {}, {}
         while pending or running:
-            while pending and len(running) < PARALLEL:
-                job = pending.pop(0)
+            while len(running) < PARALLEL:
+                ready = [job for job in pending if all(name in ended for name in job.get("needs", ()))]
+                if not ready:
+                    break
+                job = ready[0]
+                pending.remove(job)
+                if job.get("prepare"):
+                    job["prepare"](job, ended)
                 out = open(job["log"], "w")
                 process = subprocess.Popen(job["argv"], cwd=job["cwd"], stdout=out,
                                            stderr=subprocess.STDOUT, env=job["env"])
@@ -359,7 +369,11 @@ class Runner:
             out.close()
             self.cpu[job["part"]] = self.cpu.get(job["part"], 0.0) + usage.ru_utime + usage.ru_stime
             self.check(job, process.returncode)
-        return {job["name"]: job["log"].read_text(errors="replace") for job in jobs}
+            ended[job["name"]] = job["log"].read_text(errors="replace")
+            if not running and pending and not any(all(name in ended for name in waiting.get("needs", ()))
+                                                   for waiting in pending):
+                fail(f"{pending[0]['name']} needs a job that is not in the list")
+        return ended
 
     def check(self, job, code):
         content = job["log"].read_text(errors="replace")
@@ -731,30 +745,76 @@ def clock_figures(meas, workdir, vdd, clock_stop, slots, windows):
 
 # SLICER
 # The offset and the trim come from the lane's own front end, line low in calibration, through
-# offset.py's deck (its model mode). The aperture and clock to q come from bench slicer's deck,
-# because neither depends on what drives the slicer's inputs.
-def slicer_jobs(runner, root):
-    jobs = []
-    for name, argv in (("slicer_lane", [sys.executable, str(root / "benches" / "offset.py"), "model"]),
-                       ("slicer", ["bash", str(root / "benches" / "slicer.sh")])):
-        folder = runner.workdir / name
-        folder.mkdir(exist_ok=True)
-        env = dict(os.environ, SIGNOFF_DIR=str(folder))
-        jobs.append(runner.script(name, argv, root, env, "slicer"))
-    return jobs
+# offset.py's deck (its model mode), clocked with the high phases that the clock run gives lane 0's
+# slicers. The aperture and clock to q come from bench slicer's deck, because neither depends on
+# what drives the slicer's inputs.
+def lane_phases(meas, workdir, vdd, clock_stop):
+    """High phases (s) of lane 0's phi_even and phi_odd at its slicers, over the clock run's last
+    three periods, which are the reset phases of the lane's slicers."""
+    window = f"settled:{clock_stop - 3 * PERIOD - 5e-12}:{clock_stop - 1e-12}"
+    phases = []
+    for column in ("v(lane_clk0)", "v(lane_clkb0)"):
+        edges = {}
+        for edge in ("rise", "fall"):
+            found = meas.figures("clock", ["settled_phase", "settled_spread"], "edges", workdir / "clock.txt",
+                                 "--column", column, "--threshold", vdd / 2, "--edge", edge, "--period", PERIOD,
+                                 "--origin", CLOCK_START, "--window", window)
+            if found["settled_spread"] > 0.5e-12:
+                fail(f"clock run: {column} {edge} edges spread by {found['settled_spread'] * 1e12:.2f} ps in the last periods")
+            edges[edge] = found["settled_phase"]
+        phases.append(wrapped(edges["fall"] - edges["rise"], 0.0))
+    return phases
+
+
+def offset_job(runner, root, name, mode, part, needs, environment):
+    """offset.py in one of its modes, in a folder of its own. environment(ended) gives the variables
+    that it needs from the jobs named in needs."""
+    folder = runner.workdir / name
+    folder.mkdir(exist_ok=True)
+    job = runner.script(name, [sys.executable, str(root / "benches" / "offset.py"), mode], root, None, part)
+
+    def prepare(job, ended):
+        job["env"] = dict(os.environ, SIGNOFF_DIR=str(folder), **environment(ended))
+
+    job.update(needs=needs, prepare=prepare)
+    return job
+
+
+def slicer_jobs(runner, meas, root, vdd, clock_stop, bench):
+    """The slicer figures of the model, and for bench lane the slicers' kick on a quiet line."""
+    phases = {}
+
+    def reset_phases(ended):
+        if not phases:
+            phases["even"], phases["odd"] = lane_phases(meas, runner.workdir, vdd, clock_stop)
+        return {"OFFSET_RESET_PS": f"{phases['even'] * 1e12:.3f},{phases['odd'] * 1e12:.3f}"}
+
+    def kick_setting(ended):
+        aperture = figures(ended["slicer"], ["sampling_delay_ps"], "slicer.sh")["sampling_delay_ps"]
+        return dict(reset_phases(ended), OFFSET_APERTURE_PS=f"{aperture:.4f}")
+
+    folder = runner.workdir / "slicer"
+    folder.mkdir(exist_ok=True)
+    jobs = [offset_job(runner, root, "slicer_lane", "model", "slicer", ["clock"], reset_phases),
+            runner.script("slicer", ["bash", str(root / "benches" / "slicer.sh")], root,
+                          dict(os.environ, SIGNOFF_DIR=str(folder)), "slicer")]
+    if bench == "lane":
+        jobs.insert(1, offset_job(runner, root, "kick", "kick", "kick", ["clock", "slicer"], kick_setting))
+    return jobs, phases
 
 
 def slicer_figures(lane_log, slicer_log):
     """Model parameters, and the figures printed beside them."""
     names = [f"slicer_offset_{key}_mv" for key in SLICERS] + [f"hysteresis_{key}_mv" for key in SLICERS]
-    names += ["trim_step_down_mv", "trim_step_up_mv", "trim_range_down_mv", "trim_range_up_mv"]
+    names += [f"trim_{way}_{code}_mv" for code in TRIM_CODES for way in ("down", "up")]
+    names += ["phi_high_even_ps", "phi_high_odd_ps", "lane_phase_even_ps", "lane_phase_odd_ps"]
     lane = figures(lane_log, names, "offset.py model")
     found = figures(slicer_log, ["sampling_delay_ps", "clk_to_q_typ_ps"], "slicer.sh")
     params = {
         "slicer_offset_mv": sum(lane[f"slicer_offset_{key}_mv"] for key in SLICERS) / len(SLICERS),
-        "trim_lsb_mv": (lane["trim_step_down_mv"] + lane["trim_step_up_mv"]) / 2,
-        "trim_up_mv": lane["trim_range_up_mv"],
-        "trim_down_mv": lane["trim_range_down_mv"],
+        "trim_codes": list(TRIM_CODES),
+        "trim_up_mv": [lane[f"trim_up_{code}_mv"] for code in TRIM_CODES],
+        "trim_down_mv": [lane[f"trim_down_{code}_mv"] for code in TRIM_CODES],
         "aperture_ps": found["sampling_delay_ps"],
         "clk_to_q_ps": found["clk_to_q_typ_ps"],
     }
@@ -763,16 +823,28 @@ def slicer_figures(lane_log, slicer_log):
     return params, checks
 
 
+def kick_table(kick_log):
+    """Each half's kick against the input level at rest, as babrx-meas margin --kick takes it (V)."""
+    count = int(figures(kick_log, ["kick_levels"], "offset.py kick")["kick_levels"])
+    names = [f"kick_level_{k}_mv" for k in range(count)]
+    names += [f"kick_{half}_{k}_mv" for half in ("even", "odd") for k in range(count)]
+    found = figures(kick_log, names, "offset.py kick")
+    return {half: [(found[f"kick_level_{k}_mv"] / 1000, found[f"kick_{half}_{k}_mv"] / 1000) for k in range(count)]
+            for half in ("even", "odd")}
+
+
 # BLOCK SIMULATIONS
-def block_simulations(runner, meas, top, blocks, vdd, root):
+def block_simulations(runner, meas, top, blocks, vdd, root, bench):
     workdir = runner.workdir
     transmitter_text, rise_at, fall_at, transmitter_stop = transmitter_deck(top, blocks, vdd)
     clock_text, clock_stop = clock_deck(top, vdd)
     line_text, slots, windows = line_deck(top, vdd)
+    # The clock run goes first, because the slicer figures take their clock phases from it.
+    slicer_list, phases = slicer_jobs(runner, meas, root, vdd, clock_stop, bench)
     logs = runner.run([
-        runner.deck("line", line_text, "line_done", "clock"),
         runner.deck("clock", clock_text, "clock_done", "clock"),
-        *slicer_jobs(runner, root),
+        *slicer_list,
+        runner.deck("line", line_text, "line_done", "clock"),
         runner.deck("transmitter", transmitter_text, "transmitter_done", "data"),
         runner.deck("channel", channel_deck(top, blocks), "channel_done", "data"),
         runner.deck("static", static_deck(top, blocks, vdd), "static_done", "data"),
@@ -832,7 +904,8 @@ def block_simulations(runner, meas, top, blocks, vdd, root):
     params.update(clock)
     checks.update(clock_checks)
     checks.update(step_checks(meas, workdir, params, edge_file))
-    return params, checks
+    settings = {"phases": phases, "kick": kick_table(logs["kick"]) if "kick" in logs else None}
+    return params, checks, settings
 
 
 def step_checks(meas, workdir, params, edge_file):
@@ -862,7 +935,7 @@ def step_checks(meas, workdir, params, edge_file):
 # PARAMETER FILE
 PARAM_KEYS = ("corner", "vdd_v", "ui_ps", "step_ps", "base_mv", "high_mv", "edge_start_ps", "rise_even_mv",
               "rise_odd_mv", "fall_even_mv", "fall_odd_mv", "fext_start_ps", "fext0_mv", "fext2_mv", "vref_mid_mv", "vref_hi_mv",
-              "cal_level_mv", "dac_mv", "dac_tau_ns", "slicer_offset_mv", "trim_lsb_mv", "trim_up_mv",
+              "cal_level_mv", "dac_mv", "dac_tau_ns", "slicer_offset_mv", "trim_codes", "trim_up_mv",
               "trim_down_mv", "aperture_ps", "clk_to_q_ps", "clock_even_ps", "clock_odd_ps", "skew_ps",
               "lane_skew_ps", "duty_error_ps", "duty_per_mv_ps")
 
@@ -925,6 +998,72 @@ def lane_zero_training(runner, tools, params, eye):
     return worst["worst_aggressor_phase_ps"] * 1e-12, found
 
 
+# TRIMS AGAINST THE TRANSISTOR SLICERS
+# Lane 0's trims from training on the model are set on the transistor slicers of offset.py's deck,
+# with lane 0's named seeds and the lane's clock phases, and the turn of each slicer's vote is found
+# (offset.py residual). What is left of the seed there is the residual, and the trim curve of the
+# same bench turns it into the code at which the vote would turn exactly. offset_cal keeps the last
+# magnitude that leaves its first vote unchanged, so on these slicers it would end on that code
+# truncated toward zero.
+def trim_move(params, code):
+    """Trip point move (mV, positive down) of a signed code whose positive values move it down, as
+    the model interpolates its trim curve."""
+    magnitude = abs(code)
+    if magnitude == 0:
+        return 0.0
+    moves = params["trim_down_mv"] if code > 0 else params["trim_up_mv"]
+    below_code, below_move = 0, 0.0
+    for at, move in zip(params["trim_codes"], moves):
+        if magnitude <= at:
+            value = below_move + (move - below_move) * (magnitude - below_code) / (at - below_code)
+            return value if code > 0 else -value
+        below_code, below_move = at, move
+    fail(f"trim code {code} lies beyond the trim curve")
+
+
+def code_for_move(params, move):
+    """The signed code, not rounded, whose interpolated move is the given one, within -31 to 31."""
+    codes = list(range(-31, 32))
+    moves = [trim_move(params, code) for code in codes]
+    if any(b <= a for a, b in zip(moves, moves[1:])):
+        fail("the trim curve does not move the trip point down with every code")
+    if move <= moves[0]:
+        return -31.0
+    if move >= moves[-1]:
+        return 31.0
+    for code, low, high in zip(codes, moves, moves[1:]):
+        if low <= move <= high:
+            return code + (move - low) / (high - low)
+
+
+def toward_zero(value):
+    return int(value) if value >= 0 else -int(-value)
+
+
+def trim_comparison(runner, root, params, named, phases):
+    """Lane 0's trims on the model against the codes that its transistor slicers need."""
+    model = {key: -int(named[f"trim_code_0_{key}"]) for key in SLICERS}
+
+    def setting(ended):
+        return {"OFFSET_RESET_PS": f"{phases['even'] * 1e12:.3f},{phases['odd'] * 1e12:.3f}", "OFFSET_LANE": "0",
+                "OFFSET_TRIMS": ",".join(str(model[key]) for key in SLICERS)}
+
+    job = offset_job(runner, root, "residual", "residual", "residual", [], setting)
+    log = runner.run([job])["residual"]
+    names = [f"{kind}_{key}" for key in SLICERS for kind in ("trim", "residual", "named")]
+    found = figures(log, [name if name.startswith("trim") else f"{name}_mv" for name in names], "offset.py residual")
+    result = {}
+    for key in SLICERS:
+        if int(found[f"trim_{key}"]) != model[key]:
+            fail(f"offset.py residual ran {key} at code {int(found[f'trim_{key}'])}, not {model[key]}")
+        residual = found[f"residual_{key}_mv"]
+        needed = code_for_move(params, trim_move(params, model[key]) + residual)
+        transistor = max(-31, min(31, toward_zero(needed)))
+        result[key] = {"model": model[key], "residual_mv": residual, "needed": needed, "transistor": transistor,
+                       "difference": model[key] - transistor}
+    return result
+
+
 # MISMATCH
 def named_offsets(runner, tools):
     """Lane 0's slicer offsets and the clock receiver's offset, in mV, as the model draws them."""
@@ -967,9 +1106,9 @@ def check_shifts(log, shifts):
 # The run starts from the supplies, so the clock path and the demux pipeline need about 2 ns
 # before the first clean word at the slow corners.
 COMPARE_FROM = 2.0e-9
-# Before the clock's crossing, when the kick of the slicers of a half has not begun: at tt it starts
-# about 2 ps before the crossing and is complete 4 ps after it (Lane testbench and model
-# parameters, Sampling margin and the slicers' kick).
+# The input level at which each instant's kick is looked up is read this long before the clock's
+# crossing, when the kick of the slicers of a half has barely begun: at tt it starts about 2 ps
+# before the crossing and is complete 4 ps after it.
 KICK_LEAD = 4e-12
 COMPARED_WORDS = 16
 
@@ -1031,7 +1170,7 @@ echo lane_done
     return text, stop
 
 
-def transistor_lane(runner, meas, tools, top, blocks, params, params_path, vdd, eye, phase, trained, offsets):
+def transistor_lane(runner, meas, tools, top, blocks, params, params_path, vdd, eye, phase, trained, offsets, kick):
     workdir = runner.workdir
     delay, skew = int(eye["delay_code"]), int(eye["skew_code"])
     codes, trims = lane_codes(trained, 0)
@@ -1046,11 +1185,11 @@ def transistor_lane(runner, meas, tools, top, blocks, params, params_path, vdd, 
     logs = runner.run([runner.deck("lane", text, "lane_done", "lane")])
     check_shifts(logs["lane"], shifts)
     return lane_figures(runner, meas, tools, params, params_path, vdd, delay, skew, phase, codes, trims,
-                        victim_path, deck_devices(blocks, text))
+                        victim_path, deck_devices(blocks, text), kick)
 
 
 def lane_figures(runner, meas, tools, params, params_path, vdd, delay, skew, phase, codes, trims, victim_path,
-                 devices):
+                 devices, kick):
     lane_file = runner.workdir / "lane.txt"
     compare_to = COMPARE_FROM + COMPARED_WORDS * WORD
 
@@ -1096,14 +1235,16 @@ def lane_figures(runner, meas, tools, params, params_path, vdd, delay, skew, pha
     # bit n whose source changes at (n - 1) UI.
     # The slicers of a half kick the shared input up by a few mV as their clock falls, and offset
     # calibration sees the same kick on the same node and trims it with the offset. The model
-    # leaves the offset and trim out of its margins, so the mean kick of each half, read in this
-    # run's own waveform as the input at the instant less the input KICK_LEAD before the clock's
-    # crossing, is taken off the transistor input too (babrx-meas margin --kick-lead).
+    # leaves the offset and trim out of its margins, so each half's kick is taken off the transistor
+    # input too. It is read on a quiet line at the lane's phases against the input at rest (offset.py
+    # kick), and taken off each instant at the input level read KICK_LEAD before the clock's crossing
+    # (babrx-meas margin --kick).
     margins = []
-    for clock, high, low in (("v(lane_clk0)", "eh", "el"), ("v(lane_clkb0)", "oh", "ol")):
+    for clock, high, low, half in (("v(lane_clk0)", "eh", "el", "even"), ("v(lane_clkb0)", "oh", "ol", "odd")):
+        table = [argument for level, value in kick[half] for argument in ("--kick", f"{level:.6g}:{value:.6g}")]
         margins.append(meas.figures(
-            "lane", ["margin_mv", "errors", "samples", "kick_mv", "margin_read_mv"], "margin", lane_file,
-            "--column", "v(xlane.in)", "--kick-lead", KICK_LEAD,
+            "lane", ["margin_mv", "errors", "samples", "kick_mv", "kick_read_mv", "margin_read_mv"], "margin",
+            lane_file, "--column", "v(xlane.in)", "--kick-lead", KICK_LEAD, *table,
             "--threshold-high", f"v(xlane.ref_{high})", "--threshold-low", f"v(xlane.ref_{low})",
             "--clock", clock, "--clock-threshold", vdd / 2, "--edge", "fall",
             "--aperture", params["aperture_ps"] * 1e-12, "--from", COMPARE_FROM, "--to", compare_to,
@@ -1134,6 +1275,7 @@ def lane_figures(runner, meas, tools, params, params_path, vdd, delay, skew, pha
         "margin_mv": min(m["margin_mv"] for m in margins), "agreement": agreement,
         "margin_read_mv": min(m["margin_read_mv"] for m in margins),
         "kick_even_mv": margins[0]["kick_mv"], "kick_odd_mv": margins[1]["kick_mv"],
+        "kick_read_even_mv": margins[0]["kick_read_mv"], "kick_read_odd_mv": margins[1]["kick_read_mv"],
         "margin_model_with_offset_mv": model["margin_with_offset_mv"],
         "slicer_errors": sum(m["errors"] for m in margins), "samples": sum(m["samples"] for m in margins),
         "model_decisions": model["decisions"], "model_errors": model["errors"],
@@ -1167,14 +1309,13 @@ def main():
     top = header(workdir, f"babrx {bench} bench at {corner}")
 
     # BLOCK SIMULATIONS, MODEL AND TRAINING
-    params, checks = block_simulations(runner, meas, top, blocks, vdd, root)
+    params, checks, settings = block_simulations(runner, meas, top, blocks, vdd, root, bench)
     params_path = workdir / "params.txt"
     write_params(params_path, params, corner, vdd, f"bench {bench}")
     eye, named, beyond = model_and_training(runner, tools, params_path)
 
     for key in ("base_mv", "high_mv", "cal_level_mv", "vref_mid_mv", "vref_hi_mv", "dac_tau_ns",
-                "slicer_offset_mv", "trim_lsb_mv", "trim_up_mv", "trim_down_mv", "aperture_ps", "clk_to_q_ps",
-                "duty_error_ps", "duty_per_mv_ps"):
+                "slicer_offset_mv", "aperture_ps", "clk_to_q_ps", "duty_error_ps", "duty_per_mv_ps"):
         print(f"{key} = {params[key]:.4f}")
     for key, value in checks.items():
         print(f"{key} = {value:.4f}")
@@ -1190,13 +1331,24 @@ def main():
     for name in code_names(0):
         print(f"{name} = {int(named[name])}")
 
+    # TRIMS AGAINST THE TRANSISTOR SLICERS
+    if bench == "model":
+        trims = trim_comparison(runner, root, params, named, settings["phases"])
+        for key, found in trims.items():
+            print(f"trim_model_{key} = {found['model']}")
+            print(f"trim_residual_{key}_mv = {found['residual_mv']:.3f}")
+            print(f"trim_needed_{key} = {found['needed']:.2f}")
+            print(f"trim_transistor_{key} = {found['transistor']}")
+            print(f"trim_difference_{key} = {found['difference']}")
+        print(f"trim_difference_steps = {max(abs(found['difference']) for found in trims.values())}")
+
     # TRANSISTOR LANE
     if bench == "lane":
         offsets = named_offsets(runner, tools)
         phase, trained_codes = lane_zero_training(runner, tools, params_path, eye)
         trained = int(trained_codes["lane_done_0"] == 1 and trained_codes["lane_fail_0"] == 0)
         lane = transistor_lane(runner, meas, tools, top, blocks, params, params_path, vdd, eye, phase, trained_codes,
-                               offsets)
+                               offsets, settings["kick"])
         errors, first_half, found = lane["results"][0]
         per_bit = lane["per_bit"]
         print(f"errors = {int(errors)}")
@@ -1228,6 +1380,12 @@ def main():
         print(f"margin_read_mv = {lane['margin_read_mv']:.3f}")
         print(f"kick_even_mv = {lane['kick_even_mv']:.3f}")
         print(f"kick_odd_mv = {lane['kick_odd_mv']:.3f}")
+        print(f"kick_read_even_mv = {lane['kick_read_even_mv']:.3f}")
+        print(f"kick_read_odd_mv = {lane['kick_read_odd_mv']:.3f}")
+        for k, (level, value) in enumerate(settings["kick"]["even"]):
+            print(f"kick_level_{k}_mv = {level * 1000:.3f}")
+            print(f"kick_even_{k}_mv = {value * 1000:.3f}")
+            print(f"kick_odd_{k}_mv = {settings['kick']['odd'][k][1] * 1000:.3f}")
         print(f"margin_bit = {int(agreement['reference_bit'])}")
         print(f"margin_slicer = {int(agreement['reference_slicer'])}")
         print(f"margin_model_mv = {agreement['model_margin_mv']:.3f}")

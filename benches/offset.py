@@ -23,6 +23,9 @@ SOURCE_LOW = 76e-12           # first guess of the source low time, set by clock
 RESET_PHASE = 35e-12          # phi high, the shortest reset phase that reset_phase allows
 RESET_TOLERANCE = 0.05e-12    # of the calibration
 RESET_LIMIT = 35.5e-12        # longest phi high phase in any run
+LANE_PHASE_TOLERANCE = 0.5e-12  # every high phase of a half against the lane's own, in the other modes
+LANE_CLOCK_TOLERANCE = 0.2e-12  # of the calibration to the lane's phases
+SECANT_STEP_MIN = 0.5e-12     # shorter moves of the source keep the last slope, in the other modes
 CLOCK_STEPS = 4               # secant runs of the calibration
 CLOCK_PERIODS = 3
 READ_BEFORE = 2e-12           # slicer input read this long before the falling phi edge
@@ -193,11 +196,11 @@ def slicer_reads(times, columns, vdd, slicers=SLICERS):
     return reads
 
 
-def phase_widths(times, columns, vdd, falling):
-    """Widths of every full phase of either phi at vdd/2: low phases (from a falling edge to the
-    next rising one) when falling, high phases otherwise."""
+def phase_widths(times, columns, vdd, falling, halves=("even", "odd")):
+    """Widths of every full phase of the halves' phi at vdd/2: low phases (from a falling edge to
+    the next rising one) when falling, high phases otherwise."""
     widths = []
-    for half in ("even", "odd"):
+    for half in halves:
         phi = columns[f"phi_{half}"]
         ends = crossings(times, phi, vdd / 2, falling=not falling)
         for start in crossings(times, phi, vdd / 2, falling=falling):
@@ -215,12 +218,35 @@ def low_phase(times, columns, vdd):
     return min(widths)
 
 
-def high_phase(times, columns, vdd):
-    """Longest high phase of either phi, between a rising and the next falling edge at vdd/2."""
-    widths = phase_widths(times, columns, vdd, falling=False)
+def high_phase(times, columns, vdd, halves=("even", "odd")):
+    """Longest high phase of the halves' phi, between a rising and the next falling edge at vdd/2."""
+    widths = phase_widths(times, columns, vdd, falling=False, halves=halves)
     if not widths:
         raise BenchError("no full high phase of phi")
     return max(widths)
+
+
+def high_phase_span(times, columns, vdd, half):
+    """Shortest and longest high phase of one half's phi."""
+    widths = phase_widths(times, columns, vdd, falling=False, halves=(half,))
+    if not widths:
+        raise BenchError(f"no full high phase of phi_{half}")
+    return min(widths), max(widths)
+
+
+def lane_phases():
+    """The lane's own high phases of phi_even and phi_odd (s), from OFFSET_RESET_PS as 'even,odd' in ps."""
+    text = os.environ.get("OFFSET_RESET_PS", "")
+    fields = text.split(",")
+    if len(fields) != 2:
+        raise BenchError(f"OFFSET_RESET_PS must hold the even and odd high phases in ps, not '{text}'")
+    try:
+        values = [float(field) for field in fields]
+    except ValueError:
+        raise BenchError(f"OFFSET_RESET_PS holds a field that is not a number: '{text}'")
+    if not all(math.isfinite(value) and 25.0 <= value <= 70.0 for value in values):
+        raise BenchError(f"OFFSET_RESET_PS of {text} ps lies outside 25 to 70 ps")
+    return {"even": values[0] * 1e-12, "odd": values[1] * 1e-12}
 
 
 # TRIP POINT BRACKETS
@@ -351,7 +377,11 @@ def fit_line(points):
 
 # DECKS
 class Bench:
-    def __init__(self, work, header, netlist, vdd, offsets):
+    """The offset deck of one lane. Without targets both halves share one clock source low time,
+    held so that the longest high phase of either phi is RESET_PHASE. With targets each half's
+    source is held to its own high phase, as the lane's clock path gives it."""
+
+    def __init__(self, work, header, netlist, vdd, offsets, targets=None):
         self.work = Path(work)
         self.header = header
         self.netlist = netlist
@@ -359,10 +389,13 @@ class Bench:
         self.offsets = offsets
         self.runs = 0
         self.retries = 0
+        self.op_retries = 0
         self.lock = threading.Lock()
         self.shortest_low = None
         self.longest_high = None
-        self.source_low = SOURCE_LOW
+        self.targets = targets
+        self.source_low = {"even": SOURCE_LOW, "odd": SOURCE_LOW}
+        self.high_spans = {"even": None, "odd": None}
         self.static = {}
         self.cal_static = {}
         self.cal_reads = {slicer: [] for slicer in SLICERS}
@@ -380,7 +413,7 @@ class Bench:
         # CLOCK SOURCES
         for half, delay in (("even", SOURCE_DELAY), ("odd", SOURCE_DELAY + PERIOD / 2)):
             lines += [f"Vck_{half} ck_{half} 0 pulse({{vdd}} 0 {delay * 1e12:.2f}p 12p 12p "
-                      f"{self.source_low * 1e12:.3f}p {PERIOD * 1e12:.1f}p)",
+                      f"{self.source_low[half] * 1e12:.3f}p {PERIOD * 1e12:.1f}p)",
                       f"Rck_{half} ck_{half} ckr_{half} {{100*res_scale}}",
                       f"Xck_{half} ckr_{half} phi_{half} vdd vss offset_clock_driver"]
 
@@ -423,14 +456,28 @@ class Bench:
     def run(self, name, text_for_step):
         deck = self.work / f"{name}.sp"
         log = self.work / f"{name}.log"
-        # A run that stalls on "timestep too small" is repeated once with a 2 ps step limit. The
-        # kit's models stall the trapezoidal rule at the clock driver now and then with longer steps.
-        for step in (4e-12, 2e-12):
-            deck.write_text(text_for_step(step))
+
+        def attempt(step, shunt):
+            text = text_for_step(step)
+            if shunt:
+                text = text.replace(".options cshunt=1e-17", ".options cshunt=1e-17 rshunt=1e15", 1)
+            deck.write_text(text)
             with open(log, "w") as output:
                 status = subprocess.run(["ngspice", "-b", deck.name], cwd=self.work, stdout=output,
                                         stderr=subprocess.STDOUT).returncode
-            text = log.read_text(errors="replace")
+            return status, log.read_text(errors="replace")
+
+        # A run that stalls on "timestep too small" is repeated once with a 2 ps step limit. The
+        # kit's models stall the trapezoidal rule at the clock driver now and then with longer steps.
+        # An operating point that fails every stepping is repeated with 1e15 ohm from every node to
+        # ground. With some named offsets the clock gates' MOS capacitors left the matrix singular
+        # (ss_cold), and the shunt moves nothing else by a measurable amount.
+        for step in (4e-12, 2e-12):
+            status, text = attempt(step, False)
+            if re.search(r"source stepping failed", text, re.I):
+                with self.lock:
+                    self.op_retries += 1
+                status, text = attempt(step, True)
             if not re.search(r"timestep too small", text, re.I):
                 break
             with self.lock:
@@ -445,46 +492,69 @@ class Bench:
             self.runs += 1
         return text
 
-    def simulate(self, name, cal, trims, line_levels, periods):
+    def waveform(self, name, cal, trims, line_levels, periods):
         self.run(name, lambda step: self.transient(name, cal, trims, line_levels, periods, step))
         names = ["phi_even", "phi_odd", "in"] + [f"ref_{s}" for s in SLICERS] + [f"q_{s}" for s in SLICERS]
         times, columns = read_table(self.work / f"{name}.txt", names)
         width = low_phase(times, columns, self.vdd)
         reset = high_phase(times, columns, self.vdd)
+        spans = {half: high_phase_span(times, columns, self.vdd, half) for half in ("even", "odd")}
         with self.lock:
             self.shortest_low = width if self.shortest_low is None else min(self.shortest_low, width)
             self.longest_high = reset if self.longest_high is None else max(self.longest_high, reset)
-        return slicer_reads(times, columns, self.vdd)
+            for half, (short, long) in spans.items():
+                known = self.high_spans[half]
+                self.high_spans[half] = (short, long) if known is None else (min(known[0], short), max(known[1], long))
+        return times, columns
+
+    def simulate(self, name, cal, trims, line_levels, periods):
+        return slicer_reads(*self.waveform(name, cal, trims, line_levels, periods), self.vdd)
 
     # CLOCK CALIBRATION
     def clock_calibration(self):
-        """Source low time that leaves phi high for RESET_PHASE, by secant steps on short runs.
+        """Source low time that leaves phi high for its target, by secant steps on short runs.
 
         The driver's duty moves with the corner, so a fixed source low time would give a reset
         phase a few ps off at some corners."""
         zero = {slicer: 0 for slicer in SLICERS}
-        last = None
-        slope = -1.0
+        shared = self.targets is None
+        targets = {"even": RESET_PHASE, "odd": RESET_PHASE} if shared else self.targets
+        groups = [("even", "odd")] if shared else [("even",), ("odd",)]
+        # The phase reads of one half move by about 0.1 ps with the time steps that the other half's
+        # edges set, so the lane's phases are held to a wider tolerance, and a secant over a move of
+        # the source shorter than SECANT_STEP_MIN keeps the slope that it had.
+        tolerance = RESET_TOLERANCE if shared else LANE_CLOCK_TOLERANCE
+        shortest = 0.0 if shared else SECANT_STEP_MIN
+        last = {group: None for group in groups}
+        slope = {group: -1.0 for group in groups}
+        names = ["phi_even", "phi_odd", "in"] + [f"ref_{s}" for s in SLICERS] + [f"q_{s}" for s in SLICERS]
         for step in range(CLOCK_STEPS):
             name = f"clock_{step}"
             self.run(name, lambda limit: self.transient(name, False, zero, [STATIC_LEVELS[0]], CLOCK_PERIODS, limit))
-            names = ["phi_even", "phi_odd", "in"] + [f"ref_{s}" for s in SLICERS] + [f"q_{s}" for s in SLICERS]
             times, columns = read_table(self.work / f"{name}.txt", names)
-            reset = high_phase(times, columns, self.vdd)
-            if abs(reset - RESET_PHASE) <= RESET_TOLERANCE:
-                return reset
-            if last is not None:
-                slope = (reset - last[1]) / (self.source_low - last[0])
-                if not slope < 0.0:
-                    raise BenchError(f"phi high phase moves {slope:.2f} ps a ps of source low time")
-                # A step far from the nominal -1 is taken at the nearer of -2 and -0.5 (at ff_hot
-                # with doubled wire the first step gave -2.07), and the phase is still held to
-                # RESET_TOLERANCE within CLOCK_STEPS runs below.
-                slope = min(max(slope, -2.0), -0.5)
-            last = (self.source_low, reset)
-            self.source_low += (RESET_PHASE - reset) / slope
+            settled = True
+            for group in groups:
+                reset = high_phase(times, columns, self.vdd, group)
+                target = targets[group[0]]
+                if abs(reset - target) <= tolerance:
+                    continue
+                settled = False
+                source = self.source_low[group[0]]
+                if last[group] is not None and abs(source - last[group][0]) >= shortest:
+                    slope[group] = (reset - last[group][1]) / (source - last[group][0])
+                    if not slope[group] < 0.0:
+                        raise BenchError(f"phi high phase moves {slope[group]:.2f} ps a ps of source low time")
+                    # A step far from the nominal -1 is taken at the nearer of -2 and -0.5 (at ff_hot
+                    # with doubled wire the first step gave -2.07), and the phase is still held to
+                    # its tolerance within CLOCK_STEPS runs below.
+                    slope[group] = min(max(slope[group], -2.0), -0.5)
+                last[group] = (source, reset)
+                for half in group:
+                    self.source_low[half] = source + (target - reset) / slope[group]
+            if settled:
+                return
         raise BenchError(f"phi high phase is {reset * 1e12:.2f} ps after the calibration, not "
-                         f"{RESET_PHASE * 1e12:.0f} ps")
+                         f"{target * 1e12:.2f} ps")
 
     # UNDISTURBED INPUT
     def static_levels(self):
@@ -622,13 +692,19 @@ class Bench:
 
 
 # MODEL FIGURES
-# The lane model's slicer offset, trim step and trim range. Each is the named offset at which a
-# short vote at the calibration level turns from high to low, found by bisection on all four
-# slicers at once with the line low and cal high, so the figures are those that offset_cal meets.
-# A named offset moves the input pair's threshold and so acts exactly like an input step.
+# The lane model's slicer offset and trim curve. Each is the named offset at which a short vote at
+# the calibration level turns from high to low, found by bisection on all four slicers at once with
+# the line low and cal high, so the figures are those that offset_cal meets. A named offset moves
+# the input pair's threshold and so acts exactly like an input step.
 MODEL_WARM_PERIODS = 6
 MODEL_DECISIONS = 8
-MODEL_CODES = {"eh": 1, "el": -1, "oh": 31, "ol": -31}   # first step down and up, full range down and up
+TRIM_CODES = (1, 2, 4, 8, 16, 31)
+# Each magnitude is run down (positive code) on one half and up on the other, three runs of four.
+TRIM_RUNS = (("trim_small", {"eh": 1, "el": -2, "oh": -1, "ol": 2}, 0.3),
+             ("trim_middle", {"eh": 4, "el": -8, "oh": -4, "ol": 8}, 0.3),
+             ("trim_large", {"eh": 16, "el": -31, "oh": -16, "ol": 31}, 0.5))
+TRIM_WINDOWS = {1: (-3.0, 9.0), 2: (0.0, 12.0), 4: (3.0, 18.0), 8: (8.0, 32.0), 16: (20.0, 58.0), 31: (35.0, 95.0)}
+RESIDUAL_SPAN_MV = 9.0        # residual at the trained codes searched this far either side of the seed
 
 
 def majority(decisions):
@@ -664,60 +740,233 @@ def vote_turns(bench, name, trims, windows, resolution, vote):
 
 
 def model_figures(bench):
-    """Offset at trim 0, trim moves and hysteresis of the four slicers, in mV of in - ref at rest.
+    """Offset at trim 0, trim curve and hysteresis of the four slicers, in mV of in - ref at rest.
 
     The model decides high when in - ref exceeds its offset, so the offset is the calibration level
     at rest less the named offset at which the vote turns. A trim code's move is the change of that
-    named offset, and the hysteresis is how far above it the first high decision goes too."""
+    named offset on the same slicer, and the hysteresis is how far above it the first high decision
+    goes too."""
     bench.static_levels()
     zero = {slicer: 0 for slicer in SLICERS}
     turn = vote_turns(bench, "turn", zero, {slicer: (-4.0, 12.0) for slicer in SLICERS}, 0.25, majority)
 
-    windows = {}
-    for slicer, code in MODEL_CODES.items():
-        low, high = (-3.0, 9.0) if abs(code) == 1 else (35.0, 95.0)
-        windows[slicer] = (turn[slicer] + low, turn[slicer] + high) if code > 0 else \
-            (turn[slicer] - high, turn[slicer] - low)
-    moved = vote_turns(bench, "trim", dict(MODEL_CODES), windows, 0.3, majority)
+    down, up = {}, {}
+    for name, codes, resolution in TRIM_RUNS:
+        windows = {}
+        for slicer, code in codes.items():
+            low, high = TRIM_WINDOWS[abs(code)]
+            windows[slicer] = (turn[slicer] + low, turn[slicer] + high) if code > 0 else \
+                (turn[slicer] - high, turn[slicer] - low)
+        moved = vote_turns(bench, name, dict(codes), windows, resolution, majority)
+        for slicer, code in codes.items():
+            move = moved[slicer] - turn[slicer]
+            if code > 0:
+                down[code] = move
+            else:
+                up[-code] = -move
     last = vote_turns(bench, "any", zero, {slicer: (turn[slicer] - 0.25, turn[slicer] + 7.75) for slicer in SLICERS},
                       0.125, any_high)
 
-    moves = {slicer: moved[slicer] - turn[slicer] for slicer in SLICERS}
     return {
         "offsets": {slicer: bench.cal_static[slicer] - turn[slicer] for slicer in SLICERS},
-        "step_down": moves["eh"], "step_up": -moves["el"],
-        "range_down": moves["oh"], "range_up": -moves["ol"],
+        "down": [down[code] for code in TRIM_CODES], "up": [up[code] for code in TRIM_CODES],
         "hysteresis": {slicer: last[slicer] - turn[slicer] for slicer in SLICERS},
     }
 
 
+def residual_figures(bench, trims, seeds):
+    """Turn of each slicer's vote at the given trims, with its named seed as the middle of the search.
+    The residual is the seed less that turn: what the trims leave of the seed's offset, in mV."""
+    windows = {slicer: (seeds[slicer] - RESIDUAL_SPAN_MV, seeds[slicer] + RESIDUAL_SPAN_MV) for slicer in SLICERS}
+    turn = vote_turns(bench, "residual", trims, windows, 0.25, majority)
+    return turn, {slicer: seeds[slicer] - turn[slicer] for slicer in SLICERS}
+
+
+# KICK
+# The slicers' own kick on what they compare, read on a quiet line at the lane's phases: in - ref at
+# each sampling instant (falling phi edge plus the aperture) less in - ref at the same line level with
+# the clocks at rest, the mean over the two slicers of a half. It holds the standing residue of the
+# kickback as well as the kick of the instant, as the offset that calibration trims does. The
+# staircase climbs through the line levels, holding each for KICK_HOLD periods, and the last
+# KICK_READS instants of each half at a level are averaged.
+KICK_SOURCE_LEVELS = (0.0, 0.15, 0.30, 0.45, 0.60)   # V at the line source, about 38 to 262 mV at the slicers
+KICK_FIRST_HOLD = 10
+KICK_HOLD = 8
+KICK_READS = 2
+HALF_SLICERS = {"even": ("eh", "el"), "odd": ("oh", "ol")}
+
+
+def rest_inputs(bench, levels):
+    """Slicer input and references (mV) with the clocks at rest, in operation, at each line source
+    level: one dict a level, with keys in and ref_S."""
+    zero = {slicer: 0 for slicer in SLICERS}
+    nodes = ["in"] + [f"ref_{slicer}" for slicer in SLICERS]
+
+    def text(step):
+        lines = bench.circuit("rest", False, zero, "0")
+        for k, level in enumerate(levels):
+            lines += [f"alter vline dc = {level}", "op"]
+            for node in nodes:
+                lines += [f"let value = 1000 * v(xlane.{node})", f"echo rest_{k}_{node} = $&value"]
+        lines += ["echo offset_run_complete", ".endc", ".end"]
+        return "\n".join(lines) + "\n"
+
+    names = [f"rest_{k}_{node}" for k in range(len(levels)) for node in nodes]
+    found = parse_figures(bench.run("rest", text), names)
+    values = [{node: float(found[f"rest_{k}_{node}"]) for node in nodes} for k in range(len(levels))]
+    if not all(math.isfinite(value) for level in values for value in level.values()):
+        raise BenchError("an operating point at rest gave a value that is not finite")
+    return values
+
+
+def instant_values(times, columns, vdd, half, column, aperture, count):
+    """A column (mV) at the first count falling edges of the half's phi, each plus the aperture."""
+    edges = crossings(times, columns[f"phi_{half}"], vdd / 2, falling=True)
+    if len(edges) < count:
+        raise BenchError(f"{len(edges)} falling edges of phi_{half}, not {count}")
+    return [1000 * value_at(times, columns[column], edge + aperture) for edge in edges[:count]]
+
+
+def kick_figures(bench, aperture):
+    """Input level at rest, and the kick of each half against it, one value a line level."""
+    rest = rest_inputs(bench, KICK_SOURCE_LEVELS)
+    holds = [KICK_FIRST_HOLD] + [KICK_HOLD] * (len(KICK_SOURCE_LEVELS) - 1)
+    levels = [level for level, hold in zip(KICK_SOURCE_LEVELS, holds) for _ in range(hold)]
+    zero = {slicer: 0 for slicer in SLICERS}
+    times, columns = bench.waveform("kick", False, zero, levels, len(levels))
+    ends = [sum(holds[:k + 1]) for k in range(len(holds))]
+    kicks = {}
+    for half, slicers in HALF_SLICERS.items():
+        inputs = instant_values(times, columns, bench.vdd, half, "in", aperture, len(levels))
+        values = []
+        for k, end in enumerate(ends):
+            total = 0.0
+            for slicer in slicers:
+                refs = instant_values(times, columns, bench.vdd, half, f"ref_{slicer}", aperture, len(levels))
+                read = sum(inputs[j] - refs[j] for j in range(end - KICK_READS, end)) / KICK_READS
+                total += read - (rest[k]["in"] - rest[k][f"ref_{slicer}"])
+            values.append(total / len(slicers))
+        kicks[half] = values
+    return [level["in"] for level in rest], kicks
+
+
 def check_reset_phase(bench):
-    if bench.longest_high > RESET_LIMIT:
-        raise BenchError(f"phi high phase of {bench.longest_high * 1e12:.2f} ps is longer than "
-                         f"{RESET_PHASE * 1e12:.0f} ps")
+    """Bench offset's reset phase may be no longer than the row's shortest. In the other modes every
+    high phase of a half must lie within LANE_PHASE_TOLERANCE of the lane's own."""
+    if bench.targets is None:
+        if bench.longest_high > RESET_LIMIT:
+            raise BenchError(f"phi high phase of {bench.longest_high * 1e12:.2f} ps is longer than "
+                             f"{RESET_PHASE * 1e12:.0f} ps")
+        return
+    for half, target in bench.targets.items():
+        short, long = bench.high_spans[half]
+        if short < target - LANE_PHASE_TOLERANCE or long > target + LANE_PHASE_TOLERANCE:
+            raise BenchError(f"phi_{half} high phase runs from {short * 1e12:.2f} to {long * 1e12:.2f} ps, "
+                             f"not {target * 1e12:.2f} ps")
+
+
+def cpu_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    return usage.ru_utime + usage.ru_stime + own.ru_utime + own.ru_stime
+
+
+def print_clock(bench):
+    print(f"phi_low_ps = {bench.shortest_low * 1e12:.2f}")
+    print(f"phi_high_ps = {bench.longest_high * 1e12:.2f}")
+    for half in ("even", "odd"):
+        print(f"phi_high_{half}_ps = {bench.high_spans[half][1] * 1e12:.2f}")
+        print(f"source_low_{half}_ps = {bench.source_low[half] * 1e12:.2f}")
+    if bench.targets is not None:
+        for half in ("even", "odd"):
+            print(f"lane_phase_{half}_ps = {bench.targets[half] * 1e12:.2f}")
+    print(f"simulations = {bench.runs}")
+    print(f"step_retries = {bench.retries}")
+    print(f"operating_point_retries = {bench.op_retries}")
+    print(f"cpu_seconds = {cpu_seconds():.0f}")
 
 
 def model_main(work, header, netlist, vdd):
-    bench = Bench(work, header, netlist, vdd, {slicer: 0.0 for slicer in SLICERS})
+    bench = Bench(work, header, netlist, vdd, {slicer: 0.0 for slicer in SLICERS}, lane_phases())
     bench.clock_calibration()
     found = model_figures(bench)
     check_reset_phase(bench)
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    own = resource.getrusage(resource.RUSAGE_SELF)
     for slicer in SLICERS:
         print(f"slicer_offset_{slicer}_mv = {found['offsets'][slicer]:.3f}")
     for slicer in SLICERS:
         print(f"cal_difference_{slicer}_mv = {bench.cal_static[slicer]:.3f}")
     for slicer in SLICERS:
         print(f"hysteresis_{slicer}_mv = {found['hysteresis'][slicer]:.3f}")
-    for key in ("step_down", "step_up", "range_down", "range_up"):
-        print(f"trim_{key}_mv = {found[key]:.3f}")
-    print(f"phi_low_ps = {bench.shortest_low * 1e12:.2f}")
-    print(f"phi_high_ps = {bench.longest_high * 1e12:.2f}")
-    print(f"source_low_ps = {bench.source_low * 1e12:.2f}")
-    print(f"simulations = {bench.runs}")
-    print(f"step_retries = {bench.retries}")
-    print(f"cpu_seconds = {usage.ru_utime + usage.ru_stime + own.ru_utime + own.ru_stime:.0f}")
+    for code, down, up in zip(TRIM_CODES, found["down"], found["up"]):
+        print(f"trim_down_{code}_mv = {down:.3f}")
+        print(f"trim_up_{code}_mv = {up:.3f}")
+    print_clock(bench)
+
+
+def named_seeds(lane):
+    result = subprocess.run([str(MODEL), "mismatch"], capture_output=True, text=True)
+    if result.returncode != 0:
+        raise BenchError(f"babrx-model mismatch failed: {result.stderr.strip()}")
+    named = parse_mismatch(result.stdout)
+    return named, {slicer: named[(lane, slicer)] for slicer in SLICERS}
+
+
+def parse_trims(text):
+    """OFFSET_TRIMS as four signed codes, eh el oh ol, a positive code moving the trip point down."""
+    fields = text.split(",")
+    if len(fields) != 4:
+        raise BenchError(f"OFFSET_TRIMS must hold four codes, not '{text}'")
+    try:
+        codes = [int(field) for field in fields]
+    except ValueError:
+        raise BenchError(f"OFFSET_TRIMS holds a field that is not a whole number: '{text}'")
+    for code in codes:
+        trim_nets(code)
+    return dict(zip(SLICERS, codes))
+
+
+def residual_main(work, header, netlist, vdd):
+    lane = lane_number()
+    _, seeds = named_seeds(lane)
+    trims = parse_trims(os.environ.get("OFFSET_TRIMS", ""))
+    bench = Bench(work, header, netlist, vdd, dict(seeds), lane_phases())
+    bench.clock_calibration()
+    turn, residual = residual_figures(bench, trims, seeds)
+    check_reset_phase(bench)
+    print(f"lane = {lane}")
+    for slicer in SLICERS:
+        print(f"trim_{slicer} = {trims[slicer]}")
+        print(f"named_{slicer}_mv = {seeds[slicer]:.3f}")
+        print(f"turn_{slicer}_mv = {turn[slicer]:.3f}")
+        print(f"residual_{slicer}_mv = {residual[slicer]:.3f}")
+    print_clock(bench)
+
+
+def kick_main(work, header, netlist, vdd):
+    text = os.environ.get("OFFSET_APERTURE_PS", "")
+    try:
+        aperture = float(text) * 1e-12
+    except ValueError:
+        raise BenchError(f"OFFSET_APERTURE_PS must be a number of ps, not '{text}'")
+    if not 0.0 <= aperture <= 20e-12:
+        raise BenchError(f"OFFSET_APERTURE_PS of {text} ps lies outside 0 to 20 ps")
+    bench = Bench(work, header, netlist, vdd, {slicer: 0.0 for slicer in SLICERS}, lane_phases())
+    bench.clock_calibration()
+    rest, kicks = kick_figures(bench, aperture)
+    check_reset_phase(bench)
+    print(f"kick_levels = {len(rest)}")
+    for k, level in enumerate(rest):
+        print(f"kick_level_{k}_mv = {level:.3f}")
+        for half in ("even", "odd"):
+            print(f"kick_{half}_{k}_mv = {kicks[half][k]:.3f}")
+    print_clock(bench)
+
+
+def lane_number():
+    lane = int(os.environ.get("OFFSET_LANE", "0"))
+    if not 0 <= lane < 16:
+        raise BenchError(f"OFFSET_LANE {lane} is not 0 to 15")
+    return lane
 
 
 def work_folder():
@@ -732,21 +981,23 @@ def main():
     for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD"):
         if not os.environ.get(name):
             raise BenchError(f"{name} is not set")
-    if sys.argv[1:] == ["model"]:
-        model_main(work_folder(), os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
-                   float(os.environ["SIGNOFF_VDD"]))
+    modes = {"model": model_main, "residual": residual_main, "kick": kick_main}
+    if len(sys.argv) == 2 and sys.argv[1] in modes:
+        for tool in (MODEL,):
+            if sys.argv[1] == "residual" and not tool.exists():
+                raise BenchError(f"{tool} is missing, run make all first")
+        modes[sys.argv[1]](work_folder(), os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
+                           float(os.environ["SIGNOFF_VDD"]))
         return
     if sys.argv[1:]:
-        raise BenchError("usage: offset.py [model]")
+        raise BenchError("usage: offset.py [model|residual|kick]")
     for tool in (MODEL, REPLAY):
         if not tool.exists():
             raise BenchError(f"{tool} is missing, run make all first")
 
     # The lane of the named seeds comes from OFFSET_LANE, lane 0 unless set. OFFSET_RANGE=0
     # leaves out the trim range, and OFFSET_JOBS sets the simulations run at once (2).
-    lane = int(os.environ.get("OFFSET_LANE", "0"))
-    if not 0 <= lane < 16:
-        raise BenchError(f"OFFSET_LANE {lane} is not 0 to 15")
+    lane = lane_number()
     with_range = os.environ.get("OFFSET_RANGE", "1") != "0"
     jobs = int(os.environ.get("OFFSET_JOBS", "2"))
     if jobs < 1:
@@ -755,11 +1006,7 @@ def main():
     work = work_folder()
     vdd = float(os.environ["SIGNOFF_VDD"])
 
-    result = subprocess.run([str(MODEL), "mismatch"], capture_output=True, text=True)
-    if result.returncode != 0:
-        raise BenchError(f"babrx-model mismatch failed: {result.stderr.strip()}")
-    named = parse_mismatch(result.stdout)
-    offsets = {slicer: named[(lane, slicer)] for slicer in SLICERS}
+    named, offsets = named_seeds(lane)
     bench = Bench(work, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], vdd, offsets)
     bench.static_levels()
     bench.clock_calibration()
@@ -795,9 +1042,7 @@ def main():
 
     # RESULTS
     check_reset_phase(bench)
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    cpu = usage.ru_utime + usage.ru_stime + own.ru_utime + own.ru_stime
+    cpu = cpu_seconds()
     cal_residue = sum(sum(bench.cal_reads[slicer]) / len(bench.cal_reads[slicer]) - bench.cal_static[slicer]
                       for slicer in SLICERS) / len(SLICERS)
     op_residue = sum(after_residues.values()) / len(SLICERS)
@@ -833,9 +1078,10 @@ def main():
         print(f"headroom_mv = {least:.2f}")
     print(f"phi_low_ps = {bench.shortest_low * 1e12:.2f}")
     print(f"phi_high_ps = {bench.longest_high * 1e12:.2f}")
-    print(f"source_low_ps = {bench.source_low * 1e12:.2f}")
+    print(f"source_low_ps = {bench.source_low['even'] * 1e12:.2f}")
     print(f"simulations = {bench.runs}")
     print(f"step_retries = {bench.retries}")
+    print(f"operating_point_retries = {bench.op_retries}")
     print(f"cpu_seconds = {cpu:.0f}")
     print(f"before_trim_mv = {abs(worst_by_size(before.values())):.3f}")
     print(f"after_trim_mv = {abs(worst_by_size(after.values())):.3f}")

@@ -22,7 +22,7 @@ FIGURES = {
     "front_end": ["cal_code64_error_mv", "op_bump_mv", "cal_bump_mv", "dac_step_max_mv", "shelf_gain_8g",
                   "shelf_zero_ghz"],
     "model": ["eye_height_in_step_mv", "launch_skew_tolerance_ps", "threshold_headroom_mv", "trim_residual_mv",
-              "slicer_offset_mv", "trim_lsb_mv", "clk_to_q_ps"],
+              "slicer_offset_mv", "trim_down_1_mv", "trim_up_1_mv", "clk_to_q_ps"],
     "lane": ["margin_mv", "margin_model_mv", "energy_one_lane_pj_per_bit"],
 }
 

@@ -30,6 +30,9 @@ constexpr double limit_ns = 100000.0;
 constexpr double training_limit_us = 20.0;
 constexpr long check_core_cycles = 1024;
 constexpr int centre_tolerance_codes = 4;
+// Stated offset of a slicer beyond the trim range. Lane 5's own eh seed is -24 mV, so 90 mV left it
+// within the 64 mV range once the model's offset came from the lane's reset phase (-3.3 mV at tt).
+constexpr double beyond_trim_mv = 120.0;
 
 // Reset values of the registers that the cases change.
 constexpr std::uint32_t windows_reset = 16u | (8u << 8) | (128u << 16) | (2u << 28);
@@ -271,7 +274,7 @@ void case_lane5(Bench& bench, const model::Params& params, TrainSetup setup)
 {
     constexpr int lane = 5;
     constexpr int slicer = 0;
-    setup.extra.push_back({lane, slicer, 90.0});
+    setup.extra.push_back({lane, slicer, beyond_trim_mv});
     Run run(params, setup, lane_setups(setup), {});
     const TrainResult result = train(*run.link, lane_mask(setup.lanes), limit_ns);
     const LaneResult& r = result.lanes[lane];
@@ -297,7 +300,7 @@ void case_lane5_continue(Bench& bench, const model::Params& params, TrainSetup s
 {
     constexpr int lane = 5;
     setup.lanes = lane + 1;
-    setup.extra.push_back({lane, 0, 90.0});
+    setup.extra.push_back({lane, 0, beyond_trim_mv});
     Settings settings;
     settings.continue_on_cal_fail = true;
     Run run(params, setup, lane_setups(setup), settings);
@@ -462,7 +465,7 @@ bool all_finished(const Run& run)
 void case_restart_in_cal(Bench& bench, const model::Params& params, const TrainSetup& setup)
 {
     const RestartCase c{
-        "cal", "in_oh", calibrate, 0, 6, {{5, model::eh, 90.0}},
+        "cal", "in_oh", calibrate, 0, 6, {{5, model::eh, beyond_trim_mv}},
         [](const Run& run, const LaneStatus&) {
             return run.link->control(0).cal && run.link->control(0).codes.trim[model::oh] != 0;
         },
@@ -500,7 +503,7 @@ std::vector<RestartCase> restart_cases()
          [](const Run&, const LaneStatus& status) { return status.state == check; }, nullptr},
         {"done", "in_done", done, 0, 2, {},
          [](const Run& run, const LaneStatus& status) { return status.state == done && all_finished(run); }, nullptr},
-        {"fail", "in_fail", fail, 1, 2, {{1, model::eh, 90.0}},
+        {"fail", "in_fail", fail, 1, 2, {{1, model::eh, beyond_trim_mv}},
          [](const Run& run, const LaneStatus& status) { return status.state == fail && all_finished(run); }, nullptr},
     };
 }

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 import importlib.util
 import math
+import os
 import subprocess
 import sys
 from pathlib import Path
@@ -193,11 +194,16 @@ check("figures.missing", raises(lambda: bench.parse_figures("a = 1\n", ["a", "b"
 check("figures.twice", raises(lambda: bench.parse_figures("a = 1\na = 2\nb = 2\n", ["a", "b"])))
 
 # MODEL FIGURES
-# A slicer at the calibration level whose vote turns at a named offset of 3.5 mV at trim 0. The
-# trim moves the turn by +2.0 (code +1), -3.0 (-1), +60 (+31) and -55 mV (-31), and between the
-# turn and 0.4 mV above it the decisions alternate.
+# A slicer at the calibration level whose vote turns at a named offset of 3.5 mV at trim 0. The trim
+# moves the turn up by the DOWN table and down by the UP table, which differ, so that a swap of the
+# directions or a code read from the wrong slicer shows. Between the turn and 0.4 mV above it the
+# decisions alternate.
+DOWN = {1: 2.0, 2: 4.5, 4: 8.5, 8: 17.0, 16: 33.0, 31: 60.0}
+UP = {1: 3.0, 2: 5.5, 4: 10.0, 8: 19.0, 16: 36.0, 31: 55.0}
+
+
 class FakeBench:
-    TURNS = {0: 3.5, 1: 5.5, -1: 0.5, 31: 63.5, -31: -51.5}
+    TURN = 3.5
 
     def __init__(self, decisions=bench.MODEL_DECISIONS):
         self.offsets = {}
@@ -208,29 +214,133 @@ class FakeBench:
     def static_levels(self):
         self.cal_static = {slicer: 0.1 * k for k, slicer in enumerate(bench.SLICERS)}
 
+    def turn(self, slicer, code):
+        return self.TURN + (DOWN[code] if code > 0 else -UP[-code] if code < 0 else 0.0)
+
     def simulate(self, name, cal, trims, levels, periods):
         self.runs += 1
         reads = {}
         for slicer in bench.SLICERS:
-            turn = self.TURNS[trims[slicer]]
+            turn = self.turn(slicer, trims[slicer])
             offset = self.offsets[slicer]
             row = [1 if offset < turn else 0 if offset > turn + 0.4 else k % 2 for k in range(periods)]
             reads[slicer] = [(0.0, 0.0, decision) for decision in row[:bench.MODEL_WARM_PERIODS + self.decisions]]
         return reads
 
 
-found = bench.model_figures(FakeBench())
+fake = FakeBench()
+found = bench.model_figures(fake)
 check("model.offsets", all(abs(found["offsets"][s] - (0.1 * k - 3.5)) < 0.13 for k, s in enumerate(bench.SLICERS)),
       str(found["offsets"]))
-check("model.steps", abs(found["step_down"] - 2.0) < 0.3 and abs(found["step_up"] - 3.0) < 0.3,
-      f"{found['step_down']} {found['step_up']}")
-check("model.ranges", abs(found["range_down"] - 60.0) < 0.6 and abs(found["range_up"] - 55.0) < 0.6,
-      f"{found['range_down']} {found['range_up']}")
+check("model.codes", list(bench.TRIM_CODES) == [1, 2, 4, 8, 16, 31], str(bench.TRIM_CODES))
+check("model.down", all(abs(m - DOWN[c]) < (0.3 if c < 16 else 0.45) for c, m in zip(bench.TRIM_CODES, found["down"])),
+      str(found["down"]))
+check("model.up", all(abs(m - UP[c]) < (0.3 if c < 16 else 0.45) for c, m in zip(bench.TRIM_CODES, found["up"])),
+      str(found["up"]))
+check("model.each_code_both_ways", sorted(abs(code) for _, codes, _ in bench.TRIM_RUNS for code in codes.values()
+                                          if code > 0) == list(bench.TRIM_CODES)
+      and sorted(-code for _, codes, _ in bench.TRIM_RUNS for code in codes.values() if code < 0)
+      == list(bench.TRIM_CODES))
 check("model.hysteresis", all(abs(h - 0.4) < 0.2 for h in found["hysteresis"].values()), str(found["hysteresis"]))
+check("model.runs", fake.runs == 6 + 6 + 7 + 7 + 6, str(fake.runs))
 check("model.majority", bench.majority([1, 1, 0]) and not bench.majority([1, 0, 1, 0]))
 check("model.short_vote", raises(lambda: bench.model_figures(FakeBench(decisions=bench.MODEL_DECISIONS - 1))))
-FakeBench.TURNS = {**FakeBench.TURNS, 0: 30.0}
+FakeBench.TURN = 30.0
 check("model.outside_window", raises(lambda: bench.model_figures(FakeBench())))
+FakeBench.TURN = 3.5
+
+# RESIDUAL AT GIVEN TRIMS
+# Seeds of 10 and -12 mV against turns of 3.5 + 8.5 = 12 (code 4) and 3.5 - 10 = -6.5 (code -4).
+seeds = {"eh": 10.0, "el": -12.0, "oh": 10.0, "ol": -12.0}
+turn, residual = bench.residual_figures(FakeBench(), {"eh": 4, "el": -4, "oh": 4, "ol": -4}, seeds)
+check("residual.turn", abs(turn["eh"] - 12.0) < 0.15 and abs(turn["el"] + 6.5) < 0.15, str(turn))
+check("residual.sign", abs(residual["eh"] + 2.0) < 0.15 and abs(residual["ol"] + 5.5) < 0.15, str(residual))
+check("residual.beyond_span", raises(lambda: bench.residual_figures(FakeBench(), {s: 16 for s in bench.SLICERS}, seeds)))
+check("trims.parse", bench.parse_trims("4,-2,0,31") == {"eh": 4, "el": -2, "oh": 0, "ol": 31})
+for label, text in (("three", "1,2,3"), ("text", "1,2,x,4"), ("range", "1,2,3,32"), ("empty", "")):
+    check(f"trims.rejects_{label}", raises(lambda: bench.parse_trims(text)))
+
+# LANE PHASES
+for text, good in (("46.42,46.30", True), ("46.4", False), ("46.4,x", False), ("46.4,90", False), ("", False)):
+    os.environ["OFFSET_RESET_PS"] = text
+    result = None if not good else bench.lane_phases()
+    check(f"phases.{text or 'empty'}", (abs(result["even"] - 46.42e-12) < 1e-18 and abs(result["odd"] - 46.30e-12) < 1e-18)
+          if good else raises(bench.lane_phases), str(result))
+del os.environ["OFFSET_RESET_PS"]
+
+
+class PhaseBench:
+    def __init__(self, targets, spans, longest=35.2e-12):
+        self.targets = targets
+        self.high_spans = spans
+        self.longest_high = longest
+
+
+lane_targets = {"even": 46.4e-12, "odd": 44.0e-12}
+check("phase.lane_held", not raises(lambda: bench.check_reset_phase(
+    PhaseBench(lane_targets, {"even": (46.2e-12, 46.6e-12), "odd": (43.8e-12, 44.1e-12)}))))
+check("phase.lane_odd_long", raises(lambda: bench.check_reset_phase(
+    PhaseBench(lane_targets, {"even": (46.2e-12, 46.6e-12), "odd": (43.8e-12, 44.6e-12)}))))
+check("phase.lane_even_short", raises(lambda: bench.check_reset_phase(
+    PhaseBench(lane_targets, {"even": (45.8e-12, 46.6e-12), "odd": (43.8e-12, 44.1e-12)}))))
+check("phase.row_held", not raises(lambda: bench.check_reset_phase(PhaseBench(None, {}, 35.4e-12))))
+check("phase.row_long", raises(lambda: bench.check_reset_phase(PhaseBench(None, {}, 35.6e-12))))
+
+# KICK
+# The line climbs through the kick levels, one period a step, and each half's phi falls once a
+# period. The input carries a bump of that half's kick from each of its falling edges for 10 ps,
+# and ref_eh a bump of 0.4 mV with the even edges, so the even half's kick, the mean of in - ref
+# over eh and el, is 0.2 mV less than the input's. The references rest 0.3 mV below where they
+# run, which the reading at rest must take off too.
+REST = [40.0, 95.0, 150.0, 205.0, 260.0]
+KICKS = {"even": [7.5, 7.0, 6.2, 5.8, 5.4], "odd": [6.9, 6.5, 6.0, 5.5, 5.0]}
+REF_RUN = 150.0
+REF_REST = 149.7
+
+
+class KickBench:
+    vdd = 0.7
+
+    def circuit(self, name, cal, trims, line):
+        return [f"* {name}", ".control"]
+
+    def run(self, name, text_for_step):
+        text_for_step(4e-12)
+        lines = [f"rest_{k}_in = {level}" for k, level in enumerate(REST)]
+        lines += [f"rest_{k}_ref_{s} = {REF_REST}" for k in range(len(REST)) for s in bench.SLICERS]
+        return "\n".join(lines) + "\noffset_run_complete\n"
+
+    def waveform(self, name, cal, trims, levels, periods):
+        holds = [bench.KICK_FIRST_HOLD] + [bench.KICK_HOLD] * (len(REST) - 1)
+        level_of = [k for k, hold in enumerate(holds) for _ in range(hold)]
+        stop = 100e-12 + periods * 125e-12
+        times = [k * 0.5e-12 for k in range(int(stop / 0.5e-12) + 1)]
+        columns = {name: [] for name in ["phi_even", "phi_odd", "in"] + [f"ref_{s}" for s in bench.SLICERS]}
+        for t in times:
+            value = 0.0
+            ref_bump = 0.0
+            for half, delay in (("even", 100e-12), ("odd", 162.5e-12)):
+                period = int((t - delay) // 125e-12) if t >= delay else -1
+                phase = t - delay - period * 125e-12
+                high = period < 0 or phase >= 80e-12
+                columns[f"phi_{half}"].append(self.vdd if high else 0.0)
+                if 0 <= period < periods and phase < 10e-12:
+                    value += KICKS[half][level_of[period]]
+                    ref_bump += 0.4 if half == "even" else 0.0
+            period = int((t - 69e-12) // 125e-12) if t >= 69e-12 else 0
+            columns["in"].append((REST[level_of[min(period, periods - 1)]] + (REF_RUN - REF_REST) + value) / 1000)
+            for s in bench.SLICERS:
+                columns[f"ref_{s}"].append((REF_RUN + (ref_bump if s == "eh" else 0.0)) / 1000)
+        return times, columns
+
+
+rest, kicks = bench.kick_figures(KickBench(), 5e-12)
+check("kick.rest", rest == REST, str(rest))
+check("kick.even", all(abs(a - (b - 0.2)) < 1e-6 for a, b in zip(kicks["even"], KICKS["even"])), str(kicks["even"]))
+check("kick.odd", all(abs(a - b) < 1e-6 for a, b in zip(kicks["odd"], KICKS["odd"])), str(kicks["odd"]))
+flat = {"phi_even": [0.7] * 5, "phi_odd": [0.7] * 5, "in": [0.1] * 5}
+check("kick.no_edges", raises(lambda: bench.instant_values([k * 1e-12 for k in range(5)], flat, 0.7, "even", "in",
+                                                            5e-12, 3)))
 
 # OFFSET_CAL REPLAY
 # A slicer whose trip point sits offset_mv above the input, 2 mV a trim step, decides the same
