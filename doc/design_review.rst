@@ -10,6 +10,10 @@ short checks on copies (the slicer at shorter reset phases, operating points of 
 synthesis and static timing of the logic, a restart in simulation and an independent statistical
 eye), which added DR17 to DR26. A fourth review read the restructured logic, the flow, their
 testbenches and documents and simulated a restart on a copy of the lane, which added DR27 to DR31.
+A fifth review read the slicer at its own reset phase, the model's slicer figures and kick, the
+calibration level and the flow's early stop against the waveforms of a clean sign-off run of
+commit c8497aa, with one rerun of the model's slicer figures at ss_hot on a copy, which added DR32
+to DR35.
 Each finding below has the failing case as it was shown, its severity, the fix that was taken (or the reason for none) and the testbench or run that covers it. Where the covering part
 is not built yet, the finding is held open in ``signoff/pending`` under the key named in the last
 column.
@@ -383,3 +387,53 @@ column.
      - clk_core rises with every fourth rising edge of clk_word, as in the unit testbench.
      - Bench ``reset`` (row ``logic_reset``): 0 unknown output bits during reset, after it and after
        a start.
+   * - DR32
+     - The model's slicer figures were measured with the slicer clocked at the row's shortest reset
+       phase (35 ps), while the lane's clock path gives 42.5 to 48.3 ps, and its trim was a straight
+       line from the first step to the full range. Lane 0's trims trained on the model were one code
+       or more beyond offset_cal's on transistors in 14 of 20 cases and never short of them (ff_hot:
+       7, 3, 4, 8 against 5, 2, 3, 8). At ss_hot, rerun at 42.5 ps, the offset moved from -1.04 to
+       -2.04 mV and the range from 65.1 to 70.5 mV.
+     - serious
+     - The model mode of the offset testbench is clocked with each half's high phase from the same
+       bench's clock run, and measures the move of the trim at magnitudes 1, 2, 4, 8, 16 and 31 in
+       each direction, which the model interpolates. The slicer rows stay at 35 ps. After training,
+       bench model sets lane 0's trims on the transistor slicers with lane 0's named seeds at the
+       lane's phases and reads what they leave.
+     - Row ``model_trims`` (bench ``model``, every corner, at most 1 code). In single
+       ``signoff sim`` runs before the CI run the largest difference was 0 at tt, ff_hot and
+       ff_cold and 1 at ss_hot and ss_cold (Lane model, Trims against the transistor calibration).
+       The model's tests check the interpolated curve on a known table in both directions.
+   * - DR33
+     - The kick taken off the transistor margin was the mean, over 64 data samples of each half, of
+       the input at the instant less the input 4 ps before the clock's crossing. Each sample carried
+       the data's own slope, so the mean was uncertain by 0.4 to 0.75 mV, and the kick falls from
+       7.6 mV at a 60 mV input to 5.4 mV at 220 mV. The 4 ps lead missed 0.3 to 0.5 mV at ss.
+     - minor
+     - Each half's kick is read on a quiet line at the lane's phases, at five input levels, as in -
+       ref at the instant less in - ref at rest (``offset.py kick``), and ``babrx-meas margin
+       --kick`` takes off at each instant the kick at its input level.
+     - Row ``model_agreement`` (bench ``lane``) at every corner, and the meas tests of the kick
+       table.
+   * - DR34
+     - Row ``cal_level`` could not fail for a broken T switch: the front end deck held the pad, the
+       shelf's return and vref_mid at one level, so the slicer input equalled vref_mid whether or
+       not the reference half of the T conducted.
+     - serious
+     - The level is read with 100 nA drawn from the switch side of the shelf, less than the open
+       signal switch draws into a low line at the hot corners (0.20 µA at ss_hot, 0.47 µA at
+       ff_hot). A closed T holds the level and an open one lets it fall across the shelf's return.
+     - Row ``cal_level`` and ``fault_circuit_cal_reference`` (Ncal_ref's gate on vss, on a copy):
+       0.057 to 0.087 mV on the product and -0.81 to -1.24 mV on the patched copy at the five
+       corners (``signoff sim`` runs, doc/front_end.md).
+   * - DR35
+     - The flow stops the lane after global routing when it misses there, and reports the global
+       router's estimate under a row worded as routed, although the estimate differed from the
+       routed lane by -4.3 to +14.0 ps in the sign-off run of commit c8497aa.
+     - minor
+     - The locked rows' text cannot change, so the flow prints whether the lane stopped at global
+       routing (lane_stopped_at_global_route) and names the estimate in its message, and for a
+       routed lane prints the routed slack less the estimate at each corner and check
+       (lane_grt_error_*). doc/logic.md gives the measured spread and reads a stop by less than
+       it as a lane without margin.
+     - Bench ``flow`` and ``fault_layout`` in the faults check.

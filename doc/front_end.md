@@ -95,10 +95,12 @@ Bench front_end, deck front_end_shelf.sp, on the schematic. The figures come fro
 | shelf_pole_ghz | 0.898 | 0.682 | 0.686 | 1.216 | 1.226 |
 | shelf_gain_8g, ratio | 0.958 | 0.968 | 0.968 | 0.943 | 0.942 |
 | shelf_current_ua, from vdd | 12.50 | 10.33 | 10.33 | 15.44 | 15.44 |
-| cal_level_error_mv, slicer input less vref_mid in calibration, pad at vref_mid | 7.9e-4 | 1.1e-2 | 1.0e-4 | 2.0e-2 | 2.6e-4 |
+| cal_level_error_mv, slicer input less vref_mid in calibration, pad at vref_mid, 100 nA drawn from in_raw | 0.067 | 0.087 | 0.076 | 0.076 | 0.057 |
 | cal_code64_error_mv, slicer input less code 64 in calibration, worst of line low and high | 0.15 | -0.41 | 0.16 | -0.91 | 0.13 |
 
-The project row cal_level holds cal_level_error_mv within +-0.5 mV, a quarter of a trim step. The figure rose from about 1e-5 mV to 0.02 mV at ff_hot with the T calibration switch. Its ground device, open in calibration, draws a few tens of nA from vref_mid, and since the shelf returns to 3/14 of vdd and not to vref_mid, a quarter of vref_mid's drop appears at the slicer input. cal_code64_error_mv is largest at ff_hot because of the leakage of the open signal switch (see Receiver input), not because of the shelf.
+The project row cal_level holds cal_level_error_mv within +-0.5 mV, a quarter of a trim step. The deck reads it with the pad at vref_mid and a test current of 100 nA drawn from in_raw. Without the load the row cannot see the calibration switch, because the shelf's own return holds the slicer input at vref_mid even when the reference half of the T is open. With the load, a closed T holds in_raw within a few uV of vref_mid, while an open one leaves in_raw on the shelf's 12.6 kohm and the slicer input drops by about 0.9 mV. The lane meets a larger load at the hot corners, where the open signal switch draws 0.20 uA (ss_hot) and 0.47 uA (ff_hot) from in_raw into a low line (operating points with cal high and the line at 0 V, scratch deck on the corners' cells). Most of the test current comes from the ladder through the T, and vref_mid drops by 0.28 mV at tt (read in a scratch copy of the deck). The shelf returns to 3/14 of vdd and not to vref_mid, so a quarter of that drop appears at the slicer input, and this is the figure in the table (`signoff sim signoff/babrx.toml front_end --corner C` on the working tree, schematic). The same runs on a patched copy, with Ncal_ref's gate wired to vss (tests/faults/circuit_cal_reference_open.patch), gave -0.95, -1.24, -1.09, -1.07 and -0.81 mV at tt, ss_hot, ss_cold, ff_hot and ff_cold.
+
+cal_code64_error_mv is largest at ff_hot because of the leakage of the open signal switch (see Receiver input), not because of the shelf.
 
 The lane was run once at tt with the shelf (`signoff sim signoff/babrx.toml lane --corner tt`, transistors). For that run the lane script's data run was changed to pass through the shelf as well, a local change that is not in the repository. It gave 0 errors in 136 bits, eye_estimate_mv = 156.4, main_cursor_mv = 163.4 and h1_mv = 22.5. The lane script's data run alone, run separately at tt without the shelf, gives 146.2, 174.6 and 32.6 mV.
 

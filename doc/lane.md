@@ -6,7 +6,7 @@ Both benches take every cell of the lane from signoff's netlist. The script refu
 
 ## Block simulations
 
-Nine runs make the parameter file, at most three at once. Each ngspice run must print its end marker, no log may report an aborted analysis, and every figure that the script reads must appear exactly once as a finite number.
+Nine runs make the parameter file, at most three at once, and bench lane adds a tenth, the slicers' kick. The clock run goes first, because slicer_lane and kick take the lane's clock phases from it and start when it ends (kick also waits for slicer, whose aperture it uses). Each ngspice run must print its end marker, no log may report an aborted analysis, and every figure that the script reads must appear exactly once as a finite number.
 
 | Run | Circuit | Keys |
 |---|---|---|
@@ -15,7 +15,8 @@ Nine runs make the parameter file, at most three at once. Each ngspice run must 
 | channel | .ac of one copy of the data path with the transmitter holding a zero and `rx_lane`'s input, references and four slicers held in reset: from the transmitter's output stage and from each aggressor source to the slicer input | rise and fall keys, fext0_mv, fext2_mv |
 | dac | ladder and DAC eh, a code step from 0 to 127 | dac_tau_ns |
 | dac_sweep | the threshold testbench's DAC sweep (benches/threshold.py) on this bench's cells: DAC eh at all 128 codes with the other three at the complement and at their ends | dac_mv |
-| slicer_lane | `benches/offset.py model` in a folder of its own: lane 0's front end with four slicers at the calibration level | slicer_offset_mv, trim_lsb_mv, trim_up_mv, trim_down_mv |
+| slicer_lane | `benches/offset.py model` in a folder of its own: lane 0's front end with four slicers at the calibration level, clocked at the lane's phases | slicer_offset_mv, trim_codes, trim_up_mv, trim_down_mv |
+| kick | bench lane only: `benches/offset.py kick` in a folder of its own, the same deck in operation on a quiet line at five levels, clocked at the lane's phases (Sampling margin and the slicers' kick) | none, the kick table of the margins |
 | slicer | `benches/slicer.sh` in a folder of its own | aperture_ps, clk_to_q_ps |
 | clock | far-end clock source through its drivers, the clock trace pair and pads into `clock_path` at delay code 0 and skew code 8, with a replica load on every lane clock, run twice: as drawn, and with a 12 mV threshold shift on the clock receiver's inp device. The source starts at mid supply, so the receiver's coupling caps start balanced and settle within the 14 periods of the run. With the pair balanced the operating point failed at ff_hot, so the run starts from the supplies (uic) with the receiver's outputs at opposite rails, as the lane does | clock_even_ps, clock_odd_ps (code 0), lane_skew_ps, duty_error_ps, duty_per_mv_ps |
 | line | receiver and delay line into the spine's input gates, stepping through twelve code slots | clock_even_ps, clock_odd_ps, skew_ps |
@@ -30,7 +31,7 @@ The delay line is measured in time slots of 6 clock periods, each with its own d
 
 The duty move per mV is the move of phi_odd's falling edge against phi_even's at the slicers between the two clock runs, over the 12 mV of delvtrand on the inp device of the receiver's pair (`Npp`). A positive value means that a positive threshold shift on that device delays phi_odd. The move at the slicers is 2.4 times the move at the receiver's outputs at tt, so it is taken at the slicers.
 
-The slicer's offset and trim keys are measured as offset_cal meets them in the lane, through `rx_input`, `rx_shelf`, the ladder and the four DACs at code 64, with the line low, cal high and the lane buffer's clock (Lane model, Slicer figures). The run uses the offset testbench's deck and functions, without the named seeds, and takes 21 short transients one after another. The sampling delay of `benches/slicer.sh`, the middle of the aperture after the falling edge at the clk pin, is aperture_ps, and its clock-to-q at trim 0 is clk_to_q_ps. Neither depends on what drives the slicer's inputs, so both stay with that deck.
+The slicer's offset and trim keys are measured as offset_cal meets them in the lane, through `rx_input`, `rx_shelf`, the ladder and the four DACs at code 64, with the line low, cal high and a copy of the lane buffer clocked so that each half's phi is high for as long as the clock run gives at lane 0's slicers (lane_phase_even_ps, lane_phase_odd_ps, read over its last three periods at delay code 0 and skew code 8). The run uses the offset testbench's deck and functions, without the named seeds, and takes 32 short transients one after another after its clock calibration (Lane model, Slicer figures). The sampling delay of `benches/slicer.sh`, the middle of the aperture after the falling edge at the clk pin, is aperture_ps, and its clock-to-q at trim 0 is clk_to_q_ps. Neither depends on what drives the slicer's inputs, so both stay with that deck.
 
 ## Self-checks
 
@@ -54,7 +55,7 @@ After the parameter file is written, bench `model` runs:
 - `babrx-train` on all 16 lanes with the named mismatch seeds at those codes, with both aggressors at the worst common phase that the eye names,
 - `babrx-train` again with 90 mV of stated extra offset on slicer eh of lane 5, which must end with that lane's calibration fail flag.
 
-training_time_us is the slower of the two runs.
+training_time_us is the slower of the two runs. Bench `model` then sets lane 0's trims from the 16-lane run on the transistor slicers of the offset testbench's deck, with lane 0's named seeds and at the lane's clock phases, and finds what they leave (`offset.py residual`, row model_trims, Lane model, Trims against the transistor calibration). Bench `lane` does not run it.
 
 Bench `lane` then trains lane 0 alone once more for the transistor lane, with the named seeds on its slicers and on the clock receiver as in the 16-lane run. The aggressor phase of the transistor lane is the worst common phase that `babrx-model eye --lanes 1` names for lane 0 at the scanned codes, and that training run uses it too. Lane 0 draws the same offsets and the same noise whatever the number of lanes, so its trims must equal those of lane 0 in the 16-lane run, and the bench prints whether they do (lane_trims_as_named). The threshold codes may differ where the two aggressor phases differ.
 
@@ -100,8 +101,10 @@ A slicer with offset o thus trips o higher, as the model's slicer with offset_j 
 | lane_trims_as_named | 1 when lane 0 trained alone got the trims of lane 0 in the 16-lane run |
 | energy_pj_per_bit | the module's energy, (16 (P_txd + P_lane) + P_clk + P_txc) / (16 x 16 Gb/s), over the compared words |
 | energy_one_lane_pj_per_bit | the same with the whole clock path and clock transmitter charged to one lane |
-| margin_mv | least sampling margin of the transistor lane: slicer input less its half's mean kick, less the DAC output of the slicer that the previous sent bit selects, signed by the sent bit, at each falling edge of phi_even and phi_odd at the slicers plus aperture_ps, over the compared words |
-| kick_even_mv, kick_odd_mv | the mean kick of each half's slicers on the input, read in the run's own waveform (Sampling margin and the slicers' kick, below) |
+| margin_mv | least sampling margin of the transistor lane: slicer input less its half's kick at its level, less the DAC output of the slicer that the previous sent bit selects, signed by the sent bit, at each falling edge of phi_even and phi_odd at the slicers plus aperture_ps, over the compared words |
+| kick_even_mv, kick_odd_mv | the mean kick of each half's slicers taken off the input, from the quiet run's table at each instant's level (Sampling margin and the slicers' kick, below) |
+| kick_read_even_mv, kick_read_odd_mv | the mean of the input at the instant less the input 4 ps before the clock's crossing in the lane's own waveform, for comparison |
+| kick_level_K_mv, kick_even_K_mv, kick_odd_K_mv | the quiet run's table: input level at rest and each half's kick there, K from 0 to 4 |
 | margin_read_mv | the least margin of the input as read, with the kick left in |
 | margin_bit, margin_slicer | the sent bit and the slicer of that least margin, the bit as its index in the victim's bit file and the slicer as 0 to 3 for eh, el, oh, ol |
 | margin_model_mv, margin_model_bit, margin_model_slicer | the least margin from `babrx-model lane` on the same bits, codes, aggressor phase and span, with lane 0's named seeds, over the same decisions, and where it lies |
@@ -114,7 +117,7 @@ A slicer with offset o thus trips o higher, as the model's slicer with offset_j 
 | slicer_errors | samples on the wrong side of the selected threshold in the transistor waveform |
 | devices | transistors in the lane run, replica loads included |
 
-Bench `model` prints the parameter keys above, the self-checks, the eye figures of the model (eye_height_mv, eye_height_in_step_mv, eye_height_dfe_off_mv, launch_skew_tolerance_ps, delay_code, skew_code, worst_aggressor_phase_ps), training_time_us and the run it came from, the lanes done and failed and the PRBS check errors of both training runs, lane5_cal_fail, and lane 0's codes. Both benches print their CPU time by part.
+Bench `model` prints the parameter keys above, the self-checks, the eye figures of the model (eye_height_mv, eye_height_in_step_mv, eye_height_dfe_off_mv, launch_skew_tolerance_ps, delay_code, skew_code, worst_aggressor_phase_ps), training_time_us and the run it came from, the lanes done and failed and the PRBS check errors of both training runs, lane5_cal_fail, lane 0's codes, and the trims against the transistor slicers (trim_model_S, trim_residual_S_mv, trim_needed_S, trim_transistor_S, trim_difference_S and trim_difference_steps). Both benches print their CPU time by part.
 
 Row model_agreement compares the two sides at the same decisions. Each side writes its margin at every decision as the sent bit, the slicer and the margin (`babrx-meas margin --decisions` on each half of the transistor waveform, `babrx-model lane --decisions`), and `babrx-meas agreement` pairs them by the sent bit. Both sides number a decision by its bit's index in the victim's bit file, whose bit n changes at its source at (n - 1) UI after the clock's start. The transistor side finds that index by aligning each half against the bit file as a sequence that does not repeat, and the file is longer than one PRBS7 period, so only one offset fits. The model writes every decision of the file, and the pairing takes those of the transistor's compared words. A bit that one side decides and the other does not, a bit decided by different slicers on the two sides, or a count other than 128 fails the bench. The least margins of the two sides often lie at different decisions (at tt the transistor lane's least is a 0 after three ones and the model's the second 1 after four zeros), so each is read on the other side as well, and the figure is the larger error of the two readings.
 
@@ -122,7 +125,9 @@ Both margins of model_agreement are the slicer input less the selected DAC outpu
 
 ### Sampling margin and the slicers' kick
 
-The two slicers of a half share the input node, the shelf's output, and as their clock falls they kick it up by a few mV, from about 2 ps before the clock's crossing (3 ps at ss_hot) to about 4 ps after it, so the input that the transistor waveform shows at the sampling instant carries that kick. Offset calibration sees the same kick, because the slicers calibrate on the same node with the line held at the calibration level, and trims it with the offset. The model's margins leave the offset and trim out, so bench lane takes the kick off the transistor input before its margins: `babrx-meas margin --kick-lead 4p` reads at every sampling instant of a half the input there less the input 4 ps before the clock's crossing, takes the mean over the compared instants (kick_even_mv, kick_odd_mv), and subtracts it from every sample. The line's own move over those 8 to 10 ps averages out over the PRBS to within about 0.5 mV at tt (Lane testbench notes). The margin as read, with the kick left in, is printed beside it (margin_read_mv). What the kick does to the decisions themselves is in the bit errors, which are counted on the demux outputs and need no margin.
+The two slicers of a half share the input node, the shelf's output, and as their clock falls they kick it up by a few mV, from about 2 ps before the clock's crossing (3 ps at ss_hot) to about 4 ps after it, so the input that the transistor waveform shows at the sampling instant carries that kick. Their average kickback current through the shelf also leaves a standing residue on the node. Offset calibration sees both, because the slicers calibrate on the same node with the line held at the calibration level, and trims them with the offset. The model's margins leave the offset and trim out, so bench lane takes the kick off the transistor input before its margins.
+
+The kick is read on a quiet line (`offset.py kick`, a job of the block simulations). The offset testbench's deck of lane 0, with trims 0 and no named seed, is clocked at the lane's own phases from the clock run, and its line source climbs through five levels (0 to 0.6 V, 38 to 262 mV at the slicers at tt), 8 periods each and 10 for the first. For each half and level the kick is in - ref at the sampling instant (the falling edge of phi plus aperture_ps from bench slicer) over the last two periods, less in - ref at the same level with the clocks at rest, the mean over the half's two slicers. The references carry a kick of their own, a few tenths of a mV, which the margin would otherwise keep, because it reads the references in the lane's waveform while the model takes the DAC's settled output. `babrx-meas margin --kick-lead 4p --kick LEVEL:KICK ...` then takes off every sampling instant of the lane the kick of its half at the input level read 4 ps before the clock's crossing, interpolated in the table. The kick falls as the input rises, by about 1.7 mV over the five levels at tt, so a single mean would leave about 1 mV between a low and a high decision. kick_even_mv and kick_odd_mv print the mean taken off, and kick_read_even_mv and kick_read_odd_mv the mean of the input at the instant less the input 4 ps before the crossing, which also holds the data's own slope and was what the bench took off before. The margin as read, with the kick left in, is printed beside them (margin_read_mv). What the kick does to the decisions themselves is in the bit errors, which are counted on the demux outputs and need no margin.
 
 A run of 128 to 136 bits proves no low error rate, and ngspice's devices are silent in transient.
 

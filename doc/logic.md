@@ -227,7 +227,7 @@ The logic goes through the kit's stock OpenROAD flow (platform asap7) by one scr
 
 The lane is timed on its own, so its constraints widen what the top may give it. The lag widens from the budget's 5 to 80 ps by what the top's two clock trees add between the clocks at the lanes' pins, -21 to 77 ps in the routed top of the CI run of commit 9272833 (the clk_core tree less the clk_word tree, both corners, all 16 lanes), and by a margin of 30 ps on each side for the next placement of those trees, to -46 to 187 ps (flow/word_budget.tcl). The top's timing prints that spread in every run and checks at both corners that the budget plus the spread at each lane's pins stays inside the window (figure lane_clock_margin_ns, row flow_lane_clocks), so a margin of 30 ps there means the trees came out as the window assumed. The demux word's window is moved earlier at the lane's pins by the span that the top's clk_word tree may take (lane_word_tree_min and lane_word_tree_max in flow/word_budget.tcl), so the lane delays the word inside itself past its own tree, and the top's timing checks the whole path from the logic's pins. A read crosses at most four lanes within its clk_core cycle, and each lane is given a share of the cycle for its answer and for its hop; the top times the whole chain.
 
-Each routed part is timed by flow/report.tcl at the slow and the fast corner, one corner a session, with the parasitics that the flow extracted and the same 5 % derate. The derate is read back from the timing itself: the worst register-to-register paths are timed again with the derate taken off, and the figure is what their delays gained or lost. Detailed-routing violations are counted from the router's own report of each part. The lane is also timed after its global routing, in the same way but on the global router's estimate of the wires, one parasitics file a corner, which flow/lane_unit/grt_parasitics.tcl writes after that step and which the step's timing repair used. That repair is the flow's last, because detailed routing repairs only antennas, so a lane that misses setup or hold there is not detail-routed: the flow stops and prints the slack that missed, read at that stage, under the row's name. Bench flow prints the lane's slack after global routing in every run (lane_grt_slow_setup_slack_ns and so on). A lane that misses a row is enough to fail it, so the top is then not built and the rows that the lane meets are left without a figure, which fails them too.
+Each routed part is timed by flow/report.tcl at the slow and the fast corner, one corner a session, with the parasitics that the flow extracted and the same 5 % derate. The derate is read back from the timing itself: the worst register-to-register paths are timed again with the derate taken off, and the figure is what their delays gained or lost. Detailed-routing violations are counted from the router's own report of each part. The lane is also timed after its global routing, in the same way but on the global router's estimate of the wires, one parasitics file a corner, which flow/lane_unit/grt_parasitics.tcl writes after that step and which the step's timing repair used. That repair is the flow's last, because detailed routing repairs only antennas, so a lane that misses setup or hold there is not detail-routed: the flow stops and prints the slack that missed, read at that stage, under the row's name. The figure is then the global router's estimate of the wires and not the routed lane's, although rows flow_setup_slack and flow_hold_slack are worded as routed. Their text is locked, so the flow says it instead: it prints lane_stopped_at_global_route (1 when it stopped there) and names the estimate in its message. Bench flow prints the lane's slack after global routing in every run (lane_grt_slow_setup_slack_ns and so on), and for a routed lane the routed slack less that estimate at each corner and check (lane_grt_error_slow_hold_slack_ns and so on). In a clean sign-off run of commit c8497aa the routed lane had 14.0 ps more hold slack at the slow corner than the estimate (40.6 against 26.6 ps), 3.6 ps more setup slack at the slow corner (11.7 against 8.1 ps) and 4.3 ps less at the fast corner (94.1 against 98.4 ps). The estimate was pessimistic for hold and for setup at the slow corner, the checks that the planted layout fault and a marginal lane miss. A lane that misses there by less than that spread might meet the row once routed, so such a failure is read as a lane without margin rather than as a routed miss, and lane_stopped_at_global_route says which of the two a failure is. The stop is taken without a margin of its own, because it saves the detailed routing of the lane and the whole top. A lane that misses a row is enough to fail it, so the top is then not built and the rows that the lane meets are left without a figure, which fails them too.
 
 The figures below are from bench flow in the CI run on commit 141d631 (8 cores shared with the other benches), which took 23.2 minutes, 10.8 of them for the lane. The CI run on 9620d61, which the README records, gave the same figures in 22.3 minutes and 103.9 CPU-minutes (README, CI time). They are OpenROAD figures on the routed layout with the flow's own extraction.
 
@@ -264,16 +264,16 @@ The parameter file and the codes of the testbench and of `make train` are set on
 |---|---|---|
 | all_lanes | 16 lanes, named mismatch seeds, PRBS7, odd lanes with the odd half first | every lane done without a flag, half order found, zero errors in 1024 core words a lane, residual offset within the largest trim step plus 1 mV, trained codes within 4 codes of the model's statistical eye centres, training within 20 us |
 | prbs31_worst_phase | PRBS31, aggressors at the worst common phase of lane 0 (DFE on) | every lane done without a flag, zero errors, training within 20 us |
-| lane5_offset | +90 mV on slicer eh of lane 5 | lane 5 fails in CAL with only eh flagged and its trim at full scale down, within the CAL time-out. The other 15 lanes are done with zero errors, and training ends within 20 us |
+| lane5_offset | +120 mV on slicer eh of lane 5 | lane 5 fails in CAL with only eh flagged and its trim at full scale down, within the CAL time-out. The other 15 lanes are done with zero errors, and training ends within 20 us |
 | lane5_continue | the same on lanes 0 to 5, with continue_on_cal_fail | lane 5 done with its cal flag set and zero errors |
 | dead_lane | lanes 0 and 1, lane 1 input at zero | lane 1 fails in CAL with all four cal flags and no lock, lane 0 done |
-| restart_in_cal | lanes 0 to 5, +90 mV on eh of lane 5, start written again once lane 0 is in CAL with oh's trim set (after oh's sign vote) | every code, flag and state of the six lanes equal those of a clean run whose start is written at the same link time, so that both see the same noise from then on. Lane 5 ends with eh at 0x3f and its cal flag. Before the DR23 fix all six lanes differed: lane 5's eh trim ended 0x00 for 0x3f, its saturation flag was lost and the lane was done instead of failed, and the eh trims of lanes 1, 3 and 4 ended 0x00, 0x20 and 0x20 for 0x26, 0x06 and 0x01 |
+| restart_in_cal | lanes 0 to 5, +120 mV on eh of lane 5, start written again once lane 0 is in CAL with oh's trim set (after oh's sign vote) | every code, flag and state of the six lanes equal those of a clean run whose start is written at the same link time, so that both see the same noise from then on. Lane 5 ends with eh at 0x3f and its cal flag. Before the DR23 fix all six lanes differed: lane 5's eh trim ended 0x00 for 0x3f, its saturation flag was lost and the lane was done instead of failed, and the eh trims of lanes 1, 3 and 4 ended 0x00, 0x20 and 0x20 for 0x26, 0x06 and 0x01 |
 | restart_in_preset | lanes 0 and 1, start written again once lane 0 is in PRESET | every code, flag and state of both lanes equal those of a clean run whose start is written at the same link time, and no threshold of a lane is away from 64 while its cal is on after the restart (also checked in restart_in_cal) |
 | restart_in_align | lanes 0 and 1, start written again in lane 1's second ALIGN try (odd half first), while lane 0 searches eh | the same |
 | restart_in_search | lanes 0 and 1, start written again once lane 0 searches ol (its threshold off the preset), while lane 1 searches oh at code 92 | the same. Before the DR27 fix both lanes began CAL with the code of their search on eh (thresholds 52 64 64 64 on lane 0 and 92 64 64 64 on lane 1) and both differed from the clean run: lane 0's eh trim ended 0x06 for 0x27, and lane 1 saturated eh (0x3f for 0x26) and failed in CAL instead of being done |
 | restart_in_check | lanes 0 and 1, start written again once lane 1, the later lane, is in CHECK | the same |
 | restart_in_done | lanes 0 and 1, start written again once both are done (the ordinary retry) | the same |
-| restart_in_fail | lanes 0 and 1, +90 mV on eh of lane 1, start written again once lane 1 has failed in CAL and lane 0 is done | the same, so lane 1 fails in CAL again |
+| restart_in_fail | lanes 0 and 1, +120 mV on eh of lane 1, start written again once lane 1 has failed in CAL and lane 0 is done | the same, so lane 1 fails in CAL again |
 | check_1023 | lanes 0 and 1, check_cycles 1023 | both lanes done without a flag, half order found, zero errors. Before the DR26 fix both lanes failed in CHECK by time-out |
 | timeout_cal, timeout_preset | settle_cycles 255 against a CAL time-out of 2 ticks, or a PRESET time-out of 1 tick | the lane fails by time-out in that state, after between N and N + 1 ticks |
 | timeout_align | one lane's model sends PRBS31 to a PRBS7 checker | that lane times out in ALIGN, the other lane is done |
@@ -295,7 +295,7 @@ Benches `logic` and `reset`, run outside CI on the design as described here (`ma
 |---|---|---|
 | Testbench checks failed | 0 of 80 (0 of 55 before the restart cases, also in CI) | bench logic |
 | Training time, all lanes | 6.05 us | logic-bench, all_lanes |
-| Training time, lane 5 with +90 mV on eh | 6.05 us (lane 5 failed in calibration after 1.08 us, time-out 2.05 us) | logic-bench, lane5_offset |
+| Training time, lane 5 with +120 mV on eh | 6.05 us (lane 5 failed in calibration after 1.08 us, time-out 2.05 us) | logic-bench, lane5_offset |
 | Training time, PRBS31 at the worst phase (22.46 ps) | 5.68 us | logic-bench, prbs31_worst_phase |
 | Worst residual offset after trim, 16 lanes | 2.52 mV (lane 4 oh) | logic-bench, all_lanes |
 | Unknown output bits after reset | 0 | bench reset |

@@ -42,7 +42,7 @@ Slicer j (eh, el, oh, ol) decides 1 when
     v - ref_j(t) > slicer_offset_mv + offset_j + trim(code_j)
 
 - offset_j is the named seed's offset of that input pair plus any stated extra offset.
-- trim(code) is 0 at magnitude 0, trim_lsb_mv at magnitude 1 and trim_up_mv (sign 0) or minus trim_down_mv (sign 1) at magnitude 31, linear between. A trim change acts at once.
+- trim(code) is 0 at magnitude 0. At the magnitudes listed in trim_codes it is the measured move, trim_up_mv with sign 0 and minus trim_down_mv with sign 1, and between them, and between 0 and the first listed code, it is interpolated linearly in the magnitude. A trim change acts at once.
 - ref_j is dac_mv of its code. After a code change it moves from its value at that moment toward the new code's value with the time constant dac_tau_ns. A code takes effect at the start of the word in which the logic sets it. dac_mv is the DAC output that the threshold testbench sweeps (doc/threshold.md), so the slicer's own trip point less ref enters the model once, as slicer_offset_mv.
 - Each half's output is its h slicer's decision when the other half's last output was 1, and its l slicer's otherwise. A forced half takes the slicer named by its value.
 - With cal asserted the input is cal_level_mv plus noise, with no ISI and no crosstalk.
@@ -76,7 +76,7 @@ The parameter file is plain text, one `key = value ...` line a parameter, with `
 | dac_mv | settled output of every threshold code | the threshold testbench's DAC sweep (`dac_sweep_deck` in benches/threshold.py), run by bench model on its own cells: DAC eh on the ladder with the other three DACs connected, mean of its two settings of the other codes |
 | dac_tau_ns | settling time constant of a code change | threshold_dac step |
 | slicer_offset_mv | trip point less ref at trim 0, without mismatch, as offset_cal meets it, mean of the four slicers | lane 0's front end in calibration (Slicer figures, below) |
-| trim_lsb_mv, trim_up_mv, trim_down_mv | trip point move at magnitude 1 (mean of the two signs), and at 31 for each sign | lane 0's front end in calibration |
+| trim_codes, trim_up_mv, trim_down_mv | trim magnitudes 1, 2, 4, 8, 16 and 31, and the trip point's move up (sign 0) and down (sign 1) at each, positive and increasing | lane 0's front end in calibration |
 | aperture_ps, clk_to_q_ps | sampling instant after the falling clock edge, clock to SR latch output | slicer with sr_latch (bench slicer's deck) |
 | clock_even_ps, clock_odd_ps | falling edges of lane 0's sample clocks at its slicers, modulo the period, per delay code at skew code 8 | clock path: clock_receiver, delay_line, clock_spine with the lane loads |
 | skew_ps | move of the odd edge per skew code | clock path |
@@ -85,57 +85,57 @@ The parameter file is plain text, one `key = value ...` line a parameter, with `
 
 ## Slicer figures
 
-The slicer's offset and trim are measured where the logic calibrates them. Bench model runs `benches/offset.py model`, which uses the offset testbench's deck of lane 0 (Offset testbench, Circuit): the pad on a 50 ohm line held low, `rx_input` with cal high, `rx_shelf`, the ladder, the four DACs at code 64 and the four slicers with their SR latches and selects, clocked through the lane buffer's stage as bench offset clocks them. No named seed is applied.
+The slicer's offset and trim are measured where the logic calibrates them, at the lane's own clock phases. Bench model runs `benches/offset.py model`, which uses the offset testbench's deck of lane 0 (Offset testbench, Circuit): the pad on a 50 ohm line held low, `rx_input` with cal high, `rx_shelf`, the ladder, the four DACs at code 64 and the four slicers with their SR latches and selects, clocked through a copy of the lane buffer. No named seed is applied.
+
+The clock run of the same bench gives the high phase of lane 0's phi_even and phi_odd at its slicers over its last three periods (lane_phase_even_ps, lane_phase_odd_ps), 42.5 to 48.4 ps over the corners. The model mode sets each half's clock source by secant steps on runs of three periods until that half's phi is high for its lane phase within 0.2 ps, and every high phase of every later run must lie within 0.5 ps of it. The slicer rows (bench slicer, offset and threshold) stay at the 35 ps that row reset_phase allows, because the shortest reset phase is their worst case. The offset and the trim are figures of the lane, so they are taken where the lane runs. At ss_hot, a reset phase of 42.5 ps in place of 35 ps moved the offset from -1.04 to -2.04 mV and the full range from 65.1 to 70.5 mV.
 
 Each figure is a turn of offset_cal's vote. A run starts from the operating point, lets the kickback residue settle for 6 periods and takes 8 decisions of every slicer. The vote is high on more than half of them, and a tie is low, as in offset_cal. The named offset of every slicer (its delvtrand split over the input pair, as the lane testbench sets it) is then moved by bisection until the vote turns. A threshold shift of the input pair acts like an input step, so the turn is read in mV at the slicer input. All four slicers are bisected in each run.
 
-| Run | Trims (eh, el, oh, ol) | Window of the named offset | Runs | Gives |
+| Run | Trims (eh, el, oh, ol) | Window of the named offset beyond the turn at trim 0 | Runs | Gives |
 |---|---|---|---|---|
-| turn | 0, 0, 0, 0 | -4 to 12 mV | 6 | turn at trim 0 (0.25 mV) |
-| trim | +1, -1, +31, -31 | 35 to 95 mV beyond the turn at 31, -3 to 9 mV beyond it at 1 | 8 | moves of the first step and the full range in each direction (0.05 and 0.23 mV) |
-| any | 0, 0, 0, 0 | turn - 0.25 to 7.75 mV | 6 | named offset above which no decision is high (0.125 mV) |
+| turn | 0, 0, 0, 0 | -4 to 12 mV (absolute) | 6 | turn at trim 0 (0.25 mV) |
+| trim_small | +1, -2, -1, +2 | -3 to 9 mV at 1, 0 to 12 mV at 2 | 6 | moves at magnitudes 1 and 2 (0.19 mV) |
+| trim_middle | +4, -8, -4, +8 | 3 to 18 mV at 4, 8 to 32 mV at 8 | 7 | moves at 4 and 8 (0.19 mV) |
+| trim_large | +16, -31, -16, +31 | 20 to 58 mV at 16, 35 to 95 mV at 31 | 7 | moves at 16 and 31 (0.47 mV) |
+| any | 0, 0, 0, 0 | -0.25 to 7.75 mV | 6 | named offset above which no decision is high (0.125 mV) |
 
 - slicer_offset_mv is the calibration level at rest (in - ref of each slicer at the operating point with cal high) less the turn at trim 0, averaged over the four slicers. The model compares cal_level_mv less dac_mv[64] with it, so its calibration turns where the transistor slicer's does.
-- trim_lsb_mv is the mean of the moves at codes +1 and -1, and trim_down_mv and trim_up_mv are the moves at +31 and -31. A positive code in the bench moves the trip point down, which is sign 1 in the model.
-- The hysteresis is the width between the turn and the named offset above which no decision is high. Within it the decisions alternate, so offset_cal counts a tie and votes low. It is printed (hysteresis_S_mv and the largest, hysteresis_mv) and does not enter the model, because the turn already holds it and it is half a trim step or less (0.94 mV at ff_hot, the largest of the four corners run on this tree).
+- A move is the turn at the code less the turn of the same slicer at trim 0. Each magnitude is run down (a positive code in the bench, sign 1 in the model) on one half and up on the other, so each direction takes three magnitudes from either half. The trim curve is the move at 1, 2, 4, 8, 16 and 31 in each direction (trim_down_C_mv, trim_up_C_mv), and the model interpolates between these codes.
+- The hysteresis is the width between the turn and the named offset above which no decision is high. Within it the decisions alternate, so offset_cal counts a tie and votes low. It is printed (hysteresis_S_mv and the largest, hysteresis_mv) and does not enter the model, because the turn already holds it and it is half a trim step or less.
 - One offset serves all four slicers. Without seeds the four turns came out within one bisection step (0.25 mV), because the slicers, their loads and their references are alike and only the clock half differs.
 
 The aperture and clock to q stay with bench slicer's deck (a 50 ohm source and a 2.4 kohm reference), because the clock edge and the SR latch's load set them, not the source that drives the slicer's inputs.
 
-The run first calibrates its clock source, as bench offset does, so that phi is high for the 35 ps that row reset_phase allows (phi_high_ps, source_low_ps), then takes 21 ngspice runs of 14 periods one after another. In the CI run that the README records, cpu_slicer_s, which adds bench slicer's deck, was 302 to 407 s a corner in bench model, and the whole bench 468 to 598 CPU seconds. The figures below are from bench model of that run (`signoff sim signoff/babrx.toml model --corner C` within `signoff run`), one run a corner: the slicer figures are the schematic's, the trims the logic's on the model.
+The model mode takes 32 runs of 14 periods after the clock calibration (at most four runs of three periods) and the operating points at rest, 35 or 36 ngspice runs in all, and 197 to 276 CPU seconds a corner in the runs below. The figures below are from `signoff sim signoff/babrx.toml model --corner C` on the tree of this document, one run a corner: the slicer figures are the schematic's, the trims the logic's on the model.
 
 | Figure | tt | ss_hot | ss_cold | ff_hot | ff_cold |
 |---|---|---|---|---|---|
-| slicer_offset_mv | -1.03 | -1.04 | -0.98 | -1.60 | -1.64 |
-| trim_lsb_mv | 2.27 | 2.72 | 2.37 | 2.25 | 2.18 |
-| trim_up_mv | 60.43 | 65.12 | 60.20 | 62.54 | 59.49 |
-| trim_down_mv | 60.66 | 65.12 | 60.20 | 62.77 | 60.20 |
-| hysteresis_mv (printed) | 0.56 | 0.56 | 0.44 | 0.94 | 0.81 |
-| trims of lane 0 on the model, steps down | 7, 3, 4, -9 | 6, 3, 4, -8 | 7, 3, 4, -9 | 7, 3, 4, -8 | 6, 2, 3, -10 |
+| lane_phase_even_ps, lane_phase_odd_ps | 46.41, 46.31 | 42.63, 42.54 | 42.89, 42.81 | 48.43, 48.27 | 47.92, 47.77 |
+| slicer_offset_mv | -3.28 | -2.04 | -2.10 | -4.91 | -4.39 |
+| trim_down_C_mv at 1, 2, 4, 8, 16, 31 | 2.34, 4.59, 9.15, 18.22, 35.88, 64.30 | 2.91, 5.34, 10.32, 20.66, 40.93, 70.86 | 2.34, 4.78, 8.80, 18.41, 36.18, 63.36 | 2.16, 4.59, 8.92, 17.66, 33.81, 62.89 | 2.16, 4.03, 7.98, 15.78, 29.95, 57.73 |
+| trim_up_C_mv at 1, 2, 4, 8, 16, 31 | 2.34, 4.59, 9.15, 18.03, 35.88, 63.83 | 2.72, 5.16, 10.09, 20.47, 40.63, 70.39 | 2.34, 4.59, 8.68, 18.03, 35.88, 62.89 | 2.16, 4.41, 9.15, 17.09, 34.70, 61.02 | 2.16, 3.84, 8.45, 14.84, 31.73, 53.52 |
+| hysteresis_mv (printed) | 0.56 | 0.44 | 0.44 | 0.94 | 0.69 |
+| offset.py model, CPU seconds | 276 | 197 | 239 | 234 | 254 |
 
-Before the model mode calibrated its clock it ran at the bench's first guess of the source's low time, which gave a reset phase within about 0.5 ps of 35 ps (Lane model notes). Then slicer_offset_mv was -1.28, -1.04, -0.98 and -1.79 mV at tt, ss_hot, ss_cold and ff_hot, trim_lsb_mv 2.27, 2.72, 2.37 and 2.32 mV, and the trim ranges within 0.9 mV of those above (ss_hot, 64.65 and 64.18 mV). ff_cold was not run that way outside CI.
-
-Before the T calibration switch and the slicer's final reset devices, the same measurement gave slicer_offset_mv -3.40 mV at tt and -2.75 mV at ss_hot, and before that bench slicer's deck (a 50 ohm source and a 2.4 kohm reference, which see less kickback than the shelf's output and the DAC's 21 kohm output, and no clock phase of the lane) gave -0.47 and -0.23 mV. Which of the two changes moved the offset by about 2 mV was not run apart.
+The move at 16 is 14 to 16 times the first step and the move at 31 about 27 times, so the curve bends only above 16. At 35 ps the same bench gave slicer_offset_mv of -1.03 (tt), -1.04 (ss_hot), -0.98 (ss_cold), -1.60 (ff_hot) and -1.64 mV (ff_cold), so the longer reset phase of the lane adds 1.1 to 3.3 mV of offset that calibration trims, and the model now sees it.
 
 ### Trims against the transistor calibration
 
-Lane 0's trims from training on the model (trim_code_0_S, whose negative code moves the trip point down) against those that offset_cal finds on transistors (bench offset, trim_S, whose positive code moves it down), both written as steps down. Runs: bench offset and bench model of the CI run that the README records.
+Row model_trims (figure trim_difference_steps, at most 1, every corner) holds the trims that the logic finds on the model for lane 0 against the codes that lane 0's transistor slicers need. After the training, bench model sets lane 0's trained trims on the transistor slicers of the same deck, with lane 0's named seeds and at the lane's phases, and bisects each slicer's named offset about its seed until the vote turns (`offset.py residual`, 7 runs of 14 periods, 48 to 66 CPU seconds a corner). The seed less that turn is the residual that the trained trims leave (trim_residual_S_mv). Through the same bench's trim curve it gives the code at which the vote would turn exactly at the seed (trim_needed_S, not rounded). offset_cal keeps the last magnitude that leaves its first vote unchanged, so on these slicers its search would end on that code truncated toward zero (trim_transistor_S). trim_difference_S is the trained code less that code, and trim_difference_steps the largest magnitude of the four. Codes are written as in bench offset, a positive code moving the trip point down.
 
-| Corner | Source | eh | el | oh | ol |
-|---|---|---|---|---|---|
-| tt | bench offset, transistors | 6 | 2 | 3 | -9 |
-| tt | model with the lane's figures | 7 | 3 | 4 | -9 |
-| tt | difference, model less transistors | +1 | +1 | +1 | 0 |
-| ss_hot | bench offset, transistors | 6 | 2 | 3 | -7 |
-| ss_hot | model with the lane's figures | 6 | 3 | 4 | -8 |
-| ss_hot | difference, model less transistors | 0 | +1 | +1 | -1 |
+The residual costs one search of 7 runs after the training. offset_cal's own search on the transistor slicers would cost 6 runs of 70 periods, about four times as much, and the residual also gives what the trained trims leave in mV. The code at which the vote would turn is read between measured codes on the interpolated curve, so a residual within about 0.2 mV of a turn can be read one code off.
 
-No slicer differs by more than one step. Before the model mode calibrated its clock, tt gave 6, 3, 4, -9 on the model (0, +1, +1, 0). On the tree before the T calibration switch the same comparison gave +1, +1, 0, 0 at tt and +1, +1, 0, -1 at ss_hot, and with bench slicer's figures in the model two or three steps in three of the four slicers. Two causes of the single steps were found on that tree, and were not run again on this one:
+| Corner | Trained on the model | Needed by the transistor slicers | Difference | Residual (mV) |
+|---|---|---|---|---|
+| tt | 5, 1, 2, -9 | 5.22, 1.72, 2.71, -9.47 | 0, 0, 0, 0 | 0.49, 1.62, 1.62, -1.06 |
+| ss_hot | 5, 2, 2, -7 | 5.35, 2.20, 3.10, -7.73 | 0, 0, -1, 0 | 0.91, 0.49, 2.74, -1.90 |
+| ss_cold | 6, 2, 2, -8 | 5.85, 2.24, 3.36, -8.91 | 1, 0, -1, 0 | -0.35, 0.49, 2.74, -2.04 |
+| ff_hot | 5, 1, 2, -10 | 5.03, 1.43, 2.55, -10.10 | 0, 0, 0, 0 | 0.07, 1.06, 1.20, -0.21 |
+| ff_cold | 5, 1, 2, -11 | 5.54, 1.49, 2.53, -11.43 | 0, 0, 0, 0 | 1.06, 0.91, 1.06, -0.91 |
 
-- The model adds 2 mV rms of input noise to every calibration decision, and the transistor deck has none. There the trims that the model's figures gave without noise were those of the transistors, and the next step lay only 0.15 to 0.41 mV past the offsets of eh, el and oh, so a vote of 64 noisy decisions can go either way. Training lane 0 alone with noise seeds 1 to 8 (`babrx-train PARAMS --lanes 1 --seed N` at the bench's codes) gave either neighbour, and the transistors' trims were the most frequent.
-- The model's trim is linear from trim_lsb_mv at magnitude 1 to the full range at 31. The transistor trim moves about one first step a code over the low codes and is compressed toward 31. At ss_hot, bench offset's trip points before and after trim gave 2.48 mV a code for eh (4 codes) and 2.56 for ol (7 codes) against the model's 2.33, so the model reached eh's and ol's offsets about one code later.
+Every corner meets the row. In the three cases one code apart (oh at both slow corners, eh at ss_cold) the needed code lies within 0.4 of a code of the turn that the model's training crossed, and the model's votes carry 2 mV rms of input noise, about 0.8 of a code, which the transistor deck does not.
 
-Bench offset on this tree left at most 1.52 mV after trim at tt and 2.01 mV at ss_hot (offset_after_trim). A step of the model's trim is 2.3 to 2.7 mV, so a trim one step off moves a slicer's trip point by that much in the model's training, which the transistor lane then runs with; bench lane found 0 errors with those trims at every corner run (Lane testbench and model parameters, Results).
+Before this change the model's slicer figures came from a 35 ps reset phase and its trim was a straight line from the first step to the full range. A clean sign-off run of commit c8497aa then trained lane 0 one or more codes beyond offset_cal's on transistors (bench offset, 35 ps) in 14 of 20 cases and never short of them, eh at ff_hot by two (7, 3, 4, -8 against 5, 2, 3, -8). Both changes move the trims toward the transistors'. At tt the offset moved by 2.25 mV, about one code, and at code 5 the measured curve moves the trip point by 11.4 mV where the straight line gave 10.0 mV, about half a code.
 
 ## Statistical eye
 
@@ -235,4 +235,4 @@ The synthetic parameters in `tests/cases/model/synthetic.txt`, made by `make_syn
 
 ## Tests
 
-`make test-model` builds `build/bin/model-tests` and runs it on `tests/cases/model` (54 tests, about 9 CPU seconds). The eye is checked against closed forms on flat-topped pulses with known cursors (heights and centres of the conditional eyes, a swapped cursor sign, h1 alone against no ISI, jitter on a known slope, the launch skew tolerance of a known edge), on unequal rising and falling edges whose next bit reaches back by a different amount after a zero and after a one (the four conditional levels, and the centres of the same edges swapped), and on worst-of picks of lane, half and aggressor phase in both orders. The replay and the lane are checked on the same unequal edges, where thresholds that the right edges clear give errors with the edges swapped. The lane is checked for error-free decisions and PRBS7 order on the synthetic parameters, calibration votes against offset less trim, DAC settling, force and select. The parameter reader, the command line and the bit file must each fail on missing, garbled or out-of-range input. Every slip planted on a copy of the sources in the design notes was caught.
+`make test-model` builds `build/bin/model-tests` and runs it on `tests/cases/model` (60 tests, about 9 CPU seconds). The eye is checked against closed forms on flat-topped pulses with known cursors (heights and centres of the conditional eyes, a swapped cursor sign, h1 alone against no ISI, jitter on a known slope, the launch skew tolerance of a known edge), on unequal rising and falling edges whose next bit reaches back by a different amount after a zero and after a one (the four conditional levels, and the centres of the same edges swapped), and on worst-of picks of lane, half and aggressor phase in both orders. The replay and the lane are checked on the same unequal edges, where thresholds that the right edges clear give errors with the edges swapped. The lane is checked for error-free decisions and PRBS7 order on the synthetic parameters, calibration votes against offset less trim, DAC settling, force and select. The trim curve is checked on a known table with unequal moves up and down, at measured codes, between them, below the first code and at both signs of magnitude 0. The parameter reader, the command line and the bit file must each fail on missing, garbled or out-of-range input, a trim table among them. Every slip planted on a copy of the sources in the design notes was caught.

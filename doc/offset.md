@@ -66,7 +66,12 @@ OFFSET_RANGE=0 leaves out the trim range and headroom, and OFFSET_JOBS sets how 
 
 ## Model mode
 
-`benches/offset.py model` measures the lane model's slicer offset and trim on the same deck with no named seeds, and bench model runs it in its own folder. Each figure is the named offset at which a short vote at the calibration level turns, found by bisection on all four slicers at once, and the figures it prints are listed in the Lane model document (Slicer figures). It needs neither babrx-model nor the offset_cal replay, because a vote of 8 decisions is counted in the script with offset_cal's rule (a tie is low).
+`benches/offset.py model` measures the lane model's slicer offset and trim curve on the same deck with no named seeds, and bench model runs it in its own folder. Each figure is the named offset at which a short vote at the calibration level turns, found by bisection on all four slicers at once, and the figures it prints are listed in the Lane model document (Slicer figures). It needs neither babrx-model nor the offset_cal replay, because a vote of 8 decisions is counted in the script with offset_cal's rule (a tie is low). It is clocked at the lane's phases, which it takes from OFFSET_RESET_PS (the even and odd high phases in ps), and each half's source is calibrated on its own.
+
+Two more modes serve bench model and bench lane, clocked the same way:
+
+- `offset.py residual` sets the trims in OFFSET_TRIMS (eh, el, oh, ol, a positive code moving the trip point down) on the slicers of the lane in OFFSET_LANE with its named seeds, and finds each slicer's turn about its seed (residual_S_mv, the seed less the turn).
+- `offset.py kick` holds the line at five levels in operation, with trims 0 and no seed, and prints each half's kick at the sampling instant (OFFSET_APERTURE_PS after the falling edge) against the input at the same level with the clocks at rest.
 
 ## Results
 
@@ -121,26 +126,28 @@ The named offsets of lane 0 are 15.37, 7.36, 9.61 and -17.92 mV (eh, el, oh, ol)
 
 ## All named lanes
 
-`make offset-seeds CORNER=tt` runs the bench for each of the 16 named lanes at tt and writes the table below (schematic). It was run as `make offset-seeds CORNER=tt OFFSET_SEEDS_JOBS=4` on a clean clone of the tree whose bench clock driver has the 24-fin lane buffer of the final clock spine. Every lane meets the row, and the worst residual of the 64 slicers is 2.35 mV (lane 8, eh, and lane 14, ol). An earlier run with the 16-fin driver gave 2.30 mV at worst (lane 8, eh). The same target at ss_hot was started and stopped after its first two lanes, and ff_hot was not run, so the other corners have lane 0 only (Results above).
+`make offset-seeds CORNER=tt` runs the bench for each of the 16 named lanes at tt and writes the table below (schematic). It was run as `make offset-seeds CORNER=tt OFFSET_SEEDS_JOBS=4` on a clean clone of commit c8497aa, whose offset testbench, slicer and front end (35 ps reset phase, the T calibration switch) are those of this tree, on 8 cores with other work beside it, in 20.0 minutes and 78.3 CPU minutes. Every lane meets the row, and the worst residual of the 64 slicers is 2.20 mV (lane 9, ol). Lane 0's row is the figures of bench offset at tt. The other corners have lane 0 only (Results above).
 
 | lane | before eh (mV) | before el (mV) | before oh (mV) | before ol (mV) | trim eh | trim el | trim oh | trim ol | after eh (mV) | after el (mV) | after oh (mV) | after ol (mV) | worst after (mV) | result |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| 0 | 11.19 | 3.37 | 5.68 | -21.54 | 5 | 1 | 2 | -9 | 0.36 | 1.33 | 1.32 | -0.47 | 1.33 | pass |
-| 1 | 9.30 | -1.24 | -28.49 | -12.11 | 4 | 0 | -12 | -5 | 0.69 | -0.66 | -1.27 | -0.28 | 1.27 | pass |
-| 2 | 11.27 | 6.07 | 16.27 | 3.36 | 5 | 2 | 7 | 1 | 0.24 | 1.50 | 0.54 | 0.92 | 1.50 | pass |
-| 3 | -15.83 | -6.09 | 6.99 | 13.29 | -6 | -2 | 3 | 6 | -2.09 | -1.09 | 0.28 | -0.12 | 2.09 | pass |
-| 4 | -6.07 | 1.72 | 9.70 | 1.52 | -2 | 0 | 4 | 0 | -1.37 | 1.90 | 0.74 | 1.52 | 1.90 | pass |
-| 5 | -27.97 | -4.95 | -23.17 | -18.08 | -12 | -1 | -10 | -7 | -0.96 | -1.70 | 0.17 | -1.52 | 1.70 | pass |
-| 6 | 1.64 | -23.92 | -5.02 | -33.89 | 0 | -10 | -1 | -15 | 1.89 | -0.93 | -1.93 | -0.52 | 1.93 | pass |
-| 7 | -5.74 | -1.02 | 25.80 | 8.56 | -2 | 0 | 11 | 4 | -1.10 | -0.89 | 1.02 | -0.11 | 1.10 | pass |
-| 8 | -11.61 | -3.58 | -7.36 | -13.56 | -4 | -1 | -2 | -5 | -2.35 | -0.65 | -2.14 | -1.96 | 2.35 | pass |
-| 9 | 4.28 | -3.43 | -12.44 | 2.11 | 2 | -1 | -5 | 1 | 0.12 | -0.66 | -0.91 | 0.07 | 0.91 | pass |
-| 10 | -3.72 | -29.02 | -13.75 | -5.43 | -1 | -12 | -5 | -2 | -0.81 | -2.10 | -1.82 | -0.11 | 2.10 | pass |
-| 11 | 3.95 | -7.90 | -10.06 | 1.53 | 1 | -3 | -4 | 0 | 1.72 | -0.66 | -0.91 | 1.73 | 1.73 | pass |
-| 12 | 7.45 | -8.26 | -7.85 | 1.13 | 3 | -3 | -3 | 0 | 0.68 | -1.30 | -0.67 | 1.27 | 1.30 | pass |
-| 13 | 4.31 | 0.88 | 16.37 | 15.04 | 1 | 0 | 7 | 6 | 2.10 | 0.91 | 0.72 | 1.72 | 2.10 | pass |
-| 14 | 7.05 | -0.19 | 4.93 | -7.02 | 3 | 0 | 2 | -2 | 0.17 | -0.06 | 0.34 | -2.35 | 2.35 | pass |
-| 15 | -10.86 | -3.52 | 18.19 | -11.64 | -4 | -1 | 8 | -5 | -1.70 | -0.66 | -0.09 | -0.09 | 1.70 | pass |
+| 0 | 13.22 | 5.32 | 7.66 | -19.32 | 6 | 2 | 3 | -9 | 0.55 | 1.20 | 1.52 | -0.27 | 1.52 | pass |
+| 1 | 11.23 | 0.69 | -26.34 | -9.98 | 5 | 0 | -12 | -4 | 0.56 | 1.17 | -1.13 | -0.94 | 1.17 | pass |
+| 2 | 13.42 | 8.27 | 18.41 | 5.48 | 6 | 3 | 8 | 2 | 0.92 | 1.96 | 1.74 | 1.23 | 1.96 | pass |
+| 3 | -13.61 | -4.11 | 9.15 | 15.46 | -6 | -1 | 4 | 7 | -0.49 | -1.31 | 1.01 | 0.88 | 1.31 | pass |
+| 4 | -4.17 | 3.80 | 11.77 | 3.61 | -2 | 1 | 5 | 1 | 0.50 | 1.75 | 1.34 | 1.75 | 1.75 | pass |
+| 5 | -25.76 | -2.98 | -21.02 | -15.92 | -12 | -1 | -10 | -7 | -0.09 | 0.12 | 0.34 | -0.49 | 0.49 | pass |
+| 6 | 3.56 | -21.91 | -2.91 | -31.58 | 1 | -10 | -1 | -15 | 1.73 | 0.22 | 0.08 | -0.71 | 1.73 | pass |
+| 7 | -3.65 | 0.89 | 27.90 | 10.66 | -1 | 0 | 13 | 5 | -1.38 | 1.22 | 1.16 | 0.33 | 1.38 | pass |
+| 8 | -9.72 | -1.52 | -5.10 | -11.47 | -4 | 0 | -2 | -5 | -0.44 | -1.10 | -0.45 | -0.65 | 1.10 | pass |
+| 9 | 6.22 | -1.49 | -10.27 | 4.25 | 2 | 0 | -5 | 1 | 2.06 | -0.99 | 0.34 | 2.20 | 2.20 | pass |
+| 10 | -1.74 | -26.81 | -11.59 | -3.26 | 0 | -13 | -5 | -1 | -1.09 | 0.89 | -0.47 | -0.47 | 1.09 | pass |
+| 11 | 5.86 | -6.00 | -7.96 | 3.73 | 2 | -2 | -3 | 1 | 1.72 | -1.13 | -1.30 | 1.72 | 1.72 | pass |
+| 12 | 9.32 | -6.22 | -5.65 | 3.01 | 4 | -2 | -2 | 1 | 0.73 | -1.71 | -1.34 | 1.13 | 1.71 | pass |
+| 13 | 6.30 | 2.90 | 18.35 | 17.02 | 2 | 1 | 8 | 8 | 2.12 | 0.51 | 1.92 | 0.52 | 2.12 | pass |
+| 14 | 8.94 | 1.91 | 6.82 | -4.89 | 4 | 0 | 3 | -2 | 0.54 | 2.07 | 0.73 | -0.47 | 2.07 | pass |
+| 15 | -8.96 | -1.46 | 20.21 | -9.54 | -4 | 0 | 9 | -4 | 0.05 | -1.11 | 1.35 | -0.81 | 1.35 | pass |
+
+An earlier run on the tree before the 35 ps reset phase and the T switch gave 2.35 mV at worst (lane 8, eh, and lane 14, ol).
 
 ## Run time
 

@@ -36,11 +36,11 @@ Each of these was applied to a scratch copy of `model/src`, never to the project
 - a slicer deciding 1 below its trip point
 - lane noise doubled
 - launch skew tolerance searched at twice the skew
+- **Trims one or two codes beyond the transistors'** (fifth design review, clean sign-off run of commit c8497aa). Lane 0's trims trained on the model were one code or more beyond offset_cal's on transistors in 14 of 20 cases. The model's slicer figures came from the row's 35 ps reset phase while the lane runs at 42.5 to 48.4 ps, and its trim was a straight line from the first step to the full range. The model mode is now clocked at the lane's phases from the same bench's clock run and measures the trim at six magnitudes in each direction, and row model_trims holds the result at every corner (Lane model, Trims against the transistor calibration). This also closes the open point on the straight trim line, which cost 12 runs of 14 periods a corner (about 85 CPU seconds), not the 100 a set of four codes that were estimated.
+- **Operating point of the model mode at ss_cold** (`signoff sim signoff/babrx.toml model --corner ss_cold`). The open point of a failed operating point came back in trim_middle_6.sp, with every stepping failing at the clock gates' MOS capacitors. Such a run is now repeated with 1e15 ohm from every node to ground (Offset testbench design notes).
+- **Lane 5 no longer beyond its trim** (logic testbench on the parameter file regenerated at tt). The stated +90 mV on lane 5's eh, whose own seed is -24 mV, came within the 64.3 mV down range once the model's offset came from the lane's reset phase (-3.3 mV in place of -1.0 mV), as the open point on that lane had warned. lane5_offset, lane5_continue and restart_in_cal failed 6 checks: eh ended at code 62 and the lane in DONE. The logic was right and the case no longer reached its premise, so the stated offset of every case beyond the trim range is now 120 mV (beyond_trim_mv in tb/logic_bench.cpp), 94 mV down with lane 5's seed against the widest range of 70.9 mV (ss_hot), and the logic testbench fails 0 of its checks.
 
 ## Open points
 
-- The model's trim is linear between magnitudes 1 and 31, while the transistor trim moves about one first step a code over the low codes. At ss_hot this puts the model's trims of eh and ol one code away from offset_cal's on transistors. A trim table measured at more codes would close it, at about 100 CPU seconds a corner for each added set of four codes.
-- A standalone run of `benches/offset.py model` at ss_cold stopped when the operating point of its 16th run (the first of the hysteresis set) failed, with gmin and source stepping both failing. The slicer testbench's start-up fails the same way at ss_cold with the enlarged reset devices, and bench model was not run at ss_cold.
 - The synthetic rise settles at the sum of its cursors, so the synthetic file's settled errors are 0. A parameter file from a testbench gives about -1 mV, mostly the channel's tail past the 6 ns record.
-- With the named seeds, lane 5's eh slicer has -24.3 mV of mismatch, so a stated +90 mV there adds up to 66.7 mV with the systematic offset of the synthetic file, only a few mV beyond a 62 mV trim range. The slicer and sign of the stated offset decide whether that lane really exceeds the trim range.
 - The statistical eye was not compared with a long noisy run of the bit-by-bit lane, because 1e-15 is out of reach of a simulation. Both use the same slicer input, and the replay tests tie that input to closed forms.

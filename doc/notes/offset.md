@@ -13,3 +13,5 @@ Failures met while building bench offset (benches/offset.py), in the order they 
 - **Simulation time of the deck** (cal_0.sp, tt, from the CI run of commit 141d631, run alone on copies four at a time, looked at for CI's time). As built (SPARSE 1.3, which this ngspice uses unless told, maximum step 4 ps) it took 58.2 CPU s for 8.95 ns and 4,559 time points. With `.options klu` it took 58.3 s, its reads within 0.0003 mV and no decision changed, so the device models' evaluation sets the time, not the matrix solver. A maximum step of 6 ps took 44.3 s and one of 8 ps 40.7 s, but the slicer reads moved by up to 0.66 and 0.72 mV and the reset phase by 0.17 and 0.22 ps, more than the 0.1 mV and 0.1 ps that a cut for time may move a figure, so neither was taken.
 - **Four slicers as one search** (model mode, CI run on commit 9620d61, looked at for CI's time). In model mode the four slicers carry no named offset and the same trim in the searches for the turn and for the first high decision, so those searches could share one bisection among them, testing a midpoint and both quarter points in one run. The four did not turn at the same offset everywhere, though: at ff_cold and ff_hot two slicers turned 0.25 mV (one step of the search) from the other two, and their hysteresis differed by a step at ff_cold, ff_hot, ss_cold and ss_hot. A shared search would move those figures by a step, more than a cut for time may, so the searches stay one for each slicer.
 - **Longer step in model mode** (offset.py model at tt and ss_hot, on the netlists and headers of the CI run on commit 885c4c0, one core each; clock calibration kept at 4 ps, the 20 votes at a 6 ps maximum step). Model mode gained nothing: 411 CPU s against 412 at tt and 343 against 310 at ss_hot in that CI run, because a vote of 14 periods is stepped by the clock's edges more than by the limit. The figures moved as well: trim_step_up_mv 2.180 against 2.086 and trim_range_down_mv 61.133 against 60.664 at tt, trim_step_down_mv 2.836 against 2.930 and both trim ranges 64.883 against 65.117 at ss_hot, and the longest reset phase 34.79 against 34.96 ps at tt. The step stays at 4 ps.
+- **Clock calibration stopped on the lane's phase** (`signoff sim signoff/babrx.toml model --corner ff_hot`, offset.py model at the lane's 48.4 ps, "phi high phase moves 0.56 ps a ps of source low time"). The first secant step took phi high from 35.6 to 48.4 ps. The next moved each source by 0.06 to 0.25 ps, and the phase reads of one half moved by up to 0.1 ps with the time steps that the other half's edges set, so a read with the source unchanged differed by 0.11 ps and the slope came out positive. At the lane's phases the calibration now holds each half to 0.2 ps, keeps the last slope over a move of the source shorter than 0.5 ps, and every high phase of every run must still lie within 0.5 ps of the lane's own. Bench offset keeps its 0.05 ps at the row's 35 ps.
+- **Operating point failed at ss_cold** (`signoff sim signoff/babrx.toml model --corner ss_cold`, offset.py model, trim_middle_6.sp with named offsets of 5.6, -7.8, -3.3 and 10.2 mV). Dynamic and true gmin stepping and source stepping all failed, with a singular matrix at the internal nodes of the clock gates' MOS capacitors (nclock_odd_n, nclock_odd_p), and the repeat at a 2 ps step failed the same way. The same deck with 1e15 ohm from every node to ground (`.options rshunt`) converged. A run whose source stepping fails is now repeated with that shunt and counted (operating_point_retries). On trim_middle_5.sp of the same run, which converged without it, the shunt moved the slicer reads by under 1e-5 mV and no decision.
