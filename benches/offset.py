@@ -234,16 +234,21 @@ def high_phase_span(times, columns, vdd, half):
     return min(widths), max(widths)
 
 
+def listed(name, text, count, convert, what):
+    """count comma-separated values of a setting, each through convert."""
+    fields = text.split(",")
+    if len(fields) != count:
+        raise BenchError(f"{name} must hold {what}, not '{text}'")
+    try:
+        return [convert(field) for field in fields]
+    except ValueError:
+        raise BenchError(f"{name} holds a field that is not {'a number' if convert is float else 'a whole number'}: '{text}'")
+
+
 def lane_phases():
     """The lane's own high phases of phi_even and phi_odd (s), from OFFSET_RESET_PS as 'even,odd' in ps."""
     text = os.environ.get("OFFSET_RESET_PS", "")
-    fields = text.split(",")
-    if len(fields) != 2:
-        raise BenchError(f"OFFSET_RESET_PS must hold the even and odd high phases in ps, not '{text}'")
-    try:
-        values = [float(field) for field in fields]
-    except ValueError:
-        raise BenchError(f"OFFSET_RESET_PS holds a field that is not a number: '{text}'")
+    values = listed("OFFSET_RESET_PS", text, 2, float, "the even and odd high phases in ps")
     if not all(math.isfinite(value) and 25.0 <= value <= 70.0 for value in values):
         raise BenchError(f"OFFSET_RESET_PS of {text} ps lies outside 25 to 70 ps")
     return {"even": values[0] * 1e-12, "odd": values[1] * 1e-12}
@@ -913,13 +918,7 @@ def named_seeds(lane):
 
 def parse_trims(text):
     """OFFSET_TRIMS as four signed codes, eh el oh ol, a positive code moving the trip point down."""
-    fields = text.split(",")
-    if len(fields) != 4:
-        raise BenchError(f"OFFSET_TRIMS must hold four codes, not '{text}'")
-    try:
-        codes = [int(field) for field in fields]
-    except ValueError:
-        raise BenchError(f"OFFSET_TRIMS holds a field that is not a whole number: '{text}'")
+    codes = listed("OFFSET_TRIMS", text, 4, int, "four codes")
     for code in codes:
         trim_nets(code)
     return dict(zip(SLICERS, codes))
