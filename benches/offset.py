@@ -710,6 +710,7 @@ TRIM_RUNS = (("trim_small", {"eh": 1, "el": -2, "oh": -1, "ol": 2}, 0.3),
              ("trim_large", {"eh": 16, "el": -31, "oh": -16, "ol": 31}, 0.5))
 TRIM_WINDOWS = {1: (-3.0, 9.0), 2: (0.0, 12.0), 4: (3.0, 18.0), 8: (8.0, 32.0), 16: (20.0, 58.0), 31: (35.0, 95.0)}
 RESIDUAL_SPAN_MV = 9.0        # residual at the trained codes searched this far either side of the seed
+WINDOW_EXTENSIONS = 3         # further windows of a turn that lies beyond its first
 
 
 def majority(decisions):
@@ -723,25 +724,43 @@ def any_high(decisions):
 
 def vote_turns(bench, name, trims, windows, resolution, vote):
     """Named offset (mV) of each slicer at which its vote turns from high to low. A slicer whose
-    vote never turned lies at the edge of its window and fails."""
-    spans = {slicer: list(windows[slicer]) for slicer in SLICERS}
-    seen = {slicer: set() for slicer in SLICERS}
-    widest = max(high - low for low, high in windows.values())
-    for number in range(max(1, math.ceil(math.log2(widest / resolution)))):
-        middle = {slicer: sum(spans[slicer]) / 2 for slicer in SLICERS}
-        bench.offsets = middle
-        reads = bench.simulate(f"{name}_{number}", True, trims, [0.0], MODEL_WARM_PERIODS + MODEL_DECISIONS)
+    vote went one way over its whole window is searched again in the next window of the same width
+    beyond it, up to WINDOW_EXTENSIONS times, and then fails. The other slicers are held near their
+    turns in those runs."""
+    windows = dict(windows)
+    found = {}
+    for extension in range(WINDOW_EXTENSIONS + 1):
+        spans = {slicer: list(windows[slicer]) for slicer in SLICERS}
+        seen = {slicer: set() for slicer in SLICERS}
+        widest = max(high - low for low, high in windows.values())
+        tag = name if extension == 0 else f"{name}_beyond{extension}"
+        for number in range(max(1, math.ceil(math.log2(widest / resolution)))):
+            middle = {slicer: sum(spans[slicer]) / 2 for slicer in SLICERS}
+            bench.offsets = middle
+            reads = bench.simulate(f"{tag}_{number}", True, trims, [0.0], MODEL_WARM_PERIODS + MODEL_DECISIONS)
+            for slicer in SLICERS:
+                decisions = [decision for _, _, decision in reads[slicer][MODEL_WARM_PERIODS:]]
+                if len(decisions) != MODEL_DECISIONS:
+                    raise BenchError(f"{name}: {len(decisions)} decisions of {slicer}, not {MODEL_DECISIONS}")
+                high = vote(decisions)
+                seen[slicer].add(high)
+                spans[slicer][0 if high else 1] = middle[slicer]
         for slicer in SLICERS:
-            decisions = [decision for _, _, decision in reads[slicer][MODEL_WARM_PERIODS:]]
-            if len(decisions) != MODEL_DECISIONS:
-                raise BenchError(f"{name}: {len(decisions)} decisions of {slicer}, not {MODEL_DECISIONS}")
-            high = vote(decisions)
-            seen[slicer].add(high)
-            spans[slicer][0 if high else 1] = middle[slicer]
-    stuck = [slicer for slicer in SLICERS if len(seen[slicer]) < 2]
-    if stuck:
-        raise BenchError(f"{name}: the vote of {', '.join(stuck)} did not turn within its window")
-    return {slicer: sum(spans[slicer]) / 2 for slicer in SLICERS}
+            if slicer not in found and len(seen[slicer]) == 2:
+                found[slicer] = sum(spans[slicer]) / 2
+        stuck = [slicer for slicer in SLICERS if slicer not in found]
+        if not stuck:
+            return found
+        for slicer in SLICERS:
+            low, high = windows[slicer]
+            if slicer in found:
+                windows[slicer] = (found[slicer] - resolution, found[slicer] + resolution)
+            elif True in seen[slicer]:
+                windows[slicer] = (high, 2 * high - low)
+            else:
+                windows[slicer] = (2 * low - high, low)
+    raise BenchError(f"{name}: the vote of {', '.join(stuck)} did not turn within {WINDOW_EXTENSIONS} windows "
+                     f"beyond its first")
 
 
 def model_figures(bench):

@@ -245,8 +245,20 @@ check("model.hysteresis", all(abs(h - 0.4) < 0.2 for h in found["hysteresis"].va
 check("model.runs", fake.runs == 6 + 6 + 7 + 7 + 6, str(fake.runs))
 check("model.majority", bench.majority([1, 1, 0]) and not bench.majority([1, 0, 1, 0]))
 check("model.short_vote", raises(lambda: bench.model_figures(FakeBench(decisions=bench.MODEL_DECISIONS - 1))))
+# A turn of 30 mV lies beyond the first window of -4 to 12 mV and is found in the next but one, 28
+# to 44 mV, with the other figures relative to it. One beyond the last window fails.
 FakeBench.TURN = 30.0
-check("model.outside_window", raises(lambda: bench.model_figures(FakeBench())))
+fake = FakeBench()
+found = bench.model_figures(fake)
+check("model.beyond_window", all(abs(found["offsets"][s] - (0.1 * k - 30.0)) < 0.13 for k, s in enumerate(bench.SLICERS))
+      and abs(found["down"][0] - 2.0) < 0.3, str(found["offsets"]))
+check("model.beyond_window_runs", fake.runs == 32 + 2 * 6, str(fake.runs))
+FakeBench.TURN = -30.0
+found = bench.model_figures(FakeBench())
+check("model.below_window", all(abs(found["offsets"][s] - (0.1 * k + 30.0)) < 0.13 for k, s in enumerate(bench.SLICERS)),
+      str(found["offsets"]))
+FakeBench.TURN = 80.0
+check("model.outside_windows", raises(lambda: bench.model_figures(FakeBench())))
 FakeBench.TURN = 3.5
 
 # RESIDUAL AT GIVEN TRIMS
@@ -255,7 +267,11 @@ seeds = {"eh": 10.0, "el": -12.0, "oh": 10.0, "ol": -12.0}
 turn, residual = bench.residual_figures(FakeBench(), {"eh": 4, "el": -4, "oh": 4, "ol": -4}, seeds)
 check("residual.turn", abs(turn["eh"] - 12.0) < 0.15 and abs(turn["el"] + 6.5) < 0.15, str(turn))
 check("residual.sign", abs(residual["eh"] + 2.0) < 0.15 and abs(residual["ol"] + 5.5) < 0.15, str(residual))
-check("residual.beyond_span", raises(lambda: bench.residual_figures(FakeBench(), {s: 16 for s in bench.SLICERS}, seeds)))
+turn, residual = bench.residual_figures(FakeBench(), {s: 16 for s in bench.SLICERS}, seeds)
+check("residual.beyond_span", abs(turn["eh"] - 36.5) < 0.15 and abs(residual["el"] + 48.5) < 0.15, str(residual))
+FakeBench.TURN = 200.0
+check("residual.outside_windows", raises(lambda: bench.residual_figures(FakeBench(), {s: 4 for s in bench.SLICERS}, seeds)))
+FakeBench.TURN = 3.5
 check("trims.parse", bench.parse_trims("4,-2,0,31") == {"eh": 4, "el": -2, "oh": 0, "ol": 31})
 for label, text in (("three", "1,2,3"), ("text", "1,2,x,4"), ("range", "1,2,3,32"), ("empty", "")):
     check(f"trims.rejects_{label}", raises(lambda: bench.parse_trims(text)))

@@ -111,7 +111,16 @@ The project needs the `signoff` command, which is installed on the design machin
 
 The last complete CI run (below) ended SIGNOFF PASS for signoff/babrx.toml: every row of the specification's table and every project row was met at every corner where it is held, and the four planted faults were caught. The datasheet, a part of the specification that is not a row of its table, is not built yet and stands in `signoff/pending`, with the project's rows flow_time and ci_time.
 
-The findings DR27 to DR31 of the fourth design review are mended, and doc/design_review.rst names the run that covers each:
+The findings DR32 to DR35 of the fifth design review are mended, and doc/design_review.rst names the run that covers each:
+
+- DR32: the model takes its slicer offset and trim from lane 0's front end clocked at the lane's own phases, which bench model reads from its clock run (42.5 to 48.4 ps of reset phase over the corners), and its trim is a curve measured at magnitudes 1, 2, 4, 8, 16 and 31 in each direction in place of a straight line. The slicer rows stay at the shortest reset phase, 35 ps. Bench model then sets lane 0's trained trims on the transistor slicers with lane 0's named seeds and reads what they leave, and the new row model_trims holds the largest difference between those trims and the codes that offset_cal would end on, at most one code at every corner (doc/model.md, Trims against the transistor calibration). The lane's longer reset phase adds 1.1 to 3.3 mV of offset that the 35 ps figures lacked, and the curve moves more per code at low codes than the line did. Both had put the model's trims one or two codes beyond the transistors'.
+- DR33: each half's kick is read on a quiet line at the lane's phases at five input levels, as in - ref at the sampling instant less in - ref at rest, and the margin takes off every instant the kick at its own level (`babrx-meas margin --kick`, doc/lane.md).
+- DR34: row cal_level is read with 100 nA drawn from the switch side of the shelf, so an open reference half of the T moves the level beyond its bound. A new planted fault wires that half's gate to vss and must fail the row (fault_circuit_cal_reference, doc/front_end.md).
+- DR35: the flow says when a lane stopped at global routing and that its slack is the router's estimate, and a routed lane prints its slack less that estimate (doc/logic.md).
+
+`make offset-seeds CORNER=tt` was run again on the present slicer and front end: all 16 named lanes meet the row, with 2.20 mV at worst (doc/offset.md).
+
+The findings DR27 to DR31 of the fourth design review were mended before, and doc/design_review.rst names the run that covers each:
 
 - DR27: threshold_search is disabled in the cycle of a start, as offset_cal is, so a restart during a search no longer leaves that search's code on eh's threshold in CAL. The logic testbench restarts the lanes in every state of the sequencer (CAL, PRESET, ALIGN, SEARCH, CHECK, DONE and FAIL) and compares each with a clean run started at the same link time. On the logic before the fix, restart_in_search failed, with CAL beginning at thresholds 52 64 64 64 on lane 0 and 92 64 64 64 on lane 1 (doc/logic.md).
 - DR28: the lane's clk_core lag window is the budget's 5 to 80 ps widened by the spread of the top's two clock trees at the lanes' pins, measured in the routed top, and 30 ps on each side, so -46 to 187 ps (flow/word_budget.tcl). The planted layout fault is now a slip that fails the lane as it stands: its timing repair skipped after the clock tree and after global routing, which leaves hold at -75.0 ps on the demux word's capture after the lane's global routing (faults check of the CI run on 95a55be). The flow now times the lane after global routing and stops there when it misses, so the fault costs the lane's flow up to that step, 6.5 CPU minutes in that run. The fault that it replaces, the fast corner left out of the lane's repair, no longer fails the lane with this window (doc/notes/logic.md).
