@@ -99,6 +99,7 @@ Each figure is a turn of offset_cal's vote. A run starts from the operating poin
 | trim_large | +16, -31, -16, +31 | 20 to 58 mV at 16, 35 to 95 mV at 31 | 7 | moves at 16 and 31 (0.47 mV) |
 | any | 0, 0, 0, 0 | -0.25 to 7.75 mV | 6 | named offset above which no decision is high (0.125 mV) |
 
+- A slicer whose vote goes one way over its whole window is searched again in the next window of the same width beyond it, up to three times, and the others are held near their turns in those runs. No run of the product has needed it. With the shelf's bypass capacitor a decade low (the planted fault of row eye_height) the turn at trim 0 at ss_cold lay at 12.9 mV, beyond the first window.
 - slicer_offset_mv is the calibration level at rest (in - ref of each slicer at the operating point with cal high) less the turn at trim 0, averaged over the four slicers. The model compares cal_level_mv less dac_mv[64] with it, so its calibration turns where the transistor slicer's does.
 - A move is the turn at the code less the turn of the same slicer at trim 0. Each magnitude is run down (a positive code in the bench, sign 1 in the model) on one half and up on the other, so each direction takes three magnitudes from either half. The trim curve is the move at 1, 2, 4, 8, 16 and 31 in each direction (trim_down_C_mv, trim_up_C_mv), and the model interpolates between these codes.
 - The hysteresis is the width between the turn and the named offset above which no decision is high. Within it the decisions alternate, so offset_cal counts a tie and votes low. It is printed (hysteresis_S_mv and the largest, hysteresis_mv) and does not enter the model, because the turn already holds it and it is half a trim step or less.
