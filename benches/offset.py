@@ -811,11 +811,13 @@ def residual_figures(bench, trims, seeds):
 # each sampling instant (falling phi edge plus the aperture) less in - ref at the same line level with
 # the clocks at rest, the mean over the two slicers of a half. It holds the standing residue of the
 # kickback as well as the kick of the instant, as the offset that calibration trims does. The
-# staircase climbs through the line levels, holding each for KICK_HOLD periods, and the last
-# KICK_READS instants of each half at a level are averaged.
+# staircase climbs through the line levels, holding each for KICK_HOLD periods, and KICK_READS
+# instants of each half are averaged, ending one period before the level's last. The line changes
+# 31 ps before an even edge, and at ss the odd half's instant of the same period lies within the
+# change's 10 ps edge, which read the next level's rise as 2.5 mV of kick.
 KICK_SOURCE_LEVELS = (0.0, 0.15, 0.30, 0.45, 0.60)   # V at the line source, about 38 to 262 mV at the slicers
 KICK_FIRST_HOLD = 10
-KICK_HOLD = 8
+KICK_HOLD = 9
 KICK_READS = 2
 HALF_SLICERS = {"even": ("eh", "el"), "odd": ("oh", "ol")}
 
@@ -867,7 +869,7 @@ def kick_figures(bench, aperture):
             total = 0.0
             for slicer in slicers:
                 refs = instant_values(times, columns, bench.vdd, half, f"ref_{slicer}", aperture, len(levels))
-                read = sum(inputs[j] - refs[j] for j in range(end - KICK_READS, end)) / KICK_READS
+                read = sum(inputs[j] - refs[j] for j in range(end - 1 - KICK_READS, end - 1)) / KICK_READS
                 total += read - (rest[k]["in"] - rest[k][f"ref_{slicer}"])
             values.append(total / len(slicers))
         kicks[half] = values

@@ -307,7 +307,9 @@ check("phase.row_long", raises(lambda: bench.check_reset_phase(PhaseBench(None, 
 # period. The input carries a bump of that half's kick from each of its falling edges for 10 ps,
 # and ref_eh a bump of 0.4 mV with the even edges, so the even half's kick, the mean of in - ref
 # over eh and el, is 0.2 mV less than the input's. The references rest 0.3 mV below where they
-# run, which the reading at rest must take off too.
+# run, which the reading at rest must take off too. In the last period of each level the input
+# starts to rise toward the next level just before the odd edge, as the line does at ss, and no
+# read may take it.
 REST = [40.0, 95.0, 150.0, 205.0, 260.0]
 KICKS = {"even": [7.5, 7.0, 6.2, 5.8, 5.4], "odd": [6.9, 6.5, 6.0, 5.5, 5.0]}
 REF_RUN = 150.0
@@ -344,7 +346,11 @@ class KickBench:
                     value += KICKS[half][level_of[period]]
                     ref_bump += 0.4 if half == "even" else 0.0
             period = int((t - 69e-12) // 125e-12) if t >= 69e-12 else 0
-            columns["in"].append((REST[level_of[min(period, periods - 1)]] + (REF_RUN - REF_REST) + value) / 1000)
+            even_period = int((t - 100e-12) // 125e-12) if t >= 100e-12 else -1
+            rising = 0 <= even_period < periods - 1 and level_of[even_period + 1] != level_of[even_period] \
+                and t - 100e-12 - even_period * 125e-12 >= 55e-12
+            columns["in"].append((REST[level_of[min(period, periods - 1)]] + (REF_RUN - REF_REST) + value
+                                  + (10.0 if rising else 0.0)) / 1000)
             for s in bench.SLICERS:
                 columns[f"ref_{s}"].append((REF_RUN + (ref_bump if s == "eh" else 0.0)) / 1000)
         return times, columns

@@ -16,3 +16,4 @@ Failures met while building bench offset (benches/offset.py), in the order they 
 - **Clock calibration stopped on the lane's phase** (`signoff sim signoff/babrx.toml model --corner ff_hot`, offset.py model at the lane's 48.4 ps, "phi high phase moves 0.56 ps a ps of source low time"). The first secant step took phi high from 35.6 to 48.4 ps. The next moved each source by 0.06 to 0.25 ps, and the phase reads of one half moved by up to 0.1 ps with the time steps that the other half's edges set, so a read with the source unchanged differed by 0.11 ps and the slope came out positive. At the lane's phases the calibration now holds each half to 0.2 ps, keeps the last slope over a move of the source shorter than 0.5 ps, and every high phase of every run must still lie within 0.5 ps of the lane's own. Bench offset keeps its 0.05 ps at the row's 35 ps.
 - **Operating point failed at ss_cold** (`signoff sim signoff/babrx.toml model --corner ss_cold`, offset.py model, trim_middle_6.sp with named offsets of 5.6, -7.8, -3.3 and 10.2 mV). Dynamic and true gmin stepping and source stepping all failed, with a singular matrix at the internal nodes of the clock gates' MOS capacitors (nclock_odd_n, nclock_odd_p), and the repeat at a 2 ps step failed the same way. The same deck with 1e15 ohm from every node to ground (`.options rshunt`) converged. A run whose source stepping fails is now repeated with that shunt and counted (operating_point_retries). On trim_middle_5.sp of the same run, which converged without it, the shunt moved the slicer reads by under 1e-5 mV and no decision.
 - **Planted fault without a figure** (faults check of the CI run on commit 4e7b27e, fault_circuit_model, shelf bypass capacitor a decade low). At ss_cold the model mode at the lane's phase stopped with "the vote of eh, el, oh, ol did not turn within its window": the faulty shelf put the turn at trim 0 beyond the -4 to 12 mV window, so row eye_height had no value there and the fault counted as not caught, although ss_hot gave 28.0 mV against 40. A turn beyond its window is now searched in up to three further windows of the same width, and the same patched copy at ss_cold gave slicer_offset_mv -12.85 mV and eye_height_mv 29.4 (`signoff sim signoff/babrx.toml model --corner ss_cold` on a patched copy).
+- **Odd half's kick read on the next level's rise** (bench lane of the CI run on commit 1b855a9, offset.py kick). At ss_hot the odd half's kick came out 5.7 to 4.9 mV at the first four levels and 2.4 mV at the last, against 2.5 to 2.8 mV for the even half, and at ss_cold the same pattern with 4.9 to 3.8 mV. The staircase changes the line 31 ps before each even edge, and at the slow corners the odd half's instant in the last period of a level lay within the 10 ps edge of that change, so the reads of every level but the last took the start of the next level's rise. At tt and the fast corners the two halves agreed within 0.1 mV. The two reads now end one period before a level's last, each level is held 9 periods, and a test puts a rise in the last period of every level, which the former reads failed.
