@@ -400,9 +400,9 @@ column.
        each direction, which the model interpolates. The slicer rows stay at 35 ps. After training,
        bench model sets lane 0's trims on the transistor slicers with lane 0's named seeds at the
        lane's phases and reads what they leave.
-     - Row ``model_trims`` (bench ``model``, every corner, at most 1 code). In single
-       ``signoff sim`` runs before the CI run the largest difference was 0 at tt, ff_hot and
-       ff_cold and 1 at ss_hot and ss_cold (Lane model, Trims against the transistor calibration).
+     - Row ``model_trims`` (bench ``model``, every corner, at most 1 code). In the CI run on
+       commit e79905e the largest difference was 0 at tt, ff_hot and ff_cold and 1 at ss_hot and
+       ss_cold (Lane model, Trims against the transistor calibration).
        The model's tests check the interpolated curve on a known table in both directions.
    * - DR33
      - The kick taken off the transistor margin was the mean, over 64 data samples of each half, of
@@ -414,7 +414,10 @@ column.
        ref at the instant less in - ref at rest (``offset.py kick``), and ``babrx-meas margin
        --kick`` takes off at each instant the kick at its input level.
      - Row ``model_agreement`` (bench ``lane``) at every corner, and the meas tests of the kick
-       table.
+       table. In the CI run on commit e79905e the row was met at 10.04 to 18.54 % (ss_hot the
+       highest), against 1.09 to 5.66 % with the former reading. The model's margins exceed the
+       transistor's more on zeros than on ones, an offset of 1.6 to 3.7 mV between the two inputs
+       that was not run apart (doc/lane.md, Results).
    * - DR34
      - Row ``cal_level`` could not fail for a broken T switch: the front end deck held the pad, the
        shelf's return and vref_mid at one level, so the slicer input equalled vref_mid whether or
@@ -425,7 +428,8 @@ column.
        ff_hot). A closed T holds the level and an open one lets it fall across the shelf's return.
      - Row ``cal_level`` and ``fault_circuit_cal_reference`` (Ncal_ref's gate on vss, on a copy):
        0.057 to 0.087 mV on the product and -0.81 to -1.24 mV on the patched copy at the five
-       corners (``signoff sim`` runs, doc/front_end.md).
+       corners (``signoff sim`` runs, doc/front_end.md). The faults check of the CI run on commit
+       e79905e caught the fault.
    * - DR35
      - The flow stops the lane after global routing when it misses there, and reports the global
        router's estimate under a row worded as routed, although the estimate differed from the

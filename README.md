@@ -37,31 +37,33 @@ Each leaf block is one hand-written subcircuit in `circuits/`, with the reason f
 
 ## Results
 
-The figures below are from the last run of `.ci/run` on a clean clone of the committed tree (empty HOME, `CI=true`, the specification's folder beside it), at commit 9620d61 ("Notes: offset note in the file's style"), unless the last column names another run. Every figure that sign-off judged was the same as in the run on commit 141d631 the day before, from which the pictures of the routed top were copied. The commits after 9620d61 changed documents and the reasons in signoff/pending only. Figures marked schematic come from ngspice on the schematic (no layout is drawn), and those marked model come from the C++ model on parameters that the same run's block simulations measured at that corner. Limits are the specification's, or for the project's own rows the plan's budgets.
+The figures below are from the last run of `.ci/run` on a clean clone of the committed tree (empty HOME, `CI=true`, the specification's folder beside it), at commit e79905e ("Offset testbench: the kick's reads end one period before a level's last ..."), unless the last column names another run. The pictures of the routed top were copied from the run on commit 141d631, whose flow figures were the same. The commits after e79905e changed documents only. Figures marked schematic come from ngspice on the schematic (no layout is drawn), and those marked model come from the C++ model on parameters that the same run's block simulations measured at that corner. Limits are the specification's, or for the project's own rows the plan's budgets.
 
 | Figure | Result | Limit | Source, testbench and corner |
 |---|---|---|---|
 | PRBS7 errors, transistor lane with lane 0's named seeds, both aggressors switching, trained codes | 0 in 136 bits at every corner | 0 in 127 or more | schematic, lane, CI |
 | Codes trained by the logic on the model with the same seeds | yes (`trained = 1`) at every corner | yes | RTL on the model, lane, CI |
-| Sampling margin, transistor lane (slicers' own kick taken off) and model | 53.28 and 55.04 mV at tt, 46.28 and 46.79 mV at ss_hot | reported | schematic and model, lane, CI |
-| Slicers' own kick on the input at the sampling instant, taken off the transistor margin | 4.2 to 5.3 mV (ss), 6.0 and 6.8 mV (tt), 8.1 to 9.4 mV (ff) | reported | schematic, lane, CI |
-| Model against transistor lane on sampling margin, at the same decisions | 5.66 % at ff_cold, 1.09 to 4.41 % at the other four; largest difference over the 128 decisions 10.1 to 11.2 mV | 20 % | model and schematic, lane, CI |
+| Sampling margin, transistor lane (slicers' own kick taken off) and model | 54.90 and 56.60 mV at tt, 46.67 and 46.79 mV at ss_hot | reported | schematic and model, lane, CI |
+| Slicers' own kick at the sampling instant against the input at rest, from a quiet run at the lane's phases, mean taken off the transistor margin | 2.5 to 2.7 mV (ss), 3.8 mV (tt), 4.7 to 5.1 mV (ff); read in the data as before, 4.2 to 9.5 mV | reported | schematic, lane, CI |
+| Model against transistor lane on sampling margin, at the same decisions | 18.54 % at ss_hot, 15.36 at ss_cold, 13.20 at ff_hot, 12.47 at ff_cold, 10.04 at tt; largest difference over the 128 decisions 8.9 to 11.7 mV | 20 % | model and schematic, lane, CI |
+| Lane 0's trims on the model against the codes that offset_cal would end on for its transistor slicers, largest difference (model_trims) | 0 codes at tt, ff_hot and ff_cold, 1 at ss_hot and ss_cold | 1 code | model and schematic, model, CI |
 | Slicer offset after trim, worst of lane 0's four slicers | 2.47 mV at ff_hot, 1.52 to 2.17 mV elsewhere | 10 mV | schematic, offset, every corner, CI |
 | Slicer offset before trim, same slicers | 18.55 to 20.09 mV | reported | schematic, offset, every corner, CI |
-| Slicer offset after trim, all 16 named lanes (64 slicers) | 2.35 mV worst, every lane met | 10 mV | schematic, `make offset-seeds CORNER=tt OFFSET_SEEDS_JOBS=4` on the tree before the 35 ps reset phase and the T calibration switch, not run again (doc/offset.md) |
+| Slicer offset after trim, all 16 named lanes (64 slicers) | 2.20 mV worst (lane 9, ol), every lane met | 10 mV | schematic, tt, `make offset-seeds CORNER=tt OFFSET_SEEDS_JOBS=4` on a clean clone of commit c8497aa, whose offset testbench and circuits are this tree's (doc/offset.md) |
 | Trim range left after the worst named draw | 22.1 mV at ff_cold, the least | reported | schematic, offset, CI |
 | Threshold range above and below Vref at rest | 136.8 and 146.6 mV at ss_hot, 136.8 and 146.8 mV at ss_cold | 120 mV each | schematic, threshold, CI |
 | Threshold step, largest and smallest | 2.28 and 2.08 mV at ss_hot (the DAC's own smallest 2.07 mV), 2.28 and 2.11 mV at ss_cold | at most 4, at least 0 | schematic, threshold, CI |
+| Slicer input less vref_mid in calibration, 100 nA drawn from the switch side of the shelf (cal_level) | 0.057 to 0.087 mV | -0.5 to 0.5 mV | schematic, front_end, CI |
 | Slicer input less the code-64 threshold in calibration, line low | -0.91 mV at ff_hot, within 0.41 mV elsewhere | | schematic, front_end, single `signoff sim` runs (doc/front_end.md) |
 | Eye height, DFE on, 1e-15, worst of 16 lanes, aggressors at their worst common phase, edge responses of the transmitter | 60.6 mV at ss_hot, 64.2 mV at ss_cold (75.1 at tt) | 40 mV | model, bench model, CI |
 | Eye height with the DFE off | 35.1 mV at ss_hot | reported | model, bench model, CI |
 | Sum of the model's edge responses over long runs of ones against the static level | -0.48 to -0.93 % | reported | model on schematic steps, bench model, CI |
-| Training time, slower of 16 lanes with the named seeds and lane 5 beyond its trim range | 5.78 us at tt and ff_cold, 5.54 to 5.64 us elsewhere | 20 us | RTL on the model, bench model, CI |
+| Training time, slower of 16 lanes with the named seeds and lane 5 beyond its trim range | 5.78 us at tt, 5.54 to 5.64 us elsewhere | 20 us | RTL on the model, bench model, CI |
 | Lane 5 beyond its trim range ends with its calibration fail flag | yes at every corner | yes | RTL on the model, bench model, CI |
 | Logic testbench checks failed, restarts in every training state included | 0 of 80 | 0 | RTL on the model, logic, CI |
 | Logic outputs unknown after reset | 0 | 0 | RTL in Icarus, reset, CI |
 | Energy, module accounting (16 lanes and the shared clock path) | 0.237 pJ/bit | 0.6 (stretch 0.45) | schematic, lane, tt, CI |
-| CPU time of bench lane, block simulations included | 788 to 1,083 s a corner | plan: about 360 s | schematic, lane, CI |
+| CPU time of bench lane, block simulations included | 754 to 1,027 s a corner | plan: about 360 s | schematic, lane, CI |
 | Trace loss and far-end crosstalk at 8 GHz | 8.184 dB and -25.81 dB | 8.0 to 8.3, -26.0 to -25.5 | schematic, channel, tt, CI |
 | Clock edge to SR latch output at 20 mV, 35 ps reset phase from a copy of the lane buffer | 41.3 ps at ss_hot (41.1 ps at ss_cold) | 60 ps (stretch 50 ps) | schematic, slicer, CI |
 | Slicer trim range (least over ref 0.03 to 0.27 V) and hysteresis at that reset phase | 48.7 and 0.47 mV at ss_hot, 42.2 and 0.47 mV at ss_cold | reported | schematic, slicer, CI |
@@ -76,7 +78,7 @@ The figures below are from the last run of `.ci/run` on a clean clone of the com
 | Rows missed with the wire loads doubled (not a corner) | none of slicer, offset, threshold, clock_path and lane at ss_hot and ff_hot (threshold_step_min 2.080 mV, model_agreement 8.61 and 6.72 %); the other benches and corners last run before these changes, when threshold_step_min and model_agreement missed | as above | schematic (model_agreement: model against schematic), `make wireload2x` reduced to those benches and corners (doc/wireload.md) |
 | Crossed corners beyond the locked ones, final tree | clock_path, model and decision_loop meet every row at all ten crossings | as above | schematic and model, single `signoff sim` runs (doc/corners.md) |
 
-The transistor lane carries lane 0's named seeds on its slicers and clock receiver, with the trims and thresholds that the logic found on the model with the same seeds. The offset testbench runs offset_cal's own search on the transistor slicers, and leaves at most 2.47 mV on lane 0's four slicers at any corner, and 2.35 mV on any of the 64 named slicers at tt in the earlier run named above. A run of 136 bits proves no low error rate, and ngspice's devices are silent in transient. The eye heights are estimates that assume 0.6 ps rms RJ and 2 mV rms noise.
+The transistor lane carries lane 0's named seeds on its slicers and clock receiver, with the trims and thresholds that the logic found on the model with the same seeds. The offset testbench runs offset_cal's own search on the transistor slicers, and leaves at most 2.47 mV on lane 0's four slicers at any corner, and 2.20 mV on any of the 64 named slicers at tt in the run named above. A run of 136 bits proves no low error rate, and ngspice's devices are silent in transient. The eye heights are estimates that assume 0.6 ps rms RJ and 2 mV rms noise.
 
 ![Model eye at ss_hot](doc/plots/model_eye_ss_hot.png)
 
@@ -109,7 +111,7 @@ The project needs the `signoff` command, which is installed on the design machin
 
 ## Status
 
-The last complete CI run (below) ended SIGNOFF PASS for signoff/babrx.toml: every row of the specification's table and every project row was met at every corner where it is held, and the four planted faults were caught. The datasheet, a part of the specification that is not a row of its table, is not built yet and stands in `signoff/pending`, with the project's rows flow_time and ci_time.
+The last complete CI run (below) ended SIGNOFF PASS for signoff/babrx.toml: every row of the specification's table and every project row was met at every corner where it is held, and the five planted faults were caught. The datasheet, a part of the specification that is not a row of its table, is not built yet and stands in `signoff/pending`, with the project's rows flow_time and ci_time.
 
 The findings DR32 to DR35 of the fifth design review are mended, and doc/design_review.rst names the run that covers each:
 
@@ -135,7 +137,7 @@ The findings DR17 to DR22 of the third design review were mended before, and doc
 - DR19: the model takes the slicer's offset, trim step and trim range from lane 0's front end in calibration (`benches/offset.py model`). Lane 0's trims on the model are within one step of bench offset's on transistors at tt and ss_hot (doc/model.md).
 - DR20: bench lane counts the switching aggressors from their own waveforms (2 at every corner, schematic, CI).
 - DR21: the model adds a rising or falling step response of the transistor transmitter at every change of the bits; its sums over long runs land within 0.93 % of the static levels at every corner (model on schematic steps, bench model, CI).
-- DR22: row model_agreement compares the two sides at the same decisions and takes the larger of the two cross readings. Read so, it was missed with the pulse model and again with the edge responses (23.26 % at tt), because the transistor input carries the kick of each half's own slicers at the sampling instant, which calibration trims with the offset that both margins leave out. Bench lane now takes each half's mean kick, read in its own waveform, off the transistor input (`babrx-meas margin --kick-lead`), and the row is met at 1.09 to 5.66 % (doc/lane.md).
+- DR22: row model_agreement compares the two sides at the same decisions and takes the larger of the two cross readings. Read so, it was missed with the pulse model and again with the edge responses (23.26 % at tt), because the transistor input carries the kick of each half's own slicers at the sampling instant, which calibration trims with the offset that both margins leave out. Bench lane then took each half's mean kick, read in its own waveform, off the transistor input, and the row was met at 1.09 to 5.66 %. DR33 replaced that reading with the quiet table (doc/lane.md).
 
 `make wireload2x` was run again for slicer, offset, threshold, clock_path and lane at ss_hot and ff_hot on this tree (doc/wireload.md): with the wire loads doubled every row of those benches is met at both corners, and the two misses of the earlier full study (threshold_step_min at ss_hot, model_agreement at ff_hot) are gone. The other benches and corners were not run with doubled wire on this tree. Wire load is not a corner, so these are findings, not rows of the specification's table.
 
@@ -143,31 +145,27 @@ The crossed corners were run for clock_path, model and decision_loop before thes
 
 ## CI time
 
-The last complete run of `.ci/run` was on a fresh clone of commit 95a55be ("Notes: where the top's first routing pass leaves its violations, attempt 6 of the flow's time, and the attempts at CI's CPU budget") with an empty HOME and only the shared folder beside it. It ran under `taskset -c 2-7`, on 6 cores, while a run of the commit before under `taskset -c 0,1` had the other two (below). It ended SIGNOFF PASS for signoff/babrx.toml, with the lock check 2 of 2, the spec check 39 of 39 in 5,037 s and the faults check 4 of 4 in 717 s, and took 5,942 s (99.0 minutes) of wall time and 29,728 CPU seconds (495.5 CPU minutes) by `/usr/bin/time`. Every figure that sign-off judged was the same as in the run on 885c4c0 the day before (spec/values.csv equal).
+The last complete run of `.ci/run` was on a fresh clone of commit e79905e with an empty HOME and only the shared folder beside it, on all 8 cores of this machine with nothing else running. It ended SIGNOFF PASS for signoff/babrx.toml, with the lock check 2 of 2, the spec check 40 of 40 in 1,966 s and the faults check 5 of 5 in 730 s, and took 2,762 s (46.0 minutes) of wall time and 16,176 CPU seconds (269.6 CPU minutes) by `/usr/bin/time`. Two runs on the same machine came before it on the way to that commit: on 4e7b27e, 35.2 minutes and 222 CPU minutes, which stopped at the faults check because the model mode could not measure the planted shelf fault's offset at ss_cold, and on 1b855a9, 44.9 minutes and 237 CPU minutes, SIGNOFF PASS, whose odd-half kick at the slow corners was read on the next level's rise (doc/notes/offset.md). Every figure was the same in those two runs, and the last run's differ from them only in the lane's kicks and margins.
 
-The run on commit 9620d61 was made on all 8 cores with nothing else running: 3,416 s (56.9 minutes) and 22,684 CPU seconds (378 CPU minutes), SIGNOFF PASS. Every bench prints its CPU seconds (`cpu_seconds`), and bench flow also those of each stage of the lane and the top. In the two runs they were, in CPU minutes:
+The same benches took 175 CPU minutes and 27 minutes in a clean sign-off run of commit c8497aa on an 8-core machine of this kind, and 378 CPU minutes and 56.9 minutes in the CI run of commit 9620d61 on another, about 2.2 times apart between machines of one kind. The runs of this machine and of those are therefore not compared. Within the last run, the parts added since c8497aa cost, in CPU minutes: the model mode's longer searches and the lane's phases in benches model and lane 55.3 for `offset.py model` in all (of which the 12 further runs a corner are about a third), the residual at the trained trims 5.1, the kick table 4.8, and the new planted fault 1.7. The planted shelf fault took 14.9, with one further window of the turn's search at ss_cold.
 
-| Bench or stage | Runs | 9620d61, 8 cores alone | 95a55be, 6 cores beside a 2-core run |
-|---|---|---|---|
-| flow | 1 | 103.9 | 112.3 |
-| of which the lane's detailed routing, the top's | | 22.2, 67.9 | 29.6, 67.8 |
-| of which the lane's placement and global routing | | 3.9, 2.7 | 1.7, 3.8 |
-| of which the rest of both parts, timing and pictures | | 7.2 | 9.4 |
-| lane | 5 corners | 84.0 | 131.2 |
-| of which the transistor lane, the slicer's figures from lane 0's front end, the clock deck | | 32.4, 33.5, 8.3 | 46.8, 54.4, 13.1 |
-| offset | 5 corners | 63.1 | 96.1 |
-| model | 5 corners | 46.2 | 76.5 |
-| of which the slicer's figures from lane 0's front end | | 30.2 | 49.4 |
-| threshold | ss_hot, ss_cold | 5.8 | 9.8 |
-| clock_path | 5 corners | 5.2 | 8.5 |
-| decision_loop | 5 corners | 4.3 | 7.4 |
-| front_end | 5 corners | 2.7 | 4.3 |
-| slicer | ss_hot, ss_cold | 1.5 | 2.2 |
-| logic, channel, reset | 1 each | 2.2 | 3.7 |
-| faults check: layout, circuit model (model at ss_hot and ss_cold), circuit row (threshold at the same two), logic | 6 runs | 28.2, 16.8, 6.4, 0.8 | 6.5, 19.0, 7.2, 1.2 |
-| build, `make test` and sign-off's own work | | 7.1 | 9.6 |
-| all | | 378.1 | 495.5 |
+| Bench or stage | Runs | e79905e, 8 cores alone, CPU minutes |
+|---|---|---|
+| flow | 1 | 62.5 (flow_minutes 15.2) |
+| of which the lane's detailed routing, the top's | | 12.8, 39.3 |
+| lane | 5 corners | 74.2 |
+| of which the transistor lane, the slicer's figures from lane 0's front end, the kick table, the clock deck | | 23.0, 33.4, 4.8, 6.4 |
+| model | 5 corners | 44.9 |
+| of which the slicer's figures from lane 0's front end, the residual at the trained trims | | 29.6, 5.1 |
+| offset | 5 corners | 42.5 |
+| threshold | ss_hot, ss_cold | 3.9 |
+| clock_path | 5 corners | 3.6 |
+| decision_loop | 5 corners | 3.0 |
+| front_end | 5 corners | 1.9 |
+| slicer | ss_hot, ss_cold | 1.0 |
+| logic, channel, reset | 1 each | 0.8 |
+| faults check: circuit model (model at ss_hot and ss_cold), layout, circuit row (threshold at the same two), calibration reference (front_end at 5 corners), logic | 10 runs and the flow | 14.9, 6.5, 3.3, 1.7, 0.4 |
+| build, `make test` and sign-off's own work | | 4.5 |
+| all | | 269.6 |
 
-The simulations printed 40 to 66 % more CPU time in the shared run than alone, and the flow 8 % more, so the two runs' totals do not compare. The one cut between them is the layout fault, which now stops after the lane's global routing, where the lane already misses hold: 6.5 CPU minutes against 28.2 (doc/logic.md, Physical design). The offset testbench's method (offset_cal's votes and trip searches on the transistor front end) costs about 127 CPU-minutes of a run alone, a third of it: bench offset itself and the slicer's figures that benches lane and model each take from lane 0's front end. Detailed routing costs another 90.
-
-No run has met the budget of 150 CPU minutes, nor the 30 minutes aimed at and the 45 allowed on 8 cores. The least so far is 329 CPU minutes, in the run on 9272833 (49 minutes), and with the layout fault's 8.2 CPU minutes of its run alone (doc/logic.md) in place of its 28.2, the run of 9620d61 would have come to about 358, an estimate and not a run. The three recorded attempts at the budget are a second matrix solver and a longer step limit for the offset testbench's decks, neither of which saved time within the bounds that a cut for time must keep, and the layout fault's shorter flow, which was taken (doc/notes/logic.md, doc/notes/offset.md). The rest is the work itself: the votes of 64 decisions are offset_cal's own, the transistor lane carries the 127 bits of PRBS7, and the top's detailed routing takes as many CPU minutes on 2 threads as on 8, its first pass leaving violations however its strip, its edges or its pins were spaced (attempts 3 to 6 of the flow's time). Rows ci_time and flow_time stay open in signoff/pending with these figures. The run before the flow was added took 1,378 s (23 minutes).
+The per-bench figures of the run on 1b855a9 were 10 to 23 % lower for the same work (bench lane 57.2 against 74.2, offset 33.0 against 42.5, flow 56.3 against 62.5), though nothing else ran in either, so a cut of a few percent cannot be read between two runs here either. No run has met the budget of 150 CPU minutes, nor the 30 minutes aimed at and the 45 allowed on 8 cores. The three recorded attempts at the budget are a second matrix solver and a longer step limit for the offset testbench's decks, neither of which saved time within the bounds that a cut for time must keep, and the layout fault's shorter flow, which was taken (doc/notes/logic.md, doc/notes/offset.md). The rest is the work itself: the votes of 64 decisions are offset_cal's own, the transistor lane carries the 127 bits of PRBS7, and the top's detailed routing takes as many CPU minutes on 2 threads as on 8, its first pass leaving violations however its strip, its edges or its pins were spaced (attempts 3 to 6 of the flow's time). Rows ci_time and flow_time stay open in signoff/pending with these figures. The run before the flow was added took 1,378 s (23 minutes).

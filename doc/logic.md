@@ -227,7 +227,7 @@ The logic goes through the kit's stock OpenROAD flow (platform asap7) by one scr
 
 The lane is timed on its own, so its constraints widen what the top may give it. The lag widens from the budget's 5 to 80 ps by what the top's two clock trees add between the clocks at the lanes' pins, -21 to 77 ps in the routed top of the CI run of commit 9272833 (the clk_core tree less the clk_word tree, both corners, all 16 lanes), and by a margin of 30 ps on each side for the next placement of those trees, to -46 to 187 ps (flow/word_budget.tcl). The top's timing prints that spread in every run and checks at both corners that the budget plus the spread at each lane's pins stays inside the window (figure lane_clock_margin_ns, row flow_lane_clocks), so a margin of 30 ps there means the trees came out as the window assumed. The demux word's window is moved earlier at the lane's pins by the span that the top's clk_word tree may take (lane_word_tree_min and lane_word_tree_max in flow/word_budget.tcl), so the lane delays the word inside itself past its own tree, and the top's timing checks the whole path from the logic's pins. A read crosses at most four lanes within its clk_core cycle, and each lane is given a share of the cycle for its answer and for its hop; the top times the whole chain.
 
-Each routed part is timed by flow/report.tcl at the slow and the fast corner, one corner a session, with the parasitics that the flow extracted and the same 5 % derate. The derate is read back from the timing itself: the worst register-to-register paths are timed again with the derate taken off, and the figure is what their delays gained or lost. Detailed-routing violations are counted from the router's own report of each part. The lane is also timed after its global routing, in the same way but on the global router's estimate of the wires, one parasitics file a corner, which flow/lane_unit/grt_parasitics.tcl writes after that step and which the step's timing repair used. That repair is the flow's last, because detailed routing repairs only antennas, so a lane that misses setup or hold there is not detail-routed: the flow stops and prints the slack that missed, read at that stage, under the row's name. The figure is then the global router's estimate of the wires and not the routed lane's, although rows flow_setup_slack and flow_hold_slack are worded as routed. Their text is locked, so the flow says it instead: it prints lane_stopped_at_global_route (1 when it stopped there) and names the estimate in its message. Bench flow prints the lane's slack after global routing in every run (lane_grt_slow_setup_slack_ns and so on), and for a routed lane the routed slack less that estimate at each corner and check (lane_grt_error_slow_hold_slack_ns and so on). In a clean sign-off run of commit c8497aa the routed lane had 14.0 ps more hold slack at the slow corner than the estimate (40.6 against 26.6 ps), 3.6 ps more setup slack at the slow corner (11.7 against 8.1 ps) and 4.3 ps less at the fast corner (94.1 against 98.4 ps). The estimate was pessimistic for hold and for setup at the slow corner, the checks that the planted layout fault and a marginal lane miss. A lane that misses there by less than that spread might meet the row once routed, so such a failure is read as a lane without margin rather than as a routed miss, and lane_stopped_at_global_route says which of the two a failure is. The stop is taken without a margin of its own, because it saves the detailed routing of the lane and the whole top. A lane that misses a row is enough to fail it, so the top is then not built and the rows that the lane meets are left without a figure, which fails them too.
+Each routed part is timed by flow/report.tcl at the slow and the fast corner, one corner a session, with the parasitics that the flow extracted and the same 5 % derate. The derate is read back from the timing itself: the worst register-to-register paths are timed again with the derate taken off, and the figure is what their delays gained or lost. Detailed-routing violations are counted from the router's own report of each part. The lane is also timed after its global routing, in the same way but on the global router's estimate of the wires, one parasitics file a corner, which flow/lane_unit/grt_parasitics.tcl writes after that step and which the step's timing repair used. That repair is the flow's last, because detailed routing repairs only antennas, so a lane that misses setup or hold there is not detail-routed: the flow stops and prints the slack that missed, read at that stage, under the row's name. The figure is then the global router's estimate of the wires and not the routed lane's, although rows flow_setup_slack and flow_hold_slack are worded as routed. Their text is locked, so the flow says it instead: it prints lane_stopped_at_global_route (1 when it stopped there) and names the estimate in its message. Bench flow prints the lane's slack after global routing in every run (lane_grt_slow_setup_slack_ns and so on), and for a routed lane the routed slack less that estimate at each corner and check (lane_grt_error_slow_hold_slack_ns and so on). In a clean sign-off run of commit c8497aa the routed lane had 14.0 ps more hold slack at the slow corner than the estimate (40.6 against 26.6 ps), 3.6 ps more setup slack at the slow corner (11.7 against 8.1 ps) and 4.3 ps less at the fast corner (94.1 against 98.4 ps). The CI run that the README records printed the same from bench flow, lane_grt_error_slow_setup_slack_ns 0.0036, lane_grt_error_slow_hold_slack_ns 0.0140, lane_grt_error_fast_setup_slack_ns -0.0043 and lane_grt_error_fast_hold_slack_ns 0.0018. The estimate was pessimistic for hold and for setup at the slow corner, the checks that the planted layout fault and a marginal lane miss. A lane that misses there by less than that spread might meet the row once routed, so such a failure is read as a lane without margin rather than as a routed miss, and lane_stopped_at_global_route says which of the two a failure is. The stop is taken without a margin of its own, because it saves the detailed routing of the lane and the whole top. A lane that misses a row is enough to fail it, so the top is then not built and the rows that the lane meets are left without a figure, which fails them too.
 
 The figures below are from bench flow in the CI run on commit 141d631 (8 cores shared with the other benches), which took 23.2 minutes, 10.8 of them for the lane. The CI run on 9620d61, which the README records, gave the same figures in 22.3 minutes and 103.9 CPU-minutes (README, CI time). They are OpenROAD figures on the routed layout with the flow's own extraction.
 

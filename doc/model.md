@@ -107,36 +107,37 @@ Each figure is a turn of offset_cal's vote. A run starts from the operating poin
 
 The aperture and clock to q stay with bench slicer's deck (a 50 ohm source and a 2.4 kohm reference), because the clock edge and the SR latch's load set them, not the source that drives the slicer's inputs.
 
-The model mode takes 32 runs of 14 periods after the clock calibration (at most four runs of three periods) and the operating points at rest, 35 or 36 ngspice runs in all, and 197 to 276 CPU seconds a corner in the runs below. The figures below are from `signoff sim signoff/babrx.toml model --corner C` on the tree of this document, one run a corner: the slicer figures are the schematic's, the trims the logic's on the model.
+The model mode takes 32 runs of 14 periods after the clock calibration (at most four runs of three periods) and the operating points at rest, 35 or 36 ngspice runs in all. The figures below are from bench model of the CI run that the README records (commit 1b855a9, `signoff sim signoff/babrx.toml model --corner C` within `signoff run`), one run a corner: the slicer figures are the schematic's, the trims the logic's on the model. At ss_cold one run was repeated with the shunt of the Offset testbench design notes.
 
 | Figure | tt | ss_hot | ss_cold | ff_hot | ff_cold |
 |---|---|---|---|---|---|
-| lane_phase_even_ps, lane_phase_odd_ps | 46.41, 46.31 | 42.63, 42.54 | 42.89, 42.81 | 48.43, 48.27 | 47.92, 47.77 |
+| lane_phase_even_ps, lane_phase_odd_ps (phi_high in the runs) | 46.41, 46.31 (46.35, 46.23) | 42.63, 42.54 (42.69, 42.60) | 42.89, 42.81 (42.91, 42.84) | 48.43, 48.27 (48.38, 48.17) | 47.92, 47.77 (47.95, 47.73) |
 | slicer_offset_mv | -3.28 | -2.04 | -2.10 | -4.91 | -4.39 |
-| trim_down_C_mv at 1, 2, 4, 8, 16, 31 | 2.34, 4.59, 9.15, 18.22, 35.88, 64.30 | 2.91, 5.34, 10.32, 20.66, 40.93, 70.86 | 2.34, 4.78, 8.80, 18.41, 36.18, 63.36 | 2.16, 4.59, 8.92, 17.66, 33.81, 62.89 | 2.16, 4.03, 7.98, 15.78, 29.95, 57.73 |
-| trim_up_C_mv at 1, 2, 4, 8, 16, 31 | 2.34, 4.59, 9.15, 18.03, 35.88, 63.83 | 2.72, 5.16, 10.09, 20.47, 40.63, 70.39 | 2.34, 4.59, 8.68, 18.03, 35.88, 62.89 | 2.16, 4.41, 9.15, 17.09, 34.70, 61.02 | 2.16, 3.84, 8.45, 14.84, 31.73, 53.52 |
-| hysteresis_mv (printed) | 0.56 | 0.44 | 0.44 | 0.94 | 0.69 |
-| offset.py model, CPU seconds | 276 | 197 | 239 | 234 | 254 |
+| trim_down_C_mv at 1, 2, 4, 8, 16, 31 | 2.34, 4.59, 9.04, 18.03, 35.59, 64.30 | 2.91, 5.34, 10.32, 20.66, 40.93, 70.86 | 2.34, 4.78, 8.80, 18.41, 36.18, 63.36 | 2.16, 4.59, 8.92, 17.66, 33.81, 62.89 | 2.16, 4.03, 7.98, 15.78, 29.95, 57.73 |
+| trim_up_C_mv at 1, 2, 4, 8, 16, 31 | 2.53, 4.59, 9.15, 18.03, 35.88, 63.36 | 2.72, 5.16, 10.09, 20.47, 40.63, 70.39 | 2.34, 4.59, 8.68, 18.03, 35.88, 62.89 | 2.16, 4.41, 9.15, 17.09, 34.70, 61.02 | 2.16, 3.84, 8.45, 14.84, 31.73, 53.52 |
+| hysteresis_mv (printed) | 0.44 | 0.44 | 0.44 | 0.94 | 0.69 |
+| offset.py model, CPU seconds | 299 | 239 | 294 | 273 | 291 |
+| bench model, CPU seconds | 496 | 419 | 492 | 464 | 522 |
 
 The move at 16 is 14 to 16 times the first step and the move at 31 about 27 times, so the curve bends only above 16. At 35 ps the same bench gave slicer_offset_mv of -1.03 (tt), -1.04 (ss_hot), -0.98 (ss_cold), -1.60 (ff_hot) and -1.64 mV (ff_cold), so the longer reset phase of the lane adds 1.1 to 3.3 mV of offset that calibration trims, and the model now sees it.
 
 ### Trims against the transistor calibration
 
-Row model_trims (figure trim_difference_steps, at most 1, every corner) holds the trims that the logic finds on the model for lane 0 against the codes that lane 0's transistor slicers need. After the training, bench model sets lane 0's trained trims on the transistor slicers of the same deck, with lane 0's named seeds and at the lane's phases, and bisects each slicer's named offset about its seed until the vote turns (`offset.py residual`, 7 runs of 14 periods, 48 to 66 CPU seconds a corner). The seed less that turn is the residual that the trained trims leave (trim_residual_S_mv). Through the same bench's trim curve it gives the code at which the vote would turn exactly at the seed (trim_needed_S, not rounded). offset_cal keeps the last magnitude that leaves its first vote unchanged, so on these slicers its search would end on that code truncated toward zero (trim_transistor_S). trim_difference_S is the trained code less that code, and trim_difference_steps the largest magnitude of the four. Codes are written as in bench offset, a positive code moving the trip point down.
+Row model_trims (figure trim_difference_steps, at most 1, every corner) holds the trims that the logic finds on the model for lane 0 against the codes that lane 0's transistor slicers need. After the training, bench model sets lane 0's trained trims on the transistor slicers of the same deck, with lane 0's named seeds and at the lane's phases, and bisects each slicer's named offset about its seed until the vote turns (`offset.py residual`, 7 runs of 14 periods after its clock calibration, 55 to 57 CPU seconds a corner in the CI run). The seed less that turn is the residual that the trained trims leave (trim_residual_S_mv). Through the same bench's trim curve it gives the code at which the vote would turn exactly at the seed (trim_needed_S, not rounded). offset_cal keeps the last magnitude that leaves its first vote unchanged, so on these slicers its search would end on that code truncated toward zero (trim_transistor_S). trim_difference_S is the trained code less that code, and trim_difference_steps the largest magnitude of the four. Codes are written as in bench offset, a positive code moving the trip point down.
 
 The residual costs one search of 7 runs after the training. offset_cal's own search on the transistor slicers would cost 6 runs of 70 periods, about four times as much, and the residual also gives what the trained trims leave in mV. The code at which the vote would turn is read between measured codes on the interpolated curve, so a residual within about 0.2 mV of a turn can be read one code off.
 
 | Corner | Trained on the model | Needed by the transistor slicers | Difference | Residual (mV) |
 |---|---|---|---|---|
-| tt | 5, 1, 2, -9 | 5.22, 1.72, 2.71, -9.47 | 0, 0, 0, 0 | 0.49, 1.62, 1.62, -1.06 |
+| tt | 5, 1, 2, -9 | 5.28, 1.72, 2.79, -9.47 | 0, 0, 0, 0 | 0.63, 1.62, 1.76, -1.06 |
 | ss_hot | 5, 2, 2, -7 | 5.35, 2.20, 3.10, -7.73 | 0, 0, -1, 0 | 0.91, 0.49, 2.74, -1.90 |
 | ss_cold | 6, 2, 2, -8 | 5.85, 2.24, 3.36, -8.91 | 1, 0, -1, 0 | -0.35, 0.49, 2.74, -2.04 |
 | ff_hot | 5, 1, 2, -10 | 5.03, 1.43, 2.55, -10.10 | 0, 0, 0, 0 | 0.07, 1.06, 1.20, -0.21 |
 | ff_cold | 5, 1, 2, -11 | 5.54, 1.49, 2.53, -11.43 | 0, 0, 0, 0 | 1.06, 0.91, 1.06, -0.91 |
 
-Every corner meets the row. In the three cases one code apart (oh at both slow corners, eh at ss_cold) the needed code lies within 0.4 of a code of the turn that the model's training crossed, and the model's votes carry 2 mV rms of input noise, about 0.8 of a code, which the transistor deck does not.
+Runs: bench model of the CI run that the README records. Every corner meets the row. In the three cases one code apart (oh at both slow corners, eh at ss_cold) the needed code lies within 0.4 of a code of the turn that the model's training crossed, and the model's votes carry 2 mV rms of input noise, about 0.8 of a code, which the transistor deck does not.
 
-Before this change the model's slicer figures came from a 35 ps reset phase and its trim was a straight line from the first step to the full range. A clean sign-off run of commit c8497aa then trained lane 0 one or more codes beyond offset_cal's on transistors (bench offset, 35 ps) in 14 of 20 cases and never short of them, eh at ff_hot by two (7, 3, 4, -8 against 5, 2, 3, -8). Both changes move the trims toward the transistors'. At tt the offset moved by 2.25 mV, about one code, and at code 5 the measured curve moves the trip point by 11.4 mV where the straight line gave 10.0 mV, about half a code.
+Before this change the model's slicer figures came from a 35 ps reset phase and its trim was a straight line from the first step to the full range. A clean sign-off run of commit c8497aa then trained lane 0 one or more codes beyond offset_cal's on transistors (bench offset, 35 ps) in 14 of 20 cases and never short of them, eh at ff_hot by two (7, 3, 4, -8 against 5, 2, 3, -8). Both changes move the trims toward the transistors'. At tt the offset moved by 2.25 mV, about one code, and at code 5 the measured curve moves the trip point by 11.3 mV where the straight line gave 10.0 mV, about half a code.
 
 ## Statistical eye
 
