@@ -675,18 +675,26 @@ def wrapped(value, low):
     return (value - low) % PERIOD + low
 
 
-def clock_figures(meas, workdir, vdd, clock_stop, slots, windows):
-    settled = [("settled", clock_stop - 3 * PERIOD - 5e-12, clock_stop - 1e-12)]
+def settled_window(clock_stop):
+    """The clock run's last three periods, where its edges have settled."""
+    return [("settled", clock_stop - 3 * PERIOD - 5e-12, clock_stop - 1e-12)]
 
-    def phase(column, edge="fall", path="clock.txt", spans=settled, origin=CLOCK_START):
-        args = ["edges", workdir / path, "--column", column, "--threshold", vdd / 2, "--edge", edge,
-                "--period", PERIOD, "--origin", origin]
-        for label, start, end in spans:
-            args += ["--window", f"{label}:{start}:{end}"]
-        names = [f"{label}_{kind}" for label, _, _ in spans for kind in ("phase", "spread")]
-        found = meas.figures("clock", names, *args)
-        spread = max(found[f"{label}_spread"] for label, _, _ in spans)
-        return [found[f"{label}_phase"] for label, _, _ in spans], spread
+
+def edge_phases(meas, workdir, vdd, column, edge, path, spans, origin):
+    """Phase of a column's edges modulo the period in each window, and the largest spread."""
+    args = ["edges", workdir / path, "--column", column, "--threshold", vdd / 2, "--edge", edge,
+            "--period", PERIOD, "--origin", origin]
+    for label, start, end in spans:
+        args += ["--window", f"{label}:{start}:{end}"]
+    names = [f"{label}_{kind}" for label, _, _ in spans for kind in ("phase", "spread")]
+    found = meas.figures("clock", names, *args)
+    spread = max(found[f"{label}_spread"] for label, _, _ in spans)
+    return [found[f"{label}_phase"] for label, _, _ in spans], spread
+
+
+def clock_figures(meas, workdir, vdd, clock_stop, slots, windows):
+    def phase(column, edge="fall", path="clock.txt", spans=settled_window(clock_stop), origin=CLOCK_START):
+        return edge_phases(meas, workdir, vdd, column, edge, path, spans, origin)
 
     # ABSOLUTE PHASE AND LANES
     even0, spread = phase("v(lane_clk0)")
@@ -746,38 +754,41 @@ def clock_figures(meas, workdir, vdd, clock_stop, slots, windows):
 # SLICER
 # The offset and the trim come from the lane's own front end, line low in calibration, through
 # offset.py's deck (its model mode), clocked with the high phases that the clock run gives lane 0's
-# slicers. The aperture and clock to q come from bench slicer's deck, because neither depends on
-# what drives the slicer's inputs.
+# slicers. The aperture and clock to q come from bench slicer's deck at the same phases, because
+# neither depends on what drives the slicer's inputs.
 def lane_phases(meas, workdir, vdd, clock_stop):
     """High phases (s) of lane 0's phi_even and phi_odd at its slicers, over the clock run's last
     three periods, which are the reset phases of the lane's slicers."""
-    window = f"settled:{clock_stop - 3 * PERIOD - 5e-12}:{clock_stop - 1e-12}"
     phases = []
     for column in ("v(lane_clk0)", "v(lane_clkb0)"):
         edges = {}
         for edge in ("rise", "fall"):
-            found = meas.figures("clock", ["settled_phase", "settled_spread"], "edges", workdir / "clock.txt",
-                                 "--column", column, "--threshold", vdd / 2, "--edge", edge, "--period", PERIOD,
-                                 "--origin", CLOCK_START, "--window", window)
-            if found["settled_spread"] > 0.5e-12:
-                fail(f"clock run: {column} {edge} edges spread by {found['settled_spread'] * 1e12:.2f} ps in the last periods")
-            edges[edge] = found["settled_phase"]
+            found, spread = edge_phases(meas, workdir, vdd, column, edge, "clock.txt", settled_window(clock_stop),
+                                        CLOCK_START)
+            if spread > 0.5e-12:
+                fail(f"clock run: {column} {edge} edges spread by {spread * 1e12:.2f} ps in the last periods")
+            edges[edge] = found[0]
         phases.append(wrapped(edges["fall"] - edges["rise"], 0.0))
     return phases
 
 
-def offset_job(runner, root, name, mode, part, needs, environment):
-    """offset.py in one of its modes, in a folder of its own. environment(ended) gives the variables
-    that it needs from the jobs named in needs."""
+def waiting_job(runner, root, name, argv, part, needs, environment):
+    """A script in a folder of its own that starts once the jobs named in needs have ended.
+    environment(ended) gives the variables that it takes from them."""
     folder = runner.workdir / name
     folder.mkdir(exist_ok=True)
-    job = runner.script(name, [sys.executable, str(root / "benches" / "offset.py"), mode], root, None, part)
+    job = runner.script(name, argv, root, None, part)
 
     def prepare(job, ended):
         job["env"] = dict(os.environ, SIGNOFF_DIR=str(folder), **environment(ended))
 
     job.update(needs=needs, prepare=prepare)
     return job
+
+
+def offset_job(runner, root, name, mode, part, needs, environment):
+    return waiting_job(runner, root, name, [sys.executable, str(root / "benches" / "offset.py"), mode], part, needs,
+                       environment)
 
 
 def slicer_jobs(runner, meas, root, vdd, clock_stop, bench):
@@ -1002,36 +1013,31 @@ def lane_zero_training(runner, tools, params, eye):
 # Lane 0's trims from training on the model are set on the transistor slicers of offset.py's deck,
 # with lane 0's named seeds and the lane's clock phases, and the turn of each slicer's vote is found
 # (offset.py residual). What is left of the seed there is the residual, and the trim curve of the
-# same bench turns it into the code at which the vote would turn exactly. offset_cal keeps the last
-# magnitude that leaves its first vote unchanged, so on these slicers it would end on that code
-# truncated toward zero.
-def trim_move(params, code):
-    """Trip point move (mV, positive down) of a signed code whose positive values move it down, as
-    the model interpolates its trim curve."""
-    magnitude = abs(code)
-    if magnitude == 0:
-        return 0.0
-    moves = params["trim_down_mv"] if code > 0 else params["trim_up_mv"]
-    below_code, below_move = 0, 0.0
-    for at, move in zip(params["trim_codes"], moves):
-        if magnitude <= at:
-            value = below_move + (move - below_move) * (magnitude - below_code) / (at - below_code)
-            return value if code > 0 else -value
-        below_code, below_move = at, move
-    fail(f"trim code {code} lies beyond the trim curve")
+# same bench, as the model interpolates it (babrx-model trim), turns it into the code at which the
+# vote would turn exactly. offset_cal keeps the last magnitude that leaves its first vote unchanged,
+# so on these slicers it would end on that code truncated toward zero.
+def trim_moves(runner, tools, params_path):
+    """Trip point move (mV, positive down) of every signed code from -31 to 31, whose positive values
+    move it down as in bench offset, from the model's own trim law."""
+    found = figures(runner.tool([tools["model"], "trim", params_path], "residual"),
+                    [f"trim_shift_{code}_mv" for code in range(64)], "babrx-model trim")
+    return {code: -found[f"trim_shift_{32 + code if code > 0 else -code}_mv"] for code in range(-31, 32)}
 
 
-def code_for_move(params, move):
-    """The signed code, not rounded, whose interpolated move is the given one, within -31 to 31."""
-    codes = list(range(-31, 32))
-    moves = [trim_move(params, code) for code in codes]
-    if any(b <= a for a, b in zip(moves, moves[1:])):
+def code_for_move(moves, move):
+    """The signed code, not rounded, whose move is the given one, within -31 to 31, interpolated
+    between codes."""
+    codes = sorted(moves)
+    if codes != list(range(-31, 32)):
+        fail("the trim moves do not cover codes -31 to 31")
+    if any(moves[b] <= moves[a] for a, b in zip(codes, codes[1:])):
         fail("the trim curve does not move the trip point down with every code")
-    if move <= moves[0]:
+    if move <= moves[-31]:
         return -31.0
-    if move >= moves[-1]:
+    if move >= moves[31]:
         return 31.0
-    for code, low, high in zip(codes, moves, moves[1:]):
+    for code in codes[:-1]:
+        low, high = moves[code], moves[code + 1]
         if low <= move <= high:
             return code + (move - low) / (high - low)
 
@@ -1040,7 +1046,7 @@ def toward_zero(value):
     return int(value) if value >= 0 else -int(-value)
 
 
-def trim_comparison(runner, root, params, named, phases):
+def trim_comparison(runner, root, tools, params_path, named, phases):
     """Lane 0's trims on the model against the codes that its transistor slicers need."""
     model = {key: -int(named[f"trim_code_0_{key}"]) for key in SLICERS}
 
@@ -1052,12 +1058,13 @@ def trim_comparison(runner, root, params, named, phases):
     log = runner.run([job])["residual"]
     names = [f"{kind}_{key}" for key in SLICERS for kind in ("trim", "residual", "named")]
     found = figures(log, [name if name.startswith("trim") else f"{name}_mv" for name in names], "offset.py residual")
+    moves = trim_moves(runner, tools, params_path)
     result = {}
     for key in SLICERS:
         if int(found[f"trim_{key}"]) != model[key]:
             fail(f"offset.py residual ran {key} at code {int(found[f'trim_{key}'])}, not {model[key]}")
         residual = found[f"residual_{key}_mv"]
-        needed = code_for_move(params, trim_move(params, model[key]) + residual)
+        needed = code_for_move(moves, moves[model[key]] + residual)
         transistor = max(-31, min(31, toward_zero(needed)))
         result[key] = {"model": model[key], "residual_mv": residual, "needed": needed, "transistor": transistor,
                        "difference": model[key] - transistor}
@@ -1333,7 +1340,7 @@ def main():
 
     # TRIMS AGAINST THE TRANSISTOR SLICERS
     if bench == "model":
-        trims = trim_comparison(runner, root, params, named, settings["phases"])
+        trims = trim_comparison(runner, root, tools, params_path, named, settings["phases"])
         for key, found in trims.items():
             print(f"trim_model_{key} = {found['model']}")
             print(f"trim_residual_{key}_mv = {found['residual_mv']:.3f}")

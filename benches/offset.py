@@ -819,7 +819,6 @@ KICK_SOURCE_LEVELS = (0.0, 0.15, 0.30, 0.45, 0.60)   # V at the line source, abo
 KICK_FIRST_HOLD = 10
 KICK_HOLD = 9
 KICK_READS = 2
-HALF_SLICERS = {"even": ("eh", "el"), "odd": ("oh", "ol")}
 
 
 def rest_inputs(bench, levels):
@@ -862,14 +861,16 @@ def kick_figures(bench, aperture):
     times, columns = bench.waveform("kick", False, zero, levels, len(levels))
     ends = [sum(holds[:k + 1]) for k in range(len(holds))]
     kicks = {}
-    for half, slicers in HALF_SLICERS.items():
+    for half in ("even", "odd"):
+        slicers = [slicer for slicer in SLICERS if HALF[slicer] == half]
         inputs = instant_values(times, columns, bench.vdd, half, "in", aperture, len(levels))
+        refs = {slicer: instant_values(times, columns, bench.vdd, half, f"ref_{slicer}", aperture, len(levels))
+                for slicer in slicers}
         values = []
         for k, end in enumerate(ends):
             total = 0.0
             for slicer in slicers:
-                refs = instant_values(times, columns, bench.vdd, half, f"ref_{slicer}", aperture, len(levels))
-                read = sum(inputs[j] - refs[j] for j in range(end - 1 - KICK_READS, end - 1)) / KICK_READS
+                read = sum(inputs[j] - refs[slicer][j] for j in range(end - 1 - KICK_READS, end - 1)) / KICK_READS
                 total += read - (rest[k]["in"] - rest[k][f"ref_{slicer}"])
             values.append(total / len(slicers))
         kicks[half] = values

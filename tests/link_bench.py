@@ -27,28 +27,23 @@ def fails(call):
     return False
 
 
-# TRIM CURVE
-# Unequal tables down and up, so that a swap of the directions or of the sign shows.
-PARAMS = {"trim_codes": [1, 2, 4, 8, 16, 31],
-          "trim_down_mv": [2.5, 4.5, 7.0, 12.0, 22.0, 40.0],
-          "trim_up_mv": [3.0, 5.0, 8.0, 14.0, 26.0, 50.0]}
-check("move.zero", link.trim_move(PARAMS, 0) == 0.0)
-check("move.down_measured", abs(link.trim_move(PARAMS, 8) - 12.0) < 1e-12, str(link.trim_move(PARAMS, 8)))
-check("move.up_measured", abs(link.trim_move(PARAMS, -8) + 14.0) < 1e-12, str(link.trim_move(PARAMS, -8)))
-check("move.down_between", abs(link.trim_move(PARAMS, 12) - 17.0) < 1e-12, str(link.trim_move(PARAMS, 12)))
-check("move.up_between", abs(link.trim_move(PARAMS, -3) + 6.5) < 1e-12, str(link.trim_move(PARAMS, -3)))
-check("move.ends", abs(link.trim_move(PARAMS, 31) - 40.0) < 1e-12 and abs(link.trim_move(PARAMS, -31) + 50.0) < 1e-12)
-check("move.beyond", fails(lambda: link.trim_move(PARAMS, 32)))
-
 # CODE FOR A MOVE
-check("code.measured", abs(link.code_for_move(PARAMS, 12.0) - 8.0) < 1e-9, str(link.code_for_move(PARAMS, 12.0)))
-check("code.between_down", abs(link.code_for_move(PARAMS, 8.25) - 5.0) < 1e-9, str(link.code_for_move(PARAMS, 8.25)))
-check("code.between_up", abs(link.code_for_move(PARAMS, -15.5) + 9.0) < 1e-9, str(link.code_for_move(PARAMS, -15.5)))
-check("code.fraction", abs(link.code_for_move(PARAMS, 1.25) - 0.5) < 1e-9 and
-      abs(link.code_for_move(PARAMS, -1.5) + 0.5) < 1e-9, f"{link.code_for_move(PARAMS, 1.25)}")
-check("code.beyond", link.code_for_move(PARAMS, 45.0) == 31.0 and link.code_for_move(PARAMS, -60.0) == -31.0)
-flat = dict(PARAMS, trim_down_mv=[2.5, 4.5, 7.0, 7.0, 22.0, 40.0])
+# Moves of a curve with unequal sides, 2.5 mV a code down and 3 mV a code up to magnitude 8, then
+# 1 and 2 mV a code, so that a swap of the sides or of the sign shows.
+MOVES = {code: (2.5 * min(code, 8) + 1.0 * max(code - 8, 0)) if code >= 0 else
+         -(3.0 * min(-code, 8) + 2.0 * max(-code - 8, 0)) for code in range(-31, 32)}
+check("code.measured", abs(link.code_for_move(MOVES, 20.0) - 8.0) < 1e-9, str(link.code_for_move(MOVES, 20.0)))
+check("code.between_down", abs(link.code_for_move(MOVES, 12.5) - 5.0) < 1e-9 and
+      abs(link.code_for_move(MOVES, 13.75) - 5.5) < 1e-9, str(link.code_for_move(MOVES, 13.75)))
+check("code.between_up", abs(link.code_for_move(MOVES, -27.0) + 9.5) < 1e-9, str(link.code_for_move(MOVES, -27.0)))
+check("code.fraction", abs(link.code_for_move(MOVES, 1.25) - 0.5) < 1e-9 and
+      abs(link.code_for_move(MOVES, -1.5) + 0.5) < 1e-9, f"{link.code_for_move(MOVES, 1.25)}")
+check("code.beyond", link.code_for_move(MOVES, 45.0) == 31.0 and link.code_for_move(MOVES, -70.0) == -31.0)
+flat = dict(MOVES)
+flat[5] = flat[4]
 check("code.not_monotonic", fails(lambda: link.code_for_move(flat, 5.0)))
+short = {code: move for code, move in MOVES.items() if code != 17}
+check("code.missing_code", fails(lambda: link.code_for_move(short, 5.0)))
 
 # OFFSET_CAL'S END CODE
 # offset_cal keeps the last magnitude that leaves its first vote unchanged, so a code of 5.7 ends

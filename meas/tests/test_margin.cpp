@@ -473,6 +473,15 @@ babrx::MarginSettings kicked_settings(const std::vector<babrx::KickPoint>& table
     return settings;
 }
 
+// The kicked waveform written to a scratch file, and the margin command on it without a kick table
+std::vector<std::string> kicked_command(const Slicer& s)
+{
+    const std::string path = check::scratch_file("kicked.txt");
+    babrx::write_wrdata(path, {{"time", &s.time}, {"v(in)", &s.input}, {"v(ref)", &s.threshold}, {"v(phi)", &s.clock}});
+    return {"margin", path, "--column", "v(in)", "--threshold", "150m", "--clock", "v(phi)",
+            "--clock-threshold", "0.35", "--stride", "2", "--align", "--aperture", "5p"};
+}
+
 }  // namespace
 
 TEST(margin_kickback_taken_off)
@@ -571,11 +580,7 @@ TEST(margin_kick_table_needs_lead)
 TEST(margin_kick_command_line)
 {
     const Slicer s = kicked_slicer();
-    const std::string path = check::scratch_file("kicked.txt");
-    babrx::write_wrdata(path, {{"time", &s.time}, {"v(in)", &s.input}, {"v(ref)", &s.threshold}, {"v(phi)", &s.clock}});
-    const std::vector<std::string> base{"margin", path, "--column", "v(in)", "--threshold", "150m",
-                                        "--clock", "v(phi)", "--clock-threshold", "0.35", "--stride", "2",
-                                        "--align", "--aperture", "5p"};
+    const std::vector<std::string> base = kicked_command(s);
     std::vector<double> bumps;
     for (double level : even_levels(s)) bumps.push_back(bump_at(level));
 
@@ -601,11 +606,7 @@ TEST(margin_kick_command_line)
 TEST(margin_kick_garbled_fails)
 {
     const Slicer s = kicked_slicer();
-    const std::string path = check::scratch_file("kicked.txt");
-    babrx::write_wrdata(path, {{"time", &s.time}, {"v(in)", &s.input}, {"v(ref)", &s.threshold}, {"v(phi)", &s.clock}});
-    const std::vector<std::string> base{"margin", path, "--column", "v(in)", "--threshold", "150m",
-                                        "--clock", "v(phi)", "--clock-threshold", "0.35", "--stride", "2",
-                                        "--align", "--aperture", "5p"};
+    const std::vector<std::string> base = kicked_command(s);
     auto with = [&](const std::vector<std::string>& extra) {
         std::vector<std::string> args = base;
         args.insert(args.end(), extra.begin(), extra.end());

@@ -30,6 +30,7 @@ const char* const usage_text =
     "  eye         statistical eye of the lanes at 1e-15, and the eye scan\n"
     "  lane        a transistor lane run repeated bit for bit, its least sampling margin\n"
     "  mismatch    input-pair offsets of the named mismatch seeds\n"
+    "  trim        the slicer trip point's move at every trim code\n"
     "\n"
     "Figures are printed as 'name = number' lines. Times are in ps and voltages in mV.\n"
     "Any failure prints one message on stderr, no figures, and exits with code 2.\n";
@@ -85,6 +86,13 @@ const char* const mismatch_help =
     "Prints the offsets that the named seeds babrx-lane-0 .. babrx-lane-15 and\n"
     "babrx-clock draw, 12 mV sigma, as offset_mv_LANE_SLICER (slicers eh el oh ol)\n"
     "and clock_offset_mv.\n";
+
+const char* const trim_help =
+    "usage: babrx-model trim PARAMS\n"
+    "\n"
+    "Prints trim_shift_CODE_mv, the move of a slicer's trip point at each 6-bit trim code\n"
+    "CODE from 0 to 63 (bit 5 set moves it down, and gives a negative move), as the lane\n"
+    "and the eye take it from the file's trim curve.\n";
 
 // ARGUMENTS
 // Numbers carry no scale suffix, because every option names its unit.
@@ -350,10 +358,22 @@ Figures run_mismatch(const std::vector<std::string>& args, std::ostream&)
     return figures;
 }
 
+Figures run_trim(const std::vector<std::string>& args, std::ostream&)
+{
+    const Arguments arguments(args, {});
+    arguments.expect_positional(1, "one parameter file");
+    const Params params = read_params(arguments.positional[0]);
+    Figures figures;
+    for (int code = 0; code < 64; ++code)
+        add(figures, "trim_shift_" + std::to_string(code) + "_mv", trim_shift_mv(params, code), 6);
+    return figures;
+}
+
 const std::vector<Subcommand> subcommands = {
     {"eye", eye_help, run_eye},
     {"lane", lane_help, run_lane},
     {"mismatch", mismatch_help, run_mismatch},
+    {"trim", trim_help, run_trim},
 };
 
 }  // namespace

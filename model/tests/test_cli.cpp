@@ -71,6 +71,24 @@ std::string prbs7_file()
 
 }  // namespace
 
+// The synthetic file's curve is the straight line from 2 mV at magnitude 1 to 62 mV up and 60 mV
+// down at 31.
+TEST(cli_trim_prints_every_code)
+{
+    const Run result = run({"trim", check::case_file("synthetic.txt")});
+    EXPECT(result.code == 0);
+    EXPECT(result.figures.size() == 64);
+    EXPECT_NEAR(result.figure("trim_shift_0_mv"), 0.0, 0.0);
+    EXPECT_NEAR(result.figure("trim_shift_32_mv"), 0.0, 0.0);
+    EXPECT_NEAR(result.figure("trim_shift_1_mv"), 2.0, 1e-6);
+    EXPECT_NEAR(result.figure("trim_shift_33_mv"), -2.0, 1e-6);
+    EXPECT_NEAR(result.figure("trim_shift_31_mv"), 62.0, 1e-6);
+    EXPECT_NEAR(result.figure("trim_shift_63_mv"), -60.0, 1e-6);
+    EXPECT_NEAR(result.figure("trim_shift_16_mv"), 32.0, 1e-6);
+    expect_failure({"trim"}, "one parameter file", __LINE__);
+    expect_failure({"trim", check::case_file("no_such.txt")}, "cannot open", __LINE__);
+}
+
 TEST(cli_mismatch_prints_every_seed)
 {
     const Run result = run({"mismatch"});
