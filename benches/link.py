@@ -804,11 +804,15 @@ def slicer_jobs(runner, meas, root, vdd, clock_stop, bench):
         aperture = figures(ended["slicer"], ["sampling_delay_ps"], "slicer.sh")["sampling_delay_ps"]
         return dict(reset_phases(ended), OFFSET_APERTURE_PS=f"{aperture:.4f}")
 
-    folder = runner.workdir / "slicer"
-    folder.mkdir(exist_ok=True)
+    # Bench slicer's deck clocks one slicer, so it takes the low phase of the mean of the two halves,
+    # which differ by 0.25 ps or less.
+    def low_phase(ended):
+        reset_phases(ended)
+        return {"SLICER_LOW_PS": f"{PERIOD * 1e12 - (phases['even'] + phases['odd']) * 1e12 / 2:.3f}"}
+
     jobs = [offset_job(runner, root, "slicer_lane", "model", "slicer", ["clock"], reset_phases),
-            runner.script("slicer", ["bash", str(root / "benches" / "slicer.sh")], root,
-                          dict(os.environ, SIGNOFF_DIR=str(folder)), "slicer")]
+            waiting_job(runner, root, "slicer", ["bash", str(root / "benches" / "slicer.sh")], "slicer", ["clock"],
+                        low_phase)]
     if bench == "lane":
         jobs.insert(1, offset_job(runner, root, "kick", "kick", "kick", ["clock", "slicer"], kick_setting))
     return jobs, phases

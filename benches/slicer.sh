@@ -8,6 +8,13 @@ printf 'set num_threads=1\nosdi %s/asap7/models/osdi/bsimcmg.osdi\n' "$PDK_ROOT"
 
 period=125
 low=90               # low phase at the clk pin, so the reset phase is the 35 ps that reset_phase allows
+# The lane model takes its aperture and clock to q at the lane's own phases, which bench model and
+# bench lane give here as SLICER_LOW_PS from their clock runs. The rows keep the shortest reset phase.
+if [ -n "${SLICER_LOW_PS:-}" ]; then
+  [[ $SLICER_LOW_PS =~ ^[0-9]+(\.[0-9]+)?$ ]] && awk "BEGIN { exit !($SLICER_LOW_PS >= 75 && $SLICER_LOW_PS <= 90) }" ||
+    { echo "slicer: SLICER_LOW_PS must be a low phase of 75 to 90 ps, not '$SLICER_LOW_PS'" >&2; exit 1; }
+  low=$SLICER_LOW_PS
+fi
 evaluation=75        # shortest evaluation phase that eval_phase allows
 overdrive=0.020
 refs=(0.03 0.15 0.27)
@@ -442,7 +449,7 @@ for tag in "${delay_tags[@]}"; do
     phase=$(read_figure "$log" "phase_$tag")
     reset=$(read_figure "$log" "reset_$tag")
     awk "BEGIN { exit !($delay > 0 && $delay < $evaluation) }" || fail "$tag: q did not follow within $evaluation ps"
-    awk "BEGIN { exit !($reset <= $period - $low + 0.5) }" || fail "$tag: reset phase of $reset ps is longer than $((period - low)) ps"
+    awk "BEGIN { exit !($reset <= $period - $low + 0.5) }" || fail "$tag: reset phase of $reset ps is longer than $(calc "$period - $low") ps"
     held=$(read_figure "$log" "held_$tag")
     if [[ $tag == rise_* ]]; then
         awk "BEGIN { exit !($held > 1.6 * $half) }" || fail "$tag: q lost its decision in the reset phase"

@@ -106,10 +106,11 @@ orfs DESIGN_CONFIG="$lane_config" grt > "$work/lane.log" 2>&1 ||
     fail "the lane's flow up to global routing failed, see $work/lane.log"
 timing lane "$BABRX_LANE_RESULTS" grt "$work/figures_grt.txt"
 awk '$1 == "FLOW" && $4 ~ /slack_ns$/ { printf "lane_grt_%s_%s = %s\n", $3, $4, $5 }' "$work/figures_grt.txt"
-if awk '$1 == "FLOW" && $4 ~ /slack_ns$/ && $5 < 0 { missed = 1 } END { exit missed ? 0 : 1 }' "$work/figures_grt.txt"; then
+stopped=$(awk '$1 == "FLOW" && $4 ~ /slack_ns$/ && $5 < 0 { missed = 1 } END { print missed ? 1 : 0 }' "$work/figures_grt.txt")
+echo "lane_stopped_at_global_route = $stopped"
+if [ "$stopped" = 1 ]; then
     echo "flow: the lane misses its timing after global routing, so it is not detail-routed and the top is not built;" \
         "the slack printed is the global router's estimate" >&2
-    echo "lane_stopped_at_global_route = 1"
     awk 'function low(name, value) { if (!(name in figure) || value < figure[name]) figure[name] = value }
         $1 == "FLOW" && $4 ~ /slack_ns$/ { low($4, $5) }
         END {
@@ -125,7 +126,6 @@ orfs DESIGN_CONFIG="$lane_config" generate_abstract >> "$work/lane.log" 2>&1 ||
     fail "the lane's abstract failed, see $work/lane.log"
 lane_minutes=$(awk -v start="$start" -v now="$(date +%s)" 'BEGIN { printf "%.1f", (now - start) / 60 }')
 judge lane "$BABRX_LANE_RESULTS" "$WORK_HOME/reports/asap7/lane_unit/base"
-echo "lane_stopped_at_global_route = 0"
 # routed slack less the global router's estimate, each corner and check
 awk 'FNR == NR { if ($1 == "FLOW" && $4 ~ /slack_ns$/) estimate[$3 " " $4] = $5; next }
     $1 == "FLOW" && $2 == "lane" && ($3 " " $4) in estimate {

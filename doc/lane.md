@@ -6,7 +6,7 @@ Both benches take every cell of the lane from signoff's netlist. The script refu
 
 ## Block simulations
 
-Nine runs make the parameter file, at most three at once, and bench lane adds a tenth, the slicers' kick. The clock run goes first, because slicer_lane and kick take the lane's clock phases from it and start when it ends (kick also waits for slicer, whose aperture it uses). Each ngspice run must print its end marker, no log may report an aborted analysis, and every figure that the script reads must appear exactly once as a finite number.
+Nine runs make the parameter file, at most three at once, and bench lane adds a tenth, the slicers' kick. The clock run goes first, because slicer_lane, slicer and kick take the lane's clock phases from it and start when it ends (kick also waits for slicer, whose aperture it uses). Each ngspice run must print its end marker, no log may report an aborted analysis, and every figure that the script reads must appear exactly once as a finite number.
 
 | Run | Circuit | Keys |
 |---|---|---|
@@ -17,7 +17,7 @@ Nine runs make the parameter file, at most three at once, and bench lane adds a 
 | dac_sweep | the threshold testbench's DAC sweep (benches/threshold.py) on this bench's cells: DAC eh at all 128 codes with the other three at the complement and at their ends | dac_mv |
 | slicer_lane | `benches/offset.py model` in a folder of its own: lane 0's front end with four slicers at the calibration level, clocked at the lane's phases | slicer_offset_mv, trim_codes, trim_up_mv, trim_down_mv |
 | kick | bench lane only: `benches/offset.py kick` in a folder of its own, the same deck in operation on a quiet line at five levels, clocked at the lane's phases (Sampling margin and the slicers' kick) | none, the kick table of the margins |
-| slicer | `benches/slicer.sh` in a folder of its own | aperture_ps, clk_to_q_ps |
+| slicer | `benches/slicer.sh` in a folder of its own, clocked low for the period less the mean of the lane's two phases | aperture_ps, clk_to_q_ps |
 | clock | far-end clock source through its drivers, the clock trace pair and pads into `clock_path` at delay code 0 and skew code 8, with a replica load on every lane clock, run twice: as drawn, and with a 12 mV threshold shift on the clock receiver's inp device. The source starts at mid supply, so the receiver's coupling caps start balanced and settle within the 14 periods of the run. With the pair balanced the operating point failed at ff_hot, so the run starts from the supplies (uic) with the receiver's outputs at opposite rails, as the lane does | clock_even_ps, clock_odd_ps (code 0), lane_skew_ps, duty_error_ps, duty_per_mv_ps |
 | line | receiver and delay line into the spine's input gates, stepping through twelve code slots | clock_even_ps, clock_odd_ps, skew_ps |
 

@@ -77,7 +77,7 @@ The parameter file is plain text, one `key = value ...` line a parameter, with `
 | dac_tau_ns | settling time constant of a code change | threshold_dac step |
 | slicer_offset_mv | trip point less ref at trim 0, without mismatch, as offset_cal meets it, mean of the four slicers | lane 0's front end in calibration (Slicer figures, below) |
 | trim_codes, trim_up_mv, trim_down_mv | trim magnitudes 1, 2, 4, 8, 16 and 31, and the trip point's move up (sign 0) and down (sign 1) at each, positive and increasing | lane 0's front end in calibration |
-| aperture_ps, clk_to_q_ps | sampling instant after the falling clock edge, clock to SR latch output | slicer with sr_latch (bench slicer's deck) |
+| aperture_ps, clk_to_q_ps | sampling instant after the falling clock edge, clock to SR latch output | slicer with sr_latch (bench slicer's deck at the lane's phases) |
 | clock_even_ps, clock_odd_ps | falling edges of lane 0's sample clocks at its slicers, modulo the period, per delay code at skew code 8 | clock path: clock_receiver, delay_line, clock_spine with the lane loads |
 | skew_ps | move of the odd edge per skew code | clock path |
 | lane_skew_ps | each lane's even edge less lane 0's | clock_spine |
@@ -105,7 +105,7 @@ Each figure is a turn of offset_cal's vote. A run starts from the operating poin
 - The hysteresis is the width between the turn and the named offset above which no decision is high. Within it the decisions alternate, so offset_cal counts a tie and votes low. It is printed (hysteresis_S_mv and the largest, hysteresis_mv) and does not enter the model, because the turn already holds it and it is half a trim step or less.
 - One offset serves all four slicers. Without seeds the four turns came out within one bisection step (0.25 mV), because the slicers, their loads and their references are alike and only the clock half differs.
 
-The aperture and clock to q stay with bench slicer's deck (a 50 ohm source and a 2.4 kohm reference), because the clock edge and the SR latch's load set them, not the source that drives the slicer's inputs.
+The aperture and clock to q stay with bench slicer's deck (a 50 ohm source and a 2.4 kohm reference), because the clock edge and the SR latch's load set them, not the source that drives the slicer's inputs. Bench model runs that deck with its clock low for the period less the mean of the two halves' lane phases (SLICER_LOW_PS), and bench slicer's own rows keep the 35 ps reset phase. Against the 35 ps phase the aperture moved by 0.01 to 0.28 ps and the clock to q by 0.02 to 0.11 ps over the corners (`signoff sim signoff/babrx.toml slicer --corner C` with SLICER_LOW_PS set, schematic).
 
 The model mode takes 32 runs of 14 periods after the clock calibration (at most four runs of three periods) and the operating points at rest, 35 or 36 ngspice runs in all. The figures below are from bench model of the CI run that the README records (commit 1b855a9, `signoff sim signoff/babrx.toml model --corner C` within `signoff run`), one run a corner: the slicer figures are the schematic's, the trims the logic's on the model. At ss_cold one run was repeated with the shunt of the Offset testbench design notes.
 
