@@ -401,7 +401,7 @@ column.
        bench model sets lane 0's trims on the transistor slicers with lane 0's named seeds at the
        lane's phases and reads what they leave.
      - Row ``model_trims`` (bench ``model``, every corner, at most 1 code). In the CI run on
-       commit e79905e the largest difference was 0 at tt, ff_hot and ff_cold and 1 at ss_hot and
+       commit e0ac0d6 the largest difference was 0 at tt, ff_hot and ff_cold and 1 at ss_hot and
        ss_cold (Lane model, Trims against the transistor calibration).
        The model's tests check the interpolated curve on a known table in both directions.
    * - DR33
@@ -414,7 +414,7 @@ column.
        ref at the instant less in - ref at rest (``offset.py kick``), and ``babrx-meas margin
        --kick`` takes off at each instant the kick at its input level.
      - Row ``model_agreement`` (bench ``lane``) at every corner, and the meas tests of the kick
-       table. In the CI run on commit e79905e the row was met at 10.04 to 18.54 % (ss_hot the
+       table. In the CI run on commit e0ac0d6 the row was met at 10.10 to 18.60 % (ss_hot the
        highest), against 1.09 to 5.66 % with the former reading. The model's margins exceed the
        transistor's more on zeros than on ones, an offset of 1.6 to 3.7 mV between the two inputs
        that was not run apart (doc/lane.md, Results).
@@ -429,7 +429,7 @@ column.
      - Row ``cal_level`` and ``fault_circuit_cal_reference`` (Ncal_ref's gate on vss, on a copy):
        0.057 to 0.087 mV on the product and -0.81 to -1.24 mV on the patched copy at the five
        corners (``signoff sim`` runs, doc/front_end.md). The faults check of the CI run on commit
-       e79905e caught the fault.
+       e0ac0d6 caught the fault.
    * - DR35
      - The flow stops the lane after global routing when it misses there, and reports the global
        router's estimate under a row worded as routed, although the estimate differed from the

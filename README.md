@@ -37,15 +37,15 @@ Each leaf block is one hand-written subcircuit in `circuits/`, with the reason f
 
 ## Results
 
-The figures below are from the last run of `.ci/run` on a clean clone of the committed tree (empty HOME, `CI=true`, the specification's folder beside it), at commit e79905e ("Offset testbench: the kick's reads end one period before a level's last ..."), unless the last column names another run. The pictures of the routed top were copied from the run on commit 141d631, whose flow figures were the same. The commits after e79905e changed documents only. Figures marked schematic come from ngspice on the schematic (no layout is drawn), and those marked model come from the C++ model on parameters that the same run's block simulations measured at that corner. Limits are the specification's, or for the project's own rows the plan's budgets.
+The figures below are from the last run of `.ci/run` on a clean clone of the committed tree (empty HOME, `CI=true`, the specification's folder beside it), at commit e0ac0d6 ("Bench slicer's deck runs at the lane's phases ..."), unless the last column names another run. The pictures of the routed top were copied from the run on commit 141d631, whose flow figures were the same. The commit after e0ac0d6 changed documents only. Figures marked schematic come from ngspice on the schematic (no layout is drawn), and those marked model come from the C++ model on parameters that the same run's block simulations measured at that corner. Limits are the specification's, or for the project's own rows the plan's budgets.
 
 | Figure | Result | Limit | Source, testbench and corner |
 |---|---|---|---|
 | PRBS7 errors, transistor lane with lane 0's named seeds, both aggressors switching, trained codes | 0 in 136 bits at every corner | 0 in 127 or more | schematic, lane, CI |
 | Codes trained by the logic on the model with the same seeds | yes (`trained = 1`) at every corner | yes | RTL on the model, lane, CI |
-| Sampling margin, transistor lane (slicers' own kick taken off) and model | 54.90 and 56.60 mV at tt, 46.67 and 46.79 mV at ss_hot | reported | schematic and model, lane, CI |
-| Slicers' own kick at the sampling instant against the input at rest, from a quiet run at the lane's phases, mean taken off the transistor margin | 2.5 to 2.7 mV (ss), 3.8 mV (tt), 4.7 to 5.1 mV (ff); read in the data as before, 4.2 to 9.5 mV | reported | schematic, lane, CI |
-| Model against transistor lane on sampling margin, at the same decisions | 18.54 % at ss_hot, 15.36 at ss_cold, 13.20 at ff_hot, 12.47 at ff_cold, 10.04 at tt; largest difference over the 128 decisions 8.9 to 11.7 mV | 20 % | model and schematic, lane, CI |
+| Sampling margin, transistor lane (slicers' own kick taken off) and model | 54.87 and 56.60 mV at tt, 46.68 and 46.88 mV at ss_hot | reported | schematic and model, lane, CI |
+| Slicers' own kick at the sampling instant against the input at rest, from a quiet run at the lane's phases, mean taken off the transistor margin | 2.6 to 2.9 mV (ss), 3.7 mV (tt), 4.7 to 5.1 mV (ff); read in the data as before, 4.3 to 9.4 mV | reported | schematic, lane, CI |
+| Model against transistor lane on sampling margin, at the same decisions | 18.60 % at ss_hot, 15.75 at ss_cold, 13.22 at ff_hot, 12.30 at ff_cold, 10.10 at tt; largest difference over the 128 decisions 9.1 to 11.7 mV | 20 % | model and schematic, lane, CI |
 | Lane 0's trims on the model against the codes that offset_cal would end on for its transistor slicers, largest difference (model_trims) | 0 codes at tt, ff_hot and ff_cold, 1 at ss_hot and ss_cold | 1 code | model and schematic, model, CI |
 | Slicer offset after trim, worst of lane 0's four slicers | 2.47 mV at ff_hot, 1.52 to 2.17 mV elsewhere | 10 mV | schematic, offset, every corner, CI |
 | Slicer offset before trim, same slicers | 18.55 to 20.09 mV | reported | schematic, offset, every corner, CI |
@@ -56,14 +56,14 @@ The figures below are from the last run of `.ci/run` on a clean clone of the com
 | Slicer input less vref_mid in calibration, 100 nA drawn from the switch side of the shelf (cal_level) | 0.057 to 0.087 mV | -0.5 to 0.5 mV | schematic, front_end, CI |
 | Slicer input less the code-64 threshold in calibration, line low | -0.91 mV at ff_hot, within 0.41 mV elsewhere | | schematic, front_end, single `signoff sim` runs (doc/front_end.md) |
 | Eye height, DFE on, 1e-15, worst of 16 lanes, aggressors at their worst common phase, edge responses of the transmitter | 60.6 mV at ss_hot, 64.2 mV at ss_cold (75.1 at tt) | 40 mV | model, bench model, CI |
-| Eye height with the DFE off | 35.1 mV at ss_hot | reported | model, bench model, CI |
+| Eye height with the DFE off | 35.2 mV at ss_hot | reported | model, bench model, CI |
 | Sum of the model's edge responses over long runs of ones against the static level | -0.48 to -0.93 % | reported | model on schematic steps, bench model, CI |
 | Training time, slower of 16 lanes with the named seeds and lane 5 beyond its trim range | 5.78 us at tt, 5.54 to 5.64 us elsewhere | 20 us | RTL on the model, bench model, CI |
 | Lane 5 beyond its trim range ends with its calibration fail flag | yes at every corner | yes | RTL on the model, bench model, CI |
 | Logic testbench checks failed, restarts in every training state included | 0 of 80 | 0 | RTL on the model, logic, CI |
 | Logic outputs unknown after reset | 0 | 0 | RTL in Icarus, reset, CI |
 | Energy, module accounting (16 lanes and the shared clock path) | 0.237 pJ/bit | 0.6 (stretch 0.45) | schematic, lane, tt, CI |
-| CPU time of bench lane, block simulations included | 754 to 1,027 s a corner | plan: about 360 s | schematic, lane, CI |
+| CPU time of bench lane, block simulations included | 706 to 1,013 s a corner | plan: about 360 s | schematic, lane, CI |
 | Trace loss and far-end crosstalk at 8 GHz | 8.184 dB and -25.81 dB | 8.0 to 8.3, -26.0 to -25.5 | schematic, channel, tt, CI |
 | Clock edge to SR latch output at 20 mV, 35 ps reset phase from a copy of the lane buffer | 41.3 ps at ss_hot (41.1 ps at ss_cold) | 60 ps (stretch 50 ps) | schematic, slicer, CI |
 | Slicer trim range (least over ref 0.03 to 0.27 V) and hysteresis at that reset phase | 48.7 and 0.47 mV at ss_hot, 42.2 and 0.47 mV at ss_cold | reported | schematic, slicer, CI |
@@ -145,27 +145,31 @@ The crossed corners were run for clock_path, model and decision_loop before thes
 
 ## CI time
 
-The last complete run of `.ci/run` was on a fresh clone of commit e79905e with an empty HOME and only the shared folder beside it, on all 8 cores of this machine with nothing else running. It ended SIGNOFF PASS for signoff/babrx.toml, with the lock check 2 of 2, the spec check 40 of 40 in 1,966 s and the faults check 5 of 5 in 730 s, and took 2,762 s (46.0 minutes) of wall time and 16,176 CPU seconds (269.6 CPU minutes) by `/usr/bin/time`. Two runs on the same machine came before it on the way to that commit: on 4e7b27e, 35.2 minutes and 222 CPU minutes, which stopped at the faults check because the model mode could not measure the planted shelf fault's offset at ss_cold, and on 1b855a9, 44.9 minutes and 237 CPU minutes, SIGNOFF PASS, whose odd-half kick at the slow corners was read on the next level's rise (doc/notes/offset.md). Every figure was the same in those two runs, and the last run's differ from them only in the lane's kicks and margins.
+The last complete run of `.ci/run` was on a fresh clone of commit e0ac0d6 with an empty HOME and only the shared folder beside it, on all 8 cores of this machine with nothing else running. It ended SIGNOFF PASS for signoff/babrx.toml, with the lock check 2 of 2, the spec check 40 of 40 in 1,997 s and the faults check 5 of 5 in 784 s, and took 2,845 s (47.4 minutes) of wall time and 16,211 CPU seconds (270.2 CPU minutes) by `/usr/bin/time`. Three runs on the same machine came before it on the way to that commit:
 
-The same benches took 175 CPU minutes and 27 minutes in a clean sign-off run of commit c8497aa on an 8-core machine of this kind, and 378 CPU minutes and 56.9 minutes in the CI run of commit 9620d61 on another, about 2.2 times apart between machines of one kind. The runs of this machine and of those are therefore not compared. Within the last run, the parts added since c8497aa cost, in CPU minutes: the model mode's longer searches and the lane's phases in benches model and lane 55.3 for `offset.py model` in all (of which the 12 further runs a corner are about a third), the residual at the trained trims 5.1, the kick table 4.8, and the new planted fault 1.7. The planted shelf fault took 14.9, with one further window of the turn's search at ss_cold.
+- 4e7b27e, 35.2 minutes and 222 CPU minutes, stopped at the faults check, because the model mode could not measure the planted shelf fault's offset at ss_cold.
+- 1b855a9, 44.9 minutes and 237 CPU minutes, SIGNOFF PASS, but its odd-half kick at the slow corners was read on the next level's rise (doc/notes/offset.md).
+- e79905e, 46.0 minutes and 269.6 CPU minutes, SIGNOFF PASS. Bench slicer's deck still gave the model its aperture and clock to q at the 35 ps reset phase. At the lane's phases in the last run the DFE-on eye moved by 0.04 mV or less and the DFE-off eye by up to 0.3 mV, model_agreement by up to 0.4 points and the sampling margins by up to 0.2 mV, and every other figure that sign-off judged was the same.
 
-| Bench or stage | Runs | e79905e, 8 cores alone, CPU minutes |
+The same benches took 175 CPU minutes and 27 minutes in a clean sign-off run of commit c8497aa on an 8-core machine of this kind, and 378 CPU minutes and 56.9 minutes in the CI run of commit 9620d61 on another, about 2.2 times apart between machines of one kind. The runs of this machine and of those are therefore not compared. Within the last run, the parts added since c8497aa cost, in CPU minutes: `offset.py model` in benches model and lane 56.6 in all, with the model mode's longer searches and the lane's phases (the 12 further runs a corner are about a third of it), the residual at the trained trims 7.0, the kick table 4.5, and the new planted fault 1.9. The planted shelf fault took 15.8, with one further window of the turn's search at ss_cold.
+
+| Bench or stage | Runs | e0ac0d6, 8 cores alone, CPU minutes |
 |---|---|---|
-| flow | 1 | 62.5 (flow_minutes 15.2) |
-| of which the lane's detailed routing, the top's | | 12.8, 39.3 |
-| lane | 5 corners | 74.2 |
-| of which the transistor lane, the slicer's figures from lane 0's front end, the kick table, the clock deck | | 23.0, 33.4, 4.8, 6.4 |
-| model | 5 corners | 44.9 |
-| of which the slicer's figures from lane 0's front end, the residual at the trained trims | | 29.6, 5.1 |
-| offset | 5 corners | 42.5 |
-| threshold | ss_hot, ss_cold | 3.9 |
-| clock_path | 5 corners | 3.6 |
-| decision_loop | 5 corners | 3.0 |
-| front_end | 5 corners | 1.9 |
-| slicer | ss_hot, ss_cold | 1.0 |
-| logic, channel, reset | 1 each | 0.8 |
-| faults check: circuit model (model at ss_hot and ss_cold), layout, circuit row (threshold at the same two), calibration reference (front_end at 5 corners), logic | 10 runs and the flow | 14.9, 6.5, 3.3, 1.7, 0.4 |
-| build, `make test` and sign-off's own work | | 4.5 |
-| all | | 269.6 |
+| flow | 1 | 63.0 (flow_minutes 16.5) |
+| of which the lane's detailed routing, the top's | | 14.7, 36.8 |
+| lane | 5 corners | 70.4 |
+| of which the transistor lane, the slicer's figures from lane 0's front end, the kick table, the clock deck | | 21.5, 32.4, 4.5, 6.2 |
+| model | 5 corners | 50.9 |
+| of which the slicer's figures from lane 0's front end, the residual at the trained trims | | 34.1, 7.0 |
+| offset | 5 corners | 39.6 |
+| threshold | ss_hot, ss_cold | 3.4 |
+| clock_path | 5 corners | 3.9 |
+| decision_loop | 5 corners | 3.5 |
+| front_end | 5 corners | 2.0 |
+| slicer | ss_hot, ss_cold | 0.9 |
+| logic, channel, reset | 1 each | 0.9 |
+| faults check: circuit model (model at ss_hot and ss_cold), layout, circuit row (threshold at the same two), calibration reference (front_end at 5 corners), logic | 10 runs and the flow | 15.8, 5.5, 3.7, 1.9, 0.4 |
+| build, `make test` and sign-off's own work | | 4.4 |
+| all | | 270.2 |
 
-The per-bench figures of the run on 1b855a9 were 10 to 23 % lower for the same work (bench lane 57.2 against 74.2, offset 33.0 against 42.5, flow 56.3 against 62.5), though nothing else ran in either, so a cut of a few percent cannot be read between two runs here either. No run has met the budget of 150 CPU minutes, nor the 30 minutes aimed at and the 45 allowed on 8 cores. The three recorded attempts at the budget are a second matrix solver and a longer step limit for the offset testbench's decks, neither of which saved time within the bounds that a cut for time must keep, and the layout fault's shorter flow, which was taken (doc/notes/logic.md, doc/notes/offset.md). The rest is the work itself: the votes of 64 decisions are offset_cal's own, the transistor lane carries the 127 bits of PRBS7, and the top's detailed routing takes as many CPU minutes on 2 threads as on 8, its first pass leaving violations however its strip, its edges or its pins were spaced (attempts 3 to 6 of the flow's time). Rows ci_time and flow_time stay open in signoff/pending with these figures. The run before the flow was added took 1,378 s (23 minutes).
+The per-bench figures of the run on 1b855a9 were 11 to 22 % lower for nearly the same work (bench lane 57.2 against 70.4, offset 33.0 against 39.6, flow 56.3 against 63.0), though nothing else ran in either, so a cut of a few percent cannot be read between two runs here either. No run has met the budget of 150 CPU minutes, nor the 30 minutes aimed at and the 45 allowed on 8 cores. The three recorded attempts at the budget are a second matrix solver and a longer step limit for the offset testbench's decks, neither of which saved time within the bounds that a cut for time must keep, and the layout fault's shorter flow, which was taken (doc/notes/logic.md, doc/notes/offset.md). The rest is the work itself: the votes of 64 decisions are offset_cal's own, the transistor lane carries the 127 bits of PRBS7, and the top's detailed routing takes as many CPU minutes on 2 threads as on 8, its first pass leaving violations however its strip, its edges or its pins were spaced (attempts 3 to 6 of the flow's time). Rows ci_time and flow_time stay open in signoff/pending with these figures. The run before the flow was added took 1,378 s (23 minutes).

@@ -127,13 +127,13 @@ Both margins of model_agreement are the slicer input less the selected DAC outpu
 
 The two slicers of a half share the input node, the shelf's output, and as their clock falls they kick it up by a few mV, from about 2 ps before the clock's crossing (3 ps at ss_hot) to about 4 ps after it, so the input that the transistor waveform shows at the sampling instant carries that kick. Their average kickback current through the shelf also leaves a standing residue on the node. Offset calibration sees both, because the slicers calibrate on the same node with the line held at the calibration level, and trims them with the offset. The model's margins leave the offset and trim out, so bench lane takes the kick off the transistor input before its margins.
 
-The kick is read on a quiet line (`offset.py kick`, a job of the block simulations). The offset testbench's deck of lane 0, with trims 0 and no named seed, is clocked at the lane's own phases from the clock run, and its line source climbs through five levels (0 to 0.6 V, 38 to 262 mV at the slicers at tt), 9 periods each and 10 for the first. For each half and level the kick is in - ref at the sampling instant (the falling edge of phi plus aperture_ps from bench slicer) over the two periods before the level's last, less in - ref at the same level with the clocks at rest, the mean over the half's two slicers. The references carry a kick of their own, a few tenths of a mV, which the margin would otherwise keep, because it reads the references in the lane's waveform while the model takes the DAC's settled output. `babrx-meas margin --kick-lead 4p --kick LEVEL:KICK ...` then takes off every sampling instant of the lane the kick of its half at the input level read 4 ps before the clock's crossing, interpolated in the table. The kick falls as the input rises, from 4.4 to 3.1 mV over the five levels at tt and from 6.0 to 4.1 mV at ff_hot, so a single mean would leave about 1 to 2 mV between a low and a high decision. kick_even_mv and kick_odd_mv print the mean taken off, and kick_read_even_mv and kick_read_odd_mv the mean of the input at the instant less the input 4 ps before the crossing, which also holds the data's own slope and was what the bench took off before. The margin as read, with the kick left in, is printed beside them (margin_read_mv). What the kick does to the decisions themselves is in the bit errors, which are counted on the demux outputs and need no margin.
+The kick is read on a quiet line (`offset.py kick`, a job of the block simulations). The offset testbench's deck of lane 0, with trims 0 and no named seed, is clocked at the lane's own phases from the clock run, and its line source climbs through five levels (0 to 0.6 V, 38 to 262 mV at the slicers at tt), 9 periods each and 10 for the first. For each half and level the kick is in - ref at the sampling instant (the falling edge of phi plus aperture_ps from bench slicer) over the two periods before the level's last, less in - ref at the same level with the clocks at rest, the mean over the half's two slicers. The references carry a kick of their own, a few tenths of a mV, which the margin would otherwise keep, because it reads the references in the lane's waveform while the model takes the DAC's settled output. `babrx-meas margin --kick-lead 4p --kick LEVEL:KICK ...` then takes off every sampling instant of the lane the kick of its half at the input level read 4 ps before the clock's crossing, interpolated in the table. The kick falls as the input rises, from 4.3 to 3.0 mV over the five levels at tt and from 6.0 to 4.1 mV at ff_hot, so a single mean would leave about 1 to 2 mV between a low and a high decision. kick_even_mv and kick_odd_mv print the mean taken off, and kick_read_even_mv and kick_read_odd_mv the mean of the input at the instant less the input 4 ps before the crossing, which also holds the data's own slope and was what the bench took off before. The margin as read, with the kick left in, is printed beside them (margin_read_mv). What the kick does to the decisions themselves is in the bit errors, which are counted on the demux outputs and need no margin.
 
 A run of 128 to 136 bits proves no low error rate, and ngspice's devices are silent in transient.
 
 ## Results
 
-The corner columns are from bench lane of the CI run that the README records (commit e79905e, "Offset testbench: the kick's reads end one period before a level's last ..."), with lane 0's named seeds, one run a corner. Bench lane makes its own block simulations, model, eye scan and training at the corner before the transistor lane. Every figure is from the schematic, except the training, whose codes are found by the logic on the model, and margin_model_mv, margin_model_at_bit_mv and margin_model_with_offset_mv, which are the model's. The wire x2 columns of earlier runs were not run again on this tree (doc/wireload.md).
+The corner columns are from bench lane of the CI run that the README records (commit e0ac0d6, "Bench slicer's deck runs at the lane's phases ..."), with lane 0's named seeds, one run a corner. Bench lane makes its own block simulations, model, eye scan and training at the corner before the transistor lane. Every figure is from the schematic, except the training, whose codes are found by the logic on the model, and margin_model_mv, margin_model_at_bit_mv and margin_model_with_offset_mv, which are the model's. The wire x2 columns of earlier runs were not run again on this tree (doc/wireload.md).
 
 | Parameter | tt | ss_hot | ss_cold | ff_hot | ff_cold |
 |---|---|---|---|---|---|
@@ -144,7 +144,7 @@ The corner columns are from bench lane of the CI run that the README records (co
 | slicer_offset_mv | -3.28 | -2.04 | -2.10 | -4.91 | -4.39 |
 | trim_down_1_mv, trim_up_1_mv | 2.34, 2.53 | 2.91, 2.72 | 2.34, 2.34 | 2.16, 2.16 | 2.16, 2.16 |
 | trim_down_31_mv, trim_up_31_mv | 64.3, 63.4 | 70.9, 70.4 | 63.4, 62.9 | 62.9, 61.0 | 57.7, 53.5 |
-| aperture_ps, clk_to_q_ps | 4.60, 22.7 | 5.95, 32.4 | 6.25, 29.4 | 3.28, 19.0 | 3.39, 17.0 |
+| aperture_ps, clk_to_q_ps | 4.54, 22.8 | 6.02, 32.5 | 6.53, 29.5 | 3.25, 19.1 | 3.38, 17.0 |
 | duty_error_ps, duty_per_mv_ps | -0.02, -0.019 | -0.03, -0.014 | -0.01, -0.016 | -0.04, -0.019 | -0.04, -0.023 |
 
 | Self-check | tt | ss_hot | ss_cold | ff_hot | ff_cold |
@@ -164,28 +164,28 @@ The corner columns are from bench lane of the CI run that the README records (co
 | delay_code, skew_code | 42, 8 | 58, 8 | 98, 8 | 21, 8 | 55, 9 |  |
 | lane 0 threshold codes eh, el, oh, ol | 63, 51, 63, 52 | 65, 54, 62, 53 | 65, 54, 63, 55 | 61, 51, 60, 50 | 61, 51, 60, 50 |  |
 | lane 0 trims eh, el, oh, ol | -5, -1, -2, 9 | -5, -2, -2, 7 | -6, -2, -2, 8 | -5, -1, -2, 10 | -5, -1, -2, 11 |  |
-| aggressor_phase_ps | 22.5 | 35.9 | 31.2 | 17.0 | 14.4 |  |
-| kick_even_mv, kick_odd_mv (taken off) | 3.78, 3.77 | 2.72, 2.54 | 2.75, 2.62 | 5.13, 4.99 | 4.69, 4.72 |  |
-| kick_read_even_mv, kick_read_odd_mv | 6.03, 6.78 | 4.36, 5.28 | 4.22, 5.31 | 9.45, 8.50 | 9.13, 8.08 |  |
-| kick_even_0_mv, kick_even_4_mv (table ends) | 4.36, 3.08 | 2.90, 2.63 | 3.14, 2.42 | 6.01, 4.11 | 5.83, 3.46 |  |
-| margin_read_mv | 50.57 | 43.98 | 46.91 | 48.72 | 48.81 |  |
-| margin_mv, margin_bit, margin_slicer | 54.90, 143, 3 | 46.67, 61, 2 | 49.79, 61, 2 | 54.59, 143, 1 | 54.44, 143, 1 |  |
-| margin_model_mv, margin_model_bit, margin_model_slicer | 56.60, 57, 2 | 46.79, 100, 1 | 49.86, 100, 1 | 58.91, 57, 0 | 59.69, 66, 3 |  |
-| margin_model_at_bit_mv, margin_at_model_bit_mv | 60.41, 56.20 | 55.32, 48.06 | 57.44, 50.85 | 61.80, 59.16 | 61.23, 55.31 |  |
-| margin_error_pct | 10.04 | 18.54 | 15.36 | 13.20 | 12.47 | model_agreement, at most 20 |
-| margin_difference_max_mv, its bit and slicer | 9.82, 111, 2 | 10.10, 111, 2 | 8.88, 111, 2 | 11.65, 111, 0 | 11.65, 111, 0 |  |
+| aggressor_phase_ps | 22.5 | 36.2 | 30.9 | 16.9 | 14.3 |  |
+| kick_even_mv, kick_odd_mv (taken off) | 3.73, 3.71 | 2.73, 2.56 | 2.87, 2.69 | 5.10, 4.95 | 4.68, 4.71 |  |
+| kick_read_even_mv, kick_read_odd_mv | 5.99, 6.75 | 4.38, 5.32 | 4.32, 5.38 | 9.41, 8.46 | 9.08, 8.06 |  |
+| kick_even_0_mv, kick_even_4_mv (table ends) | 4.29, 3.04 | 2.93, 2.63 | 3.31, 2.50 | 5.97, 4.09 | 5.81, 3.45 |  |
+| margin_read_mv | 50.61 | 43.97 | 46.77 | 48.76 | 48.91 |  |
+| margin_mv, margin_bit, margin_slicer | 54.87, 143, 3 | 46.68, 61, 2 | 49.73, 61, 2 | 54.58, 143, 1 | 54.52, 143, 1 |  |
+| margin_model_mv, margin_model_bit, margin_model_slicer | 56.60, 57, 2 | 46.88, 100, 1 | 50.05, 100, 1 | 58.91, 57, 0 | 59.69, 66, 3 |  |
+| margin_model_at_bit_mv, margin_at_model_bit_mv | 60.41, 56.24 | 55.36, 48.19 | 57.56, 50.94 | 61.80, 59.16 | 61.23, 55.25 |  |
+| margin_error_pct | 10.10 | 18.60 | 15.75 | 13.22 | 12.30 | model_agreement, at most 20 |
+| margin_difference_max_mv, its bit and slicer | 9.81, 111, 2 | 10.12, 111, 2 | 9.09, 111, 2 | 11.64, 111, 0 | 11.66, 111, 0 |  |
 | margin_pairs | 128 | 128 | 128 | 128 | 128 |  |
-| margin_model_with_offset_mv | 54.86 | 46.80 | 49.38 | 59.50 | 58.55 |  |
+| margin_model_with_offset_mv | 54.86 | 46.90 | 49.57 | 59.51 | 58.55 |  |
 | model_errors, slicer_errors | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 |  |
 | energy_pj_per_bit, one lane | 0.237, 0.837 | 0.198, 0.701 | 0.191, 0.672 | 0.307, 1.091 | 0.292, 1.040 | energy (tt), at most 0.6 |
-| CPU time of the bench (s) | 923 | 754 | 848 | 903 | 1027 |  |
-| of it cpu_slicer_s, cpu_kick_s, cpu_lane_s | 426, 57, 278 | 328, 56, 227 | 407, 62, 236 | 380, 50, 304 | 463, 62, 336 |  |
+| CPU time of the bench (s) | 862 | 706 | 798 | 847 | 1013 |  |
+| of it cpu_slicer_s, cpu_kick_s, cpu_lane_s | 397, 53, 266 | 321, 54, 201 | 375, 60, 229 | 361, 45, 290 | 493, 59, 306 |  |
 
 The clock receiver's offset moves the duty cycle by 0.3 ps or less for 12 mV at every corner, because the receiver is AC coupled after its pair. step_sum_high_error_pct and step_sum_low_error_pct are the sums of the model's edge responses over long runs of ones and zeros against the static deck's levels (Lane model). Slicers are numbered 0 to 3 for eh, el, oh and ol, and bits are indices into the victim's bit file.
 
-Row model_agreement is met at every corner, at 10.04 to 18.54 %, and ss_hot has the least room. The largest difference over all decisions is 8.9 to 11.7 mV, at bit 111 everywhere. With the kick of the previous method, the mean over 64 data samples of the input at the instant less the input 4 ps before the crossing (kick_read in the table, 4.2 to 9.5 mV), the same row read 1.09 to 5.66 % in the CI run of commit 9620d61. The quiet table takes off 2.5 to 5.1 mV, which holds the standing residue of the kickback as calibration's offset does, and so less.
+Row model_agreement is met at every corner, at 10.10 to 18.60 %, and ss_hot has the least room. The largest difference over all decisions is 9.1 to 11.7 mV, at bit 111 everywhere. With the kick of the previous method, the mean over 64 data samples of the input at the instant less the input 4 ps before the crossing (kick_read in the table, 4.3 to 9.4 mV), the same row read 1.09 to 5.66 % in the CI run of commit 9620d61. The quiet table takes off 2.6 to 5.1 mV, which holds the standing residue of the kickback as calibration's offset does, and so less.
 
-Over the 128 decisions the model's margin exceeds the transistor's by 3.7 to 6.9 mV on average over the 64 zeros and by -0.5 to 0.5 mV over the 64 ones (tt 4.95 and 0.39, ss_hot 4.08 and 0.17, ss_cold 3.69 and 0.47, ff_hot 6.90 and -0.51, ff_cold 6.90 and 0.02). Half the gap between the two, 1.6 to 3.7 mV, is an offset of the transistor input less its kick against the model's input, and it is about what kick_read exceeds the table's kick at each corner. So either the lane's input carries less of the standing residue than the quiet deck, or the model's input sits that much low against the transistor's. The two were not run apart. The other half, the mean of zeros and ones, is where the model's eye is larger than the transistor's (2.1 to 3.5 mV).
+Over the 128 decisions the model's margin exceeds the transistor's by 3.7 to 6.9 mV on average over the 64 zeros and by -0.5 to 0.6 mV over the 64 ones (tt 4.97 and 0.35, ss_hot 4.10 and 0.19, ss_cold 3.72 and 0.55, ff_hot 6.90 and -0.52, ff_cold 6.89 and 0.04). Half the gap between the two, 1.6 to 3.7 mV, is an offset of the transistor input less its kick against the model's input, and it is about what kick_read exceeds the table's kick at each corner. So either the lane's input carries less of the standing residue than the quiet deck, or the model's input sits that much low against the transistor's. The two were not run apart. The other half, the mean of zeros and ones, is where the model's eye is larger than the transistor's (2.1 to 3.5 mV).
 
 How the row got here (Lane testbench notes): read at the same decisions with the model's isolated pulses it was missed at every corner (25.13 % at tt, 30.77 % at ss_hot, 28.65 % at ff_hot, 27.97 % at ff_cold, on the tree before the T calibration switch). With the edge responses (attempt 1) it was still missed, 23.26 % at tt, 24.56 % at ss_hot and 26.75 % at ff_hot, each at a 0 on oh. With the slicers' kick taken off the transistor input (attempt 2), read in the run's own waveform, it was met at 1.09 to 5.66 %, and with the kick from the quiet table it is met as above. Before the row read the same decisions, the least against the least gave 5.37 % at tt on the pulse model and 2.19 % in the CI run before that.
 
@@ -193,7 +193,7 @@ Lane 0's named offsets are 15.37 mV (eh), 7.36 mV (el), 9.61 mV (oh) and -17.92 
 
 Each offset is less than half the least margin, so the bit errors of this run cannot tell a good trim from a missing one. The lane shows that the trained codes work on transistors with the seeds, not that the trims null the offsets on the transistor slicers, which is left to the offset testbench.
 
-The CPU time of the bench is 754 to 1,027 s a corner in the CI run. Of it the slicer's block simulations (bench slicer's deck and `benches/offset.py model`, its clock calibration and 32 runs of lane 0's front end one after another) take 328 to 463 s, the kick table 50 to 62 s and the transistor lane 227 to 336 s (cpu_slicer_s, cpu_kick_s and cpu_lane_s of each run).
+The CPU time of the bench is 706 to 1,013 s a corner in the CI run. Of it the slicer's block simulations (bench slicer's deck and `benches/offset.py model`, its clock calibration and 32 runs of lane 0's front end one after another) take 321 to 493 s, the kick table 45 to 60 s and the transistor lane 201 to 306 s (cpu_slicer_s, cpu_kick_s and cpu_lane_s of each run).
 
 ![Slicer input of the transistor lane at tt](plots/lane_eye_tt.png)
 

@@ -107,7 +107,7 @@ Each figure is a turn of offset_cal's vote. A run starts from the operating poin
 
 The aperture and clock to q stay with bench slicer's deck (a 50 ohm source and a 2.4 kohm reference), because the clock edge and the SR latch's load set them, not the source that drives the slicer's inputs. Bench model runs that deck with its clock low for the period less the mean of the two halves' lane phases (SLICER_LOW_PS), and bench slicer's own rows keep the 35 ps reset phase. Against the 35 ps phase the aperture moved by 0.01 to 0.28 ps and the clock to q by 0.02 to 0.11 ps over the corners (`signoff sim signoff/babrx.toml slicer --corner C` with SLICER_LOW_PS set, schematic).
 
-The model mode takes 32 runs of 14 periods after the clock calibration (at most four runs of three periods) and the operating points at rest, 35 or 36 ngspice runs in all. The figures below are from bench model of the CI run that the README records (commit 1b855a9, `signoff sim signoff/babrx.toml model --corner C` within `signoff run`), one run a corner: the slicer figures are the schematic's, the trims the logic's on the model. At ss_cold one run was repeated with the shunt of the Offset testbench design notes.
+The model mode takes 32 runs of 14 periods after the clock calibration (at most four runs of three periods) and the operating points at rest, 35 or 36 ngspice runs in all. The figures below are from bench model of the CI run that the README records (commit e0ac0d6, `signoff sim signoff/babrx.toml model --corner C` within `signoff run`), one run a corner: the slicer figures are the schematic's, the trims the logic's on the model. At ss_cold one run was repeated with the shunt of the Offset testbench design notes.
 
 | Figure | tt | ss_hot | ss_cold | ff_hot | ff_cold |
 |---|---|---|---|---|---|
@@ -116,14 +116,14 @@ The model mode takes 32 runs of 14 periods after the clock calibration (at most 
 | trim_down_C_mv at 1, 2, 4, 8, 16, 31 | 2.34, 4.59, 9.04, 18.03, 35.59, 64.30 | 2.91, 5.34, 10.32, 20.66, 40.93, 70.86 | 2.34, 4.78, 8.80, 18.41, 36.18, 63.36 | 2.16, 4.59, 8.92, 17.66, 33.81, 62.89 | 2.16, 4.03, 7.98, 15.78, 29.95, 57.73 |
 | trim_up_C_mv at 1, 2, 4, 8, 16, 31 | 2.53, 4.59, 9.15, 18.03, 35.88, 63.36 | 2.72, 5.16, 10.09, 20.47, 40.63, 70.39 | 2.34, 4.59, 8.68, 18.03, 35.88, 62.89 | 2.16, 4.41, 9.15, 17.09, 34.70, 61.02 | 2.16, 3.84, 8.45, 14.84, 31.73, 53.52 |
 | hysteresis_mv (printed) | 0.44 | 0.44 | 0.44 | 0.94 | 0.69 |
-| offset.py model, CPU seconds | 299 | 239 | 294 | 273 | 291 |
-| bench model, CPU seconds | 496 | 419 | 492 | 464 | 522 |
+| offset.py model, CPU seconds | 384 | 291 | 355 | 344 | 384 |
+| bench model, CPU seconds | 629 | 479 | 588 | 610 | 751 |
 
 The move at 16 is 14 to 16 times the first step and the move at 31 about 27 times, so the curve bends only above 16. At 35 ps the same bench gave slicer_offset_mv of -1.03 (tt), -1.04 (ss_hot), -0.98 (ss_cold), -1.60 (ff_hot) and -1.64 mV (ff_cold), so the longer reset phase of the lane adds 1.1 to 3.3 mV of offset that calibration trims, and the model now sees it.
 
 ### Trims against the transistor calibration
 
-Row model_trims (figure trim_difference_steps, at most 1, every corner) holds the trims that the logic finds on the model for lane 0 against the codes that lane 0's transistor slicers need. After the training, bench model sets lane 0's trained trims on the transistor slicers of the same deck, with lane 0's named seeds and at the lane's phases, and bisects each slicer's named offset about its seed until the vote turns (`offset.py residual`, 7 runs of 14 periods after its clock calibration, 55 to 57 CPU seconds a corner in the CI run). The seed less that turn is the residual that the trained trims leave (trim_residual_S_mv). Through the same bench's trim curve it gives the code at which the vote would turn exactly at the seed (trim_needed_S, not rounded). offset_cal keeps the last magnitude that leaves its first vote unchanged, so on these slicers its search would end on that code truncated toward zero (trim_transistor_S). trim_difference_S is the trained code less that code, and trim_difference_steps the largest magnitude of the four. Codes are written as in bench offset, a positive code moving the trip point down.
+Row model_trims (figure trim_difference_steps, at most 1, every corner) holds the trims that the logic finds on the model for lane 0 against the codes that lane 0's transistor slicers need. After the training, bench model sets lane 0's trained trims on the transistor slicers of the same deck, with lane 0's named seeds and at the lane's phases, and bisects each slicer's named offset about its seed until the vote turns (`offset.py residual`, 7 runs of 14 periods after its clock calibration, 69 to 95 CPU seconds a corner in the CI run). The seed less that turn is the residual that the trained trims leave (trim_residual_S_mv). Through the same bench's trim curve it gives the code at which the vote would turn exactly at the seed (trim_needed_S, not rounded). offset_cal keeps the last magnitude that leaves its first vote unchanged, so on these slicers its search would end on that code truncated toward zero (trim_transistor_S). trim_difference_S is the trained code less that code, and trim_difference_steps the largest magnitude of the four. Codes are written as in bench offset, a positive code moving the trip point down.
 
 The residual costs one search of 7 runs after the training. offset_cal's own search on the transistor slicers would cost 6 runs of 70 periods, about four times as much, and the residual also gives what the trained trims leave in mV. The code at which the vote would turn is read between measured codes on the interpolated curve, so a residual within about 0.2 mV of a turn can be read one code off.
 
