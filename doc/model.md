@@ -199,7 +199,7 @@ The named seeds are "babrx-lane-0" to "babrx-lane-15" and "babrx-clock". Each na
 
 ## Results
 
-Bench `model` of the CI run that the README's results come from, one run a corner: block simulations of the schematic at the corner, then the model. The eye figures are model estimates with 0.6 ps rms RJ and 2 mV rms noise, for 16 lanes with the named seeds. That run still summed isolated-bit pulses, and its pulse_sum_error_pct row gives how far they fell short of the step. The runs with the edge responses follow below the plot.
+Bench `model` of an earlier CI run, before the edge responses, the lane's phases and the trim curve, one run a corner: block simulations of the schematic at the corner, then the model. The eye figures are model estimates with 0.6 ps rms RJ and 2 mV rms noise, for 16 lanes with the named seeds. That run still summed isolated-bit pulses, and its pulse_sum_error_pct row gives how far they fell short of the step. The runs with the edge responses follow below the plot.
 
 | Figure | tt | ss_hot | ss_cold | ff_hot | ff_cold |
 |---|---|---|---|---|---|
@@ -232,6 +232,17 @@ The pulse sums fell short of high_mv - base_mv by 4 to 7 %, because the transist
 | CPU time of the bench (s) | 197 | 222 |
 
 The eye at tt was 73.7 mV and at ss_hot 57.6 mV with the pulses on the same cells. The edges now end within 0.6 % of the static levels, and what is left is mostly the channel's slow tail past the 6 ns record.
+
+Bench model of the CI run that the README records (commit e0ac0d6), with the edge responses, the slicer figures at the lane's phases and the trim curve, gives:
+
+| Figure | tt | ss_hot | ss_cold | ff_hot | ff_cold |
+|---|---|---|---|---|---|
+| eye_height_mv (row 40 at ss_hot and ss_cold) | 75.10 | 60.64 | 64.17 | 80.31 | 82.70 |
+| eye_height_in_step_mv | 89.13 | 78.75 | 80.62 | 90.43 | 90.43 |
+| eye_height_dfe_off_mv | 52.05 | 35.22 | 38.71 | 59.18 | 62.54 |
+| launch_skew_tolerance_ps | 10.91 | 9.08 | 9.61 | 12.39 | 11.39 |
+| delay_code, skew_code from the scan | 42, 8 | 58, 8 | 98, 8 | 21, 8 | 55, 9 |
+| training_time_us (row 20) | 5.78 | 5.54 | 5.64 | 5.64 | 5.64 |
 
 The synthetic parameters in `tests/cases/model/synthetic.txt`, made by `make_synthetic.py` beside it, serve the tests. They are mirror-image rising and falling edges whose isolated one has stated cursors (main cursor 175 mV, h1 32 mV, tail from h2 to h24 of about 46 mV), a 14.5 mV crosstalk lobe with no net area for each aggressor, a linear DAC and a linear delay line, and they come from no simulation. The rise is the running sum of the cursors joined by a monotone cubic, so it settles exactly at their sum, high_mv. On them `babrx-model eye` gives 66.8 mV in about 9 CPU seconds for 16 lanes. The isolated-bit pulses of these edges, given to the former pulse model, give 66.8 mV too, and slicer input levels within 0.01 mV.
 
