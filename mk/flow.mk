@@ -1,9 +1,7 @@
 # OPENROAD FLOW OF THE LOGIC
-# The lane is hardened once and placed 16 times in the top. The routed top's picture is kept in
-# doc/plots, the whole die and its middle.
+# The lane is hardened once and placed 16 times in the top. Its runs and pictures stay in
+# build/flow, and make datasheet copies the sign-off run's pictures to doc/plots.
 .PHONY: flow
 
 flow:
 	bash flow/run.sh
-	cp build/flow/routed_top.png doc/plots/flow_routed_top.png
-	cp build/flow/routed_top-detail.png doc/plots/flow_routed_top_middle.png

@@ -1,0 +1,357 @@
+#!/usr/bin/env python3
+"""Writes doc/datasheet.md from the last sign-off run of signoff/babrx.toml.
+
+usage: make_datasheet.py [--run build/signoff/babrx] [--out doc/datasheet.md]
+"""
+import argparse
+import csv
+import hashlib
+import json
+import math
+import re
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+CORNERS = ("tt", "ss_hot", "ss_cold", "ff_hot", "ff_cold")
+# Everything that a sign-off run reads. A file here changed after the run's report means that the
+# report is not of this tree.
+RUN_INPUTS = ("Makefile", "benches", "channel", "circuits", "flow", "meas", "mk", "model", "rtl", "signoff",
+              "tb", "tests")
+ENERGY = (
+    ("txd", "far-end data transmitter of the lane", "vdd_txd"),
+    ("lane", "the lane, with the replica clock loads of the other 15", "vdd_lane"),
+    ("clk", "clock path: receiver, delay line and spine", "vdd_clk"),
+    ("txc", "far-end clock transmitter", "vdd_txc"),
+)
+
+
+class DatasheetError(Exception):
+    pass
+
+
+# RUN
+def git(*args):
+    result = subprocess.run(["git", *args], cwd=ROOT, capture_output=True, text=True)
+    if result.returncode != 0:
+        raise DatasheetError(f"git {' '.join(args)} failed: {result.stderr.strip()}")
+    return result.stdout.strip()
+
+
+def check_run(run):
+    """The report, and the commit whose tree made it."""
+    report_path = run / "report.json"
+    if not report_path.is_file():
+        raise DatasheetError(f"{report_path} is missing: run signoff run signoff/babrx.toml first")
+    report = json.loads(report_path.read_text())
+    if report.get("name") != "babrx":
+        raise DatasheetError(f"{report_path} is a report of {report.get('name')}, not babrx")
+    if report.get("verdict") != "PASS":
+        raise DatasheetError(f"the last run's verdict is {report.get('verdict')}, and only a PASS is written up")
+
+    for name, digest in report["inputs"].items():
+        path = ROOT / name
+        if not path.is_file() or hashlib.sha256(path.read_bytes()).hexdigest() != digest:
+            raise DatasheetError(f"{name} differs from the one that the last run read")
+    changed = git("status", "--porcelain", "--", *RUN_INPUTS)
+    if changed:
+        raise DatasheetError(f"files that a run reads differ from the commit:\n{changed}")
+    made = report_path.stat().st_mtime
+    newer = [name for name in git("ls-files", "--", *RUN_INPUTS).splitlines()
+             if (ROOT / name).stat().st_mtime > made]
+    if newer:
+        raise DatasheetError(f"{newer[0]} and {len(newer) - 1} more changed after the last run")
+    return report, git("rev-parse", "--short", "HEAD"), git("log", "-1", "--format=%s")
+
+
+# ROWS
+def read_values(run):
+    path = run / "spec" / "values.csv"
+    if not path.is_file():
+        raise DatasheetError(f"{path} is missing")
+    values = {}
+    with open(path, newline="") as handle:
+        for number_line, line in enumerate(csv.DictReader(handle), 2):
+            try:
+                value = float(line["value"])
+            except (TypeError, ValueError):
+                raise DatasheetError(f"{path} line {number_line}: {line.get('value')} is not a number")
+            values.setdefault(line["row"], {})[line["where"]] = (value, line["unit"], line["netlist"])
+    return values
+
+
+def source(row):
+    bench = row["figure"].split(".")[0]
+    about = row.get("about", "")
+    if bench == "flow":
+        return "flow"
+    if bench in ("logic", "reset"):
+        return "RTL simulation"
+    if "model against transistor" in about or "(model and schematic)" in about:
+        return "model and schematic"
+    if "(model" in about or bench == "model":
+        return "model"
+    return "schematic"
+
+
+def limit_text(row):
+    unit = f" {row['unit']}" if row.get("unit") else ""
+    parts = []
+    if "min" in row:
+        parts.append(f"at least {row['min']:g}{unit}")
+    if "max" in row:
+        parts.append(f"at most {row['max']:g}{unit}")
+    if not parts:
+        return "reported"
+    if row.get("stretch"):
+        parts[-1] += ", stretch"
+    return " and ".join(parts)
+
+
+def number(value):
+    return f"{value:.4g}" if abs(value) < 1e4 else f"{value:.0f}"
+
+
+def split_rows(rows, benches):
+    """Rows of the analog corners, and rows of benches that simulate no analog corner (logic and flow)."""
+    plain = {bench["name"] for bench in benches if "no_corners" in bench}
+    held = [row for row in rows if row["figure"].split(".")[0] not in plain]
+    logic = [row for row in rows if row["figure"].split(".")[0] in plain]
+    return held, logic
+
+
+def found_row(row, values):
+    found = values.get(row["name"])
+    if not found:
+        raise DatasheetError(f"row {row['name']} has no figure in the last run")
+    return found
+
+
+def row_table(rows, values):
+    lines = ["| Row | What | Limit | " + " | ".join(CORNERS) + " | Source |",
+             "|---|---|---|" + "---|" * len(CORNERS) + "---|"]
+    for row in rows:
+        found = found_row(row, values)
+        held = row.get("corners", list(CORNERS))
+        missing = [corner for corner in held if corner not in found]
+        if missing:
+            raise DatasheetError(f"row {row['name']} has no figure at {', '.join(missing)}")
+        cells = [number(found[corner][0]) if corner in held else "" for corner in CORNERS]
+        about = row.get("about", "").replace("|", "/")
+        lines.append(f"| {row['name']} | {about} | {limit_text(row)} | " + " | ".join(cells)
+                     + f" | {source(row)} |")
+    return "\n".join(lines)
+
+
+def logic_table(rows, values):
+    """One figure a row: the flow times its slow and fast corners in one run, and the RTL has no corner."""
+    lines = ["| Row | What | Limit | Figure | Source |", "|---|---|---|---|---|"]
+    for row in rows:
+        found = found_row(row, values)
+        if len(found) != 1:
+            raise DatasheetError(f"row {row['name']} has figures at {', '.join(sorted(found))}, not one")
+        (value, _, _), = found.values()
+        about = row.get("about", "").replace("|", "/")
+        lines.append(f"| {row['name']} | {about} | {limit_text(row)} | {number(value)} | {source(row)} |")
+    return "\n".join(lines)
+
+
+# FIGURES OF BENCH LOGS
+def bench_figures(run, bench, corner, names):
+    path = run / "spec" / bench / corner / "command.log"
+    if not path.is_file():
+        raise DatasheetError(f"{path} is missing")
+    found = {}
+    for line in path.read_text(errors="replace").splitlines():
+        match = re.fullmatch(r"(\w+) = (\S+)", line.strip())
+        if match and match.group(1) in names:
+            try:
+                value = float(match.group(2))
+            except ValueError:
+                value = math.nan
+            if not math.isfinite(value):
+                raise DatasheetError(f"{path}: {match.group(1)} is {match.group(2)}, not a number")
+            found[match.group(1)] = value
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise DatasheetError(f"{path} lacks {', '.join(missing)}")
+    return found
+
+
+def energy_table(run):
+    names = [f"energy_{key}_pj_per_bit" for key, _, _ in ENERGY] + ["energy_pj_per_bit",
+                                                                      "energy_one_lane_pj_per_bit"]
+    found = bench_figures(run, "lane", "tt", names)
+    lines = ["| Supply | Part | pJ/bit | A lane's share, pJ/bit |", "|---|---|---|---|"]
+    for key, part, supply in ENERGY:
+        value = found[f"energy_{key}_pj_per_bit"]
+        share = value / 16 if key in ("clk", "txc") else value
+        lines.append(f"| {supply} | {part} | {value:.4f} | {share:.4f} |")
+    lines.append(f"| all | a lane of 16, the row energy | | {found['energy_pj_per_bit']:.4f} |")
+    lines.append(f"| all | one lane alone with the whole clock | {found['energy_one_lane_pj_per_bit']:.4f} | |")
+    return "\n".join(lines)
+
+
+# SECTIONS OF THE DOCS
+def section(path, heading, table_only=True):
+    text = (ROOT / path).read_text()
+    match = re.search(rf"^{re.escape(heading)}\n(.*?)(?=^## |\Z)", text, re.M | re.S)
+    if not match:
+        raise DatasheetError(f"{path} has no section {heading}")
+    body = match.group(1).strip()
+    if not table_only:
+        return body
+    tables = re.findall(r"(?:^\|.*\|\n?)+", body + "\n", re.M)
+    if not tables:
+        raise DatasheetError(f"section {heading} of {path} holds no table")
+    return "\n\n".join(table.strip() for table in tables)
+
+
+def block_diagram():
+    body = section("README.md", "## Block diagram", table_only=False)
+    match = re.search(r"```\n.*?\n```", body, re.S)
+    if not match:
+        raise DatasheetError("README.md's block diagram is missing")
+    return match.group(0)
+
+
+def check_ports(template):
+    """The lane's and the clock path's port tables name every port of their subcircuits."""
+    for cell in ("rx_lane", "clock_path"):
+        text = (ROOT / "circuits" / f"{cell}.sp").read_text()
+        match = re.search(rf"^\.subckt {cell} (.*?)\n(?!\+)", text, re.M | re.S)
+        if not match:
+            raise DatasheetError(f"circuits/{cell}.sp has no subckt {cell}")
+        for port in match.group(1).replace("\n+", " ").split():
+            base = re.sub(r"\d+$", "", port)
+            if not re.search(rf"\b{re.escape(port)}\b|\b{re.escape(base)}\d+\.\.", template):
+                raise DatasheetError(f"the datasheet's ports leave out {port} of {cell}")
+
+
+def check_logic_ports(table):
+    """The logic's port table names every port of babrx_logic, with its direction."""
+    text = (ROOT / "rtl" / "babrx_logic.sv").read_text()
+    header = re.search(r"^module babrx_logic \((.*?)\);", text, re.M | re.S)
+    if not header:
+        raise DatasheetError("rtl/babrx_logic.sv has no module babrx_logic")
+    ports = re.findall(r"^\s*(input|output)\s+logic\s*(?:\[[^\]]*\]\s*)*(\w+)", header.group(1), re.M)
+    if not ports:
+        raise DatasheetError("no port of babrx_logic was read")
+    listed = {}
+    for line in table.splitlines()[2:]:
+        cells = [cell.strip() for cell in line.strip().strip("|").split("|")]
+        for name in cells[0].split(","):
+            listed[name.strip()] = cells[1]
+    for direction, name in ports:
+        if listed.get(name) != {"input": "in", "output": "out"}[direction]:
+            raise DatasheetError(f"the logic's port table gives {name} as {listed.get(name)}, not {direction}")
+    extra = set(listed) - {name for _, name in ports}
+    if extra:
+        raise DatasheetError(f"the logic's port table names {', '.join(sorted(extra))}, which babrx_logic lacks")
+
+
+def corner_table(limits):
+    lines = ["| Corner | Process | Supply (V) | Temperature (°C) | R and C |", "|---|---|---|---|---|"]
+    for corner in limits["corner"]:
+        scale = corner["params"]["res_scale"]
+        spread = "nominal" if scale == 1 else f"{(scale - 1) * 100:+.0f} %"
+        lines.append(f"| {corner['name']} | {corner['process']} | {corner['vdd']:.3f} | {corner['temp']} | "
+                     f"{spread} |")
+    return "\n".join(lines)
+
+
+def wireload(text):
+    """The doubled-wire study's provenance and the moves of the rows that it holds, from doc/wireload.md."""
+    results = re.search(r"^## Results\n\n(.*?)\n\n", text, re.M | re.S)
+    if not results:
+        raise DatasheetError("doc/wireload.md has no Results section")
+    lines = ["| Row | Corner | 1x | 2x | Move | Unit | Margin 1x | Margin 2x |", "|---|---|---|---|---|---|---|---|"]
+    for line in text.splitlines():
+        cells = [cell.strip() for cell in line.strip().strip("|").split("|")]
+        if len(cells) == 13 and cells[3] == "yes":
+            name, _, corner, _, once, twice, move, unit, _, margin_once, margin_twice = cells[:11]
+            lines.append(f"| {name} | {corner} | {once} | {twice} | {move} | {unit} | {margin_once} | {margin_twice} |")
+    if len(lines) == 2:
+        raise DatasheetError("doc/wireload.md holds no row held at a corner of its study")
+    return results.group(1).strip() + "\n\n" + "\n".join(lines)
+
+
+def plots(made, commit):
+    lines = []
+    for name, caption, run in made:
+        where = f"Sign-off run on commit {commit}." if run == "signoff" else "The doubled-wire study named under Wire load."
+        lines += [f"![{name}](plots/{name})", "", f"{caption} {where}", ""]
+    return "\n".join(lines).strip()
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--run", default=str(ROOT / "build" / "signoff" / "babrx"))
+    parser.add_argument("--out", default=str(ROOT / "doc" / "datasheet.md"))
+    parser.add_argument("--plot-python", default="/usr/bin/python3", help="a Python with matplotlib and numpy")
+    args = parser.parse_args()
+    run = Path(args.run)
+
+    report, commit, subject = check_run(run)
+    values = read_values(run)
+    limits = tomllib.loads((ROOT / "signoff" / "babrx.limits.toml").read_text())
+    config = tomllib.loads((ROOT / "signoff" / "babrx.toml").read_text())
+    spec_rows, spec_logic = split_rows(limits["spec"], config["bench"])
+    project_rows, project_logic = split_rows(config["spec"], config["bench"])
+    counts = {value for value, _, _ in values.get("prbs_bits", {}).values()}
+    if len(counts) != 1:
+        raise DatasheetError(f"the transistor lane compared {sorted(counts)} bits at its corners")
+    bits = counts.pop()
+
+    listing = ROOT / "build" / "datasheet" / "plots.txt"
+    listing.parent.mkdir(parents=True, exist_ok=True)
+    listing.unlink(missing_ok=True)
+    result = subprocess.run([args.plot_python, str(ROOT / "datasheet" / "make_plots.py"), "--run", str(run),
+                             "--plots", str(Path(args.out).parent / "plots"), "--list", str(listing)])
+    if result.returncode != 0:
+        raise DatasheetError("the plots were not made")
+    made = [tuple(line.split("\t")) for line in listing.read_text().splitlines()]
+    if not made or any(len(entry) != 3 for entry in made):
+        raise DatasheetError(f"{listing} is not a list of plots with their captions and runs")
+
+    release = " --release" if report.get("release") else ""
+    template = (ROOT / "datasheet" / "template.md").read_text()
+    check_ports(template)
+    logic_ports = section("doc/logic.md", "## Ports")
+    check_logic_ports(logic_ports)
+    fills = {
+        "RUN": f"`signoff run signoff/babrx.toml{release}` on commit {commit} (\"{subject}\"), verdict SIGNOFF PASS",
+        "BLOCK_DIAGRAM": block_diagram(),
+        "CORNERS": corner_table(limits),
+        "LOGIC_PORTS": logic_ports,
+        "REGISTERS": section("doc/logic.md", "## Registers"),
+        "SPEC_ROWS": row_table(spec_rows, values),
+        "SPEC_LOGIC": logic_table(spec_logic, values),
+        "PROJECT_ROWS": row_table(project_rows, values),
+        "PROJECT_LOGIC": logic_table(project_logic, values),
+        "BITS": f"{bits:.0f}",
+        "ENERGY": energy_table(run),
+        "WIRELOAD": wireload((ROOT / "doc" / "wireload.md").read_text()),
+        "PLOTS": plots(made, commit),
+    }
+    text = template
+    for key, fill in fills.items():
+        if "{{" + key + "}}" not in text:
+            raise DatasheetError(f"the template has no place for {key}")
+        text = text.replace("{{" + key + "}}", fill)
+    left = re.findall(r"\{\{\w+\}\}", text)
+    if left:
+        raise DatasheetError(f"the template's {left[0]} is not filled")
+    first = ("<!-- Generated by datasheet/make_datasheet.py from build/signoff/babrx/report.json of the run on "
+             f"commit {commit}; edit datasheet/template.md or the generator, not this file. -->\n")
+    Path(args.out).write_text(first + text)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except DatasheetError as error:
+        print(f"datasheet: {error}", file=sys.stderr)
+        sys.exit(1)

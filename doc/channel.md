@@ -53,7 +53,7 @@ Far-end crosstalk has two sources that add in this stack. The Dk 3.5 film in the
 
 ![Insertion loss and FEXT](plots/channel_loss.png)
 
-The plot is made by `benches/plot_channel.py` from the `channel_trace.txt` file of a bench run.
+`make datasheet` draws the plot from `channel_trace.txt` of bench channel at tt in the sign-off run that doc/datasheet.md names (datasheet/make_plots.py).
 
 ## Generator
 

@@ -195,9 +195,9 @@ Each offset is less than half the least margin, so the bit errors of this run ca
 
 The CPU time of the bench is 706 to 1,013 s a corner in the CI run. Of it the slicer's block simulations (bench slicer's deck and `benches/offset.py model`, its clock calibration and 32 runs of lane 0's front end one after another) take 321 to 493 s, the kick table 45 to 60 s and the transistor lane 201 to 306 s (cpu_slicer_s, cpu_kick_s and cpu_lane_s of each run).
 
-![Slicer input of the transistor lane at tt](plots/lane_eye_tt.png)
+![Slicer input of the transistor lane at ss_hot](plots/lane_eye_ss_hot.png)
 
-The eye above is the slicer input of the tt run, cut at each falling edge of phi_even. The plot is made by `benches/plot_lane_eye.py` from the run's lane.txt.
+The eye above is the slicer input of the ss_hot run, cut at each falling edge of phi_even. `make datasheet` draws it from lane.txt of the sign-off run that doc/datasheet.md names (datasheet/make_plots.py).
 
 ## Running
 

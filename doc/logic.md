@@ -245,7 +245,7 @@ Every flow row is met. The lane's worst setup path is a read answer, from addres
 
 ![Middle of the routed top](plots/flow_routed_top_middle.png)
 
-The pictures are the routed top of the same run, drawn by flow/image.py, which bench flow runs on the top's GDS: the whole die, and 80 x 56 um at its middle with the strip between the rows of lanes. The cells show by their M1 and M2 (grey), the wires by M3 (blue), M4 (green), M5 (orange), M6 (red) and M7 (violet); the wide M5 and M6 stripes are the supply grid.
+The pictures are the routed top of the sign-off run that doc/datasheet.md names, drawn by flow/image.py, which bench flow runs on the top's GDS, and copied by `make datasheet`. They show the whole die, and 80 x 56 um at its middle with the strip between the rows of lanes. The cells show by their M1 and M2 (grey), the wires by M3 (blue), M4 (green), M5 (orange), M6 (red) and M7 (violet); the wide M5 and M6 stripes are the supply grid.
 
 A planted fault (tests/faults/layout_lane_repair_skipped.patch) leaves the settings of a quick trial run in the lane's configuration, which skip the timing repair after the clock tree and after global routing. The demux word then reaches the gearbox's capture flip-flops before the hold of their clk_word edge, and row flow_hold_slack must fail. Bench flow on a patched copy of the flow as it now stands (4 cores, nothing else on them) stopped after the lane's global routing with hold slack of -0.0750 ns at the slow corner and -0.0216 ns at the fast one, both from data[2] to gearbox.captured[2], and setup slack of -0.0086 ns at the slow corner on the read chain's hop from read_in[15] to read_out[15], in 5.2 minutes and 8.2 CPU-minutes. The faults check of the CI run on 95a55be gave the same slacks in 6.5 CPU-minutes. Before the lane was timed after global routing, the same slip ran the lane's flow to its end and was caught there, at -0.0593 and -0.0149 ns of hold on the same path, in 12.2 minutes and 25.0 CPU-minutes on 4 cores, and 28.2 CPU-minutes in the CI run on commit 9620d61. The earlier fault, the fast corner left out of the lane's repair corners, gave +0.0073 ns of hold at the fast corner on a lane with the present window and no longer fails it (doc/notes/logic.md).
 

@@ -212,7 +212,7 @@ Bench `model` of an earlier CI run, before the edge responses, the lane's phases
 | pulse_sum_error_pct | -4.7 | -7.4 | -6.3 | -3.8 | -3.6 |
 | CPU time of the bench (s) | 283 | 262 | 275 | 272 | 261 |
 
-Every lane has the same eye at a corner, because the clock run loads every lane clock with an identical replica and gives the same spine skew for all 16. The plot below is the worst lane and half at ss_hot, from that run's parameter file with `--contour` and `--bathtub`.
+Every lane has the same eye at a corner, because the clock run loads every lane clock with an identical replica and gives the same spine skew for all 16. The plot below is the worst lane and half at ss_hot, drawn by `make datasheet` from the parameter file of the sign-off run that doc/datasheet.md names, with `--contour` and `--bathtub` (datasheet/make_plots.py).
 
 ![Eye contours and bathtub at ss_hot](plots/model_eye_ss_hot.png)
 
