@@ -63,7 +63,7 @@ def check_run(run):
              if (ROOT / name).stat().st_mtime > made]
     if newer:
         raise DatasheetError(f"{newer[0]} and {len(newer) - 1} more changed after the last run")
-    return report, git("rev-parse", "--short", "HEAD"), git("log", "-1", "--format=%s")
+    return report, git("rev-parse", "--short", "HEAD")
 
 
 # ROWS
@@ -281,7 +281,8 @@ def wireload(text):
 def plots(made, commit):
     lines = []
     for name, caption, run in made:
-        where = f"Sign-off run on commit {commit}." if run == "signoff" else "The doubled-wire study named under Wire load."
+        where = (f"From the sign-off run named at the top, on commit {commit}." if run == "signoff"
+                 else "From the doubled-wire study named under Wire load.")
         lines += [f"![{name}](plots/{name})", "", f"{caption} {where}", ""]
     return "\n".join(lines).strip()
 
@@ -294,7 +295,7 @@ def main():
     args = parser.parse_args()
     run = Path(args.run)
 
-    report, commit, subject = check_run(run)
+    report, commit = check_run(run)
     values = read_values(run)
     limits = tomllib.loads((ROOT / "signoff" / "babrx.limits.toml").read_text())
     config = tomllib.loads((ROOT / "signoff" / "babrx.toml").read_text())
@@ -322,7 +323,7 @@ def main():
     logic_ports = section("doc/logic.md", "## Ports")
     check_logic_ports(logic_ports)
     fills = {
-        "RUN": f"`signoff run signoff/babrx.toml{release}` on commit {commit} (\"{subject}\"), verdict SIGNOFF PASS",
+        "RUN": f"`signoff run signoff/babrx.toml{release}` on commit {commit}, whose last line was SIGNOFF PASS",
         "BLOCK_DIAGRAM": block_diagram(),
         "CORNERS": corner_table(limits),
         "LOGIC_PORTS": logic_ports,

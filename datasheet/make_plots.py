@@ -164,7 +164,7 @@ def wireload_rows():
         if len(cells) != 13 or cells[3] != "yes" or not cells[7] or not cells[9] or not cells[10]:
             continue
         try:
-            rows.append((cells[0], cells[2], float(cells[9]), float(cells[10])))
+            rows.append((cells[0], cells[2], cells[7], float(cells[9]), float(cells[10])))
         except ValueError:
             raise PlotError(f"doc/wireload.md: unreadable margins in {line.strip()}")
     if not rows:
@@ -173,16 +173,19 @@ def wireload_rows():
 
 
 def wireload(out):
-    rows = [row for row in wireload_rows() if row[2] > 0]
-    labels = [f"{name} {corner}" for name, corner, _, _ in rows]
-    left = [100 * twice / once for _, _, once, twice in rows]
-    figure, axis = plt.subplots(figsize=(6.0, 0.22 * len(rows) + 1.0), dpi=90)
-    axis.barh(range(len(rows)), left, color=["tab:red" if value < 50 else "tab:blue" for value in left])
-    axis.axvline(100, color="0.4", linewidth=0.8, linestyle=":")
-    axis.set_yticks(range(len(rows)), labels, fontsize=6)
+    rows = wireload_rows()
+    labels = [f"{name} {corner} ({unit})" for name, corner, unit, _, _ in rows]
+    place = np.arange(len(rows))
+    figure, axis = plt.subplots(figsize=(6.0, 0.28 * len(rows) + 1.0), dpi=90)
+    axis.barh(place - 0.2, [row[3] for row in rows], height=0.4, color="0.6", label="wire load 1x")
+    axis.barh(place + 0.2, [row[4] for row in rows], height=0.4, color="tab:blue", label="wire load 2x")
+    axis.axvline(0, color="tab:red", linewidth=0.8)
+    axis.set_xscale("symlog", linthresh=1.0)
+    axis.set_yticks(place, labels, fontsize=6)
     axis.invert_yaxis()
-    axis.set_xlabel("margin with the wire loads doubled, % of the margin at 1x")
+    axis.set_xlabel("margin to the limit, in the row's unit")
     axis.grid(True, axis="x", linewidth=0.4)
+    axis.legend(loc="lower right", fontsize=7)
     figure.tight_layout()
     figure.savefig(out)
     plt.close(figure)

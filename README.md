@@ -37,54 +37,58 @@ Each leaf block is one hand-written subcircuit in `circuits/`, with the reason f
 
 ## Results
 
-The figures below are from the last run of `.ci/run` on a clean clone of the committed tree (empty HOME, `CI=true`, the specification's folder beside it), at commit e0ac0d6 ("Bench slicer's deck runs at the lane's phases ..."), unless the last column names another run. The pictures of the routed top were copied from the run on commit 141d631, whose flow figures were the same. The commit after e0ac0d6 changed documents only. Figures marked schematic come from ngspice on the schematic (no layout is drawn), and those marked model come from the C++ model on parameters that the same run's block simulations measured at that corner. Limits are the specification's, or for the project's own rows the plan's budgets.
+The figures below are from the release run, `signoff run signoff/babrx.toml --release` on a clean clone of commit 0f28123 with an empty HOME and the specification's folder beside it, unless the last column names another run. Its last line was SIGNOFF PASS babrx: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals. Every figure that its testbenches printed, CPU times aside, equals that of the CI run on commit e0ac0d6 (2,096 figures of the benches' logs and the 141 row figures, compared value by value), because no circuit, bench or model has changed since. Figures marked schematic come from ngspice on the schematic (no layout is drawn), and those marked model come from the C++ model on parameters that the same run's block simulations measured at that corner. Limits are the specification's, or for the project's own rows the plan's budgets. The datasheet (doc/datasheet.md) gives every row at every corner from the same run.
 
 | Figure | Result | Limit | Source, testbench and corner |
 |---|---|---|---|
-| PRBS7 errors, transistor lane with lane 0's named seeds, both aggressors switching, trained codes | 0 in 136 bits at every corner | 0 in 127 or more | schematic, lane, CI |
-| Codes trained by the logic on the model with the same seeds | yes (`trained = 1`) at every corner | yes | RTL on the model, lane, CI |
-| Sampling margin, transistor lane (slicers' own kick taken off) and model | 54.87 and 56.60 mV at tt, 46.68 and 46.88 mV at ss_hot | reported | schematic and model, lane, CI |
-| Slicers' own kick at the sampling instant against the input at rest, from a quiet run at the lane's phases, mean taken off the transistor margin | 2.6 to 2.9 mV (ss), 3.7 mV (tt), 4.7 to 5.1 mV (ff); read in the data as before, 4.3 to 9.4 mV | reported | schematic, lane, CI |
-| Model against transistor lane on sampling margin, at the same decisions | 18.60 % at ss_hot, 15.75 at ss_cold, 13.22 at ff_hot, 12.30 at ff_cold, 10.10 at tt; largest difference over the 128 decisions 9.1 to 11.7 mV | 20 % | model and schematic, lane, CI |
-| Lane 0's trims on the model against the codes that offset_cal would end on for its transistor slicers, largest difference (model_trims) | 0 codes at tt, ff_hot and ff_cold, 1 at ss_hot and ss_cold | 1 code | model and schematic, model, CI |
-| Slicer offset after trim, worst of lane 0's four slicers | 2.47 mV at ff_hot, 1.52 to 2.17 mV elsewhere | 10 mV | schematic, offset, every corner, CI |
-| Slicer offset before trim, same slicers | 18.55 to 20.09 mV | reported | schematic, offset, every corner, CI |
+| PRBS7 errors, transistor lane with lane 0's named seeds, both aggressors switching, trained codes | 0 in 136 bits at every corner | 0 in 127 or more | schematic, lane, release |
+| Codes trained by the logic on the model with the same seeds | yes (`trained = 1`) at every corner | yes | RTL on the model, lane, release |
+| Sampling margin, transistor lane (slicers' own kick taken off) and model | 54.87 and 56.60 mV at tt, 46.68 and 46.88 mV at ss_hot | reported | schematic and model, lane, release |
+| Slicers' own kick at the sampling instant against the input at rest, from a quiet run at the lane's phases, mean taken off the transistor margin | 2.6 to 2.9 mV (ss), 3.7 mV (tt), 4.7 to 5.1 mV (ff); read in the data as before, 4.3 to 9.4 mV | reported | schematic, lane, release |
+| Model against transistor lane on sampling margin, at the same decisions | 18.60 % at ss_hot, 15.75 at ss_cold, 13.22 at ff_hot, 12.30 at ff_cold, 10.10 at tt; largest difference over the 128 decisions 9.1 to 11.7 mV | 20 % | model and schematic, lane, release |
+| Lane 0's trims on the model against the codes that offset_cal would end on for its transistor slicers, largest difference (model_trims) | 0 codes at tt, ff_hot and ff_cold, 1 at ss_hot and ss_cold | 1 code | model and schematic, model, release |
+| Slicer offset after trim, worst of lane 0's four slicers | 2.47 mV at ff_hot, 1.52 to 2.17 mV elsewhere | 10 mV | schematic, offset, every corner, release |
+| Slicer offset before trim, same slicers | 18.55 to 20.09 mV | reported | schematic, offset, every corner, release |
 | Slicer offset after trim, all 16 named lanes (64 slicers) | 2.20 mV worst (lane 9, ol), every lane met | 10 mV | schematic, tt, `make offset-seeds CORNER=tt OFFSET_SEEDS_JOBS=4` on a clean clone of commit c8497aa, whose offset testbench and circuits are this tree's (doc/offset.md) |
-| Trim range left after the worst named draw | 22.1 mV at ff_cold, the least | reported | schematic, offset, CI |
-| Threshold range above and below Vref at rest | 136.8 and 146.6 mV at ss_hot, 136.8 and 146.8 mV at ss_cold | 120 mV each | schematic, threshold, CI |
-| Threshold step, largest and smallest | 2.28 and 2.08 mV at ss_hot (the DAC's own smallest 2.07 mV), 2.28 and 2.11 mV at ss_cold | at most 4, at least 0 | schematic, threshold, CI |
-| Slicer input less vref_mid in calibration, 100 nA drawn from the switch side of the shelf (cal_level) | 0.057 to 0.087 mV | -0.5 to 0.5 mV | schematic, front_end, CI |
+| Trim range left after the worst named draw | 22.1 mV at ff_cold, the least | reported | schematic, offset, release |
+| Threshold range above and below Vref at rest | 136.8 and 146.6 mV at ss_hot, 136.8 and 146.8 mV at ss_cold | 120 mV each | schematic, threshold, release |
+| Threshold step, largest and smallest | 2.28 and 2.08 mV at ss_hot (the DAC's own smallest 2.07 mV), 2.28 and 2.11 mV at ss_cold | at most 4, at least 0 | schematic, threshold, release |
+| Slicer input less vref_mid in calibration, 100 nA drawn from the switch side of the shelf (cal_level) | 0.057 to 0.087 mV | -0.5 to 0.5 mV | schematic, front_end, release |
 | Slicer input less the code-64 threshold in calibration, line low | -0.91 mV at ff_hot, within 0.41 mV elsewhere | | schematic, front_end, single `signoff sim` runs (doc/front_end.md) |
-| Eye height, DFE on, 1e-15, worst of 16 lanes, aggressors at their worst common phase, edge responses of the transmitter | 60.6 mV at ss_hot, 64.2 mV at ss_cold (75.1 at tt) | 40 mV | model, bench model, CI |
-| Eye height with the DFE off | 35.2 mV at ss_hot | reported | model, bench model, CI |
-| Sum of the model's edge responses over long runs of ones against the static level | -0.48 to -0.93 % | reported | model on schematic steps, bench model, CI |
-| Training time, slower of 16 lanes with the named seeds and lane 5 beyond its trim range | 5.78 us at tt, 5.54 to 5.64 us elsewhere | 20 us | RTL on the model, bench model, CI |
-| Lane 5 beyond its trim range ends with its calibration fail flag | yes at every corner | yes | RTL on the model, bench model, CI |
-| Logic testbench checks failed, restarts in every training state included | 0 of 80 | 0 | RTL on the model, logic, CI |
-| Logic outputs unknown after reset | 0 | 0 | RTL in Icarus, reset, CI |
-| Energy, module accounting (16 lanes and the shared clock path) | 0.237 pJ/bit | 0.6 (stretch 0.45) | schematic, lane, tt, CI |
-| CPU time of bench lane, block simulations included | 706 to 1,013 s a corner | plan: about 360 s | schematic, lane, CI |
-| Trace loss and far-end crosstalk at 8 GHz | 8.184 dB and -25.81 dB | 8.0 to 8.3, -26.0 to -25.5 | schematic, channel, tt, CI |
-| Clock edge to SR latch output at 20 mV, 35 ps reset phase from a copy of the lane buffer | 41.3 ps at ss_hot (41.1 ps at ss_cold) | 60 ps (stretch 50 ps) | schematic, slicer, CI |
-| Slicer trim range (least over ref 0.03 to 0.27 V) and hysteresis at that reset phase | 48.7 and 0.47 mV at ss_hot, 42.2 and 0.47 mV at ss_cold | reported | schematic, slicer, CI |
-| 1 UI loop slack and 2 UI capture slack | 13.87 and 34.35 ps | 0 or more | schematic, decision_loop, ss_hot, CI |
-| Demux outputs stable before and after clk_word rises | 47.5 ps (ss_hot) and 321.3 ps (ff_cold), 42.5 and 61.3 ps over the word budgets of 5 and 260 ps | 0 or more over the budgets | schematic, decision_loop, CI (raw window) and `signoff sim` at every corner outside CI (margins, doc/backend.md) |
+| Eye height, DFE on, 1e-15, worst of 16 lanes, aggressors at their worst common phase, edge responses of the transmitter | 60.6 mV at ss_hot, 64.2 mV at ss_cold (75.1 at tt) | 40 mV | model, bench model, release |
+| Eye height with the DFE off | 35.2 mV at ss_hot | reported | model, bench model, release |
+| Sum of the model's edge responses over long runs of ones against the static level | -0.48 to -0.93 % | reported | model on schematic steps, bench model, release |
+| Training time, slower of 16 lanes with the named seeds and lane 5 beyond its trim range | 5.78 us at tt, 5.54 to 5.64 us elsewhere | 20 us | RTL on the model, bench model, release |
+| Lane 5 beyond its trim range ends with its calibration fail flag | yes at every corner | yes | RTL on the model, bench model, release |
+| Logic testbench checks failed, restarts in every training state included | 0 of 80 | 0 | RTL on the model, logic, release |
+| Logic outputs unknown after reset | 0 | 0 | RTL in Icarus, reset, release |
+| Energy, module accounting (16 lanes and the shared clock path) | 0.237 pJ/bit | 0.6 (stretch 0.45) | schematic, lane, tt, release |
+| CPU time of bench lane, block simulations included | 706 to 1,013 s a corner | plan: about 360 s | schematic, lane, CI run of e0ac0d6 |
+| Trace loss and far-end crosstalk at 8 GHz | 8.184 dB and -25.81 dB | 8.0 to 8.3, -26.0 to -25.5 | schematic, channel, tt, release |
+| Clock edge to SR latch output at 20 mV, 35 ps reset phase from a copy of the lane buffer | 41.3 ps at ss_hot (41.1 ps at ss_cold) | 60 ps (stretch 50 ps) | schematic, slicer, release |
+| Slicer trim range (least over ref 0.03 to 0.27 V) and hysteresis at that reset phase | 48.7 and 0.47 mV at ss_hot, 42.2 and 0.47 mV at ss_cold | reported | schematic, slicer, release |
+| 1 UI loop slack and 2 UI capture slack | 13.87 and 34.35 ps | 0 or more | schematic, decision_loop, ss_hot, release |
+| Demux outputs stable before and after clk_word rises | 47.5 ps (ss_hot) and 321.3 ps (ff_cold), 42.5 and 61.3 ps over the word budgets of 5 and 260 ps | 0 or more over the budgets | schematic, decision_loop, release (raw window) and `signoff sim` at every corner outside CI (margins, doc/backend.md) |
 | clk_core lag after clk_word at the logic's pins | 11.6 ps (ff_cold) to 28.1 ps (ss_hot), 38.2 ps at ss_hot with doubled wire | 5 to 80 ps (budget) | schematic, clock_path, `signoff sim` at every corner outside CI (doc/clock.md) |
-| Logic flow: setup and hold slack, worse of lane and top at the slow and fast corners, 5 % derate | 0.0117 ns (lane, slow, a read answer) and 0.0196 ns (lane, fast, the gearbox's toggle) | 0 or more | OpenROAD, routed, bench flow in CI (doc/logic.md) |
-| Logic flow: detailed-routing violations and derate applied | 0 and 5.000 % | 0, 5 % or more | OpenROAD, routed, bench flow in CI |
-| Logic flow: lag window of the hardened lane (-46 to 187 ps) less what the top gives at its pins | 0.0236 ns (slow), 0.0321 ns (fast) | 0 or more | OpenROAD, routed, bench flow in CI |
-| Slicer evaluation and reset phase, worst lane, clocked loads of the larger reset devices | 76.52 ps (ff_hot) and 42.49 ps (ss_hot); 36.09 ps at ss_hot with doubled wire | 75 and 35 ps or more | schematic, clock_path, CI (doubled wire: `make wireload2x`, doc/wireload.md) |
-| Delay line range and largest step | 68.97 ps (ff_cold) and 1.58 ps (ss_hot) | 62.5 or more, 2 or less | schematic, clock_path, CI |
-| Rows missed with the wire loads doubled (not a corner) | none of slicer, offset, threshold, clock_path and lane at ss_hot and ff_hot (threshold_step_min 2.080 mV, model_agreement 8.61 and 6.72 %); the other benches and corners last run before these changes, when threshold_step_min and model_agreement missed | as above | schematic (model_agreement: model against schematic), `make wireload2x` reduced to those benches and corners (doc/wireload.md) |
-| Crossed corners beyond the locked ones, final tree | clock_path, model and decision_loop meet every row at all ten crossings | as above | schematic and model, single `signoff sim` runs (doc/corners.md) |
+| Logic flow: setup and hold slack, worse of lane and top at the slow and fast corners, 5 % derate | 0.0117 ns (lane, slow, a read answer) and 0.0196 ns (lane, fast, the gearbox's toggle) | 0 or more | OpenROAD, routed, bench flow, release (doc/logic.md) |
+| Logic flow: detailed-routing violations and derate applied | 0 and 5.000 % | 0, 5 % or more | OpenROAD, routed, bench flow, release |
+| Logic flow: lag window of the hardened lane (-46 to 187 ps) less what the top gives at its pins | 0.0236 ns (slow), 0.0321 ns (fast) | 0 or more | OpenROAD, routed, bench flow, release |
+| Slicer evaluation and reset phase, worst lane, clocked loads of the larger reset devices | 76.52 ps (ff_hot) and 42.49 ps (ss_hot); 36.09 ps at ss_hot with doubled wire | 75 and 35 ps or more | schematic, clock_path, release (doubled wire: `make wireload2x`, doc/wireload.md) |
+| Delay line range and largest step | 68.97 ps (ff_cold) and 1.58 ps (ss_hot) | 62.5 or more, 2 or less | schematic, clock_path, release |
+| Rows missed with the wire loads doubled (not a corner) | none of lane, model, offset, threshold, clock_path and slicer at ss_hot and ff_hot (reset_phase 36.09 ps at ss_hot, model_trims 1 code at ff_hot, model_agreement 2.44 and 13.59 %); the other benches and corners last run on an earlier tree, when threshold_step_min and model_agreement missed | as above | schematic and model, `make wireload2x` reduced to those benches and corners on commit bbfc459, whose circuits, benches and model are the release's (doc/wireload.md) |
+| Crossed corners beyond the locked ones | clock_path, model and decision_loop meet every row at all ten crossings, on a tree before DR32 to DR35, not run again since | as above | schematic and model, single `signoff sim` runs (doc/corners.md) |
 
-The transistor lane carries lane 0's named seeds on its slicers and clock receiver, with the trims and thresholds that the logic found on the model with the same seeds. The offset testbench runs offset_cal's own search on the transistor slicers, and leaves at most 2.47 mV on lane 0's four slicers at any corner, and 2.20 mV on any of the 64 named slicers at tt in the run named above. A run of 136 bits proves no low error rate, and ngspice's devices are silent in transient. The eye heights are estimates that assume 0.6 ps rms RJ and 2 mV rms noise.
+The transistor lane carries lane 0's named seeds on its slicers and clock receiver, with the trims and thresholds that the logic found on the model with the same seeds. The offset testbench runs offset_cal's own search on the transistor slicers, and leaves at most 2.47 mV on lane 0's four slicers at any corner, and 2.20 mV on any of the 64 named slicers at tt in the offset-seeds run named above. A run of 136 bits proves no low error rate, and ngspice's devices are silent in transient. The eye heights are estimates that assume 0.6 ps rms RJ and 2 mV rms noise.
 
 ![Model eye at ss_hot](doc/plots/model_eye_ss_hot.png)
 
-![Training of lane 0 at tt](doc/plots/training_tt.png)
+![Training of lane 0 at ss_hot](doc/plots/training_ss_hot.png)
 
-The first plot is from bench model's parameter file at ss_hot of the CI run (`benches/plot_model_eye.py`), the second from `make train` (`benches/plot_training.py`). Both are model figures. The plots need matplotlib and are not part of CI.
+Both plots are model figures on bench model's parameter file at ss_hot of the release run, drawn by `make datasheet`: the eye contours at 1e-15 with the bathtub, and lane 0's codes while the logic trains the 16 lanes. The datasheet holds the other plots.
+
+## Datasheet
+
+doc/datasheet.md is generated by `make datasheet` from build/signoff/babrx/report.json and the run folders of the last `signoff run signoff/babrx.toml`. The committed one comes from the release run named under Results, and its plots are in doc/plots. The target fails when the report is missing, is not a SIGNOFF PASS, was made on other sources than the tree's, or lacks a figure that the datasheet shows. The plots need matplotlib and NumPy in /usr/bin/python3 (Debian's python3-matplotlib and python3-numpy, which `.ci/run` installs), or in the Python that DATASHEET_PYTHON names, and the target fails without them. CI writes the datasheet of its own run into build/datasheet/doc, so the committed one stays that of the release.
 
 ## Running
 
@@ -101,47 +105,33 @@ The tests of the measurement code, the trace generator, the model, the shelf dec
 
     make test
 
-`make blocks CORNER=ss_hot` runs the block testbenches at one corner, and `signoff sim signoff/babrx.toml model --corner ss_hot` the model bench alone. `make wireload2x` reruns every testbench at every corner with the wire loads at 1x and 2x and writes the table in `doc/wireload.md` (WIRELOAD_BENCHES and WIRELOAD_CORNERS narrow it). `make offset-seeds CORNER=tt` runs bench offset for each of the 16 named lanes at one corner and writes its table (OFFSET_SEEDS_JOBS lanes at a time, 2 unless set). `make trace-netlist` regenerates `circuits/trace.sp` from `channel/stack.txt`. `make flow` takes the logic through the kit's stock OpenROAD flow (flow/run.sh, the same script as bench flow): lane_unit is hardened once, placed 16 times around regs, and both are timed at the slow and fast corners with a 5 % derate. It leaves its runs in build/flow and copies the picture of the routed top to doc/plots. The other plots in `doc/plots` are made by the `benches/plot_*.py` scripts, which need matplotlib and are not part of CI. `.ci/run` builds everything, runs `make test` and then `signoff run` on each configuration in `signoff/`.
+`make blocks CORNER=ss_hot` runs the block testbenches at one corner, and `signoff sim signoff/babrx.toml model --corner ss_hot` the model bench alone. `make wireload2x` reruns every testbench at every corner with the wire loads at 1x and 2x and writes the table in `doc/wireload.md` (WIRELOAD_BENCHES and WIRELOAD_CORNERS narrow it). `make offset-seeds CORNER=tt` runs bench offset for each of the 16 named lanes at one corner and writes its table (OFFSET_SEEDS_JOBS lanes at a time, 2 unless set). `make trace-netlist` regenerates `circuits/trace.sp` from `channel/stack.txt`. `make flow` takes the logic through the kit's stock OpenROAD flow (flow/run.sh, the same script as bench flow): lane_unit is hardened once, placed 16 times around regs, and both are timed at the slow and fast corners with a 5 % derate. It leaves its runs and the pictures of the routed top in build/flow. `make datasheet` writes doc/datasheet.md and every plot in `doc/plots` from the last sign-off run. `.ci/run` builds everything, runs `make test`, then `signoff run` on each configuration in `signoff/`, and then `make datasheet` into build/.
 
-The project uses ngspice 45, Verilator, Icarus Verilog, g++, Python 3, Yosys, OpenROAD with the OpenROAD flow scripts under `$FLOW_HOME`, and KLayout's Python module (`$PYTHON_EXE`) from the machine, and `.ci/run` fails when one is missing.
+The project uses ngspice 45, Verilator, Icarus Verilog, g++, Python 3 (with matplotlib and NumPy for the datasheet's plots), Yosys, OpenROAD with the OpenROAD flow scripts under `$FLOW_HOME`, and KLayout's Python module (`$PYTHON_EXE`) from the machine, and `.ci/run` fails when one is missing.
 
 ## Sign-off
 
-The project needs the `signoff` command, which is installed on the design machines and in CI, together with ngspice 45 and the ASAP7 kit under `$PDK_ROOT`. `signoff run signoff/babrx.toml` runs every testbench at the five locked corners and holds each figure to the specification's limits in `signoff/babrx.limits.toml`, an exact copy of the locked file. Its last line is the verdict, and only SIGNOFF PASS is signed off. An open row, cell or fault of the specification stands in `signoff/pending` with its reason, and the verdict is then SIGNOFF OPEN; parts that are not rows of the table, such as the datasheet, stand there under keys of the project's own, which sign-off does not judge. CI prints that list.
+The project needs the `signoff` command, which is installed on the design machines and in CI, together with ngspice 45 and the ASAP7 kit under `$PDK_ROOT`. `signoff run signoff/babrx.toml` runs every testbench at the five locked corners and holds each figure to the specification's limits in `signoff/babrx.limits.toml`, an exact copy of the locked file. Its last line is the verdict, and only SIGNOFF PASS is signed off. An open row, cell or fault of the specification stands in `signoff/pending` with its reason, and the verdict is then SIGNOFF OPEN. The project's own open items stand there under keys without a colon, which sign-off does not judge. CI prints that list.
+
+`signoff run signoff/babrx.toml --release` runs every check with the release bars, under which nothing may be open. On a clean clone of commit 0f28123 its last line was:
+
+    SIGNOFF PASS babrx: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals
+
+It passed the lock check 2 of 2, the spec check 40 of 40 in 2,288 s and the faults check 5 of 5 in 677 s, and took 49.4 minutes of wall time and 230.8 CPU minutes on 8 cores, beside the doubled-wire study for its first 34 minutes. signoff/pending holds only the project's rows flow_time and ci_time, which analysis and their recorded attempts show out of reach on this design (doc/notes/logic.md), and no row, cell or fault of the specification.
 
 ## Status
 
-The last complete CI run (below) ended SIGNOFF PASS for signoff/babrx.toml: every row of the specification's table and every project row was met at every corner where it is held, and the five planted faults were caught. The datasheet, a part of the specification that is not a row of its table, is not built yet and stands in `signoff/pending`, with the project's rows flow_time and ci_time.
+The release run ended SIGNOFF PASS: every row of the specification's table and every project row is met at every corner where it is held, and the five planted faults are caught (three in circuits, of which the shelf's moves the model's eye height, the threshold DAC's the threshold step and the calibration switch's the calibration level, one in the logic's offset calibration and one in the lane's layout). The datasheet is built from that run. The findings DR1 to DR35 of the five design reviews are mended, and doc/design_review.rst names the test or run that covers each.
 
-The findings DR32 to DR35 of the fifth design review are mended, and doc/design_review.rst names the run that covers each:
+Not run on the release tree, and named with their own runs above:
 
-- DR32: the model takes its slicer offset and trim from lane 0's front end clocked at the lane's own phases, which bench model reads from its clock run (42.5 to 48.4 ps of reset phase over the corners), and its trim is a curve measured at magnitudes 1, 2, 4, 8, 16 and 31 in each direction in place of a straight line. The slicer rows stay at the shortest reset phase, 35 ps. Bench model then sets lane 0's trained trims on the transistor slicers with lane 0's named seeds and reads what they leave, and the new row model_trims holds the largest difference between those trims and the codes that offset_cal would end on, at most one code at every corner (doc/model.md, Trims against the transistor calibration). The lane's longer reset phase adds 1.1 to 3.3 mV of offset that the 35 ps figures lacked, and the curve moves more per code at low codes than the line did. Both had put the model's trims one or two codes beyond the transistors'.
-- DR33: each half's kick is read on a quiet line at the lane's phases at five input levels, as in - ref at the sampling instant less in - ref at rest, and the margin takes off every instant the kick at its own level (`babrx-meas margin --kick`, doc/lane.md).
-- DR34: row cal_level is read with 100 nA drawn from the switch side of the shelf, so an open reference half of the T moves the level beyond its bound. A new planted fault wires that half's gate to vss and must fail the row (fault_circuit_cal_reference, doc/front_end.md).
-- DR35: the flow says when a lane stopped at global routing and that its slack is the router's estimate, and a routed lane prints its slack less that estimate (doc/logic.md).
+- `make offset-seeds CORNER=tt` (all 16 named lanes) ran on commit c8497aa, whose offset testbench and circuits are the release's.
+- `make wireload2x` ran for lane, model, offset, threshold, clock_path and slicer at ss_hot and ff_hot on commit bbfc459, whose circuits, benches and model are the release's. The other benches and corners last ran on an earlier tree (doc/wireload.md).
+- The crossed corners ran for clock_path, model and decision_loop before DR32 to DR35, and the offset, threshold and lane testbenches were never run at the crossings (doc/corners.md).
 
-`make offset-seeds CORNER=tt` was run again on the present slicer and front end: all 16 named lanes meet the row, with 2.20 mV at worst (doc/offset.md).
+One observation is open without a row: the model's sampling margins exceed the transistor lane's by 3.7 to 6.9 mV on zeros and by -0.5 to 0.6 mV on ones, an offset of 1.6 to 3.7 mV whose parts were not run apart (doc/lane.md). model_agreement stays within its 20 % at every corner, closest at ss_hot with 18.60 %.
 
-The findings DR27 to DR31 of the fourth design review were mended before, and doc/design_review.rst names the run that covers each:
-
-- DR27: threshold_search is disabled in the cycle of a start, as offset_cal is, so a restart during a search no longer leaves that search's code on eh's threshold in CAL. The logic testbench restarts the lanes in every state of the sequencer (CAL, PRESET, ALIGN, SEARCH, CHECK, DONE and FAIL) and compares each with a clean run started at the same link time. On the logic before the fix, restart_in_search failed, with CAL beginning at thresholds 52 64 64 64 on lane 0 and 92 64 64 64 on lane 1 (doc/logic.md).
-- DR28: the lane's clk_core lag window is the budget's 5 to 80 ps widened by the spread of the top's two clock trees at the lanes' pins, measured in the routed top, and 30 ps on each side, so -46 to 187 ps (flow/word_budget.tcl). The planted layout fault is now a slip that fails the lane as it stands: its timing repair skipped after the clock tree and after global routing, which leaves hold at -75.0 ps on the demux word's capture after the lane's global routing (faults check of the CI run on 95a55be). The flow now times the lane after global routing and stops there when it misses, so the fault costs the lane's flow up to that step, 6.5 CPU minutes in that run. The fault that it replaces, the fast corner left out of the lane's repair, no longer fails the lane with this window (doc/notes/logic.md).
-- DR29 to DR31: ALIGN's hold-off is described for the present gearbox, the read chains as four of four lanes, and the reset test raises clk_core with clk_word.
-
-The measurement tool now reads a subnormal sample, which ngspice writes for a long trace before the pulse arrives, as the number it is, and still fails on an overflow (tests number_range, subnormal_sample and garbled_overflow). The pictures of the routed top in doc/plots show the lanes' cells and the top's wires. Spreading the lanes' pins four tracks apart, to give the top's first routing pass room at the lanes' pins, left that pass more violations, not fewer, and was dropped (doc/notes/logic.md, attempts 4 and 5 of flow_time).
-
-The findings DR17 to DR22 of the third design review were mended before, and doc/design_review.rst names the run that covers each:
-
-- DR17: the slicer's reset devices are sized for the 35 ps reset phase that row reset_phase allows (4 x 2 fins on xa and xb, 2 x 3 on the outputs), and benches slicer, offset and threshold clock the slicer at that phase from a copy of the lane buffer loaded as in the lane. lane_clock_load carries the added gate, and clock_path meets its rows at every corner with the wire at 1x and 2x. At ss_hot the trim range is 48.7 mV and the hysteresis 0.47 mV (schematic, bench slicer, CI).
-- DR18: the calibration switch of rx_input is a T grounded while cal is low, so a line below ground no longer drains vref_mid, and bench threshold refers every threshold to vref_mid at rest. The smallest step at ss_hot is 2.08 mV against the DAC's own 2.07 mV (schematic, bench threshold, CI).
-- DR19: the model takes the slicer's offset, trim step and trim range from lane 0's front end in calibration (`benches/offset.py model`). Lane 0's trims on the model are within one step of bench offset's on transistors at tt and ss_hot (doc/model.md).
-- DR20: bench lane counts the switching aggressors from their own waveforms (2 at every corner, schematic, CI).
-- DR21: the model adds a rising or falling step response of the transistor transmitter at every change of the bits; its sums over long runs land within 0.93 % of the static levels at every corner (model on schematic steps, bench model, CI).
-- DR22: row model_agreement compares the two sides at the same decisions and takes the larger of the two cross readings. Read so, it was missed with the pulse model and again with the edge responses (23.26 % at tt), because the transistor input carries the kick of each half's own slicers at the sampling instant, which calibration trims with the offset that both margins leave out. Bench lane then took each half's mean kick, read in its own waveform, off the transistor input, and the row was met at 1.09 to 5.66 %. DR33 replaced that reading with the quiet table (doc/lane.md).
-
-`make wireload2x` was run again for slicer, offset, threshold, clock_path and lane at ss_hot and ff_hot on this tree (doc/wireload.md): with the wire loads doubled every row of those benches is met at both corners, and the two misses of the earlier full study (threshold_step_min at ss_hot, model_agreement at ff_hot) are gone. The other benches and corners were not run with doubled wire on this tree. Wire load is not a corner, so these are findings, not rows of the specification's table.
-
-The crossed corners were run for clock_path, model and decision_loop before these changes, and every row was met at all ten crossings (doc/corners.md). They were not run again on this tree, and the offset, threshold and lane testbenches were never run at the crossings.
+The project's rows flow_time and ci_time stay open in signoff/pending with their best figures. Bench flow's 15 minutes were missed in every CI run, by the least in the run on commit e79905e (15.2 minutes), after six attempts at the top's routing (doc/notes/logic.md). CI's budget of 150 CPU minutes was missed in every run since the flow joined CI, by the least on commit c8497aa (175 CPU minutes and 27 minutes on another 8-core machine of this kind), after three attempts (doc/notes/logic.md, doc/notes/offset.md). What is left is the work itself (CI time, below).
 
 ## CI time
 

@@ -78,7 +78,7 @@ Energy per bit at the typical corner, from the transistor lane with both aggress
 
 ## Wire load
 
-Every wire load of the schematics is an estimate, 0.15 fF on local nets and 2 fF on clock nets. A study outside sign-off reruns the benches with all of them doubled and records how each row's margin moves (doc/wireload.md). Wire load is not a corner, so these are findings, not rows. Its last run, in the words of that note:
+Every wire load of the schematics is an estimate, 0.15 fF on local nets and 2 fF on clock nets. A study outside sign-off reruns the benches with all of them doubled and records how each row's margin moves (doc/wireload.md). Wire load is not a corner, so these are findings, not rows. The note's Status section names the tree that its last run was made on, and the run is, in that note's words:
 
 {{WIRELOAD}}
 

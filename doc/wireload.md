@@ -37,13 +37,11 @@ Other figures lists bench figures that no row holds but that are needed to read 
 
 ## Status
 
-The tables below are from a reduced study of the benches that hold the slicer and its clock (slicer, offset, threshold, clock_path and lane) at ss_hot and ff_hot, 20 runs, made on the tree with the slicer's reset devices sized for the 35 ps reset phase, the benches clocking the slicer from a copy of the lane buffer, the T calibration switch of rx_input, the model's edge responses and the kick taken off the transistor margin. It ran as `make -j5 wireload2x WIRELOAD_BENCHES="lane offset threshold clock_path slicer" WIRELOAD_CORNERS="ss_hot ff_hot"` from the commit "Bench lane takes the slicers' own kickback off the transistor input before the margins ...", beside three other lane runs on 8 cores, and took 2,147 s of wall time and 10,391 CPU seconds for its 19 runs that finished. Its offset run at ff_hot with the wire doubled stopped in the bench's clock calibration ("phi high phase moves -2.07 ps a ps of source low time"). The calibration was mended during the study (Offset testbench design notes); the mend changes nothing while every secant step's slope lies within -2 to -0.5, and offset runs that started after it ran with it. That run alone was then made again with its `signoff sim` command into the same folder, where it met the row, and `benches/wireload.py table` wrote the tables from the 20 folders.
+The tables below are from a reduced study of the benches that hold the slicer, its clock and the model (lane, model, offset, threshold, clock_path and slicer) at ss_hot and ff_hot, 24 runs. It ran as `make -j5 wireload2x WIRELOAD_BENCHES="lane model offset threshold clock_path slicer" WIRELOAD_CORNERS="ss_hot ff_hot"` on a clean clone of commit bbfc459, whose circuits, benches, model and logic are those of the release, beside the release's sign-off run on the same 8 cores. It took 2,065 s of wall time and 6,875 CPU seconds, and every run gave its figures. Its runs at 1x gave the same 39 row figures as the CI run on commit e0ac0d6 at those two corners, compared value by value.
 
-After the study, bench offset's model mode, which the lane runs use for the model's slicer figures, gained the clock calibration that bench offset already had (Lane model notes). In the CI run on that tree the lane's figures at ss_hot and ff_hot at 1x stayed those of the study's 1x runs within 0.011 mV, and the wire x2 runs were not made again.
+With the wire loads doubled every row of these benches is met at both corners. The reset phase at ss_hot falls to 36.09 ps, 1.09 ps above the row's 35 ps, at which the slicer benches clock the slicer. offset_after_trim at ss_hot rises from 2.01 to 5.80 mV, and the slicer's trim range in bench slicer falls to 37.3 mV at ss_hot. model_trims at ff_hot rises from 0 to 1 code, the row's limit. model_agreement at ss_hot falls from 18.60 % to 2.44 %, because the transistor margin rises by 0.92 mV and the model's falls by 0.44 mV there, and the DFE-on eye height at ss_hot moves from 60.64 to 60.37 mV.
 
-Every run gave its figures, and with the wire loads doubled every row of these benches is met at both corners. The two misses of the full study below are gone: threshold_step_min at ss_hot is 2.080 mV with the wire doubled (2.082 mV at 1x), and model_agreement at ff_hot is 6.72 % (4.41 % at 1x). The reset phase at ss_hot falls to 36.09 ps with the wire doubled, 1.09 ps above the row's 35 ps, at which the slicer benches clock the slicer. With the wire doubled the slicer's trim range in bench slicer falls to 37.3 mV at ss_hot and its hysteresis rises to 1.9 mV, and offset_after_trim at ss_hot rises from 2.01 to 5.80 mV.
-
-The benches model, channel, decision_loop and front_end, and the corners tt, ss_cold and ff_cold, were not run again on this tree. Their last figures at 1x and 2x are those of the full study, whose tables stood in this note at the commit "Bench lane: aggressor comment wrapped". The full study was made on clean clones in three parts (`make -j6 wireload2x`, 90 runs, then the lane and the threshold benches again at every corner, 10 runs each). With the wire doubled it met every row where held except threshold_step_min at ss_hot (-0.34 mV), which came from vref_mid moving with the pad and is mended by the T calibration switch (DR18), and model_agreement at ff_hot (24.6 %, least against least), which is now read at the same decisions with the kick taken off.
+The benches channel, decision_loop and front_end, and the corners tt, ss_cold and ff_cold, were not run again on this tree. Their last figures at 1x and 2x are those of the full study, whose tables stood in this note at the commit "Bench lane: aggressor comment wrapped". The full study was made on clean clones in three parts (`make -j6 wireload2x`, 90 runs, then the lane and the threshold benches again at every corner, 10 runs each). With the wire doubled it met every row where held except threshold_step_min at ss_hot (-0.34 mV), which came from vref_mid moving with the pad and is mended by the T calibration switch (DR18), and model_agreement at ff_hot (24.6 %, least against least), which is now read at the same decisions with the kick taken off.
 
 The studies found and mended these problems, each written up in the Doubled wire load notes with the runs that showed it, except the last:
 
@@ -53,19 +51,20 @@ The studies found and mended these problems, each written up in the Doubled wire
 - the demux's bits 3 and 1, which reached its output register through an extra inverter and missed its load edge at ss_hot and ss_cold;
 - a second 2 fF of clock wire on lane 0's phases in rx_lane, which gave 43 errors in 136 bits at ss_hot;
 - the threshold testbench's end of run, which came before the last read at ss_cold, and its limit of six search runs;
-- the offset testbench's clock calibration, which stopped on a secant step steeper than -2 at ff_hot with the wire doubled (this study, in the Offset testbench design notes).
+- the offset testbench's clock calibration, which stopped on a secant step steeper than -2 at ff_hot with the wire doubled (the reduced study before this one, in the Offset testbench design notes).
 
 <!-- Generated by benches/wireload.py (make wireload2x). Everything below this line is rewritten by each run. -->
 
 ## Results
 
-The tables below were written on 2026-12-21 20:13 UTC by `make -j5 wireload2x WIRELOAD_BENCHES="lane offset threshold clock_path slicer" WIRELOAD_CORNERS="ss_hot ff_hot", with the offset run at ff_hot and wire_scale 2 made again by its signoff sim command after the clock calibration mend (see Status)`. It made 20 runs of lane, offset, threshold, clock_path, slicer at ss_hot, ff_hot, each at wire_scale 1 and 2, with `signoff sim signoff/babrx.toml BENCH --corner CORNER --at wire_scale=SCALE -j 1 --out build/wireload/SCALE/BENCH/CORNER`. None failed. It is a reduced set, which leaves out model, channel, decision_loop, front_end, tt, ss_cold, ff_cold.
+The tables below were written on 2026-12-23 01:56 UTC by `make -j5 wireload2x WIRELOAD_BENCHES="lane model offset threshold clock_path slicer" WIRELOAD_CORNERS="ss_hot ff_hot"`. It made 24 runs of lane, model, offset, threshold, clock_path, slicer at ss_hot, ff_hot, each at wire_scale 1 and 2, with `signoff sim signoff/babrx.toml BENCH --corner CORNER --at wire_scale=SCALE -j 1 --out build/wireload/SCALE/BENCH/CORNER`. None failed. It is a reduced set, which leaves out channel, decision_loop, front_end, tt, ss_cold, ff_cold.
 
 ### Benches
 
 | Bench | Figures from |
 |---|---|
 | lane | schematic: the transistor lane, with codes that the logic trained on the model in the same run |
+| model | model: the C++ lane model and the logic, on parameters from block simulations of the schematic at the run's corner and wire load |
 | offset | schematic |
 | threshold | schematic |
 | clock_path | schematic |
@@ -77,6 +76,8 @@ The tables below were written on 2026-12-21 20:13 UTC by `make -j5 wireload2x WI
 |---|---|---|---|
 | lane | ss_hot | ran | ran |
 | lane | ff_hot | ran | ran |
+| model | ss_hot | ran | ran |
+| model | ff_hot | ran | ran |
 | offset | ss_hot | ran | ran |
 | offset | ff_hot | ran | ran |
 | threshold | ss_hot | ran | ran |
@@ -116,17 +117,27 @@ The tables below were written on 2026-12-21 20:13 UTC by `make -j5 wireload2x WI
 | latch_delay | slicer.clk_to_q_ps | ff_hot | no | 21.855 | 23.877 | +2.021 | ps | at most 60 | 38.145 | 36.123 | met | met |
 | latch_delay_stretch | slicer.clk_to_q_ps | ss_hot | stretch | 41.342 | 46.332 | +4.99 | ps | at most 50 | 8.6578 | 3.6678 | met | met |
 | latch_delay_stretch | slicer.clk_to_q_ps | ff_hot | stretch | 21.855 | 23.877 | +2.021 | ps | at most 50 | 28.145 | 26.123 | met | met |
-| energy | lane.energy_pj_per_bit | ss_hot | no | 0.1981 | 0.2021 | +0.004 | pJ/bit | at most 0.6 | 0.4019 | 0.3979 | met | met |
-| energy | lane.energy_pj_per_bit | ff_hot | no | 0.3068 | 0.3116 | +0.0048 | pJ/bit | at most 0.6 | 0.2932 | 0.2884 | met | met |
-| energy_stretch | lane.energy_pj_per_bit | ss_hot | stretch | 0.1981 | 0.2021 | +0.004 | pJ/bit | at most 0.45 | 0.2519 | 0.2479 | met | met |
-| energy_stretch | lane.energy_pj_per_bit | ff_hot | stretch | 0.3068 | 0.3116 | +0.0048 | pJ/bit | at most 0.45 | 0.1432 | 0.1384 | met | met |
-| model_agreement | lane.margin_error_pct | ss_hot | yes | 1.09 | 8.61 | +7.52 | % | at most 20 | 18.91 | 11.39 | met | met |
-| model_agreement | lane.margin_error_pct | ff_hot | yes | 4.41 | 6.72 | +2.31 | % | at most 20 | 15.59 | 13.28 | met | met |
+| energy | lane.energy_pj_per_bit | ss_hot | no | 0.1981 | 0.202 | +0.0039 | pJ/bit | at most 0.6 | 0.4019 | 0.398 | met | met |
+| energy | lane.energy_pj_per_bit | ff_hot | no | 0.3067 | 0.3116 | +0.0049 | pJ/bit | at most 0.6 | 0.2933 | 0.2884 | met | met |
+| energy_stretch | lane.energy_pj_per_bit | ss_hot | stretch | 0.1981 | 0.202 | +0.0039 | pJ/bit | at most 0.45 | 0.2519 | 0.248 | met | met |
+| energy_stretch | lane.energy_pj_per_bit | ff_hot | stretch | 0.3067 | 0.3116 | +0.0049 | pJ/bit | at most 0.45 | 0.1433 | 0.1384 | met | met |
+| eye_height | model.eye_height_mv | ss_hot | yes | 60.637 | 60.373 | -0.264 | mV | at least 40 | 20.637 | 20.373 | met | met |
+| eye_height | model.eye_height_mv | ff_hot | no | 80.305 | 80.273 | -0.032 | mV | at least 40 | 40.305 | 40.273 | met | met |
+| eye_height_dfe_off | model.eye_height_dfe_off_mv | ss_hot | stretch | 35.216 | 34.899 | -0.317 | mV | reported |  |  | measured | measured |
+| eye_height_dfe_off | model.eye_height_dfe_off_mv | ff_hot | stretch | 59.175 | 60.306 | +1.131 | mV | reported |  |  | measured | measured |
+| training_time | model.training_time_us | ss_hot | yes | 5.542 | 5.644 | +0.102 | us | at most 20 | 14.458 | 14.356 | met | met |
+| training_time | model.training_time_us | ff_hot | yes | 5.644 | 5.644 | 0 | us | at most 20 | 14.356 | 14.356 | met | met |
+| model_agreement | lane.margin_error_pct | ss_hot | yes | 18.6 | 2.44 | -16.16 | % | at most 20 | 1.4 | 17.56 | met | met |
+| model_agreement | lane.margin_error_pct | ff_hot | yes | 13.22 | 13.59 | +0.37 | % | at most 20 | 6.78 | 6.41 | met | met |
 
 ### Project rows
 
 | Row | Figure | Corner | Held | 1x | 2x | Move | Unit | Limit | Margin 1x | Margin 2x | At 1x | At 2x |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
+| lane5_beyond_trim | model.lane5_cal_fail | ss_hot | yes | 1 | 1 | 0 |  | at least 1 | 0 | 0 | met | met |
+| lane5_beyond_trim | model.lane5_cal_fail | ff_hot | yes | 1 | 1 | 0 |  | at least 1 | 0 | 0 | met | met |
+| model_trims | model.trim_difference_steps | ss_hot | yes | 1 | 1 | 0 |  | at most 1 | 0 | 0 | met | met |
+| model_trims | model.trim_difference_steps | ff_hot | yes | 0 | 1 | +1 |  | at most 1 | 1 | 0 | met | met |
 | word_lag_early | clock_path.word_lag_early_margin_ps | ss_hot | yes | 23.13 | 33.22 | +10.09 | ps | at least 0 | 23.13 | 33.22 | met | met |
 | word_lag_early | clock_path.word_lag_early_margin_ps | ff_hot | yes | 7.36 | 11.03 | +3.67 | ps | at least 0 | 7.36 | 11.03 | met | met |
 | word_lag_late | clock_path.word_lag_late_margin_ps | ss_hot | yes | 51.87 | 41.77 | -10.1 | ps | at least 0 | 51.87 | 41.77 | met | met |
@@ -146,12 +157,28 @@ The tables below were written on 2026-12-21 20:13 UTC by `make -j5 wireload2x WI
 
 | Figure | Corner | 1x | 2x | Move |
 |---|---|---|---|---|
-| lane.margin_mv | ss_hot | 46.281 | 44.537 | -1.744 |
-| lane.margin_mv | ff_hot | 53.349 | 55.647 | +2.298 |
-| lane.margin_model_mv | ss_hot | 46.787 | 46.415 | -0.372 |
-| lane.margin_model_mv | ff_hot | 55.703 | 59.387 | +3.684 |
-| lane.energy_one_lane_pj_per_bit | ss_hot | 0.7006 | 0.7233 | +0.0227 |
+| lane.margin_mv | ss_hot | 46.681 | 47.599 | +0.918 |
+| lane.margin_mv | ff_hot | 54.584 | 52.269 | -2.315 |
+| lane.margin_model_mv | ss_hot | 46.879 | 46.438 | -0.441 |
+| lane.margin_model_mv | ff_hot | 58.906 | 59.37 | +0.464 |
+| lane.energy_one_lane_pj_per_bit | ss_hot | 0.7007 | 0.7233 | +0.0226 |
 | lane.energy_one_lane_pj_per_bit | ff_hot | 1.0915 | 1.1246 | +0.0331 |
+| model.eye_height_in_step_mv | ss_hot | 78.746 | 80.732 | +1.986 |
+| model.eye_height_in_step_mv | ff_hot | 90.432 | 93.478 | +3.046 |
+| model.launch_skew_tolerance_ps | ss_hot | 9.08 | 9 | -0.08 |
+| model.launch_skew_tolerance_ps | ff_hot | 12.39 | 11.19 | -1.2 |
+| model.threshold_headroom_mv | ss_hot | 113.41 | 113.52 | +0.11 |
+| model.threshold_headroom_mv | ff_hot | 125.01 | 125.76 | +0.75 |
+| model.trim_residual_mv | ss_hot | 1.24 | 1.07 | -0.17 |
+| model.trim_residual_mv | ff_hot | 1.18 | 0.93 | -0.25 |
+| model.slicer_offset_mv | ss_hot | -2.035 | -1.785 | +0.25 |
+| model.slicer_offset_mv | ff_hot | -4.911 | -4.536 | +0.375 |
+| model.trim_down_1_mv | ss_hot | 2.906 | 1.594 | -1.312 |
+| model.trim_down_1_mv | ff_hot | 2.156 | 1.406 | -0.75 |
+| model.trim_up_1_mv | ss_hot | 2.719 | 1.406 | -1.313 |
+| model.trim_up_1_mv | ff_hot | 2.156 | 1.406 | -0.75 |
+| model.clk_to_q_ps | ss_hot | 32.45 | 37.772 | +5.322 |
+| model.clk_to_q_ps | ff_hot | 19.075 | 21.142 | +2.067 |
 | clock_path.duty_error_ps | ss_hot | 0.003 | 0.004 | +0.001 |
 | clock_path.duty_error_ps | ff_hot | -0.001 | 0.005 | +0.006 |
 | clock_path.spine_skew_ps | ss_hot | 0 | 0 | 0 |
