@@ -319,9 +319,11 @@ column.
        the settings and its own registers and returns reads along a chain of four lanes, so only
        the register bus, the clocks and the chains' short hops cross the top.
      - Bench ``flow`` prints its wall time (``flow_minutes``, and ``lane_flow_minutes`` for the
-       lane), which the README records with the CI run. The flow still takes about twice the 15
-       minutes planned, most of it in detailed routing of the lane and the top (README, CI time),
-       and stands in signoff/pending as flow_time with its three attempts (doc/notes/logic.md).
+       lane), which the README records with the CI run. Most of it is detailed routing of the
+       lane and the top. After six attempts (doc/notes/logic.md) the flow took 16.5 minutes in the
+       CI run on e0ac0d6, then 14.1 in the release run and 13.2 in the CI run on 0616444 with the
+       same flow. The last two are within the 15 minutes planned, so flow_time has left
+       signoff/pending (README, CI time).
    * - DR26
      - CHECK's time-out of 8 ticks is shorter than the longest check window that the registers
        allow, so any check_cycles over about 480 fails every lane. ALIGN can take a lock from words

@@ -193,7 +193,7 @@ Lane 0's named offsets are 15.37 mV (eh), 7.36 mV (el), 9.61 mV (oh) and -17.92 
 
 Each offset is less than half the least margin, so the bit errors of this run cannot tell a good trim from a missing one. The lane shows that the trained codes work on transistors with the seeds, not that the trims null the offsets on the transistor slicers, which is left to the offset testbench.
 
-The CPU time of the bench is 706 to 1,013 s a corner in the CI run. Of it the slicer's block simulations (bench slicer's deck and `benches/offset.py model`, its clock calibration and 32 runs of lane 0's front end one after another) take 321 to 493 s, the kick table 45 to 60 s and the transistor lane 201 to 306 s (cpu_slicer_s, cpu_kick_s and cpu_lane_s of each run).
+The CPU time of the bench is 543 to 806 s a corner in the CI run on commit 0616444 (706 to 1,013 s for the same work on commit e0ac0d6, on the same machine on another day). Of it the slicer's block simulations (bench slicer's deck and `benches/offset.py model`, its clock calibration and 32 runs of lane 0's front end one after another) take 245 to 399 s, the kick table 34 to 43 s and the transistor lane 166 to 253 s (cpu_slicer_s, cpu_kick_s and cpu_lane_s of each run).
 
 ![Slicer input of the transistor lane at ss_hot](plots/lane_eye_ss_hot.png)
 
