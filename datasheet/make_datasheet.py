@@ -262,19 +262,29 @@ def corner_table(limits):
     return "\n".join(lines)
 
 
+def wireload_rows(text):
+    """Rows of doc/wireload.md's tables that the study holds at its corners."""
+    names = ("name", "figure", "corner", "held", "once", "twice", "move", "unit", "limit", "margin_once",
+             "margin_twice")
+    rows = []
+    for line in text.splitlines():
+        cells = [cell.strip() for cell in line.strip().strip("|").split("|")]
+        if len(cells) == 13 and cells[3] == "yes":
+            rows.append(dict(zip(names, cells)))
+    if not rows:
+        raise DatasheetError("doc/wireload.md holds no row held at a corner of its study")
+    return rows
+
+
 def wireload(text):
     """The doubled-wire study's provenance and the moves of the rows that it holds, from doc/wireload.md."""
     results = re.search(r"^## Results\n\n(.*?)\n\n", text, re.M | re.S)
     if not results:
         raise DatasheetError("doc/wireload.md has no Results section")
     lines = ["| Row | Corner | 1x | 2x | Move | Unit | Margin 1x | Margin 2x |", "|---|---|---|---|---|---|---|---|"]
-    for line in text.splitlines():
-        cells = [cell.strip() for cell in line.strip().strip("|").split("|")]
-        if len(cells) == 13 and cells[3] == "yes":
-            name, _, corner, _, once, twice, move, unit, _, margin_once, margin_twice = cells[:11]
-            lines.append(f"| {name} | {corner} | {once} | {twice} | {move} | {unit} | {margin_once} | {margin_twice} |")
-    if len(lines) == 2:
-        raise DatasheetError("doc/wireload.md holds no row held at a corner of its study")
+    for row in wireload_rows(text):
+        lines.append("| " + " | ".join(row[key] for key in ("name", "corner", "once", "twice", "move", "unit",
+                                                            "margin_once", "margin_twice")) + " |")
     return results.group(1).strip() + "\n\n" + "\n".join(lines)
 
 
@@ -291,7 +301,6 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--run", default=str(ROOT / "build" / "signoff" / "babrx"))
     parser.add_argument("--out", default=str(ROOT / "doc" / "datasheet.md"))
-    parser.add_argument("--plot-python", default="/usr/bin/python3", help="a Python with matplotlib and numpy")
     args = parser.parse_args()
     run = Path(args.run)
 
@@ -306,16 +315,13 @@ def main():
         raise DatasheetError(f"the transistor lane compared {sorted(counts)} bits at its corners")
     bits = counts.pop()
 
-    listing = ROOT / "build" / "datasheet" / "plots.txt"
-    listing.parent.mkdir(parents=True, exist_ok=True)
-    listing.unlink(missing_ok=True)
-    result = subprocess.run([args.plot_python, str(ROOT / "datasheet" / "make_plots.py"), "--run", str(run),
-                             "--plots", str(Path(args.out).parent / "plots"), "--list", str(listing)])
-    if result.returncode != 0:
-        raise DatasheetError("the plots were not made")
-    made = [tuple(line.split("\t")) for line in listing.read_text().splitlines()]
-    if not made or any(len(entry) != 3 for entry in made):
-        raise DatasheetError(f"{listing} is not a list of plots with their captions and runs")
+    # Only the plots need matplotlib, so the tests of this file run without it.
+    import make_plots
+    study = (ROOT / "doc" / "wireload.md").read_text()
+    try:
+        made = make_plots.draw(run, Path(args.out).parent / "plots", wireload_rows(study))
+    except make_plots.PlotError as error:
+        raise DatasheetError(f"plots: {error}")
 
     release = " --release" if report.get("release") else ""
     template = (ROOT / "datasheet" / "template.md").read_text()
@@ -334,7 +340,7 @@ def main():
         "PROJECT_LOGIC": logic_table(project_logic, values),
         "BITS": f"{bits:.0f}",
         "ENERGY": energy_table(run),
-        "WIRELOAD": wireload((ROOT / "doc" / "wireload.md").read_text()),
+        "WIRELOAD": wireload(study),
         "PLOTS": plots(made, commit),
     }
     text = template

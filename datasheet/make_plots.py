@@ -1,14 +1,7 @@
-#!/usr/bin/env python3
-"""Draws the datasheet's plots into doc/plots from the folders of the last sign-off run, and lists
-them with their captions for make_datasheet.py.
-
-usage: make_plots.py [--run build/signoff/babrx] [--plots doc/plots] --list FILE
-"""
-import argparse
+"""The datasheet's plots, drawn from the folders of a sign-off run for make_datasheet.py."""
 import re
 import shutil
 import subprocess
-import sys
 from pathlib import Path
 
 try:
@@ -18,9 +11,8 @@ try:
     import matplotlib.pyplot as plt
     import numpy as np
 except ImportError as error:
-    print(f"plots: {error}; the datasheet's plots need matplotlib and numpy "
-          "(apt-get install python3-matplotlib, as .ci/run does)", file=sys.stderr)
-    sys.exit(1)
+    raise SystemExit(f"plots: {error}; the datasheet's plots need matplotlib and numpy "
+                     "(apt-get install python3-matplotlib, as .ci/run does)")
 
 ROOT = Path(__file__).resolve().parent.parent
 BIN = ROOT / "build" / "bin"
@@ -155,25 +147,19 @@ def training(run, work, eye, out):
 
 
 # WIRE LOAD
-def wireload_rows():
-    """Rows with a unit held at a corner of the doubled-wire study, with their margins at 1x and 2x."""
-    text = (ROOT / "doc" / "wireload.md").read_text()
+def wireload(study, out):
+    """Margins at 1x and 2x of each row with a unit that the study holds at its corners."""
     rows = []
-    for line in text.splitlines():
-        cells = [cell.strip() for cell in line.strip().strip("|").split("|")]
-        if len(cells) != 13 or cells[3] != "yes" or not cells[7] or not cells[9] or not cells[10]:
+    for row in study:
+        if not row["unit"] or not row["margin_once"] or not row["margin_twice"]:
             continue
         try:
-            rows.append((cells[0], cells[2], cells[7], float(cells[9]), float(cells[10])))
+            rows.append((row["name"], row["corner"], row["unit"], float(row["margin_once"]),
+                         float(row["margin_twice"])))
         except ValueError:
-            raise PlotError(f"doc/wireload.md: unreadable margins in {line.strip()}")
+            raise PlotError(f"doc/wireload.md: unreadable margins of {row['name']} at {row['corner']}")
     if not rows:
         raise PlotError("doc/wireload.md holds no held row with margins")
-    return rows
-
-
-def wireload(out):
-    rows = wireload_rows()
     labels = [f"{name} {corner} ({unit})" for name, corner, unit, _, _ in rows]
     place = np.arange(len(rows))
     figure, axis = plt.subplots(figsize=(6.0, 0.28 * len(rows) + 1.0), dpi=90)
@@ -191,13 +177,8 @@ def wireload(out):
     plt.close(figure)
 
 
-def main():
-    parser = argparse.ArgumentParser()
-    parser.add_argument("--run", default=str(ROOT / "build" / "signoff" / "babrx"))
-    parser.add_argument("--plots", default=str(ROOT / "doc" / "plots"))
-    parser.add_argument("--list", required=True)
-    args = parser.parse_args()
-    run, plots = Path(args.run), Path(args.plots)
+def draw(run, plots, study):
+    """Every plot into the folder plots, as (file, caption, run that made it)."""
     work = ROOT / "build" / "datasheet" / "work"
     work.mkdir(parents=True, exist_ok=True)
     plots.mkdir(parents=True, exist_ok=True)
@@ -217,19 +198,12 @@ def main():
     made.append((f"training_{CORNER}.png", f"Lane 0's threshold and trim codes while the logic trains "
                  f"16 lanes at {CORNER} (RTL in Verilator around the model on the parameters of bench model).",
                  "signoff"))
-    wireload(plots / "wireload_margins.png")
+    wireload(study, plots / "wireload_margins.png")
     made.append(("wireload_margins.png", "Margin left with the wire loads doubled, of each row held at the "
-                 "corners of the study (schematic, and model for bench model's rows).", "wireload"))
+                 "corners of the study (schematic and model, as under Wire load).", "wireload"))
     for name, caption in (("routed_top.png", "The routed logic, 16 hardened lanes around regs"),
                           ("routed_top-detail.png", "The middle of the routed logic")):
         shutil.copyfile(need(run / "spec" / "flow" / "tt" / name), plots / f"flow_{name.replace('-detail', '_middle')}")
         made.append((f"flow_{name.replace('-detail', '_middle')}", f"{caption} (OpenROAD, bench flow, drawn by "
                      "flow/image.py).", "signoff"))
-    Path(args.list).write_text("".join("\t".join(entry) + "\n" for entry in made))
-
-if __name__ == "__main__":
-    try:
-        main()
-    except PlotError as error:
-        print(f"plots: {error}", file=sys.stderr)
-        sys.exit(1)
+    return made

@@ -151,8 +151,8 @@ check("a study without a held row fails", raises(lambda: datasheet.wireload(stud
 
 # PLOT PACKAGES
 # Python without its site packages stands for a machine where matplotlib is not installed.
-plotting = subprocess.run([sys.executable, "-S", str(ROOT / "datasheet" / "make_plots.py"), "--list",
-                           str(WORK / "plots.txt")], capture_output=True, text=True)
+plotting = subprocess.run([sys.executable, "-S", "-c", "import make_plots"], cwd=ROOT / "datasheet",
+                          capture_output=True, text=True)
 check("plots without matplotlib fail loudly", plotting.returncode != 0 and "matplotlib" in plotting.stderr,
       plotting.stderr)
 

@@ -78,7 +78,7 @@ Energy per bit at the typical corner, from the transistor lane with both aggress
 
 ## Wire load
 
-Every wire load of the schematics is an estimate, 0.15 fF on local nets and 2 fF on clock nets. A study outside sign-off reruns the benches with all of them doubled and records how each row's margin moves (doc/wireload.md). Wire load is not a corner, so these are findings, not rows. The note's Status section names the tree that its last run was made on, and the run is, in that note's words:
+Every wire load of the schematics is an estimate, 0.15 fF on local nets and 2 fF on clock nets. A study outside sign-off reruns the benches with all of them doubled and records how each row's margin moves (doc/wireload.md). Wire load is not a corner, so these are findings, not rows. Of its figures, eye_height and training_time come from the model, model_agreement and model_trims compare the model with the schematic, and the others come from the schematic. The note's Status section names the tree that its last run was made on, and the run is, in that note's words:
 
 {{WIRELOAD}}
 

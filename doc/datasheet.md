@@ -201,7 +201,7 @@ Energy per bit at the typical corner, from the transistor lane with both aggress
 
 ## Wire load
 
-Every wire load of the schematics is an estimate, 0.15 fF on local nets and 2 fF on clock nets. A study outside sign-off reruns the benches with all of them doubled and records how each row's margin moves (doc/wireload.md). Wire load is not a corner, so these are findings, not rows. The note's Status section names the tree that its last run was made on, and the run is, in that note's words:
+Every wire load of the schematics is an estimate, 0.15 fF on local nets and 2 fF on clock nets. A study outside sign-off reruns the benches with all of them doubled and records how each row's margin moves (doc/wireload.md). Wire load is not a corner, so these are findings, not rows. Of its figures, eye_height and training_time come from the model, model_agreement and model_trims compare the model with the schematic, and the others come from the schematic. The note's Status section names the tree that its last run was made on, and the run is, in that note's words:
 
 The tables below were written on 2026-12-23 01:56 UTC by `make -j5 wireload2x WIRELOAD_BENCHES="lane model offset threshold clock_path slicer" WIRELOAD_CORNERS="ss_hot ff_hot"`. It made 24 runs of lane, model, offset, threshold, clock_path, slicer at ss_hot, ff_hot, each at wire_scale 1 and 2, with `signoff sim signoff/babrx.toml BENCH --corner CORNER --at wire_scale=SCALE -j 1 --out build/wireload/SCALE/BENCH/CORNER`. None failed. It is a reduced set, which leaves out channel, decision_loop, front_end, tt, ss_cold, ff_cold.
 
@@ -263,7 +263,7 @@ Lane 0's threshold and trim codes while the logic trains 16 lanes at ss_hot (RTL
 
 ![wireload_margins.png](plots/wireload_margins.png)
 
-Margin left with the wire loads doubled, of each row held at the corners of the study (schematic, and model for bench model's rows). From the doubled-wire study named under Wire load.
+Margin left with the wire loads doubled, of each row held at the corners of the study (schematic and model, as under Wire load). From the doubled-wire study named under Wire load.
 
 ![flow_routed_top.png](plots/flow_routed_top.png)
 
