@@ -14,17 +14,8 @@ spec = importlib.util.spec_from_file_location("make_datasheet", ROOT / "datashee
 datasheet = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(datasheet)
 
-passed = failed = 0
-
-
-def check(label, condition, detail=""):
-    global passed, failed
-    if condition:
-        passed += 1
-        print(f"pass {label}")
-    else:
-        failed += 1
-        print(f"FAIL {label}: {detail}")
+sys.path.insert(0, str(ROOT / "tests" / "common"))
+from checks import check, finish  # noqa: E402
 
 
 def raises(call, words=""):
@@ -157,5 +148,4 @@ check("plots without matplotlib fail loudly", plotting.returncode != 0 and "matp
       plotting.stderr)
 
 shutil.rmtree(WORK, ignore_errors=True)
-print(f"{passed} passed, {failed} failed")
-sys.exit(1 if failed else 0)
+finish()

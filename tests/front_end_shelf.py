@@ -74,17 +74,8 @@ def run_deck(name, up_units, dac_top, dac_bottom, with_shelf=True):
 
 
 # CHECKS
-passed = failed = 0
-
-
-def check(label, condition, detail=""):
-    global passed, failed
-    if condition:
-        passed += 1
-        print(f"PASS {label}")
-    else:
-        failed += 1
-        print(f"FAIL {label} {detail}")
+sys.path.insert(0, str(ROOT / "tests" / "common"))
+from checks import check, finish  # noqa: E402
 
 
 def compare(case, figures, want):
@@ -117,5 +108,4 @@ check("a wrong shunt ratio shows as a calibration level error", off > 1, f"{off:
 figures, complete = run_deck("shelf_missing", 11, 3666.667, 1000.0, with_shelf=False)
 check("missing shelf prints no figure", not figures, f"printed {sorted(figures)}")
 
-print(f"{passed} passed, {failed} failed")
-sys.exit(1 if failed else 0)
+finish()

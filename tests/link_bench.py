@@ -6,17 +6,8 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 import link  # noqa: E402
 
-passed = failed = 0
-
-
-def check(label, condition, detail=""):
-    global passed, failed
-    if condition:
-        passed += 1
-        print(f"pass {label}")
-    else:
-        failed += 1
-        print(f"FAIL {label}: {detail}")
+sys.path.insert(0, str(ROOT / "tests" / "common"))
+from checks import check, finish  # noqa: E402
 
 
 def fails(call):
@@ -51,5 +42,4 @@ check("code.missing_code", fails(lambda: link.code_for_move(short, 5.0)))
 check("truncate.positive", link.toward_zero(5.7) == 5 and link.toward_zero(5.0) == 5)
 check("truncate.negative", link.toward_zero(-5.7) == -5 and link.toward_zero(-0.3) == 0)
 
-print(f"{passed} passed, {failed} failed")
-sys.exit(1 if failed else 0)
+finish()

@@ -14,17 +14,8 @@ spec = importlib.util.spec_from_file_location("offset_bench", ROOT / "benches" /
 bench = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(bench)
 
-passed = failed = 0
-
-
-def check(label, condition, detail=""):
-    global passed, failed
-    if condition:
-        passed += 1
-        print(f"pass {label}")
-    else:
-        failed += 1
-        print(f"FAIL {label}: {detail}")
+sys.path.insert(0, str(ROOT / "tests" / "common"))
+from checks import check, finish  # noqa: E402
 
 
 def raises(call):
@@ -406,5 +397,4 @@ else:
     rejected("no_half", [])
     rejected("bad_half", ["both", "0" * 64])
 
-print(f"{passed} passed, {failed} failed")
-sys.exit(1 if failed else 0)
+finish()

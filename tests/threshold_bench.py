@@ -15,17 +15,8 @@ WORK = ROOT / "build" / "test-threshold"
 VDD = 0.7
 LSB = VDD * 3 / 7 / 128 * 1000
 
-passed = failed = 0
-
-
-def check(label, condition, detail=""):
-    global passed, failed
-    if condition:
-        passed += 1
-        print(f"PASS {label}")
-    else:
-        failed += 1
-        print(f"FAIL {label} {detail}")
+sys.path.insert(0, str(ROOT / "tests" / "common"))
+from checks import check, finish  # noqa: E402
 
 
 def raises(label, call):
@@ -262,5 +253,4 @@ short = {"complement": table(2.0), "ends": {"ref": [0.0] * 127, "mid": [128.0] *
 raises("a short sweep fails", lambda: threshold.threshold_figures(short, {0: 0, 127: 0}))
 raises("a single trip point fails", lambda: threshold.threshold_figures(ideal, {64: 0.0}))
 
-print(f"{passed} passed, {failed} failed")
-sys.exit(1 if failed else 0)
+finish()
