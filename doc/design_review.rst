@@ -321,9 +321,9 @@ column.
      - Bench ``flow`` prints its wall time (``flow_minutes``, and ``lane_flow_minutes`` for the
        lane), which the README records with the CI run. Most of it is detailed routing of the
        lane and the top. After six attempts (doc/notes/logic.md) the flow took 16.5 minutes in the
-       CI run on e0ac0d6, then 14.1 in the release run and 13.2 in the CI run on 0616444 with the
-       same flow. The last two are within the 15 minutes planned, so flow_time has left
-       signoff/pending (README, CI time).
+       CI run on e0ac0d6, then 14.1 in the release run, 13.2 in the CI run on 0616444 and 16.2 in
+       the CI run on 8ad156a with the same flow. It moves across the 15 minutes planned between
+       runs, and flow_time stays in signoff/pending with its best figure (README, CI time).
    * - DR26
      - CHECK's time-out of 8 ticks is shorter than the longest check window that the registers
        allow, so any check_cycles over about 480 fails every lane. ALIGN can take a lock from words

@@ -117,7 +117,7 @@ The project needs the `signoff` command, which is installed on the design machin
 
     SIGNOFF PASS babrx: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals
 
-It passed the lock check 2 of 2, the spec check 40 of 40 in 2,288 s and the faults check 5 of 5 in 677 s, and took 49.4 minutes of wall time and 230.8 CPU minutes on 8 cores, beside the doubled-wire study for its first 34 minutes. At that run signoff/pending held no row, cell or fault of the specification, only the project's rows flow_time and ci_time, which analysis and their recorded attempts had shown out of reach (doc/notes/logic.md). Bench flow then met its 15 minutes in the release run itself and in the last CI run, and flow_time has left the list (CI time, below).
+It passed the lock check 2 of 2, the spec check 40 of 40 in 2,288 s and the faults check 5 of 5 in 677 s, and took 49.4 minutes of wall time and 230.8 CPU minutes on 8 cores, beside the doubled-wire study for its first 34 minutes. At that run signoff/pending held no row, cell or fault of the specification, only the project's rows flow_time and ci_time, which analysis and their recorded attempts had shown out of reach (doc/notes/logic.md). Bench flow met its 15 minutes in the release run itself and in the CI run after it, and missed them again in the last CI run with the same flow, so flow_time stays on the list (CI time, below).
 
 ## Status
 
@@ -131,15 +131,17 @@ Not run on the release tree, and named with their own runs above:
 
 One observation is open without a row: the model's sampling margins exceed the transistor lane's by 3.7 to 6.9 mV on zeros and by -0.5 to 0.6 mV on ones, an offset of 1.6 to 3.7 mV whose parts were not run apart (model and schematic, bench lane of the CI run on e0ac0d6, whose figures the release run repeats, doc/lane.md). model_agreement stays within its 20 % at every corner, closest at ss_hot with 18.60 % (model and schematic, release run).
 
-The project's row ci_time stays open in signoff/pending with its best figure. CI's budget of 150 CPU minutes was missed in every run since the flow joined CI, by the least on commit c8497aa (175 CPU minutes and 27 minutes on another 8-core machine of this kind), after three attempts (doc/notes/logic.md, doc/notes/offset.md). What is left is the work itself (CI time, below).
+The project's rows flow_time and ci_time stay open in signoff/pending with their best figures. Bench flow took 16.2 minutes in the last CI run, 13.2 (its best) and 14.1 in the two runs before with the same flow, against the 15 minutes planned, after six attempts at the top's routing (doc/notes/logic.md). CI's budget of 150 CPU minutes was missed in every run since the flow joined CI, by the least on commit c8497aa (175 CPU minutes and 27 minutes on another 8-core machine of this kind), after three attempts (doc/notes/logic.md, doc/notes/offset.md). What is left is the work itself (CI time, below).
 
 ## CI time
 
-The last complete run of `.ci/run` was on a fresh clone of commit 0616444 with an empty HOME and only the shared folder beside it, on all 8 cores of this machine with nothing else running. It ended SIGNOFF PASS for signoff/babrx.toml, with the lock check 2 of 2, the spec check 40 of 40 in 1,565 s and the faults check 5 of 5 in 684 s, then wrote the datasheet of its own run into build/datasheet. Its 141 row figures equal the release run's. It took 2,318 s (38.6 minutes) of wall time and 12,927 CPU seconds (215.5 CPU minutes) by `/usr/bin/time`.
+The last complete run of `.ci/run` was on a fresh clone of commit 8ad156a with an empty HOME and only the shared folder beside it, on all 8 cores of this machine with nothing else running. It ended SIGNOFF PASS for signoff/babrx.toml, with the lock check 2 of 2, the spec check 40 of 40 in 1,838 s and the faults check 5 of 5 in 758 s, then wrote the datasheet of its own run into build/datasheet, whose plots equal the committed ones byte for byte. Its 141 row figures equal the release run's. It took 2,673 s (44.6 minutes) of wall time and 14,988 CPU seconds (249.8 CPU minutes) by `/usr/bin/time`.
+
+The run before it, on commit 0616444 with the same benches, circuits and flow, took 38.6 minutes and 215.5 CPU minutes (spec check 1,565 s, faults check 684 s), and the table below is of that run. In the last run bench lane took 59.5 CPU minutes against 54.8, model 47.2 against 37.8 and the flow 64.3 against 52.2 (flow_minutes 16.2 against 13.2), for the same work.
 
 Other runs on the same machine:
 
-- e0ac0d6, 47.4 minutes and 270.2 CPU minutes, SIGNOFF PASS, with the same benches, circuits and flow. The 55 CPU minutes between the two runs are the machine's spread from day to day, not a cut: bench lane took 70.4 CPU minutes there against 54.8 here, offset 39.6 against 31.1 and the flow 63.0 against 52.2.
+- e0ac0d6, 47.4 minutes and 270.2 CPU minutes, SIGNOFF PASS, with the same benches, circuits and flow. The 20 to 55 CPU minutes between these three runs are the machine's spread from run to run, not a cut: bench lane took 70.4 CPU minutes there against 54.8 on 0616444, offset 39.6 against 31.1 and the flow 63.0 against 52.2.
 - The release run on 0f28123, 49.4 minutes and 230.8 CPU minutes, beside the doubled-wire study for its first 34 minutes.
 - 4e7b27e, 35.2 minutes and 222 CPU minutes, stopped at the faults check, because the model mode could not measure the planted shelf fault's offset at ss_cold.
 - 1b855a9, 44.9 minutes and 237 CPU minutes, SIGNOFF PASS, but its odd-half kick at the slow corners was read on the next level's rise (doc/notes/offset.md).
@@ -166,4 +168,4 @@ The same benches took 175 CPU minutes and 27 minutes in a clean sign-off run of 
 | build, `make test`, `make datasheet` and sign-off's own work | | 3.7 |
 | all | | 215.5 |
 
-Bench flow took 13.2 minutes here and 14.1 in the release run, within the 15 minutes planned, against 16.5 in the run on e0ac0d6 and 15.2 in the one on e79905e with nearly the same flow, so row flow_time has left signoff/pending. No run has met the budget of 150 CPU minutes, nor the 30 minutes aimed at on 8 cores. The three recorded attempts at the budget are a second matrix solver and a longer step limit for the offset testbench's decks, neither of which saved time within the bounds that a cut for time must keep, and the layout fault's shorter flow, which was taken (doc/notes/logic.md, doc/notes/offset.md). The rest is the work itself: the votes of 64 decisions are offset_cal's own, the transistor lane carries the 127 bits of PRBS7, and the top's detailed routing takes as many CPU minutes on 2 threads as on 8, its first pass leaving violations however its strip, its edges or its pins were spaced (attempts 3 to 6 of the flow's time). Row ci_time stays open in signoff/pending with these figures. The run before the flow was added took 1,378 s (23 minutes).
+Bench flow took 13.2 minutes on 0616444 and 14.1 in the release run, within the 15 minutes planned, but 16.2 in the last run, 16.5 in the run on e0ac0d6 and 15.2 in the one on e79905e with nearly the same flow, so row flow_time stays open in signoff/pending with its best figure. No run has met the budget of 150 CPU minutes, nor the 30 minutes aimed at on 8 cores. The three recorded attempts at the budget are a second matrix solver and a longer step limit for the offset testbench's decks, neither of which saved time within the bounds that a cut for time must keep, and the layout fault's shorter flow, which was taken (doc/notes/logic.md, doc/notes/offset.md). The rest is the work itself: the votes of 64 decisions are offset_cal's own, the transistor lane carries the 127 bits of PRBS7, and the top's detailed routing takes as many CPU minutes on 2 threads as on 8, its first pass leaving violations however its strip, its edges or its pins were spaced (attempts 3 to 6 of the flow's time). Row ci_time stays open in signoff/pending with these figures. The run before the flow was added took 1,378 s (23 minutes).

@@ -239,7 +239,7 @@ The figures below are from bench flow in the CI run on commit 141d631 (8 cores s
 | lane_clock_margin_ns | | | 0.0236 | 0.0321 |
 | detailed-routing violations | 0 | | 0 | |
 
-Every flow row is met. The lane's worst setup path is a read answer, from address[5] through the lane's decode and read mux to read_out[21], and its worst hold path the toggle from core_toggle to its sampling flip-flop at the fast corner. The top's worst setup path is a read from reg_address[0] along a chain into regs' read word, and its worst hold path the reset synchronizer at the fast corner. In the same run the top's trees spread from -18.9 to 56.3 ps at the lanes' pins at the fast corner and from -10.0 to 83.4 ps at the slow one, so the late end came 6.4 ps past the spread that the window allows for and the margin of 30 ps was 23.6 ps there. Detailed routing takes most of the time: 20.5 CPU-minutes (4.1 minutes) of the lane's flow and 68.0 CPU-minutes (9.0 minutes) of the top's, the top's first pass leaving 391 violations for the passes after it. For the top the time is spread over its supply grid, its bus and its pins rather than set by its area: a die a third smaller saved an eighth of the first pass and left three times the violations, pins four tracks apart on the lane, or on the lane and the top, left more violations, not fewer, and so did a strip 24 um tall or lanes 5 um from the die's edges (648 and 542 violations in the first pass, doc/notes/logic.md, attempts 3 to 6). Of the first pass's 391 violations, 253 lie in the strip and 111 at the die's bottom edge beside its pins. With this flow the 15 minutes planned were missed in that run (16.5 minutes) and met in the release run (14.1 minutes, beside the doubled-wire study) and in the CI run on commit 0616444 (13.2 minutes), so the flow's wall time lies within the spread between runs of one machine, and row flow_time has left signoff/pending.
+Every flow row is met. The lane's worst setup path is a read answer, from address[5] through the lane's decode and read mux to read_out[21], and its worst hold path the toggle from core_toggle to its sampling flip-flop at the fast corner. The top's worst setup path is a read from reg_address[0] along a chain into regs' read word, and its worst hold path the reset synchronizer at the fast corner. In the same run the top's trees spread from -18.9 to 56.3 ps at the lanes' pins at the fast corner and from -10.0 to 83.4 ps at the slow one, so the late end came 6.4 ps past the spread that the window allows for and the margin of 30 ps was 23.6 ps there. Detailed routing takes most of the time: 20.5 CPU-minutes (4.1 minutes) of the lane's flow and 68.0 CPU-minutes (9.0 minutes) of the top's, the top's first pass leaving 391 violations for the passes after it. For the top the time is spread over its supply grid, its bus and its pins rather than set by its area: a die a third smaller saved an eighth of the first pass and left three times the violations, pins four tracks apart on the lane, or on the lane and the top, left more violations, not fewer, and so did a strip 24 um tall or lanes 5 um from the die's edges (648 and 542 violations in the first pass, doc/notes/logic.md, attempts 3 to 6). Of the first pass's 391 violations, 253 lie in the strip and 111 at the die's bottom edge beside its pins. With this flow the 15 minutes planned were missed in that run (16.5 minutes), met in the release run (14.1 minutes, beside the doubled-wire study) and in the CI run on commit 0616444 (13.2 minutes), and missed in the CI run on 8ad156a (16.2 minutes). The flow's wall time thus moves across the plan between runs of one machine, and row flow_time stays open in signoff/pending with its best figure.
 
 ![Routed top](plots/flow_routed_top.png)
 

@@ -51,5 +51,5 @@
 - Reset test (DR31): clk_core rose with a falling edge of clk_word, half a clk_word period behind the clock spine, the slip that the unit testbench had had. It now rises with every fourth rising edge of clk_word, and `bash benches/reset.sh` still gives 0 unknown output bits.
 - Top detailed routing, where the first pass leaves its violations (first pass alone, `DETAILED_ROUTE_END_ITERATION=0`, from the global route of the CI run on commit 885c4c0, 6 threads, nothing else on them): 391 violations, as in CI, in 44.2 CPU-minutes. By the router's report, 253 lie in the strip between the rows of lanes (V4 cut spacing 52, end-of-line keep-out on M4 39 and on M2 27, shorts 47 on M2, M4 and M5, most on the register bus's write data and the clock nets), 111 at the die's bottom edge, almost all within 0.2 um of the die's pins (V4 cut spacing 54 and end-of-line keep-out on M4 42, where the wires from neighbouring pins step down to M4), 21 at the top edge, which holds as many lane pins, and 6 over the lanes. Why the bottom edge has five times the top's was not found; its other pins are the two clocks'.
 - OpenROAD flow, attempt 6 of the flow's time, the top's flow alone on the lane of the CI run on commit 885c4c0 (two variants side by side, 3 cores each, nothing else on them): with the strip between the rows 24 um tall instead of 14 (die 337.5 x 109.4 um) the first pass left 648 violations in 49.1 CPU-minutes, and with the lanes 5 um from the die's edges instead of 3 (341.5 x 103.4 um) it left 542 in 44.1, against 391 in 44.2 as built. More room in the strip or at the edges did not help the first pass, and both runs were stopped there; the top stays as it is.
-- OpenROAD flow, the flow's time after attempt 6, with no change to the flow since the CI run on commit e0ac0d6 (16.5 minutes): bench flow took 14.1 minutes in the release run on 0f28123, beside the doubled-wire study, and 13.2 minutes in the CI run on 0616444, alone on 8 cores. Its wall time thus moves by more than a tenth between runs of one machine and now lies within the 15 minutes planned, so flow_time left signoff/pending.
+- OpenROAD flow, the flow's time after attempt 6, with no change to the flow since the CI run on commit e0ac0d6 (16.5 minutes): bench flow took 14.1 minutes in the release run on 0f28123, beside the doubled-wire study, and 13.2 minutes in the CI run on 0616444, alone on 8 cores, but 16.2 minutes in the CI run on 8ad156a, also alone. Its wall time thus moves by a fifth between runs of one machine, across the 15 minutes planned, and flow_time stays in signoff/pending with 13.2 minutes as its best figure.
 - CI time, attempts at the budget of 150 CPU-minutes (row ci_time). Attempt 1, another matrix solver for the offset decks (KLU): no CPU time saved (doc/notes/offset.md). Attempt 2, a longer maximum step: 24 to 30 % saved on the offset testbench's long votes but the reads moved by up to 0.72 mV and the reset phase by 0.22 ps, and in model mode nothing saved and the trim figures moved by up to 0.47 mV (doc/notes/offset.md); not taken. Attempt 3, the layout fault stopped after the lane's global routing, where it already misses hold: 8.2 CPU-minutes against 25.0 for the same fault run to the lane's end (doc/logic.md, Physical design), taken. Sharing one bisection among the four slicers in model mode was ruled out by the figures of the CI run on 9620d61, which differ between slicers at four corners (doc/notes/offset.md). What is left is the work itself: the offset testbench's votes of 64 decisions are offset_cal's, the transistor lane carries the 127 bits of PRBS7, and the top's detailed routing costs about as much on 2 threads as on 8.
