@@ -20,11 +20,16 @@ SLICERS = ("eh", "el", "oh", "ol")
 # RESPONSES
 STEP = 1.25e-12
 EDGE_BIT = 8  # first one of the even copy's run; the odd copy's run starts at bit 9
-RUN_BITS = 24  # ones in each run, long enough for the transmitter to settle before the fall
+# The drive node of the transmitter settles over about 10 ns after an edge, so both the run before
+# the fall and the record after it must be that long. With 24 ones and 1.5 ns every rise and fall
+# pair of the model carried the unsettled tail of a 24-bit pulse, 2.3 to 2.5 mV over PRBS7.
+RUN_BITS = 160  # ones in each run
 EDGE_START = -UI
-EDGE_SPAN = 6.0e-9
+EDGE_SPAN = 12.0e-9  # the channel's own tail is within 0.1 % of the step after 12 ns, 0.6 % after 6 ns
 TX_CLOCK_STOP = (EDGE_BIT + RUN_BITS + 4) * UI  # model time after which the transmitter deck holds its clock
-TX_SPAN = 1.5e-9  # transmitter record after the falls
+TX_SPAN = 10.0e-9  # transmitter record after the falls
+TX_SETTLED_PCT = 0.02  # largest miss of the rise at the split and of the fall at the end, against the static step
+EDGE_TAIL_MV = 0.5  # largest miss of the held edge records against the static levels, half the model's input rows
 FEXT_START = 0.0
 FEXT_SPAN = 2.0e-9
 AC_SWEEP = "dec 400 1meg 80g"  # fine enough below 50 MHz for the skin tail, and above for the phase
@@ -176,8 +181,8 @@ def build_netlist(workdir, root):
         for line in block:
             if IDEAL_ELEMENTS.match(line):
                 fail(f"behavioural or ideal element in {cell}: {line}")
-    # The pulse decks load the input with the four slicers held in reset, and the operating points,
-    # which see no current into the slicers' gates, leave out slicers and DACs as well.
+    # The channel deck loads the input with the four slicers evaluating. The transmitter deck and the
+    # operating points, which see no current into the slicers' gates, leave out slicers and DACs.
     blocks["rx_front"] = reduced_block(blocks["rx_lane"], "rx_front", BACK_END)
     blocks["rx_input_dc"] = reduced_block(blocks["rx_lane"], "rx_input_dc", BACK_END + ("slicer", "threshold_dac"))
     blocks["rx_references"] = reduced_block(blocks["rx_lane"], "rx_references", BACK_END + ("slicer",))
@@ -424,9 +429,9 @@ def vector_line(text, label, source, count_label=None):
 
 
 # DATA PATH
-def front_instance(blocks, name, pad, cal="0", cell="rx_front"):
+def front_instance(blocks, name, pad, cal="0", cell="rx_front", phi=("vdd_lane", "vdd_lane")):
     codes, trims = tied_codes()
-    return instance(name, blocks, cell, lane_nodes(codes, trims, pad, ("vdd_lane", "vdd_lane"), cal))
+    return instance(name, blocks, cell, lane_nodes(codes, trims, pad, phi, cal))
 
 
 def held_clock(copy):
@@ -454,6 +459,7 @@ let vref_mid_mv = 1000*v(xfront_zeros.vref_mid)
 let vref_hi_mv = 1000*v(xfront_zeros.vref_hi)
 let tx_zeros = v(tx_pad_zeros)/v(vdd_txd)
 let tx_ones = v(tx_pad_ones)/v(vdd_txd)
+let drive_step_mv = 1000*(v(xtx_data_ones.drive) - v(xtx_data_zeros.drive))
 echo "base_mv = $&base_mv"
 echo "high_mv = $&high_mv"
 echo "cal_level_mv = $&cal_level_mv"
@@ -461,6 +467,7 @@ echo "vref_mid_mv = $&vref_mid_mv"
 echo "vref_hi_mv = $&vref_hi_mv"
 echo "tx_zeros = $&tx_zeros"
 echo "tx_ones = $&tx_ones"
+echo "drive_step_mv = $&drive_step_mv"
 echo static_done
 .endc
 .end
@@ -512,7 +519,7 @@ echo transmitter_done
 
 def channel_deck(top, blocks):
     """Transfer from the transmitter's output stage and from each aggressor source to the slicer input,
-    with the transmitter holding a zero and the slicers held in reset."""
+    with the transmitter holding a zero and all four slicers evaluating."""
     text = top + supplies() + data_path("") + held_clock("")
     text += "Vd_even d_even_src 0 0\nVd_odd d_odd_src 0 0\n"
     text += "Vagg0 agg0_src 0 dc 0 ac 0\nVagg2 agg2_src 0 dc 0 ac 0\n"
@@ -520,7 +527,11 @@ def channel_deck(top, blocks):
     # its voltage sees. That node is used rather than the pad because the line's slow tail, which
     # the transmitter deck cuts off, shows there through 8 ohm rather than 58.
     text += "Iinject 0 xtx_data.drive dc 0 ac 1\n"
-    text += front_instance(blocks, "Xfront", "rx_pad") + "\n"
+    # Both phases low: each half evaluates for 75 to 84 ps of its 125 ps period, so at the other
+    # half's sampling instant its input pair is on as well. Above the shelf's zero the slicer input
+    # is a charge divider of the bypass capacitor and the gates as they are at that instant, and a
+    # clocked transient matched this load, not the reset one (doc/lane.md, Block simulations).
+    text += front_instance(blocks, "Xfront", "rx_pad", phi=("0", "0")) + "\n"
     sweep = f"ac {AC_SWEEP}"
     text += f"""
 .control
@@ -870,7 +881,7 @@ def block_simulations(runner, meas, top, blocks, vdd, root, bench):
     # LEVELS
     params, checks = {}, {}
     levels = figures(logs["static"], ["base_mv", "high_mv", "cal_level_mv", "vref_mid_mv", "vref_hi_mv",
-                                      "tx_zeros", "tx_ones"], "static deck")
+                                      "tx_zeros", "tx_ones", "drive_step_mv"], "static deck")
     if levels["tx_zeros"] > 0.1 or levels["tx_ones"] < 0.4:
         fail(f"static deck: transmitter pads at {levels['tx_zeros']:.3f} and {levels['tx_ones']:.3f} of vdd, "
              "not low and high")
@@ -886,12 +897,17 @@ def block_simulations(runner, meas, top, blocks, vdd, root, bench):
                 "--from", rise_at - 2 * UI, "--rise-at", rise_at, "--split", fall_at - 2 * UI, "--fall-at", fall_at,
                 "--to", transmitter_stop, "--ac", workdir / "channel_victim.txt", "--ac-column", "v(xfront.in)",
                 "--ac-reference", "v(xtx_data.drive)", "--out-from", EDGE_START, "--out-to", EDGE_START + EDGE_SPAN,
-                "--out-step", STEP, "--scale", 1000, "--duration", 4 * EDGE_SPAN, "--label", "edge",
-                "--write", edge_file)
+                "--out-step", STEP, "--scale", 1000, "--duration", 4 * (transmitter_stop - rise_at),
+                "--settled", levels["drive_step_mv"] / 1000, "--label", "edge", "--write", edge_file)
     for name in ("rise_even", "rise_odd", "fall_even", "fall_odd"):
         params[f"{name}_mv"] = vector_line(text, f"edge_{name}", "babrx-meas steps", "edge_count")
-    for name in ("edge_settle_pct", "edge_end_pct"):
+    for name in ("edge_settle_pct", "edge_end_pct", "edge_split_error_pct"):
         checks[name] = figures(text, [name], "babrx-meas steps")[name]
+    # A rise that has not settled by the split, or a fall that has not by the end, would carry its
+    # tail into every edge pair of the model.
+    if abs(checks["edge_split_error_pct"]) > TX_SETTLED_PCT or abs(checks["edge_end_pct"]) > TX_SETTLED_PCT:
+        fail(f"transmitter deck: the rise misses the static step by {checks['edge_split_error_pct']:.4f} % at the "
+             f"split and the fall leaves {checks['edge_end_pct']:.4f} % at the end, beyond {TX_SETTLED_PCT} %")
 
     for name, source in (("fext0_mv", "v(agg0_src)"), ("fext2_mv", "v(agg2_src)")):
         index = name[4]
@@ -1277,9 +1293,11 @@ def lane_figures(runner, meas, tools, params, params_path, vdd, delay, skew, pha
         "lane", ["pairs", "reference_margin_mv", "reference_bit", "reference_slicer", "model_margin_mv",
                  "model_bit", "model_slicer", "model_at_reference_mv", "reference_at_model_mv",
                  "error_at_reference_pct", "error_at_model_pct", "error_pct", "difference_max_mv",
-                 "difference_max_bit", "difference_max_slicer"],
+                 "difference_max_bit", "difference_max_slicer", "zeros", "ones", "zeros_gap_mv", "ones_gap_mv",
+                 "offset_error_mv", "eye_error_mv"],
         "agreement", "--reference", runner.workdir / "margin_eh.dec", "--reference", runner.workdir / "margin_oh.dec",
-        "--model", model_decisions, "--slicers", ",".join(SLICERS), "--pairs", round(window_bits))
+        "--model", model_decisions, "--slicers", ",".join(SLICERS), "--pairs", round(window_bits),
+        "--pattern", victim_path)
 
     return {
         "results": results, "per_bit": per_bit, "devices": devices, "aggressors": aggressors,
@@ -1324,6 +1342,10 @@ def main():
     params_path = workdir / "params.txt"
     write_params(params_path, params, corner, vdd, f"bench {bench}")
     eye, named, beyond = model_and_training(runner, tools, params_path)
+    # The channel's own tail past the edge record is left out of every edge that old.
+    if max(abs(eye["settled_ones_error_mv"]), abs(eye["settled_zeros_error_mv"])) > EDGE_TAIL_MV:
+        fail(f"the edge records end {eye['settled_ones_error_mv']:.3f} and {eye['settled_zeros_error_mv']:.3f} mV "
+             f"from the static levels, beyond {EDGE_TAIL_MV} mV, so the channel's tail outlasts them")
 
     for key in ("base_mv", "high_mv", "cal_level_mv", "vref_mid_mv", "vref_hi_mv", "dac_tau_ns",
                 "slicer_offset_mv", "aperture_ps", "clk_to_q_ps", "duty_error_ps", "duty_per_mv_ps"):
@@ -1411,6 +1433,10 @@ def main():
         print(f"margin_difference_max_bit = {int(agreement['difference_max_bit'])}")
         print(f"margin_difference_max_slicer = {int(agreement['difference_max_slicer'])}")
         print(f"margin_pairs = {int(agreement['pairs'])}")
+        print(f"margin_zeros_gap_mv = {agreement['zeros_gap_mv']:.3f}")
+        print(f"margin_ones_gap_mv = {agreement['ones_gap_mv']:.3f}")
+        print(f"model_offset_error_mv = {agreement['offset_error_mv']:.3f}")
+        print(f"model_eye_error_mv = {agreement['eye_error_mv']:.3f}")
         print(f"margin_model_with_offset_mv = {lane['margin_model_with_offset_mv']:.3f}")
         print(f"slicer_errors = {int(lane['slicer_errors'])}")
         print(f"margin_samples = {int(lane['samples'])}")

@@ -116,7 +116,30 @@ Agreement compare_decisions(const std::vector<DecisionMargin>& reference, const 
     }
     agreement.error_at_reference_pct = error_pct(agreement.reference_least);
     agreement.error_at_model_pct = error_pct(agreement.model_least);
+    agreement.paired = paired;
     return agreement;
+}
+
+InputErrors input_errors(const std::vector<PairedDecision>& paired, const std::vector<int>& sent)
+{
+    InputErrors errors;
+    double zeros = 0.0, ones = 0.0;
+    for (const PairedDecision& pair : paired) {
+        if (pair.bit < 0 || static_cast<std::size_t>(pair.bit) >= sent.size())
+            throw MeasError("bit " + std::to_string(pair.bit) + " lies beyond the " + std::to_string(sent.size()) +
+                            " sent bits");
+        if (sent[static_cast<std::size_t>(pair.bit)]) {
+            ones += pair.difference_mv();
+            ++errors.ones;
+        } else {
+            zeros += pair.difference_mv();
+            ++errors.zeros;
+        }
+    }
+    if (errors.zeros == 0 || errors.ones == 0) throw MeasError("the decisions hold no sent zero or no sent one");
+    errors.zeros_gap_mv = zeros / static_cast<double>(errors.zeros);
+    errors.ones_gap_mv = ones / static_cast<double>(errors.ones);
+    return errors;
 }
 
 }  // namespace babrx

@@ -238,7 +238,7 @@ const char* const margin_help =
 
 const char* const agreement_help =
     "usage: babrx-meas agreement --reference FILE [--reference FILE ...] --model FILE\n"
-    "                            --slicers NAME,NAME,... [--pairs N]\n"
+    "                            --slicers NAME,NAME,... [--pairs N] [--pattern FILE]\n"
     "\n"
     "Reads decision files (one decision a line: BIT SLICER MARGIN_MV, # comments),\n"
     "as margin --decisions writes them, and pairs each reference decision with the\n"
@@ -252,6 +252,7 @@ const char* const agreement_help =
     "  --model FILE         the model's decisions\n"
     "  --slicers LIST       slicer names, the index of each printed as its number\n"
     "  --pairs N            the number of decisions the window holds\n"
+    "  --pattern FILE       the sent bits, bit 0 first, which the decisions number\n"
     "\n"
     "Prints pairs, reference_margin_mv, reference_bit, reference_slicer (least\n"
     "reference margin), model_margin_mv, model_bit, model_slicer (least model margin),\n"
@@ -259,7 +260,10 @@ const char* const agreement_help =
     "error_at_model_pct (|model - reference| / |reference| at each of the two least\n"
     "decisions), error_pct (the larger), and difference_max_mv, difference_max_bit,\n"
     "difference_max_slicer (largest |model - reference| over the pairs). Ties keep the\n"
-    "lower bit.\n"
+    "lower bit. With --pattern it also prints zeros and ones (decisions of each sent\n"
+    "value), zeros_gap_mv and ones_gap_mv (mean model - reference over each),\n"
+    "offset_error_mv (half of zeros less ones, positive where the model's input lies\n"
+    "low) and eye_error_mv (their mean, positive where the model's eye is larger).\n"
     "Example:\n"
     "  babrx-meas agreement --reference even.dec --reference odd.dec --model model.dec \\\n"
     "      --slicers eh,el,oh,ol --pairs 128\n";
@@ -411,6 +415,8 @@ const char* const steps_help =
     "  --split T            end of the rise's input, before the fall starts\n"
     "  --settle T           span before --split over which the rise's move is reported\n"
     "                       (default 100p)\n"
+    "  --settled V          static level of column less reference after a long run,\n"
+    "                       against which the rise at --split is read\n"
     "  --duration T         IFFT record, rounded up to a power of two of steps (default 40n)\n"
     "  --write FILE         also write a wrdata file with columns time, rise_even,\n"
     "                       rise_odd, fall_even and fall_odd, time from the edge\n"
@@ -419,7 +425,9 @@ const char* const steps_help =
     "Prints LABEL_rise_even, LABEL_rise_odd, LABEL_fall_even and LABEL_fall_odd as\n"
     "lines of values, LABEL_count, LABEL_settle_pct (the rise's largest move over the\n"
     "settle span) and LABEL_end_pct (the largest input left at --to), both in percent\n"
-    "of the rise's level at --split.\n";
+    "of the rise's level at --split. With --settled it also prints LABEL_split_error_pct,\n"
+    "the rise at --split less V in percent of V, the larger of the two halves with its\n"
+    "sign, which tells whether the run before the fall was long enough for a slow tail.\n";
 
 const char* const edge_sum_help =
     "usage: babrx-meas edge-sum STEPFILE --pattern FILE --ui T --base V --out-from T\n"
@@ -800,7 +808,7 @@ Figures run_margin(const std::vector<std::string>& args, std::ostream&)
 Figures run_agreement(const std::vector<std::string>& args, std::ostream&)
 {
     const Arguments arguments(args, {{"reference", true, true}, {"model", true, false},
-                                     {"slicers", true, false}, {"pairs", true, false}});
+                                     {"slicers", true, false}, {"pairs", true, false}, {"pattern", true, false}});
     if (!arguments.positional.empty()) throw MeasError("files go with --reference and --model");
     if (!arguments.has("reference")) throw MeasError("--reference is required");
     std::vector<DecisionMargin> reference;
@@ -830,6 +838,15 @@ Figures run_agreement(const std::vector<std::string>& args, std::ostream&)
     add(figures, "difference_max_mv", std::fabs(agreement.largest.difference_mv()));
     add_count(figures, "difference_max_bit", agreement.largest.bit);
     add_count(figures, "difference_max_slicer", agreement.largest.slicer);
+    if (arguments.has("pattern")) {
+        const InputErrors errors = input_errors(agreement.paired, read_bit_file(arguments.text("pattern")));
+        add_count(figures, "zeros", errors.zeros);
+        add_count(figures, "ones", errors.ones);
+        add(figures, "zeros_gap_mv", errors.zeros_gap_mv);
+        add(figures, "ones_gap_mv", errors.ones_gap_mv);
+        add(figures, "offset_error_mv", errors.offset_mv());
+        add(figures, "eye_error_mv", errors.eye_mv());
+    }
     return figures;
 }
 
@@ -980,7 +997,8 @@ Figures run_steps(const std::vector<std::string>& args, std::ostream& err)
     const Arguments arguments(
         args, with_channel_options({{"even", true, false}, {"odd", true, false}, {"reference", true, false},
                                     {"from", true, false}, {"rise-at", true, false}, {"split", true, false},
-                                    {"fall-at", true, false}, {"to", true, false}, {"settle", true, false}}));
+                                    {"fall-at", true, false}, {"to", true, false}, {"settle", true, false},
+                                    {"settled", true, false}}));
     StepSettings settings;
     settings.column = {arguments.text("even"), arguments.text("odd")};
     settings.reference = arguments.text("reference");
@@ -990,6 +1008,7 @@ Figures run_steps(const std::vector<std::string>& args, std::ostream& err)
     settings.fall_at = arguments.number("fall-at");
     settings.to = arguments.number("to");
     settings.settle = arguments.number_or("settle", 100e-12);
+    if (arguments.has("settled")) settings.settled = arguments.number("settled");
     settings.step = arguments.number_or("step", 0.25e-12);
     read_channel_options(arguments, settings, 40e-9);
     const std::string label = arguments.text_or("label", "steps");
@@ -1016,6 +1035,7 @@ Figures run_steps(const std::vector<std::string>& args, std::ostream& err)
     add_count(figures, label + "_count", records.rise[0].size());
     add(figures, label + "_settle_pct", result.settle_pct);
     add(figures, label + "_end_pct", result.end_pct);
+    if (settings.settled) add(figures, label + "_split_error_pct", result.split_error_pct);
     return figures;
 }
 

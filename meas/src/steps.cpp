@@ -59,6 +59,7 @@ Steps edge_steps(const Table& tran, const Table& ac, const StepSettings& setting
         throw MeasError("the output span must be positive with a positive step");
     if (!(settings.settle > 0.0) || settings.split - settings.settle < settings.rise_at)
         throw MeasError("the settle span must be positive and lie after the rise");
+    if (settings.settled && !(std::fabs(*settings.settled) > 0.0)) throw MeasError("the settled level must not be 0");
     const Transfer transfer = transfer_from_table(ac, settings.ac_column, settings.ac_reference, settings.ac_scale);
 
     Steps result;
@@ -85,6 +86,10 @@ Steps edge_steps(const Table& tran, const Table& ac, const StepSettings& setting
         const double before = held(input.value, input.time.front(), settings.step, settings.split - settings.settle);
         result.settle_pct = std::max(result.settle_pct, 100.0 * std::fabs(level - before) / std::fabs(level));
         result.end_pct = std::max(result.end_pct, 100.0 * std::fabs(input.value.back()) / std::fabs(level));
+        if (settings.settled) {
+            const double miss = 100.0 * (level - *settings.settled) / *settings.settled;
+            if (std::fabs(miss) > std::fabs(result.split_error_pct)) result.split_error_pct = miss;
+        }
 
         result.records.rise[half] = step_output(transfer, rise, settings.from, settings.rise_at, settings);
         result.records.fall[half] = step_output(transfer, fall, settings.from, settings.fall_at, settings);

@@ -205,3 +205,55 @@ TEST(agreement_garbled_or_missing_files_fail)
     args[6] = check::scratch_file("absent_model.dec");
     EXPECT_FAILS_WITH(args, "cannot open");
 }
+
+TEST(agreement_input_errors_known_answer)
+{
+    // model - reference is -2, 2, -1, -15, 6, 1, -20, 1 over bits 40 to 47. With zeros sent at 40,
+    // 43, 44 and 47 the gaps are -2.5 on zeros and -4.5 on ones: an offset of 1 and an eye 3.5 low.
+    std::vector<int> sent(48, 1);
+    for (long bit : {40, 43, 44, 47}) sent[static_cast<std::size_t>(bit)] = 0;
+    const babrx::Agreement a = babrx::compare_decisions(measured(), modelled(), slicers, 8);
+    const babrx::InputErrors errors = babrx::input_errors(a.paired, sent);
+    EXPECT(errors.zeros == 4 && errors.ones == 4);
+    EXPECT_NEAR(errors.zeros_gap_mv, -2.5, 1e-12);
+    EXPECT_NEAR(errors.ones_gap_mv, -4.5, 1e-12);
+    EXPECT_NEAR(errors.offset_mv(), 1.0, 1e-12);
+    EXPECT_NEAR(errors.eye_mv(), -3.5, 1e-12);
+
+    // the sent values swapped: the offset changes sign, the eye does not
+    for (int& bit : sent) bit = 1 - bit;
+    const babrx::InputErrors swapped = babrx::input_errors(a.paired, sent);
+    EXPECT_NEAR(swapped.offset_mv(), -1.0, 1e-12);
+    EXPECT_NEAR(swapped.eye_mv(), -3.5, 1e-12);
+
+    EXPECT_THROWS_AS(babrx::input_errors(a.paired, std::vector<int>(47, 0)), babrx::MeasError,
+                     "bit 47 lies beyond the 47 sent bits");
+    EXPECT_THROWS_AS(babrx::input_errors(a.paired, std::vector<int>(48, 1)), babrx::MeasError, "no sent zero");
+}
+
+TEST(agreement_input_errors_command_line)
+{
+    const std::string reference = decision_file("all_reference.dec", "40 eh 60\n41 oh 55\n42 el 50\n43 oh 40\n"
+                                                                      "44 el 30\n45 ol 45\n46 eh 70\n47 ol 65\n");
+    const std::string model = decision_file("all_model.dec", "40 eh 58\n41 oh 57\n42 el 49\n43 oh 25\n"
+                                                             "44 el 36\n45 ol 46\n46 eh 50\n47 ol 66\n");
+    std::string bits(48, '1');
+    for (int bit : {40, 43, 44, 47}) bits[static_cast<std::size_t>(bit)] = '0';
+    const std::string pattern = decision_file("sent.bits", bits + "\n");
+    std::vector<std::string> args{"agreement", "--reference", reference, "--model", model,
+                                  "--slicers", "eh,el,oh,ol", "--pattern", pattern};
+    const Run result = run(args);
+    if (result.code != 0) check::fail(result.err, __FILE__, __LINE__);
+    EXPECT(result.figure("zeros") == 4 && result.figure("ones") == 4);
+    EXPECT_NEAR(result.figure("zeros_gap_mv"), -2.5, 1e-9);
+    EXPECT_NEAR(result.figure("ones_gap_mv"), -4.5, 1e-9);
+    EXPECT_NEAR(result.figure("offset_error_mv"), 1.0, 1e-9);
+    EXPECT_NEAR(result.figure("eye_error_mv"), -3.5, 1e-9);
+
+    args[8] = decision_file("short.bits", bits.substr(0, 40) + "\n");
+    EXPECT_FAILS_WITH(args, "lies beyond the 40 sent bits");
+    args[8] = decision_file("garbled.bits", bits.substr(0, 20) + "2" + bits.substr(21) + "\n");
+    EXPECT_FAILS_WITH(args, "not a bit");
+    args[8] = check::scratch_file("absent.bits");
+    EXPECT_FAILS_WITH(args, "absent.bits");
+}

@@ -238,3 +238,69 @@ TEST(steps_garbled_input_fails)
     args[33] = "2n";
     EXPECT_FAILS_WITH(args, "raise --duration");
 }
+
+namespace {
+
+// Each copy rises by 0.2 V at 200 ps with a tail of a share of the step that decays over 2 ns, and
+// falls at fall with the same tail, so a run shorter than a few tail times leaves the rise high at
+// the split.
+double tailed(double share, double fall, double t)
+{
+    auto step = [share](double u) { return u <= 0.0 ? 0.0 : 1.0 + share * std::exp(-u / 2e-9); };
+    return 0.2 * (step(t - 200e-12) - step(t - fall));
+}
+
+std::string tailed_file(const std::string& name, double fall, double stop)
+{
+    std::vector<double> time, even, odd, quiet;
+    for (long k = 0; k * 1e-12 <= stop + 0.5e-12; ++k) {
+        const double t = static_cast<double>(k) * 1e-12;
+        time.push_back(t);
+        even.push_back(0.1 + tailed(0.01, fall, t));
+        odd.push_back(0.1 + tailed(0.005, fall, t));
+        quiet.push_back(0.1);
+    }
+    const std::string path = check::scratch_file(name);
+    babrx::write_wrdata(path, {{"time", &time}, {"v(even)", &even}, {"v(odd)", &odd}, {"v(quiet)", &quiet}});
+    return path;
+}
+
+std::vector<std::string> tailed_args(const std::string& tran, double split, double fall, double stop,
+                                     const std::string& settled)
+{
+    auto text = [](double t) { return std::to_string(t * 1e12) + "p"; };
+    return {"steps", tran, "--even", "v(even)", "--odd", "v(odd)", "--reference", "v(quiet)",
+            "--from", "100p", "--rise-at", "200p", "--split", text(split), "--fall-at", text(fall),
+            "--to", text(stop - 1e-12), "--ac", half_delay_file(), "--ac-column", "v(out)", "--ac-reference", "v(src)",
+            "--out-from", "-50p", "--out-to", "600p", "--out-step", "1p", "--duration", "64n", "--label", "s",
+            "--settled", settled};
+}
+
+}  // namespace
+
+TEST(steps_split_against_the_settled_level)
+{
+    // A run of 0.7 ns before the split leaves the even rise 1 % x exp(-0.35) above its settled
+    // 0.2 V and the odd one half as far, so the figure is the even half's 0.705 %. After 20 ns the
+    // tail is gone.
+    const std::string short_run = tailed_file("tailed_short.txt", 1e-9, 2.5e-9);
+    Run result = run(tailed_args(short_run, 0.9e-9, 1e-9, 2.5e-9, "0.2"));
+    if (result.code != 0) check::fail(result.err, __FILE__, __LINE__);
+    EXPECT_NEAR(result.figure("s_split_error_pct"), 100.0 * 0.01 * std::exp(-0.35), 0.01);
+
+    const std::string long_run = tailed_file("tailed_long.txt", 20.2e-9, 21e-9);
+    result = run(tailed_args(long_run, 20.1e-9, 20.2e-9, 21e-9, "0.2"));
+    if (result.code != 0) check::fail(result.err, __FILE__, __LINE__);
+    EXPECT(std::fabs(result.figure("s_split_error_pct")) < 0.002);
+
+    // A settled level twice the step, or of the wrong sign, is read as a miss of half or twice it.
+    result = run(tailed_args(long_run, 20.1e-9, 20.2e-9, 21e-9, "0.4"));
+    if (result.code != 0) check::fail(result.err, __FILE__, __LINE__);
+    EXPECT_NEAR(result.figure("s_split_error_pct"), -50.0, 0.01);
+    result = run(tailed_args(long_run, 20.1e-9, 20.2e-9, 21e-9, "-0.2"));
+    if (result.code != 0) check::fail(result.err, __FILE__, __LINE__);
+    EXPECT_NEAR(result.figure("s_split_error_pct"), -200.0, 0.01);
+
+    EXPECT_FAILS_WITH(tailed_args(long_run, 20.1e-9, 20.2e-9, 21e-9, "0"), "settled level must not be 0");
+    EXPECT_FAILS_WITH(tailed_args(long_run, 20.1e-9, 20.2e-9, 21e-9, "high"), "high");
+}

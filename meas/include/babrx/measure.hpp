@@ -224,7 +224,23 @@ struct Agreement {
     PairedDecision largest;          // largest |model - reference|
     double error_at_reference_pct = 0.0;
     double error_at_model_pct = 0.0;
+    std::vector<PairedDecision> paired;  // in the order of their bits
 };
+
+// The mean of model - reference over the decisions of sent zeros and of sent ones. Half their
+// difference is an offset of the model's input against the reference's, and their mean is how much
+// larger the model's eye is.
+struct InputErrors {
+    std::size_t zeros = 0;
+    std::size_t ones = 0;
+    double zeros_gap_mv = 0.0;
+    double ones_gap_mv = 0.0;
+
+    double offset_mv() const { return (zeros_gap_mv - ones_gap_mv) / 2.0; }
+    double eye_mv() const { return (zeros_gap_mv + ones_gap_mv) / 2.0; }
+};
+
+InputErrors input_errors(const std::vector<PairedDecision>& paired, const std::vector<int>& sent);
 
 // Pairs every reference decision with the model's of the same bit. The model may hold decisions
 // beyond the reference's first and last bits, never a gap inside them.
@@ -329,6 +345,7 @@ struct StepSettings {
     double split = 0.0;
     double to = 0.0;
     double settle = 100e-12;  // the rise's move over this span before split is reported
+    std::optional<double> settled;  // static level of the difference, against which the rise at split is read
     double rise_at = 0.0;
     double fall_at = 0.0;
     double step = 0.25e-12;
@@ -354,6 +371,7 @@ struct Steps {
     EdgeRecords records;
     double settle_pct = 0.0;  // largest move of the rise over the settle span, percent of its level
     double end_pct = 0.0;     // largest input left at --to, percent of the rise's level
+    double split_error_pct = 0.0;  // rise at split less settled, percent of settled, the larger of the halves
     double largest_phase_step = 0.0;
 };
 

@@ -11,8 +11,8 @@ Nine runs make the parameter file, at most three at once, and bench lane adds a 
 | Run | Circuit | Keys |
 |---|---|---|
 | static | three operating points of transmitter, trace, pads, `rx_input`, `rx_shelf` and ladder: a long run of zeros, of ones, and calibration mode | base_mv, high_mv, cal_level_mv, vref_mid_mv, vref_hi_mv |
-| transmitter | transmitter with its far-end clock and the forwarded clock's drivers as load, trace and receiver input, a run of 24 ones from even bit 8 and one from odd bit 9, each against a quiet copy | rise_even_mv, rise_odd_mv, fall_even_mv, fall_odd_mv (with channel) |
-| channel | .ac of one copy of the data path with the transmitter holding a zero and `rx_lane`'s input, references and four slicers held in reset: from the transmitter's output stage and from each aggressor source to the slicer input | rise and fall keys, fext0_mv, fext2_mv |
+| transmitter | transmitter with its far-end clock and the forwarded clock's drivers as load, trace and receiver input, a run of 160 ones from even bit 8 and one from odd bit 9, each against a quiet copy | rise_even_mv, rise_odd_mv, fall_even_mv, fall_odd_mv (with channel) |
+| channel | .ac of one copy of the data path with the transmitter holding a zero and `rx_lane`'s input, references and four slicers evaluating (both phases low): from the transmitter's output stage and from each aggressor source to the slicer input | rise and fall keys, fext0_mv, fext2_mv |
 | dac | ladder and DAC eh, a code step from 0 to 127 | dac_tau_ns |
 | dac_sweep | the threshold testbench's DAC sweep (benches/threshold.py) on this bench's cells: DAC eh at all 128 codes with the other three at the complement and at their ends | dac_mv |
 | slicer_lane | `benches/offset.py model` in a folder of its own: lane 0's front end with four slicers at the calibration level, clocked at the lane's phases | slicer_offset_mv, trim_codes, trim_up_mv, trim_down_mv |
@@ -21,7 +21,11 @@ Nine runs make the parameter file, at most three at once, and bench lane adds a 
 | clock | far-end clock source through its drivers, the clock trace pair and pads into `clock_path` at delay code 0 and skew code 8, with a replica load on every lane clock, run twice: as drawn, and with a 12 mV threshold shift on the clock receiver's inp device. The source starts at mid supply, so the receiver's coupling caps start balanced and settle within the 14 periods of the run. With the pair balanced the operating point failed at ff_hot, so the run starts from the supplies (uic) with the receiver's outputs at opposite rails, as the lane does | clock_even_ps, clock_odd_ps (code 0), lane_skew_ps, duty_error_ps, duty_per_mv_ps |
 | line | receiver and delay line into the spine's input gates, stepping through twelve code slots | clock_even_ps, clock_odd_ps, skew_ps |
 
-The data path is split in two because a transient of the trace ladder at picosecond steps adds dispersion. At a 2 ps step limit the crosstalk pulse came out 2.5 % higher than at 1 ps. The .ac run gives the channel's transfer without it, and the transient is kept to the part that is not linear, the transmitter. Its output stage (the drain node inside `tx_driver`) is recorded until 1.5 ns after the falls, against a quiet copy that started up exactly as the run copies did. `babrx-meas steps` splits each copy's difference two UI before its fall. The part before is the rise, held at its level after the split, and the rest is the fall. It passes each as a step through the transfer from the same node to the slicer input, over 6 ns from one UI before the edge. The 24 ones (1.5 ns) let the transmitter settle before the fall. The rise's move over the last 100 ps before the split (edge_settle_pct) and the input left at the end of the record (edge_end_pct) are printed. The line's slow tail shows at that node through the 8 ohm of the output stage only. The far end of the transmitter run is the receiver input without the slicers, whose gates change what the line reflects by a fraction of a femtofarad on a 120 fF pad. The aggressor pulses are the transfer from each aggressor source times a 0 to VDD pulse of one UI with 15 ps edges, built by `babrx-meas s21-pulse`. The .ac grid runs from 1 MHz to 80 GHz at 400 points a decade, fine enough at the low end for the skin-effect tail and at the top for the line's phase.
+The data path is split in two because a transient of the trace ladder at picosecond steps adds dispersion. At a 2 ps step limit the crosstalk pulse came out 2.5 % higher than at 1 ps. The .ac run gives the channel's transfer without it, and the transient is kept to the part that is not linear, the transmitter. Its output stage (the drain node inside `tx_driver`) is recorded until 10 ns after the falls, against a quiet copy that started up exactly as the run copies did. `babrx-meas steps` splits each copy's difference two UI before its fall. The part before is the rise, held at its level after the split, and the rest is the fall. It passes each as a step through the transfer from the same node to the slicer input, over 12 ns from one UI before the edge, with an IFFT record of four times the transmitter's record from the rise (80 ns).
+
+The lengths follow from two slow tails. The drive node settles over about 10 ns after an edge (at ss_hot 629.66 mV 0.6 ns after the rise, 627.96 mV static), so the run before the fall is 160 ones (10 ns) and the record after it 10 ns. With 24 ones and 1.5 ns, as before, the rise was held 1.2 mV high at the drive node and every rise and fall pair of the model carried the tail of a 24-bit pulse. Over PRBS7 the model's slicer input then sat 2.3 to 2.5 mV below the transistor lane's. The bench fails when the rise at the split misses the static deck's drive step (drive_step_mv) by more than 0.02 %, or the fall leaves more than 0.02 % of it at the end (edge_split_error_pct, edge_end_pct), which is about a quarter of a millivolt at the slicer summed over the pairs that PRBS7 keeps in an edge record. The channel's own step from the drive node to the slicer input is within 0.6 % of its final level after 6 ns and within 0.1 % after 12 ns, so the edge record is 12 ns, and the bench fails when the model's settled_ones_error_mv or settled_zeros_error_mv exceeds 0.5 mV. The longer runs cost about 80 CPU seconds more a corner in each of benches model and lane.
+
+The rise's move over the last 100 ps before the split (edge_settle_pct) is printed as well. The line's slow tail shows at that node through the 8 ohm of the output stage only. The far end of the transmitter run is the receiver input without the slicers, whose gates change what the line reflects by a fraction of a femtofarad on a 120 fF pad. The aggressor pulses are the transfer from each aggressor source times a 0 to VDD pulse of one UI with 15 ps edges, built by `babrx-meas s21-pulse`. The .ac grid runs from 1 MHz to 80 GHz at 400 points a decade, fine enough at the low end for the skin-effect tail and at the top for the line's phase.
 
 The transmitter's clock starts at mid supply and goes to its rails one UI before its first rising edge. At mid supply both latches of the mux follow their data, so the operating point has a defined output. With the clock at a rail the latch that the mux passes is opaque and the operating point picked its state at random, which left a quiet copy starting high with a tail of 30 mV at 0.5 ns. The static run holds its clock at mid supply for the same reason and checks that the pads sit at their rails.
 
@@ -33,19 +37,34 @@ The duty move per mV is the move of phi_odd's falling edge against phi_even's at
 
 The slicer's offset and trim keys are measured as offset_cal meets them in the lane, through `rx_input`, `rx_shelf`, the ladder and the four DACs at code 64, with the line low, cal high and a copy of the lane buffer clocked so that each half's phi is high for as long as the clock run gives at lane 0's slicers (lane_phase_even_ps, lane_phase_odd_ps, read over its last three periods at delay code 0 and skew code 8). The run uses the offset testbench's deck and functions, without the named seeds, and takes 32 short transients one after another after its clock calibration (Lane model, Slicer figures). The sampling delay of `benches/slicer.sh`, the middle of the aperture after the falling edge at the clk pin, is aperture_ps, and its clock-to-q at trim 0 is clk_to_q_ps. Neither depends on what drives the slicer's inputs, so both stay with that deck.
 
+### Slicer load in the channel run
+
+The channel run holds both sample clocks low, so all four slicers evaluate at its operating point. Each half evaluates for 75 to 84 ps of its 125 ps period, so at a sampling instant the other half's input pair is on as well, and the sampling half's pair has just turned on. Above the shelf's zero the slicer input is a charge divider of the bypass capacitor and the gates as they are at that instant. With the slicers held in reset, as the channel run had them before, the transfer from 2 to 8 GHz came out 2.5 to 2.6 % larger than with both halves evaluating at ss_hot, and 1.3 % larger than with one half evaluating. At 1 MHz all three agree.
+
+A clocked transient chose the load. Decks built outside the tree on the cells and parameter files of bench lane's runs of commit e711b22 at tt and ss_hot held the transmitter deck's run of 24 ones with `rx_front` at the far end, clocked through the offset testbench's copy of the lane buffer at the lane's phases. Four such pairs, a data copy and a quiet copy with the same clock, put the clock a quarter UI apart against the data. The data copy less the quiet copy at each sampling instant (the falling edge of phi plus aperture_ps) was compared with the drive node's difference of the same copy passed through the .ac transfer of each load. The clocked input also moved with its level by a fixed share, 1.1 % at tt and 0.45 % at ss_hot, read on the run's flat top, where no gate load changes the transfer. That share is the level dependence of the slicers' kick, which bench lane takes off the transistor margin from the quiet kick table (Sampling margin and the slicers' kick), so it was taken off here as well. The differences over the 48 instants of each pair, schematic, were:
+
+| Load in the .ac run | tt, rms (mV) | tt, largest (mV) | ss_hot, rms (mV) | ss_hot, largest (mV) |
+|---|---|---|---|---|
+| slicers in reset (before) | 1.10 to 1.20 | 3.6 | 1.17 to 1.18 | 3.0 |
+| one half evaluating | 0.26 to 0.36 | 1.4 | 0.42 to 0.48 | 1.8 |
+| both halves evaluating (now) | 0.55 to 0.59 | 1.9 | 0.32 to 0.37 | 1.2 |
+
+The same decks without clocks matched the .ac run with the slicers in reset within 0.14 mV rms at tt and 0.18 mV at ss_hot (1.5 and 1.8 mV at the steepest instant of the fall), which is the ladder's own dispersion at a 0.5 ps step limit. The clocked load lies between the two evaluating cases, nearer to one half at tt and to both at ss_hot. We take both halves evaluating, because at ss_hot, where the eye is held, it is the closer of the two. The rows of the model's input below hold what is left (Model against the transistor lane). The aggressor transfers take the same load, because they reach the same node.
+
 ## Self-checks
 
 | Figure | Meaning |
 |---|---|
 | edge_settle_pct | the rise's move at the transmitter over the 100 ps before the split, in percent of its level |
-| edge_end_pct | the transmitter difference left at the end of its record, in percent of the rise's level |
+| edge_end_pct | the transmitter difference left at the end of its record, in percent of the rise's level, at most 0.02 |
+| edge_split_error_pct | the rise at the split less the static deck's drive step (drive_step_mv), in percent of it, within -0.02 to 0.02 |
 | step_sum_high_error_pct, step_sum_low_error_pct | `babrx-meas edge-sum` of the four steps over runs of 100 ones and zeros that start on either half, less high_mv and base_mv over the last two UI of each run, the largest in percent of high_mv - base_mv |
 | clock_superposition_error_ps | code 85 measured less the scaled sum of its bits, larger of the two phases |
 | clock_superposition_error_127_ps | code 127 measured less the plain sum of all bits |
 | clock_window_spread_ps | largest spread of the edges within one window of the clock and line runs |
 | dac_tau_two_ns | the settling time constant read at two time constants, against dac_tau_ns at one |
 
-The transmitter makes an isolated bit narrower than a UI (57.8 ps at half height at tt, from its unequal rising and falling delays), so the model takes its edges rather than its bit pulses (doc/model.md). The step sums are -0.61 % and -0.15 % at tt and -0.58 % and -0.16 % at ss_hot (Results), mostly the channel's tail past the 6 ns record.
+The transmitter makes an isolated bit narrower than a UI (57.8 ps at half height at tt, from its unequal rising and falling delays), so the model takes its edges rather than its bit pulses (doc/model.md). The step sums are -0.61 % and -0.15 % at tt and -0.58 % and -0.16 % at ss_hot (Results), mostly the channel's tail past the 6 ns record that the model took before the edge records grew to 12 ns.
 
 ## Model and training
 
@@ -113,6 +132,9 @@ A slicer with offset o thus trips o higher, as the model's slicer with offset_j 
 | margin_error_pct | the larger of the two |
 | margin_difference_max_mv, margin_difference_max_bit, margin_difference_max_slicer | the largest abs(model - transistors) over every compared decision, and where it lies |
 | margin_pairs | decisions compared, which must be every bit of the compared words (128) |
+| margin_zeros_gap_mv, margin_ones_gap_mv | the model's margin less the transistor margin, mean over the decisions of sent zeros and of sent ones (`babrx-meas agreement --pattern`) |
+| model_offset_error_mv | half of margin_zeros_gap_mv less margin_ones_gap_mv, an offset of the model's slicer input against the transistor lane's, positive where the model's lies low (row model_offset_error, -1 to 1 mV) |
+| model_eye_error_mv | the mean of the two gaps, how much larger the model's eye is than the transistor lane's (row model_eye_error, -1 to 1 mV) |
 | margin_model_with_offset_mv | the model's margin with each slicer's trip point (slicer_offset_mv, its named offset and its trim) taken off as well |
 | slicer_errors | samples on the wrong side of the selected threshold in the transistor waveform |
 | devices | transistors in the lane run, replica loads included |
