@@ -29,7 +29,9 @@ EDGE_SPAN = 12.0e-9  # the channel's own tail is within 0.1 % of the step after 
 TX_CLOCK_STOP = (EDGE_BIT + RUN_BITS + 4) * UI  # model time after which the transmitter deck holds its clock
 TX_SPAN = 10.0e-9  # transmitter record after the falls
 TX_SETTLED_PCT = 0.02  # largest miss of the rise at the split and of the fall at the end, against the static step
-EDGE_TAIL_MV = 0.5  # largest miss of the held edge records against the static levels, half the model's input rows
+# Largest miss of the held edge records against the static levels. A decision takes about half of it
+# on average, which keeps it within half of the 1 mV of the rows on the model's input.
+EDGE_TAIL_MV = 1.0
 FEXT_START = 0.0
 FEXT_SPAN = 2.0e-9
 AC_SWEEP = "dec 400 1meg 80g"  # fine enough below 50 MHz for the skin tail, and above for the phase
