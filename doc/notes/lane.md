@@ -46,4 +46,4 @@ Failures met while closing the lane testbench and the block simulations of the m
 - Clock run at ff_hot, first runs at every corner: the operating point failed at the first time point (timestep too small at the receiver's output), because the far-end pair starts balanced at mid supply and the receiver's chain has no defined state. A nodeset in place of the initial condition passed at ff_hot and failed at tt, and an unbalanced start failed in the transmitter's mux. The clock run now starts from the supplies (uic) like the lane run. At tt its settled phases moved by 0.06 ps against the run from the operating point. The lane run's far-end clock also starts at mid supply now, so both runs start alike.
 - Model bench, ss_cold at 0.735 V: the transmitter deck's operating point did not converge (singular matrix at an internal node of the 1-fin keeper Npe5 in tx_mux, with the clock at mid supply), with or without gmin stepping, so the bench gave no figure. It converges at every locked corner and at the other crossings. Not fixed.
 - Model bench, ff_hot, first run with 12 ns edge records and 160-bit transmitter runs: the new check of the held edges against the static levels stopped the bench, with settled_ones_error_mv at -0.613 mV against a first bound of 0.5 mV (tt -0.15, ss_hot -0.26, ff_cold -0.22 on the same tree). Of the 0.61 mV, 0.26 mV is the channel's tail past 12 ns and 0.35 mV a gap between the small-signal transfer and the step between the static operating points: on copies of that run's channel deck the .ac gain is flat from 1 Hz to 1 MHz and gives 201.85 mV for the drive step at the zeros' operating point and 202.02 mV at the ones', against 202.20 mV between the operating points, so the data path is not linear to 0.2 % at ff_hot. Nothing in the edges can hold that, because the model is linear and anchored to the static levels. A decision takes about half of the miss on average, so the bound is now 1 mV, half of the 1 mV of rows model_offset_error and model_eye_error, which hold the effect itself, and ff_hot passes at -0.61 mV.
-- Bench lane before the repairs of the model's input (e711b22, rerun here at tt and ss_hot): the model's margin exceeded the transistor's by 4.97 and 4.10 mV on average over the sent zeros and by 0.35 and 0.19 mV over the ones, an offset of 2.31 and 1.96 mV and an eye 2.66 and 2.14 mV too large, with row model_agreement at 10.10 and 18.60 % (`babrx-meas agreement --pattern` on that run's decision files). Two faults of the model's input lay behind it. The channel's .ac run held the slicers in reset, while at a sampling instant both halves' input pairs are on, so the transfer above the shelf's zero was 2.5 % too large (Lane testbench and model parameters, Slicer load in the channel run). And the transmitter's 24-bit runs with a 1.5 ns record cut off the drive node's 10 ns tail, so every rise and fall pair of the model carried the tail of a 24-bit pulse and the model's input sat 2.3 to 2.5 mV low. With all four slicers evaluating in the .ac run and 160-bit runs with a 10 ns record, bench lane gave an offset of 0.44 and -0.37 mV, an eye error of 0.04 and 0.47 mV and model_agreement of 1.45 and 1.74 % at tt and ss_hot, before the settled kick table.
+- Bench lane before the repairs of the model's input (e711b22, rerun here at tt and ss_hot): the model's margin exceeded the transistor's by 4.97 and 4.10 mV on average over the sent zeros and by 0.35 and 0.19 mV over the ones, an offset of 2.31 and 1.96 mV and an eye 2.66 and 2.14 mV too large, with row model_agreement at 10.10 and 18.60 % (`babrx-meas agreement --pattern` on that run's decision files). Two faults of the model's input lay behind it. The channel's .ac run held the slicers in reset, while at a sampling instant both halves' input pairs are on, so the transfer above the shelf's zero was 2.5 % too large (Lane testbench and model parameters, Slicer load in the channel run). And the transmitter's 24-bit runs with a 1.5 ns record cut off the drive node's 10 ns tail, so every rise and fall pair of the model carried the tail of a 24-bit pulse and the model's input sat 2.3 to 2.5 mV low. With all four slicers evaluating in the .ac run and 160-bit runs with a 10 ns record, bench lane gave an offset of 0.44 and -0.37 mV, an eye error of 0.04 and 0.47 mV and model_agreement of 1.45 and 1.75 % at tt and ss_hot, before the settled kick table.
