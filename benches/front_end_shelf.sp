@@ -18,7 +18,6 @@ Xinput pad cal vref_mid in_raw vdd 0 rx_input
 Xshelf in_raw in vdd_shelf 0 rx_shelf
 Cw_in_raw in_raw 0 {0.15f*cap_scale*wire_scale}
 Cw_in in 0 {0.15f*cap_scale*wire_scale}
-itest in_raw 0 dc 0 ; test load for the calibration level
 
 * SLICER GATES
 * One half evaluates while the other resets, so two slicers are held at each clock level. The
@@ -65,17 +64,15 @@ op
 let shelf_current_ua = -1e6*i(vshelf)
 echo "shelf_current_ua = $&shelf_current_ua"
 
-* Slicer level in calibration, with in_raw loaded
-* The pad stays at vref_mid. Unloaded, the shelf's own return would hold the slicer input at
-* vref_mid even with the reference half of the T open. 100 nA is drawn from in_raw, so an open T
-* drops the level by about 0.9 mV across the shelf's 9.43 kohm while a closed one holds it. The
-* lane meets a larger load from the open signal switch, which draws up to 0.47 uA into a low
-* line (ff_hot).
-alter itest dc = 100n
+* Slicer level in calibration, line low
+* The far end holds the line at 0 V, as during offset calibration. The open signal switch then
+* leaks from in_raw into the pad, and the T holds in_raw at vref_mid against it. With the T's
+* reference half open, only the shelf's 12.6 kohm return holds in_raw, and the leak pulls the slicer
+* input down. That leak is large enough to see only at the hot corners.
+alter vline dc = 0
 op
 let cal_level_error_mv = 1000*(v(in) - v(vref_mid))
 echo "cal_level_error_mv = $&cal_level_error_mv"
-alter itest dc = 0
 
 * The slicer level against the code-64 threshold, worst of the line held low and high. With the
 * line low the open signal switch leaks from vref_mid into the pad.

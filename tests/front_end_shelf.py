@@ -34,14 +34,16 @@ def expected(up_units, dac_top, dac_bottom):
     def out(v_in):
         return gain * v_in + (1 - gain) * v_return
 
-    cal_out = out(VREF_MID)
+    def cal_out(pad):
+        return out(VREF_MID + 0.1 * (pad - VREF_MID))
+
     ref = VDD * dac_bottom / (dac_top + dac_bottom)
-    errors = [out(VREF_MID + 0.1 * (pad - VREF_MID)) - ref for pad in (0.0, 0.3)]
+    errors = [cal_out(pad) - ref for pad in (0.0, 0.3)]
     worst = max(errors, key=abs)
     return {
         "shelf_dc_gain": gain, "shelf_zero_ghz": zero / 1e9, "shelf_pole_ghz": pole / 1e9,
-        "shelf_gain_8g": gain_8g, "shelf_current_ua": 1e6 * (VDD - cal_out) / r_up,
-        "cal_level_error_mv": 1e3 * (cal_out - VREF_MID), "cal_code64_error_mv": 1e3 * worst,
+        "shelf_gain_8g": gain_8g, "shelf_current_ua": 1e6 * (VDD - cal_out(VREF_MID)) / r_up,
+        "cal_level_error_mv": 1e3 * (cal_out(0.0) - VREF_MID), "cal_code64_error_mv": 1e3 * worst,
     }
 
 
@@ -102,8 +104,11 @@ low = expected(11, 3827.586, 1000.0)["cal_code64_error_mv"]
 high = expected(11, 3516.129, 1000.0)["cal_code64_error_mv"]
 check("worst error is the line high in one case and low in the other", low > 5 and high < -5,
       f"{low:.3f} {high:.3f}")
+level = expected(11, 3666.667, 1000.0)["cal_level_error_mv"]
 off = expected(10, 3666.667, 1000.0)["cal_level_error_mv"]
-check("a wrong shunt ratio shows as a calibration level error", off > 1, f"{off:.3f}")
+check("the calibration level is read with the line low", level < -10, f"{level:.3f}")
+check("a wrong shunt ratio shows as a calibration level error", abs(off - level) > 1,
+      f"{off:.3f} against {level:.3f}")
 
 figures, complete = run_deck("shelf_missing", 11, 3666.667, 1000.0, with_shelf=False)
 check("missing shelf prints no figure", not figures, f"printed {sorted(figures)}")
