@@ -65,10 +65,10 @@ let shelf_current_ua = -1e6*i(vshelf)
 echo "shelf_current_ua = $&shelf_current_ua"
 
 * Slicer level in calibration, line low
-* The far end holds the line at 0 V, as during offset calibration. The open signal switch then
-* leaks from in_raw into the pad, and the T holds in_raw at vref_mid against it. With the T's
-* reference half open, only the shelf's 12.6 kohm return holds in_raw, and the leak pulls the slicer
-* input down. That leak is large enough to see only at the hot corners.
+* The line is held at 0 V through its 50 ohm, as in offset calibration, so the open signal switch
+* leaks from in_raw into the pad and the T must hold in_raw at vref_mid. With the T's reference half
+* open only the shelf's 12.6 kohm return holds it. The leak is large only at the hot corners, so an
+* open T shows only there.
 alter vline dc = 0
 op
 let cal_level_error_mv = 1000*(v(in) - v(vref_mid))
