@@ -95,10 +95,21 @@ Bench front_end, deck front_end_shelf.sp, on the schematic. The figures come fro
 | shelf_pole_ghz | 0.898 | 0.682 | 0.686 | 1.216 | 1.226 |
 | shelf_gain_8g, ratio | 0.958 | 0.968 | 0.968 | 0.943 | 0.942 |
 | shelf_current_ua, from vdd | 12.50 | 10.33 | 10.33 | 15.44 | 15.44 |
-| cal_level_error_mv, slicer input less vref_mid in calibration, pad at vref_mid, 100 nA drawn from in_raw | 0.067 | 0.087 | 0.076 | 0.076 | 0.057 |
+| cal_level_error_mv, slicer input less vref_mid in calibration, line low | 0.015 | 0.191 | 0.003 | 0.339 | 0.006 |
 | cal_code64_error_mv, slicer input less code 64 in calibration, worst of line low and high | 0.15 | -0.41 | 0.16 | -0.91 | 0.13 |
 
-The project row cal_level holds cal_level_error_mv within +-0.5 mV, a quarter of a trim step. The deck reads it with the pad at vref_mid and a test current of 100 nA drawn from in_raw. Without the load the row cannot see the calibration switch, because the shelf's own return holds the slicer input at vref_mid even when the reference half of the T is open. With the load, a closed T holds in_raw within a few uV of vref_mid, while an open one leaves in_raw on the shelf's 12.6 kohm and the slicer input drops by about 0.9 mV. The lane meets a larger load at the hot corners, where the open signal switch draws 0.20 uA (ss_hot) and 0.47 uA (ff_hot) from in_raw into a low line (operating points with cal high and the line at 0 V, scratch deck on the corners' cells). Most of the test current comes from the ladder through the T, and vref_mid drops by 0.28 mV at tt (read in a scratch copy of the deck). The shelf returns to 3/14 of vdd and not to vref_mid, so a quarter of that drop appears at the slicer input, and this is the figure in the table (`signoff sim signoff/babrx.toml front_end --corner C` on the working tree, schematic). The same runs on a patched copy, with Ncal_ref's gate wired to vss (tests/faults/circuit_cal_reference_open.patch), gave -0.95, -1.24, -1.09, -1.07 and -0.81 mV at tt, ss_hot, ss_cold, ff_hot and ff_cold.
+The project row cal_level holds cal_level_error_mv within +-0.5 mV, a quarter of a trim step. The deck reads it as offset calibration has it, with cal high and the line held at 0 V through its 50 ohm x res_scale, and draws no test current. The open signal switch then leaks from in_raw into the pad, and the T must hold in_raw at vref_mid against it. The ideal source stands for the far-end driver. The driver's few ohms of nmos and the trace's DC resistance are left out, because at these currents they move the pad by microvolts.
+
+The cal_level_error_mv rows below are from `signoff sim signoff/babrx.toml front_end --corner C` on commit 3631254, one run a corner, and on a copy of that tree with Ncal_ref's gate wired to vss by tests/faults/circuit_cal_reference_open.patch, on the schematic. The leak and the sag of vref_mid were read in a scratch copy of the shelf deck on each run's own cells, with a 0 V source in series with the signal switch. The other rows of the table above are those of the same runs to the digits shown.
+
+| figure | tt | ss_hot | ss_cold | ff_hot | ff_cold |
+|---|---|---|---|---|---|
+| leak of the open signal switch into the pad, nA | 21.9 | 237 | 3.7 | 565 | 10.4 |
+| vref_mid below 3/14 of vdd, mV | 0.063 | 0.795 | 0.012 | 1.402 | 0.025 |
+| cal_level_error_mv | 0.015 | 0.191 | 0.003 | 0.339 | 0.006 |
+| cal_level_error_mv, Ncal_ref's gate on vss | -0.218 | -2.714 | -0.042 | -4.773 | -0.088 |
+
+With the T closed, in_raw stays within 17 uV of vref_mid and the leak is drawn from the ladder, so vref_mid sags. The shelf returns to 3/14 of vdd and not to vref_mid, so a quarter of the sag appears at the slicer input as a level above vref_mid, and this is the figure. It is largest at ff_hot, 0.34 mV against the row's 0.5 mV. With the reference half of the T open, only the shelf's 12.6 kohm holds in_raw. The leak pulls in_raw down by about the leak times that resistance, and three quarters of the drop reaches the slicer input. The row therefore catches an open half at ss_hot and ff_hot, where the open switch leaks most. At tt and the cold corners the leak is 22 nA or less, and the level stays within 0.22 mV, so there the row cannot tell an open half from a closed one. The same fault moves cal_code64_error_mv to -2.52 and -4.62 mV at the hot corners, and it shows at every corner in the kickback figures (cal_tail_mv 17.1 to 17.4 mV against 9.3 to 10.3 mV), which no row holds.
 
 cal_code64_error_mv is largest at ff_hot because of the leakage of the open signal switch (see Receiver input), not because of the shelf.
 

@@ -14,4 +14,4 @@
 - **Calibration level pulled down by switch leakage** (front_end_shelf.sp, ss_hot and ff_hot). With the line low during calibration, the open signal switch (240 slvt fins at Vgs = 0 with 0.15 V across) leaks about 2.2 uA from in_raw into the pad at ff_hot. The leakage pulls vref_mid 7.7 mV low through the ladder's 3.5 kohm, and the slicer input ends 5.7 mV below the code-64 threshold (3.2 mV at ss_hot, under 0.3 mV at the other corners). Without the shelf it would be the full 7.7 mV. The shelf itself returns exactly to 3/14 of vdd, so cal_level_error_mv is now read with the pad at vref_mid, and cal_code64_error_mv reports the leakage case. The signal switch is now 264 lvt fins, which leaves 0.85 mV at ff_hot and 0.38 mV at ss_hot, for 2 fF more at the pad and 82 ohm instead of 55 ohm at worst (Transmitter and receiver front end, Receiver input). With the pad above in_raw the switch's source is on the in_raw side at Vgs = -0.15 V, and vref_mid moves by only 0.07 mV at ff_hot.
 - **Calibration level read with the pad at twice vref_mid** (front_end_shelf.sp, found by tests/front_end_shelf.py on ideal stand-ins). The line was set to 6/7 of vdd, so the pad sat at 0.3 V instead of vref_mid, and the stand-in case read 12.4 mV against 0. On the real cells the figure still came out under 0.02 mV, because the open switch barely leaks with its pad side high, so only the test showed it. The line is now set to 3/7 of vdd, and the figure is under 2e-5 mV at every corner.
 - **Calibration switch leaking in operation** (operating points of rx_input with the ladder and shelf in a scratch deck, ff_hot and ss_hot). The single calibration switch of 160 slvt fins sits between in_raw and vref_mid with its gate at 0 V while cal is low. With the line low its source is in_raw, so it drew 2.2 uA from vref_mid with the pad at 0 V and 5.4 uA with the pad 30 mV below ground, which the line reaches at the worst aggressor phase. vref_mid sagged 6.5 and 16.1 mV at ff_hot and followed the data. The switch is now a T whose middle node is grounded while cal is low: 160 slvt fins on the in_raw side, so that the pad sees the same load, and 960 rvt fins on the vref_mid side, which leak 0.27 uA into the grounded node at ff_hot whatever the line does. A T of two slvt halves of 320 fins drained 4.2 uA whatever the line did, since its vref_mid half has twice the fins and always sees 0 V on its source, and an lvt half of 480 fins drained 1.0 uA. The T has 47 ohm at tt against 38 ohm, which leaves the kickback bumps of the two modes within 7 % (Transmitter and receiver front end, Receiver input).
-- **Calibration level blind to the T switch** (fifth design review, front_end_shelf.sp). The row read the slicer input with the pad, the shelf's return and vref_mid at one level, so an open reference half of the T left it at vref_mid. Read with the line held low instead (scratch decks on each corner's cells), a copy with Ncal_ref's gate on vss failed only at ss_hot (-2.71 mV) and ff_hot (-4.77 mV) and passed at tt, ss_cold and ff_cold (-0.22, -0.04 and -0.09 mV), because the open signal switch leaks enough to pull the level only when hot. The deck now draws 100 nA from in_raw with the pad at vref_mid, less than the 0.20 to 0.47 uA that the open signal switch draws into a low line at the hot corners, and the patched copy fails at every corner (doc/front_end.md).
+- **Calibration level blind to the T switch** (fifth design review, front_end_shelf.sp). The row read the slicer input with the pad, the shelf's return and vref_mid at one level, so an open reference half of the T left it at vref_mid. Read with the line held low instead (scratch decks on each corner's cells), a copy with Ncal_ref's gate on vss failed only at ss_hot (-2.71 mV) and ff_hot (-4.77 mV) and passed at tt, ss_cold and ff_cold (-0.22, -0.04 and -0.09 mV), because the open signal switch leaks enough to pull the level only when hot. The deck then drew 100 nA from in_raw with the pad at vref_mid, so that the patched copy failed at every corner, but at tt and the cold corners it failed only through that test current, since the open signal switch draws 4 to 22 nA there (Design review, DR40). The deck now reads the level with the line low and no test current, as offset calibration has it, and the patched copy fails at ss_hot and ff_hot (-2.71 and -4.77 mV), where the switch draws 236 and 562 nA (Transmitter and receiver front end, Shelf, Response).
