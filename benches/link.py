@@ -986,13 +986,15 @@ def code_names(lane):
     return [f"{kind}_{lane}_{key}" for kind in ("threshold_code", "trim_bits", "trim_code") for key in SLICERS]
 
 
-def model_and_training(runner, tools, params):
+def model_and_training(runner, tools, params, eye_tables=(), trace=()):
     """Eye scan on 16 lanes, then training of all lanes and again with lane 5 beyond its trim range."""
-    eye = figures(runner.tool([tools["model"], "eye", params], "model"), EYE_FIGURES, "babrx-model eye")
+    eye = figures(runner.tool([tools["model"], "eye", params, *eye_tables], "model"), EYE_FIGURES,
+                  "babrx-model eye")
     codes = ["--delay-code", int(eye["delay_code"]), "--skew-code", int(eye["skew_code"]),
              "--aggressor-phase", eye["worst_aggressor_phase_ps"]]
     names = ["training_time_us", "lanes_done", "lanes_failed", "check_errors", "cal_fail_5"]
-    named = figures(runner.tool([tools["train"], params, *codes], "training"), names + code_names(0), "babrx-train")
+    named = figures(runner.tool([tools["train"], params, *codes, *trace], "training"), names + code_names(0),
+                    "babrx-train")
     # The stated 90 mV adds to lane 5's own eh seed (-24 mV), so the lane lies beyond the trim range at
     # every corner. Set against the seed, it came within 3 mV of the range's end with R and C at +15 %
     # on fast devices, and inside the range at ff_cold so crossed.
@@ -1011,6 +1013,46 @@ def lane_zero_training(runner, tools, params, eye):
                                  "--aggressor-phase", worst["worst_aggressor_phase_ps"]], "training"),
                     ["training_time_us", "lane_done_0", "lane_fail_0"] + code_names(0), "babrx-train")
     return worst["worst_aggressor_phase_ps"] * 1e-12, found
+
+
+# DATASHEET FILES
+# The datasheet draws the model eye and lane 0's training from tables that bench model's own eye
+# scan and 16-lane training write, and names the commit recorded here, so that none of it is
+# recomputed after the run. The tables add about 5 CPU seconds to the eye scan at a corner.
+def datasheet_arguments(workdir, bench):
+    if bench != "model":
+        return (), ()
+    return (("--contour", workdir / "eye_contour.txt", "--bathtub", workdir / "eye_bathtub.txt"),
+            ("--trace", workdir / "training_trace.txt"))
+
+
+def git_output(root, *args):
+    # Concurrent corners run this at once, so git must not take the index lock to refresh it.
+    result = subprocess.run(["git", *args], cwd=root, capture_output=True, text=True,
+                            env=dict(os.environ, GIT_OPTIONAL_LOCKS="0"))
+    if result.returncode != 0:
+        raise OSError(result.stderr.strip())
+    return result.stdout
+
+
+def write_sources(root, workdir):
+    """The commit of the tree and every file that differs from it, as the bench starts. The bench
+    needs neither, so a copy of the project outside git records an unknown commit and runs on."""
+    path = workdir / "sources.txt"
+    try:
+        top = Path(git_output(root, "rev-parse", "--show-toplevel").strip())
+        if top.resolve() != root.resolve():
+            raise OSError(f"the git work tree is {top}, not {root}")
+        commit = git_output(root, "rev-parse", "HEAD").strip()
+        status = git_output(root, "status", "--porcelain=v1", "--untracked-files=all")
+    except OSError as error:
+        reason = (str(error).strip().splitlines() or ["git failed"])[0]
+        path.write_text(f"commit = unknown\n# {reason}\n")
+        return
+    lines = [f"commit = {commit}"]
+    for line in status.splitlines():
+        lines += [f"changed = {name}" for name in line[3:].split(" -> ")]
+    path.write_text("\n".join(lines) + "\n")
 
 
 # TRIMS AGAINST THE TRANSISTOR SLICERS
@@ -1314,6 +1356,7 @@ def main():
     corner = os.environ.get("SIGNOFF_CORNER", "tt")
     tools = tool_paths(root)
 
+    write_sources(root, workdir)
     runner = Runner(workdir)
     meas = Meas(runner, tools["meas"])
     _, blocks = build_netlist(workdir, root)
@@ -1323,7 +1366,7 @@ def main():
     params, checks, settings = block_simulations(runner, meas, top, blocks, vdd, root, bench)
     params_path = workdir / "params.txt"
     write_params(params_path, params, corner, vdd, f"bench {bench}")
-    eye, named, beyond = model_and_training(runner, tools, params_path)
+    eye, named, beyond = model_and_training(runner, tools, params_path, *datasheet_arguments(workdir, bench))
 
     for key in ("base_mv", "high_mv", "cal_level_mv", "vref_mid_mv", "vref_hi_mv", "dac_tau_ns",
                 "slicer_offset_mv", "aperture_ps", "clk_to_q_ps", "duty_error_ps", "duty_per_mv_ps"):

@@ -16,8 +16,9 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 CORNERS = ("tt", "ss_hot", "ss_cold", "ff_hot", "ff_cold")
-# Everything that a sign-off run reads. A file here changed after the run's report means that the
-# report is not of this tree.
+PLOT_CORNER = "ss_hot"
+# Everything that a sign-off run reads. The datasheet is written only where these equal the run's
+# own commit.
 RUN_INPUTS = ("Makefile", "benches", "channel", "circuits", "flow", "meas", "mk", "model", "rtl", "signoff",
               "tb", "tests")
 ENERGY = (
@@ -33,15 +34,44 @@ class DatasheetError(Exception):
 
 
 # RUN
-def git(*args):
-    result = subprocess.run(["git", *args], cwd=ROOT, capture_output=True, text=True)
+def git(root, *args):
+    result = subprocess.run(["git", *args], cwd=root, capture_output=True, text=True)
     if result.returncode != 0:
         raise DatasheetError(f"git {' '.join(args)} failed: {result.stderr.strip()}")
     return result.stdout.strip()
 
 
-def check_run(run):
-    """The report, and the commit whose tree made it."""
+def is_run_input(name, inputs):
+    return name in inputs or any(name == entry or name.startswith(entry + "/") for entry in RUN_INPUTS)
+
+
+def recorded_commit(run, inputs):
+    """The commit that bench model recorded as it started, refused where run inputs differed from it."""
+    path = run / "spec" / "model" / PLOT_CORNER / "sources.txt"
+    if not path.is_file():
+        raise DatasheetError(f"{path} is missing, so the run's commit is not known")
+    commit, changed = None, []
+    for number_line, line in enumerate(path.read_text().splitlines(), 1):
+        if not line.strip() or line.startswith("#"):
+            continue
+        match = re.fullmatch(r"(commit|changed) = (.+)", line)
+        if not match or (match.group(1) == "commit" and commit is not None):
+            raise DatasheetError(f"{path} line {number_line}: '{line}' is not a record of the sources")
+        if match.group(1) == "commit":
+            commit = match.group(2)
+        else:
+            changed.append(match.group(2).strip('"'))
+    if commit is None or not re.fullmatch(r"[0-9a-f]{40}", commit):
+        raise DatasheetError(f"{path} records no commit (commit = {commit})")
+    differing = [name for name in changed if is_run_input(name, inputs)]
+    if differing:
+        raise DatasheetError(f"the run was made with {differing[0]} and {len(differing) - 1} more run inputs "
+                             f"differing from its commit {commit[:7]}")
+    return commit
+
+
+def check_run(run, root=ROOT):
+    """The report, and the commit that the run was made on."""
     report_path = run / "report.json"
     if not report_path.is_file():
         raise DatasheetError(f"{report_path} is missing: run signoff run signoff/babrx.toml first")
@@ -52,18 +82,22 @@ def check_run(run):
         raise DatasheetError(f"the last run's verdict is {report.get('verdict')}, and only a PASS is written up")
 
     for name, digest in report["inputs"].items():
-        path = ROOT / name
+        path = root / name
         if not path.is_file() or hashlib.sha256(path.read_bytes()).hexdigest() != digest:
             raise DatasheetError(f"{name} differs from the one that the last run read")
-    changed = git("status", "--porcelain", "--", *RUN_INPUTS)
+
+    # The tree may differ from the run's commit in anything but run inputs, such as the docs.
+    commit = recorded_commit(run, report["inputs"])
+    if subprocess.run(["git", "cat-file", "-e", f"{commit}^{{commit}}"], cwd=root,
+                      capture_output=True).returncode != 0:
+        raise DatasheetError(f"the run's commit {commit} is not in this repository")
+    paths = [*RUN_INPUTS, *report["inputs"]]
+    changed = sorted(set(git(root, "diff", "--name-only", commit, "--", *paths).splitlines())
+                     | set(git(root, "ls-files", "--others", "--exclude-standard", "--", *paths).splitlines()))
     if changed:
-        raise DatasheetError(f"files that a run reads differ from the commit:\n{changed}")
-    made = report_path.stat().st_mtime
-    newer = [name for name in git("ls-files", "--", *RUN_INPUTS).splitlines()
-             if (ROOT / name).stat().st_mtime > made]
-    if newer:
-        raise DatasheetError(f"{newer[0]} and {len(newer) - 1} more changed after the last run")
-    return report, git("rev-parse", "--short", "HEAD")
+        raise DatasheetError(f"files that a run reads differ from the run's commit {commit[:7]}: "
+                             + ", ".join(changed))
+    return report, git(root, "rev-parse", "--short", commit)
 
 
 # ROWS
@@ -194,6 +228,82 @@ def energy_table(run):
     return "\n".join(lines)
 
 
+# PLOT DATA
+SLICERS = ("eh", "el", "oh", "ol")
+CONTOURS = ("one_after_one_mv", "zero_after_one_mv", "one_after_zero_mv", "zero_after_zero_mv")
+EYE_TOLERANCE_MV = 0.002  # the log holds the eye height to 1 uV
+
+
+def read_table(path, names):
+    """Columns of a table whose first line names them, as the model's tools write it."""
+    if not path.is_file():
+        raise DatasheetError(f"{path} is missing")
+    lines = [(number_line, line.split()) for number_line, line in enumerate(path.read_text().splitlines(), 1)
+             if line.strip()]
+    if len(lines) < 2:
+        raise DatasheetError(f"{path} holds no rows")
+    header = lines[0][1]
+    missing = [name for name in names if name not in header]
+    if missing or len(set(header)) != len(header):
+        raise DatasheetError(f"{path} names {' '.join(header)}, not {' '.join(names)}")
+    columns = {name: [] for name in header}
+    for number_line, cells in lines[1:]:
+        if len(cells) != len(header):
+            raise DatasheetError(f"{path} line {number_line}: {len(cells)} values under {len(header)} names")
+        for name, cell in zip(header, cells):
+            try:
+                value = float(cell)
+            except ValueError:
+                value = math.nan
+            if not math.isfinite(value):
+                raise DatasheetError(f"{path} line {number_line}: {name} is {cell}, not a number")
+            columns[name].append(value)
+    return columns
+
+
+def model_eye_data(run):
+    """The contour and bathtub that bench model's eye scan wrote, held to the eye height of its log."""
+    folder = run / "spec" / "model" / PLOT_CORNER
+    found = bench_figures(run, "model", PLOT_CORNER, ["eye_height_mv", "worst_lane"])
+    contour = read_table(folder / "eye_contour.txt", ("offset_ps",) + CONTOURS)
+    bathtub = read_table(folder / "eye_bathtub.txt", ("offset_ps", "log10_ber"))
+    if 0.0 not in contour["offset_ps"]:
+        raise DatasheetError(f"{folder / 'eye_contour.txt'} has no row at the sampling instant")
+    at = contour["offset_ps"].index(0.0)
+    opening = min(contour["one_after_one_mv"][at] - contour["zero_after_one_mv"][at],
+                  contour["one_after_zero_mv"][at] - contour["zero_after_zero_mv"][at])
+    if abs(opening - found["eye_height_mv"]) > EYE_TOLERANCE_MV:
+        raise DatasheetError(f"{folder / 'eye_contour.txt'} opens {opening:.3f} mV at the sampling instant, "
+                             f"not the {found['eye_height_mv']:.3f} mV of the run's eye height")
+    caption = (f"1e-15 contours and bathtub of the worst lane (lane {found['worst_lane']:.0f}) and half at "
+               f"{PLOT_CORNER}, eye height {found['eye_height_mv']:.1f} mV (model on the parameters of bench "
+               f"model at {PLOT_CORNER}, an estimate with 0.6 ps rms RJ and 2 mV rms noise).")
+    return {"contour": contour, "bathtub": bathtub, "caption": caption}
+
+
+def training_data(run):
+    """Lane 0's rows of the trace that bench model's 16-lane training wrote, held to the codes of its log."""
+    folder = run / "spec" / "model" / PLOT_CORNER
+    codes = [f"{kind}_0_{slicer}" for kind in ("threshold_code", "trim_code") for slicer in SLICERS]
+    found = bench_figures(run, "model", PLOT_CORNER, ["training_time_named_us", "training_lanes_done"] + codes)
+    columns = [f"{kind}_{slicer}" for kind in ("threshold", "trim") for slicer in SLICERS]
+    trace = read_table(folder / "training_trace.txt", ["time_ns", "lane", "done"] + columns)
+    rows = [i for i, lane in enumerate(trace["lane"]) if lane == 0]
+    if not rows:
+        raise DatasheetError(f"{folder / 'training_trace.txt'} has no row of lane 0")
+    last = rows[-1]
+    if trace["done"][last] != 1:
+        raise DatasheetError(f"lane 0 is not done at the end of {folder / 'training_trace.txt'}")
+    for code, column in zip(codes, columns):
+        if trace[column][last] != found[code]:
+            raise DatasheetError(f"lane 0 ends with {column} {trace[column][last]:g} in the training trace, "
+                                 f"but {code} is {found[code]:g} in the log")
+    caption = (f"Lane 0's threshold and trim codes while the logic trains the 16 lanes at {PLOT_CORNER}, "
+               f"{found['training_lanes_done']:.0f} of them done after {found['training_time_named_us']:.2f} us "
+               "(RTL in Verilator around the model on the parameters of bench model).")
+    return {"lane0": {name: [values[i] for i in rows] for name, values in trace.items()}, "caption": caption}
+
+
 # SECTIONS OF THE DOCS
 def section(path, heading, table_only=True):
     text = (ROOT / path).read_text()
@@ -315,11 +425,14 @@ def main():
         raise DatasheetError(f"the transistor lane compared {sorted(counts)} bits at its corners")
     bits = counts.pop()
 
+    eye, training = model_eye_data(run), training_data(run)
+
     # Only the plots need matplotlib, so the tests of this file run without it.
     import make_plots
     study = (ROOT / "doc" / "wireload.md").read_text()
     try:
-        made = make_plots.draw(run, Path(args.out).parent / "plots", wireload_rows(study))
+        made = make_plots.draw(run, Path(args.out).parent / "plots", PLOT_CORNER, wireload_rows(study), eye,
+                               training)
     except make_plots.PlotError as error:
         raise DatasheetError(f"plots: {error}")
 

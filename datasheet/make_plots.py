@@ -1,8 +1,5 @@
 """The datasheet's plots, drawn from the folders of a sign-off run for make_datasheet.py."""
-import re
 import shutil
-import subprocess
-from pathlib import Path
 
 try:
     import matplotlib
@@ -14,10 +11,7 @@ except ImportError as error:
     raise SystemExit(f"plots: {error}; the datasheet's plots need matplotlib and numpy "
                      "(apt-get install python3-matplotlib, as .ci/run does)")
 
-ROOT = Path(__file__).resolve().parent.parent
-BIN = ROOT / "build" / "bin"
 UI = 62.5e-12
-CORNER = "ss_hot"
 
 
 class PlotError(Exception):
@@ -37,13 +31,6 @@ def columns(path):
     if data.shape[1] != len(names):
         raise PlotError(f"{path}: {len(names)} names but {data.shape[1]} columns")
     return {name: data[:, i] for i, name in enumerate(names)}
-
-
-def tool(argv):
-    result = subprocess.run([str(arg) for arg in argv], capture_output=True, text=True)
-    if result.returncode != 0:
-        raise PlotError(f"{Path(argv[0]).name} failed: {result.stderr.strip()[-300:]}")
-    return dict(re.findall(r"^(\w+) = (\S+)$", result.stdout, re.M))
 
 
 # CHANNEL
@@ -67,14 +54,14 @@ def channel(run, out):
 
 
 # TRANSISTOR EYE
-def lane_eye(run, out):
-    column = columns(run / "spec" / "lane" / CORNER / "lane.txt")
+def lane_eye(run, corner, out):
+    column = columns(run / "spec" / "lane" / corner / "lane.txt")
     time, data, phi = column["time"], column["v(xlane.in)"], column["v(lane_clk0)"]
     level = 0.5 * phi.max()
     falling = np.nonzero((phi[:-1] > level) & (phi[1:] <= level))[0] + 1
     edges = [time[i] for i in falling if time[i] > 2e-9]
     if len(edges) < 8:
-        raise PlotError(f"lane.txt at {CORNER} holds {len(edges)} sampling edges")
+        raise PlotError(f"lane.txt at {corner} holds {len(edges)} sampling edges")
     figure, axis = plt.subplots(figsize=(5.0, 3.2), dpi=90)
     for edge in edges:
         span = (time >= edge - UI) & (time <= edge + UI)
@@ -90,11 +77,9 @@ def lane_eye(run, out):
 
 
 # STATISTICAL EYE AND BATHTUB
-def model_eye(run, work, out):
-    params = need(run / "spec" / "model" / CORNER / "params.txt")
-    contour, bathtub = work / "contour.txt", work / "bathtub.txt"
-    found = tool([BIN / "babrx-model", "eye", params, "--contour", contour, "--bathtub", bathtub])
-    contour, bathtub = columns(contour), columns(bathtub)
+def model_eye(data, out):
+    contour = {name: np.asarray(values) for name, values in data["contour"].items()}
+    bathtub = {name: np.asarray(values) for name, values in data["bathtub"].items()}
     figure, (eye, tub) = plt.subplots(1, 2, figsize=(8.0, 3.4), dpi=90)
     time = contour["offset_ps"]
     for previous, colour in (("one", "tab:blue"), ("zero", "tab:orange")):
@@ -117,24 +102,16 @@ def model_eye(run, work, out):
     figure.tight_layout()
     figure.savefig(out)
     plt.close(figure)
-    return found
 
 
 # TRAINING
-def training(run, work, eye, out):
-    params = need(run / "spec" / "model" / CORNER / "params.txt")
-    trace = work / "trace.txt"
-    tool([BIN / "babrx-train", params, "--delay-code", eye["delay_code"], "--skew-code", eye["skew_code"],
-          "--aggressor-phase", eye["worst_aggressor_phase_ps"], "--trace", trace])
-    column = columns(trace)
-    rows = column["lane"] == 0
-    if not rows.any():
-        raise PlotError("the training trace has no rows of lane 0")
-    time_us = column["time_ns"][rows] / 1e3
+def training(data, out):
+    lane = {name: np.asarray(values) for name, values in data["lane0"].items()}
+    time_us = lane["time_ns"] / 1e3
     figure, (threshold, trim) = plt.subplots(2, 1, figsize=(6.0, 4.2), dpi=90, sharex=True)
     for slicer in ("eh", "el", "oh", "ol"):
-        threshold.step(time_us, column[f"threshold_{slicer}"][rows], where="post", label=slicer)
-        trim.step(time_us, column[f"trim_{slicer}"][rows], where="post", label=slicer)
+        threshold.step(time_us, lane[f"threshold_{slicer}"], where="post", label=slicer)
+        trim.step(time_us, lane[f"trim_{slicer}"], where="post", label=slicer)
     threshold.set_ylabel("threshold code")
     trim.set_ylabel("trim code")
     trim.set_xlabel("link time (us)")
@@ -177,27 +154,22 @@ def wireload(study, out):
     plt.close(figure)
 
 
-def draw(run, plots, study):
-    """Every plot into the folder plots, as (file, caption, run that made it)."""
-    work = ROOT / "build" / "datasheet" / "work"
-    work.mkdir(parents=True, exist_ok=True)
+def draw(run, plots, corner, study, eye, training_data):
+    """Every plot into the folder plots, as (file, caption, run that made it). The model eye and the
+    training come with their captions from the run's files that make_datasheet read."""
     plots.mkdir(parents=True, exist_ok=True)
 
     made = []
     channel(run, plots / "channel_loss.png")
     made.append(("channel_loss.png", "Insertion loss and far-end crosstalk of the package trace between 50 ohm "
                  "ports (schematic, ngspice on the trace model, bench channel at tt).", "signoff"))
-    edges = lane_eye(run, plots / f"lane_eye_{CORNER}.png")
-    made.append((f"lane_eye_{CORNER}.png", f"Slicer input of the transistor lane at {CORNER}, cut at "
+    edges = lane_eye(run, corner, plots / f"lane_eye_{corner}.png")
+    made.append((f"lane_eye_{corner}.png", f"Slicer input of the transistor lane at {corner}, cut at "
                  f"{edges} falling edges of phi_even, both aggressors switching (schematic, bench lane).", "signoff"))
-    eye = model_eye(run, work, plots / f"model_eye_{CORNER}.png")
-    made.append((f"model_eye_{CORNER}.png", f"1e-15 contours and bathtub of the worst lane and half at "
-                 f"{CORNER}, eye height {float(eye['eye_height_mv']):.1f} mV (model on the parameters of bench "
-                 f"model at {CORNER}, an estimate with 0.6 ps rms RJ and 2 mV rms noise).", "signoff"))
-    training(run, work, eye, plots / f"training_{CORNER}.png")
-    made.append((f"training_{CORNER}.png", f"Lane 0's threshold and trim codes while the logic trains "
-                 f"16 lanes at {CORNER} (RTL in Verilator around the model on the parameters of bench model).",
-                 "signoff"))
+    model_eye(eye, plots / f"model_eye_{corner}.png")
+    made.append((f"model_eye_{corner}.png", eye["caption"], "signoff"))
+    training(training_data, plots / f"training_{corner}.png")
+    made.append((f"training_{corner}.png", training_data["caption"], "signoff"))
     wireload(study, plots / "wireload_margins.png")
     made.append(("wireload_margins.png", "Margin left with the wire loads doubled, of each row held at the "
                  "corners of the study (schematic and model, as under Wire load).", "wireload"))

@@ -2,6 +2,7 @@
 import hashlib
 import importlib.util
 import json
+import re
 import shutil
 import subprocess
 import sys
@@ -9,10 +10,15 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 WORK = ROOT / "build" / "test-datasheet"
+REPO = ROOT / "build" / "test-datasheet-repo"
+CASES = ROOT / "tests" / "cases" / "datasheet" / "model_ss_hot"
 
 spec = importlib.util.spec_from_file_location("make_datasheet", ROOT / "datasheet" / "make_datasheet.py")
 datasheet = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(datasheet)
+
+sys.path.insert(0, str(ROOT / "benches"))
+import link  # noqa: E402
 
 sys.path.insert(0, str(ROOT / "tests" / "common"))
 from checks import check, finish  # noqa: E402
@@ -49,6 +55,140 @@ slicer = ROOT / "circuits" / "slicer.sp"
 digest = hashlib.sha256(slicer.read_bytes()).hexdigest()
 write_run({"name": "babrx", "verdict": "PASS", "inputs": {"circuits/slicer.sp": digest[::-1]}})
 check("report of another slicer netlist fails", raises(lambda: datasheet.check_run(WORK), "circuits/slicer.sp"))
+
+# RUN'S COMMIT
+# A small repository stands for the project: the run is made on its first commit, with a doc edited
+# at the time, and the record is written by the bench's own function.
+def in_repo(*args):
+    return subprocess.run(["git", "-c", "user.name=datasheet test", "-c", "user.email=test@localhost",
+                           "-c", "commit.gpgsign=false", *args], cwd=REPO, check=True, capture_output=True,
+                          text=True).stdout.strip()
+
+
+shutil.rmtree(REPO, ignore_errors=True)
+for name, text in (("circuits/slicer.sp", "* slicer\n"), ("benches/link.py", "print(1)\n"),
+                   ("doc/lane.md", "# Lane\n"), (".gitignore", "build/\n")):
+    (REPO / name).parent.mkdir(parents=True, exist_ok=True)
+    (REPO / name).write_text(text)
+in_repo("init", "-q")
+in_repo("add", "-A")
+in_repo("commit", "-q", "-m", "Run inputs")
+run_commit = in_repo("rev-parse", "HEAD")
+run_short = in_repo("rev-parse", "--short", "HEAD")
+repo_run = REPO / "build" / "signoff" / "babrx"
+record_folder = repo_run / "spec" / "model" / "ss_hot"
+record_folder.mkdir(parents=True)
+(repo_run / "report.json").write_text(json.dumps({"name": "babrx", "verdict": "PASS", "inputs": {
+    "circuits/slicer.sp": hashlib.sha256(b"* slicer\n").hexdigest()}}))
+(REPO / "doc" / "lane.md").write_text("# Lane\n\nEdited while the run was made.\n")
+(REPO / "doc" / "draft.md").write_text("# Draft\n")
+link.write_sources(REPO, record_folder)
+record = (record_folder / "sources.txt").read_text()
+check("the bench records its commit and the files changed", f"commit = {run_commit}\n" in record
+      and "changed = doc/lane.md\n" in record and "changed = doc/draft.md\n" in record
+      and record.count("changed =") == 2, record)
+
+in_repo("commit", "-q", "-a", "-m", "Docs after the run")
+_, named = datasheet.check_run(repo_run, REPO)
+check("a docs-only commit after the run names the run's commit",
+      named == run_short and named != in_repo("rev-parse", "--short", "HEAD"), named)
+
+(REPO / "benches" / "link.py").write_text("print(2)\n")
+check("an uncommitted change to a run input fails",
+      raises(lambda: datasheet.check_run(repo_run, REPO), "benches/link.py"))
+in_repo("commit", "-q", "-a", "-m", "Bench after the run")
+check("a run input committed after the run fails",
+      raises(lambda: datasheet.check_run(repo_run, REPO), "benches/link.py"))
+(REPO / "benches" / "link.py").write_text("print(1)\n")
+in_repo("commit", "-q", "-a", "-m", "Bench as before")
+check("a run input changed and changed back names the run's commit",
+      datasheet.check_run(repo_run, REPO)[1] == run_short)
+(REPO / "benches" / "extra.py").write_text("print(3)\n")
+check("a new file among the run inputs fails", raises(lambda: datasheet.check_run(repo_run, REPO), "benches/extra.py"))
+(REPO / "benches" / "extra.py").unlink()
+(REPO / "circuits" / "slicer.sp").write_text("* another slicer\n")
+check("a netlist that the report hashed differently fails",
+      raises(lambda: datasheet.check_run(repo_run, REPO), "circuits/slicer.sp"))
+(REPO / "circuits" / "slicer.sp").write_text("* slicer\n")
+
+(record_folder / "sources.txt").write_text(f"commit = {run_commit}\nchanged = circuits/slicer.sp\n")
+check("a run made with a run input changed fails",
+      raises(lambda: datasheet.check_run(repo_run, REPO), "made with circuits/slicer.sp"))
+(record_folder / "sources.txt").write_text(f"commit = {'0' * 40}\n")
+check("a commit that the repository lacks fails",
+      raises(lambda: datasheet.check_run(repo_run, REPO), "not in this repository"))
+(record_folder / "sources.txt").write_text(f"commit = {run_commit}\ncommit = {run_commit}\n")
+check("a record of two commits fails", raises(lambda: datasheet.check_run(repo_run, REPO), "line 2"))
+link.write_sources(REPO / "doc", record_folder)
+check("a folder inside the work tree records no commit",
+      (record_folder / "sources.txt").read_text().startswith("commit = unknown\n")
+      and raises(lambda: datasheet.check_run(repo_run, REPO), "records no commit"))
+(record_folder / "sources.txt").unlink()
+check("a run without its record fails", raises(lambda: datasheet.check_run(repo_run, REPO), "sources.txt"))
+shutil.rmtree(REPO, ignore_errors=True)
+
+# PLOT DATA
+def model_folder(**changes):
+    """The hand-made bench model folder in a fresh run, with files replaced (text) or left out (None)."""
+    shutil.rmtree(WORK, ignore_errors=True)
+    folder = WORK / "spec" / "model" / "ss_hot"
+    folder.mkdir(parents=True)
+    for case in CASES.iterdir():
+        name = "command.log" if case.name == "command_log.txt" else case.name
+        shutil.copyfile(case, folder / name)
+    for name, text in changes.items():
+        path = folder / name.replace("_txt", ".txt").replace("_log", ".log")
+        if text is None:
+            path.unlink()
+        else:
+            path.write_text(text)
+    return folder
+
+
+log_text = (CASES / "command_log.txt").read_text()
+logged = {name: float(value) for name, value in re.findall(r"^(\w+) = (\S+)$", log_text, re.M)}
+model_folder()
+eye = datasheet.model_eye_data(WORK)
+check("the eye caption gives the log's eye height", f"eye height {logged['eye_height_mv']:.1f} mV" in eye["caption"],
+      eye["caption"])
+check("the eye caption names the log's worst lane", f"(lane {logged['worst_lane']:.0f})" in eye["caption"],
+      eye["caption"])
+check("the contour and bathtub are the run's tables", eye["contour"]["zero_after_zero_mv"][2] == 79.387
+      and eye["bathtub"]["log10_ber"][2] == -40.0 and len(eye["contour"]["offset_ps"]) == 5)
+model_folder(command_log=log_text.replace("eye_height_mv = 60.613", "eye_height_mv = 121.226"))
+check("a contour of another eye height fails", raises(lambda: datasheet.model_eye_data(WORK), "121.226"))
+contour_text = (CASES / "eye_contour.txt").read_text()
+model_folder(eye_contour_txt=contour_text.replace("one_after_zero_mv zero_after_zero_mv",
+                                                  "zero_after_zero_mv one_after_zero_mv"))
+check("a contour with the slicers swapped fails", raises(lambda: datasheet.model_eye_data(WORK), "opens"))
+model_folder(eye_contour_txt=contour_text.replace("7.93870000e+01", "7.9387000O+01"))
+check("a garbled contour fails", raises(lambda: datasheet.model_eye_data(WORK), "line 4"))
+model_folder(eye_contour_txt=None)
+check("a run without the eye contour fails", raises(lambda: datasheet.model_eye_data(WORK), "eye_contour.txt"))
+model_folder(eye_bathtub_txt=None)
+check("a run without the bathtub fails", raises(lambda: datasheet.model_eye_data(WORK), "eye_bathtub.txt"))
+model_folder(command_log=log_text.replace("worst_lane = 3\n", ""))
+check("a log without the worst lane fails", raises(lambda: datasheet.model_eye_data(WORK), "worst_lane"))
+
+model_folder()
+training = datasheet.training_data(WORK)
+check("the training caption gives the log's time and lanes",
+      f"{logged['training_lanes_done']:.0f} of them done after {logged['training_time_named_us']:.2f} us"
+      in training["caption"], training["caption"])
+check("lane 0's rows of the trace alone", training["lane0"]["lane"] == [0.0] * 5
+      and training["lane0"]["threshold_ol"] == [64.0, 64.0, 80.0, 52.0, 52.0], str(training["lane0"]))
+model_folder(command_log=log_text.replace("trim_code_0_ol = 9", "trim_code_0_ol = -9"))
+check("a trace that ends on other codes than the log fails", raises(lambda: datasheet.training_data(WORK), "trim_ol"))
+trace_text = (CASES / "training_trace.txt").read_text()
+model_folder(training_trace_txt=trace_text.replace("5804 0 0 1 0", "5804 0 0 0 1"))
+check("a trace in which lane 0 is not done fails", raises(lambda: datasheet.training_data(WORK), "not done"))
+model_folder(training_trace_txt="\n".join(line for line in trace_text.splitlines()
+                                          if line.split()[1] != "0") + "\n")
+check("a trace without lane 0 fails", raises(lambda: datasheet.training_data(WORK), "no row of lane 0"))
+model_folder(training_trace_txt=trace_text.replace("5486 0 0 0 0 63", "5486 0 0 0 63"))
+check("a short row of the trace fails", raises(lambda: datasheet.training_data(WORK), "line 7"))
+model_folder(training_trace_txt=None)
+check("a run without the training trace fails", raises(lambda: datasheet.training_data(WORK), "training_trace.txt"))
 
 # ROWS
 rows = [{"name": "delay", "figure": "slicer.clk_to_q_ps", "max": 60, "unit": "ps", "corners": ["ss_hot", "ss_cold"],

@@ -212,7 +212,7 @@ Bench `model` of an earlier CI run, before the edge responses, the lane's phases
 | pulse_sum_error_pct | -4.7 | -7.4 | -6.3 | -3.8 | -3.6 |
 | CPU time of the bench (s) | 283 | 262 | 275 | 272 | 261 |
 
-Every lane has the same eye at a corner, because the clock run loads every lane clock with an identical replica and gives the same spine skew for all 16. The plot below is the worst lane and half at ss_hot, drawn by `make datasheet` from the parameter file of the sign-off run that doc/datasheet.md names, with `--contour` and `--bathtub` (datasheet/make_plots.py).
+Every lane has the same eye at a corner, because the clock run loads every lane clock with an identical replica and gives the same spine skew for all 16. The plot below is the worst lane and half at ss_hot. Bench model's own eye scan writes the two tables into its run folder (`--contour eye_contour.txt --bathtub eye_bathtub.txt`), and `make datasheet` draws them from the sign-off run that doc/datasheet.md names (datasheet/make_plots.py), after checking that the contour opens at the sampling instant by the eye height in the bench's log.
 
 ![Eye contours and bathtub at ss_hot](plots/model_eye_ss_hot.png)
 
