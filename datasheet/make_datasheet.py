@@ -261,10 +261,19 @@ def read_table(path, names):
     return columns
 
 
-def model_eye_data(run):
-    """The contour and bathtub that bench model's eye scan wrote, held to the eye height of its log."""
+def model_eye_data(run, rows, values):
+    """The contour and bathtub that bench model's eye scan wrote, held to the eye height of its log and
+    to what sign-off judged."""
     folder = run / "spec" / "model" / PLOT_CORNER
     found = bench_figures(run, "model", PLOT_CORNER, ["eye_height_mv", "worst_lane"])
+    judged = [row["name"] for row in rows if row["figure"] == "model.eye_height_mv"]
+    if not judged:
+        raise DatasheetError("no row judges model.eye_height_mv")
+    for name in judged:
+        value, _, _ = found_row({"name": name}, values).get(PLOT_CORNER, (math.nan, "", ""))
+        if not abs(value - found["eye_height_mv"]) <= 1e-6 * abs(value):
+            raise DatasheetError(f"row {name} is {value} at {PLOT_CORNER}, but the log's eye height is "
+                                 f"{found['eye_height_mv']}")
     contour = read_table(folder / "eye_contour.txt", ("offset_ps",) + CONTOURS)
     bathtub = read_table(folder / "eye_bathtub.txt", ("offset_ps", "log10_ber"))
     if 0.0 not in contour["offset_ps"]:
@@ -425,7 +434,7 @@ def main():
         raise DatasheetError(f"the transistor lane compared {sorted(counts)} bits at its corners")
     bits = counts.pop()
 
-    eye, training = model_eye_data(run), training_data(run)
+    eye, training = model_eye_data(run, spec_rows + project_rows, values), training_data(run)
 
     # Only the plots need matplotlib, so the tests of this file run without it.
     import make_plots

@@ -147,8 +147,10 @@ def model_folder(**changes):
 
 log_text = (CASES / "command_log.txt").read_text()
 logged = {name: float(value) for name, value in re.findall(r"^(\w+) = (\S+)$", log_text, re.M)}
+eye_rows = [{"name": "eye_height", "figure": "model.eye_height_mv"}, {"name": "delay", "figure": "slicer.clk_to_q_ps"}]
+judged = {"eye_height": {"ss_hot": (60.613, "mV", "schematic"), "tt": (75.1, "mV", "schematic")}}
 model_folder()
-eye = datasheet.model_eye_data(WORK)
+eye = datasheet.model_eye_data(WORK, eye_rows, judged)
 check("the eye caption gives the log's eye height", f"eye height {logged['eye_height_mv']:.1f} mV" in eye["caption"],
       eye["caption"])
 check("the eye caption names the log's worst lane", f"(lane {logged['worst_lane']:.0f})" in eye["caption"],
@@ -156,19 +158,26 @@ check("the eye caption names the log's worst lane", f"(lane {logged['worst_lane'
 check("the contour and bathtub are the run's tables", eye["contour"]["zero_after_zero_mv"][2] == 79.387
       and eye["bathtub"]["log10_ber"][2] == -40.0 and len(eye["contour"]["offset_ps"]) == 5)
 model_folder(command_log=log_text.replace("eye_height_mv = 60.613", "eye_height_mv = 121.226"))
-check("a contour of another eye height fails", raises(lambda: datasheet.model_eye_data(WORK), "121.226"))
+check("a contour of another eye height fails", raises(lambda: datasheet.model_eye_data(WORK, eye_rows, judged), "121.226"))
 contour_text = (CASES / "eye_contour.txt").read_text()
 model_folder(eye_contour_txt=contour_text.replace("one_after_zero_mv zero_after_zero_mv",
                                                   "zero_after_zero_mv one_after_zero_mv"))
-check("a contour with the slicers swapped fails", raises(lambda: datasheet.model_eye_data(WORK), "opens"))
+check("a contour with the slicers swapped fails", raises(lambda: datasheet.model_eye_data(WORK, eye_rows, judged), "opens"))
 model_folder(eye_contour_txt=contour_text.replace("7.93870000e+01", "7.9387000O+01"))
-check("a garbled contour fails", raises(lambda: datasheet.model_eye_data(WORK), "line 4"))
+check("a garbled contour fails", raises(lambda: datasheet.model_eye_data(WORK, eye_rows, judged), "line 4"))
 model_folder(eye_contour_txt=None)
-check("a run without the eye contour fails", raises(lambda: datasheet.model_eye_data(WORK), "eye_contour.txt"))
+check("a run without the eye contour fails", raises(lambda: datasheet.model_eye_data(WORK, eye_rows, judged), "eye_contour.txt"))
 model_folder(eye_bathtub_txt=None)
-check("a run without the bathtub fails", raises(lambda: datasheet.model_eye_data(WORK), "eye_bathtub.txt"))
+check("a run without the bathtub fails", raises(lambda: datasheet.model_eye_data(WORK, eye_rows, judged), "eye_bathtub.txt"))
+model_folder()
+check("an eye height that sign-off judged otherwise fails", raises(lambda: datasheet.model_eye_data(
+    WORK, eye_rows, {"eye_height": {"ss_hot": (121.226, "mV", "schematic")}}), "121.226"))
+check("an eye height that sign-off did not judge at the corner fails", raises(lambda: datasheet.model_eye_data(
+    WORK, eye_rows, {"eye_height": {"tt": (60.613, "mV", "schematic")}}), "eye_height"))
+check("rows without the eye height fail", raises(lambda: datasheet.model_eye_data(WORK, eye_rows[1:], judged),
+                                                 "model.eye_height_mv"))
 model_folder(command_log=log_text.replace("worst_lane = 3\n", ""))
-check("a log without the worst lane fails", raises(lambda: datasheet.model_eye_data(WORK), "worst_lane"))
+check("a log without the worst lane fails", raises(lambda: datasheet.model_eye_data(WORK, eye_rows, judged), "worst_lane"))
 
 model_folder()
 training = datasheet.training_data(WORK)
