@@ -65,8 +65,8 @@ def recorded_commit(run, inputs):
         raise DatasheetError(f"{path} records no commit (commit = {commit})")
     differing = [name for name in changed if is_run_input(name, inputs)]
     if differing:
-        raise DatasheetError(f"the run was made with {differing[0]} and {len(differing) - 1} more run inputs "
-                             f"differing from its commit {commit[:7]}")
+        raise DatasheetError(f"the run was made with run inputs differing from its commit {commit[:7]}: "
+                             + ", ".join(differing))
     return commit
 
 

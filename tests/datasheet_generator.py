@@ -113,7 +113,8 @@ check("a netlist that the report hashed differently fails",
 
 (record_folder / "sources.txt").write_text(f"commit = {run_commit}\nchanged = circuits/slicer.sp\n")
 check("a run made with a run input changed fails",
-      raises(lambda: datasheet.check_run(repo_run, REPO), "made with circuits/slicer.sp"))
+      raises(lambda: datasheet.check_run(repo_run, REPO),
+             f"made with run inputs differing from its commit {run_commit[:7]}: circuits/slicer.sp"))
 (record_folder / "sources.txt").write_text(f"commit = {'0' * 40}\n")
 check("a commit that the repository lacks fails",
       raises(lambda: datasheet.check_run(repo_run, REPO), "not in this repository"))
