@@ -1050,6 +1050,31 @@ def toward_zero(value):
     return int(value) if value >= 0 else -int(-value)
 
 
+def excess(model, needed):
+    """Trained code less the needed one, positive where the trained code lies beyond it in the
+    needed code's direction."""
+    return model - needed if needed >= 0 else needed - model
+
+
+def slicer_trim(model, residual, moves):
+    """One slicer's trained code against what its transistor slicer needs, from the residual (mV)
+    that the trained code leaves."""
+    if model not in moves:
+        fail(f"trained trim {model} lies outside the trim curve")
+    residual = number(residual, "trim residual")
+    needed = code_for_move(moves, moves[model] + residual)
+    transistor = max(-31, min(31, toward_zero(needed)))
+    return {"model": model, "residual_mv": residual, "needed": needed, "transistor": transistor,
+            "difference": model - transistor, "excess": excess(model, needed)}
+
+
+def trim_bias(trims):
+    """Mean excess of lane 0's four slicers, in codes."""
+    if sorted(trims) != sorted(SLICERS):
+        fail(f"trim bias needs the slicers {', '.join(SLICERS)}, not {', '.join(sorted(trims))}")
+    return sum(number(trims[key]["excess"], f"trim excess of {key}") for key in SLICERS) / len(SLICERS)
+
+
 def trim_comparison(runner, root, tools, params_path, named, phases):
     """Lane 0's trims on the model against the codes that its transistor slicers need."""
     model = {key: -int(named[f"trim_code_0_{key}"]) for key in SLICERS}
@@ -1067,11 +1092,7 @@ def trim_comparison(runner, root, tools, params_path, named, phases):
     for key in SLICERS:
         if int(found[f"trim_{key}"]) != model[key]:
             fail(f"offset.py residual ran {key} at code {int(found[f'trim_{key}'])}, not {model[key]}")
-        residual = found[f"residual_{key}_mv"]
-        needed = code_for_move(moves, moves[model[key]] + residual)
-        transistor = max(-31, min(31, toward_zero(needed)))
-        result[key] = {"model": model[key], "residual_mv": residual, "needed": needed, "transistor": transistor,
-                       "difference": model[key] - transistor}
+        result[key] = slicer_trim(model[key], found[f"residual_{key}_mv"], moves)
     return result
 
 
@@ -1351,7 +1372,9 @@ def main():
             print(f"trim_needed_{key} = {found['needed']:.2f}")
             print(f"trim_transistor_{key} = {found['transistor']}")
             print(f"trim_difference_{key} = {found['difference']}")
+            print(f"trim_excess_{key} = {found['excess']:.3f}")
         print(f"trim_difference_steps = {max(abs(found['difference']) for found in trims.values())}")
+        print(f"trim_bias_steps = {trim_bias(trims):.3f}")
 
     # TRANSISTOR LANE
     if bench == "lane":
