@@ -117,7 +117,7 @@ A slicer with offset o thus trips o higher, as the model's slicer with offset_j 
 | slicer_errors | samples on the wrong side of the selected threshold in the transistor waveform |
 | devices | transistors in the lane run, replica loads included |
 
-Bench `model` prints the parameter keys above, the self-checks, the eye figures of the model (eye_height_mv, eye_height_in_step_mv, eye_height_dfe_off_mv, launch_skew_tolerance_ps, delay_code, skew_code, worst_aggressor_phase_ps), training_time_us and the run it came from, the lanes done and failed and the PRBS check errors of both training runs, lane5_cal_fail, lane 0's codes, and the trims against the transistor slicers (trim_model_S, trim_residual_S_mv, trim_needed_S, trim_transistor_S, trim_difference_S and trim_difference_steps). Both benches print their CPU time by part.
+Bench `model` prints the parameter keys above, the self-checks, the eye figures of the model (eye_height_mv, eye_height_in_step_mv, eye_height_dfe_off_mv, launch_skew_tolerance_ps, delay_code, skew_code, worst_aggressor_phase_ps), training_time_us and the run it came from, the lanes done and failed and the PRBS check errors of both training runs, lane5_cal_fail, lane 0's codes, and the trims against the transistor slicers (trim_model_S, trim_residual_S_mv, trim_needed_S, trim_transistor_S, trim_difference_S, trim_excess_S, trim_difference_steps and trim_bias_steps). Both benches print their CPU time by part.
 
 Row model_agreement compares the two sides at the same decisions. Each side writes its margin at every decision as the sent bit, the slicer and the margin (`babrx-meas margin --decisions` on each half of the transistor waveform, `babrx-model lane --decisions`), and `babrx-meas agreement` pairs them by the sent bit. Both sides number a decision by its bit's index in the victim's bit file, whose bit n changes at its source at (n - 1) UI after the clock's start. The transistor side finds that index by aligning each half against the bit file as a sequence that does not repeat, and the file is longer than one PRBS7 period, so only one offset fits. The model writes every decision of the file, and the pairing takes those of the transistor's compared words. A bit that one side decides and the other does not, a bit decided by different slicers on the two sides, or a count other than 128 fails the bench. The least margins of the two sides often lie at different decisions (at tt the transistor lane's least is a 0 after three ones and the model's the second 1 after four zeros), so each is read on the other side as well, and the figure is the larger error of the two readings.
 

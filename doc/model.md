@@ -125,17 +125,25 @@ The move at 16 is 14 to 16 times the first step and the move at 31 about 27 time
 
 Row model_trims (figure trim_difference_steps, at most 1, every corner) holds the trims that the logic finds on the model for lane 0 against the codes that lane 0's transistor slicers need. After the training, bench model sets lane 0's trained trims on the transistor slicers of the same deck, with lane 0's named seeds and at the lane's phases, and bisects each slicer's named offset about its seed until the vote turns (`offset.py residual`, 7 runs of 14 periods after its clock calibration, 69 to 95 CPU seconds a corner in the CI run). The seed less that turn is the residual that the trained trims leave (trim_residual_S_mv). Through the same bench's trim curve it gives the code at which the vote would turn exactly at the seed (trim_needed_S, not rounded). offset_cal keeps the last magnitude that leaves its first vote unchanged, so on these slicers its search would end on that code truncated toward zero (trim_transistor_S). trim_difference_S is the trained code less that code, and trim_difference_steps the largest magnitude of the four. Codes are written as in bench offset, a positive code moving the trip point down.
 
+Row model_trims cannot see a bias of the whole lane. Where every needed code lies a little above a whole code, as at tt, ff_hot and ff_cold, a model that trains every trim one code high reads a difference of 1 on each slicer and meets it. Row model_trim_bias (figure trim_bias_steps, -1 to 0, every corner) holds that bias. For each slicer, trim_excess_S is the trained code less trim_needed_S, taken with the sign of the needed code, so it is positive where training went beyond the needed code in magnitude. trim_bias_steps is the mean of the four excesses, in codes.
+
+A model that agrees with the transistors trains each trim on the needed code truncated toward zero, as offset_cal does on transistors, which puts every excess, and so the mean, between -1 and 0. The window is exactly one code wide, so a bias of every trim by one code moves the mean by one code and out of the window from any point inside it. Needed codes whose fractions fall anywhere put the mean near -0.5, half a code from either bound.
+
+We hold the mean and not each excess because the model's votes carry noise and the product's excesses already spread over more than one code (-1.36 for oh to +0.15 for eh, both at ss_cold, in the table below). A window on each excess would have to lie between -1.54 and -1.36 on its low side, the least excess of the product at ss_cold and of a lane trained one code low at ff_cold, which leaves 0.09 of a code either way. In the mean, one slicer trained a code off moves the figure by 0.25, which the product meets at every corner, while two slicers off in the same direction can fail it at ff_hot. Row model_trims stays beside it with its bound of 1 code and still fails a single slicer two codes off.
+
 The residual costs one search of 7 runs after the training. offset_cal's own search on the transistor slicers would cost 6 runs of 70 periods, about four times as much, and the residual also gives what the trained trims leave in mV. The code at which the vote would turn is read between measured codes on the interpolated curve, so a residual within about 0.2 mV of a turn can be read one code off.
 
-| Corner | Trained on the model | Needed by the transistor slicers | Difference | Residual (mV) |
-|---|---|---|---|---|
-| tt | 5, 1, 2, -9 | 5.28, 1.72, 2.79, -9.47 | 0, 0, 0, 0 | 0.63, 1.62, 1.76, -1.06 |
-| ss_hot | 5, 2, 2, -7 | 5.35, 2.20, 3.10, -7.73 | 0, 0, -1, 0 | 0.91, 0.49, 2.74, -1.90 |
-| ss_cold | 6, 2, 2, -8 | 5.85, 2.24, 3.36, -8.91 | 1, 0, -1, 0 | -0.35, 0.49, 2.74, -2.04 |
-| ff_hot | 5, 1, 2, -10 | 5.03, 1.43, 2.55, -10.10 | 0, 0, 0, 0 | 0.07, 1.06, 1.20, -0.21 |
-| ff_cold | 5, 1, 2, -11 | 5.54, 1.49, 2.53, -11.43 | 0, 0, 0, 0 | 1.06, 0.91, 1.06, -0.91 |
+| Corner | Trained on the model | Needed by the transistor slicers | Difference | Residual (mV) | Mean excess |
+|---|---|---|---|---|---|
+| tt | 5, 1, 2, -9 | 5.28, 1.72, 2.79, -9.47 | 0, 0, 0, 0 | 0.63, 1.62, 1.76, -1.06 | -0.57 |
+| ss_hot | 5, 2, 2, -7 | 5.35, 2.20, 3.10, -7.73 | 0, 0, -1, 0 | 0.91, 0.49, 2.74, -1.90 | -0.60 |
+| ss_cold | 6, 2, 2, -8 | 5.85, 2.24, 3.36, -8.91 | 1, 0, -1, 0 | -0.35, 0.49, 2.74, -2.04 | -0.59 |
+| ff_hot | 5, 1, 2, -10 | 5.03, 1.43, 2.55, -10.10 | 0, 0, 0, 0 | 0.07, 1.06, 1.20, -0.21 | -0.28 |
+| ff_cold | 5, 1, 2, -11 | 5.54, 1.49, 2.53, -11.43 | 0, 0, 0, 0 | 1.06, 0.91, 1.06, -0.91 | -0.50 |
 
-Runs: bench model of the CI run that the README records. Every corner meets the row. In the three cases one code apart (oh at both slow corners, eh at ss_cold) the needed code lies within 0.4 of a code of the turn that the model's training crossed, and the model's votes carry 2 mV rms of input noise, about 0.8 of a code, which the transistor deck does not.
+Runs: bench model of the CI run that the README records. Every corner meets row model_trims. That run came before trim_bias_steps, so the last column is the mean of the trained codes less the needed ones as the table gives them, with the sign of the needed code. It lies 0.28 of a code inside the upper bound at ff_hot and 0.40 inside the lower bound at ss_hot, the least room on either side. In the three cases one code apart (oh at both slow corners, eh at ss_cold) the needed code lies within 0.4 of a code of the turn that the model's training crossed, and the model's votes carry 2 mV rms of input noise, about 0.8 of a code, which the transistor deck does not.
+
+Bench model on commits f1e2f48 (tt) and fc2bc88 (ss_cold), whose benches and model are the same, printed trim_bias_steps = -0.566 at tt and -0.594 at ss_cold, with the same trained and needed codes as the table (`signoff sim signoff/babrx.toml model --corner C`, model and schematic). The same run at tt on copies of fc2bc88 with a deliberate one-code bias in the lane model's trim (tests/faults/model_trims_one_code_high.patch and model_trims_one_code_low.patch) trained every trim of lane 0 one code high (6, 2, 3, -10), or one code low (4, 0, 1, -8), and gave +0.408 and -1.542. Both miss model_trim_bias, while model_trims reads 1 and is met (Model design notes). These two patches are not faults of the sign-off, because bench model is too long to rerun at every corner.
 
 Before this change the model's slicer figures came from a 35 ps reset phase and its trim was a straight line from the first step to the full range. A clean sign-off run of commit c8497aa then trained lane 0 one or more codes beyond offset_cal's on transistors (bench offset, 35 ps) in 14 of 20 cases and never short of them, eh at ff_hot by two (7, 3, 4, -8 against 5, 2, 3, -8). Both changes move the trims toward the transistors'. At tt the offset moved by 2.25 mV, about one code, and at code 5 the measured curve moves the trip point by 11.3 mV where the straight line gave 10.0 mV, about half a code.
 

@@ -39,6 +39,16 @@ Each of these was applied to a scratch copy of `model/src`, never to the project
 - **Trims one or two codes beyond the transistors'** (fifth design review, clean sign-off run of commit c8497aa). Lane 0's trims trained on the model were one code or more beyond offset_cal's on transistors in 14 of 20 cases. The model's slicer figures came from the row's 35 ps reset phase while the lane runs at 42.5 to 48.4 ps, and its trim was a straight line from the first step to the full range. The model mode is now clocked at the lane's phases from the same bench's clock run and measures the trim at six magnitudes in each direction, and row model_trims holds the result at every corner (Lane model, Trims against the transistor calibration). This also closes the open point on the straight trim line, which cost 12 runs of 14 periods a corner (about 85 CPU seconds), not the 100 a set of four codes that were estimated.
 - **Operating point of the model mode at ss_cold** (`signoff sim signoff/babrx.toml model --corner ss_cold`). The open point of a failed operating point came back in trim_middle_6.sp, with every stepping failing at the clock gates' MOS capacitors. Such a run is now repeated with 1e15 ohm from every node to ground (Offset testbench design notes).
 - **Lane 5 no longer beyond its trim** (logic testbench on the parameter file regenerated at tt). The stated +90 mV on lane 5's eh, whose own seed is -24 mV, came within the 64.3 mV down range once the model's offset came from the lane's reset phase (-3.3 mV in place of -1.0 mV), as the open point on that lane had warned. lane5_offset, lane5_continue and restart_in_cal failed 6 checks: eh ended at code 62 and the lane in DONE. The logic was right and the case no longer reached its premise, so the stated offset of every case beyond the trim range is now 120 mV (beyond_trim_mv in tb/logic_bench.cpp), 94 mV down with lane 5's seed against the widest range of 70.9 mV (ss_hot), and the logic testbench fails 0 of its checks.
+- **A one-code bias of lane 0's trims met model_trims** (sixth design review). Row model_trims allows one code of difference on each slicer against offset_cal's truncated code. At tt, ff_hot and ff_cold every difference was 0 and every needed code lay a little above a whole code (eh needs 5.28 at tt and trains 5), so a model that trained every trim one code high would have read 1 on each slicer and met the row. Row model_trim_bias now holds the mean excess of the trained codes over the needed ones, with the sign of the needed code, within -1 to 0 codes (Lane model, Trims against the transistor calibration). It was tried on two copies of commit fc2bc88 with a deliberate bias in the lane model, which moves each trip point by the trim of one magnitude less (tests/faults/model_trims_one_code_high.patch) or one more (tests/faults/model_trims_one_code_low.patch) than the code given. Each copy was built with `make -j2 all` and run once with bench model at tt, one run at a time. The product passes the row and both copies miss it, while model_trims reads 1 and is met on both.
+
+| Tree | Run folder (`signoff sim signoff/babrx.toml model --corner C --out DIR`) | Trained | Needed | trim_difference_steps | trim_bias_steps | CPU (s) |
+|---|---|---|---|---|---|---|
+| f1e2f48, tt | /work/runs/trims-product-tt | 5, 1, 2, -9 | 5.28, 1.72, 2.79, -9.47 | 0 | -0.566, met | 408.8 |
+| fc2bc88 biased one code high, tt | /work/runs/trims-high-tt | 6, 2, 3, -10 | 5.34, 1.78, 2.71, -9.53 | 1 | +0.408, missed | 493.7 |
+| fc2bc88 biased one code low, tt | /work/runs/trims-low-tt | 4, 0, 1, -8 | 5.28, 1.74, 2.73, -9.42 | 1 | -1.542, missed | 438.2 |
+| fc2bc88, ss_cold | /work/runs/trims-product-ss_cold | 6, 2, 2, -8 | 5.85, 2.24, 3.36, -8.91 | 1 | -0.594, met | 423.9 |
+
+Codes are eh, el, oh and ol as in bench offset, and CPU is the bench's own cpu_seconds. The needed codes of the biased copies move by up to 0.08 of a code, because their residual is read at other codes of the interpolated trim curve.
 
 ## Open points
 
