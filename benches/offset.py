@@ -440,17 +440,21 @@ class Bench:
             lines.append(f"alter @n.xlane.xslicer_{slicer}.nref[delvtrand]={-shift:.7f}")
         return lines
 
-    def transient(self, name, cal, trims, line_levels, periods, step):
+    def transient(self, name, cal, trims, line_levels, periods, step, starts=None, extra=()):
         """Deck with the line as a staircase of source levels, one a period, changed 31 ps
-        before each even sampling edge."""
+        before each even sampling edge. starts holds initial voltages of lane nodes (V), and
+        extra names further lane nodes to record."""
         points = [f"0 {line_levels[0]:.6f}"]
         for k in range(1, len(line_levels)):
             change = SOURCE_DELAY + k * PERIOD - PERIOD / 4
             points.append(f"{(change - 5e-12) * 1e12:.2f}p {line_levels[k - 1]:.6f}")
             points.append(f"{(change + 5e-12) * 1e12:.2f}p {line_levels[k]:.6f}")
         lines = self.circuit(name, cal, trims, f"pwl({' '.join(points)})")
+        if starts:
+            lines.insert(lines.index(".control"),
+                         ".ic " + " ".join(f"v(xlane.{node})={value:.7f}" for node, value in starts.items()))
         vectors = ["phi_even", "phi_odd", "xlane.in"] + [f"xlane.ref_{s}" for s in SLICERS] + \
-            [f"xlane.d{s}" for s in SLICERS]
+            [f"xlane.d{s}" for s in SLICERS] + [f"xlane.{node}" for node in extra]
         stop = SOURCE_DELAY + periods * PERIOD + 100e-12
         lines.insert(lines.index(".control") + 1, "save " + " ".join(f"v({vector})" for vector in vectors))
         lines += [f"tran 2p {stop * 1e12:.1f}p 0 {step * 1e12:.0f}p",
@@ -497,9 +501,10 @@ class Bench:
             self.runs += 1
         return text
 
-    def waveform(self, name, cal, trims, line_levels, periods):
-        self.run(name, lambda step: self.transient(name, cal, trims, line_levels, periods, step))
-        names = ["phi_even", "phi_odd", "in"] + [f"ref_{s}" for s in SLICERS] + [f"q_{s}" for s in SLICERS]
+    def waveform(self, name, cal, trims, line_levels, periods, starts=None, extra=()):
+        self.run(name, lambda step: self.transient(name, cal, trims, line_levels, periods, step, starts, extra))
+        names = ["phi_even", "phi_odd", "in"] + [f"ref_{s}" for s in SLICERS] + [f"q_{s}" for s in SLICERS] + \
+            list(extra)
         times, columns = read_table(self.work / f"{name}.txt", names)
         width = low_phase(times, columns, self.vdd)
         reset = high_phase(times, columns, self.vdd)
@@ -810,15 +815,23 @@ def residual_figures(bench, trims, seeds):
 # The slicers' own kick on what they compare, read on a quiet line at the lane's phases: in - ref at
 # each sampling instant (falling phi edge plus the aperture) less in - ref at the same line level with
 # the clocks at rest, the mean over the two slicers of a half. It holds the standing residue of the
-# kickback as well as the kick of the instant, as the offset that calibration trims does. The
-# staircase climbs through the line levels, holding each for KICK_HOLD periods, and KICK_READS
-# instants of each half are averaged, ending one period before the level's last. The line changes
-# 31 ps before an even edge, and at ss the odd half's instant of the same period lies within the
-# change's 10 ps edge, which read the next level's rise as 2.5 mV of kick.
+# kickback as well as the kick of the instant, as the offset that calibration trims does.
+#
+# Each level has two runs with the line held. The references settle through the DAC's output with
+# its time constant of 3 to 6 ns (25 to 46 periods), so the run that is read starts them at their
+# clocked steady state. In the first run el and ol start KICK_SPREAD_MV below eh and oh. The drift
+# of a reference over the last KICK_SPAN periods is affine in its start, so the two slicers of a
+# half give the slope and the start at which the drift vanishes, and the second run starts both
+# there. The input settles from its operating point within the run, and KICK_READS instants of each
+# half are averaged at its end. A level whose input still moves more than KICK_SETTLED_MV a period
+# at a read, or whose references started further than that from their zero-drift start, fails.
 KICK_SOURCE_LEVELS = (0.0, 0.15, 0.30, 0.45, 0.60)   # V at the line source, about 38 to 262 mV at the slicers
-KICK_FIRST_HOLD = 10
-KICK_HOLD = 9
+KICK_PERIODS = 14
 KICK_READS = 2
+KICK_SPAN = 6
+KICK_SPREAD_MV = 2.0
+KICK_SETTLED_MV = 0.05
+KICK_NODES = ("vref_mid", "vref_hi")   # recorded for their drift, not read
 
 
 def rest_inputs(bench, levels):
@@ -852,29 +865,95 @@ def instant_values(times, columns, vdd, half, column, aperture, count):
     return [1000 * value_at(times, columns[column], edge + aperture) for edge in edges[:count]]
 
 
-def kick_figures(bench, aperture):
-    """Input level at rest, and the kick of each half against it, one value a line level."""
-    rest = rest_inputs(bench, KICK_SOURCE_LEVELS)
-    holds = [KICK_FIRST_HOLD] + [KICK_HOLD] * (len(KICK_SOURCE_LEVELS) - 1)
-    levels = [level for level, hold in zip(KICK_SOURCE_LEVELS, holds) for _ in range(hold)]
+def half_slicers(half):
+    return [slicer for slicer in SLICERS if HALF[slicer] == half]
+
+
+def kick_instants(bench, name, level, starts, aperture):
+    """One run with the line held at level and each reference started at starts (mV): in, the half's
+    references and KICK_NODES at each sampling instant of each half (mV)."""
     zero = {slicer: 0 for slicer in SLICERS}
-    times, columns = bench.waveform("kick", False, zero, levels, len(levels))
-    ends = [sum(holds[:k + 1]) for k in range(len(holds))]
-    kicks = {}
+    initial = {f"ref_{slicer}": value / 1000 for slicer, value in starts.items()}
+    times, columns = bench.waveform(name, False, zero, [level], KICK_PERIODS, initial, KICK_NODES)
+    return {half: {column: instant_values(times, columns, bench.vdd, half, column, aperture, KICK_PERIODS)
+                   for column in ["in"] + [f"ref_{slicer}" for slicer in half_slicers(half)] + list(KICK_NODES)}
+            for half in ("even", "odd")}
+
+
+def span_drift(values):
+    """Move of a node (mV) over the last KICK_SPAN periods of a run."""
+    if len(values) <= KICK_SPAN:
+        raise BenchError(f"{len(values)} instants, not more than the span of {KICK_SPAN}")
+    return values[-1] - values[-1 - KICK_SPAN]
+
+
+def settled_starts(instants, starts):
+    """From a run with the two references of each half started apart: each half's zero-drift start
+    (mV) and the slope of the drift against the start."""
+    found, slopes = {}, {}
     for half in ("even", "odd"):
-        slicers = [slicer for slicer in SLICERS if HALF[slicer] == half]
-        inputs = instant_values(times, columns, bench.vdd, half, "in", aperture, len(levels))
-        refs = {slicer: instant_values(times, columns, bench.vdd, half, f"ref_{slicer}", aperture, len(levels))
-                for slicer in slicers}
-        values = []
-        for k, end in enumerate(ends):
+        high, low = half_slicers(half)
+        drift = {slicer: span_drift(instants[half][f"ref_{slicer}"]) for slicer in (high, low)}
+        slope = (drift[high] - drift[low]) / (starts[high] - starts[low])
+        # A start above the steady state drifts down by part of its distance, so the slope lies
+        # between -1 and 0.
+        if not -1.0 < slope < 0.0:
+            raise BenchError(f"drift of the {half} references moves {slope:.4f} mV a mV of start, not -1 to 0")
+        found.update({slicer: starts[high] - drift[high] / slope for slicer in (high, low)})
+        slopes[half] = slope
+    return found, slopes
+
+
+def settling(instants, slopes):
+    """Largest move of the input and of any recorded reference a period at the reads (mV), and the
+    largest distance of a reference's start from its zero-drift start (mV), from a run."""
+    move, drift, distance = 0.0, 0.0, 0.0
+    for half, columns in instants.items():
+        for column, values in columns.items():
+            largest = max(abs(values[j] - values[j - 1]) for j in range(len(values) - KICK_READS, len(values)))
+            if column == "in":
+                move = max(move, largest)
+            else:
+                drift = max(drift, largest)
+        for slicer in half_slicers(half):
+            distance = max(distance, abs(span_drift(columns[f"ref_{slicer}"]) / slopes[half]))
+    return move, drift, distance
+
+
+def check_settled(level, move, distance):
+    if not move <= KICK_SETTLED_MV:
+        raise BenchError(f"kick level {level}: the input moves {move:.3f} mV a period at a read, "
+                         f"more than {KICK_SETTLED_MV} mV")
+    if not distance <= KICK_SETTLED_MV:
+        raise BenchError(f"kick level {level}: a reference started {distance:.3f} mV from its steady state, "
+                         f"more than {KICK_SETTLED_MV} mV")
+
+
+def kick_figures(bench, aperture):
+    """Input level at rest, the kick of each half against it, one value a line level, and the
+    settling of the runs read."""
+    rest = rest_inputs(bench, KICK_SOURCE_LEVELS)
+    kicks = {"even": [], "odd": []}
+    settle = {"input_move": 0.0, "reference_drift": 0.0, "reference_distance": 0.0, "reference_start": []}
+    for k, level in enumerate(KICK_SOURCE_LEVELS):
+        spread = {slicer: rest[k][f"ref_{slicer}"] - (KICK_SPREAD_MV if slicer in ("el", "ol") else 0.0)
+                  for slicer in SLICERS}
+        starts, slopes = settled_starts(kick_instants(bench, f"kick_{k}_spread", level, spread, aperture), spread)
+        instants = kick_instants(bench, f"kick_{k}", level, starts, aperture)
+        move, drift, distance = settling(instants, slopes)
+        check_settled(k, move, distance)
+        settle["input_move"] = max(settle["input_move"], move)
+        settle["reference_drift"] = max(settle["reference_drift"], drift)
+        settle["reference_distance"] = max(settle["reference_distance"], distance)
+        settle["reference_start"].append(sum(starts[slicer] - rest[k][f"ref_{slicer}"] for slicer in SLICERS)
+                                         / len(SLICERS))
+        for half, columns in instants.items():
             total = 0.0
-            for slicer in slicers:
-                read = sum(inputs[j] - refs[slicer][j] for j in range(end - 1 - KICK_READS, end - 1)) / KICK_READS
+            for slicer in half_slicers(half):
+                read = sum(columns["in"][j] - columns[f"ref_{slicer}"][j] for j in range(-KICK_READS, 0)) / KICK_READS
                 total += read - (rest[k]["in"] - rest[k][f"ref_{slicer}"])
-            values.append(total / len(slicers))
-        kicks[half] = values
-    return [level["in"] for level in rest], kicks
+            kicks[half].append(total / len(half_slicers(half)))
+    return [level["in"] for level in rest], kicks, settle
 
 
 def check_reset_phase(bench):
@@ -973,13 +1052,17 @@ def kick_main(work, header, netlist, vdd):
         raise BenchError(f"OFFSET_APERTURE_PS of {text} ps lies outside 0 to 20 ps")
     bench = Bench(work, header, netlist, vdd, {slicer: 0.0 for slicer in SLICERS}, lane_phases())
     bench.clock_calibration()
-    rest, kicks = kick_figures(bench, aperture)
+    rest, kicks, settle = kick_figures(bench, aperture)
     check_reset_phase(bench)
     print(f"kick_levels = {len(rest)}")
     for k, level in enumerate(rest):
         print(f"kick_level_{k}_mv = {level:.3f}")
         for half in ("even", "odd"):
             print(f"kick_{half}_{k}_mv = {kicks[half][k]:.3f}")
+        print(f"kick_reference_start_{k}_mv = {settle['reference_start'][k]:.3f}")
+    print(f"kick_input_move_mv = {settle['input_move']:.4f}")
+    print(f"kick_reference_drift_mv = {settle['reference_drift']:.4f}")
+    print(f"kick_reference_distance_mv = {settle['reference_distance']:.4f}")
     print_clock(bench)
 
 

@@ -294,21 +294,26 @@ check("phase.row_held", not raises(lambda: bench.check_reset_phase(PhaseBench(No
 check("phase.row_long", raises(lambda: bench.check_reset_phase(PhaseBench(None, {}, 35.6e-12))))
 
 # KICK
-# The line climbs through the kick levels, one period a step, and each half's phi falls once a
-# period. The input carries a bump of that half's kick from each of its falling edges for 10 ps,
-# and ref_eh a bump of 0.4 mV with the even edges, so the even half's kick, the mean of in - ref
-# over eh and el, is 0.2 mV less than the input's. The references rest 0.3 mV below where they
-# run, which the reading at rest must take off too. In the last period of each level the input
-# starts to rise toward the next level just before the odd edge, as the line does at ss, and no
-# read may take it.
+# Each run holds one level, and each half's phi falls once a period. The input carries that half's
+# kick for 10 ps after each of its edges, on a level that starts 8 mV high and settles by a factor of
+# decay a period. ref_eh carries a bump of 0.4 mV with the even edges, so the even half's kick, the
+# mean of in - ref over eh and el, is 0.2 mV less than the input's. Each reference relaxes from its
+# start with a time constant of 4 ns toward REF_RUN, or toward REF_RUN + shift in the runs that are
+# read, and rests 1.5 mV higher, which the reading at rest must take off too.
 REST = [40.0, 95.0, 150.0, 205.0, 260.0]
 KICKS = {"even": [7.5, 7.0, 6.2, 5.8, 5.4], "odd": [6.9, 6.5, 6.0, 5.5, 5.0]}
-REF_RUN = 150.0
-REF_REST = 149.7
+REF_RUN = 148.5
+REF_REST = 150.0
+NODES = {"vref_mid": 150.0, "vref_hi": 300.0}
 
 
 class KickBench:
     vdd = 0.7
+
+    def __init__(self, decay=0.3, shift=0.0, follows_start=True):
+        self.decay = decay
+        self.shift = shift
+        self.follows_start = follows_start
 
     def circuit(self, name, cal, trims, line):
         return [f"* {name}", ".control"]
@@ -319,12 +324,14 @@ class KickBench:
         lines += [f"rest_{k}_ref_{s} = {REF_REST}" for k in range(len(REST)) for s in bench.SLICERS]
         return "\n".join(lines) + "\noffset_run_complete\n"
 
-    def waveform(self, name, cal, trims, levels, periods):
-        holds = [bench.KICK_FIRST_HOLD] + [bench.KICK_HOLD] * (len(REST) - 1)
-        level_of = [k for k, hold in enumerate(holds) for _ in range(hold)]
-        stop = 100e-12 + periods * 125e-12
+    def waveform(self, name, cal, trims, levels, periods, starts, extra):
+        level = bench.KICK_SOURCE_LEVELS.index(levels[0])
+        steady = REF_RUN + (0.0 if name.endswith("spread") else self.shift)
+        begin = {s: 1000 * starts[f"ref_{s}"] if self.follows_start else REF_REST for s in bench.SLICERS}
+        stop = 200e-12 + periods * 125e-12
         times = [k * 0.5e-12 for k in range(int(stop / 0.5e-12) + 1)]
-        columns = {name: [] for name in ["phi_even", "phi_odd", "in"] + [f"ref_{s}" for s in bench.SLICERS]}
+        columns = {name: [] for name in ["phi_even", "phi_odd", "in"] + [f"ref_{s}" for s in bench.SLICERS]
+                   + list(extra)}
         for t in times:
             value = 0.0
             ref_bump = 0.0
@@ -333,24 +340,35 @@ class KickBench:
                 phase = t - delay - period * 125e-12
                 high = period < 0 or phase >= 80e-12
                 columns[f"phi_{half}"].append(self.vdd if high else 0.0)
-                if 0 <= period < periods and phase < 10e-12:
-                    value += KICKS[half][level_of[period]]
+                if period >= 0 and phase < 10e-12:
+                    value += KICKS[half][level]
                     ref_bump += 0.4 if half == "even" else 0.0
-            period = int((t - 69e-12) // 125e-12) if t >= 69e-12 else 0
-            even_period = int((t - 100e-12) // 125e-12) if t >= 100e-12 else -1
-            rising = 0 <= even_period < periods - 1 and level_of[even_period + 1] != level_of[even_period] \
-                and t - 100e-12 - even_period * 125e-12 >= 55e-12
-            columns["in"].append((REST[level_of[min(period, periods - 1)]] + (REF_RUN - REF_REST) + value
-                                  + (10.0 if rising else 0.0)) / 1000)
+            settling = 8.0 * self.decay ** (t / 125e-12)
+            columns["in"].append((REST[level] + (REF_RUN - REF_REST) + value + settling) / 1000)
             for s in bench.SLICERS:
-                columns[f"ref_{s}"].append((REF_RUN + (ref_bump if s == "eh" else 0.0)) / 1000)
+                slow = steady + (begin[s] - steady) * math.exp(-t / 4e-9)
+                columns[f"ref_{s}"].append((slow + (ref_bump if s == "eh" else 0.0)) / 1000)
+            for node in extra:
+                columns[node].append(NODES[node] / 1000)
         return times, columns
 
 
-rest, kicks = bench.kick_figures(KickBench(), 5e-12)
+rest, kicks, settle = bench.kick_figures(KickBench(), 5e-12)
 check("kick.rest", rest == REST, str(rest))
-check("kick.even", all(abs(a - (b - 0.2)) < 1e-6 for a, b in zip(kicks["even"], KICKS["even"])), str(kicks["even"]))
-check("kick.odd", all(abs(a - b) < 1e-6 for a, b in zip(kicks["odd"], KICKS["odd"])), str(kicks["odd"]))
+check("kick.even", all(abs(a - (b - 0.2)) < 1e-4 for a, b in zip(kicks["even"], KICKS["even"])), str(kicks["even"]))
+check("kick.odd", all(abs(a - b) < 1e-4 for a, b in zip(kicks["odd"], KICKS["odd"])), str(kicks["odd"]))
+check("kick.settled", settle["input_move"] < 1e-3 and settle["reference_drift"] < 1e-6
+      and settle["reference_distance"] < 1e-6, str(settle))
+check("kick.reference_start", all(abs(start - (REF_RUN - REF_REST)) < 1e-6 for start in settle["reference_start"]),
+      str(settle["reference_start"]))
+check("kick.input_moving", raises(lambda: bench.kick_figures(KickBench(decay=0.8), 5e-12)))
+check("kick.reference_moving", raises(lambda: bench.kick_figures(KickBench(shift=0.5), 5e-12)))
+check("kick.start_ignored", raises(lambda: bench.kick_figures(KickBench(follows_start=False), 5e-12)))
+deck = bench.Bench(WORK, "header.spice", "cells.spice", 0.7, {s: 0.0 for s in bench.SLICERS}).transient(
+    "kick_0", False, {s: 0 for s in bench.SLICERS}, [0.15], 14, 4e-12, {"ref_eh": 0.1485}, ("vref_mid",)).splitlines()
+starts_line = ".ic v(xlane.ref_eh)=0.1485000"
+check("kick.deck_start", starts_line in deck and deck.index(starts_line) < deck.index(".control"))
+check("kick.deck_nodes", all("v(xlane.vref_mid)" in line for line in deck if line.startswith(("save", "wrdata"))))
 flat = {"phi_even": [0.7] * 5, "phi_odd": [0.7] * 5, "in": [0.1] * 5}
 check("kick.no_edges", raises(lambda: bench.instant_values([k * 1e-12 for k in range(5)], flat, 0.7, "even", "in",
                                                             5e-12, 3)))
