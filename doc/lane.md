@@ -16,7 +16,7 @@ Nine runs make the parameter file, at most three at once, and bench lane adds a 
 | dac | ladder and DAC eh, a code step from 0 to 127 | dac_tau_ns |
 | dac_sweep | the threshold testbench's DAC sweep (benches/threshold.py) on this bench's cells: DAC eh at all 128 codes with the other three at the complement and at their ends | dac_mv |
 | slicer_lane | `benches/offset.py model` in a folder of its own: lane 0's front end with four slicers at the calibration level, clocked at the lane's phases | slicer_offset_mv, trim_codes, trim_up_mv, trim_down_mv |
-| kick | bench lane only: `benches/offset.py kick` in a folder of its own, the same deck in operation on a quiet line at five levels, clocked at the lane's phases (Sampling margin and the slicers' kick) | none, the kick table of the margins |
+| kick | bench lane only: `benches/offset.py kick` in a folder of its own, the same deck in operation on a quiet line held at five levels, two runs a level, clocked at the lane's phases (Sampling margin and the slicers' kick) | none, the kick table of the margins |
 | slicer | `benches/slicer.sh` in a folder of its own, clocked low for the period less the mean of the lane's two phases | aperture_ps, clk_to_q_ps |
 | clock | far-end clock source through its drivers, the clock trace pair and pads into `clock_path` at delay code 0 and skew code 8, with a replica load on every lane clock, run twice: as drawn, and with a 12 mV threshold shift on the clock receiver's inp device. The source starts at mid supply, so the receiver's coupling caps start balanced and settle within the 14 periods of the run. With the pair balanced the operating point failed at ff_hot, so the run starts from the supplies (uic) with the receiver's outputs at opposite rails, as the lane does | clock_even_ps, clock_odd_ps (code 0), lane_skew_ps, duty_error_ps, duty_per_mv_ps |
 | line | receiver and delay line into the spine's input gates, stepping through twelve code slots | clock_even_ps, clock_odd_ps, skew_ps |
@@ -127,7 +127,20 @@ Both margins of model_agreement are the slicer input less the selected DAC outpu
 
 The two slicers of a half share the input node, the shelf's output, and as their clock falls they kick it up by a few mV, from about 2 ps before the clock's crossing (3 ps at ss_hot) to about 4 ps after it, so the input that the transistor waveform shows at the sampling instant carries that kick. Their average kickback current through the shelf also leaves a standing residue on the node. Offset calibration sees both, because the slicers calibrate on the same node with the line held at the calibration level, and trims them with the offset. The model's margins leave the offset and trim out, so bench lane takes the kick off the transistor input before its margins.
 
-The kick is read on a quiet line (`offset.py kick`, a job of the block simulations). The offset testbench's deck of lane 0, with trims 0 and no named seed, is clocked at the lane's own phases from the clock run, and its line source climbs through five levels (0 to 0.6 V, 38 to 262 mV at the slicers at tt), 9 periods each and 10 for the first. For each half and level the kick is in - ref at the sampling instant (the falling edge of phi plus aperture_ps from bench slicer) over the two periods before the level's last, less in - ref at the same level with the clocks at rest, the mean over the half's two slicers. The references carry a kick of their own, a few tenths of a mV, which the margin would otherwise keep, because it reads the references in the lane's waveform while the model takes the DAC's settled output. `babrx-meas margin --kick-lead 4p --kick LEVEL:KICK ...` then takes off every sampling instant of the lane the kick of its half at the input level read 4 ps before the clock's crossing, interpolated in the table. The kick falls as the input rises, from 4.3 to 3.0 mV over the five levels at tt and from 6.0 to 4.1 mV at ff_hot, so a single mean would leave about 1 to 2 mV between a low and a high decision. kick_even_mv and kick_odd_mv print the mean taken off, and kick_read_even_mv and kick_read_odd_mv the mean of the input at the instant less the input 4 ps before the crossing, which also holds the data's own slope and was what the bench took off before. The margin as read, with the kick left in, is printed beside them (margin_read_mv). What the kick does to the decisions themselves is in the bit errors, which are counted on the demux outputs and need no margin.
+The kick is read on a quiet line (`offset.py kick`, a job of the block simulations). The offset testbench's deck of lane 0, with trims 0 and no named seed, is clocked at the lane's own phases from the clock run, and its line source is held at each of five levels (0 to 0.6 V, 38 to 262 mV at the slicers at tt) in runs of 14 periods. For each half and level the kick is in - ref at the sampling instant (the falling edge of phi plus aperture_ps from bench slicer) over the run's last two periods, less in - ref at the same level with the clocks at rest, the mean over the half's two slicers. The references carry a kick of their own, a few tenths of a mV at the instant, and the kickback leaves them with a standing residue through the DAC's output, about 1.5 mV below their level at rest at tt and 1.1 mV at ss_hot. The margin would otherwise keep both, because it reads the references in the lane's waveform while the model takes the DAC's settled output. `babrx-meas margin --kick-lead 4p --kick LEVEL:KICK ...` then takes off every sampling instant of the lane the kick of its half at the input level read 4 ps before the clock's crossing, interpolated in the table. The kick falls as the input rises, from 5.4 to 3.4 mV over the five levels at tt and from 3.6 to 2.7 mV at ss_hot (the runs named below), so a single mean would leave about 1 to 2 mV between a low and a high decision. kick_even_mv and kick_odd_mv print the mean taken off, and kick_read_even_mv and kick_read_odd_mv the mean of the input at the instant less the input 4 ps before the crossing, which also holds the data's own slope and was what the bench took off before. The margin as read, with the kick left in, is printed beside them (margin_read_mv). What the kick does to the decisions themselves is in the bit errors, which are counted on the demux outputs and need no margin.
+
+Every run of the kick is settled before it is read. The references settle with the DAC's time constant (dac_tau_ns, 3.1 to 5.7 ns, or 25 to 46 periods), which is longer than a run, so the run that is read starts them at their clocked steady state by `.ic`. That start is found in a first run at the same level, in which el and ol start 2 mV below eh and oh. The drift of a reference over the last 6 periods of a run is affine in its start, so the two references of a half give the start at which the drift vanishes. The input settles from its operating point with the shelf's time constant, a factor of 0.5 (tt) to 0.6 (ss_hot) a period, within the run. The job fails when the input still moves more than 0.05 mV a period at a read, or a reference of the run read started more than 0.05 mV from its zero-drift start. It prints these as figures of its own log:
+
+| Figure | Meaning |
+|---|---|
+| kick_input_move_mv | largest move of the input from one sampling instant of a half to the next, at the reads |
+| kick_reference_drift_mv | the same for ref_eh to ref_ol, vref_mid and vref_hi |
+| kick_reference_distance_mv | largest distance of a reference's start from its zero-drift start, from the drift of the run read and the first run's slope |
+| kick_reference_start_K_mv | start of the references at level K less their level at rest, the mean of the four |
+
+Run on commit 5c0c6a4 as bench lane runs it, with the lane's phases, aperture, header and netlist of bench lane runs on commit e711b22, the deck gave an input move of 0.0044 mV a period at tt and 0.018 at ss_hot, and references that moved by less than 0.0001 mV a period and started within 0.001 mV of steady state. The former staircase, 46 periods from rest with 9 or 10 a level, read references still 0.44 to 1.17 mV above their steady state at tt and an input 0.17 to 0.39 mV above its settled level at ss_hot, so the table it gave was 0.3 to 1.1 mV low at tt (Offset testbench design notes). The job takes 73 to 101 CPU s with its ten runs (two runs of the job alone at each of the two corners and one in bench lane at ss_hot), against 29 to 33 s with the staircase, so it costs about 45 to 70 s more a corner. In bench lane at ss_hot on commit 5c0c6a4 the settled table raised kick_even_mv and kick_odd_mv from 2.73 and 2.56 to 3.14 and 3.06 mV and took model_agreement from 18.60 to 17.22 %. The Results below are from the CI run before the settled runs.
+
+The lane's own references are not settled in the same way. The lane deck starts them at the DAC's output at rest, and ref_eh, averaged over two periods, fell by 0.58 mV from 2 to 9.75 ns of bench lane at tt on commit e711b22 and was still falling by about 0.03 mV a ns at the end. Over the compared words the table therefore takes off a little more of the references' residue than the lane's references carry, most at the first words.
 
 A run of 128 to 136 bits proves no low error rate, and ngspice's devices are silent in transient.
 

@@ -71,7 +71,7 @@ OFFSET_RANGE=0 leaves out the trim range and headroom, and OFFSET_JOBS sets how 
 Two more modes serve bench model and bench lane, clocked the same way:
 
 - `offset.py residual` sets the trims in OFFSET_TRIMS (eh, el, oh, ol, a positive code moving the trip point down) on the slicers of the lane in OFFSET_LANE with its named seeds, and finds each slicer's turn about its seed (residual_S_mv, the seed less the turn).
-- `offset.py kick` holds the line at five levels in operation, with trims 0 and no seed, and prints each half's kick at the sampling instant (OFFSET_APERTURE_PS after the falling edge) against the input at the same level with the clocks at rest.
+- `offset.py kick` holds the line at each of five levels in operation, in two runs a level with trims 0 and no seed, and prints each half's kick at the sampling instant (OFFSET_APERTURE_PS after the falling edge) against the input at the same level with the clocks at rest. The run that is read starts the references at their clocked steady state, and the job fails when that run is not settled to 0.05 mV (Lane testbench and model parameters, Sampling margin and the slicers' kick).
 
 ## Results
 
