@@ -17,7 +17,7 @@ Failures met while building bench offset (benches/offset.py), in the order they 
 - **Operating point failed at ss_cold** (`signoff sim signoff/babrx.toml model --corner ss_cold`, offset.py model, trim_middle_6.sp with named offsets of 5.6, -7.8, -3.3 and 10.2 mV). Dynamic and true gmin stepping and source stepping all failed, with a singular matrix at the internal nodes of the clock gates' MOS capacitors (nclock_odd_n, nclock_odd_p), and the repeat at a 2 ps step failed the same way. The same deck with 1e15 ohm from every node to ground (`.options rshunt`) converged. A run whose source stepping fails is now repeated with that shunt and counted (operating_point_retries). On trim_middle_5.sp of the same run, which converged without it, the shunt moved the slicer reads by under 1e-5 mV and no decision.
 - **Planted fault without a figure** (faults check of the CI run on commit 4e7b27e, fault_circuit_model, shelf bypass capacitor a decade low). At ss_cold the model mode at the lane's phase stopped with "the vote of eh, el, oh, ol did not turn within its window": the faulty shelf put the turn at trim 0 beyond the -4 to 12 mV window, so row eye_height had no value there and the fault counted as not caught, although ss_hot gave 28.0 mV against 40. A turn beyond its window is now searched in up to three further windows of the same width, and the same patched copy at ss_cold gave slicer_offset_mv -12.85 mV and eye_height_mv 29.4 (`signoff sim signoff/babrx.toml model --corner ss_cold` on a patched copy).
 - **Odd half's kick read on the next level's rise** (bench lane of the CI run on commit 1b855a9, offset.py kick). At ss_hot the odd half's kick came out 5.7 to 4.9 mV at the first four levels and 2.4 mV at the last, against 2.5 to 2.8 mV for the even half, and at ss_cold the same pattern with 4.9 to 3.8 mV. The staircase changes the line 31 ps before each even edge, and at the slow corners the odd half's instant in the last period of a level lay within the 10 ps edge of that change, so the reads of every level but the last took the start of the next level's rise. At tt and the fast corners the two halves agreed within 0.1 mV. The two reads now end one period before a level's last, each level is held 9 periods, and a test puts a rise in the last period of every level, which the former reads failed.
-- **Kick table read on unsettled references and input** (offset.py kick at tt and ss_hot on commit e711b22 and, settled, on 5c0c6a4, run as bench lane runs it with the header and netlist of bench lane runs on commit e711b22 and their phases and aperture: OFFSET_RESET_PS 46.41,46.31 and OFFSET_APERTURE_PS 4.5431 at tt, 42.63,42.54 and 6.0198 at ss_hot). The staircase of 46 periods started from the operating point and held each level 9 or 10 periods. The references settle through the DAC's output with 4.3 ns at tt and 5.7 ns at ss_hot, about the 5.75 ns of the whole staircase, so they fell by 0.23 to 0.75 mV at tt and 0.14 to 0.49 mV at ss_hot between the first sampling instant and the reads of each level, and still moved 0.013 to 0.035 mV a period at the reads. The input still moved 0.10 to 0.17 mV a period at tt and 0.20 to 0.36 mV at ss_hot in the periods read, because the shelf settles a level's step by a factor of only 0.5 to 0.6 a period. Against the settled runs below, the references read were 0.44 to 1.17 mV above their steady state at tt (0.47 to 0.96 mV at ss_hot) and the input 0.07 to 0.12 mV above its settled level (0.17 to 0.39 mV), so the table was low by 1.07 mV at the lowest level and 0.32 mV at the highest at tt (0.69 and 0.08 mV at ss_hot). Each level is now held in runs of its own, 14 periods long. A first run starts el and ol 2 mV below eh and oh, and the drift of each pair over the last 6 periods gives the start at which it vanishes, where the references of the run that is read start. That run's input moves 0.0044 mV a period at the reads at tt and 0.018 mV at ss_hot, and its references less than 0.0001 mV a period, from starts within 0.0003 and 0.0008 mV of their zero-drift start, 1.1 to 1.5 mV below their level at rest. vref_mid and vref_hi, recorded in the new runs only, do not move (0.0000 mV over a run). The job now fails on an input that moves more than 0.05 mV a period at a read or a reference that starts more than 0.05 mV from its zero-drift start, and its CPU time rose from 29 to 33 s to 78 to 101 s a corner.
+- **Kick table read on unsettled references and input** (offset.py kick at tt and ss_hot on commit e711b22 and, settled, on 5c0c6a4, run as bench lane runs it with the header and netlist of bench lane runs on commit e711b22 and their phases and aperture: OFFSET_RESET_PS 46.41,46.31 and OFFSET_APERTURE_PS 4.5431 at tt, 42.63,42.54 and 6.0198 at ss_hot). The staircase of 46 periods started from the operating point and held each level 9 or 10 periods. The references settle through the DAC's output with 4.3 ns at tt and 5.7 ns at ss_hot, about the 5.75 ns of the whole staircase, so they fell by 0.23 to 0.75 mV at tt and 0.14 to 0.49 mV at ss_hot between the first sampling instant and the reads of each level, and still moved 0.013 to 0.035 mV a period at the reads. The input still moved 0.10 to 0.17 mV a period at tt and 0.20 to 0.36 mV at ss_hot in the periods read, because the shelf settles a level's step by a factor of only 0.5 to 0.6 a period. Against the settled runs below, the references read were 0.44 to 1.17 mV above their steady state at tt (0.47 to 0.96 mV at ss_hot) and the input 0.07 to 0.12 mV above its settled level (0.17 to 0.39 mV), so the table was low by 1.07 mV at the lowest level and 0.32 mV at the highest at tt (0.69 and 0.08 mV at ss_hot). Each level is now held in runs of its own, 14 periods long. A first run starts el and ol 2 mV below eh and oh, and the drift of each pair over the last 6 periods gives the start at which it vanishes, where the references of the run that is read start. That run's input moves 0.0044 mV a period at the reads at tt and 0.018 mV at ss_hot, and its references less than 0.0001 mV a period, from starts within 0.0003 and 0.0008 mV of their zero-drift start, 1.1 to 1.5 mV below their level at rest. vref_mid and vref_hi, recorded in the new runs only, do not move (0.0000 mV over a run). The job now fails on an input that moves more than 0.05 mV a period at a read or a reference that starts more than 0.05 mV from its zero-drift start, and its CPU time rose from 29 to 33 s to 73 to 101 s a corner.
 
 The kick table of those runs (mV, even and odd half at each level, from the staircase and from the settled runs):
 
