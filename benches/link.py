@@ -856,9 +856,12 @@ def kick_table(kick_log):
     count = int(figures(kick_log, ["kick_levels"], "offset.py kick")["kick_levels"])
     names = [f"kick_level_{k}_mv" for k in range(count)]
     names += [f"kick_{half}_{k}_mv" for half in ("even", "odd") for k in range(count)]
+    names += [f"kick_reference_start_{k}_mv" for k in range(count)]
     found = figures(kick_log, names, "offset.py kick")
-    return {half: [(found[f"kick_level_{k}_mv"] / 1000, found[f"kick_{half}_{k}_mv"] / 1000) for k in range(count)]
-            for half in ("even", "odd")}
+    table = {half: [(found[f"kick_level_{k}_mv"] / 1000, found[f"kick_{half}_{k}_mv"] / 1000) for k in range(count)]
+             for half in ("even", "odd")}
+    table["reference_start_mv"] = sum(found[f"kick_reference_start_{k}_mv"] for k in range(count)) / count
+    return table
 
 
 # BLOCK SIMULATIONS
@@ -1216,7 +1219,8 @@ def bit_file(meas, workdir, name, order, count, skip):
     return path, bits[skip:]
 
 
-def lane_deck(top, blocks, params, vdd, codes, trims, delay, skew, phase, victim, aggressors, shifts):
+def lane_deck(top, blocks, params, vdd, codes, trims, delay, skew, phase, victim, aggressors, shifts,
+              reference_start_mv):
     stop = COMPARE_FROM + COMPARED_WORDS * WORD + 0.35e-9
     # The far-end clock starts at mid supply as in the clock run, so the sample clocks settle to the
     # phases that the model was given.
@@ -1237,11 +1241,14 @@ def lane_deck(top, blocks, params, vdd, codes, trims, delay, skew, phase, victim
     text += instance("Xlane", blocks, "rx_lane", lane_nodes(codes, trims, "rx_pad", ("lane_clk0", "lane_clkb0"))) + "\n"
     text += clock_path_instance(delay, skew) + "\n" + replica_loads(1) + "\n"
     # The latches of the demux and the MOS caps of the clock path leave no operating point at some
-    # corners, so the run starts from the supplies with the slow nets at their settled values.
+    # corners, so the run starts from the supplies with the slow nets at their settled values. The
+    # clocked slicers hold each DAC output about 1 mV below its level at rest, which it would take
+    # the DAC's 4 to 6 ns to reach, so the references start where the quiet kick runs settled them.
     settled = [f"v(xlane.vref_mid)={params['vref_mid_mv'] / 1000:.5f}",
                f"v(xlane.vref_hi)={params['vref_hi_mv'] / 1000:.5f}",
                f"v(xlane.in)={params['base_mv'] / 1000:.5f}"]
-    settled += [f"v(xlane.ref_{key})={params['dac_mv'][codes[key]] / 1000:.5f}" for key in SLICERS]
+    settled += [f"v(xlane.ref_{key})={(params['dac_mv'][codes[key]] + reference_start_mv) / 1000:.5f}"
+                for key in SLICERS]
     text += ".ic " + " ".join(settled) + "\n"
     columns = ["v(clk_word)"] + [f"v(q{h}{i})" for i in range(4) for h in "eo"]
     columns += ["i(vtxd)", "i(vtxc)", "i(vlane)", "i(vclk)", "v(xlane.in)", "v(lane_clk0)", "v(lane_clkb0)"]
@@ -1273,7 +1280,7 @@ def transistor_lane(runner, meas, tools, top, blocks, params, params_path, vdd, 
     _, aggressor0 = bit_file(meas, workdir, "aggressor0", 9, aggressor_count, 9)
     _, aggressor2 = bit_file(meas, workdir, "aggressor2", 11, aggressor_count, 11)
     text, stop = lane_deck(top, blocks, params, vdd, codes, trims, delay, skew, phase, victim,
-                           (aggressor0, aggressor2), shifts)
+                           (aggressor0, aggressor2), shifts, kick["reference_start_mv"])
     logs = runner.run([runner.deck("lane", text, "lane_done", "lane")])
     check_shifts(logs["lane"], shifts)
     return lane_figures(runner, meas, tools, params, params_path, vdd, delay, skew, phase, codes, trims,
@@ -1483,6 +1490,7 @@ def main():
         print(f"kick_odd_mv = {lane['kick_odd_mv']:.3f}")
         print(f"kick_read_even_mv = {lane['kick_read_even_mv']:.3f}")
         print(f"kick_read_odd_mv = {lane['kick_read_odd_mv']:.3f}")
+        print(f"lane_reference_start_mv = {settings['kick']['reference_start_mv']:.3f}")
         for k, (level, value) in enumerate(settings["kick"]["even"]):
             print(f"kick_level_{k}_mv = {level * 1000:.3f}")
             print(f"kick_even_{k}_mv = {value * 1000:.3f}")
