@@ -13,7 +13,10 @@ testbenches and documents and simulated a restart on a copy of the lane, which a
 A fifth review read the slicer at its own reset phase, the model's slicer figures and kick, the
 calibration level and the flow's early stop against the waveforms of a clean sign-off run of
 commit c8497aa, with one rerun of the model's slicer figures at ss_hot on a copy, which added DR32
-to DR35.
+to DR35. A sixth review read the model's input against the transistor lane, the trims row, the
+calibration level's load and the datasheet against the waveforms of a clean sign-off run of commit
+e711b22, with reruns on copies and a doubled-wire study of the same commit, which added DR36 to
+DR43.
 Each finding below has the failing case as it was shown, its severity, the fix that was taken (or the reason for none) and the testbench or run that covers it. Where the covering part
 is not built yet, the finding is held open in ``signoff/pending`` under the key named in the last
 column.
@@ -443,3 +446,63 @@ column.
        (lane_grt_error_*). doc/logic.md gives the measured spread and reads a stop by less than
        it as a lane without margin.
      - Bench ``flow`` and ``fault_layout`` in the faults check.
+   * - DR36
+     - The model's victim and aggressor transfers were taken with all four slicers held in reset,
+       while in the lane each half evaluates for longer than the 62.5 ps between halves, so both
+       halves load the input at a sampling instant. Their evaluating load takes the transfer from
+       2 to 8 GHz to 0.962 to 0.968 of the reset case, and the model's eye was 2.1 to 2.7 mV larger
+       than the transistor lane's.
+     - serious
+     - The channel's .ac run holds both sample clocks low, so all four slicers evaluate. A clocked
+       transient of the front end with data less a quiet copy, at four clock phases at tt and
+       ss_hot, matched this load within 0.32 to 0.59 mV rms at the sampling instants against 1.1
+       to 1.2 mV for the reset load (doc/lane.md, Slicer load in the channel run).
+     - Row ``model_eye_error`` (bench ``lane``, every corner), and ``model_agreement``.
+   * - DR37
+     - The model's slicer input averaged 2.3 to 2.5 mV below the transistor lane's at the same
+       decisions, because the transmitter deck's 24-bit runs and 1.5 ns records cut off the drive
+       node's 10 ns tail, so every rise and fall pair of the model carried the tail of a 24-bit
+       pulse.
+     - serious
+     - Runs of 160 ones and 10 ns records, the IFFT record four times the transmitter's record, and
+       12 ns edge records. The bench fails when the rise at the split misses the static drive step
+       by more than 0.02 % or the fall leaves more than 0.02 % (``babrx-meas steps --settled``),
+       and when the held edges miss the static levels by more than 1 mV.
+     - Row ``model_offset_error`` (bench ``lane``, every corner). The steps test on a step with a
+       slow tail (``steps_split_against_the_settled_level``).
+   * - DR38
+     - Row ``model_trims`` held at most one code against offset_cal's truncated code, so a model
+       whose trims were all one code high passed at tt, ff_hot and ff_cold.
+     - serious
+     - Row ``model_trim_bias`` holds the mean over lane 0's four slicers of the trained code less
+       the unrounded code that the transistor slicer needs, signed toward the code's direction,
+       within -1 to 0 codes. ``model_trims`` stays as it was.
+     - Bench ``model`` at every corner. Two patched copies with every trim one code high and one
+       code low miss the row at tt (+0.41 and -1.54), and the product meets it (-0.57),
+       doc/notes/model.md.
+   * - DR39
+     - The quiet deck of the kick table was not settled: the references drifted by -0.10 to -0.86
+       mV over its staircase and the input still moved 0.1 to 0.3 mV a period in the periods read.
+     - minor
+     - Each level runs twice with the line held, and the run that is read starts the references
+       at their clocked steady state. The job fails when the input moves more than 0.05 mV a
+       period at a read. The transistor lane's references start at the same steady state.
+     - The kick job of bench ``lane`` (kick_input_move_mv, kick_reference_distance_mv), the drift
+       before and after in doc/notes/offset.md, and ``model_agreement``.
+   * - DR40
+     - Row ``cal_level`` drew 100 nA from the shelf's switch side, while the open signal switch
+       leaks 3.8 to 22 nA at tt and the cold corners, so the planted open reference half failed
+       there only through the bench's current.
+     - minor
+     - The level is read with the line held low through 50 ohm, as in calibration, with no test
+       current. The planted fault then fails at ss_hot and ff_hot (-2.71 and -4.77 mV).
+     - Row ``cal_level`` and ``fault_circuit_cal_reference``.
+   * - DR41
+     - The datasheet's model eye and training plots and the eye height of their captions were
+       recomputed by the present build, and the run's commit was taken from the tree's HEAD.
+     - minor
+     - Bench ``model`` writes the eye contour, the bathtub and lane 0's training trace and records
+       its commit and changed files (sources.txt). The generator reads these and refuses a tree
+       whose run inputs differ from the recorded commit.
+     - The datasheet generator's tests (tests/datasheet_generator.py), among them a docs-only
+       commit after the run.
