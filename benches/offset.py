@@ -904,17 +904,27 @@ def settled_starts(instants, starts):
     return found, slopes
 
 
+def pair_move(values):
+    """Move a period (mV) of the mean over the last two instants against the mean over the two before.
+    Near a slicer's threshold its decisions alternate, and with them its kickback, so the input of a
+    settled level still steps by about 0.05 mV from one period to the next (ff_cold). Means over two
+    periods keep that out of the move."""
+    if len(values) < 4:
+        raise BenchError(f"{len(values)} instants, fewer than the four that a move needs")
+    return abs(values[-1] + values[-2] - values[-3] - values[-4]) / 4
+
+
 def settling(instants, slopes):
     """Largest move of the input and of any recorded reference a period at the reads (mV), and the
     largest distance of a reference's start from its zero-drift start (mV), from a run."""
     move, drift, distance = 0.0, 0.0, 0.0
     for half, columns in instants.items():
         for column, values in columns.items():
-            largest = max(abs(values[j] - values[j - 1]) for j in range(len(values) - KICK_READS, len(values)))
             if column == "in":
-                move = max(move, largest)
+                move = max(move, pair_move(values))
             else:
-                drift = max(drift, largest)
+                drift = max(drift, max(abs(values[j] - values[j - 1])
+                                       for j in range(len(values) - KICK_READS, len(values))))
         for slicer in half_slicers(half):
             distance = max(distance, abs(span_drift(columns[f"ref_{slicer}"]) / slopes[half]))
     return move, drift, distance

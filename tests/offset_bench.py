@@ -310,10 +310,11 @@ NODES = {"vref_mid": 150.0, "vref_hi": 300.0}
 class KickBench:
     vdd = 0.7
 
-    def __init__(self, decay=0.3, shift=0.0, follows_start=True):
+    def __init__(self, decay=0.3, shift=0.0, follows_start=True, alternation=0.0):
         self.decay = decay
         self.shift = shift
         self.follows_start = follows_start
+        self.alternation = alternation
 
     def circuit(self, name, cal, trims, line):
         return [f"* {name}", ".control"]
@@ -344,6 +345,7 @@ class KickBench:
                     value += KICKS[half][level]
                     ref_bump += 0.4 if half == "even" else 0.0
             settling = 8.0 * self.decay ** (t / 125e-12)
+            settling += self.alternation * (1 if int(t // 125e-12) % 2 else -1)
             columns["in"].append((REST[level] + (REF_RUN - REF_REST) + value + settling) / 1000)
             for s in bench.SLICERS:
                 slow = steady + (begin[s] - steady) * math.exp(-t / 4e-9)
@@ -362,6 +364,11 @@ check("kick.settled", settle["input_move"] < 1e-3 and settle["reference_drift"] 
 check("kick.reference_start", all(abs(start - (REF_RUN - REF_REST)) < 1e-6 for start in settle["reference_start"]),
       str(settle["reference_start"]))
 check("kick.input_moving", raises(lambda: bench.kick_figures(KickBench(decay=0.8), 5e-12)))
+# Decisions alternating about a settled level step the input by 0.12 mV a period, which is no move.
+_, _, alternating = bench.kick_figures(KickBench(alternation=0.06), 5e-12)
+check("kick.input_alternating", alternating["input_move"] < 1e-3, str(alternating))
+check("kick.pair_move", abs(bench.pair_move([0.0, 1.0, 2.0, 3.0, 4.0]) - 1.0) < 1e-12
+      and bench.pair_move([5.0, 5.1, 5.0, 5.1]) < 1e-12 and raises(lambda: bench.pair_move([1.0, 2.0, 3.0])))
 check("kick.reference_moving", raises(lambda: bench.kick_figures(KickBench(shift=0.5), 5e-12)))
 check("kick.start_ignored", raises(lambda: bench.kick_figures(KickBench(follows_start=False), 5e-12)))
 deck = bench.Bench(WORK, "header.spice", "cells.spice", 0.7, {s: 0.0 for s in bench.SLICERS}).transient(
