@@ -78,8 +78,10 @@ def check_run(run, root=ROOT):
     report = json.loads(report_path.read_text())
     if report.get("name") != "babrx":
         raise DatasheetError(f"{report_path} is a report of {report.get('name')}, not babrx")
-    if report.get("verdict") != "PASS":
-        raise DatasheetError(f"the last run's verdict is {report.get('verdict')}, and only a PASS is written up")
+    # An OPEN run failed only rows that signoff/pending holds, and its datasheet marks them missed.
+    if report.get("verdict") not in ("PASS", "OPEN"):
+        raise DatasheetError(f"the last run's verdict is {report.get('verdict')}, and only a PASS or an OPEN "
+                             "is written up")
 
     for name, digest in report["inputs"].items():
         path = root / name
@@ -148,6 +150,12 @@ def number(value):
     return f"{value:.4g}" if abs(value) < 1e4 else f"{value:.0f}"
 
 
+def cell(row, value):
+    """A row's figure, marked where it misses its limit. Only an OPEN run has such a figure."""
+    missed = not row.get("stretch") and (("min" in row and value < row["min"]) or ("max" in row and value > row["max"]))
+    return number(value) + (" (missed)" if missed else "")
+
+
 def split_rows(rows, benches):
     """Rows of the analog corners, and rows of benches that simulate no analog corner (logic and flow)."""
     plain = {bench["name"] for bench in benches if "no_corners" in bench}
@@ -172,7 +180,7 @@ def row_table(rows, values):
         missing = [corner for corner in held if corner not in found]
         if missing:
             raise DatasheetError(f"row {row['name']} has no figure at {', '.join(missing)}")
-        cells = [number(found[corner][0]) if corner in held else "" for corner in CORNERS]
+        cells = [cell(row, found[corner][0]) if corner in held else "" for corner in CORNERS]
         about = row.get("about", "").replace("|", "/")
         lines.append(f"| {row['name']} | {about} | {limit_text(row)} | " + " | ".join(cells)
                      + f" | {source(row)} |")
@@ -451,7 +459,9 @@ def main():
     logic_ports = section("doc/logic.md", "## Ports")
     check_logic_ports(logic_ports)
     fills = {
-        "RUN": f"`signoff run signoff/babrx.toml{release}` on commit {commit}, whose last line was SIGNOFF PASS",
+        "RUN": f"`signoff run signoff/babrx.toml{release}` on commit {commit}, whose last line was SIGNOFF "
+               + report["verdict"] + ("" if report["verdict"] == "PASS" else
+                                      " (a figure marked missed is open in signoff/pending, with its reason)"),
         "BLOCK_DIAGRAM": block_diagram(),
         "CORNERS": corner_table(limits),
         "LOGIC_PORTS": logic_ports,

@@ -50,11 +50,18 @@ check("missing report fails", raises(lambda: datasheet.check_run(WORK), "missing
 write_run({"name": "nokit_rx", "verdict": "PASS", "inputs": {}})
 check("report of another design fails", raises(lambda: datasheet.check_run(WORK), "nokit_rx"))
 write_run({"name": "babrx", "verdict": "FAIL", "inputs": {}})
-check("report without a pass fails", raises(lambda: datasheet.check_run(WORK), "FAIL"))
+check("report of a failed run fails", raises(lambda: datasheet.check_run(WORK), "FAIL"))
 slicer = ROOT / "circuits" / "slicer.sp"
 digest = hashlib.sha256(slicer.read_bytes()).hexdigest()
 write_run({"name": "babrx", "verdict": "PASS", "inputs": {"circuits/slicer.sp": digest[::-1]}})
 check("report of another slicer netlist fails", raises(lambda: datasheet.check_run(WORK), "circuits/slicer.sp"))
+write_run({"name": "babrx", "verdict": "OPEN", "inputs": {"circuits/slicer.sp": digest[::-1]}})
+check("an open report passes its verdict", raises(lambda: datasheet.check_run(WORK), "circuits/slicer.sp"))
+held = {"name": "held", "figure": "lane.held_mv", "min": -1, "max": 1}
+check("a met figure is not marked", datasheet.cell(held, 0.5) == "0.5" and datasheet.cell(held, -1.0) == "-1")
+check("a figure beyond its limit is marked missed",
+      datasheet.cell(held, 1.13) == "1.13 (missed)" and datasheet.cell(held, -1.2) == "-1.2 (missed)")
+check("a stretch figure is not marked", datasheet.cell(dict(held, stretch=True), 1.13) == "1.13")
 
 # RUN'S COMMIT
 # A small repository stands for the project: the run is made on its first commit, with a doc edited
