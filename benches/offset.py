@@ -31,6 +31,7 @@ CLOCK_PERIODS = 3
 READ_BEFORE = 2e-12           # slicer input read this long before the falling phi edge
 DECIDED_AFTER = 110e-12       # SR latch output read this long after it, before the next decision
 CAL_WARM_PERIODS = 6          # kickback residue on the shelf output settles before a vote
+CAL_FLUSH_PERIODS = 2         # decisions at a vote's new trims before it counts, as offset_cal's flush
 TRIP_WARM_PERIODS = 5         # kickback residue settles below the first level, reads not used
 WARM_DROP_MV = 4.0            # warm-up level below the first level, at the slicer
 RESOLUTION_MV = 0.25          # bracket of a trip point at the slicer input
@@ -405,7 +406,7 @@ class Bench:
         self.cal_static = {}
         self.cal_reads = {slicer: [] for slicer in SLICERS}
 
-    def circuit(self, name, cal, trims, line):
+    def circuit(self, name, cal, trims, line, warm_trims=None, change=None):
         lines = [f"* offset bench {name}",
                  f".include {self.header}",
                  f".include {self.netlist}",
@@ -423,9 +424,19 @@ class Bench:
                       f"Xck_{half} ckr_{half} phi_{half} vdd vss offset_clock_driver"]
 
         # LINE AND LANE
+        # With warm_trims the trim inputs are sources that hold those codes until the change and
+        # the run's own codes after it.
         nets = []
         for slicer in SLICERS:
-            nets += trim_nets(trims[slicer])
+            if warm_trims is None:
+                nets += trim_nets(trims[slicer])
+                continue
+            for bit, (before, after) in enumerate(zip(trim_nets(warm_trims[slicer]), trim_nets(trims[slicer]))):
+                net = f"trim_{slicer}{5 - bit}"
+                levels = [self.vdd if level == "vdd" else 0.0 for level in (before, after)]
+                lines.append(f"V{net} {net} 0 pwl(0 {levels[0]} {change * 1e12:.2f}p {levels[0]} "
+                             f"{(change + 10e-12) * 1e12:.2f}p {levels[1]})")
+                nets.append(net)
         lines += [f"Vline line 0 {line}",
                   "Rline line pad {50*res_scale}",
                   "Xpad pad vss pad",
@@ -440,15 +451,17 @@ class Bench:
             lines.append(f"alter @n.xlane.xslicer_{slicer}.nref[delvtrand]={-shift:.7f}")
         return lines
 
-    def transient(self, name, cal, trims, line_levels, periods, step):
+    def transient(self, name, cal, trims, line_levels, periods, step, warm_trims=None):
         """Deck with the line as a staircase of source levels, one a period, changed 31 ps
-        before each even sampling edge."""
+        before each even sampling edge. With warm_trims the trims hold those codes for the first
+        CAL_WARM_PERIODS periods and change at the same place in the next."""
         points = [f"0 {line_levels[0]:.6f}"]
         for k in range(1, len(line_levels)):
             change = SOURCE_DELAY + k * PERIOD - PERIOD / 4
             points.append(f"{(change - 5e-12) * 1e12:.2f}p {line_levels[k - 1]:.6f}")
             points.append(f"{(change + 5e-12) * 1e12:.2f}p {line_levels[k]:.6f}")
-        lines = self.circuit(name, cal, trims, f"pwl({' '.join(points)})")
+        change = SOURCE_DELAY + CAL_WARM_PERIODS * PERIOD - PERIOD / 4
+        lines = self.circuit(name, cal, trims, f"pwl({' '.join(points)})", warm_trims, change)
         vectors = ["phi_even", "phi_odd", "xlane.in"] + [f"xlane.ref_{s}" for s in SLICERS] + \
             [f"xlane.d{s}" for s in SLICERS]
         stop = SOURCE_DELAY + periods * PERIOD + 100e-12
@@ -497,8 +510,8 @@ class Bench:
             self.runs += 1
         return text
 
-    def waveform(self, name, cal, trims, line_levels, periods):
-        self.run(name, lambda step: self.transient(name, cal, trims, line_levels, periods, step))
+    def waveform(self, name, cal, trims, line_levels, periods, warm_trims=None):
+        self.run(name, lambda step: self.transient(name, cal, trims, line_levels, periods, step, warm_trims))
         names = ["phi_even", "phi_odd", "in"] + [f"ref_{s}" for s in SLICERS] + [f"q_{s}" for s in SLICERS]
         times, columns = read_table(self.work / f"{name}.txt", names)
         width = low_phase(times, columns, self.vdd)
@@ -512,8 +525,8 @@ class Bench:
                 self.high_spans[half] = (short, long) if known is None else (min(known[0], short), max(known[1], long))
         return times, columns
 
-    def simulate(self, name, cal, trims, line_levels, periods):
-        return slicer_reads(*self.waveform(name, cal, trims, line_levels, periods), self.vdd)
+    def simulate(self, name, cal, trims, line_levels, periods, warm_trims=None):
+        return slicer_reads(*self.waveform(name, cal, trims, line_levels, periods, warm_trims), self.vdd)
 
     # CLOCK CALIBRATION
     def clock_calibration(self):
@@ -599,15 +612,25 @@ class Bench:
 
     # CALIBRATION
     def calibrate(self):
-        """offset_cal's search on all four slicers at once, line low, one run a vote."""
+        """offset_cal's search on all four slicers at once, line low, one run a vote.
+
+        In the lane a slicer enters each vote with the kickback residue standing and with the
+        decisions of the vote before. A run starts from an operating point without the residue,
+        and in - ref falls by 2 to 3 mV over the warm-up, so a warm-up at the vote's own codes
+        brought every slicer near its turn in from above, and the vote turned where a slicer that
+        has just decided high turns. The warm-up therefore runs at the codes of the vote before,
+        and the codes change before the flush."""
         trims = {slicer: 0 for slicer in SLICERS}
         votes = {slicer: [] for slicer in SLICERS}
         length = replay_trim("even", [])[3]
         finished = {}
+        first = CAL_WARM_PERIODS + CAL_FLUSH_PERIODS
+        previous = dict(trims)
         for step in range(SEARCH_STEPS):
-            reads = self.simulate(f"cal_{step}", True, trims, [0.0], CAL_WARM_PERIODS + length)
+            reads = self.simulate(f"cal_{step}", True, trims, [0.0], first + length, previous)
+            previous = dict(trims)
             for slicer in SLICERS:
-                votes_read = reads[slicer][CAL_WARM_PERIODS:CAL_WARM_PERIODS + length]
+                votes_read = reads[slicer][first:first + length]
                 decisions = [decision for _, _, decision in votes_read]
                 if len(decisions) != length:
                     raise BenchError(f"vote {step} of {slicer} has {len(decisions)} decisions, not {length}")
@@ -703,12 +726,20 @@ class Bench:
 # the input pair's threshold and so acts exactly like an input step.
 MODEL_WARM_PERIODS = 6
 MODEL_DECISIONS = 8
-TRIM_CODES = (1, 2, 4, 8, 16, 31)
-# Each magnitude is run down (positive code) on one half and up on the other, three runs of four.
-TRIM_RUNS = (("trim_small", {"eh": 1, "el": -2, "oh": -1, "ol": 2}, 0.3),
-             ("trim_middle", {"eh": 4, "el": -8, "oh": -4, "ol": 8}, 0.3),
+# The trim's weights are not exactly binary. The bottom-plate wire of each capacitor takes a larger
+# share of the small ones, so with doubled wire the steps from 7 to 8 and from 15 to 16 are several
+# times the first. The codes on both sides of each carry are measured, so that the model's straight
+# lines between measured codes follow the curve.
+TRIM_CODES = (1, 3, 4, 7, 8, 15, 16, 31)
+# Each magnitude is run down (positive code) on one half and up on the other, four runs of four.
+# The low codes take the finest resolution, since their moves are a few mV.
+TRIM_RUNS = (("trim_low", {"eh": 1, "el": -3, "oh": -1, "ol": 3}, 0.1),
+             ("trim_four", {"eh": 4, "el": -7, "oh": -4, "ol": 7}, 0.2),
+             ("trim_eight", {"eh": 8, "el": -15, "oh": -8, "ol": 15}, 0.3),
              ("trim_large", {"eh": 16, "el": -31, "oh": -16, "ol": 31}, 0.5))
-TRIM_WINDOWS = {1: (-3.0, 9.0), 2: (0.0, 12.0), 4: (3.0, 18.0), 8: (8.0, 32.0), 16: (20.0, 58.0), 31: (35.0, 95.0)}
+TRIM_WINDOWS = {1: (-1.0, 5.0), 3: (1.0, 11.0), 4: (2.0, 14.0), 7: (5.0, 25.0), 8: (8.0, 32.0), 15: (15.0, 50.0),
+                16: (20.0, 58.0), 31: (35.0, 95.0)}
+TURN_RESOLUTION_MV = 0.0625   # of the turn at trim 0, which every move is taken from
 RESIDUAL_SPAN_MV = 9.0        # residual at the trained codes searched this far either side of the seed
 WINDOW_EXTENSIONS = 3         # further windows of a turn that lies beyond its first
 
@@ -772,7 +803,8 @@ def model_figures(bench):
     goes too."""
     bench.static_levels()
     zero = {slicer: 0 for slicer in SLICERS}
-    turn = vote_turns(bench, "turn", zero, {slicer: (-4.0, 12.0) for slicer in SLICERS}, 0.25, majority)
+    turn = vote_turns(bench, "turn", zero, {slicer: (-4.0, 12.0) for slicer in SLICERS}, TURN_RESOLUTION_MV,
+                      majority)
 
     down, up = {}, {}
     for name, codes, resolution in TRIM_RUNS:

@@ -185,12 +185,28 @@ check("figures.missing", raises(lambda: bench.parse_figures("a = 1\n", ["a", "b"
 check("figures.twice", raises(lambda: bench.parse_figures("a = 1\na = 2\nb = 2\n", ["a", "b"])))
 
 # MODEL FIGURES
-# A slicer at the calibration level whose vote turns at a named offset of 3.5 mV at trim 0. The trim
-# moves the turn up by the DOWN table and down by the UP table, which differ, so that a swap of the
-# directions or a code read from the wrong slicer shows. Between the turn and 0.4 mV above it the
-# decisions alternate.
-DOWN = {1: 2.0, 2: 4.5, 4: 8.5, 8: 17.0, 16: 33.0, 31: 60.0}
-UP = {1: 3.0, 2: 5.5, 4: 10.0, 8: 19.0, 16: 36.0, 31: 55.0}
+# A slicer at the calibration level whose vote turns at a named offset of 3.5 mV at trim 0. Each
+# code moves the turn by the sum of its bits' weights, up for a positive code and down for a
+# negative one. The weights are those of a trim whose small capacitors lose weight to their
+# bottom-plate wire, so code 8 is 4.2 mV beyond code 7 and code 16 7.9 mV beyond code 15, against
+# 1.4 and 1.5 mV at code 1. The two directions differ, so that a swap of the directions or a code
+# read from the wrong slicer shows. Between the turn and 0.4 mV above it the decisions alternate.
+DOWN_BITS = (1.4, 3.0, 5.9, 14.7, 33.0)
+UP_BITS = (1.5, 2.9, 6.0, 13.6, 30.0)
+
+
+def weighted(bits, code):
+    return sum(weight for bit, weight in enumerate(bits) if (code >> bit) & 1)
+
+
+def interpolated(codes, moves, code):
+    """The model's trim law: straight lines between the measured codes, from 0 at code 0."""
+    below_code, below_move = 0, 0.0
+    for measured, move in zip(codes, moves):
+        if code <= measured:
+            return below_move + (move - below_move) * (code - below_code) / (measured - below_code)
+        below_code, below_move = measured, move
+    raise ValueError(code)
 
 
 class FakeBench:
@@ -206,7 +222,7 @@ class FakeBench:
         self.cal_static = {slicer: 0.1 * k for k, slicer in enumerate(bench.SLICERS)}
 
     def turn(self, slicer, code):
-        return self.TURN + (DOWN[code] if code > 0 else -UP[-code] if code < 0 else 0.0)
+        return self.TURN + (weighted(DOWN_BITS, code) if code > 0 else -weighted(UP_BITS, -code))
 
     def simulate(self, name, cal, trims, levels, periods):
         self.runs += 1
@@ -219,53 +235,138 @@ class FakeBench:
         return reads
 
 
+def curve_error(found, bits, way):
+    """Largest error of the model's law on the measured figures over codes 1 to 16, where lanes train."""
+    moves = found[way]
+    return max(abs(interpolated(bench.TRIM_CODES, moves, code) - weighted(bits, code)) for code in range(1, 17))
+
+
 fake = FakeBench()
 found = bench.model_figures(fake)
-check("model.offsets", all(abs(found["offsets"][s] - (0.1 * k - 3.5)) < 0.13 for k, s in enumerate(bench.SLICERS)),
+check("model.offsets", all(abs(found["offsets"][s] - (0.1 * k - 3.5)) < 0.05 for k, s in enumerate(bench.SLICERS)),
       str(found["offsets"]))
-check("model.codes", list(bench.TRIM_CODES) == [1, 2, 4, 8, 16, 31], str(bench.TRIM_CODES))
-check("model.down", all(abs(m - DOWN[c]) < (0.3 if c < 16 else 0.45) for c, m in zip(bench.TRIM_CODES, found["down"])),
-      str(found["down"]))
-check("model.up", all(abs(m - UP[c]) < (0.3 if c < 16 else 0.45) for c, m in zip(bench.TRIM_CODES, found["up"])),
-      str(found["up"]))
+check("model.codes", bench.TRIM_CODES[-1] == 31 and list(bench.TRIM_CODES) == sorted(set(bench.TRIM_CODES)),
+      str(bench.TRIM_CODES))
+check("model.down", all(abs(m - weighted(DOWN_BITS, c)) < (0.12 if c < 8 else 0.3 if c < 16 else 0.5)
+                        for c, m in zip(bench.TRIM_CODES, found["down"])), str(found["down"]))
+check("model.up", all(abs(m - weighted(UP_BITS, c)) < (0.12 if c < 8 else 0.3 if c < 16 else 0.5)
+                      for c, m in zip(bench.TRIM_CODES, found["up"])), str(found["up"]))
+# The first step is taken against the turn at trim 0, so both must be found finely.
+check("model.first_step", abs(found["down"][0] - 1.4) < 0.08 and abs(found["up"][0] - 1.5) < 0.08,
+      f"{found['down'][0]} {found['up'][0]}")
+# On codes 1, 2, 4, 8, 16 and 31 alone the law puts code 12 1.8 mV and code 15 3.3 mV off.
+check("model.curve_down", curve_error(found, DOWN_BITS, "down") < 0.5, str(curve_error(found, DOWN_BITS, "down")))
+check("model.curve_up", curve_error(found, UP_BITS, "up") < 0.5, str(curve_error(found, UP_BITS, "up")))
 check("model.each_code_both_ways", sorted(abs(code) for _, codes, _ in bench.TRIM_RUNS for code in codes.values()
                                           if code > 0) == list(bench.TRIM_CODES)
       and sorted(-code for _, codes, _ in bench.TRIM_RUNS for code in codes.values() if code < 0)
       == list(bench.TRIM_CODES))
 check("model.hysteresis", all(abs(h - 0.4) < 0.2 for h in found["hysteresis"].values()), str(found["hysteresis"]))
-check("model.runs", fake.runs == 6 + 6 + 7 + 7 + 6, str(fake.runs))
+check("model.runs", fake.runs == 8 + 4 * 7 + 6, str(fake.runs))
 check("model.majority", bench.majority([1, 1, 0]) and not bench.majority([1, 0, 1, 0]))
 check("model.short_vote", raises(lambda: bench.model_figures(FakeBench(decisions=bench.MODEL_DECISIONS - 1))))
+# The first step again with the turn at other places on the search's grid.
+steps = []
+for turn in (3.47, 3.53, 3.61, 3.69):
+    FakeBench.TURN = turn
+    steps.append(bench.model_figures(FakeBench())["down"][0])
+check("model.first_step_grid", all(abs(step - 1.4) < 0.08 for step in steps), str(steps))
 # A turn of 30 mV lies beyond the first window of -4 to 12 mV and is found in the next but one, 28
 # to 44 mV, with the other figures relative to it. One beyond the last window fails.
 FakeBench.TURN = 30.0
 fake = FakeBench()
 found = bench.model_figures(fake)
-check("model.beyond_window", all(abs(found["offsets"][s] - (0.1 * k - 30.0)) < 0.13 for k, s in enumerate(bench.SLICERS))
-      and abs(found["down"][0] - 2.0) < 0.3, str(found["offsets"]))
-check("model.beyond_window_runs", fake.runs == 32 + 2 * 6, str(fake.runs))
+check("model.beyond_window", all(abs(found["offsets"][s] - (0.1 * k - 30.0)) < 0.05 for k, s in enumerate(bench.SLICERS))
+      and abs(found["down"][0] - 1.4) < 0.08, str(found["offsets"]))
+check("model.beyond_window_runs", fake.runs == 42 + 2 * 8, str(fake.runs))
 FakeBench.TURN = -30.0
 found = bench.model_figures(FakeBench())
-check("model.below_window", all(abs(found["offsets"][s] - (0.1 * k + 30.0)) < 0.13 for k, s in enumerate(bench.SLICERS)),
+check("model.below_window", all(abs(found["offsets"][s] - (0.1 * k + 30.0)) < 0.05 for k, s in enumerate(bench.SLICERS)),
       str(found["offsets"]))
 FakeBench.TURN = 80.0
 check("model.outside_windows", raises(lambda: bench.model_figures(FakeBench())))
 FakeBench.TURN = 3.5
 
 # RESIDUAL AT GIVEN TRIMS
-# Seeds of 10 and -12 mV against turns of 3.5 + 8.5 = 12 (code 4) and 3.5 - 10 = -6.5 (code -4).
-seeds = {"eh": 10.0, "el": -12.0, "oh": 10.0, "ol": -12.0}
+# Seeds of 10 and -5 mV against turns of 3.5 + 5.9 = 9.4 (code 4) and 3.5 - 6.0 = -2.5 (code -4).
+seeds = {"eh": 10.0, "el": -5.0, "oh": 10.0, "ol": -5.0}
 turn, residual = bench.residual_figures(FakeBench(), {"eh": 4, "el": -4, "oh": 4, "ol": -4}, seeds)
-check("residual.turn", abs(turn["eh"] - 12.0) < 0.15 and abs(turn["el"] + 6.5) < 0.15, str(turn))
-check("residual.sign", abs(residual["eh"] + 2.0) < 0.15 and abs(residual["ol"] + 5.5) < 0.15, str(residual))
+check("residual.turn", abs(turn["eh"] - 9.4) < 0.15 and abs(turn["el"] + 2.5) < 0.15, str(turn))
+check("residual.sign", abs(residual["eh"] - 0.6) < 0.15 and abs(residual["ol"] + 2.5) < 0.15, str(residual))
 turn, residual = bench.residual_figures(FakeBench(), {s: 16 for s in bench.SLICERS}, seeds)
-check("residual.beyond_span", abs(turn["eh"] - 36.5) < 0.15 and abs(residual["el"] + 48.5) < 0.15, str(residual))
+check("residual.beyond_span", abs(turn["eh"] - 36.5) < 0.15 and abs(residual["el"] + 41.5) < 0.15, str(residual))
 FakeBench.TURN = 200.0
 check("residual.outside_windows", raises(lambda: bench.residual_figures(FakeBench(), {s: 4 for s in bench.SLICERS}, seeds)))
 FakeBench.TURN = 3.5
 check("trims.parse", bench.parse_trims("4,-2,0,31") == {"eh": 4, "el": -2, "oh": 0, "ol": 31})
 for label, text in (("three", "1,2,3"), ("text", "1,2,x,4"), ("range", "1,2,3,32"), ("empty", "")):
     check(f"trims.rejects_{label}", raises(lambda: bench.parse_trims(text)))
+
+# CALIBRATION VOTES
+# Slicers whose trip point at rest lies at BASE less 2 mV a code, with 2 mV of hysteresis that
+# keeps the last decision: after a high decision the trip point is 2 mV lower. Each run starts
+# without the kickback residue, so in - ref starts 2 mV high and falls to rest over four periods.
+# In the lane the input stays at rest and each vote starts from the decisions of the one before.
+# There eh (7 mV) ends at code 3. Votes warmed up at their own codes turn where a slicer that has
+# decided high turns, and end it at code 2.
+BASE = {"eh": 7.0, "el": -7.0, "oh": 10.5, "ol": -4.5}
+HYSTERESIS = 2.0
+
+
+def decide(level, trip, last):
+    return 1 if level > trip - (HYSTERESIS if last else 0.0) else 0
+
+
+class CalBench:
+    def __init__(self, warm_own=False):
+        self.runs = 0
+        self.warm_own = warm_own
+        self.cal_reads = {slicer: [] for slicer in bench.SLICERS}
+
+    def simulate(self, name, cal, trims, levels, periods, warm_trims=None):
+        self.runs += 1
+        if self.warm_own:
+            warm_trims = None
+        reads = {}
+        for slicer in bench.SLICERS:
+            last, rows = 0, []
+            for k in range(periods):
+                code = warm_trims[slicer] if warm_trims is not None and k < bench.CAL_WARM_PERIODS else trims[slicer]
+                level = max(0.0, 2.0 - 0.5 * k)
+                last = decide(level, BASE[slicer] - 2.0 * code, last)
+                rows.append((0.0, level, last))
+            reads[slicer] = rows
+        return reads
+
+
+def lane_calibration():
+    """offset_cal on the same slicers with the input at rest and every decision following the last."""
+    trims = {slicer: 0 for slicer in bench.SLICERS}
+    votes = {slicer: [] for slicer in bench.SLICERS}
+    last = {slicer: CalBench().simulate("", True, trims, [0.0], bench.CAL_WARM_PERIODS)[slicer][-1][2]
+            for slicer in bench.SLICERS}
+    length = bench.replay_trim("even", [])[3]
+    for _ in range(bench.SEARCH_STEPS):
+        for slicer in bench.SLICERS:
+            decisions = []
+            for _ in range(bench.CAL_FLUSH_PERIODS + length):
+                last[slicer] = decide(0.0, BASE[slicer] - 2.0 * trims[slicer], last[slicer])
+                decisions.append(last[slicer])
+            votes[slicer].append("".join(str(d) for d in decisions[bench.CAL_FLUSH_PERIODS:]))
+        for slicer in bench.SLICERS:
+            trims[slicer] = bench.replay_trim(bench.HALF[slicer], votes[slicer])[0]
+    return trims
+
+
+if REPLAY.exists():
+    lane = lane_calibration()
+    trims, saturated, decisions = bench.Bench.calibrate(CalBench())
+    check("calibrate.lane_eh", lane["eh"] == 3, str(lane))
+    check("calibrate.as_lane", trims == lane, f"{trims} against {lane}")
+    check("calibrate.own_warm_differs", bench.Bench.calibrate(CalBench(warm_own=True))[0]["eh"] == 2)
+    check("calibrate.done", not any(saturated.values()) and decisions == 64, f"{saturated} {decisions}")
+else:
+    check("calibrate.replay", False, f"{REPLAY} is missing")
 
 # LANE PHASES
 for text, good in (("46.42,46.30", True), ("46.4", False), ("46.4,x", False), ("46.4,90", False), ("", False)):
