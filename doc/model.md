@@ -93,33 +93,34 @@ Each figure is a turn of offset_cal's vote. A run starts from the operating poin
 
 | Run | Trims (eh, el, oh, ol) | Window of the named offset beyond the turn at trim 0 | Runs | Gives |
 |---|---|---|---|---|
-| turn | 0, 0, 0, 0 | -4 to 12 mV (absolute) | 6 | turn at trim 0 (0.25 mV) |
-| trim_small | +1, -2, -1, +2 | -3 to 9 mV at 1, 0 to 12 mV at 2 | 6 | moves at magnitudes 1 and 2 (0.19 mV) |
-| trim_middle | +4, -8, -4, +8 | 3 to 18 mV at 4, 8 to 32 mV at 8 | 7 | moves at 4 and 8 (0.19 mV) |
-| trim_large | +16, -31, -16, +31 | 20 to 58 mV at 16, 35 to 95 mV at 31 | 7 | moves at 16 and 31 (0.47 mV) |
+| turn | 0, 0, 0, 0 | -4 to 12 mV (absolute) | 8 | turn at trim 0 (0.0625 mV) |
+| trim_low | +1, -3, -1, +3 | -1 to 5 mV at 1, 1 to 11 mV at 3 | 7 | moves at magnitudes 1 and 3 (0.047 and 0.078 mV) |
+| trim_four | +4, -7, -4, +7 | 2 to 14 mV at 4, 5 to 25 mV at 7 | 7 | moves at 4 and 7 (0.094 and 0.16 mV) |
+| trim_eight | +8, -15, -8, +15 | 8 to 32 mV at 8, 15 to 50 mV at 15 | 7 | moves at 8 and 15 (0.19 and 0.27 mV) |
+| trim_large | +16, -31, -16, +31 | 20 to 58 mV at 16, 35 to 95 mV at 31 | 7 | moves at 16 and 31 (0.30 and 0.47 mV) |
 | any | 0, 0, 0, 0 | -0.25 to 7.75 mV | 6 | named offset above which no decision is high (0.125 mV) |
 
 - A slicer whose vote goes one way over its whole window is searched again in the next window of the same width beyond it, up to three times, and the others are held near their turns in those runs. No run of the product has needed it. With the shelf's bypass capacitor a decade low (the planted fault of row eye_height) the turn at trim 0 at ss_cold lay at 12.9 mV, beyond the first window.
 - slicer_offset_mv is the calibration level at rest (in - ref of each slicer at the operating point with cal high) less the turn at trim 0, averaged over the four slicers. The model compares cal_level_mv less dac_mv[64] with it, so its calibration turns where the transistor slicer's does.
-- A move is the turn at the code less the turn of the same slicer at trim 0. Each magnitude is run down (a positive code in the bench, sign 1 in the model) on one half and up on the other, so each direction takes three magnitudes from either half. The trim curve is the move at 1, 2, 4, 8, 16 and 31 in each direction (trim_down_C_mv, trim_up_C_mv), and the model interpolates between these codes.
+- A move is the turn at the code less the turn of the same slicer at trim 0. Each magnitude is run down (a positive code in the bench, sign 1 in the model) on one half and up on the other, so each direction takes four magnitudes from either half. The trim curve is the move at 1, 3, 4, 7, 8, 15, 16 and 31 in each direction (trim_down_C_mv, trim_up_C_mv), and the model interpolates linearly between these codes. The codes on both sides of each carry are measured because the trim's weights are not binary. The bottom-plate wire of each trim capacitor (Cw_bottom in the slicer) sits in series with the capacitor while its switch is open, and it takes a larger share of the small capacitors, so the step from 15 to 16 ranges from a third of the first step to twice it at 1x over the corners, and is three to five times the first step with the wire doubled (Slicer figures with doubled wire, below). A line from 8 to 16 then put code 12 a code or more off with doubled wire. Codes 17 to 30 are read on the line from 16 to 31, which crosses the carry from 23 to 24 and can be about a code off there, where no named lane trains.
 - The hysteresis is the width between the turn and the named offset above which no decision is high. Within it the decisions alternate, so offset_cal counts a tie and votes low. It is printed (hysteresis_S_mv and the largest, hysteresis_mv) and does not enter the model, because the turn already holds it and it is half a trim step or less.
-- One offset serves all four slicers. Without seeds the four turns came out within one bisection step (0.25 mV), because the slicers, their loads and their references are alike and only the clock half differs.
+- One offset serves all four slicers. Without seeds the four turns came out within 0.13 mV of each other on the 0.0625 mV grid (the two of a half equal), because the slicers, their loads and their references are alike and only the clock half differs.
 
 The aperture and clock to q stay with bench slicer's deck (a 50 ohm source and a 2.4 kohm reference), because the clock edge and the SR latch's load set them, not the source that drives the slicer's inputs. Bench model runs that deck with its clock low for the period less the mean of the two halves' lane phases (SLICER_LOW_PS), and bench slicer's own rows keep the 35 ps reset phase. Against the 35 ps phase the aperture moved by 0.01 to 0.28 ps and the clock to q by 0.02 to 0.11 ps over the corners (`signoff sim signoff/babrx.toml slicer --corner C` with SLICER_LOW_PS set, schematic).
 
-The model mode takes 32 runs of 14 periods after the clock calibration (at most four runs of three periods) and the operating points at rest, 35 or 36 ngspice runs in all. The figures below are from bench model of the CI run that the README records (commit e0ac0d6, `signoff sim signoff/babrx.toml model --corner C` within `signoff run`), one run a corner: the slicer figures are the schematic's, the trims the logic's on the model. At ss_cold one run was repeated with the shunt of the Offset testbench design notes.
+The model mode takes 42 runs of 14 periods after the clock calibration (at most four runs of three periods) and the operating points at rest, 45 or 46 ngspice runs in all. The figures below are from bench model on the code of commit 9bbb9b0 (`signoff sim signoff/babrx.toml model --corner C`, one run a corner on a machine shared with other work): the slicer figures are the schematic's, the trims the logic's on the model.
 
 | Figure | tt | ss_hot | ss_cold | ff_hot | ff_cold |
 |---|---|---|---|---|---|
-| lane_phase_even_ps, lane_phase_odd_ps (phi_high in the runs) | 46.41, 46.31 (46.35, 46.23) | 42.63, 42.54 (42.69, 42.60) | 42.89, 42.81 (42.91, 42.84) | 48.43, 48.27 (48.38, 48.17) | 47.92, 47.77 (47.95, 47.73) |
-| slicer_offset_mv | -3.28 | -2.04 | -2.10 | -4.91 | -4.39 |
-| trim_down_C_mv at 1, 2, 4, 8, 16, 31 | 2.34, 4.59, 9.04, 18.03, 35.59, 64.30 | 2.91, 5.34, 10.32, 20.66, 40.93, 70.86 | 2.34, 4.78, 8.80, 18.41, 36.18, 63.36 | 2.16, 4.59, 8.92, 17.66, 33.81, 62.89 | 2.16, 4.03, 7.98, 15.78, 29.95, 57.73 |
-| trim_up_C_mv at 1, 2, 4, 8, 16, 31 | 2.53, 4.59, 9.15, 18.03, 35.88, 63.36 | 2.72, 5.16, 10.09, 20.47, 40.63, 70.39 | 2.34, 4.59, 8.68, 18.03, 35.88, 62.89 | 2.16, 4.41, 9.15, 17.09, 34.70, 61.02 | 2.16, 3.84, 8.45, 14.84, 31.73, 53.52 |
-| hysteresis_mv (printed) | 0.44 | 0.44 | 0.44 | 0.94 | 0.69 |
-| offset.py model, CPU seconds | 384 | 291 | 355 | 344 | 384 |
-| bench model, CPU seconds | 629 | 479 | 588 | 610 | 751 |
+| lane_phase_even_ps, lane_phase_odd_ps (phi_high in the runs) | 46.41, 46.31 (46.35, 46.24) | 42.63, 42.54 (42.69, 42.60) | 42.89, 42.81 (42.91, 42.84) | 48.43, 48.27 (48.38, 48.18) | 47.92, 47.77 (47.95, 47.73) |
+| slicer_offset_mv | -3.21 | -2.13 | -2.13 | -4.91 | -4.39 |
+| trim_down_C_mv at 1, 3, 4, 7, 8, 15, 16, 31 | 2.40, 6.98, 9.08, 15.86, 18.03, 32.91, 35.59, 64.30 | 2.77, 7.91, 10.11, 17.73, 20.47, 36.74, 40.63, 70.39 | 2.44, 7.05, 8.89, 15.70, 18.22, 32.64, 36.18, 63.36 | 2.31, 6.90, 9.08, 16.02, 17.09, 32.36, 33.80, 62.89 | 1.98, 6.20, 7.86, 14.30, 15.03, 29.36, 29.95, 57.73 |
+| trim_up_C_mv at 1, 3, 4, 7, 8, 15, 16, 31 | 2.44, 6.90, 9.17, 15.70, 18.22, 32.64, 35.88, 63.36 | 2.87, 7.91, 10.11, 17.73, 20.66, 36.74, 40.63, 70.39 | 2.35, 6.90, 8.80, 15.55, 18.03, 32.36, 35.88, 62.89 | 2.31, 6.59, 9.27, 15.39, 17.66, 31.27, 34.70, 60.55 | 2.12, 5.80, 8.23, 13.36, 15.78, 27.44, 31.43, 53.52 |
+| hysteresis_mv (printed) | 0.56 | 0.31 | 0.31 | 0.94 | 0.69 |
+| offset.py model, CPU seconds | 323 | 270 | 311 | 289 | 306 |
+| bench model, CPU seconds | 493 | 424 | 480 | 457 | 558 |
 
-The move at 16 is 14 to 16 times the first step and the move at 31 about 27 times, so the curve bends only above 16. At 35 ps the same bench gave slicer_offset_mv of -1.03 (tt), -1.04 (ss_hot), -0.98 (ss_cold), -1.60 (ff_hot) and -1.64 mV (ff_cold), so the longer reset phase of the lane adds 1.1 to 3.3 mV of offset that calibration trims, and the model now sees it.
+The move at 16 is about 15 times the first step and the move at 31 25 to 29 times. The steps from 7 to 8 and from 15 to 16 lie between 0.6 and 3.9 mV at 1x, against first steps of 2.0 to 2.9 mV. Against the CI run of commit e0ac0d6, whose model mode measured codes 1, 2, 4, 8, 16 and 31 on coarser grids, the codes measured in both agree within 0.5 mV at tt and at the slow corners. At the fast corners code 8 is now measured on the other half in each direction, and the two directions traded places: down 8 moved from 15.78 to 15.03 mV and up 8 from 14.84 to 15.78 mV at ff_cold, 0.57 mV each at ff_hot. There the decisions alternate over 0.7 to 0.9 mV (hysteresis_mv), and where an 8-decision vote turns within that band depends on where the alternation falls, so a move is known to about half the band however fine the grid. trim_down_1_mv at ff_cold reads 1.98 mV against 2.16 mV. At 35 ps the same bench gave slicer_offset_mv of -1.03 (tt), -1.04 (ss_hot), -0.98 (ss_cold), -1.60 (ff_hot) and -1.64 mV (ff_cold), so the longer reset phase of the lane adds 1.1 to 3.3 mV of offset that calibration trims, and the model sees it.
 
 ### Trims against the transistor calibration
 
@@ -129,13 +130,28 @@ The residual costs one search of 7 runs after the training. offset_cal's own sea
 
 | Corner | Trained on the model | Needed by the transistor slicers | Difference | Residual (mV) |
 |---|---|---|---|---|
-| tt | 5, 1, 2, -9 | 5.28, 1.72, 2.79, -9.47 | 0, 0, 0, 0 | 0.63, 1.62, 1.76, -1.06 |
-| ss_hot | 5, 2, 2, -7 | 5.35, 2.20, 3.10, -7.73 | 0, 0, -1, 0 | 0.91, 0.49, 2.74, -1.90 |
-| ss_cold | 6, 2, 2, -8 | 5.85, 2.24, 3.36, -8.91 | 1, 0, -1, 0 | -0.35, 0.49, 2.74, -2.04 |
-| ff_hot | 5, 1, 2, -10 | 5.03, 1.43, 2.55, -10.10 | 0, 0, 0, 0 | 0.07, 1.06, 1.20, -0.21 |
-| ff_cold | 5, 1, 2, -11 | 5.54, 1.49, 2.53, -11.43 | 0, 0, 0, 0 | 1.06, 0.91, 1.06, -0.91 |
+| tt | 5, 1, 2, -9 | 5.28, 1.71, 2.77, -9.51 | 0, 0, 0, 0 | 0.63, 1.62, 1.76, -1.05 |
+| ss_hot | 5, 2, 2, -7 | 5.36, 2.19, 3.08, -7.65 | 0, 0, -1, 0 | 0.91, 0.49, 2.74, -1.90 |
+| ss_cold | 6, 2, 2, -8 | 5.84, 2.21, 3.24, -9.00 | 1, 0, -1, 0 | -0.35, 0.49, 2.74, -2.04 |
+| ff_hot | 4, 1, 2, -10 | 5.00, 1.46, 2.52, -10.11 | -1, 0, 0, 0 | 2.32, 1.05, 1.20, -0.21 |
+| ff_cold | 5, 1, 2, -11 | 5.49, 1.43, 2.50, -11.55 | 0, 0, 0, 0 | 1.05, 0.91, 1.05, -0.91 |
 
-Runs: bench model of the CI run that the README records. Every corner meets the row. In the three cases one code apart (oh at both slow corners, eh at ss_cold) the needed code lies within 0.4 of a code of the turn that the model's training crossed, and the model's votes carry 2 mV rms of input noise, about 0.8 of a code, which the transistor deck does not.
+Runs: the bench model runs of the table above. Every corner meets the row. In the cases one code apart (oh at both slow corners, eh at ss_cold and at ff_hot) the needed code lies within 0.4 of a code of the turn that the model's training crossed, and the model's votes carry 2 mV rms of input noise, about 0.8 of a code, which the transistor deck does not. At ff_hot eh needs 5.00 codes, on the turn itself, and the model trained 4, where the CI run of commit e0ac0d6 trained 5 against 5.03.
+
+### Slicer figures with doubled wire
+
+The trim's steps move with the wire more than any other slicer figure. The bottom-plate wire of each trim capacitor (0.15 fF x wire_scale) is in series with the capacitor while its switch is open, so doubling it takes more weight off the LSB (0.148 fF) than off the MSB (1.28 fF). In scratch runs of the model mode's vote search at ff_cold with doubled wire and the lane's phases, setting that wire alone back to 1x brought the first step from 1.36 and 1.37 mV back to 2.24 and 2.15 mV. Bench model with `--at wire_scale=2` on the code of commit 9bbb9b0 gave:
+
+| Figure | ss_hot, 2x | ff_cold, 2x |
+|---|---|---|
+| lane_phase_even_ps, lane_phase_odd_ps | 36.34, 36.24 | 47.28, 47.14 |
+| slicer_offset_mv | -1.75 | -4.64 |
+| trim_down_C_mv at 1, 3, 4, 7, 8, 15, 16, 31 | 1.65, 4.48, 5.98, 10.08, 14.84, 23.89, 31.43, 49.30 | 1.37, 4.16, 6.27, 10.23, 13.16, 22.52, 27.87, 46.95 |
+| trim_up_C_mv at 1, 3, 4, 7, 8, 15, 16, 31 | 1.41, 4.40, 5.89, 10.23, 14.66, 23.89, 31.43, 49.77 | 1.32, 4.16, 6.17, 10.39, 12.97, 22.79, 27.27, 47.89 |
+| trained on the model, needed by the transistor slicers | 7, 4, 5, -10; 7.81, 3.95, 5.67, -11.33 | 7, 2, 2, -14; 7.07, 1.85, 3.37, -15.02 |
+| trim_difference_steps (model_trims, at most 1) | 1 | 1 |
+
+The steps from 15 to 16 are 7.5 mV at ss_hot and 4.5 to 5.4 mV at ff_cold, three to five times the first. Before the model mode measured the codes on both sides of each carry, the same command at ff_cold read trim_down_1_mv and trim_up_1_mv 1.22 mV and trained ol at -12 where the transistor slicer needed -14.30, so model_trims read 2 codes. Its line from 8 to 16 put code 12 at 20.3 mV up where a vote turn on a 0.1 mV grid found 19.1 mV.
 
 Before this change the model's slicer figures came from a 35 ps reset phase and its trim was a straight line from the first step to the full range. A clean sign-off run of commit c8497aa then trained lane 0 one or more codes beyond offset_cal's on transistors (bench offset, 35 ps) in 14 of 20 cases and never short of them, eh at ff_hot by two (7, 3, 4, -8 against 5, 2, 3, -8). Both changes move the trims toward the transistors'. At tt the offset moved by 2.25 mV, about one code, and at code 5 the measured curve moves the trip point by 11.3 mV where the straight line gave 10.0 mV, about half a code.
 

@@ -25,7 +25,7 @@ phi is high for 35 ps, the shortest reset phase that reset_phase allows. The dri
 
 With cal high the pad is held at 0 V through the 50 ohm line, so the slicers see vref_mid through rx_input and the shelf against their code-64 thresholds. The open signal switch leaks from vref_mid into the low line, which is the worst case for the calibration level (front_end's cal_code64_error_mv).
 
-The search is offset_cal's own. The RTL of offset_cal and the register block is Verilated into build/bin/babrx-offset-trim (`make offset-trim`), which takes the votes so far and prints the trim of the next vote. A vote is as long as the register block sets after reset, 16 cycles of four decisions, so 64 decisions. Each of the six votes (the sign at trim 0, then the five magnitude bits from the MSB) is one transient run of all four slicers at their current trims. The run starts from an operating point, lets the kickback residue settle for 6 periods, and then takes 64 decisions per slicer. Each decision is the SR latch output q at vdd/2, read 110 ps after the falling edge of the slicer's phi, and the replay counts the majority as offset_cal does (a tie is a low vote).
+The search is offset_cal's own. The RTL of offset_cal and the register block is Verilated into build/bin/babrx-offset-trim (`make offset-trim`), which takes the votes so far and prints the trim of the next vote. A vote is as long as the register block sets after reset, 16 cycles of four decisions, so 64 decisions. Each of the six votes (the sign at trim 0, then the five magnitude bits from the MSB) is one transient run of all four slicers. In the lane a slicer enters each vote with the kickback residue standing and with the decisions of the vote before, so the run copies that. It starts from an operating point at the codes of the vote before (trim 0 for the first), lets the kickback residue settle for 6 periods, switches the trim inputs to the vote's own codes with 10 ps edges 31 ps before the next even edge, discards the next 2 decisions (offset_cal's flush is 16, and a slicer's decisions settle after the first), and then takes 64 decisions per slicer. Within the slicer's hysteresis a vote follows the slicer's last decision, so a warm-up at the vote's own codes, in which in - ref falls by 2 to 3 mV as the residue builds up, brought every slicer near its turn in from above and biased the vote toward the threshold after a high decision. Each decision is the SR latch output q at vdd/2, read 110 ps after the falling edge of the slicer's phi, and the replay counts the majority as offset_cal does (a tie is a low vote).
 
 ## Trip points
 
@@ -75,27 +75,41 @@ Two more modes serve bench model and bench lane, clocked the same way:
 
 ## Results
 
-Lane 0, schematic, at the 35 ps reset phase with the slicer's larger reset devices, from `signoff sim signoff/babrx.toml offset --corner C` at ss_hot and ss_cold. The other corners have not been run with them.
+Lane 0, schematic, at the 35 ps reset phase with the slicer's larger reset devices and with each vote warmed up at the codes of the vote before, from `signoff sim signoff/babrx.toml offset --corner C` on the code of commit 9bbb9b0, one run a corner on a machine shared with other work.
 
-| Figure | ss_hot | ss_cold |
-|---|---|---|
-| after_trim_mv (row, at most 10) | 2.01 | 1.70 |
-| before_trim_mv (reported) | 18.55 | 18.95 |
-| before eh / el / oh / ol (mV) | 14.12 / 6.23 / 8.41 / -18.55 | 13.92 / 6.05 / 8.20 / -18.95 |
-| trim eh / el / oh / ol | 6 / 2 / 3 / -7 | 6 / 2 / 3 / -8 |
-| after eh / el / oh / ol (mV) | 0.31 / 1.53 / 1.00 / -2.01 | 1.38 / 1.66 / 1.70 / -1.21 |
-| systematic_mv | -1.05 | -1.30 |
-| cal_level_mv | -0.38 | 0.15 |
-| residue_cal_mv / residue_op_mv | -2.27 / -2.43 | -2.22 / -2.35 |
-| trim_range_up_mv / trim_range_down_mv | 60.1 / 67.5 | 55.4 / 64.0 |
-| headroom_up_mv / headroom_down_mv | 28.8 / 38.6 | 23.8 / 35.3 |
-| phi_low_ps / phi_high_ps | 89.15 / 35.06 | 89.51 / 35.09 |
-| source_low_ps | 75.55 | 75.83 |
-| cpu_seconds (wall time) | 537 (342 s) | 616 (360 s) |
+| Figure | tt | ss_hot | ss_cold | ff_hot | ff_cold |
+|---|---|---|---|---|---|
+| after_trim_mv (row, at most 10) | 1.52 | 2.01 | 1.70 | 1.12 | 2.17 |
+| before_trim_mv (reported) | 19.32 | 18.55 | 18.95 | 19.91 | 20.09 |
+| before eh / el / oh / ol (mV) | 13.22 / 5.32 / 7.66 / -19.32 | 14.12 / 6.23 / 8.41 / -18.55 | 13.92 / 6.05 / 8.20 / -18.95 | 12.05 / 4.33 / 6.62 / -19.91 | 12.24 / 4.57 / 6.73 / -20.09 |
+| trim eh / el / oh / ol | 6 / 2 / 3 / -9 | 6 / 2 / 3 / -7 | 6 / 2 / 3 / -8 | 5 / 2 / 3 / -9 | 5 / 2 / 3 / -10 |
+| after eh / el / oh / ol (mV) | 0.55 / 1.20 / 1.52 / -0.27 | 0.31 / 1.52 / 1.00 / -2.01 | 1.38 / 1.66 / 1.70 / -1.21 | 1.12 / 0.59 / 0.35 / -0.39 | 2.17 / 0.93 / 1.09 / 0.31 |
+| systematic_mv | -1.89 | -1.05 | -1.30 | -2.83 | -2.74 |
+| cal_level_mv | 0.10 | -0.41 | 0.15 | -0.91 | 0.11 |
+| residue_cal_mv / residue_op_mv | -3.22 / -3.28 | -2.25 / -2.43 | -2.21 / -2.35 | -3.97 / -4.47 | -3.94 / -4.47 |
+| trim_range_up_mv / trim_range_down_mv | 56.5 / 64.5 | 60.1 / 67.5 | 55.4 / 64.0 | 58.2 / 66.5 | 55.1 / 63.4 |
+| headroom_up_mv / headroom_down_mv | 24.4 / 36.4 | 28.8 / 38.6 | 23.8 / 35.3 | 25.1 / 39.4 | 22.1 / 36.2 |
+| phi_low_ps / phi_high_ps | 89.88 / 34.99 | 89.15 / 35.05 | 89.51 / 35.09 | 89.73 / 35.19 | 89.86 / 35.10 |
+| source_low_ps | 76.51 | 75.55 | 75.83 | 76.56 | 76.56 |
+| cpu_seconds (wall time) | 343 (220 s) | 306 (198 s) | 343 (212 s) | 365 (237 s) | 337 (217 s) |
 
-On the tree with the T calibration switch as well, the same command at tt gave after_trim_mv 1.52 (after 0.55 / 1.20 / 1.52 / -0.27 mV, trims 6 / 2 / 3 / -9, before_trim_mv 19.32, systematic_mv -1.89, residue_cal_mv / residue_op_mv -3.24 / -3.28), and at ss_hot the figures of the table to the digits shown.
+after_trim_mv equals the release run's at every corner except ff_hot, where the warm-up at the codes of the vote before moved ol from trim -8 to -9 and the row from 2.47 to 1.12 mV (the same command on commit e711b22 gave trims 5 / 2 / 3 / -8 and after 1.67 / 0.18 / 0.19 / -2.47 mV). At tt, ss_hot and ss_cold the trims and the figures after trim are those of the runs that this table replaces. The systematic offset is 1.3 mV smaller in magnitude than with the former 49 ps reset, and the least headroom is 3.4 mV larger at ss_hot and 0.2 mV larger at ss_cold.
 
-The systematic offset is 1.3 mV smaller in magnitude than with the former 49 ps reset, and the least headroom is 3.4 mV larger at ss_hot and 0.2 mV larger at ss_cold. With `--at wire_scale=2` at ss_hot the row is met with 5.80 mV (eh, trims 7 / 4 / 5 / -11, after 5.80 / 1.99 / 2.60 / 0.75 mV), against 5.60 mV with the former clock. The trim range is 44.8 mV up and 49.2 mV down, and 14.6 mV of headroom is left (9.8 mV before), in 525 CPU seconds. Every slicer ends above its target there, so calibration and the trip search in operation disagree by a few mV at doubled wire, which we have not traced. The table below holds the former clock (phi about 76 ps low and 49 ps high, half-size reset devices) at every corner.
+### Doubled wire
+
+With `--at wire_scale=2` at ss_hot the row is met with 1.96 mV (el, trims 8 / 4 / 6 / -11, after 1.12 / 1.96 / 1.25 / 0.77 mV), in 290 CPU seconds. The same command on commit e711b22, before the votes were warmed up at the codes of the vote before, met it with 5.80 mV (eh, trims 7 / 4 / 5 / -11, after 5.80 / 1.99 / 2.60 / 0.75 mV). The trim range is 44.8 mV up and 49.2 mV down, and 14.6 mV of headroom is left. Two things set the figure at doubled wire:
+
+- The slicer's hysteresis at the 35 ps reset phase is 1.9 mV with the wire doubled (Slicer and SR latch, Results), and it keeps the last decision. A vote at a level within it follows the decisions before it. Warmed up at its own codes, every vote run let in - ref fall through that band as the residue built up, so it turned at the threshold after a high decision, 1.9 to 2.1 mV below the trip point after a low decision that the search in operation finds. In scratch runs of offset.py's searches on the netlist and header of these runs, at ss_hot without seeds, the vote turned at -1.70 mV (as a trip point at rest) at trim 0 and -11.70 mV at trim 7, where the search in operation found +0.22 and -9.55 mV. At 1x the two agreed within 0.5 mV (-1.07 against -1.04 and -0.62 mV). At code 8 eh's input lies within the band, so its vote followed the high decisions of the warm-up, the bit was dropped and eh ended at code 7. Warmed up at code 16, where it decided high, and switched to code 8, eh decides low and keeps the bit. The same vote switched at four other places in the period decided low at three of them and high at the fourth, where the codes change during eh's decision.
+- The trim's weights lose their binary ratio with the wire. The bottom-plate wire of each trim capacitor is in series with it while its switch is open and takes a larger share of the small capacitors. Vote turns in the same scratch runs (0.1 mV grid, 35 ps reset, ss_hot) moved the trip point down by the following, in mV:
+
+| Code | 1 | 2 | 3 | 4 | 7 | 8 | 15 | 16 | 31 |
+|---|---|---|---|---|---|---|---|---|---|
+| 1x | 2.73 | 5.08 | 7.42 | 9.38 | 16.7 | 20.0 | 34.6 | 39.2 | 65.0 |
+| 2x | 1.56 | 3.13 | 4.49 | 5.86 | 10.0 | 14.7 | 23.4 | 30.9 | 48.1 |
+
+The step from 7 to 8 is 3.3 mV at 1x and 4.7 mV at 2x, and the one from 15 to 16 4.6 and 7.4 mV, against first steps of 2.7 and 1.6 mV. With the bottom-plate wire alone set back to 1x and every other wire doubled, code 7 moved the trip point by 15.9 mV again. offset_cal's search ends on the last code whose vote keeps the first decision, so a slicer can be left with up to the step above its code, and with the hysteresis as well when its state is high. At ss_hot with doubled wire that is at most about 7.4 + 1.9 = 9.3 mV, for a slicer that needs between 15 and 16 codes, within the row's 10 mV. At 1x it is about 4.6 + 0.5 mV. We leave the trim as it is: binary weights that hold under any wire estimate need a unit capacitor with its own switch for every LSB. By the series loads of the open capacitors that would put about 1.8 fF more on xa and xb, against 2.77 fF of trim capacitors on a side today, and slow the slicer, so it was not tried.
+
+The table below holds the former clock (phi about 76 ps low and 49 ps high, half-size reset devices) at every corner.
 
 Lane 0, schematic, from the last run of `.ci/run` on a clean clone (commit "Wire-load study: full tables of every bench at 1x and 2x, crossings on the final tree; wireload2x leaves pending"), whose `signoff run` ran bench offset once at each corner.
 
@@ -151,6 +165,6 @@ An earlier run on the tree before the 35 ps reset phase and the T switch gave 2.
 
 ## Run time
 
-A corner takes 855 to 1,073 CPU seconds (cpu_seconds) with two ngspice runs at once, and 9 to 12 minutes of wall time, on a machine shared with other work. The deck holds 440 BSIM-CMG devices and runs at a 4 ps step limit, and one clock period costs about 1.2 CPU seconds. Of the 695 periods simulated at tt, the six votes take 420 (6 periods of warm-up and 64 decisions each), the trip points before trim 110, after trim 47 and the trim range 118.
+A corner takes 855 to 1,073 CPU seconds (cpu_seconds) with two ngspice runs at once, and 9 to 12 minutes of wall time, on a machine shared with other work. The deck holds 440 BSIM-CMG devices and runs at a 4 ps step limit, and one clock period costs about 1.2 CPU seconds. Of the 707 periods simulated at tt, the six votes take 432 (6 periods of warm-up, 2 of flush and 64 decisions each), the trip points before trim 110, after trim 47 and the trim range 118. The runs of the Results table took 306 to 365 CPU seconds and 198 to 237 s of wall time a corner on this machine.
 
 The bench was aimed at 3 CPU minutes a corner and takes five times that. The votes alone, at the vote length that the logic uses, come to about 9 CPU minutes, so the aim cannot be met without a shorter vote than the logic's. With OFFSET_RANGE=0 a lane takes about 800 CPU seconds at tt.

@@ -67,3 +67,16 @@ The first full run's threshold runs failed with the wire loads doubled: at ss_co
 
 - End of run: the last decision is read 70 ps after its phi edge, and the run ended 30 ps after that read measured from the clock source's edge. At ss_cold with the wire doubled phi trails its source by more than 30 ps. Fix: the run ends half a period after the read. `signoff sim signoff/babrx.toml threshold --corner ss_cold --at wire_scale=2 -j 1` then meets all four rows (step_max 3.39 mV).
 - Search length: in the first cluster (codes 0 to 3) at ss_hot with the wire doubled, eh tripped 32 mV above its reference, el 20 mV above and ol more than 21 mV below, where at wire_scale 1 every trip lay within a few mV. A search moves at most 6 mV a run and stopped after six runs. Fix: up to ten runs. The same command at ss_hot then measures every row: threshold_step_min is -0.34 mV, a miss that is listed in doc/wireload.md and not mended, and threshold_range_low is 121.15 mV.
+
+## Offset calibration and the trim curve with doubled wire
+
+Two findings of `make wireload2x` on a clean clone of commit e711b22, both in the slicer's calibration. The before figures are from single runs of `signoff sim signoff/babrx.toml BENCH --corner C [--at wire_scale=2]` on e711b22 and the after figures from the same commands on the code of commit 9bbb9b0 (schematic, and model where bench model says so). The causes were found with scratch runs of offset.py's own searches on the decks and netlists of those runs.
+
+- **Calibration two codes short at ss_hot with doubled wire** (bench offset). offset_after_trim was 5.80 mV (eh at trim 7, 15.29 mV before trim) against 2.01 mV at 1x. Cause: each vote run started from an operating point without the kickback residue and warmed up at its own codes, so in - ref fell by 2 to 3 mV through the slicer's hysteresis (1.9 mV with doubled wire, 0.5 mV at 1x), and every vote turned at the threshold after a high decision. On the deck without seeds the vote turned at -1.70 mV at trim 0 where the search in operation found +0.22 mV (at 1x -1.07 against -1.04 mV). eh's input at code 8 lies inside that band, so code 8 voted high and was dropped, and the step from 7 to 8 is 4.7 mV with doubled wire, because the trim capacitors' bottom-plate wire takes a larger share of the small capacitors. Fix: each vote warms up at the codes of the vote before, which change two decisions before the vote counts, as in the lane, where a slicer enters a vote with the residue standing and the decisions of the vote before. After: 1.96 mV with doubled wire (trims 8 / 4 / 6 / -11, eh 1.12 mV) and 2.01 mV at 1x. At 1x the other corners gave the release run's figures, except ff_hot (2.47 before, 1.12 mV after). The carries of the trim stay, and doc/offset.md (Results, Doubled wire) gives the margin that they leave.
+- **model_trims 2 codes at ff_cold with doubled wire** (bench model). ol was trained at -12 where the transistor slicer needed -14.30 (0 codes at 1x), and trim_down_1_mv and trim_up_1_mv read 1.22 mV against 2.16 mV at 1x. The first step is the circuit's: vote turns on a 0.1 mV grid at the lane's phases gave 1.36 and 1.37 mV with doubled wire, and 2.24 and 2.15 mV with only the bottom-plate wire of the trim capacitors set back to 1x. Those 0.15 fF sit in series with a 0.148 fF LSB capacitor while its switch is open, so doubling them takes more off the small bits than off the large ones (at ss_hot 43 % off code 1 and 21 % off code 16), and at ff_cold the step from 15 to 16 became 4.5 to 5.3 mV against a first step of 1.3 to 1.4 mV. The model's straight line from code 8 to 16 then put code 12 1.3 mV beyond the deck's (20.3 against 19.1 mV up), and the turn at trim 0 and the first step came from bisections on grids of 0.25 and 0.19 mV, so the first step could be off by 0.2 mV. Fix: the model mode measures codes 1, 3, 4, 7, 8, 15, 16 and 31, the codes on both sides of each carry, with the turn at trim 0 on a 0.0625 mV grid and the low codes on 0.05 to 0.1 mV grids, 10 more runs of 14 periods (offset.py model took 304 CPU seconds against 289). After: model_trims 1 code with doubled wire (ol trained -14, needing -15.02) and 0 at 1x, trim_down_1_mv / trim_up_1_mv 1.37 / 1.32 mV with doubled wire and 1.98 / 2.12 mV at 1x.
+
+| Run (ss_hot for offset, ff_cold for model) | Before, 1x | Before, 2x | After, 1x | After, 2x |
+|---|---|---|---|---|
+| offset: after_trim_mv (eh after trim) | 2.01 (0.31) | 5.80 (5.80) | 2.01 (0.31) | 1.96 (1.12) |
+| model: trim_down_1_mv / trim_up_1_mv | 2.16 / 2.16 | 1.22 / 1.22 | 1.98 / 2.12 | 1.37 / 1.32 |
+| model: trim_difference_steps | 0 | 2 | 0 | 1 |
