@@ -506,3 +506,25 @@ column.
        whose run inputs differ from the recorded commit.
      - The datasheet generator's tests (tests/datasheet_generator.py), among them a docs-only
        commit after the run.
+   * - DR42
+     - With the wire loads doubled at ss_hot, offset_cal's search on the transistor slicers left eh
+       at 5.80 mV after trim (trim 7 from 15.29 mV), two codes short, against 2.01 mV at 1x.
+     - minor
+     - A measurement fault of the offset testbench: each vote run started from an operating point
+       without the kickback residue, so the input fell through the slicer's 1.9 mV hysteresis from
+       above and every vote turned where a slicer that has just decided high turns. Each vote now
+       warms up at the codes of the vote before, as in the lane. The trim's carries that doubled
+       bottom-plate wire leaves are the margin explained in doc/offset.md.
+     - Bench ``offset`` at ss_hot with doubled wire (1.96 mV after trim), ``make wireload2x``
+       reduced to offset and model at ss_hot and ff_cold (doc/wireload.md).
+   * - DR43
+     - With the wire loads doubled at ff_cold, row ``model_trims`` read 2 codes and the model's
+       first trim step 1.22 mV against 2.16 mV at 1x.
+     - minor
+     - The first step of 1.3 to 1.4 mV is real: doubled bottom-plate wire in series with each trim
+       capacitor takes more from the small ones, as runs with that wire alone at 1x show. The miss
+       came from the model's straight lines between codes 1, 2, 4, 8, 16 and 31 across the large
+       steps at the carries. The model mode now measures codes 1, 3, 4, 7, 8, 15, 16 and 31 on
+       finer grids.
+     - Row ``model_trims`` at ff_cold with doubled wire (1 code), the offset testbench's tests of a
+       trim with large carries, ``make wireload2x`` reduced as above.
