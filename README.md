@@ -37,58 +37,61 @@ Each leaf block is one hand-written subcircuit in `circuits/`, with the reason f
 
 ## Results
 
-The figures below are from the release run, `signoff run signoff/babrx.toml --release` on a clean clone of commit 0f28123 with an empty HOME and the specification's folder beside it, unless the last column names another run. Its last line was SIGNOFF PASS babrx: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals. Every figure that its testbenches printed, CPU times aside, equals that of the CI run on commit e0ac0d6 (2,096 figures of the benches' logs and the 141 row figures, compared value by value), because no circuit, bench or model has changed since. Figures marked schematic come from ngspice on the schematic (no layout is drawn), and those marked model come from the C++ model on parameters that the same run's block simulations measured at that corner. Limits are the specification's, or for the project's own rows the plan's budgets. The datasheet (doc/datasheet.md) gives every row at every corner from the same run.
+The figures below are from the CI run of commit a52bb18, `.ci/run` on a clean clone with an empty HOME and the specification's folder beside it (CI time, below), unless the last column names another run. Its sign-off ended SIGNOFF OPEN babrx (not signed off): lock 2 of 2, spec 42 of 43 with row model_offset_error open in signoff/pending at ff_hot and ff_cold, faults 5 of 5. The last release, `signoff run signoff/babrx.toml --release` on commit 0f28123, ended SIGNOFF PASS before the model's input was repaired and row model_offset_error was added. Figures marked schematic come from ngspice on the schematic (no layout is drawn), and those marked model come from the C++ model on parameters that the same run's block simulations measured at that corner. Limits are the specification's, or for the project's own rows the plan's budgets. The datasheet (doc/datasheet.md) gives every row at every corner from the same run.
 
 | Figure | Result | Limit | Source, testbench and corner |
 |---|---|---|---|
-| PRBS7 errors, transistor lane with lane 0's named seeds, both aggressors switching, trained codes | 0 in 136 bits at every corner | 0 in 127 or more | schematic, lane, release |
-| Codes trained by the logic on the model with the same seeds | yes (`trained = 1`) at every corner | yes | RTL on the model, lane, release |
-| Sampling margin, transistor lane (slicers' own kick taken off) and model | 54.87 and 56.60 mV at tt, 46.68 and 46.88 mV at ss_hot | reported | schematic and model, lane, release |
-| Slicers' own kick at the sampling instant against the input at rest, from a quiet run at the lane's phases, mean taken off the transistor margin | 2.6 to 2.9 mV (ss), 3.7 mV (tt), 4.7 to 5.1 mV (ff); read in the data as before, 4.3 to 9.4 mV | reported | schematic, lane, release |
-| Model against transistor lane on sampling margin, at the same decisions | 18.60 % at ss_hot, 15.75 at ss_cold, 13.22 at ff_hot, 12.30 at ff_cold, 10.10 at tt; largest difference over the 128 decisions 9.1 to 11.7 mV | 20 % | model and schematic, lane, release |
-| Lane 0's trims on the model against the codes that offset_cal would end on for its transistor slicers, largest difference (model_trims) | 0 codes at tt, ff_hot and ff_cold, 1 at ss_hot and ss_cold | 1 code | model and schematic, model, release |
-| Slicer offset after trim, worst of lane 0's four slicers | 2.47 mV at ff_hot, 1.52 to 2.17 mV elsewhere | 10 mV | schematic, offset, every corner, release |
-| Slicer offset before trim, same slicers | 18.55 to 20.09 mV | reported | schematic, offset, every corner, release |
+| PRBS7 errors, transistor lane with lane 0's named seeds, both aggressors switching, trained codes | 0 in 136 bits at every corner | 0 in 127 or more | schematic, lane, CI |
+| Codes trained by the logic on the model with the same seeds | yes (`trained = 1`) at every corner | yes | RTL on the model, lane, CI |
+| Sampling margin, transistor lane (slicers' own kick taken off) and model | 53.36 and 52.78 mV at tt, 48.83 and 49.57 mV at ss_hot | reported | schematic and model, lane, CI |
+| Slicers' own kick at the sampling instant against the input at rest, from settled quiet runs at the lane's phases, mean taken off the transistor margin | 3.1 to 3.3 mV (ss), 4.4 mV (tt), 5.5 to 6.0 mV (ff); input moving 0.018 mV a period or less at the reads | reported | schematic, lane, CI |
+| Model against transistor lane on sampling margin, at the same decisions | 1.09 % at tt, 1.52 at ss_hot, 0.12 at ss_cold, 3.11 at ff_hot, 3.66 at ff_cold (18.60 at ss_hot and 10.10 at tt before the repairs of the model's input); largest difference over the 128 decisions 3.6 to 7.5 mV | 20 % | model and schematic, lane, CI |
+| Model's input against the transistor lane's at the same decisions: offset (half the mean gap on zeros less that on ones) and eye (their mean) | offset 0.15 (tt), -0.39 (ss_hot), -0.28 (ss_cold), 1.13 (ff_hot) and 1.20 mV (ff_cold), eye -0.24, 0.28, 0.18, -0.95 and -0.83 mV (offset 2.31 and 1.96 mV, eye 2.66 and 2.14 mV at tt and ss_hot before the repairs) | -1 to 1 mV each; the offset is open at ff_hot and ff_cold | model and schematic, lane, CI |
+| Model against transistor lane on sampling margin at four crossings beyond the locked corners | 3.55 % at ff_hot_lv, 1.20 at ss_cold_rc_low, 6.95 at ss_hot_rc_low, 0.84 at ss_hot_r_low (19.93, 19.55, 18.00 and 17.17 % on e711b22) | 20 % | model and schematic, single `signoff sim` runs of bench lane on the tree of commit 3688c96, whose benches, circuits and model are a52bb18's (doc/corners.md) |
+| Lane 0's trims on the model against the codes that offset_cal would end on for its transistor slicers, largest difference (model_trims) | 0 codes at tt and ff_cold, 1 at ss_hot, ss_cold and ff_hot | 1 code | model and schematic, model, CI |
+| Mean over lane 0's four slicers of the trained trim less the unrounded code that the transistor slicer needs (model_trim_bias) | -0.57 at tt, ss_hot and ss_cold, -0.52 at ff_hot, -0.49 at ff_cold; +0.41 and -1.54 at tt on copies biased one code high and low | -1 to 0 codes | model and schematic, model, CI (copies: doc/notes/model.md) |
+| Slicer offset after trim, worst of lane 0's four slicers | 2.17 mV at ff_cold, 1.12 to 2.01 mV elsewhere | 10 mV | schematic, offset, every corner, CI |
+| Slicer offset before trim, same slicers | 18.55 to 20.09 mV | reported | schematic, offset, every corner, CI |
 | Slicer offset after trim, all 16 named lanes (64 slicers) | 2.20 mV worst (lane 9, ol), every lane met | 10 mV | schematic, tt, `make offset-seeds CORNER=tt OFFSET_SEEDS_JOBS=4` on a clean clone of commit c8497aa, whose offset testbench and circuits are this tree's (doc/offset.md) |
-| Trim range left after the worst named draw | 22.1 mV at ff_cold, the least | reported | schematic, offset, release |
-| Threshold range above and below Vref at rest | 136.8 and 146.6 mV at ss_hot, 136.8 and 146.8 mV at ss_cold | 120 mV each | schematic, threshold, release |
-| Threshold step, largest and smallest | 2.28 and 2.08 mV at ss_hot (the DAC's own smallest 2.07 mV), 2.28 and 2.11 mV at ss_cold | at most 4, at least 0 | schematic, threshold, release |
-| Slicer input less vref_mid in calibration, 100 nA drawn from the switch side of the shelf (cal_level) | 0.057 to 0.087 mV | -0.5 to 0.5 mV | schematic, front_end, release |
-| Slicer input less the code-64 threshold in calibration, line low | -0.91 mV at ff_hot, within 0.41 mV elsewhere | | schematic, front_end, single `signoff sim` runs (doc/front_end.md) |
-| Eye height, DFE on, 1e-15, worst of 16 lanes, aggressors at their worst common phase, edge responses of the transmitter | 60.6 mV at ss_hot, 64.2 mV at ss_cold (75.1 at tt) | 40 mV | model, bench model, release |
-| Eye height with the DFE off | 35.2 mV at ss_hot | reported | model, bench model, release |
-| Sum of the model's edge responses over long runs of ones against the static level | -0.48 to -0.93 % | reported | model on schematic steps, bench model, release |
-| Training time, slower of 16 lanes with the named seeds and lane 5 beyond its trim range | 5.78 us at tt, 5.54 to 5.64 us elsewhere | 20 us | RTL on the model, bench model, release |
-| Lane 5 beyond its trim range ends with its calibration fail flag | yes at every corner | yes | RTL on the model, bench model, release |
-| Logic testbench checks failed, restarts in every training state included | 0 of 80 | 0 | RTL on the model, logic, release |
-| Logic outputs unknown after reset | 0 | 0 | RTL in Icarus, reset, release |
-| Energy, module accounting (16 lanes and the shared clock path) | 0.237 pJ/bit | 0.6 (stretch 0.45) | schematic, lane, tt, release |
-| CPU time of bench lane, block simulations included | 543 to 806 s a corner | plan: about 360 s | schematic, lane, CI run of 0616444 |
-| Trace loss and far-end crosstalk at 8 GHz | 8.184 dB and -25.81 dB | 8.0 to 8.3, -26.0 to -25.5 | schematic, channel, tt, release |
-| Clock edge to SR latch output at 20 mV, 35 ps reset phase from a copy of the lane buffer | 41.3 ps at ss_hot (41.1 ps at ss_cold) | 60 ps (stretch 50 ps) | schematic, slicer, release |
-| Slicer trim range (least over ref 0.03 to 0.27 V) and hysteresis at that reset phase | 48.7 and 0.47 mV at ss_hot, 42.2 and 0.47 mV at ss_cold | reported | schematic, slicer, release |
-| 1 UI loop slack and 2 UI capture slack | 13.87 and 34.35 ps | 0 or more | schematic, decision_loop, ss_hot, release |
+| Trim range left after the worst named draw | 22.1 mV at ff_cold, the least | reported | schematic, offset, CI |
+| Threshold range above and below Vref at rest | 136.8 and 146.6 mV at ss_hot, 136.8 and 146.8 mV at ss_cold | 120 mV each | schematic, threshold, CI |
+| Threshold step, largest and smallest | 2.28 and 2.08 mV at ss_hot (the DAC's own smallest 2.07 mV), 2.28 and 2.11 mV at ss_cold | at most 4, at least 0 | schematic, threshold, CI |
+| Slicer input less vref_mid in calibration, line held low through 50 ohm with no test current (cal_level) | 0.34 mV at ff_hot, 0.19 at ss_hot, 0.02 mV or less elsewhere | -0.5 to 0.5 mV | schematic, front_end, CI |
+| Slicer input less the code-64 threshold in calibration, line low | -0.91 mV at ff_hot, within 0.41 mV elsewhere | | schematic, front_end, CI |
+| Eye height, DFE on, 1e-15, worst of 16 lanes, aggressors at their worst common phase, edge responses of the transmitter | 59.5 mV at ss_hot, 62.4 mV at ss_cold (73.3 at tt) | 40 mV | model, bench model, CI |
+| Eye height with the DFE off | 34.6 mV at ss_hot | reported | model, bench model, CI |
+| Sum of the model's edge responses over long runs of ones against the static level | -0.03 to -0.31 % | reported | model on schematic steps, bench model, CI |
+| Training time, slower of 16 lanes with the named seeds and lane 5 beyond its trim range | 5.58 us at tt, 5.41 to 5.54 us elsewhere | 20 us | RTL on the model, bench model, CI |
+| Lane 5 beyond its trim range ends with its calibration fail flag | yes at every corner | yes | RTL on the model, bench model, CI |
+| Logic testbench checks failed, restarts in every training state included | 0 | 0 | RTL on the model, logic, CI |
+| Logic outputs unknown after reset | 0 | 0 | RTL in Icarus, reset, CI |
+| Energy, module accounting (16 lanes and the shared clock path) | 0.237 pJ/bit | 0.6 (stretch 0.45) | schematic, lane, tt, CI |
+| CPU time of bench lane, block simulations included | 753 to 1,033 s a corner | plan: about 360 s | schematic, lane, CI |
+| Trace loss and far-end crosstalk at 8 GHz | 8.184 dB and -25.81 dB | 8.0 to 8.3, -26.0 to -25.5 | schematic, channel, tt, CI |
+| Clock edge to SR latch output at 20 mV, 35 ps reset phase from a copy of the lane buffer | 41.3 ps at ss_hot (41.1 ps at ss_cold) | 60 ps (stretch 50 ps) | schematic, slicer, CI |
+| Slicer trim range (least over ref 0.03 to 0.27 V) and hysteresis at that reset phase | 48.7 and 0.47 mV at ss_hot, 42.2 and 0.47 mV at ss_cold | reported | schematic, slicer, CI |
+| 1 UI loop slack and 2 UI capture slack | 13.87 and 34.35 ps | 0 or more | schematic, decision_loop, ss_hot, CI |
 | Demux outputs stable before and after clk_word rises | 47.5 ps (ss_hot) and 321.3 ps (ff_cold), 42.5 and 61.3 ps over the word budgets of 5 and 260 ps | 0 or more over the budgets | schematic, decision_loop, release (raw window) and `signoff sim` at every corner outside CI (margins, doc/backend.md) |
 | clk_core lag after clk_word at the logic's pins | 11.6 ps (ff_cold) to 28.1 ps (ss_hot), 38.2 ps at ss_hot with doubled wire | 5 to 80 ps (budget) | schematic, clock_path, `signoff sim` at every corner outside CI (doc/clock.md) |
-| Logic flow: setup and hold slack, worse of lane and top at the slow and fast corners, 5 % derate | 0.0117 ns (lane, slow, a read answer) and 0.0196 ns (lane, fast, the gearbox's toggle) | 0 or more | OpenROAD, routed, bench flow, release (doc/logic.md) |
-| Logic flow: detailed-routing violations and derate applied | 0 and 5.000 % | 0, 5 % or more | OpenROAD, routed, bench flow, release |
-| Logic flow: lag window of the hardened lane (-46 to 187 ps) less what the top gives at its pins | 0.0236 ns (slow), 0.0321 ns (fast) | 0 or more | OpenROAD, routed, bench flow, release |
-| Slicer evaluation and reset phase, worst lane, clocked loads of the larger reset devices | 76.52 ps (ff_hot) and 42.49 ps (ss_hot); 36.09 ps at ss_hot with doubled wire | 75 and 35 ps or more | schematic, clock_path, release (doubled wire: `make wireload2x`, doc/wireload.md) |
-| Delay line range and largest step | 68.97 ps (ff_cold) and 1.58 ps (ss_hot) | 62.5 or more, 2 or less | schematic, clock_path, release |
-| Rows missed with the wire loads doubled (not a corner) | none of lane, model, offset, threshold, clock_path and slicer at ss_hot and ff_hot (reset_phase 36.09 ps at ss_hot, model_trims 1 code at ff_hot, model_agreement 2.44 and 13.59 %); the other benches and corners last run on an earlier tree, when threshold_step_min and model_agreement missed | as above | schematic and model, `make wireload2x` reduced to those benches and corners on commit bbfc459, whose circuits, benches and model are the release's (doc/wireload.md) |
+| Logic flow: setup and hold slack, worse of lane and top at the slow and fast corners, 5 % derate | 0.0117 ns (lane, slow, a read answer) and 0.0196 ns (lane, fast, the gearbox's toggle) | 0 or more | OpenROAD, routed, bench flow, CI (doc/logic.md) |
+| Logic flow: detailed-routing violations and derate applied | 0 and 5.000 % | 0, 5 % or more | OpenROAD, routed, bench flow, CI |
+| Logic flow: lag window of the hardened lane (-46 to 187 ps) less what the top gives at its pins | 0.0236 ns (slow) | 0 or more | OpenROAD, routed, bench flow, CI |
+| Slicer evaluation and reset phase, worst lane, clocked loads of the larger reset devices | 76.52 ps (ff_hot) and 42.49 ps (ss_hot); 36.09 ps at ss_hot with doubled wire | 75 and 35 ps or more | schematic, clock_path, CI (doubled wire: `make wireload2x` on bbfc459, doc/wireload.md) |
+| Delay line range and largest step | 68.97 ps (ff_cold) and 1.58 ps (ss_hot) | 62.5 or more, 2 or less | schematic, clock_path, CI |
+| Rows missed with the wire loads doubled (not a corner) | none of offset and model at ss_hot and ff_cold (eh 1.96 mV after trim at ss_hot, 5.80 mV before the offset testbench's warm-up was mended; model_trims 1 code at ff_cold, 2 before the trim curve took both sides of each carry) | as above | schematic and model, `make -j3 wireload2x WIRELOAD_BENCHES="offset model" WIRELOAD_CORNERS="ss_hot ff_cold"` on the tree of commit a52bb18 (doc/wireload.md); the other benches and corners last ran on bbfc459 and earlier trees |
 | Crossed corners beyond the locked ones | clock_path, model and decision_loop meet every row at all ten crossings, on a tree before DR32 to DR35, not run again since | as above | schematic and model, single `signoff sim` runs (doc/corners.md) |
 
-The transistor lane carries lane 0's named seeds on its slicers and clock receiver, with the trims and thresholds that the logic found on the model with the same seeds. The offset testbench runs offset_cal's own search on the transistor slicers, and leaves at most 2.47 mV on lane 0's four slicers at any corner, and 2.20 mV on any of the 64 named slicers at tt in the offset-seeds run named above. A run of 136 bits proves no low error rate, and ngspice's devices are silent in transient. The eye heights are estimates that assume 0.6 ps rms RJ and 2 mV rms noise.
+The transistor lane carries lane 0's named seeds on its slicers and clock receiver, with the trims and thresholds that the logic found on the model with the same seeds. The offset testbench runs offset_cal's own search on the transistor slicers, and leaves at most 2.17 mV on lane 0's four slicers at any corner in the CI run, and 2.20 mV on any of the 64 named slicers at tt in the offset-seeds run named above, which came before the testbench's vote warm-up was mended (doc/offset.md). A run of 136 bits proves no low error rate, and ngspice's devices are silent in transient. The eye heights are estimates that assume 0.6 ps rms RJ and 2 mV rms noise.
 
 ![Model eye at ss_hot](doc/plots/model_eye_ss_hot.png)
 
 ![Training of lane 0 at ss_hot](doc/plots/training_ss_hot.png)
 
-Both plots are model figures on bench model's parameter file at ss_hot of the release run, drawn by `make datasheet`: the eye contours at 1e-15 with the bathtub, and lane 0's codes while the logic trains the 16 lanes. The datasheet holds the other plots.
+Both plots are model figures that bench model wrote at ss_hot in the CI run of commit a52bb18 (its eye contours at 1e-15 with the bathtub, and lane 0's codes while the logic trains the 16 lanes), drawn by `make datasheet` from that run's files. The datasheet holds the other plots.
 
 ## Datasheet
 
-doc/datasheet.md is generated by `make datasheet` from build/signoff/babrx/report.json and the run folders of the last `signoff run signoff/babrx.toml`, and recomputes nothing. The model eye and lane 0's training are drawn from the contour, the bathtub and the training trace that bench model wrote at ss_hot, and their captions are read from the same bench's log. The commit named is the one that bench model recorded in its sources.txt as it started, so a later commit that changes no file a run reads (the docs, for example) still names the run's commit. The committed one comes from the release run named under Results, and its plots are in doc/plots. The target fails when the report is missing or is not a SIGNOFF PASS, when the run lacks its record of the sources or a figure or file that the datasheet shows, or when a file that a run reads differs from the run's commit now or did when the run was made. The target runs in /usr/bin/python3, or in the Python that DATASHEET_PYTHON names, which must have matplotlib and NumPy for the plots (Debian's python3-matplotlib and python3-numpy, which `.ci/run` installs), and it fails without them. CI writes the datasheet of its own run into build/datasheet/doc, so the committed one stays that of the release.
+doc/datasheet.md is generated by `make datasheet` from build/signoff/babrx/report.json and the run folders of the last `signoff run signoff/babrx.toml`, and recomputes nothing. The model eye and lane 0's training are drawn from the contour, the bathtub and the training trace that bench model wrote at ss_hot, and their captions are read from the same bench's log. The commit named is the one that bench model recorded in its sources.txt as it started, so a later commit that changes no file a run reads (the docs, for example) still names the run's commit. The committed one comes from the CI run of commit a52bb18 named under Results, and its plots are in doc/plots. An OPEN run is written up too, with every figure that misses its limit marked missed, because signoff/pending holds it. The target fails when the report is missing or is neither a SIGNOFF PASS nor an OPEN, when the run lacks its record of the sources or a figure or file that the datasheet shows, or when a file that a run reads differs from the run's commit now or did when the run was made. The target runs in /usr/bin/python3, or in the Python that DATASHEET_PYTHON names, which must have matplotlib and NumPy for the plots (Debian's python3-matplotlib and python3-numpy, which `.ci/run` installs), and it fails without them. CI writes the datasheet of its own run into build/datasheet/doc, and the committed one is copied from the run that Results names.
 
 ## Running
 
@@ -121,23 +124,29 @@ It passed the lock check 2 of 2, the spec check 40 of 40 in 2,288 s and the faul
 
 ## Status
 
-The release run ended SIGNOFF PASS: every row of the specification's table and every project row is met at every corner where it is held, and the five planted faults are caught (three in circuits, of which the shelf's moves the model's eye height, the threshold DAC's the threshold step and the calibration switch's the calibration level, one in the logic's offset calibration and one in the lane's layout). The datasheet is built from that run. The findings DR1 to DR35 of the five design reviews are mended, and doc/design_review.rst names the test or run that covers each.
+The last release, `signoff run signoff/babrx.toml --release` on commit 0f28123, ended SIGNOFF PASS with every row of the specification's table and every project row met at every corner where it is held and the five planted faults caught. The sixth design review then found that the model's input lay 2 to 2.7 mV off the transistor lane's (DR36, DR37), that row model_trims could not fail for a one-code bias (DR38), and four minor faults (DR39 to DR43). All eight are mended, and doc/design_review.rst names the test or run that covers each:
 
-Not run on the release tree, and named with their own runs above:
+- The channel's .ac run takes the slicers evaluating, as they load the input at a sampling instant, and the transmitter's records are 160 bits and 10 ns, so the drive node's tail is in the model's edges. model_agreement fell from 10.10 to 18.60 % to 0.12 to 3.66 % at the five corners, and from 17.17 to 19.93 % to 0.84 to 6.95 % at the four crossings that came closest to the limit.
+- Rows model_offset_error and model_eye_error hold the model's input at the same 128 decisions. The eye error is met at every corner. The offset is met at tt and the slow corners and missed at ff_hot (1.13 mV) and ff_cold (1.20 mV) against 1 mV after three recorded attempts (doc/notes/lane.md), so the row stands open in signoff/pending with those figures, and the sign-off ends SIGNOFF OPEN. What is left grows with the slicers' kick, which is twice as large at the fast corners, and its parts were not run apart.
+- Row model_trim_bias holds the mean trained trim against the unrounded needed code within -1 to 0 codes, and copies biased one code each way miss it.
+- The kick table is read on settled runs, the transistor lane's references start where those runs settle them, cal_level is read with the line low and no test current, and the datasheet reads every figure and plot from its run's own files and names the run's recorded commit.
+- With the wire loads doubled the offset testbench's votes lost two codes to a warm-up without the kickback residue, and the model's trim curve cut across the trim's carries. Both are mended, and offset and model meet every row at ss_hot and ff_cold with doubled wire (doc/wireload.md).
 
-- `make offset-seeds CORNER=tt` (all 16 named lanes) ran on commit c8497aa, whose offset testbench and circuits are the release's.
-- `make wireload2x` ran for lane, model, offset, threshold, clock_path and slicer at ss_hot and ff_hot on commit bbfc459, whose circuits, benches and model are the release's. The other benches and corners last ran on an earlier tree (doc/wireload.md).
-- The crossed corners ran for clock_path, model and decision_loop before DR32 to DR35, and the offset, threshold and lane testbenches were never run at the crossings (doc/corners.md).
+Not run on this tree, and named with their own runs above:
 
-One observation is open without a row: the model's sampling margins exceed the transistor lane's by 3.7 to 6.9 mV on zeros and by -0.5 to 0.6 mV on ones, an offset of 1.6 to 3.7 mV whose parts were not run apart (model and schematic, bench lane of the CI run on e0ac0d6, whose figures the release run repeats, doc/lane.md). model_agreement stays within its 20 % at every corner, closest at ss_hot with 18.60 % (model and schematic, release run).
+- `make offset-seeds CORNER=tt` (all 16 named lanes) ran on commit c8497aa, before the offset testbench's vote warm-up was mended.
+- `make wireload2x` ran for offset and model at ss_hot and ff_cold on this tree. Lane, threshold, clock_path and slicer at ss_hot and ff_hot last ran on commit bbfc459, and the other benches and corners on earlier trees (doc/wireload.md).
+- Bench lane ran at four crossings (ff_hot_lv, ss_cold_rc_low, ss_hot_rc_low, ss_hot_r_low). The other crossings and benches last ran before DR32 to DR35 (doc/corners.md).
 
-The project's rows flow_time and ci_time stay open in signoff/pending with their best figures. Bench flow took 16.2 minutes in the last CI run, 13.2 (its best) and 14.1 in the two runs before with the same flow, against the 15 minutes planned, after six attempts at the top's routing (doc/notes/logic.md). CI's budget of 150 CPU minutes was missed in every run since the flow joined CI, by the least on commit c8497aa (175 CPU minutes and 27 minutes on another 8-core machine of this kind), after three attempts (doc/notes/logic.md, doc/notes/offset.md). What is left is the work itself (CI time, below).
+The project's rows flow_time and ci_time stay open in signoff/pending with their best figures. Bench flow took 15.4 minutes in the CI run of a52bb18, 16.2 in the CI run before and 13.2 (its best) earlier with the same flow, against the 15 minutes planned, after six attempts at the top's routing (doc/notes/logic.md). CI's budget of 150 CPU minutes was missed in every run since the flow joined CI, by the least on commit c8497aa (175 CPU minutes and 27 minutes on another 8-core machine of this kind), after three attempts (doc/notes/logic.md, doc/notes/offset.md). What is left is the work itself (CI time, below).
 
 ## CI time
 
-The last complete run of `.ci/run` was on a fresh clone of commit 8ad156a with an empty HOME and only the shared folder beside it, on all 8 cores of this machine with nothing else running. It ended SIGNOFF PASS for signoff/babrx.toml, with the lock check 2 of 2, the spec check 40 of 40 in 1,838 s and the faults check 5 of 5 in 758 s, then wrote the datasheet of its own run into build/datasheet, whose plots equal the committed ones byte for byte. Its 141 row figures equal the release run's. It took 2,673 s (44.6 minutes) of wall time and 14,988 CPU seconds (249.8 CPU minutes) by `/usr/bin/time`.
+The last complete run of `.ci/run` was on a fresh clone of commit a52bb18 with an empty HOME and only the shared folder beside it, on all 8 cores of this machine with nothing else running. It ran `make test` (530 passed, 0 failed), then `signoff run signoff/babrx.toml`, whose last line was SIGNOFF OPEN babrx (not signed off): 2 passed; open: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals. The lock check passed 2 of 2, the spec check 42 of 43 in 1,922 s with row model_offset_error open at ff_hot and ff_cold, and the faults check 5 of 5 in 929 s. It then wrote the datasheet of its own run into build/datasheet, which is committed as doc/datasheet.md with its plots. The run took 2,911 s (48.5 minutes) of wall time and 16,213 CPU seconds (270.2 CPU minutes) by `/usr/bin/time`, exit 0.
 
-The run before it, on commit 0616444 with the same benches, circuits and flow, took 38.6 minutes and 215.5 CPU minutes (spec check 1,565 s, faults check 684 s), and the table below is of that run. In the last run bench lane took 59.5 CPU minutes against 54.8, model 47.2 against 37.8 and the flow 64.3 against 52.2 (flow_minutes 16.2 against 13.2), for the same work.
+Against the run of 8ad156a (44.6 minutes and 249.8 CPU minutes, below) the new work is in bench lane and bench model: the transmitter deck's longer records (70 to 85 CPU seconds a corner in each bench, 13.4 CPU minutes in all), the settled kick table (94 CPU seconds a corner in bench lane, 7.8 minutes in all), the trim curve's extra codes and the longer edge records in the model and training. Bench lane took 73.2 CPU minutes, model 56.2, offset 32.5 and the flow 59.0 (flow_minutes 15.4).
+
+The run of 8ad156a, on all 8 cores of this machine with nothing else running, ended SIGNOFF PASS with the lock check 2 of 2, the spec check 40 of 40 in 1,838 s and the faults check 5 of 5 in 758 s, and took 2,673 s (44.6 minutes) and 14,988 CPU seconds (249.8 CPU minutes). The run before it, on commit 0616444 with the same benches, circuits and flow, took 38.6 minutes and 215.5 CPU minutes (spec check 1,565 s, faults check 684 s), and the table below is of that run. In the run of 8ad156a bench lane took 59.5 CPU minutes against 54.8, model 47.2 against 37.8 and the flow 64.3 against 52.2 (flow_minutes 16.2 against 13.2), for the same work.
 
 Other runs on the same machine:
 

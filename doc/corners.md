@@ -273,3 +273,15 @@ Each failure had at most one extra run, on a copy of the bench's own deck from t
 | babrx-train with `--extra-offset 5:eh:90` | ff_cold_rc_high, ff_hot_rc_high | the runs' own parameter files and codes |
 
 The figures from the model bench's line and clock runs at ss_cold_rc_low, ss_hot_r_low and ss_cold_r_low are read from the records that the bench itself left (line.txt and clock.txt).
+
+## Bench lane at four crossings
+
+Bench lane was run at the four crossings where model_agreement came closest to its 20 % on commit e711b22, once on that commit and once on the tree of commit 3688c96, whose benches, circuits and model are those of the CI run of commit a52bb18 (single `signoff sim` runs as above, schematic and model). Every row of the bench was met at all eight runs, and the transistor lane was error-free.
+
+| Crossing | model_agreement on e711b22 (%) | model_agreement on 3688c96 (%) | model_offset_error, model_eye_error on 3688c96 (mV) |
+|---|---|---|---|
+| ff_hot_lv | 19.93 | 3.55 | 0.745, -0.778 |
+| ss_cold_rc_low | 19.55 | 1.20 | -0.266, -0.075 |
+| ss_hot_rc_low | 18.00 | 6.95 | -0.472, -0.001 |
+| ss_hot_r_low | 17.17 | 0.84 | -0.592, 0.213 |
+

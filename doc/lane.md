@@ -168,7 +168,7 @@ A run of 128 to 136 bits proves no low error rate, and ngspice's devices are sil
 
 ## Results
 
-The corner columns are from bench lane of the CI run that the README records (commit e0ac0d6, "Bench slicer's deck runs at the lane's phases ..."), with lane 0's named seeds, one run a corner. Bench lane makes its own block simulations, model, eye scan and training at the corner before the transistor lane. Every figure is from the schematic, except the training, whose codes are found by the logic on the model, and margin_model_mv, margin_model_at_bit_mv and margin_model_with_offset_mv, which are the model's. The wire x2 columns of earlier runs were not run again on this tree (doc/wireload.md).
+The corner columns are from bench lane of the CI run that the README records (commit a52bb18), with lane 0's named seeds, one run a corner. Bench lane makes its own block simulations, model, eye scan and training at the corner before the transistor lane. Every figure is from the schematic, except the training, whose codes are found by the logic on the model, and margin_model_mv, margin_model_at_bit_mv and margin_model_with_offset_mv, which are the model's, and the gaps and errors of the model's input, which compare the two.
 
 | Parameter | tt | ss_hot | ss_cold | ff_hot | ff_cold |
 |---|---|---|---|---|---|
@@ -176,17 +176,19 @@ The corner columns are from bench lane of the CI run that the README records (co
 | vref_mid_mv, cal_level_mv | 149.98, 149.95 | 142.05, 141.89 | 142.50, 142.49 | 156.70, 156.44 | 157.49, 157.48 |
 | dac_tau_ns | 4.33 | 5.72 | 5.72 | 3.13 | 3.13 |
 | lane_phase_even_ps, lane_phase_odd_ps | 46.41, 46.31 | 42.63, 42.54 | 42.89, 42.81 | 48.43, 48.27 | 47.92, 47.77 |
-| slicer_offset_mv | -3.28 | -2.04 | -2.10 | -4.91 | -4.39 |
-| trim_down_1_mv, trim_up_1_mv | 2.34, 2.53 | 2.91, 2.72 | 2.34, 2.34 | 2.16, 2.16 | 2.16, 2.16 |
-| trim_down_31_mv, trim_up_31_mv | 64.3, 63.4 | 70.9, 70.4 | 63.4, 62.9 | 62.9, 61.0 | 57.7, 53.5 |
+| slicer_offset_mv | -3.21 | -2.13 | -2.13 | -4.91 | -4.39 |
+| trim_down_1_mv, trim_up_1_mv | 2.40, 2.44 | 2.77, 2.87 | 2.44, 2.35 | 2.31, 2.31 | 1.98, 2.12 |
+| trim_down_31_mv, trim_up_31_mv | 64.3, 63.4 | 70.4, 70.4 | 63.4, 62.9 | 62.9, 60.5 | 57.7, 53.5 |
 | aperture_ps, clk_to_q_ps | 4.54, 22.8 | 6.02, 32.5 | 6.53, 29.5 | 3.25, 19.1 | 3.38, 17.0 |
 | duty_error_ps, duty_per_mv_ps | -0.02, -0.019 | -0.03, -0.014 | -0.01, -0.016 | -0.04, -0.019 | -0.04, -0.023 |
 
 | Self-check | tt | ss_hot | ss_cold | ff_hot | ff_cold |
 |---|---|---|---|---|---|
-| step_sum_high_error_pct | -0.61 | -0.58 | -0.48 | -0.93 | -0.74 |
-| step_sum_low_error_pct | -0.15 | -0.16 | -0.14 | -0.19 | -0.16 |
-| edge_end_pct | 0.0791 | 0.0834 | 0.0727 | 0.0957 | 0.0843 |
+| step_sum_high_error_pct | -0.08 | -0.14 | -0.03 | -0.31 | -0.12 |
+| step_sum_low_error_pct | -0.02 | -0.02 | -0.02 | -0.02 | -0.02 |
+| edge_split_error_pct | 0.0100 | 0.0116 | 0.0095 | 0.0117 | 0.0101 |
+| edge_end_pct | 0.0095 | 0.0100 | 0.0087 | 0.0115 | 0.0102 |
+| settled_ones_error_mv, settled_zeros_error_mv | -0.15, -0.02 | -0.26, -0.02 | -0.03, -0.02 | -0.61, -0.03 | -0.21, -0.03 |
 | clock_superposition_error_ps | 0.14 | 0.24 | 0.12 | 0.07 | 0.11 |
 | clock_superposition_error_127_ps | 0.46 | 0.74 | 0.30 | 0.29 | 0.13 |
 | clock_window_spread_ps | 0.07 | 0.04 | 0.04 | 0.12 | 0.16 |
@@ -196,31 +198,37 @@ The corner columns are from bench lane of the CI run that the README records (co
 | errors, bits | 0 in 136 | 0 in 136 | 0 in 136 | 0 in 136 | 0 in 136 | prbs_errors, prbs_bits |
 | aggressors switching | 2 | 2 | 2 | 2 | 2 | prbs_aggressors |
 | lane_trims_as_named | 1 | 1 | 1 | 1 | 1 |  |
-| delay_code, skew_code | 42, 8 | 58, 8 | 98, 8 | 21, 8 | 55, 9 |  |
-| lane 0 threshold codes eh, el, oh, ol | 63, 51, 63, 52 | 65, 54, 62, 53 | 65, 54, 63, 55 | 61, 51, 60, 50 | 61, 51, 60, 50 |  |
-| lane 0 trims eh, el, oh, ol | -5, -1, -2, 9 | -5, -2, -2, 7 | -6, -2, -2, 8 | -5, -1, -2, 10 | -5, -1, -2, 11 |  |
-| aggressor_phase_ps | 22.5 | 36.2 | 30.9 | 16.9 | 14.3 |  |
-| kick_even_mv, kick_odd_mv (taken off) | 3.73, 3.71 | 2.73, 2.56 | 2.87, 2.69 | 5.10, 4.95 | 4.68, 4.71 |  |
-| kick_read_even_mv, kick_read_odd_mv | 5.99, 6.75 | 4.38, 5.32 | 4.32, 5.38 | 9.41, 8.46 | 9.08, 8.06 |  |
-| kick_even_0_mv, kick_even_4_mv (table ends) | 4.29, 3.04 | 2.93, 2.63 | 3.31, 2.50 | 5.97, 4.09 | 5.81, 3.45 |  |
-| margin_read_mv | 50.61 | 43.97 | 46.77 | 48.76 | 48.91 |  |
-| margin_mv, margin_bit, margin_slicer | 54.87, 143, 3 | 46.68, 61, 2 | 49.73, 61, 2 | 54.58, 143, 1 | 54.52, 143, 1 |  |
-| margin_model_mv, margin_model_bit, margin_model_slicer | 56.60, 57, 2 | 46.88, 100, 1 | 50.05, 100, 1 | 58.91, 57, 0 | 59.69, 66, 3 |  |
-| margin_model_at_bit_mv, margin_at_model_bit_mv | 60.41, 56.24 | 55.36, 48.19 | 57.56, 50.94 | 61.80, 59.16 | 61.23, 55.25 |  |
-| margin_error_pct | 10.10 | 18.60 | 15.75 | 13.22 | 12.30 | model_agreement, at most 20 |
-| margin_difference_max_mv, its bit and slicer | 9.81, 111, 2 | 10.12, 111, 2 | 9.09, 111, 2 | 11.64, 111, 0 | 11.66, 111, 0 |  |
+| delay_code, skew_code | 42, 8 | 59, 8 | 0, 10 | 22, 9 | 55, 9 |  |
+| lane 0 threshold codes eh, el, oh, ol | 63, 55, 64, 53 | 65, 54, 64, 53 | 65, 54, 64, 53 | 60, 53, 61, 51 | 63, 52, 63, 51 |  |
+| lane 0 trims eh, el, oh, ol | -5, -1, -2, 9 | -5, -2, -2, 7 | -6, -2, -2, 8 | -4, -1, -2, 10 | -5, -1, -2, 11 |  |
+| aggressor_phase_ps | 22.6 | 36.7 | 31.2 | 17.7 | 13.9 |  |
+| kick_even_mv, kick_odd_mv (taken off) | 4.45, 4.42 | 3.14, 3.06 | 3.13, 3.25 | 5.98, 5.94 | 5.51, 5.63 |  |
+| kick_read_even_mv, kick_read_odd_mv | 6.02, 6.76 | 4.41, 5.23 | 5.70, 4.22 | 9.38, 8.46 | 9.14, 8.13 |  |
+| kick_even_0_mv, kick_even_4_mv (table ends) | 5.36, 3.36 | 3.62, 2.71 | 3.97, 2.55 | 7.45, 4.46 | 7.23, 3.78 |  |
+| lane_reference_start_mv | -1.46 | -1.14 | -1.08 | -2.15 | -2.08 |  |
+| margin_read_mv | 52.81 | 47.89 | 50.99 | 51.73 | 51.04 |  |
+| margin_mv, margin_bit, margin_slicer | 53.36, 100, 1 | 48.83, 100, 1 | 50.81, 57, 0 | 58.60, 66, 3 | 55.95, 57, 0 |  |
+| margin_model_mv, margin_model_bit, margin_model_slicer | 52.78, 100, 1 | 49.57, 100, 1 | 50.87, 57, 0 | 59.47, 115, 0 | 53.90, 57, 0 |  |
+| margin_model_at_bit_mv, margin_at_model_bit_mv | 52.78, 53.36 | 49.57, 48.83 | 50.87, 50.81 | 60.43, 59.17 | 53.90, 55.95 |  |
+| margin_error_pct | 1.09 | 1.52 | 0.12 | 3.11 | 3.66 | model_agreement, at most 20 |
+| margin_zeros_gap_mv, margin_ones_gap_mv | -0.09, -0.38 | -0.11, 0.67 | -0.10, 0.45 | 0.18, -2.08 | 0.37, -2.03 |  |
+| model_offset_error_mv | 0.145 | -0.393 | -0.275 | 1.127 | 1.199 | model_offset_error, -1 to 1 (open at ff_hot and ff_cold) |
+| model_eye_error_mv | -0.239 | 0.281 | 0.179 | -0.951 | -0.829 | model_eye_error, -1 to 1 |
+| margin_difference_max_mv, its bit and slicer | 3.58, 102, 0 | 7.48, 140, 1 | 6.56, 140, 3 | 4.29, 128, 2 | 4.05, 146, 3 |  |
 | margin_pairs | 128 | 128 | 128 | 128 | 128 |  |
-| margin_model_with_offset_mv | 54.86 | 46.90 | 49.57 | 59.51 | 58.55 |  |
+| margin_model_with_offset_mv | 51.03 | 48.90 | 51.07 | 58.41 | 52.92 |  |
 | model_errors, slicer_errors | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 |  |
-| energy_pj_per_bit, one lane | 0.237, 0.837 | 0.198, 0.701 | 0.191, 0.672 | 0.307, 1.091 | 0.292, 1.040 | energy (tt), at most 0.6 |
-| CPU time of the bench (s) | 862 | 706 | 798 | 847 | 1013 |  |
-| of it cpu_slicer_s, cpu_kick_s, cpu_lane_s | 397, 53, 266 | 321, 54, 201 | 375, 60, 229 | 361, 45, 290 | 493, 59, 306 |  |
+| energy_pj_per_bit, one lane | 0.236, 0.837 | 0.198, 0.701 | 0.190, 0.668 | 0.307, 1.091 | 0.292, 1.039 | energy (tt), at most 0.6 |
+| CPU time of the bench (s) | 880 | 753 | 843 | 880 | 1033 |  |
+| of it cpu_slicer_s, cpu_kick_s, cpu_lane_s, cpu_data_s | 394, 93, 220, 85 | 325, 84, 181, 86 | 380, 105, 192, 85 | 368, 88, 244, 86 | 479, 99, 274, 85 |  |
 
 The clock receiver's offset moves the duty cycle by 0.3 ps or less for 12 mV at every corner, because the receiver is AC coupled after its pair. step_sum_high_error_pct and step_sum_low_error_pct are the sums of the model's edge responses over long runs of ones and zeros against the static deck's levels (Lane model). Slicers are numbered 0 to 3 for eh, el, oh and ol, and bits are indices into the victim's bit file.
 
-Row model_agreement is met at every corner, at 10.10 to 18.60 %, and ss_hot has the least room. The largest difference over all decisions is 9.1 to 11.7 mV, at bit 111 everywhere. With the kick of the previous method, the mean over 64 data samples of the input at the instant less the input 4 ps before the crossing (kick_read in the table, 4.3 to 9.4 mV), the same row read 1.09 to 5.66 % in the CI run of commit 9620d61. The quiet table takes off 2.6 to 5.1 mV, which holds the standing residue of the kickback as calibration's offset does, and so less.
+Row model_agreement is met at every corner, at 0.12 to 3.66 %, and ff_cold has the least room. The largest difference over all decisions is 3.6 to 7.5 mV. Before the repairs of the model's input (the channel's slicer load, the longer transmitter records and the settled kick table) the same row read 10.10 to 18.60 % in the CI run of commit e0ac0d6, with the model's margin 3.7 to 6.9 mV above the transistor's on average over the 64 zeros and -0.5 to 0.6 mV over the 64 ones, an offset of 1.6 to 3.7 mV and an eye 2.1 to 3.5 mV too large (Lane testbench notes).
 
-Over the 128 decisions the model's margin exceeds the transistor's by 3.7 to 6.9 mV on average over the 64 zeros and by -0.5 to 0.6 mV over the 64 ones (tt 4.97 and 0.35, ss_hot 4.10 and 0.19, ss_cold 3.72 and 0.55, ff_hot 6.90 and -0.52, ff_cold 6.89 and 0.04). Half the gap between the two, 1.6 to 3.7 mV, is an offset of the transistor input less its kick against the model's input, and it is about what kick_read exceeds the table's kick at each corner. So either the lane's input carries less of the standing residue than the quiet deck, or the model's input sits that much low against the transistor's. The two were not run apart. The other half, the mean of zeros and ones, is where the model's eye is larger than the transistor's (2.1 to 3.5 mV).
+Rows model_offset_error and model_eye_error read the same 128 decisions. The eye error is within 0.96 mV at every corner. The offset is within 0.4 mV at tt and the slow corners, and 1.13 and 1.20 mV at ff_hot and ff_cold, where both ones and zeros lean the same way: the model's margin is about 2 mV below the transistor's on ones and within 0.4 mV on zeros. Over 32 sampling phases across one UI, the model's input less that of a copy of the lane deck without slicers and DACs averaged -0.15 mV at ss_hot and -1.02 mV at ff_hot, so at ff_hot the model's input lies low against the input without kick. The three attempts at the row, and why none was taken further, are in the Lane testbench notes, and the row is open in signoff/pending at the fast corners.
+
+At four crossings beyond the locked corners, single `signoff sim` runs of bench lane on the tree of commit 3688c96, whose benches, circuits and model are those of the CI run, gave model_agreement of 3.55 % at ff_hot_lv, 1.20 at ss_cold_rc_low, 6.95 at ss_hot_rc_low and 0.84 at ss_hot_r_low, against 19.93, 19.55, 18.00 and 17.17 % on commit e711b22, and model_offset_error of 0.75, -0.27, -0.47 and -0.59 mV. Every row of the bench was met there and the transistor lane was error-free.
 
 How the row got here (Lane testbench notes): read at the same decisions with the model's isolated pulses it was missed at every corner (25.13 % at tt, 30.77 % at ss_hot, 28.65 % at ff_hot, 27.97 % at ff_cold, on the tree before the T calibration switch). With the edge responses (attempt 1) it was still missed, 23.26 % at tt, 24.56 % at ss_hot and 26.75 % at ff_hot, each at a 0 on oh. With the slicers' kick taken off the transistor input (attempt 2), read in the run's own waveform, it was met at 1.09 to 5.66 %, and with the kick from the quiet table it is met as above. Before the row read the same decisions, the least against the least gave 5.37 % at tt on the pulse model and 2.19 % in the CI run before that.
 
@@ -228,7 +236,7 @@ Lane 0's named offsets are 15.37 mV (eh), 7.36 mV (el), 9.61 mV (oh) and -17.92 
 
 Each offset is less than half the least margin, so the bit errors of this run cannot tell a good trim from a missing one. The lane shows that the trained codes work on transistors with the seeds, not that the trims null the offsets on the transistor slicers, which is left to the offset testbench.
 
-The CPU time of the bench is 543 to 806 s a corner in the CI run on commit 0616444 (706 to 1,013 s for the same work on commit e0ac0d6, on the same machine on another day). Of it the slicer's block simulations (bench slicer's deck and `benches/offset.py model`, its clock calibration and 32 runs of lane 0's front end one after another) take 245 to 399 s, the kick table 34 to 43 s and the transistor lane 166 to 253 s (cpu_slicer_s, cpu_kick_s and cpu_lane_s of each run).
+The CPU time of the bench is 753 to 1,033 s a corner in the CI run of commit a52bb18 (543 to 806 s in the CI run on commit 0616444, before the longer transmitter records and the settled kick runs). Of it the slicer's block simulations take 325 to 479 s, the kick table 84 to 105 s, the transistor lane 181 to 274 s and the data runs 84 to 86 s (cpu_slicer_s, cpu_kick_s, cpu_lane_s and cpu_data_s of each run).
 
 ![Slicer input of the transistor lane at ss_hot](plots/lane_eye_ss_hot.png)
 

@@ -257,16 +257,19 @@ The pulse sums fell short of high_mv - base_mv by 4 to 7 %, because the transist
 
 The eye at tt was 73.7 mV and at ss_hot 57.6 mV with the pulses on the same cells. The edges now end within 0.6 % of the static levels, and what is left is mostly the channel's slow tail past the 6 ns record.
 
-Bench model of the CI run that the README records (commit e0ac0d6), with the edge responses, the slicer figures at the lane's phases and the trim curve, gives:
+Bench model of the CI run that the README records (commit a52bb18), with the channel's transfer taken with the slicers evaluating, 160-bit transmitter runs with 10 ns records, 12 ns edge records, the slicer figures at the lane's phases and the trim curve on both sides of each carry, gives:
 
 | Figure | tt | ss_hot | ss_cold | ff_hot | ff_cold |
 |---|---|---|---|---|---|
-| eye_height_mv (row 40 at ss_hot and ss_cold) | 75.10 | 60.64 | 64.17 | 80.31 | 82.70 |
-| eye_height_in_step_mv | 89.13 | 78.75 | 80.62 | 90.43 | 90.43 |
-| eye_height_dfe_off_mv | 52.05 | 35.22 | 38.71 | 59.18 | 62.54 |
-| launch_skew_tolerance_ps | 10.91 | 9.08 | 9.61 | 12.39 | 11.39 |
-| delay_code, skew_code from the scan | 42, 8 | 58, 8 | 98, 8 | 21, 8 | 55, 9 |
-| training_time_us (row 20) | 5.78 | 5.54 | 5.64 | 5.64 | 5.64 |
+| eye_height_mv (row 40 at ss_hot and ss_cold) | 73.25 | 59.52 | 62.36 | 77.84 | 79.54 |
+| eye_height_in_step_mv | 86.40 | 77.14 | 77.89 | 87.64 | 86.44 |
+| eye_height_dfe_off_mv | 49.23 | 34.55 | 36.05 | 55.81 | 57.15 |
+| launch_skew_tolerance_ps | 10.95 | 8.38 | 8.47 | 11.38 | 11.61 |
+| delay_code, skew_code from the scan | 42, 8 | 59, 8 | 0, 10 | 22, 9 | 55, 9 |
+| training_time_us (row 20) | 5.58 | 5.41 | 5.54 | 5.51 | 5.51 |
+| trim_difference_steps, trim_bias_steps | 0, -0.567 | 1, -0.570 | 1, -0.573 | 1, -0.523 | 0, -0.493 |
+
+The eye is 1.9 to 2.8 mV smaller than in the CI run of commit e0ac0d6 (75.10, 60.64, 64.17, 80.31 and 82.70 mV), because the evaluating slicers take 2.5 % off the transfer above the shelf's zero and the longer transmitter records take the drive's tail out of every edge pair. At the same 128 decisions the model's eye now lies within 0.96 mV of the transistor lane's (row model_eye_error, Lane testbench and model parameters).
 
 The synthetic parameters in `tests/cases/model/synthetic.txt`, made by `make_synthetic.py` beside it, serve the tests. They are mirror-image rising and falling edges whose isolated one has stated cursors (main cursor 175 mV, h1 32 mV, tail from h2 to h24 of about 46 mV), a 14.5 mV crosstalk lobe with no net area for each aggressor, a linear DAC and a linear delay line, and they come from no simulation. The rise is the running sum of the cursors joined by a monotone cubic, so it settles exactly at their sum, high_mv. On them `babrx-model eye` gives 66.8 mV in about 9 CPU seconds for 16 lanes. The isolated-bit pulses of these edges, given to the former pulse model, give 66.8 mV too, and slicer input levels within 0.01 mV.
 
