@@ -1242,8 +1242,8 @@ def lane_deck(top, blocks, params, vdd, codes, trims, delay, skew, phase, victim
     text += clock_path_instance(delay, skew) + "\n" + replica_loads(1) + "\n"
     # The latches of the demux and the MOS caps of the clock path leave no operating point at some
     # corners, so the run starts from the supplies with the slow nets at their settled values. The
-    # clocked slicers hold each DAC output about 1 mV below its level at rest, which it would take
-    # the DAC's 4 to 6 ns to reach, so the references start where the quiet kick runs settled them.
+    # references start where the quiet kick runs settle them, 1.1 to 2.2 mV below rest, but the
+    # slicers' start-up lifts them to within 0.3 mV of rest within the first ns, and there they stay.
     settled = [f"v(xlane.vref_mid)={params['vref_mid_mv'] / 1000:.5f}",
                f"v(xlane.vref_hi)={params['vref_hi_mv'] / 1000:.5f}",
                f"v(xlane.in)={params['base_mv'] / 1000:.5f}"]

@@ -91,7 +91,7 @@ Bench `lane` then trains lane 0 alone once more for the transistor lane, with th
 
 ### Start-up
 
-The demux's dynamic nodes and the clock path's MOS capacitors leave no operating point at some corners, so the run starts from the supplies (uic). vref_mid, vref_hi and the slicer input (the shelf's output, about 0.7 ns to settle through 9.4 kohm) start at their settled values from the parameter file, and the four DAC outputs at their codes' levels from the parameter file plus the mean reference start that the kick runs found (lane_reference_start_mv, about -1.1 mV), because the clocked slicers hold each reference that far below its level at rest and the DAC takes 4 to 6 ns to get there, and the clock receiver's outputs at opposite rails. The far-end clock starts at mid supply, as in the clock run, so the sample clocks settle to the phases that the model was given. The comparison starts 2 ns into the run, once the clock path and the demux pipeline have settled at every corner, and covers 16 words.
+The demux's dynamic nodes and the clock path's MOS capacitors leave no operating point at some corners, so the run starts from the supplies (uic). vref_mid, vref_hi and the slicer input (the shelf's output, about 0.7 ns to settle through 9.4 kohm) start at their settled values from the parameter file, and the four DAC outputs at their codes' levels from the parameter file plus the mean reference start that the settled kick runs found (lane_reference_start_mv, -1.1 to -2.2 mV). The start does not hold: the slicers' start-up lifts the references to within 0.3 mV of their levels at rest within the first ns, and over the compared words they stay within 0.2 mV of rest at tt, ss_hot and ff_hot (lane.txt of the CI run of commit a52bb18), and the clock receiver's outputs at opposite rails. The far-end clock starts at mid supply, as in the clock run, so the sample clocks settle to the phases that the model was given. The comparison starts 2 ns into the run, once the clock path and the demux pipeline have settled at every corner, and covers 16 words.
 
 ### Mismatch
 
@@ -162,7 +162,7 @@ Every run of the kick is settled before it is read. The references settle with t
 
 Run on commit 5c0c6a4 as bench lane runs it, with the lane's phases, aperture, header and netlist of bench lane runs on commit e711b22, the deck gave an input move of 0.0044 mV a period at tt and 0.018 at ss_hot, and references that moved by less than 0.0001 mV a period and started within 0.001 mV of steady state. The former staircase, 46 periods from rest with 9 or 10 a level, read references still 0.44 to 1.17 mV above their steady state at tt and an input 0.17 to 0.39 mV above its settled level at ss_hot, so the table it gave was 0.3 to 1.1 mV low at tt (Offset testbench design notes). The job takes 73 to 101 CPU s with its ten runs (two runs of the job alone at each of the two corners and one in bench lane at ss_hot), against 29 to 33 s with the staircase, so it costs about 45 to 70 s more a corner. In bench lane at ss_hot on commit 5c0c6a4 the settled table raised kick_even_mv and kick_odd_mv from 2.73 and 2.56 to 3.14 and 3.06 mV and took model_agreement from 18.60 to 17.22 %. The Results below are from the CI run before the settled runs.
 
-The lane's own references start at the same clocked steady state (Start-up). Before they did, the lane deck started them at the DAC's output at rest, and ref_eh, averaged over two periods, fell by 0.58 mV from 2 to 9.75 ns of bench lane at tt on commit e711b22 and was still falling by about 0.03 mV a ns at the end, so the settled table would have taken off more of the references' residue than the lane's references carried, most at the first words.
+The lane's references do not sit where the quiet runs settle theirs. In the quiet runs the references settle 1.1 to 2.2 mV below rest (kick_reference_start_K_mv), while in the lane, with data, they stay within 0.2 mV of rest over the compared words, whatever they start from (Start-up). The table's kick holds the quiet references' offset, because it is read as in - ref, so at each corner it takes that difference off the transistor margin as well. The difference grows with the kick, and so does row model_offset_error, which is open at the fast corners (Lane testbench notes).
 
 A run of 128 to 136 bits proves no low error rate, and ngspice's devices are silent in transient.
 

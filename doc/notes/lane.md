@@ -48,3 +48,4 @@ Failures met while closing the lane testbench and the block simulations of the m
 - Model bench, ff_hot, first run with 12 ns edge records and 160-bit transmitter runs: the new check of the held edges against the static levels stopped the bench, with settled_ones_error_mv at -0.613 mV against a first bound of 0.5 mV (tt -0.15, ss_hot -0.26, ff_cold -0.22 on the same tree). Of the 0.61 mV, 0.26 mV is the channel's tail past 12 ns and 0.35 mV a gap between the small-signal transfer and the step between the static operating points: on copies of that run's channel deck the .ac gain is flat from 1 Hz to 1 MHz and gives 201.85 mV for the drive step at the zeros' operating point and 202.02 mV at the ones', against 202.20 mV between the operating points, so the data path is not linear to 0.2 % at ff_hot. Nothing in the edges can hold that, because the model is linear and anchored to the static levels. A decision takes about half of the miss on average, so the bound is now 1 mV, half of the 1 mV of rows model_offset_error and model_eye_error, which hold the effect itself, and ff_hot passes at -0.61 mV.
 - Bench lane before the repairs of the model's input (e711b22, rerun here at tt and ss_hot): the model's margin exceeded the transistor's by 4.97 and 4.10 mV on average over the sent zeros and by 0.35 and 0.19 mV over the ones, an offset of 2.31 and 1.96 mV and an eye 2.66 and 2.14 mV too large, with row model_agreement at 10.10 and 18.60 % (`babrx-meas agreement --pattern` on that run's decision files). Two faults of the model's input lay behind it. The channel's .ac run held the slicers in reset, while at a sampling instant both halves' input pairs are on, so the transfer above the shelf's zero was 2.5 % too large (Lane testbench and model parameters, Slicer load in the channel run). And the transmitter's 24-bit runs with a 1.5 ns record cut off the drive node's 10 ns tail, so every rise and fall pair of the model carried the tail of a 24-bit pulse and the model's input sat 2.3 to 2.5 mV low. With all four slicers evaluating in the .ac run and 160-bit runs with a 10 ns record, bench lane gave an offset of 0.44 and -0.37 mV, an eye error of 0.04 and 0.47 mV and model_agreement of 1.45 and 1.75 % at tt and ss_hot, before the settled kick table.
 - Row model_offset_error at the fast corners, three attempts. (1) With the channel's slicer load and the longer transmitter records, bench lane at ff_hot gave 1.654 mV against the row's 1 mV (ones 2.17 mV low, zeros 1.14 mV high, tree of commit 12c68eb). (2) With the kick table read on settled runs and the transistor lane's references started at the steady state that those runs found, ff_hot gave 1.133 mV and ff_cold 1.199 mV, while tt, ss_hot and ss_cold gave 0.145, -0.393 and -0.275 mV (tree before the offset testbench's warm-up change). Over 32 sampling phases across one UI at the same 128 decisions, the model's input less that of a copy of the lane deck without slicers and DACs averaged -0.15 mV at ss_hot and -1.02 mV at ff_hot (babrx-model lane with --launch-skew, decks and scripts outside the tree), so at ff_hot the model's input lies low. At ff_hot the held edges end 0.61 mV short of the static step, of which 0.35 mV is the data path's large-signal gain above its small-signal gain. (3) On the same runs' own files, read again outside the bench: edge records of 24 ns with each record scaled by the static step over the small-signal step (1.0017 at ff_hot, 0.9996 to 1.0004 elsewhere) gave 0.960 mV at ff_hot and 1.225 mV at ff_cold, and the other corners moved by 0.08 mV or less, so ff_cold stays missed and the change was not taken. Scaling every 12 ns record to end on the static step met the row at all five corners on those files (0.34 and 0.66 mV at ff_hot and ff_cold) but moved ss_hot to -0.92 mV and its mean input against the copy without slicers from -0.15 to +0.37 mV, so it trades one error for another and was not taken either. Taking the kick table with lane 0's named seeds and trained trims in place of trims 0 moved the table at ff_hot by 0.06 mV or less, so the seeds are not the cause. The row stays open in signoff/pending with these figures. What is left at the fast corners grows with the slicers' kick (3 mV at ss, 6 to 7 mV at ff), which points at how the quiet table stands in for the kick in the data, and was not run apart.
+- Transistor lane, every corner of the CI run of commit a52bb18: the references were started at the steady state that the settled kick runs find (1.1 to 2.2 mV below rest), to match the table. The slicers' start-up lifted them to within 0.3 mV of rest within the first ns, and over the compared words they stayed within 0.2 mV of rest at tt, ss_hot and ff_hot, so the start changes nothing that is read. It shows that with data the references do not sit where the quiet runs settle them, while the kick table, read as in - ref, holds the quiet references' offset. That offset (-1.46 mV at tt, -1.14 at ss_hot, -1.08 at ss_cold, -2.15 at ff_hot, -2.08 at ff_cold) follows row model_offset_error (0.15, -0.39, -0.28, 1.13 and 1.20 mV), which makes the quiet table's references the next lead on the open row. It was found after the three attempts and was not tried.

@@ -30,4 +30,4 @@ The kick table of those runs (mV, even and odd half at each level, from the stai
 | 4 | 3.036, 3.097 | 3.355, 3.452 | 2.631, 2.397 | 2.709, 2.695 |
 
 Bench lane at ss_hot on commit 5c0c6a4 (`signoff sim signoff/babrx.toml lane --corner ss_hot`) gave the same table within 0.001 mV, kick_even_mv and kick_odd_mv of 3.137 and 3.055 mV (2.734 and 2.555 on commit e711b22), margin_mv 47.23 mV (46.68) and model_agreement 17.22 % (18.60), with cpu_kick_s 72.9 s (29.9). At tt, babrx-meas margin and agreement rerun on the stored waveform and decisions of bench lane on commit e711b22 with the settled table give 1.50 % against 10.10 %, and the same rerun at ss_hot gives the 17.22 % of the bench run. Bench lane at tt was not run on the settled deck.
-
+- Kick job inside bench lane, ff_cold, first run on the settled kick deck: the job stopped at level 2, whose input moved 0.051 mV a period at a read against the 0.05 mV bound. The even half had settled to within 0.004 mV, while the odd half stepped by +0.051 and -0.051 mV in turn: level 2 (154 mV at the slicers) lies at the odd slicers' threshold, their decisions alternate, and so does their kickback. The move is now read between means over two periods, which an alternation leaves at zero and a settling input does not, and the bound stays at 0.05 mV. The same run then read 0.0005 to 0.018 mV at every corner (CI run of commit a52bb18).
