@@ -37,7 +37,7 @@ Each leaf block is one hand-written subcircuit in `circuits/`, with the reason f
 
 ## Results
 
-The figures below are from the CI run of commit bfaf710, `.ci/run` on a clean clone with an empty HOME and the specification's folder beside it (CI time, below), unless the last column names another run. Its 156 row figures equal those of the CI run of commit a52bb18, value by value, because only comments and docs changed between the two. The figures of this table that are not rows (sampling margins, kick, largest differences, edge sums, CPU times of bench lane, trim range left) were read from the benches' logs of the a52bb18 run. Its sign-off ended SIGNOFF OPEN babrx (not signed off): lock 2 of 2, spec 42 of 43 with row model_offset_error open in signoff/pending at ff_hot and ff_cold, faults 5 of 5. The last release, `signoff run signoff/babrx.toml --release` on commit 0f28123, ended SIGNOFF PASS before the model's input was repaired and row model_offset_error was added. Figures marked schematic come from ngspice on the schematic (no layout is drawn), and those marked model come from the C++ model on parameters that the same run's block simulations measured at that corner. Limits are the specification's, or for the project's own rows the plan's budgets. The datasheet (doc/datasheet.md) gives every row at every corner from the same run.
+The figures below are from the CI run of commit bfaf710, `.ci/run` on a clean clone with an empty HOME and the specification's folder beside it (CI time, below), unless the last column names another run. Its 156 row figures equal those of the CI run of commit a52bb18, value by value, because only comments and docs changed between the two. The figures of this table that are not rows (sampling margins, kick, largest differences, edge sums, CPU times of bench lane, trim range left) were read from the benches' logs of the a52bb18 run. The sign-off of the bfaf710 run ended SIGNOFF OPEN babrx (not signed off): lock 2 of 2, spec 42 of 43 with row model_offset_error open in signoff/pending at ff_hot and ff_cold, faults 5 of 5. The last release, `signoff run signoff/babrx.toml --release` on commit 0f28123, ended SIGNOFF PASS before the model's input was repaired and row model_offset_error was added. Figures marked schematic come from ngspice on the schematic (no layout is drawn), and those marked model come from the C++ model on parameters that the same run's block simulations measured at that corner. Limits are the specification's, or for the project's own rows the plan's budgets. The datasheet (doc/datasheet.md) gives every row at every corner from the same run.
 
 | Figure | Result | Limit | Source, testbench and corner |
 |---|---|---|---|
