@@ -528,3 +528,9 @@ column.
        finer grids.
      - Row ``model_trims`` at ff_cold with doubled wire (1 code), the offset testbench's tests of a
        trim with large carries, ``make wireload2x`` reduced as above.
+   * - P1
+     - The delay_step text and doc/clock.md omitted that the step is the line's own output on
+       ideal code drive, not the sampling edge.
+     - minor
+     - They and the README say so.
+     - Bench ``clock_path``; no row changes.

@@ -77,7 +77,7 @@ The figures below are from the CI run of commit bfaf710, `.ci/run` on a clean cl
 | Logic flow: detailed-routing violations and derate applied | 0 and 5.000 % | 0, 5 % or more | OpenROAD, routed, bench flow, CI |
 | Logic flow: lag window of the hardened lane (-46 to 187 ps) less what the top gives at its pins | 0.0236 ns (slow) | 0 or more | OpenROAD, routed, bench flow, CI |
 | Slicer evaluation and reset phase, worst lane, clocked loads of the larger reset devices | 76.52 ps (ff_hot) and 42.49 ps (ss_hot); 36.09 ps at ss_hot with doubled wire | 75 and 35 ps or more | schematic, clock_path, CI (doubled wire: `make wireload2x` on bbfc459, doc/wireload.md) |
-| Delay line range and largest step | 68.97 ps (ff_cold) and 1.58 ps (ss_hot) | 62.5 or more, 2 or less | schematic, clock_path, CI |
+| Delay line range, and largest step of the rising edge at the delay line's output at the measured carries, code pins on ideal sources | 68.97 ps (ff_cold) and 1.58 ps (ss_hot) | 62.5 or more, 2 or less | schematic, clock_path, CI |
 | Rows missed with the wire loads doubled (not a corner) | none of offset and model at ss_hot and ff_cold (eh 1.96 mV after trim at ss_hot, 5.80 mV before the offset testbench's warm-up was mended; model_trims 1 code at ff_cold, 2 before the trim curve took both sides of each carry) | as above | schematic and model, `make -j3 wireload2x WIRELOAD_BENCHES="offset model" WIRELOAD_CORNERS="ss_hot ff_cold"` on the tree of commit a52bb18 (doc/wireload.md); the other benches and corners last ran on bbfc459 and earlier trees |
 | Crossed corners beyond the locked ones | clock_path, model and decision_loop meet every row at all ten crossings, on a tree before DR32 to DR35, not run again since | as above | schematic and model, single `signoff sim` runs (doc/corners.md) |
 
