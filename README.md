@@ -142,7 +142,7 @@ The project's rows flow_time and ci_time stay open in signoff/pending with their
 
 ## CI time
 
-The last complete run of `.ci/run` was on a fresh clone of commit a2c456a with an empty HOME and only the shared folder beside it, on all 8 cores of this machine with nothing else running. It ran `make test` (530 passed, 0 failed), then `signoff run signoff/babrx.toml`, whose last line was SIGNOFF OPEN babrx (not signed off): 2 passed; open: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals. The lock check passed 2 of 2, the spec check 42 of 43 in 2,384 s with row model_offset_error open at ff_hot and ff_cold, and the faults check 5 of 5 in 1,040 s. It then wrote the datasheet of its own run into build/datasheet, which is committed as doc/datasheet.md with its plots. The run took 3,530 s (58.8 minutes) of wall time and 20,009 CPU seconds (333.5 CPU minutes) by `/usr/bin/time`, exit 0, and bench flow took 17.6 minutes. Bench lane took 95.6 CPU minutes, model 68.2, offset 42.0 and the flow 70.9, against 73.2, 56.2, 32.5 and 59.0 in the run of a52bb18, for the same work with the same figures: the machine's spread from run to run, not a change of the design.
+The run of `.ci/run` that Results names was on a fresh clone of commit a2c456a with an empty HOME and only the shared folder beside it, on all 8 cores of this machine with nothing else running. It ran `make test` (530 passed, 0 failed), then `signoff run signoff/babrx.toml`, whose last line was SIGNOFF OPEN babrx (not signed off): 2 passed; open: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals. The lock check passed 2 of 2, the spec check 42 of 43 in 2,384 s with row model_offset_error open at ff_hot and ff_cold, and the faults check 5 of 5 in 1,040 s. It then wrote the datasheet of its own run into build/datasheet, which is committed as doc/datasheet.md with its plots. The run took 3,530 s (58.8 minutes) of wall time and 20,009 CPU seconds (333.5 CPU minutes) by `/usr/bin/time`, exit 0, and bench flow took 17.6 minutes. Bench lane took 95.6 CPU minutes, model 68.2, offset 42.0 and the flow 70.9, against 73.2, 56.2, 32.5 and 59.0 in the run of a52bb18, for the same work with the same figures: the machine's spread from run to run, not a change of the design.
 
 The run before it, on commit bfaf710 with the same benches, circuits, model and logic, took 45.8 minutes and 260.4 CPU minutes (spec check 1,853 s, faults check 824 s, flow_minutes 14.4), with every row figure the same.
 

@@ -76,7 +76,7 @@ All figures are from the clock_path testbench (schematic), at code 0 and skew co
 
 The phase, insertion delay and power rows come from reruns with the slicer's larger reset devices in lane_clock_load (61 NMOS fins a phase, 29 before). The other rows moved by at most one in their last shown digit.
 
-Steps are measured at the carries of codes 15, 31 and 63 on both phases (clkb only where its skew code is unchanged) and the range at codes 0 and 127. The step rows (delay_step and delay_monotonic) are the rising edge at the delay line's output in the codes deck (clock_path_codes.sp), with the code pins on ideal sources and the line driven by bench inverters. In the whole clock path with the code pins driven by minimum-size logic inverters, the falling edge of the lane clock, which the slicers sample on, steps by more than 2 ps at the carry 63 to 64 at ss_cold. The codes deck uses a 2 ps step limit, which moves a step by 0.05 ps or less against 1 ps. The insertion delay at code 64 adds the delay line's own code 64 against code 0 difference to the measured code 0 figure. The lane clocks are identical by construction, so the lane-to-lane skew is zero until the lanes load them differently. The power is the average over the last four periods of the run, after every node has settled, and includes the word and core clock loads.
+Steps are measured at the carries of codes 15, 31 and 63 on both phases (clkb only where its skew code is unchanged) and the range at codes 0 and 127. The step rows (delay_step and delay_monotonic) are the rising edge at the delay line's output in the codes deck (clock_path_codes.sp), with the code pins on ideal sources and the line driven by bench inverters. In the whole clock path with the code pins driven by minimum-size logic inverters, the falling edge of the lane clock, which the slicers sample on, steps by more than 2 ps at the carry 63 to 64 at ss_cold (schematic, in whole clock path decks made outside the testbenches and not committed). The codes deck uses a 2 ps step limit, which moves a step by 0.05 ps or less against 1 ps. The insertion delay at code 64 adds the delay line's own code 64 against code 0 difference to the measured code 0 figure. The lane clocks are identical by construction, so the lane-to-lane skew is zero until the lanes load them differently. The power is the average over the last four periods of the run, after every node has settled, and includes the word and core clock loads.
 
 ### Doubled wire load
 
